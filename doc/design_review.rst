@@ -1,0 +1,112 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst    findings against the plan and their coverage
+.. ------------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reviewers who had no part in it,
+working concrete cases through it. A later reading of the plan added DR-12.
+Each finding below keeps its failing case, its severity, the fix taken and
+the test or run that covers it. Where the covering part is not built yet,
+the finding is listed in ``signoff/pending`` and named here as pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Centre tap at VDD puts the tank at 1.0 to 2.6 V; a PMOS varactor with
+       source and drain at VCTL never inverts, so Kvco is zero in every band.
+     - high
+     - Centre tap fed from a PMOS current source, so the tank sits at the
+       pair's V_GS; the clock buffer is MIM-coupled with a res_high_po bias.
+     - Loop bench, runs ``vco_bands`` and ``vco_sweep``: the chosen band must
+       fall as VCTL rises and span 4.000 GHz, else the bench fails. The
+       ``vco`` bench over every band and corner is pending.
+   * - DR-2
+     - Lowest band whose V_L count reaches the target puts lock up to 88 mV
+       below V_L, past the pump's floor at ss.
+     - high
+     - Band search with a margin of half a band step; pump compliance
+       0.20 to 0.80 of VDD.
+     - Pending: logic bench case with a 100 K drift after lock, and the
+       ``spur`` bench at both ends of the lock span.
+   * - DR-3
+     - Transistor loop costed at 20 steps a cycle; at 50 a cycle the run
+       would take 75 minutes a corner.
+     - high
+     - Cost of a step measured first; settling run or two-run form chosen
+       from it.
+     - Loop bench prints the CPU seconds of every ngspice run it makes
+       (``cpu_vco_s``, ``cpu_pre_s``, ``cpu_loop_s``); the measured cost is
+       in the README.
+   * - DR-4
+     - A 1 us window with a tolerance of one count accepts a loop 10 MHz
+       short of 4.0 GHz that slips a cycle every 3.2 us.
+     - high
+     - Running FB minus REF edge difference, never cleared in lock.
+     - Pending with the logic: bench cases with the oscillator 1 MHz and
+       24 MHz off after lock.
+   * - DR-5
+     - A delta-count floor of 65 rejects the lowest bands at ss.
+     - high
+     - Floor of 16 counts, only for a stopped oscillator.
+     - Pending with the model and logic: ``model`` bench in every band and
+       corner, and a stopped-oscillator case.
+   * - DR-6
+     - Four binary steps cannot report that no band reaches the target.
+     - medium
+     - The V_L trim window verifies the chosen band.
+     - Pending with the logic: failing-calibration case.
+   * - DR-7
+     - A coarser time step in the loop run than in the benches feeding the
+       model shifts the start frequency by about 27 MHz.
+     - medium
+     - TMAX of one fiftieth of the oscillator period in every deck that
+       feeds the model and in the loop runs.
+     - Loop bench uses TMAX = 5 ps in its oscillator and loop runs; the
+       ``model_agreement`` row is pending with the model.
+   * - DR-8
+     - The bandwidth budget missed the zero's move with R*C1 and left
+       2.29 MHz at ss.
+     - medium
+     - Budget counts the zero shift; Kvco tangent within 6 % of the secant;
+       spread at most 2.0:1.
+     - Pending: bandwidth and phase-margin rows (model), ``kvco_lin_pct``
+       (``vco`` bench).
+   * - DR-9
+     - With REF stopped, DN holds, VCTL runs to the pump's ceiling and LOCK
+       stays high.
+     - medium
+     - REF activity watchdog in the FB62 domain; LOCK and REF_LOST as pins.
+     - Pending with the logic: case with REF stopped after lock.
+   * - DR-10
+     - Counts near 4,000 do not fit 8-bit register data.
+     - low
+     - 16-bit APB data.
+     - Pending with the logic: register reads in the logic bench.
+   * - DR-11
+     - Budget totals disagreed with their parts.
+     - low
+     - Totals corrected in the plan.
+     - No test; a documentation fault.
+   * - DR-12
+     - In lock, FB62 and REF62 come from equal dividers on aligned edges, so
+       the FB62 count changes at each REF62 sampling edge; picoseconds of
+       jitter then decide the sample and LOCK may never assert.
+     - high
+     - The FB62 divider is clocked from the inverted feedback clock, which
+       puts its edges half a reference period away from REF62's in lock.
+     - Loop bench prints ``fb62_clearance_ns`` from the hold window of run
+       ``loop_run``. Pending with the logic: a bench case with jittered
+       edges and swept clock-tree skew.

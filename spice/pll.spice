@@ -1,0 +1,89 @@
+* ------------------------------------------------------------------------------
+* pll.spice    yerquadpll top level with estimated wire loads
+* ------------------------------------------------------------------------------
+* Wire loads are estimates of routing capacitance to VSS, placed until the
+* blocks are drawn; they are parasitics, not designed capacitors.
+
+.subckt pll VDD VSS PD REF BAND3 BAND2 BAND1 BAND0 TRIM3 TRIM2 TRIM1 TRIM0
++ CP_EN PRESET_EN PRESET_SEL SPINE_I SPINE_IB SPINE_Q SPINE_QB REF62 FB62
+
+* ==============================================================================
+* Bias
+* ==============================================================================
+
+Xbias VDD VSS PD ib_vco ib_div ib_c2c0 ib_c2c1 ib_c2c2 ib_c2c3 ib_c2c4 iref_cp bias
+
+* ==============================================================================
+* Phase detector, pump and filter
+* ==============================================================================
+
+Xpfd VDD VSS REF fb up upb dn dnb pfd
+Xcp VDD VSS up upb dn dnb TRIM3 TRIM2 TRIM1 TRIM0 CP_EN iref_cp vctl cp
+Xlpf VDD VSS vctl PRESET_EN PRESET_SEL lpf
+
+* ==============================================================================
+* Oscillator
+* ==============================================================================
+
+Xvco VDD VSS ct outp outn vctl BAND3 BAND2 BAND1 BAND0 ib_vco vco
+Xcoil outp outn ct coil
+
+* ==============================================================================
+* Phase generator and spine drivers
+* ==============================================================================
+
+Xdiv VDD VSS outp outn ph_i ph_ib ph_q ph_qb d2p d2n ib_div quaddiv
+
+Xc2c_i  VDD VSS ph_i  ph_ib cmos_i  ib_c2c0 cml2cmos
+Xc2c_ib VDD VSS ph_ib ph_i  cmos_ib ib_c2c1 cml2cmos
+Xc2c_q  VDD VSS ph_q  ph_qb cmos_q  ib_c2c2 cml2cmos
+Xc2c_qb VDD VSS ph_qb ph_q  cmos_qb ib_c2c3 cml2cmos
+Xc2c_d2 VDD VSS d2p   d2n   d2      ib_c2c4 cml2cmos
+
+Xspine_i  VDD VSS cmos_i  SPINE_I  spinebuf
+Xspine_ib VDD VSS cmos_ib SPINE_IB spinebuf
+Xspine_q  VDD VSS cmos_q  SPINE_Q  spinebuf
+Xspine_qb VDD VSS cmos_qb SPINE_QB spinebuf
+
+* ==============================================================================
+* Feedback divider and 62.5 MHz copies
+* ==============================================================================
+
+Xfb2 VDD VSS d2   div2 div2b tspc_div2
+Xfb4 VDD VSS div2 div4 div4b tspc_div2
+Xfb8 VDD VSS div4 fb   fbb   tspc_div2
+
+Xref62 VDD VSS REF REF62 ref62b tspc_div2
+* FB62 toggles on the falling FB edge, 4 ns away from REF62's edge in lock,
+* so the logic never samples the feedback count as it changes.
+Xfb62 VDD VSS fbb FB62 fb62b tspc_div2
+
+* ==============================================================================
+* Wire loads
+* ==============================================================================
+
+Cw_outp  outp  VSS 12f
+Cw_outn  outn  VSS 12f
+Cw_vctl  vctl  VSS 15f
+Cw_up    up    VSS 4f
+Cw_upb   upb   VSS 4f
+Cw_dn    dn    VSS 4f
+Cw_dnb   dnb   VSS 4f
+Cw_ph_i  ph_i  VSS 8f
+Cw_ph_ib ph_ib VSS 8f
+Cw_ph_q  ph_q  VSS 8f
+Cw_ph_qb ph_qb VSS 8f
+Cw_d2p   d2p   VSS 5f
+Cw_d2n   d2n   VSS 5f
+Cw_ci    cmos_i  VSS 5f
+Cw_cib   cmos_ib VSS 5f
+Cw_cq    cmos_q  VSS 5f
+Cw_cqb   cmos_qb VSS 5f
+Cw_d2    d2    VSS 5f
+Cw_div2  div2  VSS 3f
+Cw_div4  div4  VSS 3f
+Cw_fb    fb    VSS 8f
+Cw_fbb   fbb   VSS 3f
+Cw_ref   REF   VSS 8f
+
+.ends pll

@@ -1,0 +1,110 @@
+* ------------------------------------------------------------------------------
+* vco.spice    NMOS cross-coupled LC oscillator, 4 GHz
+* ------------------------------------------------------------------------------
+
+.subckt vco VDD VSS CT OUTP OUTN VCTL BAND3 BAND2 BAND1 BAND0 IB
+
+* ==============================================================================
+* Centre-tap current source
+* ==============================================================================
+* 50 uA input diode and 1:1 copy, long channel for matching
+XNin    IB      IB      VSS     VSS     sky130_fd_pr__nfet_01v8     w=5   l=1    nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNcopy  pgate   IB      VSS     VSS     sky130_fd_pr__nfet_01v8     w=5   l=1    nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* unit finger of the 50:1 mirror
+XPdiode pgate   pgate   VDD     VDD     sky130_fd_pr__pfet_01v8     w=5   l=0.5  nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 2.45 mA into the centre tap
+XPtail  CT      pgate   VDD     VDD     sky130_fd_pr__pfet_01v8     w=250 l=0.5  nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1
+
+* 1 pF gate filter, corner near 20 MHz with the diode
+XCgate  VDD     pgate   sky130_fd_pr__cap_mim_m3_1  w=20 l=25
+
+* ==============================================================================
+* Cross-coupled pair
+* ==============================================================================
+* wide for a low V_GS, so the tank swings down into the varactor range;
+* start-up margin about four at the DC bias
+XM1     OUTP    OUTN    VSS     VSS     sky130_fd_pr__nfet_01v8_lvt w=96  l=0.15 nf=32 ad=13.92 as=14.79 pd=105.3 ps=111.9
+XM2     OUTN    OUTP    VSS     VSS     sky130_fd_pr__nfet_01v8_lvt w=96  l=0.15 nf=32 ad=13.92 as=14.79 pd=105.3 ps=111.9
+
+* ==============================================================================
+* Varactors
+* ==============================================================================
+* LVT for the lowest |Vtp|, which the well bias at VDD raises by about 0.3 V.
+* 44 um sets the secant gain near 125 MHz/V in band 8.
+XVp     VCTL    OUTP    VCTL    VDD     sky130_fd_pr__pfet_01v8_lvt w=44  l=0.5  nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
+XVn     VCTL    OUTN    VCTL    VDD     sky130_fd_pr__pfet_01v8_lvt w=44  l=0.5  nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
+
+* ==============================================================================
+* Fixed tank capacitance
+* ==============================================================================
+* centres band 8 on 4.0 GHz
+XCfix   OUTP    OUTN    sky130_fd_pr__cap_mim_m3_1  w=15.86 l=15.86
+
+* ==============================================================================
+* Switched bank
+* ==============================================================================
+* Each bit's floating plates are biased from its own buffered BAND level, so
+* an open switch sits with drain and source at VDD and its junctions reversed.
+
+* bit 0
+* minimum inverter pair, static gate load
+XI0n    gate0   BAND0   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI0p    gate0   BAND0   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB0n    level0  gate0   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XB0p    level0  gate0   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 33 fF a side
+XC0p    OUTP    plate0p sky130_fd_pr__cap_mim_m3_1  w=4.05 l=4.05
+XC0n    OUTN    plate0n sky130_fd_pr__cap_mim_m3_1  w=4.05 l=4.05
+* 740 ohm um of LVT channel, Q near 16 at 4 GHz with its capacitor
+XS0     plate0p gate0   plate0n VSS     sky130_fd_pr__nfet_01v8_lvt w=5   l=0.15 nf=2  ad=0.725 as=1.45 pd=5.58 ps=11.16
+* 20 kOhm plate bias, far above the plate reactance
+XR0p    plate0p level0  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
+XR0n    plate0n level0  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
+
+* bit 1
+* minimum inverter pair, static gate load
+XI1n    gate1   BAND1   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI1p    gate1   BAND1   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB1n    level1  gate1   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XB1p    level1  gate1   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 65 fF a side
+XC1p    OUTP    plate1p sky130_fd_pr__cap_mim_m3_1  w=5.72 l=5.72
+XC1n    OUTN    plate1n sky130_fd_pr__cap_mim_m3_1  w=5.72 l=5.72
+* 740 ohm um of LVT channel, Q near 16 at 4 GHz with its capacitor
+XS1     plate1p gate1   plate1n VSS     sky130_fd_pr__nfet_01v8_lvt w=10  l=0.15 nf=4  ad=1.45 as=2.17 pd=11.16 ps=16.74
+* 20 kOhm plate bias, far above the plate reactance
+XR1p    plate1p level1  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
+XR1n    plate1n level1  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
+
+* bit 2
+* minimum inverter pair, static gate load
+XI2n    gate2   BAND2   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI2p    gate2   BAND2   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB2n    level2  gate2   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XB2p    level2  gate2   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 131 fF a side
+XC2p    OUTP    plate2p sky130_fd_pr__cap_mim_m3_1  w=8.1 l=8.1
+XC2n    OUTN    plate2n sky130_fd_pr__cap_mim_m3_1  w=8.1 l=8.1
+* 740 ohm um of LVT channel, Q near 16 at 4 GHz with its capacitor
+XS2     plate2p gate2   plate2n VSS     sky130_fd_pr__nfet_01v8_lvt w=20  l=0.15 nf=8  ad=2.9  as=3.62 pd=22.32 ps=27.9
+* 20 kOhm plate bias, far above the plate reactance
+XR2p    plate2p level2  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
+XR2n    plate2n level2  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
+
+* bit 3
+* minimum inverter pair, static gate load
+XI3n    gate3   BAND3   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI3p    gate3   BAND3   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB3n    level3  gate3   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
+XB3p    level3  gate3   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 269 fF a side
+XC3p    OUTP    plate3p sky130_fd_pr__cap_mim_m3_1  w=11.6 l=11.6
+XC3n    OUTN    plate3n sky130_fd_pr__cap_mim_m3_1  w=11.6 l=11.6
+* 740 ohm um of LVT channel, Q near 16 at 4 GHz with its capacitor
+XS3     plate3p gate3   plate3n VSS     sky130_fd_pr__nfet_01v8_lvt w=40  l=0.15 nf=16 ad=5.8  as=6.52 pd=44.64 ps=50.22
+* 20 kOhm plate bias, far above the plate reactance
+XR3p    plate3p level3  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
+XR3n    plate3n level3  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
+
+.ends vco
