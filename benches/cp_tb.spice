@@ -259,7 +259,8 @@ echo "idle_excursion_mv = $&idle_mv"
 * ==============================================================================
 
 * Settling counts from the end of the 1 ns ramp to the last time the current
-* leaves 1 % of its value 100 ns later. With UP and DN both high the net
+* leaves 1 % of its value 100 ns later. The largest error is taken from 0.5 ns
+* after the ramp, past the charging of the switch drains. With UP and DN both high the net
 * current is the mismatch itself, given in percent of the sink current.
 alterparam trim = 15
 alterparam up_amp = 0
@@ -297,7 +298,7 @@ foreach size 0.1 0.3
       let full_scale = $icp_v
     end
     let error = abs(current - settled)/full_scale*100
-    meas tran error_max max error from=21n to=124n
+    meas tran error_max max error from=21.5n to=124n
     let settle_ns = 0
     if error_max > 1
       meas tran last_out when error=1 fall=last from=21n to=124n
@@ -306,7 +307,7 @@ foreach size 0.1 0.3
     let settled_ua = settled*1e6
     echo "step = $size V, $mode_name"
     echo "  i_settled_ua         = $&settled_ua"
-    echo "  step_error_max_pct   = $&error_max"
+    echo "  error_after_0p5ns_pct = $&error_max"
     echo "  t_settle_1pct_ns     = $&settle_ns"
   end
 end

@@ -39,8 +39,11 @@ TRIM_MAX = 15
 
 VCO_RUN = 15e-9
 VCO_CYCLES = 20
+# VCTL step for the varactor capacitance; the after-window waits five of the
+# varactor gates' 6 ns bias time constants
 CAP_STEP = 0.02
-CAP_AT = 15e-9
+CAP_AT = 25e-9
+CAP_STOP = 60e-9
 PRE_RUN = 60e-9
 CLOSE_AFTER = 40e-9
 PHASE_ERROR = 0.5e-9
@@ -101,7 +104,7 @@ def sources(vdd, band, trim, cp_enable, preset_enable=0, preset_select=0):
         lines.append(f"V{net} {net}_drive 0 {level * vdd:.4f}")
         lines.append(f"R{net} {net}_drive {net} 100")
     if cp_enable is None:
-        lines.append(f"Vcp_en cp_en_drive 0 0")
+        lines.append("Vcp_en cp_en_drive 0 0")
     else:
         lines.append(f"Vcp_en cp_en_drive 0 PWL(0 0 {cp_enable:.6e} 0 "
                      f"{cp_enable + REF_EDGE:.6e} {vdd:.4f})")
@@ -237,7 +240,7 @@ def vctl_capacitance(corner, band, vctl):
     """Charge the oscillator draws from VCTL for a small step, over the step."""
     vdd = corner["vdd"]
     deck = vco_deck([(band, vctl)], vdd, "vco_cap_", filtered=False)
-    stop = 2 * CAP_AT
+    stop = CAP_STOP
     step = (f"PWL(0 {vctl:.5f} {CAP_AT:.4e} {vctl:.5f} {CAP_AT + 0.5e-9:.4e} "
             f"{vctl + CAP_STEP:.5f} {stop:.4e} {vctl + CAP_STEP:.5f})")
     deck = deck.replace("Vvctl vctl 0 0.9", f"Vvctl vctl 0 {step}")
@@ -403,32 +406,52 @@ def settle(corner, codes):
     }
 
 
+def vctl_change(wave, window):
+    """VCTL averaged over the cycle before the window against its last cycle."""
+    before = lm.mean_over(wave["time"], wave["vctl"], window[0] - REF_PERIOD, window[0])
+    after = lm.mean_over(wave["time"], wave["vctl"], window[-1] - REF_PERIOD, window[-1])
+    return after - before
+
+
 def lock10(corner, codes, settled):
-    """Ten reference cycles of the whole PLL, started in lock with FB 20 ps late."""
+    """Ten reference cycles of the whole PLL, started in lock with FB 20 ps late.
+
+    A second run started on time gives the VCTL drift that the start leaves
+    (the whole PLL runs a little off the frequency that the oscillator runs
+    gave for this VCTL); the correction is the late run's change less it.
+    """
     vdd = corner["vdd"]
     level = vdd / 2
 
     def deck_of(reference, cp_enable, stop, save_from):
         return loop_deck(corner, codes, settled["vctl"], reference, cp_enable, stop, save_from)
 
-    lead = settled["spacing"] + STEP
-    delay, close, cpu_open = place_reference(corner, "lock10", deck_of, LOOP_VECTORS, lead)
+    delay, close, cpu_open = place_reference(corner, "lock10", deck_of, LOOP_VECTORS,
+                                             settled["spacing"])
     stop = close + (LOCK_CYCLES + 1) * REF_PERIOD
-    cpu = spice_run("lock10", deck_of(reference_pwl(vdd, delay, stop), close, stop,
-                                      close - REF_PERIOD), corner)
-    wave = lm.read_wrdata(os.path.join(corner["dir"], "lock10.txt"), LOOP_VECTORS)
+    runs, cpu = {}, {}
+    for name, shift in (("lock10_ontime", 0.0), ("lock10", STEP)):
+        reference = reference_pwl(vdd, (delay - shift) % REF_PERIOD, stop)
+        deck = deck_of(reference, close, stop, 0.0).replace("wrdata lock10.txt",
+                                                            f"wrdata {name}.txt")
+        cpu[name] = spice_run(name, deck, corner)
+        runs[name] = lm.read_wrdata(os.path.join(corner["dir"], f"{name}.txt"), LOOP_VECTORS)
 
-    fb_edges = lm.crossings(wave["time"], wave["fb"], level)
-    window = fb_edges[fb_edges > close][:LOCK_CYCLES + 1]
-    if window.size < LOCK_CYCLES + 1:
-        raise BenchError(f"{window.size} feedback edges after closing, {LOCK_CYCLES + 1} needed")
+    changes = {}
+    for name, wave in runs.items():
+        fb_edges = lm.crossings(wave["time"], wave["fb"], level)
+        window = fb_edges[fb_edges > close][:LOCK_CYCLES + 1]
+        if window.size < LOCK_CYCLES + 1:
+            raise BenchError(f"{window.size} feedback edges after closing in run {name}, "
+                             f"{LOCK_CYCLES + 1} needed")
+        changes[name] = vctl_change(wave, window)
+
+    wave = runs["lock10"]
     oscillator = lm.crossings(wave["time"], wave["outp"] - wave["outn"], 0.0)
     oscillator = oscillator[(oscillator > window[0] - REF_PERIOD / 4)
                             & (oscillator < window[-1] + REF_PERIOD / 4)]
     errors, counts = lm.count_errors(window, oscillator, RATIO)
     power = -lm.average_power(wave["time"], vdd, wave["ivdd"], window[0], window[-1])
-    before = lm.mean_over(wave["time"], wave["vctl"], window[0] - REF_PERIOD, window[0])
-    after = lm.mean_over(wave["time"], wave["vctl"], window[-1] - REF_PERIOD, window[-1])
 
     # the logic samples the FB62 count on REF62 rising edges; both FB62 edges count
     ref62 = lm.crossings(wave["time"], wave["ref62"], level)
@@ -439,8 +462,10 @@ def lock10(corner, codes, settled):
     clearance = float(np.min(np.abs(fb62[:, None] - ref62[None, :])))
     return {
         "count_errors": errors, "counts": counts, "power_mw": power * 1e3,
-        "correction_mv": (after - before) * 1e3, "clearance_ns": clearance * 1e9,
-        "cpu": cpu_open + cpu, "length_ns": (stop - close + REF_PERIOD) * 1e9,
+        "correction_mv": (changes["lock10"] - changes["lock10_ontime"]) * 1e3,
+        "drift_mv": changes["lock10_ontime"] * 1e3, "clearance_ns": clearance * 1e9,
+        "cpu": cpu_open + sum(cpu.values()), "length_ns": stop * 1e9,
+        "ms_per_step": cpu["lock10"] / wave["time"].size * 1e3,
     }
 
 
@@ -489,12 +514,16 @@ def main():
         locked = lock10(corner, codes, settled)
         print(f"run lock10: whole PLL on transistors (schematic with wire loads, spine loads), "
               f"started in lock at run settle's VCTL with FB {STEP * 1e12:.0f} ps late, "
-              f"{LOCK_CYCLES} reference cycles, trap, TMAX {TMAX * 1e12:.1f} ps")
+              f"{locked['length_ns']:.0f} ns of which the last {LOCK_CYCLES} reference cycles "
+              f"are measured, trap, TMAX {TMAX * 1e12:.1f} ps; run lock10_ontime: the same "
+              f"with FB on time, whose VCTL drift is taken off the correction")
         print(f"count_errors = {locked['count_errors']}")
         print(f"power_mw = {locked['power_mw']:.2f}")
         print(f"correction_mv = {locked['correction_mv']:.3f}")
+        print(f"drift_mv = {locked['drift_mv']:.3f}")
         print(f"fb62_clearance_ns = {locked['clearance_ns']:.3f}")
         print(f"cpu_lock10_s = {locked['cpu']:.1f}")
+        print(f"ms_per_step = {locked['ms_per_step']:.2f}")
     except (BenchError, lm.MeasureError) as error:
         sys.stdout.flush()
         print(f"loop bench failed: {error}", file=sys.stderr)

@@ -1,6 +1,6 @@
 vco_tb: LC oscillator tuning curves, swing and supply power
 * ------------------------------------------------------------------------------
-* vco_tb.spice    oscillator bank, tuning gain and power
+* vco_tb.spice    oscillator bank, tuning linearity and power
 * ------------------------------------------------------------------------------
 .include ../build/corner/tt.spice
 .include ../spice/vco.spice
@@ -30,7 +30,7 @@ Fbias     vdd_bias  ib        Vsense 1
 * Control voltage and band code
 * ==============================================================================
 * VCTL comes through the filter's series resistance onto an estimate of C2.
-* Vramp stays at zero for the tuning curves and adds a 10 mV/ns ramp for the
+* Vramp stays at zero for the tuning curves and adds a 5 mV/ns ramp for the
 * capacitance runs.
 Vcontrol  ctl_src   ctl_step  dc 0.9
 Vramp     ctl_step  0         pulse(0 0 15n 5n 5n 100n 200n)
@@ -65,7 +65,10 @@ set curplottitle = results
 set results = $curplot
 compose codes values 0 4 7 8 11 15
 let nbands = length(codes)
-let npoints = 5
+let npoints = 9
+* V_L, the lock span V_L + 0.09 V to V_L + 0.60 V in six steps, V_H
+compose offsets values 0 0.09 0.175 0.26 0.345 0.43 0.515 0.60 0
+let offsets[8] = 0.4*supply
 let freq = vector(nbands*npoints)*0
 let ampl = vector(nbands*npoints)*0
 let cmode = vector(nbands*npoints)*0
@@ -76,6 +79,8 @@ let ibias = 0
 * ==============================================================================
 * Tuning curves
 * ==============================================================================
+* The varactor gates settle through their bias resistors in about 6 ns, so the
+* frequency is taken over 32 cycles after 19.5 ns.
 let b = 0
 while b < nbands
   let code = codes[b]
@@ -90,19 +95,19 @@ while b < nbands
   let k = 0
   while k < npoints
     let idx = b*npoints + k
-    alter vcontrol dc = (0.3 + 0.1*k)*supply
-    tran 5p 25n
+    alter vcontrol dc = 0.3*supply + offsets[k]
+    tran 5p 30n
 
     let diff = v(outp) - v(outn)
-    meas tran t_first when diff=0 rise=1 from=21.5n
-    meas tran t_last when diff=0 rise=11 from=21.5n
-    meas tran d_max max diff from=20n to=25n
-    meas tran d_min min diff from=20n to=25n
+    meas tran t_first when diff=0 rise=1 from=19.5n
+    meas tran t_last when diff=0 rise=33 from=19.5n
+    meas tran d_max max diff from=25n to=30n
+    meas tran d_min min diff from=25n to=30n
     let common = (v(outp) + v(outn))/2
     meas tran cm_avg avg common from=t_first to=t_last
     meas tran i_supply avg i(vsupply) from=t_first to=t_last
     meas tran i_bias avg i(vsense) from=t_first to=t_last
-    let f_ghz = 10/(t_last - t_first)/1e9
+    let f_ghz = 32/(t_last - t_first)/1e9
     let amp_vpk = (d_max - d_min)/2
     let p_mw = -i_supply*supply*1000
     set f_value = "$&f_ghz"
@@ -119,7 +124,7 @@ while b < nbands
     let cmode[idx] = $c_value
     let power[idx] = $p_value
     let ibias = $i_value*1e6
-    let vctl_v = (0.3 + 0.1*k)*supply
+    let vctl_v = 0.3*supply + offsets[k]
     let fr = freq[idx]
     let am = ampl[idx]
     let cm = cmode[idx]
@@ -133,25 +138,29 @@ end
 * ==============================================================================
 * Capacitance on VCTL
 * ==============================================================================
-* Band 8 at three control points. The pin current is averaged over whole
-* oscillator cycles, flat and then on the ramp, so the 2f ripple cancels.
+* Band 8 at three control points. The pin current is averaged over 40 whole
+* oscillator cycles, flat and then on the ramp, so the 2f ripple cancels. The
+* ramp window is centred 0.13 V above the set point.
+* Both windows open after the varactor gates have settled through their bias
+* resistors (time constant 6 ns), so the full low-frequency capacitance is seen,
+* as inside the loop bandwidth.
 alter vband3 dc = supply
 alter vband2 dc = 0
 alter vband1 dc = 0
 alter vband0 dc = 0
-alter @vramp[pulse] = [ 0 0.05 15n 5n 5n 100n 200n ]
+alter @vramp[pulse] = [ 0 0.2 29n 40n 5n 100n 200n ]
 let k = 0
 while k < 3
   alter vcontrol dc = (0.3 + 0.2*k)*supply
-  tran 5p 21n
+  tran 2p 61n
   let diff = v(outp) - v(outn)
-  meas tran t_flat1 when diff=0 rise=1 from=10.5n
-  meas tran t_flat2 when diff=0 rise=14 from=10.5n
-  meas tran t_ramp1 when diff=0 rise=1 from=15.8n
-  meas tran t_ramp2 when diff=0 rise=14 from=15.8n
+  meas tran t_flat1 when diff=0 rise=1 from=18n
+  meas tran t_flat2 when diff=0 rise=41 from=18n
+  meas tran t_ramp1 when diff=0 rise=1 from=50n
+  meas tran t_ramp2 when diff=0 rise=41 from=50n
   meas tran i_flat avg i(vpin) from=t_flat1 to=t_flat2
   meas tran i_ramp avg i(vpin) from=t_ramp1 to=t_ramp2
-  let c_ff = (i_ramp - i_flat)/1e7*1e15
+  let c_ff = (i_ramp - i_flat)/5e6*1e15
   set c_value = "$&c_ff"
   set tranplot = $curplot
   setplot $results
@@ -167,25 +176,42 @@ let window = 0.4*supply
 let kvco = vector(nbands)*0
 let kvco_tan_min = 1e9
 let kvco_tan_max = 0
+let dev_max_pct = 0
 let b = 0
 while b < nbands
   let top = freq[b*npoints]
   let bottom = freq[b*npoints + npoints - 1]
   let kvco[b] = (top - bottom)/window*1000
-  let k = 0
-  while k < npoints - 1
-    let slope = (freq[b*npoints + k] - freq[b*npoints + k + 1])/(0.1*supply)*1000
-    if slope < kvco_tan_min
-      let kvco_tan_min = slope
+  let kb = kvco[b]
+  let tan_min = 1e9
+  let tan_max = 0
+  let k = 1
+  while k < npoints - 2
+    let slope = (freq[b*npoints + k] - freq[b*npoints + k + 1])/(offsets[k + 1] - offsets[k])*1000
+    if slope < tan_min
+      let tan_min = slope
     end
-    if slope > kvco_tan_max
-      let kvco_tan_max = slope
+    if slope > tan_max
+      let tan_max = slope
     end
     let k = k + 1
   end
+  if tan_min < kvco_tan_min
+    let kvco_tan_min = tan_min
+  end
+  if tan_max > kvco_tan_max
+    let kvco_tan_max = tan_max
+  end
+  let dev_low = (tan_min/kb - 1)*100
+  let dev_high = (tan_max/kb - 1)*100
+  if abs(dev_low) > dev_max_pct
+    let dev_max_pct = abs(dev_low)
+  end
+  if dev_high > dev_max_pct
+    let dev_max_pct = dev_high
+  end
   let code = codes[b]
-  let kb = kvco[b]
-  echo "band = $&code  f_top_ghz = $&top  f_bottom_ghz = $&bottom  kvco_mhz_v = $&kb"
+  echo "band = $&code  f_top_ghz = $&top  f_bottom_ghz = $&bottom  kvco_mhz_v = $&kb  tan_min_mhz_v = $&tan_min  tan_max_mhz_v = $&tan_max  dev_low_pct = $&dev_low  dev_high_pct = $&dev_high"
   let b = b + 1
 end
 
@@ -219,7 +245,7 @@ while b < 4
     let f_a = freq[b*npoints + k]
     let f_b = freq[b*npoints + k + 1]
     if (f_a >= 4.0) & (f_b < 4.0)
-      let vctl_4g[b - 2] = (0.3 + 0.1*k + 0.1*(f_a - 4.0)/(f_a - f_b))*supply
+      let vctl_4g[b - 2] = 0.3*supply + offsets[k] + (offsets[k + 1] - offsets[k])*(f_a - 4.0)/(f_a - f_b)
     end
     let k = k + 1
   end
@@ -249,6 +275,7 @@ echo "kvco_min_mhz_v = $&kvco_min_mhz_v"
 echo "kvco_max_mhz_v = $&kvco_max_mhz_v"
 echo "kvco_tan_min_mhz_v = $&kvco_tan_min"
 echo "kvco_tan_max_mhz_v = $&kvco_tan_max"
+echo "kvco_dev_max_pct = $&dev_max_pct"
 echo "vctl_4g_band7_v = $&vctl_4g_band7_v"
 echo "vctl_4g_band8_v = $&vctl_4g_band8_v"
 echo "amp_min_vpk = $&amp_min_vpk"

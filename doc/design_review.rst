@@ -10,7 +10,7 @@ Design review
 ==========
 
 The plan was reviewed before design work by reviewers who had no part in it,
-working concrete cases through it. A later reading of the plan added DR-12.
+working concrete cases through it. A later reading of the plan added DR-12, and the first closed loop DR-13.
 Each finding below keeps its failing case, its severity, the fix taken and
 the test or run that covers it. Where the covering part is not built yet,
 the finding is listed in ``signoff/pending`` and named here as pending.
@@ -30,9 +30,9 @@ the finding is listed in ``signoff/pending`` and named here as pending.
      - high
      - Centre tap fed from a PMOS current source, so the tank sits at the
        pair's V_GS; the clock buffer is MIM-coupled with a res_high_po bias.
-     - Loop bench, runs ``vco_bands`` and ``vco_sweep``: the chosen band must
+     - Loop bench, runs ``vco_band*`` and ``vco_sweep``: the chosen band must
        fall as VCTL rises and span 4.000 GHz, else the bench fails. The
-       ``vco`` bench over every band and corner is pending.
+       ``vco`` bench over every band and corner is pending. See DR-13.
    * - DR-2
      - Lowest band whose V_L count reaches the target puts lock up to 88 mV
        below V_L, past the pump's floor at ss.
@@ -48,8 +48,10 @@ the finding is listed in ``signoff/pending`` and named here as pending.
      - Cost of a step measured first; settling run or two-run form chosen
        from it.
      - Loop bench prints the CPU seconds of every ngspice run it makes
-       (``cpu_vco_s``, ``cpu_pre_s``, ``cpu_loop_s``); the measured cost is
-       in the README.
+       (``cpu_vco_s``, ``cpu_settle_s``, ``cpu_lock10_s``) and the cost of a
+       whole-loop step (``ms_per_step``). A 50 ns whole-loop run at tt cost
+       15.8 ms a step, so a 1.5 us whole-transistor settling run would take
+       about 79 minutes and the two-run form is used.
    * - DR-4
      - A 1 us window with a tolerance of one count accepts a loop 10 MHz
        short of 4.0 GHz that slips a cycle every 3.2 us.
@@ -107,6 +109,18 @@ the finding is listed in ``signoff/pending`` and named here as pending.
      - high
      - The FB62 divider is clocked from the inverted feedback clock, which
        puts its edges half a reference period away from REF62's in lock.
-     - Loop bench prints ``fb62_clearance_ns`` from the hold window of run
-       ``loop_run``. Pending with the logic: a bench case with jittered
+     - Loop bench prints ``fb62_clearance_ns`` from run
+       ``lock10``. Pending with the logic: a bench case with jittered
        edges and swept clock-tree skew.
+   * - DR-13
+     - With DR-1's fix the varactor still inverts only when the tank falls
+       below VCTL minus about 0.7 V (body effect of the well at VDD), so in
+       band 8 the tuning slope ran from 6 to 250 MHz/V across the window and
+       the loop locked near V_H at 251 MHz/V, twice the design gain.
+     - high
+     - Three varactor sections a side, gates MIM-coupled to the tank and
+       biased at VSS, VDD/6 and 5/12 VDD through res_high_po, wells at
+       VCTL; tangent within 6 % of the secant in every band at tt.
+     - Loop bench prints the tangent and secant at the lock point
+       (``kvco_tangent_mhz_per_v``, ``kvco_secant_mhz_per_v``). Pending:
+       ``kvco_lin_pct`` of the ``vco`` bench in every band and corner.

@@ -33,6 +33,8 @@ Xcasp_diode   CASP_TOP CASP_TOP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.
 * 15 kohm, 0.15 V at one unit
 Xcasp_res     CASP_TOP VCASP VSS sky130_fd_pr__res_high_po w=0.35 l=16.5
 Xcasp_sink    VCASP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 2 pF to VDD holds VCASP while the cascode drains jump
+Xcasp_cap     VCASP VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * ==============================================================================
 * Sink legs, 12 fixed units and binary trim
@@ -120,15 +122,26 @@ Xsource_idle  IDLE SOURCE_OFFB DSOURCE VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.
 * a lone 200 ps pulse at 270 uA moves the idle node about 40 mV
 Xidle_cap     IDLE VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
+* The tails hang on their own bias nodes. A tail that drops into triode during
+* a one-sided pulse would otherwise pull charge out of IREF or PBIAS.
+
+* tail bias, half a unit from the source reference
+Xbuf_nsrc     BUF_NBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xbuf_ndiode_b BUF_NBIAS BUF_NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
 * nmos half, 30 uA tail
-Xbuf_ntail    BUF_NTAIL IREF VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=8 nf=3 ad=11.6 as=11.6 pd=21.16 ps=21.16
+Xbuf_ntail    BUF_NTAIL BUF_NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=2 nf=6 ad=2.175 as=2.538 pd=1.74 ps=6.74
 Xbuf_nin      BUF_PMIR VCTL BUF_NTAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbuf_nfb      IDLE IDLE BUF_NTAIL VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbuf_pdiode   BUF_PMIR BUF_PMIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xbuf_pload    IDLE BUF_PMIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* tail bias, half a unit from IREF
+Xbuf_psink    BUF_PBIAS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xbuf_pdiode_b BUF_PBIAS BUF_PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 * pmos half, 30 uA tail
-Xbuf_ptail    BUF_PTAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=2 nf=3 ad=23.2 as=23.2 pd=41.16 ps=41.16
+Xbuf_ptail    BUF_PTAIL BUF_PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.075 pd=1.74 ps=13.74
 Xbuf_pin      BUF_NMIR VCTL BUF_PTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xbuf_pfb      IDLE IDLE BUF_PTAIL VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xbuf_ndiode   BUF_NMIR BUF_NMIR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -142,23 +155,23 @@ Xbuf_nload    IDLE BUF_NMIR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.1
 * rail. Each clamp stops it where the idle leg is still saturated, because a
 * collapsed leg pulls charge out of IREF, PBIAS and VCASP and those recover
 * over microseconds. Each replica sits on its resistor so that its body bias
-* matches that of its clamp. Below 0.28 V and above VDD-0.28 V the clamps
-* take the idle current.
+* matches that of its clamp. The idle node then stops near 0.35 V and near
+* VDD-0.35 V.
 
-* floor at 0.28 V
-Xfloor_src    FLOOR_GATE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xfloor_rep    FLOOR_GATE FLOOR_GATE FLOOR_MID VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 28 kohm, 0.28 V at one unit
-Xfloor_res    FLOOR_MID VSS VSS sky130_fd_pr__res_high_po w=0.35 l=31
-* 27 replicas, takes Icp at TRIM=15
+* floor
+Xfloor_src    FLOOR_GATE PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xfloor_rep    FLOOR_GATE FLOOR_GATE FLOOR_MID VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 56 kohm, 0.28 V at half a unit
+Xfloor_res    FLOOR_MID VSS VSS sky130_fd_pr__res_high_po w=0.35 l=62
+* 54 replicas, takes Icp at TRIM=15
 Xfloor_clamp  VDD FLOOR_GATE IDLE VSS sky130_fd_pr__nfet_01v8_lvt w=54 l=0.5 nf=6 ad=7.83 as=10.44 pd=1.74 ps=21.74
 
-* ceiling at VDD-0.28 V
-* 28 kohm, 0.28 V at one unit
-Xceil_res     VDD CEIL_MID VSS sky130_fd_pr__res_high_po w=0.35 l=31
-Xceil_rep     CEIL_GATE CEIL_GATE CEIL_MID VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xceil_sink    CEIL_GATE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 27 replicas, takes Icp at TRIM=15
+* ceiling
+* 56 kohm, 0.28 V at half a unit
+Xceil_res     VDD CEIL_MID VSS sky130_fd_pr__res_high_po w=0.35 l=62
+Xceil_rep     CEIL_GATE CEIL_GATE CEIL_MID VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xceil_sink    CEIL_GATE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 54 replicas, takes Icp at TRIM=15
 Xceil_clamp   VSS CEIL_GATE IDLE VDD sky130_fd_pr__pfet_01v8_lvt w=108 l=0.5 nf=6 ad=15.66 as=20.88 pd=1.74 ps=40.74
 
 * ==============================================================================

@@ -20,8 +20,9 @@ Xc1c czero VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
 Xc1d czero VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
 Xc1e czero VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
 
-* C2 drawn 0.30 pF, trimmed once the varactor load is known
-Xc2 VCTL VSS sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+* C2 drawn 0.20 pF; the varactors add about 0.27 pF at mid-window and the
+* pump and wiring the rest of the 0.53 pF on VCTL
+Xc2 VCTL VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ==============================================================================
 * Preset ladder

@@ -22,24 +22,66 @@ XCgate  VDD     pgate   sky130_fd_pr__cap_mim_m3_1  w=20 l=25
 * ==============================================================================
 * Cross-coupled pair
 * ==============================================================================
-* wide for a low V_GS, so the tank swings down into the varactor range;
-* start-up margin about four at the DC bias
+* wide for a low V_GS, start-up margin about four at the DC bias
 XM1     OUTP    OUTN    VSS     VSS     sky130_fd_pr__nfet_01v8_lvt w=96  l=0.15 nf=32 ad=13.92 as=14.79 pd=105.3 ps=111.9
 XM2     OUTN    OUTP    VSS     VSS     sky130_fd_pr__nfet_01v8_lvt w=96  l=0.15 nf=32 ad=13.92 as=14.79 pd=105.3 ps=111.9
 
 * ==============================================================================
 * Varactors
 * ==============================================================================
-* LVT for the lowest |Vtp|, which the well bias at VDD raises by about 0.3 V.
-* 44 um sets the secant gain near 125 MHz/V in band 8.
-XVp     VCTL    OUTP    VCTL    VDD     sky130_fd_pr__pfet_01v8_lvt w=44  l=0.5  nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
-XVn     VCTL    OUTN    VCTL    VDD     sky130_fd_pr__pfet_01v8_lvt w=44  l=0.5  nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48
+* Three sections a side, each gate coupled to the tank by a MIM capacitor and
+* biased through res_high_po. The gate biases are staggered so that the three
+* C-V steps fall at about 0.58, 0.83 and 1.28 V of VCTL, which keeps the
+* tuning slope within a few percent over the control window. The n-well of
+* each varactor is tied to VCTL: at VDD its body effect pushed the low step
+* above the window, where no positive gate bias could bring it back.
+
+* gate bias divider, 7:3:2, 10 uA
+XRdiv2  VDD     bias_high VSS   sky130_fd_pr__res_high_po   w=0.35 l=112
+XRdiv1  bias_high bias_mid VSS  sky130_fd_pr__res_high_po   w=0.35 l=48
+XRdiv0  bias_mid VSS    VSS     sky130_fd_pr__res_high_po   w=0.35 l=32
+* 450 fF on each tap against supply and substrate noise
+XCbh    bias_high VSS   sky130_fd_pr__cap_mim_m3_1  w=15 l=15
+XCbm    bias_mid VSS    sky130_fd_pr__cap_mim_m3_1  w=15 l=15
+
+* low section, gates at VSS
+* coupling capacitor five times the varactor's maximum, 360 fF
+XCclp   OUTP    var_lowp sky130_fd_pr__cap_mim_m3_1 w=13.39 l=13.39
+XCcln   OUTN    var_lown sky130_fd_pr__cap_mim_m3_1 w=13.39 l=13.39
+* 25 um sets the weight of the bottom of the curve
+XVlowp  VCTL    var_lowp VCTL   VCTL    sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=7 ad=4.14 as=4.14 pd=30.89 ps=30.89
+XVlown  VCTL    var_lown VCTL   VCTL    sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=7 ad=4.14 as=4.14 pd=30.89 ps=30.89
+* 14 kOhm, tank Q loss about 2 %, gate time constant 6 ns
+XRblp   var_lowp VSS    VSS     sky130_fd_pr__res_high_po   w=0.35 l=15
+XRbln   var_lown VSS    VSS     sky130_fd_pr__res_high_po   w=0.35 l=15
+
+* middle section, gates at VDD/6
+* coupling capacitor five times the varactor's maximum, 200 fF
+XCcmp   OUTP    var_midp sky130_fd_pr__cap_mim_m3_1 w=10.02 l=10.02
+XCcmn   OUTN    var_midn sky130_fd_pr__cap_mim_m3_1 w=10.02 l=10.02
+* 14 um fills the dip between the outer sections
+XVmidp  VCTL    var_midp VCTL   VCTL    sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=4 ad=2.03 as=3.05 pd=15.16 ps=22.74
+XVmidn  VCTL    var_midn VCTL   VCTL    sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=4 ad=2.03 as=3.05 pd=15.16 ps=22.74
+* 14 kOhm, tank Q loss about 1 %
+XRbmp   var_midp bias_mid VSS   sky130_fd_pr__res_high_po   w=0.35 l=15
+XRbmn   var_midn bias_mid VSS   sky130_fd_pr__res_high_po   w=0.35 l=15
+
+* high section, gates at 5/12 VDD
+* coupling capacitor five times the varactor's maximum, 445 fF
+XCchp   OUTP    var_highp sky130_fd_pr__cap_mim_m3_1 w=14.91 l=14.91
+XCchn   OUTN    var_highn sky130_fd_pr__cap_mim_m3_1 w=14.91 l=14.91
+* 31 um, its step sits near V_H, so half of it lies above the window
+XVhighp VCTL    var_highp VCTL  VCTL    sky130_fd_pr__pfet_01v8_lvt w=31 l=0.35 nf=8 ad=4.50 as=5.62 pd=33.32 ps=41.65
+XVhighn VCTL    var_highn VCTL  VCTL    sky130_fd_pr__pfet_01v8_lvt w=31 l=0.35 nf=8 ad=4.50 as=5.62 pd=33.32 ps=41.65
+* 14 kOhm, tank Q loss about 2 %
+XRbhp   var_highp bias_high VSS sky130_fd_pr__res_high_po   w=0.35 l=15
+XRbhn   var_highn bias_high VSS sky130_fd_pr__res_high_po   w=0.35 l=15
 
 * ==============================================================================
 * Fixed tank capacitance
 * ==============================================================================
 * centres band 8 on 4.0 GHz
-XCfix   OUTP    OUTN    sky130_fd_pr__cap_mim_m3_1  w=15.86 l=15.86
+XCfix   OUTP    OUTN    sky130_fd_pr__cap_mim_m3_1  w=15.51 l=15.51
 
 * ==============================================================================
 * Switched bank

@@ -22,22 +22,36 @@ The table gives the figures of the closed loop at the typical corner (tt,
 1.80 V, 27 °C). Each names the run of the `loop` bench that made it; every
 block is the schematic (with estimated wire loads), none is extracted yet.
 The oscillator and divider in run `settle` are behavioural, fitted to this
-corner's oscillator runs, because a whole-transistor settling run costs
-about 37 minutes a corner (section 3).
+corner's oscillator runs, because a whole-transistor settling run would
+cost over an hour a corner (section 3).
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Settling from preset VCTL and a 0.5 ns phase error | RESULT_SETTLE ns | at most 2000 ns | `settle` | schematic: bias, PFD, pump and filter; fitted oscillator and /32 |
-| Edge spacing, peak to peak, last 64 reference cycles | RESULT_HOLD ps | at most 10 ps | `settle` | as above |
-| Feedback periods not equal to 32 oscillator periods, 10 cycles | RESULT_COUNT | 0 | `lock10` | schematic, whole PLL |
-| Supply power in lock, spine buffers into their loads | RESULT_POWER mW | at most 40 mW | `lock10` | schematic, whole PLL |
-| VCTL change over 10 cycles with FB 20 ps late | RESULT_CORR mV | sign and size against the model (pending) | `lock10` | schematic, whole PLL |
-| Nearest FB62 edge to a REF62 rising edge | RESULT_CLEAR ns | | `lock10` | schematic, whole PLL |
+| Settling from preset VCTL and a 0.5 ns phase error | 588 ns | at most 2000 ns | `settle` | schematic: bias, PFD, pump and filter; fitted oscillator and /32 |
+| Edge spacing, peak to peak, last 64 reference cycles | 0.36 ps | at most 10 ps | `settle` | as above |
+| Feedback periods not equal to 32 oscillator periods, 10 cycles | 0 | 0 | `lock10` | schematic, whole PLL |
+| Supply power in lock, spine buffers into their loads | 21.9 mW | at most 40 mW | `lock10` | schematic, whole PLL |
+| VCTL change over 10 cycles with FB 20 ps late, less the on-time run's | −6.2 mV | sign and size against the model (pending) | `lock10`, `lock10_ontime` | schematic, whole PLL |
+| Nearest FB62 edge to a REF62 rising edge | 3.91 ns | | `lock10` | schematic, whole PLL |
+
+The same runs at ss (1.71 V, 105 °C) and ff (1.89 V, −40 °C) settle in
+812 ns and 444 ns, hold within 0.30 and 0.48 ps and count no error. At
+every corner the band, trim and start VCTL come from that corner's
+oscillator runs (tt: band 8, TRIM 10, VCTL 0.744 V, |Kvco| 105 MHz/V
+secant and 107 MHz/V tangent). The figures were read from a whole
+`signoff run` of this tree, except the correction, which comes from runs
+`lock10` and `lock10_ontime` made alone with the same codes.
 
 Rows of the specification not yet met or not yet built are listed, with
-their reasons, in `signoff/pending`. Random jitter and phase noise are not
-given: ngspice transients are noiseless, and the noise estimate comes with
-the loop model.
+their reasons, in `signoff/pending`. The two stretch rows (jitter at
+typical, static phase error) have no bench yet; sign-off prints them as
+not measured. Random jitter and phase noise are not given: ngspice
+transients are noiseless, and the noise estimate comes with the loop model.
+
+The lock transient of run `settle` and the tuning curve of the chosen band
+at tt are plotted in `doc/lock_transient.png` and `doc/tuning.png`,
+written by `doc/plots.py` from a loop bench run folder. The VCTL ripple in
+the first plot is the pump's switching at each reference edge.
 
 ## 2 Use
 
@@ -68,11 +82,16 @@ oscillator with its real loads, takes the band as the calibration would
 (the lowest band whose frequency at 0.30·VDD clears 4.000 GHz by 20 MHz),
 the start VCTL for 4.000 GHz and the pump trim from the V_L-to-V_H secant.
 Run `settle` closes the loop from that VCTL with REF leading by 0.5 ns,
-and run `lock10` starts the whole PLL in lock with FB 20 ps late. The
-whole-transistor step cost was measured on a 50 ns whole-loop run at tt:
-7.0 ms a step (10,100 steps at TMAX 5 ps, 74 s of CPU), so a 1.5 µs
-settling run would take about 37 minutes, over the 30 minutes that allow
-it. The CPU time of every run is printed by the bench.
+and run `lock10` starts the whole PLL in lock with FB 20 ps late. Run
+`lock10_ontime` repeats it with FB on time: the whole PLL runs slightly off
+the frequency that the oscillator runs give for the same VCTL, and the VCTL
+drift that this leaves is taken off the correction. The
+whole-transistor step cost was measured on a 50 ns whole-loop run at tt
+(the `lock10` deck cut to 50 ns, every block on transistors): 15.8 ms a
+step, 10,089 steps at TMAX 5 ps in 160 s of CPU. A 1.5 µs settling run
+would take about 79 minutes, over the 30 minutes that allow it, so the
+two-run form is used. The bench prints the CPU time of every run and the
+cost of a step in `lock10` (`ms_per_step`).
 
 ## 4 Documents
 
@@ -81,6 +100,7 @@ it. The CPU time of every run is printed by the bench.
 | `doc/design_review.rst` | findings against the plan, their fixes and the runs that cover them |
 | `doc/failures.md` | design failures met, with cause and fix |
 | `signoff/pending` | rows, cells and faults not yet met or built |
+| `doc/plots.py` | writes the two plots from a loop bench run folder |
 
 ## 5 Repository
 

@@ -7,11 +7,12 @@ block, in the order the failures were met.
 
 | Symptom | Cause | Fix |
 |---|---|---|
-| The closed loop ran a limit cycle of about 790 ns, with the edge spacing swinging by 800 ps and VCTL from 0.97 to 1.32 V, and never settled | the pump's replica matching loop (4 pF on its replica node, 2 uA amplifier tails) took about 1.9 us to follow a VCTL move, a slow loop inside the PLL; an ideal pump in the same run settled in 700 ns | matching loop rebuilt (section 4) |
+| The closed loop ran a limit cycle of about 790 ns, with the edge spacing swinging by 800 ps and VCTL from 0.97 to 1.32 V, and never settled | the pump's replica matching loop (4 pF on its replica node, 2 uA amplifier tails) took about 1.9 us to follow a VCTL move, a slow loop inside the PLL; an ideal pump in the same run settled in 700 ns | matching loop removed and every pump leg cascoded (section 4) |
 | The divider in the whole loop stayed with both I outputs high and FB never toggled | a symmetric netlist started from its DC solution holds the balanced state of the latch pair, which mismatch and noise break in silicon; the divider's own bench started from an unbalanced state | loop and oscillator decks give the first-stage outputs a 20 mV differential start, as the oscillator gets a kick |
 | FB sat 20 ps early instead of 20 ps late at the start of the ten-cycle run | the reference source's ramp starts half an edge before REF crosses mid-supply | REF placed by its mid-supply crossing |
+| The ten-cycle VCTL change came out positive at tt and ff with FB 20 ps late | the whole PLL runs about 2 MHz off the frequency that the oscillator runs give for the same VCTL, so FB drifts by about 4 ps a cycle and the drift outweighs the step | a second run started on time gives the drift, which is taken off the correction |
 | FB ran about 5 MHz fast at the VCTL that the oscillator sweep gave for 4.000 GHz | the sweep held VCTL with an ideal source, while in the loop the varactors' 8 GHz charge ripples VCTL through the filter's small C2 and moves the mean capacitance | the oscillator sweep sets VCTL through 10 Mohm with the idle pump and the filter on the node |
-| The whole-transistor settling run was costed at 7.0 ms a step (50 ns run, 10,100 steps at TMAX 5 ps), about 37 minutes a corner for 1.5 us | device evaluation of about 500 transistors; KLU was no faster | settling run uses the two-run form: fitted oscillator and divider around transistor bias, PFD, pump and filter, then ten reference cycles on transistors alone |
+| The whole-transistor settling run was costed at 15.8 ms a step (50 ns whole-loop run at tt, 10,089 steps at TMAX 5 ps), about 79 minutes a corner for 1.5 us | device evaluation of about 600 devices; KLU was no faster | settling run uses the two-run form: fitted oscillator and divider around transistor bias, PFD, pump and filter, then ten reference cycles on transistors alone |
 
 ## 2 Bias
 
@@ -36,7 +37,11 @@ block, in the order the failures were met.
 | Symptom | Cause | Fix |
 |---|---|---|
 | DN charge per 200 ps pulse 27 % below UP | large source-switch gates driven straight from small gates | smaller switches, each with a sized driver |
-| A matching amplifier driving the source bias directly had no stable pole split | a five-transistor half cannot pull its output low enough at 0.8 VDD, with 20 pF of gates on its output | the amplifier feeds a correction current into the source diode |
+| A matching amplifier driving the source bias directly had no stable pole split | a five-transistor half cannot pull its output low enough at 0.8 VDD, with 20 pF of gates on its output | the amplifier fed a correction current into the source diode |
+| The matching loop so built made the closed loop run a limit cycle (section 1) | it took about 1.9 us to follow a VCTL move | loop removed; sink units under LVT cascodes biased by IREF, source units under cascodes one V_SG plus 0.15 V below VDD |
+| With one shared cascode a side, mismatch swung from -4.4 % to +2.1 % across TRIM | cascode density changed with the code | each trim leg has its own cascode |
+| Source current stayed 3 % high for about 1 us after a 0.3 V step | the idle buffer's tails, biased from IREF and PBIAS, fell into triode with the idle node near a rail and pulled charge off the 40 pF IREF node | buffer tails on their own bias diodes, cascode bias bypassed |
+| The idle node ran to a rail during one-sided pulses | the buffer can source or sink only about 30 uA | clamps hold the idle node 0.35 V inside the rails |
 
 ## 5 Oscillator
 
@@ -44,7 +49,10 @@ block, in the order the failures were met.
 |---|---|---|
 | Tank swing of 0.2 V with 2.3 mA | the coil model's substrate resistors carried 1.4 mA of DC to ground | substrate loss placed behind the oxide capacitance |
 | Tuning of 5 to 16 MHz/V with a regular-Vt varactor | with the well at VDD the body effect adds about 0.3 V to the threshold | LVT varactor and a wider pair for a lower tank common mode |
-| Tuning curve flat near V_L and steep near V_H (tangent 3 to 280 MHz/V against a secant of 90 to 135) | the varactor inverts only when the tank falls below VCTL minus about 0.7 V, which the NMOS tank reaches only at the bottom of its swing | open; a varactor with MIM-coupled gates biased through res_high_po is being tried |
+| Tuning curve flat near V_L and steep near V_H (tangent 3 to 280 MHz/V against a secant of 90 to 135); the loop locked at 1.19 V in band 9 with a tangent of 251 MHz/V | the varactor inverts only when the tank falls below VCTL minus about 0.7 V, which the NMOS tank reaches only at the bottom of its swing | varactor gates coupled to the tank by MIM capacitors and biased through res_high_po (below) |
+| One MIM-coupled varactor section gave a bell-shaped slope, tangent 42 to 76 MHz/V against a 54 MHz/V secant | the swing smears a single C-V step over only about 0.45 V of VCTL | three sections with gate biases of VSS, VDD/6 and 5/12 VDD from a res_high_po divider |
+| Staggered sections with the n-well at VDD kept about 7 % tangent error | body effect held the lowest step at VCTL 0.74 V even with its gates at VSS | n-well of each varactor tied to VCTL, lowest step at 0.58 V |
+| Tangent hump of 8.7 % in band 15 at tt | the upper bands' larger swing widens the outer steps past the window | sections of 25, 14 and 31 um (5.2 % in band 15) |
 | Band 7 to 8 overlap of 28 % at ss | bit 3 capacitor oversized | trimmed from 11.8 to 11.6 um |
 | Band 0 to 1 overlap of 32 % at ss | least swing, so least varactor modulation, in the lowest bands at ss | varactor widened from 40 to 44 um |
 
