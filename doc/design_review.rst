@@ -14,6 +14,10 @@ working concrete cases through it. A later reading of the plan added DR-12, and 
 Each finding below keeps its failing case, its severity, the fix taken and
 the test or run that covers it. Where the covering part is not built yet,
 the finding is listed in ``signoff/pending`` and named here as pending.
+Figures measured on the design come from schematic simulations: the cost
+of a step from a 50 ns whole-loop run at tt, and DR-13's slopes from the
+oscillator's own deck at tt and from runs ``vco_sweep`` and ``settle`` of
+the loop bench. The other figures are the plan's own arithmetic.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,10 @@
 # Design failures
 
 Each entry gives the symptom, its cause and the fix. Entries are grouped by
-block, in the order the failures were met.
+block, in the order the failures were met. Every figure here comes from a
+schematic simulation: in section 1 from the runs of the loop bench named
+there, elsewhere from the block's own deck in benches/ at tt unless another
+corner is named. None comes from the model or an extracted layout.
 
 ## 1 Loop
 
