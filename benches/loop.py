@@ -94,12 +94,12 @@ def spice_run(name, body, corner):
     return cpu
 
 
-def sources(vdd, band, trim, cp_enable, preset_enable=0, preset_select=0):
+def sources(vdd, band, trim, cp_enable):
     """Code inputs from the logic, each through 100 ohm."""
     lines = []
     levels = {f"band{bit}": (band >> bit) & 1 for bit in range(4)}
     levels.update({f"trim{bit}": (trim >> bit) & 1 for bit in range(4)})
-    levels.update({"preset_en": preset_enable, "preset_sel": preset_select, "pd": 0})
+    levels.update({"preset_en": 0, "preset_sel": 0, "pd": 0})
     for net, level in levels.items():
         lines.append(f"V{net} {net}_drive 0 {level * vdd:.4f}")
         lines.append(f"R{net} {net}_drive {net} 100")
@@ -116,12 +116,13 @@ def sources(vdd, band, trim, cp_enable, preset_enable=0, preset_select=0):
 # Oscillator characterisation
 # ==============================================================================
 
-def vco_deck(points, vdd, folder_prefix, filtered=True):
+def vco_deck(points, vdd, folder_prefix, filtered=True, held=None, stop=VCO_RUN,
+             vectors="v(outp) v(outn)"):
     """Oscillator with its real divider and converter loads.
 
     Filtered, VCTL is set through 10 Mohm and carries the idle pump and the
     filter, so the varactors see the control node's own impedance; otherwise
-    a source holds VCTL.
+    a source holds VCTL, at each point's level or on the waveform held.
     """
     body = [
         f"Vdd vdd 0 {vdd:.4f}",
@@ -141,7 +142,7 @@ def vco_deck(points, vdd, folder_prefix, filtered=True):
         body += [
             "* pump reference output parked at a diode-like level",
             "Viref iref_cp 0 0.7",
-            "Vvctl vctl 0 0.9",
+            f"Vvctl vctl 0 {held or 0.9}",
         ]
     for bit in range(4):
         body.append(f"Vband{bit} band{bit} 0 0")
@@ -164,9 +165,10 @@ def vco_deck(points, vdd, folder_prefix, filtered=True):
     for index, (band, vctl) in enumerate(points):
         for bit in range(4):
             body.append(f"alter vband{bit} dc={((band >> bit) & 1) * vdd:.4f}")
-        body.append(f"alter vvctl dc={vctl:.5f}")
-        body.append(f"tran 1p {VCO_RUN:.4e} 0 {TMAX:.4e}")
-        body.append(f"wrdata {folder_prefix}{index}.txt v(outp) v(outn)")
+        if held is None:
+            body.append(f"alter vvctl dc={vctl:.5f}")
+        body.append(f"tran 1p {stop:.4e} 0 {TMAX:.4e}")
+        body.append(f"wrdata {folder_prefix}{index}.txt {vectors}")
         body.append("destroy all")
         body.append("reset")
     body += [".endc", ""]
@@ -239,16 +241,13 @@ def choose_codes(corner):
 def vctl_capacitance(corner, band, vctl):
     """Charge the oscillator draws from VCTL for a small step, over the step."""
     vdd = corner["vdd"]
-    deck = vco_deck([(band, vctl)], vdd, "vco_cap_", filtered=False)
     stop = CAP_STOP
     step = (f"PWL(0 {vctl:.5f} {CAP_AT:.4e} {vctl:.5f} {CAP_AT + 0.5e-9:.4e} "
             f"{vctl + CAP_STEP:.5f} {stop:.4e} {vctl + CAP_STEP:.5f})")
-    deck = deck.replace("Vvctl vctl 0 0.9", f"Vvctl vctl 0 {step}")
-    deck = deck.replace(f"alter vvctl dc={vctl:.5f}\n", "")
-    deck = deck.replace(f"tran 1p {VCO_RUN:.4e}", f"tran 1p {stop:.4e}")
-    deck = deck.replace("wrdata vco_cap_0.txt v(outp) v(outn)", "wrdata vco_cap.txt i(vvctl)")
+    deck = vco_deck([(band, vctl)], vdd, "vco_cap_", filtered=False, held=step, stop=stop,
+                    vectors="i(vvctl)")
     cpu = spice_run("vco_cap", deck, corner)
-    wave = lm.read_wrdata(os.path.join(corner["dir"], "vco_cap.txt"), ["ivctl"])
+    wave = lm.read_wrdata(os.path.join(corner["dir"], "vco_cap_0.txt"), ["ivctl"])
     time = wave["time"]
     charge = -np.concatenate(([0.0], np.cumsum(0.5 * (wave["ivctl"][1:] + wave["ivctl"][:-1])
                                                  * np.diff(time))))
@@ -329,7 +328,7 @@ def settle_deck(corner, codes, reference, cp_enable, stop, save_from):
     return "\n".join(body)
 
 
-def loop_deck(corner, codes, vctl, reference, cp_enable, stop, save_from):
+def loop_deck(corner, codes, vctl, reference, cp_enable, stop, save_from, output="lock10"):
     """The whole PLL on transistors with its spine and logic loads."""
     vdd = corner["vdd"]
     body = [
@@ -352,7 +351,7 @@ def loop_deck(corner, codes, vctl, reference, cp_enable, stop, save_from):
         "* kicks: a symmetric netlist holds the balanced states that mismatch breaks",
         f".ic v(xpll.vctl)={vctl:.5f} v(xpll.outp)=0.75 v(xpll.outn)=0.45",
         "+ v(xpll.ph_i)=1.29 v(xpll.ph_ib)=1.27",
-        control("lock10", stop, save_from, TMAX,
+        control(output, stop, save_from, TMAX,
                 ["v(ref)", "v(xpll.fb)", "v(xpll.outp)", "v(xpll.outn)", "v(xpll.vctl)",
                  "i(vdd)", "v(ref62)", "v(fb62)"]),
     ]
@@ -423,8 +422,9 @@ def lock10(corner, codes, settled):
     vdd = corner["vdd"]
     level = vdd / 2
 
-    def deck_of(reference, cp_enable, stop, save_from):
-        return loop_deck(corner, codes, settled["vctl"], reference, cp_enable, stop, save_from)
+    def deck_of(reference, cp_enable, stop, save_from, output="lock10"):
+        return loop_deck(corner, codes, settled["vctl"], reference, cp_enable, stop, save_from,
+                         output)
 
     delay, close, cpu_open = place_reference(corner, "lock10", deck_of, LOOP_VECTORS,
                                              settled["spacing"])
@@ -432,9 +432,7 @@ def lock10(corner, codes, settled):
     runs, cpu = {}, {}
     for name, shift in (("lock10_ontime", 0.0), ("lock10", STEP)):
         reference = reference_pwl(vdd, (delay - shift) % REF_PERIOD, stop)
-        deck = deck_of(reference, close, stop, 0.0).replace("wrdata lock10.txt",
-                                                            f"wrdata {name}.txt")
-        cpu[name] = spice_run(name, deck, corner)
+        cpu[name] = spice_run(name, deck_of(reference, close, stop, 0.0, name), corner)
         runs[name] = lm.read_wrdata(os.path.join(corner["dir"], f"{name}.txt"), LOOP_VECTORS)
 
     changes = {}
@@ -478,7 +476,6 @@ def main():
         corner = {
             "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
             "dir": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "name": os.environ.get("SIGNOFF_CORNER", "?"),
         }
     except (KeyError, ValueError) as error:
         print(f"loop bench: environment incomplete: {error}", file=sys.stderr)

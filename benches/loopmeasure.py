@@ -134,21 +134,8 @@ def count_errors(feedback, oscillator, ratio):
 
 def average_power(time, supply_voltage, supply_current, start, stop):
     """Mean of v*i between start and stop, by the trapezoid rule on the run's points."""
-    time = np.asarray(time, dtype=float)
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"window {start:g} to {stop:g} s is not inside the run")
     power = np.asarray(supply_voltage, dtype=float) * np.asarray(supply_current, dtype=float)
-    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
-    sampled = np.interp(grid, time, power)
-    energy = np.sum(0.5 * (sampled[1:] + sampled[:-1]) * np.diff(grid))
-    return float(energy / (stop - start))
-
-
-def value_at(time, value, at):
-    time = np.asarray(time, dtype=float)
-    if not time[0] <= at <= time[-1]:
-        raise MeasureError(f"{at:g} s is not inside the run")
-    return float(np.interp(at, time, value))
+    return mean_over(time, power, start, stop)
 
 
 def mean_over(time, value, start, stop):
