@@ -34,13 +34,13 @@ cost over an hour a corner (section 3).
 | VCTL change over 10 cycles with FB 20 ps late, less the on-time run's | −6.2 mV | sign and size against the model (pending) | `lock10`, `lock10_ontime` | schematic, whole PLL |
 | Nearest FB62 edge to a REF62 rising edge | 3.91 ns | | `lock10` | schematic, whole PLL |
 
-The same runs at ss (1.71 V, 105 °C) and ff (1.89 V, −40 °C) settle in
-812 ns and 444 ns, hold within 0.30 and 0.48 ps and count no error. At
-every corner the band, trim and start VCTL come from that corner's
-oscillator runs (tt: band 8, TRIM 10, VCTL 0.744 V, |Kvco| 105 MHz/V
-secant and 107 MHz/V tangent). The figures were read from a whole
-`signoff run` of this tree, except the correction, which comes from runs
-`lock10` and `lock10_ontime` made alone with the same codes.
+The same runs at ss (1.71 V, 105 °C) and ff (1.89 V, −40 °C), also on the
+schematic, settle in 812 ns and 444 ns, hold within 0.30 and 0.48 ps,
+count no error and correct by −7.3 and −6.4 mV. At every corner the band,
+trim and start VCTL come from that corner's runs `vco_band*`, `vco_sweep`
+and `vco_check` (schematic; tt: band 8, TRIM 10, VCTL 0.744 V, |Kvco|
+105 MHz/V secant and 107 MHz/V tangent). All these figures were read from
+a whole `signoff run` of this tree on a clean clone.
 
 Rows of the specification not yet met or not yet built are listed, with
 their reasons, in `signoff/pending`. The two stretch rows (jitter at

@@ -10,11 +10,13 @@ corner is named. None comes from the model or an extracted layout.
 
 | Symptom | Cause | Fix |
 |---|---|---|
-| The closed loop ran a limit cycle of about 790 ns, with the edge spacing swinging by 800 ps and VCTL from 0.97 to 1.32 V, and never settled | the pump's replica matching loop (4 pF on its replica node, 2 uA amplifier tails) took about 1.9 us to follow a VCTL move, a slow loop inside the PLL; an ideal pump in the same run settled in 700 ns | matching loop removed and every pump leg cascoded (section 4) |
-| The divider in the whole loop stayed with both I outputs high and FB never toggled | a symmetric netlist started from its DC solution holds the balanced state of the latch pair, which mismatch and noise break in silicon; the divider's own bench started from an unbalanced state | loop and oscillator decks give the first-stage outputs a 20 mV differential start, as the oscillator gets a kick |
-| FB sat 20 ps early instead of 20 ps late at the start of the ten-cycle run | the reference source's ramp starts half an edge before REF crosses mid-supply | REF placed by its mid-supply crossing |
-| The ten-cycle VCTL change came out positive at tt and ff with FB 20 ps late | the whole PLL runs about 2 MHz off the frequency that the oscillator runs give for the same VCTL, so FB drifts by about 4 ps a cycle and the drift outweighs the step | a second run started on time gives the drift, which is taken off the correction |
-| FB ran about 5 MHz fast at the VCTL that the oscillator sweep gave for 4.000 GHz | the sweep held VCTL with an ideal source, while in the loop the varactors' 8 GHz charge ripples VCTL through the filter's small C2 and moves the mean capacitance | the oscillator sweep sets VCTL through 10 Mohm with the idle pump and the filter on the node |
+| Run settle at tt ran a limit cycle of about 790 ns, with the edge spacing swinging by 800 ps and VCTL from 0.97 to 1.32 V, and never settled | the pump's replica matching loop (4 pF on its replica node, 2 uA amplifier tails) took about 1.9 us to follow a VCTL move, a slow loop inside the PLL; a behavioural pump in the same run settled in 700 ns | matching loop removed and every pump leg cascoded (section 4) |
+| In run lock10_open the divider stayed with both I outputs high and FB never toggled | a symmetric netlist started from its DC solution holds the balanced state of the latch pair, which mismatch and noise break in silicon; the divider's own bench started from an unbalanced state | loop and oscillator decks give the first-stage outputs a 20 mV differential start, as the oscillator gets a kick |
+| FB sat 20 ps early instead of 20 ps late at the start of run lock10 | the reference source's ramp starts half an edge before REF crosses mid-supply | REF placed by its mid-supply crossing |
+| The VCTL change of run lock10 came out positive at tt and ff with FB 20 ps late | the whole PLL runs about 2 MHz off the frequency that the oscillator runs give for the same VCTL, so FB drifts by about 4 ps a cycle and the drift outweighs the step | a second run started on time gives the drift, which is taken off the correction |
+| In run lock10 FB ran about 5 MHz fast at the VCTL that run vco_sweep gave for 4.000 GHz | the sweep held VCTL with an ideal source, while in the loop the varactors' 8 GHz charge ripples VCTL through the filter's small C2 and moves the mean capacitance | the oscillator sweep sets VCTL through 10 Mohm with the idle pump and the filter on the node |
+| Run vco_cap read 74 fF on VCTL at tt where a longer run read 108 fF | the varactor gates follow a VCTL step through their 14 kOhm bias with a 6 ns time constant, and the window closed 11 ns after the step | step at 25 ns, the after-window at 56 to 60 ns |
+| The behavioural PFD stand-in used to bring the loop up started with DN latched, which drove VCTL to 4.5 V after the pump was enabled | not found; the stand-in's flip-flops and reset gate are event-driven and its first edges came before the oscillator stand-in ran | not mended; the stand-ins served only the bring-up, and the transistor PFD replaced it |
 | The whole-transistor settling run was costed at 15.8 ms a step (50 ns whole-loop run at tt, 10,089 steps at TMAX 5 ps), about 79 minutes a corner for 1.5 us | device evaluation of about 600 devices; KLU was no faster | settling run uses the two-run form: fitted oscillator and divider around transistor bias, PFD, pump and filter, then ten reference cycles on transistors alone |
 
 ## 2 Bias
