@@ -5,10 +5,12 @@
 PYTHON  ?= python3
 CONFIG  := signoff/yerquadpll.toml
 CORNERS := tt ss ff
+CROSSINGS := ss_cold ff_hot ff_rc_high ss_rc_low
+DECKS   := $(patsubst benches/%_tb.spice,%,$(wildcard benches/*_tb.spice))
 CORNER  ?= tt
 BLOCK   ?= vco
 
-.PHONY: all headers unit loop bench signoff test pending clean
+.PHONY: all headers unit loop bench crossings signoff test pending clean
 
 all: headers
 
@@ -16,7 +18,7 @@ all: headers
 # Build
 # ==============================================================================
 
-headers: $(CORNERS:%=build/corner/%.spice)
+headers: $(CORNERS:%=build/corner/%.spice) $(CROSSINGS:%=build/corner/%.spice)
 
 build/corner/%.spice: benches/corner.sh
 	@mkdir -p $(@D)
@@ -33,6 +35,14 @@ bench: headers
 	    benches/$(BLOCK)_tb.spice > build/run/$(BLOCK)_$(CORNER)/deck.spice
 	cd build/run/$(BLOCK)_$(CORNER) && ngspice -b deck.spice > run.log 2>&1; \
 	    status=$$?; grep -E '^[a-z_0-9]+ += ' run.log; exit $$status
+
+# Every block deck at every crossing, outside CI; a failed run is listed, not fatal
+crossings: headers
+	@status=0; for corner in $(CROSSINGS); do for block in $(DECKS); do \
+	    echo "== $$block at $$corner"; \
+	    $(MAKE) -s --no-print-directory bench BLOCK=$$block CORNER=$$corner || \
+	        { echo "FAILED: $$block at $$corner"; status=1; }; \
+	done; done; exit $$status
 
 # Closed loop at the typical corner, figures printed
 loop:

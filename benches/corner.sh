@@ -6,13 +6,19 @@
 # so the block decks in benches/ can be run by plain ngspice while designing.
 set -euo pipefail
 
-corner=${1:?usage: corner.sh tt|ss|ff}
+corner=${1:?usage: corner.sh tt|ss|ff|ss_cold|ff_hot|ff_rc_high|ss_rc_low}
 kit=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined
 
 case $corner in
   tt) fet=tt; rc=typical; pr=nom;  vdd=1.80; temp=27  ;;
   ss) fet=ss; rc=high;    pr=high; vdd=1.71; temp=105 ;;
   ff) fet=ff; rc=low;     pr=low;  vdd=1.89; temp=-40 ;;
+
+  # crossings of the specification's ranges, run outside CI
+  ss_cold)    fet=ss; rc=high; pr=high; vdd=1.71; temp=-40 ;;
+  ff_hot)     fet=ff; rc=low;  pr=low;  vdd=1.71; temp=105 ;;
+  ff_rc_high) fet=ff; rc=high; pr=high; vdd=1.89; temp=-40 ;;
+  ss_rc_low)  fet=ss; rc=low;  pr=low;  vdd=1.71; temp=105 ;;
   *)  echo "corner.sh: unknown corner '$corner'" >&2; exit 2 ;;
 esac
 
