@@ -10,9 +10,13 @@ DECKS   := $(patsubst benches/%_tb.spice,%,$(wildcard benches/*_tb.spice))
 CORNER  ?= tt
 BLOCK   ?= vco
 
-.PHONY: all headers unit loop bench crossings signoff test pending clean
+.PHONY: all deps headers unit loop bench crossings signoff test pending clean
 
 all: headers
+
+# Packages of the build and benches, installed where missing
+deps:
+	bash tools/deps.sh
 
 # ==============================================================================
 # Build
@@ -45,7 +49,7 @@ crossings: headers
 	done; done; exit $$status
 
 # Closed loop at the typical corner, figures printed
-loop:
+loop: deps all
 	signoff sim $(CONFIG) loop --corner tt
 
 # ==============================================================================
@@ -62,7 +66,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: all unit
+test: deps all unit
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	    echo "signoff/pending:"; cat signoff/pending; exit $$status
 
