@@ -8,9 +8,28 @@ CORNERS := tt ss ff
 CORNER  ?= tt
 BLOCK   ?= vco
 
-.PHONY: all headers unit loop bench signoff test pending clean
+CXX      := g++
+CXXFLAGS := -O2 -std=c++17 -Wall -Wextra -fPIC
+DEPFLAGS  = -MMD -MP
+LDLIBS   := -lgtest_main -lgtest -pthread
 
-all: headers
+# Measurement library, also linked into every C++ program of the model
+MEASURE_SOURCES := model/measure/checks.cpp model/measure/window.cpp \
+                   model/measure/waveform.cpp model/measure/edges.cpp \
+                   model/measure/timing.cpp model/measure/spectrum.cpp \
+                   model/measure/tables.cpp model/measure/capi.cpp
+# Loop model parts shared by its programs and tests (linear, noise, loop)
+MODEL_SOURCES   :=
+TEST_SOURCES    := $(wildcard model/tests/*.cpp)
+
+objects = $(patsubst %.cpp,build/obj/%.o,$(1))
+
+MEASURE_LIBRARY := build/lib/libpllmeasure.so
+MODEL_TESTS     := build/bin/model_tests
+
+.PHONY: all headers build unit loop bench signoff test pending clean
+
+all: headers build
 
 # ==============================================================================
 # Build
@@ -21,6 +40,22 @@ headers: $(CORNERS:%=build/corner/%.spice)
 build/corner/%.spice: benches/corner.sh
 	@mkdir -p $(@D)
 	bash benches/corner.sh $* > $@
+
+build: $(MEASURE_LIBRARY) $(MODEL_TESTS)
+
+build/obj/%.o: %.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $(DEPFLAGS) -c $< -o $@
+
+$(MEASURE_LIBRARY): $(call objects,$(MEASURE_SOURCES))
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -shared $^ -o $@
+
+$(MODEL_TESTS): $(call objects,$(TEST_SOURCES) $(MEASURE_SOURCES) $(MODEL_SOURCES))
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) $^ -o $@ $(LDLIBS)
+
+-include $(patsubst %.o,%.d,$(call objects,$(MEASURE_SOURCES) $(MODEL_SOURCES) $(TEST_SOURCES)))
 
 # ==============================================================================
 # Benches
@@ -42,8 +77,8 @@ loop:
 # Checks
 # ==============================================================================
 
-unit:
-	$(PYTHON) -m unittest discover -s tests -v
+unit: $(MODEL_TESTS)
+	$(MODEL_TESTS)
 
 signoff: all
 	signoff run $(CONFIG)

@@ -1,0 +1,343 @@
+// -----------------------------------------------------------------------------
+// capi.cpp    C interface of the measurement library
+// -----------------------------------------------------------------------------
+#include "capi.hpp"
+
+#include "measure.hpp"
+
+#include <algorithm>
+#include <climits>
+#include <cstdio>
+#include <string>
+#include <vector>
+
+using namespace pll::measure;
+
+namespace {
+
+// =============================================================================
+// Marshalling
+// =============================================================================
+
+void report(const char* text, char* message, size_t message_size)
+{
+    if (message != nullptr && message_size > 0)
+        std::snprintf(message, message_size, "%s", text);
+}
+
+template <class Body>
+int guarded(char* message, size_t message_size, Body body)
+{
+    try {
+        body();
+        report("", message, message_size);
+        return MEASURE_OK;
+    } catch (const MeasureError& error) {
+        report(error.what(), message, message_size);
+        return MEASURE_FAILED;
+    } catch (const std::exception& error) {
+        report(error.what(), message, message_size);
+        return MEASURE_INTERNAL;
+    } catch (...) {
+        report("unknown failure", message, message_size);
+        return MEASURE_INTERNAL;
+    }
+}
+
+std::vector<double> series(const double* data, size_t length, const char* name)
+{
+    require(data != nullptr || length == 0, std::string(name) + " is missing");
+    return length == 0 ? std::vector<double>() : std::vector<double>(data, data + length);
+}
+
+int whole(int64_t value, const char* name)
+{
+    require(value >= INT_MIN && value <= INT_MAX, std::string(name) + " is out of range");
+    return static_cast<int>(value);
+}
+
+template <class Pointer>
+Pointer* place(Pointer* output)
+{
+    require(output != nullptr, "no place for the result");
+    return output;
+}
+
+void put(const std::vector<double>& values, double* output, size_t bound, size_t* count)
+{
+    require(values.size() <= bound, "result longer than its buffer");
+    std::copy(values.begin(), values.end(), place(output));
+    *place(count) = values.size();
+}
+
+}  // namespace
+
+// =============================================================================
+// Files
+// =============================================================================
+
+int measure_wrdata_rows(const char* path, size_t vectors, size_t* rows, char* message,
+                        size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        require(path != nullptr, "no file named");
+        *place(rows) = read_wrdata(path, vectors).time.size();
+    });
+}
+
+int measure_wrdata_fill(const char* path, size_t vectors, double* table, size_t rows,
+                        char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        require(path != nullptr, "no file named");
+        Waveform wave = read_wrdata(path, vectors);
+        require(wave.time.size() == rows, std::string(path) + " changed while it was read");
+        double* cell = place(table);
+        for (size_t row = 0; row < rows; ++row) {
+            *cell++ = wave.time[row];
+            for (size_t column = 0; column < vectors; ++column)
+                *cell++ = wave.vectors[column][row];
+        }
+    });
+}
+
+// =============================================================================
+// Edges
+// =============================================================================
+
+int measure_crossings(const double* time, size_t time_length, const double* value,
+                      size_t value_length, double level, int rising, double* edges,
+                      size_t* count, char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        Edge edge = rising ? Edge::rising : Edge::falling;
+        std::vector<double> found = crossings(series(time, time_length, "time"),
+                                              series(value, value_length, "value"), level, edge);
+        put(found, edges, time_length, count);
+    });
+}
+
+int measure_frequency(const double* time, size_t time_length, const double* value,
+                      size_t value_length, double level, int64_t cycles, double* result,
+                      char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        *place(result) = frequency(series(time, time_length, "time"),
+                                   series(value, value_length, "value"), level,
+                                   whole(cycles, "cycles"));
+    });
+}
+
+int measure_duty_cycle(const double* time, size_t time_length, const double* value,
+                       size_t value_length, double level, int64_t cycles, double* result,
+                       char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        *place(result) = duty_cycle(series(time, time_length, "time"),
+                                    series(value, value_length, "value"), level,
+                                    whole(cycles, "cycles"));
+    });
+}
+
+// =============================================================================
+// Timing
+// =============================================================================
+
+int measure_edge_spacing(const double* reference, size_t reference_length,
+                         const double* feedback, size_t feedback_length, double period,
+                         double* times, double* spacing, size_t* count, char* message,
+                         size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        EdgeSpacing pairs = edge_spacing(series(reference, reference_length, "reference"),
+                                         series(feedback, feedback_length, "feedback"), period);
+        put(pairs.times, times, reference_length, count);
+        put(pairs.spacing, spacing, reference_length, count);
+    });
+}
+
+int measure_settle_time(const double* times, size_t times_length, const double* spacing,
+                        size_t spacing_length, double start, double tolerance,
+                        int64_t hold_edges, double* result, char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        *place(result) = settle_time(series(times, times_length, "edge times"),
+                                     series(spacing, spacing_length, "spacing"), start, tolerance,
+                                     whole(hold_edges, "hold edges"));
+    });
+}
+
+int measure_hold_peak_to_peak(const double* spacing, size_t spacing_length, int64_t hold_edges,
+                              double* result, char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        *place(result) = hold_peak_to_peak(series(spacing, spacing_length, "spacing"),
+                                           whole(hold_edges, "hold edges"));
+    });
+}
+
+int measure_count_errors(const double* feedback, size_t feedback_length,
+                         const double* oscillator, size_t oscillator_length, int64_t ratio,
+                         int64_t* errors, int64_t* counts, size_t* count, char* message,
+                         size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        CycleCount check = count_errors(series(feedback, feedback_length, "feedback"),
+                                        series(oscillator, oscillator_length, "oscillator"),
+                                        whole(ratio, "ratio"));
+        require(check.counts.size() <= feedback_length, "result longer than its buffer");
+        std::copy(check.counts.begin(), check.counts.end(), place(counts));
+        *place(count)  = check.counts.size();
+        *place(errors) = check.errors;
+    });
+}
+
+int measure_quadrature_error_deg(const double* i, size_t i_length, const double* q,
+                                 size_t q_length, const double* ib, size_t ib_length,
+                                 const double* qb, size_t qb_length, double period,
+                                 double* result, char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        *place(result) = quadrature_error_deg(series(i, i_length, "I"), series(q, q_length, "Q"),
+                                              series(ib, ib_length, "IB"),
+                                              series(qb, qb_length, "QB"), period);
+    });
+}
+
+int measure_edge_shift(const double* reference, size_t reference_length, const double* shifted,
+                       size_t shifted_length, double after, double* result, char* message,
+                       size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        *place(result) = edge_shift(series(reference, reference_length, "reference"),
+                                    series(shifted, shifted_length, "shifted"), after);
+    });
+}
+
+// =============================================================================
+// Windows
+// =============================================================================
+
+int measure_mean_over(const double* time, size_t time_length, const double* value,
+                      size_t value_length, double start, double stop, double* result,
+                      char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        *place(result) = mean_over(series(time, time_length, "time"),
+                                   series(value, value_length, "value"), start, stop);
+    });
+}
+
+int measure_average_power(const double* time, size_t time_length, const double* voltage,
+                          size_t voltage_length, const double* current, size_t current_length,
+                          double start, double stop, double* result, char* message,
+                          size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        *place(result) = average_power(series(time, time_length, "time"),
+                                       series(voltage, voltage_length, "voltage"),
+                                       series(current, current_length, "current"), start, stop);
+    });
+}
+
+int measure_value_range(const double* time, size_t time_length, const double* value,
+                        size_t value_length, double start, double stop, double* low,
+                        double* high, char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        Range range = value_range(series(time, time_length, "time"),
+                                  series(value, value_length, "value"), start, stop);
+        *place(low)  = range.low;
+        *place(high) = range.high;
+    });
+}
+
+int measure_agreement_pct(const double* time_a, size_t time_a_length, const double* a,
+                          size_t a_length, const double* time_b, size_t time_b_length,
+                          const double* b, size_t b_length, double step, double start,
+                          double stop, double* result, char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        *place(result) = agreement_pct(series(time_a, time_a_length, "time of a"),
+                                       series(a, a_length, "a"),
+                                       series(time_b, time_b_length, "time of b"),
+                                       series(b, b_length, "b"), step, start, stop);
+    });
+}
+
+// =============================================================================
+// Spectrum
+// =============================================================================
+
+int measure_tone_amplitude(const double* time, size_t time_length, const double* value,
+                           size_t value_length, double frequency, double start, double stop,
+                           double* result, char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        *place(result) = tone_amplitude(series(time, time_length, "time"),
+                                        series(value, value_length, "value"), frequency, start,
+                                        stop);
+    });
+}
+
+int measure_spur_dbc(double ripple_amplitude_v, double kvco_hz_per_v, double offset_hz,
+                     double* result, char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        *place(result) = spur_dbc(ripple_amplitude_v, kvco_hz_per_v, offset_hz);
+    });
+}
+
+// =============================================================================
+// Tables
+// =============================================================================
+
+int measure_contiguous_window(const double* frequencies, size_t frequencies_length,
+                              const int32_t* passed, size_t passed_length, double centre,
+                              double* floor, double* ceiling, char* message,
+                              size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        require(passed != nullptr || passed_length == 0, "results are missing");
+        std::vector<bool> flags(passed_length);
+        for (size_t index = 0; index < passed_length; ++index)
+            flags[index] = passed[index] != 0;
+        Window window = contiguous_window(
+            series(frequencies, frequencies_length, "frequencies"), flags, centre);
+        *place(floor)   = window.floor;
+        *place(ceiling) = window.ceiling;
+    });
+}
+
+int measure_band_overlap_pct(const double* top, size_t top_length, const double* bottom,
+                             size_t bottom_length, double* least, double* per_pair,
+                             char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        BandOverlap overlap = band_overlap_pct(series(top, top_length, "band tops"),
+                                               series(bottom, bottom_length, "band bottoms"));
+        size_t count = 0;
+        put(overlap.per_pair, per_pair, top_length, &count);
+        *place(least) = overlap.least;
+    });
+}
+
+int measure_tangent(const double* grid, size_t grid_length, const double* values,
+                    size_t values_length, double at, double* result, char* message,
+                    size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        *place(result) = tangent(series(grid, grid_length, "grid"),
+                                 series(values, values_length, "values"), at);
+    });
+}
+
+int measure_linearity_pct(const double* grid, size_t grid_length, const double* values,
+                          size_t values_length, double low, double high, double secant,
+                          double* result, char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        *place(result) = linearity_pct(series(grid, grid_length, "grid"),
+                                       series(values, values_length, "values"), low, high, secant);
+    });
+}

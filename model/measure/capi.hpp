@@ -1,0 +1,100 @@
+// -----------------------------------------------------------------------------
+// capi.hpp    C interface of the measurement library
+// -----------------------------------------------------------------------------
+#pragma once
+
+#include <stddef.h>
+#include <stdint.h>
+
+// Every call returns MEASURE_OK or an error code and writes the reason, cut to
+// the buffer, into message. Output arrays are sized by the caller to the input
+// length named beside them, which bounds every result.
+#define MEASURE_OK       0
+#define MEASURE_FAILED   1
+#define MEASURE_INTERNAL 2
+
+#ifdef __cplusplus
+extern "C" {
+#endif
+
+// Files: the row count after merging repeated time points, then the rows, each
+// time and the vectors in file order
+int measure_wrdata_rows(const char* path, size_t vectors, size_t* rows, char* message,
+                        size_t message_size);
+int measure_wrdata_fill(const char* path, size_t vectors, double* table, size_t rows,
+                        char* message, size_t message_size);
+
+// Edges: edges sized time_length
+int measure_crossings(const double* time, size_t time_length, const double* value,
+                      size_t value_length, double level, int rising, double* edges,
+                      size_t* count, char* message, size_t message_size);
+int measure_frequency(const double* time, size_t time_length, const double* value,
+                      size_t value_length, double level, int64_t cycles, double* result,
+                      char* message, size_t message_size);
+int measure_duty_cycle(const double* time, size_t time_length, const double* value,
+                       size_t value_length, double level, int64_t cycles, double* result,
+                       char* message, size_t message_size);
+
+// Timing: times and spacing sized reference_length, counts sized feedback_length
+int measure_edge_spacing(const double* reference, size_t reference_length,
+                         const double* feedback, size_t feedback_length, double period,
+                         double* times, double* spacing, size_t* count, char* message,
+                         size_t message_size);
+int measure_settle_time(const double* times, size_t times_length, const double* spacing,
+                        size_t spacing_length, double start, double tolerance,
+                        int64_t hold_edges, double* result, char* message, size_t message_size);
+int measure_hold_peak_to_peak(const double* spacing, size_t spacing_length, int64_t hold_edges,
+                              double* result, char* message, size_t message_size);
+int measure_count_errors(const double* feedback, size_t feedback_length,
+                         const double* oscillator, size_t oscillator_length, int64_t ratio,
+                         int64_t* errors, int64_t* counts, size_t* count, char* message,
+                         size_t message_size);
+int measure_quadrature_error_deg(const double* i, size_t i_length, const double* q,
+                                 size_t q_length, const double* ib, size_t ib_length,
+                                 const double* qb, size_t qb_length, double period,
+                                 double* result, char* message, size_t message_size);
+int measure_edge_shift(const double* reference, size_t reference_length, const double* shifted,
+                       size_t shifted_length, double after, double* result, char* message,
+                       size_t message_size);
+
+// Windows
+int measure_mean_over(const double* time, size_t time_length, const double* value,
+                      size_t value_length, double start, double stop, double* result,
+                      char* message, size_t message_size);
+int measure_average_power(const double* time, size_t time_length, const double* voltage,
+                          size_t voltage_length, const double* current, size_t current_length,
+                          double start, double stop, double* result, char* message,
+                          size_t message_size);
+int measure_value_range(const double* time, size_t time_length, const double* value,
+                        size_t value_length, double start, double stop, double* low,
+                        double* high, char* message, size_t message_size);
+int measure_agreement_pct(const double* time_a, size_t time_a_length, const double* a,
+                          size_t a_length, const double* time_b, size_t time_b_length,
+                          const double* b, size_t b_length, double step, double start,
+                          double stop, double* result, char* message, size_t message_size);
+
+// Spectrum
+int measure_tone_amplitude(const double* time, size_t time_length, const double* value,
+                           size_t value_length, double frequency, double start, double stop,
+                           double* result, char* message, size_t message_size);
+int measure_spur_dbc(double ripple_amplitude_v, double kvco_hz_per_v, double offset_hz,
+                     double* result, char* message, size_t message_size);
+
+// Tables: per_pair sized top_length
+int measure_contiguous_window(const double* frequencies, size_t frequencies_length,
+                              const int32_t* passed, size_t passed_length, double centre,
+                              double* floor, double* ceiling, char* message,
+                              size_t message_size);
+int measure_band_overlap_pct(const double* top, size_t top_length, const double* bottom,
+                             size_t bottom_length, double* least, double* per_pair,
+                             char* message, size_t message_size);
+int measure_tangent(const double* grid, size_t grid_length, const double* values,
+                    size_t values_length, double at, double* result, char* message,
+                    size_t message_size);
+int measure_linearity_pct(const double* grid, size_t grid_length, const double* values,
+                          size_t values_length, double low, double high, double secant,
+                          double* result, char* message, size_t message_size);
+
+#ifdef __cplusplus
+}
+#endif

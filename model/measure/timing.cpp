@@ -1,0 +1,224 @@
+// -----------------------------------------------------------------------------
+// timing.cpp    edge pairing, settling, cycle counts and phase spacing
+// -----------------------------------------------------------------------------
+#include "timing.hpp"
+
+#include "checks.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <string>
+
+namespace pll::measure {
+
+namespace {
+
+void check_edges(const std::vector<double>& edges, std::size_t least, const std::string& name)
+{
+    require_length(edges, least, name + " edges");
+    require_finite(edges, name + " edges");
+    require_ordered(edges, name + " edges");
+}
+
+void check_period(double period)
+{
+    require(std::isfinite(period) && period > 0.0, "period " + format(period)
+                                                       + " s is not positive");
+}
+
+void check_hold(int hold_edges)
+{
+    require(hold_edges >= 1, "hold window of " + std::to_string(hold_edges) + " edges");
+}
+
+// Edge of a sorted list nearest to a time, the earlier one on a tie
+double nearest(const std::vector<double>& edges, double at)
+{
+    auto        above = std::lower_bound(edges.begin(), edges.end(), at);
+    std::size_t right = std::min<std::size_t>(above - edges.begin(), edges.size() - 1);
+    std::size_t left  = right == 0 ? 0 : right - 1;
+    return std::abs(edges[left] - at) <= std::abs(edges[right] - at) ? edges[left]
+                                                                      : edges[right];
+}
+
+// First edge strictly later than a time, or none
+const double* next_after(const std::vector<double>& edges, double at)
+{
+    auto later = std::upper_bound(edges.begin(), edges.end(), at);
+    return later == edges.end() ? nullptr : &*later;
+}
+
+}  // namespace
+
+// =============================================================================
+// Edge pairs
+// =============================================================================
+
+EdgeSpacing edge_spacing(const std::vector<double>& reference,
+                         const std::vector<double>& feedback, double period)
+{
+    check_edges(reference, 1, "reference");
+    check_edges(feedback, 1, "feedback");
+    check_period(period);
+
+    EdgeSpacing result;
+    for (double edge : reference) {
+        double spacing = nearest(feedback, edge) - edge;
+        if (std::abs(spacing) >= period / 2)
+            continue;
+        result.times.push_back(edge);
+        result.spacing.push_back(spacing);
+    }
+    return result;
+}
+
+double edge_shift(const std::vector<double>& reference, const std::vector<double>& shifted,
+                  double after)
+{
+    check_edges(reference, 2, "reference");
+    check_edges(shifted, 1, "shifted");
+    require_finite(after, "start time");
+
+    std::vector<double> periods(reference.size() - 1);
+    for (std::size_t index = 0; index < periods.size(); ++index)
+        periods[index] = reference[index + 1] - reference[index];
+    std::nth_element(periods.begin(), periods.begin() + periods.size() / 2, periods.end());
+    double period = periods[periods.size() / 2];
+    check_period(period);
+
+    double total = 0.0;
+    int    pairs = 0;
+    for (double edge : reference) {
+        if (edge <= after)
+            continue;
+        double shift = nearest(shifted, edge) - edge;
+        require(std::abs(shift) < period / 2,
+                "no shifted edge within half a period of " + format(edge) + " s");
+        total += shift;
+        ++pairs;
+    }
+    require(pairs > 0, "no reference edge after " + format(after) + " s");
+    return total / pairs;
+}
+
+// =============================================================================
+// Settling and hold
+// =============================================================================
+
+double settle_time(const std::vector<double>& times, const std::vector<double>& spacing,
+                   double start, double tolerance, int hold_edges)
+{
+    check_hold(hold_edges);
+    require_same_length(times, spacing, "edge times and spacing");
+    require(times.size() >= static_cast<std::size_t>(hold_edges) + 1,
+            std::to_string(times.size()) + " edges, fewer than the hold window of "
+                + std::to_string(hold_edges) + " and one");
+    require_finite(times, "edge times");
+    require_finite(spacing, "spacing");
+    require_finite(start, "start time");
+    require(std::isfinite(tolerance) && tolerance > 0.0, "tolerance is not positive");
+    require(times.back() >= start, "no edge after the start at " + format(start) + " s");
+
+    double final = 0.0;
+    for (auto value = spacing.end() - hold_edges; value < spacing.end(); ++value)
+        final += *value;
+    final /= hold_edges;
+
+    // first edge after the last one outside the band
+    std::size_t first = times.size();
+    for (std::size_t index = 0; index < times.size(); ++index) {
+        if (times[index] < start)
+            continue;
+        if (first == times.size())
+            first = index;
+        if (std::abs(spacing[index] - final) > tolerance)
+            first = index + 1;
+    }
+    require(first < times.size(), "the spacing is outside its band at the last edge");
+    return times[first] - start;
+}
+
+double hold_peak_to_peak(const std::vector<double>& spacing, int hold_edges)
+{
+    check_hold(hold_edges);
+    require(spacing.size() >= static_cast<std::size_t>(hold_edges),
+            std::to_string(spacing.size()) + " edges, fewer than the hold window of "
+                + std::to_string(hold_edges));
+    require_finite(spacing, "spacing");
+    auto [lowest, highest] = std::minmax_element(spacing.end() - hold_edges, spacing.end());
+    return *highest - *lowest;
+}
+
+// =============================================================================
+// Cycle counts
+// =============================================================================
+
+CycleCount count_errors(const std::vector<double>& feedback,
+                        const std::vector<double>& oscillator, int ratio)
+{
+    require(ratio >= 1, "division ratio " + std::to_string(ratio) + " is below 1");
+    check_edges(feedback, 2, "feedback");
+    check_edges(oscillator, static_cast<std::size_t>(std::max(ratio, 2)), "oscillator");
+
+    std::vector<double> periods(oscillator.size() - 1);
+    for (std::size_t index = 0; index < periods.size(); ++index)
+        periods[index] = oscillator[index + 1] - oscillator[index];
+    std::sort(periods.begin(), periods.end());
+    std::size_t middle = periods.size() / 2;
+    double period = periods.size() % 2 ? periods[middle]
+                                       : 0.5 * (periods[middle - 1] + periods[middle]);
+    require(oscillator.front() <= feedback.front() + period
+                && oscillator.back() >= feedback.back() - period,
+            "the oscillator edges do not span the feedback edges");
+
+    CycleCount result{0, {}};
+    auto       before = std::lower_bound(oscillator.begin(), oscillator.end(), feedback.front());
+    for (std::size_t index = 1; index < feedback.size(); ++index) {
+        auto after = std::lower_bound(oscillator.begin(), oscillator.end(), feedback[index]);
+        long count = after - before;
+        result.counts.push_back(count);
+        result.errors += count != ratio;
+        before = after;
+    }
+    return result;
+}
+
+// =============================================================================
+// Quadrature
+// =============================================================================
+
+double quadrature_error_deg(const std::vector<double>& i, const std::vector<double>& q,
+                            const std::vector<double>& ib, const std::vector<double>& qb,
+                            double period)
+{
+    check_edges(i, 2, "I");
+    check_edges(q, 1, "Q");
+    check_edges(ib, 1, "IB");
+    check_edges(qb, 1, "QB");
+    check_period(period);
+
+    // a cycle counts once every phase has run, from an I edge to the next I edge
+    double running = std::max({q.front(), ib.front(), qb.front()});
+    double worst   = -1.0;
+    for (double start : i) {
+        if (start < running)
+            continue;
+        const double* chain[5] = {&start, nullptr, nullptr, nullptr, nullptr};
+        const std::vector<double>* order[4] = {&q, &ib, &qb, &i};
+        bool whole = true;
+        for (int step = 0; step < 4 && whole; ++step) {
+            chain[step + 1] = next_after(*order[step], *chain[step]);
+            whole = chain[step + 1] != nullptr;
+        }
+        if (!whole)
+            break;
+        for (int step = 0; step < 4; ++step) {
+            double degrees = (*chain[step + 1] - *chain[step]) / period * 360.0;
+            worst = std::max(worst, std::abs(degrees - 90.0));
+        }
+    }
+    require(worst >= 0.0, "no cycle holds an edge of every phase");
+    return worst;
+}
+
+}  // namespace pll::measure

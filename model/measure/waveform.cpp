@@ -1,0 +1,153 @@
+// -----------------------------------------------------------------------------
+// waveform.cpp    wrdata files and windowed waveform figures
+// -----------------------------------------------------------------------------
+#include "waveform.hpp"
+
+#include "checks.hpp"
+#include "window.hpp"
+
+#include <algorithm>
+#include <charconv>
+#include <cmath>
+#include <fstream>
+#include <sstream>
+
+namespace pll::measure {
+
+// =============================================================================
+// Files
+// =============================================================================
+
+namespace {
+
+std::vector<double> parse_row(const std::string& line, const std::string& where)
+{
+    std::vector<double> row;
+    const char*         cursor = line.data();
+    const char*         end    = line.data() + line.size();
+    while (true) {
+        while (cursor < end && (*cursor == ' ' || *cursor == '\t' || *cursor == '\r'))
+            ++cursor;
+        if (cursor == end)
+            return row;
+        double number = 0.0;
+        auto [next, status] = std::from_chars(cursor, end, number);
+        bool separated = next == end || *next == ' ' || *next == '\t' || *next == '\r';
+        require(status == std::errc() && separated, where + ": not a number");
+        require_finite(number, where + ": value " + std::to_string(row.size() + 1));
+        row.push_back(number);
+        cursor = next;
+    }
+}
+
+bool blank(const std::string& line)
+{
+    return line.find_first_not_of(" \t\r") == std::string::npos;
+}
+
+}  // namespace
+
+Waveform read_wrdata(const std::string& path, std::size_t vectors)
+{
+    std::ifstream file(path);
+    require(file.is_open(), path + ": cannot be opened");
+
+    Waveform wave;
+    wave.vectors.resize(vectors);
+    std::string line;
+    for (std::size_t number = 1; std::getline(file, line); ++number) {
+        if (blank(line))
+            continue;
+        std::string where = path + " line " + std::to_string(number);
+        std::vector<double> row = parse_row(line, where);
+        require(row.size() == vectors + 1, where + ": " + std::to_string(row.size())
+                                               + " columns for " + std::to_string(vectors)
+                                               + " vectors and time");
+        require(wave.time.empty() || row[0] >= wave.time.back(), where + ": time goes back");
+
+        // event-driven parts repeat a time point; the later value stands
+        if (!wave.time.empty() && row[0] == wave.time.back()) {
+            for (std::size_t column = 0; column < vectors; ++column)
+                wave.vectors[column].back() = row[column + 1];
+            continue;
+        }
+        wave.time.push_back(row[0]);
+        for (std::size_t column = 0; column < vectors; ++column)
+            wave.vectors[column].push_back(row[column + 1]);
+    }
+    require(!file.bad(), path + ": read failed");
+    require(wave.time.size() >= 2, path + ": " + std::to_string(wave.time.size())
+                                       + " time points, fewer than 2");
+    return wave;
+}
+
+// =============================================================================
+// Windows
+// =============================================================================
+
+double value_at(const std::vector<double>& time, const std::vector<double>& value, double at)
+{
+    check_trace(time, value);
+    require_finite(at, "time");
+    require(time.front() <= at && at <= time.back(),
+            "time " + format(at) + " s is not inside the run");
+    return interpolate(time, value, at);
+}
+
+double mean_over(const std::vector<double>& time, const std::vector<double>& value,
+                 double start, double stop)
+{
+    Trace  piece = window(time, value, start, stop);
+    double area  = 0.0;
+    for (std::size_t index = 1; index < piece.time.size(); ++index)
+        area += 0.5 * (piece.value[index] + piece.value[index - 1])
+              * (piece.time[index] - piece.time[index - 1]);
+    return area / (stop - start);
+}
+
+double average_power(const std::vector<double>& time, const std::vector<double>& voltage,
+                     const std::vector<double>& current, double start, double stop)
+{
+    require_same_length(voltage, current, "voltage and current");
+    std::vector<double> power(voltage.size());
+    for (std::size_t index = 0; index < power.size(); ++index)
+        power[index] = voltage[index] * current[index];
+    return mean_over(time, power, start, stop);
+}
+
+Range value_range(const std::vector<double>& time, const std::vector<double>& value,
+                  double start, double stop)
+{
+    Trace piece  = window(time, value, start, stop);
+    auto [lowest, highest] = std::minmax_element(piece.value.begin(), piece.value.end());
+    return {*lowest, *highest};
+}
+
+// =============================================================================
+// Comparison
+// =============================================================================
+
+double agreement_pct(const std::vector<double>& time_a, const std::vector<double>& a,
+                     const std::vector<double>& time_b, const std::vector<double>& b,
+                     double step, double start, double stop)
+{
+    check_trace(time_a, a);
+    check_trace(time_b, b);
+    require(std::isfinite(step) && step != 0.0, "step size is zero or not finite");
+    require_finite(start, "window start");
+    require_finite(stop, "window stop");
+    require(start < stop && time_b.front() <= start && stop <= time_b.back(),
+            "window " + format(start) + " to " + format(stop) + " s is not inside run b");
+
+    double worst  = -1.0;
+    for (std::size_t index = 0; index < time_a.size(); ++index) {
+        if (time_a[index] < start || time_a[index] > stop)
+            continue;
+        double difference = std::abs(a[index] - interpolate(time_b, b, time_a[index]));
+        worst             = std::max(worst, difference);
+    }
+    require(worst >= 0.0, "run a has no point in the window");
+    return worst / std::abs(step) * 100.0;
+}
+
+}  // namespace pll::measure

@@ -1,0 +1,74 @@
+// -----------------------------------------------------------------------------
+// measure_capi_test.cpp    C interface codes, messages and buffers
+// -----------------------------------------------------------------------------
+#include "../measure/capi.hpp"
+
+#include <gtest/gtest.h>
+
+#include <string>
+#include <vector>
+
+TEST(CInterface, ResultAndEmptyMessageOnSuccess)
+{
+    std::vector<double> time = {0, 1, 2, 3}, value = {0, 0, 1.8, 1.8}, edges(4);
+    size_t              count = 99;
+    char                message[64] = "stale";
+    ASSERT_EQ(measure_crossings(time.data(), 4, value.data(), 4, 0.9, 1, edges.data(), &count,
+                                message, sizeof message),
+              MEASURE_OK);
+    EXPECT_EQ(count, 1u);
+    EXPECT_DOUBLE_EQ(edges[0], 1.5);
+    EXPECT_STREQ(message, "");
+}
+
+TEST(CInterface, FailureCodeAndReason)
+{
+    std::vector<double> time = {0, 1, 2}, value = {0, 1, 2};
+    double              result = 0.0;
+    char                message[256];
+    EXPECT_EQ(measure_mean_over(time.data(), 3, value.data(), 3, 1.0, 5.0, &result, message,
+                                sizeof message),
+              MEASURE_FAILED);
+    EXPECT_NE(std::string(message).find("not inside the run"), std::string::npos) << message;
+}
+
+TEST(CInterface, LengthsAreCheckedOneByOne)
+{
+    std::vector<double> time = {0, 1, 2}, value = {0, 1};
+    double              result = 0.0;
+    char                message[256];
+    EXPECT_EQ(measure_mean_over(time.data(), 3, value.data(), 2, 0.0, 1.0, &result, message,
+                                sizeof message),
+              MEASURE_FAILED);
+    EXPECT_EQ(measure_mean_over(time.data(), 3, nullptr, 3, 0.0, 1.0, &result, message,
+                                sizeof message),
+              MEASURE_FAILED);
+}
+
+TEST(CInterface, ShortMessageBufferIsCut)
+{
+    char   message[8];
+    double result = 0.0;
+    EXPECT_EQ(measure_spur_dbc(0.0, 1e8, 1.25e8, &result, message, sizeof message),
+              MEASURE_FAILED);
+    EXPECT_EQ(std::string(message).size(), 7u);
+}
+
+TEST(CInterface, FileInTwoCalls)
+{
+    const char* path = "tests/cases/wrdata_repeated.txt";
+    size_t      rows = 0;
+    char        message[256];
+    ASSERT_EQ(measure_wrdata_rows(path, 2, &rows, message, sizeof message), MEASURE_OK)
+        << message;
+    ASSERT_EQ(rows, 3u);
+    std::vector<double> table(rows * 3);
+    ASSERT_EQ(measure_wrdata_fill(path, 2, table.data(), rows, message, sizeof message),
+              MEASURE_OK);
+    EXPECT_EQ(table, (std::vector<double>{0.0, 1.0, 2.0, 1e-12, 5.0, 6.0, 2e-12, 7.0, 8.0}));
+    EXPECT_EQ(measure_wrdata_fill(path, 2, table.data(), 2, message, sizeof message),
+              MEASURE_FAILED);
+    EXPECT_EQ(measure_wrdata_rows("tests/cases/wrdata_garbled.txt", 2, &rows, message,
+                                  sizeof message),
+              MEASURE_FAILED);
+}

@@ -1,0 +1,256 @@
+// -----------------------------------------------------------------------------
+// measure_timing_test.cpp    edge pairs, settling, counts and quadrature
+// -----------------------------------------------------------------------------
+#include "../measure/timing.hpp"
+
+#include "../measure/checks.hpp"
+#include "signals.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+
+using namespace pll::measure;
+using namespace pll::test;
+
+namespace {
+
+const double reference = 8e-9;
+
+std::vector<double> shifted(std::vector<double> edges, double by)
+{
+    for (double& edge : edges)
+        edge += by;
+    return edges;
+}
+
+struct Decay {
+    std::vector<double> times;
+    std::vector<double> spacing;
+};
+
+Decay decaying(double tau, int count = 200, double amplitude = 1e-9)
+{
+    Decay decay{edges(0.0, reference, count), {}};
+    for (double at : decay.times)
+        decay.spacing.push_back(amplitude * std::exp(-at / tau));
+    return decay;
+}
+
+}  // namespace
+
+// =============================================================================
+// Edge spacing
+// =============================================================================
+
+TEST(EdgeSpacing, SignFollowsTheLateEdge)
+{
+    std::vector<double> ref = edges(0.0, reference, 10);
+    EdgeSpacing late  = edge_spacing(ref, shifted(ref, 20e-12), reference);
+    EdgeSpacing early = edge_spacing(shifted(ref, 20e-12), ref, reference);
+    ASSERT_EQ(late.spacing.size(), 10u);
+    ASSERT_EQ(early.spacing.size(), 10u);
+    EXPECT_NEAR(late.spacing[4], 20e-12, 1e-18);
+    EXPECT_NEAR(early.spacing[4], -20e-12, 1e-18);
+}
+
+TEST(EdgeSpacing, DoubledFeedbackPeriodIsNotHalved)
+{
+    EdgeSpacing pairs = edge_spacing(edges(0.0, reference, 20), edges(1e-9, 2 * reference, 10),
+                                     reference);
+    ASSERT_EQ(pairs.times.size(), 10u);
+    EXPECT_DOUBLE_EQ(pairs.times[3], 6 * reference);
+    EXPECT_NEAR(pairs.spacing[3], 1e-9, 1e-18);
+}
+
+TEST(EdgeSpacing, GarbledInputFails)
+{
+    EXPECT_THROW(edge_spacing({}, {1.0}, reference), MeasureError);
+    EXPECT_THROW(edge_spacing({0.0, not_a_number}, {1.0}, reference), MeasureError);
+    EXPECT_THROW(edge_spacing({0.0, 1.0}, {2.0, 1.0}, reference), MeasureError);
+    EXPECT_THROW(edge_spacing({0.0}, {1.0}, 0.0), MeasureError);
+}
+
+// =============================================================================
+// Settling and hold
+// =============================================================================
+
+TEST(Settling, ExponentialSettlesWhenItEntersTheBand)
+{
+    Decay  decay    = decaying(100e-9);
+    double expected = 100e-9 * std::log(1e-9 / 5e-12);
+    EXPECT_NEAR(settle_time(decay.times, decay.spacing, 0.0, 5e-12, 64), expected, reference);
+}
+
+TEST(Settling, CountsFromTheStart)
+{
+    Decay  decay    = decaying(100e-9);
+    double expected = 100e-9 * std::log(1e-9 / 5e-12) - 80e-9;
+    EXPECT_NEAR(settle_time(decay.times, decay.spacing, 80e-9, 5e-12, 64), expected, reference);
+}
+
+TEST(Settling, TwiceTheTimeConstantGivesTwiceTheTime)
+{
+    Decay  fast  = decaying(50e-9, 400);
+    Decay  slow  = decaying(100e-9, 400);
+    double ratio = settle_time(slow.times, slow.spacing, 0.0, 5e-12, 64)
+                 / settle_time(fast.times, fast.spacing, 0.0, 5e-12, 64);
+    EXPECT_NEAR(ratio, 2.0, 0.1);
+}
+
+TEST(Settling, LateExcursionsOfEitherSignMoveTheTime)
+{
+    for (double kick : {20e-12, -20e-12}) {
+        Decay decay = decaying(50e-9);
+        decay.spacing[100] += kick;
+        EXPECT_DOUBLE_EQ(settle_time(decay.times, decay.spacing, 0.0, 5e-12, 64),
+                         decay.times[101]);
+    }
+}
+
+TEST(Settling, StillMovingOrShortFails)
+{
+    Decay decay = decaying(50e-9, 100);
+    decay.spacing.back() += 1e-9;
+    EXPECT_THROW(settle_time(decay.times, decay.spacing, 0.0, 5e-12, 64), MeasureError);
+    EXPECT_THROW(settle_time(edges(0, 1, 10), std::vector<double>(10), 0.0, 1.0, 64),
+                 MeasureError);
+    EXPECT_THROW(settle_time(edges(0, 1, 100), std::vector<double>(99), 0.0, 1.0, 64),
+                 MeasureError);
+    EXPECT_THROW(settle_time(edges(0, 1, 100), std::vector<double>(100), 200.0, 1.0, 64),
+                 MeasureError);
+}
+
+TEST(Hold, PeakToPeakInBothOrders)
+{
+    std::vector<double> rising(60, 0.0), falling(60, 0.0);
+    for (int index = 0; index < 64; ++index) {
+        rising.push_back(-3e-12 + 7e-12 * index / 63);
+        falling.push_back(4e-12 - 7e-12 * index / 63);
+    }
+    EXPECT_NEAR(hold_peak_to_peak(rising, 64), 7e-12, 1e-20);
+    EXPECT_NEAR(hold_peak_to_peak(falling, 64), 7e-12, 1e-20);
+    EXPECT_NEAR(hold_peak_to_peak(rising, 32), 3.5e-12 * 62 / 63, 1e-20);
+}
+
+TEST(Hold, TooFewEdgesFail)
+{
+    EXPECT_THROW(hold_peak_to_peak(std::vector<double>(10), 64), MeasureError);
+    EXPECT_THROW(hold_peak_to_peak({0.0, not_a_number}, 2), MeasureError);
+}
+
+// =============================================================================
+// Cycle counts
+// =============================================================================
+
+namespace {
+const std::vector<double> oscillator = edges(1e-12, 250e-12, 400);
+
+std::vector<double> feedback_at(std::initializer_list<int> indices)
+{
+    std::vector<double> feedback;
+    for (int index : indices)
+        feedback.push_back(oscillator[index] - 0.5e-12);
+    return feedback;
+}
+}  // namespace
+
+TEST(CountErrors, ExactDivisionHasNoError)
+{
+    CycleCount check = count_errors(feedback_at({0, 32, 64, 96, 128}), oscillator, 32);
+    EXPECT_EQ(check.errors, 0);
+    EXPECT_EQ(check.counts, (std::vector<long>{32, 32, 32, 32}));
+}
+
+TEST(CountErrors, MissingAndExtraCyclesAreBothCaught)
+{
+    CycleCount check = count_errors(feedback_at({0, 32, 63, 95, 128, 160}), oscillator, 32);
+    EXPECT_EQ(check.errors, 2);
+    EXPECT_EQ(check.counts, (std::vector<long>{32, 31, 32, 33, 32}));
+}
+
+TEST(CountErrors, DivideBySixteenIsCaught)
+{
+    EXPECT_EQ(count_errors(feedback_at({0, 16, 32, 48}), oscillator, 32).errors, 3);
+    EXPECT_EQ(count_errors(feedback_at({0, 64, 128}), oscillator, 32).errors, 2);
+}
+
+TEST(CountErrors, OscillatorShortOfTheWindowFails)
+{
+    EXPECT_THROW(count_errors({0.0, 16e-9}, edges(1e-12, 250e-12, 40), 32), MeasureError);
+    EXPECT_THROW(count_errors({0.0}, oscillator, 32), MeasureError);
+    EXPECT_THROW(count_errors(feedback_at({0, 32}), oscillator, 0), MeasureError);
+}
+
+// =============================================================================
+// Quadrature and edge shift
+// =============================================================================
+
+namespace {
+const double half_ghz = 500e-12;
+
+std::vector<double> phase(double quarter, double skew, int count = 20)
+{
+    return edges(quarter * half_ghz / 4 + skew, half_ghz, count);
+}
+}  // namespace
+
+TEST(Quadrature, SkewOfOnePhaseInEitherDirection)
+{
+    double degrees = 5e-12 / half_ghz * 360.0;
+    EXPECT_NEAR(quadrature_error_deg(phase(0, 0), phase(1, 5e-12), phase(2, 0), phase(3, 0),
+                                     half_ghz),
+                degrees, 1e-9);
+    EXPECT_NEAR(quadrature_error_deg(phase(0, 0), phase(1, 0), phase(2, 0), phase(3, -10e-12),
+                                     half_ghz),
+                2 * degrees, 1e-9);
+}
+
+TEST(Quadrature, SwappedPhasesAreHalfACycleOut)
+{
+    EXPECT_NEAR(quadrature_error_deg(phase(0, 0), phase(3, 0), phase(2, 0), phase(1, 0),
+                                     half_ghz),
+                180.0, 1e-9);
+    EXPECT_NEAR(quadrature_error_deg(phase(0, 0), phase(1, 0), phase(2, 0), phase(3, 0),
+                                     half_ghz),
+                0.0, 1e-9);
+}
+
+TEST(Quadrature, LateStartingPhaseCountsFromItsFirstEdge)
+{
+    std::vector<double> late = phase(1, 0);
+    late.erase(late.begin(), late.begin() + 5);
+    EXPECT_NEAR(quadrature_error_deg(phase(0, 0), late, phase(2, 0), phase(3, 0), half_ghz), 0.0,
+                1e-9);
+}
+
+TEST(Quadrature, MissingPhaseOrPeriodFails)
+{
+    EXPECT_THROW(quadrature_error_deg(phase(0, 0), {}, phase(2, 0), phase(3, 0), half_ghz),
+                 MeasureError);
+    EXPECT_THROW(quadrature_error_deg(phase(0, 0, 1), phase(1, 0), phase(2, 0), phase(3, 0),
+                                      half_ghz),
+                 MeasureError);
+    EXPECT_THROW(quadrature_error_deg(phase(0, 0), phase(1, 0), phase(2, 0), phase(3, 0), 0.0),
+                 MeasureError);
+}
+
+TEST(EdgeShift, MeanOfEdgesAfterTheKick)
+{
+    std::vector<double> before = edges(0.0, half_ghz, 20);
+    std::vector<double> after  = before;
+    for (int index = 10; index < 20; ++index)
+        after[index] += 2e-15;
+    double kick = 10 * half_ghz - 1e-12;
+    EXPECT_NEAR(edge_shift(before, after, kick), 2e-15, 1e-21);
+    EXPECT_NEAR(edge_shift(after, before, kick), -2e-15, 1e-21);
+    EXPECT_NEAR(edge_shift(before, after, -1e-12), 1e-15, 1e-21);
+}
+
+TEST(EdgeShift, UnpairedOrLateFails)
+{
+    std::vector<double> before = edges(0.0, half_ghz, 20);
+    EXPECT_THROW(edge_shift(before, before, 20 * half_ghz), MeasureError);
+    EXPECT_THROW(edge_shift(before, {before[0]}, 5 * half_ghz), MeasureError);
+    EXPECT_THROW(edge_shift(before, {}, 0.0), MeasureError);
+}
