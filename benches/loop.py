@@ -16,7 +16,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import loopmeasure as lm  # noqa: E402
+import measure as lm  # noqa: E402
 
 ROOT = os.getcwd()
 

@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
-import loopmeasure as lm  # noqa: E402
+import measure as lm  # noqa: E402
 
 REF_PERIOD = 8e-9
 
