@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 """Waveform measurements of build/lib/libpllmeasure.so for the bench scripts.
 
-The library does every check and every sum; this module only converts the
+Every check and every sum is done in the library. This module converts the
 arguments and raises MeasureError with the library's message.
 """
 

@@ -6,9 +6,10 @@
 #include <stddef.h>
 #include <stdint.h>
 
-// Every call returns MEASURE_OK or an error code and writes the reason, cut to
-// the buffer, into message. Output arrays are sized by the caller to the input
-// length named beside them, which bounds every result.
+// Every call returns MEASURE_OK or an error code and writes the reason into
+// message, cut to fit. The caller sizes each output array to the length of the
+// input that bounds it (edges as time, times and spacing as reference, counts
+// as feedback, per_pair as top).
 #define MEASURE_OK       0
 #define MEASURE_FAILED   1
 #define MEASURE_INTERNAL 2
@@ -17,14 +18,13 @@
 extern "C" {
 #endif
 
-// Files: the row count after merging repeated time points, then the rows, each
-// time and the vectors in file order
+// Row count after merging repeated time points, then rows of time and vectors
 int measure_wrdata_rows(const char* path, size_t vectors, size_t* rows, char* message,
                         size_t message_size);
 int measure_wrdata_fill(const char* path, size_t vectors, double* table, size_t rows,
                         char* message, size_t message_size);
 
-// Edges: edges sized time_length
+// Edges
 int measure_crossings(const double* time, size_t time_length, const double* value,
                       size_t value_length, double level, int rising, double* edges,
                       size_t* count, char* message, size_t message_size);
@@ -35,7 +35,7 @@ int measure_duty_cycle(const double* time, size_t time_length, const double* val
                        size_t value_length, double level, int64_t cycles, double* result,
                        char* message, size_t message_size);
 
-// Timing: times and spacing sized reference_length, counts sized feedback_length
+// Timing
 int measure_edge_spacing(const double* reference, size_t reference_length,
                          const double* feedback, size_t feedback_length, double period,
                          double* times, double* spacing, size_t* count, char* message,
@@ -80,7 +80,7 @@ int measure_tone_amplitude(const double* time, size_t time_length, const double*
 int measure_spur_dbc(double ripple_amplitude_v, double kvco_hz_per_v, double offset_hz,
                      double* result, char* message, size_t message_size);
 
-// Tables: per_pair sized top_length
+// Tables
 int measure_contiguous_window(const double* frequencies, size_t frequencies_length,
                               const int32_t* passed, size_t passed_length, double centre,
                               double* floor, double* ceiling, char* message,

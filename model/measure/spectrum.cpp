@@ -26,9 +26,9 @@ double tone_amplitude(const std::vector<double>& time, const std::vector<double>
     double length = periods / frequency;
     Trace  piece  = window(time, value, start, start + length);
 
-    // Each straight segment is integrated against exp(-jwt) in closed form, so the
-    // answer holds for coarse steps. The sum of v*exp/(-jw) over the segments
-    // telescopes to its two end terms; the slopes give the rest.
+    // Each straight segment is integrated against exp(-jwt) in closed form, so
+    // coarse steps cost no accuracy. The end terms of neighbouring segments
+    // cancel and leave those of the window, so only the slope terms are summed.
     using Complex = std::complex<double>;
     const double  omega = 2.0 * pi * frequency;
     const Complex unit(0.0, 1.0);

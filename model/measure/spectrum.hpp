@@ -11,7 +11,7 @@ namespace pll::measure {
 double tone_amplitude(const std::vector<double>& time, const std::vector<double>& value,
                       double frequency, double start, double stop);
 
-// Narrow-band FM sideband of a control-voltage ripple, in dBc
+// Narrow-band FM sideband of a control-voltage ripple in dBc, for either sign of Kvco
 double spur_dbc(double ripple_amplitude_v, double kvco_hz_per_v, double offset_hz);
 
 }  // namespace pll::measure

@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// tables.cpp    sweep tables: windows, band overlap, slope and linearity
+// tables.cpp    sweep windows, band overlap, slope and linearity
 // -----------------------------------------------------------------------------
 #include "tables.hpp"
 

@@ -1,5 +1,5 @@
 // -----------------------------------------------------------------------------
-// tables.hpp    sweep tables: windows, band overlap, slope and linearity
+// tables.hpp    sweep windows, band overlap, slope and linearity
 // -----------------------------------------------------------------------------
 #pragma once
 
@@ -24,7 +24,7 @@ Window contiguous_window(const std::vector<double>& frequencies, const std::vect
 // Overlap of each band with the next, top[k] - bottom[k+1], in % of top[k+1] - top[k]
 BandOverlap band_overlap_pct(const std::vector<double>& top, const std::vector<double>& bottom);
 
-// Slope of the piecewise-linear table; at a grid point, the mean of its two segments
+// Slope of the piecewise-linear table, the mean of both segments at a grid point
 double tangent(const std::vector<double>& grid, const std::vector<double>& values, double at);
 
 // Worst |tangent / secant - 1| in % over the segments that meet [low, high]

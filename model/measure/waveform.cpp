@@ -65,7 +65,7 @@ Waveform read_wrdata(const std::string& path, std::size_t vectors)
                                                + " vectors and time");
         require(wave.time.empty() || row[0] >= wave.time.back(), where + ": time goes back");
 
-        // event-driven parts repeat a time point; the later value stands
+        // an event-driven part repeats a time point, and its later value stands
         if (!wave.time.empty() && row[0] == wave.time.back()) {
             for (std::size_t column = 0; column < vectors; ++column)
                 wave.vectors[column].back() = row[column + 1];

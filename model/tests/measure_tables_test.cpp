@@ -17,7 +17,7 @@ using namespace pll::test;
 
 namespace {
 
-// 3.0 to 5.0 GHz in 0.1 GHz steps; passes at 3.0 and 3.1, then 3.4 to 4.6
+// 3.0 to 5.0 GHz in 0.1 GHz steps, passing at 3.0, 3.1 and from 3.4 to 4.6
 const std::vector<double> sweep = grid(3.0e9, 5.0e9, 21);
 
 std::vector<bool> results()
@@ -55,7 +55,7 @@ TEST(ContiguousWindow, FailingCentreFails)
 
 TEST(BandOverlap, LeastOfThePairsInBothOrders)
 {
-    // steps of 0.1 GHz; overlaps of 50, 20 and 50 %
+    // steps of 0.1 GHz, overlaps of 50, 20 and 50 %
     std::vector<double> top    = {3.5e9, 3.6e9, 3.7e9, 3.8e9};
     std::vector<double> bottom = {3.35e9, 3.45e9, 3.58e9, 3.65e9};
     BandOverlap         forward = band_overlap_pct(top, bottom);

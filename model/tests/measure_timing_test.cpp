@@ -133,6 +133,15 @@ TEST(Hold, PeakToPeakInBothOrders)
     EXPECT_NEAR(hold_peak_to_peak(rising, 32), 3.5e-12 * 62 / 63, 1e-20);
 }
 
+TEST(Hold, PeakInsideTheWindow)
+{
+    std::vector<double> spacing(100, 1e-12);
+    spacing[80] = 3e-12;
+    spacing[90] = -2e-12;
+    spacing[20] = 9e-12;
+    EXPECT_NEAR(hold_peak_to_peak(spacing, 64), 5e-12, 1e-20);
+}
+
 TEST(Hold, TooFewEdgesFail)
 {
     EXPECT_THROW(hold_peak_to_peak(std::vector<double>(10), 64), MeasureError);
@@ -204,6 +213,15 @@ TEST(Quadrature, SkewOfOnePhaseInEitherDirection)
     EXPECT_NEAR(quadrature_error_deg(phase(0, 0), phase(1, 0), phase(2, 0), phase(3, -10e-12),
                                      half_ghz),
                 2 * degrees, 1e-9);
+}
+
+TEST(Quadrature, ShortGapsAndOneLongGap)
+{
+    // three gaps 2 ps long and the closing gap 6 ps short
+    double degrees = 6e-12 / half_ghz * 360.0;
+    EXPECT_NEAR(quadrature_error_deg(phase(0, 0), phase(1, 2e-12), phase(2, 4e-12),
+                                     phase(3, 6e-12), half_ghz),
+                degrees, 1e-9);
 }
 
 TEST(Quadrature, SwappedPhasesAreHalfACycleOut)

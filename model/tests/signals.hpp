@@ -39,7 +39,7 @@ inline std::vector<double> edges(double delay, double period, int count)
     return values;
 }
 
-// Pulse train from 0 to 1 with straight edges, high for a share of each period
+// Pulse train from 0 to 1 with straight edges, high for a time each period
 struct Pulses {
     std::vector<double> time;
     std::vector<double> value;
