@@ -77,7 +77,7 @@ loop:
 # Checks
 # ==============================================================================
 
-unit: $(MODEL_TESTS)
+unit: build
 	$(MODEL_TESTS)
 
 signoff: all

@@ -10,7 +10,6 @@
 #include <charconv>
 #include <cmath>
 #include <fstream>
-#include <sstream>
 
 namespace pll::measure {
 
@@ -20,29 +19,29 @@ namespace pll::measure {
 
 namespace {
 
-std::vector<double> parse_row(const std::string& line, const std::string& where)
+bool separator(char character)
 {
-    std::vector<double> row;
-    const char*         cursor = line.data();
-    const char*         end    = line.data() + line.size();
+    return character == ' ' || character == '\t' || character == '\r';
+}
+
+// Values of one line; false at a token that is not a finite number
+bool parse_row(const std::string& line, std::vector<double>& row)
+{
+    row.clear();
+    const char* cursor = line.data();
+    const char* end    = line.data() + line.size();
     while (true) {
-        while (cursor < end && (*cursor == ' ' || *cursor == '\t' || *cursor == '\r'))
+        while (cursor < end && separator(*cursor))
             ++cursor;
         if (cursor == end)
-            return row;
+            return true;
         double number = 0.0;
         auto [next, status] = std::from_chars(cursor, end, number);
-        bool separated = next == end || *next == ' ' || *next == '\t' || *next == '\r';
-        require(status == std::errc() && separated, where + ": not a number");
-        require_finite(number, where + ": value " + std::to_string(row.size() + 1));
+        if (status != std::errc() || (next != end && !separator(*next)) || !std::isfinite(number))
+            return false;
         row.push_back(number);
         cursor = next;
     }
-}
-
-bool blank(const std::string& line)
-{
-    return line.find_first_not_of(" \t\r") == std::string::npos;
 }
 
 }  // namespace
@@ -52,18 +51,19 @@ Waveform read_wrdata(const std::string& path, std::size_t vectors)
     std::ifstream file(path);
     require(file.is_open(), path + ": cannot be opened");
 
-    Waveform wave;
+    Waveform            wave;
+    std::vector<double> row;
+    std::string         line;
     wave.vectors.resize(vectors);
-    std::string line;
     for (std::size_t number = 1; std::getline(file, line); ++number) {
-        if (blank(line))
+        auto where = [&] { return path + " line " + std::to_string(number) + ": "; };
+        require(parse_row(line, row), where() + "not a finite number");
+        if (row.empty())
             continue;
-        std::string where = path + " line " + std::to_string(number);
-        std::vector<double> row = parse_row(line, where);
-        require(row.size() == vectors + 1, where + ": " + std::to_string(row.size())
+        require(row.size() == vectors + 1, where() + std::to_string(row.size())
                                                + " columns for " + std::to_string(vectors)
                                                + " vectors and time");
-        require(wave.time.empty() || row[0] >= wave.time.back(), where + ": time goes back");
+        require(wave.time.empty() || row[0] >= wave.time.back(), where() + "time goes back");
 
         // an event-driven part repeats a time point, and its later value stands
         if (!wave.time.empty() && row[0] == wave.time.back()) {
