@@ -70,7 +70,7 @@ bench: headers
 	    status=$$?; grep -E '^[a-z_0-9]+ += ' run.log; exit $$status
 
 # Closed loop at the typical corner, figures printed
-loop:
+loop: build
 	signoff sim $(CONFIG) loop --corner tt
 
 # ==============================================================================

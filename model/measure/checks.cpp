@@ -29,7 +29,7 @@ void require_finite(const std::vector<double>& values, const std::string& name)
 void require_length(const std::vector<double>& values, std::size_t least,
                     const std::string& name)
 {
-    require(values.size() >= least, name + " holds " + std::to_string(values.size())
+    require(values.size() >= least, name + ": " + std::to_string(values.size())
                                          + " values, fewer than " + std::to_string(least));
 }
 

@@ -77,7 +77,7 @@ Waveform read_wrdata(const std::string& path, std::size_t vectors)
     }
     require(!file.bad(), path + ": read failed");
     require(wave.time.size() >= 2, path + ": " + std::to_string(wave.time.size())
-                                       + " time points, fewer than 2");
+                                       + " distinct times, 2 needed");
     return wave;
 }
 
