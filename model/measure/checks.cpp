@@ -22,8 +22,8 @@ void require_finite(double value, const std::string& name)
 void require_finite(const std::vector<double>& values, const std::string& name)
 {
     for (std::size_t index = 0; index < values.size(); ++index)
-        require(std::isfinite(values[index]),
-                name + "[" + std::to_string(index) + "] is not finite");
+        if (!std::isfinite(values[index]))
+            throw MeasureError(name + "[" + std::to_string(index) + "] is not finite");
 }
 
 void require_length(const std::vector<double>& values, std::size_t least,
@@ -44,15 +44,15 @@ void require_same_length(const std::vector<double>& first, const std::vector<dou
 void require_ordered(const std::vector<double>& times, const std::string& name)
 {
     for (std::size_t index = 1; index < times.size(); ++index)
-        require(times[index] >= times[index - 1],
-                name + " goes back at index " + std::to_string(index));
+        if (times[index] < times[index - 1])
+            throw MeasureError(name + " goes back at index " + std::to_string(index));
 }
 
 void require_increasing(const std::vector<double>& grid, const std::string& name)
 {
     for (std::size_t index = 1; index < grid.size(); ++index)
-        require(grid[index] > grid[index - 1],
-                name + " does not rise at index " + std::to_string(index));
+        if (!(grid[index] > grid[index - 1]))
+            throw MeasureError(name + " does not rise at index " + std::to_string(index));
 }
 
 std::string format(double value)

@@ -64,8 +64,9 @@ double duty_cycle(const std::vector<double>& time, const std::vector<double>& va
     double high = 0.0;
     for (std::size_t cycle = 0; cycle + 1 < rising.size(); ++cycle) {
         auto fall = std::upper_bound(falling.begin(), falling.end(), rising[cycle]);
-        require(fall != falling.end() && *fall < rising[cycle + 1],
-                "no falling edge in the cycle from " + format(rising[cycle]) + " s");
+        if (fall == falling.end() || *fall >= rising[cycle + 1])
+            throw MeasureError("no falling edge in the cycle from " + format(rising[cycle])
+                               + " s");
         high += *fall - rising[cycle];
     }
     return high / (rising.back() - rising.front());

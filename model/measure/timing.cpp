@@ -92,8 +92,8 @@ double edge_shift(const std::vector<double>& reference, const std::vector<double
         if (edge <= after)
             continue;
         double shift = nearest(shifted, edge) - edge;
-        require(std::abs(shift) < period / 2,
-                "no shifted edge within half a period of " + format(edge) + " s");
+        if (std::abs(shift) >= period / 2)
+            throw MeasureError("no shifted edge within half a period of " + format(edge) + " s");
         total += shift;
         ++pairs;
     }

@@ -57,13 +57,15 @@ Waveform read_wrdata(const std::string& path, std::size_t vectors)
     wave.vectors.resize(vectors);
     for (std::size_t number = 1; std::getline(file, line); ++number) {
         auto where = [&] { return path + " line " + std::to_string(number) + ": "; };
-        require(parse_row(line, row), where() + "not a finite number");
+        if (!parse_row(line, row))
+            throw MeasureError(where() + "not a finite number");
         if (row.empty())
             continue;
-        require(row.size() == vectors + 1, where() + std::to_string(row.size())
-                                               + " columns for " + std::to_string(vectors)
-                                               + " vectors and time");
-        require(wave.time.empty() || row[0] >= wave.time.back(), where() + "time goes back");
+        if (row.size() != vectors + 1)
+            throw MeasureError(where() + std::to_string(row.size()) + " columns for "
+                               + std::to_string(vectors) + " vectors and time");
+        if (!wave.time.empty() && row[0] < wave.time.back())
+            throw MeasureError(where() + "time goes back");
 
         // an event-driven part repeats a time point, and its later value stands
         if (!wave.time.empty() && row[0] == wave.time.back()) {
