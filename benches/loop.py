@@ -75,7 +75,7 @@ def spice_run(name, body, corner):
         handle.write(body)
         handle.write(".end\n")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\n")
+        handle.write("set num_threads=1\n")
     log = os.path.join(folder, f"{name}.log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as output:

@@ -54,8 +54,11 @@ XCbeta bgate VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * Start-up
 * ==============================================================================
 
-* 0.4 to 0.8 uA pull-up, off in power-down
-XMkickup kick PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.5 uA pull-up, off in power-down. Two l = 10 devices in series stand in
+* for one l = 20, whose bin fails the BSIM4 parameter check at ss.
+XMkickup1 kickmid PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* second half of the stack
+XMkickup2 kick PD kickmid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * sinks four times the pull-up once ngate is up
 XMkickdn kick ngate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Its source sits on ngate, so Vgs is near -0.7 V once the core runs.
