@@ -119,10 +119,17 @@ XMdv dvmid rgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=10 ad=11.6 as=1
 * ten cascode units
 XMdvc IB_DIV rcasc dvmid VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 
-* IB_VCO, ten units
-XMvco vcomid bgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
-* ten cascode units
-XMvcoc IB_VCO bcasc vcomid VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
+* IB_VCO is half beta-multiplier and half VDD/R current. The beta part falls
+* at cold and with res high, the VDD/R part with res high and hot, so the sum
+* keeps the tank swing within about 20 % of typical at every crossing.
+* six beta units, 32 uA
+XMvco vcomid bgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+* six cascode units
+XMvcoc IB_VCO bcasc vcomid VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+* six VDD/R units, 30 uA
+XMvcor vcormid rgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+* six cascode units
+XMvcorc IB_VCO rcasc vcormid VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 
 * IB_C2C0, four units
 XMc0 c0mid bgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74

@@ -7,13 +7,13 @@
 * ==============================================================================
 * Centre-tap current source
 * ==============================================================================
-* 50 uA input diode and 1:1 copy, long channel for matching
+* 62 uA input diode and 1:1 copy, long channel for matching
 XNin    IB      IB      VSS     VSS     sky130_fd_pr__nfet_01v8     w=5   l=1    nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
 XNcopy  pgate   IB      VSS     VSS     sky130_fd_pr__nfet_01v8     w=5   l=1    nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * unit finger of the 50:1 mirror
 XPdiode pgate   pgate   VDD     VDD     sky130_fd_pr__pfet_01v8     w=5   l=0.5  nf=1  ad=1.45 as=1.45 pd=10.58 ps=10.58
-* 2.45 mA into the centre tap
+* 3.1 mA into the centre tap at tt, 2.4 mA at the coldest crossings
 XPtail  CT      pgate   VDD     VDD     sky130_fd_pr__pfet_01v8     w=250 l=0.5  nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1
 
 * 1 pF gate filter, corner near 20 MHz with the diode
