@@ -80,8 +80,8 @@ XRbhn   var_highn bias_high VSS sky130_fd_pr__res_high_po   w=0.35 l=15
 * ==============================================================================
 * Fixed tank capacitance
 * ==============================================================================
-* centres band 8 on 4.0 GHz
-XCfix   OUTP    OUTN    sky130_fd_pr__cap_mim_m3_1  w=15.51 l=15.51
+* one bank step below the former value, lifting the top of the bank at ss
+XCfix   OUTP    OUTN    sky130_fd_pr__cap_mim_m3_1  w=15.25 l=15.25
 
 * ==============================================================================
 * Switched bank
@@ -95,11 +95,11 @@ XI0n    gate0   BAND0   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15
 XI0p    gate0   BAND0   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB0n    level0  gate0   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
 XB0p    level0  gate0   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 33 fF a side
-XC0p    OUTP    plate0p sky130_fd_pr__cap_mim_m3_1  w=4.05 l=4.05
-XC0n    OUTN    plate0n sky130_fd_pr__cap_mim_m3_1  w=4.05 l=4.05
+* 35 fF a side
+XC0p    OUTP    plate0p sky130_fd_pr__cap_mim_m3_1  w=4.18 l=4.18
+XC0n    OUTN    plate0n sky130_fd_pr__cap_mim_m3_1  w=4.18 l=4.18
 * 740 ohm um of LVT channel, Q near 16 at 4 GHz with its capacitor
-XS0     plate0p gate0   plate0n VSS     sky130_fd_pr__nfet_01v8_lvt w=5   l=0.15 nf=2  ad=0.725 as=1.45 pd=5.58 ps=11.16
+XS0     plate0p gate0   plate0n VSS     sky130_fd_pr__nfet_01v8_lvt w=5.34 l=0.15 nf=2 ad=0.774 as=1.549 pd=5.92 ps=11.84
 * 20 kOhm plate bias, far above the plate reactance
 XR0p    plate0p level0  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
 XR0n    plate0n level0  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
@@ -110,11 +110,11 @@ XI1n    gate1   BAND1   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15
 XI1p    gate1   BAND1   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB1n    level1  gate1   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
 XB1p    level1  gate1   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 65 fF a side
-XC1p    OUTP    plate1p sky130_fd_pr__cap_mim_m3_1  w=5.72 l=5.72
-XC1n    OUTN    plate1n sky130_fd_pr__cap_mim_m3_1  w=5.72 l=5.72
+* 70 fF a side
+XC1p    OUTP    plate1p sky130_fd_pr__cap_mim_m3_1  w=5.91 l=5.91
+XC1n    OUTN    plate1n sky130_fd_pr__cap_mim_m3_1  w=5.91 l=5.91
 * 740 ohm um of LVT channel, Q near 16 at 4 GHz with its capacitor
-XS1     plate1p gate1   plate1n VSS     sky130_fd_pr__nfet_01v8_lvt w=10  l=0.15 nf=4  ad=1.45 as=2.17 pd=11.16 ps=16.74
+XS1     plate1p gate1   plate1n VSS     sky130_fd_pr__nfet_01v8_lvt w=10.68 l=0.15 nf=4 ad=1.549 as=2.323 pd=11.84 ps=17.76
 * 20 kOhm plate bias, far above the plate reactance
 XR1p    plate1p level1  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
 XR1n    plate1n level1  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
@@ -125,11 +125,11 @@ XI2n    gate2   BAND2   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15
 XI2p    gate2   BAND2   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB2n    level2  gate2   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
 XB2p    level2  gate2   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 131 fF a side
-XC2p    OUTP    plate2p sky130_fd_pr__cap_mim_m3_1  w=8.1 l=8.1
-XC2n    OUTN    plate2n sky130_fd_pr__cap_mim_m3_1  w=8.1 l=8.1
+* 140 fF a side
+XC2p    OUTP    plate2p sky130_fd_pr__cap_mim_m3_1  w=8.37 l=8.37
+XC2n    OUTN    plate2n sky130_fd_pr__cap_mim_m3_1  w=8.37 l=8.37
 * 740 ohm um of LVT channel, Q near 16 at 4 GHz with its capacitor
-XS2     plate2p gate2   plate2n VSS     sky130_fd_pr__nfet_01v8_lvt w=20  l=0.15 nf=8  ad=2.9  as=3.62 pd=22.32 ps=27.9
+XS2     plate2p gate2   plate2n VSS     sky130_fd_pr__nfet_01v8_lvt w=21.36 l=0.15 nf=8 ad=3.097 as=3.871 pd=23.68 ps=29.6
 * 20 kOhm plate bias, far above the plate reactance
 XR2p    plate2p level2  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
 XR2n    plate2n level2  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
@@ -140,11 +140,11 @@ XI3n    gate3   BAND3   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15
 XI3p    gate3   BAND3   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB3n    level3  gate3   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
 XB3p    level3  gate3   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 269 fF a side
-XC3p    OUTP    plate3p sky130_fd_pr__cap_mim_m3_1  w=11.6 l=11.6
-XC3n    OUTN    plate3n sky130_fd_pr__cap_mim_m3_1  w=11.6 l=11.6
+* 287 fF a side
+XC3p    OUTP    plate3p sky130_fd_pr__cap_mim_m3_1  w=11.98 l=11.98
+XC3n    OUTN    plate3n sky130_fd_pr__cap_mim_m3_1  w=11.98 l=11.98
 * 740 ohm um of LVT channel, Q near 16 at 4 GHz with its capacitor
-XS3     plate3p gate3   plate3n VSS     sky130_fd_pr__nfet_01v8_lvt w=40  l=0.15 nf=16 ad=5.8  as=6.52 pd=44.64 ps=50.22
+XS3     plate3p gate3   plate3n VSS     sky130_fd_pr__nfet_01v8_lvt w=42.72 l=0.15 nf=16 ad=6.194 as=6.968 pd=47.36 ps=53.28
 * 20 kOhm plate bias, far above the plate reactance
 XR3p    plate3p level3  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
 XR3n    plate3n level3  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
