@@ -16,7 +16,7 @@ import measure  # noqa: E402
 BANDS = 16
 V_LOW_RATIO = 0.30
 V_HIGH_RATIO = 0.70
-LOCK_OFFSETS = (0.09, 0.2175, 0.345, 0.4725, 0.60)
+LOCK_OFFSETS = (0.09, 0.26, 0.43, 0.60)
 F_TARGET = 4.000e9
 BAND_MARGIN = 20e6
 BANK_LOW = 3.90e9
@@ -24,8 +24,10 @@ BANK_HIGH = 4.10e9
 
 TMAX = 1.0 / (50 * F_TARGET)
 CYCLES = 16
-SETTLE = 0.5e-9
-RUN = SETTLE + (CYCLES + 1.5) / 3.45e9
+SETTLE = 0.2e-9
+# run length from the probe's rate, about 1.1 % a band, less 4 % for V_H
+BAND_SLOPE = 0.011
+RATE_MARGIN = 0.96
 PROBE_RUN = 2.5e-9
 PROBE_CYCLES = 4
 PROBE_BAND = 8
@@ -78,7 +80,7 @@ def spice_run(name, body, corner):
 # Deck
 # ==============================================================================
 
-def oscillator_deck(points, vdd, prefix, stop, start):
+def oscillator_deck(points, vdd, prefix, start):
     """Oscillator with its divider, the converters on the phases, and VCTL
     fed through 1 Mohm into the idle pump and the unpowered filter.
 
@@ -134,7 +136,7 @@ def oscillator_deck(points, vdd, prefix, stop, start):
         "set num_threads=1",
         "set wr_singlescale",
     ]
-    for index, (band, vctl) in enumerate(points):
+    for index, (band, vctl, stop) in enumerate(points):
         for bit in range(4):
             body.append(f"alter vband{bit} dc={((band >> bit) & 1) * vdd:.4f}")
         body.append(f"alter vvctl dc={vctl:.5f}")
@@ -145,16 +147,21 @@ def oscillator_deck(points, vdd, prefix, stop, start):
     return "\n".join(body)
 
 
-def run_points(name, points, corner, stop, start, cycles=CYCLES):
-    cpu = spice_run(name, oscillator_deck(points, corner["vdd"], f"{name}_", stop, start),
-                    corner)
+def run_length(band, start):
+    rate = start[2] * (1 + BAND_SLOPE * (band - PROBE_BAND)) * RATE_MARGIN
+    return SETTLE + (CYCLES + 1.3) / rate
+
+
+def run_points(name, points, corner, start, cycles=CYCLES):
+    cpu = spice_run(name, oscillator_deck(points, corner["vdd"], f"{name}_", start), corner)
     results = []
     for index in range(len(points)):
         wave = measure.read_wrdata(os.path.join(corner["dir"], f"{name}_{index}.txt"),
                                    ["outp", "outn", "iosc"])
         time = wave["time"]
-        rate = measure.frequency(time, wave["outp"] - wave["outn"], 0.0, cycles)
-        window = (SETTLE, time[-1])
+        difference = wave["outp"] - wave["outn"]
+        rate = measure.frequency(time, difference, 0.0, cycles)
+        window = (measure.crossings(time, difference, 0.0)[-cycles - 1], time[-1])
         swing = None
         for side in ("outp", "outn"):
             low, high = measure.value_range(time, wave[side], *window)
@@ -186,8 +193,8 @@ def main():
     try:
         # running state of this corner
         start = (START_CM, START_SWING, F_TARGET)
-        probe, cpu_probe = run_points("vco_probe", [(PROBE_BAND, 0.5 * vdd)], corner,
-                                      PROBE_RUN, start, PROBE_CYCLES)
+        probe, cpu_probe = run_points("vco_probe", [(PROBE_BAND, 0.5 * vdd, PROBE_RUN)], corner,
+                                      start, PROBE_CYCLES)
         start = (probe[0]["cm"], probe[0]["swing"], probe[0]["f"])
         print(f"run vco_probe: band {PROBE_BAND} at VCTL = VDD/2, {PROBE_RUN * 1e9:.1f} ns "
               "from a zero crossing of the running tank (schematic)")
@@ -198,19 +205,19 @@ def main():
 
         # every band at both presets
         bands = [0, BANDS - 1] if quick else list(range(BANDS))
-        points = [(band, vctl) for band in bands for vctl in (v_low, v_high)]
-        bank, cpu_bank = run_points("vco_bank", points, corner, RUN, start)
+        points = [(band, vctl, run_length(band, start)) for band in bands
+                  for vctl in (v_low, v_high)]
+        bank, cpu_bank = run_points("vco_bank", points, corner, start)
         top = np.array([bank[2 * k]["f"] for k in range(len(bands))])
         bottom = np.array([bank[2 * k + 1]["f"] for k in range(len(bands))])
         swings = [point["swing"] for point in bank]
         print(f"run vco_bank: bands {bands[0]} to {bands[-1]} at V_L and V_H with the divider, "
               "converters, idle pump and filter as loads (schematic); each point starts "
-              f"from the running tank, {CYCLES} cycles after {SETTLE * 1e9:.0f} ns, trap, "
+              f"from the running tank, the last {CYCLES} cycles of at least {CYCLES + 1}, trap, "
               f"TMAX {TMAX * 1e12:.1f} ps")
         for k, band in enumerate(bands):
-            print(f"band = {band}  f_vl_ghz = {top[k] / 1e9:.4f}  f_vh_ghz = {bottom[k] / 1e9:.4f}"
-                  f"  swing_vl_v = {bank[2 * k]['swing']:.3f}"
-                  f"  swing_vh_v = {bank[2 * k + 1]['swing']:.3f}")
+            print(f"band {band:2d}: {top[k] / 1e9:.4f} GHz at V_L, {bottom[k] / 1e9:.4f} GHz at V_H,"
+                  f" swing {bank[2 * k]['swing']:.3f} V and {bank[2 * k + 1]['swing']:.3f} V a side")
         f_low, f_high = float(np.min(bottom)), float(np.max(top))
         print(f"f_low_ghz = {f_low / 1e9:.4f}")
         print(f"f_high_ghz = {f_high / 1e9:.4f}")
@@ -237,8 +244,8 @@ def main():
         passing = [band for band in bands if top[band] >= F_TARGET + BAND_MARGIN]
         band = passing[0] if passing else BANDS - 1
         inside = [v_low + offset for offset in LOCK_OFFSETS]
-        span, cpu_span = run_points("vco_span", [(band, vctl) for vctl in inside], corner, RUN,
-                                    start)
+        span, cpu_span = run_points("vco_span", [(band, vctl, run_length(band, start))
+                                                 for vctl in inside], corner, start)
         grid = [v_low] + inside + [v_high]
         rates = [top[band]] + [point["f"] for point in span] + [bottom[band]]
         secant = measure.tangent([v_low, v_high], [rates[0], rates[-1]], 0.5 * (v_low + v_high))
@@ -248,7 +255,7 @@ def main():
         print(f"run vco_span: band {band}, the lowest whose V_L frequency clears "
               f"{(F_TARGET + BAND_MARGIN) / 1e9:.3f} GHz, at {len(inside)} points from V_L + 0.09 V "
               "to V_L + 0.60 V with its presets from run vco_bank, loads and start as there")
-        print(f"band = {band}")
+        print(f"span_band = {band}")
         print(f"kvco_secant_mhz_v = {abs(secant) / 1e6:.1f}")
         print(f"kvco_tangent_min_mhz_v = {min(tangents):.1f}")
         print(f"kvco_tangent_max_mhz_v = {max(tangents):.1f}")
