@@ -45,34 +45,34 @@ XCbh    bias_high VSS   sky130_fd_pr__cap_mim_m3_1  w=15 l=15
 XCbm    bias_mid VSS    sky130_fd_pr__cap_mim_m3_1  w=15 l=15
 
 * low section, gates at VSS
-* coupling capacitor five times the varactor's maximum, 360 fF
-XCclp   OUTP    var_lowp sky130_fd_pr__cap_mim_m3_1 w=13.39 l=13.39
-XCcln   OUTN    var_lown sky130_fd_pr__cap_mim_m3_1 w=13.39 l=13.39
-* 25 um sets the weight of the bottom of the curve
-XVlowp  VCTL    var_lowp VCTL   VCTL    sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=7 ad=4.14 as=4.14 pd=30.89 ps=30.89
-XVlown  VCTL    var_lown VCTL   VCTL    sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=7 ad=4.14 as=4.14 pd=30.89 ps=30.89
+* coupling capacitor five times the varactor's maximum, 400 fF
+XCclp   OUTP    var_lowp sky130_fd_pr__cap_mim_m3_1 w=14.17 l=14.17
+XCcln   OUTN    var_lown sky130_fd_pr__cap_mim_m3_1 w=14.17 l=14.17
+* 28 um sets the weight of the bottom of the curve
+XVlowp  VCTL    var_lowp VCTL   VCTL    sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
+XVlown  VCTL    var_lown VCTL   VCTL    sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 * 14 kOhm, tank Q loss about 2 %, gate time constant 6 ns
 XRblp   var_lowp VSS    VSS     sky130_fd_pr__res_high_po   w=0.35 l=15
 XRbln   var_lown VSS    VSS     sky130_fd_pr__res_high_po   w=0.35 l=15
 
 * middle section, gates at VDD/6
-* coupling capacitor five times the varactor's maximum, 200 fF
-XCcmp   OUTP    var_midp sky130_fd_pr__cap_mim_m3_1 w=10.02 l=10.02
-XCcmn   OUTN    var_midn sky130_fd_pr__cap_mim_m3_1 w=10.02 l=10.02
-* 14 um fills the dip between the outer sections
-XVmidp  VCTL    var_midp VCTL   VCTL    sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=4 ad=2.03 as=3.05 pd=15.16 ps=22.74
-XVmidn  VCTL    var_midn VCTL   VCTL    sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=4 ad=2.03 as=3.05 pd=15.16 ps=22.74
+* coupling capacitor five times the varactor's maximum, 225 fF
+XCcmp   OUTP    var_midp sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+XCcmn   OUTN    var_midn sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+* 15.7 um fills the dip between the outer sections
+XVmidp  VCTL    var_midp VCTL   VCTL    sky130_fd_pr__pfet_01v8_lvt w=15.68 l=0.35 nf=4 ad=2.274 as=3.41 pd=16.84 ps=25.26
+XVmidn  VCTL    var_midn VCTL   VCTL    sky130_fd_pr__pfet_01v8_lvt w=15.68 l=0.35 nf=4 ad=2.274 as=3.41 pd=16.84 ps=25.26
 * 14 kOhm, tank Q loss about 1 %
 XRbmp   var_midp bias_mid VSS   sky130_fd_pr__res_high_po   w=0.35 l=15
 XRbmn   var_midn bias_mid VSS   sky130_fd_pr__res_high_po   w=0.35 l=15
 
 * high section, gates at 5/12 VDD
-* coupling capacitor five times the varactor's maximum, 445 fF
-XCchp   OUTP    var_highp sky130_fd_pr__cap_mim_m3_1 w=14.91 l=14.91
-XCchn   OUTN    var_highn sky130_fd_pr__cap_mim_m3_1 w=14.91 l=14.91
-* 31 um, its step sits near V_H, so half of it lies above the window
-XVhighp VCTL    var_highp VCTL  VCTL    sky130_fd_pr__pfet_01v8_lvt w=31 l=0.35 nf=8 ad=4.50 as=5.62 pd=33.32 ps=41.65
-XVhighn VCTL    var_highn VCTL  VCTL    sky130_fd_pr__pfet_01v8_lvt w=31 l=0.35 nf=8 ad=4.50 as=5.62 pd=33.32 ps=41.65
+* coupling capacitor five times the varactor's maximum, 500 fF
+XCchp   OUTP    var_highp sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
+XCchn   OUTN    var_highn sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
+* 34.7 um, its step sits near V_H, so half of it lies above the window
+XVhighp VCTL    var_highp VCTL  VCTL    sky130_fd_pr__pfet_01v8_lvt w=34.72 l=0.35 nf=9 ad=5.594 as=5.594 pd=41.48 ps=41.48
+XVhighn VCTL    var_highn VCTL  VCTL    sky130_fd_pr__pfet_01v8_lvt w=34.72 l=0.35 nf=9 ad=5.594 as=5.594 pd=41.48 ps=41.48
 * 14 kOhm, tank Q loss about 2 %
 XRbhp   var_highp bias_high VSS sky130_fd_pr__res_high_po   w=0.35 l=15
 XRbhn   var_highn bias_high VSS sky130_fd_pr__res_high_po   w=0.35 l=15
@@ -81,7 +81,7 @@ XRbhn   var_highn bias_high VSS sky130_fd_pr__res_high_po   w=0.35 l=15
 * Fixed tank capacitance
 * ==============================================================================
 * one bank step below the former value, lifting the top of the bank at ss
-XCfix   OUTP    OUTN    sky130_fd_pr__cap_mim_m3_1  w=15.25 l=15.25
+XCfix   OUTP    OUTN    sky130_fd_pr__cap_mim_m3_1  w=15.15 l=15.15
 
 * ==============================================================================
 * Switched bank
