@@ -188,6 +188,7 @@ def main():
         return 2
     vdd = corner["vdd"]
     v_low, v_high = V_LOW_RATIO * vdd, V_HIGH_RATIO * vdd
+    # "ends" runs bands 0 and 15 alone, the shortest form for the crossings
     quick = len(sys.argv) > 1 and sys.argv[1] == "ends"
 
     try:
@@ -218,6 +219,9 @@ def main():
         for k, band in enumerate(bands):
             print(f"band {band:2d}: {top[k] / 1e9:.4f} GHz at V_L, {bottom[k] / 1e9:.4f} GHz at V_H,"
                   f" swing {bank[2 * k]['swing']:.3f} V and {bank[2 * k + 1]['swing']:.3f} V a side")
+        rising = [band for k, band in enumerate(bands) if top[k] <= bottom[k]]
+        if rising:
+            raise BenchError(f"frequency does not fall from V_L to V_H in bands {rising}")
         f_low, f_high = float(np.min(bottom)), float(np.max(top))
         print(f"f_low_ghz = {f_low / 1e9:.4f}")
         print(f"f_high_ghz = {f_high / 1e9:.4f}")
