@@ -78,6 +78,7 @@ set num_threads=1
 tran 10n 80u 0 20n
 
 meas tran vdd_v find v(level) at=30u
+set supply_level = "$&vdd_v"
 meas tran ib_vco_a avg i(vmvco) from=28u to=30u
 meas tran ib_div_a avg i(vmdiv) from=28u to=30u
 meas tran ib_c2c0_a avg i(vmc0) from=28u to=30u
@@ -166,6 +167,25 @@ foreach name vco div c0 c1 c2 c3 c4 cp
   let comply_{$name}_pct = 100*(high_{$name}_a - low_{$name}_a)/nominal_{$name}_a
   print comply_{$name}_pct
 end
+
+* ==============================================================================
+* Start-up on a 1 ms supply ramp
+* ==============================================================================
+
+alter @vpd[pwl] = [ 0 0 1 0 ]
+alter @vsupply[pwl] = [ 0 0 1e-3 $supply_level ]
+tran 100n 1.2m 0 200n
+meas tran ib_vco_slow_a avg i(vmvco) from=1.15m to=1.2m
+meas tran iref_cp_slow_a avg i(vmcp) from=1.15m to=1.2m
+let vco_slow_edge = 0.9*ib_vco_slow_a
+let cp_slow_edge = 0.9*iref_cp_slow_a
+meas tran t_slow_vco_s when i(vmvco)=$&vco_slow_edge rise=1
+meas tran t_slow_cp_s when i(vmcp)=$&cp_slow_edge rise=1
+let ib_vco_slow_ua = ib_vco_slow_a*1e6
+let iref_cp_slow_ua = iref_cp_slow_a*1e6
+let t_slow_vco_us = t_slow_vco_s*1e6
+let t_slow_cp_us = t_slow_cp_s*1e6
+print ib_vco_slow_ua iref_cp_slow_ua t_slow_vco_us t_slow_cp_us
 .endc
 
 .end
