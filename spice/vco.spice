@@ -80,7 +80,7 @@ XRbhn   var_highn bias_high VSS sky130_fd_pr__res_high_po   w=0.35 l=15
 * ==============================================================================
 * Fixed tank capacitance
 * ==============================================================================
-* one bank step below the former value, lifting the top of the bank at ss
+* puts band 15 at V_L about 70 MHz above 4.10 GHz at ss
 XCfix   OUTP    OUTN    sky130_fd_pr__cap_mim_m3_1  w=15.15 l=15.15
 
 * ==============================================================================
