@@ -58,3 +58,13 @@ test: all unit
 
 clean:
 	rm -rf build
+
+# ==============================================================================
+# Logic
+# ==============================================================================
+
+.PHONY: logic
+
+# Reset test in Icarus and the logic bench, as sign-off runs them
+logic:
+	bash benches/logic.sh
