@@ -107,3 +107,13 @@ test: deps all unit
 
 clean:
 	rm -rf build
+
+# ==============================================================================
+# Logic
+# ==============================================================================
+
+.PHONY: logic
+
+# Reset test in Icarus and the logic bench, as sign-off runs them
+logic:
+	bash benches/logic.sh
