@@ -10,9 +10,16 @@ DECKS   := $(patsubst benches/%_tb.spice,%,$(wildcard benches/*_tb.spice))
 CORNER  ?= tt
 BLOCK   ?= vco
 
-.PHONY: all deps headers unit loop bench crossings signoff test pending clean
+.PHONY: all deps headers build unit loop bench crossings signoff test pending clean
 
-all: headers
+all: headers build
+
+CXX      := g++
+LDLIBS   := -lgtest_main -lgtest -pthread
+
+include model/model.mk
+
+MODEL_TESTS := build/bin/model_tests
 
 # Packages of the build and benches, installed where missing
 deps:
@@ -27,6 +34,12 @@ headers: $(CORNERS:%=build/corner/%.spice) $(CROSSINGS:%=build/corner/%.spice)
 build/corner/%.spice: benches/corner.sh
 	@mkdir -p $(@D)
 	bash benches/corner.sh $* > $@
+
+build: $(MODEL_TESTS)
+
+$(MODEL_TESTS): $(patsubst %.cpp,build/obj/%.o,$(LOOP_TESTS) $(LOOP_SOURCES)) $(VERILATED_LIBS)
+	@mkdir -p $(@D)
+	$(CXX) $(MODEL_CXXFLAGS) $^ -o $@ $(LDLIBS)
 
 # ==============================================================================
 # Benches
@@ -56,8 +69,9 @@ loop: deps all
 # Checks
 # ==============================================================================
 
-unit:
+unit: $(MODEL_TESTS)
 	$(PYTHON) -m unittest discover -s tests -v
+	$(MODEL_TESTS)
 
 signoff: all
 	signoff run $(CONFIG)

@@ -1,0 +1,237 @@
+// -----------------------------------------------------------------------------
+// parameters.cpp    loop model parameters from the JSON file
+// -----------------------------------------------------------------------------
+#include "parameters.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <sstream>
+
+namespace pll {
+
+namespace {
+
+using nlohmann::json;
+
+// =============================================================================
+// Field readers
+// =============================================================================
+
+const json& field(const json& object, const std::string& key, const std::string& where)
+{
+    if (!object.is_object())
+        throw ParameterError(where + " is not an object");
+    auto found = object.find(key);
+    if (found == object.end())
+        throw ParameterError("missing parameter " + where + "." + key);
+    return *found;
+}
+
+double number(const json& object, const std::string& key, const std::string& where)
+{
+    const json& value = field(object, key, where);
+    if (!value.is_number())
+        throw ParameterError("parameter " + where + "." + key + " is not a number");
+    double result = value.get<double>();
+    if (!std::isfinite(result))
+        throw ParameterError("parameter " + where + "." + key + " is not finite");
+    return result;
+}
+
+double positive(const json& object, const std::string& key, const std::string& where)
+{
+    double result = number(object, key, where);
+    if (result <= 0)
+        throw ParameterError("parameter " + where + "." + key + " must be positive");
+    return result;
+}
+
+std::vector<double> numbers(const json& object, const std::string& key, const std::string& where)
+{
+    const json& value = field(object, key, where);
+    if (!value.is_array())
+        throw ParameterError("parameter " + where + "." + key + " is not a list");
+    std::vector<double> result;
+    for (const json& item : value) {
+        if (!item.is_number() || !std::isfinite(item.get<double>()))
+            throw ParameterError("parameter " + where + "." + key + " holds a non-number");
+        result.push_back(item.get<double>());
+    }
+    return result;
+}
+
+// =============================================================================
+// Sections
+// =============================================================================
+
+BandTable read_band(const json& entry, const std::string& where)
+{
+    BandTable table;
+    double band = number(entry, "band", where);
+    if (band != std::floor(band) || band < 0 || band >= BAND_COUNT)
+        throw ParameterError(where + ".band is not a code 0 to 15");
+    table.band = static_cast<int>(band);
+    table.vctl = numbers(entry, "vctl", where);
+    table.frequency_hz = numbers(entry, "frequency_hz", where);
+    table.vctl_farad = number(entry, "vctl_farad", where);
+
+    if (table.vctl.size() < 2 || table.vctl.size() != table.frequency_hz.size())
+        throw ParameterError(where + " needs two or more vctl and frequency_hz points of equal count");
+    for (std::size_t k = 1; k < table.vctl.size(); ++k)
+        if (!(table.vctl[k] > table.vctl[k - 1]))
+            throw ParameterError(where + ".vctl does not rise");
+    for (double frequency : table.frequency_hz)
+        if (frequency <= 0)
+            throw ParameterError(where + ".frequency_hz holds a rate not above zero");
+    if (table.vctl_farad < 0)
+        throw ParameterError(where + ".vctl_farad is negative");
+    return table;
+}
+
+std::array<double, TRIM_COUNT> trim_table(const json& pump, const std::string& key)
+{
+    std::vector<double> values = numbers(pump, key, "pump");
+    if (values.size() != TRIM_COUNT)
+        throw ParameterError("pump." + key + " needs 16 currents, one per TRIM");
+    std::array<double, TRIM_COUNT> result{};
+    for (int trim = 0; trim < TRIM_COUNT; ++trim) {
+        if (values[trim] <= 0)
+            throw ParameterError("pump." + key + " holds a current not above zero");
+        result[trim] = values[trim];
+    }
+    return result;
+}
+
+}  // namespace
+
+// =============================================================================
+// Loading
+// =============================================================================
+
+Parameters Parameters::from_json(const json& document)
+{
+    Parameters parameters;
+    const std::string top = "file";
+    if (!document.is_object())
+        throw ParameterError("parameter file is not a JSON object");
+
+    const json& corner = field(document, "corner", top);
+    if (!corner.is_string())
+        throw ParameterError("parameter corner is not a string");
+    parameters.corner = corner.get<std::string>();
+    parameters.vdd = positive(document, "vdd", top);
+    parameters.temp = number(document, "temp", top);
+    parameters.reference_hz = positive(document, "reference_hz", top);
+    double ratio = positive(document, "ratio", top);
+    if (ratio != std::floor(ratio) || static_cast<int>(ratio) % 2 != 0)
+        throw ParameterError("parameter ratio must be an even whole number");
+    parameters.ratio = static_cast<int>(ratio);
+
+    const json& filter = field(document, "filter", top);
+    parameters.filter.r_ohm = positive(filter, "r_ohm", "filter");
+    parameters.filter.c1_farad = positive(filter, "c1_farad", "filter");
+    parameters.filter.c2_farad = positive(filter, "c2_farad", "filter");
+
+    const json& presets = field(document, "presets", top);
+    parameters.presets.v_low = positive(presets, "v_low", "presets");
+    parameters.presets.v_high = positive(presets, "v_high", "presets");
+    parameters.presets.ladder_ohm = positive(presets, "ladder_ohm", "presets");
+    if (parameters.presets.v_high <= parameters.presets.v_low)
+        throw ParameterError("presets.v_high must lie above presets.v_low");
+
+    const json& oscillator = field(document, "oscillator", top);
+    if (!oscillator.is_array() || oscillator.size() != BAND_COUNT)
+        throw ParameterError("oscillator needs one table for each of the 16 bands");
+    parameters.oscillator.resize(BAND_COUNT);
+    std::array<bool, BAND_COUNT> seen{};
+    for (std::size_t k = 0; k < oscillator.size(); ++k) {
+        BandTable table = read_band(oscillator[k], "oscillator[" + std::to_string(k) + "]");
+        if (seen[table.band])
+            throw ParameterError("oscillator lists band " + std::to_string(table.band) + " twice");
+        seen[table.band] = true;
+        parameters.oscillator[table.band] = std::move(table);
+    }
+
+    const json& pump = field(document, "pump", top);
+    parameters.pump.up_amp = trim_table(pump, "up_amp");
+    parameters.pump.down_amp = trim_table(pump, "down_amp");
+    parameters.pump.reset_s = positive(pump, "reset_s", "pump");
+    std::vector<double> compliance = numbers(pump, "compliance_v", "pump");
+    if (compliance.size() != 2 || !(compliance[1] > compliance[0]))
+        throw ParameterError("pump.compliance_v needs a low and a higher high limit");
+    parameters.pump.compliance_low = compliance[0];
+    parameters.pump.compliance_high = compliance[1];
+
+    const json& divider = field(document, "divider", top);
+    parameters.divider.floor_hz = positive(divider, "floor_hz", "divider");
+    parameters.divider.ceiling_hz = positive(divider, "ceiling_hz", "divider");
+    parameters.divider.free_hz = positive(divider, "free_hz", "divider");
+    if (parameters.divider.ceiling_hz <= parameters.divider.floor_hz)
+        throw ParameterError("divider.ceiling_hz must lie above divider.floor_hz");
+
+    parameters.startup_s = number(document, "startup_s", top);
+    if (parameters.startup_s < 0)
+        throw ParameterError("parameter startup_s is negative");
+
+    auto noise = document.find("noise");
+    if (noise != document.end())
+        parameters.noise = *noise;
+    return parameters;
+}
+
+Parameters Parameters::load(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw ParameterError("cannot open parameter file " + path);
+    std::stringstream text;
+    text << file.rdbuf();
+
+    json document;
+    try {
+        document = json::parse(text.str());
+    } catch (const json::parse_error& error) {
+        throw ParameterError("garbled parameter file " + path + ": " + error.what());
+    }
+    return from_json(document);
+}
+
+// =============================================================================
+// Lookups
+// =============================================================================
+
+const BandTable& Parameters::table(int band) const
+{
+    if (band < 0 || band >= static_cast<int>(oscillator.size()))
+        throw ParameterError("no oscillator table for band " + std::to_string(band));
+    return oscillator[band];
+}
+
+double Parameters::frequency(int band, double vctl) const
+{
+    // a drifted table's ends carry rounding of a few ulp
+    const BandTable& entry = table(band);
+    const double tolerance = 1e-12;
+    if (vctl < entry.vctl.front() && vctl > entry.vctl.front() - tolerance)
+        vctl = entry.vctl.front();
+    if (vctl > entry.vctl.back() && vctl < entry.vctl.back() + tolerance)
+        vctl = entry.vctl.back();
+    if (vctl < entry.vctl.front() || vctl > entry.vctl.back())
+        throw std::out_of_range("VCTL " + std::to_string(vctl) + " V lies outside the table of band "
+                                + std::to_string(band));
+    auto upper = std::upper_bound(entry.vctl.begin(), entry.vctl.end(), vctl);
+    std::size_t k = std::min<std::size_t>(upper - entry.vctl.begin(), entry.vctl.size() - 1);
+    std::size_t j = k - 1;
+    double share = (vctl - entry.vctl[j]) / (entry.vctl[k] - entry.vctl[j]);
+    return entry.frequency_hz[j] + share * (entry.frequency_hz[k] - entry.frequency_hz[j]);
+}
+
+double Parameters::pump_mean(int trim) const
+{
+    if (trim < 0 || trim >= TRIM_COUNT)
+        throw ParameterError("no pump current for TRIM " + std::to_string(trim));
+    return 0.5 * (pump.up_amp[trim] + pump.down_amp[trim]);
+}
+
+}  // namespace pll

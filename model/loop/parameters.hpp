@@ -1,0 +1,78 @@
+// -----------------------------------------------------------------------------
+// parameters.hpp    loop model parameters from the JSON file
+// -----------------------------------------------------------------------------
+#pragma once
+
+#include <array>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+namespace pll {
+
+constexpr int BAND_COUNT = 16;
+constexpr int TRIM_COUNT = 16;
+
+struct ParameterError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct FilterParameters {
+    double r_ohm = 0;
+    double c1_farad = 0;
+    double c2_farad = 0;
+};
+
+struct PresetParameters {
+    double v_low = 0;
+    double v_high = 0;
+    double ladder_ohm = 0;
+};
+
+struct BandTable {
+    int band = 0;
+    std::vector<double> vctl;
+    std::vector<double> frequency_hz;
+    double vctl_farad = 0;
+};
+
+struct PumpParameters {
+    std::array<double, TRIM_COUNT> up_amp{};
+    std::array<double, TRIM_COUNT> down_amp{};
+    double reset_s = 0;
+    double compliance_low = 0;
+    double compliance_high = 0;
+};
+
+struct DividerParameters {
+    double floor_hz = 0;
+    double ceiling_hz = 0;
+    double free_hz = 0;
+};
+
+struct Parameters {
+    std::string corner;
+    double vdd = 0;
+    double temp = 0;
+    double reference_hz = 0;
+    int ratio = 0;
+    FilterParameters filter;
+    PresetParameters presets;
+    std::vector<BandTable> oscillator;     // indexed by band
+    PumpParameters pump;
+    DividerParameters divider;
+    double startup_s = 0;
+    nlohmann::json noise;                  // null when the file has none
+
+    static Parameters from_json(const nlohmann::json& document);
+    static Parameters load(const std::string& path);
+
+    double reference_period() const { return 1.0 / reference_hz; }
+    const BandTable& table(int band) const;
+    double frequency(int band, double vctl) const;   // throws outside the table
+    double pump_mean(int trim) const;
+};
+
+}  // namespace pll

@@ -1,0 +1,351 @@
+// -----------------------------------------------------------------------------
+// loop_test.cpp    loop model: filter, phase, pump sign, parameters
+// -----------------------------------------------------------------------------
+#include "../loop/filter.hpp"
+#include "../loop/loop.hpp"
+#include "../loop/oscillator.hpp"
+#include "../loop/parameters.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <string>
+
+using namespace pll;
+
+namespace {
+
+// =============================================================================
+// Fixtures
+// =============================================================================
+
+constexpr double R = 27e3;
+constexpr double C1 = 8e-12;
+constexpr double C2 = 0.53e-12;
+
+// f = 4 GHz - 100 MHz/V * (VCTL - 0.9 V) in every band, 100 MHz apart
+nlohmann::json linear_document()
+{
+    nlohmann::json oscillator = nlohmann::json::array();
+    for (int band = 0; band < BAND_COUNT; ++band) {
+        std::vector<double> vctl, frequency;
+        for (int k = 0; k <= 12; ++k) {
+            double level = 0.3 + 0.1 * k;
+            vctl.push_back(level);
+            frequency.push_back(4.0e9 + (band - 7) * 100e6 - 100e6 * (level - 0.9));
+        }
+        oscillator.push_back({{"band", band}, {"vctl", vctl}, {"frequency_hz", frequency},
+                              {"vctl_farad", 0.0}});
+    }
+    std::vector<double> up, down;
+    for (int trim = 0; trim < TRIM_COUNT; ++trim) {
+        up.push_back(10e-6 * (12 + trim));
+        down.push_back(10e-6 * (12 + trim));
+    }
+    return {
+        {"corner", "tt"}, {"vdd", 1.8}, {"temp", 27}, {"reference_hz", 125e6}, {"ratio", 32},
+        {"filter", {{"r_ohm", R}, {"c1_farad", C1}, {"c2_farad", C2}}},
+        {"presets", {{"v_low", 0.54}, {"v_high", 1.26}, {"ladder_ohm", 10e3}}},
+        {"oscillator", oscillator},
+        {"pump", {{"up_amp", up}, {"down_amp", down}, {"reset_s", 150e-12},
+                  {"compliance_v", {0.36, 1.44}}}},
+        {"divider", {{"floor_hz", 3.3e9}, {"ceiling_hz", 4.8e9}, {"free_hz", 3.5e9}}},
+        {"startup_s", 0.0},
+    };
+}
+
+std::string write_file(const std::string& name, const std::string& text)
+{
+    std::string path = ::testing::TempDir() + name;
+    std::ofstream(path) << text;
+    return path;
+}
+
+Codes running(int band)
+{
+    Codes codes;
+    codes.pd = false;
+    codes.band = band;
+    codes.trim = 8;
+    return codes;
+}
+
+}  // namespace
+
+// =============================================================================
+// Filter
+// =============================================================================
+
+TEST(Filter, ChargeIsConservedUnderPumpCurrent)
+{
+    const FilterNetwork network{R, C1, C2};
+    FilterDrive drive;
+    drive.pump_amp = -200e-6;
+    const Trajectory trajectory = solve_filter(network, drive, 0.9, 0.8);
+    for (double t : {0.1e-9, 1e-9, 10e-9, 100e-9}) {
+        const double charge = C2 * trajectory.vctl.at(t) + C1 * trajectory.plate.at(t);
+        EXPECT_NEAR(charge, C2 * 0.9 + C1 * 0.8 + drive.pump_amp * t, 1e-24) << t;
+    }
+}
+
+TEST(Filter, DifferenceDecaysWithSeriesTimeConstant)
+{
+    const FilterNetwork network{R, C1, C2};
+    const double tau = R * C1 * C2 / (C1 + C2);
+    EXPECT_DOUBLE_EQ(time_constant(network), tau);
+
+    const Trajectory trajectory = solve_filter(network, FilterDrive{}, 1.0, 0.6);
+    const double difference = trajectory.vctl.at(tau) - trajectory.plate.at(tau);
+    EXPECT_NEAR(difference, 0.4 * std::exp(-1.0), 1e-12);
+
+    // shared level after many time constants
+    const double shared = (C2 * 1.0 + C1 * 0.6) / (C1 + C2);
+    EXPECT_NEAR(trajectory.vctl.at(50 * tau), shared, 1e-12);
+    EXPECT_NEAR(trajectory.plate.at(50 * tau), shared, 1e-12);
+}
+
+TEST(Filter, PumpStepKnownAnswer)
+{
+    // v(t) = v0 + I*t/Ctot + I*R*(C1/Ctot)^2*(1 - exp(-t/tau)) from equal nodes
+    const FilterNetwork network{R, C1, C2};
+    const double total = C1 + C2, tau = R * C1 * C2 / total, current = 150e-6;
+    FilterDrive drive;
+    drive.pump_amp = current;
+    const Trajectory trajectory = solve_filter(network, drive, 0.7, 0.7);
+    for (double t : {20e-12, 1e-9, 15e-9, 200e-9}) {
+        const double expected = 0.7 + current * t / total
+                                + current * R * (C1 / total) * (C1 / total) * (1 - std::exp(-t / tau));
+        EXPECT_NEAR(trajectory.vctl.at(t), expected, 1e-12) << t;
+    }
+
+    // a short pulse lands on C2 alone
+    EXPECT_NEAR(trajectory.vctl.at(1e-12) - 0.7, current * 1e-12 / C2, 1e-3 * current * 1e-12 / C2);
+}
+
+TEST(Filter, LadderSettlesBothNodesAndMatchesIntegration)
+{
+    const FilterNetwork network{R, C1, C2};
+    FilterDrive drive;
+    drive.ladder = true;
+    drive.ladder_v = 1.26;
+    drive.ladder_ohm = 10e3;
+    drive.pump_amp = 20e-6;
+
+    // steady state: the pump current runs through R and the ladder
+    const Trajectory trajectory = solve_filter(network, drive, 0.54, 0.54);
+    EXPECT_NEAR(trajectory.plate.at(1e-3), 1.26 + 20e-6 * 10e3, 1e-9);
+    EXPECT_NEAR(trajectory.vctl.at(1e-3), 1.26 + 20e-6 * (10e3 + R), 1e-9);
+
+    // against a fine fourth-order Runge-Kutta run
+    double vctl = 0.54, plate = 0.54;
+    const double step = 1e-12;
+    auto slope = [&](double v2, double v1, double& d2, double& d1) {
+        d2 = (drive.pump_amp - (v2 - v1) / R) / C2;
+        d1 = ((v2 - v1) / R + (drive.ladder_v - v1) / drive.ladder_ohm) / C1;
+    };
+    for (int k = 1; k <= 300000; ++k) {
+        double a2, a1, b2, b1, c2, c1, e2, e1;
+        slope(vctl, plate, a2, a1);
+        slope(vctl + 0.5 * step * a2, plate + 0.5 * step * a1, b2, b1);
+        slope(vctl + 0.5 * step * b2, plate + 0.5 * step * b1, c2, c1);
+        slope(vctl + step * c2, plate + step * c1, e2, e1);
+        vctl += step / 6 * (a2 + 2 * b2 + 2 * c2 + e2);
+        plate += step / 6 * (a1 + 2 * b1 + 2 * c1 + e1);
+        if (k % 30000 == 0) {
+            EXPECT_NEAR(trajectory.vctl.at(k * step), vctl, 1e-9) << k;
+            EXPECT_NEAR(trajectory.plate.at(k * step), plate, 1e-9) << k;
+        }
+    }
+}
+
+TEST(Filter, HeldControlRelaxesPlateThroughR)
+{
+    const FilterNetwork network{R, C1, C2};
+    const Trajectory trajectory = hold_filter(network, FilterDrive{}, 0.36, 0.5);
+    EXPECT_DOUBLE_EQ(trajectory.vctl.at(5e-9), 0.36);
+    EXPECT_NEAR(trajectory.plate.at(R * C1), 0.36 + 0.14 * std::exp(-1.0), 1e-12);
+}
+
+TEST(Filter, IntegralOfWaveform)
+{
+    Waveform wave;
+    wave.offset = 0.9;
+    wave.slope = 1e6;
+    wave.amplitude = {0.1, -0.05};
+    wave.rate = {-1e8, -1e9};
+    wave.modes = 2;
+    const double t = 7e-9;
+    const double expected = 0.9 * t + 0.5e6 * t * t + 0.1 * (std::exp(-1e8 * t) - 1) / -1e8
+                            - 0.05 * (std::exp(-1e9 * t) - 1) / -1e9;
+    EXPECT_NEAR(wave.integral(t), expected, 1e-22);
+}
+
+// =============================================================================
+// Oscillator phase
+// =============================================================================
+
+TEST(Phase, ConstantControlGivesFrequencyTimesTime)
+{
+    const Parameters parameters = Parameters::from_json(linear_document());
+    Loop loop(parameters, {0.8, 0});
+    loop.force_codes(running(7));
+    loop.run_for(2e-6);
+
+    // 4.01 GHz at 0.8 V: every feedback period is 32 oscillator cycles
+    const double frequency = 4.0e9 + 100e6 * 0.1;
+    const std::vector<double>& edges = loop.feedback_edges();
+    ASSERT_GT(edges.size(), 200u);
+    for (std::size_t k = 1; k < edges.size(); ++k)
+        EXPECT_NEAR(edges[k] - edges[k - 1], 32.0 / frequency, 1e-16) << k;
+    const double span = edges.back() - edges.front();
+    EXPECT_NEAR(32.0 * (edges.size() - 1), frequency * span, 1e-6);
+}
+
+TEST(Phase, StoppedOscillatorLetsDividerFreeRun)
+{
+    const Parameters parameters = Parameters::from_json(linear_document());
+    Loop loop(parameters, {0.8, 0});
+    loop.run_for(1e-6);
+    const std::vector<double>& edges = loop.feedback_edges();
+    ASSERT_GT(edges.size(), 10u);
+    EXPECT_NEAR(edges[2] - edges[1], 32.0 / 3.5e9, 1e-16);
+}
+
+TEST(Phase, RateOutsideDividerWindowIsFreeRate)
+{
+    nlohmann::json document = linear_document();
+    document["divider"]["floor_hz"] = 4.0e9;
+    const Parameters parameters = Parameters::from_json(document);
+    Oscillator oscillator(parameters);
+    oscillator.set_band(7);
+    oscillator.set_running(true);
+    EXPECT_DOUBLE_EQ(oscillator.divider_rate(1.0), 3.5e9);
+    EXPECT_NEAR(oscillator.divider_rate(0.5), 4.04e9, 1.0);
+    const RateLaw& law = oscillator.law(oscillator.piece(1.25));
+    EXPECT_DOUBLE_EQ(law.slope, 0.0);
+    EXPECT_DOUBLE_EQ(law.intercept, 3.5e9);
+}
+
+TEST(Phase, DriftShiftsTheTable)
+{
+    const Parameters parameters = Parameters::from_json(linear_document());
+    Oscillator oscillator(parameters);
+    oscillator.set_band(7);
+    oscillator.set_running(true);
+    oscillator.set_drift(5e6, 0.1);
+    EXPECT_NEAR(oscillator.frequency(1.0), 4.0e9 + 5e6, 1.0);
+    EXPECT_DOUBLE_EQ(oscillator.table_high(), 1.6);
+}
+
+TEST(Phase, ControlOutsideTableIsAnError)
+{
+    const Parameters parameters = Parameters::from_json(linear_document());
+    Loop loop(parameters, {0.8, 0});
+    loop.force_codes(running(7));
+    loop.set_drift(0, 0.6);
+    EXPECT_THROW(loop.run_for(100e-9), ModelError);
+}
+
+// =============================================================================
+// Pump sign
+// =============================================================================
+
+TEST(PumpSign, LateFeedbackPullsControlDown)
+{
+    const Parameters parameters = Parameters::from_json(linear_document());
+    Loop loop(parameters);
+    loop.start_locked(7, 8, 0.9, 20e-12);
+    bool up_first = false;
+    loop.set_observer([&](const Loop& state) {
+        if (state.reference_edges().size() == 1 && state.feedback_edges().empty())
+            up_first = state.up() && !state.down();
+    });
+    loop.run_reference_cycles(10);
+    EXPECT_TRUE(up_first);
+    EXPECT_LT(loop.vctl(), 0.9 - 1e-3);
+}
+
+TEST(PumpSign, EarlyFeedbackPushesControlUp)
+{
+    const Parameters parameters = Parameters::from_json(linear_document());
+    Loop loop(parameters);
+    loop.start_locked(7, 8, 0.9, -20e-12);
+    loop.run_reference_cycles(10);
+    EXPECT_GT(loop.vctl(), 0.9 + 1e-3);
+}
+
+TEST(PumpSign, CurrentStopsAtCompliance)
+{
+    const Parameters parameters = Parameters::from_json(linear_document());
+    Loop loop(parameters);
+    loop.start_locked(7, 15, 0.40, 2e-9);
+    double lowest = 1.0;
+    loop.set_observer([&](const Loop& state) { lowest = std::min(lowest, state.vctl()); });
+    loop.run_reference_cycles(20);
+    EXPECT_GE(lowest, 0.36);
+    EXPECT_NEAR(loop.range().low, 0.36, 1e-9);
+}
+
+// =============================================================================
+// Parameter file
+// =============================================================================
+
+TEST(ParameterFile, MissingFileFails)
+{
+    EXPECT_THROW(Parameters::load(::testing::TempDir() + "no_such_params.json"), ParameterError);
+}
+
+TEST(ParameterFile, GarbledFileFails)
+{
+    std::string path = write_file("garbled_params.json", "{\"corner\": \"tt\", \"vdd\": 1.8,,");
+    EXPECT_THROW(Parameters::load(path), ParameterError);
+    path = write_file("empty_params.json", "");
+    EXPECT_THROW(Parameters::load(path), ParameterError);
+}
+
+TEST(ParameterFile, MissingOrWrongFieldFails)
+{
+    nlohmann::json document = linear_document();
+    document["filter"].erase("r_ohm");
+    EXPECT_THROW(Parameters::from_json(document), ParameterError);
+
+    document = linear_document();
+    document["pump"]["up_amp"] = std::vector<double>(15, 200e-6);
+    EXPECT_THROW(Parameters::from_json(document), ParameterError);
+
+    document = linear_document();
+    document["oscillator"].erase(3);
+    EXPECT_THROW(Parameters::from_json(document), ParameterError);
+
+    document = linear_document();
+    document["vdd"] = "1.8";
+    EXPECT_THROW(Parameters::from_json(document), ParameterError);
+
+    document = linear_document();
+    document["oscillator"][2]["vctl"][4] = 0.2;
+    EXPECT_THROW(Parameters::from_json(document), ParameterError);
+}
+
+TEST(ParameterFile, ProjectTestCaseLoads)
+{
+    const Parameters parameters = Parameters::load("tests/cases/params_tt.json");
+    EXPECT_EQ(parameters.ratio, 32);
+    EXPECT_EQ(parameters.oscillator.size(), 16u);
+    EXPECT_GT(parameters.frequency(15, 0.54), parameters.frequency(15, 1.26));
+}
+
+// =============================================================================
+// Calibration around the logic
+// =============================================================================
+
+TEST(Calibration, LocksOnProjectTestCase)
+{
+    const Parameters parameters = Parameters::load("tests/cases/params_tt.json");
+    Loop loop(parameters);
+    ASSERT_TRUE(loop.run_while_not([&] { return loop.lock(); }, 120e-6));
+    EXPECT_FALSE(loop.codes().preset_en);
+    EXPECT_TRUE(loop.codes().cp_en);
+    EXPECT_NEAR(loop.oscillator_frequency(), 4.0e9, 1e6);
+}
