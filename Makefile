@@ -35,7 +35,7 @@ build/corner/%.spice: benches/corner.sh
 	@mkdir -p $(@D)
 	bash benches/corner.sh $* > $@
 
-build: $(MODEL_TESTS)
+build: $(MODEL_TESTS) $(LOGIC_BENCH)
 
 $(MODEL_TESTS): $(patsubst %.cpp,build/obj/%.o,$(LOOP_TESTS) $(LOOP_SOURCES)) $(VERILATED_LIBS)
 	@mkdir -p $(@D)

@@ -46,4 +46,15 @@ build/obj/model/tests/loop_test.o: model/tests/loop_test.cpp $(VERILATED_DONE)
 	@mkdir -p $(@D)
 	$(CXX) $(MODEL_CXXFLAGS) -c $< -o $@
 
--include $(patsubst %.cpp,build/obj/%.d,$(LOOP_SOURCES) $(LOOP_TESTS))
+# The logic's self-checking bench, once its source is in the tree
+LOGIC_BENCH    := $(if $(wildcard model/logic_bench.cpp),build/bin/logic_bench)
+
+build/obj/model/logic_bench.o: model/logic_bench.cpp $(VERILATED_DONE)
+	@mkdir -p $(@D)
+	$(CXX) $(MODEL_CXXFLAGS) -c $< -o $@
+
+build/bin/logic_bench: build/obj/model/logic_bench.o $(LOOP_OBJECTS) $(VERILATED_LIBS)
+	@mkdir -p $(@D)
+	$(CXX) $(MODEL_CXXFLAGS) $^ -o $@ -pthread
+
+-include $(patsubst %.cpp,build/obj/%.d,$(LOOP_SOURCES) $(LOOP_TESTS) model/logic_bench.cpp)

@@ -462,7 +462,16 @@ void Loop::on_pfd_reset()
 void Loop::on_oscillator_start()
 {
     oscillator_start_at_ = -1;
-    oscillator_.set_running(true);
+    oscillator_.set_running(!dead_);
+}
+
+void Loop::set_oscillator_dead(bool dead)
+{
+    dead_ = dead;
+    if (dead)
+        oscillator_.set_running(false);
+    else if (!codes_.pd && oscillator_start_at_ < 0)
+        oscillator_.set_running(true);
 }
 
 double Loop::oscillator_frequency() const
@@ -562,7 +571,7 @@ void Loop::start_locked(int band, int trim, double vctl, double fb_late_s)
     codes.cp_en = true;
     force_codes(codes);
     oscillator_start_at_ = -1;
-    oscillator_.set_running(true);
+    oscillator_.set_running(!dead_);
 
     vctl_ = plate_ = vctl;
     up_ = down_ = false;

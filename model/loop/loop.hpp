@@ -82,6 +82,9 @@ public:
     // f(VCTL) becomes f_table(VCTL - vctl_offset) + frequency_offset from now on
     void set_drift(double frequency_offset_hz, double vctl_offset_v);
 
+    // A dead oscillator never starts, so the divider free-runs throughout
+    void set_oscillator_dead(bool dead);
+
     // =========================================================================
     // Logic
     // =========================================================================
@@ -175,6 +178,7 @@ private:
     double oscillator_start_at_ = -1;
     Codes codes_;
     bool forced_ = false;
+    bool dead_ = false;
 
     // reference
     std::int64_t reference_index_ = 0;

@@ -349,3 +349,15 @@ TEST(Calibration, LocksOnProjectTestCase)
     EXPECT_TRUE(loop.codes().cp_en);
     EXPECT_NEAR(loop.oscillator_frequency(), 4.0e9, 1e6);
 }
+
+TEST(Calibration, DeadOscillatorFails)
+{
+    const Parameters parameters = Parameters::load("tests/cases/params_tt.json");
+    Loop loop(parameters);
+    loop.set_oscillator_dead(true);
+    loop.run_for(110e-6);
+    EXPECT_FALSE(loop.lock());
+    const std::uint16_t status = loop.apb_read(4);
+    EXPECT_TRUE(status & 0x2);     // done
+    EXPECT_TRUE(status & 0x4);     // fail
+}
