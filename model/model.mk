@@ -13,6 +13,8 @@ LOOP_SOURCES   := model/loop/parameters.cpp model/loop/filter.cpp \
                   model/loop/oscillator.cpp model/loop/loop.cpp
 LOOP_TESTS     := model/tests/loop_test.cpp
 LOOP_OBJECTS    = $(patsubst %.cpp,build/obj/%.o,$(LOOP_SOURCES))
+LINEAR_SOURCES ?= model/linear.cpp model/noise.cpp
+PLLMODEL       := build/bin/pllmodel
 
 MODEL_CXXFLAGS := -O2 -std=c++17 -Wall -Wextra -fPIC -MMD -MP -Imodel \
                   -I$(VERILATED_DIR) -isystem $(VERILATOR_ROOT)/include \
@@ -46,6 +48,15 @@ build/obj/model/tests/loop_test.o: model/tests/loop_test.cpp $(VERILATED_DONE)
 	@mkdir -p $(@D)
 	$(CXX) $(MODEL_CXXFLAGS) -c $< -o $@
 
+build/obj/model/main.o: model/main.cpp $(VERILATED_DONE)
+	@mkdir -p $(@D)
+	$(CXX) $(MODEL_CXXFLAGS) -c $< -o $@
+
+$(PLLMODEL): build/obj/model/main.o $(LOOP_OBJECTS) \
+             $(patsubst %.cpp,build/obj/%.o,$(LINEAR_SOURCES) $(MEASURE_SOURCES)) $(VERILATED_LIBS)
+	@mkdir -p $(@D)
+	$(CXX) $(MODEL_CXXFLAGS) $^ -o $@ -pthread
+
 # The logic's self-checking bench, once its source is in the tree
 LOGIC_BENCH    := $(if $(wildcard model/logic_bench.cpp),build/bin/logic_bench)
 
@@ -57,4 +68,4 @@ build/bin/logic_bench: build/obj/model/logic_bench.o $(LOOP_OBJECTS) $(VERILATED
 	@mkdir -p $(@D)
 	$(CXX) $(MODEL_CXXFLAGS) $^ -o $@ -pthread
 
--include $(patsubst %.cpp,build/obj/%.d,$(LOOP_SOURCES) $(LOOP_TESTS) model/logic_bench.cpp)
+-include $(patsubst %.cpp,build/obj/%.d,$(LOOP_SOURCES) $(LOOP_TESTS) model/main.cpp model/logic_bench.cpp)
