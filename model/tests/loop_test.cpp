@@ -288,6 +288,44 @@ TEST(PumpSign, CurrentStopsAtCompliance)
     EXPECT_NEAR(loop.range().low, 0.36, 1e-9);
 }
 
+TEST(PumpSign, MismatchActsDuringReset)
+{
+    // edges on time: UP and DN overlap for the reset pulse, DN 10% stronger
+    nlohmann::json document = linear_document();
+    for (auto& current : document["pump"]["down_amp"])
+        current = current.get<double>() * 1.1;
+    const Parameters parameters = Parameters::from_json(document);
+    Loop loop(parameters);
+    loop.start_locked(7, 8, 0.9, 0.0);
+    loop.run_reference_cycles(1);
+
+    // net charge of one reset pulse, (Idn - Iup) * reset_s
+    const double charge = C2 * (loop.vctl() - 0.9) + C1 * (loop.plate() - 0.9);
+    EXPECT_NEAR(charge, 0.1 * 200e-6 * 150e-12, 1e-18);
+}
+
+// =============================================================================
+// Reference
+// =============================================================================
+
+TEST(Reference, StepOffsetAndStop)
+{
+    const Parameters parameters = Parameters::from_json(linear_document());
+    Loop loop(parameters);
+    const double period = 8e-9;
+    loop.set_reference_offset([](std::int64_t edge) { return edge == 3 ? 5e-12 : 0.0; });
+    loop.add_reference_step(6 * period, -100e-12);
+    loop.stop_reference(9 * period, 12 * period);
+    loop.run_for(14 * period);
+
+    const std::vector<double>& edges = loop.reference_edges();
+    ASSERT_EQ(edges.size(), 11u);
+    EXPECT_NEAR(edges[0], 0.5 * period, 1e-18);
+    EXPECT_NEAR(edges[3], 3.5 * period + 5e-12, 1e-18);
+    EXPECT_NEAR(edges[6], 6.5 * period - 100e-12, 1e-18);
+    EXPECT_NEAR(edges[9], 12.5 * period - 100e-12, 1e-18);
+}
+
 // =============================================================================
 // Parameter file
 // =============================================================================
