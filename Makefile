@@ -10,6 +10,7 @@ BLOCK   ?= vco
 
 CXX      := g++
 CXXFLAGS := -O2 -std=c++17 -Wall -Wextra -fPIC
+CPPFLAGS := -Imodel
 DEPFLAGS  = -MMD -MP
 LDLIBS   := -lgtest_main -lgtest -pthread
 
@@ -45,7 +46,7 @@ build: $(MEASURE_LIBRARY) $(MODEL_TESTS)
 
 build/obj/%.o: %.cpp
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) $(DEPFLAGS) -c $< -o $@
+	$(CXX) $(CPPFLAGS) $(CXXFLAGS) $(DEPFLAGS) -c $< -o $@
 
 $(MEASURE_LIBRARY): $(call objects,$(MEASURE_SOURCES))
 	@mkdir -p $(@D)

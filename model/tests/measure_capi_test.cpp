@@ -1,7 +1,7 @@
 // -----------------------------------------------------------------------------
 // measure_capi_test.cpp    C interface codes, messages and buffers
 // -----------------------------------------------------------------------------
-#include "../measure/capi.hpp"
+#include "measure/capi.hpp"
 
 #include <gtest/gtest.h>
 

@@ -1,9 +1,9 @@
 // -----------------------------------------------------------------------------
 // measure_edges_test.cpp    crossings, frequency and duty cycle
 // -----------------------------------------------------------------------------
-#include "../measure/edges.hpp"
+#include "measure/edges.hpp"
 
-#include "../measure/checks.hpp"
+#include "measure/checks.hpp"
 #include "signals.hpp"
 
 #include <gtest/gtest.h>

@@ -1,9 +1,9 @@
 // -----------------------------------------------------------------------------
 // measure_spectrum_test.cpp    tone amplitude and spur level
 // -----------------------------------------------------------------------------
-#include "../measure/spectrum.hpp"
+#include "measure/spectrum.hpp"
 
-#include "../measure/checks.hpp"
+#include "measure/checks.hpp"
 #include "signals.hpp"
 
 #include <gtest/gtest.h>

@@ -1,9 +1,9 @@
 // -----------------------------------------------------------------------------
 // measure_tables_test.cpp    windows, band overlap, slope and linearity
 // -----------------------------------------------------------------------------
-#include "../measure/tables.hpp"
+#include "measure/tables.hpp"
 
-#include "../measure/checks.hpp"
+#include "measure/checks.hpp"
 #include "signals.hpp"
 
 #include <gtest/gtest.h>

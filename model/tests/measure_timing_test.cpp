@@ -1,9 +1,9 @@
 // -----------------------------------------------------------------------------
 // measure_timing_test.cpp    edge pairs, settling, counts and quadrature
 // -----------------------------------------------------------------------------
-#include "../measure/timing.hpp"
+#include "measure/timing.hpp"
 
-#include "../measure/checks.hpp"
+#include "measure/checks.hpp"
 #include "signals.hpp"
 
 #include <gtest/gtest.h>

@@ -1,9 +1,9 @@
 // -----------------------------------------------------------------------------
 // measure_waveform_test.cpp    wrdata files, windows and run comparison
 // -----------------------------------------------------------------------------
-#include "../measure/waveform.hpp"
+#include "measure/waveform.hpp"
 
-#include "../measure/checks.hpp"
+#include "measure/checks.hpp"
 #include "signals.hpp"
 
 #include <gtest/gtest.h>
