@@ -12,6 +12,7 @@ BLOCK   ?= vco
 
 CXX      := g++
 CXXFLAGS := -O2 -std=c++17 -Wall -Wextra -fPIC
+CPPFLAGS := -Imodel
 DEPFLAGS  = -MMD -MP
 LDLIBS   := -lgtest_main -lgtest -pthread
 
@@ -51,7 +52,7 @@ build: $(MEASURE_LIBRARY) $(MODEL_TESTS) $(PLLMODEL_BUILT) $(LOGIC_BENCH)
 
 build/obj/%.o: %.cpp
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) $(DEPFLAGS) -c $< -o $@
+	$(CXX) $(CPPFLAGS) $(CXXFLAGS) $(DEPFLAGS) -c $< -o $@
 
 $(MEASURE_LIBRARY): $(call objects,$(MEASURE_SOURCES))
 	@mkdir -p $(@D)
