@@ -12,6 +12,7 @@ BLOCK   ?= vco
 
 CXX      := g++
 CXXFLAGS := -O2 -std=c++17 -Wall -Wextra -fPIC
+CPPFLAGS := -Imodel
 DEPFLAGS  = -MMD -MP
 LDLIBS   := -lgtest_main -lgtest -pthread
 
@@ -20,14 +21,14 @@ MEASURE_SOURCES := model/measure/checks.cpp model/measure/window.cpp \
                    model/measure/waveform.cpp model/measure/edges.cpp \
                    model/measure/timing.cpp model/measure/spectrum.cpp \
                    model/measure/tables.cpp model/measure/capi.cpp
-# Loop model parts shared by its programs and tests (linear, noise, loop)
-MODEL_SOURCES   :=
 TEST_SOURCES    := $(wildcard model/tests/*.cpp)
 
 objects = $(patsubst %.cpp,build/obj/%.o,$(1))
 
 MEASURE_LIBRARY := build/lib/libpllmeasure.so
 MODEL_TESTS     := build/bin/model_tests
+
+include model/model.mk
 
 .PHONY: all deps headers build unit loop bench crossings signoff test pending clean
 
@@ -47,21 +48,22 @@ build/corner/%.spice: benches/corner.sh
 	@mkdir -p $(@D)
 	bash benches/corner.sh $* > $@
 
-build: $(MEASURE_LIBRARY) $(MODEL_TESTS)
+build: $(MEASURE_LIBRARY) $(MODEL_TESTS) $(PLLMODEL_BUILT) $(LOGIC_BENCH)
 
 build/obj/%.o: %.cpp
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) $(DEPFLAGS) -c $< -o $@
+	$(CXX) $(CPPFLAGS) $(CXXFLAGS) $(DEPFLAGS) -c $< -o $@
 
 $(MEASURE_LIBRARY): $(call objects,$(MEASURE_SOURCES))
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -shared $^ -o $@
 
-$(MODEL_TESTS): $(call objects,$(TEST_SOURCES) $(MEASURE_SOURCES) $(MODEL_SOURCES))
+$(MODEL_TESTS): $(call objects,$(TEST_SOURCES) $(MEASURE_SOURCES) $(LOOP_SOURCES) $(MODEL_LINEAR)) \
+                $(VERILATED_LIBS)
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) $^ -o $@ $(LDLIBS)
+	$(CXX) $(MODEL_CXXFLAGS) $^ -o $@ $(LDLIBS)
 
--include $(patsubst %.o,%.d,$(call objects,$(MEASURE_SOURCES) $(MODEL_SOURCES) $(TEST_SOURCES)))
+-include $(patsubst %.o,%.d,$(call objects,$(MEASURE_SOURCES) $(TEST_SOURCES)))
 
 # ==============================================================================
 # Benches
