@@ -32,7 +32,7 @@ module pll_ctrl (
     // Constants
     // ==========================================================================
 
-    // Cycle counts are REF62 cycles and hold the last value of a timer run
+    // Last timer value of each step, in REF62 cycles
     localparam logic [11:0] POWERUP_LAST       = 12'd255;
     localparam logic [11:0] SEARCH_SETTLE_LAST = 12'd31;
     localparam logic [11:0] SEARCH_WINDOW_LAST = 12'd199;
@@ -336,8 +336,8 @@ module pll_ctrl (
     assign fit_error    = (product > {6'd0, gain}) ? product - {6'd0, gain}
                                                    : {6'd0, gain} - product;
 
-    // Lowest band above the target: the probe is the last band that the bits
-    // decided so far could still leave failing
+    // Successive approximation of the number of failing bands. The probe is
+    // the highest band that the decisions so far can still leave failing.
     assign search_probe = search_base + ((4'd1 << search_step) - 4'd1);
     assign search_pass  = window_count > (SEARCH_TARGET + {8'd0, band_margin});
     assign search_next  = search_pass ? search_base : search_probe + 4'd1;
@@ -390,7 +390,7 @@ module pll_ctrl (
         end else begin
             timer <= timer + 12'd1;
 
-            // Sticky flags, set ahead of a clear in the same cycle
+            // Sticky flags, where a set wins over a clear in the same cycle
             if (status_write && pwdata[3]) loss_flag     <= 1'b0;
             if (status_write && pwdata[4]) ref_lost_flag <= 1'b0;
             if (loss)                      loss_flag     <= 1'b1;
