@@ -81,18 +81,6 @@ module pll_ctrl (
         FAILED
     } state_t;
 
-    function automatic logic [15:0] gray_to_binary(input logic [15:0] gray);
-        logic [15:0] binary;
-        binary[15] = gray[15];
-        for (int i = 14; i >= 0; i--)
-            binary[i] = binary[i + 1] ^ gray[i];
-        return binary;
-    endfunction
-
-    function automatic logic [15:0] binary_to_gray(input logic [15:0] binary);
-        return binary ^ (binary >> 1);
-    endfunction
-
     // ==========================================================================
     // Reset synchronisers, one for each clock and edge
     // ==========================================================================
@@ -140,7 +128,7 @@ module pll_ctrl (
             rise_gray   <= '0;
         end else begin
             rise_binary <= rise_next;
-            rise_gray   <= binary_to_gray(rise_next);
+            rise_gray   <= rise_next ^ (rise_next >> 1);
         end
 
     always_ff @(negedge fb62 or negedge fall_rst_n)
@@ -149,7 +137,7 @@ module pll_ctrl (
             fall_gray   <= '0;
         end else begin
             fall_binary <= fall_next;
-            fall_gray   <= binary_to_gray(fall_next);
+            fall_gray   <= fall_next ^ (fall_next >> 1);
         end
 
     // ==========================================================================
@@ -205,10 +193,18 @@ module pll_ctrl (
     logic [15:0] fall_meta;
     logic [15:0] fall_stable;
     logic [1:0]  lost_sync;
+    logic [15:0] rise_count;
+    logic [15:0] fall_count;
     logic [15:0] fb_total;
     logic [14:0] ref_cycles;
     logic [15:0] edge_difference;
     logic        ref_lost_event;
+
+    // Gray to binary, each bit the parity of the bits above it
+    for (genvar i = 0; i < 16; i++) begin : gray_decode
+        assign rise_count[i] = ^(rise_stable >> i);
+        assign fall_count[i] = ^(fall_stable >> i);
+    end
 
     assign ref_beat       = beat_count[2];
     assign ref_lost_event = (lost_sync[1] != lost_seen);
@@ -231,7 +227,7 @@ module pll_ctrl (
             fall_meta       <= fall_gray;
             fall_stable     <= fall_meta;
             lost_sync       <= {lost_sync[0], lost_toggle};
-            fb_total        <= gray_to_binary(rise_stable) + gray_to_binary(fall_stable);
+            fb_total        <= rise_count + fall_count;
             ref_cycles      <= ref_cycles + 15'd1;
             edge_difference <= fb_total - {ref_cycles, 1'b0};
         end
