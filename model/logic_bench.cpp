@@ -590,6 +590,63 @@ void slip_case(Bench& bench, const Parameters& parameters, double offset_hz, dou
                        loop.lock()));
 }
 
+// With AUTO clear a loss leaves the codes alone and LOCK low until a restart
+void slip_without_recalibration_case(Bench& bench, const Parameters& parameters)
+{
+    Loop loop(parameters);
+    Record record;
+    watch(loop, record);
+    loop.run_for(1e-6);
+    loop.apb_write(CTRL, 0);
+    const Calibration calibration = calibrate_and_check(bench, loop, record, parameters);
+    if (!calibration.locked)
+        return;
+
+    Codes stuck = loop.codes();
+    stuck.cp_en = false;
+    stuck.preset_en = false;
+    loop.force_codes(stuck);
+    loop.set_drift(24e6, 0.0);
+    const bool fell = loop.run_while_not([&] { return !loop.lock(); }, loop.time() + 10e-6);
+    bench.check(fell, "LOCK still high 10 us after a +24 MHz offset");
+    loop.run_for(120e-6);
+    const std::uint16_t status = loop.apb_read(STATUS);
+    const Calibration after = read_calibration(loop);
+    bench.check((status & STATUS_LOSS) && (status & STATUS_DONE) && !(status & STATUS_LOCK) && !loop.lock(),
+                format("STATUS 0x%02x and LOCK %d 120 us after the slip, expected DONE and LOSS without LOCK",
+                       status, loop.lock()));
+    bench.check(after.band == calibration.band && after.trim == calibration.trim && after.count_low ==
+                calibration.count_low, "the codes or counts changed without a recalibration");
+}
+
+// REF stops in the band search: the windows are void, so the search starts again
+void ref_stopped_in_search_case(Bench& bench, const Parameters& parameters)
+{
+    Loop loop(parameters);
+    Record record;
+    watch(loop, record);
+    const double stop = 10e-6;
+    const double resume = stop + 3e-6;
+    loop.stop_reference(stop, resume);
+    loop.run_until(stop + 1.5e-6);
+    bench.check(loop.ref_lost() && !loop.codes().cp_en,
+                format("1.5 us after REF stopped in the search: REF_LOST %d, CP_EN %d", loop.ref_lost(),
+                       loop.codes().cp_en));
+
+    const bool locked = loop.run_while_not([&] { return loop.lock(); }, resume + LOCK_LIMIT);
+    bench.check(locked, format("no lock within %.0f us of REF's return", LOCK_LIMIT * 1e6));
+    const Calibration calibration = read_calibration(loop);
+    bench.check(band_acceptable(parameters, calibration.band, MARGIN_DEFAULT),
+                format("BAND %d, expected %d", calibration.band, expected_band(parameters, MARGIN_DEFAULT)));
+    const double count_low = expected_count(parameters, calibration.band, parameters.presets.v_low, TRIM_CYCLES);
+    bench.check(std::abs(calibration.count_low - count_low) <= 2.0,
+                format("COUNT_L %d, expected %.1f", calibration.count_low, count_low));
+    bench.check((calibration.status & STATUS_REF_LOST) && !(calibration.status & STATUS_LOSS),
+                format("STATUS 0x%02x, expected the REF_LOST flag without a loss of lock", calibration.status));
+    bench.check(record.cp_rise > resume && !record.lock_with_ref_lost,
+                format("CP_EN rose at %.3f us, REF returned at %.3f us", record.cp_rise * 1e6, resume * 1e6));
+}
+
 // Temperature drift after lock: the table moves along VCTL in small steps
 void drift_case(Bench& bench, const Parameters& parameters, double vctl_offset_v)
 {
@@ -887,7 +944,9 @@ int main(int argc, char** argv)
     // Loss of lock
     bench.run("slip_1mhz", [&] { slip_case(bench, tt, 1e6, 100e-6); });
     bench.run("slip_24mhz", [&] { slip_case(bench, tt, -24e6, 10e-6); });
+    bench.run("slip_without_recalibration", [&] { slip_without_recalibration_case(bench, tt); });
     bench.run("ref_stopped", [&] { ref_stopped_case(bench, tt); });
+    bench.run("ref_stopped_in_search", [&] { ref_stopped_in_search_case(bench, tt); });
 
     // Drift of 100 K after lock, both ways from the corner at that end
     bench.run("drift_100k_warming", [&] { drift_case(bench, ff, -DRIFT_100K_V); });
