@@ -116,6 +116,6 @@ clean:
 
 .PHONY: logic
 
-# Reset test in Icarus and the logic bench, as sign-off runs them
-logic:
+# Reset test in Icarus and the logic bench, as sign-off runs them, after a build
+logic: build
 	bash benches/logic.sh
