@@ -34,7 +34,7 @@ figure_of() {
     cat "$log" >&2
     fail "$(basename "$1") ended with status $status"
   fi
-  grep -E '^(unknown|case|miss|cpu_)' "$log" || true
+  grep -E '^(unknown|calibrated|case|miss|cpu_)' "$log" || true
   echo "$figure = $value"
 }
 

@@ -519,7 +519,10 @@ void calibration_case(Bench& bench, const Parameters& parameters)
     Loop loop(parameters);
     Record record;
     watch(loop, record);
-    calibrate_and_check(bench, loop, record, parameters);
+    const Calibration result = calibrate_and_check(bench, loop, record, parameters);
+    std::printf("calibrated %s: BAND %d, TRIM %d, COUNT_L %d, COUNT_H %d, LOCK at %.2f us, VCTL %.4f V\n",
+                parameters.corner.c_str(), result.band, result.trim, result.count_low, result.count_high,
+                result.lock_time * 1e6, loop.vctl());
 }
 
 // The top band falls short of the target, so four binary steps return band 15
