@@ -66,7 +66,8 @@ build/obj/model/logic_bench.o: model/logic_bench.cpp $(VERILATED_DONE)
 	@mkdir -p $(@D)
 	$(CXX) $(MODEL_CXXFLAGS) -c $< -o $@
 
-build/bin/logic_bench: build/obj/model/logic_bench.o $(LOOP_OBJECTS) $(VERILATED_LIBS)
+build/bin/logic_bench: build/obj/model/logic_bench.o $(LOOP_OBJECTS) \
+                       $(patsubst %.cpp,build/obj/%.o,$(MEASURE_SOURCES)) $(VERILATED_LIBS)
 	@mkdir -p $(@D)
 	$(CXX) $(MODEL_CXXFLAGS) $^ -o $@ -pthread
 
