@@ -21,6 +21,9 @@ constexpr double NEVER = std::numeric_limits<double>::infinity();
 constexpr double SAMPLE_STEP = 0.2e-9;
 // Crossing times are bisected to this width
 constexpr double TIME_RESOLUTION = 1e-18;
+// VCTL this close to a compliance limit counts as on it. Without it, a level
+// one rounding step inside the limit lets the full pump current run past it.
+constexpr double LIMIT_TOLERANCE = 1e-9;
 // Register accesses give up after this many REF62 cycles
 constexpr int BUS_TIMEOUT_CYCLES = 64;
 
@@ -143,7 +146,7 @@ double Loop::delivered_pump(bool& held) const
     const double high = parameters_.pump.compliance_high;
     const double holding = (vctl_ - plate_) / parameters_.filter.r_ohm;
 
-    if (current < 0 && vctl_ <= low) {
+    if (current < 0 && vctl_ <= low + LIMIT_TOLERANCE) {
         if (holding > 0)
             return 0.0;
         if (current <= holding) {
@@ -151,7 +154,7 @@ double Loop::delivered_pump(bool& held) const
             return holding;
         }
     }
-    if (current > 0 && vctl_ >= high) {
+    if (current > 0 && vctl_ >= high - LIMIT_TOLERANCE) {
         if (holding < 0)
             return 0.0;
         if (current >= holding) {
@@ -192,15 +195,17 @@ Loop::Stop Loop::evolve(double until)
             double level = control.at(t);
             return pump < 0 ? level < limit : level > limit;
         };
-        if (!beyond(0)) {
-            for (int k = 1; k <= samples; ++k) {
-                double t = span * k / samples;
-                if (beyond(t)) {
-                    stop_at = bisect(span * (k - 1) / samples, t, beyond);
-                    reason = Stop::compliance;
-                    break;
-                }
+        // a start past the limit moves inwards first and may come back
+        bool was_beyond = beyond(0);
+        for (int k = 1; k <= samples; ++k) {
+            double t = span * k / samples;
+            bool is_beyond = beyond(t);
+            if (is_beyond && !was_beyond) {
+                stop_at = bisect(span * (k - 1) / samples, t, beyond);
+                reason = Stop::compliance;
+                break;
             }
+            was_beyond = is_beyond;
         }
     }
 
@@ -318,6 +323,9 @@ bool Loop::run_while_not(const std::function<bool()>& done, double limit_s)
             next = std::min(next, oscillator_start_at_);
         if (reset_asserted_ && reset_release_at_ > 0)
             next = std::min(next, reset_release_at_);
+        // A long quiet stretch (REF stopped) is taken a period at a time,
+        // because every step samples VCTL over its whole length.
+        next = std::min(next, now_ + period_);
         next = std::max(next, now_);
 
         Stop stop = evolve(next);

@@ -288,6 +288,22 @@ TEST(PumpSign, CurrentStopsAtCompliance)
     EXPECT_NEAR(loop.range().low, 0.36, 1e-9);
 }
 
+TEST(PumpSign, HeldAtComplianceThroughLostReference)
+{
+    // DN stays on while REF is away and turns on again at the limit when REF
+    // returns; this stop once left VCTL one rounding step inside the limit.
+    const Parameters parameters = Parameters::load("tests/cases/params_tt.json");
+    Loop loop(parameters);
+    ASSERT_TRUE(loop.run_while_not([&] { return loop.lock(); }, 120e-6));
+    const double locked = loop.time();
+    loop.stop_reference(locked + 1e-6, locked + 10.4e-6);
+    double highest = 0;
+    loop.set_observer([&](const Loop& state) { highest = std::max(highest, state.vctl()); });
+    EXPECT_NO_THROW(loop.run_for(30e-6));
+    EXPECT_LE(highest, parameters.pump.compliance_high + 1e-9);
+    EXPECT_NEAR(highest, parameters.pump.compliance_high, 1e-9);
+}
+
 TEST(PumpSign, MismatchActsDuringReset)
 {
     // edges on time: UP and DN overlap for the reset pulse, DN 10% stronger
