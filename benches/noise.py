@@ -1,0 +1,701 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# noise.py    noise characterisation of the loop's blocks
+# ------------------------------------------------------------------------------
+"""Noise sources of the PLL at one corner, as the "noise" section of the model's
+parameter file.
+
+characterise(corner, codes) runs every deck in the folder corner["dir"]/noise
+and returns the section. It reads no earlier result. Every figure that the
+model derives from it is an estimate, because ngspice's devices are silent in
+a transient: the section holds sensitivities (edge shifts per charge kick,
+transition times, drive currents) and .noise densities at bias points.
+"""
+
+import os
+import resource
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+F_TARGET = 4.000e9
+REFERENCE_HZ = 125e6
+OUTPUT_HZ = F_TARGET / 2
+TMAX = 1.0 / (50 * F_TARGET)
+TMAX_EDGE = 1.0 / (200 * REFERENCE_HZ)
+ROOT = os.getcwd()
+
+# Impulse sensitivity: KICKS kicks, one every KICK_SPACING cycles, each at a
+# phase k/KICKS after a rising zero crossing of OUTP-OUTN. The shift is read
+# on the edges of the last two cycles before the next kick.
+START_UP = 8e-9
+KICKS = 20
+KICK_SPACING = 6
+KICK_CHARGE = 10e-15
+KICK_WIDTH = 5e-12
+BIAS_POINTS = 12
+SAMPLE_HALF_WIDTH = 0.5e-12
+
+SWEEP = "dec 5 1e3 1e10"
+# The held tank nodes pass the coil's resistive noise, flat to about 300 MHz,
+# so the oscillator's flicker is taken as the excess over its level here.
+FLOOR_HZ = 100e6
+EDGE_SWEEP = "dec 4 1e3 1e10"
+CHAIN_RUN = 24e-9
+CHAIN_AFTER = 6e-9
+PFD_CYCLES = 4
+REF_EDGE = 100e-12
+SOURCE_OHM = 50
+LOW_SHARE = 0.2
+HIGH_SHARE = 0.8
+
+UNUSED_BIAS = ("ib_vco", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4", "iref_cp")
+
+
+class NoiseError(RuntimeError):
+    pass
+
+
+# ==============================================================================
+# ngspice
+# ==============================================================================
+
+def spice_run(name, body, corner):
+    """Runs one deck with one thread and returns its CPU seconds."""
+    folder = corner["folder"]
+    deck = os.path.join(folder, f"{name}.spice")
+    with open(deck, "w") as handle:
+        handle.write(f"{name}\n")
+        handle.write(f".include {corner['header']}\n")
+        handle.write(f".include {corner['netlist']}\n")
+        handle.write(body)
+        handle.write(".end\n")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+    log = os.path.join(folder, f"{name}.log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    with open(log) as handle:
+        text = handle.read()
+    failed = [line for line in text.splitlines()
+              if line.lower().startswith("error") or "aborted" in line.lower()
+              or "timestep too small" in line.lower() or "singular" in line.lower()]
+    if result.returncode != 0 or failed:
+        raise NoiseError(f"ngspice failed on {name} (exit {result.returncode}): "
+                         f"{failed[0] if failed else 'see ' + log}")
+    print(f"cpu_{name}_s = {cpu:.1f}")
+    sys.stdout.flush()
+    return cpu
+
+
+def wave(corner, name, vectors):
+    return measure.read_wrdata(os.path.join(corner["folder"], name), vectors)
+
+
+def codes_sources(vdd, band, trim):
+    lines = []
+    for bit in range(4):
+        lines.append(f"Vband{bit} band{bit} 0 {((band >> bit) & 1) * vdd:.4f}")
+        lines.append(f"Vtrim{bit} trim{bit} 0 {((trim >> bit) & 1) * vdd:.4f}")
+    return lines
+
+
+def bias_block(prefix="", parked=UNUSED_BIAS):
+    """The bias block with its unused outputs parked at a diode-like level."""
+    nets = ["ib_vco", "ib_div", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4", "iref_cp"]
+    lines = [f"X{prefix}bias vdd 0 0 " + " ".join(prefix + net for net in nets) + " bias"]
+    for net in parked:
+        lines.append(f"V{prefix}park_{net} {prefix}{net} 0 0.7")
+    return lines
+
+
+# ==============================================================================
+# Oscillator
+# ==============================================================================
+
+def oscillator_deck(corner, codes, kicks, stop, output):
+    """Oscillator with its divider input as load and VCTL on the filter.
+
+    kicks is a list of start times of triangular charge pulses into OUTP.
+    """
+    vdd = corner["vdd"]
+    body = [f"Vdd vdd 0 {vdd:.4f}"]
+    body += bias_block(parked=("ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4", "iref_cp"))
+    body += codes_sources(vdd, codes["band"], codes["trim"])
+    body += [
+        f"Vvctl vctl_set 0 {codes['vctl']:.5f}",
+        "Rvctl vctl_set vctl 10meg",
+        "Xlpf vdd 0 vctl 0 0 lpf",
+        "Cw_vctl vctl 0 15f",
+        "Xvco vdd 0 ct outp outn vctl band3 band2 band1 band0 ib_vco vco",
+        "Xcoil outp outn ct coil",
+        "Xdiv vdd 0 outp outn ph_i ph_ib ph_q ph_qb d2p d2n ib_div quaddiv",
+        "* wire and converter input on every divider output",
+    ]
+    for net in ("ph_i", "ph_ib", "ph_q", "ph_qb", "d2p", "d2n"):
+        body.append(f"Cw_{net} {net} 0 13f")
+    body += ["Cw_outp outp 0 12f", "Cw_outn outn 0 12f"]
+    if kicks:
+        peak = 2 * KICK_CHARGE / KICK_WIDTH
+        points = ["0 0"]
+        for start in kicks:
+            points += [f"{start:.6e} 0", f"{start + KICK_WIDTH / 2:.6e} {peak:.6e}",
+                       f"{start + KICK_WIDTH:.6e} 0"]
+        body.append("Ikick 0 outp PWL(" + " ".join(points) + ")")
+    body += [
+        "* kicks: a symmetric netlist holds the balanced states that mismatch breaks",
+        ".ic v(outp)=0.75 v(outn)=0.45 v(ph_i)=1.29 v(ph_ib)=1.27",
+        ".control",
+        "set wr_singlescale",
+        f"tran 1p {stop:.6e} 0 {TMAX:.4e}",
+        f"wrdata {output} v(outp) v(outn)",
+        ".endc",
+        "",
+    ]
+    return "\n".join(body)
+
+
+def differential(data):
+    return data["outp"] - data["outn"]
+
+
+def both_edges(time, value):
+    rising = measure.crossings(time, value, 0.0)
+    falling = measure.crossings(time, value, 0.0, rising=False)
+    return sorted(list(rising) + list(falling))
+
+
+def oscillator_isf(corner, codes):
+    """Edge shift of OUTP-OUTN after each charge kick, against an unkicked run."""
+    stop = START_UP + ((KICKS + 1) * KICK_SPACING + 4) / F_TARGET
+    cpu = spice_run("noise_osc_free", oscillator_deck(corner, codes, [], stop,
+                                                      "noise_osc_free.txt"), corner)
+    free = wave(corner, "noise_osc_free.txt", ["outp", "outn"])
+    time, value = free["time"], differential(free)
+    frequency = measure.frequency(time, value, 0.0, 20)
+    rising = [edge for edge in measure.crossings(time, value, 0.0) if edge > START_UP]
+    needed = (KICKS + 1) * KICK_SPACING + 1
+    if len(rising) < needed:
+        raise NoiseError(f"{len(rising)} oscillator cycles in run noise_osc_free, "
+                         f"{needed} needed")
+
+    # the first KICK_SPACING cycles give the shift that the kicks' breakpoints alone leave
+    phases = [index / KICKS for index in range(KICKS)]
+    kicks = [rising[(index + 1) * KICK_SPACING] + phase / frequency - KICK_WIDTH / 2
+             for index, phase in enumerate(phases)]
+    cpu += spice_run("noise_osc_kicked", oscillator_deck(corner, codes, kicks, stop,
+                                                         "noise_osc_kicked.txt"), corner)
+    kicked = wave(corner, "noise_osc_kicked.txt", ["outp", "outn"])
+
+    # shifts read between the kicks, three and a half cycles after each
+    reference = both_edges(time, value)
+    shifted = both_edges(kicked["time"], differential(kicked))
+    windows = [(START_UP, kicks[0])]
+    for index in range(KICKS):
+        base = (index + 1) * KICK_SPACING
+        windows.append((rising[base + KICK_SPACING - 3], rising[base + KICK_SPACING]
+                        - KICK_WIDTH))
+    shifts = []
+    for start, stop_window in windows:
+        inside = [edge for edge in reference if start < edge < stop_window]
+        near = [edge for edge in shifted if start - 0.25 / frequency < edge
+                < stop_window + 0.25 / frequency]
+        shifts.append(measure.edge_shift(inside, near, start))
+
+    # tank node levels across one cycle for the .noise bias points
+    base = rising[KICK_SPACING - 1]
+    bias = []
+    for index in range(BIAS_POINTS):
+        at = base + index / (BIAS_POINTS * frequency)
+        bias.append((measure.mean_over(time, free["outp"], at - SAMPLE_HALF_WIDTH,
+                                       at + SAMPLE_HALF_WIDTH),
+                     measure.mean_over(time, free["outn"], at - SAMPLE_HALF_WIDTH,
+                                       at + SAMPLE_HALF_WIDTH)))
+    return {
+        "frequency_hz": frequency, "kick_coulomb": KICK_CHARGE, "kick_phase": phases,
+        "baseline_shift_s": shifts[0], "kick_shift_s": shifts[1:],
+        "bias_phase": [index / BIAS_POINTS for index in range(BIAS_POINTS)],
+    }, bias, cpu
+
+
+def oscillator_bias_noise(corner, codes, bias):
+    """Noise current into OUTP with both tank nodes held at points of the cycle."""
+    vdd = corner["vdd"]
+    body = [f"Vdd vdd 0 {vdd:.4f}"]
+    body += bias_block(parked=("ib_div", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4",
+                               "iref_cp"))
+    body += codes_sources(vdd, codes["band"], codes["trim"])
+    body += [
+        f"Vvctl vctl 0 {codes['vctl']:.5f} ac 1",
+        "Xvco vdd 0 ct outp outn vctl band3 band2 band1 band0 ib_vco vco",
+        "Xcoil outp outn ct coil",
+        f"Vholdp holdp 0 {bias[0][0]:.5f}",
+        "Vsensep outp holdp 0",
+        "Hsense sense 0 Vsensep 1",
+        f"Vholdn outn 0 {bias[0][1]:.5f}",
+        ".options sparse",
+        ".control",
+        "set wr_singlescale",
+    ]
+    for index, (outp, outn) in enumerate(bias):
+        body += [
+            f"alter vholdp dc={outp:.5f}",
+            f"alter vholdn dc={outn:.5f}",
+            f"noise v(sense) vvctl {SWEEP}",
+            "setplot noise1",
+            f"wrdata noise_osc_bias{index}.txt onoise_spectrum",
+            "destroy all",
+        ]
+    body += [".endc", ""]
+    cpu = spice_run("noise_osc_bias", "\n".join(body), corner)
+    spectra, offsets = [], None
+    for index in range(len(bias)):
+        data = wave(corner, f"noise_osc_bias{index}.txt", ["density"])
+        offsets = data["time"]
+        spectra.append([float(value) for value in data["density"]])
+    return [float(value) for value in offsets], spectra, cpu
+
+
+# ==============================================================================
+# Pump
+# ==============================================================================
+
+def pump_noise(corner, codes):
+    """Pump output noise with UP and DN both on and VCTL held at its lock level."""
+    vdd = corner["vdd"]
+    body = [f"Vdd vdd 0 {vdd:.4f}"]
+    body += bias_block(parked=("ib_vco", "ib_div", "ib_c0", "ib_c1", "ib_c2", "ib_c3",
+                               "ib_c4"))
+    body += codes_sources(vdd, codes["band"], codes["trim"])
+    body += [
+        f"Vup up 0 {vdd:.4f}",
+        "Vupb upb 0 0",
+        f"Vdn dn 0 {vdd:.4f}",
+        "Vdnb dnb 0 0",
+        f"Vcp_en cp_en 0 {vdd:.4f}",
+        "Xcp vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 cp_en iref_cp vctl cp",
+        f"Vhold hold 0 {codes['vctl']:.5f} ac 1",
+        "Vsense vctl hold 0",
+        "Hsense sense 0 Vsense 1",
+        "Vdummy dummy 0 0",
+        "Rdummy dummy 0 1k",
+        ".options sparse",
+        ".control",
+        "set wr_singlescale",
+        "* sink alone, source alone, then both for the noise",
+        "alter vdn dc=0",
+        f"alter vdnb dc={vdd:.4f}",
+        "dc vdummy 0 0.001 0.001",
+        "wrdata noise_pump_up.txt i(vsense)",
+        "destroy all",
+        f"alter vdn dc={vdd:.4f}",
+        "alter vdnb dc=0",
+        "alter vup dc=0",
+        f"alter vupb dc={vdd:.4f}",
+        "dc vdummy 0 0.001 0.001",
+        "wrdata noise_pump_down.txt i(vsense)",
+        "destroy all",
+        f"alter vup dc={vdd:.4f}",
+        "alter vupb dc=0",
+        f"noise v(sense) vhold {SWEEP}",
+        "setplot noise1",
+        "wrdata noise_pump.txt onoise_spectrum",
+        ".endc",
+        "",
+    ]
+    cpu = spice_run("noise_pump", "\n".join(body), corner)
+    up = wave(corner, "noise_pump_up.txt", ["current"])["current"][0]
+    down = wave(corner, "noise_pump_down.txt", ["current"])["current"][0]
+    spectrum = wave(corner, "noise_pump.txt", ["density"])
+    return {
+        "up_amp": abs(float(up)), "down_amp": abs(float(down)),
+        "offset_hz": [float(value) for value in spectrum["time"]],
+        "current_a_per_rthz": [float(value) for value in spectrum["density"]],
+    }, cpu
+
+
+# ==============================================================================
+# Edge-driven stages
+# ==============================================================================
+
+# Each stage is one switching node of a path. Its noise deck holds the inputs
+# of the node's driver at their settled level and the node itself at mid-swing,
+# and senses the current into it. Levels are "high", "low" (rails) or the name
+# of a measured level. Stages of the same kind share one noise deck.
+KINDS = {
+    "pfd_ref_bar":    ("pfd", {"ref": "high"}, "ref_bar"),
+    "pfd_ref_clock":  ("pfd", {"ref": "high", "ref_bar": "low"}, "ref_clock"),
+    "pfd_set_bar":    ("pfd", {"ref": "high", "up_lock": "high", "ref_clock": "high",
+                               "reset_bar": "high"}, "up_set_bar"),
+    "pfd_q":          ("pfd", {"ref": "high", "up_set_bar": "low", "up_q_bar": "high"}, "up_q"),
+    "pfd_q_inv":      ("pfd", {"ref": "high", "up_q": "high"}, "up_q_inv"),
+    "pfd_drive":      ("pfd", {"ref": "high", "up_pass": "low"}, "up"),
+    "cp_nand":        ("cp", {"up": "high", "cp_en": "high"}, "up_nand"),
+    "cp_switch":      ("cp", {"up_nand": "low"}, "sink_on"),
+    "cp_nor":         ("cp", {"dnb": "low", "enb": "low", "cp_en": "high"}, "dnb_nor"),
+    "cp_source":      ("cp", {"dnb_nor": "high"}, "source_onb"),
+    "div_clock":      ("quaddiv", {"gatep": "gatep_high"}, "clockm"),
+    "div_latch":      ("quaddiv", {"clockm": "clockm_low", "q": "q_low"}, "i"),
+    "div_follower":   ("quaddiv", {"i": "i_high"}, "clock2m"),
+    "div_second":     ("quaddiv", {"clock2m": "clock2m_low", "slave2p": "slave2p_low"}, "d2p"),
+    "c2c_first":      ("cml2cmos", {"gate_n": "gate_n_low"}, "amp_n"),
+    "c2c_second":     ("cml2cmos", {"amp_n": "high"}, "mid_n"),
+    "c2c_output":     ("cml2cmos", {"mid_n": "low"}, "out"),
+    "tspc_evaluate":  ("tspc_div2", {"latch": "high", "ck": "high"}, "charge"),
+    "tspc_output":    ("tspc_div2", {"charge": "low", "ck": "high"}, "out"),
+    "spine_first":    ("spinebuf", {"in": "high"}, "mid"),
+    "spine_output":   ("spinebuf", {"mid": "low"}, "out"),
+}
+
+PINS = {
+    "pfd":       ["vdd", "0", "ref", "fb", "up", "upb", "dn", "dnb"],
+    "cp":        ["vdd", "0", "up", "upb", "dn", "dnb", "trim3", "trim2", "trim1", "trim0",
+                  "cp_en", "iref", "vctl"],
+    "quaddiv":   ["vdd", "0", "ckp", "ckn", "i", "ib", "q", "qb", "d2p", "d2n", "ib_div"],
+    "cml2cmos":  ["vdd", "0", "inp", "inn", "out", "ib"],
+    "tspc_div2": ["vdd", "0", "ck", "out", "outb"],
+    "spinebuf":  ["vdd", "0", "in", "out"],
+}
+
+# pins that need a level when the stage does not hold them
+PIN_LEVELS = {
+    "pfd":       {"ref": "low", "fb": "low"},
+    "cp":        {"up": "low", "upb": "high", "dn": "low", "dnb": "high", "cp_en": "high",
+                  "vctl": "vctl"},
+    "quaddiv":   {"ckp": "low", "ckn": "low"},
+    "cml2cmos":  {"inp": "half", "inn": "half"},
+    "tspc_div2": {"ck": "low"},
+    "spinebuf":  {"in": "low"},
+}
+
+# stages of each path in edge order: (stage, kind, run, node in that run, rising)
+PATHS = {
+    "reference": ("reference input, PFD and pump switch drivers", REFERENCE_HZ, [
+        ("pfd_ref_bar", "pfd_ref_bar", "pfd", "xpfd.ref_bar", False),
+        ("pfd_ref_clock", "pfd_ref_clock", "pfd", "xpfd.ref_clock", True),
+        ("pfd_up_set_bar", "pfd_set_bar", "pfd", "xpfd.up_set_bar", False),
+        ("pfd_up_q", "pfd_q", "pfd", "xpfd.up_q", True),
+        ("pfd_up_q_inv", "pfd_q_inv", "pfd", "xpfd.up_q_inv", False),
+        ("pfd_up", "pfd_drive", "pfd", "up", True),
+        ("cp_up_nand", "cp_nand", "pfd", "xcp.up_nand", False),
+        ("cp_sink_on", "cp_switch", "pfd", "xcp.sink_on", True),
+    ]),
+    "feedback": ("divider, converter, feedback TSPC, PFD and pump switch drivers",
+                 REFERENCE_HZ, [
+        ("div_clockm", "div_clock", "chain", "xdiv.clockm", False),
+        ("div_i", "div_latch", "chain", "ph_i", True),
+        ("div_clock2m", "div_follower", "chain", "xdiv.clock2m", True),
+        ("div_d2p", "div_second", "chain", "d2p", True),
+        ("c2c_d2_amp_n", "c2c_first", "chain", "xc4.amp_n", True),
+        ("c2c_d2_mid_n", "c2c_second", "chain", "xc4.mid_n", False),
+        ("c2c_d2_out", "c2c_output", "chain", "d2", True),
+        ("tspc1_charge", "tspc_evaluate", "chain", "xfb2.charge", False),
+        ("tspc1_out", "tspc_output", "chain", "div2", True),
+        ("tspc2_charge", "tspc_evaluate", "chain", "xfb4.charge", False),
+        ("tspc2_out", "tspc_output", "chain", "div4", True),
+        ("tspc3_charge", "tspc_evaluate", "chain", "xfb8.charge", False),
+        ("tspc3_out", "tspc_output", "chain", "fb", True),
+        # the FB side of the PFD repeats the REF side's devices, so it shares
+        # their noise decks
+        ("pfd_fb_bar", "pfd_ref_bar", "pfd", "xpfd.fb_bar", False),
+        ("pfd_fb_clock", "pfd_ref_clock", "pfd", "xpfd.fb_clock", True),
+        ("pfd_dn_set_bar", "pfd_set_bar", "pfd", "xpfd.dn_set_bar", False),
+        ("pfd_dn_q", "pfd_q", "pfd", "xpfd.dn_q", True),
+        ("pfd_dn_q_inv", "pfd_q_inv", "pfd", "xpfd.dn_q_inv", False),
+        ("pfd_dn", "pfd_drive", "pfd", "dn", True),
+        ("cp_dnb_nor", "cp_nor", "pfd", "xcp.dnb_nor", True),
+        ("cp_source_onb", "cp_source", "pfd", "xcp.source_onb", False),
+    ]),
+    "output": ("first divide-by-2, converter and spine buffer", OUTPUT_HZ, [
+        ("div_clockm", "div_clock", "chain", "xdiv.clockm", False),
+        ("div_i", "div_latch", "chain", "ph_i", True),
+        ("c2c_i_amp_n", "c2c_first", "chain", "xc0.amp_n", True),
+        ("c2c_i_mid_n", "c2c_second", "chain", "xc0.mid_n", False),
+        ("c2c_i_out", "c2c_output", "chain", "c_i", True),
+        ("spine_i_mid", "spine_first", "chain", "xsp_i.mid", False),
+        ("spine_i_out", "spine_output", "chain", "spine_i", True),
+    ]),
+}
+
+# measured levels for the CML stages: name -> (run node, take the high end)
+MEASURED_LEVELS = {
+    "gatep_high":   ("xdiv.gatep", True),
+    "clockm_low":   ("xdiv.clockm", False),
+    "q_low":        ("ph_q", False),
+    "i_high":       ("ph_i", True),
+    "clock2m_low":  ("xdiv.clock2m", False),
+    "slave2p_low":  ("xdiv.slave2p", False),
+    "gate_n_low":   ("xc4.gate_n", False),
+}
+
+
+def pfd_deck(corner, codes, stop, output, vectors):
+    """PFD and pump with REF and FB from equal sources, as in lock."""
+    vdd = corner["vdd"]
+    points = ["0 0"]
+    edge = REFERENCE_HZ ** -1 / 4
+    while edge < stop:
+        points += [f"{edge:.6e} 0", f"{edge + REF_EDGE:.6e} {vdd:.4f}",
+                   f"{edge + 0.5 / REFERENCE_HZ:.6e} {vdd:.4f}",
+                   f"{edge + 0.5 / REFERENCE_HZ + REF_EDGE:.6e} 0"]
+        edge += 1 / REFERENCE_HZ
+    source = "PWL(" + " ".join(points) + ")"
+    body = [f"Vdd vdd 0 {vdd:.4f}"]
+    body += bias_block(parked=("ib_vco", "ib_div", "ib_c0", "ib_c1", "ib_c2", "ib_c3",
+                               "ib_c4"))
+    body += codes_sources(vdd, codes["band"], codes["trim"])
+    body += [
+        f"Vref ref_drive 0 {source}",
+        f"Rref ref_drive ref {SOURCE_OHM}",
+        f"Vfb fb_drive 0 {source}",
+        f"Rfb fb_drive fb {SOURCE_OHM}",
+        f"Vcp_en cp_en 0 {vdd:.4f}",
+        "Xpfd vdd 0 ref fb up upb dn dnb pfd",
+        "Xcp vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 cp_en iref_cp vctl cp",
+        "Xlpf vdd 0 vctl 0 0 lpf",
+        f"Vvctl vctl_set 0 {codes['vctl']:.5f}",
+        "Rvctl vctl_set vctl 10meg",
+        "Cw_vctl vctl 0 15f",
+        "Cw_up up 0 4f",
+        "Cw_upb upb 0 4f",
+        "Cw_dn dn 0 4f",
+        "Cw_dnb dnb 0 4f",
+        "Cw_ref ref 0 8f",
+        "Cw_fb fb 0 8f",
+        ".control",
+        "set wr_singlescale",
+        f"tran 1p {stop:.6e} 0 {TMAX_EDGE:.4e}",
+        f"wrdata {output} " + " ".join(f"v({vector})" for vector in vectors),
+        ".endc",
+        "",
+    ]
+    return "\n".join(body)
+
+
+def chain_deck(corner, codes, output, vectors):
+    """Oscillator, divider, converters, spine buffers and the feedback TSPC chain."""
+    vdd = corner["vdd"]
+    body = [f"Vdd vdd 0 {vdd:.4f}"]
+    body += bias_block(parked=("iref_cp",))
+    body += codes_sources(vdd, codes["band"], codes["trim"])
+    body += [
+        f"Vvctl vctl_set 0 {codes['vctl']:.5f}",
+        "Rvctl vctl_set vctl 10meg",
+        "Xlpf vdd 0 vctl 0 0 lpf",
+        "Cw_vctl vctl 0 15f",
+        "Xvco vdd 0 ct outp outn vctl band3 band2 band1 band0 ib_vco vco",
+        "Xcoil outp outn ct coil",
+        "Xdiv vdd 0 outp outn ph_i ph_ib ph_q ph_qb d2p d2n ib_div quaddiv",
+        "Xc0 vdd 0 ph_i ph_ib c_i ib_c0 cml2cmos",
+        "Xc1 vdd 0 ph_ib ph_i c_ib ib_c1 cml2cmos",
+        "Xc2 vdd 0 ph_q ph_qb c_q ib_c2 cml2cmos",
+        "Xc3 vdd 0 ph_qb ph_q c_qb ib_c3 cml2cmos",
+        "Xc4 vdd 0 d2p d2n d2 ib_c4 cml2cmos",
+        "Xsp_i vdd 0 c_i spine_i spinebuf",
+        "Xsp_ib vdd 0 c_ib spine_ib spinebuf",
+        "Xsp_q vdd 0 c_q spine_q spinebuf",
+        "Xsp_qb vdd 0 c_qb spine_qb spinebuf",
+        "Xfb2 vdd 0 d2 div2 div2b tspc_div2",
+        "Xfb4 vdd 0 div2 div4 div4b tspc_div2",
+        "Xfb8 vdd 0 div4 fb fbb tspc_div2",
+        "Xfb62 vdd 0 fbb fb62 fb62b tspc_div2",
+        "* the PFD as the feedback load, REF held low",
+        "Xpfd vdd 0 0 fb up upb dn dnb pfd",
+        "Cw_up up 0 4f",
+        "Cw_dn dn 0 4f",
+        "Cfb62 fb62 0 5f",
+    ]
+    for phase in ("i", "ib", "q", "qb"):
+        body.append(f"Rspine_{phase} spine_{phase} far_{phase} "
+                    "sky130_fd_pr__res_generic_m4 w=1 l=500")
+        body.append(f"Xspine_{phase} far_{phase} 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10")
+    for net, load in (("outp", 12), ("outn", 12), ("ph_i", 8), ("ph_ib", 8), ("ph_q", 8),
+                      ("ph_qb", 8), ("d2p", 5), ("d2n", 5), ("c_i", 5), ("c_ib", 5),
+                      ("c_q", 5), ("c_qb", 5), ("d2", 5), ("div2", 3), ("div4", 3),
+                      ("fb", 8), ("fbb", 3)):
+        body.append(f"Cw_{net} {net} 0 {load}f")
+    body += [
+        ".ic v(outp)=0.75 v(outn)=0.45 v(ph_i)=1.29 v(ph_ib)=1.27",
+        ".control",
+        "set wr_singlescale",
+        f"tran 1p {CHAIN_RUN:.6e} 0 {TMAX:.4e}",
+        f"wrdata {output} " + " ".join(f"v({vector})" for vector in vectors),
+        ".endc",
+        "",
+    ]
+    return "\n".join(body)
+
+
+def edge_times(time, value, rising, after, vdd_range):
+    """First crossing at 20 % and at 80 % of the node's swing of one edge."""
+    low, high = vdd_range
+    first_level = low + (LOW_SHARE if rising else HIGH_SHARE) * (high - low)
+    last_level = low + (HIGH_SHARE if rising else LOW_SHARE) * (high - low)
+    firsts = [edge for edge in measure.crossings(time, value, first_level, rising=rising)
+              if edge > after]
+    if not firsts:
+        raise NoiseError("no edge after the start-up")
+    lasts = [edge for edge in measure.crossings(time, value, last_level, rising=rising)
+             if edge > firsts[0]]
+    if not lasts:
+        raise NoiseError("an edge does not finish")
+    return firsts[0], lasts[0]
+
+
+def edge_transients(corner, codes):
+    """Transition times of every path node and the PFD's overlap in lock."""
+    vdd = corner["vdd"]
+    pfd_nodes = sorted({node for _, _, stages in PATHS.values()
+                        for _, _, run, node, _ in stages if run == "pfd"})
+    chain_nodes = sorted({node for _, _, stages in PATHS.values()
+                          for _, _, run, node, _ in stages if run == "chain"}
+                         | {node for node, _ in MEASURED_LEVELS.values()})
+    stop = (PFD_CYCLES + 0.5) / REFERENCE_HZ
+    cpu = spice_run("noise_pfd", pfd_deck(corner, codes, stop, "noise_pfd.txt", pfd_nodes),
+                    corner)
+    cpu += spice_run("noise_chain", chain_deck(corner, codes, "noise_chain.txt", chain_nodes),
+                     corner)
+    runs = {
+        "pfd": (wave(corner, "noise_pfd.txt", pfd_nodes), 1 / REFERENCE_HZ),
+        "chain": (wave(corner, "noise_chain.txt", chain_nodes), CHAIN_AFTER),
+    }
+
+    ranges = {}
+    for run, (data, after) in runs.items():
+        for node in data:
+            if node != "time":
+                ranges[(run, node)] = measure.value_range(data["time"], data[node], after,
+                                                          data["time"][-1])
+    levels = {name: ranges[("chain", node)][1 if high else 0]
+              for name, (node, high) in MEASURED_LEVELS.items()}
+
+    timing = {}
+    for _, _, stages in PATHS.values():
+        for stage, _, run, node, rising in stages:
+            data, after = runs[run]
+            try:
+                timing[stage] = edge_times(data["time"], data[node], rising, after,
+                                           ranges[(run, node)])
+            except (NoiseError, measure.MeasureError) as error:
+                raise NoiseError(f"node {node} of run noise_{run}: {error}") from None
+
+    data = runs["pfd"][0]
+    overlap = min(measure.duty_cycle(data["time"], data[node], vdd / 2, PFD_CYCLES - 1)
+                  for node in ("up", "dn"))
+    return timing, levels, ranges, overlap, cpu
+
+
+def stage_noise(corner, codes, levels, ranges):
+    """Short-circuit noise current and drive current of every stage kind.
+
+    Each kind gets a deck of its own: with every held copy in one circuit,
+    each operating point needed gmin stepping and the decks took minutes.
+    """
+    vdd = corner["vdd"]
+    named = {"high": vdd, "low": 0.0, "half": vdd / 2, "vctl": codes["vctl"]}
+    named.update(levels)
+
+    # mid-swing of the CML nodes from the chain run, mid-supply elsewhere
+    middles = {}
+    for _, _, stages in PATHS.values():
+        for _, kind, run, node, _ in stages:
+            if run == "chain":
+                low, high = ranges[("chain", node)]
+                middles[kind] = (low + high) / 2
+
+    result, cpu = {}, 0.0
+    for kind in sorted(KINDS):
+        block, held, output = KINDS[kind]
+
+        def node_of(name):
+            return name if name in PINS[block] else f"xstage.{name}"
+
+        nets = PINS[block]
+        body = [f"Vdd vdd 0 {vdd:.4f}"]
+        body += codes_sources(vdd, codes["band"], codes["trim"])
+        if block == "quaddiv":
+            body += bias_block(parked=UNUSED_BIAS)
+        body += ["Vnoise noise_in 0 0 ac 1", "Rnoise noise_in 0 1k",
+                 "Xstage " + " ".join(nets) + f" {block}"]
+        fixed = dict(PIN_LEVELS[block])
+        fixed.update(held)
+        for name, level in fixed.items():
+            if name != output:
+                body.append(f"Vheld_{name} {node_of(name)} 0 {named[level]:.5f}")
+        body += [
+            f"Vmiddle middle 0 {middles.get(kind, vdd / 2):.5f}",
+            f"Vsense {node_of(output)} middle 0",
+            "Hsense sense 0 Vsense 1",
+            ".options sparse",
+            ".control",
+            "set wr_singlescale",
+            "dc vnoise 0 0.001 0.001",
+            f"wrdata noise_{kind}_drive.txt i(vsense)",
+            "destroy all",
+            f"noise v(sense) vnoise {EDGE_SWEEP}",
+            "setplot noise1",
+            f"wrdata noise_{kind}.txt onoise_spectrum",
+            ".endc",
+            "",
+        ]
+        cpu += spice_run(f"noise_{kind}", "\n".join(body), corner)
+        drive = wave(corner, f"noise_{kind}_drive.txt", ["drive"])["drive"][0]
+        spectrum = wave(corner, f"noise_{kind}.txt", ["density"])
+        result[kind] = {
+            "drive_amp": abs(float(drive)),
+            "offset_hz": [float(value) for value in spectrum["time"]],
+            "current_a_per_rthz": [float(value) for value in spectrum["density"]],
+        }
+    return result, cpu
+
+
+# ==============================================================================
+# Section
+# ==============================================================================
+
+def characterise(corner, codes):
+    """The "noise" section at one corner.
+
+    corner: header, netlist, dir, vdd, temp (deg C); codes: band, trim and vctl
+    of the locked loop at that corner.
+    """
+    folder = os.path.join(corner["dir"], "noise")
+    os.makedirs(folder, exist_ok=True)
+    corner = dict(corner, folder=folder)
+    cpu = {}
+
+    oscillator, bias, cpu["isf"] = oscillator_isf(corner, codes)
+    offsets, spectra, cpu["osc_bias"] = oscillator_bias_noise(corner, codes, bias)
+    oscillator["offset_hz"] = offsets
+    oscillator["tank_current_a_per_rthz"] = spectra
+    oscillator["floor_hz"] = FLOOR_HZ
+
+    pump, cpu["pump"] = pump_noise(corner, codes)
+    timing, levels, ranges, overlap, cpu["edges_tran"] = edge_transients(corner, codes)
+    pump["on_share"] = overlap
+    kinds, cpu["edges_noise"] = stage_noise(corner, codes, levels, ranges)
+
+    paths = []
+    for name, (about, rate, stages) in PATHS.items():
+        entries = []
+        for stage, kind, _, _, _ in stages:
+            first, last = timing[stage]
+            entries.append(dict(kinds[kind], name=stage, kind=kind, edge_first_s=first,
+                                edge_last_s=last, swing_share=HIGH_SHARE - LOW_SHARE))
+        paths.append({"name": name, "about": about, "rate_hz": rate, "stages": entries})
+
+    print(f"cpu_noise_s = {sum(cpu.values()):.1f}")
+    return {
+        "estimate": "device noise from ngspice .noise at bias points, weighted by "
+                    "sensitivities from noiseless transients",
+        "temperature_c": corner["temp"],
+        "oscillator": oscillator,
+        "pump": pump,
+        "paths": paths,
+    }
