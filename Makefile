@@ -10,9 +10,29 @@ DECKS   := $(patsubst benches/%_tb.spice,%,$(wildcard benches/*_tb.spice))
 CORNER  ?= tt
 BLOCK   ?= vco
 
-.PHONY: all deps headers unit loop bench crossings signoff test pending clean
+CXX      := g++
+CXXFLAGS := -O2 -std=c++17 -Wall -Wextra -fPIC
+CPPFLAGS := -Imodel
+DEPFLAGS  = -MMD -MP
+LDLIBS   := -lgtest_main -lgtest -pthread
 
-all: headers
+# Measurement library, also linked into every C++ program of the model
+MEASURE_SOURCES := model/measure/checks.cpp model/measure/window.cpp \
+                   model/measure/waveform.cpp model/measure/edges.cpp \
+                   model/measure/timing.cpp model/measure/spectrum.cpp \
+                   model/measure/tables.cpp model/measure/capi.cpp
+TEST_SOURCES    := $(wildcard model/tests/*.cpp)
+
+objects = $(patsubst %.cpp,build/obj/%.o,$(1))
+
+MEASURE_LIBRARY := build/lib/libpllmeasure.so
+MODEL_TESTS     := build/bin/model_tests
+
+include model/model.mk
+
+.PHONY: all deps headers build unit loop bench crossings signoff test pending clean
+
+all: headers build
 
 # Packages of the build and benches, installed where missing
 deps:
@@ -27,6 +47,23 @@ headers: $(CORNERS:%=build/corner/%.spice) $(CROSSINGS:%=build/corner/%.spice)
 build/corner/%.spice: benches/corner.sh
 	@mkdir -p $(@D)
 	bash benches/corner.sh $* > $@
+
+build: $(MEASURE_LIBRARY) $(MODEL_TESTS) $(PLLMODEL_BUILT) $(LOGIC_BENCH)
+
+build/obj/%.o: %.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CPPFLAGS) $(CXXFLAGS) $(DEPFLAGS) -c $< -o $@
+
+$(MEASURE_LIBRARY): $(call objects,$(MEASURE_SOURCES))
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -shared $^ -o $@
+
+$(MODEL_TESTS): $(call objects,$(TEST_SOURCES) $(MEASURE_SOURCES) $(LOOP_SOURCES) $(MODEL_LINEAR)) \
+                $(VERILATED_LIBS)
+	@mkdir -p $(@D)
+	$(CXX) $(MODEL_CXXFLAGS) $^ -o $@ $(LDLIBS)
+
+-include $(patsubst %.o,%.d,$(call objects,$(MEASURE_SOURCES) $(TEST_SOURCES)))
 
 # ==============================================================================
 # Benches
@@ -56,8 +93,8 @@ loop: deps all
 # Checks
 # ==============================================================================
 
-unit:
-	$(PYTHON) -m unittest discover -s tests -v
+unit: build
+	$(MODEL_TESTS)
 
 signoff: all
 	signoff run $(CONFIG)
@@ -72,3 +109,13 @@ test: deps all unit
 
 clean:
 	rm -rf build
+
+# ==============================================================================
+# Logic
+# ==============================================================================
+
+.PHONY: logic
+
+# Reset test in Icarus and the logic bench, as sign-off runs them
+logic:
+	bash benches/logic.sh
