@@ -1,0 +1,359 @@
+// -----------------------------------------------------------------------------
+// noise.cpp    jitter estimate from the characterised noise sources
+// -----------------------------------------------------------------------------
+#include "noise.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <complex>
+#include <functional>
+
+namespace pll {
+
+namespace {
+
+using nlohmann::json;
+
+constexpr double PI = 3.14159265358979323846;
+constexpr double BOLTZMANN = 1.380649e-23;
+constexpr double ZERO_CELSIUS = 273.15;
+
+// =============================================================================
+// Reading the section
+// =============================================================================
+
+const json& field(const json& parent, const std::string& key, const std::string& where)
+{
+    if (!parent.is_object())
+        throw NoiseError("noise section: " + where + " is not an object");
+    const auto item = parent.find(key);
+    if (item == parent.end())
+        throw NoiseError("noise section: missing " + where + "." + key);
+    return *item;
+}
+
+double number(const json& parent, const std::string& key, const std::string& where)
+{
+    const json& item = field(parent, key, where);
+    if (!item.is_number())
+        throw NoiseError("noise section: " + where + "." + key + " is not a number");
+    const double value = item.get<double>();
+    if (!std::isfinite(value))
+        throw NoiseError("noise section: " + where + "." + key + " is not finite");
+    return value;
+}
+
+double positive(const json& parent, const std::string& key, const std::string& where)
+{
+    const double value = number(parent, key, where);
+    if (value <= 0)
+        throw NoiseError("noise section: " + where + "." + key + " must be positive");
+    return value;
+}
+
+std::vector<double> numbers(const json& item, const std::string& where)
+{
+    if (!item.is_array() || item.empty())
+        throw NoiseError("noise section: " + where + " is not a list of numbers");
+    std::vector<double> values;
+    for (const json& value : item) {
+        if (!value.is_number() || !std::isfinite(value.get<double>()))
+            throw NoiseError("noise section: " + where + " holds an entry that is not a finite number");
+        values.push_back(value.get<double>());
+    }
+    return values;
+}
+
+std::vector<double> numbers(const json& parent, const std::string& key, const std::string& where)
+{
+    return numbers(field(parent, key, where), where + "." + key);
+}
+
+// Noise current density against frequency, A/sqrt(Hz)
+class Spectrum {
+public:
+    Spectrum(std::vector<double> frequency, std::vector<double> density, const std::string& where)
+        : frequency_(std::move(frequency)), density_(std::move(density))
+    {
+        if (frequency_.size() < 2 || frequency_.size() != density_.size())
+            throw NoiseError("noise section: " + where + " needs two or more frequencies, one density each");
+        for (size_t index = 0; index < frequency_.size(); ++index) {
+            if (frequency_[index] <= 0 || (index > 0 && frequency_[index] <= frequency_[index - 1]))
+                throw NoiseError("noise section: " + where + " frequencies must be positive and rising");
+            if (density_[index] < 0)
+                throw NoiseError("noise section: " + where + " holds a negative density");
+        }
+    }
+
+    // A^2/Hz, interpolated on a log frequency scale
+    double power(double f_hz) const
+    {
+        if (f_hz < frequency_.front() || f_hz > frequency_.back())
+            throw NoiseError("noise spectrum does not cover " + std::to_string(f_hz) + " Hz");
+        const size_t upper = std::max<size_t>(
+            1, std::lower_bound(frequency_.begin(), frequency_.end(), f_hz) - frequency_.begin());
+        const double share = std::log(f_hz / frequency_[upper - 1]) /
+                             std::log(frequency_[upper] / frequency_[upper - 1]);
+        const double density = density_[upper - 1] + share * (density_[upper] - density_[upper - 1]);
+        return density * density;
+    }
+
+    // The white floor, A^2/Hz
+    double floor() const
+    {
+        const double lowest = *std::min_element(density_.begin(), density_.end());
+        return lowest * lowest;
+    }
+
+    // Flicker above the floor, A^2/Hz
+    double excess(double f_hz, double floor_power) const
+    {
+        return std::max(power(f_hz) - floor_power, 0.0);
+    }
+
+private:
+    std::vector<double> frequency_;
+    std::vector<double> density_;
+};
+
+Spectrum spectrum(const json& parent, const std::string& key, const std::string& where)
+{
+    return Spectrum(numbers(parent, "offset_hz", where), numbers(parent, key, where), where + "." + key);
+}
+
+// Linear interpolation over one period of phase, phases in [0, 1) and rising
+double periodic(const std::vector<double>& phase, const std::vector<double>& value, double at)
+{
+    const size_t count = phase.size();
+    const double x = at - std::floor(at);
+    for (size_t index = 0; index < count; ++index) {
+        const size_t next = (index + 1) % count;
+        const double start = phase[index];
+        const double stop = next == 0 ? phase[0] + 1.0 : phase[next];
+        const double y = x < start ? x + 1.0 : x;
+        if (y >= start && y <= stop)
+            return stop > start ? value[index] + (y - start) / (stop - start) * (value[next] - value[index])
+                                : value[index];
+    }
+    throw NoiseError("phase " + std::to_string(at) + " falls outside the bias points");
+}
+
+void check_phases(const std::vector<double>& phase, const std::string& where)
+{
+    for (size_t index = 0; index < phase.size(); ++index)
+        if (phase[index] < 0 || phase[index] >= 1 || (index > 0 && phase[index] <= phase[index - 1]))
+            throw NoiseError("noise section: " + where + " must rise within [0, 1)");
+}
+
+using Density = std::function<double(double)>;
+
+// =============================================================================
+// Oscillator: impulse sensitivity and tank noise current
+// =============================================================================
+
+// Timing noise of the free-running oscillator, s^2/Hz. Each kick's own shift
+// over its charge is the sensitivity h(phase) in s/C. White current S(phase)
+// gives <h^2 S> / (2 pi f)^2; flicker, which varies slowly against the cycle,
+// gives <h sqrt(S_flicker)>^2 / (2 pi f)^2. Both tank nodes contribute alike.
+Density oscillator_noise(const json& section)
+{
+    const std::string where = "oscillator";
+    const json& oscillator = field(section, where, "noise");
+    const double carrier = positive(oscillator, "frequency_hz", where);
+    const double charge = positive(oscillator, "kick_coulomb", where);
+    const double floor_hz = positive(oscillator, "floor_hz", where);
+    const std::vector<double> kick_phase = numbers(oscillator, "kick_phase", where);
+    const std::vector<double> shift = numbers(oscillator, "kick_shift_s", where);
+    const std::vector<double> bias_phase = numbers(oscillator, "bias_phase", where);
+    const json& tank = field(oscillator, "tank_current_a_per_rthz", where);
+    check_phases(kick_phase, where + ".kick_phase");
+    check_phases(bias_phase, where + ".bias_phase");
+    if (shift.size() != kick_phase.size())
+        throw NoiseError("noise section: oscillator needs one kick_shift_s for each kick_phase");
+    if (!tank.is_array() || tank.size() != bias_phase.size())
+        throw NoiseError("noise section: oscillator needs one tank spectrum for each bias_phase");
+
+    std::vector<double> sensitivity;
+    double before = number(oscillator, "baseline_shift_s", where);
+    for (double after : shift) {
+        sensitivity.push_back((after - before) / charge);
+        before = after;
+    }
+
+    std::vector<Spectrum> spectra;
+    const std::vector<double> offsets = numbers(oscillator, "offset_hz", where);
+    for (size_t index = 0; index < tank.size(); ++index)
+        spectra.emplace_back(offsets, numbers(tank[index], where + ".tank_current_a_per_rthz"),
+                             where + ".tank_current_a_per_rthz");
+
+    std::vector<double> white_at_bias;
+    std::vector<double> floor_at_bias;
+    for (const Spectrum& item : spectra) {
+        white_at_bias.push_back(item.power(carrier));
+        floor_at_bias.push_back(item.power(floor_hz));
+    }
+    double white = 0;
+    for (size_t kick = 0; kick < sensitivity.size(); ++kick)
+        white += sensitivity[kick] * sensitivity[kick] * periodic(bias_phase, white_at_bias, kick_phase[kick]);
+    white *= 2.0 / sensitivity.size();
+
+    return [=](double f) {
+        std::vector<double> flicker_at_bias;
+        for (size_t index = 0; index < spectra.size(); ++index)
+            flicker_at_bias.push_back(std::sqrt(spectra[index].excess(f, floor_at_bias[index])));
+        double weighted = 0;
+        for (size_t kick = 0; kick < sensitivity.size(); ++kick)
+            weighted += sensitivity[kick] * periodic(bias_phase, flicker_at_bias, kick_phase[kick]);
+        weighted /= sensitivity.size();
+        const double flicker = 2.0 * weighted * weighted;
+        const double omega = 2.0 * PI * f;
+        return (white + flicker) / (omega * omega);
+    };
+}
+
+// =============================================================================
+// Pump
+// =============================================================================
+
+// Current noise on VCTL, A^2/Hz. The pump reaches VCTL only while UP and DN
+// overlap (share d of the cycle): the white part is gated to d S, the slow
+// flicker to its mean, d^2 S.
+Density pump_noise(const json& section)
+{
+    const std::string where = "pump";
+    const json& pump = field(section, where, "noise");
+    const double on = positive(pump, "on_share", where);
+    if (on > 1)
+        throw NoiseError("noise section: pump.on_share must not exceed 1");
+    const Spectrum current = spectrum(pump, "current_a_per_rthz", where);
+    const double floor = current.floor();
+    return [=](double f) { return on * floor + on * on * current.excess(f, floor); };
+}
+
+// =============================================================================
+// Edge paths
+// =============================================================================
+
+// Timing noise of one path, s^2/Hz. A stage's noise current S(f) charges its
+// node over the window from the start of the edge to mid-swing, half the
+// full-swing time t, against the drive current I: white noise gives a
+// variance S t / (2 I^2) an edge, spread over half the edge rate; flicker gives
+// t^2 S(f) / I^2 directly.
+Density path_noise(const json& path, const std::string& where)
+{
+    const double rate = positive(path, "rate_hz", where);
+    const json& stages = field(path, "stages", where);
+    if (!stages.is_array() || stages.empty())
+        throw NoiseError("noise section: " + where + ".stages is not a list of stages");
+
+    struct Stage {
+        double window;
+        double drive;
+        double floor;
+        Spectrum current;
+    };
+    std::vector<Stage> list;
+    for (size_t index = 0; index < stages.size(); ++index) {
+        const json& stage = stages[index];
+        const std::string name = where + ".stages[" + std::to_string(index) + "]";
+        const double first = number(stage, "edge_first_s", name);
+        const double last = number(stage, "edge_last_s", name);
+        const double share = positive(stage, "swing_share", name);
+        if (!(last > first) || share > 1)
+            throw NoiseError("noise section: " + name + " needs edge_last_s after edge_first_s and a "
+                             "swing_share up to 1");
+        Spectrum current = spectrum(stage, "current_a_per_rthz", name);
+        const double floor = current.floor();
+        list.push_back({(last - first) / (2.0 * share), positive(stage, "drive_amp", name), floor,
+                        std::move(current)});
+    }
+
+    return [=](double f) {
+        double sum = 0;
+        for (const Stage& stage : list)
+            sum += (stage.window * stage.window * stage.current.excess(f, stage.floor) +
+                    stage.window * stage.floor / rate) /
+                   (stage.drive * stage.drive);
+        return sum;
+    };
+}
+
+} // namespace
+
+// =============================================================================
+// Jitter at the output
+// =============================================================================
+
+std::vector<SourceJitter> jitter(const LoopGain& gain, const nlohmann::json& noise, double f_low,
+                                 double f_high)
+{
+    if (!noise.is_object() || noise.empty())
+        throw NoiseError("noise section is missing or empty");
+    const double carrier = gain.ratio * gain.reference_hz;
+    const double kelvin = number(noise, "temperature_c", "noise") + ZERO_CELSIUS;
+    if (kelvin <= 0)
+        throw NoiseError("noise section: temperature_c is below absolute zero");
+
+    const Density oscillator = oscillator_noise(noise);
+    const Density pump = pump_noise(noise);
+    const double resistor = 4.0 * BOLTZMANN * kelvin * gain.r_ohm;
+
+    Density reference, feedback, output;
+    const json& paths = field(noise, "paths", "noise");
+    if (!paths.is_array())
+        throw NoiseError("noise section: paths is not a list");
+    for (size_t index = 0; index < paths.size(); ++index) {
+        const json& path = paths[index];
+        const json& name = field(path, "name", "paths[" + std::to_string(index) + "]");
+        const std::string label = name.is_string() ? name.get<std::string>() : std::string();
+        Density* slot = label == "reference" ? &reference
+                        : label == "feedback" ? &feedback
+                        : label == "output"   ? &output
+                                              : nullptr;
+        if (!slot)
+            throw NoiseError("noise section: unknown path '" + label + "'");
+        if (*slot)
+            throw NoiseError("noise section: path '" + label + "' given twice");
+        *slot = path_noise(path, "paths." + label);
+    }
+    if (!reference || !feedback || !output)
+        throw NoiseError("noise section: paths need reference, feedback and output");
+
+    auto at_output = [&](const std::string& name, const std::function<double(double)>& timing) {
+        const double omega = 2.0 * PI * carrier;
+        return SourceJitter{name, rms_jitter([&](double f) { return omega * omega * timing(f); }, f_low,
+                                             f_high, carrier)};
+    };
+    auto squared = [](std::complex<double> value) { return std::norm(value); };
+
+    return {
+        at_output("oscillator", [&](double f) { return squared(oscillator_transfer(gain, f)) * oscillator(f); }),
+        at_output("pump", [&](double f) { return squared(pump_transfer(gain, f)) * pump(f); }),
+        at_output("resistor", [&](double f) { return squared(resistor_transfer(gain, f)) * resistor; }),
+        at_output("reference", [&](double f) { return squared(reference_transfer(gain, f)) * reference(f); }),
+        at_output("feedback", [&](double f) { return squared(reference_transfer(gain, f)) * feedback(f); }),
+        at_output("output", [&](double f) { return output(f); }),
+    };
+}
+
+double oscillator_phase_noise_dbc(const nlohmann::json& noise, double offset_hz)
+{
+    if (!noise.is_object() || noise.empty())
+        throw NoiseError("noise section is missing or empty");
+    if (!(offset_hz > 0) || !std::isfinite(offset_hz))
+        throw NoiseError("offset must be finite and positive");
+    const double carrier = positive(field(noise, "oscillator", "noise"), "frequency_hz", "oscillator");
+    const double omega = 2.0 * PI * carrier;
+    const double phase_noise = omega * omega * oscillator_noise(noise)(offset_hz);
+    return 10.0 * std::log10(phase_noise / 2.0);
+}
+
+double total_jitter(const std::vector<SourceJitter>& sources)
+{
+    double sum = 0;
+    for (const SourceJitter& source : sources)
+        sum += source.rms_s * source.rms_s;
+    return std::sqrt(sum);
+}
+
+} // namespace pll

@@ -1,0 +1,223 @@
+// -----------------------------------------------------------------------------
+// noise_test.cpp    jitter estimate from a noise section
+// -----------------------------------------------------------------------------
+#include "noise.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+
+using namespace pll;
+using nlohmann::json;
+
+namespace {
+
+constexpr double PI = 3.14159265358979323846;
+constexpr double F_LOW = 10e3;
+constexpr double F_HIGH = 62.5e6;
+
+// Flat spectra, one sensitivity of 10 s/C at every kick (cumulative shifts of
+// 0.1 ps for 10 fC), one stage a path with a 100 ps edge and 1 mA of drive
+json flat(double density)
+{
+    return {{"offset_hz", {1e3, 1e10}}, {"current_a_per_rthz", {density, density}}};
+}
+
+json stage(double density)
+{
+    json result = flat(density);
+    result["name"] = "stage";
+    result["drive_amp"] = 1e-3;
+    result["edge_first_s"] = 1e-9;
+    result["edge_last_s"] = 1.06e-9;
+    result["swing_share"] = 0.6;
+    return result;
+}
+
+json section()
+{
+    json oscillator = {
+        {"frequency_hz", 4e9},
+        {"kick_coulomb", 1e-14},
+        {"floor_hz", 1e8},
+        {"kick_phase", {0.0, 0.25, 0.5, 0.75}},
+        {"baseline_shift_s", 0.0},
+        {"kick_shift_s", {1e-13, 2e-13, 3e-13, 4e-13}},
+        {"bias_phase", {0.0, 0.5}},
+        {"offset_hz", {1e3, 1e10}},
+        {"tank_current_a_per_rthz", {{1e-11, 1e-11}, {1e-11, 1e-11}}},
+    };
+    json pump = flat(1e-11);
+    pump["on_share"] = 0.03;
+    json paths = json::array();
+    for (const char* name : {"reference", "feedback", "output"}) {
+        json path = {{"name", name}, {"rate_hz", std::string(name) == "output" ? 2e9 : 125e6},
+                     {"stages", {stage(5e-11)}}};
+        paths.push_back(path);
+    }
+    return {{"temperature_c", 27.0}, {"oscillator", oscillator}, {"pump", pump}, {"paths", paths}};
+}
+
+LoopGain loop(double pump_amp)
+{
+    LoopGain gain;
+    gain.pump_amp = pump_amp;
+    gain.kvco_hz_per_v = 105e6;
+    gain.r_ohm = 27e3;
+    gain.c1_farad = 8e-12;
+    gain.c2_farad = 0.53e-12;
+    gain.ratio = 32;
+    gain.reference_hz = 125e6;
+    return gain;
+}
+
+double source(const std::vector<SourceJitter>& sources, const std::string& name)
+{
+    for (const SourceJitter& item : sources)
+        if (item.name == name)
+            return item.rms_s;
+    ADD_FAILURE() << "no source " << name;
+    return 0;
+}
+
+} // namespace
+
+// =============================================================================
+// Known answers
+// =============================================================================
+
+TEST(NoiseJitter, SourcesInOrder)
+{
+    const std::vector<SourceJitter> sources = jitter(loop(220e-6), section(), F_LOW, F_HIGH);
+    const std::vector<std::string> names = {"oscillator", "pump", "resistor", "reference", "feedback", "output"};
+    ASSERT_EQ(sources.size(), names.size());
+    for (size_t index = 0; index < names.size(); ++index) {
+        EXPECT_EQ(sources[index].name, names[index]);
+        EXPECT_GT(sources[index].rms_s, 0);
+    }
+}
+
+TEST(NoiseJitter, OutputStageWhiteNoiseMatchesClosedForm)
+{
+    // window 50 ps to mid-swing, 2.5e-21 A^2/Hz, 2 GHz edges: flat timing noise
+    const double timing = 50e-12 * 2.5e-21 / (2e9 * 1e-6);
+    const double expected = std::sqrt(timing * (F_HIGH - F_LOW));
+    const double rms = source(jitter(loop(220e-6), section(), F_LOW, F_HIGH), "output");
+    EXPECT_NEAR(rms, expected, 1e-6 * expected);
+}
+
+TEST(NoiseJitter, OscillatorWithoutLoopMatchesClosedForm)
+{
+    // A loop of negligible gain leaves the free-running oscillator: both tank
+    // nodes, h = 10 s/C and S = 1e-22 A^2/Hz give 2 h^2 S / (2 pi f)^2.
+    const double a = 2 * 10.0 * 10.0 * 1e-22 / (4 * PI * PI);
+    const double expected = std::sqrt(a * (1 / F_LOW - 1 / F_HIGH));
+    const double rms = source(jitter(loop(1e-12), section(), F_LOW, F_HIGH), "oscillator");
+    EXPECT_NEAR(rms, expected, 1e-3 * expected);
+
+    const double carrier = 4e9;
+    const double phase_noise = 2 * PI * carrier * 2 * PI * carrier * a / (1e6 * 1e6) / 2;
+    EXPECT_NEAR(oscillator_phase_noise_dbc(section(), 1e6), 10 * std::log10(phase_noise), 1e-6);
+}
+
+TEST(NoiseJitter, KickChargeScalesTheSensitivity)
+{
+    json half = section();
+    half["oscillator"]["kick_coulomb"] = 0.5e-14;
+    const double base = source(jitter(loop(220e-6), section(), F_LOW, F_HIGH), "oscillator");
+    const double doubled = source(jitter(loop(220e-6), half, F_LOW, F_HIGH), "oscillator");
+    EXPECT_NEAR(doubled / base, 2.0, 1e-9);
+}
+
+TEST(NoiseJitter, FlickerFollowsTheOnShareSquared)
+{
+    // a pump spectrum whose only excess is low-frequency flicker
+    json only_flicker = section();
+    only_flicker["pump"]["current_a_per_rthz"] = {1e-9, 0.0};
+    json longer = only_flicker;
+    longer["pump"]["on_share"] = 0.06;
+    const double base = source(jitter(loop(220e-6), only_flicker, F_LOW, F_HIGH), "pump");
+    const double twice = source(jitter(loop(220e-6), longer, F_LOW, F_HIGH), "pump");
+    EXPECT_NEAR(twice / base, 2.0, 1e-9);
+
+    // white noise follows the share itself
+    json white = section();
+    white["pump"]["on_share"] = 0.06;
+    EXPECT_NEAR(source(jitter(loop(220e-6), white, F_LOW, F_HIGH), "pump") /
+                    source(jitter(loop(220e-6), section(), F_LOW, F_HIGH), "pump"),
+                std::sqrt(2.0), 1e-9);
+}
+
+TEST(NoiseJitter, TotalIsRootSumOfSquares)
+{
+    const std::vector<SourceJitter> sources = {{"one", 3e-13}, {"two", 4e-13}};
+    EXPECT_NEAR(total_jitter(sources), 5e-13, 1e-25);
+}
+
+// =============================================================================
+// Missing or garbled sections
+// =============================================================================
+
+TEST(NoiseSection, MissingSectionFails)
+{
+    EXPECT_THROW(jitter(loop(220e-6), json(), F_LOW, F_HIGH), NoiseError);
+    EXPECT_THROW(jitter(loop(220e-6), json::object(), F_LOW, F_HIGH), NoiseError);
+    for (const char* key : {"temperature_c", "oscillator", "pump", "paths"}) {
+        json missing = section();
+        missing.erase(key);
+        EXPECT_THROW(jitter(loop(220e-6), missing, F_LOW, F_HIGH), NoiseError) << key;
+    }
+    json no_feedback = section();
+    no_feedback["paths"].erase(1);
+    EXPECT_THROW(jitter(loop(220e-6), no_feedback, F_LOW, F_HIGH), NoiseError);
+}
+
+TEST(NoiseSection, GarbledSectionFails)
+{
+    auto fails = [](const json& broken) {
+        EXPECT_THROW(jitter(loop(220e-6), broken, F_LOW, F_HIGH), NoiseError) << broken.dump();
+    };
+    json broken = section();
+    broken["oscillator"]["kick_shift_s"] = "0.1 ps";
+    fails(broken);
+
+    broken = section();
+    broken["oscillator"]["kick_shift_s"] = {1e-13, 2e-13};
+    fails(broken);
+
+    broken = section();
+    broken["oscillator"]["tank_current_a_per_rthz"] = {{1e-11, 1e-11}};
+    fails(broken);
+
+    broken = section();
+    broken["oscillator"]["bias_phase"] = {0.5, 0.0};
+    fails(broken);
+
+    broken = section();
+    broken["pump"]["current_a_per_rthz"] = {1e-11, -1e-11};
+    fails(broken);
+
+    broken = section();
+    broken["pump"]["offset_hz"] = {1e10, 1e3};
+    fails(broken);
+
+    broken = section();
+    broken["pump"]["on_share"] = 1.5;
+    fails(broken);
+
+    broken = section();
+    broken["paths"][0]["name"] = "spine";
+    fails(broken);
+
+    broken = section();
+    broken["paths"][2]["stages"][0]["edge_last_s"] = 0.9e-9;
+    fails(broken);
+
+    broken = section();
+    broken["paths"][1]["stages"][0]["drive_amp"] = 0.0;
+    fails(broken);
+
+    broken = section();
+    broken["temperature_c"] = -300.0;
+    fails(broken);
+}
