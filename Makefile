@@ -30,7 +30,7 @@ MODEL_TESTS     := build/bin/model_tests
 
 include model/model.mk
 
-.PHONY: all deps headers build unit loop bench crossings signoff test pending clean
+.PHONY: all deps headers build unit loop bench crossings noise signoff test pending clean
 
 all: headers build
 
@@ -84,6 +84,10 @@ crossings: headers
 	    $(MAKE) -s --no-print-directory bench BLOCK=$$block CORNER=$$corner || \
 	        { echo "FAILED: $$block at $$corner"; status=1; }; \
 	done; done; exit $$status
+
+# Noise section at one corner at the typical codes, outside CI, into tests/cases
+noise: headers build
+	$(PYTHON) benches/noise.py $(CORNER) tests/cases/noise_$(CORNER).json
 
 # Closed loop at the typical corner, figures printed
 loop: deps all

@@ -39,8 +39,8 @@ BIAS_POINTS = 12
 SAMPLE_HALF_WIDTH = 0.5e-12
 
 SWEEP = "dec 5 1e3 1e10"
-# The held tank nodes pass the coil's resistive noise, flat to about 300 MHz,
-# so the oscillator's flicker is taken as the excess over its level here.
+# The oscillator's flicker is taken as the excess of the tank nodes' summed
+# noise current over its level here, above the flicker of every device.
 FLOOR_HZ = 100e6
 EDGE_SWEEP = "dec 4 1e3 1e10"
 CHAIN_RUN = 24e-9
@@ -225,7 +225,13 @@ def oscillator_isf(corner, codes):
 
 
 def oscillator_bias_noise(corner, codes, bias):
-    """Noise current into OUTP with both tank nodes held at points of the cycle."""
+    """Noise currents into the tank nodes, both held at points of the cycle.
+
+    The first output is the current into OUTP alone. The second is the sum of
+    the currents into OUTP and OUTN, which keeps their correlation: the tail
+    source feeds both through the coil's centre tap, while the coil's own
+    resistance noise, which flows from one held node to the other, cancels.
+    """
     vdd = corner["vdd"]
     body = [f"Vdd vdd 0 {vdd:.4f}"]
     body += bias_block(parked=("ib_div", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4",
@@ -237,28 +243,33 @@ def oscillator_bias_noise(corner, codes, bias):
         "Xcoil outp outn ct coil",
         f"Vholdp holdp 0 {bias[0][0]:.5f}",
         "Vsensep outp holdp 0",
+        f"Vholdn holdn 0 {bias[0][1]:.5f}",
+        "Vsensen outn holdn 0",
         "Hsense sense 0 Vsensep 1",
-        f"Vholdn outn 0 {bias[0][1]:.5f}",
+        "Hsump sum sum_mid Vsensep 1",
+        "Hsumn sum_mid 0 Vsensen 1",
         ".options sparse",
         ".control",
         "set wr_singlescale",
     ]
     for index, (outp, outn) in enumerate(bias):
-        body += [
-            f"alter vholdp dc={outp:.5f}",
-            f"alter vholdn dc={outn:.5f}",
-            f"noise v(sense) vvctl {SWEEP}",
-            "setplot noise1",
-            f"wrdata noise_osc_bias{index}.txt onoise_spectrum",
-            "destroy all",
-        ]
+        body += [f"alter vholdp dc={outp:.5f}", f"alter vholdn dc={outn:.5f}"]
+        for output, name in (("sense", "node"), ("sum", "sum")):
+            body += [
+                f"noise v({output}) vvctl {SWEEP}",
+                "setplot noise1",
+                f"wrdata noise_osc_{name}{index}.txt onoise_spectrum",
+                "destroy all",
+            ]
     body += [".endc", ""]
     cpu = spice_run("noise_osc_bias", "\n".join(body), corner)
-    spectra, offsets = [], None
+    spectra = {"node": [], "sum": []}
+    offsets = None
     for index in range(len(bias)):
-        data = wave(corner, f"noise_osc_bias{index}.txt", ["density"])
-        offsets = data["time"]
-        spectra.append([float(value) for value in data["density"]])
+        for name, values in spectra.items():
+            data = wave(corner, f"noise_osc_{name}{index}.txt", ["density"])
+            offsets = data["time"]
+            values.append([float(value) for value in data["density"]])
     return [float(value) for value in offsets], spectra, cpu
 
 
@@ -673,7 +684,8 @@ def characterise(corner, codes):
     oscillator, bias, cpu["isf"] = oscillator_isf(corner, codes)
     offsets, spectra, cpu["osc_bias"] = oscillator_bias_noise(corner, codes, bias)
     oscillator["offset_hz"] = offsets
-    oscillator["tank_current_a_per_rthz"] = spectra
+    oscillator["tank_current_a_per_rthz"] = spectra["node"]
+    oscillator["tank_sum_a_per_rthz"] = spectra["sum"]
     oscillator["floor_hz"] = FLOOR_HZ
 
     pump, cpu["pump"] = pump_noise(corner, codes)
@@ -699,3 +711,53 @@ def characterise(corner, codes):
         "pump": pump,
         "paths": paths,
     }
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+CORNERS = {"tt": (1.80, 27), "ss": (1.71, 105), "ff": (1.89, -40)}
+CELLS = ["bias", "pfd", "cp", "lpf", "vco", "quaddiv", "cml2cmos", "spinebuf", "tspc_div2", "coil"]
+
+
+def main():
+    """python3 benches/noise.py CORNER OUTPUT [BAND TRIM VCTL_SHARE]
+
+    Runs the characterisation on the schematic blocks of spice/ with the
+    corner header of build/corner/ and writes the section to OUTPUT. The codes
+    default to the typical lock (band 8, TRIM 10, VCTL 0.4133 of VDD).
+    """
+    import json
+
+    if len(sys.argv) not in (3, 6) or sys.argv[1] not in CORNERS:
+        print(main.__doc__, file=sys.stderr)
+        return 2
+    name, output = sys.argv[1], sys.argv[2]
+    band, trim, share = (int(sys.argv[3]), int(sys.argv[4]), float(sys.argv[5])) \
+        if len(sys.argv) == 6 else (8, 10, 0.4133)
+    vdd, temp = CORNERS[name]
+    folder = os.path.join(ROOT, "build", "noise", name)
+    os.makedirs(folder, exist_ok=True)
+    netlist = os.path.join(folder, "netlist.spice")
+    with open(netlist, "w") as handle:
+        for cell in CELLS:
+            with open(os.path.join(ROOT, "spice", f"{cell}.spice")) as source:
+                handle.write(source.read() + "\n")
+    corner = {"header": os.path.join(ROOT, "build", "corner", f"{name}.spice"),
+              "netlist": netlist, "dir": folder, "vdd": vdd, "temp": temp}
+    codes = {"band": band, "trim": trim, "vctl": share * vdd}
+    try:
+        section = characterise(corner, codes)
+    except (NoiseError, measure.MeasureError) as error:
+        print(f"noise characterisation failed: {error}", file=sys.stderr)
+        return 1
+    section["codes"] = codes
+    with open(output, "w") as handle:
+        json.dump(section, handle, indent=1)
+        handle.write("\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

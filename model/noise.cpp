@@ -152,9 +152,11 @@ using Density = std::function<double(double)>;
 // =============================================================================
 
 // Timing noise of the free-running oscillator, s^2/Hz. Each kick's own shift
-// over its charge is the sensitivity h(phase) in s/C. White current S(phase)
-// gives <h^2 S> / (2 pi f)^2; flicker, which varies slowly against the cycle,
-// gives <h sqrt(S_flicker)>^2 / (2 pi f)^2. Both tank nodes contribute alike.
+// over its charge is the sensitivity h(phase) of OUTP in s/C, and OUTN's is
+// h half a cycle later. White current S(phase) into either node gives
+// <h^2 S> / (2 pi f)^2. Flicker varies slowly against the cycle, so only its
+// common-mode part, a quarter of the summed current's excess over the floor,
+// moves the phase: <(h(phase) + h(phase + 1/2)) sqrt(S_sum / 4)>^2 / (2 pi f)^2.
 Density oscillator_noise(const json& section)
 {
     const std::string where = "oscillator";
@@ -165,13 +167,10 @@ Density oscillator_noise(const json& section)
     const std::vector<double> kick_phase = numbers(oscillator, "kick_phase", where);
     const std::vector<double> shift = numbers(oscillator, "kick_shift_s", where);
     const std::vector<double> bias_phase = numbers(oscillator, "bias_phase", where);
-    const json& tank = field(oscillator, "tank_current_a_per_rthz", where);
     check_phases(kick_phase, where + ".kick_phase");
     check_phases(bias_phase, where + ".bias_phase");
     if (shift.size() != kick_phase.size())
         throw NoiseError("noise section: oscillator needs one kick_shift_s for each kick_phase");
-    if (!tank.is_array() || tank.size() != bias_phase.size())
-        throw NoiseError("noise section: oscillator needs one tank spectrum for each bias_phase");
 
     std::vector<double> sensitivity;
     double before = number(oscillator, "baseline_shift_s", where);
@@ -179,18 +178,28 @@ Density oscillator_noise(const json& section)
         sensitivity.push_back((after - before) / charge);
         before = after;
     }
+    std::vector<double> common;
+    for (size_t kick = 0; kick < sensitivity.size(); ++kick)
+        common.push_back(sensitivity[kick] + periodic(kick_phase, sensitivity, kick_phase[kick] + 0.5));
 
-    std::vector<Spectrum> spectra;
     const std::vector<double> offsets = numbers(oscillator, "offset_hz", where);
-    for (size_t index = 0; index < tank.size(); ++index)
-        spectra.emplace_back(offsets, numbers(tank[index], where + ".tank_current_a_per_rthz"),
-                             where + ".tank_current_a_per_rthz");
+    auto spectra = [&](const std::string& key) {
+        const json& list = field(oscillator, key, where);
+        if (!list.is_array() || list.size() != bias_phase.size())
+            throw NoiseError("noise section: oscillator needs one " + key + " spectrum for each bias_phase");
+        std::vector<Spectrum> result;
+        for (const json& item : list)
+            result.emplace_back(offsets, numbers(item, where + "." + key), where + "." + key);
+        return result;
+    };
+    const std::vector<Spectrum> node = spectra("tank_current_a_per_rthz");
+    const std::vector<Spectrum> sum = spectra("tank_sum_a_per_rthz");
 
     std::vector<double> white_at_bias;
     std::vector<double> floor_at_bias;
-    for (const Spectrum& item : spectra) {
-        white_at_bias.push_back(item.power(carrier));
-        floor_at_bias.push_back(item.power(floor_hz));
+    for (size_t index = 0; index < bias_phase.size(); ++index) {
+        white_at_bias.push_back(node[index].power(carrier));
+        floor_at_bias.push_back(sum[index].power(floor_hz));
     }
     double white = 0;
     for (size_t kick = 0; kick < sensitivity.size(); ++kick)
@@ -199,15 +208,14 @@ Density oscillator_noise(const json& section)
 
     return [=](double f) {
         std::vector<double> flicker_at_bias;
-        for (size_t index = 0; index < spectra.size(); ++index)
-            flicker_at_bias.push_back(std::sqrt(spectra[index].excess(f, floor_at_bias[index])));
+        for (size_t index = 0; index < sum.size(); ++index)
+            flicker_at_bias.push_back(std::sqrt(sum[index].excess(f, floor_at_bias[index]) / 4.0));
         double weighted = 0;
-        for (size_t kick = 0; kick < sensitivity.size(); ++kick)
-            weighted += sensitivity[kick] * periodic(bias_phase, flicker_at_bias, kick_phase[kick]);
-        weighted /= sensitivity.size();
-        const double flicker = 2.0 * weighted * weighted;
+        for (size_t kick = 0; kick < common.size(); ++kick)
+            weighted += common[kick] * periodic(bias_phase, flicker_at_bias, kick_phase[kick]);
+        weighted /= common.size();
         const double omega = 2.0 * PI * f;
-        return (white + flicker) / (omega * omega);
+        return (white + weighted * weighted) / (omega * omega);
     };
 }
 

@@ -46,6 +46,7 @@ json section()
         {"bias_phase", {0.0, 0.5}},
         {"offset_hz", {1e3, 1e10}},
         {"tank_current_a_per_rthz", {{1e-11, 1e-11}, {1e-11, 1e-11}}},
+        {"tank_sum_a_per_rthz", {{1.4e-11, 1.4e-11}, {1.4e-11, 1.4e-11}}},
     };
     json pump = flat(1e-11);
     pump["on_share"] = 0.03;
@@ -120,6 +121,22 @@ TEST(NoiseJitter, OscillatorWithoutLoopMatchesClosedForm)
     EXPECT_NEAR(oscillator_phase_noise_dbc(section(), 1e6), 10 * std::log10(phase_noise), 1e-6);
 }
 
+TEST(NoiseJitter, CommonModeFlickerMatchesClosedForm)
+{
+    // Summed current flat at d below the band's top and gone at the floor
+    // frequency; h + h(phase + 1/2) = 20 s/C and a quarter of d^2 each node
+    // give 100 d^2 / (2 pi f)^2. The white part is switched off.
+    const double d = 3e-10;
+    json flicker = section();
+    flicker["oscillator"]["offset_hz"] = {1e3, 62.5e6, 1e8, 1e10};
+    flicker["oscillator"]["tank_current_a_per_rthz"] = {{0.0, 0.0, 0.0, 0.0}, {0.0, 0.0, 0.0, 0.0}};
+    flicker["oscillator"]["tank_sum_a_per_rthz"] = {{d, d, 0.0, 0.0}, {d, d, 0.0, 0.0}};
+    const double a = 100 * d * d / (4 * PI * PI);
+    const double expected = std::sqrt(a * (1 / F_LOW - 1 / F_HIGH));
+    const double rms = source(jitter(loop(1e-12), flicker, F_LOW, F_HIGH), "oscillator");
+    EXPECT_NEAR(rms, expected, 1e-3 * expected);
+}
+
 TEST(NoiseJitter, KickChargeScalesTheSensitivity)
 {
     json half = section();
@@ -191,6 +208,10 @@ TEST(NoiseSection, GarbledSectionFails)
 
     broken = section();
     broken["oscillator"]["bias_phase"] = {0.5, 0.0};
+    fails(broken);
+
+    broken = section();
+    broken["oscillator"].erase("tank_sum_a_per_rthz");
     fails(broken);
 
     broken = section();
