@@ -36,6 +36,8 @@ KICK_SPACING = 6
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 5e-12
 BIAS_POINTS = 12
+# the run is long enough for an oscillator this far below 4 GHz
+SLOWEST = 0.9
 SAMPLE_HALF_WIDTH = 0.5e-12
 
 SWEEP = "dec 5 1e3 1e10"
@@ -173,7 +175,7 @@ def both_edges(time, value):
 
 def oscillator_isf(corner, codes):
     """Edge shift of OUTP-OUTN after each charge kick, against an unkicked run."""
-    stop = START_UP + ((KICKS + 1) * KICK_SPACING + 4) / F_TARGET
+    stop = START_UP + ((KICKS + 1) * KICK_SPACING + 4) / (SLOWEST * F_TARGET)
     cpu = spice_run("noise_osc_free", oscillator_deck(corner, codes, [], stop,
                                                       "noise_osc_free.txt"), corner)
     free = wave(corner, "noise_osc_free.txt", ["outp", "outn"])

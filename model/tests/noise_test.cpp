@@ -6,6 +6,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <fstream>
 
 using namespace pll;
 using nlohmann::json;
@@ -241,4 +242,25 @@ TEST(NoiseSection, GarbledSectionFails)
     broken = section();
     broken["temperature_c"] = -300.0;
     fails(broken);
+}
+
+// =============================================================================
+// Sections written by the characterisation
+// =============================================================================
+
+// Each corner's measured section, at the typical loop (Icp of TRIM 10 at tt
+// and |Kvco| 105 MHz/V), gives a finite positive figure for every source.
+TEST(NoiseSection, MeasuredSectionsRead)
+{
+    for (const char* corner : {"tt", "ss", "ff"}) {
+        const std::string path = std::string("tests/cases/noise_") + corner + ".json";
+        std::ifstream file(path);
+        ASSERT_TRUE(file) << path;
+        const json section = json::parse(file);
+        const std::vector<SourceJitter> sources = jitter(loop(220.8e-6), section, F_LOW, F_HIGH);
+        ASSERT_EQ(sources.size(), 6u) << path;
+        for (const SourceJitter& item : sources)
+            EXPECT_TRUE(std::isfinite(item.rms_s) && item.rms_s > 0) << path << " " << item.name;
+        EXPECT_TRUE(std::isfinite(oscillator_phase_noise_dbc(section, 1e6))) << path;
+    }
 }
