@@ -310,14 +310,11 @@ void jitter(const Parameters& parameters, const Calibration& calibration)
     if (sources.empty())
         throw ModelError("the noise section gives no source");
 
-    double sum = 0;
-    for (const SourceJitter& source : sources) {
+    for (const SourceJitter& source : sources)
         if (!std::isfinite(source.rms_s) || source.rms_s < 0)
             throw ModelError("jitter of " + source.name + " is not a finite positive figure");
-        sum += source.rms_s * source.rms_s;
-    }
     print("jitter_kind", "estimate from device noise and sensitivities, 10 kHz to 62.5 MHz");
-    print("jitter_ps", std::sqrt(sum) * 1e12, 4);
+    print("jitter_ps", total_jitter(sources) * 1e12, 4);
     for (const SourceJitter& source : sources)
         print("jitter_" + source.name + "_ps", source.rms_s * 1e12, 4);
 }
