@@ -48,7 +48,7 @@ build/corner/%.spice: benches/corner.sh
 	@mkdir -p $(@D)
 	bash benches/corner.sh $* > $@
 
-build: $(MEASURE_LIBRARY) $(MODEL_TESTS) $(PLLMODEL_BUILT) $(LOGIC_BENCH)
+build: $(MEASURE_LIBRARY) $(MODEL_TESTS) $(PLLMODEL) $(LOGIC_BENCH)
 
 build/obj/%.o: %.cpp
 	@mkdir -p $(@D)
@@ -58,7 +58,7 @@ $(MEASURE_LIBRARY): $(call objects,$(MEASURE_SOURCES))
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -shared $^ -o $@
 
-$(MODEL_TESTS): $(call objects,$(TEST_SOURCES) $(MEASURE_SOURCES) $(LOOP_SOURCES) $(MODEL_LINEAR)) \
+$(MODEL_TESTS): $(call objects,$(TEST_SOURCES) $(MEASURE_SOURCES) $(LOOP_SOURCES) $(LINEAR_SOURCES)) \
                 $(VERILATED_LIBS)
 	@mkdir -p $(@D)
 	$(CXX) $(MODEL_CXXFLAGS) $^ -o $@ $(LDLIBS)

@@ -13,9 +13,7 @@ LOOP_SOURCES   := model/loop/parameters.cpp model/loop/filter.cpp \
                   model/loop/oscillator.cpp model/loop/loop.cpp
 LOOP_TESTS     := model/tests/loop_test.cpp
 LOOP_OBJECTS    = $(patsubst %.cpp,build/obj/%.o,$(LOOP_SOURCES))
-LINEAR_SOURCES ?= model/linear.cpp model/noise.cpp
-MODEL_LINEAR   := $(wildcard $(LINEAR_SOURCES))
-PLLMODEL_BUILT  = $(if $(MODEL_LINEAR),$(PLLMODEL))
+LINEAR_SOURCES := model/linear.cpp model/noise.cpp
 PLLMODEL       := build/bin/pllmodel
 
 MODEL_CXXFLAGS := -O2 -std=c++17 -Wall -Wextra -fPIC -MMD -MP -Imodel \
@@ -59,8 +57,8 @@ $(PLLMODEL): build/obj/model/main.o $(LOOP_OBJECTS) \
 	@mkdir -p $(@D)
 	$(CXX) $(MODEL_CXXFLAGS) $^ -o $@ -pthread
 
-# The logic's self-checking bench, once its source is in the tree
-LOGIC_BENCH    := $(if $(wildcard model/logic_bench.cpp),build/bin/logic_bench)
+# The logic's self-checking bench
+LOGIC_BENCH    := build/bin/logic_bench
 
 build/obj/model/logic_bench.o: model/logic_bench.cpp $(VERILATED_DONE)
 	@mkdir -p $(@D)
