@@ -43,8 +43,10 @@ the loop bench. The other figures are the plan's own arithmetic.
      - high
      - Band search with a margin of half a band step; pump compliance
        0.20 to 0.80 of VDD.
-     - Pending: logic bench case with a 100 K drift after lock, and the
-       ``spur`` bench at both ends of the lock span.
+     - ``logic`` bench cases ``drift_100k_warming`` and
+       ``drift_100k_cooling``: the oscillator table moves by 0.145 V after
+       lock and LOCK holds with VCTL inside the pump's compliance. The
+       ``spur`` bench at both ends of the lock span (pump side).
    * - DR-3
      - Transistor loop costed at 20 steps a cycle; at 50 a cycle the run
        would take 75 minutes a corner.
@@ -61,19 +63,22 @@ the loop bench. The other figures are the plan's own arithmetic.
        short of 4.0 GHz that slips a cycle every 3.2 us.
      - high
      - Running FB minus REF edge difference, never cleared in lock.
-     - Pending with the logic: bench cases with the oscillator 1 MHz and
-       24 MHz off after lock.
+     - ``logic`` bench cases ``slip_1mhz``, ``slip_24mhz`` and
+       ``slip_without_recalibration``: with the pump held off after lock,
+       LOCK falls and the sticky loss flag is set.
    * - DR-5
      - A delta-count floor of 65 rejects the lowest bands at ss.
      - high
      - Floor of 16 counts, only for a stopped oscillator.
-     - Pending with the model and logic: ``model`` bench in every band and
-       corner, and a stopped-oscillator case.
+     - ``model`` bench in every band at every corner; ``logic`` bench cases
+       ``dead_oscillator_3g64`` and ``dead_oscillator_4g05``, where the
+       calibration fails on the Δcount floor.
    * - DR-6
      - Four binary steps cannot report that no band reaches the target.
      - medium
      - The V_L trim window verifies the chosen band.
-     - Pending with the logic: failing-calibration case.
+     - ``logic`` bench case ``top_band_short``: band 15 falls short, the
+       calibration fails on the V_L count and the loop never closes.
    * - DR-7
      - A coarser time step in the loop run than in the benches feeding the
        model shifts the start frequency by about 27 MHz.
@@ -95,12 +100,15 @@ the loop bench. The other figures are the plan's own arithmetic.
        stays high.
      - medium
      - REF activity watchdog in the FB62 domain; LOCK and REF_LOST as pins.
-     - Pending with the logic: case with REF stopped after lock.
+     - ``logic`` bench cases ``ref_stopped`` and ``ref_stopped_in_search``:
+       LOCK falls and REF_LOST rises within 1.5 us, and the loop locks
+       again after REF returns.
    * - DR-10
      - Counts near 4,000 do not fit 8-bit register data.
      - low
      - 16-bit APB data.
-     - Pending with the logic: register reads in the logic bench.
+     - ``logic`` bench case ``registers``: every register written and read,
+       COUNT_L and COUNT_H above 8 bits.
    * - DR-11
      - Budget totals disagreed with their parts.
      - low
@@ -114,8 +122,9 @@ the loop bench. The other figures are the plan's own arithmetic.
      - The FB62 divider is clocked from the inverted feedback clock, which
        puts its edges half a reference period away from REF62's in lock.
      - Loop bench prints ``fb62_clearance_ns`` from run
-       ``lock10``. Pending with the logic: a bench case with jittered
-       edges and swept clock-tree skew.
+       ``lock10``. ``logic`` bench case ``skew_sweep``: 25 ps rms jitter on
+       every FB62 edge and 41 skews against REF62, counts within one and
+       LOCK held; ``reference_jitter`` closes the loop with 30 ps rms on REF.
    * - DR-13
      - With DR-1's fix the varactor still inverts only when the tank falls
        below VCTL minus about 0.7 V (body effect of the well at VDD), so in
