@@ -85,9 +85,11 @@ crossings: headers
 	        { echo "FAILED: $$block at $$corner"; status=1; }; \
 	done; done; exit $$status
 
-# Noise section at one corner at the typical codes, outside CI, into tests/cases
+# Noise section at one corner, outside CI, into tests/cases. CODES is BAND
+# TRIM VCTL/VDD of the lock at that corner: 8 10 0.4133 at tt (the default),
+# 13 10 0.4585 at ss, 3 11 0.5153 at ff.
 noise: headers build
-	$(PYTHON) benches/noise.py $(CORNER) tests/cases/noise_$(CORNER).json
+	$(PYTHON) benches/noise.py $(CORNER) tests/cases/noise_$(CORNER).json $(CODES)
 
 # Closed loop at the typical corner, figures printed
 loop: deps all

@@ -678,6 +678,10 @@ def characterise(corner, codes):
     corner: header, netlist, dir, vdd, temp (deg C); codes: band, trim and vctl
     of the locked loop at that corner.
     """
+    missing = [key for key in ("header", "netlist", "dir", "vdd", "temp") if key not in corner]
+    missing += [key for key in ("band", "trim", "vctl") if key not in codes]
+    if missing:
+        raise NoiseError("characterise needs " + ", ".join(missing))
     folder = os.path.join(corner["dir"], "noise")
     os.makedirs(folder, exist_ok=True)
     corner = dict(corner, folder=folder)
