@@ -20,38 +20,41 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
-F_TARGET = 4.000e9
+F_TARGET     = 4.000e9
 REFERENCE_HZ = 125e6
-OUTPUT_HZ = F_TARGET / 2
-TMAX = 1.0 / (50 * F_TARGET)
-TMAX_EDGE = 1.0 / (200 * REFERENCE_HZ)
-ROOT = os.getcwd()
+OUTPUT_HZ    = F_TARGET / 2
+TMAX         = 1.0 / (50 * F_TARGET)
+TMAX_EDGE    = 1.0 / (200 * REFERENCE_HZ)
+ROOT         = os.getcwd()
 
-# Impulse sensitivity: KICKS kicks, one every KICK_SPACING cycles, each at a
-# phase k/KICKS after a rising zero crossing of OUTP-OUTN. The shift is read
-# on the edges of the last two cycles before the next kick.
-START_UP = 8e-9
-KICKS = 20
-KICK_SPACING = 6
-KICK_CHARGE = 10e-15
-KICK_WIDTH = 5e-12
-BIAS_POINTS = 12
-# the run is long enough for an oscillator this far below 4 GHz
-SLOWEST = 0.9
+# Impulse sensitivity: KICKS charge kicks into OUTP, one every KICK_SPACING
+# cycles, each at a phase k/KICKS after a rising zero crossing of OUTP-OUTN.
+# The shift is read on the edges of the last three cycles before the next kick.
+START_UP          = 8e-9
+KICKS             = 20
+KICK_SPACING      = 6
+KICK_CHARGE       = 10e-15
+KICK_WIDTH        = 5e-12
+BIAS_POINTS       = 12
 SAMPLE_HALF_WIDTH = 0.5e-12
+# the runs are long enough for an oscillator this far below 4 GHz
+SLOWEST           = 0.9
 
-SWEEP = "dec 5 1e3 1e10"
+# .noise sweeps
+SWEEP      = "dec 5 1e3 1e10"
+EDGE_SWEEP = "dec 4 1e3 1e10"
 # The oscillator's flicker is taken as the excess of the tank nodes' summed
 # noise current over its level here, above the flicker of every device.
-FLOOR_HZ = 100e6
-EDGE_SWEEP = "dec 4 1e3 1e10"
-CHAIN_RUN = 24e-9
+FLOOR_HZ   = 100e6
+
+# Edge transients
+CHAIN_RUN   = 24e-9
 CHAIN_AFTER = 6e-9
-PFD_CYCLES = 4
-REF_EDGE = 100e-12
-SOURCE_OHM = 50
-LOW_SHARE = 0.2
-HIGH_SHARE = 0.8
+PFD_CYCLES  = 4
+REF_EDGE    = 100e-12
+SOURCE_OHM  = 50
+LOW_SHARE   = 0.2
+HIGH_SHARE  = 0.8
 
 UNUSED_BIAS = ("ib_vco", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4", "iref_cp")
 
@@ -151,7 +154,7 @@ def oscillator_deck(corner, codes, kicks, stop, output):
                        f"{start + KICK_WIDTH:.6e} 0"]
         body.append("Ikick 0 outp PWL(" + " ".join(points) + ")")
     body += [
-        "* kicks: a symmetric netlist holds the balanced states that mismatch breaks",
+        "* start-up: a symmetric netlist holds the balanced states that mismatch breaks",
         ".ic v(outp)=0.75 v(outn)=0.45 v(ph_i)=1.29 v(ph_ib)=1.27",
         ".control",
         "set wr_singlescale",
