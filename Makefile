@@ -86,8 +86,8 @@ crossings: headers
 	done; done; exit $$status
 
 # Noise section at one corner, outside CI, into tests/cases. CODES is BAND
-# TRIM VCTL/VDD of the lock at that corner: 8 10 0.4133 at tt (the default),
-# 13 10 0.4585 at ss, 3 11 0.5153 at ff.
+# TRIM VCTL/VDD of the lock at that corner, as the calibration picks them:
+# 9 11 0.5539 at tt, 13 10 0.4410 at ss, 4 12 0.5098 at ff.
 noise: headers build
 	$(PYTHON) benches/noise.py $(CORNER) tests/cases/noise_$(CORNER).json $(CODES)
 

@@ -735,7 +735,7 @@ def main():
 
     Runs the characterisation on the schematic blocks of spice/ with the
     corner header of build/corner/ and writes the section to OUTPUT. The codes
-    default to the typical lock (band 8, TRIM 10, VCTL 0.4133 of VDD).
+    default to band 8, TRIM 10 and VCTL at 0.4133 of VDD.
     """
     import json
 

@@ -248,8 +248,8 @@ TEST(NoiseSection, GarbledSectionFails)
 // Sections written by the characterisation
 // =============================================================================
 
-// Each corner's measured section, at the typical loop (Icp of TRIM 10 at tt
-// and |Kvco| 105 MHz/V), gives a finite positive figure for every source.
+// Each corner's measured section, in a loop of 220.8 uA and 105 MHz/V, gives
+// a finite positive figure for every source.
 TEST(NoiseSection, MeasuredSectionsRead)
 {
     for (const char* corner : {"tt", "ss", "ff"}) {
