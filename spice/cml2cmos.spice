@@ -20,9 +20,11 @@ XMN_IB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 * 53 fF against about 5 fF of gate, 0.9 of the swing reaches the gate
 XC_INP INP GATE_P sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XC_INN INN GATE_N sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* about 95 kohm, input corner near 150 MHz
-XR_FB_P GATE_P AMP_P VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XR_FB_N GATE_N AMP_N VSS sky130_fd_pr__res_high_po w=0.35 l=100
+* About 24 kohm. The divider's outputs swing nearly rail to rail, so the first
+* stage switches hard and its self-bias settles with the plain R*C of 1.4 ns
+* rather than a Miller-reduced one.
+XR_FB_P GATE_P AMP_P VSS sky130_fd_pr__res_high_po w=0.35 l=25
+XR_FB_N GATE_N AMP_N VSS sky130_fd_pr__res_high_po w=0.35 l=25
 
 * ==============================================================================
 * First stage
@@ -64,11 +66,11 @@ XMP_CROSS_N MID_N MID_P VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 * ==============================================================================
 * fan-out of about three into the spine buffer
 XMN_OUT OUT MID_N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* ratio 2.6 centres the output duty cycle between ss and ff
-XMP_OUT OUT MID_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78
+* ratio 2.3 centres the far-end spine duty cycle at tt
+XMP_OUT OUT MID_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.67 as=0.67 pd=5.18 ps=5.18
 * dummy keeps the two paths equally loaded
 XMN_DUMMY DUMMY MID_P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dummy, as the output stage
-XMP_DUMMY DUMMY MID_P VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78
+XMP_DUMMY DUMMY MID_P VDD VDD sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.67 as=0.67 pd=5.18 ps=5.18
 
 .ends cml2cmos

@@ -1,0 +1,342 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# divider.py    1:4 divider window and free-running rate
+# ------------------------------------------------------------------------------
+"""Divider bench, run once for each corner by sign-off.
+
+Reads SIGNOFF_HEADER and SIGNOFF_NETLIST, works in SIGNOFF_DIR and prints
+its figures as 'name = value' lines.
+"""
+
+import os
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+F_CENTRE = 4.0e9
+CHECKED = (3.4e9, 4.6e9)
+SWEEP = np.array([2.6e9, 3.0e9, 3.4e9, 3.6e9, 3.8e9, 4.0e9, 4.2e9, 4.4e9, 4.6e9, 5.0e9, 5.4e9])
+
+V_LOW_RATIO = 0.30
+V_HIGH_RATIO = 0.70
+# band 0 holds the most capacitance and switch loss, so the least swing
+SWING_POINTS = [(0, V_LOW_RATIO), (0, V_HIGH_RATIO)]
+SWING_RUN = 10e-9
+SWING_WINDOW = 2e-9
+TANK_KICK = 0.02
+F_TANK = 4.0e9
+
+SOURCE_OHM = 50
+SETTLE_CYCLES = 12
+COUNT_CYCLES = 32
+STEPS_PER_CYCLE = 50
+
+FREE_RUN = 12e-9
+FREE_TMAX = 10e-12
+FREE_CYCLES = 6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ==============================================================================
+# ngspice
+# ==============================================================================
+
+def spice_run(name, body, corner):
+    """Runs one deck in the bench's folder and returns its CPU seconds."""
+    folder = corner["dir"]
+    deck = os.path.join(folder, f"{name}.spice")
+    with open(deck, "w") as handle:
+        handle.write(f"{name}\n")
+        handle.write(f".include {corner['header']}\n")
+        handle.write(f".include {corner['netlist']}\n")
+        handle.write(body)
+        handle.write(".end\n")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+    log = os.path.join(folder, f"{name}.log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    with open(log) as handle:
+        text = handle.read()
+    failed = [line for line in text.splitlines()
+              if line.lower().startswith("error") or "aborted" in line.lower()
+              or "timestep too small" in line.lower()]
+    if result.returncode != 0 or failed:
+        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}): "
+                         f"{failed[0] if failed else 'see ' + log}")
+    return cpu
+
+
+def control(lines):
+    return "\n".join([".control", "set num_threads=1", "set wr_singlescale",
+                      "option method=trap"] + lines + [".endc", ""])
+
+
+def supply(vdd):
+    """Supply, bias block and the bias outputs that this bench leaves unused."""
+    return [
+        f"Vdd vdd 0 {vdd:.4f}",
+        "Vpd pd 0 0",
+        "Xbias vdd 0 pd ib_vco ib_div ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 iref_cp bias",
+        "* pump reference into a diode as in the pump",
+        "Xpark_cp iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 "
+        "ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    ]
+
+
+def phase_generator(clock_p, clock_n):
+    """Divider, converters and the feedback TSPC stages as in the top level."""
+    return [
+        f"Xdiv vdd 0 {clock_p} {clock_n} ph_i ph_ib ph_q ph_qb d2p d2n ib_div quaddiv",
+        "Xc2c_i  vdd 0 ph_i  ph_ib cmos_i  ib_c0 cml2cmos",
+        "Xc2c_ib vdd 0 ph_ib ph_i  cmos_ib ib_c1 cml2cmos",
+        "Xc2c_q  vdd 0 ph_q  ph_qb cmos_q  ib_c2 cml2cmos",
+        "Xc2c_qb vdd 0 ph_qb ph_q  cmos_qb ib_c3 cml2cmos",
+        "Xc2c_d2 vdd 0 d2p   d2n   d2      ib_c4 cml2cmos",
+        "* wire loads as in the top level",
+        "Cw_ph_i  ph_i  0 8f",
+        "Cw_ph_ib ph_ib 0 8f",
+        "Cw_ph_q  ph_q  0 8f",
+        "Cw_ph_qb ph_qb 0 8f",
+        "Cw_d2p   d2p   0 5f",
+        "Cw_d2n   d2n   0 5f",
+        "Cw_ci    cmos_i  0 5f",
+        "Cw_cib   cmos_ib 0 5f",
+        "Cw_cq    cmos_q  0 5f",
+        "Cw_cqb   cmos_qb 0 5f",
+        "Cw_d2    d2    0 5f",
+    ]
+
+
+def spine_inputs():
+    """Gate load of a spine buffer on each phase converter."""
+    lines = ["* spine buffer input, about 20 fF with its Miller share"]
+    for phase in ("i", "ib", "q", "qb"):
+        lines.append(f"Xspine_{phase} cmos_{phase} 0 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4")
+    return lines
+
+
+def feedback_stages():
+    return [
+        "Xfb2 vdd 0 d2   div2 div2b tspc_div2",
+        "Xfb4 vdd 0 div2 div4 div4b tspc_div2",
+        "Xfb8 vdd 0 div4 fb   fbb   tspc_div2",
+        "Xfb62 vdd 0 fbb fb62 fb62b tspc_div2",
+        "Cw_div2 div2 0 3f",
+        "Cw_div4 div4 0 3f",
+        "Cw_fb   fb   0 8f",
+        "Cw_fbb  fbb  0 3f",
+        "Cw_fb62 fb62 0 5f",
+    ]
+
+
+# ==============================================================================
+# Oscillator swing
+# ==============================================================================
+
+def swing_deck(corner):
+    vdd = corner["vdd"]
+    body = supply(vdd) + [
+        "Vvctl vctl 0 0.9",
+        "Vband0 band0 0 0",
+        "Vband1 band1 0 0",
+        "Vband2 band2 0 0",
+        "Vband3 band3 0 0",
+        "Xvco vdd 0 ct outp outn vctl band3 band2 band1 band0 ib_vco vco",
+        "Xcoil outp outn ct coil",
+        "Cw_outp outp 0 12f",
+        "Cw_outn outn 0 12f",
+    ] + phase_generator("outp", "outn") + spine_inputs() + [
+        "* The kick is small because the coil shorts it at the operating point.",
+        f".ic v(outp)={0.6 + TANK_KICK:.3f} v(outn)={0.6 - TANK_KICK:.3f}",
+        "+ v(ph_i)=1.29 v(ph_ib)=1.27",
+    ]
+    lines = []
+    for index, (band, ratio) in enumerate(SWING_POINTS):
+        for bit in range(4):
+            lines.append(f"alter vband{bit} dc={((band >> bit) & 1) * vdd:.4f}")
+        lines.append(f"alter vvctl dc={ratio * vdd:.5f}")
+        lines.append(f"tran 1p {SWING_RUN:.4e} 0 {1 / (STEPS_PER_CYCLE * F_TANK):.4e}")
+        lines.append(f"wrdata swing_{index}.txt v(outp) v(outn)")
+        lines.append("destroy all")
+    return "\n".join(body) + "\n" + control(lines)
+
+
+def tank_swing(corner):
+    """Smallest swing a side over the band and preset corners, with its common mode."""
+    cpu = spice_run("swing", swing_deck(corner), corner)
+    points = []
+    for index, (band, ratio) in enumerate(SWING_POINTS):
+        wave = measure.read_wrdata(os.path.join(corner["dir"], f"swing_{index}.txt"),
+                                   ["outp", "outn"])
+        time = wave["time"]
+        start, stop = time[-1] - SWING_WINDOW, time[-1]
+        low_p, high_p = measure.value_range(time, wave["outp"], start, stop)
+        low_n, high_n = measure.value_range(time, wave["outn"], start, stop)
+        amplitude = min(high_p - low_p, high_n - low_n) / 2
+        common = measure.mean_over(time, 0.5 * (wave["outp"] + wave["outn"]), start, stop)
+        rate = measure.frequency(time, wave["outp"] - wave["outn"], 0.0, 4)
+        points.append({"band": band, "vctl": ratio * corner["vdd"], "swing": amplitude,
+                       "common": common, "frequency": rate})
+    smallest = min(points, key=lambda point: point["swing"])
+    return smallest, points, cpu
+
+
+# ==============================================================================
+# Divider sweep
+# ==============================================================================
+
+def sweep_deck(corner, swing, common):
+    vdd = corner["vdd"]
+    body = supply(vdd) + [
+        "* oscillator bias output into its own input diode",
+        "Xpark_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 "
+        "ad=1.45 as=1.45 pd=10.58 ps=10.58",
+        f"Vckp source_p 0 dc {common:.4f} sin({common:.4f} {swing:.4f} {F_CENTRE:.4e})",
+        f"Vckn source_n 0 dc {common:.4f} sin({common:.4f} {-swing:.4f} {F_CENTRE:.4e})",
+        f"Rckp source_p ckp {SOURCE_OHM}",
+        f"Rckn source_n ckn {SOURCE_OHM}",
+        "Cw_outp ckp 0 12f",
+        "Cw_outn ckn 0 12f",
+    ] + phase_generator("ckp", "ckn") + spine_inputs() + feedback_stages() + [
+        "* kick: a symmetric netlist holds the balanced state that mismatch breaks",
+        ".ic v(ph_i)=1.29 v(ph_ib)=1.27",
+    ]
+    vectors = ("v(source_p) v(source_n) v(ckp) v(ph_i) v(ph_ib) v(ph_q) v(ph_qb) v(d2p) v(d2n) "
+               "v(d2)")
+    lines = []
+    for index, rate in enumerate(SWEEP):
+        stop = (SETTLE_CYCLES + COUNT_CYCLES) / rate
+        lines.append(f"alter @vckp[sin] = [ {common:.4f} {swing:.4f} {rate:.4e} ]")
+        lines.append(f"alter @vckn[sin] = [ {common:.4f} {-swing:.4f} {rate:.4e} ]")
+        lines.append(f"tran 1p {stop:.4e} 0 {1 / (STEPS_PER_CYCLE * rate):.4e}")
+        lines.append(f"wrdata sweep_{index}.txt {vectors}")
+        lines.append("destroy all")
+    lines.append(f"alter @vckp[sin] = [ {common:.4f} 0 {F_CENTRE:.4e} ]")
+    lines.append(f"alter @vckn[sin] = [ {common:.4f} 0 {F_CENTRE:.4e} ]")
+    lines.append(f"tran 1p {FREE_RUN:.4e} 0 {FREE_TMAX:.4e}")
+    lines.append("wrdata free.txt v(ph_i) v(ph_ib)")
+    return "\n".join(body) + "\n" + control(lines)
+
+
+SWEEP_VECTORS = ["source_p", "source_n", "ckp", "i", "ib", "q", "qb", "d2p", "d2n", "d2"]
+
+
+def miscounts(time, signal, level, clock, rate, ratio):
+    """Output periods in the counting window that do not hold ratio input periods."""
+    start = SETTLE_CYCLES / rate
+    edges = measure.crossings(time, signal, level)
+    edges = edges[edges > start]
+    expected = COUNT_CYCLES // ratio - 1
+    if edges.size < 2:
+        return expected
+    errors, counts = measure.count_errors(edges, clock, ratio)
+    return errors + max(0, expected - len(counts))
+
+
+def divider_sweep(corner, swing, common):
+    cpu = spice_run("sweep", sweep_deck(corner, swing, common), corner)
+    results = []
+    for index, rate in enumerate(SWEEP):
+        wave = measure.read_wrdata(os.path.join(corner["dir"], f"sweep_{index}.txt"),
+                                   SWEEP_VECTORS)
+        time = wave["time"]
+        clock = measure.crossings(time, wave["source_p"] - wave["source_n"], 0.0)
+        errors = {
+            "i": miscounts(time, wave["i"] - wave["ib"], 0.0, clock, rate, 2),
+            "q": miscounts(time, wave["q"] - wave["qb"], 0.0, clock, rate, 2),
+            "d2": miscounts(time, wave["d2p"] - wave["d2n"], 0.0, clock, rate, 4),
+            "cmos_d2": miscounts(time, wave["d2"], corner["vdd"] / 2, clock, rate, 4),
+        }
+        delivered = None
+        if rate == F_CENTRE:
+            start = SETTLE_CYCLES / rate
+            low, high = measure.value_range(time, wave["ckp"], start, time[-1])
+            delivered = (high - low) / 2
+        results.append({"rate": rate, "errors": errors, "delivered": delivered})
+
+    wave = measure.read_wrdata(os.path.join(corner["dir"], "free.txt"), ["i", "ib"])
+    free = measure.frequency(wave["time"], wave["i"] - wave["ib"], 0.0, FREE_CYCLES)
+    return results, free, cpu
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+def main():
+    try:
+        corner = {
+            "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "name": os.environ.get("SIGNOFF_CORNER", "?"),
+        }
+    except (KeyError, ValueError) as error:
+        print(f"divider bench: environment incomplete: {error}", file=sys.stderr)
+        return 2
+
+    try:
+        smallest, points, cpu_swing = tank_swing(corner)
+        print("run swing: oscillator with its divider, converter and wire loads, VCTL held "
+              f"at V_L and V_H in band 0 (schematic); trap, "
+              f"{SWING_RUN * 1e9:.0f} ns a point, swing over the last "
+              f"{SWING_WINDOW * 1e9:.0f} ns")
+        for point in points:
+            print(f"swing_band{point['band']}_{point['vctl']:.3f}v_v = {point['swing']:.4f}   "
+                  f"(common mode {point['common']:.4f} V, {point['frequency'] / 1e9:.4f} GHz)")
+        print(f"tank_swing_v = {smallest['swing']:.4f}")
+        print(f"tank_cm_v = {smallest['common']:.4f}")
+        print(f"cpu_swing_s = {cpu_swing:.1f}")
+        sys.stdout.flush()
+
+        results, free, cpu_sweep = divider_sweep(corner, smallest["swing"], smallest["common"])
+        print(f"run sweep: divider with converters, TSPC stages and wire loads (schematic), "
+              f"driven by a differential sine of {smallest['swing']:.4f} V a side on "
+              f"{smallest['common']:.4f} V through {SOURCE_OHM} ohm a side; "
+              f"{COUNT_CYCLES} input periods counted after {SETTLE_CYCLES}, trap, "
+              f"TMAX 1/{STEPS_PER_CYCLE} of the input period; free run with the sine "
+              "stopped at the same common mode")
+        passed = []
+        for result in results:
+            errors = result["errors"]
+            good = all(value == 0 for value in errors.values())
+            passed.append(good)
+            extra = ""
+            if result["delivered"] is not None:
+                extra = f", {result['delivered']:.4f} V a side at the divider pins"
+            print(f"  {result['rate'] / 1e9:.1f} GHz: miscounts I {errors['i']}, "
+                  f"Q {errors['q']}, D2 {errors['d2']}, converted D2 {errors['cmos_d2']}"
+                  f"{extra}")
+        floor, ceiling = measure.contiguous_window(SWEEP, np.array(passed, dtype=np.int32),
+                                                   F_CENTRE)
+        inside = [result for result in results
+                  if CHECKED[0] - 1e6 <= result["rate"] <= CHECKED[1] + 1e6]
+        print(f"f_floor_ghz = {floor / 1e9:.2f}")
+        print(f"f_ceiling_ghz = {ceiling / 1e9:.2f}")
+        if floor <= SWEEP[0] or ceiling >= SWEEP[-1]:
+            print(f"note: the window reaches the end of the swept "
+                  f"{SWEEP[0] / 1e9:.1f} to {SWEEP[-1] / 1e9:.1f} GHz")
+        print(f"miscounts_in_band = {sum(sum(r['errors'].values()) for r in inside)}")
+        print(f"f_free_ghz = {2 * free / 1e9:.3f}")
+        print(f"cpu_sweep_s = {cpu_sweep:.1f}")
+    except (BenchError, measure.MeasureError) as error:
+        sys.stdout.flush()
+        print(f"divider bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
