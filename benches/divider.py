@@ -39,6 +39,7 @@ STEPS_PER_CYCLE = 50
 FREE_RUN = 12e-9
 FREE_TMAX = 10e-12
 FREE_CYCLES = 6
+FREE_SWING = 0.1
 
 
 class BenchError(RuntimeError):
@@ -267,9 +268,17 @@ def divider_sweep(corner, swing, common):
             delivered = (high - low) / 2
         results.append({"rate": rate, "errors": errors, "delivered": delivered})
 
+    return results, cpu
+
+
+def free_rate(corner):
+    """Rate of the first stage with the clock stopped, or None if it holds a state."""
     wave = measure.read_wrdata(os.path.join(corner["dir"], "free.txt"), ["i", "ib"])
-    free = measure.frequency(wave["time"], wave["i"] - wave["ib"], 0.0, FREE_CYCLES)
-    return results, free, cpu
+    time, difference = wave["time"], wave["i"] - wave["ib"]
+    low, high = measure.value_range(time, difference, time[-1] / 2, time[-1])
+    if high - low < FREE_SWING:
+        return None
+    return measure.frequency(time, difference, 0.0, FREE_CYCLES)
 
 
 # ==============================================================================
@@ -301,7 +310,7 @@ def main():
         print(f"cpu_swing_s = {cpu_swing:.1f}")
         sys.stdout.flush()
 
-        results, free, cpu_sweep = divider_sweep(corner, smallest["swing"], smallest["common"])
+        results, cpu_sweep = divider_sweep(corner, smallest["swing"], smallest["common"])
         print(f"run sweep: divider with converters, TSPC stages and wire loads (schematic), "
               f"driven by a differential sine of {smallest['swing']:.4f} V a side on "
               f"{smallest['common']:.4f} V through {SOURCE_OHM} ohm a side; "
@@ -329,7 +338,14 @@ def main():
             print(f"note: the window reaches the end of the swept "
                   f"{SWEEP[0] / 1e9:.1f} to {SWEEP[-1] / 1e9:.1f} GHz")
         print(f"miscounts_in_band = {sum(sum(r['errors'].values()) for r in inside)}")
-        print(f"f_free_ghz = {2 * free / 1e9:.3f}")
+        sys.stdout.flush()
+        free = free_rate(corner)
+        if free is None:
+            print("note: with the clock stopped the first stage holds a static state, so "
+                  "f_free_ghz is printed as 0")
+            print("f_free_ghz = 0")
+        else:
+            print(f"f_free_ghz = {2 * free / 1e9:.3f}")
         print(f"cpu_sweep_s = {cpu_sweep:.1f}")
     except (BenchError, measure.MeasureError) as error:
         sys.stdout.flush()
