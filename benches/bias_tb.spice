@@ -19,7 +19,7 @@ Vlevel level 0 {vdd}
 Vpd pdsource 0 PWL(0 0 40u 0 40.001u {vdd} 60u {vdd} 60.001u 0)
 Rpd pdsource pd 50
 
-Xbias vdd 0 pd vco div c2c0 c2c1 c2c2 c2c3 c2c4 cp bias
+Xbias vdd 0 pd vco div cp bias
 
 * ==============================================================================
 * Loads
@@ -30,16 +30,6 @@ Vmvco vco vcoload 0
 XLvco vcoload vcoload 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Vmdiv div divload 0
 XLdiv divload divload 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Vmc0 c2c0 c0load 0
-XLc0 c0load c0load 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Vmc1 c2c1 c1load 0
-XLc1 c1load c1load 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Vmc2 c2c2 c2load 0
-XLc2 c2load c2load 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Vmc3 c2c3 c3load 0
-XLc3 c3load c3load 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Vmc4 c2c4 c4load 0
-XLc4 c4load c4load 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Vmcp cp cpload 0
 XLcp cpload cpload 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -49,14 +39,9 @@ XLcp cpload cpload 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 
 * Every output of a second instance is forced to one swept node
 Vcsupply csupply 0 {vdd}
-Xsweep csupply 0 0 svco sdiv sc0 sc1 sc2 sc3 sc4 scp bias
+Xsweep csupply 0 0 svco sdiv scp bias
 Vsvco svco out 0
 Vsdiv sdiv out 0
-Vsc0 sc0 out 0
-Vsc1 sc1 out 0
-Vsc2 sc2 out 0
-Vsc3 sc3 out 0
-Vsc4 sc4 out 0
 Vscp scp out 0
 Vout out 0 0.7
 
@@ -80,16 +65,10 @@ tran 10n 80u 0 20n
 meas tran vdd_v find v(level) at=30u
 meas tran ib_vco_a avg i(vmvco) from=28u to=30u
 meas tran ib_div_a avg i(vmdiv) from=28u to=30u
-meas tran ib_c2c0_a avg i(vmc0) from=28u to=30u
-meas tran ib_c2c1_a avg i(vmc1) from=28u to=30u
-meas tran ib_c2c2_a avg i(vmc2) from=28u to=30u
-meas tran ib_c2c3_a avg i(vmc3) from=28u to=30u
-meas tran ib_c2c4_a avg i(vmc4) from=28u to=30u
 meas tran iref_cp_a avg i(vmcp) from=28u to=30u
 meas tran i_supply_a avg i(vsupply) from=28u to=30u
 meas tran v_vco_v find v(vcoload) at=30u
 meas tran v_div_v find v(divload) at=30u
-meas tran v_c2c0_v find v(c0load) at=30u
 meas tran v_cp_v find v(cpload) at=30u
 meas tran v_kick_v find v(xbias.kick) at=30u
 meas tran i_replica_a find i(vreplica) at=30u
@@ -106,21 +85,14 @@ meas tran iref_cp_peak_a max i(vmcp) from=60u to=70u
 meas tran i_pd_supply_a avg i(vsupply) from=55u to=59u
 meas tran ib_vco_pd_a avg i(vmvco) from=55u to=59u
 meas tran ib_div_pd_a avg i(vmdiv) from=55u to=59u
-meas tran ib_c2c0_pd_a avg i(vmc0) from=55u to=59u
 meas tran iref_cp_pd_a avg i(vmcp) from=55u to=59u
 
 meas tran ib_vco_restart_a avg i(vmvco) from=78u to=80u
 meas tran ib_div_restart_a avg i(vmdiv) from=78u to=80u
-meas tran ib_c2c0_restart_a avg i(vmc0) from=78u to=80u
 meas tran iref_cp_restart_a avg i(vmcp) from=78u to=80u
 
 let ib_vco_ua = ib_vco_a*1e6
 let ib_div_ua = ib_div_a*1e6
-let ib_c2c0_ua = ib_c2c0_a*1e6
-let ib_c2c1_ua = ib_c2c1_a*1e6
-let ib_c2c2_ua = ib_c2c2_a*1e6
-let ib_c2c3_ua = ib_c2c3_a*1e6
-let ib_c2c4_ua = ib_c2c4_a*1e6
 let iref_cp_ua = iref_cp_a*1e6
 let p_mw = -i_supply_a*vdd_v*1e3
 let t_start_vco_us = t_start_vco_s*1e6
@@ -131,11 +103,9 @@ let iref_cp_overshoot_pct = 100*(iref_cp_peak_a/iref_cp_restart_a - 1)
 let i_pd_supply_ua = -i_pd_supply_a*1e6
 let ib_vco_pd_ua = ib_vco_pd_a*1e6
 let ib_div_pd_ua = ib_div_pd_a*1e6
-let ib_c2c0_pd_ua = ib_c2c0_pd_a*1e6
 let iref_cp_pd_ua = iref_cp_pd_a*1e6
 let ib_vco_restart_ua = ib_vco_restart_a*1e6
 let ib_div_restart_ua = ib_div_restart_a*1e6
-let ib_c2c0_restart_ua = ib_c2c0_restart_a*1e6
 let iref_cp_restart_ua = iref_cp_restart_a*1e6
 
 * R_ref from the replica, then the ratio that must hold over corners
@@ -144,12 +114,12 @@ let cp_ratio = iref_cp_a*rref_kohm*1e3/vdd_v
 
 echo
 print vdd_v p_mw
-print ib_vco_ua ib_div_ua ib_c2c0_ua ib_c2c1_ua ib_c2c2_ua ib_c2c3_ua ib_c2c4_ua iref_cp_ua
-print v_vco_v v_div_v v_c2c0_v v_cp_v v_kick_v
+print ib_vco_ua ib_div_ua iref_cp_ua
+print v_vco_v v_div_v v_cp_v v_kick_v
 print rref_kohm cp_ratio
 print t_start_vco_us t_start_cp_us t_restart_vco_us t_restart_cp_us iref_cp_overshoot_pct
-print i_pd_supply_ua ib_vco_pd_ua ib_div_pd_ua ib_c2c0_pd_ua iref_cp_pd_ua
-print ib_vco_restart_ua ib_div_restart_ua ib_c2c0_restart_ua iref_cp_restart_ua
+print i_pd_supply_ua ib_vco_pd_ua ib_div_pd_ua iref_cp_pd_ua
+print ib_vco_restart_ua ib_div_restart_ua iref_cp_restart_ua
 
 * ==============================================================================
 * Compliance, 0.4 V to VDD - 0.5 V

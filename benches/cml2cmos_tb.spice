@@ -14,10 +14,7 @@ cml2cmos testbench: 2 GHz phase and 1 GHz D2 converters over input common mode
 VSUP_PHASE VDD_PHASE 0 {vdd}
 VSUP_D2    VDD_D2    0 {vdd}
 VSUP_LOAD  VDD_LOAD  0 {vdd}
-VSUP_BIAS  VDD_BIAS  0 {vdd}
 VGND       VSS       0 0
-IBIAS_PHASE VDD_BIAS IB_PHASE 20u
-IBIAS_D2    VDD_BIAS IB_D2    20u
 
 * ==============================================================================
 * Divider outputs, 50 ohm each side
@@ -35,13 +32,13 @@ RD2_N  D2_SRC_N D2N 50
 * Converters and their loads
 * ==============================================================================
 * phase: spine buffer and spine, 200 fF at nominal
-XPHASE VDD_PHASE VSS INP INN PHASE_OUT IB_PHASE cml2cmos
+XPHASE VDD_PHASE VSS INP INN PHASE_OUT cml2cmos
 XBUF   VDD_LOAD  VSS PHASE_OUT NEAR spinebuf
 RSPINE NEAR FAR sky130_fd_pr__res_generic_m4 w=1 l=500
 XCSPINE FAR VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * D2: clock input of the first TSPC stage, estimated at 6 fF
-XD2 VDD_D2 VSS D2P D2N D2_OUT IB_D2 cml2cmos
+XD2 VDD_D2 VSS D2P D2N D2_OUT cml2cmos
 XCTSPC D2_OUT VSS sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 
 .control
@@ -52,7 +49,6 @@ option method=trap
 * Input load on the divider at 2 GHz
 * ==============================================================================
 op
-echo "v_ib_v           = $&v(ib_phase)"
 echo "v_gate_v         = $&v(xphase.gate_p)"
 ac lin 1 2e9 2e9
 let c_in_ff = 1e15*imag((v(src_p) - v(inp))/50/v(inp))/(2*pi*2e9)

@@ -36,10 +36,11 @@ SETTLE_CYCLES = 12
 COUNT_CYCLES = 32
 STEPS_PER_CYCLE = 50
 
-FREE_RUN = 12e-9
-FREE_TMAX = 10e-12
-FREE_CYCLES = 6
-FREE_SWING = 0.1
+FREE_RUN = 16e-9
+FREE_DECAY = 1e9
+FREE_CYCLES = 4
+FREE_WINDOW = 4e-9
+FREE_SWING = 0.2
 
 
 class BenchError(RuntimeError):
@@ -90,7 +91,7 @@ def supply(vdd):
     return [
         f"Vdd vdd 0 {vdd:.4f}",
         "Vpd pd 0 0",
-        "Xbias vdd 0 pd ib_vco ib_div ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 iref_cp bias",
+        "Xbias vdd 0 pd ib_vco ib_div iref_cp bias",
         "* pump reference into a diode as in the pump",
         "Xpark_cp iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 "
         "ad=0.58 as=0.58 pd=4.58 ps=4.58",
@@ -101,11 +102,11 @@ def phase_generator(clock_p, clock_n):
     """Divider, converters and the feedback TSPC stages as in the top level."""
     return [
         f"Xdiv vdd 0 {clock_p} {clock_n} ph_i ph_ib ph_q ph_qb d2p d2n ib_div quaddiv",
-        "Xc2c_i  vdd 0 ph_i  ph_ib cmos_i  ib_c0 cml2cmos",
-        "Xc2c_ib vdd 0 ph_ib ph_i  cmos_ib ib_c1 cml2cmos",
-        "Xc2c_q  vdd 0 ph_q  ph_qb cmos_q  ib_c2 cml2cmos",
-        "Xc2c_qb vdd 0 ph_qb ph_q  cmos_qb ib_c3 cml2cmos",
-        "Xc2c_d2 vdd 0 d2p   d2n   d2      ib_c4 cml2cmos",
+        "Xc2c_i  vdd 0 ph_i  ph_ib cmos_i  cml2cmos",
+        "Xc2c_ib vdd 0 ph_ib ph_i  cmos_ib cml2cmos",
+        "Xc2c_q  vdd 0 ph_q  ph_qb cmos_q  cml2cmos",
+        "Xc2c_qb vdd 0 ph_qb ph_q  cmos_qb cml2cmos",
+        "Xc2c_d2 vdd 0 d2p   d2n   d2      cml2cmos",
         "* wire loads as in the top level",
         "Cw_ph_i  ph_i  0 8f",
         "Cw_ph_ib ph_ib 0 8f",
@@ -225,9 +226,12 @@ def sweep_deck(corner, swing, common):
         lines.append(f"tran 1p {stop:.4e} 0 {1 / (STEPS_PER_CYCLE * rate):.4e}")
         lines.append(f"wrdata sweep_{index}.txt {vectors}")
         lines.append("destroy all")
-    lines.append(f"alter @vckp[sin] = [ {common:.4f} 0 {F_CENTRE:.4e} ]")
-    lines.append(f"alter @vckn[sin] = [ {common:.4f} 0 {F_CENTRE:.4e} ]")
-    lines.append(f"tran 1p {FREE_RUN:.4e} 0 {FREE_TMAX:.4e}")
+    # The clock dies away as a stopping tank would. Started from a running
+    # divider, the stage can free-run where a small kick would settle.
+    for side, sign in (("p", 1), ("n", -1)):
+        lines.append(f"alter @vck{side}[sin] = [ {common:.4f} {sign * swing:.4f} "
+                     f"{F_CENTRE:.4e} 0 {FREE_DECAY:.4e} ]")
+    lines.append(f"tran 1p {FREE_RUN:.4e} 0 {1 / (STEPS_PER_CYCLE * F_CENTRE):.4e}")
     lines.append("wrdata free.txt v(ph_i) v(ph_ib)")
     return "\n".join(body) + "\n" + control(lines)
 
@@ -275,7 +279,7 @@ def free_rate(corner):
     """Rate of the first stage with the clock stopped, or None if it holds a state."""
     wave = measure.read_wrdata(os.path.join(corner["dir"], "free.txt"), ["i", "ib"])
     time, difference = wave["time"], wave["i"] - wave["ib"]
-    low, high = measure.value_range(time, difference, time[-1] / 2, time[-1])
+    low, high = measure.value_range(time, difference, time[-1] - FREE_WINDOW, time[-1])
     if high - low < FREE_SWING:
         return None
     return measure.frequency(time, difference, 0.0, FREE_CYCLES)
@@ -315,8 +319,9 @@ def main():
               f"driven by a differential sine of {smallest['swing']:.4f} V a side on "
               f"{smallest['common']:.4f} V through {SOURCE_OHM} ohm a side; "
               f"{COUNT_CYCLES} input periods counted after {SETTLE_CYCLES}, trap, "
-              f"TMAX 1/{STEPS_PER_CYCLE} of the input period; free run with the sine "
-              "stopped at the same common mode")
+              f"TMAX 1/{STEPS_PER_CYCLE} of the input period; free run with the 4 GHz sine "
+              f"decaying with a {1e9 / FREE_DECAY:.0f} ns time constant, rate over the last "
+              f"{FREE_CYCLES} periods of {FREE_RUN * 1e9:.0f} ns")
         passed = []
         for result in results:
             errors = result["errors"]
@@ -341,8 +346,8 @@ def main():
         sys.stdout.flush()
         free = free_rate(corner)
         if free is None:
-            print("note: with the clock stopped the first stage holds a static state, so "
-                  "f_free_ghz is printed as 0")
+            print("note: with the clock stopped the first stage settles to a static state, "
+                  "so f_free_ghz is printed as 0")
             print("f_free_ghz = 0")
         else:
             print(f"f_free_ghz = {2 * free / 1e9:.3f}")

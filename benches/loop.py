@@ -127,7 +127,7 @@ def vco_deck(points, vdd, folder_prefix, filtered=True, held=None, stop=VCO_RUN,
     body = [
         f"Vdd vdd 0 {vdd:.4f}",
         "Vpd pd 0 0",
-        "Xbias vdd 0 pd ib_vco ib_div ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 iref_cp bias",
+        "Xbias vdd 0 pd ib_vco ib_div iref_cp bias",
     ]
     if filtered:
         body += [
@@ -150,11 +150,11 @@ def vco_deck(points, vdd, folder_prefix, filtered=True, held=None, stop=VCO_RUN,
         "Xvco vdd 0 ct outp outn vctl band3 band2 band1 band0 ib_vco vco",
         "Xcoil outp outn ct coil",
         "Xdiv vdd 0 outp outn ph_i ph_ib ph_q ph_qb d2p d2n ib_div quaddiv",
-        "Xc0 vdd 0 ph_i ph_ib c_i ib_c0 cml2cmos",
-        "Xc1 vdd 0 ph_ib ph_i c_ib ib_c1 cml2cmos",
-        "Xc2 vdd 0 ph_q ph_qb c_q ib_c2 cml2cmos",
-        "Xc3 vdd 0 ph_qb ph_q c_qb ib_c3 cml2cmos",
-        "Xc4 vdd 0 d2p d2n c_d2 ib_c4 cml2cmos",
+        "Xc0 vdd 0 ph_i ph_ib c_i cml2cmos",
+        "Xc1 vdd 0 ph_ib ph_i c_ib cml2cmos",
+        "Xc2 vdd 0 ph_q ph_qb c_q cml2cmos",
+        "Xc3 vdd 0 ph_qb ph_q c_qb cml2cmos",
+        "Xc4 vdd 0 d2p d2n c_d2 cml2cmos",
         "Cw_outp outp 0 12f",
         "Cw_outn outn 0 12f",
         "* kicks: a symmetric netlist holds the balanced states that mismatch breaks",
@@ -297,10 +297,10 @@ def settle_deck(corner, codes, reference, cp_enable, stop, save_from):
         sources(vdd, codes["band"], codes["trim"], cp_enable),
         reference,
         f"Rref ref_drive ref {REF_SOURCE_OHM}",
-        "Xbias vdd 0 pd ib_vco ib_div ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 iref_cp bias",
+        "Xbias vdd 0 pd ib_vco ib_div iref_cp bias",
         "* unused bias outputs parked at a diode-like level",
     ]
-    for net in ("ib_vco", "ib_div", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4"):
+    for net in ("ib_vco", "ib_div"):
         body.append(f"Vpark_{net} {net} 0 0.7")
     body += [
         "Xpfd vdd 0 ref fb up upb dn dnb pfd",

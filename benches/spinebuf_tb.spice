@@ -13,9 +13,7 @@ spinebuf testbench: converter and spine buffer into the spine load at 2 GHz
 * ==============================================================================
 VSUP_CONV VDD_CONV 0 {vdd}
 VSUP_BUF  VDD_BUF  0 {vdd}
-VSUP_BIAS VDD_BIAS 0 {vdd}
 VGND      VSS      0 0
-IBIAS     VDD_BIAS IB 20u
 
 * ==============================================================================
 * Divider phase, 50 ohm each side
@@ -28,7 +26,7 @@ RSRC_N SRC_N INN 50
 * ==============================================================================
 * Converter, buffer and spine
 * ==============================================================================
-XCONV VDD_CONV VSS INP INN CONV_OUT IB cml2cmos
+XCONV VDD_CONV VSS INP INN CONV_OUT cml2cmos
 XBUF  VDD_BUF  VSS CONV_OUT NEAR spinebuf
 RSPINE NEAR FAR sky130_fd_pr__res_generic_m4 w=1 l=500
 * 200 fF at nominal, the model widens each side by 0.15 um

@@ -2,7 +2,7 @@
 * bias.spice    beta multiplier and VDD/R current references
 * ------------------------------------------------------------------------------
 
-.subckt bias VDD VSS PD IB_VCO IB_DIV IB_C2C0 IB_C2C1 IB_C2C2 IB_C2C3 IB_C2C4 IREF_CP
+.subckt bias VDD VSS PD IB_VCO IB_DIV IREF_CP
 
 * ==============================================================================
 * Power-down
@@ -120,30 +120,5 @@ XMdvc IB_DIV rcasc dvmid VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 
 XMvco vcomid bgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 * ten cascode units
 XMvcoc IB_VCO bcasc vcomid VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
-
-* IB_C2C0, four units
-XMc0 c0mid bgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-* four cascode units
-XMc0c IB_C2C0 bcasc c0mid VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-
-* IB_C2C1, four units
-XMc1 c1mid bgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-* four cascode units
-XMc1c IB_C2C1 bcasc c1mid VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-
-* IB_C2C2, four units
-XMc2 c2mid bgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-* four cascode units
-XMc2c IB_C2C2 bcasc c2mid VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-
-* IB_C2C3, four units
-XMc3 c3mid bgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-* four cascode units
-XMc3c IB_C2C3 bcasc c3mid VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-
-* IB_C2C4, four units
-XMc4 c4mid bgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-* four cascode units
-XMc4c IB_C2C4 bcasc c4mid VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 .ends bias

@@ -1,15 +1,7 @@
 * ------------------------------------------------------------------------------
 * cml2cmos.spice    CML to rail-to-rail CMOS converter, non-inverting
 * ------------------------------------------------------------------------------
-.subckt cml2cmos VDD VSS INP INN OUT IB
-
-* ==============================================================================
-* Bias current
-* ==============================================================================
-* The converter is self-biased and takes nothing from IB. The diode only
-* terminates the bias block's copy at about 0.83 V.
-* long diode, 20 uA at 0.83 V
-XMN_IB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.subckt cml2cmos VDD VSS INP INN OUT
 
 * ==============================================================================
 * Input coupling and self-bias

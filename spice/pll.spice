@@ -11,7 +11,7 @@
 * Bias
 * ==============================================================================
 
-Xbias VDD VSS PD ib_vco ib_div ib_c2c0 ib_c2c1 ib_c2c2 ib_c2c3 ib_c2c4 iref_cp bias
+Xbias VDD VSS PD ib_vco ib_div iref_cp bias
 
 * ==============================================================================
 * Phase detector, pump and filter
@@ -34,11 +34,11 @@ Xcoil outp outn ct coil
 
 Xdiv VDD VSS outp outn ph_i ph_ib ph_q ph_qb d2p d2n ib_div quaddiv
 
-Xc2c_i  VDD VSS ph_i  ph_ib cmos_i  ib_c2c0 cml2cmos
-Xc2c_ib VDD VSS ph_ib ph_i  cmos_ib ib_c2c1 cml2cmos
-Xc2c_q  VDD VSS ph_q  ph_qb cmos_q  ib_c2c2 cml2cmos
-Xc2c_qb VDD VSS ph_qb ph_q  cmos_qb ib_c2c3 cml2cmos
-Xc2c_d2 VDD VSS d2p   d2n   d2      ib_c2c4 cml2cmos
+Xc2c_i  VDD VSS ph_i  ph_ib cmos_i  cml2cmos
+Xc2c_ib VDD VSS ph_ib ph_i  cmos_ib cml2cmos
+Xc2c_q  VDD VSS ph_q  ph_qb cmos_q  cml2cmos
+Xc2c_qb VDD VSS ph_qb ph_q  cmos_qb cml2cmos
+Xc2c_d2 VDD VSS d2p   d2n   d2      cml2cmos
 
 Xspine_i  VDD VSS cmos_i  SPINE_I  spinebuf
 Xspine_ib VDD VSS cmos_ib SPINE_IB spinebuf

@@ -14,14 +14,9 @@
 .model high d_pullup
 .model low d_pulldown
 
-.subckt bias VDD VSS PD IB_VCO IB_DIV IB_C2C0 IB_C2C1 IB_C2C2 IB_C2C3 IB_C2C4 IREF_CP
+.subckt bias VDD VSS PD IB_VCO IB_DIV IREF_CP
 Rvco IB_VCO VSS 1meg
 Rdiv IB_DIV VSS 1meg
-R0 IB_C2C0 VSS 1meg
-R1 IB_C2C1 VSS 1meg
-R2 IB_C2C2 VSS 1meg
-R3 IB_C2C3 VSS 1meg
-R4 IB_C2C4 VSS 1meg
 Rcp IREF_CP VSS 1meg
 .ends bias
 
@@ -66,7 +61,7 @@ Aquarterb quarter quarterb invert
 Aout [half halfb half halfb quarter quarterb] [I IB Q QB D2P D2N] to_rail
 .ends quaddiv
 
-.subckt cml2cmos VDD VSS INP INN OUT IB
+.subckt cml2cmos VDD VSS INP INN OUT
 Ain [INP] [data] to_logic
 Aout [data] [OUT] to_rail
 .ends cml2cmos
