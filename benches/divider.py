@@ -36,10 +36,12 @@ SETTLE_CYCLES = 12
 COUNT_CYCLES = 32
 STEPS_PER_CYCLE = 50
 
-FREE_RUN = 16e-9
+# The first stage can ring for about 10 ns after the clock has gone before it
+# settles, so the rate is read only after 24 ns.
+FREE_RUN = 30e-9
 FREE_DECAY = 1e9
 FREE_CYCLES = 4
-FREE_WINDOW = 4e-9
+FREE_WINDOW = 6e-9
 FREE_SWING = 0.2
 
 
