@@ -30,7 +30,7 @@ MODEL_TESTS     := build/bin/model_tests
 
 include model/model.mk
 
-.PHONY: all deps headers build unit loop bench crossings noise signoff test pending clean
+.PHONY: all deps headers build unit loop bench crossings divider-crossings noise signoff test pending clean
 
 all: headers build
 
@@ -84,6 +84,20 @@ crossings: headers
 	    $(MAKE) -s --no-print-directory bench BLOCK=$$block CORNER=$$corner || \
 	        { echo "FAILED: $$block at $$corner"; status=1; }; \
 	done; done; exit $$status
+
+# Divider bench at every crossing, outside CI, with the models of build/corner
+DIVIDER_CELLS := bias vco quaddiv cml2cmos tspc_div2
+divider-crossings: headers build
+	@status=0; for corner in $(CROSSINGS); do \
+	    run=build/run/divider_$$corner; mkdir -p $$run; \
+	    { cat build/corner/$$corner.spice; echo ".include $(CURDIR)/spice/coil.spice"; } > $$run/header.spice; \
+	    cat $(DIVIDER_CELLS:%=spice/%.spice) > $$run/cells.spice; \
+	    echo "== divider at $$corner"; \
+	    SIGNOFF_HEADER=$(CURDIR)/$$run/header.spice SIGNOFF_NETLIST=$(CURDIR)/$$run/cells.spice \
+	    SIGNOFF_DIR=$(CURDIR)/$$run SIGNOFF_CORNER=$$corner \
+	    SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' build/corner/$$corner.spice) \
+	    $(PYTHON) benches/divider.py || { echo "FAILED: divider at $$corner"; status=1; }; \
+	done; exit $$status
 
 # Noise section at one corner at the typical codes, outside CI, into tests/cases
 noise: headers build

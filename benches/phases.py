@@ -20,8 +20,8 @@ F_INPUT = 4.0e9
 PERIOD = 2 / F_INPUT
 # Smallest tank swing a side and its common mode at tt (band 0 at V_L in run
 # swing of the divider bench). The oscillator is not simulated per sample.
-TANK_SWING = 0.375
-TANK_CM = 0.528
+TANK_SWING = 0.418
+TANK_CM = 0.535
 
 RUN = 8e-9
 MEASURED = 3e-9
