@@ -1,0 +1,546 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# spur.py    reference spur and static phase of PFD, pump and filter
+# ------------------------------------------------------------------------------
+"""Sign-off bench `spur`, run once for each corner.
+
+Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD and prints
+its figures as 'name = value' lines.
+"""
+
+import os
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+F_TARGET = 4.000e9
+RATIO = 32
+F_REF = F_TARGET / RATIO
+REF_PERIOD = 1.0 / F_REF
+TMAX_OSCILLATOR = 1.0 / (50 * F_TARGET)
+TMAX_EDGE = REF_PERIOD / 200
+
+REF_EDGE = 100e-12
+REF_SOURCE_OHM = 50
+FB_EDGE = 30e-12
+FIRST_EDGE = 2e-9
+RUN_TAIL = 0.2e-9
+
+V_LOW_RATIO = 0.30
+V_HIGH_RATIO = 0.70
+SPAN_ENDS = (0.09, 0.60)
+
+# calibration as the logic does it: counts of 1 MHz in its trim windows
+BAND_MARGIN = 20e6
+COUNT_HZ = 1e6
+UNITS_BASE = 12
+TRIM_MAX = 15
+LOOP_CONSTANT = 1685
+
+OSCILLATOR_RUN = 6e-9
+OSCILLATOR_CYCLES = 16
+TANGENT_STEP = 0.02
+CAP_AT = 2e-9
+CAP_WINDOW = 3e-9
+
+SEARCH_LIMIT = 100e-12
+SEARCH_TOLERANCE = 0.2e-12
+SEARCH_STEPS = 6
+SEARCH_CYCLES = 3
+TONE_CYCLES = 3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ==============================================================================
+# ngspice
+# ==============================================================================
+
+class Session:
+    """One ngspice process in pipe mode, so the deck is expanded only once.
+
+    Each call sends control lines, waits for a marker echoed after them and
+    returns the CPU seconds that the process spent on them.
+    """
+
+    def __init__(self, name, body, corner):
+        self.name = name
+        folder = corner["dir"]
+        self.deck = os.path.join(folder, f"{name}.spice")
+        with open(self.deck, "w") as handle:
+            handle.write(f"{name}\n")
+            handle.write(f".include {corner['header']}\n")
+            handle.write(f".include {corner['netlist']}\n")
+            handle.write(body)
+            handle.write(".end\n")
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write("set num_threads=1\n")
+        self.log = open(os.path.join(folder, f"{name}.log"), "w")
+        self.process = subprocess.Popen(["ngspice", "-p", self.deck], cwd=folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True)
+        self.marker = 0
+        self.cpu_total = 0.0
+        self.call(["set wr_singlescale"])
+
+    def _cpu(self):
+        with open(f"/proc/{self.process.pid}/stat") as handle:
+            fields = handle.read().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def call(self, lines):
+        self.marker += 1
+        tag = f"@@{self.name}_{self.marker}"
+        before = self._cpu()
+        for line in lines + [f"echo {tag}"]:
+            self.process.stdin.write(line + "\n")
+        self.process.stdin.flush()
+        text = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.close()
+                raise BenchError(f"ngspice stopped in {self.name}; see {self.log.name}")
+            self.log.write(line)
+            if line.strip() == tag:
+                break
+            text.append(line)
+        failed = [line.strip() for line in text
+                  if line.lower().lstrip().startswith("error") or "aborted" in line.lower()
+                  or "timestep too small" in line.lower() or "singular" in line.lower()]
+        if failed:
+            self.close()
+            raise BenchError(f"ngspice failed in {self.name}: {failed[0]}")
+        cpu = self._cpu() - before
+        self.cpu_total += cpu
+        return cpu
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait()
+        self.log.close()
+
+
+def code_sources(vdd, prefix, trim):
+    """TRIM, enable and preset pins from logic levels, each through 100 ohm."""
+    levels = {f"trim{bit}": (trim >> bit) & 1 for bit in range(4)}
+    levels.update({"cp_en": 1, "preset_en": 0, "preset_sel": 0})
+    lines = []
+    for net, level in levels.items():
+        lines.append(f"V{prefix}{net} {prefix}{net}_drive 0 {level * vdd:.4f}")
+        lines.append(f"R{prefix}{net} {prefix}{net}_drive {prefix}{net} 100")
+    return lines
+
+
+def oscillator_lines(vdd, prefix, vctl, band_nets):
+    """Oscillator with coil and divider, fed by its own bias block."""
+    lines = [
+        f"Vpd_{prefix} {prefix}pd 0 0",
+        f"Xbias_{prefix} vdd 0 {prefix}pd {prefix}ib_vco {prefix}ib_div {prefix}ib_c0 "
+        f"{prefix}ib_c1 {prefix}ib_c2 {prefix}ib_c3 {prefix}ib_c4 {prefix}iref_osc bias",
+        "* unused bias outputs parked at a diode-like level",
+        f"Xvco_{prefix} vdd 0 {prefix}ct {prefix}outp {prefix}outn {vctl} {band_nets} "
+        f"{prefix}ib_vco vco",
+        f"Xcoil_{prefix} {prefix}outp {prefix}outn {prefix}ct coil",
+        f"Xdiv_{prefix} vdd 0 {prefix}outp {prefix}outn {prefix}ph_i {prefix}ph_ib {prefix}ph_q "
+        f"{prefix}ph_qb {prefix}d2p {prefix}d2n {prefix}ib_div quaddiv",
+        "* converter inputs and wiring on the divider outputs",
+    ]
+    for net in ("iref_osc", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4"):
+        lines.append(f"Vpark_{prefix}{net} {prefix}{net} 0 0.7")
+    for net in ("ph_i", "ph_ib", "ph_q", "ph_qb", "d2p", "d2n"):
+        lines.append(f"Cload_{prefix}{net} {prefix}{net} 0 14f")
+    lines += [
+        f"Cw_{prefix}outp {prefix}outp 0 12f",
+        f"Cw_{prefix}outn {prefix}outn 0 12f",
+    ]
+    return lines
+
+
+def oscillator_start(prefix):
+    """The tank starts at a zero crossing with its coil current near the peak.
+
+    In the operating point under .ic each coil half carries the voltage
+    across it over its 1.8 ohm, so 62 mV between OUTP and OUTN stores about
+    17 mA, the peak current of a 0.43 V swing at 4 GHz. A start at the
+    voltage peak would instead put amperes in the coil, and the varactor
+    gates and bank plates would then take 30 ns to recover. The divider's
+    first stage starts 20 mV apart, since a symmetric netlist holds the
+    balanced states that mismatch breaks in silicon.
+    """
+    return (f"v({prefix}outp)=0.551 v({prefix}outn)=0.489 v({prefix}ph_i)=1.29 "
+            f"v({prefix}ph_ib)=1.27")
+
+
+# ==============================================================================
+# Oscillator: band, Kvco, TRIM and VCTL capacitance
+# ==============================================================================
+
+class Oscillator:
+    """Oscillator points in one session, VCTL from a source.
+
+    A point is (band, vctl, step): with a step, VCTL rises by TANGENT_STEP at
+    CAP_AT, and its charge against the same point without the step gives the
+    oscillator's VCTL capacitance over the next CAP_WINDOW.
+    """
+
+    def __init__(self, corner):
+        self.corner = corner
+        vdd = corner["vdd"]
+        body = [f"Vdd vdd 0 {vdd:.4f}",
+                "Vvctl vctl 0 dc 0.9 pulse(0.9 0.9 1n 100p 100p 1u 2u)"]
+        body += [f"Vband{bit} band{bit} 0 0" for bit in range(4)]
+        body += oscillator_lines(vdd, "", "vctl", "band3 band2 band1 band0")
+        body += [f".ic {oscillator_start('')}", ""]
+        self.session = Session("spur_vco", "\n".join(body), corner)
+        self.count = 0
+
+    def point(self, band, vctl, step=0.0):
+        vdd = self.corner["vdd"]
+        self.count += 1
+        name = f"spur_vco_{self.count}"
+        lines = [f"alter vband{bit} dc={((band >> bit) & 1) * vdd:.4f}" for bit in range(4)]
+        lines += [f"alter vvctl dc={vctl:.5f}",
+                  f"alter @vvctl[pulse] = [ {vctl:.5f} {vctl + step:.5f} {CAP_AT:.4e} "
+                  f"100p 100p 1u 2u ]",
+                  f"tran 1p {OSCILLATOR_RUN:.4e} 0 {TMAX_OSCILLATOR:.4e}",
+                  f"wrdata {name}.txt v(outp) v(outn) i(vvctl)",
+                  "destroy all", "reset"]
+        self.session.call(lines)
+        return measure.read_wrdata(os.path.join(self.corner["dir"], f"{name}.txt"),
+                                   ["outp", "outn", "ivctl"])
+
+    def frequency(self, band, vctl):
+        wave = self.point(band, vctl)
+        return measure.frequency(wave["time"], wave["outp"] - wave["outn"], 0.0,
+                                 OSCILLATOR_CYCLES), wave
+
+    def capacitance(self, band, vctl, still):
+        """Charge of the stepped point less that of the still one, over the step."""
+        wave = self.point(band, vctl, TANGENT_STEP)
+        stop = CAP_AT + CAP_WINDOW
+        stepped = measure.mean_over(wave["time"], wave["ivctl"], CAP_AT, stop)
+        held = measure.mean_over(still["time"], still["ivctl"], CAP_AT, stop)
+        return -(stepped - held) * CAP_WINDOW / TANGENT_STEP
+
+
+def calibrate(corner):
+    """BAND by the logic's search at V_L, TRIM from the counts at V_L and V_H."""
+    vdd = corner["vdd"]
+    v_low, v_high = V_LOW_RATIO * vdd, V_HIGH_RATIO * vdd
+    oscillator = Oscillator(corner)
+    try:
+        # lowest band whose V_L frequency clears the target by the search margin
+        low, high, tried = 0, 15, {}
+        while low < high:
+            middle = (low + high) // 2
+            tried[middle] = oscillator.frequency(middle, v_low)[0]
+            if tried[middle] >= F_TARGET + BAND_MARGIN:
+                high = middle
+            else:
+                low = middle + 1
+        band = low
+        if band not in tried:
+            tried[band] = oscillator.frequency(band, v_low)[0]
+        if tried[band] < F_TARGET + BAND_MARGIN:
+            raise BenchError(f"no band reaches {(F_TARGET + BAND_MARGIN) / 1e9:.3f} GHz at "
+                             f"V_L; band {band} gives {tried[band] / 1e9:.4f} GHz")
+
+        # tangent pairs and capacitance at both ends of the lock span, then V_H
+        ends = [v_low + offset for offset in SPAN_ENDS]
+        grid, tuning, capacitance = [v_low], [tried[band]], []
+        for end in ends:
+            below, still = oscillator.frequency(band, end - TANGENT_STEP / 2)
+            above, _ = oscillator.frequency(band, end + TANGENT_STEP / 2)
+            grid += [end - TANGENT_STEP / 2, end + TANGENT_STEP / 2]
+            tuning += [below, above]
+            capacitance.append(oscillator.capacitance(band, end - TANGENT_STEP / 2, still))
+        f_high = oscillator.frequency(band, v_high)[0]
+        grid.append(v_high)
+        tuning.append(f_high)
+    finally:
+        oscillator.session.close()
+
+    if np.any(np.diff(tuning) >= 0):
+        raise BenchError(f"band {band}: frequency does not fall as VCTL rises: "
+                         + ", ".join(f"{f / 1e9:.4f}" for f in tuning))
+    count_low = int(tried[band] // COUNT_HZ)
+    count_high = int(f_high // COUNT_HZ)
+    delta = count_low - count_high
+    trim = min(range(TRIM_MAX + 1),
+               key=lambda code: abs((UNITS_BASE + code) * delta - LOOP_CONSTANT))
+    return {
+        "band": band, "trim": trim, "delta_count": delta, "ends": ends,
+        "kvco": [abs(measure.tangent(grid, tuning, end)) for end in ends],
+        "capacitance": capacitance, "f_low": tried[band], "f_high": f_high,
+        "points": oscillator.count, "cpu": oscillator.session.cpu_total,
+    }
+
+
+# ==============================================================================
+# PFD, pump and filter
+# ==============================================================================
+
+def loop_lines(vdd, prefix, trim, vctl_load):
+    """REF, FB, PFD, pump, filter and its own bias; FB placed by `fb_delay`."""
+    lines = [
+        f"* reference through 50 ohm with {REF_EDGE * 1e12:.0f} ps edges",
+        f"Vref_{prefix} {prefix}ref_drive 0 pulse(0 {vdd:.4f} {FIRST_EDGE:.4e} {REF_EDGE:.3e} "
+        f"{REF_EDGE:.3e} {REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e})",
+        f"Rref_{prefix} {prefix}ref_drive {prefix}ref {REF_SOURCE_OHM}",
+        f"* feedback from an inverter the size of the divider's output stage",
+        f"Vfb_{prefix} {prefix}fb_drive 0 pulse({vdd:.4f} 0 {FIRST_EDGE:.4e} {FB_EDGE:.3e} "
+        f"{FB_EDGE:.3e} {REF_PERIOD / 2 - FB_EDGE:.4e} {REF_PERIOD:.4e})",
+        f"Rfb_{prefix} {prefix}fb_drive {prefix}fb_in 50",
+        f"Xfbn_{prefix} {prefix}fb {prefix}fb_in 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 "
+        "ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+        f"Xfbp_{prefix} {prefix}fb {prefix}fb_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 "
+        "ad=0.435 as=0.435 pd=3.58 ps=3.58",
+        f"Vpd_{prefix}b {prefix}pdb 0 0",
+        f"Xbias_{prefix}b vdd 0 {prefix}pdb {prefix}ib_vco {prefix}ib_div {prefix}ib_c0 "
+        f"{prefix}ib_c1 {prefix}ib_c2 {prefix}ib_c3 {prefix}ib_c4 {prefix}iref_cp bias",
+        "* unused bias outputs parked at a diode-like level",
+    ]
+    for net in ("ib_vco", "ib_div", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4"):
+        lines.append(f"Vpark_{prefix}{net} {prefix}{net} 0 0.7")
+    lines += code_sources(vdd, prefix, trim)
+    lines += [
+        f"Xpfd_{prefix} vdd 0 {prefix}ref {prefix}fb {prefix}up {prefix}upb {prefix}dn "
+        f"{prefix}dnb pfd",
+        f"Xcp_{prefix} vdd 0 {prefix}up {prefix}upb {prefix}dn {prefix}dnb {prefix}trim3 "
+        f"{prefix}trim2 {prefix}trim1 {prefix}trim0 {prefix}cp_en {prefix}iref_cp "
+        f"{prefix}pump_out cp",
+        "* zero-volt source as an ammeter: the pump's output current into VCTL",
+        f"Vprobe_{prefix} {prefix}pump_out {prefix}vctl 0",
+        f"Xlpf_{prefix} vdd 0 {prefix}vctl {prefix}preset_en {prefix}preset_sel lpf",
+        "* wire loads as in the top level",
+        f"Cw_{prefix}vctl {prefix}vctl 0 15f",
+        f"Cw_{prefix}ref {prefix}ref 0 8f",
+        f"Cw_{prefix}fb {prefix}fb 0 8f",
+        f"Cw_{prefix}up {prefix}up 0 4f",
+        f"Cw_{prefix}upb {prefix}upb 0 4f",
+        f"Cw_{prefix}dn {prefix}dn 0 4f",
+        f"Cw_{prefix}dnb {prefix}dnb 0 4f",
+    ]
+    if vctl_load is not None:
+        lines += ["* oscillator's VCTL capacitance at 125 MHz, from run spur_tuning",
+                  f"Cosc_{prefix} {prefix}vctl 0 {vctl_load:.4e}"]
+    return lines
+
+
+def loop_start(prefix, vctl):
+    return (f"v({prefix}vctl)={vctl:.5f} v(x{'lpf_' + prefix}.czero)={vctl:.5f} "
+            f"v(xpfd_{prefix}.up_q)=0 v(xpfd_{prefix}.dn_q)=0")
+
+
+def fb_pulse(vdd, delay):
+    return (f"[ {vdd:.4f} 0 {FIRST_EDGE + delay:.5e} {FB_EDGE:.3e} {FB_EDGE:.3e} "
+            f"{REF_PERIOD / 2 - FB_EDGE:.4e} {REF_PERIOD:.4e} ]")
+
+
+def cycle_figures(wave, vdd, first, cycles, prefix):
+    """FB-minus-REF pin offset, the pump's mean output current, tone and ripple."""
+    time = wave["time"]
+    ref = measure.crossings(time, wave[prefix + "ref"], vdd / 2)
+    fb = measure.crossings(time, wave[prefix + "fb"], vdd / 2)
+    _, spacing = measure.edge_spacing(ref, fb, REF_PERIOD)
+    if ref.size < first + cycles or spacing.size < first + cycles:
+        raise BenchError(f"{ref.size} REF edges, {first + cycles} needed")
+    # cycles centred on the REF edges, so that no pump pulse straddles the window;
+    # a hair over whole periods, so that rounding never drops the last one
+    start = ref[first] - REF_PERIOD / 2
+    stop = start + cycles * REF_PERIOD * (1 + 1e-6)
+    low, high = measure.value_range(time, wave[prefix + "vctl"], stop - REF_PERIOD, stop)
+    return {
+        "offset": float(np.mean(spacing[first:first + cycles])),
+        "current": measure.mean_over(time, wave[prefix + "pump"], start, stop),
+        "tone": measure.tone_amplitude(time, wave[prefix + "vctl"], F_REF, start, stop),
+        "ripple": high - low,
+    }
+
+
+def search_deck(corner, codes, index):
+    """One end of the lock span with the oscillator's VCTL capacitance."""
+    vdd = corner["vdd"]
+    prefix = f"e{index}_"
+    body = [f"Vdd vdd 0 {vdd:.4f}"]
+    body += loop_lines(vdd, prefix, codes["trim"], codes["capacitance"][index])
+    body += [".ic " + loop_start(prefix, codes["ends"][index]), ""]
+    return "\n".join(body)
+
+
+def search(corner, codes, index):
+    """FB delay at zero net pump charge a cycle (no VCTL drift) at one end.
+
+    The bracket's two charges have opposite signs, and it is cut at the
+    chord's zero (false position, with the Illinois halving so that both sides
+    close). The charge is nearly linear in the delay, so a few runs do. Each
+    end has its own process, because two circuits in one run share time steps
+    and move each other's charge by about 1 fC.
+    """
+    vdd = corner["vdd"]
+    prefix = f"e{index}_"
+    names = ["ref", "fb", "vctl", "pump"]
+    vectors = f"v({prefix}ref) v({prefix}fb) v({prefix}vctl) i(vprobe_{prefix})"
+    stop = FIRST_EDGE + (SEARCH_CYCLES - 0.5) * REF_PERIOD + RUN_TAIL
+    session = Session(f"spur_search{index}", search_deck(corner, codes, index), corner)
+    runs = []
+
+    def evaluate(delay):
+        name = f"spur_search{index}_{len(runs) + 1}"
+        cpu = session.call([f"alter @vfb_{prefix}[pulse] = {fb_pulse(vdd, delay)}",
+                            f"tran 1p {stop:.4e} 0 {TMAX_EDGE:.4e}",
+                            f"wrdata {name}.txt {vectors}", "destroy all", "reset"])
+        wave = measure.read_wrdata(os.path.join(corner["dir"], f"{name}.txt"), names)
+        figures = cycle_figures(wave, vdd, SEARCH_CYCLES - 1, 1, "")
+        runs.append((name, delay, figures["current"], cpu))
+        return figures
+
+    try:
+        # an early FB lengthens DN, the pump sources and VCTL rises
+        low, high = -SEARCH_LIMIT, SEARCH_LIMIT
+        charge_low, charge_high = evaluate(low)["current"], evaluate(high)["current"]
+        if not charge_low > 0 > charge_high:
+            raise BenchError(
+                f"pump charge at end {index} does not change sign over FB delays of "
+                f"+-{SEARCH_LIMIT * 1e12:.0f} ps: {charge_low * REF_PERIOD * 1e15:.2f} and "
+                f"{charge_high * REF_PERIOD * 1e15:.2f} fC a cycle")
+        kept = 0
+        for _ in range(SEARCH_STEPS):
+            if high - low < SEARCH_TOLERANCE:
+                break
+            middle = high - charge_high * (high - low) / (charge_high - charge_low)
+            charge = evaluate(middle)["current"]
+            if charge > 0:
+                low, charge_low = middle, charge
+                kept = kept + 1 if kept > 0 else 1
+                if kept > 1:
+                    charge_high /= 2
+            else:
+                high, charge_high = middle, charge
+                kept = kept - 1 if kept < 0 else -1
+                if kept < -1:
+                    charge_low /= 2
+        delay = high - charge_high * (high - low) / (charge_high - charge_low)
+        final = evaluate(delay)
+    finally:
+        session.close()
+    return delay, final, runs, session.cpu_total, high - low
+
+
+def tone_deck(corner, codes, index):
+    """One end of the span with the oscillator itself on VCTL."""
+    vdd = corner["vdd"]
+    body = [f"Vdd vdd 0 {vdd:.4f}"]
+    band_nets = []
+    for bit in (3, 2, 1, 0):
+        level = ((codes["band"] >> bit) & 1) * vdd
+        body.append(f"Vband{bit} band{bit} 0 {level:.4f}")
+        band_nets.append(f"band{bit}")
+    body += loop_lines(vdd, "t_", codes["trim"], None)
+    body += oscillator_lines(vdd, "o_", "t_vctl", " ".join(band_nets))
+    body += [f".ic {loop_start('t_', codes['ends'][index])} {oscillator_start('o_')}", ""]
+    return "\n".join(body)
+
+
+def tone(corner, codes, index, delay):
+    vdd = corner["vdd"]
+    stop = FIRST_EDGE + (TONE_CYCLES - 0.5) * REF_PERIOD + RUN_TAIL
+    name = f"spur_tone{index}"
+    session = Session(name, tone_deck(corner, codes, index), corner)
+    try:
+        session.call([f"alter @vfb_t_[pulse] = {fb_pulse(vdd, delay)}",
+                      f"tran 1p {stop:.4e} 0 {TMAX_OSCILLATOR:.4e}",
+                      f"wrdata {name}.txt v(t_ref) v(t_fb) v(t_vctl) i(vprobe_t_)"])
+    finally:
+        session.close()
+    wave = measure.read_wrdata(os.path.join(corner["dir"], f"{name}.txt"),
+                               ["ref", "fb", "vctl", "pump"])
+    return cycle_figures(wave, vdd, TONE_CYCLES - 1, 1, ""), session.cpu_total
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+def main():
+    try:
+        corner = {
+            "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"]),
+        }
+    except (KeyError, ValueError) as error:
+        print(f"spur bench: environment incomplete: {error}", file=sys.stderr)
+        return 2
+    vdd = corner["vdd"]
+
+    try:
+        codes = calibrate(corner)
+        print(f"run spur_vco: {codes['points']} oscillator points with coil and divider, "
+              "VCTL from a source (schematic), trap, "
+              f"TMAX {TMAX_OSCILLATOR * 1e12:.1f} ps, {OSCILLATOR_RUN * 1e9:.0f} ns a point")
+        print(f"band = {codes['band']}")
+        print(f"trim = {codes['trim']}")
+        print(f"delta_count = {codes['delta_count']}")
+        for index, end in enumerate(codes["ends"]):
+            print(f"vctl_end{index}_v = {end:.4f}")
+            print(f"kvco_end{index}_mhz_per_v = {codes['kvco'][index] / 1e6:.2f}")
+            print(f"vctl_cap_end{index}_ff = {codes['capacitance'][index] * 1e15:.1f}")
+        print(f"cpu_spur_vco_s = {codes['cpu']:.1f}")
+        sys.stdout.flush()
+
+        spurs, offsets, ripples, cpu_total = [], [], [], codes["cpu"]
+        for index in range(len(codes["ends"])):
+            delay, final, runs, cpu_search, width = search(corner, codes, index)
+            print(f"run spur_search{index}: end {index}, PFD, pump, filter and bias on transistors "
+                  "(schematic, wire loads), the oscillator's VCTL capacitance from run spur_vco, "
+                  f"REF through {REF_SOURCE_OHM} ohm, FB from an inverter, trap, "
+                  f"TMAX {TMAX_EDGE * 1e12:.0f} ps, {len(runs)} runs of {SEARCH_CYCLES} REF "
+                  f"edges (the cycle around the last measured), final bracket "
+                  f"{width * 1e12:.2f} ps")
+            for name, tried, current, cpu in runs:
+                print(f"  {name}: fb delay {tried * 1e12:.2f} ps, net charge "
+                      f"{current * REF_PERIOD * 1e15:.3f} fC a cycle, {cpu:.1f} s")
+            print(f"ripple_pp_end{index}_mv = {final['ripple'] * 1e3:.2f}")
+            print(f"cpu_spur_search{index}_s = {cpu_search:.1f}")
+            sys.stdout.flush()
+
+            figure, cpu_tone = tone(corner, codes, index, delay)
+            spur = measure.spur_dbc(figure["tone"], codes["kvco"][index], F_REF)
+            print(f"run spur_tone{index}: end {index} with the oscillator and divider on VCTL "
+                  f"(schematic), FB at the delay of run spur_search{index}, trap, "
+                  f"TMAX {TMAX_OSCILLATOR * 1e12:.1f} ps, {TONE_CYCLES} REF edges, the cycle "
+                  "around the last measured")
+            print(f"static_phase_end{index}_ps = {figure['offset'] * 1e12:.2f}")
+            print(f"tone_end{index}_mv = {figure['tone'] * 1e3:.4f}")
+            print(f"charge_end{index}_fc = {figure['current'] * REF_PERIOD * 1e15:.3f}")
+            print(f"spur_end{index}_dbc = {spur:.2f}")
+            print(f"cpu_spur_tone{index}_s = {cpu_tone:.1f}")
+            sys.stdout.flush()
+            spurs.append(spur)
+            offsets.append(figure["offset"])
+            ripples.append(final["ripple"])
+            cpu_total += cpu_search + cpu_tone
+
+        print(f"spur_dbc = {max(spurs):.2f}")
+        print(f"static_phase_ps = {max(abs(value) for value in offsets) * 1e12:.2f}")
+        print(f"ripple_pp_mv = {max(ripples) * 1e3:.2f}")
+        print(f"cpu_spur_s = {cpu_total:.1f}")
+    except (BenchError, measure.MeasureError) as error:
+        sys.stdout.flush()
+        print(f"spur bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
