@@ -10,9 +10,29 @@ DECKS   := $(patsubst benches/%_tb.spice,%,$(wildcard benches/*_tb.spice))
 CORNER  ?= tt
 BLOCK   ?= vco
 
-.PHONY: all deps headers unit loop bench crossings signoff test pending clean
+CXX      := g++
+CXXFLAGS := -O2 -std=c++17 -Wall -Wextra -fPIC
+CPPFLAGS := -Imodel
+DEPFLAGS  = -MMD -MP
+LDLIBS   := -lgtest_main -lgtest -pthread
 
-all: headers
+# Measurement library, also linked into every C++ program of the model
+MEASURE_SOURCES := model/measure/checks.cpp model/measure/window.cpp \
+                   model/measure/waveform.cpp model/measure/edges.cpp \
+                   model/measure/timing.cpp model/measure/spectrum.cpp \
+                   model/measure/tables.cpp model/measure/capi.cpp
+TEST_SOURCES    := $(wildcard model/tests/*.cpp)
+
+objects = $(patsubst %.cpp,build/obj/%.o,$(1))
+
+MEASURE_LIBRARY := build/lib/libpllmeasure.so
+MODEL_TESTS     := build/bin/model_tests
+
+include model/model.mk
+
+.PHONY: all deps headers build unit loop bench crossings noise signoff test pending clean
+
+all: headers build
 
 # Packages of the build and benches, installed where missing
 deps:
@@ -27,6 +47,23 @@ headers: $(CORNERS:%=build/corner/%.spice) $(CROSSINGS:%=build/corner/%.spice)
 build/corner/%.spice: benches/corner.sh
 	@mkdir -p $(@D)
 	bash benches/corner.sh $* > $@
+
+build: $(MEASURE_LIBRARY) $(MODEL_TESTS) $(PLLMODEL) $(LOGIC_BENCH)
+
+build/obj/%.o: %.cpp
+	@mkdir -p $(@D)
+	$(CXX) $(CPPFLAGS) $(CXXFLAGS) $(DEPFLAGS) -c $< -o $@
+
+$(MEASURE_LIBRARY): $(call objects,$(MEASURE_SOURCES))
+	@mkdir -p $(@D)
+	$(CXX) $(CXXFLAGS) -shared $^ -o $@
+
+$(MODEL_TESTS): $(call objects,$(TEST_SOURCES) $(MEASURE_SOURCES) $(LOOP_SOURCES) $(LINEAR_SOURCES)) \
+                $(VERILATED_LIBS)
+	@mkdir -p $(@D)
+	$(CXX) $(MODEL_CXXFLAGS) $^ -o $@ $(LDLIBS)
+
+-include $(patsubst %.o,%.d,$(call objects,$(MEASURE_SOURCES) $(TEST_SOURCES)))
 
 # ==============================================================================
 # Benches
@@ -48,6 +85,10 @@ crossings: headers
 	        { echo "FAILED: $$block at $$corner"; status=1; }; \
 	done; done; exit $$status
 
+# Noise section at one corner at the typical codes, outside CI, into tests/cases
+noise: headers build
+	$(PYTHON) benches/noise.py $(CORNER) tests/cases/noise_$(CORNER).json
+
 # Closed loop at the typical corner, figures printed
 loop: deps all
 	signoff sim $(CONFIG) loop --corner tt
@@ -56,8 +97,8 @@ loop: deps all
 # Checks
 # ==============================================================================
 
-unit:
-	$(PYTHON) -m unittest discover -s tests -v
+unit: build
+	$(MODEL_TESTS)
 
 signoff: all
 	signoff run $(CONFIG)
@@ -72,3 +113,13 @@ test: deps all unit
 
 clean:
 	rm -rf build
+
+# ==============================================================================
+# Logic
+# ==============================================================================
+
+.PHONY: logic
+
+# Reset test in Icarus and the logic bench, as sign-off runs them, after a build
+logic: build
+	bash benches/logic.sh
