@@ -48,11 +48,17 @@ TANGENT_STEP = 0.02
 CAP_AT = 2e-9
 CAP_WINDOW = 3e-9
 
-SEARCH_LIMIT = 100e-12
-SEARCH_TOLERANCE = 0.2e-12
-SEARCH_STEPS = 6
-SEARCH_CYCLES = 3
-TONE_CYCLES = 3
+# At the default reltol the net charge of a cycle scatters by 2 fC (10 ps of
+# static phase) as the FB delay moves by 0.1 ps; at 1e-4 it is smooth.
+CHARGE_OPTIONS = ".options reltol=1e-4"
+
+SEARCH_LIMITS = (60e-12, 150e-12)
+SEARCH_TOLERANCE = 0.3e-12
+SEARCH_CHARGE = 0.05e-15
+SEARCH_STEPS = 5
+SLOPE_SPAN = 1e-12
+SEARCH_CYCLES = 2
+TONE_CYCLES = 2
 
 
 class BenchError(RuntimeError):
@@ -141,24 +147,30 @@ def code_sources(vdd, prefix, trim):
     return lines
 
 
-def oscillator_lines(vdd, prefix, vctl, band_nets):
-    """Oscillator with coil and divider, fed by its own bias block."""
+def oscillator_lines(vdd, prefix, vctl, band_nets, divider=True):
+    """Oscillator and coil on their own bias block, with the divider where frequency counts."""
     lines = [
         f"Vpd_{prefix} {prefix}pd 0 0",
         f"Xbias_{prefix} vdd 0 {prefix}pd {prefix}ib_vco {prefix}ib_div {prefix}ib_c0 "
         f"{prefix}ib_c1 {prefix}ib_c2 {prefix}ib_c3 {prefix}ib_c4 {prefix}iref_osc bias",
-        "* unused bias outputs parked at a diode-like level",
         f"Xvco_{prefix} vdd 0 {prefix}ct {prefix}outp {prefix}outn {vctl} {band_nets} "
         f"{prefix}ib_vco vco",
         f"Xcoil_{prefix} {prefix}outp {prefix}outn {prefix}ct coil",
-        f"Xdiv_{prefix} vdd 0 {prefix}outp {prefix}outn {prefix}ph_i {prefix}ph_ib {prefix}ph_q "
-        f"{prefix}ph_qb {prefix}d2p {prefix}d2n {prefix}ib_div quaddiv",
-        "* converter inputs and wiring on the divider outputs",
     ]
-    for net in ("iref_osc", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4"):
+    parked = ["iref_osc", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4"]
+    if divider:
+        lines += [
+            f"Xdiv_{prefix} vdd 0 {prefix}outp {prefix}outn {prefix}ph_i {prefix}ph_ib "
+            f"{prefix}ph_q {prefix}ph_qb {prefix}d2p {prefix}d2n {prefix}ib_div quaddiv",
+            "* converter inputs and wiring on the divider outputs",
+        ]
+        for net in ("ph_i", "ph_ib", "ph_q", "ph_qb", "d2p", "d2n"):
+            lines.append(f"Cload_{prefix}{net} {prefix}{net} 0 14f")
+    else:
+        parked.append("ib_div")
+    lines.append("* unused bias outputs parked at a diode-like level")
+    for net in parked:
         lines.append(f"Vpark_{prefix}{net} {prefix}{net} 0 0.7")
-    for net in ("ph_i", "ph_ib", "ph_q", "ph_qb", "d2p", "d2n"):
-        lines.append(f"Cload_{prefix}{net} {prefix}{net} 0 14f")
     lines += [
         f"Cw_{prefix}outp {prefix}outp 0 12f",
         f"Cw_{prefix}outn {prefix}outn 0 12f",
@@ -166,7 +178,7 @@ def oscillator_lines(vdd, prefix, vctl, band_nets):
     return lines
 
 
-def oscillator_start(prefix):
+def oscillator_start(prefix, divider=True):
     """The tank starts at a zero crossing with its coil current near the peak.
 
     In the operating point under .ic each coil half carries the voltage
@@ -177,8 +189,8 @@ def oscillator_start(prefix):
     first stage starts 20 mV apart, since a symmetric netlist holds the
     balanced states that mismatch breaks in silicon.
     """
-    return (f"v({prefix}outp)=0.551 v({prefix}outn)=0.489 v({prefix}ph_i)=1.29 "
-            f"v({prefix}ph_ib)=1.27")
+    start = f"v({prefix}outp)=0.551 v({prefix}outn)=0.489"
+    return start + (f" v({prefix}ph_i)=1.29 v({prefix}ph_ib)=1.27" if divider else "")
 
 
 # ==============================================================================
@@ -374,7 +386,7 @@ def search_deck(corner, codes, index):
     prefix = f"e{index}_"
     body = [f"Vdd vdd 0 {vdd:.4f}"]
     body += loop_lines(vdd, prefix, codes["trim"], codes["capacitance"][index])
-    body += [".ic " + loop_start(prefix, codes["ends"][index]), ""]
+    body += [".ic " + loop_start(prefix, codes["ends"][index]), CHARGE_OPTIONS, ""]
     return "\n".join(body)
 
 
@@ -406,20 +418,28 @@ def search(corner, codes, index):
         return figures
 
     try:
-        # an early FB lengthens DN, the pump sources and VCTL rises
-        low, high = -SEARCH_LIMIT, SEARCH_LIMIT
-        charge_low, charge_high = evaluate(low)["current"], evaluate(high)["current"]
-        if not charge_low > 0 > charge_high:
+        # an early FB lengthens DN, the pump sources and VCTL rises; the
+        # bracket widens once if the charge keeps its sign
+        for limit in SEARCH_LIMITS:
+            low, high = -limit, limit
+            charge_low, charge_high = evaluate(low)["current"], evaluate(high)["current"]
+            if charge_low > 0 > charge_high:
+                break
+        else:
             raise BenchError(
                 f"pump charge at end {index} does not change sign over FB delays of "
-                f"+-{SEARCH_LIMIT * 1e12:.0f} ps: {charge_low * REF_PERIOD * 1e15:.2f} and "
+                f"+-{limit * 1e12:.0f} ps: {charge_low * REF_PERIOD * 1e15:.2f} and "
                 f"{charge_high * REF_PERIOD * 1e15:.2f} fC a cycle")
-        kept = 0
+        kept, delay, final = 0, None, None
         for _ in range(SEARCH_STEPS):
             if high - low < SEARCH_TOLERANCE:
                 break
             middle = high - charge_high * (high - low) / (charge_high - charge_low)
-            charge = evaluate(middle)["current"]
+            final = evaluate(middle)
+            charge = final["current"]
+            if abs(charge) * REF_PERIOD < SEARCH_CHARGE:
+                delay = middle
+                break
             if charge > 0:
                 low, charge_low = middle, charge
                 kept = kept + 1 if kept > 0 else 1
@@ -430,11 +450,19 @@ def search(corner, codes, index):
                 kept = kept - 1 if kept < 0 else -1
                 if kept < -1:
                     charge_low /= 2
-        delay = high - charge_high * (high - low) / (charge_high - charge_low)
-        final = evaluate(delay)
+        if delay is None:
+            delay = high - charge_high * (high - low) / (charge_high - charge_low)
+            final = evaluate(delay)
     finally:
         session.close()
-    return delay, final, runs, session.cpu_total, high - low
+    # charge per second of delay for the tone run, from the run nearest the zero
+    # and the nearest one at least SLOPE_SPAN away
+    near = sorted(runs, key=lambda run: abs(run[1] - delay))
+    apart = [run for run in near if abs(run[1] - near[0][1]) >= SLOPE_SPAN]
+    if not apart:
+        raise BenchError(f"end {index}: no search run {SLOPE_SPAN * 1e12:.0f} ps from the zero")
+    slope = (near[0][2] - apart[0][2]) / (near[0][1] - apart[0][1])
+    return delay, slope, final, runs, session.cpu_total, high - low
 
 
 def tone_deck(corner, codes, index):
@@ -447,25 +475,39 @@ def tone_deck(corner, codes, index):
         body.append(f"Vband{bit} band{bit} 0 {level:.4f}")
         band_nets.append(f"band{bit}")
     body += loop_lines(vdd, "t_", codes["trim"], None)
-    body += oscillator_lines(vdd, "o_", "t_vctl", " ".join(band_nets))
-    body += [f".ic {loop_start('t_', codes['ends'][index])} {oscillator_start('o_')}", ""]
+    body += oscillator_lines(vdd, "o_", "t_vctl", " ".join(band_nets), divider=False)
+    start = oscillator_start("o_", divider=False)
+    body += [f".ic {loop_start('t_', codes['ends'][index])} {start}",
+             CHARGE_OPTIONS, ""]
     return "\n".join(body)
 
 
-def tone(corner, codes, index, delay):
+def tone(corner, codes, index, delay, slope):
+    """Tone run at the searched delay, then once more after a secant step.
+
+    The oscillator's 8 GHz charge on VCTL moves the pump's net charge by a few
+    fC, so the delay found on the capacitance alone is corrected once with
+    the oscillator in place.
+    """
     vdd = corner["vdd"]
     stop = FIRST_EDGE + (TONE_CYCLES - 0.5) * REF_PERIOD + RUN_TAIL
     name = f"spur_tone{index}"
     session = Session(name, tone_deck(corner, codes, index), corner)
+    results = []
     try:
-        session.call([f"alter @vfb_t_[pulse] = {fb_pulse(vdd, delay)}",
-                      f"tran 1p {stop:.4e} 0 {TMAX_OSCILLATOR:.4e}",
-                      f"wrdata {name}.txt v(t_ref) v(t_fb) v(t_vctl) i(vprobe_t_)"])
+        for step in range(2):
+            if step:
+                delay -= results[-1][1]["current"] / slope
+            session.call([f"alter @vfb_t_[pulse] = {fb_pulse(vdd, delay)}",
+                          f"tran 1p {stop:.4e} 0 {TMAX_OSCILLATOR:.4e}",
+                          f"wrdata {name}_{step + 1}.txt v(t_ref) v(t_fb) v(t_vctl) i(vprobe_t_)",
+                          "destroy all", "reset"])
+            wave = measure.read_wrdata(os.path.join(corner["dir"], f"{name}_{step + 1}.txt"),
+                                       ["ref", "fb", "vctl", "pump"])
+            results.append((delay, cycle_figures(wave, vdd, TONE_CYCLES - 1, 1, "")))
     finally:
         session.close()
-    wave = measure.read_wrdata(os.path.join(corner["dir"], f"{name}.txt"),
-                               ["ref", "fb", "vctl", "pump"])
-    return cycle_figures(wave, vdd, TONE_CYCLES - 1, 1, ""), session.cpu_total
+    return results, session.cpu_total
 
 
 # ==============================================================================
@@ -500,13 +542,14 @@ def main():
 
         spurs, offsets, ripples, cpu_total = [], [], [], codes["cpu"]
         for index in range(len(codes["ends"])):
-            delay, final, runs, cpu_search, width = search(corner, codes, index)
+            delay, slope, final, runs, cpu_search, width = search(corner, codes, index)
             print(f"run spur_search{index}: end {index}, PFD, pump, filter and bias on transistors "
                   "(schematic, wire loads), the oscillator's VCTL capacitance from run spur_vco, "
                   f"REF through {REF_SOURCE_OHM} ohm, FB from an inverter, trap, "
-                  f"TMAX {TMAX_EDGE * 1e12:.0f} ps, {len(runs)} runs of {SEARCH_CYCLES} REF "
-                  f"edges (the cycle around the last measured), final bracket "
-                  f"{width * 1e12:.2f} ps")
+                  f"TMAX {TMAX_EDGE * 1e12:.0f} ps, reltol 1e-4, {len(runs)} runs of "
+                  f"{SEARCH_CYCLES} REF edges (the cycle around the last measured), until the "
+                  f"net charge is under {SEARCH_CHARGE * 1e15:.2f} fC a cycle or the bracket "
+                  f"under {SEARCH_TOLERANCE * 1e12:.1f} ps (left {width * 1e12:.2f} ps)")
             for name, tried, current, cpu in runs:
                 print(f"  {name}: fb delay {tried * 1e12:.2f} ps, net charge "
                       f"{current * REF_PERIOD * 1e15:.3f} fC a cycle, {cpu:.1f} s")
@@ -514,12 +557,16 @@ def main():
             print(f"cpu_spur_search{index}_s = {cpu_search:.1f}")
             sys.stdout.flush()
 
-            figure, cpu_tone = tone(corner, codes, index, delay)
+            results, cpu_tone = tone(corner, codes, index, delay, slope)
+            print(f"run spur_tone{index}: end {index} with the oscillator and coil on VCTL "
+                  f"(schematic), trap, TMAX {TMAX_OSCILLATOR * 1e12:.1f} ps, reltol 1e-4, "
+                  f"{TONE_CYCLES} REF edges, the cycle around the last measured; first at the "
+                  f"delay of run spur_search{index}, then one secant step")
+            for step, (tried, figure) in enumerate(results):
+                print(f"  spur_tone{index}_{step + 1}: fb delay {tried * 1e12:.2f} ps, net charge "
+                      f"{figure['current'] * REF_PERIOD * 1e15:.3f} fC a cycle")
+            figure = results[-1][1]
             spur = measure.spur_dbc(figure["tone"], codes["kvco"][index], F_REF)
-            print(f"run spur_tone{index}: end {index} with the oscillator and divider on VCTL "
-                  f"(schematic), FB at the delay of run spur_search{index}, trap, "
-                  f"TMAX {TMAX_OSCILLATOR * 1e12:.1f} ps, {TONE_CYCLES} REF edges, the cycle "
-                  "around the last measured")
             print(f"static_phase_end{index}_ps = {figure['offset'] * 1e12:.2f}")
             print(f"tone_end{index}_mv = {figure['tone'] * 1e3:.4f}")
             print(f"charge_end{index}_fc = {figure['current'] * REF_PERIOD * 1e15:.3f}")

@@ -178,8 +178,10 @@ Xceil_clamp   VSS CEIL_GATE IDLE VDD sky130_fd_pr__pfet_01v8_lvt w=108 l=0.5 nf=
 * Switch drivers
 * ==============================================================================
 
-* UP and DN see the same gate input, as do UPB and DNB, so the two paths keep
-* their timing. The second stage is sized to its switch.
+* The NOR rise through its series pfets is the slow edge, so the source path
+* is sized up and the sink path slowed until both output switches turn on
+* within about 20 ps at tt. Each idle switch turns off after its output
+* switch turns on, so the steered current always has a path.
 
 * enable
 Xen_n         ENB CP_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -197,26 +199,30 @@ Xupbn_p2      UPB_NOR ENB UPBN_MID VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.1
 Xupbn_n1      UPB_NOR UPB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xupbn_n2      UPB_NOR ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* NAND(DN, CP_EN), series nfets 2 um
+* NAND(DN, CP_EN); the 1.2 um series nfets delay the source idle switch's
+* turn-off until the output switch is on
 Xdnn_p1       DN_NAND DN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xdnn_p2       DN_NAND CP_EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdnn_n1       DN_NAND DN DNN_MID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdnn_n2       DNN_MID CP_EN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdnn_n1       DN_NAND DN DNN_MID VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xdnn_n2       DNN_MID CP_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-* NOR(DNB, ENB), series pfets 4 um
-Xdnbn_p1      DNBN_MID DNB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdnbn_p2      DNB_NOR ENB DNBN_MID VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdnbn_n1      DNB_NOR DNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdnbn_n2      DNB_NOR ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NOR(DNB, ENB); 10 um series pfets bring the source turn-on up to the sink's,
+* 2 um nfets end its pulse with the sink's
+Xdnbn_p1      DNBN_MID DNB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xdnbn_p2      DNB_NOR ENB DNBN_MID VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xdnbn_n1      DNB_NOR DNB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdnbn_n2      DNB_NOR ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sink switch gates, about 60 fF each
 Xsink_on_n    SINK_ON UP_NAND VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsink_on_p    SINK_ON UP_NAND VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 5 um, a slower rise that waits for the source switch
+Xsink_on_p    SINK_ON UP_NAND VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xsink_off_n   SINK_OFF UPB_NOR VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xsink_off_p   SINK_OFF UPB_NOR VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * source switch gates, about 110 fF each
-Xsrc_on_n     SOURCE_ONB DNB_NOR VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 8 um, a faster fall that meets the sink switch
+Xsrc_on_n     SOURCE_ONB DNB_NOR VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xsrc_on_p     SOURCE_ONB DNB_NOR VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xsrc_off_n    SOURCE_OFFB DN_NAND VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xsrc_off_p    SOURCE_OFFB DN_NAND VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
