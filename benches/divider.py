@@ -101,7 +101,7 @@ def supply(vdd):
 
 
 def phase_generator(clock_p, clock_n):
-    """Divider, converters and the feedback TSPC stages as in the top level."""
+    """Divider and converters with the wire loads of the top level."""
     return [
         f"Xdiv vdd 0 {clock_p} {clock_n} ph_i ph_ib ph_q ph_qb d2p d2n ib_div quaddiv",
         "Xc2c_i  vdd 0 ph_i  ph_ib cmos_i  cml2cmos",
@@ -133,6 +133,7 @@ def spine_inputs():
 
 
 def feedback_stages():
+    """Feedback divide-by-8 and the FB62 stage as in the top level."""
     return [
         "Xfb2 vdd 0 d2   div2 div2b tspc_div2",
         "Xfb4 vdd 0 div2 div4 div4b tspc_div2",

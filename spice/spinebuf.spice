@@ -4,10 +4,10 @@
 .subckt spinebuf VDD VSS IN OUT
 
 * first inverter
-* fan-out of four into the driver
-XMN_PRE MID IN VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.7 as=0.7 pd=5.38 ps=5.38
+* fan-out of two into the driver; wide so that its offset moves the edge little
+XMN_PRE MID IN VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=2 ad=0.7 as=1.39 pd=5.38 ps=10.76
 * ratio 2.8 centres the far-end duty cycle between ss and ff
-XMP_PRE MID IN VDD VDD sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 nf=2 ad=0.99 as=1.97 pd=7.38 ps=14.76
+XMP_PRE MID IN VDD VDD sky130_fd_pr__pfet_01v8 w=13.6 l=0.15 nf=4 ad=1.97 as=2.96 pd=14.76 ps=22.14
 
 * driver
 * 200 fF at the far end with 20-80 % edges of 65 ps at tt
