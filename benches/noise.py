@@ -56,7 +56,7 @@ SOURCE_OHM  = 50
 LOW_SHARE   = 0.2
 HIGH_SHARE  = 0.8
 
-UNUSED_BIAS = ("ib_vco", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4", "iref_cp")
+UNUSED_BIAS = ("ib_vco", "iref_cp")
 
 
 class NoiseError(RuntimeError):
@@ -113,7 +113,7 @@ def codes_sources(vdd, band, trim):
 
 def bias_block(prefix="", parked=UNUSED_BIAS):
     """The bias block with its unused outputs parked at a diode-like level."""
-    nets = ["ib_vco", "ib_div", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4", "iref_cp"]
+    nets = ["ib_vco", "ib_div", "iref_cp"]
     lines = [f"X{prefix}bias vdd 0 0 " + " ".join(prefix + net for net in nets) + " bias"]
     for net in parked:
         lines.append(f"V{prefix}park_{net} {prefix}{net} 0 0.7")
@@ -131,7 +131,7 @@ def oscillator_deck(corner, codes, kicks, stop, output):
     """
     vdd = corner["vdd"]
     body = [f"Vdd vdd 0 {vdd:.4f}"]
-    body += bias_block(parked=("ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4", "iref_cp"))
+    body += bias_block(parked=("iref_cp"))
     body += codes_sources(vdd, codes["band"], codes["trim"])
     body += [
         f"Vvctl vctl_set 0 {codes['vctl']:.5f}",
@@ -239,8 +239,7 @@ def oscillator_bias_noise(corner, codes, bias):
     """
     vdd = corner["vdd"]
     body = [f"Vdd vdd 0 {vdd:.4f}"]
-    body += bias_block(parked=("ib_div", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4",
-                               "iref_cp"))
+    body += bias_block(parked=("ib_div", "iref_cp"))
     body += codes_sources(vdd, codes["band"], codes["trim"])
     body += [
         f"Vvctl vctl 0 {codes['vctl']:.5f} ac 1",
@@ -286,8 +285,7 @@ def pump_noise(corner, codes):
     """Pump output noise with UP and DN both on and VCTL held at its lock level."""
     vdd = corner["vdd"]
     body = [f"Vdd vdd 0 {vdd:.4f}"]
-    body += bias_block(parked=("ib_vco", "ib_div", "ib_c0", "ib_c1", "ib_c2", "ib_c3",
-                               "ib_c4"))
+    body += bias_block(parked=("ib_vco", "ib_div"))
     body += codes_sources(vdd, codes["band"], codes["trim"])
     body += [
         f"Vup up 0 {vdd:.4f}",
@@ -374,7 +372,7 @@ PINS = {
     "cp":        ["vdd", "0", "up", "upb", "dn", "dnb", "trim3", "trim2", "trim1", "trim0",
                   "cp_en", "iref", "vctl"],
     "quaddiv":   ["vdd", "0", "ckp", "ckn", "i", "ib", "q", "qb", "d2p", "d2n", "ib_div"],
-    "cml2cmos":  ["vdd", "0", "inp", "inn", "out", "ib"],
+    "cml2cmos":  ["vdd", "0", "inp", "inn", "out"],
     "tspc_div2": ["vdd", "0", "ck", "out", "outb"],
     "spinebuf":  ["vdd", "0", "in", "out"],
 }
@@ -463,8 +461,7 @@ def pfd_deck(corner, codes, stop, output, vectors):
         edge += 1 / REFERENCE_HZ
     source = "PWL(" + " ".join(points) + ")"
     body = [f"Vdd vdd 0 {vdd:.4f}"]
-    body += bias_block(parked=("ib_vco", "ib_div", "ib_c0", "ib_c1", "ib_c2", "ib_c3",
-                               "ib_c4"))
+    body += bias_block(parked=("ib_vco", "ib_div"))
     body += codes_sources(vdd, codes["band"], codes["trim"])
     body += [
         f"Vref ref_drive 0 {source}",
@@ -508,11 +505,11 @@ def chain_deck(corner, codes, output, vectors):
         "Xvco vdd 0 ct outp outn vctl band3 band2 band1 band0 ib_vco vco",
         "Xcoil outp outn ct coil",
         "Xdiv vdd 0 outp outn ph_i ph_ib ph_q ph_qb d2p d2n ib_div quaddiv",
-        "Xc0 vdd 0 ph_i ph_ib c_i ib_c0 cml2cmos",
-        "Xc1 vdd 0 ph_ib ph_i c_ib ib_c1 cml2cmos",
-        "Xc2 vdd 0 ph_q ph_qb c_q ib_c2 cml2cmos",
-        "Xc3 vdd 0 ph_qb ph_q c_qb ib_c3 cml2cmos",
-        "Xc4 vdd 0 d2p d2n d2 ib_c4 cml2cmos",
+        "Xc0 vdd 0 ph_i ph_ib c_i cml2cmos",
+        "Xc1 vdd 0 ph_ib ph_i c_ib cml2cmos",
+        "Xc2 vdd 0 ph_q ph_qb c_q cml2cmos",
+        "Xc3 vdd 0 ph_qb ph_q c_qb cml2cmos",
+        "Xc4 vdd 0 d2p d2n d2 cml2cmos",
         "Xsp_i vdd 0 c_i spine_i spinebuf",
         "Xsp_ib vdd 0 c_ib spine_ib spinebuf",
         "Xsp_q vdd 0 c_q spine_q spinebuf",
