@@ -12,6 +12,7 @@ BLOCK   ?= vco
 
 CXX      := g++
 CXXFLAGS := -O2 -std=c++17 -Wall -Wextra -fPIC
+CPPFLAGS := -Imodel
 DEPFLAGS  = -MMD -MP
 LDLIBS   := -lgtest_main -lgtest -pthread
 
@@ -20,8 +21,6 @@ MEASURE_SOURCES := model/measure/checks.cpp model/measure/window.cpp \
                    model/measure/waveform.cpp model/measure/edges.cpp \
                    model/measure/timing.cpp model/measure/spectrum.cpp \
                    model/measure/tables.cpp model/measure/capi.cpp
-# Loop model parts shared by its programs and tests (linear, noise, loop)
-MODEL_SOURCES   :=
 TEST_SOURCES    := $(wildcard model/tests/*.cpp)
 
 objects = $(patsubst %.cpp,build/obj/%.o,$(1))
@@ -29,7 +28,9 @@ objects = $(patsubst %.cpp,build/obj/%.o,$(1))
 MEASURE_LIBRARY := build/lib/libpllmeasure.so
 MODEL_TESTS     := build/bin/model_tests
 
-.PHONY: all deps headers build unit loop bench crossings signoff test pending clean
+include model/model.mk
+
+.PHONY: all deps headers build unit loop bench crossings divider-crossings noise signoff test pending clean
 
 all: headers build
 
@@ -47,21 +48,22 @@ build/corner/%.spice: benches/corner.sh
 	@mkdir -p $(@D)
 	bash benches/corner.sh $* > $@
 
-build: $(MEASURE_LIBRARY) $(MODEL_TESTS)
+build: $(MEASURE_LIBRARY) $(MODEL_TESTS) $(PLLMODEL) $(LOGIC_BENCH)
 
 build/obj/%.o: %.cpp
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) $(DEPFLAGS) -c $< -o $@
+	$(CXX) $(CPPFLAGS) $(CXXFLAGS) $(DEPFLAGS) -c $< -o $@
 
 $(MEASURE_LIBRARY): $(call objects,$(MEASURE_SOURCES))
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -shared $^ -o $@
 
-$(MODEL_TESTS): $(call objects,$(TEST_SOURCES) $(MEASURE_SOURCES) $(MODEL_SOURCES))
+$(MODEL_TESTS): $(call objects,$(TEST_SOURCES) $(MEASURE_SOURCES) $(LOOP_SOURCES) $(LINEAR_SOURCES)) \
+                $(VERILATED_LIBS)
 	@mkdir -p $(@D)
-	$(CXX) $(CXXFLAGS) $^ -o $@ $(LDLIBS)
+	$(CXX) $(MODEL_CXXFLAGS) $^ -o $@ $(LDLIBS)
 
--include $(patsubst %.o,%.d,$(call objects,$(MEASURE_SOURCES) $(MODEL_SOURCES) $(TEST_SOURCES)))
+-include $(patsubst %.o,%.d,$(call objects,$(MEASURE_SOURCES) $(TEST_SOURCES)))
 
 # ==============================================================================
 # Benches
@@ -82,6 +84,26 @@ crossings: headers
 	    $(MAKE) -s --no-print-directory bench BLOCK=$$block CORNER=$$corner || \
 	        { echo "FAILED: $$block at $$corner"; status=1; }; \
 	done; done; exit $$status
+
+# Divider bench at every crossing, outside CI, with the models of build/corner
+DIVIDER_CELLS := bias vco quaddiv cml2cmos tspc_div2
+divider-crossings: headers build
+	@status=0; for corner in $(CROSSINGS); do \
+	    run=build/run/divider_$$corner; mkdir -p $$run; \
+	    { cat build/corner/$$corner.spice; echo ".include $(CURDIR)/spice/coil.spice"; } > $$run/header.spice; \
+	    cat $(DIVIDER_CELLS:%=spice/%.spice) > $$run/cells.spice; \
+	    echo "== divider at $$corner"; \
+	    SIGNOFF_HEADER=$(CURDIR)/$$run/header.spice SIGNOFF_NETLIST=$(CURDIR)/$$run/cells.spice \
+	    SIGNOFF_DIR=$(CURDIR)/$$run SIGNOFF_CORNER=$$corner \
+	    SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' build/corner/$$corner.spice) \
+	    $(PYTHON) benches/divider.py || { echo "FAILED: divider at $$corner"; status=1; }; \
+	done; exit $$status
+
+# Noise section at one corner, outside CI, into tests/cases. CODES is BAND
+# TRIM VCTL/VDD of the lock at that corner, as the calibration picks them:
+# 9 11 0.5539 at tt, 13 10 0.4410 at ss, 4 12 0.5098 at ff.
+noise: headers build
+	$(PYTHON) benches/noise.py $(CORNER) tests/cases/noise_$(CORNER).json $(CODES)
 
 # Closed loop at the typical corner, figures printed
 loop: deps all
@@ -107,3 +129,13 @@ test: deps all unit
 
 clean:
 	rm -rf build
+
+# ==============================================================================
+# Logic
+# ==============================================================================
+
+.PHONY: logic
+
+# Reset test in Icarus and the logic bench, as sign-off runs them, after a build
+logic: build
+	bash benches/logic.sh
