@@ -243,15 +243,23 @@ SWEEP_VECTORS = ["source_p", "source_n", "ckp", "i", "ib", "q", "qb", "d2p", "d2
 
 
 def miscounts(time, signal, level, clock, rate, ratio):
-    """Output periods in the counting window that do not hold ratio input periods."""
+    """Output periods in the counting window that do not hold ratio input periods.
+
+    An output edge that lands on an input edge can count one period either
+    way, so the output is counted against the rising and the falling input
+    crossings, and the count with fewer errors stands.
+    """
     start = SETTLE_CYCLES / rate
     edges = measure.crossings(time, signal, level)
     edges = edges[edges > start]
     expected = COUNT_CYCLES // ratio - 1
     if edges.size < 2:
         return expected
-    errors, counts = measure.count_errors(edges, clock, ratio)
-    return errors + max(0, expected - len(counts))
+    found = []
+    for reference in clock:
+        errors, counts = measure.count_errors(edges, reference, ratio)
+        found.append(errors + max(0, expected - len(counts)))
+    return min(found)
 
 
 def divider_sweep(corner, swing, common):
@@ -261,7 +269,9 @@ def divider_sweep(corner, swing, common):
         wave = measure.read_wrdata(os.path.join(corner["dir"], f"sweep_{index}.txt"),
                                    SWEEP_VECTORS)
         time = wave["time"]
-        clock = measure.crossings(time, wave["source_p"] - wave["source_n"], 0.0)
+        drive = wave["source_p"] - wave["source_n"]
+        clock = (measure.crossings(time, drive, 0.0),
+                 measure.crossings(time, drive, 0.0, rising=False))
         errors = {
             "i": miscounts(time, wave["i"] - wave["ib"], 0.0, clock, rate, 2),
             "q": miscounts(time, wave["q"] - wave["qb"], 0.0, clock, rate, 2),
