@@ -54,11 +54,13 @@ CHARGE_OPTIONS = ".options reltol=1e-4"
 
 SEARCH_LIMITS = (60e-12, 150e-12)
 SEARCH_TOLERANCE = 0.3e-12
-SEARCH_CHARGE = 0.05e-15
+SEARCH_CHARGE = 0.1e-15
+SEARCH_ROUGH = 0.3e-15
 SEARCH_STEPS = 5
 SLOPE_SPAN = 1e-12
 SEARCH_CYCLES = 2
 TONE_CYCLES = 2
+TONE_STEPS = 3
 
 
 class BenchError(RuntimeError):
@@ -153,10 +155,7 @@ def oscillator_lines(vdd, prefix, vctl, band_nets, divider=True):
         f"Vpd_{prefix} {prefix}pd 0 0",
         f"Xbias_{prefix} vdd 0 {prefix}pd {prefix}ib_vco {prefix}ib_div {prefix}ib_c0 "
         f"{prefix}ib_c1 {prefix}ib_c2 {prefix}ib_c3 {prefix}ib_c4 {prefix}iref_osc bias",
-        f"Xvco_{prefix} vdd 0 {prefix}ct {prefix}outp {prefix}outn {vctl} {band_nets} "
-        f"{prefix}ib_vco vco",
-        f"Xcoil_{prefix} {prefix}outp {prefix}outn {prefix}ct coil",
-    ]
+    ] + tank_lines(prefix, vctl, band_nets, f"{prefix}ib_vco")
     parked = ["iref_osc", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4"]
     if divider:
         lines += [
@@ -171,11 +170,17 @@ def oscillator_lines(vdd, prefix, vctl, band_nets, divider=True):
     lines.append("* unused bias outputs parked at a diode-like level")
     for net in parked:
         lines.append(f"Vpark_{prefix}{net} {prefix}{net} 0 0.7")
-    lines += [
+    return lines
+
+
+def tank_lines(prefix, vctl, band_nets, bias_current):
+    return [
+        f"Xvco_{prefix} vdd 0 {prefix}ct {prefix}outp {prefix}outn {vctl} {band_nets} "
+        f"{bias_current} vco",
+        f"Xcoil_{prefix} {prefix}outp {prefix}outn {prefix}ct coil",
         f"Cw_{prefix}outp {prefix}outp 0 12f",
         f"Cw_{prefix}outn {prefix}outn 0 12f",
     ]
-    return lines
 
 
 def oscillator_start(prefix, divider=True):
@@ -302,8 +307,8 @@ def calibrate(corner):
 # PFD, pump and filter
 # ==============================================================================
 
-def loop_lines(vdd, prefix, trim, vctl_load):
-    """REF, FB, PFD, pump, filter and its own bias; FB placed by `fb_delay`."""
+def loop_lines(vdd, prefix, trim, vctl_load, oscillator=False):
+    """REF, FB, PFD, pump, filter and the bias block, which feeds the oscillator if asked."""
     lines = [
         f"* reference through 50 ohm with {REF_EDGE * 1e12:.0f} ps edges",
         f"Vref_{prefix} {prefix}ref_drive 0 pulse(0 {vdd:.4f} {FIRST_EDGE:.4e} {REF_EDGE:.3e} "
@@ -323,7 +328,8 @@ def loop_lines(vdd, prefix, trim, vctl_load):
         "* unused bias outputs parked at a diode-like level",
     ]
     for net in ("ib_vco", "ib_div", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4"):
-        lines.append(f"Vpark_{prefix}{net} {prefix}{net} 0 0.7")
+        if not (oscillator and net == "ib_vco"):
+            lines.append(f"Vpark_{prefix}{net} {prefix}{net} 0 0.7")
     lines += code_sources(vdd, prefix, trim)
     lines += [
         f"Xpfd_{prefix} vdd 0 {prefix}ref {prefix}fb {prefix}up {prefix}upb {prefix}dn "
@@ -437,7 +443,7 @@ def search(corner, codes, index):
             middle = high - charge_high * (high - low) / (charge_high - charge_low)
             final = evaluate(middle)
             charge = final["current"]
-            if abs(charge) * REF_PERIOD < SEARCH_CHARGE:
+            if abs(charge) * REF_PERIOD < SEARCH_ROUGH:
                 delay = middle
                 break
             if charge > 0:
@@ -474,8 +480,8 @@ def tone_deck(corner, codes, index):
         level = ((codes["band"] >> bit) & 1) * vdd
         body.append(f"Vband{bit} band{bit} 0 {level:.4f}")
         band_nets.append(f"band{bit}")
-    body += loop_lines(vdd, "t_", codes["trim"], None)
-    body += oscillator_lines(vdd, "o_", "t_vctl", " ".join(band_nets), divider=False)
+    body += loop_lines(vdd, "t_", codes["trim"], None, oscillator=True)
+    body += tank_lines("o_", "t_vctl", " ".join(band_nets), "t_ib_vco")
     start = oscillator_start("o_", divider=False)
     body += [f".ic {loop_start('t_', codes['ends'][index])} {start}",
              CHARGE_OPTIONS, ""]
@@ -483,11 +489,12 @@ def tone_deck(corner, codes, index):
 
 
 def tone(corner, codes, index, delay, slope):
-    """Tone run at the searched delay, then once more after a secant step.
+    """Tone runs from the searched delay, corrected by secant steps.
 
     The oscillator's 8 GHz charge on VCTL moves the pump's net charge by a few
-    fC, so the delay found on the capacitance alone is corrected once with
-    the oscillator in place.
+    fC, so the delay found on the capacitance alone is corrected with the
+    oscillator in place: the first step takes the search's slope, the second
+    the slope between the two tone runs.
     """
     vdd = corner["vdd"]
     stop = FIRST_EDGE + (TONE_CYCLES - 0.5) * REF_PERIOD + RUN_TAIL
@@ -495,9 +502,15 @@ def tone(corner, codes, index, delay, slope):
     session = Session(name, tone_deck(corner, codes, index), corner)
     results = []
     try:
-        for step in range(2):
-            if step:
+        for step in range(TONE_STEPS):
+            if step == 1:
                 delay -= results[-1][1]["current"] / slope
+            elif step > 1:
+                (before, first), (last, second) = results[-2], results[-1]
+                if second["current"] == first["current"]:
+                    break
+                delay = last - second["current"] * (last - before) / (
+                    second["current"] - first["current"])
             session.call([f"alter @vfb_t_[pulse] = {fb_pulse(vdd, delay)}",
                           f"tran 1p {stop:.4e} 0 {TMAX_OSCILLATOR:.4e}",
                           f"wrdata {name}_{step + 1}.txt v(t_ref) v(t_fb) v(t_vctl) i(vprobe_t_)",
@@ -505,6 +518,8 @@ def tone(corner, codes, index, delay, slope):
             wave = measure.read_wrdata(os.path.join(corner["dir"], f"{name}_{step + 1}.txt"),
                                        ["ref", "fb", "vctl", "pump"])
             results.append((delay, cycle_figures(wave, vdd, TONE_CYCLES - 1, 1, "")))
+            if abs(results[-1][1]["current"]) * REF_PERIOD < SEARCH_CHARGE:
+                break
     finally:
         session.close()
     return results, session.cpu_total
@@ -548,7 +563,7 @@ def main():
                   f"REF through {REF_SOURCE_OHM} ohm, FB from an inverter, trap, "
                   f"TMAX {TMAX_EDGE * 1e12:.0f} ps, reltol 1e-4, {len(runs)} runs of "
                   f"{SEARCH_CYCLES} REF edges (the cycle around the last measured), until the "
-                  f"net charge is under {SEARCH_CHARGE * 1e15:.2f} fC a cycle or the bracket "
+                  f"net charge is under {SEARCH_ROUGH * 1e15:.2f} fC a cycle or the bracket "
                   f"under {SEARCH_TOLERANCE * 1e12:.1f} ps (left {width * 1e12:.2f} ps)")
             for name, tried, current, cpu in runs:
                 print(f"  {name}: fb delay {tried * 1e12:.2f} ps, net charge "
@@ -558,10 +573,10 @@ def main():
             sys.stdout.flush()
 
             results, cpu_tone = tone(corner, codes, index, delay, slope)
-            print(f"run spur_tone{index}: end {index} with the oscillator and coil on VCTL "
-                  f"(schematic), trap, TMAX {TMAX_OSCILLATOR * 1e12:.1f} ps, reltol 1e-4, "
+            print(f"run spur_tone{index}: end {index} with the oscillator and coil on VCTL, fed by "
+                  f"the same bias block as the pump (schematic), trap, TMAX {TMAX_OSCILLATOR * 1e12:.1f} ps, reltol 1e-4, "
                   f"{TONE_CYCLES} REF edges, the cycle around the last measured; first at the "
-                  f"delay of run spur_search{index}, then one secant step")
+                  f"delay of run spur_search{index}, then secant steps")
             for step, (tried, figure) in enumerate(results):
                 print(f"  spur_tone{index}_{step + 1}: fb delay {tried * 1e12:.2f} ps, net charge "
                       f"{figure['current'] * REF_PERIOD * 1e15:.3f} fC a cycle")

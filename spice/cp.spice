@@ -223,8 +223,8 @@ Xsink_off_p   SINK_OFF UPB_NOR VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.3
 * source switch gates, about 110 fF each
 * 8 um, a faster fall that meets the sink switch
 Xsrc_on_n     SOURCE_ONB DNB_NOR VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 15 um, ends the source pulse with the sink pulse at the top of the span
-Xsrc_on_p     SOURCE_ONB DNB_NOR VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* 18 um, ends the source pulse with the sink pulse at the top of the span
+Xsrc_on_p     SOURCE_ONB DNB_NOR VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 Xsrc_off_n    SOURCE_OFFB DN_NAND VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xsrc_off_p    SOURCE_OFFB DN_NAND VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
