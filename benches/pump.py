@@ -1,0 +1,247 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# pump.py    pump currents, compliance and PFD reset pulse for the model
+# ------------------------------------------------------------------------------
+"""Pump characterisation for the model's parameter file.
+
+characterise(corner, folder) runs one ngspice process and returns the "pump"
+entry. Run as a script with a corner name it prints that entry as JSON.
+"""
+
+import json
+import os
+import resource
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
+
+TRIM_CODES = 16
+REF_PERIOD = 8e-9
+REF_EDGE = 100e-12
+FB_EDGE = 30e-12
+TMAX_EDGE = REF_PERIOD / 200
+PFD_RUN = 3 * REF_PERIOD
+
+# VCTL sweep in hundredths of VDD; the middle point is 0.5*VDD
+SWEEP_LOW = 10
+SWEEP_HIGH = 90
+SWEEP_MIDDLE = 50 - SWEEP_LOW
+
+# the current may leave its mid-VCTL value by this share inside the compliance
+COMPLIANCE_TOLERANCE = 0.02
+COMPLIANCE_CODES = (0, 15)
+
+
+class PumpError(RuntimeError):
+    pass
+
+
+# ==============================================================================
+# Deck
+# ==============================================================================
+
+def deck(vdd):
+    """Pump with static UP and DN, and the PFD driving a second pump."""
+    lines = [f"Vdd vdd 0 {vdd:.4f}"]
+
+    # held pump, VCTL from a source
+    lines += [
+        "Vpd pd 0 0",
+        "Xbias vdd 0 pd ib_vco ib_div ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 iref_cp bias",
+        "* unused bias outputs parked at a diode-like level",
+    ]
+    for net in ("ib_vco", "ib_div", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4"):
+        lines.append(f"Vpark_{net} {net} 0 0.7")
+    levels = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "cp_en": 1}
+    for net, level in levels.items():
+        lines.append(f"V{net} {net}_drive 0 {level * vdd:.4f}")
+        lines.append(f"R{net} {net}_drive {net} 100")
+
+    # TRIM bits decoded from one swept code, so that a single sweep takes every code
+    lines.append("Vcode code 0 0")
+    for bit in range(4):
+        scaled = f"((v(code)+0.25)/{2 ** bit})"
+        lines.append(f"Btrim{bit} trim{bit}_drive 0 V={vdd:.4f}*(floor({scaled})"
+                     f"-2*floor({scaled}/2))")
+        lines.append(f"Rtrim{bit} trim{bit}_drive trim{bit} 100")
+    lines += [
+        "Xpump vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 cp_en iref_cp vctl cp",
+        f"Vhold vctl 0 {vdd / 2:.4f}",
+    ]
+
+    # PFD with coincident REF and FB, loaded by a pump of its own
+    lines += [
+        "Vpd_load pd_load 0 0",
+        "Xbias_load vdd 0 pd_load lb_vco lb_div lb_c0 lb_c1 lb_c2 lb_c3 lb_c4 iref_load bias",
+    ]
+    for net in ("lb_vco", "lb_div", "lb_c0", "lb_c1", "lb_c2", "lb_c3", "lb_c4"):
+        lines.append(f"Vpark_{net} {net} 0 0.7")
+    first = 2e-9
+    lines += [
+        f"Vref ref_drive 0 pulse(0 {vdd:.4f} {first:.3e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
+        f"{REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e})",
+        "Rref ref_drive ref 50",
+        "* feedback from an inverter the size of the divider's output stage",
+        f"Vfb fb_drive 0 pulse({vdd:.4f} 0 {first:.3e} {FB_EDGE:.3e} {FB_EDGE:.3e} "
+        f"{REF_PERIOD / 2 - FB_EDGE:.4e} {REF_PERIOD:.4e})",
+        "Rfb fb_drive fb_in 50",
+        "Xfbn fb fb_in 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 "
+        "pd=2.26 ps=2.26",
+        "Xfbp fb fb_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 "
+        "pd=3.58 ps=3.58",
+        "Xpfd vdd 0 ref fb pfd_up pfd_upb pfd_dn pfd_dnb pfd",
+        "Xpump_load vdd 0 pfd_up pfd_upb pfd_dn pfd_dnb trim3 trim2 trim1 trim0 cp_en "
+        "iref_load vctl_load cp",
+        f"Vhold_load vctl_load 0 {vdd / 2:.4f}",
+        "* wire loads as in the top level",
+        "Cw_ref ref 0 8f",
+        "Cw_fb fb 0 8f",
+        "Cw_up pfd_up 0 4f",
+        "Cw_upb pfd_upb 0 4f",
+        "Cw_dn pfd_dn 0 4f",
+        "Cw_dnb pfd_dnb 0 4f",
+        ".ic v(xpfd.up_q)=0 v(xpfd.dn_q)=0",
+    ]
+
+    # every code each way at 0.5*VDD, then at the compliance codes a sweep from
+    # 0.1 to 0.9 of VDD in hundredths
+    low, high, step = SWEEP_LOW * vdd / 100, SWEEP_HIGH * vdd / 100, vdd / 100
+    control = [".control", "set wr_singlescale"]
+    for way, (up, dn) in (("up", (1, 0)), ("down", (0, 1))):
+        # sink current positive with UP, source current positive with DN
+        sign = "-" if way == "up" else ""
+        control += [
+            f"alter vup dc={up * vdd:.4f}", f"alter vupb dc={(1 - up) * vdd:.4f}",
+            f"alter vdn dc={dn * vdd:.4f}", f"alter vdnb dc={(1 - dn) * vdd:.4f}",
+            f"alter vhold dc={vdd / 2:.5f}",
+            f"dc vcode 0 {TRIM_CODES - 1} 1",
+            f"let current = {sign}i(vhold)",
+            f"wrdata pump_{way}.txt current",
+            "destroy all",
+        ]
+        for code in COMPLIANCE_CODES:
+            control += [
+                f"alter vcode dc={code}",
+                f"dc vhold {low:.5f} {high:.5f} {step:.5f}",
+                f"let current = {sign}i(vhold)",
+                f"let middle = current[{SWEEP_MIDDLE}]",
+                f"let inside = abs(current/middle - 1) le {COMPLIANCE_TOLERANCE}",
+                f"wrdata pump_{way}_{code}.txt current inside",
+                "destroy all",
+            ]
+
+    # PFD pulses at zero offset, pump currents off
+    control += [
+        "alter vup dc=0", f"alter vupb dc={vdd:.4f}", "alter vdn dc=0", f"alter vdnb dc={vdd:.4f}",
+        f"tran 1p {PFD_RUN + 2e-9:.4e} 0 {TMAX_EDGE:.4e}",
+        "wrdata pump_pfd.txt v(pfd_up) v(pfd_dn)",
+        ".endc", "",
+    ]
+    return "\n".join(lines + control)
+
+
+# ==============================================================================
+# Characterisation
+# ==============================================================================
+
+def run(corner, folder, text):
+    path = os.path.join(folder, "pump.spice")
+    with open(path, "w") as handle:
+        handle.write("pump characterisation\n")
+        handle.write(f".include {corner['header']}\n")
+        handle.write(f".include {corner['netlist']}\n")
+        handle.write(text)
+        handle.write(".end\n")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(os.path.join(folder, "pump.log"), "w") as output:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(os.path.join(folder, "pump.log")) as handle:
+        failed = [line for line in handle.read().splitlines()
+                  if line.lower().startswith("error") or "aborted" in line.lower()
+                  or "timestep too small" in line.lower()]
+    if result.returncode != 0 or failed:
+        raise PumpError(f"ngspice failed on run pump (exit {result.returncode}): "
+                        f"{failed[0] if failed else 'see ' + os.path.join(folder, 'pump.log')}")
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+def characterise(corner, folder):
+    """The "pump" entry of the parameter file, from run `pump` in `folder`.
+
+    corner holds "header" and "netlist" (the corner's model cards and a
+    netlist with the bias, pfd and cp blocks) and "vdd". The entry gains
+    "cpu_s", the CPU seconds of the run, which the model ignores.
+    """
+    vdd = corner["vdd"]
+    cpu = run(corner, folder, deck(vdd))
+
+    amps, floors, ceilings = {}, [], []
+    for way in ("up", "down"):
+        codes = measure.read_wrdata(os.path.join(folder, f"pump_{way}.txt"), ["current"])
+        if codes["current"].size != TRIM_CODES:
+            raise PumpError(f"{codes['current'].size} codes in pump_{way}.txt, {TRIM_CODES} needed")
+        amps[way] = [float(value) for value in codes["current"]]
+        for code in COMPLIANCE_CODES:
+            sweep = measure.read_wrdata(os.path.join(folder, f"pump_{way}_{code}.txt"),
+                                        ["current", "inside"])
+            floor, ceiling = measure.contiguous_window(
+                sweep["time"], sweep["inside"].astype(int), vdd / 2)
+            floors.append(floor)
+            ceilings.append(ceiling)
+
+    pulses = measure.read_wrdata(os.path.join(folder, "pump_pfd.txt"), ["up", "dn"])
+    widths = []
+    for name in ("up", "dn"):
+        rises = measure.crossings(pulses["time"], pulses[name], vdd / 2)
+        falls = measure.crossings(pulses["time"], pulses[name], vdd / 2, rising=False)
+        _, width = measure.edge_spacing(rises, falls, REF_PERIOD)
+        if width.size < 2:
+            raise PumpError(f"{width.size} {name.upper()} pulses in run pump, 2 needed")
+        widths.append(float(width[-1]))
+
+    # the later edge's pulse is the one that reset alone ends
+    return {
+        "up_amp": amps["up"], "down_amp": amps["down"], "reset_s": min(widths),
+        "compliance_v": [max(floors), min(ceilings)], "cpu_s": cpu,
+    }
+
+
+# ==============================================================================
+# Script
+# ==============================================================================
+
+def main():
+    if len(sys.argv) != 2:
+        print("usage: pump.py CORNER   (header from build/corner/CORNER.spice)",
+              file=sys.stderr)
+        return 2
+    name = sys.argv[1]
+    folder = os.path.join(ROOT, "build", "run", f"pump_{name}")
+    os.makedirs(folder, exist_ok=True)
+    header = os.path.join(ROOT, "build", "corner", f"{name}.spice")
+    netlist = os.path.join(folder, "cells.spice")
+    with open(netlist, "w") as handle:
+        for block in ("bias", "pfd", "cp"):
+            handle.write(f".include {ROOT}/spice/{block}.spice\n")
+    try:
+        with open(header) as handle:
+            supply = [line.split("=")[1] for line in handle if line.startswith(".param vdd=")]
+        corner = {"header": header, "netlist": netlist, "vdd": float(supply[0])}
+        entry = characterise(corner, folder)
+    except (OSError, IndexError, ValueError, PumpError, measure.MeasureError) as error:
+        print(f"pump characterisation failed: {error}", file=sys.stderr)
+        return 1
+    print(json.dumps({"corner": name, "pump": entry}, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
