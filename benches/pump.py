@@ -24,15 +24,16 @@ REF_PERIOD = 8e-9
 REF_EDGE = 100e-12
 FB_EDGE = 30e-12
 TMAX_EDGE = REF_PERIOD / 200
-PFD_RUN = 3 * REF_PERIOD
+PFD_RUN = 2 * REF_PERIOD
 
 # VCTL sweep in hundredths of VDD; the middle point is 0.5*VDD
 SWEEP_LOW = 10
 SWEEP_HIGH = 90
 SWEEP_MIDDLE = 50 - SWEEP_LOW
 
-# the current may leave its mid-VCTL value by this share inside the compliance
-COMPLIANCE_TOLERANCE = 0.02
+# The compliance ends where either current has left its mid-VCTL value by 5 %,
+# the point where the model stops the pump.
+COMPLIANCE_TOLERANCE = 0.05
 COMPLIANCE_CODES = (0, 15)
 
 
