@@ -230,24 +230,28 @@ class Oscillator:
                   f"alter @vvctl[pulse] = [ {vctl:.5f} {vctl + step:.5f} {CAP_AT:.4e} "
                   f"100p 100p 1u 2u ]",
                   f"tran 1p {OSCILLATOR_RUN:.4e} 0 {TMAX_OSCILLATOR:.4e}",
-                  f"wrdata {name}.txt v(outp) v(outn) i(vvctl)",
+                  f"wrdata {name}.txt v(outp,outn) i(vvctl)",
                   "destroy all", "reset"]
         self.session.call(lines)
         return measure.read_wrdata(os.path.join(self.corner["dir"], f"{name}.txt"),
-                                   ["outp", "outn", "ivctl"])
+                                   ["tank", "ivctl"])
 
     def frequency(self, band, vctl):
         wave = self.point(band, vctl)
-        return measure.frequency(wave["time"], wave["outp"] - wave["outn"], 0.0,
-                                 OSCILLATOR_CYCLES), wave
+        return measure.frequency(wave["time"], wave["tank"], 0.0, OSCILLATOR_CYCLES), wave
 
     def capacitance(self, band, vctl, still):
-        """Charge of the stepped point less that of the still one, over the step."""
+        """Charge of the stepped point less that of the still one, over the step.
+
+        The slope of the mean source current against VCTL, times the window,
+        is the charge drawn per volt.
+        """
         wave = self.point(band, vctl, TANGENT_STEP)
         stop = CAP_AT + CAP_WINDOW
-        stepped = measure.mean_over(wave["time"], wave["ivctl"], CAP_AT, stop)
-        held = measure.mean_over(still["time"], still["ivctl"], CAP_AT, stop)
-        return -(stepped - held) * CAP_WINDOW / TANGENT_STEP
+        currents = [measure.mean_over(run["time"], run["ivctl"], CAP_AT, stop)
+                    for run in (still, wave)]
+        slope = measure.tangent([vctl, vctl + TANGENT_STEP], currents, vctl)
+        return -slope * CAP_WINDOW
 
 
 def calibrate(corner):
@@ -379,7 +383,7 @@ def cycle_figures(wave, vdd, first, cycles, prefix):
     stop = start + cycles * REF_PERIOD * (1 + 1e-6)
     low, high = measure.value_range(time, wave[prefix + "vctl"], stop - REF_PERIOD, stop)
     return {
-        "offset": float(np.mean(spacing[first:first + cycles])),
+        "offset": float(spacing[first + cycles - 1]),
         "current": measure.mean_over(time, wave[prefix + "pump"], start, stop),
         "tone": measure.tone_amplitude(time, wave[prefix + "vctl"], F_REF, start, stop),
         "ripple": high - low,
