@@ -129,7 +129,7 @@ let vstop = vdd_v - 0.5
 let vstep = (vstop - 0.4)/18
 dc vout 0.4 $&vstop $&vstep
 
-foreach name vco div c0 c1 c2 c3 c4 cp
+foreach name vco div cp
   meas dc high_{$name}_a max i(vs$name)
   meas dc low_{$name}_a min i(vs$name)
   meas dc nominal_{$name}_a find i(vs$name) at=0.7
