@@ -48,7 +48,7 @@ build/corner/%.spice: benches/corner.sh
 	@mkdir -p $(@D)
 	bash benches/corner.sh $* > $@
 
-build: $(MEASURE_LIBRARY) $(MODEL_TESTS) $(PLLMODEL_BUILT) $(LOGIC_BENCH)
+build: $(MEASURE_LIBRARY) $(MODEL_TESTS) $(PLLMODEL) $(LOGIC_BENCH)
 
 build/obj/%.o: %.cpp
 	@mkdir -p $(@D)
@@ -58,7 +58,7 @@ $(MEASURE_LIBRARY): $(call objects,$(MEASURE_SOURCES))
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -shared $^ -o $@
 
-$(MODEL_TESTS): $(call objects,$(TEST_SOURCES) $(MEASURE_SOURCES) $(LOOP_SOURCES) $(MODEL_LINEAR)) \
+$(MODEL_TESTS): $(call objects,$(TEST_SOURCES) $(MEASURE_SOURCES) $(LOOP_SOURCES) $(LINEAR_SOURCES)) \
                 $(VERILATED_LIBS)
 	@mkdir -p $(@D)
 	$(CXX) $(MODEL_CXXFLAGS) $^ -o $@ $(LDLIBS)
@@ -99,9 +99,11 @@ divider-crossings: headers build
 	    $(PYTHON) benches/divider.py || { echo "FAILED: divider at $$corner"; status=1; }; \
 	done; exit $$status
 
-# Noise section at one corner at the typical codes, outside CI, into tests/cases
+# Noise section at one corner, outside CI, into tests/cases. CODES is BAND
+# TRIM VCTL/VDD of the lock at that corner, as the calibration picks them:
+# 9 11 0.5539 at tt, 13 10 0.4410 at ss, 4 12 0.5098 at ff.
 noise: headers build
-	$(PYTHON) benches/noise.py $(CORNER) tests/cases/noise_$(CORNER).json
+	$(PYTHON) benches/noise.py $(CORNER) tests/cases/noise_$(CORNER).json $(CODES)
 
 # Closed loop at the typical corner, figures printed
 loop: deps all

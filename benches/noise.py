@@ -20,40 +20,43 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
-F_TARGET = 4.000e9
+F_TARGET     = 4.000e9
 REFERENCE_HZ = 125e6
-OUTPUT_HZ = F_TARGET / 2
-TMAX = 1.0 / (50 * F_TARGET)
-TMAX_EDGE = 1.0 / (200 * REFERENCE_HZ)
-ROOT = os.getcwd()
+OUTPUT_HZ    = F_TARGET / 2
+TMAX         = 1.0 / (50 * F_TARGET)
+TMAX_EDGE    = 1.0 / (200 * REFERENCE_HZ)
+ROOT         = os.getcwd()
 
-# Impulse sensitivity: KICKS kicks, one every KICK_SPACING cycles, each at a
-# phase k/KICKS after a rising zero crossing of OUTP-OUTN. The shift is read
-# on the edges of the last two cycles before the next kick.
-START_UP = 8e-9
-KICKS = 20
-KICK_SPACING = 6
-KICK_CHARGE = 10e-15
-KICK_WIDTH = 5e-12
-BIAS_POINTS = 12
-# the run is long enough for an oscillator this far below 4 GHz
-SLOWEST = 0.9
+# Impulse sensitivity: KICKS charge kicks into OUTP, one every KICK_SPACING
+# cycles, each at a phase k/KICKS after a rising zero crossing of OUTP-OUTN.
+# The shift is read on the edges of the last three cycles before the next kick.
+START_UP          = 8e-9
+KICKS             = 20
+KICK_SPACING      = 6
+KICK_CHARGE       = 10e-15
+KICK_WIDTH        = 5e-12
+BIAS_POINTS       = 12
 SAMPLE_HALF_WIDTH = 0.5e-12
+# the runs are long enough for an oscillator this far below 4 GHz
+SLOWEST           = 0.9
 
-SWEEP = "dec 5 1e3 1e10"
+# .noise sweeps
+SWEEP      = "dec 5 1e3 1e10"
+EDGE_SWEEP = "dec 4 1e3 1e10"
 # The oscillator's flicker is taken as the excess of the tank nodes' summed
 # noise current over its level here, above the flicker of every device.
-FLOOR_HZ = 100e6
-EDGE_SWEEP = "dec 4 1e3 1e10"
-CHAIN_RUN = 24e-9
-CHAIN_AFTER = 6e-9
-PFD_CYCLES = 4
-REF_EDGE = 100e-12
-SOURCE_OHM = 50
-LOW_SHARE = 0.2
-HIGH_SHARE = 0.8
+FLOOR_HZ   = 100e6
 
-UNUSED_BIAS = ("ib_vco", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4", "iref_cp")
+# Edge transients
+CHAIN_RUN   = 24e-9
+CHAIN_AFTER = 6e-9
+PFD_CYCLES  = 4
+REF_EDGE    = 100e-12
+SOURCE_OHM  = 50
+LOW_SHARE   = 0.2
+HIGH_SHARE  = 0.8
+
+UNUSED_BIAS = ("ib_vco", "iref_cp")
 
 
 class NoiseError(RuntimeError):
@@ -110,7 +113,7 @@ def codes_sources(vdd, band, trim):
 
 def bias_block(prefix="", parked=UNUSED_BIAS):
     """The bias block with its unused outputs parked at a diode-like level."""
-    nets = ["ib_vco", "ib_div", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4", "iref_cp"]
+    nets = ["ib_vco", "ib_div", "iref_cp"]
     lines = [f"X{prefix}bias vdd 0 0 " + " ".join(prefix + net for net in nets) + " bias"]
     for net in parked:
         lines.append(f"V{prefix}park_{net} {prefix}{net} 0 0.7")
@@ -128,7 +131,7 @@ def oscillator_deck(corner, codes, kicks, stop, output):
     """
     vdd = corner["vdd"]
     body = [f"Vdd vdd 0 {vdd:.4f}"]
-    body += bias_block(parked=("ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4", "iref_cp"))
+    body += bias_block(parked=("iref_cp"))
     body += codes_sources(vdd, codes["band"], codes["trim"])
     body += [
         f"Vvctl vctl_set 0 {codes['vctl']:.5f}",
@@ -151,7 +154,7 @@ def oscillator_deck(corner, codes, kicks, stop, output):
                        f"{start + KICK_WIDTH:.6e} 0"]
         body.append("Ikick 0 outp PWL(" + " ".join(points) + ")")
     body += [
-        "* kicks: a symmetric netlist holds the balanced states that mismatch breaks",
+        "* start-up: a symmetric netlist holds the balanced states that mismatch breaks",
         ".ic v(outp)=0.75 v(outn)=0.45 v(ph_i)=1.29 v(ph_ib)=1.27",
         ".control",
         "set wr_singlescale",
@@ -236,8 +239,7 @@ def oscillator_bias_noise(corner, codes, bias):
     """
     vdd = corner["vdd"]
     body = [f"Vdd vdd 0 {vdd:.4f}"]
-    body += bias_block(parked=("ib_div", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4",
-                               "iref_cp"))
+    body += bias_block(parked=("ib_div", "iref_cp"))
     body += codes_sources(vdd, codes["band"], codes["trim"])
     body += [
         f"Vvctl vctl 0 {codes['vctl']:.5f} ac 1",
@@ -283,8 +285,7 @@ def pump_noise(corner, codes):
     """Pump output noise with UP and DN both on and VCTL held at its lock level."""
     vdd = corner["vdd"]
     body = [f"Vdd vdd 0 {vdd:.4f}"]
-    body += bias_block(parked=("ib_vco", "ib_div", "ib_c0", "ib_c1", "ib_c2", "ib_c3",
-                               "ib_c4"))
+    body += bias_block(parked=("ib_vco", "ib_div"))
     body += codes_sources(vdd, codes["band"], codes["trim"])
     body += [
         f"Vup up 0 {vdd:.4f}",
@@ -371,7 +372,7 @@ PINS = {
     "cp":        ["vdd", "0", "up", "upb", "dn", "dnb", "trim3", "trim2", "trim1", "trim0",
                   "cp_en", "iref", "vctl"],
     "quaddiv":   ["vdd", "0", "ckp", "ckn", "i", "ib", "q", "qb", "d2p", "d2n", "ib_div"],
-    "cml2cmos":  ["vdd", "0", "inp", "inn", "out", "ib"],
+    "cml2cmos":  ["vdd", "0", "inp", "inn", "out"],
     "tspc_div2": ["vdd", "0", "ck", "out", "outb"],
     "spinebuf":  ["vdd", "0", "in", "out"],
 }
@@ -460,8 +461,7 @@ def pfd_deck(corner, codes, stop, output, vectors):
         edge += 1 / REFERENCE_HZ
     source = "PWL(" + " ".join(points) + ")"
     body = [f"Vdd vdd 0 {vdd:.4f}"]
-    body += bias_block(parked=("ib_vco", "ib_div", "ib_c0", "ib_c1", "ib_c2", "ib_c3",
-                               "ib_c4"))
+    body += bias_block(parked=("ib_vco", "ib_div"))
     body += codes_sources(vdd, codes["band"], codes["trim"])
     body += [
         f"Vref ref_drive 0 {source}",
@@ -505,11 +505,11 @@ def chain_deck(corner, codes, output, vectors):
         "Xvco vdd 0 ct outp outn vctl band3 band2 band1 band0 ib_vco vco",
         "Xcoil outp outn ct coil",
         "Xdiv vdd 0 outp outn ph_i ph_ib ph_q ph_qb d2p d2n ib_div quaddiv",
-        "Xc0 vdd 0 ph_i ph_ib c_i ib_c0 cml2cmos",
-        "Xc1 vdd 0 ph_ib ph_i c_ib ib_c1 cml2cmos",
-        "Xc2 vdd 0 ph_q ph_qb c_q ib_c2 cml2cmos",
-        "Xc3 vdd 0 ph_qb ph_q c_qb ib_c3 cml2cmos",
-        "Xc4 vdd 0 d2p d2n d2 ib_c4 cml2cmos",
+        "Xc0 vdd 0 ph_i ph_ib c_i cml2cmos",
+        "Xc1 vdd 0 ph_ib ph_i c_ib cml2cmos",
+        "Xc2 vdd 0 ph_q ph_qb c_q cml2cmos",
+        "Xc3 vdd 0 ph_qb ph_q c_qb cml2cmos",
+        "Xc4 vdd 0 d2p d2n d2 cml2cmos",
         "Xsp_i vdd 0 c_i spine_i spinebuf",
         "Xsp_ib vdd 0 c_ib spine_ib spinebuf",
         "Xsp_q vdd 0 c_q spine_q spinebuf",
@@ -678,6 +678,10 @@ def characterise(corner, codes):
     corner: header, netlist, dir, vdd, temp (deg C); codes: band, trim and vctl
     of the locked loop at that corner.
     """
+    missing = [key for key in ("header", "netlist", "dir", "vdd", "temp") if key not in corner]
+    missing += [key for key in ("band", "trim", "vctl") if key not in codes]
+    if missing:
+        raise NoiseError("characterise needs " + ", ".join(missing))
     folder = os.path.join(corner["dir"], "noise")
     os.makedirs(folder, exist_ok=True)
     corner = dict(corner, folder=folder)
@@ -728,7 +732,7 @@ def main():
 
     Runs the characterisation on the schematic blocks of spice/ with the
     corner header of build/corner/ and writes the section to OUTPUT. The codes
-    default to the typical lock (band 8, TRIM 10, VCTL 0.4133 of VDD).
+    default to band 8, TRIM 10 and VCTL at 0.4133 of VDD.
     """
     import json
 
@@ -755,8 +759,11 @@ def main():
         print(f"noise characterisation failed: {error}", file=sys.stderr)
         return 1
     section["codes"] = codes
+    origin = (f"generated by benches/noise.py (make noise CORNER={name} CODES=\"{band} {trim} "
+              f"{share:g}\") from the schematic blocks; a test input of the model's unit tests, "
+              "not a figure of record")
     with open(output, "w") as handle:
-        json.dump(section, handle, indent=1)
+        json.dump({"origin": origin, **section}, handle, indent=1)
         handle.write("\n")
     return 0
 

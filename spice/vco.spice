@@ -45,34 +45,34 @@ XCbh    bias_high VSS   sky130_fd_pr__cap_mim_m3_1  w=15 l=15
 XCbm    bias_mid VSS    sky130_fd_pr__cap_mim_m3_1  w=15 l=15
 
 * low section, gates at VSS
-* coupling capacitor five times the varactor's maximum, 360 fF
-XCclp   OUTP    var_lowp sky130_fd_pr__cap_mim_m3_1 w=13.39 l=13.39
-XCcln   OUTN    var_lown sky130_fd_pr__cap_mim_m3_1 w=13.39 l=13.39
-* 25 um sets the weight of the bottom of the curve
-XVlowp  VCTL    var_lowp VCTL   VCTL    sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=7 ad=4.14 as=4.14 pd=30.89 ps=30.89
-XVlown  VCTL    var_lown VCTL   VCTL    sky130_fd_pr__pfet_01v8_lvt w=25 l=0.35 nf=7 ad=4.14 as=4.14 pd=30.89 ps=30.89
+* coupling capacitor five times the varactor's maximum, 400 fF
+XCclp   OUTP    var_lowp sky130_fd_pr__cap_mim_m3_1 w=14.17 l=14.17
+XCcln   OUTN    var_lown sky130_fd_pr__cap_mim_m3_1 w=14.17 l=14.17
+* 28 um sets the weight of the bottom of the curve
+XVlowp  VCTL    var_lowp VCTL   VCTL    sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
+XVlown  VCTL    var_lown VCTL   VCTL    sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
 * 14 kOhm, tank Q loss about 2 %, gate time constant 6 ns
 XRblp   var_lowp VSS    VSS     sky130_fd_pr__res_high_po   w=0.35 l=15
 XRbln   var_lown VSS    VSS     sky130_fd_pr__res_high_po   w=0.35 l=15
 
 * middle section, gates at VDD/6
-* coupling capacitor five times the varactor's maximum, 200 fF
-XCcmp   OUTP    var_midp sky130_fd_pr__cap_mim_m3_1 w=10.02 l=10.02
-XCcmn   OUTN    var_midn sky130_fd_pr__cap_mim_m3_1 w=10.02 l=10.02
-* 14 um fills the dip between the outer sections
-XVmidp  VCTL    var_midp VCTL   VCTL    sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=4 ad=2.03 as=3.05 pd=15.16 ps=22.74
-XVmidn  VCTL    var_midn VCTL   VCTL    sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 nf=4 ad=2.03 as=3.05 pd=15.16 ps=22.74
+* coupling capacitor five times the varactor's maximum, 225 fF
+XCcmp   OUTP    var_midp sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+XCcmn   OUTN    var_midn sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6
+* 15.7 um fills the dip between the outer sections
+XVmidp  VCTL    var_midp VCTL   VCTL    sky130_fd_pr__pfet_01v8_lvt w=15.68 l=0.35 nf=4 ad=2.274 as=3.41 pd=16.84 ps=25.26
+XVmidn  VCTL    var_midn VCTL   VCTL    sky130_fd_pr__pfet_01v8_lvt w=15.68 l=0.35 nf=4 ad=2.274 as=3.41 pd=16.84 ps=25.26
 * 14 kOhm, tank Q loss about 1 %
 XRbmp   var_midp bias_mid VSS   sky130_fd_pr__res_high_po   w=0.35 l=15
 XRbmn   var_midn bias_mid VSS   sky130_fd_pr__res_high_po   w=0.35 l=15
 
 * high section, gates at 5/12 VDD
-* coupling capacitor five times the varactor's maximum, 445 fF
-XCchp   OUTP    var_highp sky130_fd_pr__cap_mim_m3_1 w=14.91 l=14.91
-XCchn   OUTN    var_highn sky130_fd_pr__cap_mim_m3_1 w=14.91 l=14.91
-* 31 um, its step sits near V_H, so half of it lies above the window
-XVhighp VCTL    var_highp VCTL  VCTL    sky130_fd_pr__pfet_01v8_lvt w=31 l=0.35 nf=8 ad=4.50 as=5.62 pd=33.32 ps=41.65
-XVhighn VCTL    var_highn VCTL  VCTL    sky130_fd_pr__pfet_01v8_lvt w=31 l=0.35 nf=8 ad=4.50 as=5.62 pd=33.32 ps=41.65
+* coupling capacitor five times the varactor's maximum, 500 fF
+XCchp   OUTP    var_highp sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
+XCchn   OUTN    var_highn sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
+* 34.7 um, its step sits near V_H, so half of it lies above the window
+XVhighp VCTL    var_highp VCTL  VCTL    sky130_fd_pr__pfet_01v8_lvt w=34.72 l=0.35 nf=9 ad=5.594 as=5.594 pd=41.48 ps=41.48
+XVhighn VCTL    var_highn VCTL  VCTL    sky130_fd_pr__pfet_01v8_lvt w=34.72 l=0.35 nf=9 ad=5.594 as=5.594 pd=41.48 ps=41.48
 * 14 kOhm, tank Q loss about 2 %
 XRbhp   var_highp bias_high VSS sky130_fd_pr__res_high_po   w=0.35 l=15
 XRbhn   var_highn bias_high VSS sky130_fd_pr__res_high_po   w=0.35 l=15
@@ -80,8 +80,8 @@ XRbhn   var_highn bias_high VSS sky130_fd_pr__res_high_po   w=0.35 l=15
 * ==============================================================================
 * Fixed tank capacitance
 * ==============================================================================
-* centres band 8 on 4.0 GHz
-XCfix   OUTP    OUTN    sky130_fd_pr__cap_mim_m3_1  w=15.51 l=15.51
+* puts band 15 at V_L about 70 MHz above 4.10 GHz at ss
+XCfix   OUTP    OUTN    sky130_fd_pr__cap_mim_m3_1  w=15.15 l=15.15
 
 * ==============================================================================
 * Switched bank
@@ -95,11 +95,11 @@ XI0n    gate0   BAND0   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15
 XI0p    gate0   BAND0   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB0n    level0  gate0   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
 XB0p    level0  gate0   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 33 fF a side
-XC0p    OUTP    plate0p sky130_fd_pr__cap_mim_m3_1  w=4.05 l=4.05
-XC0n    OUTN    plate0n sky130_fd_pr__cap_mim_m3_1  w=4.05 l=4.05
+* 35 fF a side
+XC0p    OUTP    plate0p sky130_fd_pr__cap_mim_m3_1  w=4.18 l=4.18
+XC0n    OUTN    plate0n sky130_fd_pr__cap_mim_m3_1  w=4.18 l=4.18
 * 740 ohm um of LVT channel, Q near 16 at 4 GHz with its capacitor
-XS0     plate0p gate0   plate0n VSS     sky130_fd_pr__nfet_01v8_lvt w=5   l=0.15 nf=2  ad=0.725 as=1.45 pd=5.58 ps=11.16
+XS0     plate0p gate0   plate0n VSS     sky130_fd_pr__nfet_01v8_lvt w=5.34 l=0.15 nf=2 ad=0.774 as=1.549 pd=5.92 ps=11.84
 * 20 kOhm plate bias, far above the plate reactance
 XR0p    plate0p level0  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
 XR0n    plate0n level0  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
@@ -110,11 +110,11 @@ XI1n    gate1   BAND1   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15
 XI1p    gate1   BAND1   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB1n    level1  gate1   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
 XB1p    level1  gate1   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 65 fF a side
-XC1p    OUTP    plate1p sky130_fd_pr__cap_mim_m3_1  w=5.72 l=5.72
-XC1n    OUTN    plate1n sky130_fd_pr__cap_mim_m3_1  w=5.72 l=5.72
+* 70 fF a side
+XC1p    OUTP    plate1p sky130_fd_pr__cap_mim_m3_1  w=5.91 l=5.91
+XC1n    OUTN    plate1n sky130_fd_pr__cap_mim_m3_1  w=5.91 l=5.91
 * 740 ohm um of LVT channel, Q near 16 at 4 GHz with its capacitor
-XS1     plate1p gate1   plate1n VSS     sky130_fd_pr__nfet_01v8_lvt w=10  l=0.15 nf=4  ad=1.45 as=2.17 pd=11.16 ps=16.74
+XS1     plate1p gate1   plate1n VSS     sky130_fd_pr__nfet_01v8_lvt w=10.68 l=0.15 nf=4 ad=1.549 as=2.323 pd=11.84 ps=17.76
 * 20 kOhm plate bias, far above the plate reactance
 XR1p    plate1p level1  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
 XR1n    plate1n level1  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
@@ -125,11 +125,11 @@ XI2n    gate2   BAND2   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15
 XI2p    gate2   BAND2   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB2n    level2  gate2   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
 XB2p    level2  gate2   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 131 fF a side
-XC2p    OUTP    plate2p sky130_fd_pr__cap_mim_m3_1  w=8.1 l=8.1
-XC2n    OUTN    plate2n sky130_fd_pr__cap_mim_m3_1  w=8.1 l=8.1
+* 140 fF a side
+XC2p    OUTP    plate2p sky130_fd_pr__cap_mim_m3_1  w=8.37 l=8.37
+XC2n    OUTN    plate2n sky130_fd_pr__cap_mim_m3_1  w=8.37 l=8.37
 * 740 ohm um of LVT channel, Q near 16 at 4 GHz with its capacitor
-XS2     plate2p gate2   plate2n VSS     sky130_fd_pr__nfet_01v8_lvt w=20  l=0.15 nf=8  ad=2.9  as=3.62 pd=22.32 ps=27.9
+XS2     plate2p gate2   plate2n VSS     sky130_fd_pr__nfet_01v8_lvt w=21.36 l=0.15 nf=8 ad=3.097 as=3.871 pd=23.68 ps=29.6
 * 20 kOhm plate bias, far above the plate reactance
 XR2p    plate2p level2  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
 XR2n    plate2n level2  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
@@ -140,11 +140,11 @@ XI3n    gate3   BAND3   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15
 XI3p    gate3   BAND3   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XB3n    level3  gate3   VSS     VSS     sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 nf=1  ad=0.145 as=0.145 pd=1.58 ps=1.58
 XB3p    level3  gate3   VDD     VDD     sky130_fd_pr__pfet_01v8     w=1   l=0.15 nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 269 fF a side
-XC3p    OUTP    plate3p sky130_fd_pr__cap_mim_m3_1  w=11.6 l=11.6
-XC3n    OUTN    plate3n sky130_fd_pr__cap_mim_m3_1  w=11.6 l=11.6
+* 287 fF a side
+XC3p    OUTP    plate3p sky130_fd_pr__cap_mim_m3_1  w=11.98 l=11.98
+XC3n    OUTN    plate3n sky130_fd_pr__cap_mim_m3_1  w=11.98 l=11.98
 * 740 ohm um of LVT channel, Q near 16 at 4 GHz with its capacitor
-XS3     plate3p gate3   plate3n VSS     sky130_fd_pr__nfet_01v8_lvt w=40  l=0.15 nf=16 ad=5.8  as=6.52 pd=44.64 ps=50.22
+XS3     plate3p gate3   plate3n VSS     sky130_fd_pr__nfet_01v8_lvt w=42.72 l=0.15 nf=16 ad=6.194 as=6.968 pd=47.36 ps=53.28
 * 20 kOhm plate bias, far above the plate reactance
 XR3p    plate3p level3  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
 XR3n    plate3n level3  VSS     sky130_fd_pr__res_high_po   w=0.35 l=20
