@@ -52,10 +52,10 @@ def deck(vdd):
     # held pump, VCTL from a source
     lines += [
         "Vpd pd 0 0",
-        "Xbias vdd 0 pd ib_vco ib_div ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 iref_cp bias",
+        "Xbias vdd 0 pd ib_vco ib_div iref_cp bias",
         "* unused bias outputs parked at a diode-like level",
     ]
-    for net in ("ib_vco", "ib_div", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4"):
+    for net in ("ib_vco", "ib_div"):
         lines.append(f"Vpark_{net} {net} 0 0.7")
     levels = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "cp_en": 1}
     for net, level in levels.items():

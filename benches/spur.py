@@ -153,10 +153,9 @@ def oscillator_lines(vdd, prefix, vctl, band_nets, divider=True):
     """Oscillator and coil on their own bias block, with the divider where frequency counts."""
     lines = [
         f"Vpd_{prefix} {prefix}pd 0 0",
-        f"Xbias_{prefix} vdd 0 {prefix}pd {prefix}ib_vco {prefix}ib_div {prefix}ib_c0 "
-        f"{prefix}ib_c1 {prefix}ib_c2 {prefix}ib_c3 {prefix}ib_c4 {prefix}iref_osc bias",
+        f"Xbias_{prefix} vdd 0 {prefix}pd {prefix}ib_vco {prefix}ib_div {prefix}iref_osc bias",
     ] + tank_lines(prefix, vctl, band_nets, f"{prefix}ib_vco")
-    parked = ["iref_osc", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4"]
+    parked = ["iref_osc"]
     if divider:
         lines += [
             f"Xdiv_{prefix} vdd 0 {prefix}outp {prefix}outn {prefix}ph_i {prefix}ph_ib "
@@ -323,11 +322,10 @@ def loop_lines(vdd, prefix, trim, vctl_load, oscillator=False):
         f"Xfbp_{prefix} {prefix}fb {prefix}fb_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 "
         "ad=0.435 as=0.435 pd=3.58 ps=3.58",
         f"Vpd_{prefix}b {prefix}pdb 0 0",
-        f"Xbias_{prefix}b vdd 0 {prefix}pdb {prefix}ib_vco {prefix}ib_div {prefix}ib_c0 "
-        f"{prefix}ib_c1 {prefix}ib_c2 {prefix}ib_c3 {prefix}ib_c4 {prefix}iref_cp bias",
+        f"Xbias_{prefix}b vdd 0 {prefix}pdb {prefix}ib_vco {prefix}ib_div {prefix}iref_cp bias",
         "* unused bias outputs parked at a diode-like level",
     ]
-    for net in ("ib_vco", "ib_div", "ib_c0", "ib_c1", "ib_c2", "ib_c3", "ib_c4"):
+    for net in ("ib_vco", "ib_div"):
         if not (oscillator and net == "ib_vco"):
             lines.append(f"Vpark_{prefix}{net} {prefix}{net} 0 0.7")
     lines += code_sources(vdd, prefix, trim)
