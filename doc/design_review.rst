@@ -10,7 +10,7 @@ Design review
 ==========
 
 The plan was reviewed before design work by reviewers who had no part in it,
-working concrete cases through it. A later reading of the plan added DR-12, and the first closed loop DR-13.
+working concrete cases through it. A later reading of the plan added DR-12, the first closed loop DR-13, and a review of that loop DR-14 to DR-22.
 Each finding below keeps its failing case, its severity, the fix taken and
 the test or run that covers it. Where the covering part is not built yet,
 the finding is listed in ``signoff/pending`` and named here as pending.
@@ -134,6 +134,85 @@ the loop bench. The other figures are the plan's own arithmetic.
      - Three varactor sections a side, gates MIM-coupled to the tank and
        biased at VSS, VDD/6 and 5/12 VDD through res_high_po, wells at
        VCTL; tangent within 6 % of the secant in every band at tt.
-     - Loop bench prints the tangent and secant at the lock point
-       (``kvco_tangent_mhz_per_v``, ``kvco_secant_mhz_per_v``). Pending:
-       ``kvco_lin_pct`` of the ``vco`` bench in every band and corner.
+     - ``vco`` bench, run ``vco_span``: ``kvco_lin_pct`` over the lock span
+       of the calibrated band, 3.75 % at tt, 3.65 % at ss and 5.07 % at ff.
+       At the crossing ss, 1.71 V, -40 °C it reads 24.4 % (listed in
+       ``doc/crossings.md``).
+   * - DR-14
+     - Run ``settle`` started at the VCTL that gives 4.000 GHz, where the
+       logic's close leaves it at V_H, so it tested a phase step only.
+     - high
+     - The ladder holds VCTL at V_H until the close and is released as
+       CP_EN rises, with REF leading by 0.5 ns.
+     - ``loop`` bench, runs ``settle_open`` and ``settle``: rows ``lock_typ``,
+       ``lock`` and ``lock_hold`` from that start at every corner.
+   * - DR-15
+     - At ss, 1.71 V, -40 °C the oscillator's tail (a beta-multiplier copy)
+       fell to 37.8 uA and the tank swung 0.25 V a side in band 0 at V_H,
+       where the divider's own deck miscounted.
+     - high
+     - IB_VCO of six beta-multiplier units and six VDD/R units. The
+       smallest swing a side is now 0.413 V at tt, 0.336 V at ss, 0.489 V
+       at ff and 0.337 V at ss, -40 °C. The ``divider`` bench drives the
+       divider through its own coupling at each corner's smallest swing.
+     - ``vco`` bench ``swing_min_v`` (run ``vco_bank``) at every corner;
+       ``divider`` bench (runs ``swing`` and ``sweep``): no miscount from
+       2.6 to 5.4 GHz at every corner and crossing.
+   * - DR-16
+     - The fitted oscillator of run ``settle`` spanned 0.54 to 1.26 V while
+       the first pump pulse drove VCTL to 0.43 V, and a 1 ns REF step would
+       leave the pump's compliance.
+     - medium
+     - Every oscillator table spans the pump's measured compliance, every
+       run prints the VCTL range it visited and fails outside its table,
+       and the agreement step is 200 ps.
+     - ``loop`` and ``model`` benches print each run's VCTL range; the
+       model stops with an error outside its table (GoogleTest
+       ``Phase.ControlOutsideTableIsAnError``); row ``model_agreement``.
+   * - DR-17
+     - VCTL rippled 32 to 36 mV at each REF edge and zero net charge needed
+       FB 17 to 20 ps off, measured at tt only.
+     - medium
+     - Cause: the source switch turned on 58 ps after the sink switch, and
+       the idle switches did not overlap their output switches. The pump's
+       switch drivers were resized; DC currents and trim are unchanged.
+       The remaining ripple is the switches' own edge charge and returns
+       within about 100 ps.
+     - ``spur`` bench (runs ``spur_search*`` and ``spur_tone*``) at both
+       ends of the lock span at every corner: rows ``ref_spur`` and
+       ``static_phase``.
+   * - DR-18
+     - The bank's ends cleared 3.90 and 4.10 GHz by about 20 MHz.
+     - medium
+     - Fixed capacitor one bank step smaller, bank one step wider,
+       varactors 12 % larger. The least margins are 59 MHz (ff, low end)
+       and 69 MHz (ss, high end).
+     - Rows ``bank_low`` and ``bank_high`` of the ``vco`` bench (run
+       ``vco_bank``), which prints both margins at every corner.
+   * - DR-19
+     - The hold pair's comment claimed a free-running rate below 1.4 GHz at
+       every corner, against 1.82 GHz seen at a crossing.
+     - low
+     - Comment corrected to the measured behaviour; the rate is printed.
+     - ``f_free_ghz`` of the ``divider`` bench at every corner and crossing;
+       ``logic`` bench dead-oscillator cases at 3.64 and 4.05 GHz inputs.
+   * - DR-20
+     - The loop bench trimmed by MHz/V while the logic trims by counts.
+     - low
+     - The ``loop`` bench takes BAND and TRIM from the logic's own
+       calibration on the model at that corner.
+     - ``loop`` bench prints the codes that ``pllmodel calibrate`` returns
+       and uses them in every run.
+   * - DR-21
+     - XMkickup (w 0.42, l 20) stopped ngspice with a fatal BSIM4 parameter
+       error at ss unless the model check was switched off.
+     - low
+     - Two w 0.42, l 10 devices in series, which the kit models cleanly at
+       every corner and crossing; no deck switches the check off.
+     - Every bench at every corner and crossing runs with the model check
+       on.
+   * - DR-22
+     - ``cml2cmos`` sank each 20 uA bias copy into a diode, 100 uA in all.
+     - low
+     - The five bias outputs and the converter's bias port were removed.
+     - Row ``power`` of the ``loop`` bench.
