@@ -1,10 +1,12 @@
 # Design failures
 
 Each entry gives the symptom, its cause and the fix. Entries are grouped by
-block, in the order the failures were met. Every figure here comes from a
-schematic simulation: in section 1 from the runs of the loop bench named
-there, elsewhere from the block's own deck in benches/ at tt unless another
-corner is named. None comes from the model or an extracted layout.
+block, in the order the failures were met. Every circuit figure here comes
+from a schematic simulation: in section 1 from the runs of the loop bench
+named there, elsewhere from the block's own deck in benches/ at tt, or from
+the bench and corner named in the entry. Sections 9 to 11 concern the
+measurement code, the logic and the model, and name their test input. No
+figure comes from an extracted layout.
 
 ## 1 Loop
 
@@ -27,6 +29,9 @@ corner is named. None comes from the model or an extracted layout.
 | The VDD/R amplifier could not reach its pass gate with an LVT PMOS input pair | a PMOS-input stage's output stops about one pair V_SG above its input | input pair made regular-Vt |
 | IB_VCO came out at 68 uA for 50 uA | the source resistor was sized by the square law, with the pair in moderate inversion | source resistor raised to 17.7 kOhm |
 | IREF_CP came out at 9.74 uA for 10 uA | the resistor's head resistance and the amplifier offset were left out | R_ref shortened from 68 to 66 um |
+| ngspice stopped at ss with `Fatal: Pclm = -0.00102272 is not positive` unless the model check was switched off | the kit's pfet_01v8 bin at w 0.42, l 20 (start-up pull-up XMkickup) has a negative pclm at ss, at every temperature | two w 0.42, l 10 devices in series; no deck switches the model check off (bias_tb at ss and ss, -40 °C) |
+| Tank swing of 0.264 V a side at ss, -40 °C and 0.249 V with ff devices and res/cap high (band 0 at V_H) | the beta-multiplier current that fed the oscillator's tail falls as 1/R^2 with res high and at cold (34 to 38 uA) | IB_VCO of six beta-multiplier and six VDD/R units (vco bench, run vco_bank) |
+| Five 20 uA converter bias copies drew 100 uA into diodes | the converters are self-biased and never used them | outputs removed from bias and the bias port from cml2cmos |
 
 ## 3 Filter
 
@@ -47,6 +52,11 @@ corner is named. None comes from the model or an extracted layout.
 | With one shared cascode a side, mismatch swung from -4.4 % to +2.1 % across TRIM | cascode density changed with the code | each trim leg has its own cascode |
 | Source current stayed 3 % high for about 1 us after a 0.3 V step | the idle buffer's tails, biased from IREF and PBIAS, fell into triode with the idle node near a rail and pulled charge off the 40 pF IREF node | buffer tails on their own bias diodes, cascode bias bypassed |
 | The idle node ran to a rail during one-sided pulses | the buffer can source or sink only about 30 uA | clamps hold the idle node 0.35 V inside the rails |
+| FB had to lead by 17.6 ps at V_L + 0.09 V for zero net charge at tt (spur bench) | the source switch turned on 58 ps after the sink switch, through a NOR with weak series pfets, and the idle switches did not overlap their output switches | switch drivers resized (NOR pfets 10 um, SOURCE_ONB pfet 18 um, SINK_ON pfet 5 um): 8.3 and 6.2 ps at the two ends at tt |
+| A redesign with one inverter and one NAND in every switch path gave +6 fC at V_L + 0.09 V and -3.4 fC at V_L + 0.60 V at tt | with the idle overlaps set by inverter skew, the net charge moved in opposite directions at the two ends of the span | abandoned for the resized NAND and NOR drivers |
+| With the SOURCE_ONB pfet at 15 um the static phase was 21.8 ps at V_L + 0.60 V at ff | the source pulse ended too late at the top of the span | pfet 18 um (spur bench, 17.4 ps at ff) |
+| The spur bench's net charge scattered by 2 fC a cycle as the FB delay moved by 0.02 ps | the two ends of the span shared time steps in one circuit, at the default reltol | one ngspice process an end, reltol 1e-4 |
+| The zero-charge delay found without the oscillator was 5 to 18 ps off once the oscillator was on VCTL | the oscillator's 8 GHz varactor charge shifts the pump's net charge by 1 to 4 fC a cycle | the tone runs take up to two secant steps with the oscillator in place |
 
 ## 5 Oscillator
 
@@ -60,6 +70,11 @@ corner is named. None comes from the model or an extracted layout.
 | Tangent hump of 8.7 % in band 15 at tt | the upper bands' larger swing widens the outer steps past the window | sections of 25, 14 and 31 um (5.2 % in band 15) |
 | Band 7 to 8 overlap of 28 % at ss | bit 3 capacitor oversized | trimmed from 11.8 to 11.6 um |
 | Band 0 to 1 overlap of 32 % at ss | least swing, so least varactor modulation, in the lowest bands at ss | varactor widened from 40 to 44 um |
+| Band 15 at V_L only 16.9 MHz above 4.10 GHz at ss with the real loads | the larger swing after the tail change lowered the bank's top; the bank had no room | fixed capacitor one bank step smaller, bank one step wider (vco bench at ss) |
+| Band overlap of 23.4 % (bands 0 and 1) at ss, -40 °C after the bank was widened | the varactor's \|Vtp\| rises at ss and cold, so less of its C-V curve falls between the presets | varactors and their coupling capacitors 12 % larger, fixed capacitor trimmed: 38.2 % |
+| First cycles of each oscillator point swung 2.4 V and the frequency crept for over 20 ns | an `.ic` at the tank's voltage peak puts a DC voltage across the coil, about 200 mA | start at a zero crossing: both nodes at the running common mode, a differential start of peak coil current times winding resistance |
+| About 2.5 s of CPU a point spent outside the transient | `reset` re-reads the circuit with the kit's model cards | `alter` only, with identical results |
+| Tangent of 79.6 to 127.6 MHz/V against a 102.6 MHz/V secant in band 11 at ss, -40 °C | the varactor's \|Vtp\| shift at ss and cold against gate biases that are fixed shares of VDD | not mended; listed in doc/crossings.md (gate biases that follow a replica \|Vtp\| would fix it) |
 
 ## 6 Divider
 
@@ -72,6 +87,8 @@ corner is named. None comes from the model or an extracted layout.
 | Only 0.16 V reached the buffer gates | 200 fF of coupling against the Miller-multiplied gate | coupling raised to 400 fF |
 | The second stage passed 2 GHz straight through at ss | both its latches sampled at once | wider followers, smaller second-stage devices, lower switch bias |
 | Free-running rate at ff equal to a 3.93 GHz input | the hold pair made the free-running loop too fast | hold pair widened to 0.8 um |
+| Free-running rate read as static at ss and 11.2 GHz with ff devices and res/cap high | with the clock stopped the first stage is bistable, and a ring of near-equal outputs gave noise crossings | the drive dies away over 1 ns, and the rate is read after 24 ns only where the last 6 ns swing by more than 0.2 V (divider bench) |
+| Block deck quaddiv_tb at ss, -40 °C and 0.25 V miscounted D2 at 4.3 GHz, while the divider bench divided 2.6 to 5.4 GHz at 0.253 V | the block deck's ideal 20 fF D2 loads and its ideal IB_DIV leave the second stage less margin than the real loads | none in the circuit; the divider bench holds row 3, and the second stage's D2 load is to be checked again on the extracted divider |
 
 ## 7 PFD and TSPC stages
 
@@ -90,3 +107,30 @@ corner is named. None comes from the model or an extracted layout.
 | Far-end duty cycle of 52.7 % at tt | a small pre-inverter slewed the driver gate | pre-inverter n2.4/p6.8 |
 | No converter output at 0.10 V peak and 2 GHz at ss | the cross-coupled pair overpowered a second stage of equal strength | first and second stages raised to n1.26/p3 |
 | Converter duty cycle of 48.2 % at ff | weak output PMOS | output PMOS 2.6 um |
+| Far-end duty cycle of 54 % after 7 ns and 52.3 % after 16 ns (phases bench, tt) | the converter's self-bias (95 kOhm, 53 fF) settled with a plain R*C of 5.5 ns, because the divider's phases swing nearly rail to rail | feedback resistor 24 kOhm, settled within 4 ns |
+| Far-end duty cycle of 51.9 % once settled (phases bench, tt) | output PMOS sized for the 0.25 V input of cml2cmos_tb, not the divider's real swing | output PMOS and its dummy 2.3 um, 50.0 % |
+
+## 9 Measurement code
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| Linking the GoogleTest program failed with an undefined `testing::InitGoogleTest` | Debian's GoogleTest libraries are static, and `-lgtest` stood before `-lgtest_main` | link with `-lgtest_main -lgtest -pthread` |
+| Reading a 500,000-row wrdata file took 4.4 s | a check message was built for every value even when nothing failed | messages built only on failure: 1.2 s |
+
+## 10 Logic
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| The stock flow's Yosys reader (`read_verilog -sv`) stopped at `return` in a function of the logic | that reader takes no `return` statement | Gray decode as a generate loop of parity bits; both readers take the logic |
+| Logic bench case `ref_stopped` stopped with "VCTL 1.6 V left the oscillator table of band 7" (tests/cases/logic_tt.json) | the model's compliance test and its VCTL trajectory disagreed by one rounding step with VCTL on the limit | fixed in the model (section 11); the case passes since |
+
+## 11 Loop model
+
+Figures in this section come from the model on the project's own test inputs in tests/cases.
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| Every register read after the first returned the first value | the blocking register access waited for the bus's done state, which the previous transfer had left set | each access waits for the count of completed transfers to move |
+| VCTL left the oscillator table after REF returned from a stop | VCTL sat one rounding step inside the compliance limit when DN turned on again, so the pump was not held | VCTL within 1 nV of a limit counts as on it, and a return past the limit is caught from any start (GoogleTest `PumpSign.HeldAtComplianceThroughLostReference`) |
+| A 30 us run with REF stopped took 1.5 s, 30 times a normal run | each step spanned the whole stop and sampled VCTL every 0.2 ns over it | each step spans at most one REF period |
+| The loop gain as first written put the crossover at 12.6 MHz and the margin at 21.8° at tt | the pump's gain was read as Icp per radian | Icp/(2π) per radian; a textbook case computed by hand pins it (GoogleTest) |
