@@ -13,7 +13,7 @@
 XC_INP INP GATE_P sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XC_INN INN GATE_N sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * About 24 kohm. The divider's outputs swing nearly rail to rail, so the first
-* stage switches hard and its self-bias settles with the plain R*C of 1.4 ns
+* stage switches hard and its self-bias settles with the plain R*C of 1.5 ns
 * rather than a Miller-reduced one.
 XR_FB_P GATE_P AMP_P VSS sky130_fd_pr__res_high_po w=0.35 l=25
 XR_FB_N GATE_N AMP_N VSS sky130_fd_pr__res_high_po w=0.35 l=25
