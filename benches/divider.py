@@ -126,7 +126,7 @@ def phase_generator(clock_p, clock_n):
 
 def spine_inputs():
     """Gate load of a spine buffer on each phase converter."""
-    lines = ["* spine buffer input, about 20 fF with its Miller share"]
+    lines = ["* spine buffer input, about 40 fF with its Miller share"]
     for phase in ("i", "ib", "q", "qb"):
         lines.append(f"Xspine_{phase} cmos_{phase} 0 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4")
     return lines
