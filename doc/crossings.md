@@ -1,0 +1,105 @@
+# Crossings
+
+The specification's ranges allow corners that sign-off does not run: slow
+devices at −40 °C, fast devices at 105 °C with the low supply, and the
+passives against the transistors. Each block's shortest bench was run once
+at these crossings, outside CI, on the schematic. Nothing here comes from
+the model or an extracted layout.
+
+## 1 Crossing corners
+
+The four crossings below are written by `benches/corner.sh` and used by
+`make crossings` (every block deck) and `make divider-crossings`.
+
+| Name | Devices | Passives | VDD | Temperature |
+|---|---|---|---|---|
+| `ss_cold` | ss | high | 1.71 V | −40 °C |
+| `ff_hot` | ff | low | 1.71 V | 105 °C |
+| `ff_rc_high` | ff | high | 1.89 V | −40 °C |
+| `ss_rc_low` | ss | low | 1.71 V | 105 °C |
+
+The command benches ran at `ss_cold` and `ff_hot` through `signoff sim
+signoff/yerquadpll.toml BENCH --corner ss --at temp=-40` and `--corner ff
+--at temp=105 --at vdd=1.71`. Sign-off has no corner that swaps the
+passives, so at `ff_rc_high` and `ss_rc_low` the benches ran directly on
+the header of `benches/corner.sh`, as `make divider-crossings` does.
+
+## 2 Oscillator and bias
+
+The `vco` bench (runs `vco_probe`, `vco_bank` and `vco_span`) gives the
+bank's ends, the least overlap of adjacent bands, the smallest tank swing
+and the tuning linearity over the lock span of the calibrated band.
+
+| Crossing | f_low (GHz) | f_high (GHz) | Least overlap | Smallest swing a side | Band, kvco_lin_pct |
+|---|---|---|---|---|---|
+| `ss_cold` | 3.5325 | 4.2390 | 37.9 % | 0.338 V | 11, 24.5 % |
+| `ff_hot` | 3.7918 | 4.4505 | 98.7 % | 0.477 V | 5, 5.2 % |
+| `ff_rc_high` | 3.5036 | 4.2082 | 68.6 % | 0.336 V | 12, 7.7 % |
+| `ss_rc_low` | 3.8347 | 4.4960 | 96.3 % | 0.504 V | 4, 7.5 % |
+
+Row 2 of the specification (bank ends and overlap) hold at every
+crossing. The tuning linearity does not hold at `ss_cold`: in band 11 the
+tangent runs from 79.4 to 127.6 MHz/V against a secant of 102.5 MHz/V. The
+varactor's |Vtp| is highest at ss and cold, which moves its three C-V steps
+up by about 0.1 V against gate biases that are fixed shares of VDD, so the
+lock span sees the foot of the lowest step. The loop model takes its tables
+from the real curves, so the bandwidth there is the model's to judge, but
+that was not run at a crossing. Gate biases that follow a replica |Vtp|
+would mend it. The case is listed in `signoff/pending` as
+`crossing_kvco_ss_cold`.
+
+The bias block starts at every corner and crossing on a 10 us and a 1 ms
+supply ramp (`make bench BLOCK=bias`), with the model check on. IB_VCO is
+up 9.3 to 11.2 us into the 10 us ramp and 1.2 to 2.5 us after PD falls.
+
+## 3 Divider
+
+The `divider` bench (runs `swing` and `sweep`) drives the divider through
+its own coupling at the smallest band swing measured at that crossing.
+
+| Crossing | Swing a side | Common mode | Window | Miscounts 3.4 to 4.6 GHz | f_free_ghz |
+|---|---|---|---|---|---|
+| `ss_cold` | 0.331 V | 0.596 V | 2.6 to 5.4 GHz | 0 | 3.048 |
+| `ff_hot` | 0.477 V | 0.529 V | 2.6 to 5.4 GHz | 0 | 0 (settles) |
+| `ff_rc_high` | 0.340 V | 0.502 V | 2.6 to 5.4 GHz | 0 | 0 (settles) |
+| `ss_rc_low` | 0.505 V | 0.595 V | 2.6 to 5.4 GHz | 0 | 0 (settles) |
+
+The window reached both ends of the sweep at every crossing, so the true
+floor is lower and the true ceiling higher. With its clock stopped, the
+first stage settles everywhere but at `ss_cold`, where it free-runs at a
+3.048 GHz input. The swings and common modes are those of the final
+converters (runs `div_ss_cold`, `div_ff_hot`, `divider_ff_rc_high` and
+`divider_ss_rc_low`). The logic finds a dead oscillator by its
+Δcount, which no free-running rate can mimic.
+
+## 4 Phase detector and pump
+
+The block decks `pfd_tb` and `cp_tb` (`make bench BLOCK=pfd|cp
+CORNER=...`) give the detector's pulse widths and skews, its transfer gain
+at ±1 ps, the pump's sink current at TRIM 0 and 15, its largest departure
+from the mid-supply current over 0.20 to 0.80 of VDD, and the charge of a
+200 ps pulse on both sides at TRIM 0, 8 and 15.
+
+| Corner | UP/DN min (ps) | Skew rise/fall (ps) | Gain at 1 ps | Sink TRIM 0/15 (uA) | Departure sink/source | Both-pulse charge (fC) |
+|---|---|---|---|---|---|---|
+| `ss_cold` | 317 / 296 | 10.0 / 4.4 | 1.28 | 120.5 / 270.9 | 1.17 / 0.20 % | −0.10 / 4.60 / 8.77 |
+| `ff_hot` | 241 / 235 | 4.8 / 2.8 | 1.20 | 120.2 / 270.4 | 1.57 / 0.99 % | −3.61 / −0.80 / 1.09 |
+| `ff_rc_high` | 187 / 183 | 8.6 / −4.8 | 1.16 | 120.1 / 270.2 | 0.95 / 0.15 % | −4.14 / −0.61 / 2.49 |
+| `ss_rc_low` | 327 / 312 | 0.9 / 13.4 | 1.18 | 120.6 / 271.1 | 1.72 / 1.21 % | −1.41 / 1.62 / 4.26 |
+
+Every run completed. The pump holds its current within 1.72 % over 0.20 to
+0.80 of VDD at every crossing, so the compliance of the architecture holds.
+The detector has no dead zone. The both-pulse charge at TRIM 15 at
+`ss_cold`, 8.8 fC with the inverter drivers of `cp_tb`, would be about
+30 ps of static phase if the PFD drove the pump the same way. The `spur`
+bench, which measures the static phase with the PFD in place, was not run
+at the crossings, so the static-phase stretch row has no figure there.
+
+## 5 Not run
+
+The loop, model and phases benches were not run at the crossings. The
+remaining block decks (`lpf_tb`, `tspc_div2_tb`, `cml2cmos_tb`,
+`spinebuf_tb`, `quaddiv_tb`) ran in the first loop's design at the three
+corners only. `quaddiv_tb` at `ss_cold` and 0.25 V miscounts D2 at 4.3 GHz
+with its ideal loads, while the `divider` bench with real loads divides
+from 2.6 to 5.4 GHz there (Design failures, section 6).
