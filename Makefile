@@ -63,7 +63,7 @@ $(MODEL_TESTS): $(call objects,$(TEST_SOURCES) $(MEASURE_SOURCES) $(LOOP_SOURCES
 	@mkdir -p $(@D)
 	$(CXX) $(MODEL_CXXFLAGS) $^ -o $@ $(LDLIBS)
 
--include $(patsubst %.o,%.d,$(call objects,$(MEASURE_SOURCES) $(TEST_SOURCES)))
+-include $(patsubst %.o,%.d,$(call objects,$(MEASURE_SOURCES) $(TEST_SOURCES) $(LINEAR_SOURCES)))
 
 # ==============================================================================
 # Benches

@@ -36,6 +36,18 @@ SWEEP_MIDDLE = 50 - SWEEP_LOW
 COMPLIANCE_TOLERANCE = 0.05
 COMPLIANCE_CODES = (0, 15)
 
+# Detector gain: net pump charge of one cycle against the FB-minus-REF pin
+# offset, with FB moved by GAIN_DELAYS from the coincident source edges (pin
+# offsets near -25 and +15 ps, astride the zero-charge point at every corner).
+# The secant spans 40 ps because the charge scatters by about 0.1 fC from run
+# to run even at reltol 1e-4. TMAX 10 ps reads k within 1 % of 2 ps; at one
+# two-hundredth of the cycle (40 ps) it reads 5 % high.
+GAIN_TRIM = 10
+GAIN_DELAYS = (-45e-12, -5e-12)
+GAIN_TMAX = 10e-12
+GAIN_FIRST = 2e-9
+GAIN_RUN = GAIN_FIRST + 1.5 * REF_PERIOD + 0.3e-9
+
 
 class PumpError(RuntimeError):
     pass
@@ -77,9 +89,9 @@ def deck(vdd):
     # PFD with coincident REF and FB, loaded by a pump of its own
     lines += [
         "Vpd_load pd_load 0 0",
-        "Xbias_load vdd 0 pd_load lb_vco lb_div lb_c0 lb_c1 lb_c2 lb_c3 lb_c4 iref_load bias",
+        "Xbias_load vdd 0 pd_load lb_vco lb_div iref_load bias",
     ]
-    for net in ("lb_vco", "lb_div", "lb_c0", "lb_c1", "lb_c2", "lb_c3", "lb_c4"):
+    for net in ("lb_vco", "lb_div"):
         lines.append(f"Vpark_{net} {net} 0 0.7")
     first = 2e-9
     lines += [
@@ -145,14 +157,102 @@ def deck(vdd):
     return "\n".join(lines + control)
 
 
+def gain_deck(vdd, trim, vctl, delays):
+    """PFD driving the pump into a held VCTL, one transient for each FB delay."""
+    lines = [
+        f"Vdd vdd 0 {vdd:.4f}",
+        "Vpd pd 0 0",
+        "Xbias vdd 0 pd ib_vco ib_div iref_cp bias",
+        "* unused bias outputs parked at a diode-like level",
+        "Vpark_ib_vco ib_vco 0 0.7",
+        "Vpark_ib_div ib_div 0 0.7",
+    ]
+    levels = {f"trim{bit}": (trim >> bit) & 1 for bit in range(4)}
+    levels["cp_en"] = 1
+    for net, level in levels.items():
+        lines.append(f"V{net} {net}_drive 0 {level * vdd:.4f}")
+        lines.append(f"R{net} {net}_drive {net} 100")
+    lines += [
+        f"Vref ref_drive 0 pulse(0 {vdd:.4f} {GAIN_FIRST:.3e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
+        f"{REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e})",
+        "Rref ref_drive ref 50",
+        "* feedback from an inverter the size of the divider's output stage",
+        f"Vfb fb_drive 0 pulse({vdd:.4f} 0 {GAIN_FIRST:.3e} {FB_EDGE:.3e} {FB_EDGE:.3e} "
+        f"{REF_PERIOD / 2 - FB_EDGE:.4e} {REF_PERIOD:.4e})",
+        "Rfb fb_drive fb_in 50",
+        "Xfbn fb fb_in 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 "
+        "pd=2.26 ps=2.26",
+        "Xfbp fb fb_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 "
+        "pd=3.58 ps=3.58",
+        "Xpfd vdd 0 ref fb up upb dn dnb pfd",
+        "Xpump vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 cp_en iref_cp vctl cp",
+        "* VCTL held at the lock level; the source's current is the pump's output",
+        f"Vhold vctl 0 {vctl:.5f}",
+        "* wire loads as in the top level",
+        "Cw_ref ref 0 8f",
+        "Cw_fb fb 0 8f",
+        "Cw_up up 0 4f",
+        "Cw_upb upb 0 4f",
+        "Cw_dn dn 0 4f",
+        "Cw_dnb dnb 0 4f",
+        ".ic v(xpfd.up_q)=0 v(xpfd.dn_q)=0",
+        ".options reltol=1e-4",
+    ]
+    control = [".control", "set wr_singlescale"]
+    for index, delay in enumerate(delays):
+        control += [
+            f"alter @vfb[pulse] = [ {vdd:.4f} 0 {GAIN_FIRST + delay:.5e} {FB_EDGE:.3e} "
+            f"{FB_EDGE:.3e} {REF_PERIOD / 2 - FB_EDGE:.4e} {REF_PERIOD:.4e} ]",
+            f"tran 1p {GAIN_RUN:.4e} 0 {GAIN_TMAX:.4e}",
+            f"wrdata pump_gain_{index}.txt v(ref) v(fb) i(vhold)",
+            "destroy all",
+        ]
+    control += [".endc", ""]
+    return "\n".join(lines + control)
+
+
+def gain_points(folder, vdd, count):
+    """FB-minus-REF pin offset and net charge into VCTL of the cycle around the second REF edge."""
+    points = []
+    for index in range(count):
+        wave = measure.read_wrdata(os.path.join(folder, f"pump_gain_{index}.txt"),
+                                   ["ref", "fb", "current"])
+        ref = measure.crossings(wave["time"], wave["ref"], vdd / 2)
+        fb = measure.crossings(wave["time"], wave["fb"], vdd / 2)
+        _, spacing = measure.edge_spacing(ref, fb, REF_PERIOD)
+        if ref.size < 2 or spacing.size < 2:
+            raise PumpError(f"{ref.size} REF edges in pump_gain_{index}.txt, 2 needed")
+        # the cycle is centred on the REF edge, so no pump pulse straddles it
+        start = ref[1] - REF_PERIOD / 2
+        current = measure.mean_over(wave["time"], wave["current"], start, start + REF_PERIOD)
+        points.append((float(spacing[1]), current * REF_PERIOD))
+    return points
+
+
+def detector_gain(corner, folder, trim, vctl, delays, amps):
+    """Net charge slope against the pin offset, over the one-sided pump current.
+
+    The charge falls as FB comes later (UP sinks from VCTL), hence the sign.
+    Returns the gain, its points and the CPU seconds of run pump_gain.
+    """
+    cpu = run(corner, folder, gain_deck(corner["vdd"], trim, vctl, delays), "pump_gain",
+              "detector gain of PFD and pump")
+    points = gain_points(folder, corner["vdd"], len(delays))
+    offsets = [offset for offset, _ in points]
+    charges = [charge for _, charge in points]
+    slope = measure.tangent(offsets, charges, (offsets[0] + offsets[-1]) / 2)
+    pump_amp = (amps["up"][trim] + amps["down"][trim]) / 2
+    return -slope / pump_amp, points, cpu
+
+
 # ==============================================================================
 # Characterisation
 # ==============================================================================
 
-def run(corner, folder, text):
-    path = os.path.join(folder, "pump.spice")
+def run(corner, folder, text, name="pump", title="pump characterisation"):
+    path = os.path.join(folder, f"{name}.spice")
     with open(path, "w") as handle:
-        handle.write("pump characterisation\n")
+        handle.write(f"{title}\n")
         handle.write(f".include {corner['header']}\n")
         handle.write(f".include {corner['netlist']}\n")
         handle.write(text)
@@ -160,17 +260,17 @@ def run(corner, folder, text):
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\n")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(os.path.join(folder, "pump.log"), "w") as output:
+    with open(os.path.join(folder, f"{name}.log"), "w") as output:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(os.path.join(folder, "pump.log")) as handle:
+    with open(os.path.join(folder, f"{name}.log")) as handle:
         failed = [line for line in handle.read().splitlines()
                   if line.lower().startswith("error") or "aborted" in line.lower()
                   or "timestep too small" in line.lower()]
     if result.returncode != 0 or failed:
-        raise PumpError(f"ngspice failed on run pump (exit {result.returncode}): "
-                        f"{failed[0] if failed else 'see ' + os.path.join(folder, 'pump.log')}")
+        raise PumpError(f"ngspice failed on run {name} (exit {result.returncode}): "
+                        f"{failed[0] if failed else 'see ' + os.path.join(folder, name + '.log')}")
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
@@ -179,7 +279,9 @@ def characterise(corner, folder):
 
     corner holds "header" and "netlist" (the corner's model cards and a
     netlist with the bias, pfd and cp blocks) and "vdd". The entry gains
-    "cpu_s", the CPU seconds of the run, which the model ignores.
+    the CPU seconds of runs pump and pump_gain ("cpu_s", "cpu_gain_s") and
+    the (offset, charge) points of the gain ("gain_points"), which the model
+    ignores.
     """
     vdd = corner["vdd"]
     cpu = run(corner, folder, deck(vdd))
@@ -208,10 +310,13 @@ def characterise(corner, folder):
             raise PumpError(f"{width.size} {name.upper()} pulses in run pump, 2 needed")
         widths.append(float(width[-1]))
 
+    gain, points, cpu_gain = detector_gain(corner, folder, GAIN_TRIM, vdd / 2, GAIN_DELAYS, amps)
+
     # the later edge's pulse is the one that reset alone ends
     return {
         "up_amp": amps["up"], "down_amp": amps["down"], "reset_s": min(widths),
-        "compliance_v": [max(floors), min(ceilings)], "cpu_s": cpu,
+        "compliance_v": [max(floors), min(ceilings)], "detector_gain": gain,
+        "cpu_s": cpu, "gain_points": points, "cpu_gain_s": cpu_gain,
     }
 
 
@@ -240,6 +345,8 @@ def main():
     except (OSError, IndexError, ValueError, PumpError, measure.MeasureError) as error:
         print(f"pump characterisation failed: {error}", file=sys.stderr)
         return 1
+    print(f"cpu_pump_s = {entry['cpu_s']:.1f}")
+    print(f"cpu_pump_gain_s = {entry['cpu_gain_s']:.1f}")
     print(json.dumps({"corner": name, "pump": entry}, indent=1))
     return 0
 

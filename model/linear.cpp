@@ -27,11 +27,11 @@ bool positive(double value)
 
 void check(const LoopGain& gain)
 {
-    if (!positive(gain.pump_amp) || !positive(gain.kvco_hz_per_v) || !positive(gain.r_ohm) ||
-        !positive(gain.c1_farad) || !positive(gain.c2_farad) || !positive(gain.ratio) ||
-        !positive(gain.reference_hz))
-        throw LinearError("loop gain needs finite positive pump current, Kvco, R, C1, C2, ratio "
-                          "and reference frequency");
+    if (!positive(gain.pump_amp) || !positive(gain.detector_gain) ||
+        !positive(gain.kvco_hz_per_v) || !positive(gain.r_ohm) || !positive(gain.c1_farad) ||
+        !positive(gain.c2_farad) || !positive(gain.ratio) || !positive(gain.reference_hz))
+        throw LinearError("loop gain needs finite positive pump current, detector gain, Kvco, R, "
+                          "C1, C2, ratio and reference frequency");
 }
 
 void check_frequency(double f_hz)
@@ -64,7 +64,7 @@ std::complex<double> filter_impedance(const LoopGain& gain, double f_hz)
 std::complex<double> open_loop(const LoopGain& gain, double f_hz)
 {
     const std::complex<double> s = laplace(f_hz);
-    const double detector = gain.pump_amp / (2.0 * PI);
+    const double detector = gain.detector_gain * gain.pump_amp / (2.0 * PI);
     const double kvco_rad = 2.0 * PI * gain.kvco_hz_per_v;
     const double sampling_delay = 0.5 / gain.reference_hz;
     return detector * filter_impedance(gain, f_hz) * kvco_rad / (gain.ratio * s) *
@@ -119,8 +119,9 @@ std::complex<double> reference_transfer(const LoopGain& gain, double f_hz)
 
 std::complex<double> pump_transfer(const LoopGain& gain, double f_hz)
 {
-    // a current i on VCTL acts as a timing error i / (Icp fref) at the detector
-    return reference_transfer(gain, f_hz) / (gain.pump_amp * gain.reference_hz);
+    // a current i on VCTL acts as a timing error i / (k Icp fref) at the detector
+    return reference_transfer(gain, f_hz) /
+           (gain.detector_gain * gain.pump_amp * gain.reference_hz);
 }
 
 std::complex<double> resistor_transfer(const LoopGain& gain, double f_hz)

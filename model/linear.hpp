@@ -12,6 +12,7 @@ namespace pll {
 
 struct LoopGain {
     double pump_amp = 0;
+    double detector_gain = 0;     // net pump charge slope over pump_amp, measured
     double kvco_hz_per_v = 0;
     double r_ohm = 0;
     double c1_farad = 0;
@@ -37,7 +38,8 @@ public:
 // Z(s) of R in series with C1, both across C2
 std::complex<double> filter_impedance(const LoopGain&, double f_hz);
 
-// G(s) = Icp/(2 pi) * Z(s) * 2 pi Kvco / (N s) * exp(-s T/2), T the reference period
+// G(s) = k Icp/(2 pi) * Z(s) * 2 pi Kvco / (N s) * exp(-s T/2), T the reference period
+// and k the detector gain
 std::complex<double> open_loop(const LoopGain&, double f_hz);
 
 // Unwrapped arg G(j 2 pi f) in degrees

@@ -127,6 +127,7 @@ LoopGain loop_gain(const Parameters& parameters, int band, int trim, double vctl
     const BandTable& table = parameters.table(band);
     LoopGain gain;
     gain.pump_amp = parameters.pump_mean(trim);
+    gain.detector_gain = parameters.pump.detector_gain;
     gain.kvco_hz_per_v = std::abs(measure::tangent(table.vctl, table.frequency_hz, vctl));
     gain.r_ohm = parameters.filter.r_ohm;
     gain.c1_farad = parameters.filter.c1_farad;

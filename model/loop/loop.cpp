@@ -317,8 +317,10 @@ bool Loop::run_while_not(const std::function<bool()>& done, double limit_s)
         return true;
     while (now_ < limit_s) {
         double next = std::min(limit_s, next_reference_time());
-        if (pfd_reset_at_ >= 0)
-            next = std::min(next, pfd_reset_at_);
+        if (up_reset_at_ >= 0)
+            next = std::min(next, up_reset_at_);
+        if (down_reset_at_ >= 0)
+            next = std::min(next, down_reset_at_);
         if (oscillator_start_at_ >= 0)
             next = std::min(next, oscillator_start_at_);
         if (reset_asserted_ && reset_release_at_ > 0)
@@ -341,7 +343,8 @@ bool Loop::run_while_not(const std::function<bool()>& done, double limit_s)
                 reset_release_at_ = -1;
                 set_reset(false);
             }
-            if (pfd_reset_at_ >= 0 && pfd_reset_at_ <= now_)
+            if ((up_reset_at_ >= 0 && up_reset_at_ <= now_) ||
+                (down_reset_at_ >= 0 && down_reset_at_ <= now_))
                 on_pfd_reset();
             if (reference_next_ >= 0 && reference_next_ <= now_)
                 on_reference_edge();
@@ -416,8 +419,9 @@ void Loop::on_reference_edge()
     // PFD
     if (!up_) {
         up_ = true;
-        if (down_ && pfd_reset_at_ < 0)
-            pfd_reset_at_ = now_ + parameters_.pump.reset_s;
+        up_rise_ = now_;
+        if (down_)
+            schedule_pfd_reset();
     }
 
     // REF62 toggles on every rising REF edge
@@ -446,8 +450,9 @@ void Loop::on_feedback_rise()
 
     if (!down_) {
         down_ = true;
-        if (up_ && pfd_reset_at_ < 0)
-            pfd_reset_at_ = now_ + parameters_.pump.reset_s;
+        down_rise_ = now_;
+        if (up_)
+            schedule_pfd_reset();
     }
 }
 
@@ -460,11 +465,31 @@ void Loop::on_feedback_fall()
     evaluate();
 }
 
+// The later edge's output is reset after reset_s. The leading output's reset
+// moves by (k - 1) times the offset, so that UP minus DN width is k times the
+// offset and the net charge is k Icp times it (k the measured detector gain).
+void Loop::schedule_pfd_reset()
+{
+    if (up_reset_at_ >= 0 || down_reset_at_ >= 0)
+        return;
+    const double trailing = now_ + parameters_.pump.reset_s;
+    const double offset = now_ - std::min(up_rise_, down_rise_);
+    const double leading = std::max(now_, trailing + (parameters_.pump.detector_gain - 1.0) * offset);
+    const bool up_leads = up_rise_ < down_rise_;
+    up_reset_at_ = up_leads ? leading : trailing;
+    down_reset_at_ = up_leads ? trailing : leading;
+}
+
 void Loop::on_pfd_reset()
 {
-    up_ = false;
-    down_ = false;
-    pfd_reset_at_ = -1;
+    if (up_reset_at_ >= 0 && up_reset_at_ <= now_) {
+        up_ = false;
+        up_reset_at_ = -1;
+    }
+    if (down_reset_at_ >= 0 && down_reset_at_ <= now_) {
+        down_ = false;
+        down_reset_at_ = -1;
+    }
 }
 
 void Loop::on_oscillator_start()
@@ -583,7 +608,7 @@ void Loop::start_locked(int band, int trim, double vctl, double fb_late_s)
 
     vctl_ = plate_ = vctl;
     up_ = down_ = false;
-    pfd_reset_at_ = -1;
+    up_reset_at_ = down_reset_at_ = -1;
 
     // first FB rising edge fb_late_s after the next REF edge
     const double lead = next_reference_time() - now_ + fb_late_s;

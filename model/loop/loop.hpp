@@ -150,6 +150,7 @@ private:
     void on_reference_edge();
     void on_feedback_rise();
     void on_feedback_fall();
+    void schedule_pfd_reset();
     void on_pfd_reset();
     void on_oscillator_start();
 
@@ -174,7 +175,10 @@ private:
     bool feedback_high_ = true;
     bool up_ = false;
     bool down_ = false;
-    double pfd_reset_at_ = -1;
+    double up_rise_ = 0;
+    double down_rise_ = 0;
+    double up_reset_at_ = -1;
+    double down_reset_at_ = -1;
     double oscillator_start_at_ = -1;
     Codes codes_;
     bool forced_ = false;

@@ -157,6 +157,7 @@ Parameters Parameters::from_json(const json& document)
     parameters.pump.up_amp = trim_table(pump, "up_amp");
     parameters.pump.down_amp = trim_table(pump, "down_amp");
     parameters.pump.reset_s = positive(pump, "reset_s", "pump");
+    parameters.pump.detector_gain = positive(pump, "detector_gain", "pump");
     std::vector<double> compliance = numbers(pump, "compliance_v", "pump");
     if (compliance.size() != 2 || !(compliance[1] > compliance[0]))
         throw ParameterError("pump.compliance_v needs a low and a higher high limit");

@@ -42,6 +42,7 @@ struct PumpParameters {
     std::array<double, TRIM_COUNT> up_amp{};
     std::array<double, TRIM_COUNT> down_amp{};
     double reset_s = 0;
+    double detector_gain = 0;      // net charge slope against offset, over the pump current
     double compliance_low = 0;
     double compliance_high = 0;
 };

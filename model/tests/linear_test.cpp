@@ -23,6 +23,7 @@ LoopGain textbook()
 {
     LoopGain gain;
     gain.pump_amp = 234.11065e-6;
+    gain.detector_gain = 1.0;
     gain.kvco_hz_per_v = 100e6;
     gain.r_ohm = 27e3;
     gain.c1_farad = 8e-12;
@@ -75,6 +76,25 @@ TEST(LinearMargin, PumpCurrentSetsCrossover)
     EXPECT_LT(ratio, 2.0);
 }
 
+TEST(LinearMargin, DetectorGainMovesCrossover)
+{
+    // With fp = 16 fz, k |G0(x fz)| = 1 solved by hand for k = 1.2 gives
+    // x = 4.70757, fc = 3.468672 MHz and PM = 56.6173 deg; near 4 fz the
+    // gain falls as f^-1.12, so fc goes as k^0.893.
+    LoopGain gain = textbook();
+    gain.detector_gain = 1.2;
+    const Margin margin = pll::margin(gain);
+    EXPECT_NEAR(margin.crossover_hz, 3.468672e6, 2e0);
+    EXPECT_NEAR(margin.phase_margin_deg, 56.6173, 1e-3);
+    const double exponent =
+        std::log(margin.crossover_hz / pll::margin(textbook()).crossover_hz) / std::log(1.2);
+    EXPECT_NEAR(exponent, 0.8934, 1e-3);
+
+    // the pump current reaches the output through k Icp, as the reference does
+    EXPECT_NEAR(std::abs(pump_transfer(gain, 1e3)) * 1.2 * gain.pump_amp * gain.reference_hz,
+                1.0, 1e-4);
+}
+
 TEST(LinearMargin, TwoIntegratorsBelowTheZero)
 {
     const LoopGain gain = textbook();
@@ -89,6 +109,9 @@ TEST(LinearMargin, InvalidLoopFails)
     EXPECT_THROW(pll::margin(gain), LinearError);
     gain = textbook();
     gain.r_ohm = -27e3;
+    EXPECT_THROW(pll::margin(gain), LinearError);
+    gain = textbook();
+    gain.detector_gain = 0;
     EXPECT_THROW(pll::margin(gain), LinearError);
     gain = textbook();
     gain.kvco_hz_per_v = std::numeric_limits<double>::quiet_NaN();

@@ -50,7 +50,7 @@ nlohmann::json linear_document()
         {"presets", {{"v_low", 0.54}, {"v_high", 1.26}, {"ladder_ohm", 10e3}}},
         {"oscillator", oscillator},
         {"pump", {{"up_amp", up}, {"down_amp", down}, {"reset_s", 150e-12},
-                  {"compliance_v", {0.36, 1.44}}}},
+                  {"detector_gain", 1.0}, {"compliance_v", {0.36, 1.44}}}},
         {"divider", {{"floor_hz", 3.3e9}, {"ceiling_hz", 4.8e9}, {"free_hz", 3.5e9}}},
         {"startup_s", 0.0},
     };
@@ -320,6 +320,21 @@ TEST(PumpSign, MismatchActsDuringReset)
     EXPECT_NEAR(charge, 0.1 * 200e-6 * 150e-12, 1e-18);
 }
 
+TEST(PumpSign, DetectorGainScalesNetCharge)
+{
+    // 200 uA each way at TRIM 8, so an offset t leaves -k * 200 uA * t on the filter
+    nlohmann::json document = linear_document();
+    document["pump"]["detector_gain"] = 1.2;
+    const Parameters parameters = Parameters::from_json(document);
+    for (double late : {20e-12, -20e-12}) {
+        Loop loop(parameters);
+        loop.start_locked(7, 8, 0.9, late);
+        loop.run_reference_cycles(1);
+        const double charge = C2 * (loop.vctl() - 0.9) + C1 * (loop.plate() - 0.9);
+        EXPECT_NEAR(charge, -1.2 * 200e-6 * late, 1e-18) << late;
+    }
+}
+
 // =============================================================================
 // Reference
 // =============================================================================
@@ -371,6 +386,14 @@ TEST(ParameterFile, MissingOrWrongFieldFails)
 
     document = linear_document();
     document["oscillator"].erase(3);
+    EXPECT_THROW(Parameters::from_json(document), ParameterError);
+
+    document = linear_document();
+    document["pump"].erase("detector_gain");
+    EXPECT_THROW(Parameters::from_json(document), ParameterError);
+
+    document = linear_document();
+    document["pump"]["detector_gain"] = 0.0;
     EXPECT_THROW(Parameters::from_json(document), ParameterError);
 
     document = linear_document();

@@ -64,6 +64,7 @@ LoopGain loop(double pump_amp)
 {
     LoopGain gain;
     gain.pump_amp = pump_amp;
+    gain.detector_gain = 1.0;
     gain.kvco_hz_per_v = 105e6;
     gain.r_ohm = 27e3;
     gain.c1_farad = 8e-12;
