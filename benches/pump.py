@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# pump.py    pump currents, compliance and PFD reset pulse for the model
+# pump.py    pump currents, compliance, PFD reset and detector gain
 # ------------------------------------------------------------------------------
 """Pump characterisation for the model's parameter file.
 

@@ -27,6 +27,12 @@ constexpr double LIMIT_TOLERANCE = 1e-9;
 // Register accesses give up after this many REF62 cycles
 constexpr int BUS_TIMEOUT_CYCLES = 64;
 
+// The transistor detector's excess gain lies within about 40 ps of
+// coincidence and its slope is 1 beyond, so the stretch of the leading pulse
+// stops growing there. Without the limit a pulse held through a lost REF
+// would be stretched by microseconds.
+constexpr double DETECTOR_GAIN_SPAN = 40e-12;
+
 std::string describe(double value)
 {
     std::ostringstream text;
@@ -473,7 +479,7 @@ void Loop::schedule_pfd_reset()
     if (up_reset_at_ >= 0 || down_reset_at_ >= 0)
         return;
     const double trailing = now_ + parameters_.pump.reset_s;
-    const double offset = now_ - std::min(up_rise_, down_rise_);
+    const double offset = std::min(now_ - std::min(up_rise_, down_rise_), DETECTOR_GAIN_SPAN);
     const double leading = std::max(now_, trailing + (parameters_.pump.detector_gain - 1.0) * offset);
     const bool up_leads = up_rise_ < down_rise_;
     up_reset_at_ = up_leads ? leading : trailing;

@@ -335,6 +335,22 @@ TEST(PumpSign, DetectorGainScalesNetCharge)
     }
 }
 
+TEST(PumpSign, DetectorGainEndsPastItsSpan)
+{
+    // FB 1 ns late: the leading UP pulse is longer than with k = 1 by only
+    // (k - 1) * 40 ps, so the two charges differ by Icp times that
+    auto charge_with = [](double gain) {
+        nlohmann::json document = linear_document();
+        document["pump"]["detector_gain"] = gain;
+        const Parameters parameters = Parameters::from_json(document);
+        Loop loop(parameters);
+        loop.start_locked(7, 8, 0.9, 1e-9);
+        loop.run_reference_cycles(1);
+        return C2 * (loop.vctl() - 0.9) + C1 * (loop.plate() - 0.9);
+    };
+    EXPECT_NEAR(charge_with(1.2) - charge_with(1.0), -200e-6 * 0.2 * 40e-12, 1e-18);
+}
+
 // =============================================================================
 // Reference
 // =============================================================================
