@@ -54,7 +54,7 @@ constexpr std::uint16_t STATUS_FAIL_TRIM   = 0x80;
 
 // Defaults and sequence of the logic
 constexpr int    MARGIN_DEFAULT  = 2;
-constexpr int    GAIN_DEFAULT    = 1685;
+constexpr int    GAIN_DEFAULT    = 1520;
 constexpr int    SEARCH_TARGET   = 400;
 constexpr int    SEARCH_CYCLES   = 200;
 constexpr int    TRIM_CYCLES     = 2000;

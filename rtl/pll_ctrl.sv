@@ -50,9 +50,11 @@ module pll_ctrl (
     // FB62 cycles without a REF62 beat before REF_LOST
     localparam logic [5:0]  QUIET_LIMIT        = 6'd32;
 
-    // Register defaults
+    // Register defaults. GAIN is the design's Icp*|Kvco| over the detector's
+    // measured gain of 1.17 to 1.18 near lock, which puts the trimmed
+    // crossover at 2.92 MHz.
     localparam logic [7:0]  MARGIN_DEFAULT     = 8'd2;
-    localparam logic [15:0] GAIN_DEFAULT       = 16'd1685;
+    localparam logic [15:0] GAIN_DEFAULT       = 16'd1520;
 
     // Register map (paddr is a register index)
     localparam logic [3:0]  ADDR_CTRL          = 4'd0;
