@@ -95,11 +95,30 @@ The detector has no dead zone. The both-pulse charge at TRIM 15 at
 bench, which measures the static phase with the PFD in place, was not run
 at the crossings, so the static-phase stretch row has no figure there.
 
-## 5 Not run
+## 5 Filter, TSPC dividers, converters and spine buffers
 
-The loop, model and phases benches were not run at the crossings. The
-remaining block decks (`lpf_tb`, `tspc_div2_tb`, `cml2cmos_tb`,
-`spinebuf_tb`, `quaddiv_tb`) ran in the first loop's design at the three
-corners only. `quaddiv_tb` at `ss_cold` and 0.25 V miscounts D2 at 4.3 GHz
+The block decks `lpf_tb`, `tspc_div2_tb`, `cml2cmos_tb` and `spinebuf_tb`
+ran at the four crossings (`make bench BLOCK=... CORNER=...`). Every run
+completed with the model check on.
+
+| Crossing | V_H held against its tap | V_L to V_H settling | FB and FB62 duty | Converter duty (phase, D2) |
+|---|---|---|---|---|
+| `ss_cold` | −3.7 mV (−0.39 %) | not found within 2 mV | 49.2 %, 50.0 % | 47.3 %, 49.1 % |
+| `ff_hot` | −0.2 mV | 0.40 us | 49.7 %, 49.8 % | 50.7 %, 50.6 % |
+| `ff_rc_high` | −0.2 mV | 0.74 us | 49.5 %, 49.8 % | 48.6 %, 49.6 % |
+| `ss_rc_low` | +0.1 mV | 0.47 us | 49.6 %, 49.7 % | 49.2 %, 50.1 % |
+
+At `ss_cold` the ladder holds VCTL 3.7 mV below its V_H tap, so the deck's
+2 mV settling measure finds no crossing. The error moves a 2000-cycle count
+at V_H by about 0.4 counts, and the loop bench measures the presets at its
+own corner, so the model sees them as they are. The TSPC chain divides its
+1 GHz input at every crossing and passes the deck's ceiling steps up to
+3.5 GHz at `ss_cold`. The converter deck drives its own 0.25 V input, not
+the divider's swing; the `phases` bench holds the duty cycle at the spine.
+
+## 6 Not run
+
+The loop, model, spur and phases benches were not run at the crossings.
+`quaddiv_tb` at `ss_cold` and 0.25 V miscounts D2 at 4.3 GHz
 with its ideal loads, while the `divider` bench with real loads divides
 from 2.6 to 5.4 GHz there (Design failures, section 6).
