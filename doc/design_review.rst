@@ -10,7 +10,7 @@ Design review
 ==========
 
 The plan was reviewed before design work by reviewers who had no part in it,
-working concrete cases through it. A later reading of the plan added DR-12, the first closed loop DR-13, and a review of that loop DR-14 to DR-22.
+working concrete cases through it. A later reading of the plan added DR-12, the first closed loop DR-13, a review of that loop DR-14 to DR-22, and the detector gain measured near lock DR-23.
 Each finding below keeps its failing case, its severity, the fix taken and
 the test or run that covers it. Where the covering part is not built yet,
 the finding is listed in ``signoff/pending`` and named here as pending.
@@ -216,3 +216,18 @@ the loop bench. The other figures are the plan's own arithmetic.
      - low
      - The five bias outputs and the converter's bias port were removed.
      - Row ``power`` of the ``loop`` bench.
+   * - DR-23
+     - Near lock the PFD and pump deliver 1.17 to 1.18 times the ideal
+       charge per picosecond of offset, because the reset clears the later
+       flip-flop before its latch has settled. With the trim constant set
+       for a gain of 1, the trimmed crossover at ff rose above 3.7 MHz.
+     - high
+     - The gain is measured at every corner and carried into the model's
+       loop gain and its event-driven detector. The logic's GAIN reset
+       value is the design's Icp·|Kvco| over that gain (1520 for 1685), so
+       the trimmed crossover centres near 2.92 MHz.
+     - ``detector_gain`` of run ``pump_gain`` (characterisation of the
+       ``model`` and ``loop`` benches) at every corner; GoogleTest
+       ``LinearMargin.DetectorGainMovesCrossover`` and
+       ``PumpSign.DetectorGainScalesNetCharge``; rows ``bandwidth_min``,
+       ``bandwidth_max`` and ``phase_margin``.

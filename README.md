@@ -4,7 +4,9 @@ yerquadpll is a 4.0 GHz integer-N charge-pump PLL with a quadrature phase
 generator on SKY130, the clock IP of a PHY base die. It multiplies a 125 MHz
 reference by 32 in an LC oscillator and hands four 2.0 GHz phases (I, IB, Q,
 QB) to the PHY clock spine. It runs from 1.8 V ±5 % over −40 to 105 °C.
-Every analog block is a hand-written SPICE subcircuit on the kit's devices.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices,
+the control logic is SystemVerilog, and an event-driven C++ model of the
+loop runs around the Verilated logic.
 
 ```
  REF 125 MHz ─┬─► pfd ─UP/DN─► cp ─► VCTL ─► vco + coil 4.0 GHz ─► quaddiv ─I,IB,Q,QB 2 GHz─► cml2cmos x4 ─► spinebuf x4 ─► spine
@@ -13,45 +15,14 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices.
               │    └── FB 125 MHz ◄── tspc_div2 x3 ◄──────────── cml2cmos
               ▼                    │
         tspc_div2 ─► REF62         └─► (inverted FB) tspc_div2 ─► FB62
+                                              │
+        pll_ctrl (62.5 MHz): PD, BAND, TRIM, PRESET_EN, PRESET_SEL, CP_EN, LOCK, REF_LOST, APB3
                       bias: beta multiplier and VDD/R currents for every block
 ```
 
 ## 1 Results
 
-The table gives the figures of the closed loop at the typical corner (tt,
-1.80 V, 27 °C). Each names the run of the `loop` bench that made it; every
-block is the schematic (with estimated wire loads), none is extracted yet.
-The oscillator and divider in run `settle` are behavioural, fitted to this
-corner's oscillator runs, because a whole-transistor settling run would
-cost over an hour a corner (section 3).
-
-| Figure | Value | Limit | Run | Source |
-|---|---|---|---|---|
-| Settling from preset VCTL and a 0.5 ns phase error | 588 ns | at most 2000 ns | `settle` | schematic: bias, PFD, pump and filter; fitted oscillator and /32 |
-| Edge spacing, peak to peak, last 64 reference cycles | 0.36 ps | at most 10 ps | `settle` | as above |
-| Feedback periods not equal to 32 oscillator periods, 10 cycles | 0 | 0 | `lock10` | schematic, whole PLL |
-| Supply power in lock, spine buffers into their loads | 21.9 mW | at most 40 mW | `lock10` | schematic, whole PLL |
-| VCTL change over 10 cycles with FB 20 ps late, less the on-time run's | −6.2 mV | sign and size against the model (pending) | `lock10`, `lock10_ontime` | schematic, whole PLL |
-| Nearest FB62 edge to a REF62 rising edge | 3.91 ns | | `lock10` | schematic, whole PLL |
-
-The same runs at ss (1.71 V, 105 °C) and ff (1.89 V, −40 °C), also on the
-schematic, settle in 812 ns and 444 ns, hold within 0.30 and 0.48 ps,
-count no error and correct by −7.3 and −6.4 mV. At every corner the band,
-trim and start VCTL come from that corner's runs `vco_band*`, `vco_sweep`
-and `vco_check` (schematic; tt: band 8, TRIM 10, VCTL 0.744 V, |Kvco|
-105 MHz/V secant and 107 MHz/V tangent). All these figures were read from
-a whole `signoff run` of this tree on a clean clone.
-
-Rows of the specification not yet met or not yet built are listed, with
-their reasons, in `signoff/pending`. The two stretch rows (jitter at
-typical, static phase error) have no bench yet; sign-off prints them as
-not measured. Random jitter and phase noise are not given: ngspice
-transients are noiseless, and the noise estimate comes with the loop model.
-
-The lock transient of run `settle` and the tuning curve of the chosen band
-at tt are plotted in `doc/lock_transient.png` and `doc/tuning.png`,
-written by `doc/plots.py` from a loop bench run folder. The VCTL ripple in
-the first plot is the pump's switching at each reference edge.
+RESULTS_TABLE
 
 ## 2 Use
 
@@ -59,55 +30,140 @@ The closed loop at the typical corner, with its figures printed:
 
     make loop
 
-The tests, as CI runs them (unit tests of the measurement code, then the
-whole sign-off and the pending list):
+The tests, as CI runs them (the C++ unit tests, then the whole sign-off
+and the pending list):
 
     make test
 
-A block's own deck at one corner, for example the oscillator at ss:
+Both install what they need first (`tools/deps.sh`, as CI does). Other
+targets are listed below.
 
-    make bench BLOCK=vco CORNER=ss
+| Command | What it does |
+|---|---|
+| `make build` | builds the measurement library, the Verilated logic, `pllmodel`, `logic_bench` and the unit tests |
+| `make unit` | runs the GoogleTest unit tests of the measurement code and the model |
+| `make logic` | runs the Icarus reset test and the logic bench |
+| `make bench BLOCK=vco CORNER=ss` | runs one block deck of `benches/` at one corner or crossing |
+| `make crossings` | runs every block deck at the four crossings of `doc/crossings.md` |
+| `make divider-crossings` | runs the `divider` bench at the four crossings |
+| `make noise CORNER=tt CODES="9 11 0.5539"` | writes the noise section of one corner into `tests/cases` |
+| `signoff sim signoff/yerquadpll.toml BENCH --corner ss` | runs one sign-off bench at one corner |
 
 ## 3 Sign-off
 
 The project needs the `signoff` command, with ngspice 45, the SKY130 kit
-under `$PDK_ROOT`, Python 3 with NumPy, and GNU make. `signoff run
+under `$PDK_ROOT`, Verilator, Icarus Verilog, g++ with GoogleTest and
+nlohmann-json, Python 3 with NumPy, and GNU make. `signoff run
 signoff/yerquadpll.toml` judges every row of the specification at the tt,
-ss and ff corners. Its last line is the verdict, and only SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list.
+ss and ff corners, with 30 fixed-seed mismatch samples at tt for the
+phase rows. Its last line is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is on the pending list
+`signoff/pending`, which CI prints after the verdict.
 
-The `loop` bench (`benches/loop.py`) runs once a corner. It measures the
-oscillator with its real loads, takes the band as the calibration would
-(the lowest band whose frequency at 0.30·VDD clears 4.000 GHz by 20 MHz),
-the start VCTL for 4.000 GHz and the pump trim from the V_L-to-V_H secant.
-Run `settle` closes the loop from that VCTL with REF leading by 0.5 ns,
-and run `lock10` starts the whole PLL in lock with FB 20 ps late. Run
-`lock10_ontime` repeats it with FB on time: the whole PLL runs slightly off
-the frequency that the oscillator runs give for the same VCTL, and the VCTL
-drift that this leaves is taken off the correction. The
-whole-transistor step cost was measured on a 50 ns whole-loop run at tt
-(the `lock10` deck cut to 50 ns, every block on transistors): 15.8 ms a
-step, 10,089 steps at TMAX 5 ps in 160 s of CPU. A 1.5 µs settling run
-would take about 79 minutes, over the 30 minutes that allow it, so the
-two-run form is used. The bench prints the CPU time of every run and the
-cost of a step in `lock10` (`ms_per_step`).
+The benches are command benches that read the corner's models and the
+blocks from sign-off and share no results. Each prints the CPU seconds of
+every ngspice run it makes.
 
-## 4 Documents
+| Bench | Blocks | Runs | Rows |
+|---|---|---|---|
+| `vco` | bias, vco, quaddiv, cml2cmos, cp, lpf | `vco_probe`, `vco_bank` (16 bands at V_L and V_H), `vco_span` | bank_low, bank_high, band_overlap |
+| `divider` | bias, vco, quaddiv, cml2cmos, tspc_div2 | `swing` (smallest band swing), `sweep` (2.6 to 5.4 GHz and the free run) | divider_floor, divider_ceiling |
+| `phases` | bias, quaddiv, cml2cmos, spinebuf | one run a mismatch sample | quadrature, duty_cycle |
+| `spur` | bias, pfd, cp, lpf, vco, quaddiv | `spur_vco`, `spur_search0/1`, `spur_tone0/1` | ref_spur, static_phase |
+| `model` | every block | characterisation, `model_calibrate`, `noise_*`, `model_all` | bandwidth_min, bandwidth_max, phase_margin, jitter, jitter_typ, lock_time |
+| `loop` | every block | characterisation, `settle_open`, `settle`, `step_open`, `step`, `model_step` | lock_typ, lock, lock_hold, lock_count, lock_sign, power, model_agreement |
+| `logic` | none | Icarus reset test, `logic_bench` | logic_reset, logic_bench |
+
+RUN_FORMS
+
+CPU_BUDGET
+
+## 4 Control logic
+
+`rtl/pll_ctrl.sv` runs on REF62 and counts FB62 on both edges in its own
+domain with Gray counters sampled through two flops. After reset it holds
+PD for 256 REF62 cycles, searches the lowest band whose 200-cycle count at
+V_L exceeds 400 by BAND_MARGIN, counts 2000 cycles at V_L and at V_H, and
+picks the TRIM whose (12 + TRIM)·(COUNT_L − COUNT_H) is nearest GAIN. It
+then releases the ladder at V_H as CP_EN rises, and asserts LOCK once the
+running FB-minus-REF edge difference has held for 256 cycles. A change of
+two counts is a loss of lock, which sets a sticky flag and, with AUTO set,
+starts a new calibration. A REF watchdog in the FB62 domain clears LOCK and
+sets REF_LOST when REF62 stops. The calibration fails, with LOCK low and
+the ladder holding V_H, when the chosen band's V_L count is below the
+target, when the count difference is below 16, or when TRIM saturates.
+
+The APB3 port runs on REF62 with paddr[3:0] as a register index, 16-bit
+data and no wait states. PSLVERR is raised on an unmapped index and on a
+write to a read-only register. The registers are listed below.
+
+| Index | Name | Access | Reset | Fields |
+|---|---|---|---|---|
+| 0 | CTRL | RW | 0x0001 | [0] AUTO, a loss of lock or of REF starts a new calibration. [1] RESTART, write 1 to run the sequence again. [2] BAND_OVR. [3] TRIM_OVR |
+| 1 | BAND_MARGIN | RW | 2 | [7:0] counts above the target of 400 that the search demands |
+| 2 | BAND_SET | RW | 8 | [3:0] band used with BAND_OVR |
+| 3 | TRIM_SET | RW | 8 | [3:0] trim used with TRIM_OVR |
+| 4 | STATUS | R, W1C | 0 | [0] LOCK, [1] DONE, [2] FAIL, [3] LOSS (sticky), [4] REF_LOST (sticky), [5] failed on the V_L count, [6] failed on the count difference, [7] failed on TRIM saturation |
+| 5 | BAND | R | 7 | [3:0] band driven to the oscillator |
+| 6 | TRIM | R | 8 | [3:0] trim driven to the pump |
+| 7 | COUNT_L | R | 0 | [15:0] count of the 2000-cycle window at V_L |
+| 8 | COUNT_H | R | 0 | [15:0] count of the 2000-cycle window at V_H |
+| 9 | GAIN | RW | 1520 | [15:0] Icp·\|Kvco\| constant in counts and pump units |
+
+GAIN's reset value is the design's Icp·|Kvco| divided by the detector's
+measured gain near lock (1.17 at tt and 1.18 at ss and ff, design review
+DR-23), so the trimmed crossover sits near 2.92 MHz.
+
+## 5 Loop model
+
+`build/bin/pllmodel PARAMS.json TASK` reads one parameter file a corner,
+written by the characterisation of `benches/loop.py`, and prints its
+figures as `name = value`. The model advances from edge to edge of REF,
+FB, REF62 and FB62, the PFD's resets and the logic's outputs. Between
+events it solves the filter in closed form, integrates the oscillator's
+phase exactly through the measured f(BAND, VCTL) table, takes the pump's
+measured UP and DN currents at each TRIM with its detector gain, stops the
+pump at its measured compliance, and replaces the divider by its
+free-running rate outside its measured window. A VCTL outside the band's
+table stops a run with an error. The linear part gives the crossover,
+phase margin and the closed-loop transfer of each noise source.
+
+| Task | Prints |
+|---|---|
+| `calibrate` | BAND, TRIM, COUNT_L, COUNT_H, lock_us and the VCTL range, from the logic's own sequence |
+| `margins` | bw_min_mhz, bw_max_mhz, pm_min_deg, and a line a band at the centre and ends of the lock span |
+| `jitter` | jitter_ps and a line a source, an estimate from device noise and simulated sensitivities |
+| `step` | the response to a REF phase step started in lock, and the VCTL change over ten cycles |
+| `all` | calibrate, margins and jitter |
+
+Jitter is an estimate. ngspice has no periodic noise analysis and its
+transients are noiseless, so `benches/noise.py` takes the oscillator's
+impulse sensitivity from charge kicks in one transient against an unkicked
+run, and the sources' densities from `.noise` at bias points along the
+cycle, and the model shapes each source by its closed-loop transfer.
+
+## 6 Documents
 
 | File | Contents |
 |---|---|
-| `doc/design_review.rst` | findings against the plan, their fixes and the runs that cover them |
+| `doc/design_review.rst` | findings against the plan and the first loop, their fixes and the runs that cover them |
 | `doc/failures.md` | design failures met, with cause and fix |
+| `doc/crossings.md` | block benches at the crossings of the specification's ranges |
 | `signoff/pending` | rows, cells and faults not yet met or built |
-| `doc/plots.py` | writes the two plots from a loop bench run folder |
+| `doc/plots.py` | writes the plots from the run folders of a sign-off run |
 
-## 5 Repository
+## 7 Repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file, `pll.spice` top level, `coil.spice` |
-| `benches/` | block decks, the loop bench and its measurement code, corner headers |
+| `rtl/`, `tb/` | control logic and its Icarus reset test |
+| `model/measure/` | C++ measurement library and its C interface (`build/lib/libpllmeasure.so`) |
+| `model/loop/`, `model/main.cpp`, `model/linear.*`, `model/noise.*` | loop model, `pllmodel`, linear part and jitter |
+| `model/logic_bench.cpp` | self-checking logic bench around the model |
+| `model/tests/` | GoogleTest tests of the measurement code and the model |
+| `benches/` | block decks, command benches, `measure.py` (the library's binding), corner headers |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | unit tests of the measurement code |
-| `doc/` | design review, failure notes |
+| `tests/cases/`, `tests/faults/` | the project's own test inputs, planted fault patches |
+| `tools/` | the install step shared by CI and the Makefile |
+| `doc/` | design review, failure notes, crossings, plots |

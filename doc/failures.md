@@ -99,6 +99,9 @@ figure comes from an extracted layout.
 | Minimum UP/DN pulse of 1.1 ns, then 400 ps | weak reset-delay inverters driving eight flip-flop inputs | delay chain removed; the reset NAND and latch loop give about 210 ps |
 | UP/UPB skew of 15 to 17 ps | the pass-gate leg was slower than the inverter leg | pass gate and inverter leg resized (3 to 5 ps at tt) |
 | A +2 ns offset read as -6 ns at ss in the PFD bench | the DC solution started the detector with DN set | the bench clears both latches at its start |
+| `benches/pump.py` stopped with "Too many parameters for subcircuit type bias" | the held pump's bias instance had moved to the six-pin block but the load pump's had not | load instance given the six pins |
+| The first detector-gain secant at tt read 1.108, a later one 1.152, with the same deck | the two offsets lay on one side of the zero-charge point, where the gain's bump ends | offsets astride zero, about −25 and +15 ps (run pump_gain) |
+| The detector gain read 4 to 5 % high | TMAX of 40 ps | TMAX 10 ps in the gain runs |
 
 ## 8 Converters and spine buffers
 
@@ -134,3 +137,4 @@ Figures in this section come from the model on the project's own test inputs in 
 | VCTL left the oscillator table after REF returned from a stop | VCTL sat one rounding step inside the compliance limit when DN turned on again, so the pump was not held | VCTL within 1 nV of a limit counts as on it, and a return past the limit is caught from any start (GoogleTest `PumpSign.HeldAtComplianceThroughLostReference`) |
 | A 30 us run with REF stopped took 1.5 s, 30 times a normal run | each step spanned the whole stop and sampled VCTL every 0.2 ns over it | each step spans at most one REF period |
 | The loop gain as first written put the crossover at 12.6 MHz and the margin at 21.8° at tt | the pump's gain was read as Icp per radian | Icp/(2π) per radian; a textbook case computed by hand pins it (GoogleTest) |
+| After a member was added to the loop gain, `pllmodel all` gave 3.96 ps of resistor jitter in place of 0.068 ps | the noise object was not rebuilt, since its dependency file was never included | dependency files of the linear and noise sources included in the Makefile |
