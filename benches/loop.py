@@ -19,6 +19,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import noise  # noqa: E402
 
 ROOT = os.getcwd()
 MODEL = os.path.join(ROOT, "build", "bin", "pllmodel")
@@ -521,15 +522,6 @@ def reset_pulse(corner):
 
 
 # ==============================================================================
-# Noise
-# ==============================================================================
-
-def noise_section(corner):
-    import noise  # benches/noise.py
-    return noise.characterise(corner, spice_run)
-
-
-# ==============================================================================
 # Characterisation and model
 # ==============================================================================
 
@@ -597,10 +589,15 @@ def model_numbers(values, names, task):
     return result
 
 
+def lock_vctl(table):
+    """VCTL of 4.000 GHz on a band's table, searched on its falling curve."""
+    return float(np.interp(F_TARGET, table["frequency_hz"][::-1], table["vctl"][::-1]))
+
+
 def characterise(corner):
     """Every block at the corner, the model's calibration and its parameter file."""
     vdd = corner["vdd"]
-    blocks = {}
+    blocks = {"noise": None}
 
     every = [(band, round(ratio * vdd, 5)) for band in range(16) for ratio in EVERY_BAND]
     points = oscillator_points(corner, "osc_table", every)
@@ -610,7 +607,6 @@ def characterise(corner):
     blocks["reset_s"] = reset_pulse(corner)
     free = divider_free_rate(corner)
     blocks["startup_s"] = startup_time(corner)
-    blocks["noise"] = noise_section(corner)
 
     def divider(points):
         ordered = sorted(points, key=lambda point: point["frequency"])
@@ -624,14 +620,17 @@ def characterise(corner):
     params = parameters_file(corner, blocks, oscillator_table(corner, points),
                              os.path.join(corner["dir"], "params_coarse.json"))
     codes = model_numbers(run_model(corner, params, "calibrate"), ["band", "trim"], "calibrate")
-    band = int(codes["band"])
+    band, trim = int(codes["band"]), int(codes["trim"])
     wide = [(band, round(ratio * vdd, 5)) for ratio in CALIBRATED_BAND]
     points += oscillator_points(corner, "osc_band", wide)
     tables = oscillator_table(corner, points)
     blocks["divider"] = divider(points)
+
+    vctl = lock_vctl(tables[band])
+    blocks["noise"] = noise.characterise(corner, {"band": band, "trim": trim, "vctl": vctl})
     params = parameters_file(corner, blocks, tables, os.path.join(corner["dir"], "params.json"))
-    return {"blocks": blocks, "tables": tables, "params": params, "band": band,
-            "trim": int(codes["trim"])}
+    return {"blocks": blocks, "tables": tables, "params": params, "band": band, "trim": trim,
+            "vctl": vctl}
 
 
 def print_blocks(corner, found):
@@ -713,15 +712,25 @@ def control(name, stop, step, vectors):
     ]
 
 
-def loop_sources(vdd, band, trim, close):
-    """Codes from the logic; at the close the ladder lets go as the pump is enabled."""
+def loop_sources(vdd, band, trim, close, preset):
+    """Codes from the logic, the pump enabled at the close.
+
+    From the preset, the ladder holds VCTL at V_H until the close and lets go
+    as CP_EN rises; started in lock, the ladder is off throughout.
+    """
     lines = code_drives(vdd, "band", band) + code_drives(vdd, "trim", trim)
     lines.append(drive("pd", 0.0))
     lines.append(drive("preset_sel", vdd))
     if close is None:
-        lines += [drive("preset_en", vdd), drive("cp_en", 0.0)]
+        lines.append(drive("cp_en", 0.0))
     else:
-        lines += [drive_step("preset_en", vdd, 0.0, close), drive_step("cp_en", 0.0, vdd, close)]
+        lines.append(drive_step("cp_en", 0.0, vdd, close))
+    if not preset:
+        lines.append(drive("preset_en", 0.0))
+    elif close is None:
+        lines.append(drive("preset_en", vdd))
+    else:
+        lines.append(drive_step("preset_en", vdd, 0.0, close))
     return lines
 
 
@@ -733,7 +742,7 @@ def settle_deck(corner, found, reference, close, stop, name):
     rates = " ".join(f"{f / RATIO:.7e}" for f in table["frequency_hz"])
     body = [
         f"Vdd vdd 0 {vdd:.4f}",
-        *loop_sources(vdd, found["band"], found["trim"], close),
+        *loop_sources(vdd, found["band"], found["trim"], close, True),
         reference,
         f"Rref ref_drive ref {REF_SOURCE_OHM}",
         BIAS,
@@ -770,7 +779,7 @@ def loop_deck(corner, found, vctl, reference, close, stop, name):
     body = [
         f".include {ROOT}/spice/pll.spice",
         f"Vdd vdd 0 {vdd:.4f}",
-        *loop_sources(vdd, found["band"], found["trim"], close),
+        *loop_sources(vdd, found["band"], found["trim"], close, False),
         reference,
         f"Rref ref_drive ref {REF_SOURCE_OHM}",
         "Xpll vdd 0 pd ref band3 band2 band1 band0 trim3 trim2 trim1 trim0",
@@ -785,7 +794,7 @@ def loop_deck(corner, found, vctl, reference, close, stop, name):
         "* logic inputs",
         "Cref62 ref62 0 5f",
         "Cfb62 fb62 0 5f",
-        "* the ladder is released: VCTL starts at the lock point on C1 and C2",
+        "* ladder off: VCTL starts at the lock point on C1 and C2",
         f".ic v(xpll.vctl)={vctl:.5f} v(xpll.outp)=0.70 v(xpll.outn)=0.50",
         "+ v(xpll.ph_i)=1.29 v(xpll.ph_ib)=1.27",
         *control(name, stop, TMAX, ["v(ref)", "v(xpll.fb)", "v(xpll.outp,xpll.outn)",
@@ -862,8 +871,7 @@ def step_run(corner, found):
     """
     vdd = corner["vdd"]
     table = found["tables"][found["band"]]
-    # VCTL of 4.000 GHz on the table, searched on its falling curve
-    vctl = float(np.interp(F_TARGET, table["frequency_hz"][::-1], table["vctl"][::-1]))
+    vctl = found["vctl"]
 
     def deck_of(reference, close, stop, name):
         return loop_deck(corner, found, vctl, reference, close, stop, name)
@@ -1008,7 +1016,7 @@ def main():
         else:
             loop_bench(corner, found)
         print(f"cpu_total_s = {sum(corner['cpu'].values()):.1f}")
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, measure.MeasureError, noise.NoiseError) as error:
         sys.stdout.flush()
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
