@@ -71,7 +71,7 @@ SETTLE_BAND = 5e-12
 STEP_OPEN_RUN = 40e-9
 STEP_CLOSE_AFTER = 25e-9
 STEP = 0.2e-9
-STEP_RUN = 500e-9
+STEP_RUN = 350e-9
 LOCK_CYCLES = 10
 
 
@@ -157,8 +157,9 @@ BIAS = "Xbias vdd 0 pd ib_vco ib_div ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 iref_cp bias"
 
 # A symmetric netlist holds the balanced states that mismatch breaks in
 # silicon. A 0.2 V tank kick left band 9 within 0.3 MHz of a 7.5 ns run after
-# 5.5 ns, where 0.1 V and 0.3 V left 2 to 3 MHz.
-KICK = ".ic v(outp)=0.70 v(outn)=0.50 v(ph_i)=1.29 v(ph_ib)=1.27"
+# 5.5 ns, where 0.1 V and 0.3 V left 2 to 3 MHz. Without its own kick the
+# second divider stage took 5.5 ns to start at ss.
+KICK = ".ic v(outp)=0.70 v(outn)=0.50 v(ph_i)=1.29 v(ph_ib)=1.27 v(d2p)=1.2 v(d2n)=0.4"
 
 DIVIDER_LOAD = [
     "Xdiv vdd 0 outp outn ph_i ph_ib ph_q ph_qb d2p d2n ib_div quaddiv",
@@ -796,15 +797,15 @@ def loop_deck(corner, found, vctl, reference, close, stop, name):
         "Cfb62 fb62 0 5f",
         "* ladder off: VCTL starts at the lock point on C1 and C2",
         f".ic v(xpll.vctl)={vctl:.5f} v(xpll.outp)=0.70 v(xpll.outn)=0.50",
-        "+ v(xpll.ph_i)=1.29 v(xpll.ph_ib)=1.27",
+        "+ v(xpll.ph_i)=1.29 v(xpll.ph_ib)=1.27 v(xpll.d2p)=1.2 v(xpll.d2n)=0.4",
         *control(name, stop, TMAX, ["v(ref)", "v(xpll.fb)", "v(xpll.outp,xpll.outn)",
-                                    "v(xpll.vctl)", "i(vdd)"]),
+                                    "v(xpll.vctl)", "v(xpll.xlpf.czero)", "i(vdd)"]),
     ]
     return "\n".join(body)
 
 
 SETTLE_VECTORS = ["ref", "fb", "vctl"]
-LOOP_VECTORS = ["ref", "fb", "osc", "vctl", "ivdd"]
+LOOP_VECTORS = ["ref", "fb", "osc", "vctl", "plate", "ivdd"]
 
 
 def place_reference(corner, name, deck_of, vectors, lead, close_after, stop):
@@ -868,18 +869,31 @@ def step_run(corner, found):
     The first ten reference cycles give the count, the power and the
     correction with FB late; the whole run gives the edge spacing that the
     model's step response is held against.
+
+    The tank's start-up kick pulls VCTL on C2 by tens of millivolts through
+    the varactors, and it relaxes into C1 through R for longer than the open
+    run. The correction is therefore taken from the C1 plate at the close,
+    where the model also starts, and the whole PLL's frequency is held
+    against the table at the VCTL that it ran at.
     """
     vdd = corner["vdd"]
     table = found["tables"][found["band"]]
-    vctl = found["vctl"]
 
     def deck_of(reference, close, stop, name):
-        return loop_deck(corner, found, vctl, reference, close, stop, name)
+        return loop_deck(corner, found, found["vctl"], reference, close, stop, name)
 
     delay, close, opened = place_reference(corner, "step", deck_of, LOOP_VECTORS, 0.0,
                                            STEP_CLOSE_AFTER, STEP_OPEN_RUN)
-    # the whole PLL runs a little off the oscillator runs at the same VCTL
-    running = measure.frequency(opened["time"], opened["osc"], 0.0, 2 * POINT_CYCLES)
+    edges = measure.crossings(opened["time"], opened["osc"], 0.0)
+    cycles = 2 * POINT_CYCLES
+    if edges.size < cycles + 1:
+        raise BenchError(f"run step_open: {edges.size} oscillator edges")
+    running = measure.frequency(opened["time"], opened["osc"], 0.0, cycles)
+    running_vctl = measure.mean_over(opened["time"], opened["vctl"], float(edges[-1 - cycles]),
+                                     float(edges[-1]))
+    # the model's own table lookup, so that its band can be shifted by the difference
+    tabled = float(np.interp(running_vctl, table["vctl"], table["frequency_hz"]))
+    start = measure.mean_over(opened["time"], opened["plate"], close - REF_PERIOD, close)
 
     stop = close + STEP_RUN
     reference = reference_pwl(vdd, (delay - STEP) % REF_PERIOD, stop)
@@ -897,16 +911,17 @@ def step_run(corner, found):
                             & (oscillator < window[-1] + REF_PERIOD / 4)]
     errors, _ = measure.count_errors(window, oscillator, RATIO)
     power = -measure.average_power(columns["time"], vdd, columns["ivdd"], window[0], window[-1])
-    settled_vctl = measure.mean_over(columns["time"], columns["vctl"], window[-1] - REF_PERIOD,
-                                     window[-1])
+    settled = measure.mean_over(columns["time"], columns["vctl"], window[-1] - REF_PERIOD,
+                                window[-1])
 
     ref_edges = measure.crossings(columns["time"], columns["ref"], level)
     times, spacing = measure.edge_spacing(ref_edges, fb_edges, REF_PERIOD)
     closed = times > close
     low, high = visited(corner, columns, 0.0, stop, table, "step")
     return {
-        "vctl": vctl, "running": running, "close": close, "window": window,
-        "count_errors": errors, "power_mw": power * 1e3, "change": settled_vctl - vctl,
+        "start": start, "running": running, "offset": running - tabled,
+        "running_vctl": running_vctl, "close": close, "window": window,
+        "count_errors": errors, "power_mw": power * 1e3, "change": settled - start,
         "times": times[closed], "spacing": spacing[closed],
         "low": low, "high": high, "length_ns": stop * 1e9,
         "ms_per_step": corner["cpu"]["step"] / columns["time"].size * 1e3,
@@ -919,13 +934,12 @@ def model_step(corner, found, ran):
     The model's REF edges sit half a period after each multiple of the
     period from its own zero, which is the transistor run's close.
     """
-    offset = ran["running"] - F_TARGET
     params = parameters_file(corner, found["blocks"], found["tables"],
                              os.path.join(corner["dir"], "params_step.json"),
-                             {"band": found["band"], "hz": offset})
+                             {"band": found["band"], "hz": ran["offset"]})
     output = os.path.join(corner["dir"], "model_step.txt")
     values = run_model(corner, params, "step", "--band", found["band"], "--trim", found["trim"],
-                       "--vctl", f"{ran['vctl']:.6f}", "--step-ps", f"{-STEP * 1e12:.1f}",
+                       "--vctl", f"{ran['start']:.6f}", "--step-ps", f"{-STEP * 1e12:.1f}",
                        "--at-ns", "0", "--run-ns", f"{STEP_RUN * 1e9:.1f}",
                        "--output", output)
     bounds = model_numbers(values, ["step_vctl_min_v", "step_vctl_max_v"], "step")
@@ -945,8 +959,9 @@ def model_step(corner, found, ran):
     inside = compared < time[-1]
     agreement = measure.agreement_pct(compared[inside], ran["spacing"][inside], time, spacing,
                                       STEP, compared[0], compared[inside][-1])
-    return {"offset": offset, "change": settled - ran["vctl"], "agreement": agreement,
-            "low": bounds["step_vctl_min_v"], "high": bounds["step_vctl_max_v"]}
+    return {"change": settled - ran["start"], "agreement": agreement,
+            "low": bounds["step_vctl_min_v"], "high": bounds["step_vctl_max_v"],
+            "time": time, "spacing": spacing, "vctl": vctl}
 
 
 def loop_bench(corner, found):
@@ -978,8 +993,10 @@ def loop_bench(corner, found):
     print(f"model_correction_mv = {model['change'] * 1e3:.3f}")
     print(f"correction_ratio = {ran['change'] / model['change']:.3f}")
     print(f"agreement_pct = {model['agreement']:.2f}")
-    print(f"step_start_vctl_v = {ran['vctl']:.4f}")
-    print(f"pll_offset_mhz = {model['offset'] / 1e6:.3f}")
+    print(f"step_start_vctl_v = {ran['start']:.4f}")
+    print(f"pll_running_ghz = {ran['running'] / 1e9:.5f}")
+    print(f"pll_running_vctl_v = {ran['running_vctl']:.4f}")
+    print(f"pll_offset_mhz = {ran['offset'] / 1e6:.3f}")
     print(f"step_vctl_min_v = {ran['low']:.4f}")
     print(f"step_vctl_max_v = {ran['high']:.4f}")
     print(f"model_step_vctl_min_v = {model['low']:.4f}")
