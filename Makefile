@@ -30,7 +30,7 @@ MODEL_TESTS     := build/bin/model_tests
 
 include model/model.mk
 
-.PHONY: all deps headers build unit loop bench crossings signoff test pending clean
+.PHONY: all deps headers build unit loop bench crossings noise signoff test pending clean
 
 all: headers build
 
@@ -85,6 +85,10 @@ crossings: headers
 	        { echo "FAILED: $$block at $$corner"; status=1; }; \
 	done; done; exit $$status
 
+# Noise section at one corner at the typical codes, outside CI, into tests/cases
+noise: headers build
+	$(PYTHON) benches/noise.py $(CORNER) tests/cases/noise_$(CORNER).json
+
 # Closed loop at the typical corner, figures printed
 loop: deps all
 	signoff sim $(CONFIG) loop --corner tt
@@ -116,6 +120,6 @@ clean:
 
 .PHONY: logic
 
-# Reset test in Icarus and the logic bench, as sign-off runs them
-logic:
+# Reset test in Icarus and the logic bench, as sign-off runs them, after a build
+logic: build
 	bash benches/logic.sh

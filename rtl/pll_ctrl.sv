@@ -32,7 +32,7 @@ module pll_ctrl (
     // Constants
     // ==========================================================================
 
-    // Cycle counts are REF62 cycles and hold the last value of a timer run
+    // Last timer value of each step, in REF62 cycles
     localparam logic [11:0] POWERUP_LAST       = 12'd255;
     localparam logic [11:0] SEARCH_SETTLE_LAST = 12'd31;
     localparam logic [11:0] SEARCH_WINDOW_LAST = 12'd199;
@@ -81,18 +81,6 @@ module pll_ctrl (
         FAILED
     } state_t;
 
-    function automatic logic [15:0] gray_to_binary(input logic [15:0] gray);
-        logic [15:0] binary;
-        binary[15] = gray[15];
-        for (int i = 14; i >= 0; i--)
-            binary[i] = binary[i + 1] ^ gray[i];
-        return binary;
-    endfunction
-
-    function automatic logic [15:0] binary_to_gray(input logic [15:0] binary);
-        return binary ^ (binary >> 1);
-    endfunction
-
     // ==========================================================================
     // Reset synchronisers, one for each clock and edge
     // ==========================================================================
@@ -140,7 +128,7 @@ module pll_ctrl (
             rise_gray   <= '0;
         end else begin
             rise_binary <= rise_next;
-            rise_gray   <= binary_to_gray(rise_next);
+            rise_gray   <= rise_next ^ (rise_next >> 1);
         end
 
     always_ff @(negedge fb62 or negedge fall_rst_n)
@@ -149,7 +137,7 @@ module pll_ctrl (
             fall_gray   <= '0;
         end else begin
             fall_binary <= fall_next;
-            fall_gray   <= binary_to_gray(fall_next);
+            fall_gray   <= fall_next ^ (fall_next >> 1);
         end
 
     // ==========================================================================
@@ -205,10 +193,18 @@ module pll_ctrl (
     logic [15:0] fall_meta;
     logic [15:0] fall_stable;
     logic [1:0]  lost_sync;
+    logic [15:0] rise_count;
+    logic [15:0] fall_count;
     logic [15:0] fb_total;
     logic [14:0] ref_cycles;
     logic [15:0] edge_difference;
     logic        ref_lost_event;
+
+    // Gray to binary, each bit the parity of the bits above it
+    for (genvar i = 0; i < 16; i++) begin : gray_decode
+        assign rise_count[i] = ^(rise_stable >> i);
+        assign fall_count[i] = ^(fall_stable >> i);
+    end
 
     assign ref_beat       = beat_count[2];
     assign ref_lost_event = (lost_sync[1] != lost_seen);
@@ -231,7 +227,7 @@ module pll_ctrl (
             fall_meta       <= fall_gray;
             fall_stable     <= fall_meta;
             lost_sync       <= {lost_sync[0], lost_toggle};
-            fb_total        <= gray_to_binary(rise_stable) + gray_to_binary(fall_stable);
+            fb_total        <= rise_count + fall_count;
             ref_cycles      <= ref_cycles + 15'd1;
             edge_difference <= fb_total - {ref_cycles, 1'b0};
         end
@@ -336,8 +332,8 @@ module pll_ctrl (
     assign fit_error    = (product > {6'd0, gain}) ? product - {6'd0, gain}
                                                    : {6'd0, gain} - product;
 
-    // Lowest band above the target: the probe is the last band that the bits
-    // decided so far could still leave failing
+    // Successive approximation of the number of failing bands. The probe is
+    // the highest band that the decisions so far can still leave failing.
     assign search_probe = search_base + ((4'd1 << search_step) - 4'd1);
     assign search_pass  = window_count > (SEARCH_TARGET + {8'd0, band_margin});
     assign search_next  = search_pass ? search_base : search_probe + 4'd1;
@@ -390,7 +386,7 @@ module pll_ctrl (
         end else begin
             timer <= timer + 12'd1;
 
-            // Sticky flags, set ahead of a clear in the same cycle
+            // Sticky flags, where a set wins over a clear in the same cycle
             if (status_write && pwdata[3]) loss_flag     <= 1'b0;
             if (status_write && pwdata[4]) ref_lost_flag <= 1'b0;
             if (loss)                      loss_flag     <= 1'b1;

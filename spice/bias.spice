@@ -54,8 +54,11 @@ XCbeta bgate VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * Start-up
 * ==============================================================================
 
-* 0.4 to 0.8 uA pull-up, off in power-down
-XMkickup kick PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.5 uA pull-up, off in power-down. Two l = 10 devices in series stand in
+* for one l = 20, whose bin fails the BSIM4 parameter check at ss.
+XMkickup1 kickmid PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* second half of the stack
+XMkickup2 kick PD kickmid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * sinks four times the pull-up once ngate is up
 XMkickdn kick ngate VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Its source sits on ngate, so Vgs is near -0.7 V once the core runs.
@@ -116,10 +119,17 @@ XMdv dvmid rgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=10 ad=11.6 as=1
 * ten cascode units
 XMdvc IB_DIV rcasc dvmid VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 
-* IB_VCO, ten units
-XMvco vcomid bgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
-* ten cascode units
-XMvcoc IB_VCO bcasc vcomid VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
+* IB_VCO is half beta-multiplier and half VDD/R current. The beta part falls
+* at cold and with res high, the VDD/R part with res high and hot, so the sum
+* keeps the tank swing within about 20 % of typical at every crossing.
+* six beta units, 32 uA
+XMvco vcomid bgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+* six cascode units
+XMvcoc IB_VCO bcasc vcomid VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+* six VDD/R units, 30 uA
+XMvcor vcormid rgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+* six cascode units
+XMvcorc IB_VCO rcasc vcormid VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 
 * IB_C2C0, four units
 XMc0 c0mid bgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
