@@ -34,12 +34,12 @@ REF_EDGE = 100e-12
 REF_SOURCE_OHM = 50
 FB_EDGE = 50e-12
 
-V_LOW_RATIO = 0.30
-V_HIGH_RATIO = 0.70
 
 # oscillator table, VCTL as ratios of VDD
-EVERY_BAND = (0.30, 0.50, 0.70)
-CALIBRATED_BAND = (0.20, 0.25, 0.40, 0.60, 0.78, 0.85)
+PRESET_GUARD = 1e-3
+CALIBRATED_BAND = (0.10, 0.20, 0.25, 0.40, 0.60, 0.78, 0.85, 0.95)
+SEARCH_MARGIN = 20e6
+COUNT_HZ = 10e6
 POINT_RUN = 5.5e-9
 POINT_CYCLES = 12
 DIVIDED_AFTER = 2.5e-9
@@ -58,7 +58,7 @@ FREE_CYCLES = 16
 STARTUP_RELEASE = 10e-9
 STARTUP_RUN = 10e-6
 STARTUP_SHARE = 0.95
-RESET_RUN = 3 * REF_PERIOD
+RESET_RUN = 2.5 * REF_PERIOD
 COMPLIANCE_SHARE = 0.95
 
 # closed-loop runs
@@ -476,7 +476,7 @@ def pump_currents(corner):
 def reset_pulse(corner):
     """UP pulse of the PFD when REF and FB rise together, with the pump as its load."""
     vdd = corner["vdd"]
-    edges = [REF_PERIOD * (k + 0.5) for k in range(3)]
+    edges = [REF_PERIOD * (k + 0.5) for k in range(2)]
     points = ["0 0"]
     for edge in edges:
         points += [f"{edge:.6e} 0", f"{edge + REF_EDGE:.6e} {vdd:.4f}",
@@ -502,7 +502,7 @@ def reset_pulse(corner):
         "Cw_dnb dnb 0 4f",
         ".control",
         "set wr_singlescale",
-        f"tran 1p {RESET_RUN:.4e} 0 {TMAX:.4e}",
+        f"tran 1p {RESET_RUN:.4e} 0 {TMAX_EDGE:.4e}",
         "wrdata pfd_reset.txt v(up) v(dn)",
         ".endc",
         "",
@@ -600,10 +600,13 @@ def characterise(corner):
     vdd = corner["vdd"]
     blocks = {"noise": None}
 
-    every = [(band, round(ratio * vdd, 5)) for band in range(16) for ratio in EVERY_BAND]
+    # every band at the ladder's own presets, a millivolt outside, and mid-supply
+    blocks["filter"] = filter_values(corner)
+    presets = (round(blocks["filter"]["v_low"] - PRESET_GUARD, 5), round(0.5 * vdd, 5),
+               round(blocks["filter"]["v_high"] + PRESET_GUARD, 5))
+    every = [(band, vctl) for band in range(16) for vctl in presets]
     points = oscillator_points(corner, "osc_table", every)
     blocks["vctl_farad"] = varactor_capacitance(corner)
-    blocks["filter"] = filter_values(corner)
     blocks["up"], blocks["down"], blocks["compliance"] = pump_currents(corner)
     blocks["reset_s"] = reset_pulse(corner)
     free = divider_free_rate(corner)
@@ -616,22 +619,38 @@ def characterise(corner):
             [point["divides"] for point in ordered], F_TARGET)
         return {"floor_hz": floor, "ceiling_hz": ceiling, "free_hz": free}
 
-    # calibration on the three-point tables picks the band that gets the wide table
-    blocks["divider"] = divider(points)
-    params = parameters_file(corner, blocks, oscillator_table(corner, points),
-                             os.path.join(corner["dir"], "params_coarse.json"))
-    codes = model_numbers(run_model(corner, params, "calibrate"), ["band", "trim"], "calibrate")
-    band, trim = int(codes["band"]), int(codes["trim"])
-    wide = [(band, round(ratio * vdd, 5)) for ratio in CALIBRATED_BAND]
+    # Wide tables go to the band whose V_L rate first clears the search's
+    # threshold less a count, and to the band above it unless the first one
+    # clears the threshold by a count, because the model's calibration runs
+    # through the close from V_H and must stay on its table. A close with REF
+    # far ahead takes VCTL to the pump's compliance edge, so the wide table
+    # reaches past it at both ends.
+    threshold = F_TARGET + SEARCH_MARGIN - COUNT_HZ
+    tops = {point["band"]: point["frequency"] for point in points
+            if point["vctl"] == presets[0]}
+    reaching = [band for band in range(16) if tops[band] >= threshold]
+    if not reaching:
+        raise BenchError(f"no band reaches {threshold / 1e9:.3f} GHz at V_L")
+    first = reaching[0]
+    clear = tops[first] >= threshold + 2 * COUNT_HZ
+    candidates = [first] if clear or first == 15 else [first, first + 1]
+    wide = [(band, round(ratio * vdd, 5)) for band in candidates for ratio in CALIBRATED_BAND]
     points += oscillator_points(corner, "osc_band", wide)
     tables = oscillator_table(corner, points)
     blocks["divider"] = divider(points)
 
+    params = parameters_file(corner, blocks, tables,
+                             os.path.join(corner["dir"], "params_calibrate.json"))
+    codes = model_numbers(run_model(corner, params, "calibrate"), ["band", "trim"], "calibrate")
+    band, trim = int(codes["band"]), int(codes["trim"])
+    if band not in candidates:
+        raise BenchError(f"the model's calibration chose band {band}, outside the wide tables "
+                         f"of bands {candidates}")
     vctl = lock_vctl(tables[band])
     blocks["noise"] = noise.characterise(corner, {"band": band, "trim": trim, "vctl": vctl})
     params = parameters_file(corner, blocks, tables, os.path.join(corner["dir"], "params.json"))
     return {"blocks": blocks, "tables": tables, "params": params, "band": band, "trim": trim,
-            "vctl": vctl}
+            "vctl": vctl, "candidates": candidates}
 
 
 def print_blocks(corner, found):
