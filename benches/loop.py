@@ -35,7 +35,7 @@ REF_SOURCE_OHM = 50
 FB_EDGE = 50e-12
 
 
-# oscillator table, VCTL as ratios of VDD
+# oscillator table, the wide grid as ratios of VDD
 PRESET_GUARD = 1e-3
 CALIBRATED_BAND = (0.10, 0.20, 0.25, 0.40, 0.60, 0.78, 0.85, 0.95)
 SEARCH_MARGIN = 20e6
@@ -44,8 +44,8 @@ POINT_RUN = 5.5e-9
 POINT_CYCLES = 12
 DIVIDED_AFTER = 2.5e-9
 
-# VCTL step for the varactor capacitance; the after-window waits five of the
-# varactor gates' 6 ns bias time constants
+# VCTL step for the varactor capacitance; the after-window waits about four of
+# the varactor gates' 6 ns bias time constants
 CAP_BAND = 8
 CAP_RATIO = 0.50
 CAP_STEP = 0.02
@@ -84,7 +84,7 @@ class BenchError(RuntimeError):
 # ==============================================================================
 
 def spice_run(name, body, corner):
-    """Runs one deck in the bench's folder and returns its CPU seconds and log."""
+    """Runs one deck in the bench's folder, keeps its CPU seconds and returns its log."""
     folder = corner["dir"]
     deck = os.path.join(folder, f"{name}.spice")
     with open(deck, "w") as handle:
@@ -161,19 +161,22 @@ BIAS = "Xbias vdd 0 pd ib_vco ib_div ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 iref_cp bias"
 # second divider stage took 5.5 ns to start at ss.
 KICK = ".ic v(outp)=0.70 v(outn)=0.50 v(ph_i)=1.29 v(ph_ib)=1.27 v(d2p)=1.2 v(d2n)=0.4"
 
-DIVIDER_LOAD = [
+DIVIDER = [
     "Xdiv vdd 0 outp outn ph_i ph_ib ph_q ph_qb d2p d2n ib_div quaddiv",
-    "Xc0 vdd 0 ph_i ph_ib c_i ib_c0 cml2cmos",
-    "Xc1 vdd 0 ph_ib ph_i c_ib ib_c1 cml2cmos",
-    "Xc2 vdd 0 ph_q ph_qb c_q ib_c2 cml2cmos",
-    "Xc3 vdd 0 ph_qb ph_q c_qb ib_c3 cml2cmos",
-    "Xc4 vdd 0 d2p d2n c_d2 ib_c4 cml2cmos",
     "Cw_ph_i ph_i 0 8f",
     "Cw_ph_ib ph_ib 0 8f",
     "Cw_ph_q ph_q 0 8f",
     "Cw_ph_qb ph_qb 0 8f",
     "Cw_d2p d2p 0 5f",
     "Cw_d2n d2n 0 5f",
+]
+
+CONVERTERS = [
+    "Xc0 vdd 0 ph_i ph_ib c_i ib_c0 cml2cmos",
+    "Xc1 vdd 0 ph_ib ph_i c_ib ib_c1 cml2cmos",
+    "Xc2 vdd 0 ph_q ph_qb c_q ib_c2 cml2cmos",
+    "Xc3 vdd 0 ph_qb ph_q c_qb ib_c3 cml2cmos",
+    "Xc4 vdd 0 d2p d2n c_d2 ib_c4 cml2cmos",
 ]
 
 
@@ -201,8 +204,7 @@ def oscillator_deck(points, vdd, name):
         "Xcoil outp outn ct coil",
         "Cw_outp outp 0 12f",
         "Cw_outn outn 0 12f",
-        DIVIDER_LOAD[0],
-        *DIVIDER_LOAD[6:],
+        *DIVIDER,
         KICK,
         ".control",
         "set wr_singlescale",
@@ -345,7 +347,8 @@ def divider_free_rate(corner):
         "Vclock clock 0 0.6",
         "Rclockp clock outp 50",
         "Rclockn clock outn 50",
-        *DIVIDER_LOAD,
+        *DIVIDER,
+        *CONVERTERS,
         ".ic v(ph_i)=1.29 v(ph_ib)=1.27",
         ".control",
         "set wr_singlescale",
@@ -1051,7 +1054,9 @@ def main():
             model_bench(corner, found)
         else:
             loop_bench(corner, found)
-        print(f"cpu_total_s = {sum(corner['cpu'].values()):.1f}")
+        # every child process of the bench, the noise section's runs included
+        spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_total_s = {spent.ru_utime + spent.ru_stime:.1f}")
     except (BenchError, measure.MeasureError, noise.NoiseError) as error:
         sys.stdout.flush()
         print(f"loop bench failed: {error}", file=sys.stderr)
