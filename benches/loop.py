@@ -699,11 +699,18 @@ def print_cpu(corner):
 def model_bench(corner, found):
     values = run_model(corner, found["params"], "all")
     figures = model_numbers(values, ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_ps",
-                                     "lock_us"], "all")
+                                     "lock_us", "band", "trim", "vctl_min_v", "vctl_max_v"],
+                            "all")
+    if (figures["band"], figures["trim"]) != (found["band"], found["trim"]):
+        raise BenchError(f"pllmodel all calibrates to band {figures['band']:.0f} and trim "
+                         f"{figures['trim']:.0f}, its calibrate task to {found['band']} and "
+                         f"{found['trim']}")
     print("model figures: pllmodel all on params.json of this corner (model, from schematic "
           "block runs); jitter_ps is an estimate from device noise and sensitivities")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_ps", "lock_us"):
+        print(f"{name} = {figures[name]:.4f}")
+    print(f"model_vctl_min_v = {figures['vctl_min_v']:.4f}")
+    print(f"model_vctl_max_v = {figures['vctl_max_v']:.4f}")
     print_cpu(corner)
 
 
