@@ -644,7 +644,8 @@ def characterise(corner):
 
     params = parameters_file(corner, blocks, tables,
                              os.path.join(corner["dir"], "params_calibrate.json"))
-    codes = model_numbers(run_model(corner, params, "calibrate"), ["band", "trim"], "calibrate")
+    codes = model_numbers(run_model(corner, params, "calibrate"),
+                          ["band", "trim", "vctl_min_v", "vctl_max_v"], "calibrate")
     band, trim = int(codes["band"]), int(codes["trim"])
     if band not in candidates:
         raise BenchError(f"the model's calibration chose band {band}, outside the wide tables "
@@ -653,20 +654,26 @@ def characterise(corner):
     blocks["noise"] = noise.characterise(corner, {"band": band, "trim": trim, "vctl": vctl})
     params = parameters_file(corner, blocks, tables, os.path.join(corner["dir"], "params.json"))
     return {"blocks": blocks, "tables": tables, "params": params, "band": band, "trim": trim,
-            "vctl": vctl, "candidates": candidates}
+            "vctl": vctl, "candidates": candidates, "calibrated": codes}
 
 
 def print_blocks(corner, found):
     blocks, band = found["blocks"], found["band"]
     table = found["tables"][band]
-    print("runs osc_table, osc_band: oscillator with its divider and converters, filter on "
-          f"VCTL (schematic), trap, TMAX {TMAX * 1e12:.1f} ps, {POINT_RUN * 1e9:.1f} ns a point "
-          f"from a running tank, frequency over the last {POINT_CYCLES} cycles; run osc_cap: "
-          f"VCTL step of {CAP_STEP * 1e3:.0f} mV in band {CAP_BAND}; run filter: DC presets and "
-          "ladder, AC at 1 kHz and 1 GHz; run pump: static currents by TRIM; run pfd_reset: "
-          "coincident REF and FB; run divider_free: stopped clock; run startup: PD release")
+    print("runs osc_table, osc_band: oscillator with its divider, filter on VCTL (schematic), "
+          f"trap, TMAX {TMAX * 1e12:.1f} ps, {POINT_RUN * 1e9:.1f} ns a point from a kicked "
+          f"tank, frequency over the last {POINT_CYCLES} cycles, every band at the presets and "
+          f"mid-supply, bands {found['candidates']} from {CALIBRATED_BAND[0]:.2f} to "
+          f"{CALIBRATED_BAND[-1]:.2f} VDD; run osc_cap: VCTL step of {CAP_STEP * 1e3:.0f} mV in "
+          f"band {CAP_BAND}; run filter: DC presets, ladder and R, AC at 1 kHz and 100 MHz; run "
+          "pump: static currents by TRIM; run pfd_reset: coincident REF and FB; run "
+          "divider_free: stopped clock; run startup: PD release; divider window: the table's "
+          "contiguous points around 4 GHz at which D2 divided by 4, a bound inside the "
+          "divider's own window")
     print(f"band = {band}")
     print(f"trim = {found['trim']}")
+    print(f"calibrate_vctl_min_v = {found['calibrated']['vctl_min_v']:.4f}")
+    print(f"calibrate_vctl_max_v = {found['calibrated']['vctl_max_v']:.4f}")
     print(f"table_vctl_min_v = {table['vctl'][0]:.4f}")
     print(f"table_vctl_max_v = {table['vctl'][-1]:.4f}")
     print(f"vctl_cap_ff = {blocks['vctl_farad'] * 1e15:.1f}")
