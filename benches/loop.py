@@ -325,7 +325,8 @@ def startup_time(corner):
     ]
     spice_run("startup", "\n".join(body), corner)
     columns = wave(corner, "startup", ["ct"])
-    final = measure.mean_over(columns["time"], columns["ct"], STARTUP_RUN - 1e-6, STARTUP_RUN)
+    end = float(columns["time"][-1])
+    final = measure.mean_over(columns["time"], columns["ct"], end - 1e-6, end)
     rising = measure.crossings(columns["time"], columns["ct"], STARTUP_SHARE * final)
     if rising.size == 0 or final < 0.2:
         raise BenchError(f"run startup: the tank's centre tap ends at {final:.3f} V")
@@ -859,9 +860,10 @@ def place_reference(corner, name, deck_of, vectors, lead, close_after, stop):
     return first_ref % REF_PERIOD, first_ref - REF_PERIOD / 2, columns
 
 
-def visited(corner, columns, start, stop, table, run):
-    """VCTL range of a run, which must stay inside the oscillator table."""
-    low, high = measure.value_range(columns["time"], columns["vctl"], start, stop)
+def visited(columns, table, run):
+    """VCTL range of a whole run, which must stay inside the oscillator table."""
+    time = columns["time"]
+    low, high = measure.value_range(time, columns["vctl"], float(time[0]), float(time[-1]))
     if low < table["vctl"][0] or high > table["vctl"][-1]:
         raise BenchError(f"run {run} takes VCTL from {low:.4f} to {high:.4f} V, outside its "
                          f"oscillator table of {table['vctl'][0]:.4f} to "
@@ -890,7 +892,7 @@ def settle(corner, found):
     times, spacing = times[closed], spacing[closed]
     table = found["tables"][found["band"]]
     start_vctl = measure.mean_over(columns["time"], columns["vctl"], close - REF_PERIOD, close)
-    low, high = visited(corner, columns, 0.0, stop, table, "settle")
+    low, high = visited(columns, table, "settle")
     return {
         "settle_ns": measure.settle_time(times, spacing, close, SETTLE_BAND, HOLD_EDGES) * 1e9,
         "hold_pp_ps": measure.hold_peak_to_peak(spacing, HOLD_EDGES) * 1e12,
@@ -953,7 +955,7 @@ def step_run(corner, found):
     ref_edges = measure.crossings(columns["time"], columns["ref"], level)
     times, spacing = measure.edge_spacing(ref_edges, fb_edges, REF_PERIOD)
     closed = times > close
-    low, high = visited(corner, columns, 0.0, stop, table, "step")
+    low, high = visited(columns, table, "step")
     return {
         "start": start, "running": running, "offset": running - tabled,
         "running_vctl": running_vctl, "close": close, "window": window,
