@@ -37,7 +37,8 @@ FB_EDGE = 50e-12
 
 # oscillator table, the wide grid as ratios of VDD
 PRESET_GUARD = 1e-3
-CALIBRATED_BAND = (0.10, 0.20, 0.25, 0.40, 0.60, 0.78, 0.85, 0.95)
+CALIBRATED_BAND = (0.20, 0.25, 0.40, 0.60, 0.78, 0.85)
+COMPLIANCE_GUARD = 0.05
 SEARCH_MARGIN = 20e6
 COUNT_HZ = 10e6
 POINT_RUN = 5.5e-9
@@ -628,7 +629,7 @@ def characterise(corner):
     # clears the threshold by a count, because the model's calibration runs
     # through the close from V_H and must stay on its table. A close with REF
     # far ahead takes VCTL to the pump's compliance edge, so the wide table
-    # reaches past it at both ends.
+    # reaches 50 mV past it at both ends.
     threshold = F_TARGET + SEARCH_MARGIN - COUNT_HZ
     tops = {point["band"]: point["frequency"] for point in points
             if point["vctl"] == presets[0]}
@@ -638,7 +639,10 @@ def characterise(corner):
     first = reaching[0]
     clear = tops[first] >= threshold + 2 * COUNT_HZ
     candidates = [first] if clear or first == 15 else [first, first + 1]
-    wide = [(band, round(ratio * vdd, 5)) for band in candidates for ratio in CALIBRATED_BAND]
+    low, high = blocks["compliance"]
+    grid = ([round(low - COMPLIANCE_GUARD, 5)] + [round(ratio * vdd, 5) for ratio in CALIBRATED_BAND]
+            + [round(high + COMPLIANCE_GUARD, 5)])
+    wide = [(band, vctl) for band in candidates for vctl in grid]
     points += oscillator_points(corner, "osc_band", wide)
     tables = oscillator_table(corner, points)
     blocks["divider"] = divider(points)
@@ -664,8 +668,8 @@ def print_blocks(corner, found):
     print("runs osc_table, osc_band: oscillator with its divider, filter on VCTL (schematic), "
           f"trap, TMAX {TMAX * 1e12:.1f} ps, {POINT_RUN * 1e9:.1f} ns a point from a kicked "
           f"tank, frequency over the last {POINT_CYCLES} cycles, every band at the presets and "
-          f"mid-supply, bands {found['candidates']} from {CALIBRATED_BAND[0]:.2f} to "
-          f"{CALIBRATED_BAND[-1]:.2f} VDD; run osc_cap: VCTL step of {CAP_STEP * 1e3:.0f} mV in "
+          f"mid-supply, bands {found['candidates']} from {COMPLIANCE_GUARD * 1e3:.0f} mV below "
+          "to as far above the pump's compliance; run osc_cap: VCTL step of {CAP_STEP * 1e3:.0f} mV in "
           f"band {CAP_BAND}; run filter: DC presets, ladder and R, AC at 1 kHz and 100 MHz; run "
           "pump: static currents by TRIM; run pfd_reset: coincident REF and FB; run "
           "divider_free: stopped clock; run startup: PD release; divider window: the table's "
