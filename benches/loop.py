@@ -241,8 +241,12 @@ def oscillator_points(corner, name, points):
     return results
 
 
-def oscillator_table(corner, points):
-    """Per band, VCTL rising with its frequencies."""
+def oscillator_table(points, span):
+    """Per band, VCTL rising with its frequencies, falling at least across the span.
+
+    Outside the presets the curve may flatten and turn: at ff band 4 rose by
+    0.5 MHz from 0.38 to 0.13 V, below the lowest varactor step.
+    """
     table = {}
     for point in points:
         entry = table.setdefault(point["band"], {})
@@ -251,9 +255,11 @@ def oscillator_table(corner, points):
     for band, entry in table.items():
         grid = sorted(entry)
         rates = [entry[vctl] for vctl in grid]
-        if np.any(np.diff(rates) >= 0):
-            raise BenchError(f"band {band}: frequency does not fall as VCTL rises: "
-                             + ", ".join(f"{rate / 1e9:.4f}" for rate in rates))
+        inside = [rate for vctl, rate in zip(grid, rates) if span[0] <= vctl <= span[1]]
+        if len(inside) < 2 or np.any(np.diff(inside) >= 0):
+            raise BenchError(f"band {band}: frequency does not fall as VCTL rises from "
+                             f"{span[0]:.3f} to {span[1]:.3f} V: "
+                             + ", ".join(f"{rate / 1e9:.4f}" for rate in inside))
         result[band] = {"vctl": grid, "frequency_hz": rates}
     return result
 
@@ -595,9 +601,15 @@ def model_numbers(values, names, task):
     return result
 
 
-def lock_vctl(table):
-    """VCTL of 4.000 GHz on a band's table, searched on its falling curve."""
-    return float(np.interp(F_TARGET, table["frequency_hz"][::-1], table["vctl"][::-1]))
+def lock_vctl(table, span):
+    """VCTL of 4.000 GHz on a band's table, searched on its falling curve across the span."""
+    inside = [(vctl, rate) for vctl, rate in zip(table["vctl"], table["frequency_hz"])
+              if span[0] <= vctl <= span[1]]
+    grid, rates = [vctl for vctl, _ in inside], [rate for _, rate in inside]
+    if not rates[-1] <= F_TARGET <= rates[0]:
+        raise BenchError(f"the calibrated band spans {rates[-1] / 1e9:.4f} to "
+                         f"{rates[0] / 1e9:.4f} GHz between the presets, not 4.000 GHz")
+    return float(np.interp(F_TARGET, rates[::-1], grid[::-1]))
 
 
 def characterise(corner):
@@ -644,7 +656,7 @@ def characterise(corner):
             + [round(high + COMPLIANCE_GUARD, 5)])
     wide = [(band, vctl) for band in candidates for vctl in grid]
     points += oscillator_points(corner, "osc_band", wide)
-    tables = oscillator_table(corner, points)
+    tables = oscillator_table(points, (presets[0], presets[2]))
     blocks["divider"] = divider(points)
 
     params = parameters_file(corner, blocks, tables,
@@ -655,7 +667,7 @@ def characterise(corner):
     if band not in candidates:
         raise BenchError(f"the model's calibration chose band {band}, outside the wide tables "
                          f"of bands {candidates}")
-    vctl = lock_vctl(tables[band])
+    vctl = lock_vctl(tables[band], (presets[0], presets[2]))
     blocks["noise"] = noise.characterise(corner, {"band": band, "trim": trim, "vctl": vctl})
     params = parameters_file(corner, blocks, tables, os.path.join(corner["dir"], "params.json"))
     return {"blocks": blocks, "tables": tables, "params": params, "band": band, "trim": trim,
