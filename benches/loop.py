@@ -1034,6 +1034,8 @@ def loop_bench(corner, found):
 
     ran = step_run(corner, found)
     model = model_step(corner, found, ran)
+    if model["change"] == 0:
+        raise BenchError("the model's VCTL does not move in ten cycles with FB late")
     print(f"run step: whole PLL on transistors (schematic with wire loads, spine loads), "
           f"started in lock at the table's 4.000 GHz VCTL, REF {STEP * 1e12:.0f} ps early from "
           f"the close; {ran['length_ns']:.0f} ns, trap, TMAX {TMAX * 1e12:.1f} ps; its first "
