@@ -30,7 +30,7 @@ MODEL_TESTS     := build/bin/model_tests
 
 include model/model.mk
 
-.PHONY: all deps headers build unit loop bench crossings noise signoff test pending clean
+.PHONY: all deps headers build unit loop bench crossings divider-crossings noise signoff test pending clean
 
 all: headers build
 
@@ -48,7 +48,7 @@ build/corner/%.spice: benches/corner.sh
 	@mkdir -p $(@D)
 	bash benches/corner.sh $* > $@
 
-build: $(MEASURE_LIBRARY) $(MODEL_TESTS) $(PLLMODEL_BUILT) $(LOGIC_BENCH)
+build: $(MEASURE_LIBRARY) $(MODEL_TESTS) $(PLLMODEL) $(LOGIC_BENCH)
 
 build/obj/%.o: %.cpp
 	@mkdir -p $(@D)
@@ -58,12 +58,12 @@ $(MEASURE_LIBRARY): $(call objects,$(MEASURE_SOURCES))
 	@mkdir -p $(@D)
 	$(CXX) $(CXXFLAGS) -shared $^ -o $@
 
-$(MODEL_TESTS): $(call objects,$(TEST_SOURCES) $(MEASURE_SOURCES) $(LOOP_SOURCES) $(MODEL_LINEAR)) \
+$(MODEL_TESTS): $(call objects,$(TEST_SOURCES) $(MEASURE_SOURCES) $(LOOP_SOURCES) $(LINEAR_SOURCES)) \
                 $(VERILATED_LIBS)
 	@mkdir -p $(@D)
 	$(CXX) $(MODEL_CXXFLAGS) $^ -o $@ $(LDLIBS)
 
--include $(patsubst %.o,%.d,$(call objects,$(MEASURE_SOURCES) $(TEST_SOURCES)))
+-include $(patsubst %.o,%.d,$(call objects,$(MEASURE_SOURCES) $(TEST_SOURCES) $(LINEAR_SOURCES)))
 
 # ==============================================================================
 # Benches
@@ -85,9 +85,25 @@ crossings: headers
 	        { echo "FAILED: $$block at $$corner"; status=1; }; \
 	done; done; exit $$status
 
-# Noise section at one corner at the typical codes, outside CI, into tests/cases
+# Divider bench at every crossing, outside CI, with the models of build/corner
+DIVIDER_CELLS := bias vco quaddiv cml2cmos tspc_div2
+divider-crossings: headers build
+	@status=0; for corner in $(CROSSINGS); do \
+	    run=build/run/divider_$$corner; mkdir -p $$run; \
+	    { cat build/corner/$$corner.spice; echo ".include $(CURDIR)/spice/coil.spice"; } > $$run/header.spice; \
+	    cat $(DIVIDER_CELLS:%=spice/%.spice) > $$run/cells.spice; \
+	    echo "== divider at $$corner"; \
+	    SIGNOFF_HEADER=$(CURDIR)/$$run/header.spice SIGNOFF_NETLIST=$(CURDIR)/$$run/cells.spice \
+	    SIGNOFF_DIR=$(CURDIR)/$$run SIGNOFF_CORNER=$$corner \
+	    SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' build/corner/$$corner.spice) \
+	    $(PYTHON) benches/divider.py || { echo "FAILED: divider at $$corner"; status=1; }; \
+	done; exit $$status
+
+# Noise section at one corner, outside CI, into tests/cases. CODES is BAND
+# TRIM VCTL/VDD of the lock at that corner, as the calibration picks them:
+# 9 11 0.5539 at tt, 13 10 0.4410 at ss, 4 12 0.5098 at ff.
 noise: headers build
-	$(PYTHON) benches/noise.py $(CORNER) tests/cases/noise_$(CORNER).json
+	$(PYTHON) benches/noise.py $(CORNER) tests/cases/noise_$(CORNER).json $(CODES)
 
 # Closed loop at the typical corner, figures printed
 loop: deps all

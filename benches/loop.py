@@ -20,6 +20,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import noise  # noqa: E402
+import pump  # noqa: E402
 
 ROOT = os.getcwd()
 MODEL = os.path.join(ROOT, "build", "bin", "pllmodel")
@@ -59,8 +60,6 @@ FREE_CYCLES = 16
 STARTUP_RELEASE = 10e-9
 STARTUP_RUN = 10e-6
 STARTUP_SHARE = 0.95
-RESET_RUN = 2.5 * REF_PERIOD
-COMPLIANCE_SHARE = 0.95
 
 # closed-loop runs
 PRE_RUN = 60e-9
@@ -154,7 +153,7 @@ def code_alters(vdd, prefix, code):
     return [f"alter v{prefix}{bit} dc={((code >> bit) & 1) * vdd:.4f}" for bit in range(4)]
 
 
-BIAS = "Xbias vdd 0 pd ib_vco ib_div ib_c0 ib_c1 ib_c2 ib_c3 ib_c4 iref_cp bias"
+BIAS = "Xbias vdd 0 pd ib_vco ib_div iref_cp bias"
 
 # A symmetric netlist holds the balanced states that mismatch breaks in
 # silicon. A 0.2 V tank kick left band 9 within 0.3 MHz of a 7.5 ns run after
@@ -173,11 +172,11 @@ DIVIDER = [
 ]
 
 CONVERTERS = [
-    "Xc0 vdd 0 ph_i ph_ib c_i ib_c0 cml2cmos",
-    "Xc1 vdd 0 ph_ib ph_i c_ib ib_c1 cml2cmos",
-    "Xc2 vdd 0 ph_q ph_qb c_q ib_c2 cml2cmos",
-    "Xc3 vdd 0 ph_qb ph_q c_qb ib_c3 cml2cmos",
-    "Xc4 vdd 0 d2p d2n c_d2 ib_c4 cml2cmos",
+    "Xc0 vdd 0 ph_i ph_ib c_i cml2cmos",
+    "Xc1 vdd 0 ph_ib ph_i c_ib cml2cmos",
+    "Xc2 vdd 0 ph_q ph_qb c_q cml2cmos",
+    "Xc3 vdd 0 ph_qb ph_q c_qb cml2cmos",
+    "Xc4 vdd 0 d2p d2n c_d2 cml2cmos",
 ]
 
 
@@ -275,8 +274,7 @@ def varactor_capacitance(corner):
     body = [f"Vdd vdd 0 {vdd:.4f}", "Vpd pd 0 0", *code_drives(vdd, "band", CAP_BAND)]
     for copy, step in (("still", 0.0), ("stepped", CAP_STEP)):
         body += [
-            f"Xbias_{copy} vdd 0 pd ib_vco_{copy} ib_div_{copy} ib_c0_{copy} ib_c1_{copy} "
-            f"ib_c2_{copy} ib_c3_{copy} ib_c4_{copy} iref_cp_{copy} bias",
+            f"Xbias_{copy} vdd 0 pd ib_vco_{copy} ib_div_{copy} iref_cp_{copy} bias",
             f"Vpark_{copy} ib_div_{copy} 0 0.7",
             f"Vvctl_{copy} vctl_{copy} 0 PWL(0 {vctl:.5f} {CAP_AT:.4e} {vctl:.5f} "
             f"{CAP_AT + 0.5e-9:.4e} {vctl + step:.5f})",
@@ -428,109 +426,15 @@ def filter_values(corner):
     return values
 
 
-def pump_currents(corner):
-    """Static UP and DN currents by TRIM at mid-supply, and the compliance range.
-
-    UP sinks current from VCTL and DN sources it, each measured into a
-    source that holds VCTL; the range is where TRIM 15 keeps 95% of its
-    mid-supply current in both directions.
-    """
-    vdd = corner["vdd"]
-    body = [
-        f"Vdd vdd 0 {vdd:.4f}",
-        "Vpd pd 0 0",
-        BIAS,
-        drive("up", 0.0),
-        drive("upb", vdd),
-        drive("dn", 0.0),
-        drive("dnb", vdd),
-        drive("cp_en", vdd),
-        *code_drives(vdd, "trim", 0),
-        "Xcp vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 cp_en iref_cp vctl cp",
-        f"Vhold vctl 0 {0.5 * vdd:.4f}",
-        ".control",
-        "set wr_singlescale",
-    ]
-    for direction, on, sign in (("up", ("up", "upb"), "-"), ("down", ("dn", "dnb"), "")):
-        body += [f"alter v{on[0]} dc={vdd:.4f}", f"alter v{on[1]} dc=0"]
-        for trim in range(16):
-            body += code_alters(vdd, "trim", trim)
-            body += ["op", f"let {direction}_{trim} = {sign}i(vhold)", f"print {direction}_{trim}"]
-        body += [
-            f"dc vhold 0 {vdd:.4f} {vdd / 100:.5f}",
-            "let share = i(vhold) / i(vhold)[50]",
-            f"wrdata pump_{direction}.txt share",
-            f"alter v{on[0]} dc=0", f"alter v{on[1]} dc={vdd:.4f}",
-        ]
-    body += [".endc", ""]
-    text = spice_run("pump", "\n".join(body), corner)
-    names = [f"{direction}_{trim}" for direction in ("up", "down") for trim in range(16)]
-    values = printed(text, names, "pump")
-    up = [values[f"up_{trim}"] for trim in range(16)]
-    down = [values[f"down_{trim}"] for trim in range(16)]
-    if min(up + down) <= 0:
-        raise BenchError("run pump: a current flows the wrong way")
-
-    # a direction that keeps its share to a rail has no edge on that side
-    lows, highs = [0.0], [vdd]
-    for direction in ("up", "down"):
-        columns = wave(corner, f"pump_{direction}", ["share"])
-        rising = measure.crossings(columns["time"], columns["share"], COMPLIANCE_SHARE)
-        falling = measure.crossings(columns["time"], columns["share"], COMPLIANCE_SHARE,
-                                    rising=False)
-        lows += [float(edge) for edge in rising if edge < 0.5 * vdd]
-        highs += [float(edge) for edge in falling if edge > 0.5 * vdd]
-    compliance = [max(lows), min(highs)]
-    return up, down, compliance
-
-
-def reset_pulse(corner):
-    """UP pulse of the PFD when REF and FB rise together, with the pump as its load."""
-    vdd = corner["vdd"]
-    edges = [REF_PERIOD * (k + 0.5) for k in range(2)]
-    points = ["0 0"]
-    for edge in edges:
-        points += [f"{edge:.6e} 0", f"{edge + REF_EDGE:.6e} {vdd:.4f}",
-                   f"{edge + REF_PERIOD / 2:.6e} {vdd:.4f}",
-                   f"{edge + REF_PERIOD / 2 + REF_EDGE:.6e} 0"]
-    clock = "PWL(" + " ".join(points) + ")"
-    body = [
-        f"Vdd vdd 0 {vdd:.4f}",
-        "Vpd pd 0 0",
-        BIAS,
-        f"Vref ref_drive 0 {clock}",
-        f"Rref ref_drive ref {REF_SOURCE_OHM}",
-        f"Vfb fb_drive 0 {clock}",
-        f"Rfb fb_drive fb {REF_SOURCE_OHM}",
-        "Xpfd vdd 0 ref fb up upb dn dnb pfd",
-        drive("cp_en", vdd),
-        *code_drives(vdd, "trim", 8),
-        "Xcp vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 cp_en iref_cp vctl cp",
-        f"Vhold vctl 0 {0.5 * vdd:.4f}",
-        "Cw_up up 0 4f",
-        "Cw_upb upb 0 4f",
-        "Cw_dn dn 0 4f",
-        "Cw_dnb dnb 0 4f",
-        ".control",
-        "set wr_singlescale",
-        f"tran 1p {RESET_RUN:.4e} 0 {TMAX_EDGE:.4e}",
-        "wrdata pfd_reset.txt v(up) v(dn)",
-        ".endc",
-        "",
-    ]
-    spice_run("pfd_reset", "\n".join(body), corner)
-    columns = wave(corner, "pfd_reset", ["up", "dn"])
-    level = vdd / 2
-    widths = []
-    for name in ("up", "dn"):
-        rising = measure.crossings(columns["time"], columns[name], level)
-        falling = measure.crossings(columns["time"], columns[name], level, rising=False)
-        _, width = measure.edge_spacing(rising[rising > edges[1] - REF_PERIOD / 4],
-                                        falling, REF_PERIOD)
-        if width.size == 0:
-            raise BenchError(f"run pfd_reset: no {name.upper()} pulse after the first edge")
-        widths.append(float(width[-1]))
-    return max(widths)
+def pump_entry(corner):
+    """The pump's entry of the parameter file, from benches/pump.py in a folder of its own."""
+    folder = os.path.join(corner["dir"], "pump")
+    os.makedirs(folder, exist_ok=True)
+    entry = pump.characterise(corner, folder)
+    corner["cpu"]["pump"] = entry["cpu_s"]
+    corner["cpu"]["pump_gain"] = entry["cpu_gain_s"]
+    return {key: entry[key] for key in ("up_amp", "down_amp", "reset_s", "compliance_v",
+                                        "detector_gain")}
 
 
 # ==============================================================================
@@ -553,8 +457,7 @@ def parameters_file(corner, blocks, tables, path, offset=None):
         "presets": {"v_low": blocks["filter"]["v_low"], "v_high": blocks["filter"]["v_high"],
                     "ladder_ohm": blocks["filter"]["ladder_ohm"]},
         "oscillator": oscillator,
-        "pump": {"up_amp": blocks["up"], "down_amp": blocks["down"],
-                 "reset_s": blocks["reset_s"], "compliance_v": blocks["compliance"]},
+        "pump": blocks["pump"],
         "divider": blocks["divider"],
         "startup_s": blocks["startup_s"],
         "noise": blocks["noise"],
@@ -624,8 +527,7 @@ def characterise(corner):
     every = [(band, vctl) for band in range(16) for vctl in presets]
     points = oscillator_points(corner, "osc_table", every)
     blocks["vctl_farad"] = varactor_capacitance(corner)
-    blocks["up"], blocks["down"], blocks["compliance"] = pump_currents(corner)
-    blocks["reset_s"] = reset_pulse(corner)
+    blocks["pump"] = pump_entry(corner)
     free = divider_free_rate(corner)
     blocks["startup_s"] = startup_time(corner)
 
@@ -651,7 +553,7 @@ def characterise(corner):
     first = reaching[0]
     clear = tops[first] >= threshold + 2 * COUNT_HZ
     candidates = [first] if clear or first == 15 else [first, first + 1]
-    low, high = blocks["compliance"]
+    low, high = blocks["pump"]["compliance_v"]
     grid = ([round(low - COMPLIANCE_GUARD, 5)] + [round(ratio * vdd, 5) for ratio in CALIBRATED_BAND]
             + [round(high + COMPLIANCE_GUARD, 5)])
     wide = [(band, vctl) for band in candidates for vctl in grid]
@@ -682,9 +584,9 @@ def print_blocks(corner, found):
           f"tank, frequency over the last {POINT_CYCLES} cycles, every band at the presets and "
           f"mid-supply, bands {found['candidates']} from {COMPLIANCE_GUARD * 1e3:.0f} mV below "
           "to as far above the pump's compliance; run osc_cap: VCTL step of {CAP_STEP * 1e3:.0f} mV in "
-          f"band {CAP_BAND}; run filter: DC presets, ladder and R, AC at 1 kHz and 100 MHz; run "
-          "pump: static currents by TRIM; run pfd_reset: coincident REF and FB; run "
-          "divider_free: stopped clock; run startup: PD release; divider window: the table's "
+          f"band {CAP_BAND}; run filter: DC presets, ladder and R, AC at 1 kHz and 100 MHz; runs "
+          "pump and pump_gain: benches/pump.py (currents by TRIM, compliance, reset pulse, "
+          "detector gain); run divider_free: stopped clock; run startup: PD release; divider window: the table's "
           "contiguous points around 4 GHz at which D2 divided by 4, a bound inside the "
           "divider's own window")
     print(f"band = {band}")
@@ -700,11 +602,13 @@ def print_blocks(corner, found):
     print(f"preset_low_v = {blocks['filter']['v_low']:.4f}")
     print(f"preset_high_v = {blocks['filter']['v_high']:.4f}")
     print(f"ladder_kohm = {blocks['filter']['ladder_ohm'] / 1e3:.2f}")
-    print(f"pump_up_ua = {blocks['up'][found['trim']] * 1e6:.2f}")
-    print(f"pump_down_ua = {blocks['down'][found['trim']] * 1e6:.2f}")
-    print(f"pump_compliance_low_v = {blocks['compliance'][0]:.3f}")
-    print(f"pump_compliance_high_v = {blocks['compliance'][1]:.3f}")
-    print(f"pfd_reset_ps = {blocks['reset_s'] * 1e12:.1f}")
+    entry = blocks["pump"]
+    print(f"pump_up_ua = {entry['up_amp'][found['trim']] * 1e6:.2f}")
+    print(f"pump_down_ua = {entry['down_amp'][found['trim']] * 1e6:.2f}")
+    print(f"pump_compliance_low_v = {entry['compliance_v'][0]:.3f}")
+    print(f"pump_compliance_high_v = {entry['compliance_v'][1]:.3f}")
+    print(f"pfd_reset_ps = {entry['reset_s'] * 1e12:.1f}")
+    print(f"detector_gain = {entry['detector_gain']:.4f}")
     print(f"divider_window_low_ghz = {blocks['divider']['floor_hz'] / 1e9:.4f}")
     print(f"divider_window_high_ghz = {blocks['divider']['ceiling_hz'] / 1e9:.4f}")
     print(f"divider_free_ghz = {blocks['divider']['free_hz'] / 1e9:.4f}")
@@ -801,8 +705,7 @@ def settle_deck(corner, found, reference, close, stop, name):
         f"Rref ref_drive ref {REF_SOURCE_OHM}",
         BIAS,
         "* unused bias outputs parked at a diode-like level",
-        *[f"Vpark_{net} {net} 0 0.7" for net in ("ib_vco", "ib_div", "ib_c0", "ib_c1", "ib_c2",
-                                                 "ib_c3", "ib_c4")],
+        *[f"Vpark_{net} {net} 0 0.7" for net in ("ib_vco", "ib_div")],
         "Xpfd vdd 0 ref fb up upb dn dnb pfd",
         "Xcp vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 cp_en iref_cp vctl cp",
         "Xlpf vdd 0 vctl preset_en preset_sel lpf",
@@ -1091,7 +994,7 @@ def main():
         # every child process of the bench, the noise section's runs included
         spent = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"cpu_total_s = {spent.ru_utime + spent.ru_stime:.1f}")
-    except (BenchError, measure.MeasureError, noise.NoiseError) as error:
+    except (BenchError, measure.MeasureError, noise.NoiseError, pump.PumpError) as error:
         sys.stdout.flush()
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,7 @@ Design review
 ==========
 
 The plan was reviewed before design work by reviewers who had no part in it,
-working concrete cases through it. A later reading of the plan added DR-12, and the first closed loop DR-13.
+working concrete cases through it. A later reading of the plan added DR-12, the first closed loop DR-13, and a review of that loop DR-14 to DR-22.
 Each finding below keeps its failing case, its severity, the fix taken and
 the test or run that covers it. Where the covering part is not built yet,
 the finding is listed in ``signoff/pending`` and named here as pending.
@@ -43,8 +43,10 @@ the loop bench. The other figures are the plan's own arithmetic.
      - high
      - Band search with a margin of half a band step; pump compliance
        0.20 to 0.80 of VDD.
-     - Pending: logic bench case with a 100 K drift after lock, and the
-       ``spur`` bench at both ends of the lock span.
+     - ``logic`` bench cases ``drift_100k_warming`` and
+       ``drift_100k_cooling``: the oscillator table moves by 0.145 V after
+       lock and LOCK holds with VCTL inside the pump's compliance. The
+       ``spur`` bench at both ends of the lock span (pump side).
    * - DR-3
      - Transistor loop costed at 20 steps a cycle; at 50 a cycle the run
        would take 75 minutes a corner.
@@ -61,19 +63,22 @@ the loop bench. The other figures are the plan's own arithmetic.
        short of 4.0 GHz that slips a cycle every 3.2 us.
      - high
      - Running FB minus REF edge difference, never cleared in lock.
-     - Pending with the logic: bench cases with the oscillator 1 MHz and
-       24 MHz off after lock.
+     - ``logic`` bench cases ``slip_1mhz``, ``slip_24mhz`` and
+       ``slip_without_recalibration``: with the pump held off after lock,
+       LOCK falls and the sticky loss flag is set.
    * - DR-5
      - A delta-count floor of 65 rejects the lowest bands at ss.
      - high
      - Floor of 16 counts, only for a stopped oscillator.
-     - Pending with the model and logic: ``model`` bench in every band and
-       corner, and a stopped-oscillator case.
+     - ``model`` bench in every band at every corner; ``logic`` bench cases
+       ``dead_oscillator_3g64`` and ``dead_oscillator_4g05``, where the
+       calibration fails on the Δcount floor.
    * - DR-6
      - Four binary steps cannot report that no band reaches the target.
      - medium
      - The V_L trim window verifies the chosen band.
-     - Pending with the logic: failing-calibration case.
+     - ``logic`` bench case ``top_band_short``: band 15 falls short, the
+       calibration fails on the V_L count and the loop never closes.
    * - DR-7
      - A coarser time step in the loop run than in the benches feeding the
        model shifts the start frequency by about 27 MHz.
@@ -95,12 +100,15 @@ the loop bench. The other figures are the plan's own arithmetic.
        stays high.
      - medium
      - REF activity watchdog in the FB62 domain; LOCK and REF_LOST as pins.
-     - Pending with the logic: case with REF stopped after lock.
+     - ``logic`` bench cases ``ref_stopped`` and ``ref_stopped_in_search``:
+       LOCK falls and REF_LOST rises within 1.5 us, and the loop locks
+       again after REF returns.
    * - DR-10
      - Counts near 4,000 do not fit 8-bit register data.
      - low
      - 16-bit APB data.
-     - Pending with the logic: register reads in the logic bench.
+     - ``logic`` bench case ``registers``: every register written and read,
+       COUNT_L and COUNT_H above 8 bits.
    * - DR-11
      - Budget totals disagreed with their parts.
      - low
@@ -114,8 +122,9 @@ the loop bench. The other figures are the plan's own arithmetic.
      - The FB62 divider is clocked from the inverted feedback clock, which
        puts its edges half a reference period away from REF62's in lock.
      - Loop bench prints ``fb62_clearance_ns`` from run
-       ``lock10``. Pending with the logic: a bench case with jittered
-       edges and swept clock-tree skew.
+       ``lock10``. ``logic`` bench case ``skew_sweep``: 25 ps rms jitter on
+       every FB62 edge and 41 skews against REF62, counts within one and
+       LOCK held; ``reference_jitter`` closes the loop with 30 ps rms on REF.
    * - DR-13
      - With DR-1's fix the varactor still inverts only when the tank falls
        below VCTL minus about 0.7 V (body effect of the well at VDD), so in
@@ -125,6 +134,85 @@ the loop bench. The other figures are the plan's own arithmetic.
      - Three varactor sections a side, gates MIM-coupled to the tank and
        biased at VSS, VDD/6 and 5/12 VDD through res_high_po, wells at
        VCTL; tangent within 6 % of the secant in every band at tt.
-     - Loop bench prints the tangent and secant at the lock point
-       (``kvco_tangent_mhz_per_v``, ``kvco_secant_mhz_per_v``). Pending:
-       ``kvco_lin_pct`` of the ``vco`` bench in every band and corner.
+     - ``vco`` bench, run ``vco_span``: ``kvco_lin_pct`` over the lock span
+       of the calibrated band, 3.75 % at tt, 3.65 % at ss and 5.07 % at ff.
+       At the crossing ss, 1.71 V, -40 °C it reads 24.4 % (listed in
+       ``doc/crossings.md``).
+   * - DR-14
+     - Run ``settle`` started at the VCTL that gives 4.000 GHz, where the
+       logic's close leaves it at V_H, so it tested a phase step only.
+     - high
+     - The ladder holds VCTL at V_H until the close and is released as
+       CP_EN rises, with REF leading by 0.5 ns.
+     - ``loop`` bench, runs ``settle_open`` and ``settle``: rows ``lock_typ``,
+       ``lock`` and ``lock_hold`` from that start at every corner.
+   * - DR-15
+     - At ss, 1.71 V, -40 °C the oscillator's tail (a beta-multiplier copy)
+       fell to 37.8 uA and the tank swung 0.25 V a side in band 0 at V_H,
+       where the divider's own deck miscounted.
+     - high
+     - IB_VCO of six beta-multiplier units and six VDD/R units. The
+       smallest swing a side is now 0.413 V at tt, 0.336 V at ss, 0.489 V
+       at ff and 0.337 V at ss, -40 °C. The ``divider`` bench drives the
+       divider through its own coupling at each corner's smallest swing.
+     - ``vco`` bench ``swing_min_v`` (run ``vco_bank``) at every corner;
+       ``divider`` bench (runs ``swing`` and ``sweep``): no miscount from
+       2.6 to 5.4 GHz at every corner and crossing.
+   * - DR-16
+     - The fitted oscillator of run ``settle`` spanned 0.54 to 1.26 V while
+       the first pump pulse drove VCTL to 0.43 V, and a 1 ns REF step would
+       leave the pump's compliance.
+     - medium
+     - Every oscillator table spans the pump's measured compliance, every
+       run prints the VCTL range it visited and fails outside its table,
+       and the agreement step is 200 ps.
+     - ``loop`` and ``model`` benches print each run's VCTL range; the
+       model stops with an error outside its table (GoogleTest
+       ``Phase.ControlOutsideTableIsAnError``); row ``model_agreement``.
+   * - DR-17
+     - VCTL rippled 32 to 36 mV at each REF edge and zero net charge needed
+       FB 17 to 20 ps off, measured at tt only.
+     - medium
+     - Cause: the source switch turned on 58 ps after the sink switch, and
+       the idle switches did not overlap their output switches. The pump's
+       switch drivers were resized; DC currents and trim are unchanged.
+       The remaining ripple is the switches' own edge charge and returns
+       within about 100 ps.
+     - ``spur`` bench (runs ``spur_search*`` and ``spur_tone*``) at both
+       ends of the lock span at every corner: rows ``ref_spur`` and
+       ``static_phase``.
+   * - DR-18
+     - The bank's ends cleared 3.90 and 4.10 GHz by about 20 MHz.
+     - medium
+     - Fixed capacitor one bank step smaller, bank one step wider,
+       varactors 12 % larger. The least margins are 59 MHz (ff, low end)
+       and 69 MHz (ss, high end).
+     - Rows ``bank_low`` and ``bank_high`` of the ``vco`` bench (run
+       ``vco_bank``), which prints both margins at every corner.
+   * - DR-19
+     - The hold pair's comment claimed a free-running rate below 1.4 GHz at
+       every corner, against 1.82 GHz seen at a crossing.
+     - low
+     - Comment corrected to the measured behaviour; the rate is printed.
+     - ``f_free_ghz`` of the ``divider`` bench at every corner and crossing;
+       ``logic`` bench dead-oscillator cases at 3.64 and 4.05 GHz inputs.
+   * - DR-20
+     - The loop bench trimmed by MHz/V while the logic trims by counts.
+     - low
+     - The ``loop`` bench takes BAND and TRIM from the logic's own
+       calibration on the model at that corner.
+     - ``loop`` bench prints the codes that ``pllmodel calibrate`` returns
+       and uses them in every run.
+   * - DR-21
+     - XMkickup (w 0.42, l 20) stopped ngspice with a fatal BSIM4 parameter
+       error at ss unless the model check was switched off.
+     - low
+     - Two w 0.42, l 10 devices in series, which the kit models cleanly at
+       every corner and crossing; no deck switches the check off.
+     - Every bench at every corner and crossing runs with the model check
+       on.
+   * - DR-22
+     - ``cml2cmos`` sank each 20 uA bias copy into a diode, 100 uA in all.
+     - low
+     - The five bias outputs and the converter's bias port were removed.
+     - Row ``power`` of the ``loop`` bench.

@@ -127,6 +127,7 @@ LoopGain loop_gain(const Parameters& parameters, int band, int trim, double vctl
     const BandTable& table = parameters.table(band);
     LoopGain gain;
     gain.pump_amp = parameters.pump_mean(trim);
+    gain.detector_gain = parameters.pump.detector_gain;
     gain.kvco_hz_per_v = std::abs(measure::tangent(table.vctl, table.frequency_hz, vctl));
     gain.r_ohm = parameters.filter.r_ohm;
     gain.c1_farad = parameters.filter.c1_farad;
@@ -310,14 +311,11 @@ void jitter(const Parameters& parameters, const Calibration& calibration)
     if (sources.empty())
         throw ModelError("the noise section gives no source");
 
-    double sum = 0;
-    for (const SourceJitter& source : sources) {
+    for (const SourceJitter& source : sources)
         if (!std::isfinite(source.rms_s) || source.rms_s < 0)
             throw ModelError("jitter of " + source.name + " is not a finite positive figure");
-        sum += source.rms_s * source.rms_s;
-    }
     print("jitter_kind", "estimate from device noise and sensitivities, 10 kHz to 62.5 MHz");
-    print("jitter_ps", std::sqrt(sum) * 1e12, 4);
+    print("jitter_ps", total_jitter(sources) * 1e12, 4);
     for (const SourceJitter& source : sources)
         print("jitter_" + source.name + "_ps", source.rms_s * 1e12, 4);
 }

@@ -64,6 +64,7 @@ LoopGain loop(double pump_amp)
 {
     LoopGain gain;
     gain.pump_amp = pump_amp;
+    gain.detector_gain = 1.0;
     gain.kvco_hz_per_v = 105e6;
     gain.r_ohm = 27e3;
     gain.c1_farad = 8e-12;
@@ -248,8 +249,8 @@ TEST(NoiseSection, GarbledSectionFails)
 // Sections written by the characterisation
 // =============================================================================
 
-// Each corner's measured section, at the typical loop (Icp of TRIM 10 at tt
-// and |Kvco| 105 MHz/V), gives a finite positive figure for every source.
+// Each corner's measured section, in a loop of 220.8 uA and 105 MHz/V, gives
+// a finite positive figure for every source.
 TEST(NoiseSection, MeasuredSectionsRead)
 {
     for (const char* corner : {"tt", "ss", "ff"}) {
