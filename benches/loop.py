@@ -55,8 +55,13 @@ CAP_AT = 15e-9
 CAP_STOP = 40e-9
 CAP_WINDOW = 2e-9
 
-FREE_RUN = 13e-9
-FREE_CYCLES = 16
+FREE_RUN = 30e-9
+FREE_DECAY = 1e9
+FREE_WINDOW = 6e-9
+FREE_SWING = 0.2
+FREE_CYCLES = 4
+# a stage that holds a state stands in the model as a divider too slow to count
+HELD_HZ = 1.0
 STARTUP_RELEASE = 10e-9
 STARTUP_RUN = 10e-6
 STARTUP_SHARE = 0.95
@@ -343,16 +348,23 @@ def startup_time(corner):
 # ==============================================================================
 
 def divider_free_rate(corner):
-    """Input-referred rate of the divider with its clock stopped at a DC level."""
+    """Input-referred rate of the divider once its clock has died away, or None.
+
+    The clock decays as a stopping tank would, so the first stage starts from
+    a running state; a stage that then holds a state does not free-run.
+    """
     vdd = corner["vdd"]
     body = [
         f"Vdd vdd 0 {vdd:.4f}",
         "Vpd pd 0 0",
         BIAS,
-        "* stopped clock: both inputs at the tank's common mode through 50 ohm",
-        "Vclock clock 0 0.6",
-        "Rclockp clock outp 50",
-        "Rclockn clock outn 50",
+        "* dying clock through 50 ohm, 0.4 V a side about the tank's common mode",
+        f"Vclockp clockp 0 SIN(0.6 0.4 {F_TARGET:.4e} 0 {FREE_DECAY:.4e})",
+        f"Vclockn clockn 0 SIN(0.6 -0.4 {F_TARGET:.4e} 0 {FREE_DECAY:.4e})",
+        "Rclockp clockp outp 50",
+        "Rclockn clockn outn 50",
+        "Cw_outp outp 0 12f",
+        "Cw_outn outn 0 12f",
         *DIVIDER,
         *CONVERTERS,
         ".ic v(ph_i)=1.29 v(ph_ib)=1.27",
@@ -365,6 +377,10 @@ def divider_free_rate(corner):
     ]
     spice_run("divider_free", "\n".join(body), corner)
     columns = wave(corner, "divider_free", ["i"])
+    end = float(columns["time"][-1])
+    low, high = measure.value_range(columns["time"], columns["i"], end - FREE_WINDOW, end)
+    if high - low < FREE_SWING:
+        return None
     # the first stage divides by two, so its output runs at half the input rate
     return 2 * measure.frequency(columns["time"], columns["i"], 0.0, FREE_CYCLES)
 
@@ -536,7 +552,8 @@ def characterise(corner):
         floor, ceiling = measure.contiguous_window(
             [point["frequency"] for point in ordered],
             [point["divides"] for point in ordered], F_TARGET)
-        return {"floor_hz": floor, "ceiling_hz": ceiling, "free_hz": free}
+        return {"floor_hz": floor, "ceiling_hz": ceiling,
+                "free_hz": HELD_HZ if free is None else free}
 
     # Wide tables go to the band whose V_L rate first clears the search's
     # threshold less a count, and to the band above it unless the first one
@@ -583,10 +600,11 @@ def print_blocks(corner, found):
           f"trap, TMAX {TMAX * 1e12:.1f} ps, {POINT_RUN * 1e9:.1f} ns a point from a kicked "
           f"tank, frequency over the last {POINT_CYCLES} cycles, every band at the presets and "
           f"mid-supply, bands {found['candidates']} from {COMPLIANCE_GUARD * 1e3:.0f} mV below "
-          "to as far above the pump's compliance; run osc_cap: VCTL step of {CAP_STEP * 1e3:.0f} mV in "
-          f"band {CAP_BAND}; run filter: DC presets, ladder and R, AC at 1 kHz and 100 MHz; runs "
-          "pump and pump_gain: benches/pump.py (currents by TRIM, compliance, reset pulse, "
-          "detector gain); run divider_free: stopped clock; run startup: PD release; divider window: the table's "
+          "to as far above the pump's compliance; run osc_cap: VCTL step of "
+          f"{CAP_STEP * 1e3:.0f} mV in band {CAP_BAND}; run filter: DC presets, ladder and R, "
+          "AC at 1 kHz and 100 MHz; runs pump and pump_gain: benches/pump.py (currents by "
+          "TRIM, compliance, reset pulse, detector gain); run divider_free: a 4 GHz clock "
+          "dying away with 1 ns; run startup: PD release; divider window: the table's "
           "contiguous points around 4 GHz at which D2 divided by 4, a bound inside the "
           "divider's own window")
     print(f"band = {band}")
@@ -611,6 +629,8 @@ def print_blocks(corner, found):
     print(f"detector_gain = {entry['detector_gain']:.4f}")
     print(f"divider_window_low_ghz = {blocks['divider']['floor_hz'] / 1e9:.4f}")
     print(f"divider_window_high_ghz = {blocks['divider']['ceiling_hz'] / 1e9:.4f}")
+    if blocks["divider"]["free_hz"] == HELD_HZ:
+        print("divider_free: the first stage holds a state once its clock has died away")
     print(f"divider_free_ghz = {blocks['divider']['free_hz'] / 1e9:.4f}")
     print(f"startup_ns = {blocks['startup_s'] * 1e9:.2f}")
     print_cpu(corner)
