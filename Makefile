@@ -105,6 +105,13 @@ divider-crossings: headers build
 noise: headers build
 	$(PYTHON) benches/noise.py $(CORNER) tests/cases/noise_$(CORNER).json $(CODES)
 
+# Plots of the datasheet from the tt run folder of the last sign-off run, with
+# Debian's Python, which has matplotlib as a package
+plots: build
+	dpkg-query -W -f='$${Status}' python3-matplotlib 2> /dev/null | grep -q "ok installed" || \
+	    { apt-get update -qq && apt-get install -y -qq python3-matplotlib > /dev/null; }
+	/usr/bin/python3 doc/plots.py build/signoff/yerquadpll/spec/loop/tt
+
 # Closed loop at the typical corner, figures printed
 loop: deps all
 	signoff sim $(CONFIG) loop --corner tt
