@@ -10,14 +10,14 @@ Design review
 ==========
 
 The plan was reviewed before design work by reviewers who had no part in it,
-working concrete cases through it. A later reading of the plan added DR-12, the first closed loop DR-13, a review of that loop DR-14 to DR-22, and the detector gain measured near lock DR-23.
-Each finding below keeps its failing case, its severity, the fix taken and
-the test or run that covers it. Where the covering part is not built yet,
-the finding is listed in ``signoff/pending`` and named here as pending.
-Figures measured on the design come from schematic simulations: the cost
-of a step from a 50 ns whole-loop run at tt, and DR-13's slopes from the
-oscillator's own deck at tt and from runs ``vco_sweep`` and ``settle`` of
-the loop bench. The other figures are the plan's own arithmetic.
+working concrete cases through it. A later reading of the plan added DR-12,
+the first closed loop DR-13, a review of that loop DR-14 to DR-22, and the
+detector gain measured near lock DR-23. Each finding below keeps its failing
+case, its severity, the fix taken and the test or run that covers it.
+Figures measured on the design come from schematic simulations of the
+benches and runs named in the last column, and from the model where a row
+says so; the other figures are the plan's own arithmetic. No figure comes
+from an extracted layout.
 
 .. list-table::
    :header-rows: 1
