@@ -34,9 +34,10 @@ from an extracted layout.
      - high
      - Centre tap fed from a PMOS current source, so the tank sits at the
        pair's V_GS; the clock buffer is MIM-coupled with a res_high_po bias.
-     - Loop bench, runs ``vco_band*`` and ``vco_sweep``: the chosen band must
-       fall as VCTL rises and span 4.000 GHz, else the bench fails. The
-       ``vco`` bench over every band and corner is pending. See DR-13.
+     - ``vco`` bench, run ``vco_bank``: every band at V_L and V_H at every
+       corner, and the bench fails a band whose frequency does not fall as
+       VCTL rises. The ``loop`` and ``model`` benches fail the same way in
+       run ``osc_table``. See DR-13.
    * - DR-2
      - Lowest band whose V_L count reaches the target puts lock up to 88 mV
        below V_L, past the pump's floor at ss.
@@ -53,11 +54,12 @@ from an extracted layout.
      - high
      - Cost of a step measured first; settling run or two-run form chosen
        from it.
-     - Loop bench prints the CPU seconds of every ngspice run it makes
-       (``cpu_vco_s``, ``cpu_settle_s``, ``cpu_lock10_s``) and the cost of a
-       whole-loop step (``ms_per_step``). A 50 ns whole-loop run at tt cost
-       15.8 ms a step, so a 1.5 us whole-transistor settling run would take
-       about 79 minutes and the two-run form is used.
+     - Every bench prints the CPU seconds of each ngspice run it makes, and
+       the ``loop`` bench the cost of a whole-PLL step in run ``step``
+       (``ms_per_step``, 9.5 to 10.9 ms at TMAX 5 ps). A 1.5 us
+       whole-transistor settling run would take over 45 minutes a corner,
+       so the settling run uses the fitted oscillator and the 350 ns run
+       ``step`` is on transistors alone.
    * - DR-4
      - A 1 us window with a tolerance of one count accepts a loop 10 MHz
        short of 4.0 GHz that slips a cycle every 3.2 us.
@@ -85,16 +87,19 @@ from an extracted layout.
      - medium
      - TMAX of one fiftieth of the oscillator period in every deck that
        feeds the model and in the loop runs.
-     - Loop bench uses TMAX = 5 ps in its oscillator and loop runs; the
-       ``model_agreement`` row is pending with the model.
+     - Every oscillator point that feeds the model and the whole-PLL runs
+       use TMAX = 5 ps; the model integrates the tabulated rate exactly.
+       Row ``model_agreement`` of the ``loop`` bench (runs ``step`` and
+       ``model_step``).
    * - DR-8
      - The bandwidth budget missed the zero's move with R*C1 and left
        2.29 MHz at ss.
      - medium
      - Budget counts the zero shift; Kvco tangent within 6 % of the secant;
        spread at most 2.0:1.
-     - Pending: bandwidth and phase-margin rows (model), ``kvco_lin_pct``
-       (``vco`` bench).
+     - Rows ``bandwidth_min``, ``bandwidth_max`` and ``phase_margin`` of the
+       ``model`` bench in every band at every corner; ``kvco_lin_pct`` and
+       ``kvco_spread`` of the ``vco`` bench.
    * - DR-9
      - With REF stopped, DN holds, VCTL runs to the pump's ceiling and LOCK
        stays high.
@@ -121,8 +126,9 @@ from an extracted layout.
      - high
      - The FB62 divider is clocked from the inverted feedback clock, which
        puts its edges half a reference period away from REF62's in lock.
-     - Loop bench prints ``fb62_clearance_ns`` from run
-       ``lock10``. ``logic`` bench case ``skew_sweep``: 25 ps rms jitter on
+     - The first loop's run ``lock10`` measured the nearest FB62 edge
+       3.91 ns from every REF62 rising edge at every corner; the present
+       ``loop`` bench does not print it. ``logic`` bench case ``skew_sweep``: 25 ps rms jitter on
        every FB62 edge and 41 skews against REF62, counts within one and
        LOCK held; ``reference_jitter`` closes the loop with 30 ps rms on REF.
    * - DR-13
