@@ -22,7 +22,66 @@ loop runs around the Verilated logic.
 
 ## 1 Results
 
-RESULTS_TABLE
+The table gives every row of the specification with its worst figure over
+the tt (1.80 V, 27 °C), ss (1.71 V, 105 °C, passives high) and ff (1.89 V,
+−40 °C, passives low) corners, from one whole `signoff run` of this tree on
+a clean clone. Every block is the schematic with estimated wire loads;
+nothing is extracted yet. A model figure comes from `pllmodel` on the
+parameters that the same bench measured on the schematic blocks at that
+corner.
+
+| Row | Limit | Worst | Corner | Bench, run | Source |
+|---|---|---|---|---|---|
+| Bandwidth after trim, lowest over bands | at least 2.3 MHz | 2.81 MHz | ss | `model`, `model_all` | model |
+| Bandwidth after trim, highest over bands | at most 3.7 MHz | 3.344 MHz | ff | `model`, `model_all` | model |
+| Phase margin after trim, lowest over bands | at least 50° | 56.17° | ff | `model`, `model_all` | model |
+| Bank's lowest frequency in the control window | at most 3.90 GHz | 3.8406 GHz | ff | `vco`, `vco_bank` | schematic |
+| Bank's highest frequency in the control window | at least 4.10 GHz | 4.1689 GHz | ss | `vco`, `vco_bank` | schematic |
+| Least overlap of adjacent bands | at least 30 % of a step | 66.3 % | ss | `vco`, `vco_bank` | schematic |
+| Divider window, floor | at most 3.4 GHz | 2.6 GHz (sweep's end) | every corner | `divider`, `sweep` | schematic |
+| Divider window, ceiling | at least 4.6 GHz | 5.4 GHz (sweep's end) | every corner | `divider`, `sweep` | schematic |
+| Quadrature spacing error, 30 mismatch samples | at most 4° | 2.803° | tt, sample 16 | `phases` | schematic |
+| Duty-cycle error, 30 mismatch samples | at most 3 % | 1.38 % | tt, sample 5 | `phases` | schematic |
+| Integrated jitter, 10 kHz to 62.5 MHz (estimate) | at most 1.5 ps | 0.931 ps | ff | `model`, `noise_*` and `model_all` | model |
+| Reference spur | at most −45 dBc | −54.11 dBc | ff | `spur`, `spur_tone0/1` | schematic |
+| Lock time from reset | at most 120 µs | 95.41 µs | every corner | `model`, `model_all` | model |
+| Power in lock, tt | at most 40 mW | 24.52 mW | tt | `loop`, `step` | schematic |
+| Settling from the preset, tt | at most 2000 ns | 500.1 ns | tt | `loop`, `settle` | schematic, fitted oscillator |
+| Settling from the preset | at most 2000 ns | 652.1 ns | ff | `loop`, `settle` | schematic, fitted oscillator |
+| Edge spacing peak to peak, last 64 cycles | at most 10 ps | 0.60 ps | ff | `loop`, `settle` | schematic, fitted oscillator |
+| Feedback periods not 32 oscillator periods | 0 | 0 | every corner | `loop`, `step` | schematic |
+| VCTL correction over the model's, FB late | 0.5 to 2.0 | 0.963 to 1.251 | ss, tt | `loop`, `step` and `model_step` | schematic and model |
+| Model against transistors, phase step | at most 20 % | 18.72 % | ss | `loop`, `step` and `model_step` | schematic and model |
+| Logic bench failures | 0 | 0 | | `logic`, `logic_bench` | logic with the model |
+| Unknown outputs after reset | 0 | 0 | | `logic`, Icarus reset test | logic |
+| Flow rows (routing, four slacks) | | not measured | | the flow is not built | |
+| Stretch: jitter at tt (estimate) | at most 1.2 ps | 0.666 ps | tt | `model` | model |
+| Stretch: static phase error | at most 20 ps | 35.72 ps, unmet | tt | `spur`, `spur_tone0` | schematic |
+
+The divider divided at every point of its 2.6 to 5.4 GHz sweep at every
+corner, so its window reaches past both ends. The stretch row of static
+phase error is met at ff (4.9 ps) and missed at tt (35.7 ps at V_L +
+0.09 V) and ss (20.6 ps). With the trim constant lowered for the detector's
+gain (DR-23), the logic's rule picks TRIM 6 to 7, against 10 to 11 before,
+and at tt the spur bench now picks band 8 where it picked band 9. The pump's
+residual charge then needs more time offset at the lower current, but the
+cause of the jump at the low end of the span at tt has not been traced.
+Stretch rows gate nothing; this miss is recorded in the design failures.
+
+The codes that the logic's own calibration picks on the model are band 8,
+TRIM 7 at tt, band 13, TRIM 6 at ss and band 4, TRIM 7 at ff (runs
+`model_calibrate`), and the `loop` bench uses them in every run (DR-20).
+The detector gain near lock is 1.169 at tt and 1.182 at ss and ff (run
+`pump_gain`). The oscillator's smallest swing a side is 0.414, 0.336 and
+0.489 V, and the margins of the bank's ends are 59 MHz (ff, low end) and
+69 MHz (ss, high end) (run `vco_bank`). The jitter estimate by source and
+corner, and the phase-noise method, are in section 5.
+
+The lock transient of run `settle`, the step response of run `step`
+against the model's, and the tuning curves of run `osc_table`, all at tt,
+are plotted in `doc/lock_transient.png`, `doc/step_response.png` and
+`doc/tuning.png`, written by `doc/plots.py` (`make plots`) from the same
+sign-off run's folder.
 
 ## 2 Use
 
@@ -74,7 +133,19 @@ every ngspice run it makes.
 | `loop` | every block | characterisation, `settle_open`, `settle`, `step_open`, `step`, `model_step` | lock_typ, lock, lock_hold, lock_count, lock_sign, power, model_agreement |
 | `logic` | none | Icarus reset test, `logic_bench` | logic_reset, logic_bench |
 
-RUN_FORMS
+The settling run and the model's agreement run take the forms below,
+because a whole-transistor step costs 9.5 to 13 ms (`ms_per_step`) and a
+1.5 us whole-transistor settling run would take about 50 minutes a corner.
+
+| Run | Form |
+|---|---|
+| `settle` | transistor bias, PFD, pump and filter around a behavioural oscillator and /32 fitted to this corner's runs `osc_table`, `osc_band` and `osc_cap`; the ladder holds VCTL at V_H until the close and is released as CP_EN rises, with REF leading by 0.5 ns (DR-14); 1.6 us from the close at TMAX 40 ps |
+| `step_open`, `step` | the whole PLL on transistors with its spine loads, started in lock at the table's 4.000 GHz VCTL, REF 200 ps early from the close; 350 ns at TMAX 5 ps. Its first ten reference cycles give the count, the power and the correction with FB late |
+| `model_step` | `pllmodel step` from the C1 plate voltage at the close, with the calibrated band's table shifted by the whole PLL's measured frequency offset (1.2, −1.9 and 1.8 MHz at tt, ss and ff) |
+
+Every run prints the VCTL range it visited and fails if it leaves its
+oscillator table (DR-16), and every deck that feeds the model and every
+whole-PLL run uses TMAX of one fiftieth of the oscillator period (DR-7).
 
 CPU_BUDGET
 
@@ -141,6 +212,26 @@ transients are noiseless, so `benches/noise.py` takes the oscillator's
 impulse sensitivity from charge kicks in one transient against an unkicked
 run, and the sources' densities from `.noise` at bias points along the
 cycle, and the model shapes each source by its closed-loop transfer.
+
+The estimate by source at each corner, at the codes of its calibration
+(bench `model`, run `model_all`), is given below in ps rms from 10 kHz to
+62.5 MHz.
+
+| Source | tt | ss | ff |
+|---|---|---|---|
+| Oscillator, its tail and bias | 0.629 | 0.355 | 0.910 |
+| Pump and bias | 0.166 | 0.222 | 0.120 |
+| Filter resistor | 0.069 | 0.090 | 0.053 |
+| Reference input and PFD | 0.059 | 0.076 | 0.067 |
+| Divider, converter, TSPC /8 and PFD | 0.108 | 0.134 | 0.133 |
+| First /2, converters and spine buffers | 0.028 | 0.044 | 0.020 |
+| Total, root sum of squares | 0.666 | 0.457 | 0.931 |
+
+The oscillator is over its budget of 0.35 ps at tt and ff. The excess is
+flicker noise of the oscillator's tail mirror and of the bias, which the
+50:1 mirror multiplies and the tail's pushing of the frequency turns into
+phase noise up to several MHz. A lower corner on the tail's gate filter
+would remove most of it; it is not built.
 
 ## 6 Documents
 

@@ -57,6 +57,7 @@ figure comes from an extracted layout.
 | With the SOURCE_ONB pfet at 15 um the static phase was 21.8 ps at V_L + 0.60 V at ff | the source pulse ended too late at the top of the span | pfet 18 um (spur bench, 17.4 ps at ff) |
 | The spur bench's net charge scattered by 2 fC a cycle as the FB delay moved by 0.02 ps | the two ends of the span shared time steps in one circuit, at the default reltol | one ngspice process an end, reltol 1e-4 |
 | The zero-charge delay found without the oscillator was 5 to 18 ps off once the oscillator was on VCTL | the oscillator's 8 GHz varactor charge shifts the pump's net charge by 1 to 4 fC a cycle | the tone runs take up to two secant steps with the oscillator in place |
+| Static phase of 35.7 ps at V_L + 0.09 V at tt and 20.6 ps at ss, over the 20 ps stretch row (spur bench, runs spur_tone0, whole sign-off run) | after the trim constant was lowered for the detector's gain the logic's rule picks TRIM 6 to 7 and band 8 at tt, so the pump runs at about 18 units; the cause of the jump at the low end of the span was not traced | not mended; the stretch row gates nothing |
 
 ## 5 Oscillator
 
