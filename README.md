@@ -147,7 +147,33 @@ Every run prints the VCTL range it visited and fails if it leaves its
 oscillator table (DR-16), and every deck that feeds the model and every
 whole-PLL run uses TMAX of one fiftieth of the oscillator period (DR-7).
 
-CPU_BUDGET
+The CPU seconds of one core that each bench printed in the whole
+`signoff run` behind section 1 are given below (8 cores; the ngspice runs
+and the model, as each bench counts them).
+
+| Bench | tt | ss | ff | In all |
+|---|---|---|---|---|
+| `vco` | 334 | 318 | 340 | 16.5 min |
+| `divider` | 164 | 156 | 165 | 8.1 min |
+| `spur` | 169 | 160 | 169 | 8.3 min |
+| `model` | 493 | 451 | 517 | 24.3 min |
+| `loop` | 1806 | 1700 | 1959 | 91.1 min |
+| `phases`, 30 samples at tt | 528 | | | 8.8 min |
+| `logic` | 5 | | | 0.1 min |
+| Faults: `pump_trim_weights` (bench `model` at three corners) | | | | 21.3 min |
+| Faults: `slave_switch_bias` (bench `phases`, 30 samples) | | | | 10.3 min |
+| Faults: `band_search_reversed` (bench `logic`) | | | | 0.1 min |
+| Total | | | | 188.8 min |
+
+The simulations of the whole run took 188.8 CPU-minutes, over the 180
+that the project allows, and the build adds about 1.5 minutes. CI took
+3375 s of wall time on 8 cores (`signoff run` 2460 s for the rows and
+822 s for the faults). It was not run on 2 cores; at 190 CPU-minutes it
+would need about 95 minutes there, inside CI's 120 but with little room.
+The cut that is planned is listed in `signoff/pending`
+(`ci_cpu_budget`): the `loop` bench measures the noise section that only
+the `model` bench needs (about 5.5 minutes), and its whole-PLL step run
+costs 15 minutes a corner at 12 ms a step.
 
 ## 4 Control logic
 
