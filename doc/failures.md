@@ -20,6 +20,16 @@ figure comes from an extracted layout.
 | Run vco_cap read 74 fF on VCTL at tt where a longer run read 108 fF | the varactor gates follow a VCTL step through their 14 kOhm bias with a 6 ns time constant, and the window closed 11 ns after the step | step at 25 ns, the after-window at 56 to 60 ns |
 | The behavioural PFD stand-in used to bring the loop up started with DN latched, which drove VCTL to 4.5 V after the pump was enabled | not found; the stand-in's flip-flops and reset gate are event-driven and its first edges came before the oscillator stand-in ran | not mended; the stand-ins served only the bring-up, and the transistor PFD replaced it |
 | The whole-transistor settling run was costed at 15.8 ms a step (50 ns whole-loop run at tt, 10,089 steps at TMAX 5 ps), about 79 minutes a corner for 1.5 us | device evaluation of about 600 devices; KLU was no faster | settling run uses the two-run form: fitted oscillator and divider around transistor bias, PFD, pump and filter, then ten reference cycles on transistors alone |
+| Run filter read R as 34.2 kOhm at tt from a 1 GHz AC point, against 27.0 kOhm at DC | the resistor model's own capacitance | R taken at DC from 1 uA into VCTL, C2 at 100 MHz |
+| Run osc_cap read −558 fF at tt | the varactor gates drift for tens of nanoseconds after the start-up kick, which swamped the 2 fC of a 20 mV step | two copies of the oscillator side by side, only one stepped, and their charge difference taken |
+| Run startup found no oscillation in 40 ns | the bias takes 1.1 to 1.9 us to start | the run resolves the bias over 10 us and takes the tank's centre tap as the sign of a running oscillator |
+| A 5.5 ns oscillator point read 2 to 3 MHz off a 7.5 ns one | the start-up kick's size: 0.3 V overshoots, 0.1 V undershoots | 0.2 V kick, within 0.3 MHz in band 9 at tt |
+| Every oscillator point at ss read as a division failure | the second divider stage took 5.5 ns to start from its balanced state | the second stage gets its own kick |
+| pllmodel calibrate stopped with VCTL outside its table, at 1.26 V, at 0.36 V and at 0.189 V (ff) | V_H lies a hair above 0.70 VDD, and a close with REF far ahead takes VCTL to the pump's compliance edge | every band at the ladder's own presets and 1 mV outside, and the calibrated band's table 50 mV past the measured compliance |
+| Run divider_free read 200 GHz at tt after the converter change | with its clock stopped at a DC level the first stage holds a state, and the run counted crossings of numerical noise | the clock dies away from a running 4 GHz sine, and a swing under 0.2 V is reported as a held state |
+| Band 4 at ff rises by 0.5 MHz from 0.38 V down to 0.13 V | below the lowest varactor step the tuning curve flattens and turns near the pump's floor | tables must fall only between the presets; not mended in the oscillator, where a close from V_H at ff can reach that region |
+| In run step_open VCTL sat about 10 mV below its start at the close, and the whole PLL ran 1.75 MHz fast of the table | the tank's kick pulls VCTL on C2 by about 60 mV through the varactors, which relaxes into C1 through R | the offset is taken against the table at the VCTL that the whole PLL ran at, and the model starts at the C1 plate voltage at the close |
+| The model corrects a 200 ps step faster over the first 80 ns, and the transistor run settles about 24 ps later than the model | the model charges C2 with the static pump current for the whole pulse and has no static phase offset | not mended; agreement 15.3 % at tt, 18.7 % at ss and 15.4 % at ff (runs step and model_step) |
 
 ## 2 Bias
 
