@@ -70,13 +70,13 @@ STARTUP_SHARE = 0.95
 PRE_RUN = 60e-9
 CLOSE_AFTER = 40e-9
 PHASE_ERROR = 0.5e-9
-SETTLE_RUN = 1600e-9
+SETTLE_RUN = 1400e-9
 HOLD_EDGES = 64
 SETTLE_BAND = 5e-12
 STEP_OPEN_RUN = 40e-9
 STEP_CLOSE_AFTER = 25e-9
 STEP = 0.2e-9
-STEP_RUN = 350e-9
+STEP_RUN = 300e-9
 LOCK_CYCLES = 10
 
 
@@ -531,8 +531,11 @@ def lock_vctl(table, span):
     return float(np.interp(F_TARGET, rates[::-1], grid[::-1]))
 
 
-def characterise(corner):
-    """Every block at the corner, the model's calibration and its parameter file."""
+def characterise(corner, with_noise):
+    """Every block at the corner, the model's calibration and its parameter file.
+
+    Only the model bench gives jitter, so only it measures the noise section.
+    """
     vdd = corner["vdd"]
     blocks = {"noise": None}
 
@@ -587,7 +590,8 @@ def characterise(corner):
         raise BenchError(f"the model's calibration chose band {band}, outside the wide tables "
                          f"of bands {candidates}")
     vctl = lock_vctl(tables[band], (presets[0], presets[2]))
-    blocks["noise"] = noise.characterise(corner, {"band": band, "trim": trim, "vctl": vctl})
+    if with_noise:
+        blocks["noise"] = noise.characterise(corner, {"band": band, "trim": trim, "vctl": vctl})
     params = parameters_file(corner, blocks, tables, os.path.join(corner["dir"], "params.json"))
     return {"blocks": blocks, "tables": tables, "params": params, "band": band, "trim": trim,
             "vctl": vctl, "candidates": candidates, "calibrated": codes}
@@ -1005,7 +1009,7 @@ def main():
         return 2
 
     try:
-        found = characterise(corner)
+        found = characterise(corner, with_noise=sys.argv[1] == "model")
         print_blocks(corner, found)
         if sys.argv[1] == "model":
             model_bench(corner, found)
