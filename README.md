@@ -48,7 +48,7 @@ corner.
 | Power in lock, tt | at most 40 mW | 24.52 mW | tt | `loop`, `step` | schematic |
 | Settling from the preset, tt | at most 2000 ns | 500.1 ns | tt | `loop`, `settle` | schematic, fitted oscillator |
 | Settling from the preset | at most 2000 ns | 652.1 ns | ff | `loop`, `settle` | schematic, fitted oscillator |
-| Edge spacing peak to peak, last 64 cycles | at most 10 ps | 0.60 ps | ff | `loop`, `settle` | schematic, fitted oscillator |
+| Edge spacing peak to peak, last 64 cycles | at most 10 ps | 1.03 ps | ss | `loop`, `settle` | schematic, fitted oscillator |
 | Feedback periods not 32 oscillator periods | 0 | 0 | every corner | `loop`, `step` | schematic |
 | VCTL correction over the model's, FB late | 0.5 to 2.0 | 0.963 to 1.251 | ss, tt | `loop`, `step` and `model_step` | schematic and model |
 | Model against transistors, phase step | at most 20 % | 18.72 % | ss | `loop`, `step` and `model_step` | schematic and model |
@@ -139,8 +139,8 @@ because a whole-transistor step costs 9.5 to 13 ms (`ms_per_step`) and a
 
 | Run | Form |
 |---|---|
-| `settle` | transistor bias, PFD, pump and filter around a behavioural oscillator and /32 fitted to this corner's runs `osc_table`, `osc_band` and `osc_cap`; the ladder holds VCTL at V_H until the close and is released as CP_EN rises, with REF leading by 0.5 ns (DR-14); 1.6 us from the close at TMAX 40 ps |
-| `step_open`, `step` | the whole PLL on transistors with its spine loads, started in lock at the table's 4.000 GHz VCTL, REF 200 ps early from the close; 350 ns at TMAX 5 ps. Its first ten reference cycles give the count, the power and the correction with FB late |
+| `settle` | transistor bias, PFD, pump and filter around a behavioural oscillator and /32 fitted to this corner's runs `osc_table`, `osc_band` and `osc_cap`; the ladder holds VCTL at V_H until the close and is released as CP_EN rises, with REF leading by 0.5 ns (DR-14); 1.4 us from the close at TMAX 40 ps |
+| `step_open`, `step` | the whole PLL on transistors with its spine loads, started in lock at the table's 4.000 GHz VCTL, REF 200 ps early from the close; 300 ns at TMAX 5 ps. Its first ten reference cycles give the count, the power and the correction with FB late |
 | `model_step` | `pllmodel step` from the C1 plate voltage at the close, with the calibrated band's table shifted by the whole PLL's measured frequency offset (1.2, −1.9 and 1.8 MHz at tt, ss and ff) |
 
 Every run prints the VCTL range it visited and fails if it leaves its
@@ -153,27 +153,25 @@ and the model, as each bench counts them).
 
 | Bench | tt | ss | ff | In all |
 |---|---|---|---|---|
-| `vco` | 334 | 318 | 340 | 16.5 min |
-| `divider` | 164 | 156 | 165 | 8.1 min |
-| `spur` | 169 | 160 | 169 | 8.3 min |
-| `model` | 493 | 451 | 517 | 24.3 min |
-| `loop` | 1806 | 1700 | 1959 | 91.1 min |
-| `phases`, 30 samples at tt | 528 | | | 8.8 min |
-| `logic` | 5 | | | 0.1 min |
-| Faults: `pump_trim_weights` (bench `model` at three corners) | | | | 21.3 min |
-| Faults: `slave_switch_bias` (bench `phases`, 30 samples) | | | | 10.3 min |
+| `vco` | 209 | 205 | 215 | 10.5 min |
+| `divider` | 109 | 107 | 105 | 5.4 min |
+| `spur` | 230 | 206 | 201 | 10.6 min |
+| `model` | 406 | 384 | 472 | 21.0 min |
+| `loop` | 1199 | 1169 | 1262 | 60.5 min |
+| `phases`, 30 samples at tt | 575 | | | 9.6 min |
+| `logic` | 6 | | | 0.1 min |
+| Faults: `pump_trim_weights` (bench `model` at three corners) | | | | 18.6 min |
+| Faults: `slave_switch_bias` (bench `phases`, 30 samples) | | | | 8.2 min |
 | Faults: `band_search_reversed` (bench `logic`) | | | | 0.1 min |
-| Total | | | | 188.8 min |
+| Total | | | | 144.6 min |
 
-The simulations of the whole run took 188.8 CPU-minutes, over the 180
+The simulations of the whole run took 144.6 CPU-minutes, within the 180
 that the project allows, and the build adds about 1.5 minutes. CI took
-3375 s of wall time on 8 cores (`signoff run` 2460 s for the rows and
-822 s for the faults). It was not run on 2 cores; at 190 CPU-minutes it
-would need about 95 minutes there, inside CI's 120 but with little room.
-The cut that is planned is listed in `signoff/pending`
-(`ci_cpu_budget`): the `loop` bench measures the noise section that only
-the `model` bench needs (about 5.5 minutes), and its whole-PLL step run
-costs 15 minutes a corner at 12 ms a step.
+2500 s of wall time on 8 cores (`signoff run` 1651 s for the rows and
+757 s for the faults). It was not run on 2 cores, where about 75 minutes
+are expected. CPU seconds depend on the load: an earlier whole run of
+the same benches, with the noise section also in the `loop` bench and
+longer settling and step runs, counted 188.8 CPU-minutes.
 
 ## 4 Control logic
 

@@ -29,7 +29,7 @@ figure comes from an extracted layout.
 | Run divider_free read 200 GHz at tt after the converter change | with its clock stopped at a DC level the first stage holds a state, and the run counted crossings of numerical noise | the clock dies away from a running 4 GHz sine, and a swing under 0.2 V is reported as a held state |
 | Band 4 at ff rises by 0.5 MHz from 0.38 V down to 0.13 V | below the lowest varactor step the tuning curve flattens and turns near the pump's floor | tables must fall only between the presets; not mended in the oscillator, where a close from V_H at ff can reach that region |
 | In run step_open VCTL sat about 10 mV below its start at the close, and the whole PLL ran 1.75 MHz fast of the table | the tank's kick pulls VCTL on C2 by about 60 mV through the varactors, which relaxes into C1 through R | the offset is taken against the table at the VCTL that the whole PLL ran at, and the model starts at the C1 plate voltage at the close |
-| The model corrects a 200 ps step faster over the first 80 ns, and the transistor run settles about 24 ps later than the model | the model charges C2 with the static pump current for the whole pulse and has no static phase offset | not mended; agreement 15.3 % at tt, 18.7 % at ss and 15.4 % at ff (runs step and model_step) |
+| The model corrects a 200 ps step faster over the first 80 ns, and the transistor run settles about 24 ps later than the model | the model charges C2 with the static pump current for the whole pulse and has no static phase offset | not mended; agreement 15.3 % at tt, 18.7 % at ss and 15.4 % at ff (runs step and model_step, 300 ns) |
 
 ## 2 Bias
 
