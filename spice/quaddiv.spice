@@ -30,13 +30,13 @@ Xgatecap gatebias VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * switch replica at 50 uA
 Xsw1rep switchbias1 switchbias1 swref1 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 16.6 kOhm, 0.83 V
-Xsw1res swref1 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=24.5
+Xsw1res swref1 VSS VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=35.1
 * 1 pF against switch gate kickback
 Xsw1cap switchbias1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * switch replica at 50 uA
 Xsw2rep switchbias2 switchbias2 swref2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 8.5 kOhm, 0.42 V
-Xsw2res swref2 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=12
+Xsw2res swref2 VSS VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=17.38
 * 0.5 pF
 Xsw2cap switchbias2 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
@@ -48,8 +48,8 @@ Xsw2cap switchbias2 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 Xcoupp CKP gatep sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 Xcoupn CKN gaten sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * 20 kOhm, corner 20 MHz
-Xbiasp gatep gatebias VSS sky130_fd_pr__res_high_po w=0.5 l=30
-Xbiasn gaten gatebias VSS sky130_fd_pr__res_high_po w=0.5 l=30
+Xbiasp gatep gatebias VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=42.9
+Xbiasn gaten gatebias VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=42.9
 
 * ==============================================================================
 * Clock buffer
@@ -62,10 +62,10 @@ Xbufp clockm gatep VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.62 
 Xbufn clocks gaten VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.62 as=3.62 pd=26.4 ps=26.4
 
 * 1.16 kOhm shared, sets the clock high level (0.74 V at tt)
-Xloadcm VDD clocktop VSS sky130_fd_pr__res_high_po w=4 l=13
+Xloadcm VDD clocktop VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=8.91
 * 1.26 kOhm per side
-Xloadm clocktop clockm VSS sky130_fd_pr__res_high_po w=2 l=6.5
-Xloads clocktop clocks VSS sky130_fd_pr__res_high_po w=2 l=6.5
+Xloadm clocktop clockm VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=9.77
+Xloads clocktop clocks VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=9.77
 
 * ==============================================================================
 * First divide-by-2, 4 GHz clock
