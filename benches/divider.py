@@ -16,6 +16,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import division  # noqa: E402
 import measure  # noqa: E402
 
 F_CENTRE = 4.0e9
@@ -243,23 +244,8 @@ SWEEP_VECTORS = ["source_p", "source_n", "ckp", "i", "ib", "q", "qb", "d2p", "d2
 
 
 def miscounts(time, signal, level, clock, rate, ratio):
-    """Output periods in the counting window that do not hold ratio input periods.
-
-    An output edge that lands on an input edge can count one period either
-    way, so the output is counted against the rising and the falling input
-    crossings, and the count with fewer errors stands.
-    """
-    start = SETTLE_CYCLES / rate
-    edges = measure.crossings(time, signal, level)
-    edges = edges[edges > start]
-    expected = COUNT_CYCLES // ratio - 1
-    if edges.size < 2:
-        return expected
-    found = []
-    for reference in clock:
-        errors, counts = measure.count_errors(edges, reference, ratio)
-        found.append(errors + max(0, expected - len(counts)))
-    return min(found)
+    return division.miscounts(time, signal, level, clock, SETTLE_CYCLES / rate, COUNT_CYCLES,
+                              ratio)
 
 
 def divider_sweep(corner, swing, common):
