@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# quaddiv_window.py    miscounts of the divider window deck
+# ------------------------------------------------------------------------------
+"""Post script of benches/quaddiv_window.spice, run by sign-off in SIGNOFF_DIR."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import division  # noqa: E402
+import measure  # noqa: E402
+
+# same points, periods and file names as the deck
+RATES = (3.4e9, 3.6e9, 3.8e9, 4.0e9, 4.2e9, 4.4e9, 4.6e9)
+SETTLE_CYCLES = 12
+COUNT_CYCLES = 32
+VECTORS = ["source_p", "source_n", "i", "ib", "q", "qb", "d2p", "d2n"]
+
+# The deck rounds each stop time to five digits.
+STOP_TOLERANCE = 1e-4
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def point_errors(path, rate):
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} is missing, so the simulation did not finish")
+    wave = measure.read_wrdata(path, VECTORS)
+    time = wave["time"]
+    stop = (SETTLE_CYCLES + COUNT_CYCLES) / rate
+    if time.size < 2 or time[-1] < stop * (1 - STOP_TOLERANCE):
+        raise BenchError(f"{path} ends before {stop * 1e9:.3f} ns, so the run was cut short")
+
+    drive = wave["source_p"] - wave["source_n"]
+    clock = (measure.crossings(time, drive, 0.0),
+             measure.crossings(time, drive, 0.0, rising=False))
+    start = SETTLE_CYCLES / rate
+    return {
+        "i": division.miscounts(time, wave["i"] - wave["ib"], 0.0, clock, start,
+                                COUNT_CYCLES, 2),
+        "q": division.miscounts(time, wave["q"] - wave["qb"], 0.0, clock, start,
+                                COUNT_CYCLES, 2),
+        "d2": division.miscounts(time, wave["d2p"] - wave["d2n"], 0.0, clock, start,
+                                 COUNT_CYCLES, 4),
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.path.isdir(folder):
+        print("quaddiv window: SIGNOFF_DIR is not a folder", file=sys.stderr)
+        return 2
+
+    try:
+        results = [(rate, point_errors(os.path.join(folder, f"window_{index}.txt"), rate))
+                   for index, rate in enumerate(RATES)]
+    except (BenchError, measure.MeasureError) as error:
+        print(f"quaddiv window failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"run window ({os.environ.get('SIGNOFF_CORNER', '?')}): quaddiv with its converters, "
+          f"{COUNT_CYCLES} input periods counted after {SETTLE_CYCLES}")
+    for rate, errors in results:
+        print(f"  {rate / 1e9:.1f} GHz: miscounts I {errors['i']}, Q {errors['q']}, "
+              f"D2 {errors['d2']}")
+    print(f"miscounts = {sum(sum(errors.values()) for _, errors in results)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
