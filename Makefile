@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG  := signoff/yerquadpll.toml
 CORNERS := tt ss ff
 CROSSINGS := ss_cold ff_hot ff_rc_high ss_rc_low
@@ -146,3 +147,15 @@ clean:
 # Reset test in Icarus and the logic bench, as sign-off runs them, after a build
 logic: build
 	bash benches/logic.sh
+
+# ==============================================================================
+# Layout picture
+# ==============================================================================
+
+.PHONY: layout-png
+
+# Picture of the drawn divider for the datasheet, with KLayout's Python
+layout-png: doc/quaddiv_layout.png
+
+doc/quaddiv_layout.png: build/layout/quaddiv.gds doc/layout_png.py
+	$(PYTHON_EXE) doc/layout_png.py $< $@
