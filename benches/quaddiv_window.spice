@@ -123,6 +123,8 @@ alter @vckn[sin] = [ 0.53 -0.336 4.6e9 ]
 tran 1p 9.565n 0 4.348p
 wrdata window_6.txt v(source_p) v(source_n) v(i) v(ib) v(q) v(qb) v(d2p) v(d2n)
 destroy all
+
+shell sh $ROOT/benches/ngspice_cpu.sh window
 .endc
 
 .end
