@@ -30,7 +30,7 @@ MODEL_TESTS     := build/bin/model_tests
 
 include model/model.mk
 
-.PHONY: all deps headers build unit loop bench crossings divider-crossings noise signoff test pending clean
+.PHONY: all deps headers build layout unit loop bench crossings divider-crossings noise signoff test pending clean
 
 all: headers build
 
@@ -64,6 +64,23 @@ $(MODEL_TESTS): $(call objects,$(TEST_SOURCES) $(MEASURE_SOURCES) $(LOOP_SOURCES
 	$(CXX) $(MODEL_CXXFLAGS) $^ -o $@ $(LDLIBS)
 
 -include $(patsubst %.o,%.d,$(call objects,$(MEASURE_SOURCES) $(TEST_SOURCES) $(LINEAR_SOURCES)))
+
+# ==============================================================================
+# Layout
+# ==============================================================================
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/quaddiv.gds
+
+# Magic exits with 0 after a script error, so the GDS itself is the verdict
+build/layout/quaddiv.gds: layout/quaddiv.tcl
+	rm -rf $(@D)
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/quaddiv.tcl \
+	    < /dev/null > magic.log 2>&1
+	@test -s $@ || { grep -i error $(@D)/magic.log; echo "no GDS written, see $(@D)/magic.log"; exit 1; }
 
 # ==============================================================================
 # Benches
@@ -123,14 +140,14 @@ loop: deps all
 unit: build
 	$(MODEL_TESTS)
 
-signoff: all
+signoff: all layout
 	signoff run $(CONFIG)
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: deps all unit
+test: deps all unit layout
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	    echo "signoff/pending:"; cat signoff/pending; exit $$status
 

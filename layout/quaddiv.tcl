@@ -1,0 +1,580 @@
+# ------------------------------------------------------------------------------
+# quaddiv.tcl    Magic layout of the 1:4 quadrature divider
+# ------------------------------------------------------------------------------
+
+# ==============================================================================
+# Drawing primitives (microns)
+# ==============================================================================
+
+units microns
+load quaddiv
+snap internal
+
+proc grid {value} {
+    return [expr {round($value / 0.005) * 0.005}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$::dry} return
+    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+               [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc centred {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+                [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# Via1 with the extra metal on the long side: v runs along y, h along x
+proc via1 {x y along} {
+    if {$along eq "v"} {set size {0.26 0.32}} else {set size {0.32 0.26}}
+    centred metal1 $x $y {*}$size
+    centred metal2 $x $y {*}$size
+    centred via1 $x $y 0.26 0.26
+}
+
+proc via2 {x y} {
+    centred metal2 $x $y 0.28 0.37
+    centred metal3 $x $y 0.33 0.33
+    centred via2 $x $y 0.28 0.28
+}
+
+proc via3 {x y} {
+    centred metal3 $x $y 0.38 0.32
+    centred metal4 $x $y 0.33 0.33
+    centred via3 $x $y 0.32 0.32
+}
+
+# A generated kit cell placed with its origin at (x, y); h mirrors it in x
+proc place {device x y flip args} {
+    if {$::dry} return
+    set saved [units]
+    units internal
+    set parameters [magic::gencell_defaults $device sky130 [dict create {*}$args]]
+    set parameters [sky130::${device}_check $parameters]
+    set cell [magic::gencell_makecell sky130::$device {*}$parameters]
+    units {*}$saved
+    load quaddiv
+    box values 0 0 0 0
+    if {$flip} {
+        getcell $cell h child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell $cell child 0 0 parent ${x}um ${y}um
+    }
+}
+
+# ==============================================================================
+# Device groups
+# ==============================================================================
+
+# Every terminal leaves its device on a vertical stub towards the routing
+# channel above (up) or below (down): {net x y direction layer}
+set terminals {}
+
+proc terminal {net x y direction {layer metal2}} {
+    lappend ::terminals [list $net [grid $x] [grid $y] $direction $layer $::row]
+}
+
+# Transistors of one matched group share a generator cell and its guard ring.
+# Fingers are listed left to right as {drain gate source}, or dummy. Each
+# finger has a diffusion of its own, so a dummy is tied to the rail alone.
+proc mos_size {model w l nf} {
+    set offset [expr {max($l, 0.19) / 2.0 + 0.145}]
+    set pitch [expr {2 * $offset + 0.57}]
+    set inner [expr {($nf - 1) / 2.0 * $pitch + $offset + 0.485}]
+    if {[string match *pfet* $model]} {
+        set halfw [expr {$inner + 0.35}]
+        set halfh [expr {$w / 2.0 + 1.095}]
+    } else {
+        set halfw [expr {$inner + 0.295}]
+        set halfh [expr {$w / 2.0 + 0.995}]
+    }
+    return [list $halfw $halfh $offset $pitch $inner]
+}
+
+proc mos {model w l fingers x y flip} {
+    set nf [llength $fingers]
+    lassign [mos_size $model $w $l $nf] halfw halfh offset pitch inner
+    set pmos [string match *pfet* $model]
+    set rail [expr {$pmos ? "VDD" : "VSS"}]
+    set padoff [expr {$pmos ? 0.32 : 0.275}]
+    set guardy [expr {$w / 2.0 + ($pmos ? 0.83 : 0.785)}]
+    place sky130_fd_pr__$model $x $y $flip w $w l $l nf $nf doverlap 0 \
+        guard 1 viagb 100 viagt 100
+
+    # guard ring to the rail
+    via1 [expr {$x - $inner}] [expr {$y - $guardy}] h
+    terminal $rail [expr {$x - $inner}] [expr {$y - $guardy}] down
+
+    set alternate [expr {$l < 0.26}]
+    for {set j 0} {$j < $nf} {incr j} {
+        set fx [expr {$x + ($j - ($nf - 1) / 2.0) * $pitch}]
+        set k [expr {$flip ? $nf - 1 - $j : $j}]
+        # with short gates the generator alternates the poly contact
+        set bottom [expr {!$alternate || $k % 2 == 0}]
+        set finger [lindex $fingers $j]
+        if {$finger eq "dummy"} {
+            set sign [expr {$bottom ? -1 : 1}]
+            rect metal1 [expr {$fx - $offset - 0.115}] [expr {$y + $sign * $guardy}] \
+                [expr {$fx + $offset + 0.115}] [expr {$y + $sign * ($w / 2.0 - 0.1)}]
+            continue
+        }
+        lassign $finger drain gate source
+        # drain on the left stripe, source on the right
+        if {$bottom} {
+            set pady [expr {$y - $w / 2.0 - $padoff}]
+            set stripey [expr {$y + $w / 2.0 - 0.16}]
+            set gatedir down
+            set stripedir up
+        } else {
+            set pady [expr {$y + $w / 2.0 + $padoff}]
+            set stripey [expr {$y - $w / 2.0 + 0.16}]
+            set gatedir up
+            set stripedir down
+        }
+        via1 $fx $pady h
+        terminal $gate $fx $pady $gatedir
+        foreach net [list $drain $source] side {-1 1} {
+            set sx [expr {$fx + $side * $offset}]
+            via1 $sx $stripey v
+            terminal $net $sx $stripey $stripedir
+        }
+    }
+    return [list $halfw $halfh]
+}
+
+# High-resistance poly, upright: one end up, the other down
+proc resistor {model l top bottom x y} {
+    if {$model eq "0p69"} {
+        set halfw 1.12
+        set padx 0
+        set tiex 0.6
+    } else {
+        set halfw 2.2
+        set padx 0.7
+        set tiex 1.5
+    }
+    place sky130_fd_pr__res_high_po_$model $x $y 0 l $l guard 1 viagb 100
+    set pady [expr {$l / 2.0 + 1.0}]
+    foreach side {-1 1} net [list $bottom $top] {
+        foreach dx [lsort -unique [list [expr {-$padx}] $padx]] {
+            via1 [expr {$x + $dx}] [expr {$y + $side * $pady}] v
+            terminal $net [expr {$x + $dx}] [expr {$y + $side * $pady}] \
+                [expr {$side < 0 ? "down" : "up"}]
+        }
+    }
+    set tiey [expr {$y - $l / 2.0 - 2.645}]
+    via1 [expr {$x - $tiex}] $tiey h
+    terminal VSS [expr {$x - $tiex}] $tiey down
+    return [list $halfw [expr {$l / 2.0 + 2.855}]]
+}
+
+# MIM capacitor; both plates leave on metal4, the top plate either way
+proc mim {w l top bottom x y topdir} {
+    place sky130_fd_pr__cap_mim_m3_1 $x $y 0 w $w l $l
+    set plate [expr {$topdir eq "up" ? $l / 2.0 - 0.195 : -$l / 2.0 + 0.195}]
+    terminal $top [expr {$x - 0.73}] [expr {$y + $plate}] $topdir metal4
+    terminal $bottom [expr {$x + $w / 2.0 + 0.67}] [expr {$y + $l / 2.0 + 0.14}] up metal4
+    lappend ::obstacles [list [expr {$x - $w / 2.0 - 0.93}] [expr {$x + $w / 2.0 + 0.93}] $::row]
+    return [list [expr {$w / 2.0 + 0.93}] [expr {$l / 2.0 + 0.2}]]
+}
+
+proc item_size {item} {
+    lassign $item kind a b c
+    switch $kind {
+        mos {
+            lassign [mos_size $a $b $c [llength [lindex $item 4]]] halfw halfh
+            return [list $halfw $halfh]
+        }
+        res {
+            return [list [expr {$a eq "0p69" ? 1.12 : 2.2}] [expr {$b / 2.0 + 2.855}]]
+        }
+        mim {
+            return [list [expr {$a / 2.0 + 0.93}] [expr {$b / 2.0 + 0.2}]]
+        }
+    }
+}
+
+proc item_draw {item x y} {
+    set kind [lindex $item 0]
+    switch $kind {
+        mos {
+            lassign $item kind model w l fingers flip
+            mos $model $w $l $fingers $x $y $flip
+        }
+        res {
+            lassign $item kind model l top bottom
+            resistor $model $l $top $bottom $x $y
+        }
+        mim {
+            lassign $item kind w l top bottom topdir
+            mim $w $l $top $bottom $x $y $topdir
+        }
+    }
+}
+
+# ==============================================================================
+# Floorplan
+# ==============================================================================
+
+# Rows from the clock inputs (bottom) to the phase outputs (top). The master
+# latch and the I/IB followers are on the left, the slave and Q/QB on the
+# right, each group mirrored about x = 0 with the clock buffer on the axis.
+set D dummy
+set rows {}
+
+# coupling and bias capacitors
+lappend rows [list \
+    {mim 16 16 gatebias VSS up} \
+    {mim 14 14 CKP gatep down} \
+    {mim 14 14 CKN gaten down} \
+    {mim 16 16 switchbias2 VSS up}]
+
+# bias mirrors, replicas and resistors
+set pd {pmirror pmirror VDD}
+set pg {gatebias pmirror VDD}
+set p1 {switchbias1 pmirror VDD}
+set p2 {switchbias2 pmirror VDD}
+lappend rows [list \
+    {mim 22 22 switchbias1 VSS up} \
+    [list mos pfet_01v8 12 0.5 [list $D $pd $pg $p1 $p2 $p2 $p1 $pg $pd $D] 0] \
+    [list mos nfet_01v8_lvt 2 0.15 [list $D {gatebias gatebias VSS} \
+        {switchbias1 switchbias1 swref1} {switchbias2 switchbias2 swref2} $D] 0] \
+    {res 0p69 42.9 gatep gatebias} \
+    {res 0p69 42.9 gaten gatebias} \
+    [list mos nfet_01v8 4 0.5 [list $D {IB_DIV IB_DIV VSS} {pmirror IB_DIV VSS} $D] 0] \
+    {res 0p69 35.1 swref1 VSS} \
+    {res 0p69 17.38 swref2 VSS}]
+
+# first stage and clock buffer
+set bp {clockm gatep VSS}
+set bn {clocks gaten VSS}
+lappend rows [list \
+    [list mos nfet_01v8_lvt 0.8 0.15 [list $D {I IB VSS} {IB I VSS} $D] 0] \
+    [list mos nfet_01v8_lvt 4 0.15 [list $D {IB QB m1tail} {I Q m1tail} \
+        {I Q m1tail} {IB QB m1tail} $D] 0] \
+    [list mos nfet_01v8_lvt 7 0.15 [list $D {m1tail switchbias1 clockm} \
+        {m1tail switchbias1 clockm} $D] 0] \
+    [list mos nfet_01v8_lvt 5 0.15 [list $D $bp $bp $bp $bp $bn $bn $bn $bn $D] 0] \
+    [list mos nfet_01v8_lvt 7 0.15 [list $D {s1tail switchbias1 clocks} \
+        {s1tail switchbias1 clocks} $D] 1] \
+    [list mos nfet_01v8_lvt 4 0.15 [list $D {QB I s1tail} {Q IB s1tail} \
+        {Q IB s1tail} {QB I s1tail} $D] 1] \
+    [list mos nfet_01v8_lvt 0.8 0.15 [list $D {QB Q VSS} {Q QB VSS} $D] 1]]
+
+# first-stage loads and clock load resistors
+lappend rows [list \
+    [list mos pfet_01v8 3 0.15 [list $D {I clockm VDD} {I clockm VDD} \
+        {IB clockm VDD} {IB clockm VDD} $D] 0] \
+    {res 2p85 9.77 clocktop clockm} \
+    {res 2p85 8.91 clocktop VDD} \
+    {res 2p85 9.77 clocktop clocks} \
+    [list mos pfet_01v8 3 0.15 [list $D {QB clocks VDD} {QB clocks VDD} \
+        {Q clocks VDD} {Q clocks VDD} $D] 1]]
+
+# followers and their sinks
+set si {clock2m IB_DIV VSS}
+set sib {clock2s IB_DIV VSS}
+set sq {dummyq IB_DIV VSS}
+set sqb {dummyqb IB_DIV VSS}
+lappend rows [list \
+    [list mos nfet_01v8 6 0.5 [list $D $si $si $si $si $sib $sib $sib $sib $D] 0] \
+    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD I clock2m} {VDD IB clock2s} $D] 0] \
+    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD QB dummyqb} {VDD Q dummyq} $D] 1] \
+    [list mos nfet_01v8 6 0.5 [list $D $sqb $sqb $sqb $sqb $sq $sq $sq $sq $D] 1]]
+
+# second stage
+lappend rows [list \
+    [list mos pfet_01v8 1.5 0.15 [list $D {D2P clock2m VDD} {D2N clock2m VDD} $D] 0] \
+    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {D2P D2N VSS} {D2N D2P VSS} $D] 0] \
+    [list mos nfet_01v8_lvt 2 0.15 [list $D {D2N slave2n m2tail} {D2P slave2p m2tail} $D] 0] \
+    [list mos nfet_01v8_lvt 3 0.15 [list $D {m2tail switchbias2 clock2m} \
+        {s2tail switchbias2 clock2s} $D] 0] \
+    [list mos nfet_01v8_lvt 2 0.15 [list $D {slave2p D2N s2tail} {slave2n D2P s2tail} $D] 1] \
+    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {slave2n slave2p VSS} {slave2p slave2n VSS} $D] 1] \
+    [list mos pfet_01v8 1.5 0.15 [list $D {slave2n clock2s VDD} {slave2p clock2s VDD} $D] 1]]
+
+set top_ports {I IB Q QB D2P D2N VDD VSS IB_DIV}
+set bottom_ports {CKP CKN}
+set port_order {VDD VSS CKP CKN I IB Q QB D2P D2N IB_DIV}
+set spine_first {clockm clocks I IB Q QB gatep gaten m1tail s1tail clocktop}
+
+set gap 1.4
+set row_margin 0.4
+set track_pitch 0.9
+set spine_pitch 1.0
+
+# x of every item, rows centred on the axis
+set placed {}
+foreach items $rows {
+    set width [expr {-$gap}]
+    foreach item $items {
+        set width [expr {$width + 2 * [lindex [item_size $item] 0] + $gap}]
+    }
+    set x [expr {-$width / 2.0}]
+    set xs {}
+    set halfh 0
+    foreach item $items {
+        lassign [item_size $item] hw hh
+        lappend xs [grid [expr {$x + $hw}]]
+        set x [expr {$x + 2 * $hw + $gap}]
+        set halfh [expr {max($halfh, $hh)}]
+    }
+    lappend placed [list $xs $halfh $width]
+}
+
+proc draw_rows {centres} {
+    set ::terminals {}
+    set ::obstacles {}
+    set ::row 0
+    foreach items $::rows row $::placed y $centres {
+        foreach item $items x [lindex $row 0] {
+            item_draw $item $x $y
+        }
+        incr ::row
+    }
+}
+
+# First pass only collects terminals
+set dry 1
+draw_rows [lrepeat [llength $rows] 0]
+
+# ==============================================================================
+# Routing plan
+# ==============================================================================
+
+# Channel 2r lies below row r and 2r+1 above it. A net that reaches more than
+# one channel, or the top edge, climbs on a metal4 spine.
+proc channel_of {terminal} {
+    lassign $terminal net x y direction layer row
+    return [expr {$direction eq "up" ? 2 * $row + 1 : 2 * $row}]
+}
+
+set top_level [expr {2 * [llength $rows]}]
+array set levels {}
+array set stubs {}
+foreach t $terminals {
+    set net [lindex $t 0]
+    if {$net in $bottom_ports} continue
+    set c [channel_of $t]
+    lappend levels($net) $c
+    lappend stubs($net,$c) [lindex $t 1]
+}
+
+set spine_nets {}
+foreach net [array names levels] {
+    set levels($net) [lsort -integer -unique $levels($net)]
+    if {[llength $levels($net)] > 1 || $net in $top_ports} {
+        lappend spine_nets $net
+    }
+}
+set ordered {}
+foreach net $spine_first {
+    if {$net in $spine_nets} {lappend ordered $net}
+}
+foreach net [lsort $spine_nets] {
+    if {$net ni $ordered} {lappend ordered $net}
+}
+
+set xmin 0
+set xmax 0
+foreach row $placed {
+    set xmin [expr {min($xmin, -[lindex $row 2] / 2.0)}]
+    set xmax [expr {max($xmax, [lindex $row 2] / 2.0)}]
+}
+
+# Spine x: nearest free place to the centre of the net's stubs
+proc spine_free {net x low high} {
+    foreach other [array names ::spine] {
+        lassign $::spine($other) ox olow ohigh
+        if {$olow <= $high && $low <= $ohigh && abs($ox - $x) < $::spine_pitch} {
+            return 0
+        }
+    }
+    # capacitor rows and their metal4 plates
+    foreach obstacle $::obstacles {
+        lassign $obstacle x1 x2 row
+        if {$low <= 2 * $row && $high >= 2 * $row + 1 &&
+            $x > $x1 - 1.0 && $x < $x2 + 1.0} {return 0}
+    }
+    foreach t $::terminals {
+        lassign $t tnet tx ty direction layer
+        set c [channel_of $t]
+        if {$c < $low || $c > $high} continue
+        if {$layer eq "metal4" && abs($tx - $x) < $::spine_pitch} {return 0}
+        if {$tnet eq $net && abs($tx - $x) < 0.7} {return 0}
+    }
+    return [expr {$x > $::xmin + 0.5 && $x < $::xmax - 0.5}]
+}
+
+array set spine {}
+foreach net $ordered {
+    set sum 0
+    set count 0
+    foreach c $levels($net) {
+        foreach x $stubs($net,$c) {
+            set sum [expr {$sum + $x}]
+            incr count
+        }
+    }
+    set centre [expr {$sum / $count}]
+    set low [lindex $levels($net) 0]
+    set high [expr {$net in $top_ports ? $top_level : [lindex $levels($net) end]}]
+    for {set k 0} {$k < 400} {incr k} {
+        set step [expr {($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.5}]
+        set x [grid [expr {$centre + $step}]]
+        if {[spine_free $net $x $low $high]} break
+    }
+    if {$k == 400} {error "no place for the spine of $net"}
+    set spine($net) [list $x $low $high]
+}
+
+# Tracks: left-edge packing of each channel's net spans
+array set track {}
+array set tracks {}
+for {set c 0} {$c < $top_level} {incr c} {
+    set spans {}
+    foreach net [array names levels] {
+        if {$c ni $levels($net)} continue
+        set xs $stubs($net,$c)
+        if {[info exists spine($net)]} {lappend xs [lindex $spine($net) 0]}
+        set xs [lsort -real $xs]
+        set left [lindex $xs 0]
+        set right [lindex $xs end]
+        if {$right - $left < 0.4} {
+            set right [expr {$left + 0.4}]
+        }
+        lappend spans [list $net $left $right]
+    }
+    set ends {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net left right
+        set index -1
+        for {set i 0} {$i < [llength $ends]} {incr i} {
+            if {[lindex $ends $i] + 1.0 < $left} {set index $i; break}
+        }
+        if {$index < 0} {
+            set index [llength $ends]
+            lappend ends $right
+        } else {
+            lset ends $index $right
+        }
+        set track($net,$c) [list $index $left $right]
+    }
+    set tracks($c) [llength $ends]
+}
+
+# ==============================================================================
+# Heights
+# ==============================================================================
+
+proc channel_height {c} {
+    return [expr {$::tracks($c) == 0 ? 1.0 : 1.2 + ($::tracks($c) - 1) * $::track_pitch}]
+}
+
+set y 0.0
+set centres {}
+array set channel_base {}
+for {set r 0} {$r < [llength $rows]} {incr r} {
+    set channel_base([expr {2 * $r}]) $y
+    set y [expr {$y + [channel_height [expr {2 * $r}]]}]
+    # metal3 keeps 1.34 um from a capacitor plate that it does not belong to
+    set margin $row_margin
+    foreach item [lindex $rows $r] {
+        if {[lindex $item 0] eq "mim"} {set margin 1.6}
+    }
+    set halfh [expr {[lindex $placed $r 1] + $margin}]
+    lappend centres [grid [expr {$y + $halfh}]]
+    set y [expr {$y + 2 * $halfh}]
+    set channel_base([expr {2 * $r + 1}]) $y
+    set y [expr {$y + [channel_height [expr {2 * $r + 1}]]}]
+}
+set ytop [grid [expr {$y + 0.5}]]
+set ybottom -0.5
+
+proc track_y {net c} {
+    set index [lindex $::track($net,$c) 0]
+    return [grid [expr {$::channel_base($c) + 0.6 + $index * $::track_pitch}]]
+}
+
+# ==============================================================================
+# Drawing
+# ==============================================================================
+
+set dry 0
+draw_rows $centres
+
+# stubs
+foreach t $terminals {
+    lassign $t net x y direction layer
+    if {$net in $bottom_ports} {
+        rect metal4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $ybottom
+        continue
+    }
+    set c [channel_of $t]
+    set ty [track_y $net $c]
+    set end [expr {$direction eq "up" ? $ty + 0.2 : $ty - 0.2}]
+    if {$layer eq "metal4"} {
+        rect metal4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $end
+        via3 $x $ty
+    } else {
+        set start [expr {$direction eq "up" ? $y - 0.16 : $y + 0.16}]
+        rect metal2 [expr {$x - 0.14}] $start [expr {$x + 0.14}] $end
+        via2 $x $ty
+    }
+}
+
+# tracks
+foreach key [array names track] {
+    lassign [split $key ,] net c
+    lassign $track($key) index left right
+    set ty [track_y $net $c]
+    rect metal3 [expr {$left - 0.2}] [expr {$ty - 0.2}] [expr {$right + 0.2}] [expr {$ty + 0.2}]
+}
+
+# spines
+foreach net [array names spine] {
+    lassign $spine($net) x low high
+    set ys {}
+    foreach c $levels($net) {
+        set ty [track_y $net $c]
+        via3 $x $ty
+        lappend ys $ty
+    }
+    set ys [lsort -real $ys]
+    set bottom [expr {[lindex $ys 0] - 0.2}]
+    set top [expr {$high == $top_level ? $ytop : [lindex $ys end] + 0.2}]
+    rect metal4 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] $top
+}
+
+# ==============================================================================
+# Ports
+# ==============================================================================
+
+set index 0
+foreach net $port_order {
+    incr index
+    if {$net in $bottom_ports} {
+        foreach t $terminals {
+            if {[lindex $t 0] eq $net} {set x [lindex $t 1]}
+        }
+        set y [expr {$ybottom + 0.2}]
+    } else {
+        set x [lindex $spine($net) 0]
+        set y [expr {$ytop - 0.2}]
+    }
+    box values [grid [expr {$x - 0.2}]]um [grid [expr {$y - 0.2}]]um \
+               [grid [expr {$x + 0.2}]]um [grid [expr {$y + 0.2}]]um
+    label $net c metal4
+    port make $index
+}
+
+# ==============================================================================
+# Output
+# ==============================================================================
+
+box values [grid $xmin]um ${ybottom}um [grid $xmax]um ${ytop}um
+puts "quaddiv: [llength $terminals] terminals, [array size spine] spines"
+gds write quaddiv
+quit -noprompt
