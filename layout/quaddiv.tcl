@@ -218,9 +218,13 @@ proc item_draw {item x y} {
 # Floorplan
 # ==============================================================================
 
-# Rows from the clock inputs (bottom) to the phase outputs (top). The master
-# latch and the I/IB followers are on the left, the slave and Q/QB on the
-# right, each group mirrored about x = 0 with the clock buffer on the axis.
+# Rows from the clock inputs (bottom) to the phase outputs (top), with the
+# first stage last so that its outputs are short. The master latch and the
+# I/IB followers are on the left, the slave and Q/QB on the right, each group
+# mirrored about x = 0 with the clock buffer on the axis, one row below the
+# latches so that the cross-coupled sampling pairs meet there. Where a pair shares
+# a cell with short gates, a dummy sits between its halves, so that both
+# halves have their gate contact on the same side.
 set D dummy
 set rows {}
 
@@ -245,65 +249,66 @@ lappend rows [list \
     {res 0p69 42.9 gaten gatebias} \
     [list mos nfet_01v8 4 0.5 [list $D {IB_DIV IB_DIV VSS} {pmirror IB_DIV VSS} $D] 0] \
     {res 0p69 35.1 swref1 VSS} \
-    {res 0p69 17.38 swref2 VSS}]
+    {res 0p69 17.38 swref2 VSS} \
+    {res 2p85 8.91 clocktop VDD}]
 
-# first stage and clock buffer
-set bp {clockm gatep VSS}
-set bn {clocks gaten VSS}
+# second stage
 lappend rows [list \
-    [list mos nfet_01v8_lvt 0.8 0.15 [list $D {I IB VSS} {IB I VSS} $D] 0] \
-    [list mos nfet_01v8_lvt 4 0.15 [list $D {IB QB m1tail} {I Q m1tail} \
-        {I Q m1tail} {IB QB m1tail} $D] 0] \
-    [list mos nfet_01v8_lvt 7 0.15 [list $D {m1tail switchbias1 clockm} \
-        {m1tail switchbias1 clockm} $D] 0] \
-    [list mos nfet_01v8_lvt 5 0.15 [list $D $bp $bp $bp $bp $bn $bn $bn $bn $D] 0] \
-    [list mos nfet_01v8_lvt 7 0.15 [list $D {s1tail switchbias1 clocks} \
-        {s1tail switchbias1 clocks} $D] 1] \
-    [list mos nfet_01v8_lvt 4 0.15 [list $D {QB I s1tail} {Q IB s1tail} \
-        {Q IB s1tail} {QB I s1tail} $D] 1] \
-    [list mos nfet_01v8_lvt 0.8 0.15 [list $D {QB Q VSS} {Q QB VSS} $D] 1]]
+    [list mos pfet_01v8 1.5 0.15 [list $D {D2P clock2m VDD} $D {D2N clock2m VDD} $D] 0] \
+    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {D2P D2N VSS} $D {D2N D2P VSS} $D] 0] \
+    [list mos nfet_01v8_lvt 2 0.15 [list $D {D2N slave2n m2tail} $D {D2P slave2p m2tail} $D] 0] \
+    [list mos nfet_01v8_lvt 3 0.15 [list $D {m2tail switchbias2 clock2m} $D \
+        {s2tail switchbias2 clock2s} $D] 0] \
+    [list mos nfet_01v8_lvt 2 0.15 [list $D {slave2p D2N s2tail} $D {slave2n D2P s2tail} $D] 1] \
+    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {slave2n slave2p VSS} $D {slave2p slave2n VSS} $D] 1] \
+    [list mos pfet_01v8 1.5 0.15 [list $D {slave2n clock2s VDD} $D {slave2p clock2s VDD} $D] 1]]
 
-# first-stage loads and clock load resistors
-lappend rows [list \
-    [list mos pfet_01v8 3 0.15 [list $D {I clockm VDD} {I clockm VDD} \
-        {IB clockm VDD} {IB clockm VDD} $D] 0] \
-    {res 2p85 9.77 clocktop clockm} \
-    {res 2p85 8.91 clocktop VDD} \
-    {res 2p85 9.77 clocktop clocks} \
-    [list mos pfet_01v8 3 0.15 [list $D {QB clocks VDD} {QB clocks VDD} \
-        {Q clocks VDD} {Q clocks VDD} $D] 1]]
-
-# followers and their sinks
+# followers, their sinks, clock buffer and its load resistors
 set si {clock2m IB_DIV VSS}
 set sib {clock2s IB_DIV VSS}
 set sq {dummyq IB_DIV VSS}
 set sqb {dummyqb IB_DIV VSS}
+set bp {clockm gatep VSS}
+set bn {clocks gaten VSS}
 lappend rows [list \
     [list mos nfet_01v8 6 0.5 [list $D $si $si $si $si $sib $sib $sib $sib $D] 0] \
-    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD I clock2m} {VDD IB clock2s} $D] 0] \
-    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD QB dummyqb} {VDD Q dummyq} $D] 1] \
+    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD I clock2m} $D {VDD IB clock2s} $D] 0] \
+    {res 2p85 9.77 clocktop clockm} \
+    [list mos nfet_01v8_lvt 5 0.15 [list $D $bp $bp $bp $bp $D $bn $bn $bn $bn $D] 0] \
+    {res 2p85 9.77 clocktop clocks} \
+    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD QB dummyqb} $D {VDD Q dummyq} $D] 1] \
     [list mos nfet_01v8 6 0.5 [list $D $sqb $sqb $sqb $sqb $sq $sq $sq $sq $D] 1]]
 
-# second stage
+# first stage, sampling pairs on the axis
 lappend rows [list \
-    [list mos pfet_01v8 1.5 0.15 [list $D {D2P clock2m VDD} {D2N clock2m VDD} $D] 0] \
-    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {D2P D2N VSS} {D2N D2P VSS} $D] 0] \
-    [list mos nfet_01v8_lvt 2 0.15 [list $D {D2N slave2n m2tail} {D2P slave2p m2tail} $D] 0] \
-    [list mos nfet_01v8_lvt 3 0.15 [list $D {m2tail switchbias2 clock2m} \
-        {s2tail switchbias2 clock2s} $D] 0] \
-    [list mos nfet_01v8_lvt 2 0.15 [list $D {slave2p D2N s2tail} {slave2n D2P s2tail} $D] 1] \
-    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {slave2n slave2p VSS} {slave2p slave2n VSS} $D] 1] \
-    [list mos pfet_01v8 1.5 0.15 [list $D {slave2n clock2s VDD} {slave2p clock2s VDD} $D] 1]]
+    [list mos nfet_01v8_lvt 7 0.15 [list $D {m1tail switchbias1 clockm} \
+        {m1tail switchbias1 clockm} $D] 0] \
+    [list mos pfet_01v8 3 0.15 [list $D {I clockm VDD} {I clockm VDD} \
+        {IB clockm VDD} {IB clockm VDD} $D] 0] \
+    [list mos nfet_01v8_lvt 0.8 0.15 [list $D {I IB VSS} $D {IB I VSS} $D] 0] \
+    [list mos nfet_01v8_lvt 4 0.15 [list $D {IB QB m1tail} {I Q m1tail} \
+        {I Q m1tail} {IB QB m1tail} $D] 0] \
+    [list mos nfet_01v8_lvt 4 0.15 [list $D {QB I s1tail} {Q IB s1tail} \
+        {Q IB s1tail} {QB I s1tail} $D] 1] \
+    [list mos nfet_01v8_lvt 0.8 0.15 [list $D {QB Q VSS} $D {Q QB VSS} $D] 1] \
+    [list mos pfet_01v8 3 0.15 [list $D {QB clocks VDD} {QB clocks VDD} \
+        {Q clocks VDD} {Q clocks VDD} $D] 1] \
+    [list mos nfet_01v8_lvt 7 0.15 [list $D {s1tail switchbias1 clocks} \
+        {s1tail switchbias1 clocks} $D] 1]]
 
 set top_ports {I IB Q QB D2P D2N VDD VSS IB_DIV}
 set bottom_ports {CKP CKN}
 set port_order {VDD VSS CKP CKN I IB Q QB D2P D2N IB_DIV}
-set spine_first {clockm clocks I IB Q QB gatep gaten m1tail s1tail clocktop}
+set phases {I IB Q QB}
+set fast {clockm clocks m1tail s1tail gatep gaten clock2m clock2s m2tail s2tail
+          D2P D2N slave2p slave2n}
+set mirrored {{clockm clocks} {m1tail s1tail} {gatep gaten} {clock2m clock2s}}
+set follower_row 3
 
 set gap 1.4
 set row_margin 0.4
-set track_pitch 0.9
-set spine_pitch 1.0
+set track_pitch 1.2
+set spine_pitch 1.6
 
 # x of every item, rows centred on the axis
 set placed {}
@@ -369,13 +374,7 @@ foreach net [array names levels] {
         lappend spine_nets $net
     }
 }
-set ordered {}
-foreach net $spine_first {
-    if {$net in $spine_nets} {lappend ordered $net}
-}
-foreach net [lsort $spine_nets] {
-    if {$net ni $ordered} {lappend ordered $net}
-}
+set ordered [lsort $spine_nets]
 
 set xmin 0
 set xmax 0
@@ -408,29 +407,82 @@ proc spine_free {net x low high} {
     return [expr {$x > $::xmin + 0.5 && $x < $::xmax - 0.5}]
 }
 
-array set spine {}
-foreach net $ordered {
+proc spine_range {net} {
+    set low [lindex $::levels($net) 0]
+    set high [expr {$net in $::top_ports ? $::top_level : [lindex $::levels($net) end]}]
+    return [list $low $high]
+}
+
+proc spine_centre {net} {
     set sum 0
     set count 0
-    foreach c $levels($net) {
-        foreach x $stubs($net,$c) {
+    foreach c $::levels($net) {
+        foreach x $::stubs($net,$c) {
             set sum [expr {$sum + $x}]
             incr count
         }
     }
-    set centre [expr {$sum / $count}]
-    set low [lindex $levels($net) 0]
-    set high [expr {$net in $top_ports ? $top_level : [lindex $levels($net) end]}]
-    for {set k 0} {$k < 400} {incr k} {
-        set step [expr {($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.5}]
-        set x [grid [expr {$centre + $step}]]
-        if {[spine_free $net $x $low $high]} break
-    }
-    if {$k == 400} {error "no place for the spine of $net"}
-    set spine($net) [list $x $low $high]
+    return [expr {$sum / $count}]
 }
 
-# Tracks: left-edge packing of each channel's net spans
+# Nearest free x to a start, for a net alone or for a mirrored pair at -x
+proc spine_search {start nets} {
+    for {set k 0} {$k < 400} {incr k} {
+        set step [expr {($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.5}]
+        set x [grid [expr {$start + $step}]]
+        set free 1
+        set sign 1
+        foreach net $nets {
+            if {![spine_free $net [expr {$sign * $x}] {*}[spine_range $net]]} {set free 0}
+            set sign -1
+        }
+        if {$free && ([llength $nets] == 1 || abs($x) >= $::spine_pitch / 2.0)} {
+            return $x
+        }
+    }
+    error "no place for the spine of $nets"
+}
+
+# The phases climb from their follower gates, the only stub they have below
+# the latch row, so that the four spines are equal.
+array set spine {}
+foreach net $phases {
+    foreach t $terminals {
+        lassign $t tnet tx ty direction layer row
+        if {$tnet eq $net && $row == $follower_row} {set gatex $tx}
+    }
+    set toward [expr {$gatex < 0 ? 1 : -1}]
+    set x [spine_search [expr {$gatex + $toward * 0.7}] [list $net]]
+    set spine($net) [list $x {*}[spine_range $net]]
+}
+
+foreach pair $mirrored {
+    lassign $pair left right
+    set x [spine_search [spine_centre $left] $pair]
+    set spine($left) [list $x {*}[spine_range $left]]
+    set spine($right) [list [expr {-$x}] {*}[spine_range $right]]
+}
+
+foreach net $ordered {
+    if {[info exists spine($net)]} continue
+    set spine($net) [list [spine_search [spine_centre $net] [list $net]] {*}[spine_range $net]]
+}
+
+# Tracks: fast nets first and nearest their row. Where the four phases all
+# cross the axis, I and IB get one common span and Q and QB its mirror, and
+# the order of their tracks is reversed between the two channels of the
+# latch row.
+proc rank {net c} {
+    if {$net in $::phases} {
+        set index [lsearch $::phases $net]
+        return [expr {$c % 2 ? 3 - $index : $index}]
+    }
+    set index [lsearch $::fast $net]
+    if {$index >= 0} {return [expr {4 + $index}]}
+    if {$net in {VDD VSS}} {return 1000}
+    return 100
+}
+
 array set track {}
 array set tracks {}
 for {set c 0} {$c < $top_level} {incr c} {
@@ -440,29 +492,53 @@ for {set c 0} {$c < $top_level} {incr c} {
         set xs $stubs($net,$c)
         if {[info exists spine($net)]} {lappend xs [lindex $spine($net) 0]}
         set xs [lsort -real $xs]
-        set left [lindex $xs 0]
-        set right [lindex $xs end]
-        if {$right - $left < 0.4} {
-            set right [expr {$left + 0.4}]
-        }
-        lappend spans [list $net $left $right]
+        set span($net) [list [lindex $xs 0] [lindex $xs end]]
     }
-    set ends {}
-    foreach span [lsort -real -index 1 $spans] {
-        lassign $span net left right
-        set index -1
-        for {set i 0} {$i < [llength $ends]} {incr i} {
-            if {[lindex $ends $i] + 1.0 < $left} {set index $i; break}
+    set crossing 0
+    foreach net $phases {
+        if {[info exists span($net)] && [lindex $span($net) 0] < 0 && [lindex $span($net) 1] > 0} {
+            incr crossing
         }
-        if {$index < 0} {
-            set index [llength $ends]
-            lappend ends $right
-        } else {
-            lset ends $index $right
+    }
+    if {$crossing == 4} {
+        lassign $span(I) left right
+        foreach net {IB} {
+            set left [expr {min($left, [lindex $span($net) 0])}]
+            set right [expr {max($right, [lindex $span($net) 1])}]
         }
+        foreach net {Q QB} {
+            set left [expr {min($left, -[lindex $span($net) 1])}]
+            set right [expr {max($right, -[lindex $span($net) 0])}]
+        }
+        foreach net {I IB} {set span($net) [list $left $right]}
+        foreach net {Q QB} {set span($net) [list [expr {-$right}] [expr {-$left}]]}
+    }
+    foreach net [array names span] {
+        lassign $span($net) left right
+        if {$right - $left < 0.4} {set right [expr {$left + 0.4}]}
+        lappend spans [list $net $left $right [rank $net $c]]
+    }
+    array unset span
+    set used {}
+    foreach item [lsort -integer -index 3 [lsort -real -index 1 $spans]] {
+        lassign $item net left right
+        for {set index 0} {1} {incr index} {
+            set free 1
+            foreach taken $used {
+                lassign $taken tindex tleft tright
+                if {$tindex == $index && $left < $tright + 1.0 && $tleft < $right + 1.0} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} break
+        }
+        lappend used [list $index $left $right]
         set track($net,$c) [list $index $left $right]
     }
-    set tracks($c) [llength $ends]
+    set count 0
+    foreach taken $used {set count [expr {max($count, [lindex $taken 0] + 1)}]}
+    set tracks($c) $count
 }
 
 # ==============================================================================
@@ -493,9 +569,14 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
 set ytop [grid [expr {$y + 0.5}]]
 set ybottom -0.5
 
+# Track 0 lies next to the row that the channel serves
 proc track_y {net c} {
     set index [lindex $::track($net,$c) 0]
-    return [grid [expr {$::channel_base($c) + 0.6 + $index * $::track_pitch}]]
+    if {$c % 2} {
+        return [grid [expr {$::channel_base($c) + 0.6 + $index * $::track_pitch}]]
+    }
+    set top [expr {$::channel_base($c) + [channel_height $c]}]
+    return [grid [expr {$top - 0.6 - $index * $::track_pitch}]]
 }
 
 # ==============================================================================
