@@ -144,30 +144,50 @@ proc mos {model w l fingers x y flip} {
     return [list $halfw $halfh]
 }
 
-# High-resistance poly, upright: one end up, the other down
-proc resistor {model l top bottom x y} {
-    if {$model eq "0p69"} {
-        set halfw 1.12
-        set padx 0
-        set tiex 0.6
-    } else {
-        set halfw 2.2
-        set padx 0.7
-        set tiex 1.5
+# High-resistance poly, upright, one end up and the other down. A long one
+# is folded into an odd number of segments, whose ends the generator leaves
+# on local interconnect.
+proc res_size {model l segments} {
+    if {$segments > 1} {
+        return [list [expr {($segments - 1) / 2.0 * 1.17 + 1.12}] [expr {$l / 2.0 + 3.455}]]
     }
-    place sky130_fd_pr__res_high_po_$model $x $y 0 l $l guard 1 viagb 100
-    set pady [expr {$l / 2.0 + 1.0}]
-    foreach side {-1 1} net [list $bottom $top] {
-        foreach dx [lsort -unique [list [expr {-$padx}] $padx]] {
-            via1 [expr {$x + $dx}] [expr {$y + $side * $pady}] v
-            terminal $net [expr {$x + $dx}] [expr {$y + $side * $pady}] \
-                [expr {$side < 0 ? "down" : "up"}]
+    return [list [expr {$model eq "0p69" ? 1.12 : 2.2}] [expr {$l / 2.0 + 2.855}]]
+}
+
+proc resistor {model l top bottom x y segments} {
+    lassign [res_size $model $l $segments] halfw halfh
+    if {$segments > 1} {
+        place sky130_fd_pr__res_high_po_$model $x $y 0 l $l nx $segments snake 1 \
+            guard 1 viagb 100
+        set end [expr {($segments - 1) / 2.0 * 1.17}]
+        set pady [expr {$l / 2.0 + 1.6}]
+        foreach side {-1 1} net [list $bottom $top] {
+            set px [expr {$x + $side * $end}]
+            set py [expr {$y + $side * $pady}]
+            centred metal1 $px $py 0.59 2.1
+            centred mcon $px $py 0.47 1.98
+            via1 $px $py v
+            terminal $net $px $py [expr {$side < 0 ? "down" : "up"}]
         }
+        set tiex $end
+        set tiey [expr {$y - $l / 2.0 - 3.245}]
+    } else {
+        place sky130_fd_pr__res_high_po_$model $x $y 0 l $l guard 1 viagb 100
+        set padx [expr {$model eq "0p69" ? 0 : 0.7}]
+        set pady [expr {$l / 2.0 + 1.0}]
+        foreach side {-1 1} net [list $bottom $top] {
+            foreach dx [lsort -unique [list [expr {-$padx}] $padx]] {
+                via1 [expr {$x + $dx}] [expr {$y + $side * $pady}] v
+                terminal $net [expr {$x + $dx}] [expr {$y + $side * $pady}] \
+                    [expr {$side < 0 ? "down" : "up"}]
+            }
+        }
+        set tiex [expr {$model eq "0p69" ? -0.6 : -1.5}]
+        set tiey [expr {$y - $l / 2.0 - 2.645}]
     }
-    set tiey [expr {$y - $l / 2.0 - 2.645}]
-    via1 [expr {$x - $tiex}] $tiey h
-    terminal VSS [expr {$x - $tiex}] $tiey down
-    return [list $halfw [expr {$l / 2.0 + 2.855}]]
+    via1 [expr {$x + $tiex}] $tiey h
+    terminal VSS [expr {$x + $tiex}] $tiey down
+    return [list $halfw $halfh]
 }
 
 # MIM capacitor; both plates leave on metal4, the top plate either way
@@ -188,7 +208,8 @@ proc item_size {item} {
             return [list $halfw $halfh]
         }
         res {
-            return [list [expr {$a eq "0p69" ? 1.12 : 2.2}] [expr {$b / 2.0 + 2.855}]]
+            set segments [expr {[llength $item] > 5 ? [lindex $item 5] : 1}]
+            return [res_size $a $b $segments]
         }
         mim {
             return [list [expr {$a / 2.0 + 0.93}] [expr {$b / 2.0 + 0.2}]]
@@ -204,8 +225,9 @@ proc item_draw {item x y} {
             mos $model $w $l $fingers $x $y $flip
         }
         res {
-            lassign $item kind model l top bottom
-            resistor $model $l $top $bottom $x $y
+            lassign $item kind model l top bottom segments
+            if {$segments eq ""} {set segments 1}
+            resistor $model $l $top $bottom $x $y $segments
         }
         mim {
             lassign $item kind w l top bottom topdir
@@ -245,23 +267,24 @@ lappend rows [list \
     [list mos pfet_01v8 12 0.5 [list $D $pd $pg $p1 $p2 $p2 $p1 $pg $pd $D] 0] \
     [list mos nfet_01v8_lvt 2 0.15 [list $D {gatebias gatebias VSS} \
         {switchbias1 switchbias1 swref1} {switchbias2 switchbias2 swref2} $D] 0] \
-    {res 0p69 42.9 gatep gatebias} \
-    {res 0p69 42.9 gaten gatebias} \
+    {res 0p69 14.04 gatep gatebias 3} \
+    {res 0p69 14.04 gaten gatebias 3} \
     [list mos nfet_01v8 4 0.5 [list $D {IB_DIV IB_DIV VSS} {pmirror IB_DIV VSS} $D] 0] \
-    {res 0p69 35.1 swref1 VSS} \
+    {res 0p69 11.44 swref1 VSS 3} \
     {res 0p69 17.38 swref2 VSS} \
     {res 2p85 8.91 clocktop VDD}]
 
-# second stage
+# second stage, under the I/IB followers that clock it
 lappend rows [list \
-    [list mos pfet_01v8 1.5 0.15 [list $D {D2P clock2m VDD} $D {D2N clock2m VDD} $D] 0] \
     [list mos nfet_01v8_lvt 0.42 0.15 [list $D {D2P D2N VSS} $D {D2N D2P VSS} $D] 0] \
     [list mos nfet_01v8_lvt 2 0.15 [list $D {D2N slave2n m2tail} $D {D2P slave2p m2tail} $D] 0] \
+    [list mos pfet_01v8 1.5 0.15 [list $D {D2P clock2m VDD} $D {D2N clock2m VDD} $D] 0] \
     [list mos nfet_01v8_lvt 3 0.15 [list $D {m2tail switchbias2 clock2m} $D \
         {s2tail switchbias2 clock2s} $D] 0] \
+    [list mos pfet_01v8 1.5 0.15 [list $D {slave2n clock2s VDD} $D {slave2p clock2s VDD} $D] 1] \
     [list mos nfet_01v8_lvt 2 0.15 [list $D {slave2p D2N s2tail} $D {slave2n D2P s2tail} $D] 1] \
-    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {slave2n slave2p VSS} $D {slave2p slave2n VSS} $D] 1] \
-    [list mos pfet_01v8 1.5 0.15 [list $D {slave2n clock2s VDD} $D {slave2p clock2s VDD} $D] 1]]
+    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {slave2n slave2p VSS} $D {slave2p slave2n VSS} $D] 1]]
+set shift(2) -10.0
 
 # followers, their sinks, clock buffer and its load resistors
 set si {clock2m IB_DIV VSS}
@@ -299,10 +322,10 @@ lappend rows [list \
 set top_ports {I IB Q QB D2P D2N VDD VSS IB_DIV}
 set bottom_ports {CKP CKN}
 set port_order {VDD VSS CKP CKN I IB Q QB D2P D2N IB_DIV}
-set phases {I IB Q QB}
+set phases {I Q IB QB}
 set fast {clockm clocks m1tail s1tail gatep gaten clock2m clock2s m2tail s2tail
           D2P D2N slave2p slave2n}
-set mirrored {{clockm clocks} {m1tail s1tail} {gatep gaten} {clock2m clock2s}}
+set mirrored {{clockm clocks} {m1tail s1tail} {gatep gaten}}
 set follower_row 3
 
 set gap 1.4
@@ -317,7 +340,11 @@ foreach items $rows {
     foreach item $items {
         set width [expr {$width + 2 * [lindex [item_size $item] 0] + $gap}]
     }
-    set x [expr {-$width / 2.0}]
+    set left [expr {-$width / 2.0}]
+    if {[info exists shift([llength $placed])]} {
+        set left [expr {$left + $shift([llength $placed])}]
+    }
+    set x $left
     set xs {}
     set halfh 0
     foreach item $items {
@@ -326,7 +353,7 @@ foreach items $rows {
         set x [expr {$x + 2 * $hw + $gap}]
         set halfh [expr {max($halfh, $hh)}]
     }
-    lappend placed [list $xs $halfh $width]
+    lappend placed [list $xs $halfh $left [expr {$left + $width}]]
 }
 
 proc draw_rows {centres} {
@@ -379,8 +406,8 @@ set ordered [lsort $spine_nets]
 set xmin 0
 set xmax 0
 foreach row $placed {
-    set xmin [expr {min($xmin, -[lindex $row 2] / 2.0)}]
-    set xmax [expr {max($xmax, [lindex $row 2] / 2.0)}]
+    set xmin [expr {min($xmin, [lindex $row 2])}]
+    set xmax [expr {max($xmax, [lindex $row 3])}]
 }
 
 # Spine x: nearest free place to the centre of the net's stubs
