@@ -572,38 +572,61 @@ for {set c 0} {$c < $top_level} {incr c} {
 # Heights
 # ==============================================================================
 
-proc channel_height {c} {
-    return [expr {$::tracks($c) == 0 ? 1.0 : 1.2 + ($::tracks($c) - 1) * $::track_pitch}]
+# Tracks may run over the devices of their own row, as near to it as the
+# stubs of their nets allow, except beside a capacitor. Track 0 is the
+# nearest. Positions are relative to the row centre first.
+proc reach {c index} {
+    set reach {}
+    foreach t $::terminals {
+        set net [lindex $t 0]
+        if {[channel_of $t] != $c || ![info exists ::track($net,$c)]} continue
+        if {[lindex $::track($net,$c) 0] == $index} {lappend reach [lindex $t 2]}
+    }
+    return $reach
 }
 
-set y 0.0
 set centres {}
-array set channel_base {}
+array set offset {}
+set y 0.0
 for {set r 0} {$r < [llength $rows]} {incr r} {
-    set channel_base([expr {2 * $r}]) $y
-    set y [expr {$y + [channel_height [expr {2 * $r}]]}]
     # metal3 keeps 1.34 um from a capacitor plate that it does not belong to
     set margin $row_margin
+    set capacitor 0
     foreach item [lindex $rows $r] {
-        if {[lindex $item 0] eq "mim"} {set margin 1.6}
+        if {[lindex $item 0] eq "mim"} {
+            set margin 1.6
+            set capacitor 1
+        }
     }
-    set halfh [expr {[lindex $placed $r 1] + $margin}]
-    lappend centres [grid [expr {$y + $halfh}]]
-    set y [expr {$y + 2 * $halfh}]
-    set channel_base([expr {2 * $r + 1}]) $y
-    set y [expr {$y + [channel_height [expr {2 * $r + 1}]]}]
+    set half [expr {[lindex $placed $r 1] + $margin}]
+    set extent(up) $half
+    set extent(down) $half
+    foreach c [list [expr {2 * $r + 1}] [expr {2 * $r}]] sign {1 -1} side {up down} {
+        set last -1e9
+        for {set index 0} {$index < $tracks($c)} {incr index} {
+            set floor [expr {$half + 0.6}]
+            if {!$capacitor} {
+                set floor -1e9
+                foreach ty [reach $c $index] {
+                    set floor [expr {max($floor, $sign * $ty + 0.6)}]
+                }
+            }
+            set last [expr {max($floor, $last + $track_pitch)}]
+            set offset($c,$index) [expr {$sign * $last}]
+        }
+        set extent($side) [expr {max($half, $last + 0.6)}]
+    }
+    set centre [grid [expr {$y + $extent(down)}]]
+    lappend centres $centre
+    set y [expr {$centre + $extent(up) + 0.4}]
 }
 set ytop [grid [expr {$y + 0.5}]]
 set ybottom -0.5
 
-# Track 0 lies next to the row that the channel serves
 proc track_y {net c} {
     set index [lindex $::track($net,$c) 0]
-    if {$c % 2} {
-        return [grid [expr {$::channel_base($c) + 0.6 + $index * $::track_pitch}]]
-    }
-    set top [expr {$::channel_base($c) + [channel_height $c]}]
-    return [grid [expr {$top - 0.6 - $index * $::track_pitch}]]
+    set centre [lindex $::centres [expr {$c / 2}]]
+    return [grid [expr {$centre + $::offset($c,$index)}]]
 }
 
 # ==============================================================================
