@@ -240,13 +240,12 @@ proc item_draw {item x y} {
 # Floorplan
 # ==============================================================================
 
-# Rows from the clock inputs (bottom) to the phase outputs (top), with the
-# first stage last so that its outputs are short. The master latch and the
-# I/IB followers are on the left, the slave and Q/QB on the right, each group
-# mirrored about x = 0 with the clock buffer on the axis, one row below the
-# latches so that the cross-coupled sampling pairs meet there. Where a pair shares
-# a cell with short gates, a dummy sits between its halves, so that both
-# halves have their gate contact on the same side.
+# Rows from the clock inputs (bottom) to the phase and D2 outputs (top). The
+# master latch and the I/IB followers are on the left, the slave and Q/QB on
+# the right, each group mirrored about x = 0. The clock buffer is on the axis
+# one row below the latches, so that the cross-coupled sampling pairs meet
+# there. Where a pair shares a cell with short gates, a dummy sits between its
+# halves, so that both halves have their gate contact on the same side.
 set D dummy
 set rows {}
 
@@ -274,19 +273,7 @@ lappend rows [list \
     {res 0p69 17.38 swref2 VSS} \
     {res 2p85 8.91 clocktop VDD}]
 
-# second stage, under the I/IB followers that clock it
-lappend rows [list \
-    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {D2P D2N VSS} $D {D2N D2P VSS} $D] 0] \
-    [list mos nfet_01v8_lvt 2 0.15 [list $D {D2N slave2n m2tail} $D {D2P slave2p m2tail} $D] 0] \
-    [list mos pfet_01v8 1.5 0.15 [list $D {D2P clock2m VDD} $D {D2N clock2m VDD} $D] 0] \
-    [list mos nfet_01v8_lvt 3 0.15 [list $D {m2tail switchbias2 clock2m} $D \
-        {s2tail switchbias2 clock2s} $D] 0] \
-    [list mos pfet_01v8 1.5 0.15 [list $D {slave2n clock2s VDD} $D {slave2p clock2s VDD} $D] 1] \
-    [list mos nfet_01v8_lvt 2 0.15 [list $D {slave2p D2N s2tail} $D {slave2n D2P s2tail} $D] 1] \
-    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {slave2n slave2p VSS} $D {slave2p slave2n VSS} $D] 1]]
-set shift(2) -10.0
-
-# followers, their sinks, clock buffer and its load resistors
+# clock buffer, its load resistors and the follower sinks
 set si {clock2m IB_DIV VSS}
 set sib {clock2s IB_DIV VSS}
 set sq {dummyq IB_DIV VSS}
@@ -295,11 +282,9 @@ set bp {clockm gatep VSS}
 set bn {clocks gaten VSS}
 lappend rows [list \
     [list mos nfet_01v8 6 0.5 [list $D $si $si $si $si $sib $sib $sib $sib $D] 0] \
-    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD I clock2m} $D {VDD IB clock2s} $D] 0] \
     {res 2p85 9.77 clocktop clockm} \
     [list mos nfet_01v8_lvt 5 0.15 [list $D $bp $bp $bp $bp $D $bn $bn $bn $bn $D] 0] \
     {res 2p85 9.77 clocktop clocks} \
-    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD QB dummyqb} $D {VDD Q dummyq} $D] 1] \
     [list mos nfet_01v8 6 0.5 [list $D $sqb $sqb $sqb $sqb $sq $sq $sq $sq $D] 1]]
 
 # first stage, sampling pairs on the axis
@@ -319,6 +304,19 @@ lappend rows [list \
     [list mos nfet_01v8_lvt 7 0.15 [list $D {s1tail switchbias1 clocks} \
         {s1tail switchbias1 clocks} $D] 1]]
 
+# followers and, between them, the second stage that they clock
+lappend rows [list \
+    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD I clock2m} $D {VDD IB clock2s} $D] 0] \
+    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {D2P D2N VSS} $D {D2N D2P VSS} $D \
+        {slave2n slave2p VSS} $D {slave2p slave2n VSS} $D] 0] \
+    [list mos pfet_01v8 1.5 0.15 [list $D {D2P clock2m VDD} $D {D2N clock2m VDD} $D \
+        {slave2n clock2s VDD} $D {slave2p clock2s VDD} $D] 0] \
+    [list mos nfet_01v8_lvt 2 0.15 [list $D {D2N slave2n m2tail} $D {D2P slave2p m2tail} $D \
+        {slave2p D2N s2tail} $D {slave2n D2P s2tail} $D] 0] \
+    [list mos nfet_01v8_lvt 3 0.15 [list $D {m2tail switchbias2 clock2m} $D \
+        {s2tail switchbias2 clock2s} $D] 0] \
+    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD QB dummyqb} $D {VDD Q dummyq} $D] 1]]
+
 set top_ports {I IB Q QB D2P D2N VDD VSS IB_DIV}
 set bottom_ports {CKP CKN}
 set port_order {VDD VSS CKP CKN I IB Q QB D2P D2N IB_DIV}
@@ -326,7 +324,7 @@ set phases {I Q IB QB}
 set fast {clockm clocks m1tail s1tail gatep gaten clock2m clock2s m2tail s2tail
           D2P D2N slave2p slave2n}
 set mirrored {{clockm clocks} {m1tail s1tail} {gatep gaten}}
-set follower_row 3
+set follower_row 4
 
 set gap 1.4
 set row_margin 0.4
@@ -470,8 +468,8 @@ proc spine_search {start nets} {
     error "no place for the spine of $nets"
 }
 
-# The phases climb from their follower gates, the only stub they have below
-# the latch row, so that the four spines are equal.
+# The phases climb from the latch row to the top edge beside their follower
+# gates, so that the four spines are equal.
 array set spine {}
 foreach net $phases {
     foreach t $terminals {
