@@ -46,7 +46,8 @@ proc via3 {x y} {
     centred via3 $x $y 0.32 0.32
 }
 
-# A generated kit cell placed with its origin at (x, y); h mirrors it in x
+# A generated kit cell placed with its origin at (x, y), mirrored in x and,
+# with turn, also in y
 proc place {device x y flip args} {
     if {$::dry} return
     set saved [units]
@@ -57,11 +58,8 @@ proc place {device x y flip args} {
     units {*}$saved
     load quaddiv
     box values 0 0 0 0
-    if {$flip} {
-        getcell $cell h child 0 0 parent ${x}um ${y}um
-    } else {
-        getcell $cell child 0 0 parent ${x}um ${y}um
-    }
+    set orientation [lindex {0 h v 180} $flip]
+    getcell $cell $orientation child 0 0 parent ${x}um ${y}um
 }
 
 # ==============================================================================
@@ -93,14 +91,14 @@ proc mos_size {model w l nf} {
     return [list $halfw $halfh $offset $pitch $inner]
 }
 
-proc mos {model w l fingers x y flip} {
+proc mos {model w l fingers x y flip turn} {
     set nf [llength $fingers]
     lassign [mos_size $model $w $l $nf] halfw halfh offset pitch inner
     set pmos [string match *pfet* $model]
     set rail [expr {$pmos ? "VDD" : "VSS"}]
     set padoff [expr {$pmos ? 0.32 : 0.275}]
     set guardy [expr {$w / 2.0 + ($pmos ? 0.83 : 0.785)}]
-    place sky130_fd_pr__$model $x $y $flip w $w l $l nf $nf doverlap 0 \
+    place sky130_fd_pr__$model $x $y [expr {$flip + 2 * $turn}] w $w l $l nf $nf doverlap 0 \
         guard 1 viagb 100 viagt 100
 
     # guard ring to the rail
@@ -112,7 +110,7 @@ proc mos {model w l fingers x y flip} {
         set fx [expr {$x + ($j - ($nf - 1) / 2.0) * $pitch}]
         set k [expr {$flip ? $nf - 1 - $j : $j}]
         # with short gates the generator alternates the poly contact
-        set bottom [expr {!$alternate || $k % 2 == 0}]
+        set bottom [expr {!$alternate || ($k % 2 == 0) != $turn}]
         set finger [lindex $fingers $j]
         if {$finger eq "dummy"} {
             set sign [expr {$bottom ? -1 : 1}]
@@ -221,8 +219,9 @@ proc item_draw {item x y} {
     set kind [lindex $item 0]
     switch $kind {
         mos {
-            lassign $item kind model w l fingers flip
-            mos $model $w $l $fingers $x $y $flip
+            lassign $item kind model w l fingers flip turn
+            if {$turn eq ""} {set turn 0}
+            mos $model $w $l $fingers $x $y $flip $turn
         }
         res {
             lassign $item kind model l top bottom segments
@@ -287,35 +286,42 @@ lappend rows [list \
     {res 2p85 9.77 clocktop clocks} \
     [list mos nfet_01v8 6 0.5 [list $D $sqb $sqb $sqb $sqb $sq $sq $sq $sq $D] 1]]
 
-# first stage, sampling pairs on the axis
-lappend rows [list \
-    [list mos nfet_01v8_lvt 7 0.15 [list $D {m1tail switchbias1 clockm} \
-        {m1tail switchbias1 clockm} $D] 0] \
-    [list mos pfet_01v8 3 0.15 [list $D {I clockm VDD} {I clockm VDD} \
-        {IB clockm VDD} {IB clockm VDD} $D] 0] \
-    [list mos nfet_01v8_lvt 0.8 0.15 [list $D {I IB VSS} $D {IB I VSS} $D] 0] \
-    [list mos nfet_01v8_lvt 4 0.15 [list $D {IB QB m1tail} {I Q m1tail} \
-        {I Q m1tail} {IB QB m1tail} $D] 0] \
-    [list mos nfet_01v8_lvt 4 0.15 [list $D {QB I s1tail} {Q IB s1tail} \
-        {Q IB s1tail} {QB I s1tail} $D] 1] \
-    [list mos nfet_01v8_lvt 0.8 0.15 [list $D {QB Q VSS} $D {Q QB VSS} $D] 1] \
-    [list mos pfet_01v8 3 0.15 [list $D {QB clocks VDD} {QB clocks VDD} \
-        {Q clocks VDD} {Q clocks VDD} $D] 1] \
-    [list mos nfet_01v8_lvt 7 0.15 [list $D {s1tail switchbias1 clocks} \
-        {s1tail switchbias1 clocks} $D] 1]]
-
-# followers and, between them, the second stage that they clock
+# followers and, between them, the second stage that they clock, its
+# switches and loads next to the I/IB followers
 lappend rows [list \
     [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD I clock2m} $D {VDD IB clock2s} $D] 0] \
-    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {D2P D2N VSS} $D {D2N D2P VSS} $D \
-        {slave2n slave2p VSS} $D {slave2p slave2n VSS} $D] 0] \
+    [list mos nfet_01v8_lvt 3 0.15 [list $D {m2tail switchbias2 clock2m} $D \
+        {s2tail switchbias2 clock2s} $D] 0] \
     [list mos pfet_01v8 1.5 0.15 [list $D {D2P clock2m VDD} $D {D2N clock2m VDD} $D \
         {slave2n clock2s VDD} $D {slave2p clock2s VDD} $D] 0] \
     [list mos nfet_01v8_lvt 2 0.15 [list $D {D2N slave2n m2tail} $D {D2P slave2p m2tail} $D \
         {slave2p D2N s2tail} $D {slave2n D2P s2tail} $D] 0] \
-    [list mos nfet_01v8_lvt 3 0.15 [list $D {m2tail switchbias2 clock2m} $D \
-        {s2tail switchbias2 clock2s} $D] 0] \
+    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {D2P D2N VSS} $D {D2N D2P VSS} $D \
+        {slave2n slave2p VSS} $D {slave2p slave2n VSS} $D] 0] \
     [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD QB dummyqb} $D {VDD Q dummyq} $D] 1]]
+
+# first stage, sampling pairs on the axis. The slave is the master turned by
+# 180 degrees, so that I and IB join their devices below the row and Q and QB
+# above it, each on one track; only the hold pairs reach across.
+set A {IB QB m1tail}
+set B {I Q m1tail}
+set As {QB I s1tail}
+set Bs {Q IB s1tail}
+set lp {I clockm VDD}
+set ln {IB clockm VDD}
+set lps {Q clocks VDD}
+set lns {QB clocks VDD}
+lappend rows [list \
+    [list mos nfet_01v8_lvt 7 0.15 [list $D {m1tail switchbias1 clockm} \
+        {m1tail switchbias1 clockm} $D] 0] \
+    [list mos pfet_01v8 3 0.15 [list $D $lp $D $lp $D $ln $D $ln $D] 0] \
+    [list mos nfet_01v8_lvt 0.8 0.15 [list $D {I IB VSS} $D {IB I VSS} $D] 0] \
+    [list mos nfet_01v8_lvt 4 0.15 [list $D $A $D $B $D $B $D $A $D] 0] \
+    [list mos nfet_01v8_lvt 4 0.15 [list $D $As $D $Bs $D $Bs $D $As $D] 1 1] \
+    [list mos nfet_01v8_lvt 0.8 0.15 [list $D {QB Q VSS} $D {Q QB VSS} $D] 1 1] \
+    [list mos pfet_01v8 3 0.15 [list $D $lns $D $lns $D $lps $D $lps $D] 1 1] \
+    [list mos nfet_01v8_lvt 7 0.15 [list $D {s1tail switchbias1 clocks} \
+        {s1tail switchbias1 clocks} $D] 1 1]]
 
 set top_ports {I IB Q QB D2P D2N VDD VSS IB_DIV}
 set bottom_ports {CKP CKN}
@@ -324,32 +330,45 @@ set phases {I Q IB QB}
 set fast {clockm clocks m1tail s1tail gatep gaten clock2m clock2s m2tail s2tail
           D2P D2N slave2p slave2n}
 set mirrored {{clockm clocks} {m1tail s1tail} {gatep gaten}}
-set follower_row 4
+set follower_row 3
 
-set gap 1.4
 set row_margin 0.4
 set track_pitch 1.2
 set spine_pitch 1.6
 
+# Space between neighbours: separate n-wells keep 1.27 um apart, and
+# resistors and capacitors keep a wider margin
+proc gap {left right} {
+    set kinds [list [lindex $left 0] [lindex $right 0]]
+    if {$kinds ne {mos mos}} {return 1.4}
+    if {[string match pfet* [lindex $left 1]] && [string match pfet* [lindex $right 1]]} {
+        return 1.4
+    }
+    return 0.6
+}
+
 # x of every item, rows centred on the axis
 set placed {}
 foreach items $rows {
-    set width [expr {-$gap}]
+    set width 0
+    set previous {}
     foreach item $items {
-        set width [expr {$width + 2 * [lindex [item_size $item] 0] + $gap}]
+        if {$previous ne ""} {set width [expr {$width + [gap $previous $item]}]}
+        set width [expr {$width + 2 * [lindex [item_size $item] 0]}]
+        set previous $item
     }
     set left [expr {-$width / 2.0}]
-    if {[info exists shift([llength $placed])]} {
-        set left [expr {$left + $shift([llength $placed])}]
-    }
     set x $left
     set xs {}
     set halfh 0
+    set previous {}
     foreach item $items {
         lassign [item_size $item] hw hh
+        if {$previous ne ""} {set x [expr {$x + [gap $previous $item]}]}
         lappend xs [grid [expr {$x + $hw}]]
-        set x [expr {$x + 2 * $hw + $gap}]
+        set x [expr {$x + 2 * $hw}]
         set halfh [expr {max($halfh, $hh)}]
+        set previous $item
     }
     lappend placed [list $xs $halfh $left [expr {$left + $width}]]
 }
@@ -469,16 +488,17 @@ proc spine_search {start nets} {
 }
 
 # The phases climb from the latch row to the top edge beside their follower
-# gates, so that the four spines are equal.
+# gates, I and Q (and IB and QB) mirrored, so that the four spines are equal.
 array set spine {}
-foreach net $phases {
+foreach pair {{I Q} {IB QB}} {
+    lassign $pair left right
     foreach t $terminals {
         lassign $t tnet tx ty direction layer row
-        if {$tnet eq $net && $row == $follower_row} {set gatex $tx}
+        if {$tnet eq $left && $row == $follower_row} {set gatex $tx}
     }
-    set toward [expr {$gatex < 0 ? 1 : -1}]
-    set x [spine_search [expr {$gatex + $toward * 0.7}] [list $net]]
-    set spine($net) [list $x {*}[spine_range $net]]
+    set x [spine_search [expr {$gatex + 0.7}] $pair]
+    set spine($left) [list $x {*}[spine_range $left]]
+    set spine($right) [list [expr {-$x}] {*}[spine_range $right]]
 }
 
 foreach pair $mirrored {
@@ -493,14 +513,22 @@ foreach net $ordered {
     set spine($net) [list [spine_search [spine_centre $net] [list $net]] {*}[spine_range $net]]
 }
 
-# Tracks: fast nets first and nearest their row. Where the four phases all
-# cross the axis, I and IB get one common span and Q and QB its mirror, and
-# the order of their tracks is reversed between the two channels of the
-# latch row.
+# Tracks: fast nets first and nearest their row. I and IB share one span in
+# each channel, and Q and QB have its mirror image in the partner channel:
+# the other side of the latch row, or the same channel elsewhere.
+
+# The phase nearer its row swaps between a net's main channel, where it has
+# most stubs, and the others, to even out the stub lengths of I and IB.
 proc rank {net c} {
     if {$net in $::phases} {
+        set main $c
+        foreach other $::levels($net) {
+            if {[llength $::stubs($net,$other)] > [llength $::stubs($net,$main)]} {
+                set main $other
+            }
+        }
         set index [lsearch $::phases $net]
-        return [expr {$c % 2 ? 3 - $index : $index}]
+        return [expr {$main == $c ? $index : ($index + 2) % 4}]
     }
     set index [lsearch $::fast $net]
     if {$index >= 0} {return [expr {4 + $index}]}
@@ -508,62 +536,65 @@ proc rank {net c} {
     return 100
 }
 
+proc partner {c} {
+    set latch [expr {$::follower_row + 1}]
+    if {$c == 2 * $latch} {return [expr {$c + 1}]}
+    if {$c == 2 * $latch + 1} {return [expr {$c - 1}]}
+    return $c
+}
+
 array set track {}
-array set tracks {}
 for {set c 0} {$c < $top_level} {incr c} {
-    set spans {}
     foreach net [array names levels] {
         if {$c ni $levels($net)} continue
         set xs $stubs($net,$c)
         if {[info exists spine($net)]} {lappend xs [lindex $spine($net) 0]}
         set xs [lsort -real $xs]
-        set span($net) [list [lindex $xs 0] [lindex $xs end]]
+        set track($net,$c) [list [lindex $xs 0] [lindex $xs end]]
     }
-    set crossing 0
-    foreach net $phases {
-        if {[info exists span($net)] && [lindex $span($net) 0] < 0 && [lindex $span($net) 1] > 0} {
-            incr crossing
+}
+
+array set common {}
+for {set c 0} {$c < $top_level} {incr c} {
+    set left 1e9
+    set right -1e9
+    foreach net {I IB} {
+        if {![info exists track($net,$c)]} continue
+        set left [expr {min($left, [lindex $track($net,$c) 0])}]
+        set right [expr {max($right, [lindex $track($net,$c) 1])}]
+    }
+    foreach net {Q QB} {
+        if {![info exists track($net,[partner $c])]} continue
+        set left [expr {min($left, -[lindex $track($net,[partner $c]) 1])}]
+        set right [expr {max($right, -[lindex $track($net,[partner $c]) 0])}]
+    }
+    if {$left < $right} {set common($c) [list $left $right]}
+}
+foreach c [array names common] {
+    lassign $common($c) left right
+    foreach net {I IB} {
+        if {[info exists track($net,$c)]} {set track($net,$c) [list $left $right]}
+    }
+    foreach net {Q QB} {
+        if {[info exists track($net,[partner $c])]} {
+            set track($net,[partner $c]) [list [expr {-$right}] [expr {-$left}]]
         }
     }
-    if {$crossing == 4} {
-        lassign $span(I) left right
-        foreach net {IB} {
-            set left [expr {min($left, [lindex $span($net) 0])}]
-            set right [expr {max($right, [lindex $span($net) 1])}]
+}
+
+array set order {}
+for {set c 0} {$c < $top_level} {incr c} {
+    set spans {}
+    foreach key [array names track *,$c] {
+        set net [lindex [split $key ,] 0]
+        lassign $track($key) left right
+        if {$right - $left < 0.4} {
+            set right [expr {$left + 0.4}]
+            set track($key) [list $left $right]
         }
-        foreach net {Q QB} {
-            set left [expr {min($left, -[lindex $span($net) 1])}]
-            set right [expr {max($right, -[lindex $span($net) 0])}]
-        }
-        foreach net {I IB} {set span($net) [list $left $right]}
-        foreach net {Q QB} {set span($net) [list [expr {-$right}] [expr {-$left}]]}
-    }
-    foreach net [array names span] {
-        lassign $span($net) left right
-        if {$right - $left < 0.4} {set right [expr {$left + 0.4}]}
         lappend spans [list $net $left $right [rank $net $c]]
     }
-    array unset span
-    set used {}
-    foreach item [lsort -integer -index 3 [lsort -real -index 1 $spans]] {
-        lassign $item net left right
-        for {set index 0} {1} {incr index} {
-            set free 1
-            foreach taken $used {
-                lassign $taken tindex tleft tright
-                if {$tindex == $index && $left < $tright + 1.0 && $tleft < $right + 1.0} {
-                    set free 0
-                    break
-                }
-            }
-            if {$free} break
-        }
-        lappend used [list $index $left $right]
-        set track($net,$c) [list $index $left $right]
-    }
-    set count 0
-    foreach taken $used {set count [expr {max($count, [lindex $taken 0] + 1)}]}
-    set tracks($c) $count
+    set order($c) [lsort -integer -index 3 [lsort -real -index 1 $spans]]
 }
 
 # ==============================================================================
@@ -571,14 +602,13 @@ for {set c 0} {$c < $top_level} {incr c} {
 # ==============================================================================
 
 # Tracks may run over the devices of their own row, as near to it as the
-# stubs of their nets allow, except beside a capacitor. Track 0 is the
-# nearest. Positions are relative to the row centre first.
-proc reach {c index} {
+# stubs of their nets allow, except beside a capacitor. In order of rank,
+# each takes the nearest height that keeps a pitch from every track placed
+# before it over the same stretch. Heights are relative to the row centre.
+proc reach {net c} {
     set reach {}
     foreach t $::terminals {
-        set net [lindex $t 0]
-        if {[channel_of $t] != $c || ![info exists ::track($net,$c)]} continue
-        if {[lindex $::track($net,$c) 0] == $index} {lappend reach [lindex $t 2]}
+        if {[lindex $t 0] eq $net && [channel_of $t] == $c} {lappend reach [lindex $t 2]}
     }
     return $reach
 }
@@ -600,17 +630,26 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
     set extent(up) $half
     set extent(down) $half
     foreach c [list [expr {2 * $r + 1}] [expr {2 * $r}]] sign {1 -1} side {up down} {
-        set last -1e9
-        for {set index 0} {$index < $tracks($c)} {incr index} {
-            set floor [expr {$half + 0.6}]
+        set last $half
+        set placed_here {}
+        foreach item $order($c) {
+            lassign $item net left right
+            set height [expr {$half + 0.6}]
             if {!$capacitor} {
-                set floor -1e9
-                foreach ty [reach $c $index] {
-                    set floor [expr {max($floor, $sign * $ty + 0.6)}]
+                set height -1e9
+                foreach ty [reach $net $c] {
+                    set height [expr {max($height, $sign * $ty + 0.6)}]
                 }
             }
-            set last [expr {max($floor, $last + $track_pitch)}]
-            set offset($c,$index) [expr {$sign * $last}]
+            foreach other $placed_here {
+                lassign $other oleft oright oheight
+                if {$left < $oright + 1.0 && $oleft < $right + 1.0} {
+                    set height [expr {max($height, $oheight + $track_pitch)}]
+                }
+            }
+            lappend placed_here [list $left $right $height]
+            set offset($net,$c) [expr {$sign * $height}]
+            set last [expr {max($last, $height)}]
         }
         set extent($side) [expr {max($half, $last + 0.6)}]
     }
@@ -622,9 +661,8 @@ set ytop [grid [expr {$y + 0.5}]]
 set ybottom -0.5
 
 proc track_y {net c} {
-    set index [lindex $::track($net,$c) 0]
     set centre [lindex $::centres [expr {$c / 2}]]
-    return [grid [expr {$centre + $::offset($c,$index)}]]
+    return [grid [expr {$centre + $::offset($net,$c)}]]
 }
 
 # ==============================================================================
@@ -649,7 +687,7 @@ foreach t $terminals {
         via3 $x $ty
     } else {
         set start [expr {$direction eq "up" ? $y - 0.16 : $y + 0.16}]
-        rect metal2 [expr {$x - 0.14}] $start [expr {$x + 0.14}] $end
+        rect metal2 [expr {$x - 0.1}] $start [expr {$x + 0.1}] $end
         via2 $x $ty
     }
 }
@@ -657,9 +695,10 @@ foreach t $terminals {
 # tracks
 foreach key [array names track] {
     lassign [split $key ,] net c
-    lassign $track($key) index left right
+    lassign $track($key) left right
     set ty [track_y $net $c]
-    rect metal3 [expr {$left - 0.2}] [expr {$ty - 0.2}] [expr {$right + 0.2}] [expr {$ty + 0.2}]
+    set half [expr {$net in {VDD VSS} ? 0.3 : 0.15}]
+    rect metal3 [expr {$left - 0.2}] [expr {$ty - $half}] [expr {$right + 0.2}] [expr {$ty + $half}]
 }
 
 # spines
@@ -674,7 +713,8 @@ foreach net [array names spine] {
     set ys [lsort -real $ys]
     set bottom [expr {[lindex $ys 0] - 0.2}]
     set top [expr {$high == $top_level ? $ytop : [lindex $ys end] + 0.2}]
-    rect metal4 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] $top
+    set half [expr {$net in {VDD VSS} ? 0.3 : 0.15}]
+    rect metal4 [expr {$x - $half}] $bottom [expr {$x + $half}] $top
 }
 
 # ==============================================================================
@@ -693,8 +733,8 @@ foreach net $port_order {
         set x [lindex $spine($net) 0]
         set y [expr {$ytop - 0.2}]
     }
-    box values [grid [expr {$x - 0.2}]]um [grid [expr {$y - 0.2}]]um \
-               [grid [expr {$x + 0.2}]]um [grid [expr {$y + 0.2}]]um
+    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um \
+               [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
     label $net c metal4
     port make $index
 }
@@ -703,7 +743,6 @@ foreach net $port_order {
 # Output
 # ==============================================================================
 
-box values [grid $xmin]um ${ybottom}um [grid $xmax]um ${ytop}um
 puts "quaddiv: [llength $terminals] terminals, [array size spine] spines"
 gds write quaddiv
 quit -noprompt
