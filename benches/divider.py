@@ -18,6 +18,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import division  # noqa: E402
 import measure  # noqa: E402
+import netlist  # noqa: E402
 
 F_CENTRE = 4.0e9
 CHECKED = (3.4e9, 4.6e9)
@@ -110,13 +111,7 @@ def phase_generator(clock_p, clock_n):
         "Xc2c_q  vdd 0 ph_q  ph_qb cmos_q  cml2cmos",
         "Xc2c_qb vdd 0 ph_qb ph_q  cmos_qb cml2cmos",
         "Xc2c_d2 vdd 0 d2p   d2n   d2      cml2cmos",
-        "* wire loads as in the top level",
-        "Cw_ph_i  ph_i  0 8f",
-        "Cw_ph_ib ph_ib 0 8f",
-        "Cw_ph_q  ph_q  0 8f",
-        "Cw_ph_qb ph_qb 0 8f",
-        "Cw_d2p   d2p   0 5f",
-        "Cw_d2n   d2n   0 5f",
+        "* converter wire loads as in the top level",
         "Cw_ci    cmos_i  0 5f",
         "Cw_cib   cmos_ib 0 5f",
         "Cw_cq    cmos_q  0 5f",
@@ -302,7 +297,7 @@ def main():
     try:
         smallest, points, cpu_swing = tank_swing(corner)
         print("run swing: oscillator with its divider, converter and wire loads, VCTL held "
-              f"at V_L and V_H in band 0 (schematic); trap, "
+              f"at V_L and V_H in band 0 ({netlist.label()}); trap, "
               f"{SWING_RUN * 1e9:.0f} ns a point, swing over the last "
               f"{SWING_WINDOW * 1e9:.0f} ns")
         for point in points:
@@ -314,7 +309,7 @@ def main():
         sys.stdout.flush()
 
         results, cpu_sweep = divider_sweep(corner, smallest["swing"], smallest["common"])
-        print(f"run sweep: divider with converters, TSPC stages and wire loads (schematic), "
+        print(f"run sweep: divider with converters, TSPC stages and wire loads ({netlist.label()}), "
               f"driven by a differential sine of {smallest['swing']:.4f} V a side on "
               f"{smallest['common']:.4f} V through {SOURCE_OHM} ohm a side; "
               f"{COUNT_CYCLES} input periods counted after {SETTLE_CYCLES}, trap, "

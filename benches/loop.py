@@ -19,6 +19,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import netlist  # noqa: E402
 import noise  # noqa: E402
 import pump  # noqa: E402
 
@@ -168,12 +169,6 @@ KICK = ".ic v(outp)=0.70 v(outn)=0.50 v(ph_i)=1.29 v(ph_ib)=1.27 v(d2p)=1.2 v(d2
 
 DIVIDER = [
     "Xdiv vdd 0 outp outn ph_i ph_ib ph_q ph_qb d2p d2n ib_div quaddiv",
-    "Cw_ph_i ph_i 0 8f",
-    "Cw_ph_ib ph_ib 0 8f",
-    "Cw_ph_q ph_q 0 8f",
-    "Cw_ph_qb ph_qb 0 8f",
-    "Cw_d2p d2p 0 5f",
-    "Cw_d2n d2n 0 5f",
 ]
 
 CONVERTERS = [
@@ -600,7 +595,7 @@ def characterise(corner, with_noise):
 def print_blocks(corner, found):
     blocks, band = found["blocks"], found["band"]
     table = found["tables"][band]
-    print("runs osc_table, osc_band: oscillator with its divider, filter on VCTL (schematic), "
+    print(f"runs osc_table, osc_band: oscillator with its divider, filter on VCTL ({netlist.label()}), "
           f"trap, TMAX {TMAX * 1e12:.1f} ps, {POINT_RUN * 1e9:.1f} ns a point from a kicked "
           f"tank, frequency over the last {POINT_CYCLES} cycles, every band at the presets and "
           f"mid-supply, bands {found['candidates']} from {COMPLIANCE_GUARD * 1e3:.0f} mV below "
@@ -657,8 +652,9 @@ def model_bench(corner, found):
         raise BenchError(f"pllmodel all calibrates to band {figures['band']:.0f} and trim "
                          f"{figures['trim']:.0f}, its calibrate task to {found['band']} and "
                          f"{found['trim']}")
-    print("model figures: pllmodel all on params.json of this corner (model, from schematic "
-          "block runs); jitter_ps is an estimate from device noise and sensitivities")
+    print("model figures: pllmodel all on params.json of this corner (model, from block "
+          f"runs on the {netlist.label()}); jitter_ps is an estimate from device noise and "
+          "sensitivities")
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_ps", "lock_us"):
         print(f"{name} = {figures[name]:.4f}")
     print(f"model_vctl_min_v = {figures['vctl_min_v']:.4f}")
@@ -963,7 +959,7 @@ def loop_bench(corner, found):
     model = model_step(corner, found, ran)
     if model["change"] == 0:
         raise BenchError("the model's VCTL does not move in ten cycles with FB late")
-    print(f"run step: whole PLL on transistors (schematic with wire loads, spine loads), "
+    print(f"run step: whole PLL on transistors ({netlist.label()}, wire loads, spine loads), "
           f"started in lock at the table's 4.000 GHz VCTL, REF {STEP * 1e12:.0f} ps early from "
           f"the close; {ran['length_ns']:.0f} ns, trap, TMAX {TMAX * 1e12:.1f} ps; its first "
           f"{LOCK_CYCLES} reference cycles give count, power and correction; run step_open: "

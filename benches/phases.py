@@ -15,6 +15,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import divider as bench  # noqa: E402
 import measure  # noqa: E402
+import netlist  # noqa: E402
 
 F_INPUT = 4.0e9
 PERIOD = 2 / F_INPUT
@@ -90,7 +91,7 @@ def main():
         worst = max(abs(duty - 0.5) for duty in duties.values())
 
         print(f"run phases (seed {corner['seed']}): divider, converters and spine buffers "
-              f"(schematic) into 500 um of metal 4 and 200 fF, driven at "
+              f"({netlist.label()}) into 500 um of metal 4 and 200 fF, driven at "
               f"{F_INPUT / 1e9:.1f} GHz by {TANK_SWING} V a side on {TANK_CM} V through "
               f"{bench.SOURCE_OHM} ohm a side; last {MEASURED * 1e9:.0f} ns of "
               f"{RUN * 1e9:.0f} ns, trap, TMAX 1/{STEPS_PER_CYCLE} of the input period")

@@ -46,13 +46,7 @@ Xc2c_q  vdd 0 q   qb  cmos_q  cml2cmos
 Xc2c_qb vdd 0 qb  q   cmos_qb cml2cmos
 Xc2c_d2 vdd 0 d2p d2n d2      cml2cmos
 
-* wire loads of the top level
-Cw_i    i       0 8f
-Cw_ib   ib      0 8f
-Cw_q    q       0 8f
-Cw_qb   qb      0 8f
-Cw_d2p  d2p     0 5f
-Cw_d2n  d2n     0 5f
+* converter wire loads of the top level
 Cw_ci   cmos_i  0 5f
 Cw_cib  cmos_ib 0 5f
 Cw_cq   cmos_q  0 5f

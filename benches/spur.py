@@ -17,6 +17,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import netlist  # noqa: E402
 
 F_TARGET = 4.000e9
 RATIO = 32
@@ -545,7 +546,7 @@ def main():
     try:
         codes = calibrate(corner)
         print(f"run spur_vco: {codes['points']} oscillator points with coil and divider, "
-              "VCTL from a source (schematic), trap, "
+              f"VCTL from a source ({netlist.label()}), trap, "
               f"TMAX {TMAX_OSCILLATOR * 1e12:.1f} ps, {OSCILLATOR_RUN * 1e9:.0f} ns a point")
         print(f"band = {codes['band']}")
         print(f"trim = {codes['trim']}")
@@ -576,7 +577,7 @@ def main():
 
             results, cpu_tone = tone(corner, codes, index, delay, slope)
             print(f"run spur_tone{index}: end {index} with the oscillator and coil on VCTL, fed by "
-                  f"the same bias block as the pump (schematic), trap, TMAX {TMAX_OSCILLATOR * 1e12:.1f} ps, reltol 1e-4, "
+                  f"the same bias block as the pump ({netlist.label()}), trap, TMAX {TMAX_OSCILLATOR * 1e12:.1f} ps, reltol 1e-4, "
                   f"{TONE_CYCLES} REF edges, the cycle around the last measured; first at the "
                   f"delay of run spur_search{index}, then secant steps")
             for step, (tried, figure) in enumerate(results):

@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import netlist  # noqa: E402
 
 BANDS = 16
 V_LOW_RATIO = 0.30
@@ -198,7 +199,7 @@ def main():
                                       start, PROBE_CYCLES)
         start = (probe[0]["cm"], probe[0]["swing"], probe[0]["f"])
         print(f"run vco_probe: band {PROBE_BAND} at VCTL = VDD/2, {PROBE_RUN * 1e9:.1f} ns "
-              "from a zero crossing of the running tank (schematic)")
+              f"from a zero crossing of the running tank ({netlist.label()})")
         print(f"cm_v = {start[0]:.4f}")
         print(f"osc_power_mw = {probe[0]['power'] * 1e3:.3f}")
         print(f"cpu_vco_probe_s = {cpu_probe:.1f}")
@@ -213,7 +214,7 @@ def main():
         bottom = np.array([bank[2 * k + 1]["f"] for k in range(len(bands))])
         swings = [point["swing"] for point in bank]
         print(f"run vco_bank: bands {bands[0]} to {bands[-1]} at V_L and V_H with the divider, "
-              "converters, idle pump and filter as loads (schematic); each point starts "
+              f"converters, idle pump and filter as loads ({netlist.label()}); each point starts "
               f"from the running tank, the last {CYCLES} cycles of at least {CYCLES + 1}, trap, "
               f"TMAX {TMAX * 1e12:.1f} ps")
         for k, band in enumerate(bands):

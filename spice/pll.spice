@@ -2,7 +2,9 @@
 * pll.spice    yerquadpll top level with estimated wire loads
 * ------------------------------------------------------------------------------
 * Wire loads are estimates of routing capacitance to VSS, placed until the
-* blocks are drawn; they are parasitics, not designed capacitors.
+* blocks are drawn; they are parasitics, not designed capacitors. The divider
+* is drawn, and its phase and D2 wires come with its extraction. The
+* converters sit at its output edge.
 
 .subckt pll VDD VSS PD REF BAND3 BAND2 BAND1 BAND0 TRIM3 TRIM2 TRIM1 TRIM0
 + CP_EN PRESET_EN PRESET_SEL SPINE_I SPINE_IB SPINE_Q SPINE_QB REF62 FB62
@@ -69,12 +71,6 @@ Cw_up    up    VSS 4f
 Cw_upb   upb   VSS 4f
 Cw_dn    dn    VSS 4f
 Cw_dnb   dnb   VSS 4f
-Cw_ph_i  ph_i  VSS 8f
-Cw_ph_ib ph_ib VSS 8f
-Cw_ph_q  ph_q  VSS 8f
-Cw_ph_qb ph_qb VSS 8f
-Cw_d2p   d2p   VSS 5f
-Cw_d2n   d2n   VSS 5f
 Cw_ci    cmos_i  VSS 5f
 Cw_cib   cmos_ib VSS 5f
 Cw_cq    cmos_q  VSS 5f
