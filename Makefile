@@ -73,7 +73,7 @@ $(MODEL_TESTS): $(call objects,$(TEST_SOURCES) $(MEASURE_SOURCES) $(LOOP_SOURCES
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/quaddiv.gds
+layout: build/layout/quaddiv.gds build/layout/quaddiv.spice
 
 # Magic exits with 0 after a script error, so the GDS itself is the verdict
 build/layout/quaddiv.gds: layout/quaddiv.tcl
@@ -82,6 +82,11 @@ build/layout/quaddiv.gds: layout/quaddiv.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/quaddiv.tcl \
 	    < /dev/null > magic.log 2>&1
 	@test -s $@ || { grep -i error $(@D)/magic.log; echo "no GDS written, see $(@D)/magic.log"; exit 1; }
+
+# Magic's extraction through sign-off, then fingers merged and dummies dropped
+build/layout/quaddiv.spice: build/layout/quaddiv.gds layout/compact.py signoff/quaddiv.toml
+	signoff extract signoff/quaddiv.toml quaddiv -D compact=
+	$(PYTHON) layout/compact.py build/extracted/quaddiv.spice $@
 
 # ==============================================================================
 # Benches
