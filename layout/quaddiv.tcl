@@ -287,6 +287,19 @@ lappend rows [list \
     {res 2p85 9.77 clocktop clocks} \
     [list mos nfet_01v8 6 0.5 [list $D $sqb $sqb $sqb $sqb $sq $sq $sq $sq $D] 1]]
 
+# followers and, between them, the second stage that they clock
+lappend rows [list \
+    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD I clock2m} $D {VDD IB clock2s} $D] 0] \
+    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {D2P D2N VSS} $D {D2N D2P VSS} $D \
+        {slave2n slave2p VSS} $D {slave2p slave2n VSS} $D] 0] \
+    [list mos pfet_01v8 1.5 0.15 [list $D {D2P clock2m VDD} $D {D2N clock2m VDD} $D \
+        {slave2n clock2s VDD} $D {slave2p clock2s VDD} $D] 0] \
+    [list mos nfet_01v8_lvt 2 0.15 [list $D {D2N slave2n m2tail} $D {D2P slave2p m2tail} $D \
+        {slave2p D2N s2tail} $D {slave2n D2P s2tail} $D] 0] \
+    [list mos nfet_01v8_lvt 3 0.15 [list $D {m2tail switchbias2 clock2m} $D \
+        {s2tail switchbias2 clock2s} $D] 0] \
+    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD QB dummyqb} $D {VDD Q dummyq} $D] 1]]
+
 # first stage, sampling pairs on the axis
 lappend rows [list \
     [list mos nfet_01v8_lvt 7 0.15 [list $D {m1tail switchbias1 clockm} \
@@ -304,19 +317,6 @@ lappend rows [list \
     [list mos nfet_01v8_lvt 7 0.15 [list $D {s1tail switchbias1 clocks} \
         {s1tail switchbias1 clocks} $D] 1]]
 
-# followers and, between them, the second stage that they clock
-lappend rows [list \
-    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD I clock2m} $D {VDD IB clock2s} $D] 0] \
-    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {D2P D2N VSS} $D {D2N D2P VSS} $D \
-        {slave2n slave2p VSS} $D {slave2p slave2n VSS} $D] 0] \
-    [list mos pfet_01v8 1.5 0.15 [list $D {D2P clock2m VDD} $D {D2N clock2m VDD} $D \
-        {slave2n clock2s VDD} $D {slave2p clock2s VDD} $D] 0] \
-    [list mos nfet_01v8_lvt 2 0.15 [list $D {D2N slave2n m2tail} $D {D2P slave2p m2tail} $D \
-        {slave2p D2N s2tail} $D {slave2n D2P s2tail} $D] 0] \
-    [list mos nfet_01v8_lvt 3 0.15 [list $D {m2tail switchbias2 clock2m} $D \
-        {s2tail switchbias2 clock2s} $D] 0] \
-    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD QB dummyqb} $D {VDD Q dummyq} $D] 1]]
-
 set top_ports {I IB Q QB D2P D2N VDD VSS IB_DIV}
 set bottom_ports {CKP CKN}
 set port_order {VDD VSS CKP CKN I IB Q QB D2P D2N IB_DIV}
@@ -324,7 +324,7 @@ set phases {I Q IB QB}
 set fast {clockm clocks m1tail s1tail gatep gaten clock2m clock2s m2tail s2tail
           D2P D2N slave2p slave2n}
 set mirrored {{clockm clocks} {m1tail s1tail} {gatep gaten}}
-set follower_row 4
+set follower_row 3
 
 set gap 1.4
 set row_margin 0.4
@@ -509,7 +509,7 @@ proc rank {net c} {
 }
 
 array set track {}
-array set tracks {}
+array set order {}
 for {set c 0} {$c < $top_level} {incr c} {
     set spans {}
     foreach net [array names levels] {
@@ -544,26 +544,11 @@ for {set c 0} {$c < $top_level} {incr c} {
         lappend spans [list $net $left $right [rank $net $c]]
     }
     array unset span
-    set used {}
-    foreach item [lsort -integer -index 3 [lsort -real -index 1 $spans]] {
+    set order($c) [lsort -integer -index 3 [lsort -real -index 1 $spans]]
+    foreach item $order($c) {
         lassign $item net left right
-        for {set index 0} {1} {incr index} {
-            set free 1
-            foreach taken $used {
-                lassign $taken tindex tleft tright
-                if {$tindex == $index && $left < $tright + 1.0 && $tleft < $right + 1.0} {
-                    set free 0
-                    break
-                }
-            }
-            if {$free} break
-        }
-        lappend used [list $index $left $right]
-        set track($net,$c) [list $index $left $right]
+        set track($net,$c) [list $left $right]
     }
-    set count 0
-    foreach taken $used {set count [expr {max($count, [lindex $taken 0] + 1)}]}
-    set tracks($c) $count
 }
 
 # ==============================================================================
@@ -571,14 +556,13 @@ for {set c 0} {$c < $top_level} {incr c} {
 # ==============================================================================
 
 # Tracks may run over the devices of their own row, as near to it as the
-# stubs of their nets allow, except beside a capacitor. Track 0 is the
-# nearest. Positions are relative to the row centre first.
-proc reach {c index} {
+# stubs of their nets allow, except beside a capacitor. In order of rank,
+# each takes the nearest height that keeps a pitch from every track placed
+# before it over the same stretch. Heights are relative to the row centre.
+proc reach {net c} {
     set reach {}
     foreach t $::terminals {
-        set net [lindex $t 0]
-        if {[channel_of $t] != $c || ![info exists ::track($net,$c)]} continue
-        if {[lindex $::track($net,$c) 0] == $index} {lappend reach [lindex $t 2]}
+        if {[lindex $t 0] eq $net && [channel_of $t] == $c} {lappend reach [lindex $t 2]}
     }
     return $reach
 }
@@ -600,17 +584,26 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
     set extent(up) $half
     set extent(down) $half
     foreach c [list [expr {2 * $r + 1}] [expr {2 * $r}]] sign {1 -1} side {up down} {
-        set last -1e9
-        for {set index 0} {$index < $tracks($c)} {incr index} {
-            set floor [expr {$half + 0.6}]
+        set last $half
+        set placed_here {}
+        foreach item $order($c) {
+            lassign $item net left right
+            set height [expr {$half + 0.6}]
             if {!$capacitor} {
-                set floor -1e9
-                foreach ty [reach $c $index] {
-                    set floor [expr {max($floor, $sign * $ty + 0.6)}]
+                set height -1e9
+                foreach ty [reach $net $c] {
+                    set height [expr {max($height, $sign * $ty + 0.6)}]
                 }
             }
-            set last [expr {max($floor, $last + $track_pitch)}]
-            set offset($c,$index) [expr {$sign * $last}]
+            foreach other $placed_here {
+                lassign $other oleft oright oheight
+                if {$left < $oright + 1.0 && $oleft < $right + 1.0} {
+                    set height [expr {max($height, $oheight + $track_pitch)}]
+                }
+            }
+            lappend placed_here [list $left $right $height]
+            set offset($net,$c) [expr {$sign * $height}]
+            set last [expr {max($last, $height)}]
         }
         set extent($side) [expr {max($half, $last + 0.6)}]
     }
@@ -622,9 +615,8 @@ set ytop [grid [expr {$y + 0.5}]]
 set ybottom -0.5
 
 proc track_y {net c} {
-    set index [lindex $::track($net,$c) 0]
     set centre [lindex $::centres [expr {$c / 2}]]
-    return [grid [expr {$centre + $::offset($c,$index)}]]
+    return [grid [expr {$centre + $::offset($net,$c)}]]
 }
 
 # ==============================================================================
@@ -649,7 +641,7 @@ foreach t $terminals {
         via3 $x $ty
     } else {
         set start [expr {$direction eq "up" ? $y - 0.16 : $y + 0.16}]
-        rect metal2 [expr {$x - 0.14}] $start [expr {$x + 0.14}] $end
+        rect metal2 [expr {$x - 0.1}] $start [expr {$x + 0.1}] $end
         via2 $x $ty
     }
 }
@@ -657,9 +649,10 @@ foreach t $terminals {
 # tracks
 foreach key [array names track] {
     lassign [split $key ,] net c
-    lassign $track($key) index left right
+    lassign $track($key) left right
     set ty [track_y $net $c]
-    rect metal3 [expr {$left - 0.2}] [expr {$ty - 0.2}] [expr {$right + 0.2}] [expr {$ty + 0.2}]
+    set half [expr {$net in {VDD VSS} ? 0.3 : 0.15}]
+    rect metal3 [expr {$left - 0.2}] [expr {$ty - $half}] [expr {$right + 0.2}] [expr {$ty + $half}]
 }
 
 # spines
@@ -674,7 +667,8 @@ foreach net [array names spine] {
     set ys [lsort -real $ys]
     set bottom [expr {[lindex $ys 0] - 0.2}]
     set top [expr {$high == $top_level ? $ytop : [lindex $ys end] + 0.2}]
-    rect metal4 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] $top
+    set half [expr {$net in {VDD VSS} ? 0.3 : 0.15}]
+    rect metal4 [expr {$x - $half}] $bottom [expr {$x + $half}] $top
 }
 
 # ==============================================================================
