@@ -46,7 +46,8 @@ proc via3 {x y} {
     centred via3 $x $y 0.32 0.32
 }
 
-# A generated kit cell placed with its origin at (x, y); h mirrors it in x
+# A generated kit cell placed with its origin at (x, y), mirrored in x and,
+# with turn, also in y
 proc place {device x y flip args} {
     if {$::dry} return
     set saved [units]
@@ -57,11 +58,8 @@ proc place {device x y flip args} {
     units {*}$saved
     load quaddiv
     box values 0 0 0 0
-    if {$flip} {
-        getcell $cell h child 0 0 parent ${x}um ${y}um
-    } else {
-        getcell $cell child 0 0 parent ${x}um ${y}um
-    }
+    set orientation [lindex {0 h v 180} $flip]
+    getcell $cell $orientation child 0 0 parent ${x}um ${y}um
 }
 
 # ==============================================================================
@@ -93,14 +91,14 @@ proc mos_size {model w l nf} {
     return [list $halfw $halfh $offset $pitch $inner]
 }
 
-proc mos {model w l fingers x y flip} {
+proc mos {model w l fingers x y flip turn} {
     set nf [llength $fingers]
     lassign [mos_size $model $w $l $nf] halfw halfh offset pitch inner
     set pmos [string match *pfet* $model]
     set rail [expr {$pmos ? "VDD" : "VSS"}]
     set padoff [expr {$pmos ? 0.32 : 0.275}]
     set guardy [expr {$w / 2.0 + ($pmos ? 0.83 : 0.785)}]
-    place sky130_fd_pr__$model $x $y $flip w $w l $l nf $nf doverlap 0 \
+    place sky130_fd_pr__$model $x $y [expr {$flip + 2 * $turn}] w $w l $l nf $nf doverlap 0 \
         guard 1 viagb 100 viagt 100
 
     # guard ring to the rail
@@ -112,7 +110,7 @@ proc mos {model w l fingers x y flip} {
         set fx [expr {$x + ($j - ($nf - 1) / 2.0) * $pitch}]
         set k [expr {$flip ? $nf - 1 - $j : $j}]
         # with short gates the generator alternates the poly contact
-        set bottom [expr {!$alternate || $k % 2 == 0}]
+        set bottom [expr {!$alternate || ($k % 2 == 0) != $turn}]
         set finger [lindex $fingers $j]
         if {$finger eq "dummy"} {
             set sign [expr {$bottom ? -1 : 1}]
@@ -221,8 +219,9 @@ proc item_draw {item x y} {
     set kind [lindex $item 0]
     switch $kind {
         mos {
-            lassign $item kind model w l fingers flip
-            mos $model $w $l $fingers $x $y $flip
+            lassign $item kind model w l fingers flip turn
+            if {$turn eq ""} {set turn 0}
+            mos $model $w $l $fingers $x $y $flip $turn
         }
         res {
             lassign $item kind model l top bottom segments
@@ -300,22 +299,28 @@ lappend rows [list \
         {s2tail switchbias2 clock2s} $D] 0] \
     [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD QB dummyqb} $D {VDD Q dummyq} $D] 1]]
 
-# first stage, sampling pairs on the axis
+# first stage, sampling pairs on the axis. The slave is the master turned by
+# 180 degrees, so that I and IB join their devices below the row and Q and QB
+# above it, each on one track; only the hold pairs reach across.
+set A {IB QB m1tail}
+set B {I Q m1tail}
+set As {QB I s1tail}
+set Bs {Q IB s1tail}
+set lp {I clockm VDD}
+set ln {IB clockm VDD}
+set lps {Q clocks VDD}
+set lns {QB clocks VDD}
 lappend rows [list \
     [list mos nfet_01v8_lvt 7 0.15 [list $D {m1tail switchbias1 clockm} \
         {m1tail switchbias1 clockm} $D] 0] \
-    [list mos pfet_01v8 3 0.15 [list $D {I clockm VDD} {I clockm VDD} \
-        {IB clockm VDD} {IB clockm VDD} $D] 0] \
+    [list mos pfet_01v8 3 0.15 [list $D $lp $D $lp $D $ln $D $ln $D] 0] \
     [list mos nfet_01v8_lvt 0.8 0.15 [list $D {I IB VSS} $D {IB I VSS} $D] 0] \
-    [list mos nfet_01v8_lvt 4 0.15 [list $D {IB QB m1tail} {I Q m1tail} \
-        {I Q m1tail} {IB QB m1tail} $D] 0] \
-    [list mos nfet_01v8_lvt 4 0.15 [list $D {QB I s1tail} {Q IB s1tail} \
-        {Q IB s1tail} {QB I s1tail} $D] 1] \
-    [list mos nfet_01v8_lvt 0.8 0.15 [list $D {QB Q VSS} $D {Q QB VSS} $D] 1] \
-    [list mos pfet_01v8 3 0.15 [list $D {QB clocks VDD} {QB clocks VDD} \
-        {Q clocks VDD} {Q clocks VDD} $D] 1] \
+    [list mos nfet_01v8_lvt 4 0.15 [list $D $A $D $B $D $B $D $A $D] 0] \
+    [list mos nfet_01v8_lvt 4 0.15 [list $D $As $D $Bs $D $Bs $D $As $D] 1 1] \
+    [list mos nfet_01v8_lvt 0.8 0.15 [list $D {QB Q VSS} $D {Q QB VSS} $D] 1 1] \
+    [list mos pfet_01v8 3 0.15 [list $D $lns $D $lns $D $lps $D $lps $D] 1 1] \
     [list mos nfet_01v8_lvt 7 0.15 [list $D {s1tail switchbias1 clocks} \
-        {s1tail switchbias1 clocks} $D] 1]]
+        {s1tail switchbias1 clocks} $D] 1 1]]
 
 set top_ports {I IB Q QB D2P D2N VDD VSS IB_DIV}
 set bottom_ports {CKP CKN}
@@ -493,62 +498,76 @@ foreach net $ordered {
     set spine($net) [list [spine_search [spine_centre $net] [list $net]] {*}[spine_range $net]]
 }
 
-# Tracks: fast nets first and nearest their row. Where the four phases all
-# cross the axis, I and IB get one common span and Q and QB its mirror, and
-# the order of their tracks is reversed between the two channels of the
-# latch row.
+# Tracks: fast nets first and nearest their row. I and IB share one span in
+# each channel, and Q and QB have its mirror image in the partner channel:
+# the other side of the latch row, or the same channel elsewhere.
 proc rank {net c} {
-    if {$net in $::phases} {
-        set index [lsearch $::phases $net]
-        return [expr {$c % 2 ? 3 - $index : $index}]
-    }
+    if {$net in $::phases} {return [lsearch $::phases $net]}
     set index [lsearch $::fast $net]
     if {$index >= 0} {return [expr {4 + $index}]}
     if {$net in {VDD VSS}} {return 1000}
     return 100
 }
 
+proc partner {c} {
+    set latch [expr {$::follower_row + 1}]
+    if {$c == 2 * $latch} {return [expr {$c + 1}]}
+    if {$c == 2 * $latch + 1} {return [expr {$c - 1}]}
+    return $c
+}
+
 array set track {}
-array set order {}
 for {set c 0} {$c < $top_level} {incr c} {
-    set spans {}
     foreach net [array names levels] {
         if {$c ni $levels($net)} continue
         set xs $stubs($net,$c)
         if {[info exists spine($net)]} {lappend xs [lindex $spine($net) 0]}
         set xs [lsort -real $xs]
-        set span($net) [list [lindex $xs 0] [lindex $xs end]]
+        set track($net,$c) [list [lindex $xs 0] [lindex $xs end]]
     }
-    set crossing 0
-    foreach net $phases {
-        if {[info exists span($net)] && [lindex $span($net) 0] < 0 && [lindex $span($net) 1] > 0} {
-            incr crossing
+}
+
+array set common {}
+for {set c 0} {$c < $top_level} {incr c} {
+    set left 1e9
+    set right -1e9
+    foreach net {I IB} {
+        if {![info exists track($net,$c)]} continue
+        set left [expr {min($left, [lindex $track($net,$c) 0])}]
+        set right [expr {max($right, [lindex $track($net,$c) 1])}]
+    }
+    foreach net {Q QB} {
+        if {![info exists track($net,[partner $c])]} continue
+        set left [expr {min($left, -[lindex $track($net,[partner $c]) 1])}]
+        set right [expr {max($right, -[lindex $track($net,[partner $c]) 0])}]
+    }
+    if {$left < $right} {set common($c) [list $left $right]}
+}
+foreach c [array names common] {
+    lassign $common($c) left right
+    foreach net {I IB} {
+        if {[info exists track($net,$c)]} {set track($net,$c) [list $left $right]}
+    }
+    foreach net {Q QB} {
+        if {[info exists track($net,[partner $c])]} {
+            set track($net,[partner $c]) [list [expr {-$right}] [expr {-$left}]]
         }
     }
-    if {$crossing == 4} {
-        lassign $span(I) left right
-        foreach net {IB} {
-            set left [expr {min($left, [lindex $span($net) 0])}]
-            set right [expr {max($right, [lindex $span($net) 1])}]
+}
+
+array set order {}
+for {set c 0} {$c < $top_level} {incr c} {
+    set spans {}
+    foreach key [array names track *,$c] {
+        set net [lindex [split $key ,] 0]
+        lassign $track($key) left right
+        if {$right - $left < 0.4} {
+            set right [expr {$left + 0.4}]
+            set track($key) [list $left $right]
         }
-        foreach net {Q QB} {
-            set left [expr {min($left, -[lindex $span($net) 1])}]
-            set right [expr {max($right, -[lindex $span($net) 0])}]
-        }
-        foreach net {I IB} {set span($net) [list $left $right]}
-        foreach net {Q QB} {set span($net) [list [expr {-$right}] [expr {-$left}]]}
-    }
-    foreach net [array names span] {
-        lassign $span($net) left right
-        if {$right - $left < 0.4} {set right [expr {$left + 0.4}]}
         lappend spans [list $net $left $right [rank $net $c]]
     }
-    array unset span
     set order($c) [lsort -integer -index 3 [lsort -real -index 1 $spans]]
-    foreach item $order($c) {
-        lassign $item net left right
-        set track($net,$c) [list $left $right]
-    }
 }
 
 # ==============================================================================
