@@ -286,17 +286,18 @@ lappend rows [list \
     {res 2p85 9.77 clocktop clocks} \
     [list mos nfet_01v8 6 0.5 [list $D $sqb $sqb $sqb $sqb $sq $sq $sq $sq $D] 1]]
 
-# followers and, between them, the second stage that they clock
+# followers and, between them, the second stage that they clock, its
+# switches and loads next to the I/IB followers
 lappend rows [list \
     [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD I clock2m} $D {VDD IB clock2s} $D] 0] \
-    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {D2P D2N VSS} $D {D2N D2P VSS} $D \
-        {slave2n slave2p VSS} $D {slave2p slave2n VSS} $D] 0] \
+    [list mos nfet_01v8_lvt 3 0.15 [list $D {m2tail switchbias2 clock2m} $D \
+        {s2tail switchbias2 clock2s} $D] 0] \
     [list mos pfet_01v8 1.5 0.15 [list $D {D2P clock2m VDD} $D {D2N clock2m VDD} $D \
         {slave2n clock2s VDD} $D {slave2p clock2s VDD} $D] 0] \
     [list mos nfet_01v8_lvt 2 0.15 [list $D {D2N slave2n m2tail} $D {D2P slave2p m2tail} $D \
         {slave2p D2N s2tail} $D {slave2n D2P s2tail} $D] 0] \
-    [list mos nfet_01v8_lvt 3 0.15 [list $D {m2tail switchbias2 clock2m} $D \
-        {s2tail switchbias2 clock2s} $D] 0] \
+    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {D2P D2N VSS} $D {D2N D2P VSS} $D \
+        {slave2n slave2p VSS} $D {slave2p slave2n VSS} $D] 0] \
     [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD QB dummyqb} $D {VDD Q dummyq} $D] 1]]
 
 # first stage, sampling pairs on the axis. The slave is the master turned by
@@ -344,9 +345,6 @@ foreach items $rows {
         set width [expr {$width + 2 * [lindex [item_size $item] 0] + $gap}]
     }
     set left [expr {-$width / 2.0}]
-    if {[info exists shift([llength $placed])]} {
-        set left [expr {$left + $shift([llength $placed])}]
-    }
     set x $left
     set xs {}
     set halfh 0
@@ -706,8 +704,8 @@ foreach net $port_order {
         set x [lindex $spine($net) 0]
         set y [expr {$ytop - 0.2}]
     }
-    box values [grid [expr {$x - 0.2}]]um [grid [expr {$y - 0.2}]]um \
-               [grid [expr {$x + 0.2}]]um [grid [expr {$y + 0.2}]]um
+    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um \
+               [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
     label $net c metal4
     port make $index
 }
@@ -716,7 +714,6 @@ foreach net $port_order {
 # Output
 # ==============================================================================
 
-box values [grid $xmin]um ${ybottom}um [grid $xmax]um ${ytop}um
 puts "quaddiv: [llength $terminals] terminals, [array size spine] spines"
 gds write quaddiv
 quit -noprompt
