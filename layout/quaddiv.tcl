@@ -499,8 +499,19 @@ foreach net $ordered {
 # Tracks: fast nets first and nearest their row. I and IB share one span in
 # each channel, and Q and QB have its mirror image in the partner channel:
 # the other side of the latch row, or the same channel elsewhere.
+# The phase nearer its row swaps between a net's main channel, where it has
+# most stubs, and the others, to even out the stub lengths of I and IB.
 proc rank {net c} {
-    if {$net in $::phases} {return [lsearch $::phases $net]}
+    if {$net in $::phases} {
+        set main $c
+        foreach other $::levels($net) {
+            if {[llength $::stubs($net,$other)] > [llength $::stubs($net,$main)]} {
+                set main $other
+            }
+        }
+        set index [lsearch $::phases $net]
+        return [expr {$main == $c ? $index : ($index + 2) % 4}]
+    }
     set index [lsearch $::fast $net]
     if {$index >= 0} {return [expr {4 + $index}]}
     if {$net in {VDD VSS}} {return 1000}
