@@ -332,27 +332,43 @@ set fast {clockm clocks m1tail s1tail gatep gaten clock2m clock2s m2tail s2tail
 set mirrored {{clockm clocks} {m1tail s1tail} {gatep gaten}}
 set follower_row 3
 
-set gap 1.4
 set row_margin 0.4
 set track_pitch 1.2
 set spine_pitch 1.6
 
+# Space between neighbours: separate n-wells keep 1.27 um apart, and
+# resistors and capacitors keep a wider margin
+proc gap {left right} {
+    set kinds [list [lindex $left 0] [lindex $right 0]]
+    if {$kinds ne {mos mos}} {return 1.4}
+    if {[string match pfet* [lindex $left 1]] && [string match pfet* [lindex $right 1]]} {
+        return 1.4
+    }
+    return 0.6
+}
+
 # x of every item, rows centred on the axis
 set placed {}
 foreach items $rows {
-    set width [expr {-$gap}]
+    set width 0
+    set previous {}
     foreach item $items {
-        set width [expr {$width + 2 * [lindex [item_size $item] 0] + $gap}]
+        if {$previous ne ""} {set width [expr {$width + [gap $previous $item]}]}
+        set width [expr {$width + 2 * [lindex [item_size $item] 0]}]
+        set previous $item
     }
     set left [expr {-$width / 2.0}]
     set x $left
     set xs {}
     set halfh 0
+    set previous {}
     foreach item $items {
         lassign [item_size $item] hw hh
+        if {$previous ne ""} {set x [expr {$x + [gap $previous $item]}]}
         lappend xs [grid [expr {$x + $hw}]]
-        set x [expr {$x + 2 * $hw + $gap}]
+        set x [expr {$x + 2 * $hw}]
         set halfh [expr {max($halfh, $hh)}]
+        set previous $item
     }
     lappend placed [list $xs $halfh $left [expr {$left + $width}]]
 }
