@@ -488,16 +488,17 @@ proc spine_search {start nets} {
 }
 
 # The phases climb from the latch row to the top edge beside their follower
-# gates, so that the four spines are equal.
+# gates, I and Q (and IB and QB) mirrored, so that the four spines are equal.
 array set spine {}
-foreach net $phases {
+foreach pair {{I Q} {IB QB}} {
+    lassign $pair left right
     foreach t $terminals {
         lassign $t tnet tx ty direction layer row
-        if {$tnet eq $net && $row == $follower_row} {set gatex $tx}
+        if {$tnet eq $left && $row == $follower_row} {set gatex $tx}
     }
-    set toward [expr {$gatex < 0 ? 1 : -1}]
-    set x [spine_search [expr {$gatex + $toward * 0.7}] [list $net]]
-    set spine($net) [list $x {*}[spine_range $net]]
+    set x [spine_search [expr {$gatex + 0.7}] $pair]
+    set spine($left) [list $x {*}[spine_range $left]]
+    set spine($right) [list [expr {-$x}] {*}[spine_range $right]]
 }
 
 foreach pair $mirrored {
@@ -515,6 +516,7 @@ foreach net $ordered {
 # Tracks: fast nets first and nearest their row. I and IB share one span in
 # each channel, and Q and QB have its mirror image in the partner channel:
 # the other side of the latch row, or the same channel elsewhere.
+
 # The phase nearer its row swaps between a net's main channel, where it has
 # most stubs, and the others, to even out the stub lengths of I and IB.
 proc rank {net c} {
