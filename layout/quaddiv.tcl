@@ -194,7 +194,8 @@ proc mim {w l top bottom x y topdir} {
     set plate [expr {$topdir eq "up" ? $l / 2.0 - 0.195 : -$l / 2.0 + 0.195}]
     terminal $top [expr {$x - 0.73}] [expr {$y + $plate}] $topdir metal4
     terminal $bottom [expr {$x + $w / 2.0 + 0.67}] [expr {$y + $l / 2.0 + 0.14}] up metal4
-    lappend ::obstacles [list [expr {$x - $w / 2.0 - 0.93}] [expr {$x + $w / 2.0 + 0.93}] $::row]
+    set half [expr {$w / 2.0 + 0.93}]
+    lappend ::obstacles [list [expr {$x - $half}] [expr {$x + $half}] $::row]
     return [list [expr {$w / 2.0 + 0.93}] [expr {$l / 2.0 + 0.2}]]
 }
 
@@ -698,7 +699,8 @@ foreach key [array names track] {
     lassign $track($key) left right
     set ty [track_y $net $c]
     set half [expr {$net in {VDD VSS} ? 0.3 : 0.15}]
-    rect metal3 [expr {$left - 0.2}] [expr {$ty - $half}] [expr {$right + 0.2}] [expr {$ty + $half}]
+    rect metal3 [expr {$left - 0.2}] [expr {$ty - $half}] \
+                [expr {$right + 0.2}] [expr {$ty + $half}]
 }
 
 # spines
