@@ -287,20 +287,6 @@ lappend rows [list \
     {res 2p85 9.77 clocktop clocks} \
     [list mos nfet_01v8 6 0.5 [list $D $sqb $sqb $sqb $sqb $sq $sq $sq $sq $D] 1]]
 
-# followers and, between them, the second stage that they clock, its
-# switches and loads next to the I/IB followers
-lappend rows [list \
-    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD I clock2m} $D {VDD IB clock2s} $D] 0] \
-    [list mos nfet_01v8_lvt 3 0.15 [list $D {m2tail switchbias2 clock2m} $D \
-        {s2tail switchbias2 clock2s} $D] 0] \
-    [list mos pfet_01v8 1.5 0.15 [list $D {D2P clock2m VDD} $D {D2N clock2m VDD} $D \
-        {slave2n clock2s VDD} $D {slave2p clock2s VDD} $D] 0] \
-    [list mos nfet_01v8_lvt 2 0.15 [list $D {D2N slave2n m2tail} $D {D2P slave2p m2tail} $D \
-        {slave2p D2N s2tail} $D {slave2n D2P s2tail} $D] 0] \
-    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {D2P D2N VSS} $D {D2N D2P VSS} $D \
-        {slave2n slave2p VSS} $D {slave2p slave2n VSS} $D] 0] \
-    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD QB dummyqb} $D {VDD Q dummyq} $D] 1]]
-
 # first stage, sampling pairs on the axis. The slave is the master turned by
 # 180 degrees, so that I and IB join their devices below the row and Q and QB
 # above it, each on one track; only the hold pairs reach across.
@@ -324,6 +310,20 @@ lappend rows [list \
     [list mos nfet_01v8_lvt 7 0.15 [list $D {s1tail switchbias1 clocks} \
         {s1tail switchbias1 clocks} $D] 1 1]]
 
+# followers and, between them, the second stage that they clock, its
+# switches and loads next to the I/IB followers
+lappend rows [list \
+    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD I clock2m} $D {VDD IB clock2s} $D] 0] \
+    [list mos nfet_01v8_lvt 3 0.15 [list $D {m2tail switchbias2 clock2m} $D \
+        {s2tail switchbias2 clock2s} $D] 0] \
+    [list mos pfet_01v8 1.5 0.15 [list $D {D2P clock2m VDD} $D {D2N clock2m VDD} $D \
+        {slave2n clock2s VDD} $D {slave2p clock2s VDD} $D] 0] \
+    [list mos nfet_01v8_lvt 2 0.15 [list $D {D2N slave2n m2tail} $D {D2P slave2p m2tail} $D \
+        {slave2p D2N s2tail} $D {slave2n D2P s2tail} $D] 0] \
+    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {D2P D2N VSS} $D {D2N D2P VSS} $D \
+        {slave2n slave2p VSS} $D {slave2p slave2n VSS} $D] 0] \
+    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD QB dummyqb} $D {VDD Q dummyq} $D] 1]]
+
 set top_ports {I IB Q QB D2P D2N VDD VSS IB_DIV}
 set bottom_ports {CKP CKN}
 set port_order {VDD VSS CKP CKN I IB Q QB D2P D2N IB_DIV}
@@ -331,7 +331,8 @@ set phases {I Q IB QB}
 set fast {clockm clocks m1tail s1tail gatep gaten clock2m clock2s m2tail s2tail
           D2P D2N slave2p slave2n}
 set mirrored {{clockm clocks} {m1tail s1tail} {gatep gaten}}
-set follower_row 3
+set follower_row 4
+set latch_row 3
 
 set row_margin 0.4
 set track_pitch 1.2
@@ -538,7 +539,7 @@ proc rank {net c} {
 }
 
 proc partner {c} {
-    set latch [expr {$::follower_row + 1}]
+    set latch $::latch_row
     if {$c == 2 * $latch} {return [expr {$c + 1}]}
     if {$c == 2 * $latch + 1} {return [expr {$c - 1}]}
     return $c
