@@ -119,7 +119,8 @@ proc mos {model w l fingers x y flip turn} {
             continue
         }
         lassign $finger drain gate source
-        # drain on the left stripe, source on the right
+        # drains of neighbouring fingers face each other, and so do sources
+        if {$j % 2 == 0} {lassign [list $source $drain] drain source}
         if {$bottom} {
             set pady [expr {$y - $w / 2.0 - $padoff}]
             set stripey [expr {$y + $w / 2.0 - 0.16}]
@@ -699,7 +700,8 @@ foreach key [array names track] {
     lassign [split $key ,] net c
     lassign $track($key) left right
     set ty [track_y $net $c]
-    set half [expr {$net in {VDD VSS} ? 0.3 : 0.15}]
+    # as wide as a via2 pad, so that pads of neighbouring stubs leave no notch
+    set half [expr {$net in {VDD VSS} ? 0.3 : 0.17}]
     rect metal3 [expr {$left - 0.2}] [expr {$ty - $half}] \
                 [expr {$right + 0.2}] [expr {$ty + $half}]
 }
