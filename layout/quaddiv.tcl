@@ -331,19 +331,19 @@ lappend rows [list \
     [list mos nfet_01v8_lvt 0.42 0.15 [list $D {slave2n slave2p VSS} $D {slave2p slave2n VSS} $D] 0] \
     [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD QB dummyqb} $D {VDD Q dummyq} $D] 1]]
 
-set top_ports {I IB Q QB D2P D2N VDD VSS IB_DIV}
+set top_ports    {I IB Q QB D2P D2N VDD VSS IB_DIV}
 set bottom_ports {CKP CKN}
-set port_order {VDD VSS CKP CKN I IB Q QB D2P D2N IB_DIV}
-set phases {I Q IB QB}
-set fast {clockm clocks m1tail s1tail gatep gaten clock2m clock2s m2tail s2tail
-          D2P D2N slave2p slave2n}
-set mirrored {{clockm clocks} {m1tail s1tail} {gatep gaten}}
+set port_order   {VDD VSS CKP CKN I IB Q QB D2P D2N IB_DIV}
+set phases       {I Q IB QB}
+set fast         {clockm clocks m1tail s1tail gatep gaten clock2m clock2s m2tail s2tail
+                  D2P D2N slave2p slave2n}
+set mirrored     {{clockm clocks} {m1tail s1tail} {gatep gaten}}
 set follower_row 4
-set latch_row 3
+set latch_row    3
 
-set row_margin 0.4
-set track_pitch 1.2
-set spine_pitch 1.6
+set row_margin   0.4
+set track_pitch  1.2
+set spine_pitch  1.6
 
 # Space between neighbours: separate n-wells keep 1.27 um apart, and
 # resistors and capacitors keep a wider margin
