@@ -119,7 +119,8 @@ proc mos {model w l fingers x y flip turn} {
             continue
         }
         lassign $finger drain gate source
-        # drain on the left stripe, source on the right
+        # drains of neighbouring fingers face each other, and so do sources
+        if {$j % 2 == 0} {lassign [list $source $drain] drain source}
         if {$bottom} {
             set pady [expr {$y - $w / 2.0 - $padoff}]
             set stripey [expr {$y + $w / 2.0 - 0.16}]
@@ -194,7 +195,8 @@ proc mim {w l top bottom x y topdir} {
     set plate [expr {$topdir eq "up" ? $l / 2.0 - 0.195 : -$l / 2.0 + 0.195}]
     terminal $top [expr {$x - 0.73}] [expr {$y + $plate}] $topdir metal4
     terminal $bottom [expr {$x + $w / 2.0 + 0.67}] [expr {$y + $l / 2.0 + 0.14}] up metal4
-    lappend ::obstacles [list [expr {$x - $w / 2.0 - 0.93}] [expr {$x + $w / 2.0 + 0.93}] $::row]
+    set half [expr {$w / 2.0 + 0.93}]
+    lappend ::obstacles [list [expr {$x - $half}] [expr {$x + $half}] $::row]
     return [list [expr {$w / 2.0 + 0.93}] [expr {$l / 2.0 + 0.2}]]
 }
 
@@ -286,20 +288,6 @@ lappend rows [list \
     {res 2p85 9.77 clocktop clocks} \
     [list mos nfet_01v8 6 0.5 [list $D $sqb $sqb $sqb $sqb $sq $sq $sq $sq $D] 1]]
 
-# followers and, between them, the second stage that they clock, its
-# switches and loads next to the I/IB followers
-lappend rows [list \
-    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD I clock2m} $D {VDD IB clock2s} $D] 0] \
-    [list mos nfet_01v8_lvt 3 0.15 [list $D {m2tail switchbias2 clock2m} $D \
-        {s2tail switchbias2 clock2s} $D] 0] \
-    [list mos pfet_01v8 1.5 0.15 [list $D {D2P clock2m VDD} $D {D2N clock2m VDD} $D \
-        {slave2n clock2s VDD} $D {slave2p clock2s VDD} $D] 0] \
-    [list mos nfet_01v8_lvt 2 0.15 [list $D {D2N slave2n m2tail} $D {D2P slave2p m2tail} $D \
-        {slave2p D2N s2tail} $D {slave2n D2P s2tail} $D] 0] \
-    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {D2P D2N VSS} $D {D2N D2P VSS} $D \
-        {slave2n slave2p VSS} $D {slave2p slave2n VSS} $D] 0] \
-    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD QB dummyqb} $D {VDD Q dummyq} $D] 1]]
-
 # first stage, sampling pairs on the axis. The slave is the master turned by
 # 180 degrees, so that I and IB join their devices below the row and Q and QB
 # above it, each on one track; only the hold pairs reach across.
@@ -323,18 +311,39 @@ lappend rows [list \
     [list mos nfet_01v8_lvt 7 0.15 [list $D {s1tail switchbias1 clocks} \
         {s1tail switchbias1 clocks} $D] 1 1]]
 
-set top_ports {I IB Q QB D2P D2N VDD VSS IB_DIV}
-set bottom_ports {CKP CKN}
-set port_order {VDD VSS CKP CKN I IB Q QB D2P D2N IB_DIV}
-set phases {I Q IB QB}
-set fast {clockm clocks m1tail s1tail gatep gaten clock2m clock2s m2tail s2tail
-          D2P D2N slave2p slave2n}
-set mirrored {{clockm clocks} {m1tail s1tail} {gatep gaten}}
-set follower_row 3
+# followers and, between them, the second stage that they clock, its
+# switches and loads next to the I/IB followers. Master cells of the second
+# stage are turned upside down, so that D2P and D2N join their devices above
+# the row and slave2p and slave2n below it.
+set A2 {D2N slave2n m2tail}
+set B2 {D2P slave2p m2tail}
+set A2s {slave2n D2P s2tail}
+set B2s {slave2p D2N s2tail}
+lappend rows [list \
+    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD I clock2m} $D {VDD IB clock2s} $D] 0] \
+    [list mos nfet_01v8_lvt 3 0.15 [list $D {m2tail switchbias2 clock2m} $D \
+        {s2tail switchbias2 clock2s} $D] 0] \
+    [list mos pfet_01v8 1.5 0.15 [list $D {D2P clock2m VDD} $D {D2N clock2m VDD} $D] 0 1] \
+    [list mos pfet_01v8 1.5 0.15 [list $D {slave2n clock2s VDD} $D {slave2p clock2s VDD} $D] 0] \
+    [list mos nfet_01v8_lvt 2 0.15 [list $D $A2 $D $B2 $D] 0 1] \
+    [list mos nfet_01v8_lvt 2 0.15 [list $D $A2s $D $B2s $D] 0] \
+    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {D2P D2N VSS} $D {D2N D2P VSS} $D] 0 1] \
+    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {slave2n slave2p VSS} $D {slave2p slave2n VSS} $D] 0] \
+    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD QB dummyqb} $D {VDD Q dummyq} $D] 1]]
 
-set row_margin 0.4
-set track_pitch 1.2
-set spine_pitch 1.6
+set top_ports    {I IB Q QB D2P D2N VDD VSS IB_DIV}
+set bottom_ports {CKP CKN}
+set port_order   {VDD VSS CKP CKN I IB Q QB D2P D2N IB_DIV}
+set phases       {I Q IB QB}
+set fast         {clockm clocks m1tail s1tail gatep gaten clock2m clock2s m2tail s2tail
+                  D2P D2N slave2p slave2n}
+set mirrored     {{clockm clocks} {m1tail s1tail} {gatep gaten}}
+set follower_row 4
+set latch_row    3
+
+set row_margin   0.4
+set track_pitch  1.2
+set spine_pitch  1.6
 
 # Space between neighbours: separate n-wells keep 1.27 um apart, and
 # resistors and capacitors keep a wider margin
@@ -537,7 +546,7 @@ proc rank {net c} {
 }
 
 proc partner {c} {
-    set latch [expr {$::follower_row + 1}]
+    set latch $::latch_row
     if {$c == 2 * $latch} {return [expr {$c + 1}]}
     if {$c == 2 * $latch + 1} {return [expr {$c - 1}]}
     return $c
@@ -697,8 +706,10 @@ foreach key [array names track] {
     lassign [split $key ,] net c
     lassign $track($key) left right
     set ty [track_y $net $c]
-    set half [expr {$net in {VDD VSS} ? 0.3 : 0.15}]
-    rect metal3 [expr {$left - 0.2}] [expr {$ty - $half}] [expr {$right + 0.2}] [expr {$ty + $half}]
+    # as wide as a via2 pad, so that pads of neighbouring stubs leave no notch
+    set half [expr {$net in {VDD VSS} ? 0.3 : 0.17}]
+    rect metal3 [expr {$left - 0.2}] [expr {$ty - $half}] \
+                [expr {$right + 0.2}] [expr {$ty + $half}]
 }
 
 # spines
