@@ -5,6 +5,7 @@
 PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG  := signoff/yerquadpll.toml
+CONFIGS := signoff/quaddiv.toml $(CONFIG)
 CORNERS := tt ss ff
 CROSSINGS := ss_cold ff_hot ff_rc_high ss_rc_low
 DECKS   := $(patsubst benches/%_tb.spice,%,$(wildcard benches/*_tb.spice))
@@ -147,14 +148,14 @@ unit: build
 	$(MODEL_TESTS)
 
 signoff: all layout
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 test: deps all unit layout
-	status=0; signoff run $(CONFIG) || status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	    echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

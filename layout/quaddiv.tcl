@@ -271,7 +271,7 @@ lappend rows [list \
     {res 0p69 14.04 gaten gatebias 3} \
     [list mos nfet_01v8 4 0.5 [list $D {IB_DIV IB_DIV VSS} {pmirror IB_DIV VSS} $D] 0] \
     {res 0p69 11.44 swref1 VSS 3} \
-    {res 0p69 17.38 swref2 VSS} \
+    {res 0p69 22 swref2 VSS} \
     {res 2p85 8.91 clocktop VDD}]
 
 # clock buffer, its load resistors and the follower sinks
