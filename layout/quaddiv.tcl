@@ -288,9 +288,11 @@ lappend rows [list \
     {res 2p85 9.77 clocktop clocks} \
     [list mos nfet_01v8 6 0.5 [list $D $sqb $sqb $sqb $sqb $sq $sq $sq $sq $D] 1]]
 
-# first stage, sampling pairs on the axis. The slave is the master turned by
-# 180 degrees, so that I and IB join their devices below the row and Q and QB
-# above it, each on one track; only the hold pairs reach across.
+# first stage, sampling pairs on the axis with their switches beside them.
+# The slave is the master turned by 180 degrees, so that I and IB join their
+# devices below the row and Q and QB above it, each on one track; only the
+# hold pairs reach across. Switch fingers have a dummy between them, so that
+# every tail stripe leaves on the sampling pair's side.
 set A {IB QB m1tail}
 set B {I Q m1tail}
 set As {QB I s1tail}
@@ -300,16 +302,16 @@ set ln {IB clockm VDD}
 set lps {Q clocks VDD}
 set lns {QB clocks VDD}
 lappend rows [list \
-    [list mos nfet_01v8_lvt 7 0.15 [list $D {m1tail switchbias1 clockm} \
-        {m1tail switchbias1 clockm} $D] 0] \
     [list mos pfet_01v8 3 0.15 [list $D $lp $D $lp $D $ln $D $ln $D] 0] \
     [list mos nfet_01v8_lvt 0.8 0.15 [list $D {I IB VSS} $D {IB I VSS} $D] 0] \
+    [list mos nfet_01v8_lvt 7 0.15 [list $D {m1tail switchbias1 clockm} $D \
+        {m1tail switchbias1 clockm} $D] 0] \
     [list mos nfet_01v8_lvt 4 0.15 [list $D $A $D $B $D $B $D $A $D] 0] \
     [list mos nfet_01v8_lvt 4 0.15 [list $D $As $D $Bs $D $Bs $D $As $D] 1 1] \
+    [list mos nfet_01v8_lvt 7 0.15 [list $D {s1tail switchbias1 clocks} $D \
+        {s1tail switchbias1 clocks} $D] 1 1] \
     [list mos nfet_01v8_lvt 0.8 0.15 [list $D {QB Q VSS} $D {Q QB VSS} $D] 1 1] \
-    [list mos pfet_01v8 3 0.15 [list $D $lns $D $lns $D $lps $D $lps $D] 1 1] \
-    [list mos nfet_01v8_lvt 7 0.15 [list $D {s1tail switchbias1 clocks} \
-        {s1tail switchbias1 clocks} $D] 1 1]]
+    [list mos pfet_01v8 3 0.15 [list $D $lns $D $lns $D $lps $D $lps $D] 1 1]]
 
 # followers and, between them, the second stage that they clock, its
 # switches and loads next to the I/IB followers. Master cells of the second
@@ -512,6 +514,7 @@ foreach pair {{I Q} {IB QB}} {
 
 foreach pair $mirrored {
     lassign $pair left right
+    if {$left ni $spine_nets} continue
     set x [spine_search [spine_centre $left] $pair]
     set spine($left) [list $x {*}[spine_range $left]]
     set spine($right) [list [expr {-$x}] {*}[spine_range $right]]
