@@ -78,7 +78,7 @@ layout: build/layout/quaddiv.gds build/layout/quaddiv.spice
 
 # Magic exits with 0 after a script error, so the GDS itself is the verdict
 build/layout/quaddiv.gds: layout/quaddiv.tcl
-	rm -rf $(@D)
+	rm -f $@
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/quaddiv.tcl \
 	    < /dev/null > magic.log 2>&1
