@@ -288,7 +288,8 @@ lappend rows [list \
     {res 2p85 9.77 clocktop clocks} \
     [list mos nfet_01v8 6 0.5 [list $D $sqb $sqb $sqb $sqb $sq $sq $sq $sq $D] 1]]
 
-# first stage, sampling pairs on the axis with their switches beside them.
+# first stage, sampling pairs on the axis with their switches beside them
+# and the loads next, so that clockm and the tails stay short.
 # The slave is the master turned by 180 degrees, so that I and IB join their
 # devices below the row and Q and QB above it, each on one track; only the
 # hold pairs reach across. Switch fingers have a dummy between them, so that
@@ -302,16 +303,16 @@ set ln {IB clockm VDD}
 set lps {Q clocks VDD}
 set lns {QB clocks VDD}
 lappend rows [list \
-    [list mos pfet_01v8 3 0.15 [list $D $lp $D $lp $D $ln $D $ln $D] 0] \
     [list mos nfet_01v8_lvt 0.8 0.15 [list $D {I IB VSS} $D {IB I VSS} $D] 0] \
+    [list mos pfet_01v8 3 0.15 [list $D $lp $D $lp $D $ln $D $ln $D] 0] \
     [list mos nfet_01v8_lvt 7 0.15 [list $D {m1tail switchbias1 clockm} $D \
         {m1tail switchbias1 clockm} $D] 0] \
     [list mos nfet_01v8_lvt 4 0.15 [list $D $A $D $B $D $B $D $A $D] 0] \
     [list mos nfet_01v8_lvt 4 0.15 [list $D $As $D $Bs $D $Bs $D $As $D] 1 1] \
     [list mos nfet_01v8_lvt 7 0.15 [list $D {s1tail switchbias1 clocks} $D \
         {s1tail switchbias1 clocks} $D] 1 1] \
-    [list mos nfet_01v8_lvt 0.8 0.15 [list $D {QB Q VSS} $D {Q QB VSS} $D] 1 1] \
-    [list mos pfet_01v8 3 0.15 [list $D $lns $D $lns $D $lps $D $lps $D] 1 1]]
+    [list mos pfet_01v8 3 0.15 [list $D $lns $D $lns $D $lps $D $lps $D] 1 1] \
+    [list mos nfet_01v8_lvt 0.8 0.15 [list $D {QB Q VSS} $D {Q QB VSS} $D] 1 1]]
 
 # followers and, between them, the second stage that they clock. The slave
 # half sits next to the I/IB followers and the master half beyond it, so
@@ -345,7 +346,12 @@ set follower_row 4
 set latch_row    3
 
 set row_margin   0.4
-set track_pitch  1.2
+
+# A track keeps an empty pitch from its complement, which would otherwise
+# couple differentially along the whole span
+set complement   {I IB IB I Q QB QB Q D2P D2N D2N D2P slave2p slave2n slave2n slave2p}
+set track_pitch  0.8
+set rail_pitch   1.0
 set spine_pitch  1.6
 
 # Space between neighbours: separate n-wells keep 1.27 um apart, and
@@ -655,12 +661,17 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
                 }
             }
             foreach other $placed_here {
-                lassign $other oleft oright oheight
+                lassign $other oleft oright oheight onet
                 if {$left < $oright + 1.0 && $oleft < $right + 1.0} {
-                    set height [expr {max($height, $oheight + $track_pitch)}]
+                    set pitch $track_pitch
+                    if {[dict exists $complement $net] && [dict get $complement $net] eq $onet} {
+                        set pitch [expr {2 * $track_pitch}]
+                    }
+                    if {$net in {VDD VSS} && $onet in {VDD VSS}} {set pitch $rail_pitch}
+                    set height [expr {max($height, $oheight + $pitch)}]
                 }
             }
-            lappend placed_here [list $left $right $height]
+            lappend placed_here [list $left $right $height $net]
             set offset($net,$c) [expr {$sign * $height}]
             set last [expr {max($last, $height)}]
         }
