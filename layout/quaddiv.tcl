@@ -315,25 +315,25 @@ lappend rows [list \
     [list mos nfet_01v8_lvt 0.8 0.15 [list $D {QB Q VSS} $D {Q QB VSS} $D] 1 1]]
 
 # followers and, between them, the second stage that they clock. The slave
-# half sits next to the I/IB followers and the master half beyond it, so
-# that each switch touches its sampling pair and the cross-coupled pairs
-# meet in the middle. Master cells are turned upside down, so that D2P and
-# D2N join their devices above the row and slave2p and slave2n below it.
+# half sits next to the I/IB followers and the master half beyond it, the
+# cross-coupled sampling pairs meet in the middle, and each switch touches
+# its pair. Which cells are turned upside down was chosen by comparing the
+# summed wire length of the fast nets over the orders and turns.
 set A2 {D2N slave2n m2tail}
 set B2 {D2P slave2p m2tail}
 set A2s {slave2n D2P s2tail}
 set B2s {slave2p D2N s2tail}
 lappend rows [list \
-    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD I clock2m} $D {VDD IB clock2s} $D] 0] \
-    [list mos pfet_01v8 1.5 0.15 [list $D {slave2n clock2s VDD} $D {slave2p clock2s VDD} $D] 0 0] \
-    [list mos nfet_01v8_lvt 3 0.15 [list $D {s2tail switchbias2 clock2s} $D] 0] \
-    [list mos nfet_01v8_lvt 2 0.15 [list $D $A2s $D $B2s $D] 0 0] \
+    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD I clock2m} $D {VDD IB clock2s} $D] 0 0] \
+    [list mos nfet_01v8_lvt 3 0.15 [list $D {s2tail switchbias2 clock2s} $D] 0 1] \
+    [list mos pfet_01v8 1.5 0.15 [list $D {slave2n clock2s VDD} $D {slave2p clock2s VDD} $D] 0 1] \
     [list mos nfet_01v8_lvt 0.42 0.15 [list $D {slave2n slave2p VSS} $D {slave2p slave2n VSS} $D] 0 0] \
-    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {D2P D2N VSS} $D {D2N D2P VSS} $D] 0 1] \
-    [list mos nfet_01v8_lvt 2 0.15 [list $D $A2 $D $B2 $D] 0 1] \
-    [list mos nfet_01v8_lvt 3 0.15 [list $D {m2tail switchbias2 clock2m} $D] 0] \
-    [list mos pfet_01v8 1.5 0.15 [list $D {D2P clock2m VDD} $D {D2N clock2m VDD} $D] 0 1] \
-    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD QB dummyqb} $D {VDD Q dummyq} $D] 1]]
+    [list mos nfet_01v8_lvt 2 0.15 [list $D $A2s $D $B2s $D] 0 1] \
+    [list mos nfet_01v8_lvt 2 0.15 [list $D $A2 $D $B2 $D] 0 0] \
+    [list mos nfet_01v8_lvt 3 0.15 [list $D {m2tail switchbias2 clock2m} $D] 0 1] \
+    [list mos pfet_01v8 1.5 0.15 [list $D {D2P clock2m VDD} $D {D2N clock2m VDD} $D] 0 0] \
+    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {D2P D2N VSS} $D {D2N D2P VSS} $D] 0 0] \
+    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD QB dummyqb} $D {VDD Q dummyq} $D] 1 0]]
 
 set top_ports    {I IB Q QB D2P D2N VDD VSS IB_DIV}
 set bottom_ports {CKP CKN}
