@@ -274,7 +274,9 @@ lappend rows [list \
     {res 0p69 22 swref2 VSS} \
     {res 2p85 8.91 clocktop VDD}]
 
-# clock buffer, its load resistors and the follower sinks
+# clock buffer, its load resistors and the follower sinks. Buffer fingers
+# have dummies between them and the cell is turned, so that every drain
+# stripe leaves towards the latches.
 set si {clock2m IB_DIV VSS}
 set sib {clock2s IB_DIV VSS}
 set sq {dummyq IB_DIV VSS}
@@ -284,7 +286,8 @@ set bn {clocks gaten VSS}
 lappend rows [list \
     [list mos nfet_01v8 6 0.5 [list $D $si $si $si $si $sib $sib $sib $sib $D] 0] \
     {res 2p85 9.77 clocktop clockm} \
-    [list mos nfet_01v8_lvt 5 0.15 [list $D $bp $bp $bp $bp $D $bn $bn $bn $bn $D] 0] \
+    [list mos nfet_01v8_lvt 5 0.15 [list $D $bp $D $bp $D $bp $D $bp $D \
+        $bn $D $bn $D $bn $D $bn $D] 0 1] \
     {res 2p85 9.77 clocktop clocks} \
     [list mos nfet_01v8 6 0.5 [list $D $sqb $sqb $sqb $sqb $sq $sq $sq $sq $D] 1]]
 
