@@ -510,14 +510,16 @@ proc spine_search {start nets} {
 
 # The phases climb from the latch row to the top edge beside their follower
 # gates, I and Q (and IB and QB) mirrored, so that the four spines are equal.
+# I starts its search outside its gate and IB inside, which keeps the two
+# spines 3.8 um apart rather than one spine pitch.
 array set spine {}
-foreach pair {{I Q} {IB QB}} {
+foreach pair {{I Q} {IB QB}} start {-0.7 2.5} {
     lassign $pair left right
     foreach t $terminals {
         lassign $t tnet tx ty direction layer row
         if {$tnet eq $left && $row == $follower_row} {set gatex $tx}
     }
-    set x [spine_search [expr {$gatex + 0.7}] $pair]
+    set x [spine_search [expr {$gatex + $start}] $pair]
     set spine($left) [list $x {*}[spine_range $left]]
     set spine($right) [list [expr {-$x}] {*}[spine_range $right]]
 }
