@@ -246,7 +246,9 @@ proc item_draw {item x y} {
 # the right, each group mirrored about x = 0. The clock buffer is on the axis
 # one row below the latches, so that the cross-coupled sampling pairs meet
 # there. Where a pair shares a cell with short gates, a dummy sits between its
-# halves, so that both halves have their gate contact on the same side.
+# halves, so that both halves have their gate contact on the same side. The
+# first-stage hold pairs are the exception: their gates alternate, which
+# takes I and Q off one side of the latch row.
 set D dummy
 set rows {}
 
@@ -295,8 +297,8 @@ lappend rows [list \
 # and the loads next, so that clockm and the tails stay short.
 # The slave is the master turned by 180 degrees, so that I and IB join their
 # devices below the row and Q and QB above it, each on one track; only the
-# hold pairs reach across. Switch fingers have a dummy between them, so that
-# every tail stripe leaves on the sampling pair's side.
+# hold pair gates of IB and QB reach across. Switch fingers have a dummy
+# between them, so that every tail stripe leaves on the sampling pair's side.
 set A {IB QB m1tail}
 set B {I Q m1tail}
 set As {QB I s1tail}
@@ -306,7 +308,7 @@ set ln {IB clockm VDD}
 set lps {Q clocks VDD}
 set lns {QB clocks VDD}
 lappend rows [list \
-    [list mos nfet_01v8_lvt 0.8 0.15 [list $D {I IB VSS} $D {IB I VSS} $D] 0] \
+    [list mos nfet_01v8_lvt 0.8 0.15 [list $D {I IB VSS} {IB I VSS} $D] 0] \
     [list mos pfet_01v8 3 0.15 [list $D $lp $D $lp $D $ln $D $ln $D] 0] \
     [list mos nfet_01v8_lvt 7 0.15 [list $D {m1tail switchbias1 clockm} $D \
         {m1tail switchbias1 clockm} $D] 0] \
@@ -315,7 +317,7 @@ lappend rows [list \
     [list mos nfet_01v8_lvt 7 0.15 [list $D {s1tail switchbias1 clocks} $D \
         {s1tail switchbias1 clocks} $D] 1 1] \
     [list mos pfet_01v8 3 0.15 [list $D $lns $D $lns $D $lps $D $lps $D] 1 1] \
-    [list mos nfet_01v8_lvt 0.8 0.15 [list $D {QB Q VSS} $D {Q QB VSS} $D] 1 1]]
+    [list mos nfet_01v8_lvt 0.8 0.15 [list $D {QB Q VSS} {Q QB VSS} $D] 1 1]]
 
 # followers and, between them, the second stage that they clock. The slave
 # half sits next to the I/IB followers and the master half beyond it, the
@@ -474,6 +476,7 @@ proc spine_free {net x low high} {
 
 proc spine_range {net} {
     set low [lindex $::levels($net) 0]
+    if {$net in $::phases} {set low [expr {min($low, 2 * $::latch_row)}]}
     set high [expr {$net in $::top_ports ? $::top_level : [lindex $::levels($net) end]}]
     return [list $low $high]
 }
@@ -732,7 +735,12 @@ foreach key [array names track] {
                 [expr {$right + 0.2}] [expr {$ty + $half}]
 }
 
-# spines
+# spines. The four phase spines start at the same height, so that Q and QB,
+# which join their latch above the row, carry as much metal4 as I and IB.
+set phase_bottom 1e9
+foreach net $phases {
+    set phase_bottom [expr {min($phase_bottom, [track_y $net [lindex $levels($net) 0]] - 0.2)}]
+}
 foreach net [array names spine] {
     lassign $spine($net) x low high
     set ys {}
@@ -743,6 +751,7 @@ foreach net [array names spine] {
     }
     set ys [lsort -real $ys]
     set bottom [expr {[lindex $ys 0] - 0.2}]
+    if {$net in $phases} {set bottom $phase_bottom}
     set top [expr {$high == $top_level ? $ytop : [lindex $ys end] + 0.2}]
     set half [expr {$net in {VDD VSS} ? 0.3 : 0.15}]
     rect metal4 [expr {$x - $half}] $bottom [expr {$x + $half}] $top
