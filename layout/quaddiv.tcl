@@ -247,8 +247,8 @@ proc item_draw {item x y} {
 # one row below the latches, so that the cross-coupled sampling pairs meet
 # there. Where a pair shares a cell with short gates, a dummy sits between its
 # halves, so that both halves have their gate contact on the same side. The
-# first-stage hold pairs are the exception: their gates alternate, which
-# takes I and Q off one side of the latch row.
+# hold pairs of both stages are the exception: their gates alternate, which
+# takes I and Q off one side of the latch row and shortens D2 and slave2.
 set D dummy
 set rows {}
 
@@ -332,12 +332,12 @@ lappend rows [list \
     [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD I clock2m} $D {VDD IB clock2s} $D] 0 0] \
     [list mos nfet_01v8_lvt 3 0.15 [list $D {s2tail switchbias2 clock2s} $D] 0 1] \
     [list mos pfet_01v8 1.5 0.15 [list $D {slave2n clock2s VDD} $D {slave2p clock2s VDD} $D] 0 1] \
-    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {slave2n slave2p VSS} $D {slave2p slave2n VSS} $D] 0 0] \
+    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {slave2n slave2p VSS} {slave2p slave2n VSS} $D] 0 0] \
     [list mos nfet_01v8_lvt 2 0.15 [list $D $A2s $D $B2s $D] 0 1] \
     [list mos nfet_01v8_lvt 2 0.15 [list $D $A2 $D $B2 $D] 0 0] \
     [list mos nfet_01v8_lvt 3 0.15 [list $D {m2tail switchbias2 clock2m} $D] 0 1] \
     [list mos pfet_01v8 1.5 0.15 [list $D {D2P clock2m VDD} $D {D2N clock2m VDD} $D] 0 0] \
-    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {D2P D2N VSS} $D {D2N D2P VSS} $D] 0 0] \
+    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {D2P D2N VSS} {D2N D2P VSS} $D] 0 0] \
     [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD QB dummyqb} $D {VDD Q dummyq} $D] 1 0]]
 
 set top_ports    {I IB Q QB D2P D2N VDD VSS IB_DIV}
