@@ -5,8 +5,9 @@ block, in the order the failures were met. Every circuit figure here comes
 from a schematic simulation: in section 1 from the runs of the loop bench
 named there, elsewhere from the block's own deck in benches/ at tt, or from
 the bench and corner named in the entry. Sections 9 to 11 concern the
-measurement code, the logic and the model, and name their test input. No
-figure comes from an extracted layout.
+measurement code, the logic and the model, and name their test input.
+Section 12 concerns the drawn divider, and its figures come from the
+extracted layout where it says so.
 
 ## 1 Loop
 
@@ -149,3 +150,17 @@ Figures in this section come from the model on the project's own test inputs in 
 | A 30 us run with REF stopped took 1.5 s, 30 times a normal run | each step spanned the whole stop and sampled VCTL every 0.2 ns over it | each step spans at most one REF period |
 | The loop gain as first written put the crossover at 12.6 MHz and the margin at 21.8° at tt | the pump's gain was read as Icp per radian | Icp/(2π) per radian; a textbook case computed by hand pins it (GoogleTest) |
 | After a member was added to the loop gain, `pllmodel all` gave 3.96 ps of resistor jitter in place of 0.068 ps | the noise object was not rebuilt, since its dependency file was never included | dependency files of the linear and noise sources included in the Makefile |
+
+## 12 Divider layout
+
+Figures in this section come from the window deck of the divider's own
+configuration and from the `divider` and `phases` benches at tt, run with
+`signoff sim` on the extraction of the layout named in each entry.
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| Magic's generators could not draw the divider's resistors | the schematic used res_high_po at 0.5, 2 and 4 um, and the kit draws that resistor only at its fixed widths | res_high_po_0p69 and res_high_po_2p85 at the same resistance at tt |
+| An 8 ns run at 4 GHz of the window deck's circuit took 13.7 s of CPU on the extraction, against 9.2 s on the schematic | Magic writes every finger as its own transistor and keeps the 67 dummies | layout/compact.py merges the fingers and drops the dummies, which the sign-off match accepts; 8.2 s, with edges within 5 ps of Magic's own netlist |
+| The first extraction divided D2 wrongly at every input from 3.4 to 4.6 GHz at tt (46 miscounts) | the fast nets carried three times their wire estimate (27 fF on each phase, 25 fF on each first-stage tail), so the phases swung 0.62 to 1.48 V in place of 0.35 to 1.60 V and the second stage lost its clock | denser rows, 19 to 21 fF on each phase |
+| The second stage miscounted at 4.6 GHz at ss and divided by 8 at 4.6 GHz at tt on that denser layout | its latch nodes carried 15 fF of wire each, and its switch gate sat 0.42 V above the drop that the clock high level must reach | switch bias drop raised to 0.54 V (res_high_po_0p69, l 22 um) |
+
