@@ -352,9 +352,10 @@ set latch_row    3
 
 set row_margin   0.4
 
-# A track keeps an empty pitch from its complement, which would otherwise
-# couple differentially along the whole span
-set complement   {I IB IB I Q QB QB Q D2P D2N D2N D2P slave2p slave2n slave2n slave2p}
+# A track keeps an empty pitch from its complement or the other second-stage
+# clock, which would otherwise couple differentially along the whole span
+set complement   {I IB IB I Q QB QB Q D2P D2N D2N D2P slave2p slave2n slave2n slave2p
+                  clock2m clock2s clock2s clock2m}
 set track_pitch  0.8
 set rail_pitch   1.0
 set spine_pitch  1.6
