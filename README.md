@@ -5,6 +5,7 @@ generator on SKY130, the clock IP of a PHY base die. It multiplies a 125 MHz
 reference by 32 in an LC oscillator and hands four 2.0 GHz phases (I, IB, Q,
 QB) to the PHY clock spine. It runs from 1.8 V ±5 % over −40 to 105 °C.
 Every analog block is a hand-written SPICE subcircuit on the kit's devices,
+the 1:4 divider is also drawn in Magic and simulated from its extraction,
 the control logic is SystemVerilog, and an event-driven C++ model of the
 loop runs around the Verilated logic.
 
@@ -100,6 +101,8 @@ targets are listed below.
 | Command | What it does |
 |---|---|
 | `make build` | builds the measurement library, the Verilated logic, `pllmodel`, `logic_bench` and the unit tests |
+| `make layout` | draws the divider with `layout/quaddiv.tcl` into `build/layout/quaddiv.gds` and writes its compacted extraction `build/layout/quaddiv.spice` |
+| `make layout-png` | writes `doc/quaddiv_layout.png` from the GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make unit` | runs the GoogleTest unit tests of the measurement code and the model |
 | `make logic` | runs the Icarus reset test and the logic bench |
 | `make bench BLOCK=vco CORNER=ss` | runs one block deck of `benches/` at one corner or crossing |
@@ -107,17 +110,30 @@ targets are listed below.
 | `make divider-crossings` | runs the `divider` bench at the four crossings |
 | `make noise CORNER=tt CODES="9 11 0.5539"` | writes the noise section of one corner into `tests/cases` |
 | `signoff sim signoff/yerquadpll.toml BENCH --corner ss` | runs one sign-off bench at one corner |
+| `signoff sim signoff/quaddiv.toml window --corner ss` | runs the drawn divider's window deck at one corner |
 
 ## 3 Sign-off
 
 The project needs the `signoff` command, with ngspice 45, the SKY130 kit
-under `$PDK_ROOT`, Verilator, Icarus Verilog, g++ with GoogleTest and
-nlohmann-json, Python 3 with NumPy, and GNU make. `signoff run
-signoff/yerquadpll.toml` judges every row of the specification at the tt,
-ss and ff corners, with 30 fixed-seed mismatch samples at tt for the
-phase rows. Its last line is the verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is on the pending list
-`signoff/pending`, which CI prints after the verdict.
+under `$PDK_ROOT`, Magic, Netgen and KLayout, Verilator, Icarus Verilog,
+g++ with GoogleTest and nlohmann-json, Python 3 with NumPy, and GNU make.
+`make test` runs `signoff run` on both configurations. `signoff/quaddiv.toml`
+(kind analog) judges the drawn divider alone: zero DRC errors in Magic's
+full rules and the kit's KLayout deck, an LVS match, the capacitance
+extraction, and the window row at tt, ss and ff on that extraction.
+`signoff/yerquadpll.toml` judges every row of the specification at the
+tt, ss and ff corners, with 30 fixed-seed mismatch samples at tt for the
+phase rows, and simulates the divider from the same extraction in every
+bench. Each run's last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list `signoff/pending`, which CI prints after the verdicts.
+
+Magic writes every finger of a transistor as its own instance and keeps
+the dummies, which made a run of the divider 1.7 times as long with no
+change in its edges. `layout/compact.py` therefore merges the fingers and
+drops the dummies of the extraction that `signoff extract` writes, and
+both configurations simulate the result (`extracted`), which sign-off
+matches against the schematic and holds to Magic's capacitance.
 
 The benches are command benches that read the corner's models and the
 blocks from sign-off and share no results. Each prints the CPU seconds of
@@ -132,6 +148,7 @@ every ngspice run it makes.
 | `model` | every block | characterisation, `model_calibrate`, `noise_*`, `model_all` | bandwidth_min, bandwidth_max, phase_margin, jitter, jitter_typ, lock_time |
 | `loop` | every block | characterisation, `settle_open`, `settle`, `step_open`, `step`, `model_step` | lock_typ, lock, lock_hold, lock_count, lock_sign, power, model_agreement |
 | `logic` | none | Icarus reset test, `logic_bench` | logic_reset, logic_bench |
+| `window` (`signoff/quaddiv.toml`, a plain deck) | quaddiv, with bias, converters and the first TSPC stage read from `spice/` | 3.4 to 4.6 GHz in 0.2 GHz steps at 0.336 V a side | divider_window |
 
 The settling run and the model's agreement run take the forms below,
 because a whole-transistor step costs 9.5 to 13 ms (`ms_per_step`) and a
@@ -266,12 +283,14 @@ would remove most of it; it is not built.
 | `doc/crossings.md` | block benches at the crossings of the specification's ranges |
 | `signoff/pending` | rows, cells and faults not yet met or built |
 | `doc/plots.py` | writes the plots from the run folders of a sign-off run |
+| `doc/layout_png.py` | writes `doc/quaddiv_layout.png`, the drawn divider, from the GDS of `make layout` |
 
 ## 7 Repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file, `pll.spice` top level, `coil.spice` |
+| `layout/` | the divider's Magic script and the extraction's compaction |
 | `rtl/`, `tb/` | control logic and its Icarus reset test |
 | `model/measure/` | C++ measurement library and its C interface (`build/lib/libpllmeasure.so`) |
 | `model/loop/`, `model/main.cpp`, `model/linear.*`, `model/noise.*` | loop model, `pllmodel`, linear part and jitter |
