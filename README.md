@@ -164,6 +164,17 @@ Every run prints the VCTL range it visited and fails if it leaves its
 oscillator table (DR-16), and every deck that feeds the model and every
 whole-PLL run uses TMAX of one fiftieth of the oscillator period (DR-7).
 
+Four planted faults in `tests/faults/` check that the checks catch a
+designer's slip. Each is a patch that sign-off applies to a copy of the
+project.
+
+| Fault | Slip | Configuration | Must fail |
+|---|---|---|---|
+| `pump_trim_weights` | the trim bits wired to the wrong pump legs (TRIM3 to the 1-unit leg) | `yerquadpll` | bandwidth_min (model) |
+| `slave_switch_bias` | the first stage's slave switch on the second stage's bias, in schematic and layout alike | `yerquadpll` | quadrature |
+| `band_search_reversed` | the band search's count comparison the wrong way round | `yerquadpll` | logic_bench |
+| `slave_load_clock` | the slave latch's load gates drawn onto the master's clock wire | `quaddiv` | lvs |
+
 The CPU seconds of one core that each bench printed in the whole
 `signoff run` behind section 1 are given below (8 cores; the ngspice runs
 and the model, as each bench counts them).
