@@ -26,57 +26,73 @@ loop runs around the Verilated logic.
 The table gives every row of the specification with its worst figure over
 the tt (1.80 V, 27 °C), ss (1.71 V, 105 °C, passives high) and ff (1.89 V,
 −40 °C, passives low) corners, from one whole `signoff run` of this tree on
-a clean clone. Every block is the schematic with estimated wire loads;
-nothing is extracted yet. A model figure comes from `pllmodel` on the
-parameters that the same bench measured on the schematic blocks at that
-corner.
+a clean clone. The divider is simulated from the capacitance extraction
+of its layout in every bench, and every other block is its schematic with
+estimated wire loads, so the source "schematic, divider extracted" marks
+a transistor figure. A model figure comes from `pllmodel` on the
+parameters that the same bench measured on those blocks at that corner.
 
 | Row | Limit | Worst | Corner | Bench, run | Source |
 |---|---|---|---|---|---|
-| Bandwidth after trim, lowest over bands | at least 2.3 MHz | 2.81 MHz | ss | `model`, `model_all` | model |
-| Bandwidth after trim, highest over bands | at most 3.7 MHz | 3.344 MHz | ff | `model`, `model_all` | model |
-| Phase margin after trim, lowest over bands | at least 50° | 56.17° | ff | `model`, `model_all` | model |
-| Bank's lowest frequency in the control window | at most 3.90 GHz | 3.8406 GHz | ff | `vco`, `vco_bank` | schematic |
-| Bank's highest frequency in the control window | at least 4.10 GHz | 4.1689 GHz | ss | `vco`, `vco_bank` | schematic |
-| Least overlap of adjacent bands | at least 30 % of a step | 66.3 % | ss | `vco`, `vco_bank` | schematic |
-| Divider window, floor | at most 3.4 GHz | 2.6 GHz (sweep's end) | every corner | `divider`, `sweep` | schematic |
-| Divider window, ceiling | at least 4.6 GHz | 5.4 GHz (sweep's end) | every corner | `divider`, `sweep` | schematic |
-| Quadrature spacing error, 30 mismatch samples | at most 4° | 2.803° | tt, sample 16 | `phases` | schematic |
-| Duty-cycle error, 30 mismatch samples | at most 3 % | 1.38 % | tt, sample 5 | `phases` | schematic |
-| Integrated jitter, 10 kHz to 62.5 MHz (estimate) | at most 1.5 ps | 0.931 ps | ff | `model`, `noise_*` and `model_all` | model |
-| Reference spur | at most −45 dBc | −54.11 dBc | ff | `spur`, `spur_tone0/1` | schematic |
+| Bandwidth after trim, lowest over bands | at least 2.3 MHz | 2.891 MHz | ss | `model`, `model_all` | model |
+| Bandwidth after trim, highest over bands | at most 3.7 MHz | 3.357 MHz | ff | `model`, `model_all` | model |
+| Phase margin after trim, lowest over bands | at least 50° | 56.15° | ff | `model`, `model_all` | model |
+| Bank's lowest frequency in the control window | at most 3.90 GHz | 3.8185 GHz | ff | `vco`, `vco_bank` | schematic, divider extracted |
+| Bank's highest frequency in the control window | at least 4.10 GHz | 4.1374 GHz | ss | `vco`, `vco_bank` | schematic, divider extracted |
+| Least overlap of adjacent bands | at least 30 % of a step | 66.8 % | ss | `vco`, `vco_bank` | schematic, divider extracted |
+| Divider window, floor | at most 3.4 GHz | 2.6 GHz (sweep's end) | every corner | `divider`, `sweep` | schematic, divider extracted |
+| Divider window, ceiling | at least 4.6 GHz | 5.4 GHz (sweep's end) | every corner | `divider`, `sweep` | schematic, divider extracted |
+| Quadrature spacing error, 30 mismatch samples | at most 4° | 3.198° | tt, sample 27 | `phases` | schematic, divider extracted |
+| Duty-cycle error, 30 mismatch samples | at most 3 % | 1.324 % | tt, sample 5 | `phases` | schematic, divider extracted |
+| Integrated jitter, 10 kHz to 62.5 MHz (estimate) | at most 1.5 ps | 0.9595 ps | ff | `model`, `noise_*` and `model_all` | model |
+| Reference spur | at most −45 dBc | −53.3 dBc | ss | `spur`, `spur_tone0/1` | schematic, divider extracted |
 | Lock time from reset | at most 120 µs | 95.41 µs | every corner | `model`, `model_all` | model |
-| Power in lock, tt | at most 40 mW | 24.52 mW | tt | `loop`, `step` | schematic |
-| Settling from the preset, tt | at most 2000 ns | 500.1 ns | tt | `loop`, `settle` | schematic, fitted oscillator |
-| Settling from the preset | at most 2000 ns | 652.1 ns | ff | `loop`, `settle` | schematic, fitted oscillator |
-| Edge spacing peak to peak, last 64 cycles | at most 10 ps | 1.03 ps | ss | `loop`, `settle` | schematic, fitted oscillator |
-| Feedback periods not 32 oscillator periods | 0 | 0 | every corner | `loop`, `step` | schematic |
-| VCTL correction over the model's, FB late | 0.5 to 2.0 | 0.963 to 1.251 | ss, tt | `loop`, `step` and `model_step` | schematic and model |
-| Model against transistors, phase step | at most 20 % | 18.72 % | ss | `loop`, `step` and `model_step` | schematic and model |
+| Power in lock, tt | at most 40 mW | 24.84 mW | tt | `loop`, `step` | schematic, divider extracted |
+| Settling from the preset, tt | at most 2000 ns | 492.1 ns | tt | `loop`, `settle` | schematic, fitted oscillator |
+| Settling from the preset | at most 2000 ns | 900.1 ns | ss | `loop`, `settle` | schematic, fitted oscillator |
+| Edge spacing peak to peak, last 64 cycles | at most 10 ps | 7.71 ps | ss | `loop`, `settle` | schematic, fitted oscillator |
+| Feedback periods not 32 oscillator periods | 0 | 0 | every corner | `loop`, `step` | schematic, divider extracted |
+| VCTL correction over the model's, FB late | 0.5 to 2.0 | 1.057 to 1.119 | tt, ss | `loop`, `step` and `model_step` | schematic, divider extracted, and model |
+| Model against transistors, phase step | at most 20 % | 16.28 % | tt | `loop`, `step` and `model_step` | schematic, divider extracted, and model |
+| Drawn divider alone, miscounts from 3.4 to 4.6 GHz | 0 | 0 | every corner | `window` of `signoff/quaddiv.toml` | extracted |
 | Logic bench failures | 0 | 0 | | `logic`, `logic_bench` | logic with the model |
 | Unknown outputs after reset | 0 | 0 | | `logic`, Icarus reset test | logic |
 | Flow rows (routing, four slacks) | | not measured | | the flow is not built | |
-| Stretch: jitter at tt (estimate) | at most 1.2 ps | 0.666 ps | tt | `model` | model |
-| Stretch: static phase error | at most 20 ps | 35.72 ps, unmet | tt | `spur`, `spur_tone0` | schematic |
+| Stretch: jitter at tt (estimate) | at most 1.2 ps | 0.763 ps | tt | `model` | model |
+| Stretch: static phase error | at most 20 ps | 40.83 ps, unmet | tt | `spur`, `spur_tone0` | schematic, divider extracted |
 
-The divider divided at every point of its 2.6 to 5.4 GHz sweep at every
-corner, so its window reaches past both ends. The stretch row of static
-phase error is met at ff (4.9 ps) and missed at tt (35.7 ps at V_L +
-0.09 V) and ss (20.6 ps). With the trim constant lowered for the detector's
-gain (DR-23), the logic's rule picks TRIM 6 to 7, against 10 to 11 before,
-and at tt the spur bench now picks band 8 where it picked band 9. The pump's
-residual charge then needs more time offset at the lower current, but the
-cause of the jump at the low end of the span at tt has not been traced.
-Stretch rows gate nothing; this miss is recorded in the design failures.
+The extracted divider divided at every point of its 2.6 to 5.4 GHz sweep
+at every corner, so its window reaches past both ends, and alone it
+divided at every point from 3.4 to 4.6 GHz at every corner (deck `window`).
+The stretch row of static phase error is met at ff (4.9 ps) and ss
+(12.4 ps) and missed at tt (40.8 ps at the low end of the lock span, where
+the spur bench picks band 9 and TRIM 6). The cause of the jump at the low
+end of the span at tt has not been traced. Stretch rows gate nothing; this
+miss is recorded in the design failures.
 
-The codes that the logic's own calibration picks on the model are band 8,
-TRIM 7 at tt, band 13, TRIM 6 at ss and band 4, TRIM 7 at ff (runs
+The codes that the logic's own calibration picks on the model are band 9,
+TRIM 7 at tt, band 13, TRIM 7 at ss and band 5, TRIM 7 at ff (runs
 `model_calibrate`), and the `loop` bench uses them in every run (DR-20).
 The detector gain near lock is 1.169 at tt and 1.182 at ss and ff (run
-`pump_gain`). The oscillator's smallest swing a side is 0.414, 0.336 and
-0.489 V, and the margins of the bank's ends are 59 MHz (ff, low end) and
-69 MHz (ss, high end) (run `vco_bank`). The jitter estimate by source and
+`pump_gain`). The oscillator's smallest swing a side is 0.415, 0.338 and
+0.490 V (run `vco_bank`), and the margins of the bank's ends are 81 MHz
+(ff, low end) and 37 MHz (ss, high end). The jitter estimate by source and
 corner, and the phase-noise method, are in section 5.
+
+The drawn divider covers 10277 um² (82.0 by 125.3 um, `signoff run
+signoff/quaddiv.toml`) and carries 18.4 to 20.7 fF of wire on each phase.
+Against the last whole run with its schematic and estimated wire loads
+(commit 30786d2), the worst quadrature error moved from 2.803 to 3.198°,
+the worst duty-cycle error from 1.38 to 1.324 %, the bank's high end at ss
+from 4.1689 to 4.1374 GHz, power from 24.52 to 24.84 mW, the worst
+agreement with the model from 18.72 to 16.28 %, and settling at ss from
+628.1 to 900.1 ns with its edge spacing from 1.03 to 7.71 ps. The settling
+run at ss ends on a slow tail towards the static phase error, which still
+falls by about 9 ps over the last 64 cycles. The jitter estimate rose from
+0.666 to 0.763 ps at tt and from 0.457 to 0.742 ps at ss, most of it in the
+feedback path (0.423 and 0.607 ps, from 0.108 and 0.134 ps), whose divider
+stages now switch with the extraction's slower edges. The stage that
+carries most of it has not been traced.
 
 The lock transient of run `settle`, the step response of run `step`
 against the model's, and the tuning curves of run `osc_table`, all at tt,
@@ -151,14 +167,14 @@ every ngspice run it makes.
 | `window` (`signoff/quaddiv.toml`, a plain deck) | quaddiv, with bias, converters and the first TSPC stage read from `spice/` | 3.4 to 4.6 GHz in 0.2 GHz steps at 0.336 V a side | divider_window |
 
 The settling run and the model's agreement run take the forms below,
-because a whole-transistor step costs 9.5 to 13 ms (`ms_per_step`) and a
+because a whole-transistor time step costs 9 to 13 ms (`ms_per_step`) and a
 1.5 us whole-transistor settling run would take about 50 minutes a corner.
 
 | Run | Form |
 |---|---|
 | `settle` | transistor bias, PFD, pump and filter around a behavioural oscillator and /32 fitted to this corner's runs `osc_table`, `osc_band` and `osc_cap`; the ladder holds VCTL at V_H until the close and is released as CP_EN rises, with REF leading by 0.5 ns (DR-14); 1.4 us from the close at TMAX 40 ps |
 | `step_open`, `step` | the whole PLL on transistors with its spine loads, started in lock at the table's 4.000 GHz VCTL, REF 200 ps early from the close; 300 ns at TMAX 5 ps. Its first ten reference cycles give the count, the power and the correction with FB late |
-| `model_step` | `pllmodel step` from the C1 plate voltage at the close, with the calibrated band's table shifted by the whole PLL's measured frequency offset (1.2, −1.9 and 1.8 MHz at tt, ss and ff) |
+| `model_step` | `pllmodel step` from the C1 plate voltage at the close, with the calibrated band's table shifted by the whole PLL's measured frequency offset (0.32, −0.10 and 0.92 MHz at tt, ss and ff) |
 
 Every run prints the VCTL range it visited and fails if it leaves its
 oscillator table (DR-16), and every deck that feeds the model and every
@@ -181,25 +197,30 @@ and the model, as each bench counts them).
 
 | Bench | tt | ss | ff | In all |
 |---|---|---|---|---|
-| `vco` | 209 | 205 | 215 | 10.5 min |
-| `divider` | 109 | 107 | 105 | 5.4 min |
-| `spur` | 230 | 206 | 201 | 10.6 min |
-| `model` | 406 | 384 | 472 | 21.0 min |
-| `loop` | 1199 | 1169 | 1262 | 60.5 min |
-| `phases`, 30 samples at tt | 575 | | | 9.6 min |
-| `logic` | 6 | | | 0.1 min |
-| Faults: `pump_trim_weights` (bench `model` at three corners) | | | | 18.6 min |
-| Faults: `slave_switch_bias` (bench `phases`, 30 samples) | | | | 8.2 min |
+| `vco` | 245 | 259 | 264 | 12.8 min |
+| `divider` | 132 | 128 | 123 | 6.4 min |
+| `spur` | 179 | 156 | 207 | 9.0 min |
+| `model` | 377 | 347 | 484 | 20.1 min |
+| `loop` | 1205 | 1166 | 1308 | 61.3 min |
+| `phases`, 30 samples at tt | 558 | | | 9.3 min |
+| `logic` | 5 | | | 0.1 min |
+| `window` (`signoff/quaddiv.toml`) | 51 | 54 | 61 | 2.8 min |
+| Faults: `pump_trim_weights` (bench `model` at three corners) | | | | 18.1 min |
+| Faults: `slave_switch_bias` (bench `phases`, 30 samples) | | | | 8.4 min |
 | Faults: `band_search_reversed` (bench `logic`) | | | | 0.1 min |
-| Total | | | | 144.6 min |
+| Faults: `slave_load_clock` (the divider's match, no simulation) | | | | 0 min |
+| Total | | | | 148.4 min |
 
-The simulations of the whole run took 144.6 CPU-minutes, within the 180
-that the project allows, and the build adds about 1.5 minutes. CI took
-2500 s of wall time on 8 cores (`signoff run` 1651 s for the rows and
-757 s for the faults). It was not run on 2 cores, where about 75 minutes
-are expected. CPU seconds depend on the load: an earlier whole run of
-the same benches, with the noise section also in the `loop` bench and
-longer settling and step runs, counted 188.8 CPU-minutes.
+The simulations of the whole run took 148.4 CPU-minutes, within the 180
+that the project allows, and the build, the layout and the sign-off
+checks of the drawn divider add about 3 minutes. CI took 2609 s of wall
+time on 8 cores (`signoff run` about 80 s for the divider, then 1669 s for the
+rows and 741 s for the faults of the PLL). It was not run on 2 cores,
+where about 80 minutes are expected. A whole-PLL step (run `step`) took
+604, 584 and 649 s at tt, ss and ff, or 9.0 to 10.0 ms a time step, no
+more than with the schematic divider. CPU seconds depend on the load: an earlier whole
+run of the same benches, with the noise section also in the `loop` bench
+and longer settling and step runs, counted 188.8 CPU-minutes.
 
 ## 4 Control logic
 
@@ -271,19 +292,25 @@ The estimate by source at each corner, at the codes of its calibration
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| Oscillator, its tail and bias | 0.629 | 0.355 | 0.910 |
-| Pump and bias | 0.166 | 0.222 | 0.120 |
-| Filter resistor | 0.069 | 0.090 | 0.053 |
-| Reference input and PFD | 0.059 | 0.076 | 0.067 |
-| Divider, converter, TSPC /8 and PFD | 0.108 | 0.134 | 0.133 |
-| First /2, converters and spine buffers | 0.028 | 0.044 | 0.020 |
-| Total, root sum of squares | 0.666 | 0.457 | 0.931 |
+| Oscillator, its tail and bias | 0.605 | 0.341 | 0.937 |
+| Pump and bias | 0.167 | 0.223 | 0.120 |
+| Filter resistor | 0.070 | 0.088 | 0.053 |
+| Reference input and PFD | 0.059 | 0.078 | 0.067 |
+| Divider, converter, TSPC /8 and PFD | 0.423 | 0.607 | 0.145 |
+| First /2, converters and spine buffers | 0.031 | 0.050 | 0.023 |
+| Total, root sum of squares | 0.763 | 0.742 | 0.960 |
 
 The oscillator is over its budget of 0.35 ps at tt and ff. The excess is
 flicker noise of the oscillator's tail mirror and of the bias, which the
 50:1 mirror multiplies and the tail's pushing of the frequency turns into
 phase noise up to several MHz. A lower corner on the tail's gate filter
 would remove most of it; it is not built.
+
+The reference and feedback paths together are over their budget of
+0.45 ps at ss (0.612 ps), and within it at tt (0.427 ps) and ff
+(0.160 ps). The feedback path's share grew fourfold at tt and ss when the
+benches moved to the extracted divider, whose wire slows the edges of its
+four stages; which stage carries it has not been traced.
 
 ## 6 Documents
 
