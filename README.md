@@ -204,7 +204,7 @@ and the model, as each bench counts them).
 | `loop` | 1205 | 1166 | 1308 | 61.3 min |
 | `phases`, 30 samples at tt | 558 | | | 9.3 min |
 | `logic` | 5 | | | 0.1 min |
-| `window` (`signoff/quaddiv.toml`) | 51 | 54 | 61 | 2.8 min |
+| `window` (`signoff/quaddiv.toml`) | 61 | 54 | 51 | 2.8 min |
 | Faults: `pump_trim_weights` (bench `model` at three corners) | | | | 18.1 min |
 | Faults: `slave_switch_bias` (bench `phases`, 30 samples) | | | | 8.4 min |
 | Faults: `band_search_reversed` (bench `logic`) | | | | 0.1 min |
