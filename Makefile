@@ -6,6 +6,7 @@ PYTHON  ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG  := signoff/yerquadpll.toml
 CONFIGS := signoff/quaddiv.toml $(CONFIG)
+SIGNOFF_ALL = status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done
 CORNERS := tt ss ff
 CROSSINGS := ss_cold ff_hot ff_rc_high ss_rc_low
 DECKS   := $(patsubst benches/%_tb.spice,%,$(wildcard benches/*_tb.spice))
@@ -148,15 +149,14 @@ unit: build
 	$(MODEL_TESTS)
 
 signoff: all layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	$(SIGNOFF_ALL); exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
 test: deps all unit layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	    echo "signoff/pending:"; cat signoff/pending; exit $$status
+	$(SIGNOFF_ALL); echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -16,8 +16,10 @@ detector gain measured near lock DR-23. Each finding below keeps its failing
 case, its severity, the fix taken and the test or run that covers it.
 Figures measured on the design come from schematic simulations of the
 benches and runs named in the last column, and from the model where a row
-says so; the other figures are the plan's own arithmetic. No figure comes
-from an extracted layout.
+says so; the other figures are the plan's own arithmetic. DR-18 also
+gives the bank's margins with the drawn divider, from its extracted layout
+in the whole sign-off run of commit 40c402f; no other figure comes from an
+extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -192,7 +194,8 @@ from an extracted layout.
      - medium
      - Fixed capacitor one bank step smaller, bank one step wider,
        varactors 12 % larger. The least margins are 59 MHz (ff, low end)
-       and 69 MHz (ss, high end).
+       and 69 MHz (ss, high end) with the schematic divider, and 81 MHz
+       and 37 MHz with the extracted divider, which loads the tank more.
      - Rows ``bank_low`` and ``bank_high`` of the ``vco`` bench (run
        ``vco_bank``), which prints both margins at every corner.
    * - DR-19

@@ -80,7 +80,8 @@ The detector gain near lock is 1.169 at tt and 1.182 at ss and ff (run
 corner, and the phase-noise method, are in section 5.
 
 The drawn divider covers 10277 um² (82.0 by 125.3 um, `signoff run
-signoff/quaddiv.toml`) and carries 18.4 to 20.7 fF of wire on each phase.
+signoff/quaddiv.toml`) and carries 18.4 to 20.7 fF of wire on each phase
+in Magic's extraction of the same commit (`signoff extract`).
 Against the last whole run with its schematic and estimated wire loads
 (commit 30786d2), the worst quadrature error moved from 2.803 to 3.198°,
 the worst duty-cycle error from 1.38 to 1.324 %, the bank's high end at ss
@@ -146,7 +147,9 @@ pending list `signoff/pending`, which CI prints after the verdicts.
 
 Magic writes every finger of a transistor as its own instance and keeps
 the dummies, which made a run of the divider 1.7 times as long with no
-change in its edges. `layout/compact.py` therefore merges the fingers and
+change in its edges (a hand run of the window deck's circuit, 8 ns at
+4 GHz on the extraction of layout f1bbb0a: 13.7 s against 8.2 s
+compacted). `layout/compact.py` therefore merges the fingers and
 drops the dummies of the extraction that `signoff extract` writes, and
 both configurations simulate the result (`extracted`), which sign-off
 matches against the schematic and holds to Magic's capacitance.

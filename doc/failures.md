@@ -153,15 +153,15 @@ Figures in this section come from the model on the project's own test inputs in 
 
 ## 12 Divider layout
 
-Figures in this section come from the window deck of the divider's own
-configuration and from the `divider` and `phases` benches at tt, run with
-`signoff sim` on the extraction of the layout named in each entry.
+Figures in this section come from the extracted layout at the layout
+commit named in each entry, through the window deck of the divider's own
+configuration (`signoff sim signoff/quaddiv.toml window`), except where an
+entry names a hand run of that deck's circuit.
 
 | Symptom | Cause | Fix |
 |---|---|---|
-| Magic's generators could not draw the divider's resistors | the schematic used res_high_po at 0.5, 2 and 4 um, and the kit draws that resistor only at its fixed widths | res_high_po_0p69 and res_high_po_2p85 at the same resistance at tt |
-| An 8 ns run at 4 GHz of the window deck's circuit took 13.7 s of CPU on the extraction, against 9.2 s on the schematic | Magic writes every finger as its own transistor and keeps the 67 dummies | layout/compact.py merges the fingers and drops the dummies, which the sign-off match accepts; 8.2 s, with edges within 5 ps of Magic's own netlist |
-| The first extraction divided D2 wrongly at every input from 3.4 to 4.6 GHz at tt (46 miscounts) | the fast nets carried three times their wire estimate (27 fF on each phase, 25 fF on each first-stage tail), so the phases swung 0.62 to 1.48 V in place of 0.35 to 1.60 V and the second stage lost its clock | denser rows, 19 to 21 fF on each phase |
-| The second stage divided by 8 at 4.6 GHz at tt, and miscounted at 4.6 GHz at ss, on that denser layout | its latch nodes carried 15 fF of wire each, and with the smaller phase swing its switch passed too little current while sampling | switch bias drop raised from 0.42 to 0.54 V (res_high_po_0p69, l 22 um), which cleared tt and left 4 miscounts at 4.6 GHz at ss |
-| 4 miscounts at 4.6 GHz at ss remained | the second stage's nodes still carried 13 to 17 fF and the first stage's tails 21 fF | each switch against its sampling pair, complements one empty track apart, tracks on a 0.8 um pitch: latch nodes 7.7 to 9.1 fF, tails 15.3 fF, phases 18.4 to 20.7 fF, no miscount at tt, ss or ff |
-
+| Magic's generators could not draw the divider's resistors | the schematic used res_high_po at 0.5, 2 and 4 um, and the kit draws that resistor only at its fixed widths | res_high_po_0p69 and res_high_po_2p85 at the same resistance at tt (hand DC run at tt) |
+| A hand run of the window deck's circuit, 8 ns at 4 GHz, took 13.7 s of CPU on Magic's extraction of layout f1bbb0a, against 9.2 s on the schematic | Magic writes every finger as its own transistor and keeps the 67 dummies | layout/compact.py merges the fingers and drops the dummies, which the sign-off match accepts; 8.2 s, with edges within 5 ps of Magic's own netlist |
+| D2 divided wrongly at every input from 3.4 to 4.6 GHz at tt (46 miscounts, layout 3d0d45e) | the fast nets carried three times their wire estimate (27 fF on each phase, 25 fF on each first-stage tail), so the phases swung 0.62 to 1.48 V in place of 0.35 to 1.60 V and the second stage lost its clock | denser rows, 19 to 21 fF on each phase |
+| D2 divided by 8 at 4.6 GHz at tt (layout f1bbb0a, 10 miscounts) and miscounted at 4.6 GHz at ss (layout 49f9200, 4 miscounts) | the second stage's latch nodes carried 15 fF of wire each, and with the smaller phase swing its switch passed too little current while sampling | switch bias drop raised from 0.42 to 0.54 V (res_high_po_0p69, l 22 um). Hand runs of the deck with that resistor on layout 49f9200 gave no miscount at tt, ss and ff, but layout 9481386 still gave 4 at 4.6 GHz at ss |
+| 4 miscounts at 4.6 GHz at ss on layout 9481386 | the second stage's nodes still carried 13 to 17 fF and the first stage's tails 21 fF | each switch against its sampling pair, complements one empty track apart, tracks on a 0.8 um pitch (layout b4a5b53): latch nodes 7.7 to 9.1 fF, tails 15.3 fF, phases 18.4 to 20.7 fF, no miscount at tt, ss or ff in the whole run of 40c402f |
