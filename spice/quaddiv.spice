@@ -35,8 +35,8 @@ Xsw1res swref1 VSS VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=35.1
 Xsw1cap switchbias1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * switch replica at 50 uA
 Xsw2rep switchbias2 switchbias2 swref2 VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 10.9 kOhm, 0.54 V. The drawn second stage carries about 15 fF of wire on
-* each latch node, and 0.42 V left it short of 4.6 GHz at ss.
+* 10.9 kOhm, 0.54 V. The drawn second stage carries 8 to 9 fF of wire on
+* each latch node, and with 0.42 V an earlier drawing fell short of 4.6 GHz.
 Xsw2res swref2 VSS VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=22
 * 0.5 pF
 Xsw2cap switchbias2 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
