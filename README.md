@@ -221,7 +221,9 @@ time on 8 cores (`signoff run` about 80 s for the divider, then 1669 s for the
 rows and 741 s for the faults of the PLL). It was not run on 2 cores,
 where about 80 minutes are expected. A whole-PLL step (run `step`) took
 604, 584 and 649 s at tt, ss and ff, or 9.0 to 10.0 ms a time step, no
-more than with the schematic divider. CPU seconds depend on the load: an earlier whole
+more than with the schematic divider. A later whole run of commit aab2910,
+with the same row figures, counted 161.0 CPU-minutes (faults 32.3) and
+2866 s of wall time. CPU seconds depend on the load: an earlier whole
 run of the same benches, with the noise section also in the `loop` bench
 and longer settling and step runs, counted 188.8 CPU-minutes.
 
