@@ -16,6 +16,7 @@
 
 #include "linear.hpp"
 #include "loop/loop.hpp"
+#include "loop/trace.hpp"
 #include "measure/measure.hpp"
 #include "noise.hpp"
 
@@ -55,6 +56,10 @@ constexpr double SPAN_HIGH = 0.60;
 constexpr double JITTER_LOW = 10e3;
 constexpr double JITTER_HIGH = 62.5e6;
 
+// Written records: trace sampling and spectrum points a decade
+constexpr double TRACE_STEP = 20e-9;
+constexpr int SPECTRUM_POINTS_PER_DECADE = 20;
+
 // Step runs
 constexpr double CORRECTION_CYCLES = 10;
 
@@ -77,7 +82,9 @@ const char* USAGE =
     "  --run-ns D         length of the step run (default 600)\n"
     "  --sample-ps P      VCTL sampling step of the output file (default 10)\n"
     "  --fb-late-ps L     FB delay of the ten-cycle correction run (default 20)\n"
-    "  --output FILE      time course of the step run (default step.txt)\n";
+    "  --output FILE      time course of the step run (default step.txt)\n"
+    "  --trace FILE       samples of the calibration from reset (calibrate, jitter, all)\n"
+    "  --spectrum FILE    phase noise by source at the output (jitter, all)\n";
 
 struct Options {
     std::string parameters;
@@ -92,6 +99,8 @@ struct Options {
     double sample_s = 10e-12;
     double fb_late_s = 20e-12;
     std::string output = "step.txt";
+    std::string trace;
+    std::string spectrum;
 };
 
 // =============================================================================
@@ -155,9 +164,13 @@ struct Calibration {
     VctlRange range;
 };
 
-Calibration calibrate(const Parameters& parameters)
+Calibration calibrate(const Parameters& parameters, const std::string& trace_path = "")
 {
     Loop loop(parameters);
+    Trace trace(TRACE_STEP);
+    if (!trace_path.empty())
+        loop.set_observer([&trace](const Loop& state) { trace.record(state); });
+
     Calibration result;
     result.locked = loop.run_while_not([&] { return loop.lock(); }, LOCK_LIMIT);
     if (result.locked) {
@@ -180,6 +193,14 @@ Calibration calibrate(const Parameters& parameters)
         const measure::EdgeSpacing spacing =
             measure::edge_spacing(loop.reference_edges(), loop.feedback_edges(), loop.reference_period());
         result.settle_s = measure::settle_time(spacing.times, spacing.spacing, 0.0, SETTLE_TOLERANCE, HOLD_EDGES);
+    }
+
+    if (!trace_path.empty()) {
+        std::ofstream file(trace_path);
+        if (!file)
+            throw UsageError("cannot write " + trace_path);
+        trace.write(file);
+        print("trace_file", trace_path);
     }
     return result;
 }
@@ -299,7 +320,7 @@ void margins(const Parameters& parameters)
 // Jitter at the calibrated codes
 // =============================================================================
 
-void jitter(const Parameters& parameters, const Calibration& calibration)
+void jitter(const Parameters& parameters, const Calibration& calibration, const std::string& spectrum_path)
 {
     if (parameters.noise.is_null())
         throw ParameterError("missing parameter noise");
@@ -318,6 +339,15 @@ void jitter(const Parameters& parameters, const Calibration& calibration)
     print("jitter_ps", total_jitter(sources) * 1e12, 4);
     for (const SourceJitter& source : sources)
         print("jitter_" + source.name + "_ps", source.rms_s * 1e12, 4);
+
+    if (!spectrum_path.empty()) {
+        const std::vector<double> offsets = log_offsets(JITTER_LOW, JITTER_HIGH, SPECTRUM_POINTS_PER_DECADE);
+        std::ofstream file(spectrum_path);
+        if (!file)
+            throw UsageError("cannot write " + spectrum_path);
+        write_phase_noise(file, offsets, phase_noise(gain, parameters.noise, offsets));
+        print("phase_noise_file", spectrum_path);
+    }
 }
 
 // =============================================================================
@@ -444,11 +474,19 @@ Options parse(int argc, char** argv)
             options.fb_late_s = number(option, value) * 1e-12;
         else if (option == "--output")
             options.output = value;
+        else if (option == "--trace")
+            options.trace = value;
+        else if (option == "--spectrum")
+            options.spectrum = value;
         else
             throw UsageError("unknown option " + option);
     }
     if (options.sample_s <= 0 || options.run_s <= 0)
         throw UsageError("--sample-ps and --run-ns must be positive");
+    if (!options.trace.empty() && options.task != "calibrate" && options.task != "jitter" && options.task != "all")
+        throw UsageError("--trace needs the task calibrate, jitter or all");
+    if (!options.spectrum.empty() && options.task != "jitter" && options.task != "all")
+        throw UsageError("--spectrum needs the task jitter or all");
     return options;
 }
 
@@ -459,23 +497,23 @@ int run(const Options& options)
     print("source", "model");
 
     if (options.task == "calibrate") {
-        const Calibration result = calibrate(parameters);
+        const Calibration result = calibrate(parameters, options.trace);
         report_calibration(result);
         check_expected(result, options);
     } else if (options.task == "margins") {
         margins(parameters);
     } else if (options.task == "jitter") {
-        const Calibration result = calibrate(parameters);
+        const Calibration result = calibrate(parameters, options.trace);
         check_expected(result, options);
-        jitter(parameters, result);
+        jitter(parameters, result, options.spectrum);
     } else if (options.task == "step") {
         step(parameters, options);
     } else if (options.task == "all") {
-        const Calibration result = calibrate(parameters);
+        const Calibration result = calibrate(parameters, options.trace);
         report_calibration(result);
         check_expected(result, options);
         margins(parameters);
-        jitter(parameters, result);
+        jitter(parameters, result, options.spectrum);
     } else {
         throw UsageError("unknown task " + options.task);
     }

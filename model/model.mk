@@ -10,7 +10,7 @@ VERILATED_DONE := $(VERILATED_DIR)/built
 LOGIC_RTL      := rtl/pll_ctrl.sv
 
 LOOP_SOURCES   := model/loop/parameters.cpp model/loop/filter.cpp \
-                  model/loop/oscillator.cpp model/loop/loop.cpp
+                  model/loop/oscillator.cpp model/loop/loop.cpp model/loop/trace.cpp
 LOOP_TESTS     := model/tests/loop_test.cpp
 LOOP_OBJECTS    = $(patsubst %.cpp,build/obj/%.o,$(LOOP_SOURCES))
 LINEAR_SOURCES := model/linear.cpp model/noise.cpp

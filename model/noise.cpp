@@ -7,6 +7,7 @@
 #include <cmath>
 #include <complex>
 #include <functional>
+#include <utility>
 
 namespace pll {
 
@@ -289,11 +290,15 @@ Density path_noise(const json& path, const std::string& where)
 } // namespace
 
 // =============================================================================
-// Jitter at the output
+// Phase noise at the output
 // =============================================================================
 
-std::vector<SourceJitter> jitter(const LoopGain& gain, const nlohmann::json& noise, double f_low,
-                                 double f_high)
+namespace {
+
+// S_phi(f) of each source at the output carrier, rad^2/Hz, in the order of
+// the printed figures
+std::vector<std::pair<std::string, Density>> output_phase_noise(const LoopGain& gain,
+                                                                const nlohmann::json& noise)
 {
     if (!noise.is_object() || noise.empty())
         throw NoiseError("noise section is missing or empty");
@@ -327,21 +332,111 @@ std::vector<SourceJitter> jitter(const LoopGain& gain, const nlohmann::json& noi
     if (!reference || !feedback || !output)
         throw NoiseError("noise section: paths need reference, feedback and output");
 
-    auto at_output = [&](const std::string& name, const std::function<double(double)>& timing) {
-        const double omega = 2.0 * PI * carrier;
-        return SourceJitter{name, rms_jitter([&](double f) { return omega * omega * timing(f); }, f_low,
-                                             f_high, carrier)};
+    const double omega = 2.0 * PI * carrier;
+    auto at_output = [omega](Density timing) -> Density {
+        return [omega, timing](double f) { return omega * omega * timing(f); };
     };
     auto squared = [](std::complex<double> value) { return std::norm(value); };
 
     return {
-        at_output("oscillator", [&](double f) { return squared(oscillator_transfer(gain, f)) * oscillator(f); }),
-        at_output("pump", [&](double f) { return squared(pump_transfer(gain, f)) * pump(f); }),
-        at_output("resistor", [&](double f) { return squared(resistor_transfer(gain, f)) * resistor; }),
-        at_output("reference", [&](double f) { return squared(reference_transfer(gain, f)) * reference(f); }),
-        at_output("feedback", [&](double f) { return squared(reference_transfer(gain, f)) * feedback(f); }),
-        at_output("output", [&](double f) { return output(f); }),
+        {"oscillator", at_output([=](double f) { return squared(oscillator_transfer(gain, f)) * oscillator(f); })},
+        {"pump", at_output([=](double f) { return squared(pump_transfer(gain, f)) * pump(f); })},
+        {"resistor", at_output([=](double f) { return squared(resistor_transfer(gain, f)) * resistor; })},
+        {"reference", at_output([=](double f) { return squared(reference_transfer(gain, f)) * reference(f); })},
+        {"feedback", at_output([=](double f) { return squared(reference_transfer(gain, f)) * feedback(f); })},
+        {"output", at_output(output)},
     };
+}
+
+} // namespace
+
+// =============================================================================
+// Jitter at the output
+// =============================================================================
+
+std::vector<SourceJitter> jitter(const LoopGain& gain, const nlohmann::json& noise, double f_low,
+                                 double f_high)
+{
+    const double carrier = gain.ratio * gain.reference_hz;
+    std::vector<SourceJitter> result;
+    for (const auto& [name, density] : output_phase_noise(gain, noise))
+        result.push_back({name, rms_jitter(density, f_low, f_high, carrier)});
+    return result;
+}
+
+std::vector<SourcePhaseNoise> phase_noise(const LoopGain& gain, const nlohmann::json& noise,
+                                          const std::vector<double>& offsets_hz)
+{
+    if (offsets_hz.empty())
+        throw NoiseError("phase noise needs one or more offsets");
+    for (size_t index = 0; index < offsets_hz.size(); ++index)
+        if (!(offsets_hz[index] > 0) || !std::isfinite(offsets_hz[index]) ||
+            (index > 0 && offsets_hz[index] <= offsets_hz[index - 1]))
+            throw NoiseError("phase noise offsets must be finite, positive and rising");
+
+    std::vector<SourcePhaseNoise> result;
+    for (const auto& [name, density] : output_phase_noise(gain, noise)) {
+        SourcePhaseNoise source{name, {}};
+        for (double offset : offsets_hz) {
+            const double value = density(offset);
+            if (!std::isfinite(value) || value < 0)
+                throw NoiseError("phase noise of " + name + " is negative or not finite at " +
+                                 std::to_string(offset) + " Hz");
+            source.rad2_per_hz.push_back(value);
+        }
+        result.push_back(std::move(source));
+    }
+    return result;
+}
+
+std::vector<double> log_offsets(double f_low, double f_high, int points_per_decade)
+{
+    if (!(f_low > 0) || !(f_high > f_low) || !std::isfinite(f_high) || points_per_decade < 1)
+        throw NoiseError("offsets need 0 < f_low < f_high and a point or more a decade");
+    const int intervals =
+        std::max(1, static_cast<int>(std::ceil(std::log10(f_high / f_low) * points_per_decade)));
+    std::vector<double> offsets;
+    for (int index = 0; index < intervals; ++index)
+        offsets.push_back(f_low * std::pow(f_high / f_low, static_cast<double>(index) / intervals));
+    offsets.push_back(f_high);
+    return offsets;
+}
+
+void write_phase_noise(std::ostream& output, const std::vector<double>& offsets_hz,
+                       const std::vector<SourcePhaseNoise>& sources)
+{
+    if (sources.empty())
+        throw NoiseError("no source to write");
+    for (const SourcePhaseNoise& source : sources)
+        if (source.rad2_per_hz.size() != offsets_hz.size())
+            throw NoiseError("source " + source.name + " has " + std::to_string(source.rad2_per_hz.size()) +
+                             " points for " + std::to_string(offsets_hz.size()) + " offsets");
+
+    auto dbc = [](double rad2_per_hz) {
+        if (!(rad2_per_hz > 0) || !std::isfinite(rad2_per_hz))
+            throw NoiseError("phase noise must be finite and positive to be written in dBc/Hz");
+        return 10.0 * std::log10(rad2_per_hz / 2.0);
+    };
+
+    output << "# L(f) in dBc/Hz at the output carrier, an estimate from device noise and sensitivities\n";
+    output << "# offset_hz";
+    for (const SourcePhaseNoise& source : sources)
+        output << " " << source.name;
+    output << " total\n";
+    output.setf(std::ios::fixed, std::ios::floatfield);
+    for (size_t row = 0; row < offsets_hz.size(); ++row) {
+        double total = 0;
+        output.precision(1);
+        output << offsets_hz[row];
+        output.precision(3);
+        for (const SourcePhaseNoise& source : sources) {
+            output << " " << dbc(source.rad2_per_hz[row]);
+            total += source.rad2_per_hz[row];
+        }
+        output << " " << dbc(total) << "\n";
+    }
+    if (!output)
+        throw NoiseError("writing the phase noise table failed");
 }
 
 double oscillator_phase_noise_dbc(const nlohmann::json& noise, double offset_hz)

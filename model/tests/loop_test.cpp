@@ -5,12 +5,14 @@
 #include "../loop/loop.hpp"
 #include "../loop/oscillator.hpp"
 #include "../loop/parameters.hpp"
+#include "../loop/trace.hpp"
 
 #include <gtest/gtest.h>
 
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <sstream>
 #include <string>
 
 using namespace pll;
@@ -453,4 +455,92 @@ TEST(Calibration, DeadOscillatorFails)
     const std::uint16_t status = loop.apb_read(4);
     EXPECT_TRUE(status & 0x2);     // done
     EXPECT_TRUE(status & 0x4);     // fail
+}
+
+// =============================================================================
+// Trace of a run
+// =============================================================================
+
+namespace {
+
+bool same_codes(const Codes& a, const Codes& b)
+{
+    return a.pd == b.pd && a.band == b.band && a.trim == b.trim && a.preset_en == b.preset_en &&
+           a.preset_sel == b.preset_sel && a.cp_en == b.cp_en;
+}
+
+}  // namespace
+
+TEST(Trace, HoldsEveryCodeChangeAndTheLock)
+{
+    const Parameters parameters = Parameters::load("tests/cases/params_tt.json");
+    Loop loop(parameters);
+    Trace trace(20e-9);
+    std::vector<std::pair<double, Codes>> changes;
+    loop.set_observer([&](const Loop& state) {
+        trace.record(state);
+        if (changes.empty() || !same_codes(changes.back().second, state.codes()))
+            changes.emplace_back(state.time(), state.codes());
+    });
+    ASSERT_TRUE(loop.run_while_not([&] { return loop.lock(); }, 120e-6));
+    loop.run_for(1e-6);
+
+    const std::vector<TraceSample>& samples = trace.samples();
+    ASSERT_GT(changes.size(), 5u);
+    size_t next = 0;
+    for (const auto& [time, codes] : changes) {
+        while (next < samples.size() && samples[next].time_s < time)
+            ++next;
+        ASSERT_LT(next, samples.size());
+        EXPECT_EQ(samples[next].time_s, time);
+        EXPECT_TRUE(same_codes(samples[next].codes, codes)) << time;
+    }
+
+    // the first sample with LOCK is the lock's own rise
+    size_t locked = 0;
+    while (locked < samples.size() && !samples[locked].lock)
+        ++locked;
+    ASSERT_LT(locked, samples.size());
+    EXPECT_EQ(samples[locked].time_s, loop.lock_rise_time());
+
+    // at least one sample a step, events being at most a reference period apart
+    for (size_t k = 1; k < samples.size(); ++k)
+        EXPECT_LE(samples[k].time_s - samples[k - 1].time_s, 20e-9 + loop.reference_period()) << k;
+    EXPECT_LT(samples.size(), 121e-6 / 20e-9 + 2 * changes.size());
+    EXPECT_NEAR(samples.back().frequency_hz, 4.0e9, 1e6);
+    EXPECT_GT(samples.back().time_s, loop.time() - 20e-9 - loop.reference_period());
+}
+
+TEST(Trace, WritesAHeaderAndOneRowASample)
+{
+    const Parameters parameters = Parameters::load("tests/cases/params_tt.json");
+    Loop loop(parameters);
+    Trace trace(50e-9);
+    loop.set_observer([&](const Loop& state) { trace.record(state); });
+    loop.run_for(2e-6);
+
+    std::ostringstream text;
+    trace.write(text);
+    std::istringstream lines(text.str());
+    std::string line;
+    std::getline(lines, line);
+    EXPECT_EQ(line, "# time_s vctl_v frequency_hz pd band trim preset_en preset_sel cp_en lock");
+    size_t rows = 0;
+    while (std::getline(lines, line)) {
+        std::istringstream fields(line);
+        std::vector<double> values;
+        double value;
+        while (fields >> value)
+            values.push_back(value);
+        ASSERT_EQ(values.size(), 10u) << line;
+        EXPECT_NEAR(values[0], trace.samples()[rows].time_s, 1e-11 * values[0]);
+        ++rows;
+    }
+    EXPECT_EQ(rows, trace.samples().size());
+}
+
+TEST(Trace, StepMustBePositive)
+{
+    EXPECT_THROW(Trace(0.0), ModelError);
+    EXPECT_THROW(Trace(-1e-9), ModelError);
 }

@@ -7,6 +7,7 @@
 
 #include <cmath>
 #include <fstream>
+#include <sstream>
 
 using namespace pll;
 using nlohmann::json;
@@ -264,4 +265,109 @@ TEST(NoiseSection, MeasuredSectionsRead)
             EXPECT_TRUE(std::isfinite(item.rms_s) && item.rms_s > 0) << path << " " << item.name;
         EXPECT_TRUE(std::isfinite(oscillator_phase_noise_dbc(section, 1e6))) << path;
     }
+}
+
+// =============================================================================
+// Phase noise by source
+// =============================================================================
+
+namespace {
+
+// rms jitter of a sampled S_phi by the trapezoid rule on ln f
+double integrated(const std::vector<double>& offsets, const std::vector<double>& density)
+{
+    double sum = 0;
+    for (size_t k = 1; k < offsets.size(); ++k)
+        sum += 0.5 * (density[k] * offsets[k] + density[k - 1] * offsets[k - 1]) *
+               std::log(offsets[k] / offsets[k - 1]);
+    return std::sqrt(sum) / (2 * PI * 4e9);
+}
+
+} // namespace
+
+TEST(PhaseNoise, EachSourceIntegratesToItsJitter)
+{
+    std::ifstream file("tests/cases/noise_tt.json");
+    ASSERT_TRUE(file);
+    const json measured = json::parse(file);
+    const std::vector<double> offsets = log_offsets(F_LOW, F_HIGH, 200);
+    for (const json& noise : {section(), measured}) {
+        const std::vector<SourceJitter> sources = jitter(loop(220.8e-6), noise, F_LOW, F_HIGH);
+        const std::vector<SourcePhaseNoise> spectra = phase_noise(loop(220.8e-6), noise, offsets);
+        ASSERT_EQ(spectra.size(), sources.size());
+        for (size_t index = 0; index < sources.size(); ++index) {
+            EXPECT_EQ(spectra[index].name, sources[index].name);
+            EXPECT_NEAR(integrated(offsets, spectra[index].rad2_per_hz), sources[index].rms_s,
+                        1e-3 * sources[index].rms_s)
+                << sources[index].name;
+        }
+    }
+}
+
+TEST(PhaseNoise, OutputStageMatchesClosedForm)
+{
+    // the output path's flat timing noise, (2 pi 4 GHz)^2 50 ps 2.5e-21 / (2 GHz 1e-6)
+    const double omega = 2 * PI * 4e9;
+    const double expected = omega * omega * 50e-12 * 2.5e-21 / (2e9 * 1e-6);
+    const std::vector<SourcePhaseNoise> spectra = phase_noise(loop(220e-6), section(), {1e4, 1e6, 5e7});
+    ASSERT_EQ(spectra.back().name, "output");
+    for (double value : spectra.back().rad2_per_hz)
+        EXPECT_NEAR(value, expected, 1e-9 * expected);
+
+    // a loop of negligible gain leaves the free-running oscillator, 2 L(f) at 1 MHz
+    const std::vector<SourcePhaseNoise> free = phase_noise(loop(1e-12), section(), {1e6});
+    EXPECT_NEAR(10 * std::log10(free.front().rad2_per_hz[0] / 2), oscillator_phase_noise_dbc(section(), 1e6),
+                1e-3);
+}
+
+TEST(PhaseNoise, TableKnownAnswer)
+{
+    // 2e-12 rad^2/Hz is -120 dBc/Hz, and two of them sum to -116.990 dBc/Hz
+    const std::vector<SourcePhaseNoise> sources = {{"one", {2e-12, 2e-10}}, {"two", {2e-12, 2e-11}}};
+    std::ostringstream text;
+    write_phase_noise(text, {1e4, 1e5}, sources);
+    std::istringstream lines(text.str());
+    std::string line;
+    std::getline(lines, line);
+    EXPECT_EQ(line[0], '#');
+    std::getline(lines, line);
+    EXPECT_EQ(line, "# offset_hz one two total");
+    std::getline(lines, line);
+    EXPECT_EQ(line, "10000.0 -120.000 -120.000 -116.990");
+    std::getline(lines, line);
+    EXPECT_EQ(line, "100000.0 -100.000 -110.000 -99.586");
+    EXPECT_FALSE(std::getline(lines, line));
+}
+
+TEST(PhaseNoise, OffsetsSpanTheBand)
+{
+    const std::vector<double> offsets = log_offsets(1e4, 1e6, 10);
+    ASSERT_EQ(offsets.size(), 21u);
+    EXPECT_DOUBLE_EQ(offsets.front(), 1e4);
+    EXPECT_DOUBLE_EQ(offsets.back(), 1e6);
+    EXPECT_NEAR(offsets[10], 1e5, 1e-6);
+    EXPECT_NEAR(offsets[1] / offsets[0], std::pow(10.0, 0.1), 1e-12);
+
+    // a band that is not a whole number of steps keeps its top
+    const std::vector<double> uneven = log_offsets(F_LOW, F_HIGH, 20);
+    EXPECT_EQ(uneven.size(), 77u);
+    EXPECT_DOUBLE_EQ(uneven.back(), F_HIGH);
+    EXPECT_LT(uneven[uneven.size() - 2], F_HIGH);
+}
+
+TEST(PhaseNoise, BadOffsetsOrTablesFail)
+{
+    EXPECT_THROW(log_offsets(0.0, 1e6, 10), NoiseError);
+    EXPECT_THROW(log_offsets(1e6, 1e4, 10), NoiseError);
+    EXPECT_THROW(log_offsets(1e4, 1e6, 0), NoiseError);
+
+    EXPECT_THROW(phase_noise(loop(220e-6), section(), {}), NoiseError);
+    EXPECT_THROW(phase_noise(loop(220e-6), section(), {1e6, 1e5}), NoiseError);
+    EXPECT_THROW(phase_noise(loop(220e-6), section(), {-1e4, 1e5}), NoiseError);
+    EXPECT_THROW(phase_noise(loop(220e-6), json::object(), {1e4}), NoiseError);
+
+    std::ostringstream text;
+    EXPECT_THROW(write_phase_noise(text, {1e4, 1e5}, {{"one", {2e-12}}}), NoiseError);
+    EXPECT_THROW(write_phase_noise(text, {1e4}, {{"one", {0.0}}}), NoiseError);
+    EXPECT_THROW(write_phase_noise(text, {1e4}, {}), NoiseError);
 }
