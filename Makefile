@@ -33,7 +33,8 @@ MODEL_TESTS     := build/bin/model_tests
 
 include model/model.mk
 
-.PHONY: all deps headers build layout unit loop bench crossings divider-crossings noise signoff test pending clean
+.PHONY: all deps headers build layout unit loop bench crossings divider-crossings noise signoff test pending clean \
+        matplotlib plots characteristics
 
 all: headers build
 
@@ -130,12 +131,22 @@ divider-crossings: headers build
 noise: headers build
 	$(PYTHON) benches/noise.py $(CORNER) tests/cases/noise_$(CORNER).json $(CODES)
 
-# Plots of the datasheet from the tt run folder of the last sign-off run, with
-# Debian's Python, which has matplotlib as a package
-plots: build
+# Plots and characteristics of the datasheet from the spec folder of a sign-off
+# run, with Debian's Python, which has matplotlib as a package. RUN names the
+# run where the folder is not in a checkout of its commit.
+SPEC ?= build/signoff/yerquadpll/spec
+RUN  ?=
+RUN_OPTION = $(if $(RUN),--run "$(RUN)")
+
+matplotlib:
 	dpkg-query -W -f='$${Status}' python3-matplotlib 2> /dev/null | grep -q "ok installed" || \
 	    { apt-get update -qq && apt-get install -y -qq python3-matplotlib > /dev/null; }
-	/usr/bin/python3 doc/plots.py build/signoff/yerquadpll/spec/loop/tt
+
+plots: build matplotlib layout-png
+	/usr/bin/python3 doc/plots.py $(SPEC) $(RUN_OPTION)
+
+characteristics:
+	/usr/bin/python3 doc/characteristics.py $(SPEC) $(RUN_OPTION)
 
 # Closed loop at the typical corner, figures printed
 loop: deps all

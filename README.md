@@ -95,11 +95,20 @@ feedback path (0.423 and 0.607 ps, from 0.108 and 0.134 ps), whose divider
 stages now switch with the extraction's slower edges. The stage that
 carries most of it has not been traced.
 
-The lock transient of run `settle`, the step response of run `step`
-against the model's, and the tuning curves of run `osc_table`, all at tt,
-are plotted in `doc/lock_transient.png`, `doc/step_response.png` and
-`doc/tuning.png`, written by `doc/plots.py` (`make plots`) from the same
-sign-off run's folder.
+The plots below are written by `doc/plots.py` (`make plots`) from the spec
+folder of a sign-off run. The ones in the tree come from the run of
+aab2910. Their lock trace and phase-noise table were written by
+`pllmodel all` on that run's own `params.json`, with the same printed
+figures, because the run predates the options that write them.
+
+| Plot | Contents | Bench, runs | Source |
+|---|---|---|---|
+| `doc/tuning.png` | every band at the presets and mid-supply, and the calibrated band's wide table, at tt, ss and ff | `model`, `osc_table` and `osc_band` | schematic, divider extracted |
+| `doc/lock_transient.png` | frequency, BAND, TRIM and VCTL from reset through search, trim, close and lock | `model`, `model_all` | model |
+| `doc/settle_transient.png` | edge spacing and VCTL from the close at every corner | `loop`, `settle` | schematic, fitted oscillator |
+| `doc/step_response.png` | REF phase step at tt against the model's | `loop`, `step` and `model_step` | schematic, divider extracted, and model |
+| `doc/phase_noise.png` | L(f) by source at tt, ss and ff with the jitter of each (estimate) | `model`, `noise_*` and `model_all` | model |
+| `doc/quaddiv_layout.png` | the drawn divider | `make layout` | layout |
 
 ## 2 Use
 
@@ -120,6 +129,8 @@ targets are listed below.
 | `make build` | builds the measurement library, the Verilated logic, `pllmodel`, `logic_bench` and the unit tests |
 | `make layout` | draws the divider with `layout/quaddiv.tcl` into `build/layout/quaddiv.gds` and writes its compacted extraction `build/layout/quaddiv.spice` |
 | `make layout-png` | writes `doc/quaddiv_layout.png` from the GDS with KLayout's Python module (`$PYTHON_EXE`) |
+| `make plots SPEC=build/signoff/yerquadpll/spec` | writes the datasheet's plots from the spec folder of a sign-off run, the layout picture included |
+| `make characteristics SPEC=build/signoff/yerquadpll/spec` | rewrites the electrical characteristics of `doc/datasheet.md` from the same folder |
 | `make unit` | runs the GoogleTest unit tests of the measurement code and the model |
 | `make logic` | runs the Icarus reset test and the logic bench |
 | `make bench BLOCK=vco CORNER=ss` | runs one block deck of `benches/` at one corner or crossing |
@@ -285,6 +296,14 @@ phase margin and the closed-loop transfer of each noise source.
 | `step` | the response to a REF phase step started in lock, and the VCTL change over ten cycles |
 | `all` | calibrate, margins and jitter |
 
+Two options write records for the datasheet's plots, and the `model` bench
+asks for both in run `model_all`, so that they stay in its run folder.
+`--trace lock_trace.txt` holds VCTL, the oscillator frequency, the codes
+and LOCK of the calibration from reset, a row at the first event after
+every 20 ns and at every change of a code. `--spectrum phase_noise.txt`
+holds L(f) of each source at the output and their sum, 20 points a decade
+over the jitter band, from the same densities that the jitter integrates.
+
 Jitter is an estimate. ngspice has no periodic noise analysis and its
 transients are noiseless, so `benches/noise.py` takes the oscillator's
 impulse sensitivity from charge kicks in one transient against an unkicked
@@ -325,7 +344,8 @@ four stages; which stage carries it has not been traced.
 | `doc/failures.md` | design failures met, with cause and fix |
 | `doc/crossings.md` | block benches at the crossings of the specification's ranges |
 | `signoff/pending` | rows, cells and faults not yet met or built |
-| `doc/plots.py` | writes the plots from the run folders of a sign-off run |
+| `doc/plots.py` | writes the plots from the spec folder of a sign-off run |
+| `doc/characteristics.py` | writes the electrical characteristics table of `doc/datasheet.md` from the same folder |
 | `doc/layout_png.py` | writes `doc/quaddiv_layout.png`, the drawn divider, from the GDS of `make layout` |
 
 ## 7 Repository
