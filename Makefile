@@ -146,7 +146,7 @@ plots: build matplotlib layout-png
 	/usr/bin/python3 doc/plots.py $(SPEC) $(RUN_OPTION)
 
 characteristics:
-	/usr/bin/python3 doc/characteristics.py $(SPEC) $(RUN_OPTION)
+	$(PYTHON) doc/characteristics.py $(SPEC) $(RUN_OPTION)
 
 # Closed loop at the typical corner, figures printed
 loop: deps all

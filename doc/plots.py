@@ -11,7 +11,6 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 
 import matplotlib
@@ -23,7 +22,9 @@ import numpy as np  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+sys.path.insert(0, HERE)
 import measure  # noqa: E402
+from run_label import RunLabelError, run_label  # noqa: E402
 
 SPEC = "build/signoff/yerquadpll/spec"
 CORNERS = ("tt", "ss", "ff")
@@ -105,22 +106,6 @@ def table(path, columns):
         raise PlotError(f"{path}: {data.shape[0]} rows of {data.shape[1]} finite columns, "
                         f"{len(columns)} expected")
     return {name: np.ascontiguousarray(data[:, index]) for index, name in enumerate(columns)}
-
-
-def run_label(spec, given):
-    """Words that name the run: given, or the commit of the tree that holds SPEC."""
-    if given:
-        return given
-    root = os.path.normpath(os.path.join(os.path.abspath(spec), *[os.pardir] * 4))
-    try:
-        commit = subprocess.run(["git", "-C", root, "rev-parse", "--short", "HEAD"],
-                                capture_output=True, text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "-C", root, "status", "--porcelain",
-                                  "--untracked-files=no"],
-                                 capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        raise PlotError(f"no commit found for {root}; name the run with --run") from None
-    return f"sign-off run of {commit}{' with local changes' if changed else ''}"
 
 
 def finish(figure, output):
@@ -446,7 +431,7 @@ def main():
         for name in arguments.only or PLOTS:
             function, file_name = PLOTS[name]
             function(arguments.spec, label, os.path.join(HERE, file_name))
-    except (PlotError, measure.MeasureError, OSError) as error:
+    except (PlotError, RunLabelError, measure.MeasureError, OSError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,401 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# characteristics.py    datasheet table of characteristics from a sign-off run
+# ------------------------------------------------------------------------------
+"""Usage: characteristics.py [SPEC] [--quaddiv SPEC] [--datasheet FILE] [--run TEXT]
+
+SPEC is the spec folder of the yerquadpll configuration's sign-off run
+(build/signoff/yerquadpll/spec). The drawn divider's configuration is read
+from its sibling folder unless --quaddiv names another.
+"""
+
+import argparse
+import csv
+import os
+import re
+import sys
+import tomllib
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+from run_label import RunLabelError, run_label  # noqa: E402
+
+ROOT = os.path.normpath(os.path.join(HERE, os.pardir))
+SPEC = "build/signoff/yerquadpll/spec"
+DATASHEET = os.path.join(ROOT, "doc", "datasheet.md")
+LIMITS = {
+    "yerquadpll": os.path.join(ROOT, "signoff", "yerquadpll.limits.toml"),
+    "quaddiv": os.path.join(ROOT, "signoff", "quaddiv.limits.toml"),
+}
+BEGIN = "<!-- characteristics: begin -->"
+END = "<!-- characteristics: end -->"
+
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+CORNERS = ("tt", "ss", "ff")
+UNITS = {"deg": "°", "us": "µs", "": ""}
+
+# ==============================================================================
+# Rows, their benches and runs
+# ==============================================================================
+
+MODEL = "model"
+TRANSISTORS = "transistors"
+BOTH = "transistors and model"
+SETTLE = "PFD, pump and filter on transistors (schematic), fitted oscillator"
+LAYOUT = "extracted layout"
+RTL = "RTL"
+RTL_MODEL = "RTL with the model"
+FLOW = "logic through the flow"
+
+# Bench, runs and source of every row of the limits. A run is shown by a log
+# line "run NAME", "runs ..., NAME" or "cpu_NAME_s = " of its bench, or by its
+# own line below. A row without a bench has none in the project yet.
+ROWS = {
+    # row                bench       runs                          source
+    "bandwidth_min":    ("model",    ("model_all",),               MODEL),
+    "bandwidth_max":    ("model",    ("model_all",),               MODEL),
+    "phase_margin":     ("model",    ("model_all",),               MODEL),
+    "bank_low":         ("vco",      ("vco_bank",),                TRANSISTORS),
+    "bank_high":        ("vco",      ("vco_bank",),                TRANSISTORS),
+    "band_overlap":     ("vco",      ("vco_bank",),                TRANSISTORS),
+    "divider_floor":    ("divider",  ("sweep",),                   TRANSISTORS),
+    "divider_ceiling":  ("divider",  ("sweep",),                   TRANSISTORS),
+    "quadrature":       ("phases",   ("phases",),                  TRANSISTORS),
+    "duty_cycle":       ("phases",   ("phases",),                  TRANSISTORS),
+    "jitter":           ("model",    ("noise_*", "model_all"),     MODEL),
+    "ref_spur":         ("spur",     ("spur_tone0", "spur_tone1"), TRANSISTORS),
+    "lock_time":        ("model",    ("model_all",),               MODEL),
+    "power":            ("loop",     ("step",),                    TRANSISTORS),
+    "lock_typ":         ("loop",     ("settle",),                  SETTLE),
+    "lock":             ("loop",     ("settle",),                  SETTLE),
+    "lock_hold":        ("loop",     ("settle",),                  SETTLE),
+    "lock_count":       ("loop",     ("step",),                    TRANSISTORS),
+    "lock_sign":        ("loop",     ("step", "model_step"),       BOTH),
+    "model_agreement":  ("loop",     ("step", "model_step"),       BOTH),
+    "logic_bench":      ("logic",    ("logic_bench",),             RTL_MODEL),
+    "logic_reset":      ("logic",    ("reset",),                   RTL),
+    "flow_route":       (None,       (),                           FLOW),
+    "flow_setup_slow":  (None,       (),                           FLOW),
+    "flow_hold_slow":   (None,       (),                           FLOW),
+    "flow_setup_fast":  (None,       (),                           FLOW),
+    "flow_hold_fast":   (None,       (),                           FLOW),
+    "jitter_typ":       ("model",    ("model_all",),               MODEL),
+    "static_phase":     ("spur",     ("spur_tone0", "spur_tone1"), TRANSISTORS),
+    "divider_window":   ("window",   ("window",),                  LAYOUT),
+}
+
+# Short names of the rows
+NAMES = {
+    "bandwidth_min":    "Loop bandwidth after trim, lowest over bands",
+    "bandwidth_max":    "Loop bandwidth after trim, highest over bands",
+    "phase_margin":     "Phase margin after trim, lowest over bands",
+    "bank_low":         "Bank's lowest frequency in the control window",
+    "bank_high":        "Bank's highest frequency in the control window",
+    "band_overlap":     "Least overlap of adjacent bands, share of a step",
+    "divider_floor":    "Divider window, floor",
+    "divider_ceiling":  "Divider window, ceiling",
+    "quadrature":       "Quadrature spacing error without trim, over mismatch",
+    "duty_cycle":       "Duty-cycle error from 50 % without trim, over mismatch",
+    "jitter":           "Integrated jitter, 10 kHz to 62.5 MHz (estimate)",
+    "ref_spur":         "Reference spur",
+    "lock_time":        "Lock time from reset, band search and trim included",
+    "power":            "Supply power in lock, phase generator and spine buffers included",
+    "lock_typ":         "Settling from the preset and a phase error, tt",
+    "lock":             "Settling from the preset and a phase error",
+    "lock_hold":        "Edge spacing peak to peak, last 64 cycles of the settling",
+    "lock_count":       "Feedback periods not 32 oscillator periods, ten cycles in lock",
+    "lock_sign":        "VCTL correction in ten cycles with FB late, over the model's",
+    "model_agreement":  "Model against transistors, phase step response",
+    "logic_bench":      "Logic bench failures, calibration failure case included",
+    "logic_reset":      "Outputs unknown after reset",
+    "flow_route":       "Routing and antenna violations of the logic",
+    "flow_setup_slow":  "Setup slack of the logic, slow corner, 5 % derate",
+    "flow_hold_slow":   "Hold slack of the logic, slow corner, 5 % derate",
+    "flow_setup_fast":  "Setup slack of the logic, fast corner, 5 % derate",
+    "flow_hold_fast":   "Hold slack of the logic, fast corner, 5 % derate",
+    "jitter_typ":       "Integrated jitter at tt (estimate)",
+    "static_phase":     "Static phase error after trim",
+    "divider_window":   "Drawn divider alone, miscounts from 3.4 to 4.6 GHz",
+}
+
+# Runs that print no run line of their own
+EVIDENCE = {"reset": r"^reset_unknowns = "}
+SHOWN = {"reset": "Icarus reset test"}
+
+# Logs in which each bench names its runs
+LOGS = {"window": "post.log"}
+
+
+class CharacteristicsError(RuntimeError):
+    pass
+
+
+# ==============================================================================
+# Inputs
+# ==============================================================================
+
+def read_text(path):
+    if not os.path.isfile(path):
+        raise CharacteristicsError(f"{path} is missing")
+    with open(path) as handle:
+        return handle.read()
+
+
+def read_limits(config):
+    try:
+        with open(LIMITS[config], "rb") as handle:
+            document = tomllib.load(handle)
+    except FileNotFoundError:
+        raise CharacteristicsError(f"{LIMITS[config]} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteristicsError(f"{LIMITS[config]}: {error}") from None
+    specs = document.get("spec")
+    if not isinstance(specs, list) or not specs:
+        raise CharacteristicsError(f"{LIMITS[config]} holds no [[spec]] rows")
+    rows = []
+    for spec in specs:
+        if "name" not in spec or "about" not in spec or not ("min" in spec or "max" in spec):
+            raise CharacteristicsError(f"{LIMITS[config]}: row {spec.get('name')} needs a name, "
+                                       "an about and a min or max")
+        rows.append(spec)
+    return rows
+
+
+def read_values(spec):
+    """Figures of a run, as {row: [(where, text, unit)]} in the file's order."""
+    path = os.path.join(spec, "values.csv")
+    text = read_text(path)
+    reader = csv.reader(text.splitlines())
+    if next(reader, None) != VALUES_HEADER:
+        raise CharacteristicsError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+    values = {}
+    for number, line in enumerate(reader, start=2):
+        if len(line) != len(VALUES_HEADER):
+            raise CharacteristicsError(f"{path}, line {number}: {len(line)} fields")
+        row, where, value, unit, _ = line
+        try:
+            float(value)
+        except ValueError:
+            raise CharacteristicsError(f"{path}, line {number}: value '{value}'") from None
+        values.setdefault(row, []).append((where, value, unit))
+    return values
+
+
+def read_verdicts(spec):
+    """Sign-off's own table of a run, as {about: {column: text}}."""
+    path = os.path.join(spec, "table.md")
+    lines = [line for line in read_text(path).splitlines() if line.startswith("|")]
+    cells = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in lines]
+    if len(cells) < 3 or cells[0] != TABLE_HEADER:
+        raise CharacteristicsError(f"{path}: header is not {' | '.join(TABLE_HEADER)}")
+    verdicts = {}
+    for row in cells[2:]:
+        if len(row) != len(TABLE_HEADER):
+            raise CharacteristicsError(f"{path}: row '{row[0]}' has {len(row)} cells")
+        verdicts[row[0]] = dict(zip(TABLE_HEADER, row))
+    return verdicts
+
+
+def bench_logs(spec, bench):
+    """Text of every run folder's log of a bench, by folder name."""
+    folder = os.path.join(spec, bench)
+    if not os.path.isdir(folder):
+        raise CharacteristicsError(f"{folder} is missing")
+    name = LOGS.get(bench, "command.log")
+    logs = {entry: read_text(os.path.join(folder, entry, name))
+            for entry in sorted(os.listdir(folder))
+            if os.path.isdir(os.path.join(folder, entry))}
+    if not logs:
+        raise CharacteristicsError(f"{folder} holds no run folder")
+    return logs
+
+
+# ==============================================================================
+# Cells
+# ==============================================================================
+
+def unit_text(unit):
+    return UNITS.get(unit, unit)
+
+
+def with_unit(number, unit):
+    shown = unit_text(unit)
+    if not shown:
+        return number
+    return f"{number}{shown}" if shown == "°" else f"{number} {shown}"
+
+
+def limit_text(spec):
+    low, high, unit = spec.get("min"), spec.get("max"), spec.get("unit", "")
+    if low is not None and high is not None:
+        return f"{low:g} to {with_unit(f'{high:g}', unit)}"
+    if low is not None:
+        return f"at least {with_unit(f'{low:g}', unit)}"
+    return f"at most {with_unit(f'{high:g}', unit)}"
+
+
+def spread(figures):
+    """Least, typical (tt) and greatest figure as printed, over corners or samples."""
+    ordered = sorted(figures, key=lambda item: float(item[1]))
+    corners = {where: text for where, text, _ in figures}
+    sampled = all(" sample " in where for where, _, _ in figures)
+    if not sampled and any(where not in CORNERS for where in corners):
+        raise CharacteristicsError(f"figures at {sorted(corners)}, neither corners nor samples")
+    typical = "–" if sampled else corners.get("tt", "–")
+    if len(figures) == 1:
+        return "–", typical, "–", sampled
+    return ordered[0][1], typical, ordered[-1][1], sampled
+
+
+def evidence(run):
+    """Log line of a bench that shows one of its runs."""
+    if run in EVIDENCE:
+        return EVIDENCE[run]
+    name = re.escape(run).replace(r"\*", r"\w*")
+    return rf"^(run {name}\b|runs .*\b{name}\b|cpu_{name}_s = )"
+
+
+def runs_text(runs):
+    return " and ".join(SHOWN.get(run, f"`{run}`") for run in runs)
+
+
+def source_text(kind, logs, run):
+    """The kind of source, with the netlist that a transistor run names beside it."""
+    if kind not in (TRANSISTORS, BOTH):
+        return kind
+    for text in logs.values():
+        for line in text.splitlines():
+            found = re.search(r"\(schematic(?:, ([a-z0-9_ ]+) extracted)?", line)
+            if found and re.match(evidence(run), line):
+                words = (f"transistors, {found.group(1)} extracted, other blocks schematic"
+                         if found.group(1) else "transistors, schematic")
+                return words + (", and model" if kind == BOTH else "")
+    raise CharacteristicsError(f"no log line of run {run} names its netlist")
+
+
+def status_text(verdict, unit):
+    status, worst = verdict["Status"], verdict["Worst"]
+    stretch = status.endswith("(stretch)")
+    if status.startswith("met"):
+        return "stretch, met" if stretch else "met"
+    if status.startswith("missed"):
+        figure = with_unit(worst, unit)
+        return f"stretch, unmet at {figure}" if stretch else f"unmet, best figure {figure}"
+    if status == "not measured":
+        return "not measured"
+    raise CharacteristicsError(f"status '{status}' of '{verdict['Row']}' is not met, missed "
+                               "or not measured")
+
+
+# ==============================================================================
+# Table
+# ==============================================================================
+
+def table_rows(config, spec_folder, present):
+    limits = read_limits(config)
+    names = [row["name"] for row in limits]
+    unknown = sorted(set(names) - (set(ROWS) & set(NAMES)))
+    if unknown:
+        raise CharacteristicsError(f"{LIMITS[config]}: rows {unknown} have no bench in ROWS")
+    if not present:
+        return [[NAMES[name], limit_text(row), "–", "–", "–", unit_text(row.get("unit", "")),
+                 "", ROWS[name][2], f"not run, no {config} sign-off folder"]
+                for name, row in zip(names, limits)]
+
+    values = read_values(spec_folder)
+    verdicts = read_verdicts(spec_folder)
+    stray = sorted(set(values) - set(names))
+    if stray:
+        raise CharacteristicsError(f"{spec_folder}/values.csv: rows {stray} are not in "
+                                   f"{LIMITS[config]}")
+    logs = {}
+    result = []
+    for row in limits:
+        name = row["name"]
+        bench, runs, kind = ROWS[name]
+        verdict = verdicts.get(row["about"])
+        if verdict is None:
+            raise CharacteristicsError(f"row {name} is missing from {spec_folder}/table.md")
+        unit = row.get("unit", "")
+        status = status_text(verdict, unit)
+        figures = values.get(name, [])
+        if not figures:
+            if status != "not measured":
+                raise CharacteristicsError(f"row {name} has no figure in "
+                                           f"{spec_folder}/values.csv but is '{status}'")
+            result.append([NAMES[name], limit_text(row), "–", "–", "–", unit_text(unit),
+                           "no bench, the flow is not built" if bench is None else f"`{bench}`",
+                           kind, status])
+            continue
+        if bench is None:
+            raise CharacteristicsError(f"row {name} has figures but no bench in ROWS")
+        if bench not in logs:
+            logs[bench] = bench_logs(spec_folder, bench)
+        for run in runs:
+            if not any(re.search(evidence(run), text, re.MULTILINE)
+                       for text in logs[bench].values()):
+                raise CharacteristicsError(f"row {name}: no log of bench {bench} shows run {run}")
+        least, typical, greatest, sampled = spread(figures)
+        shown = (f"a run for each of {len(figures)} mismatch samples at tt" if sampled
+                 else runs_text(runs))
+        result.append([NAMES[name], limit_text(row), least, typical, greatest, unit_text(unit),
+                       f"`{bench}`, {shown}", source_text(kind, logs[bench], runs[0]), status])
+    return result
+
+
+def section(label, configs, rows):
+    header = ["Characteristic", "Limit", "Min", "Typ (tt)", "Max", "Unit", "Bench, run",
+              "Source", "Status"]
+    lines = [f"This table is generated by `doc/characteristics.py` from the {label} "
+             f"(configurations {' and '.join(f'`{config}`' for config in configs)}), "
+             "with each row's status as sign-off judged it.", "",
+             "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(cells) + " |" for cells in rows]
+    return "\n".join(lines) + "\n"
+
+
+def rewrite(path, text):
+    document = read_text(path)
+    if document.count(BEGIN) != 1 or document.count(END) != 1:
+        raise CharacteristicsError(f"{path} needs exactly one '{BEGIN}' and one '{END}'")
+    start = document.index(BEGIN) + len(BEGIN)
+    stop = document.index(END)
+    if stop < start:
+        raise CharacteristicsError(f"{path}: '{END}' comes before '{BEGIN}'")
+    with open(path, "w") as handle:
+        handle.write(document[:start] + "\n\n" + text + "\n" + document[stop:])
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+def main():
+    parser = argparse.ArgumentParser(description="characteristics table from a sign-off run")
+    parser.add_argument("spec", nargs="?", default=SPEC)
+    parser.add_argument("--quaddiv", help="spec folder of the quaddiv configuration "
+                        "(default: beside SPEC)")
+    parser.add_argument("--datasheet", default=DATASHEET)
+    parser.add_argument("--run", help="words that name the run (default: its commit)")
+    arguments = parser.parse_args()
+    quaddiv = arguments.quaddiv or os.path.join(arguments.spec, os.pardir, os.pardir,
+                                                "quaddiv", "spec")
+    try:
+        if not os.path.isdir(arguments.spec):
+            raise CharacteristicsError(f"{arguments.spec} is not a folder")
+        if arguments.quaddiv and not os.path.isdir(quaddiv):
+            raise CharacteristicsError(f"{quaddiv} is not a folder")
+        label = run_label(arguments.spec, arguments.run)
+        rows = table_rows("yerquadpll", arguments.spec, True)
+        rows += table_rows("quaddiv", quaddiv, os.path.isdir(quaddiv))
+        rewrite(arguments.datasheet, section(label, ["yerquadpll", "quaddiv"], rows))
+    except (CharacteristicsError, RunLabelError, OSError) as error:
+        print(f"characteristics.py: {error}", file=sys.stderr)
+        return 1
+    print(f"characteristics.py: {len(rows)} rows into {arguments.datasheet}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

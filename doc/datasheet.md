@@ -1,0 +1,2 @@
+<!-- characteristics: begin -->
+<!-- characteristics: end -->
