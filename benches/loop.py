@@ -644,7 +644,9 @@ def print_cpu(corner):
 
 
 def model_bench(corner, found):
-    values = run_model(corner, found["params"], "all")
+    values = run_model(corner, found["params"], "all",
+                       "--trace", os.path.join(corner["dir"], "lock_trace.txt"),
+                       "--spectrum", os.path.join(corner["dir"], "phase_noise.txt"))
     figures = model_numbers(values, ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_ps",
                                      "lock_us", "band", "trim", "vctl_min_v", "vctl_max_v"],
                             "all")
