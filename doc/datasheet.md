@@ -1,2 +1,346 @@
+# yerquadpll 4.0 GHz quadrature clock PLL
+
+Datasheet of the SKY130 clock IP for a PHY base die.
+
+## 1 Description
+
+yerquadpll is an integer-N charge-pump PLL that multiplies a 125 MHz
+reference by 32 in an LC oscillator at 4.0 GHz and divides the oscillator
+by two in a quadrature divider, which hands four 2.0 GHz phases (I, Q, IB,
+QB) to the PHY clock spine. It runs from one 1.8 V supply (±5 %) over −40
+to 105 °C. Logic clocked at 62.5 MHz starts the loop, finds the
+oscillator's band, trims the pump current so that Icp·|Kvco| and with it
+the loop bandwidth stay constant, reports lock and watches the reference.
+An APB3 port gives access to the codes, the counts and the calibration's
+settings.
+
+The IP contains the blocks below.
+
+| Block | Function |
+|---|---|
+| Reference buffer and PFD | static CMOS tri-state detector with a reset delay longer than the pump's switching time |
+| Charge pump | current-steering pump with a unity-gain buffer on its idle node, Icp = IU·(12 + TRIM), IU a copy of VDD/R |
+| Loop filter | second-order passive filter (R, C1, C2) and a switched resistor ladder that forces VCTL to V_L = 0.30·VDD or V_H = 0.70·VDD |
+| Oscillator | NMOS cross-coupled LC oscillator with PMOS inversion-mode varactors and a 4-bit switched MIM bank, coil off the die (pi model, Q of 10) |
+| Quadrature divider | two ÷2 stages of single-clock dynamic-load latches, the first stage's master and slave giving I and Q |
+| Converters and spine buffers | CML-to-CMOS converters and tapered inverters, one per phase, each driving its spine load |
+| Feedback divider | CML-to-CMOS converter on D2 (1.0 GHz) and three TSPC ÷2 stages to FB at 125 MHz, and TSPC ÷2 copies REF62 and FB62 for the logic |
+| Bias | beta multiplier with start-up, and VDD/R references for the pump and the divider |
+| Control logic | start-up sequencer, band search, pump trim, lock and reference watch, APB3 registers (sky130hd standard cells) |
+
+The block diagram follows.
+
+```
+ REF 125 MHz ─┬─► PFD ─UP/DN─► pump ─► VCTL ─► oscillator 4.0 GHz ─► quadrature divider ─I,Q,IB,QB─► converters ─► spine buffers ─► SPINE_*
+              │    ▲             ▲ TRIM   │ filter   ▲ BAND                  │ D2 1.0 GHz
+              │    │             │        │ ladder   │                       ▼
+              │    └──── FB 125 MHz ◄── TSPC ÷2 ×3 ◄────────────────── converter
+              ▼                     │
+        TSPC ÷2 ─► REF62            └─► TSPC ÷2 (inverted FB) ─► FB62
+                      │                      │
+                      ▼                      ▼
+        control logic (REF62): PD, BAND, TRIM, PRESET_EN, PRESET_SEL, CP_EN, LOCK, REF_LOST, APB3
+```
+
+## 2 Pins
+
+The IP's pins are listed below. The digital pins are 1.8 V CMOS levels.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| VDD | supply | | 1.8 V supply of the analog blocks |
+| VSS | supply | | ground of the analog blocks |
+| VPWR, VGND | supply | | 1.8 V supply and ground of the control logic's standard cells |
+| REF | input | REF | 125 MHz reference |
+| RST_N | input | asynchronous | reset of the control logic, active low, released synchronously in each clock domain |
+| SPINE_I, SPINE_Q, SPINE_IB, SPINE_QB | output | 2.0 GHz | the four phases, I leading Q by 90° |
+| LOCK | output | REF62 | the loop is locked |
+| REF_LOST | output | FB62 | REF62 has stopped for 32 FB62 cycles, or its loss has not yet been seen by the REF62 domain |
+| REF62 | output | REF62 | REF divided by two, the clock of the APB3 port |
+| PSEL, PENABLE, PWRITE | input | REF62 | APB3 control |
+| PADDR[3:0] | input | REF62 | register index |
+| PWDATA[15:0] | input | REF62 | write data |
+| PRDATA[15:0] | output | REF62 | read data |
+| PREADY | output | REF62 | always high, no wait states |
+| PSLVERR | output | REF62 | unmapped index, or a write to a read-only register |
+
+The logic drives the analog blocks through the internal connections
+below.
+
+| Net | From | To | Function |
+|---|---|---|---|
+| PD | logic | bias | powers the analog blocks down while high |
+| BAND[3:0] | logic | oscillator | band code; the frequency rises with the code |
+| TRIM[3:0] | logic | pump | pump current IU·(12 + TRIM) |
+| PRESET_EN, PRESET_SEL | logic | filter | ladder on, and V_H (high) or V_L (low) |
+| CP_EN | logic | pump | pump enabled |
+| FB62 | feedback divider | logic | FB divided by two, toggling on FB's falling edge |
+| REF62 | reference divider | logic | REF divided by two |
+
+## 3 Operating conditions
+
+The IP is specified over the conditions below. The figures of section 4
+are given at three corners, each a combination of these.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD, VPWR | 1.71 | 1.80 | 1.89 | V |
+| Junction temperature | −40 | 27 | 105 | °C |
+| Reference frequency | | 125 | | MHz |
+| Reference edges, 0 to 100 % | | 100 | | ps |
+| Spine load of each phase | | 500 um of metal 4 (1 um wide) into 200 fF | | |
+| Coil | | centre-tapped, Q of 10 at 4 GHz | | |
+
+The corners are given below. Passives high means the kit's high-resistance
+and high-capacitance corner for its resistors and MIM capacitors.
+
+| Corner | Devices | Passives | VDD | Temperature |
+|---|---|---|---|---|
+| tt | typical | typical | 1.80 V | 27 °C |
+| ss | slow | high | 1.71 V | 105 °C |
+| ff | fast | low | 1.89 V | −40 °C |
+
+## 4 Electrical characteristics
+
+### 4.1 Specified characteristics
+
+The table gives every row of the specification with its limit and its
+least, typical (tt) and greatest figure over the corners, or over the 30
+mismatch samples at tt for the phase rows. Each figure names its bench and
+run. A figure marked model comes from the loop model on the parameters
+that the same bench measured at that corner. A transistor figure comes
+from the divider's extraction with every other block as its schematic
+with estimated wire loads, except the window row, which simulates the
+drawn divider alone. Random jitter is an estimate from device noise and
+simulated sensitivities, because ngspice has no periodic noise analysis.
+
 <!-- characteristics: begin -->
+
+This table is generated by `doc/characteristics.py` from the whole CI run of aab2910 (configurations `yerquadpll` and `quaddiv`), with each row's status as sign-off judged it.
+
+| Characteristic | Limit | Min | Typ (tt) | Max | Unit | Bench, run | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| Loop bandwidth after trim, lowest over bands | at least 2.3 MHz | 2.891 | 2.892 | 2.935 | MHz | `model`, `model_all` | model | met |
+| Loop bandwidth after trim, highest over bands | at most 3.7 MHz | 3.223 | 3.272 | 3.357 | MHz | `model`, `model_all` | model | met |
+| Phase margin after trim, lowest over bands | at least 50° | 56.15 | 56.8 | 56.8 | ° | `model`, `model_all` | model | met |
+| Bank's lowest frequency in the control window | at most 3.9 GHz | 3.4684 | 3.6478 | 3.8185 | GHz | `vco`, `vco_bank` | transistors, quaddiv extracted, other blocks schematic | met |
+| Bank's highest frequency in the control window | at least 4.1 GHz | 4.1374 | 4.317 | 4.4855 | GHz | `vco`, `vco_bank` | transistors, quaddiv extracted, other blocks schematic | met |
+| Least overlap of adjacent bands, share of a step | at least 30 % | 66.8 | 90.9 | 109.6 | % | `vco`, `vco_bank` | transistors, quaddiv extracted, other blocks schematic | met |
+| Divider window, floor | at most 3.4 GHz | 2.6 | 2.6 | 2.6 | GHz | `divider`, `sweep` | transistors, quaddiv extracted, other blocks schematic | met |
+| Divider window, ceiling | at least 4.6 GHz | 5.4 | 5.4 | 5.4 | GHz | `divider`, `sweep` | transistors, quaddiv extracted, other blocks schematic | met |
+| Quadrature spacing error without trim, over mismatch | at most 4° | 0.325 | – | 3.198 | ° | `phases`, a run for each of 30 mismatch samples at tt | transistors, quaddiv extracted, other blocks schematic | met |
+| Duty-cycle error from 50 % without trim, over mismatch | at most 3 % | 0.47 | – | 1.324 | % | `phases`, a run for each of 30 mismatch samples at tt | transistors, quaddiv extracted, other blocks schematic | met |
+| Integrated jitter, 10 kHz to 62.5 MHz (estimate) | at most 1.5 ps | 0.7423 | 0.7631 | 0.9595 | ps | `model`, `noise_*` and `model_all` | model | met |
+| Reference spur | at most -45 dBc | -60.76 | -60.76 | -53.3 | dBc | `spur`, `spur_tone0` and `spur_tone1` | transistors, quaddiv extracted, other blocks schematic | met |
+| Lock time from reset, band search and trim included | at most 120 µs | 95.412 | 95.412 | 95.412 | µs | `model`, `model_all` | model | met |
+| Supply power in lock, phase generator and spine buffers included | at most 40 mW | – | 24.84 | – | mW | `loop`, `step` | transistors, quaddiv extracted, other blocks schematic | met |
+| Settling from the preset and a phase error, tt | at most 2000 ns | – | 492.1 | – | ns | `loop`, `settle` | PFD, pump and filter on transistors (schematic), fitted oscillator | met |
+| Settling from the preset and a phase error | at most 2000 ns | 492.1 | 492.1 | 900.1 | ns | `loop`, `settle` | PFD, pump and filter on transistors (schematic), fitted oscillator | met |
+| Edge spacing peak to peak, last 64 cycles of the settling | at most 10 ps | 0.72 | 0.72 | 7.71 | ps | `loop`, `settle` | PFD, pump and filter on transistors (schematic), fitted oscillator | met |
+| Feedback periods not 32 oscillator periods, ten cycles in lock | at most 0 | 0.0 | 0.0 | 0.0 |  | `loop`, `step` | transistors, quaddiv extracted, other blocks schematic | met |
+| VCTL correction in ten cycles with FB late, over the model's | 0.5 to 2 | 1.057 | 1.057 | 1.119 |  | `loop`, `step` and `model_step` | transistors, quaddiv extracted, other blocks schematic, and model | met |
+| Model against transistors, phase step response | at most 20 % | 13.01 | 16.28 | 16.28 | % | `loop`, `step` and `model_step` | transistors, quaddiv extracted, other blocks schematic, and model | met |
+| Logic bench failures, calibration failure case included | at most 0 | – | 0.0 | – |  | `logic`, `logic_bench` | RTL with the model | met |
+| Outputs unknown after reset | at most 0 | – | 0.0 | – |  | `logic`, Icarus reset test | RTL | met |
+| Routing and antenna violations of the logic | at most 0 | – | – | – |  | no bench, the flow is not built | logic through the flow | not measured |
+| Setup slack of the logic, slow corner, 5 % derate | at least 0 ns | – | – | – | ns | no bench, the flow is not built | logic through the flow | not measured |
+| Hold slack of the logic, slow corner, 5 % derate | at least 0 ns | – | – | – | ns | no bench, the flow is not built | logic through the flow | not measured |
+| Setup slack of the logic, fast corner, 5 % derate | at least 0 ns | – | – | – | ns | no bench, the flow is not built | logic through the flow | not measured |
+| Hold slack of the logic, fast corner, 5 % derate | at least 0 ns | – | – | – | ns | no bench, the flow is not built | logic through the flow | not measured |
+| Integrated jitter at tt (estimate) | at most 1.2 ps | – | 0.7631 | – | ps | `model`, `model_all` | model | stretch, met |
+| Static phase error after trim | at most 20 ps | 4.86 | 40.83 | 40.83 | ps | `spur`, `spur_tone0` and `spur_tone1` | transistors, quaddiv extracted, other blocks schematic | stretch, unmet at 40.83 ps |
+| Drawn divider alone, miscounts from 3.4 to 4.6 GHz | at most 0 | 0.0 | 0.0 | 0.0 |  | `window`, `window` | extracted layout | met |
+
 <!-- characteristics: end -->
+
+### 4.2 Phase generator at the spine
+
+The figures below describe the four phases at the far end of their spine
+loads, from the divider's extraction with schematic converters and spine
+buffers (bench `spine`). Quadrature and duty cycle are nominal here. The
+specification bounds them over mismatch in section 4.1.
+
+<!-- spine: begin -->
+<!-- spine: end -->
+
+### 4.3 Control logic
+
+The control logic was taken through the kit's stock OpenROAD flow on
+sky130hd (bench `flow`). Its area and power are given below. They are not
+part of the transistor power figure of section 4.1.
+
+<!-- flow: begin -->
+<!-- flow: end -->
+
+## 5 Functional description
+
+### 5.1 Loop
+
+The loop is a type-II, third-order charge-pump loop with its crossover
+near 2.9 MHz. UP is asserted while REF leads FB and makes the pump sink
+current from VCTL, because the oscillator's frequency falls as VCTL rises.
+The pump's unit current is a copy of VDD/R with R of the same resistor as
+the filter, and the presets are ratios of VDD, so the trim sets
+Icp·|Kvco|·R and the bandwidth moves only with ratios. The values
+measured at each corner are given below (bench `model`, characterisation
+runs `filter`, `pump` and `pump_gain`, schematic).
+
+| Quantity | tt | ss | ff | Unit |
+|---|---|---|---|---|
+| Filter R | 26.95 | 31.72 | 22.61 | kΩ |
+| Filter C1 | 8.016 | 8.999 | 7.085 | pF |
+| Filter C2 | 0.266 | 0.296 | 0.237 | pF |
+| VCTL node capacitance | 279.6 | 281.8 | 258.5 | fF |
+| V_L preset | 0.540 | 0.513 | 0.567 | V |
+| V_H preset | 1.260 | 1.197 | 1.323 | V |
+| Pump UP current at the calibrated TRIM | 191.3 | 156.4 | 236.3 | uA |
+| Pump DN current at the calibrated TRIM | 190.2 | 155.7 | 235.2 | uA |
+| Pump compliance | 0.216 to 1.584 | 0.239 to 1.471 | 0.189 to 1.682 | V |
+| PFD reset pulse | 230.8 | 301.2 | 173.1 | ps |
+| Detector gain near lock | 1.169 | 1.182 | 1.182 | |
+| Calibrated band, TRIM (run `model_calibrate`) | 9, 7 | 13, 7 | 5, 7 | |
+
+### 5.2 Oscillator and band bank
+
+The bank has 16 bands. A set BAND bit removes its capacitor pair, so the
+frequency rises with the code, and within a band it falls as VCTL rises.
+The varactors' gates are held at three staggered biases so that their
+three C-V steps keep the slope nearly constant over the lock span. The
+tuning curves of every band at every corner are plotted in
+`doc/tuning.png`.
+
+![Tuning curves](tuning.png)
+
+### 5.3 Phase generator
+
+The first ÷2 stage is built from single-clock dynamic-load latches. The
+clock drives the source of each latch's common-gate NMOS switch and the
+gates of its PMOS loads, so one clock both selects sampling or holding and
+sets the load. The first stage's clock is a low-impedance CML buffer
+coupled to the tank through MIM capacitors. The master's output is I and
+the slave's is Q, and each output carries one converter and one follower
+input, so the four phases see equal loads. A second ÷2 stage behind source
+followers gives D2 at 1.0 GHz for the feedback divider. With its clock
+stopped, the divider holds a state at every corner of sign-off (run
+`divider_free`).
+
+### 5.4 Feedback divider and logic clocks
+
+D2 is converted to CMOS and divided by eight in TSPC stages to FB at
+125 MHz. REF62 and FB62 are REF and FB divided by two. FB62 toggles on FB's
+falling edge, 4 ns from REF62's edge in lock, so the logic never samples
+the feedback count while it changes.
+
+## 6 Calibration and lock
+
+### 6.1 Sequence
+
+After RST_N is released, and after every new calibration, the logic runs
+the sequence below. Every step is a whole number of REF62 cycles (16 ns).
+The lock time from reset, with band search and trim, is 95.41 us at tt,
+ss and ff (bench `model`, run `model_all`, model), which is the sum of the
+steps and the two cycles of the reset synchroniser. The calibrated codes
+are those of section 5.1, and the lock transient from reset is plotted in
+`doc/lock_transient.png`.
+
+| Step | Action | REF62 cycles | Time |
+|---|---|---|---|
+| Power-up | PD low (high during reset), ladder at V_L, bias and oscillator start | 256 | 4.10 us |
+| Band search | four binary steps, each 32 cycles of settling and a 200-cycle count of FB62 edges at V_L, for the lowest band whose count exceeds 400 by BAND_MARGIN | 928 | 14.85 us |
+| Trim | 32 cycles of settling and a 2000-cycle count at V_L, 96 and 2000 at V_H, 16 cycles to find the TRIM whose (12 + TRIM)·(COUNT_L − COUNT_H) is nearest GAIN, one to check | 4145 | 66.32 us |
+| Close | the ladder at V_H is released as CP_EN rises, and the loop acquires | 375 | 6.00 us |
+| Lock detect | LOCK rises once the running FB-minus-REF edge difference has held for 256 cycles | 257 | 4.11 us |
+
+![Lock transient from reset, model](lock_transient.png)
+
+The settling of the loop after the close, on the transistor PFD, pump and
+filter around an oscillator and divider fitted at each corner (bench
+`loop`, run `settle`), is plotted in `doc/settle_transient.png`.
+
+![Settling after the close, transistors with fitted oscillator](settle_transient.png)
+
+### 6.2 Loss of lock
+
+In lock, the running difference between FB and REF edges is never
+cleared, so a cycle slip moves it for good. A change of two counts clears
+LOCK and sets the sticky LOSS flag. With CTRL.AUTO set, which is its reset
+value, a new calibration starts at once. With AUTO clear, LOCK stays low
+until CTRL.RESTART is written.
+
+### 6.3 Loss of reference
+
+A watchdog in the FB62 domain counts FB62 cycles without a REF62 beat.
+After 32 such cycles it raises REF_LOST, which clears the LOCK pin at
+once, because the REF62 domain stops with REF. REF_LOST falls once REF62
+has returned and its domain has seen the loss, which also sets the sticky
+REF_LOST flag. A loss during calibration starts the calibration again. A
+loss in lock starts a new calibration with CTRL.AUTO set, and with AUTO
+clear leaves LOCK low until CTRL.RESTART is written. The APB3 port stops
+with REF62, so LOCK and REF_LOST are also pins.
+
+### 6.4 Calibration failure
+
+The calibration stops with LOCK low, STATUS.FAIL set and the ladder
+holding V_H in three cases: the chosen band's count at V_L is below the
+target of 4000 in 2000 cycles, the count difference between V_L and V_H
+is below 16 (a stopped oscillator lets the divider free-run, which gives
+no difference), or TRIM saturates. STATUS bits 5 to 7 give the cause. A
+write of CTRL.RESTART runs the sequence again.
+
+### 6.5 Overrides
+
+With CTRL.BAND_OVR set, the band search is skipped and BAND_SET is used.
+With CTRL.TRIM_OVR set, the trim counts still run and fill COUNT_L and
+COUNT_H, TRIM_SET drives the pump, and a saturated trim is not a failure.
+
+## 7 Registers
+
+The APB3 port runs on REF62 with PADDR[3:0] as a register index, 16-bit
+data and no wait states. The registers are listed below.
+
+| Index | Name | Access | Reset | Fields |
+|---|---|---|---|---|
+| 0 | CTRL | RW | 0x0001 | [0] AUTO, a loss of lock or of REF starts a new calibration. [1] RESTART, write 1 to run the sequence again. [2] BAND_OVR. [3] TRIM_OVR |
+| 1 | BAND_MARGIN | RW | 2 | [7:0] counts above the target of 400 that the search demands |
+| 2 | BAND_SET | RW | 8 | [3:0] band used with BAND_OVR |
+| 3 | TRIM_SET | RW | 8 | [3:0] trim used with TRIM_OVR |
+| 4 | STATUS | R, W1C | 0 | [0] LOCK, [1] DONE, [2] FAIL, [3] LOSS (sticky), [4] REF_LOST (sticky), [5] failed on the V_L count, [6] failed on the count difference, [7] failed on TRIM saturation |
+| 5 | BAND | R | 7 | [3:0] band driven to the oscillator |
+| 6 | TRIM | R | 8 | [3:0] trim driven to the pump |
+| 7 | COUNT_L | R | 0 | [15:0] count of the 2000-cycle window at V_L |
+| 8 | COUNT_H | R | 0 | [15:0] count of the 2000-cycle window at V_H |
+| 9 | GAIN | RW | 1520 | [15:0] Icp·\|Kvco\| constant in counts and pump units |
+
+GAIN's reset value is the design's Icp·|Kvco| over the detector's measured
+gain near lock, which puts the trimmed crossover near 2.92 MHz.
+
+## 8 Jitter and phase noise
+
+Jitter and phase noise are estimates. The oscillator's impulse
+sensitivity comes from charge kicks in one transient against an unkicked
+run, the sources' densities from `.noise` at bias points along the cycle,
+and the model shapes each source by its closed-loop transfer. The estimate
+by source at each corner, at the codes of its calibration, is given below
+in ps rms from 10 kHz to 62.5 MHz (bench `model`, runs `noise_*` and
+`model_all`, model).
+
+<!-- jitter: begin -->
+<!-- jitter: end -->
+
+![Phase noise by source, estimate](phase_noise.png)
+
+## 9 Layout
+
+The 1:4 divider is drawn in Magic from the kit's device generators by
+`layout/quaddiv.tcl` and covers 10277 um² (82.0 by 125.3 um). It has no
+DRC error in Magic's full rules and the kit's KLayout deck, and its
+extraction matches the schematic. The other analog blocks are not drawn,
+and the logic's layout comes from the flow of section 4.3.
+
+![Divider layout](quaddiv_layout.png)
+
+## 10 Verification
+
+Every figure of this datasheet comes from the sign-off configurations
+`signoff/yerquadpll.toml` and `signoff/quaddiv.toml`, run whole by CI on a
+clean clone. The benches and runs are listed in the README.
