@@ -16,7 +16,6 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import division  # noqa: E402
 import measure  # noqa: E402
 import netlist  # noqa: E402
 
@@ -239,8 +238,8 @@ SWEEP_VECTORS = ["source_p", "source_n", "ckp", "i", "ib", "q", "qb", "d2p", "d2
 
 
 def miscounts(time, signal, level, clock, rate, ratio):
-    return division.miscounts(time, signal, level, clock, SETTLE_CYCLES / rate, COUNT_CYCLES,
-                              ratio)
+    return measure.miscounts(time, signal, level, clock, SETTLE_CYCLES / rate, COUNT_CYCLES,
+                            ratio)
 
 
 def divider_sweep(corner, swing, common):

@@ -79,6 +79,16 @@ def _whole(value, name):
         raise MeasureError(f"{name}: {error}") from None
 
 
+def _traces(traces, name):
+    try:
+        table = np.asarray([np.asarray(trace, dtype=np.float64) for trace in traces])
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name}: {error}") from None
+    if table.ndim != 2:
+        raise MeasureError(f"{name} is not a list of equal series")
+    return np.ascontiguousarray(table), table.shape[0], table.shape[1]
+
+
 def _with_length(values, name):
     array = _array(values, name)
     return array, array.size
@@ -92,6 +102,10 @@ _frequency = _declare("frequency", _series, _size, _series, _size, _double, _int
                       _out(_double))
 _duty_cycle = _declare("duty_cycle", _series, _size, _series, _size, _double, _int64,
                        _out(_double))
+_duty_cycle_error = _declare("duty_cycle_error", _series, _size, _table, _size, _size, _double,
+                             _int64, _out(_double))
+_slowest_transition = _declare("slowest_transition", _series, _size, _table, _size, _size,
+                               _double, ctypes.c_int, _double, _double, _out(_double))
 _edge_spacing = _declare("edge_spacing", _series, _size, _series, _size, _double, _series,
                          _series, _out(_size))
 _settle_time = _declare("settle_time", _series, _size, _series, _size, _double, _double, _int64,
@@ -101,6 +115,13 @@ _count_errors = _declare("count_errors", _series, _size, _series, _size, _int64,
                          _whole_series, _out(_size))
 _quadrature_error_deg = _declare("quadrature_error_deg", _series, _size, _series, _size,
                                  _series, _size, _series, _size, _double, _out(_double))
+_quarter_slot_skew = _declare("quarter_slot_skew", _series, _size, _series, _size, _series,
+                              _size, _series, _size, _double, _out(_double))
+_miscounts = _declare("miscounts", _series, _size, _series, _size, _series, _size, _double,
+                      _int64, _int64, _out(_int64))
+_stage_jitter = _declare("stage_jitter", _series, _size, _series, _size, _double, _double,
+                         _double, _double, _double, _double, _out(_double))
+_root_sum_square = _declare("root_sum_square", _series, _size, _out(_double))
 _edge_shift = _declare("edge_shift", _series, _size, _series, _size, _double, _out(_double))
 _mean_over = _declare("mean_over", _series, _size, _series, _size, _double, _double,
                       _out(_double))
@@ -169,6 +190,19 @@ def duty_cycle(time, value, level, cycles):
                    _number(level, "level"), _whole(cycles, "cycles"))
 
 
+def duty_cycle_error(time, traces, level, cycles):
+    """Largest |duty cycle - 0.5| over traces on one time axis."""
+    return _scalar(_duty_cycle_error, *_with_length(time, "time"), *_traces(traces, "traces"),
+                   _number(level, "level"), _whole(cycles, "cycles"))
+
+
+def slowest_transition(time, traces, start, rising=True, low_share=0.2, high_share=0.8):
+    """Longest low_share to high_share transition after start over traces on one time axis."""
+    return _scalar(_slowest_transition, *_with_length(time, "time"), *_traces(traces, "traces"),
+                   _number(start, "start"), 1 if rising else 0, _number(low_share, "low_share"),
+                   _number(high_share, "high_share"))
+
+
 # ==============================================================================
 # Timing
 # ==============================================================================
@@ -207,9 +241,45 @@ def quadrature_error_deg(i, q, ib, qb, period):
                    *_with_length(ib, "IB"), *_with_length(qb, "QB"), _number(period, "period"))
 
 
+def quarter_slot_skew(i, q, ib, qb, period):
+    return _scalar(_quarter_slot_skew, *_with_length(i, "I"), *_with_length(q, "Q"),
+                   *_with_length(ib, "IB"), *_with_length(qb, "QB"), _number(period, "period"))
+
+
+def miscounts(time, signal, level, clock, start, cycles, ratio):
+    """Output periods after start, over cycles input periods, that do not hold ratio.
+
+    clock is the pair of rising and falling input crossings.
+    """
+    rising, falling = clock
+    result = _int64()
+    _call(_miscounts, *_with_length(crossings(time, signal, level), "output"),
+          *_with_length(rising, "rising input"), *_with_length(falling, "falling input"),
+          _number(start, "start"), _whole(cycles, "cycles"), _whole(ratio, "ratio"),
+          ctypes.byref(result))
+    return int(result.value)
+
+
 def edge_shift(reference_edges, shifted_edges, after):
     return _scalar(_edge_shift, *_with_length(reference_edges, "reference_edges"),
                    *_with_length(shifted_edges, "shifted_edges"), _number(after, "after"))
+
+
+# ==============================================================================
+# Jitter
+# ==============================================================================
+
+def stage_jitter(offset_hz, density, transition, swing_share, drive, edge_rate, f_low, f_high):
+    """rms jitter of one edge of a held stage, an estimate from .noise."""
+    return _scalar(_stage_jitter, *_with_length(offset_hz, "offset_hz"),
+                   *_with_length(density, "density"), _number(transition, "transition"),
+                   _number(swing_share, "swing_share"), _number(drive, "drive"),
+                   _number(edge_rate, "edge_rate"), _number(f_low, "f_low"),
+                   _number(f_high, "f_high"))
+
+
+def root_sum_square(values):
+    return _scalar(_root_sum_square, *_with_length(values, "values"))
 
 
 # ==============================================================================

@@ -8,7 +8,6 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import division  # noqa: E402
 import measure  # noqa: E402
 
 # same points, periods and file names as the deck
@@ -39,12 +38,12 @@ def point_errors(path, rate):
              measure.crossings(time, drive, 0.0, rising=False))
     start = SETTLE_CYCLES / rate
     return {
-        "i": division.miscounts(time, wave["i"] - wave["ib"], 0.0, clock, start,
-                                COUNT_CYCLES, 2),
-        "q": division.miscounts(time, wave["q"] - wave["qb"], 0.0, clock, start,
-                                COUNT_CYCLES, 2),
-        "d2": division.miscounts(time, wave["d2p"] - wave["d2n"], 0.0, clock, start,
-                                 COUNT_CYCLES, 4),
+        "i": measure.miscounts(time, wave["i"] - wave["ib"], 0.0, clock, start,
+                               COUNT_CYCLES, 2),
+        "q": measure.miscounts(time, wave["q"] - wave["qb"], 0.0, clock, start,
+                               COUNT_CYCLES, 2),
+        "d2": measure.miscounts(time, wave["d2p"] - wave["d2n"], 0.0, clock, start,
+                                COUNT_CYCLES, 4),
     }
 
 

@@ -70,6 +70,15 @@ void put(const std::vector<double>& values, double* output, size_t bound, size_t
     *place(count) = values.size();
 }
 
+std::vector<std::vector<double>> rows(const double* table, size_t traces, size_t length)
+{
+    require(table != nullptr || traces == 0, "table is missing");
+    std::vector<std::vector<double>> result;
+    for (size_t row = 0; row < traces; ++row)
+        result.emplace_back(table + row * length, table + (row + 1) * length);
+    return result;
+}
+
 }  // namespace
 
 // =============================================================================
@@ -136,6 +145,30 @@ int measure_duty_cycle(const double* time, size_t time_length, const double* val
         *place(result) = duty_cycle(series(time, time_length, "time"),
                                     series(value, value_length, "value"), level,
                                     whole(cycles, "cycles"));
+    });
+}
+
+int measure_duty_cycle_error(const double* time, size_t time_length, const double* table,
+                             size_t traces, size_t table_length, double level, int64_t cycles,
+                             double* result, char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        *place(result) = duty_cycle_error(series(time, time_length, "time"),
+                                          rows(table, traces, table_length), level,
+                                          whole(cycles, "cycles"));
+    });
+}
+
+int measure_slowest_transition(const double* time, size_t time_length, const double* table,
+                               size_t traces, size_t table_length, double start, int rising,
+                               double low_share, double high_share, double* result,
+                               char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        *place(result) = slowest_transition(series(time, time_length, "time"),
+                                            rows(table, traces, table_length),
+                                            rising ? Edge::rising : Edge::falling, start,
+                                            low_share, high_share);
     });
 }
 
@@ -211,6 +244,56 @@ int measure_edge_shift(const double* reference, size_t reference_length, const d
     return guarded(message, message_size, [&] {
         *place(result) = edge_shift(series(reference, reference_length, "reference"),
                                     series(shifted, shifted_length, "shifted"), after);
+    });
+}
+
+int measure_quarter_slot_skew(const double* i, size_t i_length, const double* q,
+                              size_t q_length, const double* ib, size_t ib_length,
+                              const double* qb, size_t qb_length, double period, double* result,
+                              char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        *place(result) = quarter_slot_skew(series(i, i_length, "I"), series(q, q_length, "Q"),
+                                           series(ib, ib_length, "IB"),
+                                           series(qb, qb_length, "QB"), period);
+    });
+}
+
+int measure_miscounts(const double* output, size_t output_length, const double* input_rising,
+                      size_t input_rising_length, const double* input_falling,
+                      size_t input_falling_length, double start, int64_t cycles, int64_t ratio,
+                      int64_t* result, char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        *place(result) = miscounts(series(output, output_length, "output"),
+                                   series(input_rising, input_rising_length, "rising input"),
+                                   series(input_falling, input_falling_length, "falling input"),
+                                   start, whole(cycles, "cycles"), whole(ratio, "ratio"));
+    });
+}
+
+// =============================================================================
+// Jitter
+// =============================================================================
+
+int measure_stage_jitter(const double* offset_hz, size_t offset_length, const double* density,
+                         size_t density_length, double transition_s, double swing_share,
+                         double drive_a, double edge_rate_hz, double f_low, double f_high,
+                         double* result, char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        SwitchingStage stage{series(offset_hz, offset_length, "offsets"),
+                             series(density, density_length, "densities"), transition_s,
+                             swing_share, drive_a};
+        *place(result) = stage_jitter(stage, edge_rate_hz, f_low, f_high);
+    });
+}
+
+int measure_root_sum_square(const double* values, size_t values_length, double* result,
+                            char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        *place(result) = root_sum_square(series(values, values_length, "values"));
     });
 }
 

@@ -6,6 +6,8 @@
 #include <stddef.h>
 #include <stdint.h>
 
+// A table holds traces rows of table_length values each, one trace a row on
+// the time axis given beside it.
 // Every call returns MEASURE_OK or an error code and writes the reason into
 // message, cut to fit. The caller sizes each output array to the length of the
 // input that bounds it (edges as time, times and spacing as reference, counts
@@ -34,6 +36,13 @@ int measure_frequency(const double* time, size_t time_length, const double* valu
 int measure_duty_cycle(const double* time, size_t time_length, const double* value,
                        size_t value_length, double level, int64_t cycles, double* result,
                        char* message, size_t message_size);
+int measure_duty_cycle_error(const double* time, size_t time_length, const double* table,
+                             size_t traces, size_t table_length, double level, int64_t cycles,
+                             double* result, char* message, size_t message_size);
+int measure_slowest_transition(const double* time, size_t time_length, const double* table,
+                               size_t traces, size_t table_length, double start, int rising,
+                               double low_share, double high_share, double* result,
+                               char* message, size_t message_size);
 
 // Timing
 int measure_edge_spacing(const double* reference, size_t reference_length,
@@ -56,6 +65,22 @@ int measure_quadrature_error_deg(const double* i, size_t i_length, const double*
 int measure_edge_shift(const double* reference, size_t reference_length, const double* shifted,
                        size_t shifted_length, double after, double* result, char* message,
                        size_t message_size);
+int measure_quarter_slot_skew(const double* i, size_t i_length, const double* q,
+                              size_t q_length, const double* ib, size_t ib_length,
+                              const double* qb, size_t qb_length, double period, double* result,
+                              char* message, size_t message_size);
+int measure_miscounts(const double* output, size_t output_length, const double* input_rising,
+                      size_t input_rising_length, const double* input_falling,
+                      size_t input_falling_length, double start, int64_t cycles, int64_t ratio,
+                      int64_t* result, char* message, size_t message_size);
+
+// Jitter
+int measure_stage_jitter(const double* offset_hz, size_t offset_length, const double* density,
+                         size_t density_length, double transition_s, double swing_share,
+                         double drive_a, double edge_rate_hz, double f_low, double f_high,
+                         double* result, char* message, size_t message_size);
+int measure_root_sum_square(const double* values, size_t values_length, double* result,
+                            char* message, size_t message_size);
 
 // Windows
 int measure_mean_over(const double* time, size_t time_length, const double* value,

@@ -4,9 +4,11 @@
 #include "edges.hpp"
 
 #include "checks.hpp"
+#include "waveform.hpp"
 #include "window.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <string>
 
 namespace pll::measure {
@@ -70,6 +72,74 @@ double duty_cycle(const std::vector<double>& time, const std::vector<double>& va
         high += *fall - rising[cycle];
     }
     return high / (rising.back() - rising.front());
+}
+
+double duty_cycle_error(const std::vector<double>& time,
+                        const std::vector<std::vector<double>>& traces, double level, int cycles)
+{
+    require(!traces.empty(), "no trace given");
+    double worst = -1.0;
+    for (const std::vector<double>& value : traces)
+        worst = std::max(worst, std::abs(duty_cycle(time, value, level, cycles) - 0.5));
+    return worst;
+}
+
+// =============================================================================
+// Transitions
+// =============================================================================
+
+std::vector<double> transition_times(const std::vector<double>& time,
+                                     const std::vector<double>& value, Edge edge, double start,
+                                     double low_share, double high_share)
+{
+    check_trace(time, value);
+    require_finite(start, "start time");
+    require(std::isfinite(low_share) && std::isfinite(high_share) && 0.0 < low_share
+                && low_share < high_share && high_share < 1.0,
+            "levels " + format(low_share) + " and " + format(high_share)
+                + " are not two rising shares between 0 and 1");
+    require(start < time.back(), "start " + format(start) + " s is not inside the run");
+
+    Range range = value_range(time, value, std::max(start, time.front()), time.back());
+    double span = range.high - range.low;
+    require(span > 0.0, "the trace does not move after " + format(start) + " s");
+    double low  = range.low + low_share * span;
+    double high = range.low + high_share * span;
+    double from = edge == Edge::rising ? low : high;
+    double to   = edge == Edge::rising ? high : low;
+
+    std::vector<double> firsts, seconds;
+    for (double at : crossings(time, value, from, edge))
+        if (at > start)
+            firsts.push_back(at);
+    seconds = crossings(time, value, to, edge);
+
+    std::vector<double> result;
+    for (std::size_t index = 0; index < firsts.size(); ++index) {
+        auto finish = std::upper_bound(seconds.begin(), seconds.end(), firsts[index]);
+        if (finish == seconds.end())
+            break;
+        if (index + 1 < firsts.size() && *finish > firsts[index + 1])
+            throw MeasureError("the edge at " + format(firsts[index])
+                               + " s turns back before its second level");
+        result.push_back(*finish - firsts[index]);
+    }
+    require(!result.empty(), "no whole edge after " + format(start) + " s");
+    return result;
+}
+
+double slowest_transition(const std::vector<double>&              time,
+                          const std::vector<std::vector<double>>& traces, Edge edge,
+                          double start, double low_share, double high_share)
+{
+    require(!traces.empty(), "no trace given");
+    double slowest = 0.0;
+    for (const std::vector<double>& value : traces) {
+        std::vector<double> times = transition_times(time, value, edge, start, low_share,
+                                                     high_share);
+        slowest = std::max(slowest, *std::max_element(times.begin(), times.end()));
+    }
+    return slowest;
 }
 
 }  // namespace pll::measure

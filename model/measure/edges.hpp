@@ -21,4 +21,22 @@ double frequency(const std::vector<double>& time, const std::vector<double>& val
 double duty_cycle(const std::vector<double>& time, const std::vector<double>& value,
                   double level, int cycles);
 
+// Largest |duty cycle - 0.5| over traces that share one time axis
+double duty_cycle_error(const std::vector<double>& time,
+                        const std::vector<std::vector<double>>& traces, double level, int cycles);
+
+// Transition time of every whole edge after start. The levels are the shares
+// low_share and high_share of the trace's range after start; a rising edge
+// runs from its first crossing of the low level to the next crossing of the
+// high level, a falling edge the other way. An edge cut off by the end of the
+// run is left out, and one that turns back before its second level fails.
+std::vector<double> transition_times(const std::vector<double>& time,
+                                     const std::vector<double>& value, Edge edge, double start,
+                                     double low_share, double high_share);
+
+// Longest transition time over traces that share one time axis
+double slowest_transition(const std::vector<double>&              time,
+                          const std::vector<std::vector<double>>& traces, Edge edge,
+                          double start, double low_share, double high_share);
+
 }  // namespace pll::measure

@@ -221,4 +221,77 @@ double quadrature_error_deg(const std::vector<double>& i, const std::vector<doub
     return worst;
 }
 
+// =============================================================================
+// Quarter-period slots
+// =============================================================================
+
+double quarter_slot_skew(const std::vector<double>& i, const std::vector<double>& q,
+                         const std::vector<double>& ib, const std::vector<double>& qb,
+                         double period)
+{
+    check_edges(i, 1, "I");
+    check_edges(q, 1, "Q");
+    check_edges(ib, 1, "IB");
+    check_edges(qb, 1, "QB");
+    check_period(period);
+
+    const std::vector<double>* phases[4] = {&i, &q, &ib, &qb};
+    double worst = -1.0;
+    for (double anchor : i) {
+        double offset[4];
+        bool   inside = true;
+        for (int k = 0; k < 4 && inside; ++k) {
+            const std::vector<double>& edges = *phases[k];
+            double slot = anchor + k * period / 4;
+            inside = edges.front() - period / 2 <= slot && slot <= edges.back() + period / 2;
+            if (!inside)
+                break;
+            double edge = nearest(edges, slot);
+            if (std::abs(edge - slot) > period / 2)
+                throw MeasureError("no edge of phase " + std::to_string(k)
+                                   + " within half a period of " + format(slot) + " s");
+            offset[k] = edge - k * period / 4;
+        }
+        if (!inside)
+            continue;
+        double mean = (offset[0] + offset[1] + offset[2] + offset[3]) / 4;
+        for (double value : offset)
+            worst = std::max(worst, std::abs(value - mean));
+    }
+    require(worst >= 0.0, "no cycle holds an edge of every phase");
+    return worst;
+}
+
+// =============================================================================
+// Division
+// =============================================================================
+
+int miscounts(const std::vector<double>& output, const std::vector<double>& input_rising,
+              const std::vector<double>& input_falling, double start, int cycles, int ratio)
+{
+    require(ratio >= 1, "division ratio " + std::to_string(ratio) + " is below 1");
+    require(cycles >= 2 * ratio, std::to_string(cycles) + " input periods, fewer than two "
+                                     "output periods");
+    require_finite(start, "start time");
+    require_finite(output, "output edges");
+    require_ordered(output, "output edges");
+
+    std::vector<double> after;
+    for (double edge : output)
+        if (edge > start)
+            after.push_back(edge);
+    int expected = cycles / ratio - 1;
+    if (after.size() < 2)
+        return expected;
+
+    int fewest = -1;
+    for (const std::vector<double>* input : {&input_rising, &input_falling}) {
+        CycleCount count = count_errors(after, *input, ratio);
+        int missing = std::max(0, expected - static_cast<int>(count.counts.size()));
+        int errors  = count.errors + missing;
+        fewest = fewest < 0 ? errors : std::min(fewest, errors);
+    }
+    return fewest;
+}
+
 }  // namespace pll::measure

@@ -36,6 +36,26 @@ double quadrature_error_deg(const std::vector<double>& i, const std::vector<doub
                             const std::vector<double>& ib, const std::vector<double>& qb,
                             double period);
 
+// Worst skew of the rising edges of I, Q, IB and QB against quarter-period
+// slots. Each I edge anchors one cycle, and every phase k (0 for I to 3 for
+// QB) contributes its edge nearest to I + k T/4, with d_k = t_k - k T/4. The
+// slots sit at the mean of d_k, so a common delay is no skew, and the cycle's
+// skew is the largest |d_k - mean|. The result is the worst cycle. A cycle
+// whose slots lie outside a phase's edges is left out; a phase with no edge
+// within T/2 of a slot inside its edges fails.
+double quarter_slot_skew(const std::vector<double>& i, const std::vector<double>& q,
+                         const std::vector<double>& ib, const std::vector<double>& qb,
+                         double period);
+
+// Output periods that do not hold ratio input periods, over cycles input
+// periods after start. The rising output edges after start are counted
+// against the rising and against the falling input edges, since an output
+// edge on an input edge can count one period either way, and the count with
+// fewer errors stands. Periods missing from the cycles // ratio - 1 expected
+// count as errors.
+int miscounts(const std::vector<double>& output, const std::vector<double>& input_rising,
+              const std::vector<double>& input_falling, double start, int cycles, int ratio);
+
 // Mean delay of the shifted edges against their reference edges after a time
 double edge_shift(const std::vector<double>& reference, const std::vector<double>& shifted,
                   double after);

@@ -72,3 +72,47 @@ TEST(CInterface, FileInTwoCalls)
                                   sizeof message),
               MEASURE_FAILED);
 }
+
+TEST(CInterface, TableRowsAreTraces)
+{
+    // two traces on one axis, rising 20 to 80 % in 0.6 and in 1.2
+    std::vector<double> time  = {0, 1, 2, 3, 4};
+    std::vector<double> table = {0, 1, 1, 1, 1,
+                                 0, 0.5, 1, 1, 1};
+    double result = 0.0;
+    char   message[256];
+    ASSERT_EQ(measure_slowest_transition(time.data(), 5, table.data(), 2, 5, -1.0, 1, 0.2, 0.8,
+                                         &result, message, sizeof message),
+              MEASURE_OK)
+        << message;
+    EXPECT_NEAR(result, 1.2, 1e-12);
+    ASSERT_EQ(measure_slowest_transition(time.data(), 5, table.data(), 1, 5, -1.0, 1, 0.2, 0.8,
+                                         &result, message, sizeof message),
+              MEASURE_OK);
+    EXPECT_NEAR(result, 0.6, 1e-12);
+    EXPECT_EQ(measure_slowest_transition(time.data(), 5, nullptr, 2, 5, -1.0, 1, 0.2, 0.8,
+                                         &result, message, sizeof message),
+              MEASURE_FAILED);
+    EXPECT_EQ(measure_slowest_transition(time.data(), 5, table.data(), 2, 4, -1.0, 1, 0.2, 0.8,
+                                         &result, message, sizeof message),
+              MEASURE_FAILED);
+}
+
+TEST(CInterface, MiscountsAsAWholeNumber)
+{
+    std::vector<double> input, output;
+    for (int index = 0; index < 45; ++index)
+        input.push_back(index * 250e-12);
+    for (int index = 0; index < 16; ++index)
+        output.push_back(3.03e-9 + index * 500e-12);
+    int64_t result = -1;
+    char    message[256];
+    ASSERT_EQ(measure_miscounts(output.data(), 16, input.data(), 45, input.data(), 45, 3e-9, 32,
+                                2, &result, message, sizeof message),
+              MEASURE_OK)
+        << message;
+    EXPECT_EQ(result, 0);
+    EXPECT_EQ(measure_miscounts(output.data(), 16, input.data(), 45, input.data(), 45, 3e-9, 32,
+                                0, &result, message, sizeof message),
+              MEASURE_FAILED);
+}

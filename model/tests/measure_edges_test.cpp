@@ -4,6 +4,7 @@
 #include "measure/edges.hpp"
 
 #include "measure/checks.hpp"
+#include "measure/window.hpp"
 #include "signals.hpp"
 
 #include <gtest/gtest.h>
@@ -87,4 +88,120 @@ TEST(DutyCycle, TooFewCyclesFail)
     Pulses train = pulses(1e-9, 0.5e-9, 4, 20e-12);
     EXPECT_THROW(duty_cycle(train.time, train.value, 0.5, 8), MeasureError);
     EXPECT_THROW(duty_cycle(train.time, train.value, 2.0, 1), MeasureError);
+}
+
+TEST(DutyCycleError, WorstPhaseInEitherOrder)
+{
+    Pulses low  = pulses(1e-9, 0.47e-9, 12, 20e-12);
+    Pulses high = pulses(1e-9, 0.52e-9, 12, 20e-12);
+    std::vector<double> time = grid(0.0, 11.45e-9, 11451), below, above;
+    for (double at : time) {
+        below.push_back(interpolate(low.time, low.value, at));
+        above.push_back(interpolate(high.time, high.value, at));
+    }
+    EXPECT_NEAR(duty_cycle_error(time, {below, above}, 0.5, 8), 0.03, 1e-9);
+    EXPECT_NEAR(duty_cycle_error(time, {above, below}, 0.5, 8), 0.03, 1e-9);
+    EXPECT_NEAR(duty_cycle_error(time, {above}, 0.5, 8), 0.02, 1e-9);
+}
+
+TEST(DutyCycleError, NoTraceOrShortTraceFails)
+{
+    Pulses train = pulses(1e-9, 0.5e-9, 12, 20e-12);
+    EXPECT_THROW(duty_cycle_error(train.time, {}, 0.5, 8), MeasureError);
+    EXPECT_THROW(duty_cycle_error(train.time, {{0.0, 1.0}}, 0.5, 8), MeasureError);
+}
+
+// =============================================================================
+// Transitions
+// =============================================================================
+
+namespace {
+
+// 0 to 1 clock with straight rising and falling ramps of their own lengths
+Pulses ramps(double period, double rise, double fall, int cycles)
+{
+    Pulses train;
+    for (int cycle = 0; cycle < cycles; ++cycle) {
+        double       start    = cycle * period;
+        const double at[4]    = {0.0, rise, period / 2, period / 2 + fall};
+        const double level[4] = {0.0, 1.0, 1.0, 0.0};
+        for (int point = 0; point < 4; ++point) {
+            train.time.push_back(start + at[point]);
+            train.value.push_back(level[point]);
+        }
+    }
+    return train;
+}
+
+}  // namespace
+
+TEST(Transition, RiseAndFallAreNotSwapped)
+{
+    Pulses train = ramps(500e-12, 100e-12, 40e-12, 10);
+    std::vector<double> rising = transition_times(train.time, train.value, Edge::rising, 0.0,
+                                                  0.2, 0.8);
+    std::vector<double> falling = transition_times(train.time, train.value, Edge::falling, 0.0,
+                                                   0.2, 0.8);
+    ASSERT_EQ(rising.size(), 10u);
+    ASSERT_EQ(falling.size(), 10u);
+    EXPECT_NEAR(rising[4], 60e-12, 1e-18);
+    EXPECT_NEAR(falling[4], 24e-12, 1e-18);
+    EXPECT_NEAR(transition_times(train.time, train.value, Edge::rising, 0.0, 0.1, 0.9)[0],
+                80e-12, 1e-18);
+}
+
+TEST(Transition, LevelsFollowTheSwingAfterStart)
+{
+    Pulses train = ramps(500e-12, 100e-12, 40e-12, 10);
+    for (double& level : train.value)
+        level = 0.3 + 1.2 * level;
+    // a spike before the start stays out of the range
+    train.value[1] = 5.0;
+    EXPECT_NEAR(slowest_transition(train.time, {train.value}, Edge::rising, 1e-9, 0.2, 0.8),
+                60e-12, 1e-18);
+}
+
+TEST(Transition, SlowestPhaseInEitherOrder)
+{
+    Pulses slow = ramps(500e-12, 100e-12, 40e-12, 10);
+    Pulses fast = ramps(500e-12, 50e-12, 40e-12, 10);
+    std::vector<double> time = grid(0.0, 4.79e-9, 4791);
+    std::vector<double> a, b;
+    for (double at : time) {
+        a.push_back(interpolate(slow.time, slow.value, at));
+        b.push_back(interpolate(fast.time, fast.value, at));
+    }
+    EXPECT_NEAR(slowest_transition(time, {a, b}, Edge::rising, 0.0, 0.2, 0.8), 60e-12, 1e-15);
+    EXPECT_NEAR(slowest_transition(time, {b, a}, Edge::rising, 0.0, 0.2, 0.8), 60e-12, 1e-15);
+    EXPECT_NEAR(slowest_transition(time, {b}, Edge::rising, 0.0, 0.2, 0.8), 30e-12, 1e-15);
+}
+
+TEST(Transition, EdgeCutOffAtTheEndIsLeftOut)
+{
+    std::vector<double> time = {0.0, 1.0, 2.0, 3.0, 4.0, 5.0};
+    std::vector<double> value = {0.0, 1.0, 1.0, 0.0, 0.0, 0.5};
+    std::vector<double> rising = transition_times(time, value, Edge::rising, 0.0, 0.2, 0.8);
+    ASSERT_EQ(rising.size(), 1u);
+    EXPECT_NEAR(rising[0], 0.6, 1e-12);
+}
+
+TEST(Transition, GarbledOrRuntInputFails)
+{
+    Pulses train = ramps(500e-12, 100e-12, 40e-12, 10);
+    EXPECT_THROW(transition_times(train.time, train.value, Edge::rising, 0.0, 0.8, 0.2),
+                 MeasureError);
+    EXPECT_THROW(transition_times(train.time, train.value, Edge::rising, 0.0, 0.0, 0.8),
+                 MeasureError);
+    EXPECT_THROW(transition_times(train.time, train.value, Edge::rising, 1.0, 0.2, 0.8),
+                 MeasureError);
+    EXPECT_THROW(transition_times({0, 1, 2}, {1, 1, 1}, Edge::rising, 0.0, 0.2, 0.8),
+                 MeasureError);
+    EXPECT_THROW(transition_times({0, 1, 2}, {0, not_a_number, 1}, Edge::rising, 0.0, 0.2, 0.8),
+                 MeasureError);
+    EXPECT_THROW(slowest_transition(train.time, {}, Edge::rising, 0.0, 0.2, 0.8), MeasureError);
+
+    // a runt that turns back at half swing before the next whole edge
+    std::vector<double> time  = {0, 1, 2, 3, 4, 5, 6};
+    std::vector<double> runt  = {0, 0.5, 0, 1, 1, 0, 0};
+    EXPECT_THROW(transition_times(time, runt, Edge::rising, -1.0, 0.2, 0.8), MeasureError);
 }

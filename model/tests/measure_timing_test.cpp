@@ -272,3 +272,125 @@ TEST(EdgeShift, UnpairedOrLateFails)
     EXPECT_THROW(edge_shift(before, {before[0]}, 5 * half_ghz), MeasureError);
     EXPECT_THROW(edge_shift(before, {}, 0.0), MeasureError);
 }
+
+// =============================================================================
+// Quarter-period slots
+// =============================================================================
+
+TEST(QuarterSlots, OnePhaseLateOrEarly)
+{
+    // offsets 0, 5, 0, 0 ps have their mean at 1.25 ps
+    EXPECT_NEAR(quarter_slot_skew(phase(0, 0), phase(1, 5e-12), phase(2, 0), phase(3, 0),
+                                  half_ghz),
+                3.75e-12, 1e-18);
+    EXPECT_NEAR(quarter_slot_skew(phase(0, 0), phase(1, 0), phase(2, 0), phase(3, -5e-12),
+                                  half_ghz),
+                3.75e-12, 1e-18);
+}
+
+TEST(QuarterSlots, WorstPhaseInEitherOrder)
+{
+    // offsets 0, 4, 0, -8 ps about their mean of -1 ps
+    EXPECT_NEAR(quarter_slot_skew(phase(0, 0), phase(1, 4e-12), phase(2, 0), phase(3, -8e-12),
+                                  half_ghz),
+                7e-12, 1e-18);
+    EXPECT_NEAR(quarter_slot_skew(phase(0, 0), phase(1, -8e-12), phase(2, 0), phase(3, 4e-12),
+                                  half_ghz),
+                7e-12, 1e-18);
+}
+
+TEST(QuarterSlots, CommonDelayIsNoSkew)
+{
+    EXPECT_NEAR(quarter_slot_skew(phase(0, 30e-12), phase(1, 30e-12), phase(2, 30e-12),
+                                  phase(3, 30e-12), half_ghz),
+                0.0, 1e-18);
+}
+
+TEST(QuarterSlots, SwappedPhasesOrWrongPeriodShow)
+{
+    // Q and IB swapped sit a quarter period either side of their slots
+    EXPECT_NEAR(quarter_slot_skew(phase(0, 0), phase(2, 0), phase(1, 0), phase(3, 0), half_ghz),
+                half_ghz / 4, 1e-18);
+    // slots 20 % too wide leave offsets 0, -25, -50, -75 ps
+    EXPECT_NEAR(quarter_slot_skew(phase(0, 0), phase(1, 0), phase(2, 0), phase(3, 0),
+                                  1.2 * half_ghz),
+                37.5e-12, 1e-18);
+}
+
+TEST(QuarterSlots, MissingPhaseGapOrPeriodFails)
+{
+    EXPECT_THROW(quarter_slot_skew(phase(0, 0), {}, phase(2, 0), phase(3, 0), half_ghz),
+                 MeasureError);
+    std::vector<double> gap = phase(1, 0);
+    gap.erase(gap.begin() + 8, gap.begin() + 10);
+    EXPECT_THROW(quarter_slot_skew(phase(0, 0), gap, phase(2, 0), phase(3, 0), half_ghz),
+                 MeasureError);
+    EXPECT_THROW(quarter_slot_skew(phase(0, 0), phase(1, 0), phase(2, 0), phase(3, 0), 0.0),
+                 MeasureError);
+    EXPECT_THROW(quarter_slot_skew(phase(0, 0), phase(1, 0), {not_a_number}, phase(3, 0),
+                                   half_ghz),
+                 MeasureError);
+}
+
+// =============================================================================
+// Division
+// =============================================================================
+
+namespace {
+
+const double input_period = 250e-12;
+const double count_start  = 12 * input_period;
+
+std::vector<double> divided(double delay)
+{
+    return edges(count_start + delay, 2 * input_period, 16);
+}
+
+}  // namespace
+
+TEST(Miscounts, EveryOtherInputEdge)
+{
+    std::vector<double> rising = edges(0.0, input_period, 45);
+    std::vector<double> falling = edges(input_period / 2, input_period, 45);
+    EXPECT_EQ(miscounts(divided(30e-12), rising, falling, count_start, 32, 2), 0);
+    EXPECT_EQ(miscounts(divided(30e-12), rising, falling, count_start, 32, 4), 15);
+}
+
+TEST(Miscounts, LostOutputEdgeCountsTwice)
+{
+    // one period of four input periods and one period too few
+    std::vector<double> output = divided(30e-12);
+    output.erase(output.begin() + 7);
+    std::vector<double> rising = edges(0.0, input_period, 45);
+    std::vector<double> falling = edges(input_period / 2, input_period, 45);
+    EXPECT_EQ(miscounts(output, rising, falling, count_start, 32, 2), 2);
+    EXPECT_EQ(miscounts(output, falling, rising, count_start, 32, 2), 2);
+}
+
+TEST(Miscounts, EdgeOnTheInputEdgeTakesTheCleanerCount)
+{
+    std::vector<double> rising = edges(0.0, input_period, 45);
+    std::vector<double> falling = edges(input_period / 2, input_period, 45);
+    std::vector<double> output = divided(0.0);
+    output[5] += 1e-15;
+    EXPECT_EQ(miscounts(output, rising, falling, count_start - 1e-12, 32, 2), 0);
+    EXPECT_EQ(miscounts(output, falling, rising, count_start - 1e-12, 32, 2), 0);
+    EXPECT_GT(miscounts(output, rising, rising, count_start - 1e-12, 32, 2), 0);
+}
+
+TEST(Miscounts, SilentOutputIsEveryPeriod)
+{
+    std::vector<double> rising = edges(0.0, input_period, 45);
+    EXPECT_EQ(miscounts({}, rising, rising, count_start, 32, 2), 15);
+    EXPECT_EQ(miscounts({count_start + 1e-12}, rising, rising, count_start, 32, 2), 15);
+}
+
+TEST(Miscounts, GarbledInputFails)
+{
+    std::vector<double> rising = edges(0.0, input_period, 45);
+    EXPECT_THROW(miscounts(divided(0.0), rising, rising, count_start, 32, 0), MeasureError);
+    EXPECT_THROW(miscounts(divided(0.0), rising, rising, count_start, 3, 2), MeasureError);
+    EXPECT_THROW(miscounts({4e-9, 3.5e-9}, rising, rising, count_start, 32, 2), MeasureError);
+    EXPECT_THROW(miscounts(divided(0.0), {}, rising, count_start, 32, 2), MeasureError);
+    EXPECT_THROW(miscounts(divided(0.0), rising, rising, not_a_number, 32, 2), MeasureError);
+}
