@@ -101,14 +101,21 @@ def supply(vdd):
     ]
 
 
-def phase_generator(clock_p, clock_n):
-    """Divider and converters with the wire loads of the top level."""
+def phase_generator(clock_p, clock_n, divider_supply="vdd", converter_supply="vdd",
+                    bias="ib_div"):
+    """Divider and converters with the wire loads of the top level.
+
+    The divider and the four phase converters can be given supply nets of
+    their own, and the divider its own bias net, so that their currents can be
+    read apart. The D2 converter stays on vdd.
+    """
+    div, c2c = divider_supply, converter_supply
     return [
-        f"Xdiv vdd 0 {clock_p} {clock_n} ph_i ph_ib ph_q ph_qb d2p d2n ib_div quaddiv",
-        "Xc2c_i  vdd 0 ph_i  ph_ib cmos_i  cml2cmos",
-        "Xc2c_ib vdd 0 ph_ib ph_i  cmos_ib cml2cmos",
-        "Xc2c_q  vdd 0 ph_q  ph_qb cmos_q  cml2cmos",
-        "Xc2c_qb vdd 0 ph_qb ph_q  cmos_qb cml2cmos",
+        f"Xdiv {div} 0 {clock_p} {clock_n} ph_i ph_ib ph_q ph_qb d2p d2n {bias} quaddiv",
+        f"Xc2c_i  {c2c} 0 ph_i  ph_ib cmos_i  cml2cmos",
+        f"Xc2c_ib {c2c} 0 ph_ib ph_i  cmos_ib cml2cmos",
+        f"Xc2c_q  {c2c} 0 ph_q  ph_qb cmos_q  cml2cmos",
+        f"Xc2c_qb {c2c} 0 ph_qb ph_q  cmos_qb cml2cmos",
         "Xc2c_d2 vdd 0 d2p   d2n   d2      cml2cmos",
         "* converter wire loads as in the top level",
         "Cw_ci    cmos_i  0 5f",
@@ -125,6 +132,47 @@ def spine_inputs():
     for phase in ("i", "ib", "q", "qb"):
         lines.append(f"Xspine_{phase} cmos_{phase} 0 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4")
     return lines
+
+
+SPINE_PHASES = ("i", "q", "ib", "qb")
+
+
+def spine_phases(vdd, swing, common, rate, supplies=None):
+    """Divider, converters and spine buffers into their spine loads, clocked
+    by a differential sine through the source impedance and wire of the tank.
+
+    supplies, if given, names the supply nets of the divider, the converters
+    and the spine buffers, and the divider's bias net, under the keys divider,
+    converters, spine and bias.
+    """
+    supplies = supplies or {}
+    spine = supplies.get("spine", "vdd")
+    body = supply(vdd) + [
+        "Xpark_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 "
+        "ad=1.45 as=1.45 pd=10.58 ps=10.58",
+        f"Vckp source_p 0 dc {common:.4f} sin({common:.4f} {swing:.4f} {rate:.4e})",
+        f"Vckn source_n 0 dc {common:.4f} sin({common:.4f} {-swing:.4f} {rate:.4e})",
+        f"Rckp source_p ckp {SOURCE_OHM}",
+        f"Rckn source_n ckn {SOURCE_OHM}",
+        "Cw_outp ckp 0 12f",
+        "Cw_outn ckn 0 12f",
+    ] + phase_generator("ckp", "ckn", supplies.get("divider", "vdd"),
+                        supplies.get("converters", "vdd"), supplies.get("bias", "ib_div")) + [
+        "* first TSPC stage on D2",
+        "Xtspc d2 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6",
+        "* spine buffers, 500 um of metal 4 into 200 fF at the far end",
+    ]
+    for phase in SPINE_PHASES:
+        body += [
+            f"Xbuf_{phase} {spine} 0 cmos_{phase} spine_{phase} spinebuf",
+            f"Rspine_{phase} spine_{phase} far_{phase} sky130_fd_pr__res_generic_m4 w=1 l=500",
+            f"Xspine_{phase} far_{phase} 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+        ]
+    body += [
+        "* kick: a symmetric netlist holds the balanced state that mismatch breaks",
+        ".ic v(ph_i)=1.29 v(ph_ib)=1.27",
+    ]
+    return body
 
 
 def feedback_stages():
@@ -146,7 +194,7 @@ def feedback_stages():
 # Oscillator swing
 # ==============================================================================
 
-def swing_deck(corner):
+def swing_deck(corner, points=SWING_POINTS):
     vdd = corner["vdd"]
     body = supply(vdd) + [
         "Vvctl vctl 0 0.9",
@@ -164,7 +212,7 @@ def swing_deck(corner):
         "+ v(ph_i)=1.29 v(ph_ib)=1.27",
     ]
     lines = []
-    for index, (band, ratio) in enumerate(SWING_POINTS):
+    for index, (band, ratio) in enumerate(points):
         for bit in range(4):
             lines.append(f"alter vband{bit} dc={((band >> bit) & 1) * vdd:.4f}")
         lines.append(f"alter vvctl dc={ratio * vdd:.5f}")
@@ -174,11 +222,11 @@ def swing_deck(corner):
     return "\n".join(body) + "\n" + control(lines)
 
 
-def tank_swing(corner):
+def tank_swing(corner, points=SWING_POINTS):
     """Smallest swing a side over the band and preset corners, with its common mode."""
-    cpu = spice_run("swing", swing_deck(corner), corner)
-    points = []
-    for index, (band, ratio) in enumerate(SWING_POINTS):
+    cpu = spice_run("swing", swing_deck(corner, points), corner)
+    found = []
+    for index, (band, ratio) in enumerate(points):
         wave = measure.read_wrdata(os.path.join(corner["dir"], f"swing_{index}.txt"),
                                    ["outp", "outn"])
         time = wave["time"]
@@ -188,10 +236,10 @@ def tank_swing(corner):
         amplitude = min(high_p - low_p, high_n - low_n) / 2
         common = measure.mean_over(time, 0.5 * (wave["outp"] + wave["outn"]), start, stop)
         rate = measure.frequency(time, wave["outp"] - wave["outn"], 0.0, 4)
-        points.append({"band": band, "vctl": ratio * corner["vdd"], "swing": amplitude,
-                       "common": common, "frequency": rate})
-    smallest = min(points, key=lambda point: point["swing"])
-    return smallest, points, cpu
+        found.append({"band": band, "vctl": ratio * corner["vdd"], "swing": amplitude,
+                      "common": common, "frequency": rate})
+    smallest = min(found, key=lambda point: point["swing"])
+    return smallest, found, cpu
 
 
 # ==============================================================================

@@ -604,26 +604,31 @@ def edge_transients(corner, codes):
     return timing, levels, ranges, overlap, cpu
 
 
-def stage_noise(corner, codes, levels, ranges):
-    """Short-circuit noise current and drive current of every stage kind.
-
-    Each kind gets a deck of its own: with every held copy in one circuit,
-    each operating point needed gmin stepping and the decks took minutes.
-    """
-    vdd = corner["vdd"]
-    named = {"high": vdd, "low": 0.0, "half": vdd / 2, "vctl": codes["vctl"]}
-    named.update(levels)
-
-    # mid-swing of the CML nodes from the chain run, mid-supply elsewhere
+def chain_middles(ranges):
+    """Mid-swing of each stage kind's node in the chain run."""
     middles = {}
     for _, _, stages in PATHS.values():
         for _, kind, run, node, _ in stages:
             if run == "chain":
                 low, high = ranges[("chain", node)]
                 middles[kind] = (low + high) / 2
+    return middles
+
+
+def stage_noise(corner, codes, levels, middles, kinds=None):
+    """Short-circuit noise current and drive current of each stage kind.
+
+    middles holds the held node's level for a kind, mid-supply where it has
+    none. kinds defaults to every kind. Each kind gets a deck of its own: with
+    every held copy in one circuit, each operating point needed gmin stepping
+    and the decks took minutes.
+    """
+    vdd = corner["vdd"]
+    named = {"high": vdd, "low": 0.0, "half": vdd / 2, "vctl": codes["vctl"]}
+    named.update(levels)
 
     result, cpu = {}, 0.0
-    for kind in sorted(KINDS):
+    for kind in sorted(kinds or KINDS):
         block, held, output = KINDS[kind]
 
         def node_of(name):
@@ -697,7 +702,7 @@ def characterise(corner, codes):
     pump, cpu["pump"] = pump_noise(corner, codes)
     timing, levels, ranges, overlap, cpu["edges_tran"] = edge_transients(corner, codes)
     pump["on_share"] = overlap
-    kinds, cpu["edges_noise"] = stage_noise(corner, codes, levels, ranges)
+    kinds, cpu["edges_noise"] = stage_noise(corner, codes, levels, chain_middles(ranges))
 
     paths = []
     for name, (about, rate, stages) in PATHS.items():

@@ -27,35 +27,11 @@ TANK_CM = 0.535
 RUN = 8e-9
 MEASURED = 3e-9
 STEPS_PER_CYCLE = 200
-PHASES = ("i", "q", "ib", "qb")
+PHASES = bench.SPINE_PHASES
 
 
 def phases_deck(corner):
-    vdd = corner["vdd"]
-    body = bench.supply(vdd) + [
-        "Xpark_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 "
-        "ad=1.45 as=1.45 pd=10.58 ps=10.58",
-        f"Vckp source_p 0 dc {TANK_CM} sin({TANK_CM} {TANK_SWING} {F_INPUT:.4e})",
-        f"Vckn source_n 0 dc {TANK_CM} sin({TANK_CM} {-TANK_SWING} {F_INPUT:.4e})",
-        f"Rckp source_p ckp {bench.SOURCE_OHM}",
-        f"Rckn source_n ckn {bench.SOURCE_OHM}",
-        "Cw_outp ckp 0 12f",
-        "Cw_outn ckn 0 12f",
-    ] + bench.phase_generator("ckp", "ckn") + [
-        "* first TSPC stage on D2",
-        "Xtspc d2 0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6",
-        "* spine buffers, 500 um of metal 4 into 200 fF at the far end",
-    ]
-    for phase in PHASES:
-        body += [
-            f"Xbuf_{phase} vdd 0 cmos_{phase} spine_{phase} spinebuf",
-            f"Rspine_{phase} spine_{phase} far_{phase} sky130_fd_pr__res_generic_m4 w=1 l=500",
-            f"Xspine_{phase} far_{phase} 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
-        ]
-    body += [
-        "* kick: a symmetric netlist holds the balanced state that mismatch breaks",
-        ".ic v(ph_i)=1.29 v(ph_ib)=1.27",
-    ]
+    body = bench.spine_phases(corner["vdd"], TANK_SWING, TANK_CM, F_INPUT)
     lines = [
         f"tran 1p {RUN:.4e} 0 {1 / (STEPS_PER_CYCLE * F_INPUT):.4e}",
         "wrdata phases.txt " + " ".join(f"v(far_{phase})" for phase in PHASES),
@@ -88,7 +64,7 @@ def main():
         cycles = int(MEASURED / PERIOD) - 1
         duties = {phase: measure.duty_cycle(time, wave[phase], level, cycles)
                   for phase in PHASES}
-        worst = max(abs(duty - 0.5) for duty in duties.values())
+        worst = measure.duty_cycle_error(time, [wave[phase] for phase in PHASES], level, cycles)
 
         print(f"run phases (seed {corner['seed']}): divider, converters and spine buffers "
               f"({netlist.label()}) into 500 um of metal 4 and 200 fF, driven at "

@@ -108,21 +108,17 @@ std::vector<double> transition_times(const std::vector<double>& time,
     double from = edge == Edge::rising ? low : high;
     double to   = edge == Edge::rising ? high : low;
 
-    std::vector<double> firsts, seconds;
-    for (double at : crossings(time, value, from, edge))
-        if (at > start)
-            firsts.push_back(at);
-    seconds = crossings(time, value, to, edge);
+    std::vector<double> firsts  = crossings(time, value, from, edge);
+    std::vector<double> seconds = crossings(time, value, to, edge);
 
     std::vector<double> result;
-    for (std::size_t index = 0; index < firsts.size(); ++index) {
-        auto finish = std::upper_bound(seconds.begin(), seconds.end(), firsts[index]);
-        if (finish == seconds.end())
-            break;
-        if (index + 1 < firsts.size() && *finish > firsts[index + 1])
-            throw MeasureError("the edge at " + format(firsts[index])
-                               + " s turns back before its second level");
-        result.push_back(*finish - firsts[index]);
+    for (double finish : seconds) {
+        auto begin = std::lower_bound(firsts.begin(), firsts.end(), finish);
+        if (begin == firsts.begin())
+            continue;
+        double first = *(begin - 1);
+        if (first > start)
+            result.push_back(finish - first);
     }
     require(!result.empty(), "no whole edge after " + format(start) + " s");
     return result;

@@ -26,10 +26,12 @@ double duty_cycle_error(const std::vector<double>& time,
                         const std::vector<std::vector<double>>& traces, double level, int cycles);
 
 // Transition time of every whole edge after start. The levels are the shares
-// low_share and high_share of the trace's range after start; a rising edge
-// runs from its first crossing of the low level to the next crossing of the
-// high level, a falling edge the other way. An edge cut off by the end of the
-// run is left out, and one that turns back before its second level fails.
+// low_share and high_share of the trace's range after start. A rising edge
+// ends where it crosses the high level and starts at its last crossing of the
+// low level before that, so a low level that wanders over the low threshold
+// and back (a dynamic latch's drooping output) does not start the edge; a
+// falling edge runs the other way. An edge that starts before start or is cut
+// off by the end of the run is left out.
 std::vector<double> transition_times(const std::vector<double>& time,
                                      const std::vector<double>& value, Edge edge, double start,
                                      double low_share, double high_share);

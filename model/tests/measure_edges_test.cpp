@@ -185,7 +185,17 @@ TEST(Transition, EdgeCutOffAtTheEndIsLeftOut)
     EXPECT_NEAR(rising[0], 0.6, 1e-12);
 }
 
-TEST(Transition, GarbledOrRuntInputFails)
+TEST(Transition, DroopOverTheLowLevelDoesNotStartTheEdge)
+{
+    // the low level rises over 20 % and falls back before the edge
+    std::vector<double> time  = {0, 1, 2, 3, 4, 5, 6};
+    std::vector<double> droop = {0, 0.3, 0.1, 1, 1, 0, 0};
+    std::vector<double> rising = transition_times(time, droop, Edge::rising, -1.0, 0.2, 0.8);
+    ASSERT_EQ(rising.size(), 1u);
+    EXPECT_NEAR(rising[0], 0.6 / 0.9, 1e-12);
+}
+
+TEST(Transition, GarbledInputFails)
 {
     Pulses train = ramps(500e-12, 100e-12, 40e-12, 10);
     EXPECT_THROW(transition_times(train.time, train.value, Edge::rising, 0.0, 0.8, 0.2),
@@ -199,9 +209,6 @@ TEST(Transition, GarbledOrRuntInputFails)
     EXPECT_THROW(transition_times({0, 1, 2}, {0, not_a_number, 1}, Edge::rising, 0.0, 0.2, 0.8),
                  MeasureError);
     EXPECT_THROW(slowest_transition(train.time, {}, Edge::rising, 0.0, 0.2, 0.8), MeasureError);
-
-    // a runt that turns back at half swing before the next whole edge
-    std::vector<double> time  = {0, 1, 2, 3, 4, 5, 6};
-    std::vector<double> runt  = {0, 0.5, 0, 1, 1, 0, 0};
-    EXPECT_THROW(transition_times(time, runt, Edge::rising, -1.0, 0.2, 0.8), MeasureError);
+    EXPECT_THROW(transition_times({0, 1, 2, 3}, {0, 1, 1, 0.5}, Edge::falling, 0.0, 0.2, 0.8),
+                 MeasureError);
 }
