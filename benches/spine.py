@@ -17,12 +17,12 @@ import measure  # noqa: E402
 import netlist  # noqa: E402
 import noise  # noqa: E402
 
-F_INPUT = 4.0e9
-PERIOD = 2 / F_INPUT
-PHASES = bench.SPINE_PHASES
+F_INPUT         = 4.0e9
+PERIOD          = 2 / F_INPUT
+PHASES          = bench.SPINE_PHASES
 
-RUN = 8e-9
-MEASURED = 3e-9
+RUN             = 8e-9
+MEASURED        = 3e-9
 STEPS_PER_CYCLE = 200
 
 SUPPLIES = {"divider": "vdd_div", "converters": "vdd_c2c", "spine": "vdd_spine",
@@ -30,33 +30,30 @@ SUPPLIES = {"divider": "vdd_div", "converters": "vdd_c2c", "spine": "vdd_spine",
 
 # Jitter bands: every edge, flicker from 10 kHz and white up to half the 2 GHz
 # edge rate; and the band of the specification's integrated jitter
-EDGE_RATE = F_INPUT / 2
-BAND = (1e4, EDGE_RATE / 2)
-LOOP_BAND = (1e4, 62.5e6)
-LOW_SHARE = noise.LOW_SHARE
+EDGE_RATE  = F_INPUT / 2
+BAND       = (1e4, EDGE_RATE / 2)
+LOOP_BAND  = (1e4, 62.5e6)
+LOW_SHARE  = noise.LOW_SHARE
 HIGH_SHARE = noise.HIGH_SHARE
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 # ==============================================================================
 # Edge stages
 # ==============================================================================
 
-# Stages of a phase's rising far-end edge: (name, noise kind or "wire", nodes of
-# the four phases, rising). The clock node of the master latch drives I and IB,
-# that of the slave Q and QB. Each stage takes the slowest edge over its nodes.
+# Stages of a phase's rising far-end edge: (noise kind of noise.py or "wire",
+# nodes of the four phases, rising). The clock node of the master latch drives
+# I and IB, that of the slave Q and QB. Each stage takes the slowest edge over
+# its nodes, so the estimate bounds every phase.
 STAGES = [
-    ("div_clock", "div_clock", ["xdiv.clockm", "xdiv.clocks"], False),
-    ("div_latch", "div_latch", [f"ph_{phase}" for phase in PHASES], True),
-    ("c2c_first", "c2c_first", [f"xc2c_{phase}.amp_n" for phase in PHASES], True),
-    ("c2c_second", "c2c_second", [f"xc2c_{phase}.mid_n" for phase in PHASES], False),
-    ("c2c_output", "c2c_output", [f"cmos_{phase}" for phase in PHASES], True),
-    ("spine_first", "spine_first", [f"xbuf_{phase}.mid" for phase in PHASES], False),
-    ("spine_output", "spine_output", [f"spine_{phase}" for phase in PHASES], True),
-    ("wire", "wire", [f"far_{phase}" for phase in PHASES], True),
+    ("div_clock",    ["xdiv.clockm", "xdiv.clocks"],                 False),
+    ("div_latch",    [f"ph_{phase}" for phase in PHASES],            True),
+    ("c2c_first",    [f"xc2c_{phase}.amp_n" for phase in PHASES],    True),
+    ("c2c_second",   [f"xc2c_{phase}.mid_n" for phase in PHASES],    False),
+    ("c2c_output",   [f"cmos_{phase}" for phase in PHASES],          True),
+    ("spine_first",  [f"xbuf_{phase}.mid" for phase in PHASES],      False),
+    ("spine_output", [f"spine_{phase}" for phase in PHASES],         True),
+    ("wire",         [f"far_{phase}" for phase in PHASES],           True),
 ]
 
 # held levels of the CML stages: name -> (node, take the high end)
@@ -72,7 +69,7 @@ MIDDLES = {"div_clock": "xdiv.clockm", "div_latch": "ph_i", "c2c_first": "xc2c_i
            "c2c_second": "xc2c_i.mid_n", "c2c_output": "cmos_i", "spine_first": "xbuf_i.mid",
            "spine_output": "spine_i", "wire": "far_i"}
 
-NODES = sorted({node for _, _, nodes, _ in STAGES for node in nodes}
+NODES = sorted({node for _, nodes, _ in STAGES for node in nodes}
                | {node for node, _ in LEVELS.values()})
 CURRENTS = ["divider", "bias", "converters", "spine", "total"]
 
@@ -154,7 +151,7 @@ def stage_sources(corner, nodes, start):
     os.makedirs(folder, exist_ok=True)
     held = dict(corner, folder=folder)
     codes = {"band": 0, "trim": 0, "vctl": 0.0}
-    kinds = [kind for _, kind, _, _ in STAGES if kind != "wire"]
+    kinds = [kind for kind, _, _ in STAGES if kind != "wire"]
     sources, cpu = noise.stage_noise(held, codes, levels, middles, kinds)
 
     cpu += noise.spice_run("noise_wire", wire_deck(held, middles["wire"]), held)
@@ -168,14 +165,14 @@ def stage_sources(corner, nodes, start):
 def added_jitter(nodes, sources, start, band):
     time = nodes["time"]
     result = []
-    for name, kind, stage_nodes, rising in STAGES:
+    for kind, stage_nodes, rising in STAGES:
         transition = measure.slowest_transition(time, [nodes[node] for node in stage_nodes],
                                                 start, rising, LOW_SHARE, HIGH_SHARE)
         source = sources[kind]
         jitter = measure.stage_jitter(source["offset_hz"], source["current_a_per_rthz"],
                                       transition, HIGH_SHARE - LOW_SHARE, source["drive_amp"],
                                       EDGE_RATE, *band)
-        result.append((name, transition, source["drive_amp"], jitter))
+        result.append((kind, transition, source["drive_amp"], jitter))
     total = measure.root_sum_square([jitter for _, _, _, jitter in result])
     return result, total
 
@@ -252,9 +249,14 @@ def main():
         sys.stdout.flush()
 
         # jitter estimate
-        print(f"run noise_*: each stage kind ({origin}) with its output held at mid-swing "
-              f"and its inputs at the levels of run spine_tran, .noise {noise.EDGE_SWEEP}, no "
-              "clock; run noise_wire holds the far end with the spine buffer driving high")
+        for kind, _, _ in STAGES:
+            if kind == "wire":
+                held = ("spine buffer with its input high driving the far end of its wire, "
+                        "held at mid-swing")
+            else:
+                held = (f"{noise.KINDS[kind][0]} with node {noise.KINDS[kind][2]} held at "
+                        "mid-swing and its inputs at the levels of run spine_tran")
+            print(f"run noise_{kind}: {held} ({origin}); no clock, .noise {noise.EDGE_SWEEP}")
         sys.stdout.flush()
         sources, cpu["noise"] = stage_sources(corner, nodes, start)
         stages, jitter = added_jitter(nodes, sources, start, BAND)

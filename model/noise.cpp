@@ -3,6 +3,9 @@
 // -----------------------------------------------------------------------------
 #include "noise.hpp"
 
+#include "measure/checks.hpp"
+#include "measure/jitter.hpp"
+
 #include <algorithm>
 #include <cmath>
 #include <complex>
@@ -242,11 +245,8 @@ Density pump_noise(const json& section)
 // Edge paths
 // =============================================================================
 
-// Timing noise of one path, s^2/Hz. A stage's noise current S(f) charges its
-// node over the window from the start of the edge to mid-swing, half the
-// full-swing time t, against the drive current I: white noise gives a
-// variance S t / (2 I^2) an edge, spread over half the edge rate; flicker gives
-// t^2 S(f) / I^2 directly.
+// Timing noise of one path, s^2/Hz, the sum of its stages' densities from the
+// measurement library (measure::stage_timing_density).
 Density path_noise(const json& path, const std::string& where)
 {
     const double rate = positive(path, "rate_hz", where);
@@ -254,13 +254,7 @@ Density path_noise(const json& path, const std::string& where)
     if (!stages.is_array() || stages.empty())
         throw NoiseError("noise section: " + where + ".stages is not a list of stages");
 
-    struct Stage {
-        double window;
-        double drive;
-        double floor;
-        Spectrum current;
-    };
-    std::vector<Stage> list;
+    std::vector<measure::SwitchingStage> list;
     for (size_t index = 0; index < stages.size(); ++index) {
         const json& stage = stages[index];
         const std::string name = where + ".stages[" + std::to_string(index) + "]";
@@ -270,18 +264,20 @@ Density path_noise(const json& path, const std::string& where)
         if (!(last > first) || share > 1)
             throw NoiseError("noise section: " + name + " needs edge_last_s after edge_first_s and a "
                              "swing_share up to 1");
-        Spectrum current = spectrum(stage, "current_a_per_rthz", name);
-        const double floor = current.floor();
-        list.push_back({(last - first) / (2.0 * share), positive(stage, "drive_amp", name), floor,
-                        std::move(current)});
+        spectrum(stage, "current_a_per_rthz", name);
+        list.push_back({numbers(stage, "offset_hz", name),
+                        numbers(stage, "current_a_per_rthz", name), last - first, share,
+                        positive(stage, "drive_amp", name)});
     }
 
     return [=](double f) {
         double sum = 0;
-        for (const Stage& stage : list)
-            sum += (stage.window * stage.window * stage.current.excess(f, stage.floor) +
-                    stage.window * stage.floor / rate) /
-                   (stage.drive * stage.drive);
+        try {
+            for (const measure::SwitchingStage& stage : list)
+                sum += measure::stage_timing_density(stage, rate, f);
+        } catch (const measure::MeasureError& error) {
+            throw NoiseError("noise section: " + where + ": " + error.what());
+        }
         return sum;
     };
 }

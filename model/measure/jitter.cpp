@@ -47,21 +47,54 @@ double density_at(const SwitchingStage& stage, double f_hz)
     return density[upper - 1] + share * (density[upper] - density[upper - 1]);
 }
 
+double window_of(const SwitchingStage& stage)
+{
+    return stage.transition_s / (2.0 * stage.swing_share);
+}
+
+double floor_of(const SwitchingStage& stage)
+{
+    double lowest = *std::min_element(stage.current_a_per_rthz.begin(),
+                                      stage.current_a_per_rthz.end());
+    return lowest * lowest;
+}
+
+double excess_at(const SwitchingStage& stage, double f_hz, double floor)
+{
+    return std::max(0.0, std::pow(density_at(stage, f_hz), 2) - floor);
+}
+
+void check_rate(double edge_rate_hz)
+{
+    require(std::isfinite(edge_rate_hz) && edge_rate_hz > 0.0, "edge rate is not positive");
+}
+
 }  // namespace
+
+double stage_timing_density(const SwitchingStage& stage, double edge_rate_hz, double f_hz)
+{
+    check_stage(stage);
+    check_rate(edge_rate_hz);
+    require(std::isfinite(f_hz) && f_hz >= stage.offset_hz.front()
+                && f_hz <= stage.offset_hz.back(),
+            "the noise sweep does not cover " + format(f_hz) + " Hz");
+    double window = window_of(stage);
+    double floor  = floor_of(stage);
+    return (window * window * excess_at(stage, f_hz, floor) + window * floor / edge_rate_hz)
+           / (stage.drive_a * stage.drive_a);
+}
 
 double stage_jitter(const SwitchingStage& stage, double edge_rate_hz, double f_low, double f_high)
 {
     check_stage(stage);
-    require(std::isfinite(edge_rate_hz) && edge_rate_hz > 0.0, "edge rate is not positive");
+    check_rate(edge_rate_hz);
     require(std::isfinite(f_low) && std::isfinite(f_high) && 0.0 < f_low && f_low < f_high,
             "band " + format(f_low) + " to " + format(f_high) + " Hz is not a band");
     require(f_low >= stage.offset_hz.front() && f_high <= stage.offset_hz.back(),
             "the noise sweep does not cover " + format(f_low) + " to " + format(f_high) + " Hz");
 
-    double window = stage.transition_s / (2.0 * stage.swing_share);
-    double lowest = *std::min_element(stage.current_a_per_rthz.begin(),
-                                      stage.current_a_per_rthz.end());
-    double floor  = lowest * lowest;
+    double window = window_of(stage);
+    double floor  = floor_of(stage);
     double white  = window * floor / edge_rate_hz * (f_high - f_low);
 
     // trapezoids on a log grid
@@ -69,10 +102,10 @@ double stage_jitter(const SwitchingStage& stage, double edge_rate_hz, double f_l
                                                             * std::log10(f_high / f_low))));
     double flicker = 0.0;
     double before  = f_low;
-    double excess  = std::max(0.0, std::pow(density_at(stage, f_low), 2) - floor);
+    double excess  = excess_at(stage, f_low, floor);
     for (int step = 1; step <= steps; ++step) {
         double at   = f_low * std::pow(f_high / f_low, static_cast<double>(step) / steps);
-        double next = std::max(0.0, std::pow(density_at(stage, at), 2) - floor);
+        double next = excess_at(stage, at, floor);
         flicker += 0.5 * (excess + next) * (at - before);
         before = at;
         excess = next;

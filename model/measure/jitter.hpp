@@ -26,6 +26,10 @@ struct SwitchingStage {
 // sweep must cover the band.
 double stage_jitter(const SwitchingStage& stage, double edge_rate_hz, double f_low, double f_high);
 
+// The same stage's timing noise at one offset, s^2/Hz, for a caller that
+// shapes it further (the loop model)
+double stage_timing_density(const SwitchingStage& stage, double edge_rate_hz, double f_hz);
+
 // Square root of the sum of squares
 double root_sum_square(const std::vector<double>& values);
 

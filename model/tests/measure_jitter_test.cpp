@@ -97,6 +97,25 @@ TEST(StageJitter, GarbledStageOrBandFails)
     EXPECT_THROW(stage_jitter(broken, 2e9, 1e4, 1e9), MeasureError);
 }
 
+TEST(StageTimingDensity, WhiteAndFlickerTerms)
+{
+    // white: w S / (rate I^2) = 50e-12 * 1e-24 / 2e9 / 1e-6 = 2.5e-38
+    EXPECT_NEAR(stage_timing_density(stage(1e-24, 0.0), 2e9, 1e6), 2.5e-38, 1e-47);
+
+    // flicker at 1 MHz, K / f = 1e-24 above the floor of 1e-28 + 1e-28
+    double flicker = 50e-12 * 50e-12 * (1e-24 + 1e-28 - 2e-28) / 1e-6;
+    double white   = 50e-12 * 2e-28 / 2e9 / 1e-6;
+    EXPECT_NEAR(stage_timing_density(stage(1e-28, 1e-18), 2e9, 1e6) / (flicker + white), 1.0,
+                1e-3);
+}
+
+TEST(StageTimingDensity, OffsetOutsideTheSweepFails)
+{
+    EXPECT_THROW(stage_timing_density(stage(1e-24, 0.0), 2e9, 1e2), MeasureError);
+    EXPECT_THROW(stage_timing_density(stage(1e-24, 0.0), 2e9, 1e11), MeasureError);
+    EXPECT_THROW(stage_timing_density(stage(1e-24, 0.0), -1.0, 1e6), MeasureError);
+}
+
 TEST(RootSumSquare, KnownTriangleAndEmptyList)
 {
     EXPECT_DOUBLE_EQ(root_sum_square({3.0, 4.0}), 5.0);
