@@ -111,14 +111,18 @@ std::vector<double> transition_times(const std::vector<double>& time,
     std::vector<double> firsts  = crossings(time, value, from, edge);
     std::vector<double> seconds = crossings(time, value, to, edge);
 
+    // a second crossing with no first crossing since the one before is a
+    // wobble about the far level, not an edge
     std::vector<double> result;
+    double              previous = -INFINITY;
     for (double finish : seconds) {
         auto begin = std::lower_bound(firsts.begin(), firsts.end(), finish);
-        if (begin == firsts.begin())
-            continue;
-        double first = *(begin - 1);
-        if (first > start)
-            result.push_back(finish - first);
+        if (begin != firsts.begin()) {
+            double first = *(begin - 1);
+            if (first > start && first > previous)
+                result.push_back(finish - first);
+        }
+        previous = finish;
     }
     require(!result.empty(), "no whole edge after " + format(start) + " s");
     return result;

@@ -30,8 +30,9 @@ double duty_cycle_error(const std::vector<double>& time,
 // ends where it crosses the high level and starts at its last crossing of the
 // low level before that, so a low level that wanders over the low threshold
 // and back (a dynamic latch's drooping output) does not start the edge; a
-// falling edge runs the other way. An edge that starts before start or is cut
-// off by the end of the run is left out.
+// falling edge runs the other way. A dip about the high level that does not
+// reach the low level is no edge, and an edge that starts before start or is
+// cut off by the end of the run is left out.
 std::vector<double> transition_times(const std::vector<double>& time,
                                      const std::vector<double>& value, Edge edge, double start,
                                      double low_share, double high_share);

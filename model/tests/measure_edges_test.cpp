@@ -195,6 +195,17 @@ TEST(Transition, DroopOverTheLowLevelDoesNotStartTheEdge)
     EXPECT_NEAR(rising[0], 0.6 / 0.9, 1e-12);
 }
 
+TEST(Transition, DipAboutTheHighLevelIsNoEdge)
+{
+    // the high level falls under 80 % and recovers before the next edge
+    std::vector<double> time = {0, 1, 2, 3, 4, 5, 6, 7};
+    std::vector<double> dip  = {0, 1, 0.7, 1, 0, 0, 1, 1};
+    std::vector<double> rising = transition_times(time, dip, Edge::rising, -1.0, 0.2, 0.8);
+    ASSERT_EQ(rising.size(), 2u);
+    EXPECT_NEAR(rising[0], 0.6, 1e-12);
+    EXPECT_NEAR(rising[1], 0.6, 1e-12);
+}
+
 TEST(Transition, GarbledInputFails)
 {
     Pulses train = ramps(500e-12, 100e-12, 40e-12, 10);
