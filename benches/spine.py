@@ -256,7 +256,8 @@ def main():
             else:
                 held = (f"{noise.KINDS[kind][0]} with node {noise.KINDS[kind][2]} held at "
                         "mid-swing and its inputs at the levels of run spine_tran")
-            print(f"run noise_{kind}: {held} ({origin}); no clock, .noise {noise.EDGE_SWEEP}")
+            print(f"run noise_{kind}: {held} ({origin}); no clock, .noise {noise.EDGE_SWEEP}, "
+                  "for the added-jitter estimate")
         sys.stdout.flush()
         sources, cpu["noise"] = stage_sources(corner, nodes, start)
         stages, jitter = added_jitter(nodes, sources, start, BAND)

@@ -6,12 +6,11 @@
 #include <stddef.h>
 #include <stdint.h>
 
-// A table holds traces rows of table_length values each, one trace a row on
-// the time axis given beside it.
 // Every call returns MEASURE_OK or an error code and writes the reason into
 // message, cut to fit. The caller sizes each output array to the length of the
 // input that bounds it (edges as time, times and spacing as reference, counts
-// as feedback, per_pair as top).
+// as feedback, per_pair as top). A table holds traces rows of table_length
+// values each, one trace a row on the time axis given beside it.
 #define MEASURE_OK       0
 #define MEASURE_FAILED   1
 #define MEASURE_INTERNAL 2
