@@ -21,4 +21,25 @@ double frequency(const std::vector<double>& time, const std::vector<double>& val
 double duty_cycle(const std::vector<double>& time, const std::vector<double>& value,
                   double level, int cycles);
 
+// Largest |duty cycle - 0.5| over traces that share one time axis
+double duty_cycle_error(const std::vector<double>& time,
+                        const std::vector<std::vector<double>>& traces, double level, int cycles);
+
+// Transition time of every whole edge after start. The levels are the shares
+// low_share and high_share of the trace's range after start. A rising edge
+// ends where it crosses the high level and starts at its last crossing of the
+// low level before that, so a low level that wanders over the low threshold
+// and back (a dynamic latch's drooping output) does not start the edge; a
+// falling edge runs the other way. A dip about the high level that does not
+// reach the low level is no edge, and an edge that starts before start or is
+// cut off by the end of the run is left out.
+std::vector<double> transition_times(const std::vector<double>& time,
+                                     const std::vector<double>& value, Edge edge, double start,
+                                     double low_share, double high_share);
+
+// Longest transition time over traces that share one time axis
+double slowest_transition(const std::vector<double>&              time,
+                          const std::vector<std::vector<double>>& traces, Edge edge,
+                          double start, double low_share, double high_share);
+
 }  // namespace pll::measure
