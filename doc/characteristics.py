@@ -27,8 +27,11 @@ LIMITS = {
     "yerquadpll": os.path.join(ROOT, "signoff", "yerquadpll.limits.toml"),
     "quaddiv": os.path.join(ROOT, "signoff", "quaddiv.limits.toml"),
 }
-BEGIN = "<!-- characteristics: begin -->"
-END = "<!-- characteristics: end -->"
+# The configurations' own rows, after the specification's
+OWN = {
+    "yerquadpll": os.path.join(ROOT, "signoff", "yerquadpll.toml"),
+    "quaddiv": os.path.join(ROOT, "signoff", "quaddiv.toml"),
+}
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -83,6 +86,7 @@ ROWS = {
     "jitter_typ":       ("model",    ("model_all",),               MODEL),
     "static_phase":     ("spur",     ("spur_tone0", "spur_tone1"), TRANSISTORS),
     "divider_window":   ("window",   ("window",),                  LAYOUT),
+    "spine_skew":       ("spine",    ("spine_tran",),              TRANSISTORS),
 }
 
 # Short names of the rows
@@ -117,6 +121,7 @@ NAMES = {
     "jitter_typ":       "Integrated jitter at tt (estimate)",
     "static_phase":     "Static phase error after trim",
     "divider_window":   "Drawn divider alone, miscounts from 3.4 to 4.6 GHz",
+    "spine_skew":       "Skew of the four phases at the far end, nominal",
 }
 
 # Runs that print no run line of their own
@@ -142,24 +147,26 @@ def read_text(path):
         return handle.read()
 
 
-def read_limits(config):
+def read_specs(path, required):
     try:
-        with open(LIMITS[config], "rb") as handle:
+        with open(path, "rb") as handle:
             document = tomllib.load(handle)
     except FileNotFoundError:
-        raise CharacteristicsError(f"{LIMITS[config]} is missing") from None
+        raise CharacteristicsError(f"{path} is missing") from None
     except tomllib.TOMLDecodeError as error:
-        raise CharacteristicsError(f"{LIMITS[config]}: {error}") from None
-    specs = document.get("spec")
-    if not isinstance(specs, list) or not specs:
-        raise CharacteristicsError(f"{LIMITS[config]} holds no [[spec]] rows")
-    rows = []
+        raise CharacteristicsError(f"{path}: {error}") from None
+    specs = document.get("spec", [])
+    if not isinstance(specs, list) or (required and not specs):
+        raise CharacteristicsError(f"{path} holds no [[spec]] rows")
     for spec in specs:
         if "name" not in spec or "about" not in spec or not ("min" in spec or "max" in spec):
-            raise CharacteristicsError(f"{LIMITS[config]}: row {spec.get('name')} needs a name, "
+            raise CharacteristicsError(f"{path}: row {spec.get('name')} needs a name, "
                                        "an about and a min or max")
-        rows.append(spec)
-    return rows
+    return specs
+
+
+def read_limits(config):
+    return read_specs(LIMITS[config], True) + read_specs(OWN[config], False)
 
 
 def read_values(spec):
@@ -355,14 +362,82 @@ def section(label, configs, rows):
     return "\n".join(lines) + "\n"
 
 
-def rewrite(path, text):
+# ==============================================================================
+# Figure tables
+# ==============================================================================
+
+# Figures of a bench's logs that the datasheet tabulates by corner, each with
+# the log it comes from, its characteristic and its unit.
+FIGURES = {
+    "spine": ("spine", "command.log", [
+        ("tank_swing_v",         "Drive, smallest tank swing a side (run `swing`)",        "V"),
+        ("quad_err_deg",         "Quadrature spacing error",                               "°"),
+        ("duty_err_pct",         "Duty-cycle error from 50 %, worst phase",                "%"),
+        ("skew_ps",              "Skew, worst edge from its quarter-period slot",          "ps"),
+        ("rise_ps",              "Rise time, 20 to 80 %, slowest phase",                   "ps"),
+        ("fall_ps",              "Fall time, 80 to 20 %, slowest phase",                   "ps"),
+        ("jitter_added_band_fs", "Added jitter, 10 kHz to 62.5 MHz (estimate)",            "fs"),
+        ("jitter_added_fs",      "Added jitter, 10 kHz to 1 GHz (estimate)",               "fs"),
+        ("power_divider_mw",     "Supply power, divider",                                  "mW"),
+        ("power_bias_mw",        "Supply power, divider's bias current",                   "mW"),
+        ("power_converters_mw",  "Supply power, four converters",                          "mW"),
+        ("power_spine_mw",       "Supply power, four spine buffers",                       "mW"),
+        ("power_mw",             "Supply power, phase generator",                          "mW"),
+    ]),
+    "jitter": ("model", "model_all.log", [
+        ("jitter_oscillator_ps", "Oscillator, its tail and bias",                          "ps"),
+        ("jitter_pump_ps",       "Pump and bias",                                          "ps"),
+        ("jitter_resistor_ps",   "Filter resistor",                                        "ps"),
+        ("jitter_reference_ps",  "Reference input and PFD",                                "ps"),
+        ("jitter_feedback_ps",   "Divider, converter, TSPC ÷8 and PFD",                    "ps"),
+        ("jitter_output_ps",     "First ÷2, converters and spine buffers",                 "ps"),
+        ("jitter_ps",            "Total, root sum of squares",                             "ps"),
+    ]),
+}
+SENTENCES = {
+    "spine": ("bench `spine`, runs `swing`, `spine_tran` and `noise_*`, on transistors with "
+              "the divider extracted and every other block schematic, nominal devices"),
+    "jitter": "bench `model`, runs `noise_*` and `model_all`, model, an estimate",
+}
+
+
+def logged_figure(text, name, path):
+    found = re.findall(rf"^{re.escape(name)} = (\S+)", text, re.MULTILINE)
+    if len(found) != 1:
+        raise CharacteristicsError(f"{path}: {len(found)} lines of {name}")
+    try:
+        float(found[0])
+    except ValueError:
+        raise CharacteristicsError(f"{path}: {name} = {found[0]}") from None
+    return found[0]
+
+
+def figure_table(spec, label, key):
+    bench, log, figures = FIGURES[key]
+    columns = {}
+    for corner in CORNERS:
+        path = os.path.join(spec, bench, corner, log)
+        text = read_text(path)
+        columns[corner] = [logged_figure(text, name, path) for name, _, _ in figures]
+    header = ["Characteristic", *CORNERS, "Unit"]
+    lines = [f"This table is generated by `doc/characteristics.py` from the {label}, "
+             f"{SENTENCES[key]}.", "",
+             "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for index, (_, words, unit) in enumerate(figures):
+        cells = [words, *(columns[corner][index] for corner in CORNERS), unit]
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def rewrite(path, text, key="characteristics"):
+    begin, end = f"<!-- {key}: begin -->", f"<!-- {key}: end -->"
     document = read_text(path)
-    if document.count(BEGIN) != 1 or document.count(END) != 1:
-        raise CharacteristicsError(f"{path} needs exactly one '{BEGIN}' and one '{END}'")
-    start = document.index(BEGIN) + len(BEGIN)
-    stop = document.index(END)
+    if document.count(begin) != 1 or document.count(end) != 1:
+        raise CharacteristicsError(f"{path} needs exactly one '{begin}' and one '{end}'")
+    start = document.index(begin) + len(begin)
+    stop = document.index(end)
     if stop < start:
-        raise CharacteristicsError(f"{path}: '{END}' comes before '{BEGIN}'")
+        raise CharacteristicsError(f"{path}: '{end}' comes before '{begin}'")
     with open(path, "w") as handle:
         handle.write(document[:start] + "\n\n" + text + "\n" + document[stop:])
 
@@ -390,6 +465,8 @@ def main():
         rows = table_rows("yerquadpll", arguments.spec, True)
         rows += table_rows("quaddiv", quaddiv, os.path.isdir(quaddiv))
         rewrite(arguments.datasheet, section(label, ["yerquadpll", "quaddiv"], rows))
+        for key in FIGURES:
+            rewrite(arguments.datasheet, figure_table(arguments.spec, label, key), key)
     except (CharacteristicsError, RunLabelError, OSError) as error:
         print(f"characteristics.py: {error}", file=sys.stderr)
         return 1
