@@ -165,11 +165,15 @@ clean:
 # Logic
 # ==============================================================================
 
-.PHONY: logic
+.PHONY: logic flow
 
 # Reset test in Icarus and the logic bench, as sign-off runs them, after a build
 logic: build
 	bash benches/logic.sh
+
+# Stock OpenROAD flow of the logic into build/flow, with its routed figures
+flow:
+	$(PYTHON) flow/run.py
 
 # ==============================================================================
 # Layout picture

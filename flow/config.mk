@@ -1,0 +1,60 @@
+# ------------------------------------------------------------------------------
+# config.mk    ORFS design settings of pll_ctrl on sky130hd
+# ------------------------------------------------------------------------------
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+SKY130HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# ==============================================================================
+# Design
+# ==============================================================================
+
+export DESIGN_NAME        = pll_ctrl
+export PLATFORM           = sky130hd
+export VERILOG_FILES      = $(FLOW_DIR)/../rtl/pll_ctrl.sv
+export SDC_FILE           = $(FLOW_DIR)/pll_ctrl.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# The stock rule reads the first "-period" word of the SDC, which is a Tcl
+# variable here, so the period goes to ABC in ps directly.
+export ABC_CLOCK_PERIOD_IN_PS = 16000
+
+# The kit's full-adder cells make ripple chains of about 0.9 ns a bit at the
+# slow corner, which left the band search 0.05 ns of setup slack after the
+# clock tree, so ABC maps the adders with the rest of the logic.
+export ADDER_MAP_FILE :=
+
+# ==============================================================================
+# Corners
+# ==============================================================================
+
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# ==============================================================================
+# Floorplan and placement
+# ==============================================================================
+
+export CORE_UTILIZATION = 40
+export CORE_MARGIN      = 4
+export PLACE_DENSITY    = 0.55
+
+# ==============================================================================
+# Timing repair
+# ==============================================================================
+
+# Port budgets count from the built tree, so the SDC is read again after
+# clock tree synthesis and timing is repaired there instead.
+export SKIP_CTS_REPAIR_TIMING = 1
+export SETUP_SLACK_MARGIN     = 0.2
+export HOLD_SLACK_MARGIN      = 0.2
+export PLL_CTRL_SDC           = $(SDC_FILE)
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+
+# conb_1 beside some cells breaks npc.2, so it gets a site of room on each
+# side before every legalisation.
+export PRE_DETAIL_PLACE_TCL              = $(FLOW_DIR)/tie_padding.tcl
+export PRE_REPAIR_TIMING_POST_PLACE_TCL  = $(FLOW_DIR)/tie_padding.tcl
+export PRE_CTS_TCL                       = $(FLOW_DIR)/tie_padding.tcl
+export PRE_GLOBAL_ROUTE_TCL              = $(FLOW_DIR)/tie_padding.tcl
