@@ -7,7 +7,9 @@ named there, elsewhere from the block's own deck in benches/ at tt, or from
 the bench and corner named in the entry. Sections 9 to 11 concern the
 measurement code, the logic and the model, and name their test input.
 Section 12 concerns the drawn divider, and its figures come from the
-extracted layout where it says so.
+extracted layout where it says so. Section 13 concerns the logic's stock
+OpenROAD flow (bench `flow`), and its figures come from the flow's runs
+named there.
 
 ## 1 Loop
 
@@ -165,3 +167,12 @@ entry names a hand run of that deck's circuit.
 | D2 divided wrongly at every input from 3.4 to 4.6 GHz at tt (46 miscounts, layout 3d0d45e) | the fast nets carried three times their wire estimate (27 fF on each phase, 25 fF on each first-stage tail), so the phases swung 0.62 to 1.48 V in place of 0.35 to 1.60 V and the second stage lost its clock | denser rows, 19 to 21 fF on each phase |
 | D2 divided by 8 at 4.6 GHz at tt (layout f1bbb0a, 10 miscounts) and miscounted at 4.6 GHz at ss (layout 49f9200, 4 miscounts) | the second stage's latch nodes carried 15 fF of wire each, and with the smaller phase swing its switch passed too little current while sampling | switch bias drop raised from 0.42 to 0.54 V (res_high_po_0p69, l 22 um). Hand runs of the deck with that resistor on layout 49f9200 gave no miscount at tt, ss and ff, but layout 9481386 still gave 4 at 4.6 GHz at ss |
 | 4 miscounts at 4.6 GHz at ss on layout 9481386 | the second stage's nodes still carried 13 to 17 fF and the first stage's tails 21 fF | each switch against its sampling pair, complements one empty track apart, tracks on a 0.8 um pitch (layout b4a5b53): latch nodes 7.7 to 9.1 fF, tails 15.3 fF, phases 18.4 to 20.7 fF, no miscount at tt, ss or ff in the whole run of 40c402f |
+
+## 13 Logic flow
+
+Slack in this section is at the slow library corner (ss_100C_1v60) with the
+5 % derate of flow/pll_ctrl.sdc.
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| After the clock tree, 89 endpoints of REF62 missed setup, by up to 0.334 ns at band_q, and the flow's repair left 0.05 ns on the path from fb_total through the band search to band_q (first run of the flow, ABC's area script with the kit's adder cells) | the adders were mapped to the kit's full- and half-adder cells, which ABC can't restructure, so each 16-bit sum was a ripple chain of about 0.9 ns a bit | ABC's speed script maps the adders with the rest of the logic (ADDER_MAP_FILE left empty); no setup repair was needed after the tree, and the routed slack is 1.506 ns (bench `flow` at commit baabd5c) |
