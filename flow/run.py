@@ -64,11 +64,15 @@ for folder in ["logs", "objects", "reports", "results"]:
     shutil.rmtree(run / folder, ignore_errors=True)
 
 # The flow's own 'make lvs' fails as installed, so the run stops at 'finish'.
+# Variables given to an outer make (make flow CORNER=ss) would reach the
+# stock Makefile through MAKEFLAGS, so they are dropped.
 start = time.monotonic()
 command = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
            f"WORK_HOME={run}", f"NUM_CORES={cores}", "finish"]
+outer = {"MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"}
+environment = {name: value for name, value in os.environ.items() if name not in outer}
 with open(run / "flow.log", "w") as log:
-    status = subprocess.run(command, cwd=run, stdout=log, stderr=subprocess.STDOUT).returncode
+    status = subprocess.run(command, cwd=run, env=environment, stdout=log, stderr=subprocess.STDOUT).returncode
 if status != 0:
     tail = (run / "flow.log").read_text(errors="replace").splitlines()[-30:]
     print("\n".join(tail), file=sys.stderr)
