@@ -64,8 +64,9 @@ for folder in ["logs", "objects", "reports", "results"]:
     shutil.rmtree(run / folder, ignore_errors=True)
 
 # The flow's own 'make lvs' fails as installed, so the run stops at 'finish'.
-# Variables given to an outer make (make flow CORNER=ss) would reach the
-# stock Makefile through MAKEFLAGS, so they are dropped.
+# Variables given to an outer make (make flow CORNER=ss) would override the
+# settings of the stock Makefile through MAKEFLAGS, so MAKEFLAGS is dropped
+# and they stay plain environment, below config.mk.
 start = time.monotonic()
 command = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
            f"WORK_HOME={run}", f"NUM_CORES={cores}", "finish"]
