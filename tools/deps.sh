@@ -22,6 +22,6 @@ fi
 python3 -c 'import numpy' 2> /dev/null || python3 -m pip install --quiet numpy
 
 # Tools that come with the machine rather than from a package
-for tool in ngspice verilator iverilog magic signoff; do
+for tool in ngspice verilator iverilog magic openroad yosys signoff; do
   command -v "$tool" > /dev/null || { echo "deps: $tool is not installed" >&2; exit 1; }
 done
