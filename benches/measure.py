@@ -102,6 +102,8 @@ _count_errors = _declare("count_errors", _series, _size, _series, _size, _int64,
 _quadrature_error_deg = _declare("quadrature_error_deg", _series, _size, _series, _size,
                                  _series, _size, _series, _size, _double, _out(_double))
 _edge_shift = _declare("edge_shift", _series, _size, _series, _size, _double, _out(_double))
+_phase_zero = _declare("phase_zero", _series, _size, _series, _size, _double, _out(_double),
+                       _out(_double), _out(_double), _out(_double))
 _mean_over = _declare("mean_over", _series, _size, _series, _size, _double, _double,
                       _out(_double))
 _average_power = _declare("average_power", _series, _size, _series, _size, _series, _size,
@@ -210,6 +212,15 @@ def quadrature_error_deg(i, q, ib, qb, period):
 def edge_shift(reference_edges, shifted_edges, after):
     return _scalar(_edge_shift, *_with_length(reference_edges, "reference_edges"),
                    *_with_length(shifted_edges, "shifted_edges"), _number(after, "after"))
+
+
+def phase_zero(offsets, charges, slope):
+    """Mean charge, and the mean, least and greatest zero-charge offsets over phases."""
+    results = [_double() for _ in range(4)]
+    _call(_phase_zero, *_with_length(offsets, "offsets"), *_with_length(charges, "charges"),
+          _number(slope, "slope"), *[ctypes.byref(result) for result in results])
+    charge, offset, least, greatest = (result.value for result in results)
+    return {"charge": charge, "offset": offset, "least": least, "greatest": greatest}
 
 
 # ==============================================================================

@@ -55,13 +55,14 @@ CHARGE_OPTIONS = ".options reltol=1e-4"
 
 SEARCH_LIMITS = (60e-12, 150e-12)
 SEARCH_TOLERANCE = 0.3e-12
-SEARCH_CHARGE = 0.1e-15
 SEARCH_ROUGH = 0.3e-15
 SEARCH_STEPS = 5
 SLOPE_SPAN = 1e-12
 SEARCH_CYCLES = 2
 TONE_CYCLES = 2
-TONE_STEPS = 3
+TONE_STEPS = 2
+TONE_PHASES = 4
+PHASE_STEP = 1.0 / (2 * F_TARGET * TONE_PHASES)
 
 
 class BenchError(RuntimeError):
@@ -363,9 +364,14 @@ def loop_start(prefix, vctl):
             f"v(xpfd_{prefix}.up_q)=0 v(xpfd_{prefix}.dn_q)=0")
 
 
-def fb_pulse(vdd, delay):
-    return (f"[ {vdd:.4f} 0 {FIRST_EDGE + delay:.5e} {FB_EDGE:.3e} {FB_EDGE:.3e} "
+def fb_pulse(vdd, delay, shift=0.0):
+    return (f"[ {vdd:.4f} 0 {FIRST_EDGE + shift + delay:.5e} {FB_EDGE:.3e} {FB_EDGE:.3e} "
             f"{REF_PERIOD / 2 - FB_EDGE:.4e} {REF_PERIOD:.4e} ]")
+
+
+def ref_pulse(vdd, shift):
+    return (f"[ 0 {vdd:.4f} {FIRST_EDGE + shift:.5e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
+            f"{REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e} ]")
 
 
 def cycle_figures(wave, vdd, first, cycles, prefix):
@@ -492,40 +498,48 @@ def tone_deck(corner, codes, index):
 
 
 def tone(corner, codes, index, delay, slope):
-    """Tone runs from the searched delay, corrected by secant steps.
+    """Tone runs at several oscillator phases, from the searched delay.
 
-    The oscillator's 8 GHz charge on VCTL moves the pump's net charge by a few
-    fC, so the delay found on the capacitance alone is corrected with the
-    oscillator in place: the first step takes the search's slope, the second
-    the slope between the two tone runs.
+    The oscillator's 8 GHz ripple on VCTL reaches the pump's switching edges
+    at a phase that the free-running oscillator sets here and the divider's
+    delay sets in lock, and at tt that phase alone moved the net charge of a
+    cycle by up to 10 fC. REF and FB therefore move together across one
+    ripple period in TONE_PHASES runs. A second run at each phase takes the
+    delay that the search's slope gives for its zero, so that its tone is
+    that of a lock at this phase. Each phase's zero is its offset moved along
+    the slope, and the static phase is the worst of them, because this bench
+    cannot know the phase of the lock.
     """
     vdd = corner["vdd"]
     stop = FIRST_EDGE + (TONE_CYCLES - 0.5) * REF_PERIOD + RUN_TAIL
     name = f"spur_tone{index}"
     session = Session(name, tone_deck(corner, codes, index), corner)
-    results = []
+    delays = [delay] * TONE_PHASES
+    steps = []
     try:
         for step in range(TONE_STEPS):
-            if step == 1:
-                delay -= results[-1][1]["current"] / slope
-            elif step > 1:
-                (before, first), (last, second) = results[-2], results[-1]
-                if second["current"] == first["current"]:
-                    break
-                delay = last - second["current"] * (last - before) / (
-                    second["current"] - first["current"])
-            session.call([f"alter @vfb_t_[pulse] = {fb_pulse(vdd, delay)}",
-                          f"tran 1p {stop:.4e} 0 {TMAX_OSCILLATOR:.4e}",
-                          f"wrdata {name}_{step + 1}.txt v(t_ref) v(t_fb) v(t_vctl) i(vprobe_t_)",
-                          "destroy all", "reset"])
-            wave = measure.read_wrdata(os.path.join(corner["dir"], f"{name}_{step + 1}.txt"),
-                                       ["ref", "fb", "vctl", "pump"])
-            results.append((delay, cycle_figures(wave, vdd, TONE_CYCLES - 1, 1, "")))
-            if abs(results[-1][1]["current"]) * REF_PERIOD < SEARCH_CHARGE:
+            figures = []
+            for phase in range(TONE_PHASES):
+                shift = phase * PHASE_STEP
+                run = f"{name}_{step + 1}_{phase + 1}"
+                session.call([f"alter @vref_t_[pulse] = {ref_pulse(vdd, shift)}",
+                              f"alter @vfb_t_[pulse] = {fb_pulse(vdd, delays[phase], shift)}",
+                              f"tran 1p {stop:.4e} 0 {TMAX_OSCILLATOR:.4e}",
+                              f"wrdata {run}.txt v(t_ref) v(t_fb) v(t_vctl) i(vprobe_t_)",
+                              "destroy all", "reset"])
+                wave = measure.read_wrdata(os.path.join(corner["dir"], f"{run}.txt"),
+                                           ["ref", "fb", "vctl", "pump"])
+                figures.append(cycle_figures(wave, vdd, TONE_CYCLES - 1, 1, ""))
+            zero = measure.phase_zero([figure["offset"] for figure in figures],
+                                      [figure["current"] for figure in figures], slope)
+            steps.append((list(delays), zero, figures))
+            if all(abs(figure["current"]) * REF_PERIOD < SEARCH_ROUGH for figure in figures):
                 break
+            delays = [tried - figure["current"] / slope
+                      for tried, figure in zip(delays, figures)]
     finally:
         session.close()
-    return results, session.cpu_total
+    return steps, session.cpu_total
 
 
 # ==============================================================================
@@ -558,7 +572,7 @@ def main():
         print(f"cpu_spur_vco_s = {codes['cpu']:.1f}")
         sys.stdout.flush()
 
-        spurs, offsets, ripples, cpu_total = [], [], [], codes["cpu"]
+        spurs, means, offsets, ripples, cpu_total = [], [], [], [], codes["cpu"]
         for index in range(len(codes["ends"])):
             delay, slope, final, runs, cpu_search, width = search(corner, codes, index)
             print(f"run spur_search{index}: end {index}, PFD, pump, filter and bias on transistors "
@@ -575,29 +589,42 @@ def main():
             print(f"cpu_spur_search{index}_s = {cpu_search:.1f}")
             sys.stdout.flush()
 
-            results, cpu_tone = tone(corner, codes, index, delay, slope)
+            steps, cpu_tone = tone(corner, codes, index, delay, slope)
             print(f"run spur_tone{index}: end {index} with the oscillator and coil on VCTL, fed by "
-                  f"the same bias block as the pump ({netlist.label()}), trap, TMAX {TMAX_OSCILLATOR * 1e12:.1f} ps, reltol 1e-4, "
-                  f"{TONE_CYCLES} REF edges, the cycle around the last measured; first at the "
-                  f"delay of run spur_search{index}, then secant steps")
-            for step, (tried, figure) in enumerate(results):
-                print(f"  spur_tone{index}_{step + 1}: fb delay {tried * 1e12:.2f} ps, net charge "
-                      f"{figure['current'] * REF_PERIOD * 1e15:.3f} fC a cycle")
-            figure = results[-1][1]
-            spur = measure.spur_dbc(figure["tone"], codes["kvco"][index], F_REF)
-            print(f"static_phase_end{index}_ps = {figure['offset'] * 1e12:.2f}")
-            print(f"tone_end{index}_mv = {figure['tone'] * 1e3:.4f}")
-            print(f"charge_end{index}_fc = {figure['current'] * REF_PERIOD * 1e15:.3f}")
+                  f"the same bias block as the pump ({netlist.label()}), trap, "
+                  f"TMAX {TMAX_OSCILLATOR * 1e12:.1f} ps, reltol 1e-4, {TONE_CYCLES} REF edges, "
+                  f"the cycle around the last measured; {TONE_PHASES} runs a step with REF and FB "
+                  f"moved together by {PHASE_STEP * 1e12:.2f} ps, across one period of the "
+                  f"oscillator's ripple on VCTL; first at the delay of run spur_search{index}, "
+                  "then each phase at its own zero by the search's slope")
+            for step, (tried, zero, figures) in enumerate(steps):
+                for phase, (delay_tried, figure) in enumerate(zip(tried, figures)):
+                    print(f"  spur_tone{index}_{step + 1}_{phase + 1}: shift "
+                          f"{phase * PHASE_STEP * 1e12:.2f} ps, fb delay {delay_tried * 1e12:.2f} ps, "
+                          f"net charge {figure['current'] * REF_PERIOD * 1e15:.3f} fC a cycle, "
+                          f"tone {figure['tone'] * 1e3:.4f} mV")
+            _, zero, figures = steps[-1]
+            tone_worst = max(figure["tone"] for figure in figures)
+            spur = measure.spur_dbc(tone_worst, codes["kvco"][index], F_REF)
+            worst = max(abs(zero["least"]), abs(zero["greatest"]))
+            print(f"static_phase_mean_end{index}_ps = {zero['offset'] * 1e12:.2f}")
+            print(f"static_phase_least_end{index}_ps = {zero['least'] * 1e12:.2f}")
+            print(f"static_phase_greatest_end{index}_ps = {zero['greatest'] * 1e12:.2f}")
+            print(f"static_phase_end{index}_ps = {worst * 1e12:.2f}")
+            print(f"tone_end{index}_mv = {tone_worst * 1e3:.4f}")
+            print(f"charge_end{index}_fc = {zero['charge'] * REF_PERIOD * 1e15:.3f}")
             print(f"spur_end{index}_dbc = {spur:.2f}")
             print(f"cpu_spur_tone{index}_s = {cpu_tone:.1f}")
             sys.stdout.flush()
             spurs.append(spur)
-            offsets.append(figure["offset"])
+            means.append(zero["offset"])
+            offsets.append(worst)
             ripples.append(final["ripple"])
             cpu_total += cpu_search + cpu_tone
 
         print(f"spur_dbc = {max(spurs):.2f}")
-        print(f"static_phase_ps = {max(abs(value) for value in offsets) * 1e12:.2f}")
+        print(f"static_phase_mean_ps = {max(abs(value) for value in means) * 1e12:.2f}")
+        print(f"static_phase_ps = {max(offsets) * 1e12:.2f}")
         print(f"ripple_pp_mv = {max(ripples) * 1e3:.2f}")
         print(f"cpu_spur_s = {cpu_total:.1f}")
     except (BenchError, measure.MeasureError) as error:

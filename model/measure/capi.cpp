@@ -214,6 +214,20 @@ int measure_edge_shift(const double* reference, size_t reference_length, const d
     });
 }
 
+int measure_phase_zero(const double* offsets, size_t offsets_length, const double* charges,
+                       size_t charges_length, double slope, double* charge, double* offset,
+                       double* least, double* greatest, char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        PhaseZero zero = phase_zero(series(offsets, offsets_length, "offsets"),
+                                    series(charges, charges_length, "charges"), slope);
+        *place(charge)   = zero.charge;
+        *place(offset)   = zero.offset;
+        *place(least)    = zero.least;
+        *place(greatest) = zero.greatest;
+    });
+}
+
 // =============================================================================
 // Windows
 // =============================================================================

@@ -56,6 +56,9 @@ int measure_quadrature_error_deg(const double* i, size_t i_length, const double*
 int measure_edge_shift(const double* reference, size_t reference_length, const double* shifted,
                        size_t shifted_length, double after, double* result, char* message,
                        size_t message_size);
+int measure_phase_zero(const double* offsets, size_t offsets_length, const double* charges,
+                       size_t charges_length, double slope, double* charge, double* offset,
+                       double* least, double* greatest, char* message, size_t message_size);
 
 // Windows
 int measure_mean_over(const double* time, size_t time_length, const double* value,

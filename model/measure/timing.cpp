@@ -221,4 +221,31 @@ double quadrature_error_deg(const std::vector<double>& i, const std::vector<doub
     return worst;
 }
 
+// =============================================================================
+// Phase averages
+// =============================================================================
+
+PhaseZero phase_zero(const std::vector<double>& offsets, const std::vector<double>& charges,
+                     double slope)
+{
+    require_length(offsets, 2, "offsets");
+    require_same_length(offsets, charges, "offsets and charges");
+    require_finite(offsets, "offsets");
+    require_finite(charges, "charges");
+    require(std::isfinite(slope) && slope != 0.0, "charge slope " + format(slope)
+                                                       + " is zero or not finite");
+
+    PhaseZero result{0.0, 0.0, 0.0, 0.0};
+    for (std::size_t index = 0; index < offsets.size(); ++index) {
+        double zero = offsets[index] - charges[index] / slope;
+        result.least    = index == 0 ? zero : std::min(result.least, zero);
+        result.greatest = index == 0 ? zero : std::max(result.greatest, zero);
+        result.offset += zero;
+        result.charge += charges[index];
+    }
+    result.offset /= static_cast<double>(offsets.size());
+    result.charge /= static_cast<double>(offsets.size());
+    return result;
+}
+
 }  // namespace pll::measure

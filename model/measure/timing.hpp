@@ -12,6 +12,13 @@ struct EdgeSpacing {
     std::vector<double> spacing;
 };
 
+struct PhaseZero {
+    double charge;
+    double offset;
+    double least;
+    double greatest;
+};
+
 struct CycleCount {
     int               errors;
     std::vector<long> counts;
@@ -39,5 +46,11 @@ double quadrature_error_deg(const std::vector<double>& i, const std::vector<doub
 // Mean delay of the shifted edges against their reference edges after a time
 double edge_shift(const std::vector<double>& reference, const std::vector<double>& shifted,
                   double after);
+
+// Zero-charge offsets of runs at several oscillator phases, each moved along
+// the charge's slope against the offset: their mean, least and greatest, and
+// the mean charge
+PhaseZero phase_zero(const std::vector<double>& offsets, const std::vector<double>& charges,
+                     double slope);
 
 }  // namespace pll::measure

@@ -9,6 +9,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <limits>
 
 using namespace pll::measure;
 using namespace pll::test;
@@ -271,4 +272,54 @@ TEST(EdgeShift, UnpairedOrLateFails)
     EXPECT_THROW(edge_shift(before, before, 20 * half_ghz), MeasureError);
     EXPECT_THROW(edge_shift(before, {before[0]}, 5 * half_ghz), MeasureError);
     EXPECT_THROW(edge_shift(before, {}, 0.0), MeasureError);
+}
+
+// =============================================================================
+// Phase averages
+// =============================================================================
+
+namespace {
+
+// charge falls by 2e5 A a second of offset, so 1 uA moves the zero by 5 ps
+const double               falling = -2e5;
+const std::vector<double>  pin     = {10e-12, 11e-12, 9e-12, 10e-12};
+const std::vector<double>  current = {1e-6, -1e-6, 3e-6, -3e-6};
+
+}  // namespace
+
+TEST(PhaseZero, EachPhaseMovedAlongTheSlope)
+{
+    PhaseZero zero = phase_zero(pin, current, falling);
+    EXPECT_NEAR(zero.offset, 10e-12, 1e-18);
+    EXPECT_NEAR(zero.least, -5e-12, 1e-18);
+    EXPECT_NEAR(zero.greatest, 24e-12, 1e-18);
+    EXPECT_NEAR(zero.charge, 0.0, 1e-18);
+
+    PhaseZero rising = phase_zero(pin, current, -falling);
+    EXPECT_NEAR(rising.least, -6e-12, 1e-18);
+    EXPECT_NEAR(rising.greatest, 25e-12, 1e-18);
+}
+
+TEST(PhaseZero, WorstInEitherOrder)
+{
+    std::vector<double> pin_reversed(pin.rbegin(), pin.rend());
+    std::vector<double> current_reversed(current.rbegin(), current.rend());
+    PhaseZero zero = phase_zero(pin_reversed, current_reversed, falling);
+    EXPECT_NEAR(zero.least, -5e-12, 1e-18);
+    EXPECT_NEAR(zero.greatest, 24e-12, 1e-18);
+    EXPECT_NEAR(zero.offset, 10e-12, 1e-18);
+
+    PhaseZero biased = phase_zero({0.0, 0.0}, {2e-6, 4e-6}, falling);
+    EXPECT_NEAR(biased.charge, 3e-6, 1e-18);
+    EXPECT_NEAR(biased.offset, 15e-12, 1e-18);
+}
+
+TEST(PhaseZero, MissingOrGarbledInputFails)
+{
+    EXPECT_THROW(phase_zero({10e-12}, {1e-6}, falling), MeasureError);
+    EXPECT_THROW(phase_zero(pin, {1e-6, 2e-6}, falling), MeasureError);
+    EXPECT_THROW(phase_zero(pin, current, 0.0), MeasureError);
+    EXPECT_THROW(phase_zero({10e-12, std::nan("")}, {1e-6, 2e-6}, falling), MeasureError);
+    EXPECT_THROW(phase_zero(pin, current, std::numeric_limits<double>::infinity()),
+                 MeasureError);
 }
