@@ -62,7 +62,8 @@ SEARCH_CYCLES = 2
 TONE_CYCLES = 2
 TONE_STEPS = 2
 TONE_PHASES = 4
-PHASE_STEP = 1.0 / (2 * F_TARGET * TONE_PHASES)
+TONE_TAIL = 0.5e-9
+TANK_CYCLES = 16
 
 
 class BenchError(RuntimeError):
@@ -364,33 +365,33 @@ def loop_start(prefix, vctl):
             f"v(xpfd_{prefix}.up_q)=0 v(xpfd_{prefix}.dn_q)=0")
 
 
-def fb_pulse(vdd, delay, shift=0.0):
+def fb_pulse(vdd, delay, shift=0.0, period=REF_PERIOD):
     return (f"[ {vdd:.4f} 0 {FIRST_EDGE + shift + delay:.5e} {FB_EDGE:.3e} {FB_EDGE:.3e} "
-            f"{REF_PERIOD / 2 - FB_EDGE:.4e} {REF_PERIOD:.4e} ]")
+            f"{period / 2 - FB_EDGE:.4e} {period:.4e} ]")
 
 
-def ref_pulse(vdd, shift):
+def ref_pulse(vdd, shift, period):
     return (f"[ 0 {vdd:.4f} {FIRST_EDGE + shift:.5e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
-            f"{REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e} ]")
+            f"{period / 2 - REF_EDGE:.4e} {period:.4e} ]")
 
 
-def cycle_figures(wave, vdd, first, cycles, prefix):
+def cycle_figures(wave, vdd, first, cycles, prefix, period=REF_PERIOD):
     """FB-minus-REF pin offset, the pump's mean output current, tone and ripple."""
     time = wave["time"]
     ref = measure.crossings(time, wave[prefix + "ref"], vdd / 2)
     fb = measure.crossings(time, wave[prefix + "fb"], vdd / 2)
-    _, spacing = measure.edge_spacing(ref, fb, REF_PERIOD)
+    _, spacing = measure.edge_spacing(ref, fb, period)
     if ref.size < first + cycles or spacing.size < first + cycles:
         raise BenchError(f"{ref.size} REF edges, {first + cycles} needed")
     # cycles centred on the REF edges, so that no pump pulse straddles the window;
     # a hair over whole periods, so that rounding never drops the last one
-    start = ref[first] - REF_PERIOD / 2
-    stop = start + cycles * REF_PERIOD * (1 + 1e-6)
-    low, high = measure.value_range(time, wave[prefix + "vctl"], stop - REF_PERIOD, stop)
+    start = ref[first] - period / 2
+    stop = start + cycles * period * (1 + 1e-6)
+    low, high = measure.value_range(time, wave[prefix + "vctl"], stop - period, stop)
     return {
         "offset": float(spacing[first + cycles - 1]),
         "current": measure.mean_over(time, wave[prefix + "pump"], start, stop),
-        "tone": measure.tone_amplitude(time, wave[prefix + "vctl"], F_REF, start, stop),
+        "tone": measure.tone_amplitude(time, wave[prefix + "vctl"], 1.0 / period, start, stop),
         "ripple": high - low,
     }
 
@@ -498,48 +499,62 @@ def tone_deck(corner, codes, index):
 
 
 def tone(corner, codes, index, delay, slope):
-    """Tone runs at several oscillator phases, from the searched delay.
+    """Tone runs as in lock, at several oscillator phases, from the searched delay.
 
-    The oscillator's 8 GHz ripple on VCTL reaches the pump's switching edges
-    at a phase that the free-running oscillator sets here and the divider's
-    delay sets in lock, and at tt that phase alone moved the net charge of a
-    cycle by up to 10 fC. REF and FB therefore move together across one
-    ripple period in TONE_PHASES runs. A second run at each phase takes the
-    delay that the search's slope gives for its zero, so that its tone is
-    that of a lock at this phase. Each phase's zero is its offset moved along
-    the slope, and the static phase is the worst of them, because this bench
-    cannot know the phase of the lock.
+    The oscillator's 8 GHz ripple on VCTL charges the pump's own output
+    capacitance and meets its switching edges. In lock the ripple repeats
+    every REF cycle, so that charge cancels over a cycle and the edges meet
+    the ripple at one phase, which the divider's delay sets. A first run
+    finds the oscillator's free-running rate, and REF and FB then run at a
+    32nd of it. With 8 ns cycles the ripple slid under the window instead,
+    and one cycle's net charge at one FB delay ranged from -0.03 to 8.19 fC
+    at tt. REF and FB move together across one ripple period in TONE_PHASES
+    runs. A second run at each phase takes the delay that the search's slope
+    gives for its zero, so that its tone is that of a lock at this phase.
+    Each phase's zero is its offset moved along the slope, and the static
+    phase is the worst of them, because this bench cannot know the phase of
+    the lock.
     """
     vdd = corner["vdd"]
-    stop = FIRST_EDGE + (TONE_CYCLES - 0.5) * REF_PERIOD + RUN_TAIL
     name = f"spur_tone{index}"
     session = Session(name, tone_deck(corner, codes, index), corner)
-    delays = [delay] * TONE_PHASES
+
+    def run(label, shift, fb_delay, period):
+        stop = FIRST_EDGE + (TONE_CYCLES - 0.5) * period + TONE_TAIL
+        session.call([f"alter @vref_t_[pulse] = {ref_pulse(vdd, shift, period)}",
+                      f"alter @vfb_t_[pulse] = {fb_pulse(vdd, fb_delay, shift, period)}",
+                      f"tran 1p {stop:.4e} 0 {TMAX_OSCILLATOR:.4e}",
+                      f"wrdata {label}.txt v(t_ref) v(t_fb) v(t_vctl) i(vprobe_t_) "
+                      "v(o_outp,o_outn)",
+                      "destroy all", "reset"])
+        return measure.read_wrdata(os.path.join(corner["dir"], f"{label}.txt"),
+                                   ["ref", "fb", "vctl", "pump", "tank"])
+
     steps = []
     try:
+        probe = run(f"{name}_rate", 0.0, delay, REF_PERIOD)
+        rate = measure.frequency(probe["time"], probe["tank"], 0.0, TANK_CYCLES)
+        period = RATIO / rate
+        phase_step = 1.0 / (2 * rate * TONE_PHASES)
+
+        delays = [delay] * TONE_PHASES
         for step in range(TONE_STEPS):
             figures = []
             for phase in range(TONE_PHASES):
-                shift = phase * PHASE_STEP
-                run = f"{name}_{step + 1}_{phase + 1}"
-                session.call([f"alter @vref_t_[pulse] = {ref_pulse(vdd, shift)}",
-                              f"alter @vfb_t_[pulse] = {fb_pulse(vdd, delays[phase], shift)}",
-                              f"tran 1p {stop:.4e} 0 {TMAX_OSCILLATOR:.4e}",
-                              f"wrdata {run}.txt v(t_ref) v(t_fb) v(t_vctl) i(vprobe_t_)",
-                              "destroy all", "reset"])
-                wave = measure.read_wrdata(os.path.join(corner["dir"], f"{run}.txt"),
-                                           ["ref", "fb", "vctl", "pump"])
-                figures.append(cycle_figures(wave, vdd, TONE_CYCLES - 1, 1, ""))
+                wave = run(f"{name}_{step + 1}_{phase + 1}", phase * phase_step, delays[phase],
+                           period)
+                figures.append(cycle_figures(wave, vdd, TONE_CYCLES - 1, 1, "", period))
             zero = measure.phase_zero([figure["offset"] for figure in figures],
                                       [figure["current"] for figure in figures], slope)
             steps.append((list(delays), zero, figures))
-            if all(abs(figure["current"]) * REF_PERIOD < SEARCH_ROUGH for figure in figures):
+            if all(abs(figure["current"]) * period < SEARCH_ROUGH for figure in figures):
                 break
             delays = [tried - figure["current"] / slope
                       for tried, figure in zip(delays, figures)]
     finally:
         session.close()
-    return steps, session.cpu_total
+    return {"steps": steps, "rate": rate, "period": period, "phase_step": phase_step,
+            "cpu": session.cpu_total}
 
 
 # ==============================================================================
@@ -589,19 +604,22 @@ def main():
             print(f"cpu_spur_search{index}_s = {cpu_search:.1f}")
             sys.stdout.flush()
 
-            steps, cpu_tone = tone(corner, codes, index, delay, slope)
+            found = tone(corner, codes, index, delay, slope)
+            steps, cpu_tone, period = found["steps"], found["cpu"], found["period"]
             print(f"run spur_tone{index}: end {index} with the oscillator and coil on VCTL, fed by "
                   f"the same bias block as the pump ({netlist.label()}), trap, "
                   f"TMAX {TMAX_OSCILLATOR * 1e12:.1f} ps, reltol 1e-4, {TONE_CYCLES} REF edges, "
-                  f"the cycle around the last measured; {TONE_PHASES} runs a step with REF and FB "
-                  f"moved together by {PHASE_STEP * 1e12:.2f} ps, across one period of the "
-                  f"oscillator's ripple on VCTL; first at the delay of run spur_search{index}, "
-                  "then each phase at its own zero by the search's slope")
+                  f"the cycle around the last measured; REF and FB at {RATIO} periods of the "
+                  f"oscillator's free-running {found['rate'] / 1e9:.4f} GHz "
+                  f"({period * 1e9:.4f} ns), {TONE_PHASES} runs a step moved together by "
+                  f"{found['phase_step'] * 1e12:.2f} ps across one period of its ripple on VCTL; "
+                  f"first at the delay of run spur_search{index}, then each phase at its own "
+                  "zero by the search's slope")
             for step, (tried, zero, figures) in enumerate(steps):
                 for phase, (delay_tried, figure) in enumerate(zip(tried, figures)):
-                    print(f"  spur_tone{index}_{step + 1}_{phase + 1}: shift "
-                          f"{phase * PHASE_STEP * 1e12:.2f} ps, fb delay {delay_tried * 1e12:.2f} ps, "
-                          f"net charge {figure['current'] * REF_PERIOD * 1e15:.3f} fC a cycle, "
+                    print(f"  spur_tone{index}_{step + 1}_{phase + 1}: fb delay "
+                          f"{delay_tried * 1e12:.2f} ps, net charge "
+                          f"{figure['current'] * period * 1e15:.3f} fC a cycle, "
                           f"tone {figure['tone'] * 1e3:.4f} mV")
             _, zero, figures = steps[-1]
             tone_worst = max(figure["tone"] for figure in figures)
@@ -612,7 +630,7 @@ def main():
             print(f"static_phase_greatest_end{index}_ps = {zero['greatest'] * 1e12:.2f}")
             print(f"static_phase_end{index}_ps = {worst * 1e12:.2f}")
             print(f"tone_end{index}_mv = {tone_worst * 1e3:.4f}")
-            print(f"charge_end{index}_fc = {zero['charge'] * REF_PERIOD * 1e15:.3f}")
+            print(f"charge_end{index}_fc = {zero['charge'] * period * 1e15:.3f}")
             print(f"spur_end{index}_dbc = {spur:.2f}")
             print(f"cpu_spur_tone{index}_s = {cpu_tone:.1f}")
             sys.stdout.flush()
