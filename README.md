@@ -64,11 +64,26 @@ parameters that the same bench measured on those blocks at that corner.
 The extracted divider divided at every point of its 2.6 to 5.4 GHz sweep
 at every corner, so its window reaches past both ends, and alone it
 divided at every point from 3.4 to 4.6 GHz at every corner (deck `window`).
-The stretch row of static phase error is met at ff (4.9 ps) and ss
-(12.4 ps) and missed at tt (40.8 ps at the low end of the lock span, where
-the spur bench picks band 9 and TRIM 6). The cause of the jump at the low
-end of the span at tt has not been traced. Stretch rows gate nothing; this
-miss is recorded in the design failures.
+The `spur` bench changed after that run. Its tone runs had taken the net
+charge of one 8 ns cycle with the oscillator free-running, so the
+oscillator's 8 GHz ripple on VCTL slid under the window and one cycle's
+charge depended on where the ripple happened to be. The tone runs now put
+REF and FB at a 32nd of the oscillator's own rate, as in lock, at four
+phases of the ripple, and the static phase is the worst phase's zero. The
+bench alone (`signoff sim signoff/yerquadpll.toml spur`, commit 76b2b2c,
+schematic, divider extracted) gives the figures below.
+
+| Corner | Static phase, worst phase | Mean of the phases, low and high end | Reference spur |
+|---|---|---|---|
+| tt | 42.42 ps | −15.58 and 15.69 ps | −60.46 dBc |
+| ss | 32.17 ps | −10.29 and 0.30 ps | −60.75 dBc |
+| ff | 31.17 ps | −11.00 and 21.36 ps | −59.11 dBc |
+
+The stretch row of static phase error is missed at every corner. The
+static phase moves with the phase at which the ripple meets the pump's
+switching edges, which the divider's delay sets in lock, from −42.42 to
+1.91 ps at the low end of the span at tt. Three changes to the pump did
+not mend it (design failures, section 4). Stretch rows gate nothing.
 
 The codes that the logic's own calibration picks on the model are band 9,
 TRIM 7 at tt, band 13, TRIM 7 at ss and band 5, TRIM 7 at ff (runs
@@ -226,6 +241,10 @@ with the same row figures, counted 161.0 CPU-minutes (faults 32.3) and
 2866 s of wall time. CPU seconds depend on the load: an earlier whole
 run of the same benches, with the noise section also in the `loop` bench
 and longer settling and step runs, counted 188.8 CPU-minutes.
+
+The `spur` bench's lock-rate tone runs (commit 76b2b2c) counted 329, 332
+and 348 s alone at tt, ss and ff, 7.8 CPU-minutes more over the three
+corners than in the run above, and its time limit is 15 minutes.
 
 ## 4 Control logic
 

@@ -39,14 +39,34 @@ and the tuning linearity over the lock span of the calibrated band.
 
 Row 2 of the specification (bank ends and overlap) hold at every
 crossing. The tuning linearity does not hold at `ss_cold`: in band 11 the
-tangent runs from 79.4 to 127.6 MHz/V against a secant of 102.5 MHz/V. The
-varactor's |Vtp| is highest at ss and cold, which moves its three C-V steps
-up by about 0.1 V against gate biases that are fixed shares of VDD, so the
-lock span sees the foot of the lowest step. The loop model takes its tables
-from the real curves, so the bandwidth there is the model's to judge, but
-that was not run at a crossing. Gate biases that follow a replica |Vtp|
-would mend it. The case is listed in `signoff/pending` as
-`crossing_kvco_ss_cold`.
+tangent runs from 79.4 to 127.6 MHz/V against a secant of 102.5 MHz/V. With
+the extracted divider (`signoff sim signoff/yerquadpll.toml vco --corner ss
+--at temp=-40 --at vdd=1.71`, commit 4ea8999) the bench picks band 12 and
+reads 26.0 %, a tangent of 78.9 to 129.7 MHz/V against a secant of
+102.9 MHz/V. The varactor's |Vtp| is highest at ss and cold, which moves its
+three C-V steps up by about 0.1 V against gate biases that are fixed shares
+of VDD, so the lock span sees the foot of the lowest step.
+
+Row 1 of the specification (bandwidth and phase margin after trim) is the
+row that this can break. The `model` bench does not complete at `ss_cold`,
+because its oscillator runs find the extracted divider holding a state
+(section 3). In a copy of the bench whose oscillator runs start the
+divider's first stage 1.2 V apart in place of 20 mV, the characterisation
+and the calibration ran (band 12, TRIM 9, lock at 1.026 V), and `pllmodel
+margins` on that parameter file gave the figures below. The noise runs of
+the copy stopped on the held divider, so there is no jitter estimate at the
+crossing.
+
+| Figure | Limit | `ss_cold` | Band |
+|---|---|---|---|
+| Lowest bandwidth after trim | at least 2.3 MHz | 1.724 MHz | 12 |
+| Highest bandwidth after trim | at most 3.7 MHz | 3.765 MHz | 13 |
+| Least phase margin | at least 50° | 56.55° | 13 |
+
+Both bandwidth limits are missed at this crossing (model, on schematic
+blocks with the extracted divider). Two changes of the gate biases and a heavier
+low section did not mend the tuning (Design failures, section 5), and the case stays listed in
+`signoff/pending` as `crossing_kvco_ss_cold`.
 
 The bias block starts at every corner and crossing on a 10 us and a 1 ms
 supply ramp (`make bench BLOCK=bias`), with the model check on. IB_VCO is
@@ -65,12 +85,25 @@ its own coupling at the smallest band swing measured at that crossing.
 | `ss_rc_low` | 0.505 V | 0.595 V | 2.6 to 5.4 GHz | 0 | 0 (settles) |
 
 The window reached both ends of the sweep at every crossing, so the true
-floor is lower and the true ceiling higher. With its clock stopped, the
+floor is lower and the true ceiling higher. These runs used the schematic
+divider. With its clock stopped, the
 first stage settles everywhere but at `ss_cold`, where it free-runs at a
 3.048 GHz input. The swings and common modes are those of the final
 converters (runs `div_ss_cold`, `div_ff_hot`, `divider_ff_rc_high` and
 `divider_ss_rc_low`). The logic finds a dead oscillator by its
 Δcount, which no free-running rate can mimic.
+
+On the extracted divider (`signoff sim signoff/yerquadpll.toml divider
+--corner ss --at temp=-40 --at vdd=1.71`, commit 5b60b95, 0.333 V a side)
+the window at `ss_cold` ends at 4.4 GHz. At 4.6 GHz I, Q and D2 miscount
+(20, 31 and 7 times), 5.0 GHz divides, and at 5.4 GHz D2 miscounts 7 times,
+so row 3 of the specification is missed at this crossing. The oscillator
+runs of the `model` bench start the first stage 20 mV apart, and at
+`ss_cold` they leave it with I and IB both near 1.4 V and Q and QB both low,
+and D2 without an edge, in 62 of their 64 points. A hand run of one of those
+points (band 11, VCTL 0.855 V, 15 ns) stays in that state with the
+converters on the outputs too, and divides when the start is 1.2 V apart.
+The case is listed in `signoff/pending` as `crossing_divider_ss_cold`.
 
 ## 4 Phase detector and pump
 
@@ -118,7 +151,9 @@ the divider's swing; the `phases` bench holds the duty cycle at the spine.
 
 ## 6 Not run
 
-The loop, model, spur and phases benches were not run at the crossings.
+The loop, spur and phases benches were not run at the crossings. The
+`model` bench was run at `ss_cold` only, and stopped on the held divider
+(sections 2 and 3).
 `quaddiv_tb` at `ss_cold` and 0.25 V miscounts D2 at 4.3 GHz
 with its ideal loads, while the `divider` bench with real loads divides
 from 2.6 to 5.4 GHz there (Design failures, section 6).

@@ -69,6 +69,11 @@ extracted layout where it says so.
 | The spur bench's net charge scattered by 2 fC a cycle as the FB delay moved by 0.02 ps | the two ends of the span shared time steps in one circuit, at the default reltol | one ngspice process an end, reltol 1e-4 |
 | The zero-charge delay found without the oscillator was 5 to 18 ps off once the oscillator was on VCTL | the oscillator's 8 GHz varactor charge shifts the pump's net charge by 1 to 4 fC a cycle | the tone runs take up to two secant steps with the oscillator in place |
 | Static phase of 35.7 ps at V_L + 0.09 V at tt and 20.6 ps at ss, over the 20 ps stretch row (spur bench, runs spur_tone0, whole sign-off run) | after the trim constant was lowered for the detector's gain the logic's rule picks TRIM 6 to 7 and band 8 at tt, so the pump runs at about 18 units; the cause of the jump at the low end of the span was not traced | not mended; the stretch row gates nothing |
+| Static phase of 40.83 ps at V_L + 0.09 V at tt against 12.41 ps at ss and 4.86 ps at ff (spur bench, run spur_tone0, whole run of 40c402f), where the zero without the oscillator sat at 16.3 ps | the oscillator puts 75 mV pp of 8 GHz ripple on VCTL, and with REF at 8 ns that ripple slid under the one-cycle window. The net charge then held the pump's own output capacitance (about 56 fF, fitted) times the ripple's change between the window's ends, so one cycle's net charge at one FB delay ranged from -0.03 to 8.19 fC over eight cycles (hand run of the spur_tone0 deck). The tone run took one such sample for the zero | tone runs with REF and FB at a 32nd of the free-running oscillator, as in lock, at four phases of the ripple, and the static phase is the worst phase's zero (spur bench, commit 76b2b2c): 42.42, 32.17 and 31.17 ps at tt, ss and ff |
+| The static phase moves with the phase at which the ripple on VCTL meets the pump's switching edges: -42.42 to 1.91 ps at V_L + 0.09 V and 11.66 to 20.56 ps at V_L + 0.60 V at tt (spur bench, runs spur_tone0/1, commit 76b2b2c) | VCTL carries 75 mV pp of the oscillator's 8 GHz ripple, and each switch drain changes sides between VCTL and an idle node that does not carry it. Besides, the PFD's UP pulse is 7.3 ps longer than DN, and the idle buffer, with a loop gain near 20, stands 12.3 mV above VCTL at 0.63 V and about 14 mV below it at 1.14 V | not mended, see the three attempts below |
+| Attempt: 0.73 kOhm of res_high_po between the output switches and VCTL, a pole near 1.4 GHz before the switch drains (spur bench at tt, four-phase tone runs with 8 ns REF) | the resistor's drop during one-sided pulses moved the zero by about 41 ps: means of 27.5 and 33.0 ps at the two ends, 56.5 ps at the worst phase, and the charge slope fell from 0.140 to 0.121 fC/ps | abandoned |
+| Attempt: the 2 pF idle capacitor from IDLE to VCTL in place of VSS, so that the idle node carries the ripple (spur bench, lock-rate tone runs) | 16.58 ps at tt and 15.80 ps at ff, but 35.05 ps at ss (V_L + 0.09 V, and -24.72 ps at V_L + 0.60 V), and the detector gain near lock fell from 1.169 to 1.044 at tt (pump bench), which would lower every trimmed crossover by about 11 % | not taken |
+| Attempt: the idle buffer's input pairs and mirrors at l 2 for a higher loop gain (IDLE 3.7 mV above VCTL at 0.63 V in place of 12.3 mV) | 39.96 ps at tt (spur bench, lock-rate tone runs): the spread over the phases narrowed (-39.96 to -13.45 ps at V_L + 0.09 V, 6.01 to 7.48 ps at V_L + 0.60 V), but the mean at the low end moved from -15.58 to -22.60 ps | not taken |
 
 ## 5 Oscillator
 
@@ -87,6 +92,10 @@ extracted layout where it says so.
 | First cycles of each oscillator point swung 2.4 V and the frequency crept for over 20 ns | an `.ic` at the tank's voltage peak puts a DC voltage across the coil, about 200 mA | start at a zero crossing: both nodes at the running common mode, a differential start of peak coil current times winding resistance |
 | About 2.5 s of CPU a point spent outside the transient | `reset` re-reads the circuit with the kit's model cards | `alter` only, with identical results |
 | Tangent of 79.6 to 127.6 MHz/V against a 102.6 MHz/V secant in band 11 at ss, -40 °C | the varactor's \|Vtp\| shift at ss and cold against gate biases that are fixed shares of VDD | not mended; listed in doc/crossings.md (gate biases that follow a replica \|Vtp\| would fix it) |
+| Row 1 missed at ss, 1.71 V, -40 °C: lowest bandwidth after trim 1.724 MHz (band 12) and highest 3.765 MHz (band 13), phase margin 56.55° (model, on a copy of the model bench with a 1.2 V divider start; Crossings, section 2) | the tangent over the lock span of band 12 runs from 78.9 to 129.7 MHz/V against a 102.9 MHz/V secant (vco bench) | not mended, see the attempts below |
+| Attempt: the gate-bias divider hung from an LVT pfet diode (w 4, l 0.35), a replica of the varactors, so that both taps fall with \|Vtp\| (0.76 and 0.31 V at tt, 112 and 45 mV lower than the fixed shares at ss, -40 °C) | linearity 31.7 % against 26.0 % (vco bench at ss, -40 °C), tangent 90.3 to 162.1 MHz/V: the section with its gates at VSS cannot follow, and the upper steps moved into the upper half of the span | abandoned |
+| Attempt: the replica on the middle tap alone (0.30 V at tt, 42 mV lower than its fixed share at ss, -40 °C), the high tap left at 5/12 VDD | linearity 24.6 % (vco bench at ss, -40 °C), tangent 84.3 to 132.6 MHz/V against 106.5 MHz/V: the low end of the span still sits on the foot of the lowest step | abandoned |
+| Attempt: the low section widened from 28 to 36 um, to lift the slope at the low end of the span | linearity 23.7 % (vco bench at ss, -40 °C), tangent 98.1 to 145.5 MHz/V against 117.6 MHz/V, and the bank's high end 11 MHz lower: the heavier step adds slope across the whole span, not only at its foot | abandoned |
 
 ## 6 Divider
 
