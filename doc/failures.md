@@ -69,7 +69,7 @@ extracted layout where it says so.
 | The spur bench's net charge scattered by 2 fC a cycle as the FB delay moved by 0.02 ps | the two ends of the span shared time steps in one circuit, at the default reltol | one ngspice process an end, reltol 1e-4 |
 | The zero-charge delay found without the oscillator was 5 to 18 ps off once the oscillator was on VCTL | the oscillator's 8 GHz varactor charge shifts the pump's net charge by 1 to 4 fC a cycle | the tone runs take up to two secant steps with the oscillator in place |
 | Static phase of 35.7 ps at V_L + 0.09 V at tt and 20.6 ps at ss, over the 20 ps stretch row (spur bench, runs spur_tone0, whole sign-off run) | after the trim constant was lowered for the detector's gain the logic's rule picks TRIM 6 to 7 and band 8 at tt, so the pump runs at about 18 units; the cause of the jump at the low end of the span was not traced | not mended; the stretch row gates nothing |
-| Static phase of 40.83 ps at V_L + 0.09 V at tt against 12.41 ps at ss and 4.86 ps at ff (spur bench, run spur_tone0, whole run of 40c402f), where the zero without the oscillator sat at 16.3 ps | the oscillator puts 75 mV pp of 8 GHz ripple on VCTL, and with REF at 8 ns that ripple slid under the one-cycle window. The net charge then held the pump's own output capacitance (about 56 fF, fitted) times the ripple's change between the window's ends, so one cycle's net charge at one FB delay ranged from -0.03 to 8.19 fC over eight cycles (hand run of the spur_tone0 deck). The tone run took one such sample for the zero | tone runs with REF and FB at a 32nd of the free-running oscillator, as in lock, at four phases of the ripple, and the static phase is the worst phase's zero (spur bench, commit 76b2b2c): 42.42, 32.17 and 31.17 ps at tt, ss and ff |
+| Static phase of 40.83 ps at V_L + 0.09 V at tt against 12.41 ps at ss and 4.86 ps at ff (spur bench, run spur_tone0, whole run of 40c402f), where the zero without the oscillator sat at 16.3 ps | the oscillator puts 75 mV pp of 8 GHz ripple on VCTL, and with REF at 8 ns that ripple slid under the one-cycle window. The net charge then held the pump's own output capacitance (about 56 fF, fitted) times the ripple's change between the window's ends, so one cycle's net charge at one FB delay ranged from -0.03 to 8.19 fC over seven cycles (hand run of the spur_tone0 deck). The tone run took one such sample for the zero | tone runs with REF and FB at a 32nd of the free-running oscillator, as in lock, at four phases of the ripple, and the static phase is the worst phase's zero (spur bench, commit 76b2b2c): 42.42, 32.17 and 31.17 ps at tt, ss and ff |
 | The static phase moves with the phase at which the ripple on VCTL meets the pump's switching edges: -42.42 to 1.91 ps at V_L + 0.09 V and 11.66 to 20.56 ps at V_L + 0.60 V at tt (spur bench, runs spur_tone0/1, commit 76b2b2c) | VCTL carries 75 mV pp of the oscillator's 8 GHz ripple, and each switch drain changes sides between VCTL and an idle node that does not carry it. Besides, the PFD's UP pulse is 7.3 ps longer than DN, and the idle buffer, with a loop gain near 20, stands 12.3 mV above VCTL at 0.63 V and about 14 mV below it at 1.14 V | not mended, see the three attempts below |
 | Attempt: 0.73 kOhm of res_high_po between the output switches and VCTL, a pole near 1.4 GHz before the switch drains (spur bench at tt, four-phase tone runs with 8 ns REF) | the resistor's drop during one-sided pulses moved the zero by about 41 ps: means of 27.5 and 33.0 ps at the two ends, 56.5 ps at the worst phase, and the charge slope fell from 0.140 to 0.121 fC/ps | abandoned |
 | Attempt: the 2 pF idle capacitor from IDLE to VCTL in place of VSS, so that the idle node carries the ripple (spur bench, lock-rate tone runs) | 16.58 ps at tt and 15.80 ps at ff, but 35.05 ps at ss (V_L + 0.09 V, and -24.72 ps at V_L + 0.60 V), and the detector gain near lock fell from 1.169 to 1.044 at tt (pump bench), which would lower every trimmed crossover by about 11 % | not taken |
