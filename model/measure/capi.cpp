@@ -297,6 +297,20 @@ int measure_root_sum_square(const double* values, size_t values_length, double* 
     });
 }
 
+int measure_phase_zero(const double* offsets, size_t offsets_length, const double* charges,
+                       size_t charges_length, double slope, double* charge, double* offset,
+                       double* least, double* greatest, char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        PhaseZero zero = phase_zero(series(offsets, offsets_length, "offsets"),
+                                    series(charges, charges_length, "charges"), slope);
+        *place(charge)   = zero.charge;
+        *place(offset)   = zero.offset;
+        *place(least)    = zero.least;
+        *place(greatest) = zero.greatest;
+    });
+}
+
 // =============================================================================
 // Windows
 // =============================================================================

@@ -80,6 +80,9 @@ int measure_stage_jitter(const double* offset_hz, size_t offset_length, const do
                          double* result, char* message, size_t message_size);
 int measure_root_sum_square(const double* values, size_t values_length, double* result,
                             char* message, size_t message_size);
+int measure_phase_zero(const double* offsets, size_t offsets_length, const double* charges,
+                       size_t charges_length, double slope, double* charge, double* offset,
+                       double* least, double* greatest, char* message, size_t message_size);
 
 // Windows
 int measure_mean_over(const double* time, size_t time_length, const double* value,
