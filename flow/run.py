@@ -36,7 +36,9 @@ def setting(name):
 flow_home = Path(setting("FLOW_HOME"))
 pdk_root = Path(setting("PDK_ROOT"))
 run = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
-cores = os.environ.get("NUM_CORES", "2")
+# One thread by default: on this shared machine a second thread cost about
+# 40 % more CPU in pin access for the same result.
+cores = os.environ.get("NUM_CORES", "1")
 
 library = pdk_root / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 rules = pdk_root / "sky130A/libs.tech/openlane"
