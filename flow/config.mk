@@ -24,6 +24,11 @@ export ABC_CLOCK_PERIOD_IN_PS = 16000
 # clock tree, so ABC maps the adders with the rest of the logic.
 export ADDER_MAP_FILE :=
 
+# Pins of a222oi_1 sit too close for the detailed router: the APB read mux
+# built from them kept the last violations, which took a stubborn-tiles
+# iteration of several CPU-minutes.
+export DONT_USE_CELLS += sky130_fd_sc_hd__a222oi_1
+
 # ==============================================================================
 # Corners
 # ==============================================================================
