@@ -36,8 +36,8 @@ def setting(name):
 flow_home = Path(setting("FLOW_HOME"))
 pdk_root = Path(setting("PDK_ROOT"))
 run = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
-# One thread by default: on this shared machine a second thread cost about
-# 40 % more CPU in pin access for the same result.
+# One thread by default: on this shared machine a second thread cost half as
+# much CPU again in pin access for the same result.
 cores = os.environ.get("NUM_CORES", "1")
 
 library = pdk_root / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
