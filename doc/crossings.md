@@ -105,6 +105,64 @@ points (band 11, VCTL 0.855 V, 15 ns) stays in that state with the
 converters on the outputs too, and divides when the start is 1.2 V apart.
 The case is listed in `signoff/pending` as `crossing_divider_ss_cold`.
 
+The held state is a common-mode state of the first stage's two latches,
+and the bench's own sweep starts the stage 20 mV apart too, so at 4.6 GHz
+it meets the same state (Design failures, section 12). Hand runs of the
+sweep deck on the extracted divider (head d73adb7) give the bias and the
+clock levels below, at this crossing and at the sign-off corner ss
+(105 °C).
+
+| Node | `ss_cold`, 4.4 GHz, dividing | `ss_cold`, 4.6 GHz, held | ss, 4.6 GHz |
+|---|---|---|---|
+| Buffer gate bias | 0.809 V | 0.809 V | 0.758 V |
+| Clock nodes | 0.11 to 0.57 V | 0.04 to 0.36 V (clockm) | 0.21 to 0.66 V |
+| Clock top | 0.79 to 0.85 V | 0.73 to 0.80 V | 0.87 to 0.92 V |
+| First switch gate | 1.538 V | 1.534 V | 1.519 V |
+| Second switch gate | 1.310 V | 1.310 V | 1.286 V |
+| Phase I | 0.40 to 1.31 V | 1.39 to 1.49 V | 0.68 to 1.44 V |
+| Second-stage clock | 0.13 to 0.46 V | 0.52 to 0.59 V | 0.25 to 0.60 V |
+
+Three changes were tried on copies of the extraction, the second at two
+values, with a resistor's length or a device's width edited in the netlist
+and nothing redrawn. Each
+ran through the divider bench (`benches/divider.py` with the header that
+sign-off wrote for the corner) at this crossing and at ss, and through
+the model bench's oscillator point (band 11, VCTL 0.855 V, 15 ns) from
+its 20 mV start. The table gives the windows and the miscounts from 3.4 to
+4.6 GHz.
+
+| Change | Window at `ss_cold` | Miscounts | Window at ss | 20 mV start |
+|---|---|---|---|---|
+| None (head, run `sim_div_cold`) | 2.6 to 4.4 GHz | 65 | 2.6 to 5.4 GHz | holds |
+| Clock top 1.16 to 0.77 kOhm | 2.6 to 4.2 GHz | 1 | 2.6 to 4.6 GHz | divides |
+| First switch gate 1.54 to 1.27 V (Xsw1res 20 um) | 2.6 to 4.6 GHz | 0 | 2.6 to 5.0 GHz | divides, but holds in run `noise_chain` |
+| First switch gate 1.54 to 1.19 V (Xsw1res 16 um) | 2.6 to 4.6 GHz | 0 | 2.6 to 4.6 GHz | divides |
+| First-stage hold pairs 0.8 to 1.2 um | none, fails at 4.0 GHz | 69 | 2.6 to 4.4 GHz | divides |
+
+Both lower switch gates divide from 2.6 to 5.4 GHz at tt and ff without a
+miscount (`signoff sim ... divider --corner tt,ff` on copies with the
+schematic and the extraction changed alike). With the gate at 1.27 V the
+`model` bench at this crossing gets through its calibration and stops in
+run `noise_chain` (band 13, converters and spine buffers on the phases),
+where the stage still holds from its 20 mV start. With the gate at 1.19 V
+it completes, and gives the figures below (model, on
+schematic blocks with the edited extraction of the divider).
+
+| Figure | Limit | `ss_cold`, switch gate 1.19 V |
+|---|---|---|
+| Band, TRIM | | 12, 9 |
+| Lowest bandwidth after trim | at least 2.3 MHz | 1.72 MHz |
+| Highest bandwidth after trim | at most 3.7 MHz | 3.838 MHz |
+| Least phase margin | at least 50° | 56.27° |
+| Integrated jitter, 10 kHz to 62.5 MHz | at most 1.5 ps | 2.748 ps |
+| Lock time | at most 120 us | 95.4 us |
+
+The lower gate costs the ceiling at ss: at 1.19 V D2 miscounts at 5.0 GHz
+there, so row 3 holds with no margin. With its clock stopped the first
+stage free-runs at a 3.39 GHz input at this crossing. The change is the
+lead for the next drawing, and until a drawing is extracted and run at
+every corner the case stays pending.
+
 ## 4 Phase detector and pump
 
 The block decks `pfd_tb` and `cp_tb` (`make bench BLOCK=pfd|cp
