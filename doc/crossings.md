@@ -159,9 +159,13 @@ schematic blocks with the edited extraction of the divider).
 
 The lower gate costs the ceiling at ss: at 1.19 V D2 miscounts at 5.0 GHz
 there, so row 3 holds with no margin. With its clock stopped the first
-stage free-runs at a 3.39 GHz input at this crossing. The change is the
-lead for the next drawing, and until a drawing is extracted and run at
-every corner the case stays pending.
+stage free-runs at a 3.39 GHz input at this crossing. At ss the `model`
+bench with the 1.19 V gate picks the same band 13 and TRIM 7 as the head,
+and every band's table lies 0.8 MHz lower, but the lowest bandwidth after
+trim falls from 2.891 to 1.469 MHz (runs `sim_model_ss` and
+`sim_sw16_model_ss`), so row 1 is missed there. That cause was not
+traced. The lower gate is the lead for the next drawing, and until a
+drawing is extracted and run at every corner the case stays pending.
 
 ## 4 Phase detector and pump
 

@@ -178,7 +178,7 @@ entry names a hand run of that deck's circuit.
 | 4 miscounts at 4.6 GHz at ss on layout 9481386 | the second stage's nodes still carried 13 to 17 fF and the first stage's tails 21 fF | each switch against its sampling pair, complements one empty track apart, tracks on a 0.8 um pitch (layout b4a5b53): latch nodes 7.7 to 9.1 fF, tails 15.3 fF, phases 18.4 to 20.7 fF, no miscount at tt, ss or ff in the whole run of 40c402f |
 | At ss, 1.71 V, -40 °C the window ends at 4.4 GHz, and at 4.6 GHz I, Q and D2 miscount 20, 31 and 7 times (divider bench, `signoff sim signoff/yerquadpll.toml divider --corner ss --at temp=-40 --at vdd=1.71`, head d73adb7). The model bench's oscillator runs at that crossing leave the first stage with I and IB both high and Q and QB low (Crossings, section 3) | the first stage falls into a common-mode state of its two latches from a small start: with I and IB both high the slave's pair pulls Q and QB down on both halves of the clock, and Q and QB at 0.31 to 0.57 V leave the master's pair below its cold LVT threshold, so the master's loads hold I and IB near 1.44 V. The bench's own sweep starts the stage 20 mV apart too, and at 4.6 GHz it holds that state (hand run of the sweep deck). At the crossing the clock buffer's gate bias rises to 0.81 V (0.76 V at ss, 105 °C) and the clock nodes swing only from 0.11 to 0.57 V at 4.4 GHz (0.21 to 0.66 V at 4.6 GHz at ss, 105 °C), while the switch gate stays at 1.54 V, so the slave's switch keeps 0.97 V of drive on the clock's high half (0.86 V at ss, 105 °C) and sinks without pause. The regular-Vt PMOS loads are at their weakest there, but loads of 8 um in place of 6 um, like a clock top of 0.97 kOhm, a buffer bias 0.8 times as large or a switch gate of 1.42 V, still leave the oscillator point held. The second stage (0.54 V drop, gate at 1.31 V) and the followers (0.86 V shift) only pass the held state on: its clock stands at 0.52 to 0.59 V and D2 has no edge | not mended in the drawing, see the three attempts below; listed in `signoff/pending` |
 | Attempt: the clock buffer's shared load (res_high_po_2p85) shortened from 8.91 to 5.9 um, 1.16 to 0.77 kOhm, to raise the clock's high level (divider bench on a copy of the extraction with that length) | the stage leaves the held state and the oscillator point divides from the 20 mV start, but at the crossing Q miscounts once at 4.4 GHz, D2 6 times at 5.0 GHz and every output at 5.4 GHz (window 2.6 to 4.2 GHz), and at ss the ceiling falls from 5.4 to 4.6 GHz | abandoned |
-| Attempt: a smaller switch bias drop in the first stage, Xsw1res shortened from 35.1 to 20 um and then to 16 um (16.6 to about 9.5 and 7.6 kOhm), which lowers the switch gate from 1.54 to 1.27 and 1.19 V at the crossing (divider bench on copies of the extraction; the tt, ff and model runs on copies with the schematic changed to match) | at 20 um no miscount from 2.6 to 4.6 GHz at the crossing, 2.6 to 5.0 GHz at ss and 2.6 to 5.4 GHz at tt and ff, and the oscillator point divides from the 20 mV start. The model bench at the crossing then gets through its calibration but stops in run noise_chain (band 13, converters and spine buffers on the phases), where the stage still holds from its 20 mV start. At 16 um that run divides and the model bench completes (band 12, TRIM 9), and the divider bench gives 2.6 to 4.6 GHz at the crossing, at ss and (2.6 to 5.4 GHz) at tt and ff, but at ss D2 miscounts 7 times at 5.0 GHz, so row 3 holds there with no margin, and with its clock stopped the first stage free-runs at a 3.39 GHz input at the crossing | not taken; the lower switch gate is the lead for the next drawing, which must win back the ceiling at ss |
+| Attempt: a smaller switch bias drop in the first stage, Xsw1res shortened from 35.1 to 20 um and then to 16 um (16.6 to about 9.5 and 7.6 kOhm), which lowers the switch gate from 1.54 to 1.27 and 1.19 V at the crossing (divider bench on copies of the extraction; the tt, ff and model runs on copies with the schematic changed to match) | at 20 um no miscount from 2.6 to 4.6 GHz at the crossing, 2.6 to 5.0 GHz at ss and 2.6 to 5.4 GHz at tt and ff, and the oscillator point divides from the 20 mV start. The model bench at the crossing then gets through its calibration but stops in run noise_chain (band 13, converters and spine buffers on the phases), where the stage still holds from its 20 mV start. At 16 um that run divides and the model bench completes (band 12, TRIM 9), and the divider bench gives 2.6 to 4.6 GHz at the crossing, at ss and (2.6 to 5.4 GHz) at tt and ff, but at ss D2 miscounts 7 times at 5.0 GHz, so row 3 holds there with no margin, and with its clock stopped the first stage free-runs at a 3.39 GHz input at the crossing. The model bench at ss then misses row 1: the lowest bandwidth after trim falls from 2.891 to 1.469 MHz (same band 13 and TRIM 7, every band's table 0.8 MHz lower), a cause not traced | not taken; the lower switch gate is the lead for the next drawing, which must win back the ceiling at ss |
 | Attempt: the first stage's hold pairs widened from 0.8 to 1.2 um, which holds down the common mode of each latch (netlist copy with the widths changed) | the stage leaves the held state in the oscillator point, but the hold pairs then outpull the sampling pairs: at the crossing every rate from 4.0 GHz up miscounts (I 3 at 4.0 GHz, 15 at 5.0 GHz) and the bench fails at its centre, and at ss Q miscounts once at 4.6 GHz | abandoned |
 
 ## 13 Logic flow
