@@ -379,7 +379,7 @@ The items below are open. Each stands in the pending list that CI prints.
 |---|---|---|
 | Static phase error after trim (stretch row, at most 20 ps) | unmet at every corner. It moves with the phase at which the oscillator's 8 GHz ripple on VCTL meets the pump's switching edges, which the divider's delay sets in lock. Three changes to the pump were tried and recorded in the design failures | STATIC_BEST |
 | Crossing ss, 1.71 V, −40 °C, loop bandwidth | row 1 misses at this crossing of the specification's ranges, which sign-off does not run. The tuning slope over the lock span is 26 % off its secant because the varactors' lowest C-V step moves with \|Vtp\|. Three varactor bias changes were tried and recorded | 1.724 to 3.765 MHz after trim, on a copy of the `model` bench with a 1.2 V divider start |
-| Crossing ss, 1.71 V, −40 °C, divider | the extracted divider miscounts at 4.6 GHz there (ceiling 4.4 GHz), and from a 20 mV start its first stage holds a state | DIVCOLD_BEST |
+| Crossing ss, 1.71 V, −40 °C, divider | row 3 misses at this crossing. From a 20 mV start the first stage settles with both latches at one level, because its switch keeps too much gate drive on the clock's high half at cold. Three bias changes were tried on the extraction and recorded. The best reached 4.6 GHz there but took the ss corner's lowest bandwidth after trim to 1.469 MHz | ceiling 4.4 GHz, 65 miscounts from 3.4 to 4.6 GHz (bench `divider` at the crossing) |
 
 The following were not checked: electromigration on the supplies, antenna
 rules of the drawn divider, the flow's own layout versus schematic
