@@ -29,12 +29,46 @@ source, with the pins, registers, calibration sequence and plots. The
 short table below gives the worst figure of each row of the specification
 over the tt (1.80 V, 27 °C), ss (1.71 V, 105 °C, passives high) and ff
 (1.89 V, −40 °C, passives low) corners, from the whole `signoff run` of
-RESULTS_RUN on a clean clone. A transistor figure simulates the divider's
+commit bc7e15a on a clean clone. A transistor figure simulates the divider's
 extraction and every other block's schematic with estimated wire loads. A
 model figure comes from `pllmodel` on the parameters that the same bench
 measured at that corner.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Corner | Bench, run | Source |
+|---|---|---|---|---|---|
+| Bandwidth after trim, lowest over bands | at least 2.3 MHz | 2.891 MHz | ss | `model`, `model_all` | model |
+| Bandwidth after trim, highest over bands | at most 3.7 MHz | 3.357 MHz | ff | `model`, `model_all` | model |
+| Phase margin after trim, lowest over bands | at least 50° | 56.15° | ff | `model`, `model_all` | model |
+| Bank's lowest frequency in the control window | at most 3.90 GHz | 3.8185 GHz | ff | `vco`, `vco_bank` | transistors |
+| Bank's highest frequency in the control window | at least 4.10 GHz | 4.1374 GHz | ss | `vco`, `vco_bank` | transistors |
+| Least overlap of adjacent bands | at least 30 % of a step | 66.8 % | ss | `vco`, `vco_bank` | transistors |
+| Divider window, floor and ceiling | 3.4 to 4.6 GHz within | 2.6 to 5.4 GHz (the sweep's ends) | every corner | `divider`, `sweep` | transistors |
+| Drawn divider alone, miscounts from 3.4 to 4.6 GHz | 0 | 0 | every corner | `window` of `signoff/quaddiv.toml` | extracted layout |
+| Quadrature spacing error, 30 mismatch samples | at most 4° | 3.198° | tt | `phases` | transistors |
+| Duty-cycle error, 30 mismatch samples | at most 3 % | 1.324 % | tt | `phases` | transistors |
+| Integrated jitter, 10 kHz to 62.5 MHz (estimate) | at most 1.5 ps | 0.9595 ps | ff | `model`, `noise_*` and `model_all` | model |
+| Reference spur | at most −45 dBc | −59.11 dBc | ff | `spur`, `spur_tone0/1` | transistors |
+| Lock time from reset | at most 120 µs | 95.41 µs | every corner | `model`, `model_all` | model |
+| Power in lock | at most 40 mW | 24.84 mW | tt | `loop`, `step` | transistors |
+| Settling from the preset | at most 2000 ns | 900.1 ns | ss | `loop`, `settle` | transistor PFD, pump and filter, fitted oscillator |
+| Edge spacing peak to peak, last 64 cycles | at most 10 ps | 7.71 ps | ss | `loop`, `settle` | transistor PFD, pump and filter, fitted oscillator |
+| Feedback periods not 32 oscillator periods | 0 | 0 | every corner | `loop`, `step` | transistors |
+| VCTL correction over the model's, FB late | 0.5 to 2.0 | 1.057 to 1.119 | tt, ss | `loop`, `step` and `model_step` | transistors and model |
+| Model against transistors, phase step | at most 20 % | 16.28 % | tt | `loop`, `step` and `model_step` | transistors and model |
+| Logic bench failures and unknown outputs after reset | 0 | 0 | | `logic` | RTL |
+| Logic's routing violations | 0 | 0 | | `flow` | stock OpenROAD flow |
+| Logic's worst slack, slow and fast library corners, 5 % derate | at least 0 ns | 0.1803 ns (hold, fast) | | `flow` | stock OpenROAD flow |
+| Stretch: jitter at tt (estimate) | at most 1.2 ps | 0.7631 ps | tt | `model` | model |
+| Stretch: static phase error | at most 20 ps | 42.42 ps, unmet | tt | `spur`, `spur_tone0` | transistors |
+| Own stretch row: skew at the spine | at most 5.556 ps | 1.152 ps | tt | `spine`, `spine_tran` | transistors |
+
+Every row of the specification is met, and both configurations end in
+SIGNOFF PASS. The stretch row of static phase error is missed at every
+corner (42.42, 32.17 and 31.17 ps at tt, ss and ff). Two crossings of the
+specification's ranges that sign-off does not run miss rows at ss,
+1.71 V and −40 °C: the loop bandwidth after trim (row 1) and the divider's
+window (row 3). These three items stand in `signoff/pending`, each with
+three recorded attempts, and section 10 of the datasheet describes them.
 
 ## 2 Use
 
@@ -137,41 +171,38 @@ project.
 | `slave_load_clock` | the slave latch's load gates drawn onto the master's clock wire | `quaddiv` | lvs |
 
 The CPU seconds of one core that each bench printed in the whole
-`signoff run` behind section 1 are given below (8 cores; the ngspice runs
-and the model, as each bench counts them).
+`signoff run` of commit bc7e15a (section 1) are given below, as each bench
+counts its ngspice runs, the model and, for `flow`, every process of the
+stock flow.
 
 | Bench | tt | ss | ff | In all |
 |---|---|---|---|---|
-| `vco` | 245 | 259 | 264 | 12.8 min |
-| `divider` | 132 | 128 | 123 | 6.4 min |
-| `spur` | 179 | 156 | 207 | 9.0 min |
-| `model` | 377 | 347 | 484 | 20.1 min |
-| `loop` | 1205 | 1166 | 1308 | 61.3 min |
-| `phases`, 30 samples at tt | 558 | | | 9.3 min |
-| `logic` | 5 | | | 0.1 min |
-| `window` (`signoff/quaddiv.toml`) | 61 | 54 | 51 | 2.8 min |
-| Faults: `pump_trim_weights` (bench `model` at three corners) | | | | 18.1 min |
+| `vco` | 270 | 266 | 275 | 13.5 min |
+| `divider` | 138 | 129 | 141 | 6.8 min |
+| `spur` | 396 | 411 | 445 | 20.9 min |
+| `spine` | 40 | 34 | 44 | 2.0 min |
+| `model` | 383 | 376 | 482 | 20.7 min |
+| `loop` | 1247 | 1252 | 1355 | 64.2 min |
+| `phases`, 30 samples at tt | 510 | | | 8.5 min |
+| `logic` | 6 | | | 0.1 min |
+| `flow` | 619 | | | 10.3 min |
+| `window` (`signoff/quaddiv.toml`) | 59 | 58 | 61 | 3.0 min |
+| Faults: `pump_trim_weights` (bench `model` at three corners) | | | | 18.0 min |
 | Faults: `slave_switch_bias` (bench `phases`, 30 samples) | | | | 8.4 min |
 | Faults: `band_search_reversed` (bench `logic`) | | | | 0.1 min |
 | Faults: `slave_load_clock` (the divider's match, no simulation) | | | | 0 min |
-| Total | | | | 148.4 min |
+| Total | | | | 176.4 min |
 
-The simulations of the whole run took 148.4 CPU-minutes, within the 180
-that the project allows, and the build, the layout and the sign-off
-checks of the drawn divider add about 3 minutes. CI took 2609 s of wall
-time on 8 cores (`signoff run` about 80 s for the divider, then 1669 s for the
-rows and 741 s for the faults of the PLL). It was not run on 2 cores,
-where about 80 minutes are expected. A whole-PLL step (run `step`) took
-604, 584 and 649 s at tt, ss and ff, or 9.0 to 10.0 ms a time step, no
-more than with the schematic divider. A later whole run of commit aab2910,
-with the same row figures, counted 161.0 CPU-minutes (faults 32.3) and
-2866 s of wall time. CPU seconds depend on the load: an earlier whole
-run of the same benches, with the noise section also in the `loop` bench
-and longer settling and step runs, counted 188.8 CPU-minutes.
-
-The `spur` bench's lock-rate tone runs (commit 76b2b2c) counted 329, 332
-and 348 s alone at tt, ss and ff, 7.8 CPU-minutes more over the three
-corners than in the run above, and its time limit is 15 minutes.
+The simulations and the flow took 176.4 CPU-minutes, within the 180 that
+the project allows but with little margin, and the sign-off checks of the
+drawn divider and the bench scripts' own Python add RELEASE_CPU_NOTE.
+CI took 2727 s of wall time on 8 cores (`signoff run` about 90 s for the
+divider, then 1778 s for the rows and 740 s for the faults of the PLL). It
+was not run on 2 cores, where about 95 minutes are expected. CPU seconds
+move with the machine's load by about 10 %: the same benches counted 148.4
+and 161.0 CPU-minutes in two earlier whole runs of the same rows before
+the `spur` bench's lock-rate tone runs (11.9 CPU-minutes more here), the
+`spine` bench and the flow were added.
 
 ## 4 Loop model
 
