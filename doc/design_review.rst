@@ -12,14 +12,16 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases through it. A later reading of the plan added DR-12,
 the first closed loop DR-13, a review of that loop DR-14 to DR-22, and the
-detector gain measured near lock DR-23. Each finding below keeps its failing
+detector gain measured near lock DR-23, and a reading of the spur bench's
+tone runs DR-24. Each finding below keeps its failing
 case, its severity, the fix taken and the test or run that covers it.
 Figures measured on the design come from schematic simulations of the
 benches and runs named in the last column, and from the model where a row
 says so; the other figures are the plan's own arithmetic. DR-18 also
 gives the bank's margins with the drawn divider, from its extracted layout
-in the whole sign-off run of commit 40c402f; no other figure comes from an
-extracted layout.
+in the whole sign-off run of commit 40c402f, and DR-24 gives the figures of
+the whole run of commit bc7e15a, which simulates the drawn divider's
+extraction.
 
 .. list-table::
    :header-rows: 1
@@ -240,3 +242,19 @@ extracted layout.
        ``LinearMargin.DetectorGainMovesCrossover`` and
        ``PumpSign.DetectorGainScalesNetCharge``; rows ``bandwidth_min``,
        ``bandwidth_max`` and ``phase_margin``.
+   * - DR-24
+     - The spur bench took the pump's net charge over one 8 ns cycle with
+       the oscillator free-running near 4.10 GHz, so its 75 mV of 8 GHz
+       ripple on VCTL slid under the window. At one FB delay, successive
+       cycles gave -0.03 to 8.19 fC, and the static phase of 40.83 ps at
+       tt was one such sample.
+     - medium
+     - REF and FB run at a 32nd of the oscillator's own rate, as in lock,
+       and at four phases of the ripple. The static phase is the worst
+       phase's zero and the spur the worst phase's tone: 42.42, 32.17 and
+       31.17 ps and -60.46, -60.75 and -59.11 dBc at tt, ss and ff. The
+       static phase moves with the lock's phase, which the divider's delay
+       sets, and misses its stretch row.
+     - ``spur`` bench (runs ``spur_tone0`` and ``spur_tone1``) at every
+       corner: rows ``ref_spur`` and ``static_phase``; GoogleTest
+       ``PhaseZero.*``.
