@@ -193,9 +193,14 @@ stock flow.
 | Faults: `slave_load_clock` (the divider's match, no simulation) | | | | 0 min |
 | Total | | | | 176.4 min |
 
-The simulations and the flow took 176.4 CPU-minutes, within the 180 that
-the project allows but with little margin, and the sign-off checks of the
-drawn divider and the bench scripts' own Python add RELEASE_CPU_NOTE.
+The simulations and the flow took 176.4 CPU-minutes as the benches count
+them. A second whole run of the PLL's configuration on the same commit
+(`signoff run signoff/yerquadpll.toml --release` in the CI clone, timed by
+`/usr/bin/time`) took 175.2 CPU-minutes of user and system time over all
+its processes, scripts and checks included, and 44 minutes of wall time.
+With the divider's configuration (its benches 3.0 CPU-minutes, its checks
+under one) the whole sign-off comes to about 179 CPU-minutes, within the
+180 that the project allows but with almost no margin.
 CI took 2727 s of wall time on 8 cores (`signoff run` about 90 s for the
 divider, then 1778 s for the rows and 740 s for the faults of the PLL). It
 was not run on 2 cores, where about 95 minutes are expected. CPU seconds
