@@ -117,7 +117,9 @@ tt, ss and ff corners, with 30 fixed-seed mismatch samples at tt for the
 phase rows, and simulates the divider from the same extraction in every
 bench. Each run's last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list `signoff/pending`, which CI prints after the verdicts.
+pending list `signoff/pending`, which CI prints after the verdicts. A release run of
+both configurations (`signoff run --release`) on commit bc7e15a ended in
+SIGNOFF PASS.
 
 Magic writes every finger of a transistor as its own instance and keeps
 the dummies, which made a run of the divider 1.7 times as long with no
