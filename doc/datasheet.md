@@ -408,9 +408,11 @@ given in section 4.2.
 ## 9 Layout
 
 The 1:4 divider is drawn in Magic from the kit's device generators by
-`layout/quaddiv.tcl` and covers 10277 um² (82.0 by 125.3 um). It has no
-DRC error in Magic's full rules and the kit's KLayout deck, and its
-extraction matches the schematic. The other analog blocks are not drawn,
+`layout/quaddiv.tcl` and covers 10277 um² (82.0 by 125.3 um). In the
+whole CI run of commit bc7e15a it had no DRC error in Magic's full rules
+and the kit's KLayout deck, and its extraction matched the schematic.
+Each phase carries 18.4 to 20.7 fF of wire in Magic's extraction, IB and
+QB about 2 fF more than I and Q. The other analog blocks are not drawn,
 and the logic's layout comes from the flow of section 4.3.
 
 ![Divider layout](quaddiv_layout.png)
