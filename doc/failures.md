@@ -142,6 +142,7 @@ named there.
 |---|---|---|
 | Linking the GoogleTest program failed with an undefined `testing::InitGoogleTest` | Debian's GoogleTest libraries are static, and `-lgtest` stood before `-lgtest_main` | link with `-lgtest_main -lgtest -pthread` |
 | Reading a 500,000-row wrdata file took 4.4 s | a check message was built for every value even when nothing failed | messages built only on failure: 1.2 s |
+| The spine bench failed at ff in its rise and fall times (bench `spine`, `signoff sim` at ff before commit abe5de9) | between edges the latch outputs' low level drifts up past the 20 % level, so an edge taken from the first 20 % crossing had no clean start | an edge starts at the last 20 % crossing before its 80 % crossing, and a sag about the far level is not an edge; GoogleTest cases for both (`measure::slowest_transition`) |
 
 ## 10 Logic
 
@@ -189,3 +190,5 @@ Slack in this section is at the slow library corner (ss_100C_1v60) with the
 | Symptom | Cause | Fix |
 |---|---|---|
 | After the clock tree, 89 endpoints of REF62 missed setup, by up to 0.334 ns at band_q, and the flow's repair left 0.05 ns on the path from fb_total through the band search to band_q (first run of the flow, ABC's area script with the kit's adder cells) | the adders were mapped to the kit's full- and half-adder cells, which ABC can't restructure, so each 16-bit sum was a ripple chain of about 0.9 ns a bit | ABC's speed script maps the adders with the rest of the logic (ADDER_MAP_FILE left empty); no setup repair was needed after the tree, and the routed slack is 1.506 ns (bench `flow` at commit baabd5c) |
+| `check_setup` in the results session failed on the reset input (bench `flow`, first runs) | rst_n had no input delay, so OpenSTA saw an unclocked input | rst_n gets an input delay of 0 against ref62, which only gives the timer a launch, and keeps its 8 ns bound with no hold check |
+| Fast-corner hold slack came out at 0.0998 ns with the flow's hold margin of 0.1 ns (bench `flow`, parasitics re-extracted with the min rules) | the flow repaired hold up to its margin on its own parasitics, and the routed database, extracted again for the fast corner, sat 0.2 ps under it, which left no room | HOLD_SLACK_MARGIN 0.2 ns: 0.184 ns at baabd5c, 0.180 ns in the whole CI run of bc7e15a |
