@@ -51,77 +51,73 @@ RTL = "RTL"
 RTL_MODEL = "RTL with the model"
 FLOW = "logic through the flow"
 
-# Bench, runs and source of every row of the limits. A run is shown by a log
-# line "run NAME", "runs ..., NAME" or "cpu_NAME_s = " of its bench, or by its
-# own line below. A row without a bench has none in the project yet.
+# Runs, source and short name of every row of the limits. The bench is the
+# first word of the row's figure. A run is shown by a log line "run NAME",
+# "runs ..., NAME" or "cpu_NAME_s = " of its bench, or by its own line below.
 ROWS = {
-    # row                bench       runs                          source
-    "bandwidth_min":    ("model",    ("model_all",),               MODEL),
-    "bandwidth_max":    ("model",    ("model_all",),               MODEL),
-    "phase_margin":     ("model",    ("model_all",),               MODEL),
-    "bank_low":         ("vco",      ("vco_bank",),                TRANSISTORS),
-    "bank_high":        ("vco",      ("vco_bank",),                TRANSISTORS),
-    "band_overlap":     ("vco",      ("vco_bank",),                TRANSISTORS),
-    "divider_floor":    ("divider",  ("sweep",),                   TRANSISTORS),
-    "divider_ceiling":  ("divider",  ("sweep",),                   TRANSISTORS),
-    "quadrature":       ("phases",   ("phases",),                  TRANSISTORS),
-    "duty_cycle":       ("phases",   ("phases",),                  TRANSISTORS),
-    "jitter":           ("model",    ("noise_*", "model_all"),     MODEL),
-    "ref_spur":         ("spur",     ("spur_tone0", "spur_tone1"), TRANSISTORS),
-    "lock_time":        ("model",    ("model_all",),               MODEL),
-    "power":            ("loop",     ("step",),                    TRANSISTORS),
-    "lock_typ":         ("loop",     ("settle",),                  SETTLE),
-    "lock":             ("loop",     ("settle",),                  SETTLE),
-    "lock_hold":        ("loop",     ("settle",),                  SETTLE),
-    "lock_count":       ("loop",     ("step",),                    TRANSISTORS),
-    "lock_sign":        ("loop",     ("step", "model_step"),       BOTH),
-    "model_agreement":  ("loop",     ("step", "model_step"),       BOTH),
-    "logic_bench":      ("logic",    ("logic_bench",),             RTL_MODEL),
-    "logic_reset":      ("logic",    ("reset",),                   RTL),
-    "flow_route":       ("flow",     ("flow",),                    FLOW),
-    "flow_setup_slow":  ("flow",     ("flow",),                    FLOW),
-    "flow_hold_slow":   ("flow",     ("flow",),                    FLOW),
-    "flow_setup_fast":  ("flow",     ("flow",),                    FLOW),
-    "flow_hold_fast":   ("flow",     ("flow",),                    FLOW),
-    "jitter_typ":       ("model",    ("model_all",),               MODEL),
-    "static_phase":     ("spur",     ("spur_tone0", "spur_tone1"), TRANSISTORS),
-    "divider_window":   ("window",   ("window",),                  LAYOUT),
-    "spine_skew":       ("spine",    ("spine_tran",),              TRANSISTORS),
-}
-
-# Short names of the rows
-NAMES = {
-    "bandwidth_min":    "Loop bandwidth after trim, lowest over bands",
-    "bandwidth_max":    "Loop bandwidth after trim, highest over bands",
-    "phase_margin":     "Phase margin after trim, lowest over bands",
-    "bank_low":         "Bank's lowest frequency in the control window",
-    "bank_high":        "Bank's highest frequency in the control window",
-    "band_overlap":     "Least overlap of adjacent bands, share of a step",
-    "divider_floor":    "Divider window, floor",
-    "divider_ceiling":  "Divider window, ceiling",
-    "quadrature":       "Quadrature spacing error without trim, over mismatch",
-    "duty_cycle":       "Duty-cycle error from 50 % without trim, over mismatch",
-    "jitter":           "Integrated jitter, 10 kHz to 62.5 MHz (estimate)",
-    "ref_spur":         "Reference spur",
-    "lock_time":        "Lock time from reset, band search and trim included",
-    "power":            "Supply power in lock, phase generator and spine buffers included",
-    "lock_typ":         "Settling from the preset and a phase error, tt",
-    "lock":             "Settling from the preset and a phase error",
-    "lock_hold":        "Edge spacing peak to peak, last 64 cycles of the settling",
-    "lock_count":       "Feedback periods not 32 oscillator periods, ten cycles in lock",
-    "lock_sign":        "VCTL correction in ten cycles with FB late, over the model's",
-    "model_agreement":  "Model against transistors, phase step response",
-    "logic_bench":      "Logic bench failures, calibration failure case included",
-    "logic_reset":      "Outputs unknown after reset",
-    "flow_route":       "Routing and antenna violations of the logic",
-    "flow_setup_slow":  "Setup slack of the logic, slow corner, 5 % derate",
-    "flow_hold_slow":   "Hold slack of the logic, slow corner, 5 % derate",
-    "flow_setup_fast":  "Setup slack of the logic, fast corner, 5 % derate",
-    "flow_hold_fast":   "Hold slack of the logic, fast corner, 5 % derate",
-    "jitter_typ":       "Integrated jitter at tt (estimate)",
-    "static_phase":     "Static phase error after trim",
-    "divider_window":   "Drawn divider alone, miscounts from 3.4 to 4.6 GHz",
-    "spine_skew":       "Skew of the four phases at the far end, nominal",
+    # row               runs                           source
+    "bandwidth_min":    (("model_all",),                MODEL,
+                         "Loop bandwidth after trim, lowest over bands"),
+    "bandwidth_max":    (("model_all",),                MODEL,
+                         "Loop bandwidth after trim, highest over bands"),
+    "phase_margin":     (("model_all",),                MODEL,
+                         "Phase margin after trim, lowest over bands"),
+    "bank_low":         (("vco_bank",),                 TRANSISTORS,
+                         "Bank's lowest frequency in the control window"),
+    "bank_high":        (("vco_bank",),                 TRANSISTORS,
+                         "Bank's highest frequency in the control window"),
+    "band_overlap":     (("vco_bank",),                 TRANSISTORS,
+                         "Least overlap of adjacent bands, share of a step"),
+    "divider_floor":    (("sweep",),                    TRANSISTORS,
+                         "Divider window, floor"),
+    "divider_ceiling":  (("sweep",),                    TRANSISTORS,
+                         "Divider window, ceiling"),
+    "quadrature":       (("phases",),                   TRANSISTORS,
+                         "Quadrature spacing error without trim, over mismatch"),
+    "duty_cycle":       (("phases",),                   TRANSISTORS,
+                         "Duty-cycle error from 50 % without trim, over mismatch"),
+    "jitter":           (("noise_*", "model_all"),      MODEL,
+                         "Integrated jitter, 10 kHz to 62.5 MHz (estimate)"),
+    "ref_spur":         (("spur_tone0", "spur_tone1"),  TRANSISTORS,
+                         "Reference spur"),
+    "lock_time":        (("model_all",),                MODEL,
+                         "Lock time from reset, band search and trim included"),
+    "power":            (("step",),                     TRANSISTORS,
+                         "Supply power in lock, phase generator and spine buffers included"),
+    "lock_typ":         (("settle",),                   SETTLE,
+                         "Settling from the preset and a phase error, tt"),
+    "lock":             (("settle",),                   SETTLE,
+                         "Settling from the preset and a phase error"),
+    "lock_hold":        (("settle",),                   SETTLE,
+                         "Edge spacing peak to peak, last 64 cycles of the settling"),
+    "lock_count":       (("step",),                     TRANSISTORS,
+                         "Feedback periods not 32 oscillator periods, ten cycles in lock"),
+    "lock_sign":        (("step", "model_step"),        BOTH,
+                         "VCTL correction in ten cycles with FB late, over the model's"),
+    "model_agreement":  (("step", "model_step"),        BOTH,
+                         "Model against transistors, phase step response"),
+    "logic_bench":      (("logic_bench",),              RTL_MODEL,
+                         "Logic bench failures, calibration failure case included"),
+    "logic_reset":      (("reset",),                    RTL,
+                         "Outputs unknown after reset"),
+    "flow_route":       (("flow",),                     FLOW,
+                         "Routing and antenna violations of the logic"),
+    "flow_setup_slow":  (("flow",),                     FLOW,
+                         "Setup slack of the logic, slow corner, 5 % derate"),
+    "flow_hold_slow":   (("flow",),                     FLOW,
+                         "Hold slack of the logic, slow corner, 5 % derate"),
+    "flow_setup_fast":  (("flow",),                     FLOW,
+                         "Setup slack of the logic, fast corner, 5 % derate"),
+    "flow_hold_fast":   (("flow",),                     FLOW,
+                         "Hold slack of the logic, fast corner, 5 % derate"),
+    "jitter_typ":       (("model_all",),                MODEL,
+                         "Integrated jitter at tt (estimate)"),
+    "static_phase":     (("spur_tone0", "spur_tone1"),  TRANSISTORS,
+                         "Static phase error after trim"),
+    "divider_window":   (("window",),                   LAYOUT,
+                         "Drawn divider alone, miscounts from 3.4 to 4.6 GHz"),
+    "spine_skew":       (("spine_tran",),               TRANSISTORS,
+                         "Skew of the four phases at the far end, nominal"),
 }
 
 # Runs that print no run line of their own
@@ -302,12 +298,12 @@ def status_text(verdict, unit):
 def table_rows(config, spec_folder, present):
     limits = read_limits(config)
     names = [row["name"] for row in limits]
-    unknown = sorted(set(names) - (set(ROWS) & set(NAMES)))
+    unknown = sorted(set(names) - set(ROWS))
     if unknown:
-        raise CharacteristicsError(f"{LIMITS[config]}: rows {unknown} have no bench in ROWS")
+        raise CharacteristicsError(f"{LIMITS[config]}: rows {unknown} have no entry in ROWS")
     if not present:
-        return [[NAMES[name], limit_text(row), "–", "–", "–", unit_text(row.get("unit", "")),
-                 "", ROWS[name][2], f"not run, no {config} sign-off folder"]
+        return [[ROWS[name][2], limit_text(row), "–", "–", "–", unit_text(row.get("unit", "")),
+                 "", ROWS[name][1], f"not run, no {config} sign-off folder"]
                 for name, row in zip(names, limits)]
 
     values = read_values(spec_folder)
@@ -320,7 +316,8 @@ def table_rows(config, spec_folder, present):
     result = []
     for row in limits:
         name = row["name"]
-        bench, runs, kind = ROWS[name]
+        runs, kind, short = ROWS[name]
+        bench = row["figure"].split(".")[0]
         verdict = verdicts.get(row["about"])
         if verdict is None:
             raise CharacteristicsError(f"row {name} is missing from {spec_folder}/table.md")
@@ -331,12 +328,10 @@ def table_rows(config, spec_folder, present):
             if status != "not measured":
                 raise CharacteristicsError(f"row {name} has no figure in "
                                            f"{spec_folder}/values.csv but is '{status}'")
-            result.append([NAMES[name], limit_text(row), "–", "–", "–", unit_text(unit),
+            result.append([short, limit_text(row), "–", "–", "–", unit_text(unit),
                            f"`{bench}`",
                            kind, status])
             continue
-        if bench is None:
-            raise CharacteristicsError(f"row {name} has figures but no bench in ROWS")
         if bench not in logs:
             logs[bench] = bench_logs(spec_folder, bench)
         for run in runs:
@@ -346,7 +341,7 @@ def table_rows(config, spec_folder, present):
         least, typical, greatest, sampled = spread(figures)
         shown = (f"a run for each of {len(figures)} mismatch samples at tt" if sampled
                  else runs_text(runs))
-        result.append([NAMES[name], limit_text(row), least, typical, greatest, unit_text(unit),
+        result.append([short, limit_text(row), least, typical, greatest, unit_text(unit),
                        f"`{bench}`, {shown}", source_text(kind, logs[bench], runs[0]), status])
     return result
 
