@@ -202,7 +202,11 @@ them. A second whole run of the PLL's configuration on the same commit
 its processes, scripts and checks included, and 44 minutes of wall time.
 With the divider's configuration (its benches 3.0 CPU-minutes, its checks
 under one) the whole sign-off comes to about 179 CPU-minutes, within the
-180 that the project allows but with almost no margin.
+180 that the project allows but with almost no margin. A second whole CI run
+(commit 4aaa9ee, documents only after bc7e15a, same verdicts and
+figures), timed by `/usr/bin/time` over `.ci/run` with the build
+included, took 179.0 CPU-minutes of user and system time and 2630 s of
+wall time.
 CI took 2727 s of wall time on 8 cores (`signoff run` about 90 s for the
 divider, then 1778 s for the rows and 740 s for the faults of the PLL). It
 was not run on 2 cores, where about 95 minutes are expected. CPU seconds
