@@ -149,9 +149,15 @@ plots: build matplotlib layout-png
 characteristics:
 	$(PYTHON) doc/characteristics.py $(SPEC) $(RUN_OPTION)
 
-# Closed loop at the typical corner, figures printed
-loop: deps all
-	signoff sim $(CONFIG) loop --corner tt
+# Closed loop at the typical corner, figures printed. signoff sim prints only
+# at the end, so the bench's progress lines are followed in its log meanwhile.
+LOOP_LOG := build/signoff/yerquadpll/spec/loop/tt/command.log
+
+loop: deps all layout
+	@rm -f $(LOOP_LOG); mkdir -p build
+	@signoff sim $(CONFIG) loop --corner tt > build/loop.out 2>&1 & sim=$$!; \
+	    tail --pid=$$sim -n +1 -F $(LOOP_LOG) 2> /dev/null | grep --line-buffered -E '^run [a-z_0-9]+$$'; \
+	    wait $$sim; status=$$?; cat build/loop.out; exit $$status
 
 # ==============================================================================
 # Checks
