@@ -172,6 +172,35 @@ int measure_slowest_transition(const double* time, size_t time_length, const dou
     });
 }
 
+int measure_edge_times(const double* time, size_t time_length, const double* value,
+                       size_t value_length, int rising, double after, double low_share,
+                       double high_share, double* first, double* last, char* message,
+                       size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        EdgeTimes found = edge_times(series(time, time_length, "time"),
+                                     series(value, value_length, "value"),
+                                     rising ? Edge::rising : Edge::falling, after, low_share,
+                                     high_share);
+        *place(first) = found.first;
+        *place(last)  = found.last;
+    });
+}
+
+int measure_free_rate(const double* time, size_t time_length, const double* value,
+                      size_t value_length, double level, double window, double swing,
+                      int64_t cycles, int* held, double* frequency, char* message,
+                      size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        FreeRun run = free_rate(series(time, time_length, "time"),
+                                series(value, value_length, "value"), level, window, swing,
+                                whole(cycles, "cycles"));
+        *place(held)      = run.held ? 1 : 0;
+        *place(frequency) = run.frequency;
+    });
+}
+
 // =============================================================================
 // Timing
 // =============================================================================
@@ -272,6 +301,42 @@ int measure_miscounts(const double* output, size_t output_length, const double* 
     });
 }
 
+int measure_divider_miscounts(const double* time, size_t time_length, const double* table,
+                              size_t traces, size_t table_length, double rate,
+                              int64_t settle_cycles, int64_t count_cycles, int64_t* i,
+                              int64_t* q, int64_t* d2, char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        require(traces == 8, std::to_string(traces) + " traces of a divider run, 8 needed");
+        std::vector<std::vector<double>> run = rows(table, traces, table_length);
+        DividerTraces divider{series(time, time_length, "time"), {run[0], run[1]},
+                              {run[2], run[3]}, {run[4], run[5]}, {run[6], run[7]}};
+        DividerMiscounts found = divider_miscounts(
+            divider, {rate, whole(settle_cycles, "settling cycles"),
+                      whole(count_cycles, "counted cycles")});
+        *place(i)  = found.i;
+        *place(q)  = found.q;
+        *place(d2) = found.d2;
+    });
+}
+
+int measure_output_miscounts(const double* time, size_t time_length, const double* drive_p,
+                             size_t drive_p_length, const double* drive_n,
+                             size_t drive_n_length, const double* output, size_t output_length,
+                             double level, int64_t ratio, double rate, int64_t settle_cycles,
+                             int64_t count_cycles, int64_t* result, char* message,
+                             size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        Differential drive{series(drive_p, drive_p_length, "positive drive"),
+                           series(drive_n, drive_n_length, "negative drive")};
+        *place(result) = output_miscounts(
+            series(time, time_length, "time"), drive, series(output, output_length, "output"),
+            level, whole(ratio, "ratio"),
+            {rate, whole(settle_cycles, "settling cycles"), whole(count_cycles, "counted cycles")});
+    });
+}
+
 // =============================================================================
 // Jitter
 // =============================================================================
@@ -346,6 +411,22 @@ int measure_value_range(const double* time, size_t time_length, const double* va
                                   series(value, value_length, "value"), start, stop);
         *place(low)  = range.low;
         *place(high) = range.high;
+    });
+}
+
+int measure_tank_swing(const double* time, size_t time_length, const double* positive,
+                       size_t positive_length, const double* negative, size_t negative_length,
+                       double window, int64_t cycles, double* swing, double* common,
+                       double* frequency, char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        TankSwing tank = tank_swing(series(time, time_length, "time"),
+                                    series(positive, positive_length, "positive side"),
+                                    series(negative, negative_length, "negative side"), window,
+                                    whole(cycles, "cycles"));
+        *place(swing)     = tank.swing;
+        *place(common)    = tank.common;
+        *place(frequency) = tank.frequency;
     });
 }
 

@@ -10,7 +10,9 @@
 // message, cut to fit. The caller sizes each output array to the length of the
 // input that bounds it (edges as time, times and spacing as reference, counts
 // as feedback, per_pair as top). A table holds traces rows of table_length
-// values each, one trace a row on the time axis given beside it.
+// values each, one trace a row on the time axis given beside it. The table of
+// a divider run holds drive_p, drive_n, i, ib, q, qb, d2p and d2n in that
+// order.
 #define MEASURE_OK       0
 #define MEASURE_FAILED   1
 #define MEASURE_INTERNAL 2
@@ -42,6 +44,14 @@ int measure_slowest_transition(const double* time, size_t time_length, const dou
                                size_t traces, size_t table_length, double start, int rising,
                                double low_share, double high_share, double* result,
                                char* message, size_t message_size);
+int measure_edge_times(const double* time, size_t time_length, const double* value,
+                       size_t value_length, int rising, double after, double low_share,
+                       double high_share, double* first, double* last, char* message,
+                       size_t message_size);
+int measure_free_rate(const double* time, size_t time_length, const double* value,
+                      size_t value_length, double level, double window, double swing,
+                      int64_t cycles, int* held, double* frequency, char* message,
+                      size_t message_size);
 
 // Timing
 int measure_edge_spacing(const double* reference, size_t reference_length,
@@ -72,6 +82,16 @@ int measure_miscounts(const double* output, size_t output_length, const double* 
                       size_t input_rising_length, const double* input_falling,
                       size_t input_falling_length, double start, int64_t cycles, int64_t ratio,
                       int64_t* result, char* message, size_t message_size);
+int measure_divider_miscounts(const double* time, size_t time_length, const double* table,
+                              size_t traces, size_t table_length, double rate,
+                              int64_t settle_cycles, int64_t count_cycles, int64_t* i,
+                              int64_t* q, int64_t* d2, char* message, size_t message_size);
+int measure_output_miscounts(const double* time, size_t time_length, const double* drive_p,
+                             size_t drive_p_length, const double* drive_n,
+                             size_t drive_n_length, const double* output, size_t output_length,
+                             double level, int64_t ratio, double rate, int64_t settle_cycles,
+                             int64_t count_cycles, int64_t* result, char* message,
+                             size_t message_size);
 
 // Jitter
 int measure_stage_jitter(const double* offset_hz, size_t offset_length, const double* density,
@@ -95,6 +115,10 @@ int measure_average_power(const double* time, size_t time_length, const double* 
 int measure_value_range(const double* time, size_t time_length, const double* value,
                         size_t value_length, double start, double stop, double* low,
                         double* high, char* message, size_t message_size);
+int measure_tank_swing(const double* time, size_t time_length, const double* positive,
+                       size_t positive_length, const double* negative, size_t negative_length,
+                       double window, int64_t cycles, double* swing, double* common,
+                       double* frequency, char* message, size_t message_size);
 int measure_agreement_pct(const double* time_a, size_t time_a_length, const double* a,
                           size_t a_length, const double* time_b, size_t time_b_length,
                           const double* b, size_t b_length, double step, double start,

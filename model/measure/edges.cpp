@@ -84,9 +84,37 @@ double duty_cycle_error(const std::vector<double>& time,
     return worst;
 }
 
+FreeRun free_rate(const std::vector<double>& time, const std::vector<double>& value,
+                  double level, double window, double swing, int cycles)
+{
+    check_trace(time, value);
+    require_finite(level, "level");
+    require(std::isfinite(window) && window > 0.0,
+            "window " + format(window) + " s is not positive");
+    require(std::isfinite(swing) && swing > 0.0, "swing " + format(swing) + " is not positive");
+    require(cycles >= 1, "cycle count " + std::to_string(cycles) + " is below 1");
+
+    Range range = value_range(time, value, time.back() - window, time.back());
+    if (range.high - range.low < swing)
+        return {true, 0.0};
+    return {false, frequency(time, value, level, cycles)};
+}
+
 // =============================================================================
 // Transitions
 // =============================================================================
+
+namespace {
+
+void check_shares(double low_share, double high_share)
+{
+    require(std::isfinite(low_share) && std::isfinite(high_share) && 0.0 < low_share
+                && low_share < high_share && high_share < 1.0,
+            "levels " + format(low_share) + " and " + format(high_share)
+                + " are not two rising shares between 0 and 1");
+}
+
+}  // namespace
 
 std::vector<double> transition_times(const std::vector<double>& time,
                                      const std::vector<double>& value, Edge edge, double start,
@@ -94,10 +122,7 @@ std::vector<double> transition_times(const std::vector<double>& time,
 {
     check_trace(time, value);
     require_finite(start, "start time");
-    require(std::isfinite(low_share) && std::isfinite(high_share) && 0.0 < low_share
-                && low_share < high_share && high_share < 1.0,
-            "levels " + format(low_share) + " and " + format(high_share)
-                + " are not two rising shares between 0 and 1");
+    check_shares(low_share, high_share);
     require(start < time.back(), "start " + format(start) + " s is not inside the run");
 
     Range range = value_range(time, value, std::max(start, time.front()), time.back());
@@ -126,6 +151,30 @@ std::vector<double> transition_times(const std::vector<double>& time,
     }
     require(!result.empty(), "no whole edge after " + format(start) + " s");
     return result;
+}
+
+EdgeTimes edge_times(const std::vector<double>& time, const std::vector<double>& value,
+                     Edge edge, double after, double low_share, double high_share)
+{
+    check_trace(time, value);
+    require_finite(after, "start time");
+    check_shares(low_share, high_share);
+    require(after < time.back(), "start " + format(after) + " s is not inside the run");
+
+    Range  range = value_range(time, value, after, time.back());
+    double span  = range.high - range.low;
+    require(span > 0.0, "the trace does not move after " + format(after) + " s");
+    double low  = range.low + low_share * span;
+    double high = range.low + high_share * span;
+
+    std::vector<double> firsts = crossings(time, value, edge == Edge::rising ? low : high, edge);
+    auto first = std::find_if(firsts.begin(), firsts.end(), [&](double at) { return at > after; });
+    require(first != firsts.end(), "no edge after " + format(after) + " s");
+
+    std::vector<double> lasts = crossings(time, value, edge == Edge::rising ? high : low, edge);
+    auto last = std::find_if(lasts.begin(), lasts.end(), [&](double at) { return at > *first; });
+    require(last != lasts.end(), "the edge from " + format(*first) + " s does not finish");
+    return {*first, *last};
 }
 
 double slowest_transition(const std::vector<double>&              time,

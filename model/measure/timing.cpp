@@ -4,6 +4,8 @@
 #include "timing.hpp"
 
 #include "checks.hpp"
+#include "edges.hpp"
+#include "window.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -292,6 +294,68 @@ int miscounts(const std::vector<double>& output, const std::vector<double>& inpu
         fewest = fewest < 0 ? errors : std::min(fewest, errors);
     }
     return fewest;
+}
+
+namespace {
+
+// The decks round a run's stop time to five digits.
+constexpr double stop_tolerance = 1e-4;
+
+struct Drive {
+    std::vector<double> rising;
+    std::vector<double> falling;
+    double              start;
+};
+
+std::vector<double> difference(const Differential& pair)
+{
+    require_same_length(pair.positive, pair.negative, "the two sides of a pair");
+    std::vector<double> result(pair.positive.size());
+    for (std::size_t index = 0; index < result.size(); ++index)
+        result[index] = pair.positive[index] - pair.negative[index];
+    return result;
+}
+
+Drive drive_edges(const std::vector<double>& time, const Differential& pair,
+                  const DividerCount& count)
+{
+    check_trace(time, pair.positive);
+    require(std::isfinite(count.rate) && count.rate > 0.0,
+            "rate " + format(count.rate) + " Hz is not positive");
+    require(count.settle_cycles >= 0,
+            "settling count " + std::to_string(count.settle_cycles) + " is negative");
+    double stop = (count.settle_cycles + count.count_cycles) / count.rate;
+    require(time.back() >= stop * (1 - stop_tolerance),
+            "the run ends at " + format(time.back()) + " s, before the count ends at "
+                + format(stop) + " s");
+
+    std::vector<double> drive = difference(pair);
+    return {crossings(time, drive, 0.0, Edge::rising), crossings(time, drive, 0.0, Edge::falling),
+            count.settle_cycles / count.rate};
+}
+
+int counted(const std::vector<double>& time, const std::vector<double>& output, double level,
+            int ratio, const Drive& drive, const DividerCount& count)
+{
+    return miscounts(crossings(time, output, level, Edge::rising), drive.rising, drive.falling,
+                     drive.start, count.count_cycles, ratio);
+}
+
+}  // namespace
+
+DividerMiscounts divider_miscounts(const DividerTraces& traces, const DividerCount& count)
+{
+    Drive drive = drive_edges(traces.time, traces.drive, count);
+    return {counted(traces.time, difference(traces.i), 0.0, 2, drive, count),
+            counted(traces.time, difference(traces.q), 0.0, 2, drive, count),
+            counted(traces.time, difference(traces.d2), 0.0, 4, drive, count)};
+}
+
+int output_miscounts(const std::vector<double>& time, const Differential& drive,
+                     const std::vector<double>& output, double level, int ratio,
+                     const DividerCount& count)
+{
+    return counted(time, output, level, ratio, drive_edges(time, drive, count), count);
 }
 
 // =============================================================================

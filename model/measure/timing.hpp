@@ -24,6 +24,33 @@ struct CycleCount {
     std::vector<long> counts;
 };
 
+struct Differential {
+    std::vector<double> positive;
+    std::vector<double> negative;
+};
+
+// A divider run driven by a differential clock, every trace on one time axis
+struct DividerTraces {
+    std::vector<double> time;
+    Differential        drive;
+    Differential        i;
+    Differential        q;
+    Differential        d2;
+};
+
+// Drive periods at a rate, counted after the settling ones
+struct DividerCount {
+    double rate;
+    int    settle_cycles;
+    int    count_cycles;
+};
+
+struct DividerMiscounts {
+    int i;
+    int q;
+    int d2;
+};
+
 // FB edge minus the nearest REF edge; pairs over half a period apart are dropped
 EdgeSpacing edge_spacing(const std::vector<double>& reference,
                          const std::vector<double>& feedback, double period);
@@ -62,6 +89,16 @@ double quarter_slot_skew(const std::vector<double>& i, const std::vector<double>
 // count as errors.
 int miscounts(const std::vector<double>& output, const std::vector<double>& input_rising,
               const std::vector<double>& input_falling, double start, int cycles, int ratio);
+
+// Miscounts of I and Q (ratio 2) and D2 (ratio 4), each a differential pair
+// crossing zero, against the crossings of the differential drive. The run
+// must reach the end of the count.
+DividerMiscounts divider_miscounts(const DividerTraces& traces, const DividerCount& count);
+
+// The same count for one single-ended output that crosses a level
+int output_miscounts(const std::vector<double>& time, const Differential& drive,
+                     const std::vector<double>& output, double level, int ratio,
+                     const DividerCount& count);
 
 // Mean delay of the shifted edges against their reference edges after a time
 double edge_shift(const std::vector<double>& reference, const std::vector<double>& shifted,

@@ -4,6 +4,7 @@
 #include "waveform.hpp"
 
 #include "checks.hpp"
+#include "edges.hpp"
 #include "window.hpp"
 
 #include <algorithm>
@@ -123,6 +124,32 @@ Range value_range(const std::vector<double>& time, const std::vector<double>& va
     Trace piece  = window(time, value, start, stop);
     auto [lowest, highest] = std::minmax_element(piece.value.begin(), piece.value.end());
     return {*lowest, *highest};
+}
+
+// =============================================================================
+// Oscillator
+// =============================================================================
+
+TankSwing tank_swing(const std::vector<double>& time, const std::vector<double>& positive,
+                     const std::vector<double>& negative, double window, int cycles)
+{
+    check_trace(time, positive);
+    check_trace(time, negative);
+    require(std::isfinite(window) && window > 0.0,
+            "window " + format(window) + " s is not positive");
+
+    double start = time.back() - window;
+    double stop  = time.back();
+    Range  side_p = value_range(time, positive, start, stop);
+    Range  side_n = value_range(time, negative, start, stop);
+
+    std::vector<double> common(time.size()), difference(time.size());
+    for (std::size_t index = 0; index < time.size(); ++index) {
+        common[index]     = 0.5 * (positive[index] + negative[index]);
+        difference[index] = positive[index] - negative[index];
+    }
+    return {std::min(side_p.high - side_p.low, side_n.high - side_n.low) / 2,
+            mean_over(time, common, start, stop), frequency(time, difference, 0.0, cycles)};
 }
 
 // =============================================================================

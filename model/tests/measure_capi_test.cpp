@@ -3,6 +3,8 @@
 // -----------------------------------------------------------------------------
 #include "measure/capi.hpp"
 
+#include "signals.hpp"
+
 #include <gtest/gtest.h>
 
 #include <string>
@@ -114,5 +116,49 @@ TEST(CInterface, MiscountsAsAWholeNumber)
     EXPECT_EQ(result, 0);
     EXPECT_EQ(measure_miscounts(output.data(), 16, input.data(), 45, input.data(), 45, 3e-9, 32,
                                 0, &result, message, sizeof message),
+              MEASURE_FAILED);
+}
+
+TEST(CInterface, DividerTableAndWholeCounts)
+{
+    // drive, then the I, Q and D2 pairs on one axis; D2 divides by 2 only
+    std::vector<double> time = pll::test::grid(0, 11e-9, 11001), table;
+    const double        rates[8] = {4e9, 4e9, 2e9, 2e9, 2e9, 2e9, 2e9, 2e9};
+    for (size_t row = 0; row < 8; ++row) {
+        std::vector<double> side = pll::test::sine(time, rates[row], row % 2 ? -1.0 : 1.0, 0.0,
+                                                   -0.7);
+        table.insert(table.end(), side.begin(), side.end());
+    }
+    int64_t i = -1, q = -1, d2 = -1;
+    char    message[256];
+    ASSERT_EQ(measure_divider_miscounts(time.data(), 11001, table.data(), 8, 11001, 4e9, 12, 32,
+                                        &i, &q, &d2, message, sizeof message),
+              MEASURE_OK)
+        << message;
+    EXPECT_EQ(i, 0);
+    EXPECT_EQ(q, 0);
+    EXPECT_EQ(d2, 15);
+    EXPECT_EQ(measure_divider_miscounts(time.data(), 11001, table.data(), 7, 11001, 4e9, 12, 32,
+                                        &i, &q, &d2, message, sizeof message),
+              MEASURE_FAILED);
+    EXPECT_EQ(measure_divider_miscounts(time.data(), 11001, table.data(), 8, 11001, 4e9, 12, 40,
+                                        &i, &q, &d2, message, sizeof message),
+              MEASURE_FAILED);
+}
+
+TEST(CInterface, HeldStageAsAFlag)
+{
+    std::vector<double> time = {0, 1e-9, 2e-9, 3e-9}, value = {0.5, 0.5, 0.5, 0.5};
+    int                 held = -1;
+    double              frequency = -1.0;
+    char                message[256];
+    ASSERT_EQ(measure_free_rate(time.data(), 4, value.data(), 4, 0.0, 2e-9, 0.2, 4, &held,
+                                &frequency, message, sizeof message),
+              MEASURE_OK)
+        << message;
+    EXPECT_EQ(held, 1);
+    EXPECT_EQ(frequency, 0.0);
+    EXPECT_EQ(measure_free_rate(time.data(), 4, value.data(), 3, 0.0, 2e-9, 0.2, 4, &held,
+                                &frequency, message, sizeof message),
               MEASURE_FAILED);
 }

@@ -112,6 +112,70 @@ TEST(DutyCycleError, NoTraceOrShortTraceFails)
 }
 
 // =============================================================================
+// Free-running stage
+// =============================================================================
+
+namespace {
+
+// 1 GHz sine of a given amplitude that stops at a time and holds its level
+std::vector<double> stopping(const std::vector<double>& time, double amplitude, double stop)
+{
+    std::vector<double> values = sine(time, 1e9, amplitude, 0.0, 0.3);
+    for (std::size_t index = 0; index < time.size(); ++index)
+        if (time[index] > stop)
+            values[index] = 0.1;
+    return values;
+}
+
+}  // namespace
+
+TEST(FreeRate, RunningStageGivesItsFrequency)
+{
+    std::vector<double> time = grid(0, 30e-9, 30001);
+    FreeRun             run  = free_rate(time, sine(time, 1e9, 0.4), 0.0, 6e-9, 0.2, 4);
+    EXPECT_FALSE(run.held);
+    EXPECT_NEAR(run.frequency / 1e9, 1.0, 1e-4);
+    EXPECT_NEAR(free_rate(time, sine(time, 2.5e9, 0.4), 0.0, 6e-9, 0.2, 4).frequency / 2.5e9, 1.0,
+                1e-4);
+}
+
+TEST(FreeRate, SmallSwingIsHeld)
+{
+    std::vector<double> time = grid(0, 30e-9, 30001);
+    FreeRun             run  = free_rate(time, sine(time, 1e9, 0.05), 0.0, 6e-9, 0.2, 4);
+    EXPECT_TRUE(run.held);
+    EXPECT_EQ(run.frequency, 0.0);
+}
+
+TEST(FreeRate, OnlyTheLastWindowCounts)
+{
+    std::vector<double> time  = grid(0, 30e-9, 30001);
+    std::vector<double> value = stopping(time, 0.4, 27e-9);
+    EXPECT_TRUE(free_rate(time, value, 0.0, 2e-9, 0.2, 4).held);
+    FreeRun run = free_rate(time, value, 0.0, 6e-9, 0.2, 4);
+    EXPECT_FALSE(run.held);
+    EXPECT_NEAR(run.frequency / 1e9, 1.0, 1e-3);
+}
+
+TEST(FreeRate, GarbledInputFails)
+{
+    std::vector<double> time  = grid(0, 30e-9, 30001);
+    std::vector<double> value = sine(time, 1e9, 0.4);
+    EXPECT_THROW(free_rate({}, {}, 0.0, 6e-9, 0.2, 4), MeasureError);
+    EXPECT_THROW(free_rate(time, std::vector<double>(value.begin(), value.end() - 1), 0.0, 6e-9,
+                           0.2, 4),
+                 MeasureError);
+    value[29000] = not_a_number;
+    EXPECT_THROW(free_rate(time, value, 0.0, 6e-9, 0.2, 4), MeasureError);
+    value = sine(time, 1e9, 0.4);
+    EXPECT_THROW(free_rate(time, value, 0.0, 0.0, 0.2, 4), MeasureError);
+    EXPECT_THROW(free_rate(time, value, 0.0, 40e-9, 0.2, 4), MeasureError);
+    EXPECT_THROW(free_rate(time, value, 0.0, 6e-9, not_a_number, 4), MeasureError);
+    EXPECT_THROW(free_rate(time, value, 0.0, 6e-9, 0.2, 0), MeasureError);
+    EXPECT_THROW(free_rate(time, value, 0.0, 6e-9, 0.2, 40), MeasureError);
+}
+
+// =============================================================================
 // Transitions
 // =============================================================================
 
@@ -204,6 +268,55 @@ TEST(Transition, DipAboutTheHighLevelIsNoEdge)
     ASSERT_EQ(rising.size(), 2u);
     EXPECT_NEAR(rising[0], 0.6, 1e-12);
     EXPECT_NEAR(rising[1], 0.6, 1e-12);
+}
+
+TEST(EdgeTimes, RiseAndFallAreNotSwapped)
+{
+    // cycles of 500 ps from 0, rising in 100 ps, falling in 40 ps from 250 ps
+    Pulses    train   = ramps(500e-12, 100e-12, 40e-12, 10);
+    EdgeTimes rising  = edge_times(train.time, train.value, Edge::rising, 1.1e-9, 0.2, 0.8);
+    EdgeTimes falling = edge_times(train.time, train.value, Edge::falling, 1.1e-9, 0.2, 0.8);
+    EXPECT_NEAR(rising.first, 1.52e-9, 1e-18);
+    EXPECT_NEAR(rising.last, 1.58e-9, 1e-18);
+    EXPECT_NEAR(falling.first, 1.258e-9, 1e-18);
+    EXPECT_NEAR(falling.last, 1.282e-9, 1e-18);
+}
+
+TEST(EdgeTimes, LevelsFollowTheSwingAfterTheStart)
+{
+    Pulses train = ramps(500e-12, 100e-12, 40e-12, 10);
+    for (double& level : train.value)
+        level = 0.3 + 1.2 * level;
+    // a spike before the start stays out of the range
+    train.value[1] = 5.0;
+    EdgeTimes rising = edge_times(train.time, train.value, Edge::rising, 1.1e-9, 0.1, 0.9);
+    EXPECT_NEAR(rising.first, 1.51e-9, 1e-18);
+    EXPECT_NEAR(rising.last, 1.59e-9, 1e-18);
+}
+
+TEST(EdgeTimes, MissingOrUnfinishedEdgeFails)
+{
+    std::vector<double> time  = {0, 1, 2, 3, 4, 5};
+    std::vector<double> value = {0, 1, 1, 0, 0, 0.5};
+    EXPECT_THROW(edge_times(time, value, Edge::rising, 0.5, 0.2, 0.8), MeasureError);
+    EXPECT_THROW(edge_times(time, value, Edge::falling, 3.5, 0.2, 0.8), MeasureError);
+    EXPECT_THROW(edge_times(time, {1, 1, 1, 1, 1, 1}, Edge::rising, 0.5, 0.2, 0.8),
+                 MeasureError);
+}
+
+TEST(EdgeTimes, GarbledInputFails)
+{
+    Pulses train = ramps(500e-12, 100e-12, 40e-12, 10);
+    EXPECT_THROW(edge_times({}, {}, Edge::rising, 0.0, 0.2, 0.8), MeasureError);
+    EXPECT_THROW(edge_times({0, 1, 2}, {0, 1}, Edge::rising, 0.0, 0.2, 0.8), MeasureError);
+    EXPECT_THROW(edge_times({0, 1, 2}, {0, not_a_number, 1}, Edge::rising, 0.0, 0.2, 0.8),
+                 MeasureError);
+    EXPECT_THROW(edge_times(train.time, train.value, Edge::rising, 1.1e-9, 0.8, 0.2),
+                 MeasureError);
+    EXPECT_THROW(edge_times(train.time, train.value, Edge::rising, 6e-9, 0.2, 0.8),
+                 MeasureError);
+    EXPECT_THROW(edge_times(train.time, train.value, Edge::rising, not_a_number, 0.2, 0.8),
+                 MeasureError);
 }
 
 TEST(Transition, GarbledInputFails)

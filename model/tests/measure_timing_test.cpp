@@ -396,6 +396,82 @@ TEST(Miscounts, GarbledInputFails)
     EXPECT_THROW(miscounts(divided(0.0), rising, rising, not_a_number, 32, 2), MeasureError);
 }
 
+namespace {
+
+// 4 GHz drive, 12 periods to settle and 32 counted, on a 1 ps grid to the stop
+const DividerCount counting = {4e9, 12, 32};
+
+// CML pair at the drive rate divided by a ratio, 0.3 V a side about 1.2 V
+Differential output_pair(const std::vector<double>& time, double ratio)
+{
+    return {sine(time, 4e9 / ratio, 0.3, 1.2, -0.7), sine(time, 4e9 / ratio, -0.3, 1.2, -0.7)};
+}
+
+DividerTraces divider_run(double i_ratio, double q_ratio, double d2_ratio, double stop = 11e-9)
+{
+    std::vector<double> time = grid(0, stop, static_cast<std::size_t>(stop / 1e-12 + 1.5));
+    return {time,
+            {sine(time, 4e9, 0.4, 0.55), sine(time, 4e9, -0.4, 0.55)},
+            output_pair(time, i_ratio),
+            output_pair(time, q_ratio),
+            output_pair(time, d2_ratio)};
+}
+
+}  // namespace
+
+TEST(DividerMiscounts, CleanDivisionHasNone)
+{
+    DividerMiscounts found = divider_miscounts(divider_run(2, 2, 4), counting);
+    EXPECT_EQ(found.i, 0);
+    EXPECT_EQ(found.q, 0);
+    EXPECT_EQ(found.d2, 0);
+}
+
+TEST(DividerMiscounts, EachOutputIsCountedAtItsOwnRatio)
+{
+    // D2 at half the drive rate gives 16 periods of two, I at a quarter 8 of four
+    DividerMiscounts slow_d2 = divider_miscounts(divider_run(2, 2, 2), counting);
+    EXPECT_EQ(slow_d2.i, 0);
+    EXPECT_EQ(slow_d2.d2, 15);
+    DividerMiscounts slow_i = divider_miscounts(divider_run(4, 2, 4), counting);
+    EXPECT_EQ(slow_i.i, 15);
+    EXPECT_EQ(slow_i.q, 0);
+    EXPECT_EQ(slow_i.d2, 0);
+}
+
+TEST(DividerMiscounts, SingleEndedOutputAtItsLevel)
+{
+    // a converted D2 from 0 to 1.8 V
+    DividerTraces       run       = divider_run(2, 2, 4);
+    std::vector<double> converted = sine(run.time, 1e9, 0.9, 0.9, -0.7);
+    EXPECT_EQ(output_miscounts(run.time, run.drive, converted, 0.9, 4, counting), 0);
+    EXPECT_EQ(output_miscounts(run.time, run.drive, converted, 0.9, 2, counting), 15);
+    EXPECT_EQ(output_miscounts(run.time, run.drive, converted, 2.0, 4, counting), 7);
+}
+
+TEST(DividerMiscounts, RunCutShortFails)
+{
+    EXPECT_THROW(divider_miscounts(divider_run(2, 2, 4, 10e-9), counting), MeasureError);
+    // the decks round the stop time to five digits
+    DividerMiscounts rounded = divider_miscounts(divider_run(2, 2, 4, 10.9995e-9), counting);
+    EXPECT_EQ(rounded.i + rounded.q + rounded.d2, 0);
+}
+
+TEST(DividerMiscounts, GarbledInputFails)
+{
+    DividerTraces run = divider_run(2, 2, 4);
+    DividerTraces short_side = run;
+    short_side.i.negative.pop_back();
+    EXPECT_THROW(divider_miscounts(short_side, counting), MeasureError);
+    DividerTraces broken = run;
+    broken.drive.negative[5000] = not_a_number;
+    EXPECT_THROW(divider_miscounts(broken, counting), MeasureError);
+    EXPECT_THROW(divider_miscounts(DividerTraces{}, counting), MeasureError);
+    EXPECT_THROW(divider_miscounts(run, {0.0, 12, 32}), MeasureError);
+    EXPECT_THROW(divider_miscounts(run, {4e9, -1, 32}), MeasureError);
+    EXPECT_THROW(output_miscounts(run.time, run.drive, {}, 0.9, 4, counting), MeasureError);
+}
+
 // =============================================================================
 // Phase averages
 // =============================================================================

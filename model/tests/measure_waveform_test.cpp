@@ -132,6 +132,59 @@ TEST(ValueRange, EndsAreInterpolatedInBothDirections)
 }
 
 // =============================================================================
+// Oscillator
+// =============================================================================
+
+TEST(TankSwing, LesserSideInEitherOrder)
+{
+    // 4 GHz tank, 0.4 V and 0.3 V a side about 0.6 V and 0.5 V
+    std::vector<double> time = grid(0, 10e-9, 100001);
+    std::vector<double> wide = sine(time, 4e9, 0.4, 0.6), narrow = sine(time, 4e9, -0.3, 0.5);
+    TankSwing           tank = tank_swing(time, wide, narrow, 2e-9, 4);
+    EXPECT_NEAR(tank.swing, 0.3, 1e-5);
+    EXPECT_NEAR(tank.common, 0.55, 1e-6);
+    EXPECT_NEAR(tank.frequency / 4e9, 1.0, 1e-5);
+    EXPECT_NEAR(tank_swing(time, narrow, wide, 2e-9, 4).swing, 0.3, 1e-5);
+}
+
+TEST(TankSwing, OnlyTheLastWindowCounts)
+{
+    std::vector<double> time = grid(0, 10e-9, 100001);
+    std::vector<double> positive = sine(time, 4e9, 0.4, 0.6), negative = sine(time, 4e9, -0.4, 0.6);
+    positive[20000] = 3.0;
+    negative[20000] = 3.0;
+    TankSwing tank = tank_swing(time, positive, negative, 2e-9, 4);
+    EXPECT_NEAR(tank.swing, 0.4, 1e-5);
+    EXPECT_NEAR(tank.common, 0.6, 1e-6);
+}
+
+TEST(TankSwing, CommonModeIsTheMeanOfTheSides)
+{
+    // in-phase sides carry no difference, so a tank needs opposite sides
+    std::vector<double> time = grid(0, 10e-9, 100001);
+    std::vector<double> positive = sine(time, 4e9, 0.4, 0.9), negative = sine(time, 4e9, -0.4, 0.3);
+    EXPECT_NEAR(tank_swing(time, positive, negative, 2e-9, 4).common, 0.6, 1e-6);
+    EXPECT_THROW(tank_swing(time, positive, sine(time, 4e9, 0.4, 0.3), 2e-9, 4), MeasureError);
+}
+
+TEST(TankSwing, GarbledInputFails)
+{
+    std::vector<double> time = grid(0, 10e-9, 100001);
+    std::vector<double> positive = sine(time, 4e9, 0.4, 0.6), negative = sine(time, 4e9, -0.4, 0.6);
+    EXPECT_THROW(tank_swing({}, {}, {}, 2e-9, 4), MeasureError);
+    EXPECT_THROW(tank_swing(time, positive, std::vector<double>(negative.begin() + 1,
+                                                                negative.end()),
+                            2e-9, 4),
+                 MeasureError);
+    negative[99000] = not_a_number;
+    EXPECT_THROW(tank_swing(time, positive, negative, 2e-9, 4), MeasureError);
+    negative = sine(time, 4e9, -0.4, 0.6);
+    EXPECT_THROW(tank_swing(time, positive, negative, 0.0, 4), MeasureError);
+    EXPECT_THROW(tank_swing(time, positive, negative, 20e-9, 4), MeasureError);
+    EXPECT_THROW(tank_swing(time, positive, negative, 2e-9, 60), MeasureError);
+}
+
+// =============================================================================
 // Comparison
 // =============================================================================
 
