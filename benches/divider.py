@@ -229,15 +229,8 @@ def tank_swing(corner, points=SWING_POINTS):
     for index, (band, ratio) in enumerate(points):
         wave = measure.read_wrdata(os.path.join(corner["dir"], f"swing_{index}.txt"),
                                    ["outp", "outn"])
-        time = wave["time"]
-        start, stop = time[-1] - SWING_WINDOW, time[-1]
-        low_p, high_p = measure.value_range(time, wave["outp"], start, stop)
-        low_n, high_n = measure.value_range(time, wave["outn"], start, stop)
-        amplitude = min(high_p - low_p, high_n - low_n) / 2
-        common = measure.mean_over(time, 0.5 * (wave["outp"] + wave["outn"]), start, stop)
-        rate = measure.frequency(time, wave["outp"] - wave["outn"], 0.0, 4)
-        found.append({"band": band, "vctl": ratio * corner["vdd"], "swing": amplitude,
-                      "common": common, "frequency": rate})
+        tank = measure.tank_swing(wave["time"], wave["outp"], wave["outn"], SWING_WINDOW, 4)
+        found.append(dict(tank, band=band, vctl=ratio * corner["vdd"]))
     smallest = min(found, key=lambda point: point["swing"])
     return smallest, found, cpu
 
@@ -285,11 +278,6 @@ def sweep_deck(corner, swing, common):
 SWEEP_VECTORS = ["source_p", "source_n", "ckp", "i", "ib", "q", "qb", "d2p", "d2n", "d2"]
 
 
-def miscounts(time, signal, level, clock, rate, ratio):
-    return measure.miscounts(time, signal, level, clock, SETTLE_CYCLES / rate, COUNT_CYCLES,
-                            ratio)
-
-
 def divider_sweep(corner, swing, common):
     cpu = spice_run("sweep", sweep_deck(corner, swing, common), corner)
     results = []
@@ -297,15 +285,12 @@ def divider_sweep(corner, swing, common):
         wave = measure.read_wrdata(os.path.join(corner["dir"], f"sweep_{index}.txt"),
                                    SWEEP_VECTORS)
         time = wave["time"]
-        drive = wave["source_p"] - wave["source_n"]
-        clock = (measure.crossings(time, drive, 0.0),
-                 measure.crossings(time, drive, 0.0, rising=False))
-        errors = {
-            "i": miscounts(time, wave["i"] - wave["ib"], 0.0, clock, rate, 2),
-            "q": miscounts(time, wave["q"] - wave["qb"], 0.0, clock, rate, 2),
-            "d2": miscounts(time, wave["d2p"] - wave["d2n"], 0.0, clock, rate, 4),
-            "cmos_d2": miscounts(time, wave["d2"], corner["vdd"] / 2, clock, rate, 4),
-        }
+        drive = (wave["source_p"], wave["source_n"])
+        errors = measure.divider_miscounts(time, drive, (wave["i"], wave["ib"]),
+                                           (wave["q"], wave["qb"]), (wave["d2p"], wave["d2n"]),
+                                           rate, SETTLE_CYCLES, COUNT_CYCLES)
+        errors["cmos_d2"] = measure.output_miscounts(time, drive, wave["d2"], corner["vdd"] / 2,
+                                                     4, rate, SETTLE_CYCLES, COUNT_CYCLES)
         delivered = None
         if rate == F_CENTRE:
             start = SETTLE_CYCLES / rate
@@ -319,11 +304,8 @@ def divider_sweep(corner, swing, common):
 def free_rate(corner):
     """Rate of the first stage with the clock stopped, or None if it holds a state."""
     wave = measure.read_wrdata(os.path.join(corner["dir"], "free.txt"), ["i", "ib"])
-    time, difference = wave["time"], wave["i"] - wave["ib"]
-    low, high = measure.value_range(time, difference, time[-1] - FREE_WINDOW, time[-1])
-    if high - low < FREE_SWING:
-        return None
-    return measure.frequency(time, difference, 0.0, FREE_CYCLES)
+    return measure.free_rate(wave["time"], wave["i"] - wave["ib"], 0.0, FREE_WINDOW, FREE_SWING,
+                             FREE_CYCLES)
 
 
 # ==============================================================================

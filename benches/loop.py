@@ -372,12 +372,10 @@ def divider_free_rate(corner):
     ]
     spice_run("divider_free", "\n".join(body), corner)
     columns = wave(corner, "divider_free", ["i"])
-    end = float(columns["time"][-1])
-    low, high = measure.value_range(columns["time"], columns["i"], end - FREE_WINDOW, end)
-    if high - low < FREE_SWING:
-        return None
+    free = measure.free_rate(columns["time"], columns["i"], 0.0, FREE_WINDOW, FREE_SWING,
+                             FREE_CYCLES)
     # the first stage divides by two, so its output runs at half the input rate
-    return 2 * measure.frequency(columns["time"], columns["i"], 0.0, FREE_CYCLES)
+    return None if free is None else 2 * free
 
 
 def filter_values(corner):

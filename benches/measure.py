@@ -106,6 +106,10 @@ _duty_cycle_error = _declare("duty_cycle_error", _series, _size, _table, _size, 
                              _int64, _out(_double))
 _slowest_transition = _declare("slowest_transition", _series, _size, _table, _size, _size,
                                _double, ctypes.c_int, _double, _double, _out(_double))
+_edge_times = _declare("edge_times", _series, _size, _series, _size, ctypes.c_int, _double,
+                       _double, _double, _out(_double), _out(_double))
+_free_rate = _declare("free_rate", _series, _size, _series, _size, _double, _double, _double,
+                      _int64, _out(ctypes.c_int), _out(_double))
 _edge_spacing = _declare("edge_spacing", _series, _size, _series, _size, _double, _series,
                          _series, _out(_size))
 _settle_time = _declare("settle_time", _series, _size, _series, _size, _double, _double, _int64,
@@ -117,8 +121,11 @@ _quadrature_error_deg = _declare("quadrature_error_deg", _series, _size, _series
                                  _series, _size, _series, _size, _double, _out(_double))
 _quarter_slot_skew = _declare("quarter_slot_skew", _series, _size, _series, _size, _series,
                               _size, _series, _size, _double, _out(_double))
-_miscounts = _declare("miscounts", _series, _size, _series, _size, _series, _size, _double,
-                      _int64, _int64, _out(_int64))
+_divider_miscounts = _declare("divider_miscounts", _series, _size, _table, _size, _size, _double,
+                              _int64, _int64, _out(_int64), _out(_int64), _out(_int64))
+_output_miscounts = _declare("output_miscounts", _series, _size, _series, _size, _series, _size,
+                             _series, _size, _double, _int64, _double, _int64, _int64,
+                             _out(_int64))
 _stage_jitter = _declare("stage_jitter", _series, _size, _series, _size, _double, _double,
                          _double, _double, _double, _double, _out(_double))
 _root_sum_square = _declare("root_sum_square", _series, _size, _out(_double))
@@ -131,6 +138,8 @@ _average_power = _declare("average_power", _series, _size, _series, _size, _seri
                           _double, _double, _out(_double))
 _value_range = _declare("value_range", _series, _size, _series, _size, _double, _double,
                         _out(_double), _out(_double))
+_tank_swing = _declare("tank_swing", _series, _size, _series, _size, _series, _size, _double,
+                       _int64, _out(_double), _out(_double), _out(_double))
 _agreement_pct = _declare("agreement_pct", _series, _size, _series, _size, _series, _size,
                           _series, _size, _double, _double, _double, _out(_double))
 _tone_amplitude = _declare("tone_amplitude", _series, _size, _series, _size, _double, _double,
@@ -205,6 +214,24 @@ def slowest_transition(time, traces, start, rising=True, low_share=0.2, high_sha
                    _number(high_share, "high_share"))
 
 
+def edge_times(time, value, after, rising=True, low_share=0.2, high_share=0.8):
+    """Start and end of the first edge after a time, at shares of the range after it."""
+    first, last = _double(), _double()
+    _call(_edge_times, *_with_length(time, "time"), *_with_length(value, "value"),
+          1 if rising else 0, _number(after, "after"), _number(low_share, "low_share"),
+          _number(high_share, "high_share"), ctypes.byref(first), ctypes.byref(last))
+    return first.value, last.value
+
+
+def free_rate(time, value, level, window, swing, cycles):
+    """Frequency of a stage left without its clock, or None where it holds a state."""
+    held, rate = ctypes.c_int(), _double()
+    _call(_free_rate, *_with_length(time, "time"), *_with_length(value, "value"),
+          _number(level, "level"), _number(window, "window"), _number(swing, "swing"),
+          _whole(cycles, "cycles"), ctypes.byref(held), ctypes.byref(rate))
+    return None if held.value else rate.value
+
+
 # ==============================================================================
 # Timing
 # ==============================================================================
@@ -248,16 +275,23 @@ def quarter_slot_skew(i, q, ib, qb, period):
                    *_with_length(ib, "IB"), *_with_length(qb, "QB"), _number(period, "period"))
 
 
-def miscounts(time, signal, level, clock, start, cycles, ratio):
-    """Output periods after start, over cycles input periods, that do not hold ratio.
+def divider_miscounts(time, drive, i, q, d2, rate, settle_cycles, count_cycles):
+    """Miscounts of I, Q and D2 against the drive, each given as its pair of sides."""
+    counts = [_int64() for _ in range(3)]
+    _call(_divider_miscounts, *_with_length(time, "time"),
+          *_traces([*drive, *i, *q, *d2], "divider traces"), _number(rate, "rate"),
+          _whole(settle_cycles, "settle_cycles"), _whole(count_cycles, "count_cycles"),
+          *[ctypes.byref(count) for count in counts])
+    return {name: int(count.value) for name, count in zip(("i", "q", "d2"), counts)}
 
-    clock is the pair of rising and falling input crossings.
-    """
-    rising, falling = clock
+
+def output_miscounts(time, drive, output, level, ratio, rate, settle_cycles, count_cycles):
+    """Miscounts of one single-ended output crossing level, against the drive's pair."""
     result = _int64()
-    _call(_miscounts, *_with_length(crossings(time, signal, level), "output"),
-          *_with_length(rising, "rising input"), *_with_length(falling, "falling input"),
-          _number(start, "start"), _whole(cycles, "cycles"), _whole(ratio, "ratio"),
+    _call(_output_miscounts, *_with_length(time, "time"), *_with_length(drive[0], "drive_p"),
+          *_with_length(drive[1], "drive_n"), *_with_length(output, "output"),
+          _number(level, "level"), _whole(ratio, "ratio"), _number(rate, "rate"),
+          _whole(settle_cycles, "settle_cycles"), _whole(count_cycles, "count_cycles"),
           ctypes.byref(result))
     return int(result.value)
 
@@ -316,6 +350,15 @@ def value_range(time, value, start, stop):
     _call(_value_range, *_with_length(time, "time"), *_with_length(value, "value"),
           _number(start, "start"), _number(stop, "stop"), ctypes.byref(low), ctypes.byref(high))
     return low.value, high.value
+
+
+def tank_swing(time, positive, negative, window, cycles):
+    """Least swing a side, common mode and frequency of a tank over the last window."""
+    results = [_double() for _ in range(3)]
+    _call(_tank_swing, *_with_length(time, "time"), *_with_length(positive, "positive"),
+          *_with_length(negative, "negative"), _number(window, "window"),
+          _whole(cycles, "cycles"), *[ctypes.byref(result) for result in results])
+    return dict(zip(("swing", "common", "frequency"), (result.value for result in results)))
 
 
 def agreement_pct(time_a, a, time_b, b, step, start, stop):

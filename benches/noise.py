@@ -545,22 +545,6 @@ def chain_deck(corner, codes, output, vectors):
     return "\n".join(body)
 
 
-def edge_times(time, value, rising, after, vdd_range):
-    """First crossing at 20 % and at 80 % of the node's swing of one edge."""
-    low, high = vdd_range
-    first_level = low + (LOW_SHARE if rising else HIGH_SHARE) * (high - low)
-    last_level = low + (HIGH_SHARE if rising else LOW_SHARE) * (high - low)
-    firsts = [edge for edge in measure.crossings(time, value, first_level, rising=rising)
-              if edge > after]
-    if not firsts:
-        raise NoiseError("no edge after the start-up")
-    lasts = [edge for edge in measure.crossings(time, value, last_level, rising=rising)
-             if edge > firsts[0]]
-    if not lasts:
-        raise NoiseError("an edge does not finish")
-    return firsts[0], lasts[0]
-
-
 def edge_transients(corner, codes):
     """Transition times of every path node and the PFD's overlap in lock."""
     vdd = corner["vdd"]
@@ -593,9 +577,9 @@ def edge_transients(corner, codes):
         for stage, _, run, node, rising in stages:
             data, after = runs[run]
             try:
-                timing[stage] = edge_times(data["time"], data[node], rising, after,
-                                           ranges[(run, node)])
-            except (NoiseError, measure.MeasureError) as error:
+                timing[stage] = measure.edge_times(data["time"], data[node], after, rising,
+                                                   LOW_SHARE, HIGH_SHARE)
+            except measure.MeasureError as error:
                 raise NoiseError(f"node {node} of run noise_{run}: {error}") from None
 
     data = runs["pfd"][0]

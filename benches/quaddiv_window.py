@@ -16,9 +16,6 @@ SETTLE_CYCLES = 12
 COUNT_CYCLES = 32
 VECTORS = ["source_p", "source_n", "i", "ib", "q", "qb", "d2p", "d2n"]
 
-# The deck rounds each stop time to five digits.
-STOP_TOLERANCE = 1e-4
-
 
 class BenchError(RuntimeError):
     pass
@@ -28,23 +25,10 @@ def point_errors(path, rate):
     if not os.path.isfile(path):
         raise BenchError(f"{path} is missing, so the simulation did not finish")
     wave = measure.read_wrdata(path, VECTORS)
-    time = wave["time"]
-    stop = (SETTLE_CYCLES + COUNT_CYCLES) / rate
-    if time.size < 2 or time[-1] < stop * (1 - STOP_TOLERANCE):
-        raise BenchError(f"{path} ends before {stop * 1e9:.3f} ns, so the run was cut short")
-
-    drive = wave["source_p"] - wave["source_n"]
-    clock = (measure.crossings(time, drive, 0.0),
-             measure.crossings(time, drive, 0.0, rising=False))
-    start = SETTLE_CYCLES / rate
-    return {
-        "i": measure.miscounts(time, wave["i"] - wave["ib"], 0.0, clock, start,
-                               COUNT_CYCLES, 2),
-        "q": measure.miscounts(time, wave["q"] - wave["qb"], 0.0, clock, start,
-                               COUNT_CYCLES, 2),
-        "d2": measure.miscounts(time, wave["d2p"] - wave["d2n"], 0.0, clock, start,
-                                COUNT_CYCLES, 4),
-    }
+    return measure.divider_miscounts(wave["time"], (wave["source_p"], wave["source_n"]),
+                                     (wave["i"], wave["ib"]), (wave["q"], wave["qb"]),
+                                     (wave["d2p"], wave["d2n"]), rate, SETTLE_CYCLES,
+                                     COUNT_CYCLES)
 
 
 def main():

@@ -288,19 +288,6 @@ int measure_quarter_slot_skew(const double* i, size_t i_length, const double* q,
     });
 }
 
-int measure_miscounts(const double* output, size_t output_length, const double* input_rising,
-                      size_t input_rising_length, const double* input_falling,
-                      size_t input_falling_length, double start, int64_t cycles, int64_t ratio,
-                      int64_t* result, char* message, size_t message_size)
-{
-    return guarded(message, message_size, [&] {
-        *place(result) = miscounts(series(output, output_length, "output"),
-                                   series(input_rising, input_rising_length, "rising input"),
-                                   series(input_falling, input_falling_length, "falling input"),
-                                   start, whole(cycles, "cycles"), whole(ratio, "ratio"));
-    });
-}
-
 int measure_divider_miscounts(const double* time, size_t time_length, const double* table,
                               size_t traces, size_t table_length, double rate,
                               int64_t settle_cycles, int64_t count_cycles, int64_t* i,

@@ -78,10 +78,6 @@ int measure_quarter_slot_skew(const double* i, size_t i_length, const double* q,
                               size_t q_length, const double* ib, size_t ib_length,
                               const double* qb, size_t qb_length, double period, double* result,
                               char* message, size_t message_size);
-int measure_miscounts(const double* output, size_t output_length, const double* input_rising,
-                      size_t input_rising_length, const double* input_falling,
-                      size_t input_falling_length, double start, int64_t cycles, int64_t ratio,
-                      int64_t* result, char* message, size_t message_size);
 int measure_divider_miscounts(const double* time, size_t time_length, const double* table,
                               size_t traces, size_t table_length, double rate,
                               int64_t settle_cycles, int64_t count_cycles, int64_t* i,

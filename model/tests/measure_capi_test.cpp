@@ -100,25 +100,6 @@ TEST(CInterface, TableRowsAreTraces)
               MEASURE_FAILED);
 }
 
-TEST(CInterface, MiscountsAsAWholeNumber)
-{
-    std::vector<double> input, output;
-    for (int index = 0; index < 45; ++index)
-        input.push_back(index * 250e-12);
-    for (int index = 0; index < 16; ++index)
-        output.push_back(3.03e-9 + index * 500e-12);
-    int64_t result = -1;
-    char    message[256];
-    ASSERT_EQ(measure_miscounts(output.data(), 16, input.data(), 45, input.data(), 45, 3e-9, 32,
-                                2, &result, message, sizeof message),
-              MEASURE_OK)
-        << message;
-    EXPECT_EQ(result, 0);
-    EXPECT_EQ(measure_miscounts(output.data(), 16, input.data(), 45, input.data(), 45, 3e-9, 32,
-                                0, &result, message, sizeof message),
-              MEASURE_FAILED);
-}
-
 TEST(CInterface, DividerTableAndWholeCounts)
 {
     // drive, then the I, Q and D2 pairs on one axis; D2 divides by 2 only
