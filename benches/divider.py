@@ -9,8 +9,6 @@ its figures as 'name = value' lines.
 """
 
 import os
-import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -18,6 +16,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import netlist  # noqa: E402
+import spice  # noqa: E402
 
 F_CENTRE = 4.0e9
 CHECKED = (3.4e9, 4.6e9)
@@ -46,43 +45,9 @@ FREE_WINDOW = 6e-9
 FREE_SWING = 0.2
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 # ==============================================================================
-# ngspice
+# Deck parts
 # ==============================================================================
-
-def spice_run(name, body, corner):
-    """Runs one deck in the bench's folder and returns its CPU seconds."""
-    folder = corner["dir"]
-    deck = os.path.join(folder, f"{name}.spice")
-    with open(deck, "w") as handle:
-        handle.write(f"{name}\n")
-        handle.write(f".include {corner['header']}\n")
-        handle.write(f".include {corner['netlist']}\n")
-        handle.write(body)
-        handle.write(".end\n")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-    log = os.path.join(folder, f"{name}.log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    with open(log) as handle:
-        text = handle.read()
-    failed = [line for line in text.splitlines()
-              if line.lower().startswith("error") or "aborted" in line.lower()
-              or "timestep too small" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}): "
-                         f"{failed[0] if failed else 'see ' + log}")
-    return cpu
-
 
 def control(lines):
     return "\n".join([".control", "set num_threads=1", "set wr_singlescale",
@@ -224,7 +189,7 @@ def swing_deck(corner, points=SWING_POINTS):
 
 def tank_swing(corner, points=SWING_POINTS):
     """Smallest swing a side over the band and preset corners, with its common mode."""
-    cpu = spice_run("swing", swing_deck(corner, points), corner)
+    _, cpu = spice.run("swing", swing_deck(corner, points), corner)
     found = []
     for index, (band, ratio) in enumerate(points):
         wave = measure.read_wrdata(os.path.join(corner["dir"], f"swing_{index}.txt"),
@@ -279,7 +244,7 @@ SWEEP_VECTORS = ["source_p", "source_n", "ckp", "i", "ib", "q", "qb", "d2p", "d2
 
 
 def divider_sweep(corner, swing, common):
-    cpu = spice_run("sweep", sweep_deck(corner, swing, common), corner)
+    _, cpu = spice.run("sweep", sweep_deck(corner, swing, common), corner)
     results = []
     for index, rate in enumerate(SWEEP):
         wave = measure.read_wrdata(os.path.join(corner["dir"], f"sweep_{index}.txt"),
@@ -314,12 +279,8 @@ def free_rate(corner):
 
 def main():
     try:
-        corner = {
-            "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "name": os.environ.get("SIGNOFF_CORNER", "?"),
-        }
-    except (KeyError, ValueError) as error:
+        corner = spice.corner()
+    except spice.SpiceError as error:
         print(f"divider bench: environment incomplete: {error}", file=sys.stderr)
         return 2
 
@@ -375,7 +336,7 @@ def main():
         else:
             print(f"f_free_ghz = {2 * free / 1e9:.3f}")
         print(f"cpu_sweep_s = {cpu_sweep:.1f}")
-    except (BenchError, measure.MeasureError) as error:
+    except (spice.SpiceError, measure.MeasureError) as error:
         sys.stdout.flush()
         print(f"divider bench failed: {error}", file=sys.stderr)
         return 1

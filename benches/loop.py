@@ -22,6 +22,7 @@ import measure  # noqa: E402
 import netlist  # noqa: E402
 import noise  # noqa: E402
 import pump  # noqa: E402
+import spice  # noqa: E402
 
 ROOT = os.getcwd()
 MODEL = os.path.join(ROOT, "build", "bin", "pllmodel")
@@ -91,32 +92,7 @@ class BenchError(RuntimeError):
 
 def spice_run(name, body, corner):
     """Runs one deck in the bench's folder, keeps its CPU seconds and returns its log."""
-    folder = corner["dir"]
-    deck = os.path.join(folder, f"{name}.spice")
-    with open(deck, "w") as handle:
-        handle.write(f"{name}\n")
-        handle.write(f".include {corner['header']}\n")
-        handle.write(f".include {corner['netlist']}\n")
-        handle.write(body)
-        handle.write(".end\n")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-    log = os.path.join(folder, f"{name}.log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    with open(log) as handle:
-        text = handle.read()
-    failed = [line for line in text.splitlines()
-              if line.lower().startswith("error") or "aborted" in line.lower()
-              or "timestep too small" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}): "
-                         f"{failed[0] if failed else 'see ' + log}")
-    corner["cpu"][name] = cpu
+    text, corner["cpu"][name] = spice.run(name, body, corner)
     return text
 
 
@@ -994,13 +970,8 @@ def main():
         print(f"usage: loop.py {'|'.join(benches)}", file=sys.stderr)
         return 2
     try:
-        corner = {
-            "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "temp": float(os.environ["SIGNOFF_TEMP"]), "name": os.environ["SIGNOFF_CORNER"],
-            "cpu": {},
-        }
-    except (KeyError, ValueError) as error:
+        corner = dict(spice.corner("temp", "name"), cpu={})
+    except spice.SpiceError as error:
         print(f"loop bench: environment incomplete: {error}", file=sys.stderr)
         return 2
 
@@ -1014,7 +985,8 @@ def main():
         # every child process of the bench, the noise section's runs included
         spent = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"cpu_total_s = {spent.ru_utime + spent.ru_stime:.1f}")
-    except (BenchError, measure.MeasureError, noise.NoiseError, pump.PumpError) as error:
+    except (BenchError, spice.SpiceError, measure.MeasureError, noise.NoiseError,
+            pump.PumpError) as error:
         sys.stdout.flush()
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1

@@ -13,12 +13,11 @@ transition times, drive currents) and .noise densities at bias points.
 """
 
 import os
-import resource
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import spice  # noqa: E402
 
 F_TARGET     = 4.000e9
 REFERENCE_HZ = 125e6
@@ -68,32 +67,8 @@ class NoiseError(RuntimeError):
 # ==============================================================================
 
 def spice_run(name, body, corner):
-    """Runs one deck with one thread and returns its CPU seconds."""
-    folder = corner["folder"]
-    deck = os.path.join(folder, f"{name}.spice")
-    with open(deck, "w") as handle:
-        handle.write(f"{name}\n")
-        handle.write(f".include {corner['header']}\n")
-        handle.write(f".include {corner['netlist']}\n")
-        handle.write(body)
-        handle.write(".end\n")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-    log = os.path.join(folder, f"{name}.log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    with open(log) as handle:
-        text = handle.read()
-    failed = [line for line in text.splitlines()
-              if line.lower().startswith("error") or "aborted" in line.lower()
-              or "timestep too small" in line.lower() or "singular" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise NoiseError(f"ngspice failed on {name} (exit {result.returncode}): "
-                         f"{failed[0] if failed else 'see ' + log}")
+    """Runs one deck in the noise folder and prints its CPU seconds."""
+    _, cpu = spice.run(name, body, corner, corner["folder"])
     print(f"cpu_{name}_s = {cpu:.1f}")
     sys.stdout.flush()
     return cpu
@@ -744,7 +719,7 @@ def main():
     codes = {"band": band, "trim": trim, "vctl": share * vdd}
     try:
         section = characterise(corner, codes)
-    except (NoiseError, measure.MeasureError) as error:
+    except (NoiseError, spice.SpiceError, measure.MeasureError) as error:
         print(f"noise characterisation failed: {error}", file=sys.stderr)
         return 1
     section["codes"] = codes

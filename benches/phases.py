@@ -16,6 +16,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import divider as bench  # noqa: E402
 import measure  # noqa: E402
 import netlist  # noqa: E402
+import spice  # noqa: E402
 
 F_INPUT = 4.0e9
 PERIOD = 2 / F_INPUT
@@ -41,17 +42,13 @@ def phases_deck(corner):
 
 def main():
     try:
-        corner = {
-            "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "seed": os.environ.get("SIGNOFF_SEED", "none"),
-        }
-    except (KeyError, ValueError) as error:
+        corner = spice.corner()
+    except spice.SpiceError as error:
         print(f"phases bench: environment incomplete: {error}", file=sys.stderr)
         return 2
 
     try:
-        cpu = bench.spice_run("phases", phases_deck(corner), corner)
+        _, cpu = spice.run("phases", phases_deck(corner), corner)
         wave = measure.read_wrdata(os.path.join(corner["dir"], "phases.txt"), list(PHASES))
         time = wave["time"]
         level = corner["vdd"] / 2
@@ -76,7 +73,7 @@ def main():
         print(f"quad_err_deg = {quadrature:.3f}")
         print(f"duty_err_pct = {100 * worst:.3f}")
         print(f"cpu_phases_s = {cpu:.1f}")
-    except (bench.BenchError, measure.MeasureError) as error:
+    except (spice.SpiceError, measure.MeasureError) as error:
         sys.stdout.flush()
         print(f"phases bench failed: {error}", file=sys.stderr)
         return 1

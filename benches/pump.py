@@ -10,12 +10,11 @@ entry. Run as a script with a corner name it prints that entry as JSON.
 
 import json
 import os
-import resource
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import spice  # noqa: E402
 
 ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
 
@@ -235,8 +234,8 @@ def detector_gain(corner, folder, trim, vctl, delays, amps):
     The charge falls as FB comes later (UP sinks from VCTL), hence the sign.
     Returns the gain, its points and the CPU seconds of run pump_gain.
     """
-    cpu = run(corner, folder, gain_deck(corner["vdd"], trim, vctl, delays), "pump_gain",
-              "detector gain of PFD and pump")
+    _, cpu = spice.run("pump_gain", gain_deck(corner["vdd"], trim, vctl, delays), corner, folder,
+                       "detector gain of PFD and pump")
     points = gain_points(folder, corner["vdd"], len(delays))
     offsets = [offset for offset, _ in points]
     charges = [charge for _, charge in points]
@@ -249,31 +248,6 @@ def detector_gain(corner, folder, trim, vctl, delays, amps):
 # Characterisation
 # ==============================================================================
 
-def run(corner, folder, text, name="pump", title="pump characterisation"):
-    path = os.path.join(folder, f"{name}.spice")
-    with open(path, "w") as handle:
-        handle.write(f"{title}\n")
-        handle.write(f".include {corner['header']}\n")
-        handle.write(f".include {corner['netlist']}\n")
-        handle.write(text)
-        handle.write(".end\n")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(os.path.join(folder, f"{name}.log"), "w") as output:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(os.path.join(folder, f"{name}.log")) as handle:
-        failed = [line for line in handle.read().splitlines()
-                  if line.lower().startswith("error") or "aborted" in line.lower()
-                  or "timestep too small" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise PumpError(f"ngspice failed on run {name} (exit {result.returncode}): "
-                        f"{failed[0] if failed else 'see ' + os.path.join(folder, name + '.log')}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-
 def characterise(corner, folder):
     """The "pump" entry of the parameter file, from run `pump` in `folder`.
 
@@ -284,7 +258,7 @@ def characterise(corner, folder):
     ignores.
     """
     vdd = corner["vdd"]
-    cpu = run(corner, folder, deck(vdd))
+    _, cpu = spice.run("pump", deck(vdd), corner, folder, "pump characterisation")
 
     amps, floors, ceilings = {}, [], []
     for way in ("up", "down"):
@@ -342,7 +316,8 @@ def main():
             supply = [line.split("=")[1] for line in handle if line.startswith(".param vdd=")]
         corner = {"header": header, "netlist": netlist, "vdd": float(supply[0])}
         entry = characterise(corner, folder)
-    except (OSError, IndexError, ValueError, PumpError, measure.MeasureError) as error:
+    except (OSError, IndexError, ValueError, PumpError, spice.SpiceError,
+            measure.MeasureError) as error:
         print(f"pump characterisation failed: {error}", file=sys.stderr)
         return 1
     print(f"cpu_pump_s = {entry['cpu_s']:.1f}")

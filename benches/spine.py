@@ -16,6 +16,7 @@ import divider as bench  # noqa: E402
 import measure  # noqa: E402
 import netlist  # noqa: E402
 import noise  # noqa: E402
+import spice  # noqa: E402
 
 F_INPUT         = 4.0e9
 PERIOD          = 2 / F_INPUT
@@ -134,7 +135,7 @@ def wire_deck(corner, middle):
 # ==============================================================================
 
 def transient(corner, swing, common):
-    cpu = bench.spice_run("spine_tran", spine_deck(corner, swing, common), corner)
+    _, cpu = spice.run("spine_tran", spine_deck(corner, swing, common), corner)
     nodes = measure.read_wrdata(os.path.join(corner["dir"], "spine_nodes.txt"), NODES)
     currents = measure.read_wrdata(os.path.join(corner["dir"], "spine_currents.txt"), CURRENTS)
     return nodes, currents, cpu
@@ -183,12 +184,8 @@ def added_jitter(nodes, sources, start, band):
 
 def main():
     try:
-        corner = {
-            "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "name": os.environ.get("SIGNOFF_CORNER", "?"),
-        }
-    except (KeyError, ValueError) as error:
+        corner = spice.corner()
+    except spice.SpiceError as error:
         print(f"spine bench: environment incomplete: {error}", file=sys.stderr)
         return 2
 
@@ -270,7 +267,7 @@ def main():
               "transient)")
         print(f"jitter_added_band_fs = {in_loop_band * 1e15:.2f}   (the same estimate from "
               f"{LOOP_BAND[0] / 1e3:.0f} kHz to {LOOP_BAND[1] / 1e6:.1f} MHz)")
-    except (bench.BenchError, noise.NoiseError, measure.MeasureError) as error:
+    except (spice.SpiceError, noise.NoiseError, measure.MeasureError) as error:
         sys.stdout.flush()
         print(f"spine bench failed: {error}", file=sys.stderr)
         return 1

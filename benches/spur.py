@@ -9,8 +9,6 @@ its figures as 'name = value' lines.
 """
 
 import os
-import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -18,6 +16,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import netlist  # noqa: E402
+import spice  # noqa: E402
 
 F_TARGET = 4.000e9
 RATIO = 32
@@ -71,75 +70,8 @@ class BenchError(RuntimeError):
 
 
 # ==============================================================================
-# ngspice
+# Deck parts
 # ==============================================================================
-
-class Session:
-    """One ngspice process in pipe mode, so the deck is expanded only once.
-
-    Each call sends control lines, waits for a marker echoed after them and
-    returns the CPU seconds that the process spent on them.
-    """
-
-    def __init__(self, name, body, corner):
-        self.name = name
-        folder = corner["dir"]
-        self.deck = os.path.join(folder, f"{name}.spice")
-        with open(self.deck, "w") as handle:
-            handle.write(f"{name}\n")
-            handle.write(f".include {corner['header']}\n")
-            handle.write(f".include {corner['netlist']}\n")
-            handle.write(body)
-            handle.write(".end\n")
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write("set num_threads=1\n")
-        self.log = open(os.path.join(folder, f"{name}.log"), "w")
-        self.process = subprocess.Popen(["ngspice", "-p", self.deck], cwd=folder,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True)
-        self.marker = 0
-        self.cpu_total = 0.0
-        self.call(["set wr_singlescale"])
-
-    def _cpu(self):
-        with open(f"/proc/{self.process.pid}/stat") as handle:
-            fields = handle.read().rsplit(")", 1)[1].split()
-        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
-
-    def call(self, lines):
-        self.marker += 1
-        tag = f"@@{self.name}_{self.marker}"
-        before = self._cpu()
-        for line in lines + [f"echo {tag}"]:
-            self.process.stdin.write(line + "\n")
-        self.process.stdin.flush()
-        text = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.close()
-                raise BenchError(f"ngspice stopped in {self.name}; see {self.log.name}")
-            self.log.write(line)
-            if line.strip() == tag:
-                break
-            text.append(line)
-        failed = [line.strip() for line in text
-                  if line.lower().lstrip().startswith("error") or "aborted" in line.lower()
-                  or "timestep too small" in line.lower() or "singular" in line.lower()]
-        if failed:
-            self.close()
-            raise BenchError(f"ngspice failed in {self.name}: {failed[0]}")
-        cpu = self._cpu() - before
-        self.cpu_total += cpu
-        return cpu
-
-    def close(self):
-        if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-            self.process.wait()
-        self.log.close()
-
 
 def code_sources(vdd, prefix, trim):
     """TRIM, enable and preset pins from logic levels, each through 100 ohm."""
@@ -220,7 +152,7 @@ class Oscillator:
         body += [f"Vband{bit} band{bit} 0 0" for bit in range(4)]
         body += oscillator_lines(vdd, "", "vctl", "band3 band2 band1 band0")
         body += [f".ic {oscillator_start('')}", ""]
-        self.session = Session("spur_vco", "\n".join(body), corner)
+        self.session = spice.Session("spur_vco", "\n".join(body), corner)
         self.count = 0
 
     def point(self, band, vctl, step=0.0):
@@ -234,7 +166,7 @@ class Oscillator:
                   f"tran 1p {OSCILLATOR_RUN:.4e} 0 {TMAX_OSCILLATOR:.4e}",
                   f"wrdata {name}.txt v(outp,outn) i(vvctl)",
                   "destroy all", "reset"]
-        self.session.call(lines)
+        self.session.call(lines, name)
         return measure.read_wrdata(os.path.join(self.corner["dir"], f"{name}.txt"),
                                    ["tank", "ivctl"])
 
@@ -420,14 +352,14 @@ def search(corner, codes, index):
     names = ["ref", "fb", "vctl", "pump"]
     vectors = f"v({prefix}ref) v({prefix}fb) v({prefix}vctl) i(vprobe_{prefix})"
     stop = FIRST_EDGE + (SEARCH_CYCLES - 0.5) * REF_PERIOD + RUN_TAIL
-    session = Session(f"spur_search{index}", search_deck(corner, codes, index), corner)
+    session = spice.Session(f"spur_search{index}", search_deck(corner, codes, index), corner)
     runs = []
 
     def evaluate(delay):
         name = f"spur_search{index}_{len(runs) + 1}"
         cpu = session.call([f"alter @vfb_{prefix}[pulse] = {fb_pulse(vdd, delay)}",
                             f"tran 1p {stop:.4e} 0 {TMAX_EDGE:.4e}",
-                            f"wrdata {name}.txt {vectors}", "destroy all", "reset"])
+                            f"wrdata {name}.txt {vectors}", "destroy all", "reset"], name)
         wave = measure.read_wrdata(os.path.join(corner["dir"], f"{name}.txt"), names)
         figures = cycle_figures(wave, vdd, SEARCH_CYCLES - 1, 1, "")
         runs.append((name, delay, figures["current"], cpu))
@@ -517,7 +449,7 @@ def tone(corner, codes, index, delay, slope):
     """
     vdd = corner["vdd"]
     name = f"spur_tone{index}"
-    session = Session(name, tone_deck(corner, codes, index), corner)
+    session = spice.Session(name, tone_deck(corner, codes, index), corner)
 
     def run(label, shift, fb_delay, period):
         stop = FIRST_EDGE + (TONE_CYCLES - 0.5) * period + TONE_TAIL
@@ -526,7 +458,7 @@ def tone(corner, codes, index, delay, slope):
                       f"tran 1p {stop:.4e} 0 {TMAX_OSCILLATOR:.4e}",
                       f"wrdata {label}.txt v(t_ref) v(t_fb) v(t_vctl) i(vprobe_t_) "
                       "v(o_outp,o_outn)",
-                      "destroy all", "reset"])
+                      "destroy all", "reset"], label)
         return measure.read_wrdata(os.path.join(corner["dir"], f"{label}.txt"),
                                    ["ref", "fb", "vctl", "pump", "tank"])
 
@@ -563,11 +495,8 @@ def tone(corner, codes, index, delay, slope):
 
 def main():
     try:
-        corner = {
-            "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    except (KeyError, ValueError) as error:
+        corner = spice.corner()
+    except spice.SpiceError as error:
         print(f"spur bench: environment incomplete: {error}", file=sys.stderr)
         return 2
     vdd = corner["vdd"]
@@ -645,7 +574,7 @@ def main():
         print(f"static_phase_ps = {max(offsets) * 1e12:.2f}")
         print(f"ripple_pp_mv = {max(ripples) * 1e3:.2f}")
         print(f"cpu_spur_s = {cpu_total:.1f}")
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, spice.SpiceError, measure.MeasureError) as error:
         sys.stdout.flush()
         print(f"spur bench failed: {error}", file=sys.stderr)
         return 1

@@ -4,8 +4,6 @@
 # ------------------------------------------------------------------------------
 
 import os
-import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -13,6 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import netlist  # noqa: E402
+import spice  # noqa: E402
 
 BANDS = 16
 V_LOW_RATIO = 0.30
@@ -42,39 +41,6 @@ START_SWING = 0.4
 
 class BenchError(RuntimeError):
     pass
-
-
-# ==============================================================================
-# ngspice
-# ==============================================================================
-
-def spice_run(name, body, corner):
-    folder = corner["dir"]
-    deck = os.path.join(folder, f"{name}.spice")
-    with open(deck, "w") as handle:
-        handle.write(f"{name}\n")
-        handle.write(f".include {corner['header']}\n")
-        handle.write(f".include {corner['netlist']}\n")
-        handle.write(body)
-        handle.write(".end\n")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-    log = os.path.join(folder, f"{name}.log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    with open(log) as handle:
-        text = handle.read()
-    failed = [line for line in text.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "aborted" in line.lower()
-              or "timestep too small" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}): "
-                         f"{failed[0] if failed else 'see ' + log}")
-    return cpu
 
 
 # ==============================================================================
@@ -154,7 +120,7 @@ def run_length(band, start):
 
 
 def run_points(name, points, corner, start, cycles=CYCLES):
-    cpu = spice_run(name, oscillator_deck(points, corner["vdd"], f"{name}_", start), corner)
+    _, cpu = spice.run(name, oscillator_deck(points, corner["vdd"], f"{name}_", start), corner)
     results = []
     for index in range(len(points)):
         wave = measure.read_wrdata(os.path.join(corner["dir"], f"{name}_{index}.txt"),
@@ -180,11 +146,8 @@ def run_points(name, points, corner, start, cycles=CYCLES):
 
 def main():
     try:
-        corner = {
-            "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
-            "dir": os.environ["SIGNOFF_DIR"], "vdd": float(os.environ["SIGNOFF_VDD"]),
-        }
-    except (KeyError, ValueError) as error:
+        corner = spice.corner()
+    except spice.SpiceError as error:
         print(f"vco bench: environment incomplete: {error}", file=sys.stderr)
         return 2
     vdd = corner["vdd"]
@@ -267,7 +230,7 @@ def main():
         print(f"kvco_lin_pct = {measure.linearity_pct(grid, rates, low, high, secant):.2f}")
         print(f"cpu_vco_span_s = {cpu_span:.1f}")
         print(f"cpu_vco_s = {cpu_probe + cpu_bank + cpu_span:.1f}")
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, spice.SpiceError, measure.MeasureError) as error:
         sys.stdout.flush()
         print(f"vco bench failed: {error}", file=sys.stderr)
         return 1
