@@ -278,7 +278,7 @@ The estimate by source and corner is in section 8 of the datasheet.
 | `model/loop/`, `model/main.cpp`, `model/linear.*`, `model/noise.*` | loop model, `pllmodel`, linear part and jitter |
 | `model/logic_bench.cpp` | self-checking logic bench around the model |
 | `model/tests/` | GoogleTest tests of the measurement code and the model |
-| `benches/` | block decks, command benches, `measure.py` (the library's binding), corner headers |
+| `benches/` | block decks, command benches, `measure.py` (the library's binding), `spice.py` (the ngspice runner of the command benches), corner headers |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/cases/`, `tests/faults/` | the project's own test inputs, planted fault patches |
 | `tools/` | the install step shared by CI and the Makefile |
