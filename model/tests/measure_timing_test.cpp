@@ -4,6 +4,7 @@
 #include "measure/timing.hpp"
 
 #include "measure/checks.hpp"
+#include "measure/window.hpp"
 #include "signals.hpp"
 
 #include <gtest/gtest.h>
@@ -437,6 +438,43 @@ TEST(DividerMiscounts, EachOutputIsCountedAtItsOwnRatio)
     EXPECT_EQ(slow_i.i, 15);
     EXPECT_EQ(slow_i.q, 0);
     EXPECT_EQ(slow_i.d2, 0);
+}
+
+namespace {
+
+// Pair at half the drive rate that rises 0.3 ps before and after alternate
+// drive edges from a delay on
+Differential straddling(const std::vector<double>& time, double delay)
+{
+    std::vector<double> at, level;
+    for (int cycle = 0; cycle < 23; ++cycle) {
+        double       rise      = delay + cycle * 500e-12 + (cycle % 2 ? 0.3e-12 : -0.3e-12);
+        double       fall      = rise + 250e-12;
+        const double points[4] = {rise - 10e-12, rise + 10e-12, fall - 10e-12, fall + 10e-12};
+        const double levels[4] = {-1.0, 1.0, 1.0, -1.0};
+        at.insert(at.end(), points, points + 4);
+        level.insert(level.end(), levels, levels + 4);
+    }
+    Differential pair;
+    for (double now : time) {
+        double difference = interpolate(at, level, now);
+        pair.positive.push_back(1.2 + 0.15 * difference);
+        pair.negative.push_back(1.2 - 0.15 * difference);
+    }
+    return pair;
+}
+
+}  // namespace
+
+TEST(DividerMiscounts, EdgesOnTheDriveEdgesTakeTheCleanerCount)
+{
+    // I straddles the rising drive edges and Q the falling ones
+    DividerTraces run = divider_run(2, 2, 4);
+    run.i             = straddling(run.time, 0.0);
+    run.q             = straddling(run.time, 125e-12);
+    DividerMiscounts found = divider_miscounts(run, counting);
+    EXPECT_EQ(found.i, 0);
+    EXPECT_EQ(found.q, 0);
 }
 
 TEST(DividerMiscounts, SingleEndedOutputAtItsLevel)
