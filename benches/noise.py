@@ -13,12 +13,11 @@ transition times, drive currents) and .noise densities at bias points.
 """
 
 import os
-import resource
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+import spice  # noqa: E402
 
 F_TARGET     = 4.000e9
 REFERENCE_HZ = 125e6
@@ -68,32 +67,8 @@ class NoiseError(RuntimeError):
 # ==============================================================================
 
 def spice_run(name, body, corner):
-    """Runs one deck with one thread and returns its CPU seconds."""
-    folder = corner["folder"]
-    deck = os.path.join(folder, f"{name}.spice")
-    with open(deck, "w") as handle:
-        handle.write(f"{name}\n")
-        handle.write(f".include {corner['header']}\n")
-        handle.write(f".include {corner['netlist']}\n")
-        handle.write(body)
-        handle.write(".end\n")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-    log = os.path.join(folder, f"{name}.log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    with open(log) as handle:
-        text = handle.read()
-    failed = [line for line in text.splitlines()
-              if line.lower().startswith("error") or "aborted" in line.lower()
-              or "timestep too small" in line.lower() or "singular" in line.lower()]
-    if result.returncode != 0 or failed:
-        raise NoiseError(f"ngspice failed on {name} (exit {result.returncode}): "
-                         f"{failed[0] if failed else 'see ' + log}")
+    """Runs one deck in the noise folder and prints its CPU seconds."""
+    _, cpu = spice.run(name, body, corner, corner["folder"])
     print(f"cpu_{name}_s = {cpu:.1f}")
     sys.stdout.flush()
     return cpu
@@ -545,22 +520,6 @@ def chain_deck(corner, codes, output, vectors):
     return "\n".join(body)
 
 
-def edge_times(time, value, rising, after, vdd_range):
-    """First crossing at 20 % and at 80 % of the node's swing of one edge."""
-    low, high = vdd_range
-    first_level = low + (LOW_SHARE if rising else HIGH_SHARE) * (high - low)
-    last_level = low + (HIGH_SHARE if rising else LOW_SHARE) * (high - low)
-    firsts = [edge for edge in measure.crossings(time, value, first_level, rising=rising)
-              if edge > after]
-    if not firsts:
-        raise NoiseError("no edge after the start-up")
-    lasts = [edge for edge in measure.crossings(time, value, last_level, rising=rising)
-             if edge > firsts[0]]
-    if not lasts:
-        raise NoiseError("an edge does not finish")
-    return firsts[0], lasts[0]
-
-
 def edge_transients(corner, codes):
     """Transition times of every path node and the PFD's overlap in lock."""
     vdd = corner["vdd"]
@@ -593,9 +552,9 @@ def edge_transients(corner, codes):
         for stage, _, run, node, rising in stages:
             data, after = runs[run]
             try:
-                timing[stage] = edge_times(data["time"], data[node], rising, after,
-                                           ranges[(run, node)])
-            except (NoiseError, measure.MeasureError) as error:
+                timing[stage] = measure.edge_times(data["time"], data[node], after, rising,
+                                                   LOW_SHARE, HIGH_SHARE)
+            except measure.MeasureError as error:
                 raise NoiseError(f"node {node} of run noise_{run}: {error}") from None
 
     data = runs["pfd"][0]
@@ -760,7 +719,7 @@ def main():
     codes = {"band": band, "trim": trim, "vctl": share * vdd}
     try:
         section = characterise(corner, codes)
-    except (NoiseError, measure.MeasureError) as error:
+    except (NoiseError, spice.SpiceError, measure.MeasureError) as error:
         print(f"noise characterisation failed: {error}", file=sys.stderr)
         return 1
     section["codes"] = codes
