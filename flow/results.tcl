@@ -27,6 +27,12 @@ read_db $::env(FLOW_ODB)
 set block [ord::get_db_block]
 if {$block eq "NULL"} { fail "no block in $::env(FLOW_ODB)" }
 
+# Cells added after the power grid (buffers, clock tree, fillers) leave the
+# router with their power pins open. The stock final report connects them by
+# the rules kept in the database before it writes 6_final.odb, and the same
+# is done here.
+global_connect
+
 set ::clock_tree_built 1
 read_sdc $::env(FLOW_SDC)
 

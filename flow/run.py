@@ -65,13 +65,16 @@ run.mkdir(parents=True, exist_ok=True)
 for folder in ["logs", "objects", "reports", "results"]:
     shutil.rmtree(run / folder, ignore_errors=True)
 
-# The flow's own 'make lvs' fails as installed, so the run stops at 'finish'.
+# The run stops at 'route'. The finishing steps after it (density fill, off by
+# default, the final report with its images and the GDS merge in KLayout)
+# only connect the power pins of the added cells in the database, which
+# results.tcl does as well, and no figure reads their reports or GDS.
 # Variables given to an outer make (make flow CORNER=ss) would override the
 # settings of the stock Makefile through MAKEFLAGS, so MAKEFLAGS is dropped
 # and they stay plain environment, below config.mk.
 start = time.monotonic()
 command = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-           f"WORK_HOME={run}", f"NUM_CORES={cores}", "finish"]
+           f"WORK_HOME={run}", f"NUM_CORES={cores}", "route"]
 outer = {"MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"}
 environment = {name: value for name, value in os.environ.items() if name not in outer}
 with open(run / "flow.log", "w") as log:
@@ -81,9 +84,9 @@ if status != 0:
     print("\n".join(tail), file=sys.stderr)
     fail(f"the stock flow ended with status {status}, see {run / 'flow.log'}")
 
-final = run / "results/sky130hd/pll_ctrl/base/6_final.odb"
-if not final.is_file():
-    fail(f"the stock flow wrote no {final}")
+routed = run / "results/sky130hd/pll_ctrl/base/5_route.odb"
+if not routed.is_file():
+    fail(f"the stock flow wrote no {routed}")
 
 # ==============================================================================
 # Routed figures, one library corner a session
@@ -96,7 +99,7 @@ for corner, (liberty, rcx) in corners.items():
     for path in [liberty, rcx]:
         if not path.is_file():
             fail(f"{path} is missing")
-    environment = dict(os.environ, FLOW_LIB=str(liberty), FLOW_ODB=str(final), FLOW_RCX=str(rcx),
+    environment = dict(os.environ, FLOW_LIB=str(liberty), FLOW_ODB=str(routed), FLOW_RCX=str(rcx),
                        FLOW_SDC=str(FLOW / "pll_ctrl.sdc"), FLOW_SPEF=str(run / f"final_{corner}.spef"))
     folder = run / f"results_{corner}"
     folder.mkdir(exist_ok=True)
@@ -124,9 +127,11 @@ usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 # ==============================================================================
 
 slow, fast, typical = results["slow"], results["fast"], results["typical"]
-print("run flow: stock ORFS 'make finish' on sky130hd with CORNERS = slow fast "
-      "(ss_100C_1v60, ff_n40C_1v95) and a 5% early and late derate; slack, DRC markers and "
-      "antenna check read by openroad on 6_final.odb, one library corner loaded at a time, "
+print("run flow: stock ORFS 'make route' on sky130hd with CORNERS = slow fast "
+      "(ss_100C_1v60, ff_n40C_1v95) and a 5% early and late derate; the finishing steps "
+      "(final report, images, GDS merge in KLayout) are not run, so no GDS is written; slack, "
+      "DRC markers and antenna check read by openroad on 5_route.odb with the power pins of the "
+      "added cells connected as the final report does, one library corner loaded at a time, "
       "with parasitics extracted by OpenRCX (max rules at slow, min at fast); area from the same "
       "database; power at tt_025C_1v80 with nominal rules, every data input toggling 0.1 times "
       "a 16 ns cycle and both clocks at 62.5 MHz")
