@@ -42,10 +42,21 @@ cores = os.environ.get("NUM_CORES", "1")
 
 library = pdk_root / "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 rules = pdk_root / "sky130A/libs.tech/openlane"
+# Routing checks and area do not depend on the library, so they are read at
+# the slow corner only.
 corners = {
-    "slow":    (library / "sky130_fd_sc_hd__ss_100C_1v60.lib", rules / "rules.openrcx.sky130A.max.calibre"),
-    "fast":    (library / "sky130_fd_sc_hd__ff_n40C_1v95.lib", rules / "rules.openrcx.sky130A.min.calibre"),
-    "typical": (library / "sky130_fd_sc_hd__tt_025C_1v80.lib", rules / "rules.openrcx.sky130A.nom.calibre"),
+    "slow":    (library / "sky130_fd_sc_hd__ss_100C_1v60.lib", rules / "rules.openrcx.sky130A.max.calibre",
+                ["routing", "timing", "area"]),
+    "fast":    (library / "sky130_fd_sc_hd__ff_n40C_1v95.lib", rules / "rules.openrcx.sky130A.min.calibre",
+                ["timing"]),
+    "typical": (library / "sky130_fd_sc_hd__tt_025C_1v80.lib", rules / "rules.openrcx.sky130A.nom.calibre",
+                ["power"]),
+}
+groups = {
+    "routing": {"drc_markers", "antenna_violations", "route_violations"},
+    "timing":  {"setup_slack", "hold_slack"},
+    "area":    {"core_area_um2", "cell_area_um2", "cell_count"},
+    "power":   {"power_mw"},
 }
 
 for path in [flow_home / "Makefile", FLOW / "config.mk", FLOW / "pll_ctrl.sdc", FLOW / "results.tcl"]:
@@ -92,15 +103,15 @@ if not routed.is_file():
 # Routed figures, one library corner a session
 # ==============================================================================
 
-expected = {"drc_markers", "antenna_violations", "route_violations", "setup_slack", "hold_slack", "core_area_um2",
-            "cell_area_um2", "cell_count", "power_mw"}
 results = {}
-for corner, (liberty, rcx) in corners.items():
+for corner, (liberty, rcx, wanted) in corners.items():
     for path in [liberty, rcx]:
         if not path.is_file():
             fail(f"{path} is missing")
+    expected = set().union(*(groups[group] for group in wanted))
     environment = dict(os.environ, FLOW_LIB=str(liberty), FLOW_ODB=str(routed), FLOW_RCX=str(rcx),
-                       FLOW_SDC=str(FLOW / "pll_ctrl.sdc"), FLOW_SPEF=str(run / f"final_{corner}.spef"))
+                       FLOW_SDC=str(FLOW / "pll_ctrl.sdc"), FLOW_SPEF=str(run / f"final_{corner}.spef"),
+                       FLOW_FIGURES=" ".join(wanted))
     folder = run / f"results_{corner}"
     folder.mkdir(exist_ok=True)
     process = subprocess.run(["openroad", "-no_init", "-exit", "-threads", cores, str(FLOW / "results.tcl")],
@@ -129,12 +140,12 @@ usage = resource.getrusage(resource.RUSAGE_CHILDREN)
 slow, fast, typical = results["slow"], results["fast"], results["typical"]
 print("run flow: stock ORFS 'make route' on sky130hd with CORNERS = slow fast "
       "(ss_100C_1v60, ff_n40C_1v95) and a 5% early and late derate; the finishing steps "
-      "(final report, images, GDS merge in KLayout) are not run, so no GDS is written; slack, "
-      "DRC markers and antenna check read by openroad on 5_route.odb with the power pins of the "
-      "added cells connected as the final report does, one library corner loaded at a time, "
-      "with parasitics extracted by OpenRCX (max rules at slow, min at fast); area from the same "
-      "database; power at tt_025C_1v80 with nominal rules, every data input toggling 0.1 times "
-      "a 16 ns cycle and both clocks at 62.5 MHz")
+      "(final report, images, GDS merge in KLayout) are not run, so no GDS is written; slack read "
+      "by openroad on 5_route.odb with the power pins of the added cells connected as the final "
+      "report does, one library corner loaded at a time, with parasitics extracted by OpenRCX "
+      "(max rules at slow, min at fast); DRC markers, antenna check and area read once, in the "
+      "slow session; power at tt_025C_1v80 with nominal rules, every data input toggling 0.1 "
+      "times a 16 ns cycle and both clocks at 62.5 MHz")
 print(f"route_violations = {int(slow['route_violations'])}")
 print(f"route_drc_markers = {int(slow['drc_markers'])}")
 print(f"antenna_violations = {int(slow['antenna_violations'])}")
