@@ -84,7 +84,9 @@ const char* USAGE =
     "  --fb-late-ps L     FB delay of the ten-cycle correction run (default 20)\n"
     "  --output FILE      time course of the step run (default step.txt)\n"
     "  --trace FILE       samples of the calibration from reset (calibrate, jitter, all)\n"
-    "  --spectrum FILE    phase noise by source at the output (jitter, all)\n";
+    "  --spectrum FILE    phase noise by source at the output (jitter, all)\n"
+    "exit status: 0 done, 1 failed, 2 usage, 3 a band without a table was reached\n"
+    "(printed as missing_band)\n";
 
 struct Options {
     std::string parameters;
@@ -529,6 +531,12 @@ int main(int argc, char** argv)
     } catch (const UsageError& error) {
         std::cerr << "pllmodel: " << error.what() << "\n" << USAGE;
         return 2;
+    } catch (const MissingBand& error) {
+        // a caller with a partial table measures the band and runs again
+        std::printf("missing_band = %d\n", error.band);
+        std::fflush(stdout);
+        std::cerr << "pllmodel: " << error.what() << "\n";
+        return 3;
     } catch (const std::exception& error) {
         std::fflush(stdout);
         std::cerr << "pllmodel: " << error.what() << "\n";

@@ -112,11 +112,12 @@ Loop::~Loop()
 // Filter and pump
 // =============================================================================
 
+// The varactor load is given for a band without a table too
 FilterNetwork Loop::network() const
 {
     return {parameters_.filter.r_ohm,
             parameters_.filter.c1_farad,
-            parameters_.filter.c2_farad + parameters_.table(oscillator_.band()).vctl_farad};
+            parameters_.filter.c2_farad + parameters_.oscillator.at(oscillator_.band()).vctl_farad};
 }
 
 FilterDrive Loop::drive(double pump_amp) const

@@ -15,15 +15,20 @@ Oscillator::Oscillator(const Parameters& parameters) : parameters_(parameters)
     rebuild();
 }
 
+// The logic selects bands while the oscillator is stopped, from reset on, so
+// a band without a table stops a run only once the oscillator runs in it.
 void Oscillator::set_band(int band)
 {
-    parameters_.table(band);
+    if (running_ && !parameters_.measured(band))
+        throw MissingBand(band);
     band_ = band;
     rebuild();
 }
 
 void Oscillator::set_running(bool running)
 {
+    if (running && !parameters_.measured(band_))
+        throw MissingBand(band_);
     running_ = running;
 }
 
@@ -67,11 +72,15 @@ double Oscillator::divider_rate(double vctl) const
 // crosses the divider's floor or ceiling, all shifted by the drift.
 void Oscillator::rebuild()
 {
+    knots_.clear();
+    laws_.clear();
+    if (!parameters_.measured(band_))
+        return;
+
     const BandTable& table = parameters_.table(band_);
     const double floor = parameters_.divider.floor_hz;
     const double ceiling = parameters_.divider.ceiling_hz;
 
-    knots_.clear();
     for (std::size_t k = 0; k < table.vctl.size(); ++k) {
         knots_.push_back(table.vctl[k] + vctl_offset_);
         if (k + 1 == table.vctl.size())
@@ -88,7 +97,6 @@ void Oscillator::rebuild()
     }
     std::sort(knots_.begin(), knots_.end());
 
-    laws_.clear();
     for (std::size_t k = 0; k + 1 < knots_.size(); ++k) {
         const double middle = 0.5 * (knots_[k] + knots_[k + 1]);
         const double rate = frequency(middle);

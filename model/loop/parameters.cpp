@@ -76,8 +76,11 @@ BandTable read_band(const json& entry, const std::string& where)
     table.frequency_hz = numbers(entry, "frequency_hz", where);
     table.vctl_farad = number(entry, "vctl_farad", where);
 
+    if (table.vctl.empty() && table.frequency_hz.empty())
+        return table;
     if (table.vctl.size() < 2 || table.vctl.size() != table.frequency_hz.size())
-        throw ParameterError(where + " needs two or more vctl and frequency_hz points of equal count");
+        throw ParameterError(where + " needs two or more vctl and frequency_hz points of equal count,"
+                                     " or none for a band not measured");
     for (std::size_t k = 1; k < table.vctl.size(); ++k)
         if (!(table.vctl[k] > table.vctl[k - 1]))
             throw ParameterError(where + ".vctl does not rise");
@@ -202,11 +205,24 @@ Parameters Parameters::load(const std::string& path)
 // Lookups
 // =============================================================================
 
+MissingBand::MissingBand(int band)
+    : ParameterError("band " + std::to_string(band) + " was not measured: its oscillator table is empty"),
+      band(band)
+{
+}
+
 const BandTable& Parameters::table(int band) const
+{
+    if (!measured(band))
+        throw MissingBand(band);
+    return oscillator[band];
+}
+
+bool Parameters::measured(int band) const
 {
     if (band < 0 || band >= static_cast<int>(oscillator.size()))
         throw ParameterError("no oscillator table for band " + std::to_string(band));
-    return oscillator[band];
+    return !oscillator[band].vctl.empty();
 }
 
 double Parameters::frequency(int band, double vctl) const

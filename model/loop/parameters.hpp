@@ -19,6 +19,13 @@ struct ParameterError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
+// A band listed with empty lists was not measured, and a run that reaches it
+// cannot go on
+struct MissingBand : ParameterError {
+    explicit MissingBand(int band);
+    int band;
+};
+
 struct FilterParameters {
     double r_ohm = 0;
     double c1_farad = 0;
@@ -33,7 +40,7 @@ struct PresetParameters {
 
 struct BandTable {
     int band = 0;
-    std::vector<double> vctl;
+    std::vector<double> vctl;              // empty when the band was not measured
     std::vector<double> frequency_hz;
     double vctl_farad = 0;
 };
@@ -71,7 +78,8 @@ struct Parameters {
     static Parameters load(const std::string& path);
 
     double reference_period() const { return 1.0 / reference_hz; }
-    const BandTable& table(int band) const;
+    const BandTable& table(int band) const;          // throws for a band not measured
+    bool measured(int band) const;
     double frequency(int band, double vctl) const;   // throws outside the table
     double pump_mean(int trim) const;
 };

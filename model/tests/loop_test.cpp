@@ -12,6 +12,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <set>
 #include <sstream>
 #include <string>
 
@@ -423,6 +424,50 @@ TEST(ParameterFile, MissingOrWrongFieldFails)
     EXPECT_THROW(Parameters::from_json(document), ParameterError);
 }
 
+TEST(ParameterFile, BandWithoutPointsWasNotMeasured)
+{
+    nlohmann::json document = linear_document();
+    document["oscillator"][3]["vctl"] = nlohmann::json::array();
+    document["oscillator"][3]["frequency_hz"] = nlohmann::json::array();
+    const Parameters parameters = Parameters::from_json(document);
+    EXPECT_NO_THROW(parameters.table(4));
+    try {
+        parameters.table(3);
+        FAIL() << "band 3 has a table";
+    } catch (const MissingBand& error) {
+        EXPECT_EQ(error.band, 3);
+    }
+    EXPECT_THROW(parameters.frequency(3, 0.9), MissingBand);
+
+    // a single point or lists of unequal length are errors, not a band left out
+    document = linear_document();
+    document["oscillator"][3]["vctl"] = {0.9};
+    document["oscillator"][3]["frequency_hz"] = {4.0e9};
+    EXPECT_THROW(Parameters::from_json(document), ParameterError);
+    document["oscillator"][3]["vctl"] = nlohmann::json::array();
+    EXPECT_THROW(Parameters::from_json(document), ParameterError);
+}
+
+TEST(ParameterFile, LoopRunsWithoutBandsThatItNeverSelects)
+{
+    // the logic comes out of reset in band 0, which is left out here, while
+    // the oscillator is still starting
+    nlohmann::json document = linear_document();
+    document["startup_s"] = 50e-9;
+    for (int band : {0, 1, 2, 3, 4, 5, 6, 8, 9})
+        document["oscillator"][band]["vctl"] = document["oscillator"][band]["frequency_hz"] =
+            nlohmann::json::array();
+    const Parameters parameters = Parameters::from_json(document);
+    Loop loop(parameters, {0.8, 0});
+    EXPECT_EQ(loop.codes().band, 0);
+    EXPECT_FALSE(loop.oscillator_running());
+    loop.force_codes(running(7));
+    loop.run_for(200e-9);
+    EXPECT_TRUE(loop.oscillator_running());
+    EXPECT_NEAR(loop.oscillator_frequency(), 4.01e9, 1.0);
+    EXPECT_THROW(loop.force_codes(running(3)), MissingBand);
+}
+
 TEST(ParameterFile, ProjectTestCaseLoads)
 {
     const Parameters parameters = Parameters::load("tests/cases/params_tt.json");
@@ -455,6 +500,46 @@ TEST(Calibration, DeadOscillatorFails)
     const std::uint16_t status = loop.apb_read(4);
     EXPECT_TRUE(status & 0x2);     // done
     EXPECT_TRUE(status & 0x4);     // fail
+}
+
+TEST(Calibration, ReadsOnlyTheBandsThatItSelects)
+{
+    const Parameters full = Parameters::load("tests/cases/params_tt.json");
+    std::set<int> selected;
+    Codes codes;
+    double vctl = 0;
+    {
+        Loop loop(full);
+        selected.insert(loop.codes().band);
+        loop.set_observer([&](const Loop& state) { selected.insert(state.codes().band); });
+        ASSERT_TRUE(loop.run_while_not([&] { return loop.lock(); }, 120e-6));
+        codes = loop.codes();
+        vctl = loop.vctl();
+    }
+    ASSERT_LT(selected.size(), 8u);
+
+    // the same calibration with every other band left out
+    Parameters partial = full;
+    for (BandTable& table : partial.oscillator)
+        if (!selected.count(table.band))
+            table.vctl.clear(), table.frequency_hz.clear();
+    Loop loop(partial);
+    ASSERT_TRUE(loop.run_while_not([&] { return loop.lock(); }, 120e-6));
+    EXPECT_EQ(loop.codes().band, codes.band);
+    EXPECT_EQ(loop.codes().trim, codes.trim);
+    EXPECT_EQ(loop.vctl(), vctl);
+
+    // a band that the search reaches, left out, stops the run and is named
+    for (BandTable& table : partial.oscillator)
+        if (table.band == codes.band)
+            table.vctl.clear(), table.frequency_hz.clear();
+    Loop stopped(partial);
+    try {
+        stopped.run_for(120e-6);
+        FAIL() << "the calibration ran without band " << codes.band;
+    } catch (const MissingBand& error) {
+        EXPECT_EQ(error.band, codes.band);
+    }
 }
 
 // =============================================================================

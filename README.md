@@ -226,7 +226,11 @@ phase exactly through the measured f(BAND, VCTL) table, takes the pump's
 measured UP and DN currents at each TRIM with its detector gain, stops the
 pump at its measured compliance, and replaces the divider by its
 free-running rate outside its measured window. A VCTL outside the band's
-table stops a run with an error. The linear part gives the crossover,
+table stops a run with an error. A band that was not measured is given
+with empty lists. The logic may select it while the oscillator is
+stopped, but a run that starts the oscillator in it stops with exit status
+3 and prints `missing_band`, so that the caller can measure the band and
+run again. The linear part gives the crossover,
 phase margin and the closed-loop transfer of each noise source.
 
 | Task | Prints |
