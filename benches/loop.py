@@ -85,6 +85,14 @@ class BenchError(RuntimeError):
     pass
 
 
+class MissingBand(BenchError):
+    """pllmodel reached a band that the parameter file gives no table for."""
+
+    def __init__(self, band):
+        super().__init__(f"pllmodel reached band {band}, which has no oscillator table")
+        self.band = band
+
+
 # ==============================================================================
 # ngspice
 # ==============================================================================
@@ -456,10 +464,12 @@ def parameters_file(corner, blocks, tables, path, offset=None):
     """Writes the model's parameter file; offset shifts the calibrated band."""
     oscillator = []
     for band in range(16):
-        rates = list(tables[band]["frequency_hz"])
+        # a band left out of the table goes in with empty lists
+        table = tables.get(band, {"vctl": [], "frequency_hz": []})
+        rates = list(table["frequency_hz"])
         if offset is not None and band == offset["band"]:
             rates = [rate + offset["hz"] for rate in rates]
-        oscillator.append({"band": band, "vctl": list(tables[band]["vctl"]),
+        oscillator.append({"band": band, "vctl": list(table["vctl"]),
                            "frequency_hz": rates, "vctl_farad": blocks["vctl_farad"]})
     document = {
         "corner": corner["name"], "vdd": corner["vdd"], "temp": corner["temp"],
@@ -486,18 +496,22 @@ def run_model(corner, params, task, *arguments):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(command, cwd=corner["dir"], capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    corner["cpu"][f"model_{task}"] = ((after.ru_utime - before.ru_utime)
+    # a calibration run again on a larger table adds to its CPU
+    corner["cpu"][f"model_{task}"] = (corner["cpu"].get(f"model_{task}", 0.0)
+                                      + (after.ru_utime - before.ru_utime)
                                       + (after.ru_stime - before.ru_stime))
     with open(os.path.join(corner["dir"], f"model_{task}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"pllmodel {task} failed (exit {result.returncode}): "
-                         f"{result.stderr.strip().splitlines()[-1:] or ''}")
     values = {}
     for line in result.stdout.splitlines():
         found = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)\s*$", line)
         if found:
             values[found.group(1)] = found.group(2)
+    if result.returncode == 3 and re.fullmatch(r"\d+", values.get("missing_band", "")):
+        raise MissingBand(int(values["missing_band"]))
+    if result.returncode != 0:
+        raise BenchError(f"pllmodel {task} failed (exit {result.returncode}): "
+                         f"{result.stderr.strip().splitlines()[-1:] or ''}")
     return values
 
 
@@ -526,20 +540,95 @@ def lock_vctl(table, span):
     return float(np.interp(F_TARGET, rates[::-1], grid[::-1]))
 
 
-def characterise(corner, with_noise):
+def search_points(corner, band, presets):
+    """A band at V_L less a millivolt and at mid-supply, between which the model reads V_L."""
+    return oscillator_points(corner, f"osc_search_{band}",
+                             [(band, presets[0]), (band, presets[1])])
+
+
+def band_search(corner, presets, threshold):
+    """The lowest band whose V_L rate reaches the threshold, by bisection.
+
+    The probes follow the logic's successive approximation, so the bands
+    measured are those that the model's own search probes unless a rate lies
+    within a count of its threshold. Returns the band, its measured points and
+    the bands probed in order.
+    """
+    points, tops, probed = [], {}, []
+
+    def passes(band):
+        found = search_points(corner, band, presets)
+        points.extend(found)
+        tops[band] = found[0]["frequency"]
+        probed.append(band)
+        return tops[band] >= threshold
+
+    base, size = 0, 16
+    while size > 1:
+        band = base + size // 2 - 1
+        if passes(band):
+            size //= 2
+        else:
+            base, size = band + 1, size - size // 2
+
+    # with every probe failing, the search ends on band 15 unprobed
+    if base not in tops:
+        passes(base)
+    ordered = sorted(tops)
+    for lower, upper in zip(ordered, ordered[1:]):
+        if tops[upper] <= tops[lower]:
+            raise BenchError(f"band {upper} runs at {tops[upper] / 1e9:.4f} GHz at V_L, not above "
+                             f"band {lower} at {tops[lower] / 1e9:.4f} GHz, so a bisection "
+                             "cannot find the first band that reaches the search threshold")
+    if tops[base] < threshold:
+        raise BenchError(f"no band reaches {threshold / 1e9:.3f} GHz at V_L")
+    return base, points, probed
+
+
+def rate_range(table, low, high, offset=0.0):
+    """Lowest and highest rate of a band's table between two VCTL levels."""
+    grid = np.asarray(table["vctl"])
+    rates = np.asarray(table["frequency_hz"]) + offset
+    inner = rates[(grid > low) & (grid < high)]
+    values = np.concatenate([np.interp([low, high], grid, rates), inner])
+    return float(values.min()), float(values.max())
+
+
+def within_divider(divider, low_hz, high_hz, run):
+    """A model run's oscillator rates inside the table's divider window.
+
+    A table of few bands gives a narrow window, and outside it the model
+    would count the divider's free rate where the divider may still divide.
+    """
+    if low_hz < divider["floor_hz"] or high_hz > divider["ceiling_hz"]:
+        raise BenchError(f"{run} runs the oscillator from {low_hz / 1e9:.4f} to "
+                         f"{high_hz / 1e9:.4f} GHz, outside the divider window of "
+                         f"{divider['floor_hz'] / 1e9:.4f} to {divider['ceiling_hz'] / 1e9:.4f} GHz")
+
+
+def characterise(corner, bench):
     """Every block at the corner, the model's calibration and its parameter file.
 
     Only the model bench gives jitter, so only it measures the noise section.
+    Only its margins read every band, so the loop bench measures the bands
+    that the calibration reads.
     """
     vdd = corner["vdd"]
     blocks = {"noise": None}
+    every_band = bench == "model"
 
-    # every band at the ladder's own presets, a millivolt outside, and mid-supply
+    # the ladder's own presets, a millivolt outside, and mid-supply
     blocks["filter"] = filter_values(corner)
     presets = (round(blocks["filter"]["v_low"] - PRESET_GUARD, 5), round(0.5 * vdd, 5),
                round(blocks["filter"]["v_high"] + PRESET_GUARD, 5))
-    every = [(band, vctl) for band in range(16) for vctl in presets]
-    points = oscillator_points(corner, "osc_table", every)
+    span = (presets[0], presets[2])
+    threshold = F_TARGET + SEARCH_MARGIN - COUNT_HZ
+    if every_band:
+        every = [(band, vctl) for band in range(16) for vctl in presets]
+        points = oscillator_points(corner, "osc_table", every)
+        probed = None
+    else:
+        first, points, probed = band_search(corner, presets, threshold)
     blocks["vctl_farad"] = varactor_capacitance(corner)
     blocks["pump"] = pump_entry(corner)
     free = divider_free_rate(corner)
@@ -559,47 +648,82 @@ def characterise(corner, with_noise):
     # through the close from V_H and must stay on its table. A close with REF
     # far ahead takes VCTL to the pump's compliance edge, so the wide table
     # reaches 50 mV past it at both ends.
-    threshold = F_TARGET + SEARCH_MARGIN - COUNT_HZ
     tops = {point["band"]: point["frequency"] for point in points
             if point["vctl"] == presets[0]}
-    reaching = [band for band in range(16) if tops[band] >= threshold]
-    if not reaching:
-        raise BenchError(f"no band reaches {threshold / 1e9:.3f} GHz at V_L")
-    first = reaching[0]
+    if every_band:
+        reaching = [band for band in range(16) if tops[band] >= threshold]
+        if not reaching:
+            raise BenchError(f"no band reaches {threshold / 1e9:.3f} GHz at V_L")
+        first = reaching[0]
     clear = tops[first] >= threshold + 2 * COUNT_HZ
     candidates = [first] if clear or first == 15 else [first, first + 1]
     low, high = blocks["pump"]["compliance_v"]
     grid = ([round(low - COMPLIANCE_GUARD, 5)] + [round(ratio * vdd, 5) for ratio in CALIBRATED_BAND]
             + [round(high + COMPLIANCE_GUARD, 5)])
     wide = [(band, vctl) for band in candidates for vctl in grid]
+    if not every_band:
+        # the candidates' presets that the search left out, V_H among them
+        measured = {(point["band"], point["vctl"]) for point in points}
+        wide += [(band, vctl) for band in candidates for vctl in presets
+                 if (band, vctl) not in measured]
     points += oscillator_points(corner, "osc_band", wide)
-    tables = oscillator_table(points, (presets[0], presets[2]))
+    tables = oscillator_table(points, span)
     blocks["divider"] = divider(points)
 
-    params = parameters_file(corner, blocks, tables,
-                             os.path.join(corner["dir"], "params_calibrate.json"))
-    codes = model_numbers(run_model(corner, params, "calibrate"),
-                          ["band", "trim", "vctl_min_v", "vctl_max_v"], "calibrate")
+    # A band that the model's search reaches beyond the bisection's probes is
+    # measured, and the calibration runs again on the larger table.
+    while True:
+        params = parameters_file(corner, blocks, tables,
+                                 os.path.join(corner["dir"], "params_calibrate.json"))
+        try:
+            codes = model_numbers(run_model(corner, params, "calibrate"),
+                                  ["band", "trim", "vctl_min_v", "vctl_max_v"], "calibrate")
+            break
+        except MissingBand as missing:
+            if every_band or missing.band in tables:
+                raise
+            points += search_points(corner, missing.band, presets)
+            probed.append(missing.band)
+            tables = oscillator_table(points, span)
+            blocks["divider"] = divider(points)
     band, trim = int(codes["band"]), int(codes["trim"])
     if band not in candidates:
         raise BenchError(f"the model's calibration chose band {band}, outside the wide tables "
                          f"of bands {candidates}")
-    vctl = lock_vctl(tables[band], (presets[0], presets[2]))
-    if with_noise:
+    if not every_band:
+        for reached in probed:
+            rate = float(np.interp(blocks["filter"]["v_low"], tables[reached]["vctl"],
+                                   tables[reached]["frequency_hz"]))
+            within_divider(blocks["divider"], rate, rate,
+                           f"pllmodel calibrate's search in band {reached}")
+        within_divider(blocks["divider"],
+                       *rate_range(tables[band], codes["vctl_min_v"], codes["vctl_max_v"]),
+                       f"pllmodel calibrate in band {band}")
+    vctl = lock_vctl(tables[band], span)
+    if bench == "model":
         blocks["noise"] = noise.characterise(corner, {"band": band, "trim": trim, "vctl": vctl})
     params = parameters_file(corner, blocks, tables, os.path.join(corner["dir"], "params.json"))
     return {"blocks": blocks, "tables": tables, "params": params, "band": band, "trim": trim,
-            "vctl": vctl, "candidates": candidates, "calibrated": codes}
+            "vctl": vctl, "candidates": candidates, "probed": probed, "calibrated": codes}
 
 
 def print_blocks(corner, found):
     blocks, band = found["blocks"], found["band"]
     table = found["tables"][band]
-    print(f"runs osc_table, osc_band: oscillator with its divider, filter on VCTL ({netlist.label()}), "
-          f"trap, TMAX {TMAX * 1e12:.1f} ps, {POINT_RUN * 1e9:.1f} ns a point from a kicked "
-          f"tank, frequency over the last {POINT_CYCLES} cycles, every band at the presets and "
-          f"mid-supply, bands {found['candidates']} from {COMPLIANCE_GUARD * 1e3:.0f} mV below "
-          "to as far above the pump's compliance; run osc_cap: VCTL step of "
+    points = (f"oscillator with its divider, filter on VCTL ({netlist.label()}), trap, TMAX "
+              f"{TMAX * 1e12:.1f} ps, {POINT_RUN * 1e9:.1f} ns a point from a kicked tank, "
+              f"frequency over the last {POINT_CYCLES} cycles")
+    wide = (f"bands {found['candidates']} from {COMPLIANCE_GUARD * 1e3:.0f} mV below to as far "
+            "above the pump's compliance")
+    if found["probed"] is None:
+        runs = f"runs osc_table, osc_band: {points}, every band at the presets and mid-supply, {wide}"
+    else:
+        searched = ", ".join(f"osc_search_{probe}" for probe in found["probed"])
+        runs = (f"runs {searched}, osc_band: {points}; the loop bench's table holds only the "
+                "bands it needs: the band search's probes in order, each at V_L less 1 mV and "
+                f"mid-supply, and {wide} and at the presets; the model's calibration and step "
+                "stay inside the divider window")
+    print(f"{runs}; run osc_cap: VCTL step of "
           f"{CAP_STEP * 1e3:.0f} mV in band {CAP_BAND}; run filter: DC presets, ladder and R, "
           "AC at 1 kHz and 100 MHz; runs pump and pump_gain: benches/pump.py (currents by "
           "TRIM, compliance, reset pulse, detector gain); run divider_free: a 4 GHz clock "
@@ -929,6 +1053,10 @@ def model_step(corner, found, ran):
     if data.shape[1] != 3:
         raise BenchError(f"pllmodel step output has {data.shape[1]} columns, 3 expected")
     time, vctl, spacing = (np.ascontiguousarray(data[:, column]) for column in range(3))
+    within_divider(found["blocks"]["divider"],
+                   *rate_range(found["tables"][found["band"]], bounds["step_vctl_min_v"],
+                               bounds["step_vctl_max_v"], ran["offset"]),
+                   f"pllmodel step in band {found['band']}")
 
     close = ran["close"]
     end = ran["window"][-1] - close
@@ -945,7 +1073,7 @@ def model_step(corner, found, ran):
 
 def loop_bench(corner, found):
     settled = settle(corner, found)
-    print(f"run settle: oscillator and /32 behavioural, fitted to runs osc_table, osc_band and "
+    print(f"run settle: oscillator and /32 behavioural, fitted to the oscillator table and run "
           f"osc_cap of this corner; bias, PFD, pump and filter on transistors (schematic); "
           f"VCTL held at V_H by the ladder until the close, ladder released as CP_EN rises, "
           f"REF leading by {PHASE_ERROR * 1e9:.1f} ns; {settled['length_ns']:.0f} ns from the "
@@ -1007,7 +1135,7 @@ def main():
         return 2
 
     try:
-        found = characterise(corner, with_noise=sys.argv[1] == "model")
+        found = characterise(corner, sys.argv[1])
         print_blocks(corner, found)
         if sys.argv[1] == "model":
             model_bench(corner, found)

@@ -40,8 +40,9 @@ extraction.
        pair's V_GS; the clock buffer is MIM-coupled with a res_high_po bias.
      - ``vco`` bench, run ``vco_bank``: every band at V_L and V_H at every
        corner, and the bench fails a band whose frequency does not fall as
-       VCTL rises. The ``loop`` and ``model`` benches fail the same way in
-       run ``osc_table``. See DR-13.
+       VCTL rises. The ``model`` bench fails the same way in run
+       ``osc_table``, and the ``loop`` bench for each band that it
+       measures. See DR-13.
    * - DR-2
      - Lowest band whose V_L count reaches the target puts lock up to 88 mV
        below V_L, past the pump's floor at ss.
