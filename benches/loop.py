@@ -77,8 +77,15 @@ SETTLE_BAND = 5e-12
 STEP_OPEN_RUN = 40e-9
 STEP_CLOSE_AFTER = 25e-9
 STEP = 0.2e-9
-STEP_RUN = 300e-9
 LOCK_CYCLES = 10
+
+# Counted from the close at tt, ss and ff, the step response crosses zero at
+# 91 to 102 ns and has its undershoot minimum at 180 to 204 ns, the worst
+# difference from the model falls at 52 to 196 ns and the model's VCTL peaks
+# at 204 to 212 ns. The run ends three reference cycles after the last of
+# these, rounded up to whole cycles. A tran with TMAX takes the same steps
+# whatever its stop time, so a longer run only adds to the end.
+STEP_RUN = 240e-9
 
 
 class BenchError(RuntimeError):

@@ -63,7 +63,7 @@ extraction.
        the ``loop`` bench the cost of a whole-PLL step in run ``step``
        (``ms_per_step``, 9.5 to 10.9 ms at TMAX 5 ps). A 1.5 us
        whole-transistor settling run would take over 45 minutes a corner,
-       so the settling run uses the fitted oscillator and the 300 ns run
+       so the settling run uses the fitted oscillator and the 240 ns run
        ``step`` is on transistors alone.
    * - DR-4
      - A 1 us window with a tolerance of one count accepts a loop 10 MHz
