@@ -40,8 +40,9 @@ extraction.
        pair's V_GS; the clock buffer is MIM-coupled with a res_high_po bias.
      - ``vco`` bench, run ``vco_bank``: every band at V_L and V_H at every
        corner, and the bench fails a band whose frequency does not fall as
-       VCTL rises. The ``loop`` and ``model`` benches fail the same way in
-       run ``osc_table``. See DR-13.
+       VCTL rises. The ``model`` bench fails the same way in run
+       ``osc_table``, and the ``loop`` bench for each band that it
+       measures. See DR-13.
    * - DR-2
      - Lowest band whose V_L count reaches the target puts lock up to 88 mV
        below V_L, past the pump's floor at ss.
@@ -62,7 +63,7 @@ extraction.
        the ``loop`` bench the cost of a whole-PLL step in run ``step``
        (``ms_per_step``, 9.5 to 10.9 ms at TMAX 5 ps). A 1.5 us
        whole-transistor settling run would take over 45 minutes a corner,
-       so the settling run uses the fitted oscillator and the 300 ns run
+       so the settling run uses the fitted oscillator and the 240 ns run
        ``step`` is on transistors alone.
    * - DR-4
      - A 1 us window with a tolerance of one count accepts a loop 10 MHz
