@@ -81,8 +81,11 @@ and the pending list):
 
     make test
 
-Both install what they need first (`tools/deps.sh`, as CI does). Other
-targets are listed below.
+Both install what they need first (`tools/deps.sh`, as CI does), build
+the model and draw the divider, so they work alone on a fresh clone.
+`make loop` takes about 15 minutes of one core. Because `signoff sim` prints
+only at the end, it follows the bench's log meanwhile and prints a line
+`run NAME` as each ngspice run starts. Other targets are listed below.
 
 | Command | What it does |
 |---|---|
@@ -137,15 +140,15 @@ every ngspice run it makes.
 | Bench | Blocks | Runs | Rows |
 |---|---|---|---|
 | `vco` | bias, vco, quaddiv, cml2cmos, cp, lpf | `vco_probe`, `vco_bank` (16 bands at V_L and V_H), `vco_span` | bank_low, bank_high, band_overlap |
-| `divider` | bias, vco, quaddiv, cml2cmos, tspc_div2 | `swing` (smallest band swing), `sweep` (2.6 to 5.4 GHz and the free run) | divider_floor, divider_ceiling |
+| `divider` | bias, vco, quaddiv, cml2cmos, tspc_div2 | `swing` (smallest band swing), `sweep` (2.6 to 5.4 GHz and the free run) | divider_floor, divider_ceiling, divider_floor_cold, divider_ceiling_cold |
 | `phases` | bias, quaddiv, cml2cmos, spinebuf | one run a mismatch sample | quadrature, duty_cycle |
 | `spur` | bias, pfd, cp, lpf, vco, quaddiv | `spur_vco`, `spur_search0/1`, `spur_tone0/1` (REF and FB at a 32nd of the oscillator, four phases of its ripple on VCTL) | ref_spur, static_phase |
-| `spine` | bias, vco, quaddiv, cml2cmos, spinebuf | `swing`, `spine_tran`, `noise_*` | spine_skew (own stretch row), and the datasheet's spine figures |
-| `model` | every block | characterisation, `model_calibrate`, `noise_*`, `model_all` | bandwidth_min, bandwidth_max, phase_margin, jitter, jitter_typ, lock_time |
+| `spine` | bias, vco, quaddiv, cml2cmos, spinebuf | `swing`, `spine_tran`, `noise_*` | quadrature_nominal (own row), spine_skew (own stretch row), and the datasheet's spine figures |
+| `model` | every block | characterisation, `model_calibrate`, `noise_*`, `model_all` | bandwidth_min, bandwidth_max, phase_margin, jitter, jitter_typ, lock_time, the cold rows at ss, 1.71 V, −40 °C, bandwidth_budget_min and bandwidth_budget_max (own rows at tt) |
 | `loop` | every block | characterisation, `settle_open`, `settle`, `step_open`, `step`, `model_step` | lock_typ, lock, lock_hold, lock_count, lock_sign, power, model_agreement |
 | `logic` | none | Icarus reset test, `logic_bench` | logic_reset, logic_bench |
-| `flow` | none | `flow/run.py`: the stock OpenROAD flow of `rtl/pll_ctrl.sv` on sky130hd, then one OpenROAD session a library corner on the routed database | flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast |
-| `window` (`signoff/quaddiv.toml`, a plain deck) | quaddiv, with bias, converters and the first TSPC stage read from `spice/` | 3.4 to 4.6 GHz in 0.2 GHz steps at 0.336 V a side | divider_window |
+| `flow` | none | `flow/run.py`: the stock OpenROAD flow of `rtl/pll_ctrl.sv` on sky130hd to its routed database (`make route`), then one OpenROAD session a library corner on it | flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast |
+| `window` (`signoff/quaddiv.toml`, a plain deck) | quaddiv, with bias, converters and the first TSPC stage read from `spice/` | 3.4 to 4.6 GHz in 0.2 GHz steps at 0.336 V a side | divider_window, divider_window_cold |
 
 The settling run and the model's agreement run take the forms below,
 because a whole-transistor time step costs 9 to 13 ms (`ms_per_step`) and a
@@ -176,10 +179,22 @@ project.
 
 | Fault | Slip | Configuration | Must fail |
 |---|---|---|---|
-| `pump_trim_weights` | the trim bits wired to the wrong pump legs (TRIM3 to the 1-unit leg) | `yerquadpll` | bandwidth_min (model) |
-| `slave_switch_bias` | the first stage's slave switch on the second stage's bias, in schematic and layout alike | `yerquadpll` | quadrature |
+| `pump_trim_weights` | the trim bits wired to the wrong pump legs (TRIM3 to the 1-unit leg) | `yerquadpll` | bandwidth_budget_max (model at tt) |
+| `slave_switch_bias` | the first stage's slave switch on the second stage's bias, in schematic and layout alike | `yerquadpll` | quadrature_nominal (spine bench) |
 | `band_search_reversed` | the band search's count comparison the wrong way round | `yerquadpll` | logic_bench |
 | `slave_load_clock` | the slave latch's load gates drawn onto the master's clock wire | `quaddiv` | lvs |
+
+A fault reruns its row's bench at every corner of the row, so each is
+aimed at the shortest bench that shows it. The slave's wrong bias moves Q
+against I in every sample, and the spine bench's nominal quadrature shows
+it in one 40-second run a corner: 4.658° at tt on a patched copy, against
+0.978° clean. The wrong trim weights move the model's bandwidth after trim
+to 2.069 to 4.493 MHz at tt on a patched copy (2.892 to 3.272 MHz clean),
+outside both the specification's row and the bandwidth budget of the
+architecture (2.36 to 3.48 MHz, the worst-case sum of ±19.3 % about the
+design centre of 2.92 MHz). The budget is held at tt by the own rows
+`bandwidth_budget_min` and `bandwidth_budget_max`, so this fault reruns the
+`model` bench once, at tt, where it reran it at three corners.
 
 The CPU seconds of one core that each bench printed in the whole
 `signoff run` of commit bc7e15a (section 1) are given below, as each bench
