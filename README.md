@@ -190,8 +190,8 @@ against I in every sample, and the spine bench's nominal quadrature shows
 it in one 40-second run a corner: 4.658° at tt on a patched copy, against
 0.978° clean. The wrong trim weights move the model's bandwidth after trim
 to 2.069 to 4.493 MHz at tt on a patched copy (2.892 to 3.272 MHz clean),
-outside both the specification's row and the bandwidth budget of the
-architecture (2.36 to 3.48 MHz, the worst-case sum of ±19.3 % about the
+outside both the specification's row and the loop's bandwidth budget
+(2.36 to 3.48 MHz, the worst-case sum of ±19.3 % about the
 design centre of 2.92 MHz). The budget is held at tt by the own rows
 `bandwidth_budget_min` and `bandwidth_budget_max`, so this fault reruns the
 `model` bench once, at tt, where it reran it at three corners.
