@@ -431,13 +431,17 @@ The items below are open. Each stands in the pending list that CI prints.
 | Item | State | Best figure |
 |---|---|---|
 | Static phase error after trim (stretch row, at most 20 ps) | unmet at every corner. It moves with the phase at which the oscillator's 8 GHz ripple on VCTL meets the pump's switching edges, which the divider's delay sets in lock. Three changes to the pump were tried and recorded in the design failures | 42.42, 32.17 and 31.17 ps at tt, ss and ff (bench `spur`, runs `spur_tone0` and `spur_tone1`); the best attempt, 35.05 ps at its worst corner |
-| Crossing ss, 1.71 V, −40 °C, loop bandwidth | row 1 misses at this crossing of the specification's ranges, which sign-off does not run. The tuning slope over the lock span is 26 % off its secant because the varactors' lowest C-V step moves with \|Vtp\|. Three varactor bias changes were tried and recorded | 1.724 to 3.765 MHz after trim, on a copy of the `model` bench with a 1.2 V divider start |
-| Crossing ss, 1.71 V, −40 °C, divider | row 3 misses at this crossing. From a 20 mV start the first stage settles with both latches at one level, because its switch keeps too much gate drive on the clock's high half at cold. Three bias changes were tried on the extraction and recorded. The best reached 4.6 GHz there but took the ss corner's lowest bandwidth after trim to 1.469 MHz | ceiling 4.4 GHz, 65 miscounts from 3.4 to 4.6 GHz (bench `divider` at the crossing) |
+| Crossing ss, 1.71 V, −40 °C, loop bandwidth (rows `bandwidth_min_cold`, `bandwidth_max_cold`, `phase_margin_cold`, `jitter_cold`, `lock_time_cold`) | sign-off runs the `model` bench at this crossing, and the bench stops in its oscillator runs, because the drawn divider does not divide at 4 GHz there from the tank's start, so the model has no divider window. On a copy of the bench with a 1.2 V divider start, row 1 missed: the tuning slope over the lock span is 26 % off its secant because the varactors' lowest C-V step moves with \|Vtp\|. Three varactor bias changes were tried and recorded | no figure in sign-off; 1.724 to 3.765 MHz after trim on the copy with a 1.2 V divider start |
+| Crossing ss, 1.71 V, −40 °C, divider (rows `divider_ceiling_cold` and, in `signoff/quaddiv.toml`, `divider_window_cold`) | From a 20 mV start the first stage settles with both latches at one level, because its switch keeps too much gate drive on the clock's high half at cold. Three bias changes were tried on the extraction and recorded. The best reached 4.6 GHz there but took the ss corner's lowest bandwidth after trim to 1.469 MHz. The floor row `divider_floor_cold` is met (2.6 GHz, the sweep's lower end) | ceiling 4.4 GHz, 65 miscounts from 3.4 to 4.6 GHz (bench `divider` at the crossing); 1 miscount from 3.4 to 4.6 GHz on the drawn divider alone (`window`) |
+| 100 MHz reference mode (rows `ref100_*`) | not built | none |
+| Duty-cycle corrector (rows `dcc_*`) | not built | none |
+| Drawn oscillator core (`signoff/vco.toml`, row `bank_cover`) | not drawn; every bench simulates the core's schematic with estimated wire loads | none |
 
 The following were not checked: electromigration on the supplies, antenna
 rules of the drawn divider, the flow's own layout versus schematic
-(which fails as installed), a KLayout or Magic DRC of the logic's GDS
-beyond the router's own check, and mismatch of the spine figures of
+(which fails as installed), a KLayout or Magic DRC of the logic (the
+flow stops at its routed database and writes no GDS), beyond the router's
+own check, and mismatch of the spine figures of
 section 4.2. Only the divider is drawn. The other analog blocks are
 simulated as schematics with estimated wire loads, and the coil is a pi
 model with a Q of 10.
