@@ -1110,6 +1110,7 @@ def main():
         print(f"loop bench: environment incomplete: {error}", file=sys.stderr)
         return 2
 
+    status = 0
     try:
         found = characterise(corner, sys.argv[1])
         print_blocks(corner, found)
@@ -1117,15 +1118,17 @@ def main():
             model_bench(corner, found)
         else:
             loop_bench(corner, found)
-        # every child process of the bench, the noise section's runs included
-        spent = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"cpu_total_s = {spent.ru_utime + spent.ru_stime:.1f}")
     except (BenchError, spice.SpiceError, measure.MeasureError, noise.NoiseError,
             pump.PumpError) as error:
         sys.stdout.flush()
         print(f"loop bench failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+        status = 1
+
+    # every child process of the bench, the noise section's and a failed bench's included
+    print_cpu(corner)
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_total_s = {spent.ru_utime + spent.ru_stime:.1f}")
+    return status
 
 
 if __name__ == "__main__":
