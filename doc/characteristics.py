@@ -36,6 +36,8 @@ OWN = {
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 CORNERS = ("tt", "ss", "ff")
+# The crossing that a row holds at, as sign-off names it
+CROSSINGS = ("ss temp=-40",)
 UNITS = {"deg": "°", "us": "µs", "": ""}
 
 # ==============================================================================
@@ -118,6 +120,57 @@ ROWS = {
                          "Drawn divider alone, miscounts from 3.4 to 4.6 GHz"),
     "spine_skew":       (("spine_tran",),               TRANSISTORS,
                          "Skew of the four phases at the far end, nominal"),
+    "quadrature_nominal": (("spine_tran",),             TRANSISTORS,
+                         "Quadrature spacing error at the far end, nominal"),
+    "bandwidth_budget_min": (("model_all",),            MODEL,
+                         "Loop bandwidth after trim, lowest, against the budget at tt"),
+    "bandwidth_budget_max": (("model_all",),            MODEL,
+                         "Loop bandwidth after trim, highest, against the budget at tt"),
+    # ss at 1.71 V and -40 C
+    "bandwidth_min_cold": (("model_all",),              MODEL,
+                         "Loop bandwidth after trim, lowest over bands, ss, -40 °C"),
+    "bandwidth_max_cold": (("model_all",),              MODEL,
+                         "Loop bandwidth after trim, highest over bands, ss, -40 °C"),
+    "phase_margin_cold": (("model_all",),               MODEL,
+                         "Phase margin after trim, lowest over bands, ss, -40 °C"),
+    "jitter_cold":      (("noise_*", "model_all"),      MODEL,
+                         "Integrated jitter, 10 kHz to 62.5 MHz, ss, -40 °C (estimate)"),
+    "lock_time_cold":   (("model_all",),                MODEL,
+                         "Lock time from reset, ss, -40 °C"),
+    "divider_floor_cold": (("sweep",),                  TRANSISTORS,
+                         "Divider window, floor, ss, -40 °C"),
+    "divider_ceiling_cold": (("sweep",),                TRANSISTORS,
+                         "Divider window, ceiling, ss, -40 °C"),
+    "divider_window_cold": (("window",),                LAYOUT,
+                         "Drawn divider alone, miscounts from 3.4 to 4.6 GHz, ss, -40 °C"),
+    # 100 MHz reference, N = 40
+    "ref100_bandwidth_min": (("model_all",),            MODEL,
+                         "100 MHz reference: loop bandwidth after trim, lowest over bands"),
+    "ref100_bandwidth_max": (("model_all",),            MODEL,
+                         "100 MHz reference: loop bandwidth after trim, highest over bands"),
+    "ref100_phase_margin": (("model_all",),             MODEL,
+                         "100 MHz reference: phase margin after trim, lowest over bands"),
+    "ref100_jitter":    (("noise_*", "model_all"),      MODEL,
+                         "100 MHz reference: integrated jitter, 10 kHz to 50 MHz (estimate)"),
+    "ref100_lock_time": (("model_all",),                MODEL,
+                         "100 MHz reference: lock time from reset"),
+    "ref100_spur":      (("spur_tone0", "spur_tone1"),  TRANSISTORS,
+                         "100 MHz reference: reference spur"),
+    "ref100_lock":      (("settle",),                   SETTLE,
+                         "100 MHz reference: settling from the preset"),
+    "ref100_lock_hold": (("settle",),                   SETTLE,
+                         "100 MHz reference: edge spacing peak to peak, last 64 cycles"),
+    "ref100_lock_count": (("step",),                    TRANSISTORS,
+                         "100 MHz reference: feedback periods not 40 oscillator periods"),
+    # duty-cycle corrector
+    "dcc_duty":         (("phases",),                   TRANSISTORS,
+                         "Duty-cycle error with the corrector settled, over mismatch"),
+    "dcc_quadrature":   (("phases",),                   TRANSISTORS,
+                         "Quadrature spacing error with the corrector settled, over mismatch"),
+    "dcc_range":        (("phases",),                   TRANSISTORS,
+                         "Input duty distortion that the corrector brings within 1 %"),
+    "dcc_power":        (("phases",),                   TRANSISTORS,
+                         "Supply power of the four correctors and detectors"),
 }
 
 # Runs that print no run line of their own
@@ -243,10 +296,13 @@ def spread(figures):
     ordered = sorted(figures, key=lambda item: float(item[1]))
     corners = {where: text for where, text, _ in figures}
     sampled = all(" sample " in where for where, _, _ in figures)
-    if not sampled and any(where not in CORNERS for where in corners):
+    if not sampled and any(where not in CORNERS + CROSSINGS for where in corners):
         raise CharacteristicsError(f"figures at {sorted(corners)}, neither corners nor samples")
     typical = "–" if sampled else corners.get("tt", "–")
     if len(figures) == 1:
+        # a row held at one crossing shows its figure as least and greatest
+        if figures[0][0] in CROSSINGS:
+            return figures[0][1], typical, figures[0][1], sampled
         return "–", typical, "–", sampled
     return ordered[0][1], typical, ordered[-1][1], sampled
 
