@@ -28,8 +28,9 @@ typical and greatest value over the corners, the run that made it and its
 source, with the pins, registers, calibration sequence and plots. The
 short table below gives the worst figure of each row of the specification
 over the tt (1.80 V, 27 °C), ss (1.71 V, 105 °C, passives high) and ff
-(1.89 V, −40 °C, passives low) corners, from the whole `signoff run` of
-commit bc7e15a on a clean clone. A transistor figure simulates the divider's
+(1.89 V, −40 °C, passives low) corners and at the crossing of ss with
+−40 °C, from the whole CI run of commit 1b99a5e on a clean clone, which gave
+every figure of the earlier run of bc7e15a again to the last digit. A transistor figure simulates the divider's
 extraction and every other block's schematic with estimated wire loads. A
 model figure comes from `pllmodel` on the parameters that the same bench
 measured at that corner.
@@ -61,14 +62,25 @@ measured at that corner.
 | Stretch: jitter at tt (estimate) | at most 1.2 ps | 0.7631 ps | tt | `model` | model |
 | Stretch: static phase error | at most 20 ps | 42.42 ps, unmet | tt | `spur`, `spur_tone0` | transistors |
 | Own stretch row: skew at the spine | at most 5.556 ps | 1.152 ps | tt | `spine`, `spine_tran` | transistors |
+| Own row: quadrature spacing error at the spine, nominal | at most 4° | 1.253° | ss | `spine`, `spine_tran` | transistors |
+| Own rows: bandwidth after trim against the loop's budget | 2.36 to 3.48 MHz | 2.892 to 3.272 MHz | tt | `model`, `model_all` | model |
+| Cold crossing: divider window, floor | at most 3.4 GHz | 2.6 GHz (the sweep's end) | ss, −40 °C | `divider`, `sweep` | transistors |
+| Cold crossing: divider window, ceiling | at least 4.6 GHz | 4.4 GHz, unmet | ss, −40 °C | `divider`, `sweep` | transistors |
+| Cold crossing: drawn divider alone, miscounts | 0 | 1, unmet | ss, −40 °C | `window` of `signoff/quaddiv.toml` | extracted layout |
+| Cold crossing: bandwidth, phase margin, jitter and lock time after trim | as rows 1, 5 and 7 | not measured: the bench stops in run `osc_table` | ss, −40 °C | `model` | model |
 
-Every row of the specification is met, and both configurations end in
-SIGNOFF PASS. The stretch row of static phase error is missed at every
-corner (42.42, 32.17 and 31.17 ps at tt, ss and ff). Two crossings of the
-specification's ranges that sign-off does not run miss rows at ss,
-1.71 V and −40 °C: the loop bandwidth after trim (row 1) and the divider's
-window (row 3). These three items stand in `signoff/pending`, each with
-three recorded attempts, and section 10 of the datasheet describes them.
+Every row of the specification is met at the tt, ss and ff corners. The
+locked limits now also hold rows 1, 3, 5 and 7 at ss, 1.71 V and −40 °C,
+which sign-off runs, and there the drawn divider's first stage holds a
+common-mode state from a small start: the divider's ceiling is 4.4 GHz,
+the divider alone miscounts once, and the `model` bench stops in its
+oscillator runs because the divider does not divide at 4 GHz from the
+tank's start. The locked rows of the 100 MHz reference mode and of the
+duty-cycle corrector have no bench yet, and the oscillator core is not
+drawn. All of these stand in `signoff/pending` with their reasons, so both
+configurations end in SIGNOFF OPEN. The stretch row of static phase error
+is missed at every corner (42.42, 32.17 and 31.17 ps at tt, ss and ff), and
+section 10 of the datasheet describes the open items.
 
 ## 2 Use
 
@@ -122,7 +134,7 @@ bench. Each run's last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list `signoff/pending`, which CI prints after the verdicts. A release run of
 both configurations (`signoff run --release`) on commit bc7e15a ended in
-SIGNOFF PASS.
+SIGNOFF PASS, before the locked limits gained the rows that are now open.
 
 Magic writes every finger of a transistor as its own instance and keeps
 the dummies, which made a run of the divider 1.7 times as long with no
