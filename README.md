@@ -128,8 +128,8 @@ also need Matplotlib.
 full rules and the kit's KLayout deck, an LVS match, the capacitance
 extraction, and the window row at tt, ss and ff on that extraction.
 `signoff/yerquadpll.toml` judges every row of the specification at the
-tt, ss and ff corners, with 30 fixed-seed mismatch samples at tt for the
-phase rows, and simulates the divider from the same extraction in every
+tt, ss and ff corners, rows 1, 3, 5 and 7 again at ss with −40 °C, with 30
+fixed-seed mismatch samples at tt for the phase rows, and simulates the divider from the same extraction in every
 bench. Each run's last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list `signoff/pending`, which CI prints after the verdicts. A release run of
