@@ -151,11 +151,12 @@ characteristics:
 
 # Closed loop at the typical corner, figures printed. signoff sim prints only
 # at the end, so the bench's progress lines are followed in its log meanwhile.
-LOOP_LOG := build/signoff/yerquadpll/spec/loop/tt/command.log
+LOOP_OUT := build/loop
+LOOP_LOG := $(LOOP_OUT)/spec/loop/tt/command.log
 
 loop: deps all layout
 	@rm -f $(LOOP_LOG); mkdir -p build
-	@signoff sim $(CONFIG) loop --corner tt > build/loop.out 2>&1 & sim=$$!; \
+	@signoff sim $(CONFIG) loop --corner tt --out $(LOOP_OUT) > build/loop.out 2>&1 & sim=$$!; \
 	    tail --pid=$$sim -n +1 -F $(LOOP_LOG) 2> /dev/null | grep --line-buffered -E '^run [a-z_0-9]+$$'; \
 	    wait $$sim; status=$$?; cat build/loop.out; exit $$status
 
