@@ -97,7 +97,11 @@ Both install what they need first (`tools/deps.sh`, as CI does), build
 the model and draw the divider, so they work alone on a fresh clone.
 `make loop` takes about 15 minutes of one core. Because `signoff sim` prints
 only at the end, it follows the bench's log meanwhile and prints a line
-`run NAME` as each ngspice run starts. Other targets are listed below.
+`run NAME` as each ngspice run starts. It then prints the figures and rows
+as `signoff sim` gives them. The loop bench's rows of the 100 MHz mode
+show as not measured until that mode is built, which makes `signoff sim`
+end with a non-zero status, so `make loop` fails only when the bench
+itself fails. Other targets are listed below.
 
 | Command | What it does |
 |---|---|
