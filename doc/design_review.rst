@@ -12,8 +12,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases through it. A later reading of the plan added DR-12,
 the first closed loop DR-13, a review of that loop DR-14 to DR-22, and the
-detector gain measured near lock DR-23, and a reading of the spur bench's
-tone runs DR-24. Each finding below keeps its failing
+detector gain measured near lock DR-23, a reading of the spur bench's
+tone runs DR-24, and the CPU allowance of the sign-off DR-36. Each finding below keeps its failing
 case, its severity, the fix taken and the test or run that covers it.
 Figures measured on the design come from schematic simulations of the
 benches and runs named in the last column, and from the model where a row
@@ -259,3 +259,16 @@ extraction.
      - ``spur`` bench (runs ``spur_tone0`` and ``spur_tone1``) at every
        corner: rows ``ref_spur`` and ``static_phase``; GoogleTest
        ``PhaseZero.*``.
+   * - DR-36
+     - The whole sign-off took about 179 of the 180 CPU-minutes that let CI
+       land in 120 minutes on 2 cores, before any of the locked rows of the
+       cold crossing, the 100 MHz mode and the duty-cycle corrector had a
+       bench.
+     - medium
+     - Faults aimed at the shortest benches that show them (the spine's
+       nominal quadrature, the bandwidth budget at tt), the ``loop`` bench's
+       table cut to the bands that its calibration reads and its step run
+       to 240 ns, the flow stopped at its routed database. Every row figure
+       is unchanged. The cut of the present content to 110 CPU-minutes is
+       not reached, see the README's CPU table.
+     - The README's CPU table, from whole CI runs on 2 and 8 cores.
