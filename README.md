@@ -212,48 +212,86 @@ design centre of 2.92 MHz). The budget is held at tt by the own rows
 `bandwidth_budget_min` and `bandwidth_budget_max`, so this fault reruns the
 `model` bench once, at tt, where it reran it at three corners.
 
-The CPU seconds of one core that each bench printed in the whole
-`signoff run` of commit bc7e15a (section 1) are given below, as each bench
-counts its ngspice runs, the model and, for `flow`, every process of the
-stock flow.
+The CPU seconds of one core that each bench printed are given below, as
+each bench counts its ngspice runs, the model and, for `flow`, every
+process of the stock flow. Two whole CI runs on clean clones ran side by
+side on this machine, each pinned to two cores (`taskset -c 0,1` and
+`taskset -c 2,3`), so that they met the same load: one of commit 0a1e252,
+before the cuts (its locked limits predate the present lock, so its lock
+check fails and its other checks run as before), and one of commit
+e0969b9, after them. A third whole CI run, of commit 1b99a5e on all 8
+cores, differs from e0969b9 only in that the `model` bench prints no CPU
+when it stops, as it does at the cold crossing. The parts in the second
+term of a cell are the runs that the new locked rows add: the `model`,
+`divider` and `window` benches at ss, 1.71 V and −40 °C, and the nominal
+`phases` runs at tt, ss and ff of the duty-cycle corrector's rows.
 
-| Bench | tt | ss | ff | In all |
-|---|---|---|---|---|
-| `vco` | 270 | 266 | 275 | 13.5 min |
-| `divider` | 138 | 129 | 141 | 6.8 min |
-| `spur` | 396 | 411 | 445 | 20.9 min |
-| `spine` | 40 | 34 | 44 | 2.0 min |
-| `model` | 383 | 376 | 482 | 20.7 min |
-| `loop` | 1247 | 1252 | 1355 | 64.2 min |
-| `phases`, 30 samples at tt | 510 | | | 8.5 min |
-| `logic` | 6 | | | 0.1 min |
-| `flow` | 619 | | | 10.3 min |
-| `window` (`signoff/quaddiv.toml`) | 59 | 58 | 61 | 3.0 min |
-| Faults: `pump_trim_weights` (bench `model` at three corners) | | | | 18.0 min |
-| Faults: `slave_switch_bias` (bench `phases`, 30 samples) | | | | 8.4 min |
-| Faults: `band_search_reversed` (bench `logic`) | | | | 0.1 min |
-| Faults: `slave_load_clock` (the divider's match, no simulation) | | | | 0 min |
-| Total | | | | 176.4 min |
+| Bench, CPU-minutes | Before, 2 cores (0a1e252) | After, 2 cores (e0969b9) | After, 8 cores (1b99a5e) |
+|---|---|---|---|
+| `vco` | 11.2 | 11.1 | 15.5 |
+| `divider` | 6.4 | 6.2 + 2.3 | 7.5 + 2.1 |
+| `spur` | 19.2 | 19.2 | 22.7 |
+| `spine` | 2.1 | 2.2 | 2.1 |
+| `model` | 20.0 | 19.9 + 4.9 | 24.3 |
+| `loop` | 72.7 | 59.7 | 64.2 |
+| `phases` (30 samples at tt) | 9.2 | 9.2 + 1.0 | 10.7 + 0.9 |
+| `logic` | 0.1 | 0.1 | 0.1 |
+| `flow` | 10.9 | 10.1 | 10.9 |
+| `window` (`signoff/quaddiv.toml`) | 2.8 | 2.7 + 0.9 | 3.1 + 1.1 |
+| Fault `pump_trim_weights` | 20.3 | 6.4 | 6.4 |
+| Fault `slave_switch_bias` | 9.1 | 2.0 | 2.3 |
+| Fault `band_search_reversed` | 0.1 | 0.1 | 0.1 |
+| Fault `slave_load_clock` (the divider's match) | 0 | 0 | 0 |
+| Total | 184.0 + 0.0 | 148.8 + 9.0 | 169.9 + 4.1 |
 
-The simulations and the flow took 176.4 CPU-minutes as the benches count
-them. A second whole run of the PLL's configuration on the same commit
-(`signoff run signoff/yerquadpll.toml --release` in the CI clone, timed by
-`/usr/bin/time`) took 175.2 CPU-minutes of user and system time over all
-its processes, scripts and checks included, and 44 minutes of wall time.
-With the divider's configuration (its benches 3.0 CPU-minutes, its checks
-under one) the whole sign-off comes to about 179 CPU-minutes, within the
-180 that the project allows but with almost no margin. A second whole CI run
-(commit 4aaa9ee, documents only after bc7e15a, same verdicts and
-figures), timed by `/usr/bin/time` over `.ci/run` with the build
-included, took 179.0 CPU-minutes of user and system time and 2630 s of
-wall time.
-CI took 2727 s of wall time on 8 cores (`signoff run` about 90 s for the
-divider, then 1778 s for the rows and 740 s for the faults of the PLL). It
-was not run on 2 cores, where about 95 minutes are expected. CPU seconds
-move with the machine's load by about 10 %: the same benches counted 148.4
-and 161.0 CPU-minutes in two earlier whole runs of the same rows before
-the `spur` bench's lock-rate tone runs (11.9 CPU-minutes more here), the
-`spine` bench and the flow were added.
+The cuts keep every row figure of the specification to its last printed
+digit (the three runs and the earlier run of bc7e15a give the same figures).
+They are:
+
+- The `loop` bench measures only the bands that its calibration reads
+  (17 to 26 oscillator points a corner in place of 56 to 64), and its
+  whole-transistor step run lasts 240 ns from the close in place of 300,
+  which still covers the response's undershoot minimum at every corner.
+  Its rows come from the same time steps as before.
+- The planted faults rerun the shortest benches that show them:
+  `slave_switch_bias` the `spine` bench (about 45 s a corner) in place of
+  the 30 `phases` samples, and `pump_trim_weights` the `model` bench at tt
+  alone in place of three corners.
+- The stock flow stops at its routed database, which `results.tcl` reads
+  after the same `global_connect` that the flow's finishing step makes, and
+  each library corner's session computes only its own figures.
+- The benches share one ngspice runner (`benches/spice.py`), which also
+  prints a line as each run starts.
+
+The present content came down from 184.0 to 148.8 CPU-minutes on 2
+cores, and the whole sign-off, with the new rows' runs, takes 157.8
+CPU-minutes there. That is above the 110 and 120 CPU-minutes that the room
+for the next additions asks for. The large items left keep their figures
+only at their present form. The `loop` bench's settling run (about 270 s a
+corner) gives the hold figure over its last 64 cycles, so a shorter run
+moves `lock_hold`. The `spur` bench's second tone step gives the tone of a
+lock at each ripple phase, and the first step's tones alone were up to
+2.3 times as large (3.75 against 1.62 mV at one phase at tt, `spur` bench
+at head ebc857f). The `model`
+bench's every-band table and noise runs feed every model row, and its
+fault and the cold crossing run it twice more. The whole-transistor step
+run covers the response through its undershoot.
+
+`/usr/bin/time` over `.ci/run`, the build included, counted 162.7
+CPU-minutes of user and system time and 1 h 25 min 42 s of wall time for
+the run of e0969b9 on 2 cores, against 188.9 CPU-minutes and 1 h 45 min
+53 s for the run of 0a1e252 beside it, whose faults alone took 1289 s of
+wall time against 459 s. The run of 1b99a5e on 8 cores counted 184.5
+CPU-minutes and 41 min 57 s, and its PLL configuration took 1902 s for its
+rows and 391 s for its faults. The `model` bench's instance at the cold
+crossing printed no CPU in that run, and took 4.9 CPU-minutes in the run
+of e0969b9. CPU seconds move with the machine's load and differ between
+machines. With eight simulations at once each bench took 7 to 40 % more CPU
+than with two on this machine for the same time steps (`loop` 64.2 against
+59.7 CPU-minutes, `vco` 15.5 against 11.1), and the
+whole-PLL step, which took 9.27 ms in the run of bc7e15a on an earlier
+machine, took 12.36 ms in the run of 1b99a5e here, so the totals above are
+not comparable with the 176.4 CPU-minutes that the run of bc7e15a counted.
 
 ## 4 Loop model
 
