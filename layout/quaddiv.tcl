@@ -105,12 +105,20 @@ proc mos {model w l fingers x y flip turn} {
     via1 [expr {$x - $inner}] [expr {$y - $guardy}] h
     terminal $rail [expr {$x - $inner}] [expr {$y - $guardy}] down
 
+    # Longer gates have a poly contact at both ends, and the one on the cell's
+    # own bottom is taken. Below l 0.36 the other contact's metal1 is under
+    # the minimum area, so it is widened to a via pad.
     set alternate [expr {$l < 0.26}]
+    set widen [expr {!$alternate && $l < 0.36}]
     for {set j 0} {$j < $nf} {incr j} {
         set fx [expr {$x + ($j - ($nf - 1) / 2.0) * $pitch}]
         set k [expr {$flip ? $nf - 1 - $j : $j}]
         # with short gates the generator alternates the poly contact
-        set bottom [expr {!$alternate || ($k % 2 == 0) != $turn}]
+        set bottom [expr {$alternate ? ($k % 2 == 0) != $turn : !$turn}]
+        if {$widen} {
+            set sign [expr {$bottom ? 1 : -1}]
+            centred metal1 $fx [expr {$y + $sign * ($w / 2.0 + $padoff)}] 0.32 0.26
+        }
         set finger [lindex $fingers $j]
         if {$finger eq "dummy"} {
             set sign [expr {$bottom ? -1 : 1}]
@@ -309,14 +317,14 @@ set lps {Q clocks VDD}
 set lns {QB clocks VDD}
 lappend rows [list \
     [list mos nfet_01v8_lvt 0.8 0.15 [list $D {I IB VSS} {IB I VSS} $D] 0] \
-    [list mos pfet_01v8 3 0.15 [list $D $lp $D $lp $D $ln $D $ln $D] 0] \
+    [list mos pfet_01v8_lvt 3 0.35 [list $D $lp $D $lp $D $ln $D $ln $D] 0] \
     [list mos nfet_01v8_lvt 7 0.15 [list $D {m1tail switchbias1 clockm} $D \
         {m1tail switchbias1 clockm} $D] 0] \
     [list mos nfet_01v8_lvt 4 0.15 [list $D $A $D $B $D $B $D $A $D] 0] \
     [list mos nfet_01v8_lvt 4 0.15 [list $D $As $D $Bs $D $Bs $D $As $D] 1 1] \
     [list mos nfet_01v8_lvt 7 0.15 [list $D {s1tail switchbias1 clocks} $D \
         {s1tail switchbias1 clocks} $D] 1 1] \
-    [list mos pfet_01v8 3 0.15 [list $D $lns $D $lns $D $lps $D $lps $D] 1 1] \
+    [list mos pfet_01v8_lvt 3 0.35 [list $D $lns $D $lns $D $lps $D $lps $D] 1 1] \
     [list mos nfet_01v8_lvt 0.8 0.15 [list $D {QB Q VSS} {Q QB VSS} $D] 1 1]]
 
 # followers and, between them, the second stage that they clock. The slave
