@@ -24,7 +24,7 @@ MEASURE_SOURCES := model/measure/checks.cpp model/measure/window.cpp \
                    model/measure/waveform.cpp model/measure/edges.cpp \
                    model/measure/timing.cpp model/measure/spectrum.cpp \
                    model/measure/tables.cpp model/measure/jitter.cpp \
-                   model/measure/capi.cpp
+                   model/measure/extraction.cpp model/measure/capi.cpp
 TEST_SOURCES    := $(wildcard model/tests/*.cpp)
 
 objects = $(patsubst %.cpp,build/obj/%.o,$(1))

@@ -96,6 +96,7 @@ def _with_length(values, name):
 
 _rows = _declare("wrdata_rows", ctypes.c_char_p, _size, _out(_size))
 _fill = _declare("wrdata_fill", ctypes.c_char_p, _size, _table, _size)
+_net_capacitance = _declare("net_capacitance", ctypes.c_char_p, ctypes.c_char_p, _out(_double))
 _crossings = _declare("crossings", _series, _size, _series, _size, _double, ctypes.c_int,
                       _series, _out(_size))
 _frequency = _declare("frequency", _series, _size, _series, _size, _double, _int64,
@@ -176,6 +177,11 @@ def read_wrdata(path, names):
     for index, name in enumerate(names):
         columns[name] = np.ascontiguousarray(table[:, index + 1])
     return columns
+
+
+def net_capacitance(path, net):
+    """Sum of every capacitor on a net of an extracted netlist, in farads."""
+    return _scalar(_net_capacitance, os.fsencode(path), str(net).encode())
 
 
 # ==============================================================================

@@ -16,6 +16,11 @@ SETTLE_CYCLES = 12
 COUNT_CYCLES = 32
 VECTORS = ["source_p", "source_n", "i", "ib", "q", "qb", "d2p", "d2n"]
 
+# the compacted extraction that the deck simulates
+ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
+EXTRACTION = os.path.join(ROOT, "build", "layout", "quaddiv.spice")
+MATCHED_PAIRS = (("I", "IB"), ("Q", "QB"), ("clock2m", "clock2s"), ("clockm", "clocks"))
+
 
 class BenchError(RuntimeError):
     pass
@@ -31,6 +36,14 @@ def point_errors(path, rate):
                                      COUNT_CYCLES)
 
 
+def pair_capacitances():
+    pairs = []
+    for first, second in MATCHED_PAIRS:
+        values = [measure.net_capacitance(EXTRACTION, net) for net in (first, second)]
+        pairs.append((first, second, *values))
+    return pairs
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder or not os.path.isdir(folder):
@@ -40,6 +53,7 @@ def main():
     try:
         results = [(rate, point_errors(os.path.join(folder, f"window_{index}.txt"), rate))
                    for index, rate in enumerate(RATES)]
+        pairs = pair_capacitances()
     except (BenchError, measure.MeasureError) as error:
         print(f"quaddiv window failed: {error}", file=sys.stderr)
         return 1
@@ -50,6 +64,13 @@ def main():
         print(f"  {rate / 1e9:.1f} GHz: miscounts I {errors['i']}, Q {errors['q']}, "
               f"D2 {errors['d2']}")
     print(f"miscounts = {sum(sum(errors.values()) for _, errors in results)}")
+
+    print(f"matched pairs in {os.path.relpath(EXTRACTION, ROOT)}, every capacitor on the net in fF, "
+          "mismatch over the smaller")
+    for first, second, first_value, second_value in pairs:
+        mismatch = abs(first_value - second_value) / min(first_value, second_value) * 100
+        print(f"  {first} {first_value * 1e15:.3f}, {second} {second_value * 1e15:.3f}, "
+              f"mismatch {mismatch:.2f} %")
     return 0
 
 

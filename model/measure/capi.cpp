@@ -110,6 +110,16 @@ int measure_wrdata_fill(const char* path, size_t vectors, double* table, size_t 
     });
 }
 
+int measure_net_capacitance(const char* path, const char* net, double* result, char* message,
+                            size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        require(path != nullptr, "no file named");
+        require(net != nullptr, "no net named");
+        *place(result) = net_capacitance(path, net);
+    });
+}
+
 // =============================================================================
 // Edges
 // =============================================================================

@@ -27,6 +27,10 @@ int measure_wrdata_rows(const char* path, size_t vectors, size_t* rows, char* me
 int measure_wrdata_fill(const char* path, size_t vectors, double* table, size_t rows,
                         char* message, size_t message_size);
 
+// Capacitance of one net of an extracted netlist, in farads
+int measure_net_capacitance(const char* path, const char* net, double* result, char* message,
+                            size_t message_size);
+
 // Edges
 int measure_crossings(const double* time, size_t time_length, const double* value,
                       size_t value_length, double level, int rising, double* edges,

@@ -5,6 +5,7 @@
 
 #include "checks.hpp"
 #include "edges.hpp"
+#include "extraction.hpp"
 #include "jitter.hpp"
 #include "spectrum.hpp"
 #include "tables.hpp"
