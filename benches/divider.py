@@ -43,6 +43,7 @@ FREE_DECAY = 1e9
 FREE_CYCLES = 4
 FREE_WINDOW = 6e-9
 FREE_SWING = 0.2
+FREE_PHASES = ["i", "ib", "q", "qb"]
 
 
 # ==============================================================================
@@ -236,7 +237,7 @@ def sweep_deck(corner, swing, common):
         lines.append(f"alter @vck{side}[sin] = [ {common:.4f} {sign * swing:.4f} "
                      f"{F_CENTRE:.4e} 0 {FREE_DECAY:.4e} ]")
     lines.append(f"tran 1p {FREE_RUN:.4e} 0 {1 / (STEPS_PER_CYCLE * F_CENTRE):.4e}")
-    lines.append("wrdata free.txt v(ph_i) v(ph_ib)")
+    lines.append("wrdata free.txt v(ph_i) v(ph_ib) v(ph_q) v(ph_qb)")
     return "\n".join(body) + "\n" + control(lines)
 
 
@@ -267,10 +268,15 @@ def divider_sweep(corner, swing, common):
 
 
 def free_rate(corner):
-    """Rate of the first stage with the clock stopped, or None if it holds a state."""
-    wave = measure.read_wrdata(os.path.join(corner["dir"], "free.txt"), ["i", "ib"])
-    return measure.free_rate(wave["time"], wave["i"] - wave["ib"], 0.0, FREE_WINDOW, FREE_SWING,
+    """Rate of the first stage with the clock stopped, or None if it holds a state,
+    with each phase's mean over the last window."""
+    wave = measure.read_wrdata(os.path.join(corner["dir"], "free.txt"), FREE_PHASES)
+    time = wave["time"]
+    levels = {phase: measure.mean_over(time, wave[phase], time[-1] - FREE_WINDOW, time[-1])
+              for phase in FREE_PHASES}
+    rate = measure.free_rate(time, wave["i"] - wave["ib"], 0.0, FREE_WINDOW, FREE_SWING,
                              FREE_CYCLES)
+    return rate, levels
 
 
 # ==============================================================================
@@ -328,10 +334,12 @@ def main():
                   f"{SWEEP[0] / 1e9:.1f} to {SWEEP[-1] / 1e9:.1f} GHz")
         print(f"miscounts_in_band = {sum(sum(r['errors'].values()) for r in inside)}")
         sys.stdout.flush()
-        free = free_rate(corner)
+        free, levels = free_rate(corner)
+        held = ", ".join(f"{phase.upper()} {levels[phase]:.3f} V" for phase in FREE_PHASES)
         if free is None:
             print("note: with the clock stopped the first stage settles to a static state, "
                   "so f_free_ghz is printed as 0")
+            print(f"note: held state, means over the last {FREE_WINDOW * 1e9:.0f} ns: {held}")
             print("f_free_ghz = 0")
         else:
             print(f"f_free_ghz = {2 * free / 1e9:.3f}")
