@@ -91,9 +91,11 @@ Xm1sn I Q m1tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.74 as=1.74
 * found by its count change between presets, not by this rate.
 Xm1hp I IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 Xm1hn IB I VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-* dynamic loads, 6 um to charge 23 fF of phase load in 60 ps
-Xm1lp I clockm VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.3 as=1.3 pd=9.87 ps=9.87
-Xm1ln IB clockm VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.3 as=1.3 pd=9.87 ps=9.87
+* dynamic loads, 6 um to charge 23 fF of phase load in 60 ps. LVT, at the
+* kit's shortest LVT length, so that they track the LVT pull-downs at ss and
+* -40 C, where regular-Vt loads let the stage hold a common-mode state.
+Xm1lp I clockm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.3 as=1.3 pd=9.87 ps=9.87
+Xm1ln IB clockm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.3 as=1.3 pd=9.87 ps=9.87
 
 * Slave samples while clocks is low, output Q/QB
 * same sizes as the master
@@ -102,8 +104,8 @@ Xs1sp QB I s1tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.74 as=1.7
 Xs1sn Q IB s1tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
 Xs1hp Q QB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 Xs1hn QB Q VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-Xs1lp Q clocks VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.3 as=1.3 pd=9.87 ps=9.87
-Xs1ln QB clocks VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=1.3 as=1.3 pd=9.87 ps=9.87
+Xs1lp Q clocks VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.3 as=1.3 pd=9.87 ps=9.87
+Xs1ln QB clocks VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=2 ad=1.3 as=1.3 pd=9.87 ps=9.87
 
 * ==============================================================================
 * Source-follower interstage
