@@ -90,6 +90,14 @@ proc mos_size {model w l nf} {
     return [list $halfw $halfh $offset $pitch $inner]
 }
 
+# With short gates the generator alternates the poly contact between
+# fingers, and a long gate keeps it at the bottom of the unturned cell.
+proc contact_below {alternate flip turn nf j} {
+    set k [expr {$flip ? $nf - 1 - $j : $j}]
+    if {$alternate} {return [expr {($k % 2 == 0) != $turn}]}
+    return [expr {!$turn}]
+}
+
 proc mos {model w l fingers x y flip turn} {
     set nf [llength $fingers]
     lassign [mos_size $model $w $l $nf] halfw halfh offset pitch inner
@@ -100,25 +108,26 @@ proc mos {model w l fingers x y flip turn} {
     place sky130_fd_pr__$model $x $y $flip $turn w $w l $l nf $nf doverlap 0 \
         guard 1 viagb 100 viagt 100
 
-    # guard ring to the rail
-    via1 [expr {$x - $inner}] [expr {$y - $guardy}] h
-    pin $rail [expr {$x - $inner}] [expr {$y - $guardy}] down
-
-    # With short gates the generator alternates the poly contact between
-    # fingers, and a long gate keeps it at the bottom of the unturned cell.
     set alternate [expr {$l < 0.26}]
+
+    # guard ring to the rail, on the side of the drain and source stripes
+    set side -1
+    for {set j 0} {$j < $nf} {incr j} {
+        if {[lindex $fingers $j] ne "dummy"} {
+            if {[contact_below $alternate $flip $turn $nf $j]} {set side 1}
+            break
+        }
+    }
+    set guard [expr {$y + $side * $guardy}]
+    via1 [expr {$x - $inner}] $guard h
+    pin $rail [expr {$x - $inner}] $guard [expr {$side > 0 ? "up" : "down"}]
     for {set j 0} {$j < $nf} {incr j} {
         set fx [expr {$x + ($j - ($nf - 1) / 2.0) * $pitch}]
-        set k [expr {$flip ? $nf - 1 - $j : $j}]
-        if {$alternate} {
-            set bottom [expr {($k % 2 == 0) != $turn}]
-        } else {
-            set bottom [expr {!$turn}]
-        }
-        # A long gate has a contact on both sides. The unused one is widened
-        # away from the diffusion, since at l 0.35 its metal1 is below the
-        # minimum area.
-        if {!$alternate && $l < 0.4} {
+        set bottom [contact_below $alternate $flip $turn $nf $j]
+        # A long gate or a lone finger has a contact on both sides. The unused
+        # one is widened away from the diffusion, since below l 0.4 its metal1
+        # is under the minimum area.
+        if {(!$alternate || $nf == 1) && $l < 0.4} {
             set sign [expr {$bottom ? 1 : -1}]
             set edge [expr {$y + $sign * ($w / 2.0 + $padoff - 0.115)}]
             rect metal1 [expr {$fx - 0.155}] $edge [expr {$fx + 0.155}] [expr {$edge + $sign * 0.33}]
@@ -233,6 +242,38 @@ proc item_size {item} {
     }
 }
 
+# Furthest pin below and above the item's centre. Tracks may run over the
+# cells, since no cell uses metal3, but not over a capacitor's plate.
+proc item_reach {item} {
+    lassign $item kind a b c
+    switch $kind {
+        mos {
+            lassign $item kind model w l fingers flip turn
+            set nf [llength $fingers]
+            set pmos [string match *pfet* $model]
+            set pad [expr {$w / 2.0 + ($pmos ? 0.32 : 0.275) + 0.13}]
+            set guard [expr {$w / 2.0 + ($pmos ? 0.83 : 0.785) + 0.13}]
+            set sides {}
+            for {set j 0} {$j < $nf} {incr j} {
+                if {[lindex $fingers $j] ne "dummy"} {
+                    lappend sides [contact_below [expr {$l < 0.26}] $flip $turn $nf $j]
+                }
+            }
+            set sides [lsort -unique $sides]
+            if {[llength $sides] > 1} {return [list $guard $guard]}
+            return [expr {$sides ? [list $pad $guard] : [list $guard $pad]}]
+        }
+        res {
+            set half [lindex [item_size $item] 1]
+            return [list $half $half]
+        }
+        mim {
+            set half [expr {[lindex [item_size $item] 1] + 1.4}]
+            return [list $half $half]
+        }
+    }
+}
+
 proc item_draw {item x y} {
     switch [lindex $item 0] {
         mos {
@@ -300,11 +341,11 @@ lappend rows [list \
 
 # First stage: switch on the axis, then the sampling pair, hold pair and
 # loads, every cell with its drains towards the row below
-proc latch {clock tail true complement gate gatebar} {
+proc latch {clock tail true complement gate gatebar turn} {
     set D dummy
     return [list \
         [list -18.27 [list mos pfet_01v8_lvt 3 0.35 \
-            [list $D [list $true $clock VDD] [list $true $clock VDD] $D] 0 1]] \
+            [list $D [list $true $clock VDD] [list $true $clock VDD] $D] 0 $turn]] \
         [list -12.63 [list mos nfet_01v8_lvt 0.8 0.15 \
             [list $D [list $true $complement VSS] $D] 0 0]] \
         [list -6.84 [list mos nfet_01v8_lvt 4 0.15 \
@@ -316,12 +357,12 @@ proc latch {clock tail true complement gate gatebar} {
         [list 12.63 [list mos nfet_01v8_lvt 0.8 0.15 \
             [list $D [list VSS $true $complement] $D] 1 0]] \
         [list 18.27 [list mos pfet_01v8_lvt 3 0.35 \
-            [list $D [list $complement $clock VDD] [list $complement $clock VDD] $D] 1 1]]]
+            [list $D [list $complement $clock VDD] [list $complement $clock VDD] $D] 1 $turn]]]
 }
 
 # slave, samples I and IB crosswise, then master
-lappend rows [latch clocks s1tail Q QB IB I]
-lappend rows [latch clockm m1tail I IB Q QB]
+lappend rows [latch clocks s1tail Q QB IB I 1]
+lappend rows [latch clockm m1tail I IB Q QB 0]
 
 # followers with their sinks, Q and QB on dummy followers for equal loads
 set sq  {dummyq IB_DIV VSS}
@@ -336,23 +377,24 @@ lappend rows [list \
         [list $D {dummyqb QB VDD} $D {clock2s IB VDD} $D] 1 1]] \
     [list 14.435 [list mos nfet_01v8 6 0.5 [list $D $sib $sib $sib $sib $sqb $sqb $sqb $sqb $D] 1 0]]]
 
-# second stage, master on the left and slave on the right, the sampling
-# pairs meeting on the axis
+# Second stage, master on the left and slave on the right, with the
+# sampling pairs meeting on the axis. Only the loads face the other way, so
+# that their gates join the switch sources and the followers on one track.
 lappend rows [list \
-    [list -21.9 [list mos pfet_01v8 1.5 0.15 \
-        [list $D {D2P clock2m VDD} $D {D2N clock2m VDD} $D] 0 0]] \
-    [list -15.0 [list mos nfet_01v8_lvt 0.42 0.15 \
-        [list $D {D2P D2N VSS} $D {D2N D2P VSS} $D] 0 0]] \
-    [list -9.21 [list mos nfet_01v8_lvt 3 0.15 [list $D {m2tail switchbias2 clock2m} $D] 0 0]] \
-    [list -3.42 [list mos nfet_01v8_lvt 2 0.15 \
-        [list $D {D2N slave2n m2tail} $D {D2P slave2p m2tail} $D] 0 0]] \
-    [list 3.42 [list mos nfet_01v8_lvt 2 0.15 \
-        [list $D {s2tail D2N slave2p} $D {s2tail D2P slave2n} $D] 1 0]] \
-    [list 9.21 [list mos nfet_01v8_lvt 3 0.15 [list $D {clock2s switchbias2 s2tail} $D] 1 0]] \
-    [list 15.0 [list mos nfet_01v8_lvt 0.42 0.15 \
-        [list $D {VSS slave2p slave2n} $D {VSS slave2n slave2p} $D] 1 0]] \
-    [list 21.9 [list mos pfet_01v8 1.5 0.15 \
-        [list $D {VDD clock2s slave2n} $D {VDD clock2s slave2p} $D] 1 0]]]
+    [list -14.545 [list mos pfet_01v8 1.5 0.15 \
+        [list {D2P clock2m VDD} $D {D2N clock2m VDD}] 0 0]] \
+    [list -9.75 [list mos nfet_01v8_lvt 0.42 0.15 \
+        [list {D2P D2N VSS} $D {D2N D2P VSS}] 0 1]] \
+    [list -6.06 [list mos nfet_01v8_lvt 3 0.15 [list {m2tail switchbias2 clock2m}] 0 1]] \
+    [list -2.37 [list mos nfet_01v8_lvt 2 0.15 \
+        [list {D2N slave2n m2tail} $D {D2P slave2p m2tail}] 0 1]] \
+    [list 2.37 [list mos nfet_01v8_lvt 2 0.15 \
+        [list {s2tail D2N slave2p} $D {s2tail D2P slave2n}] 1 1]] \
+    [list 6.06 [list mos nfet_01v8_lvt 3 0.15 [list {clock2s switchbias2 s2tail}] 1 1]] \
+    [list 9.75 [list mos nfet_01v8_lvt 0.42 0.15 \
+        [list {VSS slave2p slave2n} $D {VSS slave2n slave2p}] 1 1]] \
+    [list 14.545 [list mos pfet_01v8 1.5 0.15 \
+        [list {VDD clock2s slave2n} $D {VDD clock2s slave2p}] 1 0]]]
 
 # ==============================================================================
 # Routes
@@ -372,11 +414,11 @@ set gaps {
     {{switchbias1 swref2} switchbias2 {gatebias swref1} pmirror {VDD IB_DIV} VSS clocktop
      {gatep gaten}}
     {VSS:up clockm clocks s1tail {Q QB} VDD VSS:down}
-    {clocks switchbias1 Q QB I:up IB:up m1tail clockm {I:down IB:down} VDD VSS}
-    {clockm switchbias1 {Q QB} I IB IB_DIV VSS}
-    {VSS:up VDD:up {dummyq dummyqb} {clock2m clock2s} {m2tail s2tail} {D2P slave2p}
-     {D2N slave2n} VDD:down VSS:down}
-    {{clock2m clock2s} switchbias2 D2P D2N slave2p slave2n}
+    {clocks switchbias1 Q QB I:up IB:up m1tail clockm {I:down IB:down} VSS}
+    {VDD {Q switchbias1 QB} I IB IB_DIV}
+    {VSS:up VDD {dummyq dummyqb} {clock2m clock2s} {m2tail s2tail} {D2P slave2p} {D2N slave2n}
+     VSS:down}
+    {VDD switchbias2 D2P D2N slave2p slave2n}
 }
 
 # Metal4 spines {net x from to}: from and to are {gap level}, or top for the
@@ -395,21 +437,19 @@ set spines {
     {swref2         3.0  {1 4} {2 0}}
     {gatep         -0.96 {1 0} {2 7}}
     {gaten          0.96 {1 0} {2 7}}
-    {clockm        -2.0  {3 1} {5 0}}
-    {clocks         2.0  {3 1} {5 0}}
-    {I             -5.0  {3 4} top}
-    {IB             5.0  {3 4} top}
+    {clockm        -1.0  {3 1} {4 7}}
+    {clocks         1.0  {3 1} {4 7}}
+    {I             -8.5  {4 4} top}
+    {IB             8.5  {4 4} top}
     {Q             -3.2  {3 4} top}
     {QB             3.2  {3 4} top}
-    {clock2m      -18.0  {6 3} {7 0}}
-    {clock2s       18.0  {6 3} {7 0}}
-    {D2P          -12.5  {6 5} top}
-    {D2N          -11.5  {6 6} top}
-    {slave2p       12.5  {6 5} {7 4}}
-    {slave2n       11.5  {6 6} {7 5}}
+    {D2P           -5.5  {6 5} top}
+    {D2N           -6.5  {6 6} top}
+    {slave2p        5.5  {6 5} {7 4}}
+    {slave2n        6.5  {6 6} {7 5}}
 }
 
-set top_ports    {I -5.0 IB 5.0 Q -3.2 QB 3.2 D2P -12.5 D2N -11.5 VDD 26.0 VSS -24.0 IB_DIV 29.0}
+set top_ports    {I -8.5 IB 8.5 Q -3.2 QB 3.2 D2P -5.5 D2N -6.5 VDD 26.0 VSS -24.0 IB_DIV 29.0}
 set bottom_ports {CKP CKN}
 set port_order   {VDD VSS CKP CKN I IB Q QB D2P D2N IB_DIV}
 
@@ -417,36 +457,38 @@ set port_order   {VDD VSS CKP CKN I IB Q QB D2P D2N IB_DIV}
 # Placement
 # ==============================================================================
 
-# Row heights, then the gaps between them. A gap next to a capacitor row
-# keeps metal3 1.6 um from the capacitor's own metal3 plate.
-set halves {}
-foreach items $rows {
-    set half 0
-    foreach entry $items {
-        set half [expr {max($half, [lindex [item_size [lindex $entry 1]] 1])}]
-    }
-    lappend halves $half
-}
-
-proc gap_height {gap} {
-    set levels [llength [lindex $::gaps $gap]]
-    set below [expr {$gap == 1 ? 1.6 : 0.6}]
-    return [list $below [expr {$below + $levels * $::pitch + 0.6}]]
-}
-
-set y 0.0
+# Rows and gaps from the bottom. A gap starts beyond the furthest pin of
+# the row below it, and cells of neighbouring rows keep 0.8 um apart.
+set y 0.6
 set gap_base {}
 set centres {}
-for {set r 0} {$r <= [llength $rows]} {incr r} {
-    lassign [gap_height $r] below height
-    lappend gap_base [expr {$y + $below}]
-    set y [expr {$y + $height}]
-    if {$r == [llength $rows]} break
-    set half [lindex $halves $r]
-    lappend centres [grid [expr {$y + $half}]]
-    set y [expr {$y + 2 * $half}]
+set previous {}
+foreach items $rows {
+    lassign {0 0 0} half below above
+    foreach entry $items {
+        set item [lindex $entry 1]
+        set half [expr {max($half, [lindex [item_size $item] 1])}]
+        lassign [item_reach $item] down up
+        set below [expr {max($below, $down)}]
+        set above [expr {max($above, $up)}]
+    }
+    if {$previous ne ""} {
+        lassign $previous centre half_previous above_previous
+        set y [expr {$centre + $above_previous + 0.45}]
+    }
+    lappend gap_base $y
+    set levels [llength [lindex $gaps [llength $centres]]]
+    set centre [expr {$y + $levels * $pitch + 0.45 + $below}]
+    if {$previous ne ""} {
+        set centre [expr {max($centre, [lindex $previous 0] + [lindex $previous 1] + 0.8 + $half)}]
+    }
+    lappend centres [grid $centre]
+    set previous [list [grid $centre] $half $above]
 }
-set ytop [grid $y]
+lassign $previous centre half above
+set base [expr {$centre + $above + 0.45}]
+lappend gap_base $base
+set ytop [grid [expr {max($base + [llength [lindex $gaps end]] * $pitch + 0.45, $centre + $half + 0.5)}]]
 set ybottom 0.0
 
 proc level_y {gap level} {
