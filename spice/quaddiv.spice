@@ -86,9 +86,10 @@ Xm1sp IB QB m1tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.74 as=1.
 Xm1sn I Q m1tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9
 * Hold pair, small so that sampling overrides it. It also shapes what the
 * stage does once the clock stops, which no size bounds over the corners. The
-* stage settles at most corners but free-runs near 1.5 GHz at ss and -40 C,
-* and which it does also depends on how the clock died. A dead oscillator is
-* found by its count change between presets, not by this rate.
+* stage settles at tt, ss and ff but free-runs at ss, 1.71 V and -40 C (rate
+* of a 6.3 to 6.8 GHz input), and which it does also depends on how the clock
+* died. A dead oscillator is found by its count change between presets, not
+* by this rate.
 Xm1hp I IB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 Xm1hn IB I VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 * dynamic loads, 6 um to charge 23 fF of phase load in 60 ps. LVT, at the
