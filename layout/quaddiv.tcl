@@ -382,9 +382,9 @@ lappend rows [list \
 # that their gates join the switch sources and the followers on one track.
 lappend rows [list \
     [list -14.545 [list mos pfet_01v8 1.5 0.15 \
-        [list {D2P clock2m VDD} $D {D2N clock2m VDD}] 0 0]] \
+        [list {D2N clock2m VDD} $D {D2P clock2m VDD}] 0 0]] \
     [list -9.75 [list mos nfet_01v8_lvt 0.42 0.15 \
-        [list {D2P D2N VSS} $D {D2N D2P VSS}] 0 1]] \
+        [list {D2N D2P VSS} $D {D2P D2N VSS}] 0 1]] \
     [list -6.06 [list mos nfet_01v8_lvt 3 0.15 [list {m2tail switchbias2 clock2m}] 0 1]] \
     [list -2.37 [list mos nfet_01v8_lvt 2 0.15 \
         [list {D2N slave2n m2tail} $D {D2P slave2p m2tail}] 0 1]] \
@@ -392,9 +392,9 @@ lappend rows [list \
         [list {s2tail D2N slave2p} $D {s2tail D2P slave2n}] 1 1]] \
     [list 6.06 [list mos nfet_01v8_lvt 3 0.15 [list {clock2s switchbias2 s2tail}] 1 1]] \
     [list 9.75 [list mos nfet_01v8_lvt 0.42 0.15 \
-        [list {VSS slave2p slave2n} $D {VSS slave2n slave2p}] 1 1]] \
+        [list {VSS slave2n slave2p} $D {VSS slave2p slave2n}] 1 1]] \
     [list 14.545 [list mos pfet_01v8 1.5 0.15 \
-        [list {VDD clock2s slave2n} $D {VDD clock2s slave2p}] 1 0]]]
+        [list {VDD clock2s slave2p} $D {VDD clock2s slave2n}] 1 0]]]
 
 # ==============================================================================
 # Routes
@@ -413,12 +413,12 @@ set gaps {
     {VSS gatebias {pmirror switchbias2} VDD {switchbias1 swref2 IB_DIV}}
     {{switchbias1 swref2} switchbias2 {gatebias swref1} pmirror {VDD IB_DIV} VSS clocktop
      {gatep gaten}}
-    {VSS:up clockm clocks s1tail {Q QB} VDD VSS:down}
-    {clocks switchbias1 Q QB I:up IB:up m1tail clockm {I:down IB:down} VSS}
-    {VDD {Q switchbias1 QB} I IB IB_DIV}
-    {VSS:up VDD {dummyq dummyqb} {clock2m clock2s} {m2tail s2tail} {D2P slave2p} {D2N slave2n}
+    {VSS:up clockm clocks {} s1tail {Q QB} VDD VSS:down}
+    {I:up Q clocks QB IB:up {} switchbias1 m1tail clockm {I:down IB:down} VSS}
+    {VDD {} I {Q switchbias1 QB} IB {} IB_DIV}
+    {VSS:up VDD {dummyq dummyqb} {clock2m clock2s} {D2P slave2p} {m2tail s2tail} {D2N slave2n}
      VSS:down}
-    {VDD switchbias2 D2P D2N slave2p slave2n}
+    {VDD D2P slave2p switchbias2 D2N slave2n}
 }
 
 # Metal4 spines {net x from to}: from and to are {gap level}, or top for the
@@ -430,26 +430,26 @@ set spines {
     {VDD          -26.0  {1 3} top}
     {VDD           26.0  {3 5} top}
     {IB_DIV        29.0  {1 4} top}
-    {switchbias2   27.62 {1 2} {7 1}}
-    {switchbias1    0.0  {1 4} {5 1}}
+    {switchbias2   27.62 {1 2} {7 3}}
+    {switchbias1    0.0  {1 4} {5 3}}
     {gatebias     -10.0  {1 1} {2 2}}
     {pmirror      -13.0  {1 2} {2 3}}
     {swref2         3.0  {1 4} {2 0}}
     {gatep         -0.96 {1 0} {2 7}}
     {gaten          0.96 {1 0} {2 7}}
-    {clockm        -1.0  {3 1} {4 7}}
-    {clocks         1.0  {3 1} {4 7}}
-    {I             -8.5  {4 4} top}
-    {IB             8.5  {4 4} top}
-    {Q             -3.2  {3 4} top}
-    {QB             3.2  {3 4} top}
-    {D2P           -5.5  {6 5} top}
-    {D2N           -6.5  {6 6} top}
-    {slave2p        5.5  {6 5} {7 4}}
-    {slave2n        6.5  {6 6} {7 5}}
+    {clockm        -1.0  {3 1} {4 8}}
+    {clocks         1.0  {3 1} {4 8}}
+    {I             -8.5  {4 0} top}
+    {IB             8.5  {4 0} top}
+    {Q             -3.2  {3 5} top}
+    {QB             3.2  {3 5} top}
+    {D2P           -5.0  {6 4} top}
+    {D2N           -7.0  {6 4} top}
+    {slave2p        5.0  {6 4} {7 5}}
+    {slave2n        7.0  {6 4} {7 5}}
 }
 
-set top_ports    {I -8.5 IB 8.5 Q -3.2 QB 3.2 D2P -5.5 D2N -6.5 VDD 26.0 VSS -24.0 IB_DIV 29.0}
+set top_ports    {I -8.5 IB 8.5 Q -3.2 QB 3.2 D2P -5.0 D2N -7.0 VDD 26.0 VSS -24.0 IB_DIV 29.0}
 set bottom_ports {CKP CKN}
 set port_order   {VDD VSS CKP CKN I IB Q QB D2P D2N IB_DIV}
 
