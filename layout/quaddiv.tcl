@@ -296,12 +296,11 @@ proc item_draw {item x y} {
 # ==============================================================================
 
 # Rows from the clock inputs (bottom) to the phase and D2 outputs (top), each
-# item at its own x. The block is mirrored about x = 0: the true side (CKP,
-# I, Q, clock2m) on the left and the complement on the right. The slave row
-# and the master row above it are the same drawing, so clocks and s1tail
-# repeat clockm and m1tail. A right-hand cell is the left one flipped, with
-# drain and source swapped where an odd finger count would otherwise put
-# them in the wrong stripes.
+# item at its own x. The block is mirrored about x = 0, with the true side
+# (CKP, I, Q, clock2m) on the left. The slave row and the master row above
+# it hold the same cells, so clocks and s1tail repeat clockm and m1tail. A
+# right-hand cell is the left one flipped, with drain and source swapped
+# where an odd finger count would otherwise put them in the wrong stripes.
 set D dummy
 set rows {}
 
@@ -340,7 +339,8 @@ lappend rows [list \
     { 13.02 {res 2p85 9.77 clocks clocktop 1 1}}]
 
 # First stage: switch on the axis, then the sampling pair, hold pair and
-# loads, every cell with its drains towards the row below
+# loads. The master's loads are turned, so that their gates join its switch
+# source on one clockm track.
 proc latch {clock tail true complement gate gatebar turn} {
     set D dummy
     return [list \
@@ -406,7 +406,9 @@ lappend rows [list \
 # A track spans its pins and the spines of its net. The true and complement
 # nets of a pair take mirrored pins and spines, so their tracks are mirror
 # images, and a crossing pair (I and IB to the slave's gates) takes two
-# levels with equal spans.
+# levels with equal spans. An empty level ({}) gives both nets of a pair
+# alike neighbours, and the order of each gap was set by comparing the
+# extracted capacitance of the pairs, which it moves by up to 5 %.
 set pitch 0.8
 set gaps {
     {}
@@ -554,6 +556,7 @@ for {set gap 0} {$gap < [llength $gaps]} {incr gap} {
     }
 }
 
+# tracks that share a level
 foreach a $tracks {
     foreach b $tracks {
         lassign $a net side gap level y left right
@@ -612,6 +615,7 @@ foreach pin $pins {
     }
 }
 
+# stubs of two nets that overlap
 foreach a $stubs {
     foreach b $stubs {
         lassign $a net gap x bottom top
@@ -623,6 +627,7 @@ foreach a $stubs {
     }
 }
 
+# tracks and spines
 foreach track $tracks {
     lassign $track net side gap level y left right
     # as wide as a via2 pad, so that pads of neighbouring stubs leave no notch

@@ -181,6 +181,7 @@ entry names a hand run of that deck's circuit.
 | Attempt: the clock buffer's shared load (res_high_po_2p85) shortened from 8.91 to 5.9 um, 1.16 to 0.77 kOhm, to raise the clock's high level (divider bench on a copy of the extraction with that length) | the stage leaves the held state and the oscillator point divides from the 20 mV start, but at the crossing Q miscounts once at 4.4 GHz, D2 6 times at 5.0 GHz and every output at 5.4 GHz (window 2.6 to 4.2 GHz), and at ss the ceiling falls from 5.4 to 4.6 GHz | abandoned |
 | Attempt: a smaller switch bias drop in the first stage, Xsw1res shortened from 35.1 to 20 um and then to 16 um (16.6 to about 9.5 and 7.6 kOhm), which lowers the switch gate from 1.54 to 1.27 and 1.19 V at the crossing (divider bench on copies of the extraction; the tt, ff and model runs on copies with the schematic changed to match) | at 20 um no miscount from 2.6 to 4.6 GHz at the crossing, 2.6 to 5.0 GHz at ss and 2.6 to 5.4 GHz at tt and ff, and the oscillator point divides from the 20 mV start. The model bench at the crossing then gets through its calibration but stops in run noise_chain (band 13, converters and spine buffers on the phases), where the stage still holds from its 20 mV start. At 16 um that run divides and the model bench completes (band 12, TRIM 9), and the divider bench gives 2.6 to 4.6 GHz at the crossing, at ss and (2.6 to 5.4 GHz) at tt and ff, but at ss D2 miscounts 7 times at 5.0 GHz, so row 3 holds there with no margin, and with its clock stopped the first stage free-runs at a 3.39 GHz input at the crossing. The model bench at ss then misses row 1: the lowest bandwidth after trim falls from 2.891 to 1.469 MHz (same band 13 and TRIM 7, every band's table 0.8 MHz lower), a cause not traced | not taken; the lower switch gate is the lead for the next drawing, which must win back the ceiling at ss |
 | Attempt: the first stage's hold pairs widened from 0.8 to 1.2 um, which holds down the common mode of each latch (netlist copy with the widths changed) | the stage leaves the held state in the oscillator point, but the hold pairs then outpull the sampling pairs: at the crossing every rate from 4.0 GHz up miscounts (I 3 at 4.0 GHz, 15 at 5.0 GHz) and the bench fails at its centre, and at ss Q miscounts once at 4.6 GHz | abandoned |
+| On the redrawn layout with explicit routes (7185374, with the master's loads turned), D2 miscounted 7 times at each of 4.2, 4.4 and 4.6 GHz at ss, 1.71 V, -40 °C while I and Q divided (window deck at ss) | the second stage was spread over a 50 um row, with its switches and hold pairs between the sampling pairs and the loads, so D2P carried 14.5 fF and slave2p 13.9 fF | three-finger cells and one-finger switches with the sampling pairs on the axis, and the loads turned so that clock2m joins its switch and followers on one track (layout e113793): latch nodes 10.4 to 12.0 fF and no miscount at ss or at ss, -40 °C |
 | At tt with -40 °C the model bench stops in run noise_chain, because node div2 has no whole edge (`signoff sim signoff/yerquadpll.toml model --corner tt`, whose cold rows add a tt instance at -40 °C, head ebc857f). From 6 ns on, I and IB both sit at 1.37 to 1.54 V, Q and QB at 0.35 to 0.70 V, and D2 moves by 10 mV | the first stage's common-mode state of the cold crossing, reached at tt too once the regular-Vt loads are cold; the run starts the stage from the same 20 mV kick | not mended; tt at -40 °C is one more case for the first stage's repair, and sign-off does not run it |
 
 ## 13 Logic flow
