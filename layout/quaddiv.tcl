@@ -107,7 +107,6 @@ proc mos {model w l fingers x y flip turn} {
     set guardy [expr {$w / 2.0 + ($pmos ? 0.83 : 0.785)}]
     place sky130_fd_pr__$model $x $y $flip $turn w $w l $l nf $nf doverlap 0 \
         guard 1 viagb 100 viagt 100
-
     set alternate [expr {$l < 0.26}]
 
     # guard ring to the rail, on the side of the drain and source stripes
@@ -119,8 +118,11 @@ proc mos {model w l fingers x y flip turn} {
         }
     }
     set guard [expr {$y + $side * $guardy}]
-    via1 [expr {$x - $inner}] $guard h
-    pin $rail [expr {$x - $inner}] $guard [expr {$side > 0 ? "up" : "down"}]
+    set tap [expr {$flip ? $x + $inner : $x - $inner}]
+    via1 $tap $guard h
+    pin $rail $tap $guard [expr {$side > 0 ? "up" : "down"}]
+
+    # fingers
     for {set j 0} {$j < $nf} {incr j} {
         set fx [expr {$x + ($j - ($nf - 1) / 2.0) * $pitch}]
         set bottom [contact_below $alternate $flip $turn $nf $j]
@@ -338,25 +340,23 @@ lappend rows [list \
         $bn $D $bn $D $bn $D $bn $D] 0 1]] \
     { 13.02 {res 2p85 9.77 clocks clocktop 1 1}}]
 
-# First stage: switch on the axis, then the sampling pair, hold pair and
-# loads. The master's loads are turned, so that their gates join its switch
-# source on one clockm track.
+# First stage: hold pair on the axis, so that its crossed gates stay short,
+# then the switch halves, the sampling pair and the loads. The master's
+# loads are turned, so that their gates join its switch on one clockm track.
 proc latch {clock tail true complement gate gatebar turn} {
     set D dummy
     return [list \
-        [list -18.27 [list mos pfet_01v8_lvt 3 0.35 \
+        [list -15.12 [list mos pfet_01v8_lvt 3 0.35 \
             [list $D [list $true $clock VDD] [list $true $clock VDD] $D] 0 $turn]] \
-        [list -12.63 [list mos nfet_01v8_lvt 0.8 0.15 \
-            [list $D [list $true $complement VSS] $D] 0 0]] \
-        [list -6.84 [list mos nfet_01v8_lvt 4 0.15 \
+        [list -8.43 [list mos nfet_01v8_lvt 4 0.15 \
             [list $D [list $true $gate $tail] $D [list $true $gate $tail] $D] 0 0]] \
-        [list 0 [list mos nfet_01v8_lvt 7 0.15 \
-            [list $D [list $tail switchbias1 $clock] $D [list $clock switchbias1 $tail] $D] 0 0]] \
-        [list 6.84 [list mos nfet_01v8_lvt 4 0.15 \
+        [list -3.69 [list mos nfet_01v8_lvt 7 0.15 [list [list $clock switchbias1 $tail]] 0 1]] \
+        [list 0 [list mos nfet_01v8_lvt 0.8 0.15 \
+            [list [list $true $complement VSS] $D [list VSS $true $complement]] 0 1]] \
+        [list 3.69 [list mos nfet_01v8_lvt 7 0.15 [list [list $tail switchbias1 $clock]] 1 1]] \
+        [list 8.43 [list mos nfet_01v8_lvt 4 0.15 \
             [list $D [list $tail $gatebar $complement] $D [list $tail $gatebar $complement] $D] 1 0]] \
-        [list 12.63 [list mos nfet_01v8_lvt 0.8 0.15 \
-            [list $D [list VSS $true $complement] $D] 1 0]] \
-        [list 18.27 [list mos pfet_01v8_lvt 3 0.35 \
+        [list 15.12 [list mos pfet_01v8_lvt 3 0.35 \
             [list $D [list $complement $clock VDD] [list $complement $clock VDD] $D] 1 $turn]]]
 }
 
@@ -416,8 +416,8 @@ set gaps {
     {{switchbias1 swref2} switchbias2 {gatebias swref1} pmirror {VDD IB_DIV} VSS clocktop
      {gatep gaten}}
     {VSS:up clockm clocks {} s1tail {Q QB} VDD VSS:down}
-    {I:up Q clocks QB IB:up {} switchbias1 m1tail clockm {I:down IB:down} VSS}
-    {VDD {} I {Q switchbias1 QB} IB {} IB_DIV}
+    {clocks I:up Q QB IB:up {} switchbias1 clockm m1tail {I:down IB:down} VSS}
+    {VDD switchbias1 {} I {Q QB} IB {} IB_DIV}
     {VSS:up VDD {dummyq dummyqb} {clock2m clock2s} {D2P slave2p} {m2tail s2tail} {D2N slave2n}
      VSS:down}
     {VDD D2P slave2p switchbias2 D2N slave2n}
@@ -433,14 +433,14 @@ set spines {
     {VDD           26.0  {3 5} top}
     {IB_DIV        29.0  {1 4} top}
     {switchbias2   27.62 {1 2} {7 3}}
-    {switchbias1    0.0  {1 4} {5 3}}
+    {switchbias1    0.0  {1 4} {5 1}}
     {gatebias     -10.0  {1 1} {2 2}}
     {pmirror      -13.0  {1 2} {2 3}}
     {swref2         3.0  {1 4} {2 0}}
     {gatep         -0.96 {1 0} {2 7}}
     {gaten          0.96 {1 0} {2 7}}
-    {clockm        -1.0  {3 1} {4 8}}
-    {clocks         1.0  {3 1} {4 8}}
+    {clockm        -1.0  {3 1} {4 7}}
+    {clocks         1.0  {3 1} {4 7}}
     {I             -8.5  {4 0} top}
     {IB             8.5  {4 0} top}
     {Q             -3.2  {3 5} top}
