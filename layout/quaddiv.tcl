@@ -380,6 +380,8 @@ lappend rows [list \
 # Second stage, master on the left and slave on the right, with the
 # sampling pairs meeting on the axis. Only the loads face the other way, so
 # that their gates join the switch sources and the followers on one track.
+# The slave's loads put slave2p outside, which gives both nodes of each latch
+# tracks of equal length.
 lappend rows [list \
     [list -14.545 [list mos pfet_01v8 1.5 0.15 \
         [list {D2N clock2m VDD} $D {D2P clock2m VDD}] 0 0]] \
@@ -394,7 +396,7 @@ lappend rows [list \
     [list 9.75 [list mos nfet_01v8_lvt 0.42 0.15 \
         [list {VSS slave2n slave2p} $D {VSS slave2p slave2n}] 1 1]] \
     [list 14.545 [list mos pfet_01v8 1.5 0.15 \
-        [list {VDD clock2s slave2p} $D {VDD clock2s slave2n}] 1 0]]]
+        [list {VDD clock2s slave2n} $D {VDD clock2s slave2p}] 1 0]]]
 
 # ==============================================================================
 # Routes
