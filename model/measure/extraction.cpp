@@ -56,7 +56,7 @@ std::vector<Card> read_cards(const std::string& path)
     return cards;
 }
 
-// SPICE value with an optional scale suffix; anything else after it is refused
+// SPICE value with an optional scale suffix and nothing after it
 double spice_value(const std::string& text, const std::string& where)
 {
     double number = 0.0;
