@@ -409,8 +409,14 @@ lappend rows [list \
 # nets of a pair take mirrored pins and spines, so their tracks are mirror
 # images, and a crossing pair (I and IB to the slave's gates) takes two
 # levels with equal spans. An empty level ({}) gives both nets of a pair
-# alike neighbours, and the order of each gap was set by comparing the
-# extracted capacitance of the pairs, which it moves by up to 5 %.
+# alike neighbours, and VSS:shield takes no pins and spans the VSS spines.
+# The order of each gap was set by comparing the extracted capacitance of
+# the pairs, which it moves by up to 5 %.
+#
+# A phase track must couple equally to both nets of the other pair, since
+# the drains and gates on each side of the axis already tie I to Q and IB
+# to QB. Between the latches IB:up therefore lies next to Q and I:up next
+# to QB, and above the master I and IB lie between shields.
 set pitch 0.8
 set gaps {
     {}
@@ -418,8 +424,8 @@ set gaps {
     {{switchbias1 swref2} switchbias2 {gatebias swref1} pmirror {VDD IB_DIV} VSS clocktop
      {gatep gaten}}
     {VSS:up clockm clocks {} s1tail {Q QB} VDD VSS:down}
-    {clocks I:up Q QB IB:up {} switchbias1 clockm m1tail {I:down IB:down} VSS}
-    {VDD switchbias1 {} I {Q QB} IB {} IB_DIV}
+    {clocks switchbias1 {} IB:up Q QB I:up {} {} clockm m1tail {I:down IB:down} VSS}
+    {VDD switchbias1 {} {Q QB} VSS:shield I VSS:shield IB VSS:shield IB_DIV}
     {VSS:up VDD {dummyq dummyqb} {clock2m clock2s} {D2P slave2p} {m2tail s2tail} {D2N slave2n}
      VSS:down}
     {VDD D2P slave2p switchbias2 D2N slave2n}
@@ -428,6 +434,9 @@ set gaps {
 # Metal4 spines {net x from to}: from and to are {gap level}, or top for the
 # upper edge. The phases and the first-stage clocks start and end together,
 # so that each pair carries equal metal4 whether or not a gap needs it.
+# The I and Q spines stand more than the extraction's 8 um halo apart,
+# because each would otherwise couple to the quadrature spine on its own
+# side of the axis alone.
 set spines {
     {VSS          -24.0  {1 0} top}
     {VSS           24.0  {1 0} top}
@@ -441,19 +450,19 @@ set spines {
     {swref2         3.0  {1 4} {2 0}}
     {gatep         -0.96 {1 0} {2 7}}
     {gaten          0.96 {1 0} {2 7}}
-    {clockm        -1.0  {3 1} {4 7}}
-    {clocks         1.0  {3 1} {4 7}}
-    {I             -8.5  {4 0} top}
-    {IB             8.5  {4 0} top}
-    {Q             -3.2  {3 5} top}
-    {QB             3.2  {3 5} top}
+    {clockm        -1.0  {3 1} {4 9}}
+    {clocks         1.0  {3 1} {4 9}}
+    {I            -10.5  {4 0} top}
+    {IB            10.5  {4 0} top}
+    {Q             -2.0  {3 5} top}
+    {QB             2.0  {3 5} top}
     {D2P           -5.0  {6 4} top}
     {D2N           -7.0  {6 4} top}
     {slave2p        5.0  {6 4} {7 5}}
     {slave2n        7.0  {6 4} {7 5}}
 }
 
-set top_ports    {I -8.5 IB 8.5 Q -3.2 QB 3.2 D2P -5.0 D2N -7.0 VDD 26.0 VSS -24.0 IB_DIV 29.0}
+set top_ports    {I -10.5 IB 10.5 Q -2.0 QB 2.0 D2P -5.0 D2N -7.0 VDD 26.0 VSS -24.0 IB_DIV 29.0}
 set bottom_ports {CKP CKN}
 set port_order   {VDD VSS CKP CKN I IB Q QB D2P D2N IB_DIV}
 
