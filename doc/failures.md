@@ -185,6 +185,7 @@ entry names a hand run of that deck's circuit.
 | At tt with -40 °C the model bench stops in run noise_chain, because node div2 has no whole edge (`signoff sim signoff/yerquadpll.toml model --corner tt`, whose cold rows add a tt instance at -40 °C, head ebc857f). From 6 ns on, I and IB both sit at 1.37 to 1.54 V, Q and QB at 0.35 to 0.70 V, and D2 moves by 10 mV | the first stage's common-mode state of the cold crossing, reached at tt too once the regular-Vt loads are cold; the run starts the stage from the same 20 mV kick | not mended; tt at -40 °C is one more case for the first stage's repair, and sign-off does not run it |
 | Fix of the common-mode state above, at ss, 1.71 V, -40 °C and at tt, -40 °C | the regular-Vt loads, at their highest \|Vtp\| when cold, could not lift Q and QB while the slave's switch stayed on | first-stage loads of pfet_01v8_lvt (w 6 um, l 0.35 um, nf 2), which track the LVT pull-downs. On the extraction of layout 161ed83 the divider bench divides from 2.6 to 5.4 GHz with no miscount at tt, ss and ff and at ss and tt with -40 °C, and the window deck has no miscount at any of them. On the redrawn layout of 2414874 the ceiling is 5.0 GHz at the crossing and at tt with -40 °C (D2 miscounts 3 and 7 times at 5.4 GHz) and 5.4 GHz elsewhere. With its clock stopped the first stage free-runs at the crossing, at the rate of a 6.29 GHz input on 161ed83 and 6.80 GHz on 2414874, and elsewhere settles to its balanced state with all four phases at 1.26 to 1.31 V (divider bench, `signoff sim` at each corner) |
 | Nominal quadrature error of 2.389° at tt and 3.211° at ss on the redrawn layout of 2414874, and 2.983° and 4.089° on a2cbff0, against 0.823° and 0.719° on 161ed83 (bench `spine`), and 5.067° and 5.023° for the worst of 30 mismatch samples at tt on 2414874 and a2cbff0 (bench `phases`, 3 and 11 of 30 over 4°) | the phase tracks couple unequally to their quadrature neighbours: on a2cbff0 I carries 2.53 fF to Q and IB 2.40 fF to QB, while I to QB and IB to Q carry 0.39 fF each. With those four set to their mean of 1.43 fF on a copy of the extraction, the spine bench gives 0.945° at tt and 1.328° at ss | not mended in the drawing; each phase track must see Q and QB (or I and IB) equally |
+| The unequal coupling of the phases in the entry above, which remained in part with VSS shields between the phase tracks | the I and Q spines ran 5.3 um apart, inside the extraction's 8 um coupling halo, and coupled I to Q and IB to QB along their whole length. On each side of the axis the wires of I and Q also cross each other, while I meets QB only where a wire crosses the axis | I and IB spines at ±10.5 um and Q and QB spines at ±2.0 um, I and IB between VSS shields above the master, and between the latches IB:up next to Q and I:up next to QB, with the switch bias track beside clocks to keep the clock pair matched (layout 6e39607). I carries 0.676 fF to Q and 0.638 fF to QB, IB 0.740 fF to Q and 0.704 fF to QB, and the pairs match within 0.92 % (I, IB), 0.22 % (Q, QB) and 1.79 % (clockm, clocks). The spine bench gives 0.960° at tt and 0.994° at ss, the phases bench 3.386° for the worst of 30 samples at tt, the divider bench 2.6 to 5.4 GHz at ss and 2.6 to 5.0 GHz at ss, -40 °C, and the window deck no miscount at either. The block grows from 86.28 by 143.42 um to 86.28 by 146.62 um |
 
 ## 13 Logic flow
 
