@@ -38,6 +38,15 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 CORNERS = ("tt", "ss", "ff")
 # The crossing that a row holds at, as sign-off names it
 CROSSINGS = ("ss temp=-40",)
+# Rows that read "at most" or "at least" when their figure is an end of the
+# divider bench's sweep, since the window may reach past it
+SWEEP_SIDES = {
+    "divider_floor":        "floor",
+    "divider_ceiling":      "ceiling",
+    "divider_floor_cold":   "floor",
+    "divider_ceiling_cold": "ceiling",
+}
+SWEPT_POINT = r"^\s+(\d+(?:\.\d+)?) GHz: miscounts "
 UNITS = {"deg": "°", "us": "µs", "": ""}
 
 # ==============================================================================
@@ -122,6 +131,8 @@ ROWS = {
                          "Skew of the four phases at the far end, nominal"),
     "quadrature_nominal": (("spine_tran",),             TRANSISTORS,
                          "Quadrature spacing error at the far end, nominal"),
+    "quadrature_3sigma": (("phases",),                  TRANSISTORS,
+                         "Quadrature spacing error without trim, mean plus 3 sigma over mismatch"),
     "bandwidth_budget_min": (("model_all",),            MODEL,
                          "Loop bandwidth after trim, lowest, against the budget at tt"),
     "bandwidth_budget_max": (("model_all",),            MODEL,
@@ -291,8 +302,14 @@ def limit_text(spec):
     return f"at most {with_unit(f'{high:g}', unit)}"
 
 
+def place(where):
+    """Corner or crossing as sign-off names it, with a whole temperature's ".0" dropped."""
+    return re.sub(r"(=-?\d+)\.0\b", r"\1", where)
+
+
 def spread(figures):
     """Least, typical (tt) and greatest figure as printed, over corners or samples."""
+    figures = [(place(where), text, unit) for where, text, unit in figures]
     ordered = sorted(figures, key=lambda item: float(item[1]))
     corners = {where: text for where, text, _ in figures}
     sampled = all(" sample " in where for where, _, _ in figures)
@@ -305,6 +322,54 @@ def spread(figures):
             return figures[0][1], typical, figures[0][1], sampled
         return "–", typical, "–", sampled
     return ordered[0][1], typical, ordered[-1][1], sampled
+
+
+def swept_ends(logs):
+    """Lowest and highest input that the divider bench swept, the same in every run folder."""
+    ends = set()
+    for folder, text in logs.items():
+        points = [float(value) for value in re.findall(SWEPT_POINT, text, re.MULTILINE)]
+        if not points:
+            raise CharacteristicsError(f"divider run folder {folder} lists no swept point")
+        ends.add((min(points), max(points)))
+    if len(ends) != 1:
+        raise CharacteristicsError(f"the divider's run folders swept different ranges {sorted(ends)}")
+    return ends.pop()
+
+
+def bounded(text, side, ends):
+    """A window figure at the sweep's end, as the bound that it is."""
+    if text == "–":
+        return text
+    if side == "floor" and float(text) <= ends[0]:
+        return f"at most {text}"
+    if side == "ceiling" and float(text) >= ends[1]:
+        return f"at least {text}"
+    return text
+
+
+def statistic_cells(row, verdict):
+    """Least, typical and greatest cells of a row judged on a statistic of its samples.
+
+    Sign-off's table gives the statistic as the row's worst figure, which is
+    shown on the side of the row's limit.
+    """
+    statistic = row["statistic"]
+    if statistic != "3sigma":
+        raise CharacteristicsError(f"row {row['name']}: statistic '{statistic}' has no wording")
+    found = re.search(r"\b3sigma of (\d+) samples\b", verdict["Where"])
+    if not found:
+        raise CharacteristicsError(f"row {row['name']}: '{verdict['Where']}' names no sample count")
+    figure = verdict["Worst"]
+    try:
+        float(figure)
+    except ValueError:
+        raise CharacteristicsError(f"row {row['name']}: worst figure '{figure}'") from None
+    side = "mean plus" if "max" in row else "mean minus"
+    shown = f"{side} 3 sigma of {found.group(1)} mismatch samples at tt"
+    if "max" in row:
+        return "–", "–", figure, shown
+    return figure, "–", "–", shown
 
 
 def evidence(run):
@@ -394,7 +459,17 @@ def table_rows(config, spec_folder, present):
             if not any(re.search(evidence(run), text, re.MULTILINE)
                        for text in logs[bench].values()):
                 raise CharacteristicsError(f"row {name}: no log of bench {bench} shows run {run}")
+        if "statistic" in row:
+            least, typical, greatest, shown = statistic_cells(row, verdict)
+            result.append([short, limit_text(row), least, typical, greatest, unit_text(unit),
+                           f"`{bench}`, {shown}", source_text(kind, logs[bench], runs[0]),
+                           status])
+            continue
         least, typical, greatest, sampled = spread(figures)
+        if name in SWEEP_SIDES:
+            ends = swept_ends(logs[bench])
+            least, typical, greatest = (bounded(text, SWEEP_SIDES[name], ends)
+                                        for text in (least, typical, greatest))
         shown = (f"a run for each of {len(figures)} mismatch samples at tt" if sampled
                  else runs_text(runs))
         result.append([short, limit_text(row), least, typical, greatest, unit_text(unit),
