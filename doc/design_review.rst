@@ -13,7 +13,9 @@ The plan was reviewed before design work by reviewers who had no part in it,
 working concrete cases through it. A later reading of the plan added DR-12,
 the first closed loop DR-13, a review of that loop DR-14 to DR-22, and the
 detector gain measured near lock DR-23, a reading of the spur bench's
-tone runs DR-24, and the CPU allowance of the sign-off DR-36. Each finding below keeps its failing
+tone runs DR-24, a review of the built specification DR-25 to DR-31, a
+review of the additions DR-32, and the CPU allowance of the sign-off
+DR-36. Each finding below keeps its failing
 case, its severity, the fix taken and the test or run that covers it.
 Figures measured on the design come from schematic simulations of the
 benches and runs named in the last column, and from the model where a row
@@ -236,7 +238,7 @@ extraction.
      - high
      - The gain is measured at every corner and carried into the model's
        loop gain and its event-driven detector. The logic's GAIN reset
-       value is the design's Icp·|Kvco| over that gain (1520 for 1685), so
+       value is the design's Icp·\|Kvco\| over that gain (1520 for 1685), so
        the trimmed crossover centres near 2.92 MHz.
      - ``detector_gain`` of run ``pump_gain`` (characterisation of the
        ``model`` and ``loop`` benches) at every corner; GoogleTest
@@ -259,6 +261,100 @@ extraction.
      - ``spur`` bench (runs ``spur_tone0`` and ``spur_tone1``) at every
        corner: rows ``ref_spur`` and ``static_phase``; GoogleTest
        ``PhaseZero.*``.
+   * - DR-25
+     - At ss, 1.71 V, -40 °C the drawn divider's extraction, driven at
+       0.336 V a side from a 20 mV start, held I and IB both high and Q and
+       QB both low at 4.6 GHz, with no D2 edge in 6 ns. The slave's switch
+       never turned off against a clock top of 0.566 V, and the regular-Vt
+       loads could not lift the outputs. The schematic and the same
+       extraction at ss, 105 °C divided there.
+     - high
+     - First-stage loads of pfet_01v8_lvt (w 6 um, l 0.35 um), which track
+       the LVT pull-downs over temperature.
+     - Rows ``divider_floor_cold`` and ``divider_ceiling_cold`` (``divider``
+       bench, run ``sweep``), row ``divider_window_cold`` (``window`` bench)
+       and the ``model`` bench at ss, -40 °C. COVERING RUN: to be named.
+   * - DR-26
+     - The trim reads the secant between V_L and V_H while the loop runs
+       on the tangent. At ss, 1.71 V, -40 °C the tangent over the lock span
+       was 26 % off the secant and the bandwidth after trim fell to
+       1.724 MHz (``model`` bench on a copy with a 1.2 V divider start).
+     - high
+     - The trim must see the slope that the loop runs on, either from counts
+       at ladder taps that straddle the lock voltage or from varactor steps
+       that track \|Vtp\|.
+     - Rows ``bandwidth_min_cold``, ``bandwidth_max_cold`` and
+       ``phase_margin_cold`` (``model`` bench, run ``model_all``).
+       COVERING RUN: to be named.
+   * - DR-27
+     - The running oscillator put 88 mV peak to peak on VCTL at tt (band 9,
+       VCTL 0.89 V), because every varactor has its source, drain and well
+       on VCTL. The pump's switches then swap between a rippling VCTL and a
+       quiet idle node, which sets the static phase of 31 to 42 ps. The
+       wells' diode to the substrate was missing from the netlist.
+     - medium
+     - The varactors' common node sits behind a series res_high_po of about
+       13 kOhm with no capacitor added, and the kit's n-well diode
+       (ps2nw) is placed on that node.
+     - Stretch row ``static_phase`` and row ``ref_spur`` (``spur`` bench,
+       runs ``spur_tone0`` and ``spur_tone1``), row ``phase_margin``
+       (``model`` bench). COVERING RUN: to be named.
+   * - DR-28
+     - The datasheet gave the divider window as 2.6 and 5.4 GHz at least,
+       typical and greatest, which are the sweep's ends. It said that the
+       divider holds a state with its clock stopped at every corner, and
+       gave the fixed 95.41 us lock time with no settling margin.
+     - medium
+     - A window figure at the sweep's end is printed as "at most 2.6" or
+       "at least 5.4". The stopped-clock text gives the measured behaviour
+       at each corner and crossing, and the lock time is explained by the
+       sequence's fixed length, with the loop's settling margin inside the
+       close step.
+     - The datasheet and ``doc/characteristics.py`` against the next whole
+       sign-off run. COVERING RUN: to be named.
+   * - DR-29
+     - The worst of 30 mismatch samples of the quadrature row was 3.198°
+       against 4° at tt. The worst of 30 lies near 2 sigma, so 3 sigma lies
+       near 4.7°.
+     - medium
+     - Own stretch row ``quadrature_3sigma`` on the same 30 samples with
+       statistic ``3sigma``, the nominal error at every corner in row
+       ``quadrature_nominal``, and the mismatch pair that dominates the
+       error found by applying mismatch to one matched group at a time.
+     - ``phases`` bench, rows ``quadrature`` and ``quadrature_3sigma``;
+       ``spine`` bench, row ``quadrature_nominal``. COVERING RUN: to be
+       named.
+   * - DR-30
+     - In the extraction I carried 18.37 fF against 20.39 fF on IB, Q
+       18.44 fF against 20.75 fF on QB, and clock2m 23.49 fF against
+       18.25 fF on clock2s. The layout script held its own channel, spine
+       and track planner.
+     - medium
+     - The divider is redrawn with each matched pair on explicit, mirrored
+       paths and no planner.
+     - Each pair's extracted capacitance as printed by the ``window``
+       bench; rows ``duty_cycle`` and ``quadrature`` (``phases`` bench) on
+       the extraction. COVERING RUN: to be named.
+   * - DR-31
+     - The coil's substrate loss returned to node 0 instead of VSS, and its
+       halves had no mutual coupling, which sets the tank's common-mode
+       inductance at twice the oscillation frequency.
+     - low
+     - Substrate loss to VSS, and a coupling factor between the halves
+       with the differential inductance held at 2 nH.
+     - ``vco`` bench (run ``vco_bank``) and the jitter estimate of the
+       ``model`` bench. COVERING RUN: to be named.
+   * - DR-32
+     - A 1.8 pF capacitor at the varactors' node is part of C2 below the
+       filter's 44 MHz pole. At tt C2 would rise from 0.546 to about
+       2.35 pF, C1/C2 fall from 14.7 to 3.4, and with TRIM unchanged the
+       crossover fall from 2.92 to 2.11 MHz at 36° of margin.
+     - high
+     - No capacitor at that node. A series res_high_po of about 13 kOhm
+       with the varactors' own 0.28 pF keeps the pole near 44 MHz.
+     - Rows ``bandwidth_min`` and ``phase_margin`` and their cold and
+       100 MHz versions (``model`` bench, run ``model_all``). COVERING RUN:
+       to be named.
    * - DR-36
      - The whole sign-off took about 179 of the 180 CPU-minutes that let CI
        land in 120 minutes on 2 cores, before any of the locked rows of the
