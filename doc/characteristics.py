@@ -408,6 +408,8 @@ def status_text(verdict, unit):
         return f"stretch, unmet at {figure}" if stretch else f"unmet, best figure {figure}"
     if status == "not measured":
         return "not measured"
+    if status == "not measured (stretch)":
+        return "stretch, not measured"
     raise CharacteristicsError(f"status '{status}' of '{verdict['Row']}' is not met, missed "
                                "or not measured")
 
@@ -446,7 +448,7 @@ def table_rows(config, spec_folder, present):
         status = status_text(verdict, unit)
         figures = values.get(name, [])
         if not figures:
-            if status != "not measured":
+            if not status.endswith("not measured"):
                 raise CharacteristicsError(f"row {name} has no figure in "
                                            f"{spec_folder}/values.csv but is '{status}'")
             result.append([short, limit_text(row), "–", "–", "–", unit_text(unit),
