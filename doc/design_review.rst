@@ -318,9 +318,11 @@ extraction.
        near 4.7°.
      - medium
      - Own stretch row ``quadrature_3sigma`` on the same 30 samples with
-       statistic ``3sigma``, the nominal error at every corner in row
-       ``quadrature_nominal``, and the mismatch pair that dominates the
-       error found by applying mismatch to one matched group at a time.
+       statistic ``3sigma``, and the nominal error at every corner in row
+       ``quadrature_nominal``. Mismatch applied to one matched group at a
+       time (seeds 1 to 10) puts the converters first, mostly their output
+       inverters, then the divider's first-stage PMOS loads and the spine
+       buffers' first inverters (design failures, section 8).
      - ``phases`` bench, rows ``quadrature`` and ``quadrature_3sigma``;
        ``spine`` bench, row ``quadrature_nominal``. COVERING RUN: to be
        named.

@@ -135,6 +135,7 @@ named there.
 | Converter duty cycle of 48.2 % at ff | weak output PMOS | output PMOS 2.6 um |
 | Far-end duty cycle of 54 % after 7 ns and 52.3 % after 16 ns (phases bench, tt) | the converter's self-bias (95 kOhm, 53 fF) settled with a plain R*C of 5.5 ns, because the divider's phases swing nearly rail to rail | feedback resistor 24 kOhm, settled within 4 ns |
 | Far-end duty cycle of 51.9 % once settled (phases bench, tt) | output PMOS sized for the 0.25 V input of cml2cmos_tb, not the divider's real swing | output PMOS and its dummy 2.3 um, 50.0 % |
+| Quadrature over the 30 mismatch samples at tt of 4.013° as mean plus three sigma (own stretch row `quadrature_3sigma`, 4°), with a worst sample of 3.198° and a sigma of 0.775° (phases bench, tt, 30 samples) | hand runs of the bench's deck with the kit's mismatch kept on one matched group and zeroed elsewhere, same seeds 1 to 10, give a sigma of the four spacing errors of 0.89° from the converters (0.62° from their output inverters, 0.49° from the second stage with its cross-coupled pair, 0.38° from the first inverters), 0.57° from the divider's first-stage PMOS loads and 0.49° from the spine buffers (0.45° from their first inverters), against 1.05° with every group. The clock buffer gives 0.24°, and every other group of the divider, its bias and the bias block at most 0.21° | not mended; the stretch row gates nothing. The converters' output and second stages and the divider's first-stage loads are the devices to enlarge |
 
 ## 9 Measurement code
 
