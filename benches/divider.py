@@ -169,7 +169,7 @@ def swing_deck(corner, points=SWING_POINTS):
         "Vband2 band2 0 0",
         "Vband3 band3 0 0",
         "Xvco vdd 0 ct outp outn vctl band3 band2 band1 band0 ib_vco vco",
-        "Xcoil outp outn ct coil",
+        "Xcoil outp outn ct 0 coil",
         "Cw_outp outp 0 12f",
         "Cw_outn outn 0 12f",
     ] + phase_generator("outp", "outn") + spine_inputs() + [

@@ -114,7 +114,7 @@ def oscillator_deck(corner, codes, kicks, stop, output):
         "Xlpf vdd 0 vctl 0 0 lpf",
         "Cw_vctl vctl 0 15f",
         "Xvco vdd 0 ct outp outn vctl band3 band2 band1 band0 ib_vco vco",
-        "Xcoil outp outn ct coil",
+        "Xcoil outp outn ct 0 coil",
         "Xdiv vdd 0 outp outn ph_i ph_ib ph_q ph_qb d2p d2n ib_div quaddiv",
         "* wire and converter input on every divider output",
     ]
@@ -219,7 +219,7 @@ def oscillator_bias_noise(corner, codes, bias):
     body += [
         f"Vvctl vctl 0 {codes['vctl']:.5f} ac 1",
         "Xvco vdd 0 ct outp outn vctl band3 band2 band1 band0 ib_vco vco",
-        "Xcoil outp outn ct coil",
+        "Xcoil outp outn ct 0 coil",
         f"Vholdp holdp 0 {bias[0][0]:.5f}",
         "Vsensep outp holdp 0",
         f"Vholdn holdn 0 {bias[0][1]:.5f}",
@@ -478,7 +478,7 @@ def chain_deck(corner, codes, output, vectors):
         "Xlpf vdd 0 vctl 0 0 lpf",
         "Cw_vctl vctl 0 15f",
         "Xvco vdd 0 ct outp outn vctl band3 band2 band1 band0 ib_vco vco",
-        "Xcoil outp outn ct coil",
+        "Xcoil outp outn ct 0 coil",
         "Xdiv vdd 0 outp outn ph_i ph_ib ph_q ph_qb d2p d2n ib_div quaddiv",
         "Xc0 vdd 0 ph_i ph_ib c_i cml2cmos",
         "Xc1 vdd 0 ph_ib ph_i c_ib cml2cmos",

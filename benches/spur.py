@@ -111,7 +111,7 @@ def tank_lines(prefix, vctl, band_nets, bias_current):
     return [
         f"Xvco_{prefix} vdd 0 {prefix}ct {prefix}outp {prefix}outn {vctl} {band_nets} "
         f"{bias_current} vco",
-        f"Xcoil_{prefix} {prefix}outp {prefix}outn {prefix}ct coil",
+        f"Xcoil_{prefix} {prefix}outp {prefix}outn {prefix}ct 0 coil",
         f"Cw_{prefix}outp {prefix}outp 0 12f",
         f"Cw_{prefix}outn {prefix}outn 0 12f",
     ]

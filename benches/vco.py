@@ -81,7 +81,7 @@ def oscillator_deck(points, vdd, prefix, start):
         "",
         "* oscillator and its loads, wire loads as in the top level",
         "Xvco vdd_osc 0 ct outp outn vctl band3 band2 band1 band0 ib_vco vco",
-        "Xcoil outp outn ct coil",
+        "Xcoil outp outn ct 0 coil",
         "Xdiv vdd 0 outp outn ph_i ph_ib ph_q ph_qb d2p d2n ib_div quaddiv",
         "Xc0 vdd 0 ph_i ph_ib cmos_i cml2cmos",
         "Xc1 vdd 0 ph_ib ph_i cmos_ib cml2cmos",

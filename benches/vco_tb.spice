@@ -47,7 +47,7 @@ Vband0    band0     0         dc 0
 * Oscillator, coil and divider input load
 * ==============================================================================
 Xvco      vdd 0 ct outp outn vctl band3 band2 band1 band0 ib vco
-Xcoil     outp outn ct coil
+Xcoil     outp outn ct 0 coil
 Cloadp    outp      0         25f
 Cloadn    outn      0         25f
 

@@ -28,7 +28,7 @@ Xlpf VDD VSS vctl PRESET_EN PRESET_SEL lpf
 * ==============================================================================
 
 Xvco VDD VSS ct outp outn vctl BAND3 BAND2 BAND1 BAND0 ib_vco vco
-Xcoil outp outn ct coil
+Xcoil outp outn ct VSS coil
 
 * ==============================================================================
 * Phase generator and spine drivers
