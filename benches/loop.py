@@ -220,13 +220,16 @@ def oscillator_points(corner, name, points):
     for index, (band, vctl) in enumerate(points):
         columns = wave(corner, f"{name}_{index}", ["osc", "d2"])
         rate = measure.frequency(columns["time"], columns["osc"], 0.0, POINT_CYCLES)
-        oscillator = measure.crossings(columns["time"], columns["osc"], 0.0)
         divided = measure.crossings(columns["time"], columns["d2"], 0.0)
         divided = divided[divided > DIVIDED_AFTER]
         passed = False
         if divided.size >= 2:
-            errors, _ = measure.count_errors(divided, oscillator, 4)
-            passed = errors == 0
+            # A D2 edge within a picosecond of an oscillator edge miscounts by one
+            # as its phase settles, so the count against the other edge decides.
+            passed = any(
+                measure.count_errors(divided, measure.crossings(columns["time"], columns["osc"], 0.0,
+                                                                rising), 4)[0] == 0
+                for rising in (True, False))
         results.append({"band": band, "vctl": vctl, "frequency": rate, "divides": passed})
     return results
 

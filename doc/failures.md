@@ -94,10 +94,12 @@ named there.
 | First cycles of each oscillator point swung 2.4 V and the frequency crept for over 20 ns | an `.ic` at the tank's voltage peak puts a DC voltage across the coil, about 200 mA | start at a zero crossing: both nodes at the running common mode, a differential start of peak coil current times winding resistance |
 | About 2.5 s of CPU a point spent outside the transient | `reset` re-reads the circuit with the kit's model cards | `alter` only, with identical results |
 | Tangent of 79.6 to 127.6 MHz/V against a 102.6 MHz/V secant in band 11 at ss, -40 °C | the varactor's \|Vtp\| shift at ss and cold against gate biases that are fixed shares of VDD | not mended; listed in doc/crossings.md (gate biases that follow a replica \|Vtp\| would fix it) |
-| Row 1 missed at ss, 1.71 V, -40 °C: lowest bandwidth after trim 1.724 MHz (band 12) and highest 3.765 MHz (band 13), phase margin 56.55° (model, on a copy of the model bench with a 1.2 V divider start; Crossings, section 2) | the tangent over the lock span of band 12 runs from 78.9 to 129.7 MHz/V against a 102.9 MHz/V secant (vco bench) | not mended, see the attempts below |
+| Row 1 missed at ss, 1.71 V, -40 °C: lowest bandwidth after trim 1.724 MHz (band 12) and highest 3.765 MHz (band 13), phase margin 56.55° (model, on a copy of the model bench with a 1.2 V divider start; Crossings, section 2) | the tangent over the lock span of band 12 runs from 78.9 to 129.7 MHz/V against a 102.9 MHz/V secant (vco bench) | presets one ladder tap up, at 0.4 and 0.8 VDD (last entry of this section) |
 | Attempt: the gate-bias divider hung from an LVT pfet diode (w 4, l 0.35), a replica of the varactors, so that both taps fall with \|Vtp\| (0.76 and 0.31 V at tt, 112 and 45 mV lower than the fixed shares at ss, -40 °C) | linearity 31.7 % against 26.0 % (vco bench at ss, -40 °C), tangent 90.3 to 162.1 MHz/V: the section with its gates at VSS cannot follow, and the upper steps moved into the upper half of the span | abandoned |
 | Attempt: the replica on the middle tap alone (0.30 V at tt, 42 mV lower than its fixed share at ss, -40 °C), the high tap left at 5/12 VDD | linearity 24.6 % (vco bench at ss, -40 °C), tangent 84.3 to 132.6 MHz/V against 106.5 MHz/V: the low end of the span still sits on the foot of the lowest step | abandoned |
 | Attempt: the low section widened from 28 to 36 um, to lift the slope at the low end of the span | linearity 23.7 % (vco bench at ss, -40 °C), tangent 98.1 to 145.5 MHz/V against 117.6 MHz/V, and the bank's high end 11 MHz lower: the heavier step adds slope across the whole span, not only at its foot | abandoned |
+| Attempt, computed on oscillator tables: trim counts at ladder taps that straddle the lock voltage, with the band search and the lock span left at V_L = 0.3 VDD (taps 0.4 and 0.6 VDD with the constant halved, or 0.3 and 0.6 and 0.4 and 0.7 VDD with it at 1140) | the foot of the lowest varactor step lies inside the lock span. At ss, 1.71 V, -40 °C the slope of band 12 is 43 MHz/V at 0.33 VDD, 93 MHz/V at 0.43 VDD and 126 to 129 MHz/V from 0.53 VDD up, and the V_L + 0.09 V end of every band sits at 50 to 72 MHz/V whatever the trim reads (oscillator points every 0.05 VDD in all 16 bands on the model bench's oscillator deck, divider started 1.2 V apart, main at dec41aa). The model's loop gain with the logic's trim rule on those tables gives a lowest bandwidth of 1.86, 1.99 and 1.81 MHz, against 1.99 MHz with the presets at 0.3 and 0.7 VDD | not built |
+| No choice of trim taps holds row 1 at ss, 1.71 V, -40 °C while the lock span starts at 0.3 VDD | the foot of the lowest step ends near 0.47 VDD at the crossing, and at ss, 105 °C the curve bends down again above 0.75 VDD, so the straight part that the corners share runs from about 0.45 to 0.75 VDD | presets at 0.4 and 0.8 VDD, so that the band search, both trim windows and the close move one tap up with the logic and its constant unchanged. On the same tables the bandwidth after trim is 2.94 to 3.54 MHz at the crossing and 2.60 to 3.33 MHz at ss. The `model` bench at ss, 1.71 V, -40 °C (band 12, TRIM 6, merged with the divider's LVT loads) gives 2.626 to 3.311 MHz and 57.51° |
 
 ## 6 Divider
 
