@@ -36,6 +36,13 @@ XM2     OUTN    OUTP    VSS     VSS     sky130_fd_pr__nfet_01v8_lvt w=96  l=0.15
 * each varactor is tied to VCTL: at VDD its body effect pushed the low step
 * above the window, where no positive gate bias could bring it back.
 
+* n-well to substrate under all six varactors, one well of about 16 by 12 um
+* with its tap: 192 um2 and 56 um of edge, 37 fF at 0.9 V (tt), on VCTL with
+* the wells. The combined models that the decks load carry the kit's ps2nw
+* junction (same cj, cjsw and grading, and its corner) under the name
+* diode_pd2nw.
+XDwell  VSS     VCTL    sky130_fd_pr__model__parasitic__diode_pd2nw area=192 perim=56
+
 * gate bias divider, 7:3:2, 10 uA
 XRdiv2  VDD     bias_high VSS   sky130_fd_pr__res_high_po   w=0.35 l=112
 XRdiv1  bias_high bias_mid VSS  sky130_fd_pr__res_high_po   w=0.35 l=48
