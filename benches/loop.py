@@ -192,7 +192,7 @@ def oscillator_deck(points, vdd, name):
         "Cw_vctl vctl 0 15f",
         *code_drives(vdd, "band", 0),
         "Xvco vdd 0 ct outp outn vctl band3 band2 band1 band0 ib_vco vco",
-        "Xcoil outp outn ct coil",
+        "Xcoil outp outn ct 0 coil",
         "Cw_outp outp 0 12f",
         "Cw_outn outn 0 12f",
         *DIVIDER,
@@ -274,7 +274,7 @@ def varactor_capacitance(corner):
             f"{CAP_AT + 0.5e-9:.4e} {vctl + step:.5f})",
             f"Xvco_{copy} vdd 0 ct_{copy} outp_{copy} outn_{copy} vctl_{copy} band3 band2 band1 "
             f"band0 ib_vco_{copy} vco",
-            f"Xcoil_{copy} outp_{copy} outn_{copy} ct_{copy} coil",
+            f"Xcoil_{copy} outp_{copy} outn_{copy} ct_{copy} 0 coil",
             f"Cw_outp_{copy} outp_{copy} 0 12f",
             f"Cw_outn_{copy} outn_{copy} 0 12f",
         ]
@@ -314,7 +314,7 @@ def startup_time(corner):
         drive("preset_sel", 0.0),
         *code_drives(vdd, "band", CAP_BAND),
         "Xvco vdd 0 ct outp outn vctl band3 band2 band1 band0 ib_vco vco",
-        "Xcoil outp outn ct coil",
+        "Xcoil outp outn ct 0 coil",
         ".control",
         "set wr_singlescale",
         f"tran 1n {STARTUP_RUN:.4e} 0 10n",
