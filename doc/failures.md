@@ -33,6 +33,10 @@ named there.
 | Band 4 at ff rises by 0.5 MHz from 0.38 V down to 0.13 V | below the lowest varactor step the tuning curve flattens and turns near the pump's floor | tables must fall only between the presets; not mended in the oscillator, where a close from V_H at ff can reach that region |
 | In run step_open VCTL sat about 10 mV below its start at the close, and the whole PLL ran 1.75 MHz fast of the table | the tank's kick pulls VCTL on C2 by about 60 mV through the varactors, which relaxes into C1 through R | the offset is taken against the table at the VCTL that the whole PLL ran at, and the model starts at the C1 plate voltage at the close |
 | The model corrects a 200 ps step faster over the first 80 ns, and the transistor run settles about 24 ps later than the model | the model charges C2 with the static pump current for the whole pulse and has no static phase offset | not mended; agreement 15.3 % at tt, 18.7 % at ss and 15.4 % at ff (runs step and model_step, 300 ns) |
+| At ss the model bench's calibration ended on band 15 with COUNT_L 0 and failed (model bench at ss with the presets at 0.4 and 0.8 VDD and the divider's LVT loads) | the table's divider window ended at 4.055 GHz, because the points at 4.064 and 4.069 GHz counted three oscillator edges in one D2 period. Their D2 edge fell 0.9 ps before a rising oscillator edge while its phase still moved by about 1 ps a cycle | a point divides when its D2 edges count four against either the rising or the falling oscillator edges, as the divider bench counts |
+| Attempt, not kept: model against transistors 25.27 % at tt and 33.36 % at ss, over the 20 % row, with the presets at 0.4 and 0.8 VDD (loop bench), against 16.28 % and 13.01 % at 0.3 and 0.7 VDD | the loop then locks in band 10 at 1.272 V at tt and in band 14 at 1.192 V at ss, near the span's top, where the pump's static phase is -17.9 to -40.8 ps at tt (spur bench). From 150 ns on the transistors' edge spacing keeps falling, to -75 ps at 260 ns, while the model's settles at -24 ps | presets left at 0.3 and 0.7 VDD |
+| Attempt, not kept: phase margin after trim 51.18° at tt and 50.33° at ff, and model against transistors 25.06 % at tt, with the varactors behind a 13 kOhm series resistor (model and loop benches) | run osc_cap reads the branch as 15.09 kOhm and 313 fF at tt, a pole near 34 MHz. During a pump pulse only C2 (0.27 pF) then holds VCTL, so VCTL moves about twice as far and the pump delivers less charge: a 175 ps phase error gave 23.6 fC into the filter with the branch, 30.3 fC with the varactors on VCTL and 45.6 fC into a held VCTL (hand runs of the pump_gain deck at tt). With the presets also at 0.4 and 0.8 VDD the model bench gave 48.96° at ss and 48.67° at ff | the branch is not built (section 5) |
+| The detector is characterised into a VCTL held at VDD/2, with a gain of 1.169 at tt, while into the filter as built it delivers 0.89 times the pump current at tt with the varactors on VCTL (hand run of the pump_gain deck into the lpf, charge through a series zero-volt source) | during a pulse VCTL moves on C2 and the pump's switch nodes follow it, and that charge is returned later from the idle node. The bandwidth figures of the model bench therefore stand on a gain about a quarter higher than the circuit's, which the model's agreement row (16.28 % at tt) does not show | not mended. Attempt: run pump_gain measured ten points from -264 to +316 ps into the filter at the lock VCTL and the calibrated TRIM, and the model took each pulse's charge from them. With the varactor branch and the presets at 0.4 and 0.8 VDD this gave an agreement of 24.92 % at tt and a bandwidth after trim of 1.737 to 1.929 MHz (gain 0.663), so the loop gain must be won back by the trim constant or the pump's unit current before the model takes that gain. A larger C2 keeps more charge (gain 0.85 for 0.2 pF more) but gives 48.63° of margin |
 
 ## 2 Bias
 
@@ -76,6 +80,8 @@ named there.
 | Attempt: 0.73 kOhm of res_high_po between the output switches and VCTL, a pole near 1.4 GHz before the switch drains (spur bench at tt, four-phase tone runs with 8 ns REF) | the resistor's drop during one-sided pulses moved the zero by about 41 ps: means of 27.5 and 33.0 ps at the two ends, 56.5 ps at the worst phase, and the charge slope fell from 0.140 to 0.121 fC/ps | abandoned |
 | Attempt: the 2 pF idle capacitor from IDLE to VCTL in place of VSS, so that the idle node carries the ripple (spur bench, lock-rate tone runs) | 16.58 ps at tt and 15.80 ps at ff, but 35.05 ps at ss (V_L + 0.09 V, and -24.72 ps at V_L + 0.60 V), and the detector gain near lock fell from 1.169 to 1.044 at tt (pump bench), which would lower every trimmed crossover by about 11 % | not taken |
 | Attempt: the idle buffer's input pairs and mirrors at l 2 for a higher loop gain (IDLE 3.7 mV above VCTL at 0.63 V in place of 12.3 mV) | 39.96 ps at tt (spur bench, lock-rate tone runs): the spread over the phases narrowed (-39.96 to -13.45 ps at V_L + 0.09 V, 6.01 to 7.48 ps at V_L + 0.60 V), but the mean at the low end moved from -15.58 to -22.60 ps | not taken |
+| Attempt, not kept: static phase of 112.64 ps at ss with the presets at 0.4 and 0.8 VDD, against 32.17 ps before (spur bench at ss, run spur_tone1) | the span's top end moved from 1.113 to 1.284 V (0.75 VDD), where the four ripple phases give -83.5 to -112.6 ps | presets left at 0.3 and 0.7 VDD |
+| Attempt, not kept: with the varactors behind 13 kOhm the static phase at tt read -15.44 ps at V_L + 0.09 V and 41.54 ps at V_L + 0.60 V, each within 0.42 ps over the four ripple phases, against -42.42 to 1.91 ps and 11.66 to 20.56 ps before (spur bench, runs spur_tone0/1) | the ripple had left VCTL, so the phase no longer depended on where it met the pump's edges. The rise at the span's top was not traced | the branch is not built (section 5) |
 
 ## 5 Oscillator
 
@@ -94,12 +100,15 @@ named there.
 | First cycles of each oscillator point swung 2.4 V and the frequency crept for over 20 ns | an `.ic` at the tank's voltage peak puts a DC voltage across the coil, about 200 mA | start at a zero crossing: both nodes at the running common mode, a differential start of peak coil current times winding resistance |
 | About 2.5 s of CPU a point spent outside the transient | `reset` re-reads the circuit with the kit's model cards | `alter` only, with identical results |
 | Tangent of 79.6 to 127.6 MHz/V against a 102.6 MHz/V secant in band 11 at ss, -40 °C | the varactor's \|Vtp\| shift at ss and cold against gate biases that are fixed shares of VDD | not mended; listed in doc/crossings.md (gate biases that follow a replica \|Vtp\| would fix it) |
-| Row 1 missed at ss, 1.71 V, -40 °C: lowest bandwidth after trim 1.724 MHz (band 12) and highest 3.765 MHz (band 13), phase margin 56.55° (model, on a copy of the model bench with a 1.2 V divider start; Crossings, section 2) | the tangent over the lock span of band 12 runs from 78.9 to 129.7 MHz/V against a 102.9 MHz/V secant (vco bench) | presets one ladder tap up, at 0.4 and 0.8 VDD (last entry of this section) |
+| Row 1 missed at ss, 1.71 V, -40 °C: lowest bandwidth after trim 1.724 MHz (band 12) and highest 3.765 MHz (band 13), phase margin 56.55° (model, on a copy of the model bench with a 1.2 V divider start; Crossings, section 2) | the tangent over the lock span of band 12 runs from 78.9 to 129.7 MHz/V against a 102.9 MHz/V secant (vco bench) | not mended; the attempts below and three in section 5 |
 | Attempt: the gate-bias divider hung from an LVT pfet diode (w 4, l 0.35), a replica of the varactors, so that both taps fall with \|Vtp\| (0.76 and 0.31 V at tt, 112 and 45 mV lower than the fixed shares at ss, -40 °C) | linearity 31.7 % against 26.0 % (vco bench at ss, -40 °C), tangent 90.3 to 162.1 MHz/V: the section with its gates at VSS cannot follow, and the upper steps moved into the upper half of the span | abandoned |
 | Attempt: the replica on the middle tap alone (0.30 V at tt, 42 mV lower than its fixed share at ss, -40 °C), the high tap left at 5/12 VDD | linearity 24.6 % (vco bench at ss, -40 °C), tangent 84.3 to 132.6 MHz/V against 106.5 MHz/V: the low end of the span still sits on the foot of the lowest step | abandoned |
 | Attempt: the low section widened from 28 to 36 um, to lift the slope at the low end of the span | linearity 23.7 % (vco bench at ss, -40 °C), tangent 98.1 to 145.5 MHz/V against 117.6 MHz/V, and the bank's high end 11 MHz lower: the heavier step adds slope across the whole span, not only at its foot | abandoned |
 | Attempt, computed on oscillator tables: trim counts at ladder taps that straddle the lock voltage, with the band search and the lock span left at V_L = 0.3 VDD (taps 0.4 and 0.6 VDD with the constant halved, or 0.3 and 0.6 and 0.4 and 0.7 VDD with it at 1140) | the foot of the lowest varactor step lies inside the lock span. At ss, 1.71 V, -40 °C the slope of band 12 is 43 MHz/V at 0.33 VDD, 93 MHz/V at 0.43 VDD and 126 to 129 MHz/V from 0.53 VDD up, and the V_L + 0.09 V end of every band sits at 50 to 72 MHz/V whatever the trim reads (oscillator points every 0.05 VDD in all 16 bands on the model bench's oscillator deck, divider started 1.2 V apart, main at dec41aa). The model's loop gain with the logic's trim rule on those tables gives a lowest bandwidth of 1.86, 1.99 and 1.81 MHz, against 1.99 MHz with the presets at 0.3 and 0.7 VDD | not built |
-| No choice of trim taps holds row 1 at ss, 1.71 V, -40 °C while the lock span starts at 0.3 VDD | the foot of the lowest step ends near 0.47 VDD at the crossing, and at ss, 105 °C the curve bends down again above 0.75 VDD, so the straight part that the corners share runs from about 0.45 to 0.75 VDD | presets at 0.4 and 0.8 VDD, so that the band search, both trim windows and the close move one tap up with the logic and its constant unchanged. On the same tables the bandwidth after trim is 2.94 to 3.54 MHz at the crossing and 2.60 to 3.33 MHz at ss. The `model` bench at ss, 1.71 V, -40 °C (band 12, TRIM 6, merged with the divider's LVT loads) gives 2.626 to 3.311 MHz and 57.51° |
+| No choice of trim taps holds row 1 at ss, 1.71 V, -40 °C while the lock span starts at 0.3 VDD | the foot of the lowest step ends near 0.47 VDD at the crossing, and at ss, 105 °C the curve bends down again above 0.75 VDD, so the straight part that the corners share runs from about 0.45 to 0.75 VDD | attempt, not kept: presets at 0.4 and 0.8 VDD, so that the band search, both trim windows and the close move one tap up with the logic and its constant unchanged. On the same tables the bandwidth after trim is 2.94 to 3.54 MHz at the crossing and 2.60 to 3.33 MHz at ss. The `model` bench at ss, 1.71 V, -40 °C (band 12, TRIM 6, merged with the divider's LVT loads) gives 2.626 to 3.311 MHz and 57.51° |
+| With the filter on VCTL at tt, band 9 and VCTL 0.89 V, the running oscillator put 84.6 mV pp on VCTL (hand deck of the oscillator, coil and filter with an ideal 62 uA bias) | every varactor has source, drain and n-well on VCTL, so C2 alone holds their even-harmonic charge | not mended. Attempt 1: sources, drains and wells on a common node behind 13 kOhm of res_high_po with no capacitor there: 1.49 mV pp on VCTL, but the phase margin and the model's agreement failed (section 1). Attempt 2: 3 kOhm, a pole near 150 MHz: 51.93° at ss and 51.35° at ff (model bench with the presets at 0.4 and 0.8 VDD and the redrawn divider), the loop bench not run. Attempt 3: the series resistor's value swept in the model on the 13 kOhm parameter files, 48.67° at ff at 13.3 kOhm, 51.47° at 6 kOhm, 52.65° at 3 kOhm and 53.85° with none, while the pump's charge into C2 alone stays the limit for the agreement at any value, since the branch is slow against a 200 ps pulse |
+| The n-well diode of the varactors' wells was missing from the netlist | the wells sit on VCTL and were drawn as pfet bodies only | the kit's ps2nw junction (under the combined models' name diode_pd2nw) on VCTL, 192 um2 and 56 um of edge, 37 fF at 0.9 V (tt) |
+| With the coil's halves coupled by a K element (k = 0.5), every point of a vco bench session after the first started with CT near 1.9 V and band overlap read 4.5 % (vco bench at tt) | ngspice restarts a K element from a stale state when one session runs several transients with alter | coupling written as its T network (L + M in each half, -M in the tap) |
 
 ## 6 Divider
 
@@ -189,6 +198,7 @@ entry names a hand run of that deck's circuit.
 | Fix of the common-mode state above, at ss, 1.71 V, -40 °C and at tt, -40 °C | the regular-Vt loads, at their highest \|Vtp\| when cold, could not lift Q and QB while the slave's switch stayed on | first-stage loads of pfet_01v8_lvt (w 6 um, l 0.35 um, nf 2), which track the LVT pull-downs. On the extraction of layout 161ed83 the divider bench divides from 2.6 to 5.4 GHz with no miscount at tt, ss and ff and at ss and tt with -40 °C, and the window deck has no miscount at any of them. On the redrawn layout of 2414874 the ceiling is 5.0 GHz at the crossing and at tt with -40 °C (D2 miscounts 3 and 7 times at 5.4 GHz) and 5.4 GHz elsewhere. With its clock stopped the first stage free-runs at the crossing, at the rate of a 6.29 GHz input on 161ed83 and 6.80 GHz on 2414874, and elsewhere settles to its balanced state with all four phases at 1.26 to 1.31 V (divider bench, `signoff sim` at each corner) |
 | Nominal quadrature error of 2.389° at tt and 3.211° at ss on the redrawn layout of 2414874, and 2.983° and 4.089° on a2cbff0, against 0.823° and 0.719° on 161ed83 (bench `spine`), and 5.067° and 5.023° for the worst of 30 mismatch samples at tt on 2414874 and a2cbff0 (bench `phases`, 3 and 11 of 30 over 4°) | the phase tracks couple unequally to their quadrature neighbours: on a2cbff0 I carries 2.53 fF to Q and IB 2.40 fF to QB, while I to QB and IB to Q carry 0.39 fF each. With those four set to their mean of 1.43 fF on a copy of the extraction, the spine bench gives 0.945° at tt and 1.328° at ss | not mended in the drawing; each phase track must see Q and QB (or I and IB) equally |
 | The unequal coupling of the phases in the entry above, which remained in part with VSS shields between the phase tracks | the I and Q spines ran 5.3 um apart, inside the extraction's 8 um coupling halo, and coupled I to Q and IB to QB along their whole length. On each side of the axis the wires of I and Q also cross each other, while I meets QB only where a wire crosses the axis | I and IB spines at ±10.5 um and Q and QB spines at ±2.0 um, I and IB between VSS shields above the master, and between the latches IB:up next to Q and I:up next to QB, with the switch bias track beside clocks to keep the clock pair matched (layout 6e39607). I carries 0.676 fF to Q and 0.638 fF to QB, IB 0.740 fF to Q and 0.704 fF to QB, and the pairs match within 0.92 % (I, IB), 0.22 % (Q, QB) and 1.79 % (clockm, clocks). The spine bench gives 0.960° at tt and 0.994° at ss, the phases bench 3.386° for the worst of 30 samples at tt, the divider bench 2.6 to 5.4 GHz at ss and 2.6 to 5.0 GHz at ss, -40 °C, and the window deck no miscount at either. The block grows from 86.28 by 143.42 um to 86.28 by 146.62 um |
+| The redrawn divider with explicit, mirrored routes and no planner (layout 6e39607: every pair within 1.8 %, each phase coupled equally to both quadrature nets, DRC and LVS clean, window deck and divider bench without a miscount at tt, ss, ff and the crossing, quadrature 0.960° and 0.994° nominal at tt and ss and 3.386° over 30 samples) held the common-mode state at ss, 1.71 V, -40 °C in the model bench's run noise_chain: I at 1.43 to 1.49 V, Q at 0.38 to 0.70 V and no D2 edge in 24 ns, with clockm swinging only 0.04 to 0.34 V | its phases carry 25.5 to 26.5 fF and clockm and clocks 31.2 to 31.8 fF, against 20.2 to 21.5 fF and 22.8 fF in the drawing with the planner, and the heavier clock nets cut the clock buffer's swing at the crossing. The same deck with the extraction of the drawing with the planner and the LVT loads divides from the first nanoseconds (hand run of the noise_chain deck at the crossing) | not kept: the drawn divider stays the script with the planner and the LVT loads (161ed83), whose pairs are within 5 % on the phases but 23.02 against 18.33 fF on clock2m and clock2s. A redraw must keep the clock nets near 23 fF |
 
 ## 13 Logic flow
 
