@@ -273,7 +273,10 @@ extraction.
        the LVT pull-downs over temperature.
      - Rows ``divider_floor_cold`` and ``divider_ceiling_cold`` (``divider``
        bench, run ``sweep``), row ``divider_window_cold`` (``window`` bench)
-       and the ``model`` bench at ss, -40 °C. COVERING RUN: to be named.
+       and the ``model`` bench at ss, -40 °C, in the whole CI run of CIRUN. The
+       rows are met. A redraw with explicit routes held the common-mode
+       state in the ``model`` bench's run ``noise_chain`` at the crossing and
+       was not kept (design failures, section 12).
    * - DR-26
      - The trim reads the secant between V_L and V_H while the loop runs
        on the tangent. At ss, 1.71 V, -40 °C the tangent over the lock span
@@ -285,7 +288,11 @@ extraction.
        that track \|Vtp\|.
      - Rows ``bandwidth_min_cold``, ``bandwidth_max_cold`` and
        ``phase_margin_cold`` (``model`` bench, run ``model_all``).
-       COVERING RUN: to be named.
+       Open: three varactor attempts, every pair of trim taps and presets
+       at 0.4 and 0.8 VDD are recorded in the design failures, sections 1, 2
+       and 5. The presets met the rows (2.626 to 3.311 MHz, 57.51° at the
+       crossing) but failed ``model_agreement`` at tt and ss, so they were
+       not kept and the rows stay pending.
    * - DR-27
      - The running oscillator put 88 mV peak to peak on VCTL at tt (band 9,
        VCTL 0.89 V), because every varactor has its source, drain and well
@@ -298,7 +305,10 @@ extraction.
        (ps2nw) is placed on that node.
      - Stretch row ``static_phase`` and row ``ref_spur`` (``spur`` bench,
        runs ``spur_tone0`` and ``spur_tone1``), row ``phase_margin``
-       (``model`` bench). COVERING RUN: to be named.
+       (``model`` bench). Open: the n-well diode is on VCTL. The series
+       resistor failed the phase margin at 13 kOhm (48.67° at ff) and the
+       model's agreement (25.06 % at tt), so the branch is not built and
+       stays pending (``varactor_branch``).
    * - DR-28
      - The datasheet gave the divider window as 2.6 and 5.4 GHz at least,
        typical and greatest, which are the sweep's ends. It said that the
@@ -311,7 +321,7 @@ extraction.
        sequence's fixed length, with the loop's settling margin inside the
        close step.
      - The datasheet and ``doc/characteristics.py`` against the next whole
-       sign-off run. COVERING RUN: to be named.
+       sign-off run, here the whole CI run of CIRUN.
    * - DR-29
      - The worst of 30 mismatch samples of the quadrature row was 3.198°
        against 4° at tt. The worst of 30 lies near 2 sigma, so 3 sigma lies
@@ -324,8 +334,8 @@ extraction.
        inverters, then the divider's first-stage PMOS loads and the spine
        buffers' first inverters (design failures, section 8).
      - ``phases`` bench, rows ``quadrature`` and ``quadrature_3sigma``;
-       ``spine`` bench, row ``quadrature_nominal``. COVERING RUN: to be
-       named.
+       ``spine`` bench, row ``quadrature_nominal``, in the whole CI run of
+       CIRUN.
    * - DR-30
      - In the extraction I carried 18.37 fF against 20.39 fF on IB, Q
        18.44 fF against 20.75 fF on QB, and clock2m 23.49 fF against
@@ -336,7 +346,9 @@ extraction.
        paths and no planner.
      - Each pair's extracted capacitance as printed by the ``window``
        bench; rows ``duty_cycle`` and ``quadrature`` (``phases`` bench) on
-       the extraction. COVERING RUN: to be named.
+       the extraction. Open: the drawing kept still has its planner and
+       23.02 against 18.33 fF on clock2m and clock2s (``divider_redraw``);
+       the ``window`` bench prints each pair in the whole CI run of CIRUN.
    * - DR-31
      - The coil's substrate loss returned to node 0 instead of VSS, and its
        halves had no mutual coupling, which sets the tank's common-mode
@@ -345,7 +357,7 @@ extraction.
      - Substrate loss to VSS, and a coupling factor between the halves
        with the differential inductance held at 2 nH.
      - ``vco`` bench (run ``vco_bank``) and the jitter estimate of the
-       ``model`` bench. COVERING RUN: to be named.
+       ``model`` bench, in the whole CI run of CIRUN.
    * - DR-32
      - A 1.8 pF capacitor at the varactors' node is part of C2 below the
        filter's 44 MHz pole. At tt C2 would rise from 0.546 to about
@@ -355,8 +367,8 @@ extraction.
      - No capacitor at that node. A series res_high_po of about 13 kOhm
        with the varactors' own 0.28 pF keeps the pole near 44 MHz.
      - Rows ``bandwidth_min`` and ``phase_margin`` and their cold and
-       100 MHz versions (``model`` bench, run ``model_all``). COVERING RUN:
-       to be named.
+       100 MHz versions (``model`` bench, run ``model_all``). No capacitor
+       is on the varactors, and the branch itself is not built (DR-27).
    * - DR-36
      - The whole sign-off took about 179 of the 180 CPU-minutes that let CI
        land in 120 minutes on 2 cores, before any of the locked rows of the

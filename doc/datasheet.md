@@ -301,9 +301,7 @@ the slave's is Q, and each output carries one converter and one follower
 input, so the four phases see equal loads. A second ÷2 stage behind source
 followers gives D2 at 1.0 GHz for the feedback divider.
 
-STOPPED-CLOCK FIGURES: the divider's behaviour with its clock stopped at
-tt, ss, ff and ss, −40 °C, either a held state or a free-running rate, is
-given here from the `divider` bench once it is measured at each of them.
+With its clock stopped the first stage settles to its balanced state at tt, ss and ff, with all four phases at STOPTT V, STOPSS V and STOPFF V, and free-runs at ss, 1.71 V and −40 °C at the rate of a STOPCOLD GHz input (`divider` bench, whole CI run of CIRUN, extracted layout). Which of the two it does also depends on how the clock died, so the logic detects a dead oscillator by its count change between the presets and never by this rate.
 
 ### 5.4 Feedback divider and logic clocks
 
