@@ -273,10 +273,11 @@ extraction.
        the LVT pull-downs over temperature.
      - Rows ``divider_floor_cold`` and ``divider_ceiling_cold`` (``divider``
        bench, run ``sweep``), row ``divider_window_cold`` (``window`` bench)
-       and the ``model`` bench at ss, -40 °C, in the whole CI run of CIRUN. The
-       rows are met. A redraw with explicit routes held the common-mode
-       state in the ``model`` bench's run ``noise_chain`` at the crossing and
-       was not kept (design failures, section 12).
+       and the ``model`` bench at ss, -40 °C, in the whole CI run of commit 37ba5f0. The
+       three rows are met and the ``model`` bench completes at the crossing.
+       A redraw with explicit routes held the common-mode state in the
+       ``model`` bench's run ``noise_chain`` at the crossing and was not kept
+       (design failures, section 12).
    * - DR-26
      - The trim reads the secant between V_L and V_H while the loop runs
        on the tangent. At ss, 1.71 V, -40 °C the tangent over the lock span
@@ -289,8 +290,8 @@ extraction.
      - Rows ``bandwidth_min_cold``, ``bandwidth_max_cold`` and
        ``phase_margin_cold`` (``model`` bench, run ``model_all``).
        Open: three varactor attempts, every pair of trim taps and presets
-       at 0.4 and 0.8 VDD are recorded in the design failures, sections 1, 2
-       and 5. The presets met the rows (2.626 to 3.311 MHz, 57.51° at the
+       at 0.4 and 0.8 VDD are recorded in the design failures, sections 1
+       and 2. The presets met the rows (2.626 to 3.311 MHz, 57.51° at the
        crossing) but failed ``model_agreement`` at tt and ss, so they were
        not kept and the rows stay pending.
    * - DR-27
@@ -321,7 +322,7 @@ extraction.
        sequence's fixed length, with the loop's settling margin inside the
        close step.
      - The datasheet and ``doc/characteristics.py`` against the next whole
-       sign-off run, here the whole CI run of CIRUN.
+       sign-off run, here the whole CI run of commit 37ba5f0.
    * - DR-29
      - The worst of 30 mismatch samples of the quadrature row was 3.198°
        against 4° at tt. The worst of 30 lies near 2 sigma, so 3 sigma lies
@@ -335,7 +336,7 @@ extraction.
        buffers' first inverters (design failures, section 8).
      - ``phases`` bench, rows ``quadrature`` and ``quadrature_3sigma``;
        ``spine`` bench, row ``quadrature_nominal``, in the whole CI run of
-       CIRUN.
+       commit 37ba5f0.
    * - DR-30
      - In the extraction I carried 18.37 fF against 20.39 fF on IB, Q
        18.44 fF against 20.75 fF on QB, and clock2m 23.49 fF against
@@ -348,7 +349,7 @@ extraction.
        bench; rows ``duty_cycle`` and ``quadrature`` (``phases`` bench) on
        the extraction. Open: the drawing kept still has its planner and
        23.02 against 18.33 fF on clock2m and clock2s (``divider_redraw``);
-       the ``window`` bench prints each pair in the whole CI run of CIRUN.
+       the ``window`` bench prints each pair in the whole CI run of commit 37ba5f0.
    * - DR-31
      - The coil's substrate loss returned to node 0 instead of VSS, and its
        halves had no mutual coupling, which sets the tank's common-mode
@@ -357,7 +358,7 @@ extraction.
      - Substrate loss to VSS, and a coupling factor between the halves
        with the differential inductance held at 2 nH.
      - ``vco`` bench (run ``vco_bank``) and the jitter estimate of the
-       ``model`` bench, in the whole CI run of CIRUN.
+       ``model`` bench, in the whole CI run of commit 37ba5f0.
    * - DR-32
      - A 1.8 pF capacitor at the varactors' node is part of C2 below the
        filter's 44 MHz pole. At tt C2 would rise from 0.546 to about

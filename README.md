@@ -29,58 +29,57 @@ source, with the pins, registers, calibration sequence and plots. The
 short table below gives the worst figure of each row of the specification
 over the tt (1.80 V, 27 °C), ss (1.71 V, 105 °C, passives high) and ff
 (1.89 V, −40 °C, passives low) corners and at the crossing of ss with
-−40 °C, from the whole CI run of commit 1b99a5e on a clean clone, which gave
-every figure of the earlier run of bc7e15a again to the last digit. A transistor figure simulates the divider's
-extraction and every other block's schematic with estimated wire loads. A
-model figure comes from `pllmodel` on the parameters that the same bench
-measured at that corner.
+−40 °C, from the whole CI run of commit 37ba5f0 on a clean clone. A
+transistor figure simulates the divider's extraction and every other
+block's schematic with estimated wire loads. A model figure comes from
+`pllmodel` on the parameters that the same bench measured at that corner.
 
 | Row | Limit | Worst | Corner | Bench, run | Source |
 |---|---|---|---|---|---|
-| Bandwidth after trim, lowest over bands | at least 2.3 MHz | 2.891 MHz | ss | `model`, `model_all` | model |
-| Bandwidth after trim, highest over bands | at most 3.7 MHz | 3.357 MHz | ff | `model`, `model_all` | model |
-| Phase margin after trim, lowest over bands | at least 50° | 56.15° | ff | `model`, `model_all` | model |
-| Bank's lowest frequency in the control window | at most 3.90 GHz | 3.8185 GHz | ff | `vco`, `vco_bank` | transistors |
-| Bank's highest frequency in the control window | at least 4.10 GHz | 4.1374 GHz | ss | `vco`, `vco_bank` | transistors |
-| Least overlap of adjacent bands | at least 30 % of a step | 66.8 % | ss | `vco`, `vco_bank` | transistors |
-| Divider window, floor and ceiling | 3.4 to 4.6 GHz within | 2.6 to 5.4 GHz (the sweep's ends) | every corner | `divider`, `sweep` | transistors |
-| Drawn divider alone, miscounts from 3.4 to 4.6 GHz | 0 | 0 | every corner | `window` of `signoff/quaddiv.toml` | extracted layout |
-| Quadrature spacing error, 30 mismatch samples | at most 4° | 3.198° | tt | `phases` | transistors |
-| Duty-cycle error, 30 mismatch samples | at most 3 % | 1.324 % | tt | `phases` | transistors |
-| Integrated jitter, 10 kHz to 62.5 MHz (estimate) | at most 1.5 ps | 0.9595 ps | ff | `model`, `noise_*` and `model_all` | model |
-| Reference spur | at most −45 dBc | −59.11 dBc | ff | `spur`, `spur_tone0/1` | transistors |
-| Lock time from reset | at most 120 µs | 95.41 µs | every corner | `model`, `model_all` | model |
-| Power in lock | at most 40 mW | 24.84 mW | tt | `loop`, `step` | transistors |
+| Bandwidth after trim, lowest over bands | at least 2.3 MHz | 2.877 MHz | ss | `model`, `model_all` | model |
+| Bandwidth after trim, highest over bands | at most 3.7 MHz | 3.341 MHz | ff | `model`, `model_all` | model |
+| Phase margin after trim, lowest over bands | at least 50° | 55.28° | ss | `model`, `model_all` | model |
+| Bank's lowest frequency in the control window | at most 3.90 GHz | 3.8191 GHz | ff | `vco`, `vco_bank` | transistors |
+| Bank's highest frequency in the control window | at least 4.10 GHz | 4.1378 GHz | ss | `vco`, `vco_bank` | transistors |
+| Least overlap of adjacent bands | at least 30 % of a step | 67.0 % | ss | `vco`, `vco_bank` | transistors |
+| Divider window, floor and ceiling | 3.4 to 4.6 GHz within | at most 2.6 and at least 5.4 GHz (the sweep's ends) | every corner and the crossing | `divider`, `sweep` | transistors |
+| Drawn divider alone, miscounts from 3.4 to 4.6 GHz | 0 | 0 | every corner and the crossing | `window` of `signoff/quaddiv.toml` | extracted layout |
+| Quadrature spacing error, 30 mismatch samples | at most 4° | 3.491° | tt | `phases` | transistors |
+| Duty-cycle error, 30 mismatch samples | at most 3 % | 0.936 % | tt | `phases` | transistors |
+| Integrated jitter, 10 kHz to 62.5 MHz (estimate) | at most 1.5 ps | 0.9539 ps | ff | `model`, `noise_*` and `model_all` | model |
+| Reference spur | at most −45 dBc | −60.32 dBc | ff | `spur`, `spur_tone0/1` | transistors |
+| Lock time from reset | at most 120 µs | 95.41 µs | every corner and the crossing | `model`, `model_all` | model |
+| Power in lock | at most 40 mW | 25.06 mW | tt | `loop`, `step` | transistors |
 | Settling from the preset | at most 2000 ns | 900.1 ns | ss | `loop`, `settle` | transistor PFD, pump and filter, fitted oscillator |
-| Edge spacing peak to peak, last 64 cycles | at most 10 ps | 7.71 ps | ss | `loop`, `settle` | transistor PFD, pump and filter, fitted oscillator |
+| Edge spacing peak to peak, last 64 cycles | at most 10 ps | 7.60 ps | ss | `loop`, `settle` | transistor PFD, pump and filter, fitted oscillator |
 | Feedback periods not 32 oscillator periods | 0 | 0 | every corner | `loop`, `step` | transistors |
-| VCTL correction over the model's, FB late | 0.5 to 2.0 | 1.057 to 1.119 | tt, ss | `loop`, `step` and `model_step` | transistors and model |
-| Model against transistors, phase step | at most 20 % | 16.28 % | tt | `loop`, `step` and `model_step` | transistors and model |
+| VCTL correction over the model's, FB late | 0.5 to 2.0 | 1.069 to 1.129 | tt, ss | `loop`, `step` and `model_step` | transistors and model |
+| Model against transistors, phase step | at most 20 % | 15.50 % | ff | `loop`, `step` and `model_step` | transistors and model |
 | Logic bench failures and unknown outputs after reset | 0 | 0 | | `logic` | RTL |
 | Logic's routing violations | 0 | 0 | | `flow` | stock OpenROAD flow |
 | Logic's worst slack, slow and fast library corners, 5 % derate | at least 0 ns | 0.1803 ns (hold, fast) | | `flow` | stock OpenROAD flow |
-| Stretch: jitter at tt (estimate) | at most 1.2 ps | 0.7631 ps | tt | `model` | model |
-| Stretch: static phase error | at most 20 ps | 42.42 ps, unmet | tt | `spur`, `spur_tone0` | transistors |
-| Own stretch row: skew at the spine | at most 5.556 ps | 1.152 ps | tt | `spine`, `spine_tran` | transistors |
-| Own row: quadrature spacing error at the spine, nominal | at most 4° | 1.253° | ss | `spine`, `spine_tran` | transistors |
-| Own rows: bandwidth after trim against the loop's budget | 2.36 to 3.48 MHz | 2.892 to 3.272 MHz | tt | `model`, `model_all` | model |
-| Cold crossing: divider window, floor | at most 3.4 GHz | 2.6 GHz (the sweep's end) | ss, −40 °C | `divider`, `sweep` | transistors |
-| Cold crossing: divider window, ceiling | at least 4.6 GHz | 4.4 GHz, unmet | ss, −40 °C | `divider`, `sweep` | transistors |
-| Cold crossing: drawn divider alone, miscounts | 0 | 1, unmet | ss, −40 °C | `window` of `signoff/quaddiv.toml` | extracted layout |
-| Cold crossing: bandwidth, phase margin, jitter and lock time after trim | as rows 1, 5 and 7 | not measured: the bench stops in run `osc_table` | ss, −40 °C | `model` | model |
+| Stretch: jitter at tt (estimate) | at most 1.2 ps | 0.6526 ps | tt | `model` | model |
+| Stretch: static phase error | at most 20 ps | 39.58 ps, unmet | tt | `spur`, `spur_tone1` | transistors |
+| Own stretch row: skew at the spine | at most 5.556 ps | 0.84 ps | ff | `spine`, `spine_tran` | transistors |
+| Own stretch row: quadrature, mean plus 3 sigma of 30 samples | at most 4° | 4.0015°, unmet | tt | `phases` | transistors |
+| Own row: quadrature spacing error at the spine, nominal | at most 4° | 1.138° | ff | `spine`, `spine_tran` | transistors |
+| Own rows: bandwidth after trim against the loop's budget | 2.36 to 3.48 MHz | 2.884 to 3.216 MHz | tt | `model`, `model_all` | model |
+| Cold crossing: bandwidth after trim | 2.3 to 3.7 MHz | 1.740 to 3.742 MHz, unmet | ss, −40 °C | `model`, `model_all` | model |
+| Cold crossing: phase margin, jitter (estimate) and lock time | as rows 5 and 7 | 55.40°, 0.2888 ps, 95.41 µs | ss, −40 °C | `model`, `model_all` | model |
 
-Every row of the specification is met at the tt, ss and ff corners. The
-locked limits now also hold rows 1, 3, 5 and 7 at ss, 1.71 V and −40 °C,
-which sign-off runs, and there the drawn divider's first stage holds a
-common-mode state from a small start: the divider's ceiling is 4.4 GHz,
-the divider alone miscounts once, and the `model` bench stops in its
-oscillator runs because the divider does not divide at 4 GHz from the
-tank's start. The locked rows of the 100 MHz reference mode and of the
-duty-cycle corrector have no bench yet, and the oscillator core is not
-drawn. All of these stand in `signoff/pending` with their reasons, so both
-configurations end in SIGNOFF OPEN. The stretch row of static phase error
-is missed at every corner (42.42, 32.17 and 31.17 ps at tt, ss and ff), and
-section 10 of the datasheet describes the open items.
+Every row of the specification is met at the tt, ss and ff corners. At the
+crossing of ss, 1.71 V and −40 °C, which sign-off runs for rows 1, 3, 5 and
+7, the divider now divides over the whole sweep (its first-stage loads are
+LVT devices), and the phase margin, jitter and lock time are met. The
+bandwidth after trim is not: the trim reads the secant between the presets,
+and there the lowest varactor step has its foot inside the lock span. The
+attempts are recorded in `doc/failures.md`. The locked rows of the 100 MHz
+reference mode and of the duty-cycle corrector have no bench yet, and the
+oscillator core is not drawn. All of these stand in `signoff/pending` with
+their reasons, with the divider's redraw without a planner, the varactor
+branch and the model's detector gain (section 10 of the datasheet), so
+`signoff/quaddiv.toml` ends in SIGNOFF PASS and `signoff/yerquadpll.toml`
+in SIGNOFF OPEN.
 
 ## 2 Use
 
@@ -156,15 +155,15 @@ every ngspice run it makes.
 | Bench | Blocks | Runs | Rows |
 |---|---|---|---|
 | `vco` | bias, vco, quaddiv, cml2cmos, cp, lpf | `vco_probe`, `vco_bank` (16 bands at V_L and V_H), `vco_span` | bank_low, bank_high, band_overlap |
-| `divider` | bias, vco, quaddiv, cml2cmos, tspc_div2 | `swing` (smallest band swing), `sweep` (2.6 to 5.4 GHz and the free run) | divider_floor, divider_ceiling, divider_floor_cold, divider_ceiling_cold |
-| `phases` | bias, quaddiv, cml2cmos, spinebuf | one run a mismatch sample | quadrature, duty_cycle |
+| `divider` | bias, vco, quaddiv, cml2cmos, tspc_div2 | `swing` (smallest band swing), `sweep` (2.6 to 5.4 GHz, then the clock stopped: the free-running rate or the phases' held levels) | divider_floor, divider_ceiling, divider_floor_cold, divider_ceiling_cold |
+| `phases` | bias, quaddiv, cml2cmos, spinebuf | one run a mismatch sample | quadrature, duty_cycle, quadrature_3sigma (own stretch row, mean plus three sigma of the same samples) |
 | `spur` | bias, pfd, cp, lpf, vco, quaddiv | `spur_vco`, `spur_search0/1`, `spur_tone0/1` (REF and FB at a 32nd of the oscillator, four phases of its ripple on VCTL) | ref_spur, static_phase |
 | `spine` | bias, vco, quaddiv, cml2cmos, spinebuf | `swing`, `spine_tran`, `noise_*` | quadrature_nominal (own row), spine_skew (own stretch row), and the datasheet's spine figures |
 | `model` | every block | characterisation, `model_calibrate`, `noise_*`, `model_all` | bandwidth_min, bandwidth_max, phase_margin, jitter, jitter_typ, lock_time, the cold rows at ss, 1.71 V, −40 °C, bandwidth_budget_min and bandwidth_budget_max (own rows at tt) |
 | `loop` | every block | characterisation, `settle_open`, `settle`, `step_open`, `step`, `model_step` | lock_typ, lock, lock_hold, lock_count, lock_sign, power, model_agreement |
 | `logic` | none | Icarus reset test, `logic_bench` | logic_reset, logic_bench |
 | `flow` | none | `flow/run.py`: the stock OpenROAD flow of `rtl/pll_ctrl.sv` on sky130hd to its routed database (`make route`), then one OpenROAD session a library corner on it | flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast |
-| `window` (`signoff/quaddiv.toml`, a plain deck) | quaddiv, with bias, converters and the first TSPC stage read from `spice/` | 3.4 to 4.6 GHz in 0.2 GHz steps at 0.336 V a side | divider_window, divider_window_cold |
+| `window` (`signoff/quaddiv.toml`, a plain deck) | quaddiv, with bias, converters and the first TSPC stage read from `spice/` | 3.4 to 4.6 GHz in 0.2 GHz steps at 0.336 V a side; also prints each matched pair's extracted capacitance (I and IB, Q and QB, clockm and clocks, clock2m and clock2s) | divider_window, divider_window_cold |
 
 The settling run and the model's agreement run take the forms below,
 because a whole-transistor time step costs 9 to 13 ms (`ms_per_step`) and a
@@ -292,6 +291,17 @@ than with two on this machine for the same time steps (`loop` 64.2 against
 whole-PLL step, which took 9.27 ms in the run of bc7e15a on an earlier
 machine, took 12.36 ms in the run of 1b99a5e here, so the totals above are
 not comparable with the 176.4 CPU-minutes that the run of bc7e15a counted.
+
+The whole CI run of commit 37ba5f0, on all 8 cores, gave the CPU-minutes
+below as the benches printed them, the cold crossing's instances included:
+`vco` 13.4, `divider` 8.4, `spur` 20.5, `spine` 1.7, `model` 26.7, `loop`
+56.8, `phases` 10.1, `logic` 0.1, `flow` 9.5, `window` 3.3, and the faults
+`pump_trim_weights` 5.6, `slave_switch_bias` 1.8 and
+`band_search_reversed` 0.0, 157.8 in all. `/usr/bin/time` over `.ci/run`
+counted 162.4 CPU-minutes of user and system time and 35 min 19 s of wall
+time. That is above the 120 CPU-minutes that the whole sign-off should
+stay under, and the reasons are those given above for the present
+content.
 
 ## 4 Loop model
 
