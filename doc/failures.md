@@ -106,7 +106,7 @@ named there.
 | Attempt: the low section widened from 28 to 36 um, to lift the slope at the low end of the span | linearity 23.7 % (vco bench at ss, -40 °C), tangent 98.1 to 145.5 MHz/V against 117.6 MHz/V, and the bank's high end 11 MHz lower: the heavier step adds slope across the whole span, not only at its foot | abandoned |
 | Attempt, computed on oscillator tables: trim counts at ladder taps that straddle the lock voltage, with the band search and the lock span left at V_L = 0.3 VDD (taps 0.4 and 0.6 VDD with the constant halved, or 0.3 and 0.6 and 0.4 and 0.7 VDD with it at 1140) | the foot of the lowest varactor step lies inside the lock span. At ss, 1.71 V, -40 °C the slope of band 12 is 43 MHz/V at 0.33 VDD, 93 MHz/V at 0.43 VDD and 126 to 129 MHz/V from 0.53 VDD up, and the V_L + 0.09 V end of every band sits at 50 to 72 MHz/V whatever the trim reads (oscillator points every 0.05 VDD in all 16 bands on the model bench's oscillator deck, divider started 1.2 V apart, main at dec41aa). The model's loop gain with the logic's trim rule on those tables gives a lowest bandwidth of 1.86, 1.99 and 1.81 MHz, against 1.99 MHz with the presets at 0.3 and 0.7 VDD | not built |
 | No choice of trim taps holds row 1 at ss, 1.71 V, -40 °C while the lock span starts at 0.3 VDD | the foot of the lowest step ends near 0.47 VDD at the crossing, and at ss, 105 °C the curve bends down again above 0.75 VDD, so the straight part that the corners share runs from about 0.45 to 0.75 VDD | attempt, not kept: presets at 0.4 and 0.8 VDD, so that the band search, both trim windows and the close move one tap up with the logic and its constant unchanged. On the same tables the bandwidth after trim is 2.94 to 3.54 MHz at the crossing and 2.60 to 3.33 MHz at ss. The `model` bench at ss, 1.71 V, -40 °C (band 12, TRIM 6, merged with the divider's LVT loads) gives 2.626 to 3.311 MHz and 57.51° |
-| With the filter on VCTL at tt, band 9 and VCTL 0.89 V, the running oscillator put 84.6 mV pp on VCTL (hand deck of the oscillator, coil and filter with an ideal 62 uA bias) | every varactor has source, drain and n-well on VCTL, so C2 alone holds their even-harmonic charge | not mended. Attempt 1: sources, drains and wells on a common node behind 13 kOhm of res_high_po with no capacitor there: 1.49 mV pp on VCTL, but the phase margin and the model's agreement failed (section 1). Attempt 2: 3 kOhm, a pole near 150 MHz: 51.93° at ss and 51.35° at ff (model bench with the presets at 0.4 and 0.8 VDD and the redrawn divider), the loop bench not run. Attempt 3: the series resistor's value swept in the model on the 13 kOhm parameter files, 48.67° at ff at 13.3 kOhm, 51.47° at 6 kOhm, 52.65° at 3 kOhm and 53.85° with none, while the pump's charge into C2 alone stays the limit for the agreement at any value, since the branch is slow against a 200 ps pulse |
+| With the filter on VCTL at tt, band 9 and VCTL 0.89 V, the running oscillator put 84.6 mV pp on VCTL (hand deck of the oscillator, coil and filter with an ideal 62 uA bias) | every varactor has source, drain and n-well on VCTL, so C2 alone holds their even-harmonic charge | not mended. Attempt 1: sources, drains and wells on a common node behind 13 kOhm of res_high_po with no capacitor there: 1.49 mV pp on VCTL, but the phase margin and the model's agreement failed (section 1). Attempt 2: 3 kOhm, a pole near 150 MHz: 51.93° at ss and 51.35° at ff (model bench with the presets at 0.4 and 0.8 VDD and the redrawn divider), the loop bench not run. Attempt 3: the series resistor's value swept in the model on the 13 kOhm parameter files, 48.67° at ff at 13.3 kOhm, 51.47° at 6 kOhm, 52.65° at 3 kOhm and 53.85° with none, while the pump's charge into C2 alone is expected to stay the limit for the agreement at any value, since the branch is slow against a 200 ps pulse (not run on the loop bench) |
 | The n-well diode of the varactors' wells was missing from the netlist | the wells sit on VCTL and were drawn as pfet bodies only | the kit's ps2nw junction (under the combined models' name diode_pd2nw) on VCTL, 192 um2 and 56 um of edge, 37 fF at 0.9 V (tt) |
 | With the coil's halves coupled by a K element (k = 0.5), every point of a vco bench session after the first started with CT near 1.9 V and band overlap read 4.5 % (vco bench at tt) | ngspice restarts a K element from a stale state when one session runs several transients with alter | coupling written as its T network (L + M in each half, -M in the tap) |
 
