@@ -224,12 +224,9 @@ def oscillator_points(corner, name, points):
         divided = divided[divided > DIVIDED_AFTER]
         passed = False
         if divided.size >= 2:
-            # A D2 edge within a picosecond of an oscillator edge miscounts by one
-            # as its phase settles, so the count against the other edge decides.
-            passed = any(
-                measure.count_errors(divided, measure.crossings(columns["time"], columns["osc"], 0.0,
-                                                                rising), 4)[0] == 0
-                for rising in (True, False))
+            edges = [measure.crossings(columns["time"], columns["osc"], 0.0, rising)
+                     for rising in (True, False)]
+            passed = measure.fewest_count_errors(divided, *edges, 4) == 0
         results.append({"band": band, "vctl": vctl, "frequency": rate, "divides": passed})
     return results
 

@@ -118,6 +118,8 @@ _settle_time = _declare("settle_time", _series, _size, _series, _size, _double, 
 _hold_peak_to_peak = _declare("hold_peak_to_peak", _series, _size, _int64, _out(_double))
 _count_errors = _declare("count_errors", _series, _size, _series, _size, _int64, _out(_int64),
                          _whole_series, _out(_size))
+_fewest_count_errors = _declare("fewest_count_errors", _series, _size, _series, _size, _series,
+                                _size, _int64, _out(_int64))
 _quadrature_error_deg = _declare("quadrature_error_deg", _series, _size, _series, _size,
                                  _series, _size, _series, _size, _double, _out(_double))
 _quarter_slot_skew = _declare("quarter_slot_skew", _series, _size, _series, _size, _series,
@@ -269,6 +271,15 @@ def count_errors(feedback, oscillator, ratio):
     _call(_count_errors, feedback, feedback.size, oscillator, oscillator.size,
           _whole(ratio, "ratio"), ctypes.byref(errors), counts, ctypes.byref(count))
     return int(errors.value), counts[:count.value].copy()
+
+
+def fewest_count_errors(feedback, rising, falling, ratio):
+    """count_errors against the rising oscillator edges, or the falling ones if fewer."""
+    errors = _int64()
+    _call(_fewest_count_errors, *_with_length(feedback, "feedback"),
+          *_with_length(rising, "rising"), *_with_length(falling, "falling"),
+          _whole(ratio, "ratio"), ctypes.byref(errors))
+    return int(errors.value)
 
 
 def quadrature_error_deg(i, q, ib, qb, period):

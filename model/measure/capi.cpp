@@ -264,6 +264,19 @@ int measure_count_errors(const double* feedback, size_t feedback_length,
     });
 }
 
+int measure_fewest_count_errors(const double* feedback, size_t feedback_length,
+                                const double* rising, size_t rising_length, const double* falling,
+                                size_t falling_length, int64_t ratio, int64_t* errors,
+                                char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        *place(errors) = fewest_count_errors(series(feedback, feedback_length, "feedback"),
+                                             series(rising, rising_length, "rising"),
+                                             series(falling, falling_length, "falling"),
+                                             whole(ratio, "ratio"));
+    });
+}
+
 int measure_quadrature_error_deg(const double* i, size_t i_length, const double* q,
                                  size_t q_length, const double* ib, size_t ib_length,
                                  const double* qb, size_t qb_length, double period,

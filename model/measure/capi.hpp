@@ -71,6 +71,10 @@ int measure_count_errors(const double* feedback, size_t feedback_length,
                          const double* oscillator, size_t oscillator_length, int64_t ratio,
                          int64_t* errors, int64_t* counts, size_t* count, char* message,
                          size_t message_size);
+int measure_fewest_count_errors(const double* feedback, size_t feedback_length,
+                                const double* rising, size_t rising_length, const double* falling,
+                                size_t falling_length, int64_t ratio, int64_t* errors,
+                                char* message, size_t message_size);
 int measure_quadrature_error_deg(const double* i, size_t i_length, const double* q,
                                  size_t q_length, const double* ib, size_t ib_length,
                                  const double* qb, size_t qb_length, double period,

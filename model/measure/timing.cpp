@@ -185,6 +185,15 @@ CycleCount count_errors(const std::vector<double>& feedback,
     return result;
 }
 
+int fewest_count_errors(const std::vector<double>& feedback, const std::vector<double>& rising,
+                        const std::vector<double>& falling, int ratio)
+{
+    int errors = count_errors(feedback, rising, ratio).errors;
+    if (errors == 0)
+        return 0;
+    return std::min(errors, count_errors(feedback, falling, ratio).errors);
+}
+
 // =============================================================================
 // Quadrature
 // =============================================================================

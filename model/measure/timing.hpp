@@ -65,6 +65,13 @@ double hold_peak_to_peak(const std::vector<double>& spacing, int hold_edges);
 CycleCount count_errors(const std::vector<double>& feedback,
                         const std::vector<double>& oscillator, int ratio);
 
+// count_errors against the rising oscillator edges, and against the falling
+// ones only where the rising count has errors, the fewer of the two. A
+// feedback edge that falls on an oscillator edge can count one period either
+// way while its phase settles.
+int fewest_count_errors(const std::vector<double>& feedback, const std::vector<double>& rising,
+                        const std::vector<double>& falling, int ratio);
+
 // Worst departure from 90 degrees between successive phases I, Q, IB, QB
 double quadrature_error_deg(const std::vector<double>& i, const std::vector<double>& q,
                             const std::vector<double>& ib, const std::vector<double>& qb,

@@ -186,6 +186,29 @@ TEST(CountErrors, DivideBySixteenIsCaught)
     EXPECT_EQ(count_errors(feedback_at({0, 64, 128}), oscillator, 32).errors, 2);
 }
 
+TEST(FewestCountErrors, FallingEdgesDecideWhereTheRisingCountSlips)
+{
+    // feedback edges half a period early, on the falling edges
+    std::vector<double> falling = oscillator;
+    for (double& edge : falling)
+        edge -= 125e-12;
+    std::vector<double> feedback = feedback_at({0, 32, 64, 96});
+    feedback[2] = oscillator[64] + 0.5e-12;
+    EXPECT_EQ(count_errors(feedback, oscillator, 32).errors, 2);
+    EXPECT_EQ(count_errors(feedback, falling, 32).errors, 0);
+    EXPECT_EQ(fewest_count_errors(feedback, oscillator, falling, 32), 0);
+    EXPECT_EQ(fewest_count_errors(feedback, falling, oscillator, 32), 0);
+}
+
+TEST(FewestCountErrors, RealMiscountsRemainAgainstBothEdges)
+{
+    std::vector<double> falling = oscillator;
+    for (double& edge : falling)
+        edge -= 125e-12;
+    EXPECT_EQ(fewest_count_errors(feedback_at({0, 16, 32, 48}), oscillator, falling, 32), 3);
+    EXPECT_THROW(fewest_count_errors(feedback_at({0, 16}), oscillator, {0.0}, 32), MeasureError);
+}
+
 TEST(CountErrors, OscillatorShortOfTheWindowFails)
 {
     EXPECT_THROW(count_errors({0.0, 16e-9}, edges(1e-12, 250e-12, 40), 32), MeasureError);
