@@ -288,7 +288,8 @@ extraction.
        at ladder taps that straddle the lock voltage or from varactor steps
        that track \|Vtp\|.
      - Rows ``bandwidth_min_cold``, ``bandwidth_max_cold`` and
-       ``phase_margin_cold`` (``model`` bench, run ``model_all``).
+       ``phase_margin_cold`` (``model`` bench, run ``model_all``) in the
+       whole CI run of commit 37ba5f0: 1.740 to 3.742 MHz and 55.40°.
        Open: three varactor attempts, every pair of trim taps and presets
        at 0.4 and 0.8 VDD are recorded in the design failures, sections 1
        and 2. The presets met the rows (2.626 to 3.311 MHz, 57.51° at the
@@ -306,7 +307,9 @@ extraction.
        (ps2nw) is placed on that node.
      - Stretch row ``static_phase`` and row ``ref_spur`` (``spur`` bench,
        runs ``spur_tone0`` and ``spur_tone1``), row ``phase_margin``
-       (``model`` bench). Open: the n-well diode is on VCTL. The series
+       (``model`` bench), in the whole CI run of commit 37ba5f0: static
+       phase 30.26 to 39.58 ps, spur at worst -60.32 dBc, phase margin at
+       least 55.28°. Open: the n-well diode is on VCTL. The series
        resistor failed the phase margin at 13 kOhm (48.67° at ff) and the
        model's agreement (25.06 % at tt), so the branch is not built and
        stays pending (``varactor_branch``).
@@ -368,7 +371,8 @@ extraction.
      - No capacitor at that node. A series res_high_po of about 13 kOhm
        with the varactors' own 0.28 pF keeps the pole near 44 MHz.
      - Rows ``bandwidth_min`` and ``phase_margin`` and their cold and
-       100 MHz versions (``model`` bench, run ``model_all``). No capacitor
+       100 MHz versions (``model`` bench, run ``model_all``), in the whole
+       CI run of commit 37ba5f0 (the 100 MHz rows not built). No capacitor
        is on the varactors, and the branch itself is not built (DR-27).
    * - DR-36
      - The whole sign-off took about 179 of the 180 CPU-minutes that let CI

@@ -301,7 +301,10 @@ below as the benches printed them, the cold crossing's instances included:
 counted 162.4 CPU-minutes of user and system time and 35 min 19 s of wall
 time. That is above the 120 CPU-minutes that the whole sign-off should
 stay under, and the reasons are those given above for the present
-content.
+content. It is under the 180 CPU-minutes that let CI land in 120 minutes on
+2 cores. No 2-core run was made of this commit; with about the same CPU as
+the run of e0969b9 its wall time there is expected near that run's
+1 h 26 min.
 
 ## 4 Loop model
 
