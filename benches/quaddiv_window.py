@@ -16,9 +16,8 @@ SETTLE_CYCLES = 12
 COUNT_CYCLES = 32
 VECTORS = ["source_p", "source_n", "i", "ib", "q", "qb", "d2p", "d2n"]
 
-# the compacted extraction that the deck simulates
-ROOT = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
-EXTRACTION = os.path.join(ROOT, "build", "layout", "quaddiv.spice")
+# the cells that sign-off gave the deck, the compacted extraction
+CELLS = "cells.spice"
 MATCHED_PAIRS = (("I", "IB"), ("Q", "QB"), ("clock2m", "clock2s"), ("clockm", "clocks"))
 
 
@@ -36,10 +35,12 @@ def point_errors(path, rate):
                                      COUNT_CYCLES)
 
 
-def pair_capacitances():
+def pair_capacitances(cells):
+    if not os.path.isfile(cells):
+        raise BenchError(f"{cells} is missing, so the simulated cells are unknown")
     pairs = []
     for first, second in MATCHED_PAIRS:
-        values = [measure.net_capacitance(EXTRACTION, net) for net in (first, second)]
+        values = [measure.net_capacitance(cells, net) for net in (first, second)]
         pairs.append((first, second, *values))
     return pairs
 
@@ -53,7 +54,7 @@ def main():
     try:
         results = [(rate, point_errors(os.path.join(folder, f"window_{index}.txt"), rate))
                    for index, rate in enumerate(RATES)]
-        pairs = pair_capacitances()
+        pairs = pair_capacitances(os.path.join(folder, CELLS))
     except (BenchError, measure.MeasureError) as error:
         print(f"quaddiv window failed: {error}", file=sys.stderr)
         return 1
@@ -65,7 +66,7 @@ def main():
               f"D2 {errors['d2']}")
     print(f"miscounts = {sum(sum(errors.values()) for _, errors in results)}")
 
-    print(f"matched pairs in {os.path.relpath(EXTRACTION, ROOT)}, every capacitor on the net in fF, "
+    print(f"matched pairs in the simulated {CELLS}, every capacitor on the net in fF, "
           "mismatch over the smaller")
     for first, second, first_value, second_value in pairs:
         mismatch = abs(first_value - second_value) / min(first_value, second_value) * 100
