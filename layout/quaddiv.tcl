@@ -15,7 +15,6 @@ proc grid {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    if {$::dry} return
     box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
                [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
     paint $layer
@@ -46,10 +45,9 @@ proc via3 {x y} {
     centred via3 $x $y 0.32 0.32
 }
 
-# A generated kit cell placed with its origin at (x, y), mirrored in x and,
-# with turn, also in y
-proc place {device x y flip args} {
-    if {$::dry} return
+# A generated kit cell placed with its origin at (x, y), mirrored in x with
+# flip and in y with turn
+proc place {device x y flip turn args} {
     set saved [units]
     units internal
     set parameters [magic::gencell_defaults $device sky130 [dict create {*}$args]]
@@ -58,7 +56,7 @@ proc place {device x y flip args} {
     units {*}$saved
     load quaddiv
     box values 0 0 0 0
-    set orientation [lindex {0 h v 180} $flip]
+    set orientation [lindex {0 h v 180} [expr {$flip + 2 * $turn}]]
     getcell $cell $orientation child 0 0 parent ${x}um ${y}um
 }
 
@@ -66,15 +64,16 @@ proc place {device x y flip args} {
 # Device groups
 # ==============================================================================
 
-# Every terminal leaves its device on a vertical stub towards the routing
-# channel above (up) or below (down): {net x y direction layer}
-set terminals {}
+# Every pin leaves its device on a vertical stub into the gap below its row
+# (down) or above it (up). Gap g lies between rows g-1 and g.
+set pins {}
 
-proc terminal {net x y direction {layer metal2}} {
-    lappend ::terminals [list $net [grid $x] [grid $y] $direction $layer $::row]
+proc pin {net x y direction {layer metal2}} {
+    set gap [expr {$direction eq "up" ? $::row + 1 : $::row}]
+    lappend ::pins [list $net [grid $x] [grid $y] $direction $layer $gap]
 }
 
-# Transistors of one matched group share a generator cell and its guard ring.
+# Transistors of one group share a generator cell and its guard ring.
 # Fingers are listed left to right as {drain gate source}, or dummy. Each
 # finger has a diffusion of its own, so a dummy is tied to the rail alone.
 proc mos_size {model w l nf} {
@@ -91,6 +90,14 @@ proc mos_size {model w l nf} {
     return [list $halfw $halfh $offset $pitch $inner]
 }
 
+# With short gates the generator alternates the poly contact between
+# fingers, and a long gate keeps it at the bottom of the unturned cell.
+proc contact_below {alternate flip turn nf j} {
+    set k [expr {$flip ? $nf - 1 - $j : $j}]
+    if {$alternate} {return [expr {($k % 2 == 0) != $turn}]}
+    return [expr {!$turn}]
+}
+
 proc mos {model w l fingers x y flip turn} {
     set nf [llength $fingers]
     lassign [mos_size $model $w $l $nf] halfw halfh offset pitch inner
@@ -98,26 +105,34 @@ proc mos {model w l fingers x y flip turn} {
     set rail [expr {$pmos ? "VDD" : "VSS"}]
     set padoff [expr {$pmos ? 0.32 : 0.275}]
     set guardy [expr {$w / 2.0 + ($pmos ? 0.83 : 0.785)}]
-    place sky130_fd_pr__$model $x $y [expr {$flip + 2 * $turn}] w $w l $l nf $nf doverlap 0 \
+    place sky130_fd_pr__$model $x $y $flip $turn w $w l $l nf $nf doverlap 0 \
         guard 1 viagb 100 viagt 100
-
-    # guard ring to the rail
-    via1 [expr {$x - $inner}] [expr {$y - $guardy}] h
-    terminal $rail [expr {$x - $inner}] [expr {$y - $guardy}] down
-
-    # Longer gates have a poly contact at both ends, and the one on the cell's
-    # own bottom is taken. Below l 0.36 the other contact's metal1 is under
-    # the minimum area, so it is widened to a via pad.
     set alternate [expr {$l < 0.26}]
-    set widen [expr {!$alternate && $l < 0.36}]
+
+    # guard ring to the rail, on the side of the drain and source stripes
+    set side -1
+    for {set j 0} {$j < $nf} {incr j} {
+        if {[lindex $fingers $j] ne "dummy"} {
+            if {[contact_below $alternate $flip $turn $nf $j]} {set side 1}
+            break
+        }
+    }
+    set guard [expr {$y + $side * $guardy}]
+    set tap [expr {$flip ? $x + $inner : $x - $inner}]
+    via1 $tap $guard h
+    pin $rail $tap $guard [expr {$side > 0 ? "up" : "down"}]
+
+    # fingers
     for {set j 0} {$j < $nf} {incr j} {
         set fx [expr {$x + ($j - ($nf - 1) / 2.0) * $pitch}]
-        set k [expr {$flip ? $nf - 1 - $j : $j}]
-        # with short gates the generator alternates the poly contact
-        set bottom [expr {$alternate ? ($k % 2 == 0) != $turn : !$turn}]
-        if {$widen} {
+        set bottom [contact_below $alternate $flip $turn $nf $j]
+        # A long gate or a lone finger has a contact on both sides. The unused
+        # one is widened away from the diffusion, since below l 0.4 its metal1
+        # is under the minimum area.
+        if {(!$alternate || $nf == 1) && $l < 0.4} {
             set sign [expr {$bottom ? 1 : -1}]
-            centred metal1 $fx [expr {$y + $sign * ($w / 2.0 + $padoff)}] 0.32 0.26
+            set edge [expr {$y + $sign * ($w / 2.0 + $padoff - 0.115)}]
+            rect metal1 [expr {$fx - 0.155}] $edge [expr {$fx + 0.155}] [expr {$edge + $sign * 0.33}]
         }
         set finger [lindex $fingers $j]
         if {$finger eq "dummy"} {
@@ -141,19 +156,19 @@ proc mos {model w l fingers x y flip turn} {
             set stripedir down
         }
         via1 $fx $pady h
-        terminal $gate $fx $pady $gatedir
+        pin $gate $fx $pady $gatedir
         foreach net [list $drain $source] side {-1 1} {
             set sx [expr {$fx + $side * $offset}]
             via1 $sx $stripey v
-            terminal $net $sx $stripey $stripedir
+            pin $net $sx $stripey $stripedir
         }
     }
     return [list $halfw $halfh]
 }
 
-# High-resistance poly, upright, one end up and the other down. A long one
-# is folded into an odd number of segments, whose ends the generator leaves
-# on local interconnect.
+# High-resistance poly, upright, bottom net below and top net above. A long
+# one is folded into an odd number of segments, whose ends the generator
+# leaves on local interconnect.
 proc res_size {model l segments} {
     if {$segments > 1} {
         return [list [expr {($segments - 1) / 2.0 * 1.17 + 1.12}] [expr {$l / 2.0 + 3.455}]]
@@ -161,51 +176,56 @@ proc res_size {model l segments} {
     return [list [expr {$model eq "0p69" ? 1.12 : 2.2}] [expr {$l / 2.0 + 2.855}]]
 }
 
-proc resistor {model l top bottom x y segments} {
-    lassign [res_size $model $l $segments] halfw halfh
+proc resistor {model l top bottom x y flip segments} {
+    set mirror [expr {$flip ? -1 : 1}]
     if {$segments > 1} {
-        place sky130_fd_pr__res_high_po_$model $x $y 0 l $l nx $segments snake 1 \
+        place sky130_fd_pr__res_high_po_$model $x $y $flip 0 l $l nx $segments snake 1 \
             guard 1 viagb 100
         set end [expr {($segments - 1) / 2.0 * 1.17}]
         set pady [expr {$l / 2.0 + 1.6}]
         foreach side {-1 1} net [list $bottom $top] {
-            set px [expr {$x + $side * $end}]
+            set px [expr {$x + $mirror * $side * $end}]
             set py [expr {$y + $side * $pady}]
             centred metal1 $px $py 0.59 2.1
             centred mcon $px $py 0.47 1.98
             via1 $px $py v
-            terminal $net $px $py [expr {$side < 0 ? "down" : "up"}]
+            pin $net $px $py [expr {$side < 0 ? "down" : "up"}]
         }
         set tiex $end
         set tiey [expr {$y - $l / 2.0 - 3.245}]
     } else {
-        place sky130_fd_pr__res_high_po_$model $x $y 0 l $l guard 1 viagb 100
+        place sky130_fd_pr__res_high_po_$model $x $y $flip 0 l $l guard 1 viagb 100
         set padx [expr {$model eq "0p69" ? 0 : 0.7}]
         set pady [expr {$l / 2.0 + 1.0}]
         foreach side {-1 1} net [list $bottom $top] {
             foreach dx [lsort -unique [list [expr {-$padx}] $padx]] {
                 via1 [expr {$x + $dx}] [expr {$y + $side * $pady}] v
-                terminal $net [expr {$x + $dx}] [expr {$y + $side * $pady}] \
+                pin $net [expr {$x + $dx}] [expr {$y + $side * $pady}] \
                     [expr {$side < 0 ? "down" : "up"}]
             }
         }
         set tiex [expr {$model eq "0p69" ? -0.6 : -1.5}]
         set tiey [expr {$y - $l / 2.0 - 2.645}]
     }
-    via1 [expr {$x + $tiex}] $tiey h
-    terminal VSS [expr {$x + $tiex}] $tiey down
-    return [list $halfw $halfh]
+    set tiex [expr {$x + $mirror * $tiex}]
+    via1 $tiex $tiey h
+    pin VSS $tiex $tiey down
+    return [res_size $model $l $segments]
 }
 
 # MIM capacitor; both plates leave on metal4, the top plate either way
-proc mim {w l top bottom x y topdir} {
-    place sky130_fd_pr__cap_mim_m3_1 $x $y 0 w $w l $l
+set plates {}
+
+proc mim {w l top bottom x y flip topdir} {
+    set mirror [expr {$flip ? -1 : 1}]
+    place sky130_fd_pr__cap_mim_m3_1 $x $y $flip 0 w $w l $l
     set plate [expr {$topdir eq "up" ? $l / 2.0 - 0.195 : -$l / 2.0 + 0.195}]
-    terminal $top [expr {$x - 0.73}] [expr {$y + $plate}] $topdir metal4
-    terminal $bottom [expr {$x + $w / 2.0 + 0.67}] [expr {$y + $l / 2.0 + 0.14}] up metal4
+    pin $top [expr {$x - $mirror * 0.73}] [expr {$y + $plate}] $topdir metal4
+    pin $bottom [expr {$x + $mirror * ($w / 2.0 + 0.67)}] [expr {$y + $l / 2.0 + 0.14}] up metal4
     set half [expr {$w / 2.0 + 0.93}]
-    lappend ::obstacles [list [expr {$x - $half}] [expr {$x + $half}] $::row]
-    return [list [expr {$w / 2.0 + 0.93}] [expr {$l / 2.0 + 0.2}]]
+    lappend ::plates [list [expr {$x - $half}] [expr {$x + $half}] \
+                           [expr {$y - $l / 2.0 - 0.2}] [expr {$y + $l / 2.0 + 0.2}]]
+    return [list $half [expr {$l / 2.0 + 0.2}]]
 }
 
 proc item_size {item} {
@@ -216,8 +236,7 @@ proc item_size {item} {
             return [list $halfw $halfh]
         }
         res {
-            set segments [expr {[llength $item] > 5 ? [lindex $item 5] : 1}]
-            return [res_size $a $b $segments]
+            return [res_size $a $b [lindex $item 6]]
         }
         mim {
             return [list [expr {$a / 2.0 + 0.93}] [expr {$b / 2.0 + 0.2}]]
@@ -225,22 +244,51 @@ proc item_size {item} {
     }
 }
 
-proc item_draw {item x y} {
-    set kind [lindex $item 0]
+# Furthest pin below and above the item's centre. Tracks may run over the
+# cells, since no cell uses metal3, but not over a capacitor's plate.
+proc item_reach {item} {
+    lassign $item kind a b c
     switch $kind {
         mos {
             lassign $item kind model w l fingers flip turn
-            if {$turn eq ""} {set turn 0}
+            set nf [llength $fingers]
+            set pmos [string match *pfet* $model]
+            set pad [expr {$w / 2.0 + ($pmos ? 0.32 : 0.275) + 0.13}]
+            set guard [expr {$w / 2.0 + ($pmos ? 0.83 : 0.785) + 0.13}]
+            set sides {}
+            for {set j 0} {$j < $nf} {incr j} {
+                if {[lindex $fingers $j] ne "dummy"} {
+                    lappend sides [contact_below [expr {$l < 0.26}] $flip $turn $nf $j]
+                }
+            }
+            set sides [lsort -unique $sides]
+            if {[llength $sides] > 1} {return [list $guard $guard]}
+            return [expr {$sides ? [list $pad $guard] : [list $guard $pad]}]
+        }
+        res {
+            set half [lindex [item_size $item] 1]
+            return [list $half $half]
+        }
+        mim {
+            set half [expr {[lindex [item_size $item] 1] + 1.4}]
+            return [list $half $half]
+        }
+    }
+}
+
+proc item_draw {item x y} {
+    switch [lindex $item 0] {
+        mos {
+            lassign $item kind model w l fingers flip turn
             mos $model $w $l $fingers $x $y $flip $turn
         }
         res {
-            lassign $item kind model l top bottom segments
-            if {$segments eq ""} {set segments 1}
-            resistor $model $l $top $bottom $x $y $segments
+            lassign $item kind model l top bottom flip segments
+            resistor $model $l $top $bottom $x $y $flip $segments
         }
         mim {
-            lassign $item kind w l top bottom topdir
-            mim $w $l $top $bottom $x $y $topdir
+            lassign $item kind w l top bottom flip topdir
+            mim $w $l $top $bottom $x $y $flip $topdir
         }
     }
 }
@@ -249,479 +297,322 @@ proc item_draw {item x y} {
 # Floorplan
 # ==============================================================================
 
-# Rows from the clock inputs (bottom) to the phase and D2 outputs (top). The
-# master latch and the I/IB followers are on the left, the slave and Q/QB on
-# the right, each group mirrored about x = 0. The clock buffer is on the axis
-# one row below the latches, so that the cross-coupled sampling pairs meet
-# there. Where a pair shares a cell with short gates, a dummy sits between its
-# halves, so that both halves have their gate contact on the same side. The
-# hold pairs of both stages are the exception: their gates alternate, which
-# takes I and Q off one side of the latch row and shortens D2 and slave2.
+# Rows from the clock inputs (bottom) to the phase and D2 outputs (top), each
+# item at its own x. The block is mirrored about x = 0, with the true side
+# (CKP, I, Q, clock2m) on the left. The slave and the master above it hold
+# the same cells, turned upside down against each other, and each latch has
+# its half of the clock buffer on its outer side, so that no clock wire
+# crosses a row and clocks and s1tail mirror clockm and m1tail. A
+# right-hand cell is the left one flipped, with drain and source swapped
+# where an odd finger count would otherwise put them in the wrong stripes.
 set D dummy
 set rows {}
 
 # coupling and bias capacitors
 lappend rows [list \
-    {mim 16 16 gatebias VSS up} \
-    {mim 14 14 CKP gatep down} \
-    {mim 14 14 CKN gaten down} \
-    {mim 16 16 switchbias2 VSS up}]
+    {-26.89 {mim 16 16 gatebias VSS 0 up}} \
+    { -8.63 {mim 14 14 CKP gatep 0 down}} \
+    {  8.63 {mim 14 14 CKN gaten 1 down}} \
+    { 26.89 {mim 16 16 switchbias2 VSS 1 up}}]
 
-# bias mirrors, replicas and resistors
+# bias mirrors, replicas and resistors, the gate resistors mirrored
 set pd {pmirror pmirror VDD}
 set pg {gatebias pmirror VDD}
 set p1 {switchbias1 pmirror VDD}
 set p2 {switchbias2 pmirror VDD}
 lappend rows [list \
-    {mim 22 22 switchbias1 VSS up} \
-    [list mos pfet_01v8 12 0.5 [list $D $pd $pg $p1 $p2 $p2 $p1 $pg $pd $D] 0] \
-    [list mos nfet_01v8_lvt 2 0.15 [list $D {gatebias gatebias VSS} \
-        {switchbias1 switchbias1 swref1} {switchbias2 switchbias2 swref2} $D] 0] \
-    {res 0p69 14.04 gatep gatebias 3} \
-    {res 0p69 14.04 gaten gatebias 3} \
-    [list mos nfet_01v8 4 0.5 [list $D {IB_DIV IB_DIV VSS} {pmirror IB_DIV VSS} $D] 0] \
-    {res 0p69 11.44 swref1 VSS 3} \
-    {res 0p69 22 swref2 VSS} \
-    {res 2p85 8.91 clocktop VDD}]
+    {-38.53 {mim 22 22 switchbias1 VSS 0 up}} \
+    [list -17.85 [list mos pfet_01v8 12 0.5 [list $D $pd $pg $p1 $p2 $p2 $p1 $pg $pd $D] 0 0]] \
+    { -6.81 {res 0p69 14.04 gatep gatebias 0 3}} \
+    [list 0 [list mos nfet_01v8_lvt 2 0.15 [list $D {gatebias gatebias VSS} \
+        {switchbias1 switchbias1 swref1} {switchbias2 switchbias2 swref2} $D] 0 0]] \
+    {  6.81 {res 0p69 14.04 gaten gatebias 1 3}} \
+    [list 13.715 [list mos nfet_01v8 4 0.5 [list $D {IB_DIV IB_DIV VSS} {pmirror IB_DIV VSS} $D] 0 0]] \
+    { 20.62 {res 0p69 11.44 swref1 VSS 0 3}} \
+    { 25.43 {res 0p69 22 swref2 VSS 0 1}} \
+    { 30.15 {res 2p85 8.91 clocktop VDD 0 1}}]
 
-# clock buffer, its load resistors and the follower sinks. Buffer fingers
-# have dummies between them and the cell is turned, so that every drain
-# stripe leaves towards the latches.
-set si {clock2m IB_DIV VSS}
-set sib {clock2s IB_DIV VSS}
-set sq {dummyq IB_DIV VSS}
-set sqb {dummyqb IB_DIV VSS}
+# slave's half of the clock buffer and its load resistor. Two fingers of
+# 10 um in place of four of 5 um let the master's half, which this one
+# mirrors, fit between the Q and I spines.
 set bp {clockm gatep VSS}
-set bn {clocks gaten VSS}
+set bn {VSS gaten clocks}
 lappend rows [list \
-    [list mos nfet_01v8 6 0.5 [list $D $si $si $si $si $sib $sib $sib $sib $D] 0] \
-    {res 2p85 9.77 clocktop clockm} \
-    [list mos nfet_01v8_lvt 5 0.15 [list $D $bp $D $bp $D $bp $D $bp $D \
-        $bn $D $bn $D $bn $D $bn $D] 0 1] \
-    {res 2p85 9.77 clocktop clocks} \
-    [list mos nfet_01v8 6 0.5 [list $D $sqb $sqb $sqb $sqb $sq $sq $sq $sq $D] 1]]
+    [list 6.25 [list mos nfet_01v8_lvt 10 0.15 [list $D $bn $D $bn $D] 1 1]] \
+    { 14.0 {res 2p85 9.77 clocks clocktop 1 1}}]
 
-# first stage, sampling pairs on the axis with their switches beside them
-# and the loads next, so that clockm and the tails stay short.
-# The slave is the master turned by 180 degrees, so that I and IB join their
-# devices below the row and Q and QB above it, each on one track; only the
-# hold pair gates of IB and QB reach across. Switch fingers have a dummy
-# between them, so that every tail stripe leaves on the sampling pair's side.
-set A {IB QB m1tail}
-set B {I Q m1tail}
-set As {QB I s1tail}
-set Bs {Q IB s1tail}
-set lp {I clockm VDD}
-set ln {IB clockm VDD}
-set lps {Q clocks VDD}
-set lns {QB clocks VDD}
+# First stage: hold pair on the axis, so that its crossed gates stay short,
+# then the switch halves, the sampling pair and the loads. Each latch faces
+# its own half of the clock buffer with its clock, tail and drain pins, and
+# the other latch with its gates and load drains.
+proc latch {clock tail true complement gate gatebar up} {
+    set D dummy
+    lassign [expr {$up ? {1 1 0 0} : {0 0 1 1}}] load pair switch hold
+    return [list \
+        [list -15.12 [list mos pfet_01v8_lvt 3 0.35 \
+            [list $D [list $true $clock VDD] [list $true $clock VDD] $D] 0 $load]] \
+        [list -8.43 [list mos nfet_01v8_lvt 4 0.15 \
+            [list $D [list $true $gate $tail] $D [list $true $gate $tail] $D] 0 $pair]] \
+        [list -3.69 [list mos nfet_01v8_lvt 7 0.15 [list [list $clock switchbias1 $tail]] 0 $switch]] \
+        [list 0 [list mos nfet_01v8_lvt 0.8 0.15 \
+            [list [list $true $complement VSS] $D [list VSS $true $complement]] 0 $hold]] \
+        [list 3.69 [list mos nfet_01v8_lvt 7 0.15 [list [list $tail switchbias1 $clock]] 1 $switch]] \
+        [list 8.43 [list mos nfet_01v8_lvt 4 0.15 \
+            [list $D [list $tail $gatebar $complement] $D [list $tail $gatebar $complement] $D] 1 $pair]] \
+        [list 15.12 [list mos pfet_01v8_lvt 3 0.35 \
+            [list $D [list $complement $clock VDD] [list $complement $clock VDD] $D] 1 $load]]]
+}
+
+# slave, samples I and IB crosswise, then master
+lappend rows [latch clocks s1tail Q QB IB I 0]
+lappend rows [latch clockm m1tail I IB Q QB 1]
+
+# master's half of the clock buffer, the slave's turned and mirrored
 lappend rows [list \
-    [list mos nfet_01v8_lvt 0.8 0.15 [list $D {I IB VSS} {IB I VSS} $D] 0] \
-    [list mos pfet_01v8_lvt 3 0.35 [list $D $lp $D $lp $D $ln $D $ln $D] 0] \
-    [list mos nfet_01v8_lvt 7 0.15 [list $D {m1tail switchbias1 clockm} $D \
-        {m1tail switchbias1 clockm} $D] 0] \
-    [list mos nfet_01v8_lvt 4 0.15 [list $D $A $D $B $D $B $D $A $D] 0] \
-    [list mos nfet_01v8_lvt 4 0.15 [list $D $As $D $Bs $D $Bs $D $As $D] 1 1] \
-    [list mos nfet_01v8_lvt 7 0.15 [list $D {s1tail switchbias1 clocks} $D \
-        {s1tail switchbias1 clocks} $D] 1 1] \
-    [list mos pfet_01v8_lvt 3 0.35 [list $D $lns $D $lns $D $lps $D $lps $D] 1 1] \
-    [list mos nfet_01v8_lvt 0.8 0.15 [list $D {QB Q VSS} {Q QB VSS} $D] 1 1]]
+    {-14.0 {res 2p85 9.77 clocktop clockm 0 1}} \
+    [list -6.25 [list mos nfet_01v8_lvt 10 0.15 [list $D $bp $D $bp $D] 0 0]]]
 
-# followers and, between them, the second stage that they clock. The slave
-# half sits next to the I/IB followers and the master half beyond it, the
-# cross-coupled sampling pairs meet in the middle, and each switch touches
-# its pair. Which cells are turned upside down was chosen by comparing the
-# summed wire length of the fast nets over the orders and turns.
-set A2 {D2N slave2n m2tail}
-set B2 {D2P slave2p m2tail}
-set A2s {slave2n D2P s2tail}
-set B2s {slave2p D2N s2tail}
+# followers with their sinks, Q and QB on dummy followers for equal loads
+set sq  {dummyq IB_DIV VSS}
+set si  {clock2m IB_DIV VSS}
+set sib {clock2s IB_DIV VSS}
+set sqb {dummyqb IB_DIV VSS}
 lappend rows [list \
-    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD I clock2m} $D {VDD IB clock2s} $D] 0 0] \
-    [list mos nfet_01v8_lvt 3 0.15 [list $D {s2tail switchbias2 clock2s} $D] 0 1] \
-    [list mos pfet_01v8 1.5 0.15 [list $D {slave2n clock2s VDD} $D {slave2p clock2s VDD} $D] 0 1] \
-    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {slave2n slave2p VSS} {slave2p slave2n VSS} $D] 0 0] \
-    [list mos nfet_01v8_lvt 2 0.15 [list $D $A2s $D $B2s $D] 0 1] \
-    [list mos nfet_01v8_lvt 2 0.15 [list $D $A2 $D $B2 $D] 0 0] \
-    [list mos nfet_01v8_lvt 3 0.15 [list $D {m2tail switchbias2 clock2m} $D] 0 1] \
-    [list mos pfet_01v8 1.5 0.15 [list $D {D2P clock2m VDD} $D {D2N clock2m VDD} $D] 0 0] \
-    [list mos nfet_01v8_lvt 0.42 0.15 [list $D {D2P D2N VSS} {D2N D2P VSS} $D] 0 0] \
-    [list mos nfet_01v8_lvt 8 0.15 [list $D {VDD QB dummyqb} $D {VDD Q dummyq} $D] 1 0]]
+    [list -14.435 [list mos nfet_01v8 6 0.5 [list $D $sq $sq $sq $sq $si $si $si $si $D] 0 0]] \
+    [list -3.42 [list mos nfet_01v8_lvt 8 0.15 \
+        [list $D {VDD I clock2m} $D {VDD Q dummyq} $D] 0 1]] \
+    [list 3.42 [list mos nfet_01v8_lvt 8 0.15 \
+        [list $D {dummyqb QB VDD} $D {clock2s IB VDD} $D] 1 1]] \
+    [list 14.435 [list mos nfet_01v8 6 0.5 [list $D $sib $sib $sib $sib $sqb $sqb $sqb $sqb $D] 1 0]]]
 
-set top_ports    {I IB Q QB D2P D2N VDD VSS IB_DIV}
+# Second stage, master on the left and slave on the right, with the
+# sampling pairs meeting on the axis. Only the loads face the other way, so
+# that their gates join the switch sources and the followers on one track.
+# The slave's loads put slave2p outside, which gives both nodes of each latch
+# tracks of equal length.
+lappend rows [list \
+    [list -14.545 [list mos pfet_01v8 1.5 0.15 \
+        [list {D2N clock2m VDD} $D {D2P clock2m VDD}] 0 0]] \
+    [list -9.75 [list mos nfet_01v8_lvt 0.42 0.15 \
+        [list {D2N D2P VSS} $D {D2P D2N VSS}] 0 1]] \
+    [list -6.06 [list mos nfet_01v8_lvt 3 0.15 [list {m2tail switchbias2 clock2m}] 0 1]] \
+    [list -2.37 [list mos nfet_01v8_lvt 2 0.15 \
+        [list {D2N slave2n m2tail} $D {D2P slave2p m2tail}] 0 1]] \
+    [list 2.37 [list mos nfet_01v8_lvt 2 0.15 \
+        [list {s2tail D2N slave2p} $D {s2tail D2P slave2n}] 1 1]] \
+    [list 6.06 [list mos nfet_01v8_lvt 3 0.15 [list {clock2s switchbias2 s2tail}] 1 1]] \
+    [list 9.75 [list mos nfet_01v8_lvt 0.42 0.15 \
+        [list {VSS slave2n slave2p} $D {VSS slave2p slave2n}] 1 1]] \
+    [list 14.545 [list mos pfet_01v8 1.5 0.15 \
+        [list {VDD clock2s slave2n} $D {VDD clock2s slave2p}] 1 0]]]
+
+# ==============================================================================
+# Routes
+# ==============================================================================
+
+# Each gap holds metal3 tracks on a 0.8 um pitch, listed from the bottom.
+# A track is a net, or net:up or net:down for the pins of the row below or
+# above alone, where one track for both would let stubs of two nets overlap.
+# A track spans its pins and the spines of its net. The true and complement
+# nets of a pair take mirrored pins and spines, so their tracks are mirror
+# images, and a crossing pair (I and IB to the slave's gates) takes two
+# levels with equal spans. An empty level ({}) gives both nets of a pair
+# alike neighbours.
+# The order of each gap was set by comparing the extracted capacitance of
+# the pairs, which it moves by up to 5 %.
+#
+# A phase track must couple equally to both nets of the other pair, since
+# the drains and gates on each side of the axis already tie I to Q and IB
+# to QB. Between the latches IB:up therefore lies next to Q:up and I:up
+# next to QB:up, and VDD keeps the master's Q and QB gates away from them.
+set pitch 0.8
+set gaps {
+    {}
+    {VSS gatebias {pmirror switchbias2} VDD {switchbias1 swref2 IB_DIV} {gatep gaten}}
+    {{switchbias1 swref2} switchbias2 {gatebias swref1} pmirror {VDD IB_DIV} VSS clocktop
+     {gatep gaten}}
+    {VSS:up clocks s1tail {Q QB} VSS:down}
+    {IB:up Q:up QB:up I:up {} VDD {Q:down QB:down} {} switchbias1 IB:down I:down}
+    {VSS:up {I IB} m1tail clockm VSS:down}
+    {gatep clocktop IB_DIV {Q QB} {I IB}}
+    {VSS:up VDD {dummyq dummyqb} {clock2m clock2s} {D2P slave2p} {m2tail s2tail} {D2N slave2n}
+     VSS:down}
+    {VDD D2P slave2p switchbias2 D2N slave2n}
+}
+
+# Metal4 spines {net x from to}: from and to are {gap level}, or top for the
+# upper edge. The phases start and end together, so that each pair carries
+# equal metal4 whether or not a gap needs it. For the same reason the gaten
+# spine rises as far as the gatep spine, which reaches the master's half of
+# the clock buffer. clocktop stands 10 um from gatep, since beside it the
+# spine took 5 fF from the gate node.
+# The I and Q spines stand more than the extraction's 8 um halo apart,
+# because each would otherwise couple to the quadrature spine on its own
+# side of the axis alone.
+set spines {
+    {VSS          -24.0  {1 0} top}
+    {VSS           24.0  {1 0} top}
+    {VDD          -26.0  {1 3} top}
+    {VDD           26.0  {4 5} top}
+    {IB_DIV        29.0  {1 4} top}
+    {switchbias2   27.62 {1 2} {8 3}}
+    {switchbias1    0.0  {1 4} {4 8}}
+    {gatebias     -10.0  {1 1} {2 2}}
+    {pmirror      -13.0  {1 2} {2 3}}
+    {swref2         3.0  {1 4} {2 0}}
+    {gatep        -20.0  {1 5} {6 0}}
+    {gaten         20.0  {1 5} {6 0}}
+    {clocktop     -30.0  {2 6} {6 1}}
+    {I            -10.5  {4 0} top}
+    {IB            10.5  {4 0} top}
+    {Q             -2.0  {3 0} top}
+    {QB             2.0  {3 0} top}
+    {D2P           -5.0  {7 4} top}
+    {D2N           -7.0  {7 4} top}
+    {slave2p        5.0  {7 4} {8 5}}
+    {slave2n        7.0  {7 4} {8 5}}
+}
+
+set top_ports    {I -10.5 IB 10.5 Q -2.0 QB 2.0 D2P -5.0 D2N -7.0 VDD 26.0 VSS -24.0 IB_DIV 29.0}
 set bottom_ports {CKP CKN}
 set port_order   {VDD VSS CKP CKN I IB Q QB D2P D2N IB_DIV}
-set phases       {I Q IB QB}
-set fast         {clockm clocks m1tail s1tail gatep gaten clock2m clock2s m2tail s2tail
-                  D2P D2N slave2p slave2n}
-set mirrored     {{clockm clocks} {m1tail s1tail} {gatep gaten}}
-set follower_row 4
-set latch_row    3
-
-set row_margin   0.4
-
-# A track keeps an empty pitch from its complement or the other second-stage
-# clock, which would otherwise couple differentially along the whole span
-set complement   {I IB IB I Q QB QB Q D2P D2N D2N D2P slave2p slave2n slave2n slave2p
-                  clock2m clock2s clock2s clock2m}
-set track_pitch  0.8
-set rail_pitch   1.0
-set spine_pitch  1.6
-
-# Space between neighbours: separate n-wells keep 1.27 um apart, and
-# resistors and capacitors keep a wider margin
-proc gap {left right} {
-    set kinds [list [lindex $left 0] [lindex $right 0]]
-    if {$kinds ne {mos mos}} {return 1.4}
-    if {[string match pfet* [lindex $left 1]] && [string match pfet* [lindex $right 1]]} {
-        return 1.4
-    }
-    return 0.6
-}
-
-# x of every item, rows centred on the axis
-set placed {}
-foreach items $rows {
-    set width 0
-    set previous {}
-    foreach item $items {
-        if {$previous ne ""} {set width [expr {$width + [gap $previous $item]}]}
-        set width [expr {$width + 2 * [lindex [item_size $item] 0]}]
-        set previous $item
-    }
-    set left [expr {-$width / 2.0}]
-    set x $left
-    set xs {}
-    set halfh 0
-    set previous {}
-    foreach item $items {
-        lassign [item_size $item] hw hh
-        if {$previous ne ""} {set x [expr {$x + [gap $previous $item]}]}
-        lappend xs [grid [expr {$x + $hw}]]
-        set x [expr {$x + 2 * $hw}]
-        set halfh [expr {max($halfh, $hh)}]
-        set previous $item
-    }
-    lappend placed [list $xs $halfh $left [expr {$left + $width}]]
-}
-
-proc draw_rows {centres} {
-    set ::terminals {}
-    set ::obstacles {}
-    set ::row 0
-    foreach items $::rows row $::placed y $centres {
-        foreach item $items x [lindex $row 0] {
-            item_draw $item $x $y
-        }
-        incr ::row
-    }
-}
-
-# First pass only collects terminals
-set dry 1
-draw_rows [lrepeat [llength $rows] 0]
 
 # ==============================================================================
-# Routing plan
+# Placement
 # ==============================================================================
 
-# Channel 2r lies below row r and 2r+1 above it. A net that reaches more than
-# one channel, or the top edge, climbs on a metal4 spine.
-proc channel_of {terminal} {
-    lassign $terminal net x y direction layer row
-    return [expr {$direction eq "up" ? 2 * $row + 1 : 2 * $row}]
-}
-
-set top_level [expr {2 * [llength $rows]}]
-array set levels {}
-array set stubs {}
-foreach t $terminals {
-    set net [lindex $t 0]
-    if {$net in $bottom_ports} continue
-    set c [channel_of $t]
-    lappend levels($net) $c
-    lappend stubs($net,$c) [lindex $t 1]
-}
-
-set spine_nets {}
-foreach net [array names levels] {
-    set levels($net) [lsort -integer -unique $levels($net)]
-    if {[llength $levels($net)] > 1 || $net in $top_ports} {
-        lappend spine_nets $net
-    }
-}
-set ordered [lsort $spine_nets]
-
-set xmin 0
-set xmax 0
-foreach row $placed {
-    set xmin [expr {min($xmin, [lindex $row 2])}]
-    set xmax [expr {max($xmax, [lindex $row 3])}]
-}
-
-# Spine x: nearest free place to the centre of the net's stubs
-proc spine_free {net x low high} {
-    foreach other [array names ::spine] {
-        lassign $::spine($other) ox olow ohigh
-        if {$olow <= $high && $low <= $ohigh && abs($ox - $x) < $::spine_pitch} {
-            return 0
-        }
-    }
-    # capacitor rows and their metal4 plates
-    foreach obstacle $::obstacles {
-        lassign $obstacle x1 x2 row
-        if {$low <= 2 * $row && $high >= 2 * $row + 1 &&
-            $x > $x1 - 1.0 && $x < $x2 + 1.0} {return 0}
-    }
-    foreach t $::terminals {
-        lassign $t tnet tx ty direction layer
-        set c [channel_of $t]
-        if {$c < $low || $c > $high} continue
-        if {$layer eq "metal4" && abs($tx - $x) < $::spine_pitch} {return 0}
-        if {$tnet eq $net && abs($tx - $x) < 0.7} {return 0}
-    }
-    return [expr {$x > $::xmin + 0.5 && $x < $::xmax - 0.5}]
-}
-
-proc spine_range {net} {
-    set low [lindex $::levels($net) 0]
-    if {$net in $::phases} {set low [expr {min($low, 2 * $::latch_row)}]}
-    set high [expr {$net in $::top_ports ? $::top_level : [lindex $::levels($net) end]}]
-    return [list $low $high]
-}
-
-proc spine_centre {net} {
-    set sum 0
-    set count 0
-    foreach c $::levels($net) {
-        foreach x $::stubs($net,$c) {
-            set sum [expr {$sum + $x}]
-            incr count
-        }
-    }
-    return [expr {$sum / $count}]
-}
-
-# Nearest free x to a start, for a net alone or for a mirrored pair at -x
-proc spine_search {start nets} {
-    for {set k 0} {$k < 400} {incr k} {
-        set step [expr {($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.5}]
-        set x [grid [expr {$start + $step}]]
-        set free 1
-        set sign 1
-        foreach net $nets {
-            if {![spine_free $net [expr {$sign * $x}] {*}[spine_range $net]]} {set free 0}
-            set sign -1
-        }
-        if {$free && ([llength $nets] == 1 || abs($x) >= $::spine_pitch / 2.0)} {
-            return $x
-        }
-    }
-    error "no place for the spine of $nets"
-}
-
-# The phases climb from the latch row to the top edge beside their follower
-# gates, I and Q (and IB and QB) mirrored, so that the four spines are equal.
-# I starts its search outside its gate and IB inside, which keeps the two
-# spines 3.8 um apart rather than one spine pitch.
-array set spine {}
-foreach pair {{I Q} {IB QB}} start {-0.7 2.5} {
-    lassign $pair left right
-    foreach t $terminals {
-        lassign $t tnet tx ty direction layer row
-        if {$tnet eq $left && $row == $follower_row} {set gatex $tx}
-    }
-    set x [spine_search [expr {$gatex + $start}] $pair]
-    set spine($left) [list $x {*}[spine_range $left]]
-    set spine($right) [list [expr {-$x}] {*}[spine_range $right]]
-}
-
-foreach pair $mirrored {
-    lassign $pair left right
-    if {$left ni $spine_nets} continue
-    set x [spine_search [spine_centre $left] $pair]
-    set spine($left) [list $x {*}[spine_range $left]]
-    set spine($right) [list [expr {-$x}] {*}[spine_range $right]]
-}
-
-foreach net $ordered {
-    if {[info exists spine($net)]} continue
-    set spine($net) [list [spine_search [spine_centre $net] [list $net]] {*}[spine_range $net]]
-}
-
-# Tracks: fast nets first and nearest their row. I and IB share one span in
-# each channel, and Q and QB have its mirror image in the partner channel:
-# the other side of the latch row, or the same channel elsewhere.
-
-# The phase nearer its row swaps between a net's main channel, where it has
-# most stubs, and the others, to even out the stub lengths of I and IB.
-proc rank {net c} {
-    if {$net in $::phases} {
-        set main $c
-        foreach other $::levels($net) {
-            if {[llength $::stubs($net,$other)] > [llength $::stubs($net,$main)]} {
-                set main $other
-            }
-        }
-        set index [lsearch $::phases $net]
-        return [expr {$main == $c ? $index : ($index + 2) % 4}]
-    }
-    set index [lsearch $::fast $net]
-    if {$index >= 0} {return [expr {4 + $index}]}
-    if {$net in {VDD VSS}} {return 1000}
-    return 100
-}
-
-proc partner {c} {
-    set latch $::latch_row
-    if {$c == 2 * $latch} {return [expr {$c + 1}]}
-    if {$c == 2 * $latch + 1} {return [expr {$c - 1}]}
-    return $c
-}
-
-array set track {}
-for {set c 0} {$c < $top_level} {incr c} {
-    foreach net [array names levels] {
-        if {$c ni $levels($net)} continue
-        set xs $stubs($net,$c)
-        if {[info exists spine($net)]} {lappend xs [lindex $spine($net) 0]}
-        set xs [lsort -real $xs]
-        set track($net,$c) [list [lindex $xs 0] [lindex $xs end]]
-    }
-}
-
-array set common {}
-for {set c 0} {$c < $top_level} {incr c} {
-    set left 1e9
-    set right -1e9
-    foreach net {I IB} {
-        if {![info exists track($net,$c)]} continue
-        set left [expr {min($left, [lindex $track($net,$c) 0])}]
-        set right [expr {max($right, [lindex $track($net,$c) 1])}]
-    }
-    foreach net {Q QB} {
-        if {![info exists track($net,[partner $c])]} continue
-        set left [expr {min($left, -[lindex $track($net,[partner $c]) 1])}]
-        set right [expr {max($right, -[lindex $track($net,[partner $c]) 0])}]
-    }
-    if {$left < $right} {set common($c) [list $left $right]}
-}
-foreach c [array names common] {
-    lassign $common($c) left right
-    foreach net {I IB} {
-        if {[info exists track($net,$c)]} {set track($net,$c) [list $left $right]}
-    }
-    foreach net {Q QB} {
-        if {[info exists track($net,[partner $c])]} {
-            set track($net,[partner $c]) [list [expr {-$right}] [expr {-$left}]]
-        }
-    }
-}
-
-array set order {}
-for {set c 0} {$c < $top_level} {incr c} {
-    set spans {}
-    foreach key [array names track *,$c] {
-        set net [lindex [split $key ,] 0]
-        lassign $track($key) left right
-        if {$right - $left < 0.4} {
-            set right [expr {$left + 0.4}]
-            set track($key) [list $left $right]
-        }
-        lappend spans [list $net $left $right [rank $net $c]]
-    }
-    set order($c) [lsort -integer -index 3 [lsort -real -index 1 $spans]]
-}
-
-# ==============================================================================
-# Heights
-# ==============================================================================
-
-# Tracks may run over the devices of their own row, as near to it as the
-# stubs of their nets allow, except beside a capacitor. In order of rank,
-# each takes the nearest height that keeps a pitch from every track placed
-# before it over the same stretch. Heights are relative to the row centre.
-proc reach {net c} {
-    set reach {}
-    foreach t $::terminals {
-        if {[lindex $t 0] eq $net && [channel_of $t] == $c} {lappend reach [lindex $t 2]}
-    }
-    return $reach
-}
-
+# Rows and gaps from the bottom. A gap starts beyond the furthest pin of
+# the row below it, and cells of neighbouring rows keep 0.8 um apart.
+set y 0.6
+set gap_base {}
 set centres {}
-array set offset {}
-set y 0.0
-for {set r 0} {$r < [llength $rows]} {incr r} {
-    # metal3 keeps 1.34 um from a capacitor plate that it does not belong to
-    set margin $row_margin
-    set capacitor 0
-    foreach item [lindex $rows $r] {
-        if {[lindex $item 0] eq "mim"} {
-            set margin 1.6
-            set capacitor 1
-        }
+set previous {}
+foreach items $rows {
+    lassign {0 0 0} half below above
+    foreach entry $items {
+        set item [lindex $entry 1]
+        set half [expr {max($half, [lindex [item_size $item] 1])}]
+        lassign [item_reach $item] down up
+        set below [expr {max($below, $down)}]
+        set above [expr {max($above, $up)}]
     }
-    set half [expr {[lindex $placed $r 1] + $margin}]
-    set extent(up) $half
-    set extent(down) $half
-    foreach c [list [expr {2 * $r + 1}] [expr {2 * $r}]] sign {1 -1} side {up down} {
-        set last $half
-        set placed_here {}
-        foreach item $order($c) {
-            lassign $item net left right
-            set height [expr {$half + 0.6}]
-            if {!$capacitor} {
-                set height -1e9
-                foreach ty [reach $net $c] {
-                    set height [expr {max($height, $sign * $ty + 0.6)}]
-                }
-            }
-            foreach other $placed_here {
-                lassign $other oleft oright oheight onet
-                if {$left < $oright + 1.0 && $oleft < $right + 1.0} {
-                    set pitch $track_pitch
-                    if {[dict exists $complement $net] && [dict get $complement $net] eq $onet} {
-                        set pitch [expr {2 * $track_pitch}]
-                    }
-                    if {$net in {VDD VSS} && $onet in {VDD VSS}} {set pitch $rail_pitch}
-                    set height [expr {max($height, $oheight + $pitch)}]
-                }
-            }
-            lappend placed_here [list $left $right $height $net]
-            set offset($net,$c) [expr {$sign * $height}]
-            set last [expr {max($last, $height)}]
-        }
-        set extent($side) [expr {max($half, $last + 0.6)}]
+    if {$previous ne ""} {
+        lassign $previous centre half_previous above_previous
+        set y [expr {$centre + $above_previous + 0.45}]
     }
-    set centre [grid [expr {$y + $extent(down)}]]
-    lappend centres $centre
-    set y [expr {$centre + $extent(up) + 0.4}]
+    lappend gap_base $y
+    set levels [llength [lindex $gaps [llength $centres]]]
+    set centre [expr {$y + $levels * $pitch + 0.45 + $below}]
+    if {$previous ne ""} {
+        set centre [expr {max($centre, [lindex $previous 0] + [lindex $previous 1] + 0.8 + $half)}]
+    }
+    lappend centres [grid $centre]
+    set previous [list [grid $centre] $half $above]
 }
-set ytop [grid [expr {$y + 0.5}]]
-set ybottom -0.5
+lassign $previous centre half above
+set base [expr {$centre + $above + 0.45}]
+lappend gap_base $base
+set ytop [grid [expr {max($base + [llength [lindex $gaps end]] * $pitch + 0.45, $centre + $half + 0.5)}]]
+set ybottom 0.0
 
-proc track_y {net c} {
-    set centre [lindex $::centres [expr {$c / 2}]]
-    return [grid [expr {$centre + $::offset($net,$c)}]]
+proc level_y {gap level} {
+    return [grid [expr {[lindex $::gap_base $gap] + ($level + 0.5) * $::pitch}]]
+}
+
+set row 0
+foreach items $rows y $centres {
+    foreach entry $items {
+        lassign $entry x item
+        item_draw $item $x $y
+    }
+    incr row
 }
 
 # ==============================================================================
-# Drawing
+# Tracks, stubs and spines
 # ==============================================================================
 
-set dry 0
-draw_rows $centres
+set problems {}
 
-# stubs
-foreach t $terminals {
-    lassign $t net x y direction layer
+proc spine_span {spine} {
+    lassign $spine net x from to
+    set bottom [level_y {*}$from]
+    set top [expr {$to eq "top" ? $::ytop : [level_y {*}$to]}]
+    foreach pin $::pins {
+        lassign $pin pnet px py direction layer
+        if {$pnet eq $net && $layer eq "metal4" && abs($px - $x) < 0.01} {
+            set bottom [expr {min($bottom, $py)}]
+        }
+    }
+    return [list $bottom $top]
+}
+
+# tracks: {net side gap level y left right}
+set tracks {}
+for {set gap 0} {$gap < [llength $gaps]} {incr gap} {
+    set level 0
+    foreach entry [lindex $gaps $gap] {
+        foreach name $entry {
+            lassign [split $name :] net side
+            set y [level_y $gap $level]
+            set xs {}
+            foreach pin $pins {
+                lassign $pin pnet px py direction layer pgap
+                if {$pnet eq $net && $pgap == $gap && ($side eq "" || $side eq $direction)} {
+                    lappend xs $px
+                }
+            }
+            foreach spine $spines {
+                lassign $spine snet sx
+                lassign [spine_span $spine] bottom top
+                if {$snet eq $net && $y >= $bottom - 0.01 && $y <= $top + 0.01} {lappend xs $sx}
+            }
+            if {$xs eq ""} {lappend problems "track $name in gap $gap reaches nothing"; continue}
+            set xs [lsort -real $xs]
+            set middle [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+            set left [expr {min([lindex $xs 0] - 0.2, $middle - 0.4)}]
+            set right [expr {max([lindex $xs end] + 0.2, $middle + 0.4)}]
+            lappend tracks [list $net $side $gap $level $y $left $right]
+        }
+        incr level
+    }
+}
+
+# tracks that share a level
+foreach a $tracks {
+    foreach b $tracks {
+        lassign $a net side gap level y left right
+        lassign $b onet oside ogap olevel oy oleft oright
+        if {$net ne $onet && $gap == $ogap && $level == $olevel && $net < $onet &&
+            $left < $oright + 0.35 && $oleft < $right + 0.35} {
+            lappend problems "tracks $net and $onet overlap in gap $gap"
+        }
+    }
+}
+
+proc track_of {net gap direction} {
+    foreach track $::tracks {
+        lassign $track tnet side tgap level y
+        if {$tnet eq $net && $tgap == $gap && ($side eq "" || $side eq $direction)} {return $y}
+    }
+    return ""
+}
+
+# stubs: {net gap x bottom top}
+set stubs {}
+set vias {}
+foreach pin $pins {
+    lassign $pin net x y direction layer gap
     if {$net in $bottom_ports} {
         rect metal4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $ybottom
         continue
     }
-    set c [channel_of $t]
-    set ty [track_y $net $c]
+    set ty [track_of $net $gap $direction]
+    if {$ty eq ""} {
+        if {$layer eq "metal4"} continue
+        lappend problems "pin of $net at $x in gap $gap has no track"
+        continue
+    }
     set end [expr {$direction eq "up" ? $ty + 0.2 : $ty - 0.2}]
     if {$layer eq "metal4"} {
         rect metal4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $end
@@ -729,41 +620,65 @@ foreach t $terminals {
     } else {
         set start [expr {$direction eq "up" ? $y - 0.16 : $y + 0.16}]
         rect metal2 [expr {$x - 0.1}] $start [expr {$x + 0.1}] $end
-        via2 $x $ty
+        # pins of one net closer than a via2 pitch share the first via
+        set shared ""
+        foreach placed $vias {
+            lassign $placed vx vy
+            if {$vy == $ty && abs($vx - $x) < 0.45} {set shared $vx}
+        }
+        if {$shared eq ""} {
+            via2 $x $ty
+            lappend vias [list $x $ty]
+        } else {
+            rect metal2 [expr {min($shared, $x) - 0.1}] [expr {$ty - 0.2}] \
+                        [expr {max($shared, $x) + 0.1}] [expr {$ty + 0.2}]
+        }
+        lappend stubs [list $net $gap $x [expr {min($start, $end)}] [expr {max($start, $end)}]]
     }
 }
 
-# tracks
-foreach key [array names track] {
-    lassign [split $key ,] net c
-    lassign $track($key) left right
-    set ty [track_y $net $c]
+# stubs of two nets that overlap
+foreach a $stubs {
+    foreach b $stubs {
+        lassign $a net gap x bottom top
+        lassign $b onet ogap ox obottom otop
+        if {$net < $onet && $gap == $ogap && abs($x - $ox) < 0.46 &&
+            $bottom < $otop && $obottom < $top} {
+            lappend problems "stubs of $net and $onet meet at x $x in gap $gap"
+        }
+    }
+}
+
+# tracks and spines
+foreach track $tracks {
+    lassign $track net side gap level y left right
     # as wide as a via2 pad, so that pads of neighbouring stubs leave no notch
-    set half [expr {$net in {VDD VSS} ? 0.3 : 0.17}]
-    rect metal3 [expr {$left - 0.2}] [expr {$ty - $half}] \
-                [expr {$right + 0.2}] [expr {$ty + $half}]
+    set half [expr {$net in {VDD VSS} ? 0.2 : 0.17}]
+    rect metal3 $left [expr {$y - $half}] $right [expr {$y + $half}]
 }
 
-# spines. The four phase spines start at the same height, so that Q and QB,
-# which join their latch above the row, carry as much metal4 as I and IB.
-set phase_bottom 1e9
-foreach net $phases {
-    set phase_bottom [expr {min($phase_bottom, [track_y $net [lindex $levels($net) 0]] - 0.2)}]
-}
-foreach net [array names spine] {
-    lassign $spine($net) x low high
-    set ys {}
-    foreach c $levels($net) {
-        set ty [track_y $net $c]
-        via3 $x $ty
-        lappend ys $ty
-    }
-    set ys [lsort -real $ys]
-    set bottom [expr {[lindex $ys 0] - 0.2}]
-    if {$net in $phases} {set bottom $phase_bottom}
-    set top [expr {$high == $top_level ? $ytop : [lindex $ys end] + 0.2}]
+foreach spine $spines {
+    lassign $spine net x
+    lassign [spine_span $spine] bottom top
     set half [expr {$net in {VDD VSS} ? 0.3 : 0.15}]
-    rect metal4 [expr {$x - $half}] $bottom [expr {$x + $half}] $top
+    rect metal4 [expr {$x - $half}] [expr {$bottom - 0.2}] [expr {$x + $half}] [expr {$top + 0.2}]
+    foreach track $tracks {
+        lassign $track tnet side gap level y
+        if {$tnet eq $net && $y >= $bottom - 0.01 && $y <= $top + 0.01} {via3 $x $y}
+    }
+    foreach other $spines {
+        lassign $other onet ox
+        lassign [spine_span $other] obottom otop
+        if {$net < $onet && abs($x - $ox) < 0.8 && $bottom < $otop && $obottom < $top} {
+            lappend problems "spines of $net and $onet meet at x $x"
+        }
+    }
+    foreach plate $plates {
+        lassign $plate x1 x2 y1 y2
+        if {$x > $x1 - 0.5 && $x < $x2 + 0.5 && $bottom < $y2 - 0.5 && $y1 < $top} {
+            lappend problems "spine of $net crosses a capacitor at x $x"
+        }
+    }
 }
 
 # ==============================================================================
@@ -774,12 +689,12 @@ set index 0
 foreach net $port_order {
     incr index
     if {$net in $bottom_ports} {
-        foreach t $terminals {
-            if {[lindex $t 0] eq $net} {set x [lindex $t 1]}
+        foreach pin $pins {
+            if {[lindex $pin 0] eq $net} {set x [lindex $pin 1]}
         }
         set y [expr {$ybottom + 0.2}]
     } else {
-        set x [lindex $spine($net) 0]
+        set x [dict get $top_ports $net]
         set y [expr {$ytop - 0.2}]
     }
     box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um \
@@ -792,6 +707,11 @@ foreach net $port_order {
 # Output
 # ==============================================================================
 
-puts "quaddiv: [llength $terminals] terminals, [array size spine] spines"
+if {$problems ne ""} {
+    foreach problem $problems {puts "quaddiv error: $problem"}
+    quit -noprompt
+}
+puts "quaddiv: [llength $pins] pins, [llength $tracks] tracks, [llength $spines] spines"
+puts "quaddiv: rows at $centres, gaps from $gap_base, top at $ytop"
 gds write quaddiv
 quit -noprompt
