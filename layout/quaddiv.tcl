@@ -425,6 +425,9 @@ lappend rows [list \
 # the drains and gates on each side of the axis already tie I to Q and IB
 # to QB. Between the latches IB:up therefore lies next to Q:up and I:up
 # next to QB:up, and VDD keeps the master's Q and QB gates away from them.
+# Empty levels beside the second stage's latch nodes lighten D2P and
+# slave2p, so that D2 settles within the divider bench's first 12 periods
+# at 4.6 GHz at ss, 1.71 V, -40 C.
 set pitch 0.8
 set gaps {
     {}
@@ -435,9 +438,9 @@ set gaps {
     {IB:up Q:up QB:up I:up {} VDD {Q:down QB:down} {} switchbias1 IB:down I:down}
     {VSS:up {I IB} m1tail clockm VSS:down}
     {gatep clocktop IB_DIV {Q QB} {I IB}}
-    {VSS:up VDD {dummyq dummyqb} {clock2m clock2s} {D2P slave2p} {m2tail s2tail} {D2N slave2n}
+    {VSS:up VDD {dummyq dummyqb} {clock2m clock2s} {} {D2P slave2p} {m2tail s2tail} {D2N slave2n}
      VSS:down}
-    {VDD D2P slave2p switchbias2 D2N slave2n}
+    {VDD {} D2P slave2p {} D2N slave2n {} switchbias2}
 }
 
 # Metal4 spines {net x from to}: from and to are {gap level}, or top for the
@@ -455,7 +458,7 @@ set spines {
     {VDD          -26.0  {1 3} top}
     {VDD           26.0  {4 5} top}
     {IB_DIV        29.0  {1 4} top}
-    {switchbias2   27.62 {1 2} {8 3}}
+    {switchbias2   27.62 {1 2} {8 8}}
     {switchbias1    0.0  {1 4} {4 8}}
     {gatebias     -10.0  {1 1} {2 2}}
     {pmirror      -13.0  {1 2} {2 3}}
@@ -469,8 +472,8 @@ set spines {
     {QB             2.0  {3 0} top}
     {D2P           -5.0  {7 4} top}
     {D2N           -7.0  {7 4} top}
-    {slave2p        5.0  {7 4} {8 5}}
-    {slave2n        7.0  {7 4} {8 5}}
+    {slave2p        5.0  {7 4} {8 6}}
+    {slave2n        7.0  {7 4} {8 6}}
 }
 
 set top_ports    {I -10.5 IB 10.5 Q -2.0 QB 2.0 D2P -5.0 D2N -7.0 VDD 26.0 VSS -24.0 IB_DIV 29.0}
