@@ -447,8 +447,9 @@ set gaps {
 # upper edge. The phases start and end together, so that each pair carries
 # equal metal4 whether or not a gap needs it. For the same reason the gaten
 # spine rises as far as the gatep spine, which reaches the master's half of
-# the clock buffer. clocktop stands 10 um from gatep, since beside it the
-# spine took 5 fF from the gate node.
+# the clock buffer. Q and QB start below the clocks track, so that they
+# cross it as I and IB cross clockm. clocktop stands 10 um from the gatep
+# spine, because 2 um from it the clocktop spine added 5 fF to the gate node.
 # The I and Q spines stand more than the extraction's 8 um halo apart,
 # because each would otherwise couple to the quadrature spine on its own
 # side of the axis alone.

@@ -59,8 +59,8 @@ Xbiasn gaten gatebias VSS sky130_fd_pr__res_high_po_0p69 w=0.69 l=42.9
 * Common-source halves without a tail source, each a 10x mirror copy of the
 * gate replica (0.5 mA at rest). The latch switch needs the clock low level
 * near 0.15 V, and a tail source would hold it above 0.45 V.
-Xbufp clockm gatep VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.62 as=3.62 pd=26.4 ps=26.4
-Xbufn clocks gaten VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=3.62 as=3.62 pd=26.4 ps=26.4
+Xbufp clockm gatep VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.9 ps=30.9
+Xbufn clocks gaten VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.9 ps=30.9
 
 * 1.16 kOhm shared, sets the clock high level (0.74 V at tt)
 Xloadcm VDD clocktop VSS sky130_fd_pr__res_high_po_2p85 w=2.85 l=8.91
