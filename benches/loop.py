@@ -427,14 +427,44 @@ def filter_values(corner):
 
 
 def pump_entry(corner):
-    """The pump's entry of the parameter file, from benches/pump.py in a folder of its own."""
+    """Currents, compliance and reset of the pump, from benches/pump.py in a folder of its own.
+
+    The calibration's codes come from counts with the pump off, so it first
+    runs on an ideal detector (gain 1) and again once the detector is measured
+    at the calibrated TRIM and lock VCTL.
+    """
     folder = os.path.join(corner["dir"], "pump")
     os.makedirs(folder, exist_ok=True)
     entry = pump.characterise(corner, folder)
     corner["cpu"]["pump"] = entry["cpu_s"]
-    corner["cpu"]["pump_gain"] = entry["cpu_gain_s"]
-    return {key: entry[key] for key in ("up_amp", "down_amp", "reset_s", "compliance_v",
-                                        "detector_gain")}
+    result = {key: entry[key] for key in ("up_amp", "down_amp", "reset_s", "compliance_v")}
+    result["detector_gain"] = 1.0
+    return result
+
+
+def detector_entry(corner, blocks, trim, vctl):
+    """Charge against offset into the filter as built, started at the lock VCTL.
+
+    The filter is the lpf with its ladder off, the wire load and the varactor
+    capacitance of run osc_cap on VCTL. VCTL on C2 moves during a pulse and
+    the pump's switch nodes follow it, so a held VCTL overstates the charge
+    (about 0.89 of the pump current here against 1.17 held at tt). The
+    linear part (bandwidth, phase margin, jitter) takes the same gain.
+    """
+    folder = os.path.join(corner["dir"], "pump")
+    amps = {"up": blocks["pump"]["up_amp"], "down": blocks["pump"]["down_amp"]}
+    load = [
+        "Xlpf vdd 0 filter 0 0 lpf",
+        "Cw_vctl filter 0 15f",
+        f"Cvaractor filter 0 {blocks['vctl_farad']:.4e}",
+        "* DC level only: 10 Mohm moves the filter by under 0.1 fC a cycle",
+        f"Vset filter_set 0 {vctl:.5f}",
+        "Rset filter_set filter 10meg",
+        f".ic v(filter)={vctl:.5f} v(xlpf.czero)={vctl:.5f}",
+    ]
+    entry, gain, zero, cpu = pump.detector(corner, folder, trim, vctl, amps, load)
+    corner["cpu"]["pump_gain"] = cpu
+    return entry, gain, zero
 
 
 # ==============================================================================
@@ -587,6 +617,13 @@ def within_divider(divider, low_hz, high_hz, run):
                          f"{divider['floor_hz'] / 1e9:.4f} to {divider['ceiling_hz'] / 1e9:.4f} GHz")
 
 
+def calibrate(corner, blocks, tables):
+    params = parameters_file(corner, blocks, tables,
+                             os.path.join(corner["dir"], "params_calibrate.json"))
+    return model_numbers(run_model(corner, params, "calibrate"),
+                         ["band", "trim", "vctl_min_v", "vctl_max_v"], "calibrate")
+
+
 def characterise(corner, bench):
     """Every block at the corner, the model's calibration and its parameter file.
 
@@ -654,11 +691,8 @@ def characterise(corner, bench):
     # A band that the model's search reaches beyond the bisection's probes is
     # measured, and the calibration runs again on the larger table.
     while True:
-        params = parameters_file(corner, blocks, tables,
-                                 os.path.join(corner["dir"], "params_calibrate.json"))
         try:
-            codes = model_numbers(run_model(corner, params, "calibrate"),
-                                  ["band", "trim", "vctl_min_v", "vctl_max_v"], "calibrate")
+            codes = calibrate(corner, blocks, tables)
             break
         except MissingBand as missing:
             if every_band or missing.band in tables:
@@ -671,6 +705,15 @@ def characterise(corner, bench):
     if band not in candidates:
         raise BenchError(f"the model's calibration chose band {band}, outside the wide tables "
                          f"of bands {candidates}")
+    vctl = lock_vctl(tables[band], span)
+    detector, blocks["pump"]["detector_gain"], blocks["detector_zero_s"] = detector_entry(
+        corner, blocks, trim, vctl)
+    blocks["pump"]["detector"] = detector
+    codes = calibrate(corner, blocks, tables)
+    if (int(codes["band"]), int(codes["trim"])) != (band, trim):
+        raise BenchError(f"on the measured detector the calibration chose band "
+                         f"{codes['band']:.0f} and TRIM {codes['trim']:.0f}, on the ideal one "
+                         f"band {band} and TRIM {trim}")
     if not every_band:
         for reached in probed:
             rate = float(np.interp(blocks["filter"]["v_low"], tables[reached]["vctl"],
@@ -680,7 +723,6 @@ def characterise(corner, bench):
         within_divider(blocks["divider"],
                        *rate_range(tables[band], codes["vctl_min_v"], codes["vctl_max_v"]),
                        f"pllmodel calibrate in band {band}")
-    vctl = lock_vctl(tables[band], span)
     if bench == "model":
         blocks["noise"] = noise.characterise(corner, {"band": band, "trim": trim, "vctl": vctl})
     params = parameters_file(corner, blocks, tables, os.path.join(corner["dir"], "params.json"))
@@ -707,7 +749,9 @@ def print_blocks(corner, found):
     print(f"{runs}; run osc_cap: VCTL step of "
           f"{CAP_STEP * 1e3:.0f} mV in band {CAP_BAND}; run filter: DC presets, ladder and R, "
           "AC at 1 kHz and 100 MHz; runs pump and pump_gain: benches/pump.py (currents by "
-          "TRIM, compliance, reset pulse, detector gain); run divider_free: a 4 GHz clock "
+          "TRIM, compliance, reset pulse; net charge of one cycle against offset at the "
+          "calibrated TRIM into the filter with the varactors of run osc_cap on VCTL, from the "
+          "lock VCTL, and the gain where that charge is zero); run divider_free: a 4 GHz clock "
           "dying away with 1 ns; run startup: PD release; divider window: the table's "
           "contiguous points around 4 GHz at which D2 divided by 4, a bound inside the "
           "divider's own window")
@@ -731,6 +775,7 @@ def print_blocks(corner, found):
     print(f"pump_compliance_high_v = {entry['compliance_v'][1]:.3f}")
     print(f"pfd_reset_ps = {entry['reset_s'] * 1e12:.1f}")
     print(f"detector_gain = {entry['detector_gain']:.4f}")
+    print(f"detector_zero_ps = {blocks['detector_zero_s'] * 1e12:.2f}")
     print(f"divider_window_low_ghz = {blocks['divider']['floor_hz'] / 1e9:.4f}")
     print(f"divider_window_high_ghz = {blocks['divider']['ceiling_hz'] / 1e9:.4f}")
     if blocks["divider"]["free_hz"] == HELD_HZ:

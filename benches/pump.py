@@ -4,8 +4,10 @@
 # ------------------------------------------------------------------------------
 """Pump characterisation for the model's parameter file.
 
-characterise(corner, folder) runs one ngspice process and returns the "pump"
-entry. Run as a script with a corner name it prints that entry as JSON.
+characterise(corner, folder) runs one ngspice process for the currents,
+compliance and reset pulse, and detector() measures the net charge against
+offset into a held VCTL or into a given load. Run as a script with a corner
+name it prints the entry with the detector into VCTL held at VDD/2 as JSON.
 """
 
 import json
@@ -35,17 +37,20 @@ SWEEP_MIDDLE = 50 - SWEEP_LOW
 COMPLIANCE_TOLERANCE = 0.05
 COMPLIANCE_CODES = (0, 15)
 
-# Detector gain: net pump charge of one cycle against the FB-minus-REF pin
-# offset, with FB moved by GAIN_DELAYS from the coincident source edges (pin
-# offsets near -25 and +15 ps, astride the zero-charge point at every corner).
-# The secant spans 40 ps because the charge scatters by about 0.1 fC from run
-# to run even at reltol 1e-4. TMAX 10 ps reads k within 1 % of 2 ps; at one
+# Detector: net pump charge of one cycle against the FB-minus-REF pin offset,
+# FB moved by DETECTOR_DELAYS from the coincident source edges (pin offsets
+# about 21 ps later, from -264 to +316 ps, past a 200 ps step and its
+# undershoot). Each run measures the first cycle from an idle detector, so a
+# filter load starts where the loop rests. The points astride zero charge are
+# 40 ps apart because the charge scatters by about 0.1 fC from run to run even
+# at reltol 1e-4. TMAX 10 ps reads the gain within 1 % of 2 ps; at one
 # two-hundredth of the cycle (40 ps) it reads 5 % high.
 GAIN_TRIM = 10
-GAIN_DELAYS = (-45e-12, -5e-12)
+DETECTOR_DELAYS = (-285e-12, -165e-12, -85e-12, -45e-12, -5e-12, 35e-12, 75e-12, 135e-12,
+                   215e-12, 295e-12)
 GAIN_TMAX = 10e-12
-GAIN_FIRST = 2e-9
-GAIN_RUN = GAIN_FIRST + 1.5 * REF_PERIOD + 0.3e-9
+GAIN_FIRST = REF_PERIOD / 2
+GAIN_RUN = GAIN_FIRST + REF_PERIOD / 2 + 0.4e-9
 
 
 class PumpError(RuntimeError):
@@ -156,8 +161,13 @@ def deck(vdd):
     return "\n".join(lines + control)
 
 
-def gain_deck(vdd, trim, vctl, delays):
-    """PFD driving the pump into a held VCTL, one transient for each FB delay."""
+def gain_deck(vdd, trim, vctl, delays, load=None):
+    """PFD driving the pump, one transient for each FB delay.
+
+    Without a load VCTL is held by a source. A load is a list of lines that
+    hangs the filter on node `filter`, whose charge is then taken through a
+    zero-volt source in series with the pump's output.
+    """
     lines = [
         f"Vdd vdd 0 {vdd:.4f}",
         "Vpd pd 0 0",
@@ -185,8 +195,13 @@ def gain_deck(vdd, trim, vctl, delays):
         "pd=3.58 ps=3.58",
         "Xpfd vdd 0 ref fb up upb dn dnb pfd",
         "Xpump vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 cp_en iref_cp vctl cp",
-        "* VCTL held at the lock level; the source's current is the pump's output",
-        f"Vhold vctl 0 {vctl:.5f}",
+    ]
+    if load is None:
+        lines += ["* VCTL held; the source's current is the pump's output",
+                  f"Vhold vctl 0 {vctl:.5f}"]
+    else:
+        lines += ["Vhold vctl filter 0", *load]
+    lines += [
         "* wire loads as in the top level",
         "Cw_ref ref 0 8f",
         "Cw_fb fb 0 8f",
@@ -211,7 +226,7 @@ def gain_deck(vdd, trim, vctl, delays):
 
 
 def gain_points(folder, vdd, count):
-    """FB-minus-REF pin offset and net charge into VCTL of the cycle around the second REF edge."""
+    """FB-minus-REF pin offset and net charge into VCTL of the cycle around the first REF edge."""
     points = []
     for index in range(count):
         wave = measure.read_wrdata(os.path.join(folder, f"pump_gain_{index}.txt"),
@@ -219,29 +234,37 @@ def gain_points(folder, vdd, count):
         ref = measure.crossings(wave["time"], wave["ref"], vdd / 2)
         fb = measure.crossings(wave["time"], wave["fb"], vdd / 2)
         _, spacing = measure.edge_spacing(ref, fb, REF_PERIOD)
-        if ref.size < 2 or spacing.size < 2:
-            raise PumpError(f"{ref.size} REF edges in pump_gain_{index}.txt, 2 needed")
+        if ref.size < 1 or spacing.size < 1:
+            raise PumpError(f"no REF edge with its FB edge in pump_gain_{index}.txt")
         # the cycle is centred on the REF edge, so no pump pulse straddles it
-        start = ref[1] - REF_PERIOD / 2
+        start = ref[0] - REF_PERIOD / 2
         current = measure.mean_over(wave["time"], wave["current"], start, start + REF_PERIOD)
-        points.append((float(spacing[1]), current * REF_PERIOD))
+        points.append((float(spacing[0]), current * REF_PERIOD))
     return points
 
 
-def detector_gain(corner, folder, trim, vctl, delays, amps):
-    """Net charge slope against the pin offset, over the one-sided pump current.
+def detector(corner, folder, trim, vctl, amps, load=None):
+    """Charge against offset at one TRIM and VCTL, and the gain where the charge is zero.
 
-    The charge falls as FB comes later (UP sinks from VCTL), hence the sign.
-    Returns the gain, its points and the CPU seconds of run pump_gain.
+    The charge falls as FB comes later (UP sinks from VCTL), hence the sign of
+    the gain, which is the slope over the one-sided pump current. Returns the
+    "detector" entry of the parameter file, the gain, the zero-charge offset
+    and the CPU seconds of run pump_gain.
     """
-    _, cpu = spice.run("pump_gain", gain_deck(corner["vdd"], trim, vctl, delays), corner, folder,
-                       "detector gain of PFD and pump")
-    points = gain_points(folder, corner["vdd"], len(delays))
+    vdd = corner["vdd"]
+    _, cpu = spice.run("pump_gain", gain_deck(vdd, trim, vctl, DETECTOR_DELAYS, load), corner,
+                       folder, "detector of PFD and pump")
+    points = sorted(gain_points(folder, vdd, len(DETECTOR_DELAYS)))
     offsets = [offset for offset, _ in points]
     charges = [charge for _, charge in points]
-    slope = measure.tangent(offsets, charges, (offsets[0] + offsets[-1]) / 2)
+    zero = measure.crossings(offsets, charges, 0.0, rising=False)
+    if zero.size != 1:
+        raise PumpError(f"the detector's charge crosses zero {zero.size} times from "
+                        f"{offsets[0] * 1e12:.0f} to {offsets[-1] * 1e12:.0f} ps")
+    slope = measure.tangent(offsets, charges, float(zero[0]))
     pump_amp = (amps["up"][trim] + amps["down"][trim]) / 2
-    return -slope / pump_amp, points, cpu
+    entry = {"trim": trim, "offset_s": offsets, "charge_c": charges}
+    return entry, -slope / pump_amp, float(zero[0]), cpu
 
 
 # ==============================================================================
@@ -249,13 +272,11 @@ def detector_gain(corner, folder, trim, vctl, delays, amps):
 # ==============================================================================
 
 def characterise(corner, folder):
-    """The "pump" entry of the parameter file, from run `pump` in `folder`.
+    """Currents, compliance and reset pulse of the "pump" entry, from run `pump` in `folder`.
 
     corner holds "header" and "netlist" (the corner's model cards and a
-    netlist with the bias, pfd and cp blocks) and "vdd". The entry gains
-    the CPU seconds of runs pump and pump_gain ("cpu_s", "cpu_gain_s") and
-    the (offset, charge) points of the gain ("gain_points"), which the model
-    ignores.
+    netlist with the bias, pfd and cp blocks) and "vdd". The entry gains the
+    CPU seconds of run pump ("cpu_s"), which the model ignores.
     """
     vdd = corner["vdd"]
     _, cpu = spice.run("pump", deck(vdd), corner, folder, "pump characterisation")
@@ -284,13 +305,10 @@ def characterise(corner, folder):
             raise PumpError(f"{width.size} {name.upper()} pulses in run pump, 2 needed")
         widths.append(float(width[-1]))
 
-    gain, points, cpu_gain = detector_gain(corner, folder, GAIN_TRIM, vdd / 2, GAIN_DELAYS, amps)
-
     # the later edge's pulse is the one that reset alone ends
     return {
         "up_amp": amps["up"], "down_amp": amps["down"], "reset_s": min(widths),
-        "compliance_v": [max(floors), min(ceilings)], "detector_gain": gain,
-        "cpu_s": cpu, "gain_points": points, "cpu_gain_s": cpu_gain,
+        "compliance_v": [max(floors), min(ceilings)], "cpu_s": cpu,
     }
 
 
@@ -316,12 +334,16 @@ def main():
             supply = [line.split("=")[1] for line in handle if line.startswith(".param vdd=")]
         corner = {"header": header, "netlist": netlist, "vdd": float(supply[0])}
         entry = characterise(corner, folder)
+        amps = {"up": entry["up_amp"], "down": entry["down_amp"]}
+        entry["detector"], entry["detector_gain"], zero, cpu_gain = detector(
+            corner, folder, GAIN_TRIM, corner["vdd"] / 2, amps)
     except (OSError, IndexError, ValueError, PumpError, spice.SpiceError,
             measure.MeasureError) as error:
         print(f"pump characterisation failed: {error}", file=sys.stderr)
         return 1
     print(f"cpu_pump_s = {entry['cpu_s']:.1f}")
-    print(f"cpu_pump_gain_s = {entry['cpu_gain_s']:.1f}")
+    print(f"cpu_pump_gain_s = {cpu_gain:.1f}")
+    print(f"detector_zero_ps = {zero * 1e12:.2f}")
     print(json.dumps({"corner": name, "pump": entry}, indent=1))
     return 0
 
