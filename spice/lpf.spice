@@ -8,17 +8,21 @@
 * Filter
 * ==============================================================================
 
-* R 27 kOhm as three 9 kOhm pieces, 1 um wide
-Xr1 VCTL rmid1 VSS sky130_fd_pr__res_high_po w=1 l=26.5
-Xr2 rmid1 rmid2 VSS sky130_fd_pr__res_high_po w=1 l=26.5
-Xr3 rmid2 czero VSS sky130_fd_pr__res_high_po w=1 l=26.5
+* R 35 kOhm as three 11.7 kOhm pieces, 1 um wide. R rather than the pump's
+* unit current wins back the 0.76 to 0.89 of the held-VCTL charge that the
+* detector delivers into this filter, so the pump keeps its power and its
+* headroom for the 1.25x mode step.
+Xr1 VCTL rmid1 VSS sky130_fd_pr__res_high_po w=1 l=34.5
+Xr2 rmid1 rmid2 VSS sky130_fd_pr__res_high_po w=1 l=34.5
+Xr3 rmid2 czero VSS sky130_fd_pr__res_high_po w=1 l=34.5
 
-* C1 8.0 pF as five 1.6 pF plates, bottom plate on VSS
+* C1 6.4 pF as four 1.6 pF plates, bottom plate on VSS. R*C1 stays within 4 %
+* of 27 kOhm by 8 pF: with 8 pF the lower zero left a slow tail in the
+* settling run (5.9 ps of edge spacing over its last 64 cycles at tt).
 Xc1a czero VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
 Xc1b czero VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
 Xc1c czero VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
 Xc1d czero VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
-Xc1e czero VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
 
 * C2 drawn 0.20 pF; the varactors add about 0.27 pF at mid-window and the
 * pump and wiring the rest of the 0.53 pF on VCTL
@@ -99,8 +103,8 @@ Xhigh_n high highb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 * ==============================================================================
 
 * The taps drive the C1 plate rather than VCTL, because through R the ladder
-* needs 1.68 us to settle C1 at ss (R*C1 is 285 ns there). VCTL follows
-* through R, and the switches add nothing to C2.
+* would need about 1.8 us to settle C1 at ss (R*C1 is 300 ns there). VCTL
+* follows through R, and the switches add nothing to C2.
 
 * The off pfet sits at zero V_GS with the taps at VDD and leaks 2 nA at ss
 * when l=0.15, so it is drawn at l=0.35. It is wide because near V_H it
