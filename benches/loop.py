@@ -442,14 +442,16 @@ def pump_entry(corner):
     return result
 
 
-def detector_entry(corner, blocks, trim, vctl):
-    """Charge against offset into the filter as built, started at the lock VCTL.
+def detector_gain(corner, blocks, trim, vctl):
+    """Gain at zero net charge into the filter as built, started at the lock VCTL.
 
     The filter is the lpf with its ladder off, the wire load and the varactor
     capacitance of run osc_cap on VCTL. VCTL on C2 moves during a pulse and
     the pump's switch nodes follow it, so a held VCTL overstates the charge
-    (about 0.89 of the pump current here against 1.17 held at tt). The
-    linear part (bandwidth, phase margin, jitter) takes the same gain.
+    (0.89 of the pump current here against 1.17 held at tt). The model takes
+    the gain alone, with its zero at no offset, because the deck's zero lies
+    up to 20 ps from the locked PLL's: the deck's charge against offset put
+    the model's step 24.7 % off the transistors' at ff.
     """
     folder = os.path.join(corner["dir"], "pump")
     amps = {"up": blocks["pump"]["up_amp"], "down": blocks["pump"]["down_amp"]}
@@ -462,9 +464,9 @@ def detector_entry(corner, blocks, trim, vctl):
         "Rset filter_set filter 10meg",
         f".ic v(filter)={vctl:.5f} v(xlpf.czero)={vctl:.5f}",
     ]
-    entry, gain, zero, cpu = pump.detector(corner, folder, trim, vctl, amps, load)
+    gain, zero, cpu = pump.detector(corner, folder, trim, vctl, amps, load)
     corner["cpu"]["pump_gain"] = cpu
-    return entry, gain, zero
+    return gain, zero
 
 
 # ==============================================================================
@@ -706,9 +708,8 @@ def characterise(corner, bench):
         raise BenchError(f"the model's calibration chose band {band}, outside the wide tables "
                          f"of bands {candidates}")
     vctl = lock_vctl(tables[band], span)
-    detector, blocks["pump"]["detector_gain"], blocks["detector_zero_s"] = detector_entry(
+    blocks["pump"]["detector_gain"], blocks["detector_zero_s"] = detector_gain(
         corner, blocks, trim, vctl)
-    blocks["pump"]["detector"] = detector
     codes = calibrate(corner, blocks, tables)
     if (int(codes["band"]), int(codes["trim"])) != (band, trim):
         raise BenchError(f"on the measured detector the calibration chose band "

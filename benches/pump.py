@@ -5,8 +5,8 @@
 """Pump characterisation for the model's parameter file.
 
 characterise(corner, folder) runs one ngspice process for the currents,
-compliance and reset pulse, and detector() measures the net charge against
-offset into a held VCTL or into a given load. Run as a script with a corner
+compliance and reset pulse, and detector() measures the gain at zero net
+charge into a held VCTL or into a given load. Run as a script with a corner
 name it prints the entry with the detector into VCTL held at VDD/2 as JSON.
 """
 
@@ -39,15 +39,14 @@ COMPLIANCE_CODES = (0, 15)
 
 # Detector: net pump charge of one cycle against the FB-minus-REF pin offset,
 # FB moved by DETECTOR_DELAYS from the coincident source edges (pin offsets
-# about 21 ps later, from -264 to +316 ps, past a 200 ps step and its
-# undershoot). Each run measures the first cycle from an idle detector, so a
-# filter load starts where the loop rests. The points astride zero charge are
-# 40 ps apart because the charge scatters by about 0.1 fC from run to run even
-# at reltol 1e-4. TMAX 10 ps reads the gain within 1 % of 2 ps; at one
-# two-hundredth of the cycle (40 ps) it reads 5 % high.
+# about 21 ps later, from -64 to +96 ps, astride the zero-charge point at
+# every corner, with and without a load). Each run measures the first cycle
+# from an idle detector, so a filter load starts where the loop rests. The
+# points are 40 ps apart because the charge scatters by about 0.1 fC from run
+# to run even at reltol 1e-4. TMAX 10 ps reads the gain within 1 % of 2 ps; at
+# one two-hundredth of the cycle (40 ps) it reads 5 % high.
 GAIN_TRIM = 10
-DETECTOR_DELAYS = (-285e-12, -165e-12, -85e-12, -45e-12, -5e-12, 35e-12, 75e-12, 135e-12,
-                   215e-12, 295e-12)
+DETECTOR_DELAYS = (-85e-12, -45e-12, -5e-12, 35e-12, 75e-12)
 GAIN_TMAX = 10e-12
 GAIN_FIRST = REF_PERIOD / 2
 GAIN_RUN = GAIN_FIRST + REF_PERIOD / 2 + 0.4e-9
@@ -244,12 +243,11 @@ def gain_points(folder, vdd, count):
 
 
 def detector(corner, folder, trim, vctl, amps, load=None):
-    """Charge against offset at one TRIM and VCTL, and the gain where the charge is zero.
+    """Gain and offset of the detector's zero charge at one TRIM and VCTL.
 
     The charge falls as FB comes later (UP sinks from VCTL), hence the sign of
     the gain, which is the slope over the one-sided pump current. Returns the
-    "detector" entry of the parameter file, the gain, the zero-charge offset
-    and the CPU seconds of run pump_gain.
+    gain, the zero-charge offset and the CPU seconds of run pump_gain.
     """
     vdd = corner["vdd"]
     _, cpu = spice.run("pump_gain", gain_deck(vdd, trim, vctl, DETECTOR_DELAYS, load), corner,
@@ -263,8 +261,7 @@ def detector(corner, folder, trim, vctl, amps, load=None):
                         f"{offsets[0] * 1e12:.0f} to {offsets[-1] * 1e12:.0f} ps")
     slope = measure.tangent(offsets, charges, float(zero[0]))
     pump_amp = (amps["up"][trim] + amps["down"][trim]) / 2
-    entry = {"trim": trim, "offset_s": offsets, "charge_c": charges}
-    return entry, -slope / pump_amp, float(zero[0]), cpu
+    return -slope / pump_amp, float(zero[0]), cpu
 
 
 # ==============================================================================
@@ -335,7 +332,7 @@ def main():
         corner = {"header": header, "netlist": netlist, "vdd": float(supply[0])}
         entry = characterise(corner, folder)
         amps = {"up": entry["up_amp"], "down": entry["down_amp"]}
-        entry["detector"], entry["detector_gain"], zero, cpu_gain = detector(
+        entry["detector_gain"], zero, cpu_gain = detector(
             corner, folder, GAIN_TRIM, corner["vdd"] / 2, amps)
     except (OSError, IndexError, ValueError, PumpError, spice.SpiceError,
             measure.MeasureError) as error:

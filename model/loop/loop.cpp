@@ -473,51 +473,18 @@ void Loop::on_feedback_fall()
 }
 
 // The later edge's output is reset after reset_s. The leading output's reset
-// moves by the excess width that gives the detector's net charge for this
-// offset.
+// moves by (k - 1) times the offset, so that UP minus DN width is k times the
+// offset and the net charge is k Icp times it (k the measured detector gain).
 void Loop::schedule_pfd_reset()
 {
     if (up_reset_at_ >= 0 || down_reset_at_ >= 0)
         return;
     const double trailing = now_ + parameters_.pump.reset_s;
+    const double offset = std::min(now_ - std::min(up_rise_, down_rise_), DETECTOR_GAIN_SPAN);
+    const double leading = std::max(now_, trailing + (parameters_.pump.detector_gain - 1.0) * offset);
     const bool up_leads = up_rise_ < down_rise_;
-    const double lead = now_ - std::min(up_rise_, down_rise_);
-    const double leading = std::max(now_, trailing + excess_width(up_leads ? lead : -lead));
     up_reset_at_ = up_leads ? leading : trailing;
     down_reset_at_ = up_leads ? trailing : leading;
-}
-
-// Without measured points, the UP minus DN width is k times the offset within
-// the gain's span. With them, the net charge follows the points, scaled from
-// their TRIM to the running one. Past the points' span the leading pulse keeps
-// the excess width of the span's end, because an extrapolated excess would
-// stretch a pulse held through a lost REF by microseconds.
-double Loop::excess_width(double offset) const
-{
-    const PumpParameters& pump = parameters_.pump;
-    if (pump.detector_offset_s.empty())
-        return (pump.detector_gain - 1.0) * std::min(std::abs(offset), DETECTOR_GAIN_SPAN);
-
-    const std::vector<double>& offsets = pump.detector_offset_s;
-    const std::vector<double>& charges = pump.detector_charge_c;
-    const double within = std::clamp(offset, offsets.front(), offsets.back());
-    const auto above = std::upper_bound(offsets.begin(), offsets.end(), within);
-    const std::size_t right = std::min<std::size_t>(above - offsets.begin(), offsets.size() - 1);
-    const std::size_t left = right - 1;
-    const double share = (within - offsets[left]) / (offsets[right] - offsets[left]);
-    const double measured = charges[left] + share * (charges[right] - charges[left]);
-
-    const int trim = codes_.trim;
-    const double up = pump.up_amp[trim], down = pump.down_amp[trim];
-    const double scale = (up + down) / (pump.up_amp[pump.detector_trim] +
-                                        pump.down_amp[pump.detector_trim]);
-    const double charge = measured * scale;
-
-    // UP sinks for reset + offset + excess and DN sources for reset, or the other way
-    const double reset = pump.reset_s;
-    if (offset > 0)
-        return (down * reset - charge) / up - reset - within;
-    return (charge + up * reset) / down - reset + within;
 }
 
 void Loop::on_pfd_reset()

@@ -151,7 +151,6 @@ private:
     void on_feedback_rise();
     void on_feedback_fall();
     void schedule_pfd_reset();
-    double excess_width(double offset) const;
     void on_pfd_reset();
     void on_oscillator_start();
 

@@ -106,30 +106,6 @@ std::array<double, TRIM_COUNT> trim_table(const json& pump, const std::string& k
     return result;
 }
 
-void read_detector(const json& pump, PumpParameters& parameters)
-{
-    auto found = pump.find("detector");
-    if (found == pump.end())
-        return;
-    const json& detector = *found;
-    const std::string where = "pump.detector";
-    double trim = number(detector, "trim", where);
-    if (trim != std::floor(trim) || trim < 0 || trim >= TRIM_COUNT)
-        throw ParameterError(where + ".trim is not a code 0 to 15");
-    parameters.detector_trim = static_cast<int>(trim);
-    parameters.detector_offset_s = numbers(detector, "offset_s", where);
-    parameters.detector_charge_c = numbers(detector, "charge_c", where);
-
-    const std::vector<double>& offsets = parameters.detector_offset_s;
-    if (offsets.size() < 2 || offsets.size() != parameters.detector_charge_c.size())
-        throw ParameterError(where + " needs two or more offset_s and charge_c points of equal count");
-    for (std::size_t k = 1; k < offsets.size(); ++k)
-        if (!(offsets[k] > offsets[k - 1]))
-            throw ParameterError(where + ".offset_s does not rise");
-    if (!(offsets.front() < 0 && offsets.back() > 0))
-        throw ParameterError(where + ".offset_s does not straddle zero");
-}
-
 }  // namespace
 
 // =============================================================================
@@ -185,7 +161,6 @@ Parameters Parameters::from_json(const json& document)
     parameters.pump.down_amp = trim_table(pump, "down_amp");
     parameters.pump.reset_s = positive(pump, "reset_s", "pump");
     parameters.pump.detector_gain = positive(pump, "detector_gain", "pump");
-    read_detector(pump, parameters.pump);
     std::vector<double> compliance = numbers(pump, "compliance_v", "pump");
     if (compliance.size() != 2 || !(compliance[1] > compliance[0]))
         throw ParameterError("pump.compliance_v needs a low and a higher high limit");

@@ -52,12 +52,6 @@ struct PumpParameters {
     double detector_gain = 0;      // net charge slope against offset, over the pump current
     double compliance_low = 0;
     double compliance_high = 0;
-
-    // Net charge of one detector cycle against the FB-minus-REF offset, into
-    // the filter as built at one TRIM; empty when only the gain was measured
-    std::vector<double> detector_offset_s;
-    std::vector<double> detector_charge_c;
-    int detector_trim = 0;
 };
 
 struct DividerParameters {

@@ -354,45 +354,6 @@ TEST(PumpSign, DetectorGainEndsPastItsSpan)
     EXPECT_NEAR(charge_with(1.2) - charge_with(1.0), -200e-6 * 0.2 * 40e-12, 1e-18);
 }
 
-// measured at TRIM 4 (160 uA each way): -20 fC at 100 ps late, +4 fC on time, +20 fC at 100 ps early
-nlohmann::json with_detector_points()
-{
-    nlohmann::json document = linear_document();
-    document["pump"]["detector"] = {{"trim", 4},
-                                    {"offset_s", {-100e-12, 0.0, 100e-12}},
-                                    {"charge_c", {20e-15, 4e-15, -20e-15}}};
-    return document;
-}
-
-TEST(PumpSign, DetectorPointsSetNetCharge)
-{
-    // at TRIM 8 (200 uA) the points' charge scales by 200/160
-    const Parameters parameters = Parameters::from_json(with_detector_points());
-    const double scale = 200.0 / 160.0;
-    const std::pair<double, double> cases[] = {
-        {50e-12, -8e-15}, {-50e-12, 12e-15}, {0.0, 4e-15}, {100e-12, -20e-15}};
-    for (const auto& [late, expected] : cases) {
-        Loop loop(parameters);
-        loop.start_locked(7, 8, 0.9, late);
-        loop.run_reference_cycles(1);
-        const double charge = C2 * (loop.vctl() - 0.9) + C1 * (loop.plate() - 0.9);
-        // with FB late, VCTL moves during the UP pulse and FB comes slightly early
-        EXPECT_NEAR(charge, expected * scale, 2e-3 * std::abs(expected * scale)) << late;
-    }
-}
-
-TEST(PumpSign, DetectorPointsEndPastTheirSpan)
-{
-    // past 100 ps the leading pulse grows at the full pump current
-    const Parameters parameters = Parameters::from_json(with_detector_points());
-    Loop loop(parameters);
-    loop.start_locked(7, 8, 0.9, 300e-12);
-    loop.run_reference_cycles(1);
-    const double charge = C2 * (loop.vctl() - 0.9) + C1 * (loop.plate() - 0.9);
-    const double expected = -20e-15 * 200.0 / 160.0 - 200e-6 * 200e-12;
-    EXPECT_NEAR(charge, expected, 2e-3 * std::abs(expected));
-}
-
 // =============================================================================
 // Reference
 // =============================================================================
@@ -452,22 +413,6 @@ TEST(ParameterFile, MissingOrWrongFieldFails)
 
     document = linear_document();
     document["pump"]["detector_gain"] = 0.0;
-    EXPECT_THROW(Parameters::from_json(document), ParameterError);
-
-    document = with_detector_points();
-    document["pump"]["detector"]["offset_s"] = {-100e-12, 100e-12, 0.0};
-    EXPECT_THROW(Parameters::from_json(document), ParameterError);
-
-    document = with_detector_points();
-    document["pump"]["detector"]["offset_s"] = {10e-12, 50e-12, 100e-12};
-    EXPECT_THROW(Parameters::from_json(document), ParameterError);
-
-    document = with_detector_points();
-    document["pump"]["detector"]["charge_c"] = {20e-15, 4e-15};
-    EXPECT_THROW(Parameters::from_json(document), ParameterError);
-
-    document = with_detector_points();
-    document["pump"]["detector"]["trim"] = 16;
     EXPECT_THROW(Parameters::from_json(document), ParameterError);
 
     document = linear_document();
