@@ -36,10 +36,10 @@ named there.
 | At ss the model bench's calibration ended on band 15 with COUNT_L 0 and failed (model bench at ss with the presets at 0.4 and 0.8 VDD and the divider's LVT loads) | the table's divider window ended at 4.055 GHz, because the points at 4.064 and 4.069 GHz counted three oscillator edges in one D2 period. Their D2 edge fell 0.9 ps before a rising oscillator edge while its phase still moved by about 1 ps a cycle | a point divides when its D2 edges count four against either the rising or the falling oscillator edges, as the divider bench counts |
 | Attempt, not kept: model against transistors 25.27 % at tt and 33.36 % at ss, over the 20 % row, with the presets at 0.4 and 0.8 VDD (loop bench), against 16.28 % and 13.01 % at 0.3 and 0.7 VDD | the loop then locks in band 10 at 1.272 V at tt and in band 14 at 1.192 V at ss, near the span's top, where the pump's static phase is -17.9 to -40.8 ps at tt (spur bench). From 150 ns on the transistors' edge spacing keeps falling, to -75 ps at 260 ns, while the model's settles at -24 ps | presets left at 0.3 and 0.7 VDD |
 | Attempt, not kept: phase margin after trim 51.18° at tt and 50.33° at ff, and model against transistors 25.06 % at tt, with the varactors behind a 13 kOhm series resistor (model and loop benches) | run osc_cap reads the branch as 15.09 kOhm and 313 fF at tt, a pole near 34 MHz. During a pump pulse only C2 (0.27 pF) then holds VCTL, so VCTL moves about twice as far and the pump delivers less charge: a 175 ps phase error gave 23.6 fC into the filter with the branch, 30.3 fC with the varactors on VCTL and 45.6 fC into a held VCTL (hand runs of the pump_gain deck at tt). With the presets also at 0.4 and 0.8 VDD the model bench gave 48.96° at ss and 48.67° at ff | the branch is not built (section 5) |
-| The detector is characterised into a VCTL held at VDD/2, with a gain of 1.169 at tt, while into the filter as built it delivers 0.89 times the pump current at tt with the varactors on VCTL (hand run of the pump_gain deck into the lpf, charge through a series zero-volt source) | during a pulse VCTL moves on C2 and the pump's switch nodes follow it, and that charge is returned later from the idle node. The bandwidth figures of the model bench therefore stand on a gain about a quarter higher than the circuit's, which the model's agreement row (16.28 % at tt) does not show | not mended. Attempt: run pump_gain measured ten points from -264 to +316 ps into the filter at the lock VCTL and the calibrated TRIM, and the model took each pulse's charge from them. With the varactor branch and the presets at 0.4 and 0.8 VDD this gave an agreement of 24.92 % at tt and a bandwidth after trim of 1.737 to 1.929 MHz (gain 0.663), so the loop gain must be won back by the trim constant or the pump's unit current before the model takes that gain. A larger C2 keeps more charge (gain 0.85 for 0.2 pF more) but gives 48.63° of margin |
+| The detector is characterised into a VCTL held at VDD/2, with a gain of 1.169 at tt, while into the filter as built it delivers 0.89 times the pump current at tt with the varactors on VCTL (hand run of the pump_gain deck into the lpf, charge through a series zero-volt source) | during a pulse VCTL moves on C2 and the pump's switch nodes follow it, and that charge is returned later from the idle node. The bandwidth figures of the model bench therefore stand on a gain about a quarter higher than the circuit's, which the model's agreement row (16.28 % at tt) does not show | mended in the entries below. Attempt: run pump_gain measured ten points from -264 to +316 ps into the filter at the lock VCTL and the calibrated TRIM, and the model took each pulse's charge from them. With the varactor branch and the presets at 0.4 and 0.8 VDD this gave an agreement of 24.92 % at tt and a bandwidth after trim of 1.737 to 1.929 MHz (gain 0.663), so the loop gain must be won back by the trim constant or the pump's unit current before the model takes that gain. A larger C2 keeps more charge (gain 0.85 for 0.2 pF more) but gives 48.63° of margin |
 | With the detector measured into the filter as built, the model bench's bandwidth after trim fell to 2.266 to 2.525 MHz at tt, 2.241 to 2.493 MHz at ss and 2.018 to 2.283 MHz at ff, and the jitter rose to 1.302 ps at ff (model bench, R 27 kOhm and C1 8 pF) | run pump_gain now takes ten points from -264 to +316 ps into the lpf with the varactor capacitance of run osc_cap on VCTL, at the calibrated TRIM and the lock VCTL, and the linear part takes the gain where that charge is zero: 0.890 at tt, 0.892 at ss, 0.762 at ff and 0.885 at ss, -40 °C, against 1.169 into a VCTL held at VDD/2. At ff the smaller C2 lets VCTL move further during a pulse | R raised to 35 kOhm, which wins the loop gain back without more pump current (next entries). The trim constant would raise the pump's current too, and at ss, 1.71 V, -40 °C TRIM 9 (21 units) would need about 26 of the 27 units |
-| Attempt, not kept: R 35 kOhm with C1 left at 8 pF gave 2.742 to 3.060 MHz and 55.06° at tt (model bench), but run settle at tt ended on a slow tail, 868.1 ns to settle and 5.94 ps of edge spacing over the last 64 cycles against 492.1 ns and 0.29 ps before (loop bench at tt) | the zero moved 1.29 times lower while the crossover rose, so the loop's slow closed-loop pole near the zero carried more of the start from V_H. The model's agreement on the same run was 13.97 % and the correction ratio 1.051 | C1 lowered to 6.4 pF (four plates), so that R*C1 stays within 4 % of its value before |
-| Model against transistors, phase step: 24.67 % at ff, over the 20 % row, and 18.13 % at ss, with the model taking each pulse's net charge from the points of run pump_gain (loop bench at ff and ss, R 35 kOhm and C1 6.4 pF) | the deck's zero charge lies at +20.0 ps of FB lateness at ff, +6.1 ps at tt and +0.4 ps at ss, while the locked transistors come to rest with FB 21.5 to 38.0 ps early, so the points moved the model's resting phase the wrong way. On the same runs the model with the measured gain alone and its zero at no offset gives 12.14 % at ff, 12.29 % at tt and 12.66 % at ss (pllmodel step on each run's parameter file) | run pump_gain keeps five points astride the zero, and the model takes the gain alone in its step and in its linear part |
+| Attempt, not kept: R 35 kOhm with C1 left at 8 pF gave 2.742 to 3.060 MHz and 55.06° at tt (model bench), but run settle at tt ended on a slow tail, 868.1 ns to settle and 5.94 ps of edge spacing over the last 64 cycles against 492.1 ns and 0.29 ps before (loop bench at tt) | the zero moved 1.29 times lower while the crossover rose, so the loop's slow closed-loop pole near the zero carried more of the start from V_H. The model's agreement on the same run was 13.97 % and the correction ratio 1.051 | C1 lowered to 6.4 pF (four plates), so that R*C1 stays within 4 % of its value before. The model bench then gives 2.733 to 3.045 MHz and 52.85° at tt, 2.692 to 2.984 MHz and 51.82° at ss, 2.421 to 2.756 MHz and 52.73° at ff, and 1.727 to 3.571 MHz and 51.65° at ss, -40 °C, and the loop bench settles in 668.1, 932.1 and 444.1 ns with 1.12, 9.92 and 0.42 ps of edge spacing at tt, ss and ff |
+| Model against transistors, phase step: 24.67 % at ff, over the 20 % row, and 18.13 % at ss, with the model taking each pulse's net charge from the points of run pump_gain (loop bench at ff and ss, R 35 kOhm and C1 6.4 pF) | the deck's zero charge lies at +20.0 ps of FB lateness at ff, +6.1 ps at tt and +0.4 ps at ss, while the locked transistors come to rest with FB 21.5 to 38.0 ps early, so the points moved the model's resting phase the wrong way. On the same runs the model with the measured gain alone and its zero at no offset gives 12.14 % at ff, 12.29 % at tt and 12.66 % at ss (pllmodel step on each run's parameter file) | run pump_gain keeps five points astride the zero, and the model takes the gain alone in its step and in its linear part: 12.30 % at tt, 12.68 % at ss and 12.15 % at ff, with correction ratios of 1.150, 1.203 and 1.180 (loop bench) |
 | Attempt, not kept: the varactor branch on the filter of 35 kOhm and 6.4 pF, with the detector measured into the filter and its branch (model bench at tt). With 13 kOhm drawn (15.09 kOhm and 313 fF in run osc_cap) the gain fell from 0.888 to 0.655 and the bandwidth after trim to 2.033 to 2.340 MHz at 50.84°, and 1.36 times the pump current gives 2.641 to 3.036 MHz at 48.41° (pllmodel margins on the run's parameter file). With 5 kOhm drawn (7.70 kOhm read) and the pump's reference at 2.3 units in place of 2, the gain was 0.676, 2.376 to 2.722 MHz at 51.64°. With 3 kOhm drawn (5.80 kOhm read) and 2.7 units, 0.690, 2.783 to 3.184 MHz at 50.53°, and 49.79° at tt, -40 °C. On the loop bench at tt that variant gave 19.50 % with the deck's points and 18.17 % with the gain alone (pllmodel step on the run's parameter file), 724.1 ns and 2.41 ps of settling and 25.28 mW | during a pump pulse only C2 holds VCTL whatever the series resistor, because even 3 kOhm with the varactors' 0.31 pF is slow against a 200 ps pulse. The charge lost must then come from the pump, and at the same crossover the branch's own pole and the larger pump current leave about 2.3° less margin than without the branch. A larger R instead lowers the pole of R and C2 and costs more | the branch is not built |
 
 ## 2 Bias
