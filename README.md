@@ -171,7 +171,7 @@ because a whole-transistor time step costs 9 to 13 ms (`ms_per_step`) and a
 
 | Run | Form |
 |---|---|
-| `settle` | transistor bias, PFD, pump and filter around a behavioural oscillator and /32 fitted to this corner's oscillator table and run `osc_cap`; the ladder holds VCTL at V_H until the close and is released as CP_EN rises, with REF leading by 0.5 ns (DR-14); 1.4 us from the close at TMAX 40 ps |
+| `settle` | transistor bias, PFD, pump and filter around a behavioural oscillator and /32 fitted to this corner's oscillator table and run `osc_cap`; the ladder holds VCTL at V_H until the close and is released as CP_EN rises, with REF leading by 0.5 ns (DR-14); 1.7 us from the close at TMAX 40 ps, which must outlast the settling by the 64 cycles of the hold |
 | `step_open`, `step` | the whole PLL on transistors with its spine loads, started in lock at the table's 4.000 GHz VCTL, REF 200 ps early from the close; 240 ns at TMAX 5 ps, which covers the response through its undershoot minimum (at most 204 ns after the close). Its first ten reference cycles give the count, the power and the correction with FB late |
 | `model_step` | `pllmodel step` from the C1 plate voltage at the close, with the calibrated band's table shifted by the whole PLL's measured frequency offset (0.32, −0.10 and 0.92 MHz at tt, ss and ff) |
 
