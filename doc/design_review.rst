@@ -239,9 +239,15 @@ extraction.
      - The gain is measured at every corner and carried into the model's
        loop gain and its event-driven detector. The logic's GAIN reset
        value is the design's Icp·\|Kvco\| over that gain (1520 for 1685), so
-       the trimmed crossover centres near 2.92 MHz.
+       the trimmed crossover centres near 2.92 MHz. The gain is now taken
+       into the filter as built, at the lock VCTL and the calibrated TRIM,
+       where VCTL moves on C2 during a pulse and the pump delivers about
+       0.89 times its charge into a held node (0.76 at ff). The filter's R
+       was raised from 27 to 35 kOhm and C1 lowered from 8 to 6.4 pF to win
+       the loop gain back with the zero kept.
      - ``detector_gain`` of run ``pump_gain`` (characterisation of the
-       ``model`` and ``loop`` benches) at every corner; GoogleTest
+       ``model`` and ``loop`` benches) at every corner, in the whole CI run
+       of commit 8b69dbd; GoogleTest
        ``LinearMargin.DetectorGainMovesCrossover`` and
        ``PumpSign.DetectorGainScalesNetCharge``; rows ``bandwidth_min``,
        ``bandwidth_max`` and ``phase_margin``.
@@ -273,11 +279,13 @@ extraction.
        the LVT pull-downs over temperature.
      - Rows ``divider_floor_cold`` and ``divider_ceiling_cold`` (``divider``
        bench, run ``sweep``), row ``divider_window_cold`` (``window`` bench)
-       and the ``model`` bench at ss, -40 °C, in the whole CI run of commit 37ba5f0. The
-       three rows are met and the ``model`` bench completes at the crossing.
-       A redraw with explicit routes held the common-mode state in the
-       ``model`` bench's run ``noise_chain`` at the crossing and was not kept
-       (design failures, section 12).
+       and the ``model`` bench at ss, -40 °C, in the whole CI run of commit
+       8b69dbd. The three rows are met and the ``model`` bench completes at
+       the crossing on the redrawn divider. A first redraw with explicit
+       routes held the common-mode state in the ``model`` bench's run
+       ``noise_chain`` at the crossing, through its heavier clock nets and
+       their coupling to the other latch's phases (design failures,
+       section 12).
    * - DR-26
      - The trim reads the secant between V_L and V_H while the loop runs
        on the tangent. At ss, 1.71 V, -40 °C the tangent over the lock span
@@ -289,12 +297,13 @@ extraction.
        that track \|Vtp\|.
      - Rows ``bandwidth_min_cold``, ``bandwidth_max_cold`` and
        ``phase_margin_cold`` (``model`` bench, run ``model_all``) in the
-       whole CI run of commit 37ba5f0: 1.740 to 3.742 MHz and 55.40°.
+       whole CI run of commit 8b69dbd: 1.661 to 3.523 MHz and 51.88°.
        Open: three varactor attempts, every pair of trim taps and presets
        at 0.4 and 0.8 VDD are recorded in the design failures, sections 1
        and 2. The presets met the rows (2.626 to 3.311 MHz, 57.51° at the
        crossing) but failed ``model_agreement`` at tt and ss, so they were
-       not kept and the rows stay pending.
+       not kept and ``bandwidth_min_cold`` stays pending. The filter of
+       DR-23 met ``bandwidth_max_cold``.
    * - DR-27
      - The running oscillator put 88 mV peak to peak on VCTL at tt (band 9,
        VCTL 0.89 V), because every varactor has its source, drain and well
@@ -307,12 +316,16 @@ extraction.
        (ps2nw) is placed on that node.
      - Stretch row ``static_phase`` and row ``ref_spur`` (``spur`` bench,
        runs ``spur_tone0`` and ``spur_tone1``), row ``phase_margin``
-       (``model`` bench), in the whole CI run of commit 37ba5f0: static
-       phase 30.26 to 39.58 ps, spur at worst -60.32 dBc, phase margin at
-       least 55.28°. Open: the n-well diode is on VCTL. The series
-       resistor failed the phase margin at 13 kOhm (48.67° at ff) and the
-       model's agreement (25.06 % at tt), so the branch is not built and
-       stays pending (``varactor_branch``).
+       (``model`` bench), in the whole CI run of commit 8b69dbd: static
+       phase 29.30 to 39.29 ps, spur at worst -60.26 dBc, phase margin at
+       least 51.64°. Open: the n-well diode is on VCTL. During a pump pulse
+       only C2 holds VCTL whatever the series resistor, so the detector's
+       gain into the filter falls from 0.888 to 0.655 at tt with 13 kOhm.
+       Won back by the pump's current, the margin falls to 48.41° at
+       13 kOhm and to 50.53° at tt and 49.79° at tt, -40 °C with 3 kOhm,
+       whose static phase was 14.21 ps (``model`` and ``spur`` benches at
+       tt on that variant). The branch is not built and stays pending
+       (``varactor_branch``).
    * - DR-28
      - The datasheet gave the divider window as 2.6 and 5.4 GHz at least,
        typical and greatest, which are the sweep's ends. It said that the
@@ -325,7 +338,7 @@ extraction.
        sequence's fixed length, with the loop's settling margin inside the
        close step.
      - The datasheet and ``doc/characteristics.py`` against the next whole
-       sign-off run, here the whole CI run of commit 37ba5f0.
+       sign-off run, here the whole CI run of commit 8b69dbd.
    * - DR-29
      - The worst of 30 mismatch samples of the quadrature row was 3.198°
        against 4° at tt. The worst of 30 lies near 2 sigma, so 3 sigma lies
@@ -339,7 +352,7 @@ extraction.
        buffers' first inverters (design failures, section 8).
      - ``phases`` bench, rows ``quadrature`` and ``quadrature_3sigma``;
        ``spine`` bench, row ``quadrature_nominal``, in the whole CI run of
-       commit 37ba5f0.
+       commit 8b69dbd.
    * - DR-30
      - In the extraction I carried 18.37 fF against 20.39 fF on IB, Q
        18.44 fF against 20.75 fF on QB, and clock2m 23.49 fF against
@@ -350,9 +363,9 @@ extraction.
        paths and no planner.
      - Each pair's extracted capacitance as printed by the ``window``
        bench; rows ``duty_cycle`` and ``quadrature`` (``phases`` bench) on
-       the extraction. Open: the drawing kept still has its planner and
-       23.02 against 18.33 fF on clock2m and clock2s (``divider_redraw``);
-       the ``window`` bench prints each pair in the whole CI run of commit 37ba5f0.
+       the extraction, in the whole CI run of commit 8b69dbd. Every pair
+       matches within 1.57 %, and clock2m and clock2s carry 15.856 fF
+       each.
    * - DR-31
      - The coil's substrate loss returned to node 0 instead of VSS, and its
        halves had no mutual coupling, which sets the tank's common-mode
@@ -361,7 +374,7 @@ extraction.
      - Substrate loss to VSS, and a coupling factor between the halves
        with the differential inductance held at 2 nH.
      - ``vco`` bench (run ``vco_bank``) and the jitter estimate of the
-       ``model`` bench, in the whole CI run of commit 37ba5f0.
+       ``model`` bench, in the whole CI run of commit 8b69dbd.
    * - DR-32
      - A 1.8 pF capacitor at the varactors' node is part of C2 below the
        filter's 44 MHz pole. At tt C2 would rise from 0.546 to about
@@ -372,7 +385,7 @@ extraction.
        with the varactors' own 0.28 pF keeps the pole near 44 MHz.
      - Rows ``bandwidth_min`` and ``phase_margin`` and their cold and
        100 MHz versions (``model`` bench, run ``model_all``), in the whole
-       CI run of commit 37ba5f0 (the 100 MHz rows not built). No capacitor
+       CI run of commit 8b69dbd (the 100 MHz rows not built). No capacitor
        is on the varactors, and the branch itself is not built (DR-27).
    * - DR-36
      - The whole sign-off took about 179 of the 180 CPU-minutes that let CI

@@ -29,55 +29,57 @@ source, with the pins, registers, calibration sequence and plots. The
 short table below gives the worst figure of each row of the specification
 over the tt (1.80 V, 27 °C), ss (1.71 V, 105 °C, passives high) and ff
 (1.89 V, −40 °C, passives low) corners and at the crossing of ss with
-−40 °C, from the whole CI run of commit 37ba5f0 on a clean clone. A
+−40 °C, from the whole CI run of commit 8b69dbd on a clean clone. A
 transistor figure simulates the divider's extraction and every other
 block's schematic with estimated wire loads. A model figure comes from
 `pllmodel` on the parameters that the same bench measured at that corner.
 
 | Row | Limit | Worst | Corner | Bench, run | Source |
 |---|---|---|---|---|---|
-| Bandwidth after trim, lowest over bands | at least 2.3 MHz | 2.877 MHz | ss | `model`, `model_all` | model |
-| Bandwidth after trim, highest over bands | at most 3.7 MHz | 3.341 MHz | ff | `model`, `model_all` | model |
-| Phase margin after trim, lowest over bands | at least 50° | 55.28° | ss | `model`, `model_all` | model |
-| Bank's lowest frequency in the control window | at most 3.90 GHz | 3.8191 GHz | ff | `vco`, `vco_bank` | transistors |
-| Bank's highest frequency in the control window | at least 4.10 GHz | 4.1378 GHz | ss | `vco`, `vco_bank` | transistors |
-| Least overlap of adjacent bands | at least 30 % of a step | 67.0 % | ss | `vco`, `vco_bank` | transistors |
-| Divider window, floor and ceiling | 3.4 to 4.6 GHz within | at most 2.6 and at least 5.4 GHz (the sweep's ends) | every corner and the crossing | `divider`, `sweep` | transistors |
+| Bandwidth after trim, lowest over bands | at least 2.3 MHz | 2.406 MHz | ff | `model`, `model_all` | model |
+| Bandwidth after trim, highest over bands | at most 3.7 MHz | 3.076 MHz | tt | `model`, `model_all` | model |
+| Phase margin after trim, lowest over bands | at least 50° | 51.64° | ss | `model`, `model_all` | model |
+| Bank's lowest frequency in the control window | at most 3.90 GHz | 3.8152 GHz | ff | `vco`, `vco_bank` | transistors |
+| Bank's highest frequency in the control window | at least 4.10 GHz | 4.1327 GHz | ss | `vco`, `vco_bank` | transistors |
+| Least overlap of adjacent bands | at least 30 % of a step | 67.1 % | ss | `vco`, `vco_bank` | transistors |
+| Divider window, floor and ceiling | 3.4 to 4.6 GHz within | at most 2.6 GHz (the sweep's end) and at least 5.0 GHz | ff and the crossing | `divider`, `sweep` | transistors |
 | Drawn divider alone, miscounts from 3.4 to 4.6 GHz | 0 | 0 | every corner and the crossing | `window` of `signoff/quaddiv.toml` | extracted layout |
-| Quadrature spacing error, 30 mismatch samples | at most 4° | 3.491° | tt | `phases` | transistors |
-| Duty-cycle error, 30 mismatch samples | at most 3 % | 0.936 % | tt | `phases` | transistors |
-| Integrated jitter, 10 kHz to 62.5 MHz (estimate) | at most 1.5 ps | 0.9539 ps | ff | `model`, `noise_*` and `model_all` | model |
-| Reference spur | at most −45 dBc | −60.32 dBc | ff | `spur`, `spur_tone0/1` | transistors |
+| Quadrature spacing error, 30 mismatch samples | at most 4° | 3.010° | tt | `phases` | transistors |
+| Duty-cycle error, 30 mismatch samples | at most 3 % | 1.226 % | tt | `phases` | transistors |
+| Integrated jitter, 10 kHz to 62.5 MHz (estimate) | at most 1.5 ps | 1.1291 ps | ff | `model`, `noise_*` and `model_all` | model |
+| Reference spur | at most −45 dBc | −60.26 dBc | ff | `spur`, `spur_tone0/1` | transistors |
 | Lock time from reset | at most 120 µs | 95.41 µs | every corner and the crossing | `model`, `model_all` | model |
-| Power in lock | at most 40 mW | 25.06 mW | tt | `loop`, `step` | transistors |
-| Settling from the preset | at most 2000 ns | 900.1 ns | ss | `loop`, `settle` | transistor PFD, pump and filter, fitted oscillator |
-| Edge spacing peak to peak, last 64 cycles | at most 10 ps | 7.60 ps | ss | `loop`, `settle` | transistor PFD, pump and filter, fitted oscillator |
+| Power in lock | at most 40 mW | 25.04 mW | tt | `loop`, `step` | transistors |
+| Settling from the preset | at most 2000 ns | 1052.1 ns | ss | `loop`, `settle` | transistor PFD, pump and filter, fitted oscillator |
+| Edge spacing peak to peak, last 64 cycles | at most 10 ps | 3.82 ps | ss | `loop`, `settle` | transistor PFD, pump and filter, fitted oscillator |
 | Feedback periods not 32 oscillator periods | 0 | 0 | every corner | `loop`, `step` | transistors |
-| VCTL correction over the model's, FB late | 0.5 to 2.0 | 1.069 to 1.129 | tt, ss | `loop`, `step` and `model_step` | transistors and model |
-| Model against transistors, phase step | at most 20 % | 15.50 % | ff | `loop`, `step` and `model_step` | transistors and model |
+| VCTL correction over the model's, FB late | 0.5 to 2.0 | 1.171 to 1.203 | tt, ss | `loop`, `step` and `model_step` | transistors and model |
+| Model against transistors, phase step | at most 20 % | 11.48 % | ss | `loop`, `step` and `model_step` | transistors and model |
 | Logic bench failures and unknown outputs after reset | 0 | 0 | | `logic` | RTL |
 | Logic's routing violations | 0 | 0 | | `flow` | stock OpenROAD flow |
 | Logic's worst slack, slow and fast library corners, 5 % derate | at least 0 ns | 0.1803 ns (hold, fast) | | `flow` | stock OpenROAD flow |
-| Stretch: jitter at tt (estimate) | at most 1.2 ps | 0.6526 ps | tt | `model` | model |
-| Stretch: static phase error | at most 20 ps | 39.58 ps, unmet | tt | `spur`, `spur_tone1` | transistors |
-| Own stretch row: skew at the spine | at most 5.556 ps | 0.84 ps | ff | `spine`, `spine_tran` | transistors |
-| Own stretch row: quadrature, mean plus 3 sigma of 30 samples | at most 4° | 4.0015°, unmet | tt | `phases` | transistors |
-| Own row: quadrature spacing error at the spine, nominal | at most 4° | 1.138° | ff | `spine`, `spine_tran` | transistors |
-| Own rows: bandwidth after trim against the loop's budget | 2.36 to 3.48 MHz | 2.884 to 3.216 MHz | tt | `model`, `model_all` | model |
-| Cold crossing: bandwidth after trim | 2.3 to 3.7 MHz | 1.740 to 3.742 MHz, unmet | ss, −40 °C | `model`, `model_all` | model |
-| Cold crossing: phase margin, jitter (estimate) and lock time | as rows 5 and 7 | 55.40°, 0.2888 ps, 95.41 µs | ss, −40 °C | `model`, `model_all` | model |
+| Stretch: jitter at tt (estimate) | at most 1.2 ps | 0.6841 ps | tt | `model` | model |
+| Stretch: static phase error | at most 20 ps | 39.29 ps, unmet | tt | `spur`, `spur_tone1` | transistors |
+| Own stretch row: skew at the spine | at most 5.556 ps | 1.008 ps | ss | `spine`, `spine_tran` | transistors |
+| Own stretch row: quadrature, mean plus 3 sigma of 30 samples | at most 4° | 3.672° | tt | `phases` | transistors |
+| Own row: quadrature spacing error at the spine, nominal | at most 4° | 0.854° | ss | `spine`, `spine_tran` | transistors |
+| Own rows: bandwidth after trim against the loop's budget | 2.36 to 3.48 MHz | 2.732 to 3.076 MHz | tt | `model`, `model_all` | model |
+| Cold crossing: bandwidth after trim | 2.3 to 3.7 MHz | 1.661 to 3.523 MHz, lowest unmet | ss, −40 °C | `model`, `model_all` | model |
+| Cold crossing: phase margin, jitter (estimate) and lock time | as rows 5 and 7 | 51.88°, 0.3340 ps, 95.41 µs | ss, −40 °C | `model`, `model_all` | model |
 
 Every row of the specification is met at the tt, ss and ff corners. At the
 crossing of ss, 1.71 V and −40 °C, which sign-off runs for rows 1, 3, 5 and
-7, the divider now divides over the whole sweep (its first-stage loads are
-LVT devices), and the phase margin, jitter and lock time are met. The
-bandwidth after trim is not: the trim reads the secant between the presets,
-and there the lowest varactor step has its foot inside the lock span. The
-attempts are recorded in `doc/failures.md`. The locked rows of the 100 MHz
-reference mode and of the duty-cycle corrector have no bench yet, and the
-oscillator core is not drawn. All of these stand in `signoff/pending` with
-their reasons, with the divider's redraw without a planner, the varactor
-branch and the model's detector gain (section 10 of the datasheet), so
+7, the divider divides from 2.6 to 5.0 GHz (its first-stage loads are LVT
+devices), and the highest bandwidth, phase margin, jitter and lock time
+are met. The lowest bandwidth after trim is not: the trim reads the secant
+between the presets, and there the lowest varactor step has its foot
+inside the lock span. The attempts are recorded in `doc/failures.md`. The
+model's bandwidths stand on the detector's gain into the filter as built,
+about 0.89 times its gain into a held VCTL (0.76 at ff). The locked rows
+of the 100 MHz reference mode and of the duty-cycle corrector have no
+bench yet, and the oscillator core is not drawn. All of these stand in
+`signoff/pending` with their reasons, with the varactor branch and the
+static phase error (section 10 of the datasheet), so
 `signoff/quaddiv.toml` ends in SIGNOFF PASS and `signoff/yerquadpll.toml`
 in SIGNOFF OPEN.
 
@@ -202,9 +204,10 @@ project.
 A fault reruns its row's bench at every corner of the row, so each is
 aimed at the shortest bench that shows it. The slave's wrong bias moves Q
 against I in every sample, and the spine bench's nominal quadrature shows
-it in one 40-second run a corner: 4.658° at tt on a patched copy, against
-0.978° clean. The wrong trim weights move the model's bandwidth after trim
-to 2.069 to 4.493 MHz at tt on a patched copy (2.892 to 3.272 MHz clean),
+it in one 40-second run a corner: 5.086° at tt in the fault's run of the
+whole CI run of commit 8b69dbd, against 0.391° clean. The wrong trim
+weights move the model's bandwidth after trim to 1.918 to 4.056 MHz at tt
+in the same CI run (2.732 to 3.076 MHz clean),
 outside both the specification's row and the loop's bandwidth budget
 (2.36 to 3.48 MHz, the worst-case sum of ±19.3 % about the
 design centre of 2.92 MHz). The budget is held at tt by the own rows
@@ -292,19 +295,22 @@ whole-PLL step, which took 9.27 ms in the run of bc7e15a on an earlier
 machine, took 12.36 ms in the run of 1b99a5e here, so the totals above are
 not comparable with the 176.4 CPU-minutes that the run of bc7e15a counted.
 
-The whole CI run of commit 37ba5f0, on all 8 cores, gave the CPU-minutes
+The whole CI run of commit 8b69dbd, on all 8 cores, gave the CPU-minutes
 below as the benches printed them, the cold crossing's instances included:
-`vco` 13.4, `divider` 8.4, `spur` 20.5, `spine` 1.7, `model` 26.7, `loop`
-56.8, `phases` 10.1, `logic` 0.1, `flow` 9.5, `window` 3.3, and the faults
+`vco` 13.5, `divider` 8.6, `spur` 20.5, `spine` 2.1, `model` 28.9, `loop`
+53.9, `phases` 10.5, `logic` 0.1, `flow` 9.2, `window` 3.4, and the faults
 `pump_trim_weights` 5.6, `slave_switch_bias` 1.8 and
-`band_search_reversed` 0.0, 157.8 in all. `/usr/bin/time` over `.ci/run`
-counted 162.4 CPU-minutes of user and system time and 35 min 19 s of wall
-time. That is above the 120 CPU-minutes that the whole sign-off should
-stay under, and the reasons are those given above for the present
-content. It is under the 180 CPU-minutes that let CI land in 120 minutes on
-2 cores. No 2-core run was made of this commit; with about the same CPU as
-the run of e0969b9 its wall time there is expected near that run's
-1 h 26 min.
+`band_search_reversed` 0.1, 158.1 in all. `/usr/bin/time` over `.ci/run`
+counted 163.1 CPU-minutes of user and system time and 35 min 11 s of wall
+time. Against the run of 37ba5f0 (157.8 as printed), run `pump_gain` now
+measures five points into the filter, and run `settle` lasts 1.7 us in
+place of 1.4 us, while the loop bench's other runs took less CPU on the
+machine's load of that run. That is above the 120 CPU-minutes that the
+whole sign-off should stay under, and the reasons are those given above
+for the present content. It is under the 180 CPU-minutes that let CI land
+in 120 minutes on 2 cores. No 2-core run was made of this commit; with
+about the same CPU as the run of e0969b9 its wall time there is expected
+near that run's 1 h 26 min.
 
 ## 4 Loop model
 

@@ -204,7 +204,7 @@ entry names a hand run of that deck's circuit.
 | Nominal quadrature error of 2.389° at tt and 3.211° at ss on the redrawn layout of 2414874, and 2.983° and 4.089° on a2cbff0, against 0.823° and 0.719° on 161ed83 (bench `spine`), and 5.067° and 5.023° for the worst of 30 mismatch samples at tt on 2414874 and a2cbff0 (bench `phases`, 3 and 11 of 30 over 4°) | the phase tracks couple unequally to their quadrature neighbours: on a2cbff0 I carries 2.53 fF to Q and IB 2.40 fF to QB, while I to QB and IB to Q carry 0.39 fF each. With those four set to their mean of 1.43 fF on a copy of the extraction, the spine bench gives 0.945° at tt and 1.328° at ss | not mended in the drawing; each phase track must see Q and QB (or I and IB) equally |
 | The unequal coupling of the phases in the entry above, which remained in part with VSS shields between the phase tracks | the I and Q spines ran 5.3 um apart, inside the extraction's 8 um coupling halo, and coupled I to Q and IB to QB along their whole length. On each side of the axis the wires of I and Q also cross each other, while I meets QB only where a wire crosses the axis | I and IB spines at ±10.5 um and Q and QB spines at ±2.0 um, I and IB between VSS shields above the master, and between the latches IB:up next to Q and I:up next to QB, with the switch bias track beside clocks to keep the clock pair matched (layout 6e39607). I carries 0.676 fF to Q and 0.638 fF to QB, IB 0.740 fF to Q and 0.704 fF to QB, and the pairs match within 0.92 % (I, IB), 0.22 % (Q, QB) and 1.79 % (clockm, clocks). The spine bench gives 0.960° at tt and 0.994° at ss, the phases bench 3.386° for the worst of 30 samples at tt, the divider bench 2.6 to 5.4 GHz at ss and 2.6 to 5.0 GHz at ss, -40 °C, and the window deck no miscount at either. The block grows from 86.28 by 143.42 um to 86.28 by 146.62 um |
 | The redrawn divider with explicit, mirrored routes and no planner (layout 6e39607: every pair within 1.8 %, each phase coupled equally to both quadrature nets, DRC and LVS clean, window deck and divider bench without a miscount at tt, ss, ff and the crossing, quadrature 0.960° and 0.994° nominal at tt and ss and 3.386° over 30 samples) held the common-mode state at ss, 1.71 V, -40 °C in the model bench's run noise_chain: I at 1.43 to 1.49 V, Q at 0.38 to 0.70 V and no D2 edge in 24 ns, with clockm swinging only 0.04 to 0.34 V | its phases carry 25.5 to 26.5 fF and clockm and clocks 31.2 to 31.8 fF, against 20.2 to 21.5 fF and 22.8 fF in the drawing with the planner, and the heavier clock nets cut the clock buffer's swing at the crossing. The same deck with the extraction of the drawing with the planner and the LVT loads divides from the first nanoseconds (hand run of the noise_chain deck at the crossing) | not kept: the drawn divider stays the script with the planner and the LVT loads (161ed83), whose pairs are within 5 % on the phases but 23.02 against 18.33 fF on clock2m and clock2s. A redraw must keep the clock nets near 23 fF |
-| Hand runs of the model bench's noise_chain deck at ss, 1.71 V, -40 °C (deck of the whole CI run of 37ba5f0, each extraction in place of the divider's) gave no D2 edge in 24 ns on 6e39607 and 23 rising edges on the drawing with the planner. That drawing also held the state with the wiring capacitance of 6e39607's clock nets in place of its own, even scaled down to 24.5 fF, or with 1.74 fF from clockm to Q added alone, and it still divided with 10 % more wiring on its own clock nets | in 6e39607 each clock ran from its half of the clock buffer, below the slave, over a 13 to 18 um track, a 22 um metal4 spine across the slave and a 32 um track between the latches (31.2 and 31.8 fF), and the clock spines ran 1 um from the Q and QB spines, which coupled each clock to a phase of the other latch (clockm to Q 1.74 fF, clocks to QB 2.11 fF). With the spines moved to ±5.6 um the clocks carried 29.5 to 30.0 fF and the deck still held, and it divided once those two nets were scaled to 24.2 to 24.6 fF | each latch beside its own half of the clock buffer, the slave's below it and the master's above it turned and mirrored, each half with two fingers of 10 um between the Q and I spines, so that no clock wire crosses a row (layout a40cc99). clockm carries 24.661 fF and clocks 24.281 fF (1.57 %), clockm 0.12 and 0.10 fF to Q and QB, the phases 25.597 to 26.090 fF (I, IB 0.37 %, Q, QB 1.12 %), and each phase couples to Q and QB or to I and IB within 0.10 fF. The noise_chain deck divides from either start and with 10 % more wiring on the clocks or on the phases, and the model bench completes at ss and at the crossing (band 12, TRIM 9, 55.46° and 0.2858 ps there). The window deck has no miscount at ss or at the crossing, the divider bench gives 2.6 to 5.4 GHz at tt, at tt with -40 °C and at ss and 2.6 to 5.0 GHz at the crossing, the spine bench 0.391° at tt and 0.854° at ss, and the phases bench 3.01° for the worst of 30 samples at tt and 3.672° for the mean plus three sigma. An earlier version of this drawing missed the crossing's ceiling by one miscount of the converted D2 at 4.6 GHz within the first periods counted, which empty levels beside D2P and slave2p removed (10.75 and 11.07 fF before, 10.36 and 10.31 fF after). The block grows from 86.28 by 146.62 um to 86.28 by 163.00 um |
+| Hand runs of the model bench's noise_chain deck at ss, 1.71 V, -40 °C (deck of the whole CI run of 37ba5f0, each extraction in place of the divider's) gave no D2 edge in 24 ns on 6e39607 and 23 rising edges on the drawing with the planner. That drawing also held the state with the wiring capacitance of 6e39607's clock nets in place of its own, even scaled down to 24.5 fF, or with 1.74 fF from clockm to Q added alone, and it still divided with 10 % more wiring on its own clock nets | in 6e39607 each clock ran from its half of the clock buffer, below the slave, over a 13 to 18 um track, a 22 um metal4 spine across the slave and a 32 um track between the latches (31.2 and 31.8 fF), and the clock spines ran 1 um from the Q and QB spines, which coupled each clock to a phase of the other latch (clockm to Q 1.74 fF, clocks to QB 2.11 fF). With the spines moved to ±5.6 um the clocks carried 29.5 to 30.0 fF and the deck still held, and it divided once those two nets were scaled to 24.2 to 24.6 fF | each latch beside its own half of the clock buffer, the slave's below it and the master's above it turned and mirrored, each half with two fingers of 10 um between the Q and I spines, so that no clock wire crosses a row (layout a40cc99). clockm carries 24.661 fF and clocks 24.281 fF (1.57 %), clockm 0.12 and 0.10 fF to Q and QB, the phases 25.597 to 26.090 fF (I, IB 0.37 %, Q, QB 1.12 %), and each phase couples to Q and QB or to I and IB within 0.11 fF. The noise_chain deck divides from either start and with 10 % more wiring on the clocks or on the phases, and the model bench completes at ss and at the crossing (band 12, TRIM 9, 55.46° and 0.2858 ps there). The window deck has no miscount at ss or at the crossing, the divider bench gives 2.6 to 5.4 GHz at tt, at tt with -40 °C and at ss and 2.6 to 5.0 GHz at the crossing, the spine bench 0.391° at tt and 0.854° at ss, and the phases bench 3.01° for the worst of 30 samples at tt and 3.672° for the mean plus three sigma. An earlier version of this drawing missed the crossing's ceiling by one miscount of the converted D2 at 4.6 GHz within the first periods counted, which empty levels beside D2P and slave2p removed (10.75 and 11.07 fF before, 10.36 and 10.31 fF after). The block grows from 86.28 by 146.62 um to 86.28 by 163.00 um |
 
 ## 13 Logic flow
 
