@@ -137,6 +137,13 @@ double settle_time(const std::vector<double>& times, const std::vector<double>& 
             first = index + 1;
     }
     require(first < times.size(), "the spacing is outside its band at the last edge");
+
+    // The final value is the hold window's mean, so a series that settles
+    // inside that window has not been seen settled.
+    const std::size_t window = times.size() - hold_edges;
+    require(first <= window, "settled at " + format(times[first]) + " s, inside the hold window of "
+                                 + std::to_string(hold_edges) + " edges from " + format(times[window])
+                                 + " s");
     return times[first] - start;
 }
 

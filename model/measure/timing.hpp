@@ -55,7 +55,8 @@ struct DividerMiscounts {
 EdgeSpacing edge_spacing(const std::vector<double>& reference,
                          const std::vector<double>& feedback, double period);
 
-// Time from start until the spacing stays within tolerance of its final value
+// Time from start until the spacing stays within tolerance of its final value,
+// the mean of the last hold_edges; it fails unless that comes before them
 double settle_time(const std::vector<double>& times, const std::vector<double>& spacing,
                    double start, double tolerance, int hold_edges);
 

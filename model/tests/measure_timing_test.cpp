@@ -110,6 +110,14 @@ TEST(Settling, LateExcursionsOfEitherSignMoveTheTime)
     }
 }
 
+TEST(Settling, SettlingInsideTheHoldWindowFails)
+{
+    Decay decay = decaying(100e-9, 100);
+    EXPECT_THROW(settle_time(decay.times, decay.spacing, 0.0, 5e-12, 64), MeasureError);
+    Decay longer = decaying(100e-9, 200);
+    EXPECT_LT(settle_time(longer.times, longer.spacing, 0.0, 5e-12, 64), longer.times[200 - 64]);
+}
+
 TEST(Settling, StillMovingOrShortFails)
 {
     Decay decay = decaying(50e-9, 100);
