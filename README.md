@@ -305,10 +305,18 @@ counted 163.1 CPU-minutes of user and system time and 35 min 11 s of wall
 time. Against the run of 37ba5f0 (157.8 as printed), run `pump_gain` now
 measures five points into the filter, and run `settle` lasts 1.7 us in
 place of 1.4 us, while the loop bench's other runs took less CPU on the
-machine's load of that run. That is above the 120 CPU-minutes that the
+machine's load of that run. The whole CI run of commit 4b45cb9, which
+moves the settling check of the `loop` bench into the measurement
+library, gave every figure of that run again and printed `vco` 9.8,
+`divider` 7.2, `spur` 15.8, `spine` 1.7, `model` 21.9, `loop` 44.6,
+`phases` 7.6, `logic` 0.1, `flow` 7.8, `window` 2.9 and the faults 5.0, 1.5
+and 0.0, 125.8 in all, with 130.2 CPU-minutes by `/usr/bin/time` and
+30 min 33 s of wall time on 8 cores. The same runs thus took a fifth less
+CPU in the second run, as the machine's speed and load varied. Both are
+above the 120 CPU-minutes that the
 whole sign-off should stay under, and the reasons are those given above
-for the present content. It is under the 180 CPU-minutes that let CI land
-in 120 minutes on 2 cores. No 2-core run was made of this commit; with
+for the present content. Both are under the 180 CPU-minutes that let CI
+land in 120 minutes on 2 cores. No 2-core run was made of these commits; with
 about the same CPU as the run of e0969b9 its wall time there is expected
 near that run's 1 h 26 min.
 
