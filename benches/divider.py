@@ -22,8 +22,8 @@ F_CENTRE = 4.0e9
 CHECKED = (3.4e9, 4.6e9)
 SWEEP = np.array([2.6e9, 3.0e9, 3.4e9, 3.6e9, 3.8e9, 4.0e9, 4.2e9, 4.4e9, 4.6e9, 5.0e9, 5.4e9])
 
-V_LOW_RATIO = 0.30
-V_HIGH_RATIO = 0.70
+V_LOW_RATIO = 0.40
+V_HIGH_RATIO = 0.80
 # band 0 holds the most capacitance and switch loss, so the least swing
 SWING_POINTS = [(0, V_LOW_RATIO), (0, V_HIGH_RATIO)]
 SWING_RUN = 10e-9

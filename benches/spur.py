@@ -31,8 +31,8 @@ FB_EDGE = 30e-12
 FIRST_EDGE = 2e-9
 RUN_TAIL = 0.2e-9
 
-V_LOW_RATIO = 0.30
-V_HIGH_RATIO = 0.70
+V_LOW_RATIO = 0.40
+V_HIGH_RATIO = 0.80
 SPAN_ENDS = (0.09, 0.60)
 
 # calibration as the logic does it: counts of 1 MHz in its trim windows

@@ -14,8 +14,8 @@ import netlist  # noqa: E402
 import spice  # noqa: E402
 
 BANDS = 16
-V_LOW_RATIO = 0.30
-V_HIGH_RATIO = 0.70
+V_LOW_RATIO = 0.40
+V_HIGH_RATIO = 0.80
 LOCK_OFFSETS = (0.09, 0.26, 0.43, 0.60)
 F_TARGET = 4.000e9
 BAND_MARGIN = 20e6

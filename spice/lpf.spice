@@ -8,21 +8,19 @@
 * Filter
 * ==============================================================================
 
-* R 35 kOhm as three 11.7 kOhm pieces, 1 um wide. R rather than the pump's
-* unit current wins back the 0.76 to 0.89 of the held-VCTL charge that the
-* detector delivers into this filter, so the pump keeps its power and its
-* headroom for the 1.25x mode step.
-Xr1 VCTL rmid1 VSS sky130_fd_pr__res_high_po w=1 l=34.5
-Xr2 rmid1 rmid2 VSS sky130_fd_pr__res_high_po w=1 l=34.5
-Xr3 rmid2 czero VSS sky130_fd_pr__res_high_po w=1 l=34.5
+* R 27 kOhm as three 9 kOhm pieces, 1 um wide. The pump's unit current
+* carries the 1.30 times that R gave up, so Icp*R and the TRIM codes stay as
+* they were and the C2 pole sits well above the crossover.
+Xr1 VCTL rmid1 VSS sky130_fd_pr__res_high_po w=1 l=26.5
+Xr2 rmid1 rmid2 VSS sky130_fd_pr__res_high_po w=1 l=26.5
+Xr3 rmid2 czero VSS sky130_fd_pr__res_high_po w=1 l=26.5
 
-* C1 6.4 pF as four 1.6 pF plates, bottom plate on VSS. R*C1 stays within 4 %
-* of 27 kOhm by 8 pF: with 8 pF the lower zero left a slow tail in the
-* settling run (5.9 ps of edge spacing over its last 64 cycles at tt).
+* C1 8.0 pF as five 1.6 pF plates, bottom plate on VSS
 Xc1a czero VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
 Xc1b czero VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
 Xc1c czero VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
 Xc1d czero VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+Xc1e czero VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
 
 * C2 drawn 0.20 pF; the varactors add about 0.27 pF at mid-window and the
 * pump and wiring the rest of the 0.53 pF on VCTL
@@ -32,17 +30,20 @@ Xc2 VCTL VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Preset ladder
 * ==============================================================================
 
-* Ten equal 5 kOhm units (3 + 4 + 3), so the head resistance and its corner
-* cancel in the tap ratios. 2.85 um by 42.6 um keeps unit mismatch near 0.19 %.
+* Ten equal 5 kOhm units (4 + 4 + 2), so the head resistance and its corner
+* cancel in the tap ratios. The taps at 0.4 and 0.8 VDD put the lock span on
+* the straight part of the tuning curve that every corner shares, above the
+* foot of the lowest varactor step. 2.85 um by 42.6 um keeps unit mismatch
+* near 0.19 %.
 Xu1  ladbot lad1   VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
 Xu2  lad1   lad2   VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-Xu3  lad2   tapl   VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-Xu4  tapl   lad4   VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-Xu5  lad4   lad5   VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
+Xu3  lad2   lad3   VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
+Xu4  lad3   tapl   VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
+Xu5  tapl   lad5   VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
 Xu6  lad5   lad6   VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-Xu7  lad6   taph   VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-Xu8  taph   lad8   VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
-Xu9  lad8   lad9   VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
+Xu7  lad6   lad7   VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
+Xu8  lad7   taph   VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
+Xu9  taph   lad9   VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
 Xu10 lad9   VDD    VSS sky130_fd_pr__res_high_po w=2.85 l=42.6
 
 * ladder enable, about 10 ohm to keep V_L within 0.05 %
