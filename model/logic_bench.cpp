@@ -76,6 +76,16 @@ constexpr double DRIFT_100K_V    = 0.21 * 100.0 / 145.0;
 constexpr int    DRIFT_STEPS     = 50;
 constexpr double DRIFT_STEP_TIME = 0.5e-6;
 
+// Lock at the top of the lock span, before a cold drift
+constexpr double SPAN_TOP        = 0.60;
+constexpr double SPAN_TOP_WINDOW = 0.02;
+// The ceiling variant stops the pump this far short of the drifted lock
+constexpr double CEILING_SHORT_V = 0.025;
+// From the drift's end: a slip seen within 5000 reference cycles, then a new
+// calibration within the 15000 of the lock-time limit
+constexpr int    RELOCK_CYCLES   = 20000;
+constexpr int    END_HOLD_CYCLES = 5000;
+
 // =============================================================================
 // Reporting
 // =============================================================================
@@ -681,6 +691,162 @@ void drift_case(Bench& bench, const Parameters& parameters, double vctl_offset_v
                        range.high, parameters.pump.compliance_low, parameters.pump.compliance_high));
 }
 
+// Tables moved by one frequency so that the search ends on the highest band
+// whose lock lies at V_L + above_low_v while the band below still fails
+Parameters lock_above_low(const Parameters& corner, double above_low_v)
+{
+    const double window = SEARCH_CYCLES * 2.0 / corner.reference_hz;
+    const double threshold = SEARCH_TARGET + MARGIN_DEFAULT;
+    for (int band = BAND_COUNT - 1; band > 0; --band) {
+        const double offset = TARGET_HZ - corner.frequency(band, corner.presets.v_low + above_low_v);
+        const double shift = offset / corner.ratio * window;
+        if (search_count(corner, band - 1) + shift < threshold && search_count(corner, band) + shift >= threshold + 1) {
+            Parameters moved = corner;
+            for (BandTable& table : moved.oscillator)
+                for (double& frequency : table.frequency_hz)
+                    frequency += offset;
+            return moved;
+        }
+    }
+    throw ModelError(format("no band of the %s tables locks at V_L + %.2f V", corner.corner.c_str(), above_low_v));
+}
+
+// The tables as the loop sees them after set_drift(0, vctl_offset_v)
+Parameters drifted(const Parameters& parameters, double vctl_offset_v)
+{
+    Parameters moved = parameters;
+    for (BandTable& table : moved.oscillator)
+        for (double& vctl : table.vctl)
+            vctl += vctl_offset_v;
+    return moved;
+}
+
+// Cold drift of 100 K from a lock at the span's top. The loop must hold lock,
+// or flag the loss and lock again from a new calibration; either way it must
+// end locked, off the compliance and without slips. A ceiling above zero puts
+// the pump's upper compliance that far above V_L.
+void top_drift_case(Bench& bench, const Parameters& corner, double ceiling_above_low_v)
+{
+    Parameters parameters = lock_above_low(corner, SPAN_TOP);
+    if (ceiling_above_low_v > 0)
+        parameters.pump.compliance_high = parameters.presets.v_low + ceiling_above_low_v;
+    const Parameters after = drifted(parameters, DRIFT_100K_V);
+    const double v_low = parameters.presets.v_low;
+    const double ceiling = parameters.pump.compliance_high;
+    const double period = parameters.reference_period();
+
+    Loop loop(parameters);
+    Record record;
+    watch(loop, record);
+    const Calibration calibration = calibrate_and_check(bench, loop, record, parameters);
+    if (!calibration.locked)
+        return;
+    const double vctl_locked = loop.vctl();
+    bench.check(std::abs(vctl_locked - v_low - SPAN_TOP) <= SPAN_TOP_WINDOW,
+                format("VCTL %.4f V at lock, V_L + %.3f V, expected V_L + %.2f V within %.0f mV", vctl_locked,
+                       vctl_locked - v_low, SPAN_TOP, SPAN_TOP_WINDOW * 1e3));
+    const double moved_hz = parameters.frequency(0, v_low) - corner.frequency(0, v_low);
+    std::printf("calibrated %s at the span's top, tables %+.1f MHz: BAND %d, TRIM %d, VCTL %.4f V (V_L + %.3f V), "
+                "ceiling %.3f V\n",
+                parameters.corner.c_str(), moved_hz * 1e-6, calibration.band, calibration.trim, vctl_locked,
+                vctl_locked - v_low, ceiling);
+
+    // Drift, with VCTL followed while LOCK stays high
+    const double first_lock = loop.lock_rise_time();
+    VctlRange locked_range{vctl_locked, vctl_locked, true};
+    double lock_fall = -1;
+    double ceiling_reached = -1;
+    double close_again = -1;
+    int closes_again = 0;
+    bool closed = true;
+    loop.set_observer([&](const Loop& state) {
+        const bool cp_en = state.codes().cp_en;
+        if (lock_fall < 0 && !state.lock()) {
+            lock_fall = state.time();
+        } else if (lock_fall < 0) {
+            locked_range.low = std::min(locked_range.low, state.vctl());
+            locked_range.high = std::max(locked_range.high, state.vctl());
+            if (ceiling_reached < 0 && state.vctl() >= ceiling - 1e-6)
+                ceiling_reached = state.time();
+        }
+        if (cp_en && !closed) {
+            closes_again += 1;
+            if (close_again < 0)
+                close_again = state.time();
+        }
+        closed = cp_en;
+    });
+    const double drift_start = loop.time();
+    for (int step = 1; step <= DRIFT_STEPS; ++step) {
+        loop.set_drift(0.0, DRIFT_100K_V * step / DRIFT_STEPS);
+        loop.run_for(DRIFT_STEP_TIME);
+    }
+
+    // Ending state, a fixed count of reference cycles after the drift
+    loop.run_reference_cycles(RELOCK_CYCLES);
+    const std::uint16_t status = loop.apb_read(STATUS);
+    const bool calibrating = !(status & STATUS_DONE);
+    bench.check(loop.lock() || calibrating,
+                format("stuck %d reference cycles after the drift: LOCK low with no calibration running "
+                       "(STATUS 0x%02x)", RELOCK_CYCLES, status));
+    bench.check(loop.lock() && (status & STATUS_LOCK) && !(status & STATUS_FAIL),
+                format("not locked %d reference cycles after the drift (STATUS 0x%02x, LOCK %d)", RELOCK_CYCLES,
+                       status, loop.lock()));
+
+    // Held, or lost with the flag and locked again
+    const bool held = lock_fall < 0;
+    const double relock = !held && loop.lock_rise_time() > lock_fall ? loop.lock_rise_time() - lock_fall : -1.0;
+    const Calibration final = read_calibration(loop);
+    if (held) {
+        bench.check(loop.lock_rise_time() == first_lock && !(status & STATUS_LOSS) && closes_again == 0,
+                    format("LOCK held, yet STATUS 0x%02x and %d closes", status, closes_again));
+    } else {
+        bench.check((status & STATUS_LOSS) != 0,
+                    format("LOCK fell at %.3f us without the loss flag (STATUS 0x%02x)", lock_fall * 1e6, status));
+        bench.check(closes_again == 1 && close_again > lock_fall,
+                    format("%d closes after the loss, expected one from a new calibration", closes_again));
+        bench.check(relock > 0 && relock <= LOCK_LIMIT,
+                    relock < 0 ? std::string("LOCK never rose again after the loss")
+                               : format("LOCK again %.2f us after the loss, limit %.0f us", relock * 1e6,
+                                        LOCK_LIMIT * 1e6));
+        bench.check(band_acceptable(after, final.band, MARGIN_DEFAULT),
+                    format("BAND %d after the drift, expected %d", final.band, expected_band(after, MARGIN_DEFAULT)));
+        const double count_low = expected_count(after, final.band, v_low, TRIM_CYCLES);
+        bench.check(std::abs(final.count_low - count_low) <= 2.0,
+                    format("COUNT_L %d after the drift, expected %.1f", final.count_low, count_low));
+    }
+
+    // Locked, off the compliance and without slips
+    const double lock_before_hold = loop.lock_rise_time();
+    loop.clear_edges();
+    loop.clear_range();
+    loop.run_reference_cycles(END_HOLD_CYCLES);
+    const VctlRange range = loop.range();
+    const long slip = long(loop.feedback_edges().size()) - long(loop.reference_edges().size());
+    bench.check(loop.lock() && loop.lock_rise_time() == lock_before_hold,
+                format("LOCK not held over the last %d reference cycles", END_HOLD_CYCLES));
+    bench.check(std::labs(slip) <= 1, format("FB and REF edge counts differ by %ld over the last %d reference cycles",
+                                             slip, END_HOLD_CYCLES));
+    bench.check(range.low > parameters.pump.compliance_low && range.high < ceiling,
+                format("VCTL ran over %.4f to %.4f V at the end, against the pump's compliance %.3f to %.3f V",
+                       range.low, range.high, parameters.pump.compliance_low, ceiling));
+    bench.check(std::abs(loop.oscillator_frequency() - TARGET_HZ) < 2e6,
+                format("oscillator at %.4f GHz at the end", loop.oscillator_frequency() * 1e-9));
+
+    const char* corner_name = parameters.corner.c_str();
+    if (held) {
+        std::printf("calibrated %s, 100 K colder: held, VCTL %.4f to %.4f V, %.0f mV under the ceiling\n",
+                    corner_name, locked_range.low, locked_range.high, (ceiling - locked_range.high) * 1e3);
+    } else {
+        const double parked = ceiling_reached < 0 ? 0.0 : lock_fall - ceiling_reached;
+        std::printf("calibrated %s, 100 K colder: VCTL %.4f to %.4f V in lock, %.2f us at the ceiling; loss "
+                    "%.2f us into the drift, LOCK again %.2f us later (%.0f reference cycles) at BAND %d, "
+                    "TRIM %d, VCTL %.4f V\n",
+                    corner_name, locked_range.low, locked_range.high, parked * 1e6, (lock_fall - drift_start) * 1e6,
+                    relock * 1e6, relock / period, final.band, final.trim, loop.vctl());
+    }
+}
+
 // REF stops after lock and returns; the pins must say so while the port stalls
 void ref_stopped_case(Bench& bench, const Parameters& parameters)
 {
@@ -954,6 +1120,10 @@ int main(int argc, char** argv)
     // Drift of 100 K after lock, both ways from the corner at that end
     bench.run("drift_100k_warming", [&] { drift_case(bench, ff, -DRIFT_100K_V); });
     bench.run("drift_100k_cooling", [&] { drift_case(bench, ss, DRIFT_100K_V); });
+    bench.run("drift_100k_top", [&] { top_drift_case(bench, ss, 0.0); });
+    bench.run("drift_100k_top_ceiling", [&] {
+        top_drift_case(bench, ss, SPAN_TOP + DRIFT_100K_V - CEILING_SHORT_V);
+    });
 
     // Registers
     bench.run("registers", [&] { register_case(bench, tt); });
