@@ -167,6 +167,7 @@ named there.
 |---|---|---|
 | The stock flow's Yosys reader (`read_verilog -sv`) stopped at `return` in a function of the logic | that reader takes no `return` statement | Gray decode as a generate loop of parity bits; both readers take the logic |
 | Logic bench case `ref_stopped` stopped with "VCTL 1.6 V left the oscillator table of band 7" (tests/cases/logic_tt.json) | the model's compliance test and its VCTL trajectory disagreed by one rounding step with VCTL on the limit | fixed in the model (section 11); the case passes since |
+| Logic bench case `drift_100k_top_ceiling` stopped with "VCTL 0.394828 V left the oscillator table of band 1" at the close of the new calibration after the drift (tests/cases/logic_ss.json of 7eb96f6) | the tables spanned 0.25 to 1.80 V, and the 0.145 V drift moved the table above the pump's lower compliance of 0.342 V, which the first pulses after a close from V_H reach | tables from 0.10 to 1.90 V, so that they span the compliance after a 100 K drift either way at every corner (3fd8bff); the case passes since |
 
 ## 11 Loop model
 
