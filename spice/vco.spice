@@ -87,8 +87,9 @@ XRbhn   var_highn bias_high VSS sky130_fd_pr__res_high_po   w=0.35 l=15
 * ==============================================================================
 * Fixed tank capacitance
 * ==============================================================================
-* puts band 15 at V_L about 70 MHz above 4.10 GHz at ss
-XCfix   OUTP    OUTN    sky130_fd_pr__cap_mim_m3_1  w=15.15 l=15.15
+* 15.0 um lifts the bank about 28 MHz against the presets at 0.4 and 0.8 VDD,
+* which gives its top at ss and its bottom at ff the margins that they had
+XCfix   OUTP    OUTN    sky130_fd_pr__cap_mim_m3_1  w=15.00 l=15.00
 
 * ==============================================================================
 * Switched bank
