@@ -77,7 +77,7 @@ XRbmn   var_midn bias_mid VSS   sky130_fd_pr__res_high_po   w=0.35 l=15
 * coupling capacitor five times the varactor's maximum, 500 fF
 XCchp   OUTP    var_highp sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
 XCchn   OUTN    var_highn sky130_fd_pr__cap_mim_m3_1 w=15.78 l=15.78
-* 34.7 um, its step sits near V_H, so half of it lies above the window
+* 34.7 um, its step near 1.28 V holds the slope over the top of the window
 XVhighp VCTL    var_highp VCTL  VCTL    sky130_fd_pr__pfet_01v8_lvt w=34.72 l=0.35 nf=9 ad=5.594 as=5.594 pd=41.48 ps=41.48
 XVhighn VCTL    var_highn VCTL  VCTL    sky130_fd_pr__pfet_01v8_lvt w=34.72 l=0.35 nf=9 ad=5.594 as=5.594 pd=41.48 ps=41.48
 * 14 kOhm, tank Q loss about 2 %

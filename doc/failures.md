@@ -104,7 +104,7 @@ named there.
 | Band overlap of 23.4 % (bands 0 and 1) at ss, -40 °C after the bank was widened | the varactor's \|Vtp\| rises at ss and cold, so less of its C-V curve falls between the presets | varactors and their coupling capacitors 12 % larger, fixed capacitor trimmed: 38.2 % |
 | First cycles of each oscillator point swung 2.4 V and the frequency crept for over 20 ns | an `.ic` at the tank's voltage peak puts a DC voltage across the coil, about 200 mA | start at a zero crossing: both nodes at the running common mode, a differential start of peak coil current times winding resistance |
 | About 2.5 s of CPU a point spent outside the transient | `reset` re-reads the circuit with the kit's model cards | `alter` only, with identical results |
-| Tangent of 79.6 to 127.6 MHz/V against a 102.6 MHz/V secant in band 11 at ss, -40 °C | the varactor's \|Vtp\| shift at ss and cold against gate biases that are fixed shares of VDD | not mended; listed in doc/crossings.md (gate biases that follow a replica \|Vtp\| would fix it) |
+| Tangent of 79.6 to 127.6 MHz/V against a 102.6 MHz/V secant in band 11 at ss, -40 °C | the varactor's \|Vtp\| shift at ss and cold against gate biases that are fixed shares of VDD | mended by the presets at 0.4 and 0.8 VDD, which put the lock span above the foot of the lowest step: band 11 at 122.3 to 127.3 MHz/V against a 120.8 MHz/V secant, 5.38 % (vco bench at ss, -40 °C, commit d7b320d) |
 | Row 1 missed at ss, 1.71 V, -40 °C: lowest bandwidth after trim 1.724 MHz (band 12) and highest 3.765 MHz (band 13), phase margin 56.55° (model, on a copy of the model bench with a 1.2 V divider start; Crossings, section 2) | the tangent over the lock span of band 12 runs from 78.9 to 129.7 MHz/V against a 102.9 MHz/V secant (vco bench) | not mended; the attempts below and three in section 5 |
 | Attempt: the gate-bias divider hung from an LVT pfet diode (w 4, l 0.35), a replica of the varactors, so that both taps fall with \|Vtp\| (0.76 and 0.31 V at tt, 112 and 45 mV lower than the fixed shares at ss, -40 °C) | linearity 31.7 % against 26.0 % (vco bench at ss, -40 °C), tangent 90.3 to 162.1 MHz/V: the section with its gates at VSS cannot follow, and the upper steps moved into the upper half of the span | abandoned |
 | Attempt: the replica on the middle tap alone (0.30 V at tt, 42 mV lower than its fixed share at ss, -40 °C), the high tap left at 5/12 VDD | linearity 24.6 % (vco bench at ss, -40 °C), tangent 84.3 to 132.6 MHz/V against 106.5 MHz/V: the low end of the span still sits on the foot of the lowest step | abandoned |
@@ -114,6 +114,7 @@ named there.
 | With the filter on VCTL at tt, band 9 and VCTL 0.89 V, the running oscillator put 84.6 mV pp on VCTL (hand deck of the oscillator, coil and filter with an ideal 62 uA bias) | every varactor has source, drain and n-well on VCTL, so C2 alone holds their even-harmonic charge | not mended. Attempt 1: sources, drains and wells on a common node behind 13 kOhm of res_high_po with no capacitor there: 1.49 mV pp on VCTL, but the phase margin and the model's agreement failed (section 1). Attempt 2: 3 kOhm, a pole near 150 MHz: 51.93° at ss and 51.35° at ff (model bench with the presets at 0.4 and 0.8 VDD and the redrawn divider), the loop bench not run. Attempt 3: the series resistor's value swept in the model on the 13 kOhm parameter files, 48.67° at ff at 13.3 kOhm, 51.47° at 6 kOhm, 52.65° at 3 kOhm and 53.85° with none, while the pump's charge into C2 alone is expected to stay the limit for the agreement at any value, since the branch is slow against a 200 ps pulse (not run on the loop bench) |
 | The n-well diode of the varactors' wells was missing from the netlist | the wells sit on VCTL and were drawn as pfet bodies only | the kit's ps2nw junction (under the combined models' name diode_pd2nw) on VCTL, 192 um2 and 56 um of edge, 37 fF at 0.9 V (tt) |
 | With the coil's halves coupled by a K element (k = 0.5), every point of a vco bench session after the first started with CT near 1.9 V and band overlap read 4.5 % (vco bench at tt) | ngspice restarts a K element from a stale state when one session runs several transients with alter | coupling written as its T network (L + M in each half, -M in the tap) |
+| Band 15 at V_L only 13.3 MHz above 4.10 GHz at ss once the presets moved to 0.4 and 0.8 VDD (4.1133 GHz, vco bench at ss, commit 9194e0c), against 32.7 MHz at 0.3 and 0.7 VDD (CI run of 8b69dbd) | the frequency falls as VCTL rises, so the higher V_L lowered the top of every band, by about 20 MHz at ss | fixed capacitor from 15.15 to 15.00 um: 4.1409 GHz at ss, lowest frequency 3.8132 GHz at ff, least overlap 69.9 % at ss (vco bench, commit d7b320d) |
 
 ## 6 Divider
 
