@@ -15,12 +15,15 @@ Xr1 VCTL rmid1 VSS sky130_fd_pr__res_high_po w=1 l=26.5
 Xr2 rmid1 rmid2 VSS sky130_fd_pr__res_high_po w=1 l=26.5
 Xr3 rmid2 czero VSS sky130_fd_pr__res_high_po w=1 l=26.5
 
-* C1 8.0 pF as five 1.6 pF plates, bottom plate on VSS
+* C1 9.6 pF as six 1.6 pF plates, bottom plate on VSS. The lower zero buys
+* back the phase that the feedback latency and the varactor gates' lag take
+* at the crossover.
 Xc1a czero VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
 Xc1b czero VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
 Xc1c czero VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
 Xc1d czero VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
 Xc1e czero VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+Xc1f czero VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
 
 * C2 drawn 0.20 pF; the varactors add about 0.27 pF at mid-window and the
 * pump and wiring the rest of the 0.53 pF on VCTL
