@@ -14,6 +14,8 @@ namespace {
 
 using nlohmann::json;
 
+constexpr double MAX_VARACTOR_TIME = 1e-6;
+
 // =============================================================================
 // Field readers
 // =============================================================================
@@ -44,6 +46,14 @@ double positive(const json& object, const std::string& key, const std::string& w
     double result = number(object, key, where);
     if (result <= 0)
         throw ParameterError("parameter " + where + "." + key + " must be positive");
+    return result;
+}
+
+double not_negative(const json& object, const std::string& key, const std::string& where)
+{
+    double result = number(object, key, where);
+    if (result < 0)
+        throw ParameterError("parameter " + where + "." + key + " is negative");
     return result;
 }
 
@@ -106,6 +116,26 @@ std::array<double, TRIM_COUNT> trim_table(const json& pump, const std::string& k
     return result;
 }
 
+ZeroOffset read_zero_offset(const json& pump, double vdd, double period)
+{
+    const std::string where = "pump.zero_offset";
+    const json& entry = field(pump, "zero_offset", "pump");
+    ZeroOffset offset;
+    offset.vctl = numbers(entry, "vctl", where);
+    offset.offset_s = numbers(entry, "offset_s", where);
+    if (offset.vctl.size() < 2 || offset.vctl.size() != offset.offset_s.size())
+        throw ParameterError(where + " needs two or more vctl and offset_s points of equal count");
+    for (std::size_t k = 1; k < offset.vctl.size(); ++k)
+        if (!(offset.vctl[k] > offset.vctl[k - 1]))
+            throw ParameterError(where + ".vctl does not rise");
+    if (offset.vctl.front() < 0 || offset.vctl.back() > vdd)
+        throw ParameterError(where + ".vctl lies outside 0 to vdd");
+    for (double value : offset.offset_s)
+        if (std::abs(value) >= 0.5 * period)
+            throw ParameterError(where + ".offset_s holds an offset of half a reference period or more");
+    return offset;
+}
+
 }  // namespace
 
 // =============================================================================
@@ -166,6 +196,25 @@ Parameters Parameters::from_json(const json& document)
         throw ParameterError("pump.compliance_v needs a low and a higher high limit");
     parameters.pump.compliance_low = compliance[0];
     parameters.pump.compliance_high = compliance[1];
+
+    // An offset or a delay of half or a whole reference period, or a varactor
+    // time constant of a microsecond, is taken for a value in the wrong unit
+    const double period = parameters.reference_period();
+    parameters.pump.zero_offset = read_zero_offset(pump, parameters.vdd, period);
+
+    const json& feedback = field(document, "feedback", top);
+    parameters.feedback.latency_s = positive(feedback, "latency_s", "feedback");
+    parameters.feedback.pump_delay_s = not_negative(feedback, "pump_delay_s", "feedback");
+    if (parameters.feedback.latency_s >= period || parameters.feedback.pump_delay_s >= period)
+        throw ParameterError("feedback.latency_s and feedback.pump_delay_s must be under one reference period");
+
+    const json& varactor = field(document, "varactor", top);
+    parameters.varactor.zero_s = not_negative(varactor, "zero_s", "varactor");
+    parameters.varactor.pole_s = positive(varactor, "pole_s", "varactor");
+    parameters.varactor.branch_pole_s = not_negative(varactor, "branch_pole_s", "varactor");
+    for (double time : {parameters.varactor.zero_s, parameters.varactor.pole_s, parameters.varactor.branch_pole_s})
+        if (time >= MAX_VARACTOR_TIME)
+            throw ParameterError("varactor time constants must be under 1 us");
 
     const json& divider = field(document, "divider", top);
     parameters.divider.floor_hz = positive(divider, "floor_hz", "divider");
@@ -242,6 +291,19 @@ double Parameters::frequency(int band, double vctl) const
     std::size_t j = k - 1;
     double share = (vctl - entry.vctl[j]) / (entry.vctl[k] - entry.vctl[j]);
     return entry.frequency_hz[j] + share * (entry.frequency_hz[k] - entry.frequency_hz[j]);
+}
+
+double ZeroOffset::at(double level) const
+{
+    if (level <= vctl.front())
+        return offset_s.front();
+    if (level >= vctl.back())
+        return offset_s.back();
+    auto upper = std::upper_bound(vctl.begin(), vctl.end(), level);
+    std::size_t k = upper - vctl.begin();
+    std::size_t j = k - 1;
+    double share = (level - vctl[j]) / (vctl[k] - vctl[j]);
+    return offset_s[j] + share * (offset_s[k] - offset_s[j]);
 }
 
 double Parameters::pump_mean(int trim) const

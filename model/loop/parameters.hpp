@@ -45,6 +45,15 @@ struct BandTable {
     double vctl_farad = 0;
 };
 
+// FB lateness at the PFD inputs at which a cycle's net pump charge is zero,
+// linear between points and flat beyond the ends
+struct ZeroOffset {
+    std::vector<double> vctl;
+    std::vector<double> offset_s;
+
+    double at(double level) const;
+};
+
 struct PumpParameters {
     std::array<double, TRIM_COUNT> up_amp{};
     std::array<double, TRIM_COUNT> down_amp{};
@@ -52,6 +61,20 @@ struct PumpParameters {
     double detector_gain = 0;      // net charge slope against offset, over the pump current
     double compliance_low = 0;
     double compliance_high = 0;
+    ZeroOffset zero_offset;
+};
+
+// Oscillator edge to FB at the PFD, and PFD input to the pump's switches
+struct FeedbackParameters {
+    double latency_s = 0;
+    double pump_delay_s = 0;
+};
+
+// Oscillator control behind VCTL: (1 + s zero)/(1 + s pole)/(1 + s branch_pole)
+struct VaractorParameters {
+    double zero_s = 0;
+    double pole_s = 0;
+    double branch_pole_s = 0;      // zero where no series branch resistor is built
 };
 
 struct DividerParameters {
@@ -70,6 +93,8 @@ struct Parameters {
     PresetParameters presets;
     std::vector<BandTable> oscillator;     // indexed by band
     PumpParameters pump;
+    FeedbackParameters feedback;
+    VaractorParameters varactor;
     DividerParameters divider;
     double startup_s = 0;
     nlohmann::json noise;                  // null when the file has none

@@ -12,6 +12,8 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <functional>
+#include <limits>
 #include <set>
 #include <sstream>
 #include <string>
@@ -53,7 +55,10 @@ nlohmann::json linear_document()
         {"presets", {{"v_low", 0.54}, {"v_high", 1.26}, {"ladder_ohm", 10e3}}},
         {"oscillator", oscillator},
         {"pump", {{"up_amp", up}, {"down_amp", down}, {"reset_s", 150e-12},
-                  {"detector_gain", 1.0}, {"compliance_v", {0.36, 1.44}}}},
+                  {"detector_gain", 1.0}, {"compliance_v", {0.36, 1.44}},
+                  {"zero_offset", {{"vctl", {0.63, 0.885, 1.14}}, {"offset_s", {0.0, 0.0, 0.0}}}}}},
+        {"feedback", {{"latency_s", 0.85e-9}, {"pump_delay_s", 0.1e-9}}},
+        {"varactor", {{"zero_s", 5.83e-9}, {"pole_s", 7e-9}, {"branch_pole_s", 0.0}}},
         {"divider", {{"floor_hz", 3.3e9}, {"ceiling_hz", 4.8e9}, {"free_hz", 3.5e9}}},
         {"startup_s", 0.0},
     };
@@ -422,6 +427,65 @@ TEST(ParameterFile, MissingOrWrongFieldFails)
     document = linear_document();
     document["oscillator"][2]["vctl"][4] = 0.2;
     EXPECT_THROW(Parameters::from_json(document), ParameterError);
+}
+
+TEST(ParameterFile, MissingOrGarbledDelayAndOffsetFails)
+{
+    EXPECT_NO_THROW(Parameters::from_json(linear_document()));
+    auto fails = [](const std::function<void(nlohmann::json&)>& change) {
+        nlohmann::json document = linear_document();
+        change(document);
+        EXPECT_THROW(Parameters::from_json(document), ParameterError) << document["feedback"] << document["varactor"]
+                                                                      << document["pump"]["zero_offset"];
+    };
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+
+    // missing sections and keys
+    fails([](nlohmann::json& d) { d.erase("feedback"); });
+    fails([](nlohmann::json& d) { d.erase("varactor"); });
+    fails([](nlohmann::json& d) { d["pump"].erase("zero_offset"); });
+    fails([](nlohmann::json& d) { d["feedback"].erase("latency_s"); });
+    fails([](nlohmann::json& d) { d["feedback"].erase("pump_delay_s"); });
+    fails([](nlohmann::json& d) { d["varactor"].erase("zero_s"); });
+    fails([](nlohmann::json& d) { d["varactor"].erase("pole_s"); });
+    fails([](nlohmann::json& d) { d["varactor"].erase("branch_pole_s"); });
+    fails([](nlohmann::json& d) { d["pump"]["zero_offset"].erase("vctl"); });
+    fails([](nlohmann::json& d) { d["pump"]["zero_offset"].erase("offset_s"); });
+
+    // garbled or out of range
+    fails([](nlohmann::json& d) { d["feedback"] = 0.85e-9; });
+    fails([](nlohmann::json& d) { d["feedback"]["latency_s"] = "0.85e-9"; });
+    fails([&](nlohmann::json& d) { d["feedback"]["latency_s"] = nan; });
+    fails([](nlohmann::json& d) { d["feedback"]["latency_s"] = 0.0; });
+    fails([](nlohmann::json& d) { d["feedback"]["latency_s"] = 0.85; });
+    fails([](nlohmann::json& d) { d["feedback"]["pump_delay_s"] = -0.1e-9; });
+    fails([](nlohmann::json& d) { d["feedback"]["pump_delay_s"] = 8e-9; });
+    fails([](nlohmann::json& d) { d["varactor"]["zero_s"] = -1e-9; });
+    fails([](nlohmann::json& d) { d["varactor"]["pole_s"] = 0.0; });
+    fails([](nlohmann::json& d) { d["varactor"]["pole_s"] = 7.0; });
+    fails([](nlohmann::json& d) { d["varactor"]["branch_pole_s"] = -1e-9; });
+    fails([&](nlohmann::json& d) { d["varactor"]["branch_pole_s"] = nan; });
+    fails([](nlohmann::json& d) { d["pump"]["zero_offset"]["vctl"] = {0.9}; d["pump"]["zero_offset"]["offset_s"] = {0.0}; });
+    fails([](nlohmann::json& d) { d["pump"]["zero_offset"]["offset_s"] = {0.0, 0.0}; });
+    fails([](nlohmann::json& d) { d["pump"]["zero_offset"]["vctl"] = {0.63, 1.14, 0.885}; });
+    fails([](nlohmann::json& d) { d["pump"]["zero_offset"]["vctl"] = {0.63, 0.63, 1.14}; });
+    fails([](nlohmann::json& d) { d["pump"]["zero_offset"]["vctl"] = {0.63, 0.885, 2.5}; });
+    fails([](nlohmann::json& d) { d["pump"]["zero_offset"]["offset_s"] = {0.0, "0", 0.0}; });
+    fails([&](nlohmann::json& d) { d["pump"]["zero_offset"]["offset_s"] = {0.0, nan, 0.0}; });
+    fails([](nlohmann::json& d) { d["pump"]["zero_offset"]["offset_s"] = {0.0, -75.0, 0.0}; });
+    fails([](nlohmann::json& d) { d["pump"]["zero_offset"]["offset_s"] = {0.0, 4e-9, 0.0}; });
+}
+
+TEST(ZeroOffset, FollowsVctlBetweenPointsAndHoldsBeyond)
+{
+    nlohmann::json document = linear_document();
+    document["pump"]["zero_offset"] = {{"vctl", {0.6, 0.9, 1.2}}, {"offset_s", {-80e-12, -20e-12, 40e-12}}};
+    const ZeroOffset& offset = Parameters::from_json(document).pump.zero_offset;
+    EXPECT_NEAR(offset.at(0.75), -50e-12, 1e-24);
+    EXPECT_NEAR(offset.at(1.1), 20e-12, 1e-24);
+    EXPECT_DOUBLE_EQ(offset.at(0.9), -20e-12);
+    EXPECT_DOUBLE_EQ(offset.at(0.3), -80e-12);
+    EXPECT_DOUBLE_EQ(offset.at(1.5), 40e-12);
 }
 
 TEST(ParameterFile, BandWithoutPointsWasNotMeasured)
