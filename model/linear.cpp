@@ -32,6 +32,16 @@ void check(const LoopGain& gain)
         !positive(gain.c2_farad) || !positive(gain.ratio) || !positive(gain.reference_hz))
         throw LinearError("loop gain needs finite positive pump current, detector gain, Kvco, R, "
                           "C1, C2, ratio and reference frequency");
+    for (double time : {gain.latency_s, gain.pump_delay_s, gain.varactor_zero_s, gain.varactor_pole_s,
+                        gain.branch_pole_s})
+        if (!std::isfinite(time) || time < 0)
+            throw LinearError("loop gain needs finite delays and varactor time constants, none negative");
+}
+
+// Sampling delay of half a reference period and the loop's own delays
+double loop_delay(const LoopGain& gain)
+{
+    return 0.5 / gain.reference_hz + gain.latency_s + gain.pump_delay_s;
 }
 
 void check_frequency(double f_hz)
@@ -61,14 +71,22 @@ std::complex<double> filter_impedance(const LoopGain& gain, double f_hz)
     return branch * shunt / (branch + shunt);
 }
 
+std::complex<double> varactor_response(const LoopGain& gain, double f_hz)
+{
+    check(gain);
+    check_frequency(f_hz);
+    const std::complex<double> s = laplace(f_hz);
+    return (1.0 + s * gain.varactor_zero_s) / (1.0 + s * gain.varactor_pole_s) /
+           (1.0 + s * gain.branch_pole_s);
+}
+
 std::complex<double> open_loop(const LoopGain& gain, double f_hz)
 {
     const std::complex<double> s = laplace(f_hz);
     const double detector = gain.detector_gain * gain.pump_amp / (2.0 * PI);
     const double kvco_rad = 2.0 * PI * gain.kvco_hz_per_v;
-    const double sampling_delay = 0.5 / gain.reference_hz;
-    return detector * filter_impedance(gain, f_hz) * kvco_rad / (gain.ratio * s) *
-           std::exp(-s * sampling_delay);
+    return detector * filter_impedance(gain, f_hz) * varactor_response(gain, f_hz) * kvco_rad /
+           (gain.ratio * s) * std::exp(-s * loop_delay(gain));
 }
 
 double open_loop_phase_deg(const LoopGain& gain, double f_hz)
@@ -79,10 +97,12 @@ double open_loop_phase_deg(const LoopGain& gain, double f_hz)
     const double zero = gain.r_ohm * gain.c1_farad;
     const double series = gain.c1_farad * gain.c2_farad / (gain.c1_farad + gain.c2_farad);
     const double pole = gain.r_ohm * series;
-    const double delay = 0.5 / gain.reference_hz;
 
-    // two integrators, the zero, the pole and the sampling delay
-    const double phase = -PI + std::atan(omega * zero) - std::atan(omega * pole) - omega * delay;
+    // two integrators, the filter's zero and pole, the varactors and the delays
+    const double filter = -PI + std::atan(omega * zero) - std::atan(omega * pole);
+    const double varactor = std::atan(omega * gain.varactor_zero_s) - std::atan(omega * gain.varactor_pole_s) -
+                            std::atan(omega * gain.branch_pole_s);
+    const double phase = filter + varactor - omega * loop_delay(gain);
     return phase * 180.0 / PI;
 }
 

@@ -19,6 +19,11 @@ struct LoopGain {
     double c2_farad = 0;     // every capacitance on VCTL but C1's branch
     double ratio = 0;
     double reference_hz = 0;
+    double latency_s = 0;          // oscillator edge to FB at the PFD
+    double pump_delay_s = 0;       // PFD input to the pump's switches
+    double varactor_zero_s = 0;
+    double varactor_pole_s = 0;
+    double branch_pole_s = 0;
 };
 
 struct Margin {
@@ -38,8 +43,11 @@ public:
 // Z(s) of R in series with C1, both across C2
 std::complex<double> filter_impedance(const LoopGain&, double f_hz);
 
-// G(s) = k Icp/(2 pi) * Z(s) * 2 pi Kvco / (N s) * exp(-s T/2), T the reference period
-// and k the detector gain
+// Oscillator control behind VCTL, (1 + s tz)/(1 + s tp)/(1 + s tb)
+std::complex<double> varactor_response(const LoopGain&, double f_hz);
+
+// G(s) = k Icp/(2 pi) * Z(s) * H(s) * 2 pi Kvco / (N s) * exp(-s (T/2 + latency + pump delay)),
+// T the reference period, k the detector gain and H the varactor response
 std::complex<double> open_loop(const LoopGain&, double f_hz);
 
 // Unwrapped arg G(j 2 pi f) in degrees

@@ -63,6 +63,11 @@ constexpr int SPECTRUM_POINTS_PER_DECADE = 20;
 // Step runs
 constexpr double CORRECTION_CYCLES = 10;
 
+// The 100 MHz reference mode: N = 40 and a mode step of the pump's unit current
+constexpr double REF100_HZ = 100e6;
+constexpr int REF100_RATIO = 40;
+constexpr double REF100_PUMP_SCALE = 1.25;
+
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
@@ -145,6 +150,20 @@ LoopGain loop_gain(const Parameters& parameters, int band, int trim, double vctl
     gain.c2_farad = parameters.filter.c2_farad + table.vctl_farad;
     gain.ratio = parameters.ratio;
     gain.reference_hz = parameters.reference_hz;
+    gain.latency_s = parameters.feedback.latency_s;
+    gain.pump_delay_s = parameters.feedback.pump_delay_s;
+    gain.varactor_zero_s = parameters.varactor.zero_s;
+    gain.varactor_pole_s = parameters.varactor.pole_s;
+    gain.branch_pole_s = parameters.varactor.branch_pole_s;
+    return gain;
+}
+
+// The same blocks and codes with the 100 MHz reference
+LoopGain with_reference_100(LoopGain gain)
+{
+    gain.reference_hz = REF100_HZ;
+    gain.ratio = REF100_RATIO;
+    gain.pump_amp *= REF100_PUMP_SCALE;
     return gain;
 }
 
@@ -276,13 +295,29 @@ BandTrim trim_in_band(const Parameters& parameters, int band)
     return result;
 }
 
+// Lowest and highest crossover and lowest margin over a set of loops
+struct Extremes {
+    double bandwidth_min = std::numeric_limits<double>::infinity();
+    double bandwidth_max = 0;
+    double margin_min = std::numeric_limits<double>::infinity();
+
+    Margin add(const LoopGain& gain, const std::string& where)
+    {
+        const Margin margin = pll::margin(gain);
+        if (!std::isfinite(margin.crossover_hz) || !std::isfinite(margin.phase_margin_deg))
+            throw ModelError("margin of " + where + " is not finite");
+        bandwidth_min = std::min(bandwidth_min, margin.crossover_hz);
+        bandwidth_max = std::max(bandwidth_max, margin.crossover_hz);
+        margin_min = std::min(margin_min, margin.phase_margin_deg);
+        return margin;
+    }
+};
+
 void margins(const Parameters& parameters)
 {
     const double v_low = parameters.presets.v_low;
     const std::vector<double> points = {v_low + SPAN_LOW, v_low + 0.5 * (SPAN_LOW + SPAN_HIGH), v_low + SPAN_HIGH};
-    double bandwidth_min = std::numeric_limits<double>::infinity();
-    double bandwidth_max = 0;
-    double margin_min = std::numeric_limits<double>::infinity();
+    Extremes reference_125, reference_100;
     std::vector<std::string> lines;
 
     for (int band = 0; band < BAND_COUNT; ++band) {
@@ -298,12 +333,9 @@ void margins(const Parameters& parameters)
         phase.setf(std::ios::fixed);
         phase.precision(2);
         for (double vctl : points) {
-            const Margin margin = pll::margin(loop_gain(parameters, band, trim.trim, vctl));
-            if (!std::isfinite(margin.crossover_hz) || !std::isfinite(margin.phase_margin_deg))
-                throw ModelError("margin of " + band_name(band) + " is not finite");
-            bandwidth_min = std::min(bandwidth_min, margin.crossover_hz);
-            bandwidth_max = std::max(bandwidth_max, margin.crossover_hz);
-            margin_min = std::min(margin_min, margin.phase_margin_deg);
+            const LoopGain gain = loop_gain(parameters, band, trim.trim, vctl);
+            const Margin margin = reference_125.add(gain, band_name(band));
+            reference_100.add(with_reference_100(gain), band_name(band) + " with the 100 MHz reference");
             crossover << " " << margin.crossover_hz * 1e-6;
             phase << " " << margin.phase_margin_deg;
         }
@@ -311,11 +343,16 @@ void margins(const Parameters& parameters)
         lines.push_back(line.str());
     }
 
-    print("bw_min_mhz", bandwidth_min * 1e-6, 3);
-    print("bw_max_mhz", bandwidth_max * 1e-6, 3);
-    print("pm_min_deg", margin_min, 2);
+    print("bw_min_mhz", reference_125.bandwidth_min * 1e-6, 3);
+    print("bw_max_mhz", reference_125.bandwidth_max * 1e-6, 3);
+    print("pm_min_deg", reference_125.margin_min, 2);
     for (int band = 0; band < BAND_COUNT; ++band)
         print(band_name(band), lines[band]);
+
+    // a record of the linear part: the 125 MHz mode's codes and VCTL points
+    print("bw_min_ref100_mhz", reference_100.bandwidth_min * 1e-6, 3);
+    print("bw_max_ref100_mhz", reference_100.bandwidth_max * 1e-6, 3);
+    print("pm_min_ref100_deg", reference_100.margin_min, 2);
 }
 
 // =============================================================================

@@ -102,6 +102,128 @@ TEST(LinearMargin, TwoIntegratorsBelowTheZero)
     EXPECT_NEAR(open_loop_phase_deg(gain, 1e3), -180.0, 0.2);
 }
 
+// =============================================================================
+// Delays and the varactors' response
+// =============================================================================
+
+namespace {
+
+// Every term of the loop at once: latency, pump delay, lag-lead and branch pole
+LoopGain delayed()
+{
+    LoopGain gain = textbook();
+    gain.latency_s = 0.85e-9;
+    gain.pump_delay_s = 0.10e-9;
+    gain.varactor_zero_s = 5.83e-9;
+    gain.varactor_pole_s = 7e-9;
+    gain.branch_pole_s = 1.2e-9;
+    return gain;
+}
+
+double wrapped_deg(double degrees)
+{
+    return std::remainder(degrees, 360.0);
+}
+
+} // namespace
+
+TEST(LinearDelay, PureDelayTurnsPhaseByFrequencyTimesDelay)
+{
+    // 0.95 ns at 3 MHz: -360 * 3e6 * 0.95e-9 = -1.026 deg, and |G| unchanged
+    const double f = 3e6;
+    for (auto [latency, pump_delay] : {std::pair{0.85e-9, 0.10e-9}, std::pair{0.10e-9, 0.85e-9}}) {
+        LoopGain gain = textbook();
+        gain.latency_s = latency;
+        gain.pump_delay_s = pump_delay;
+        EXPECT_NEAR(open_loop_phase_deg(gain, f) - open_loop_phase_deg(textbook(), f), -1.026, 1e-9);
+        const std::complex<double> turn = open_loop(gain, f) / open_loop(textbook(), f);
+        EXPECT_NEAR(std::abs(turn), 1.0, 1e-12);
+        EXPECT_NEAR(std::arg(turn) * 180 / PI, -1.026, 1e-9);
+    }
+
+    // and at another frequency in proportion
+    LoopGain gain = textbook();
+    gain.latency_s = 0.85e-9;
+    EXPECT_NEAR(open_loop_phase_deg(gain, 12e6) - open_loop_phase_deg(textbook(), 12e6),
+                -360 * 12e6 * 0.85e-9, 1e-9);
+}
+
+TEST(LinearDelay, LagLeadAndBranchPolePhase)
+{
+    // w = 2 pi 3 MHz: atan(w 5.83 ns) - atan(w 7 ns) = 6.27124 - 7.51658 = -1.24534 deg,
+    // and a 1.2 ns branch pole -1.29578 deg
+    const double f = 3e6;
+    const double omega = 2 * PI * f;
+    LoopGain lag = textbook();
+    lag.varactor_zero_s = 5.83e-9;
+    lag.varactor_pole_s = 7e-9;
+    const double lag_turn = open_loop_phase_deg(lag, f) - open_loop_phase_deg(textbook(), f);
+    EXPECT_NEAR(lag_turn, (std::atan(omega * 5.83e-9) - std::atan(omega * 7e-9)) * 180 / PI, 1e-9);
+    EXPECT_NEAR(lag_turn, -1.245343, 1e-6);
+    EXPECT_NEAR(std::abs(varactor_response(lag, f)),
+                std::hypot(1.0, omega * 5.83e-9) / std::hypot(1.0, omega * 7e-9), 1e-12);
+
+    LoopGain branch = lag;
+    branch.branch_pole_s = 1.2e-9;
+    const double branch_turn = open_loop_phase_deg(branch, f) - open_loop_phase_deg(lag, f);
+    EXPECT_NEAR(branch_turn, -std::atan(omega * 1.2e-9) * 180 / PI, 1e-9);
+    EXPECT_NEAR(branch_turn, -1.295779, 1e-6);
+}
+
+TEST(LinearDelay, PhaseIsTheArgumentOfTheOpenLoop)
+{
+    const LoopGain gain = delayed();
+    for (double f : {1e4, 3e5, 1e6, 2.9e6, 1e7, 6e7}) {
+        const double argument = std::arg(open_loop(gain, f)) * 180 / PI;
+        EXPECT_NEAR(wrapped_deg(argument - open_loop_phase_deg(gain, f)), 0.0, 1e-9) << f;
+    }
+
+    // the margin is read at the crossover of the same open loop
+    const Margin margin = pll::margin(gain);
+    EXPECT_NEAR(std::abs(open_loop(gain, margin.crossover_hz)), 1.0, 1e-9);
+    EXPECT_NEAR(margin.phase_margin_deg, 180 + open_loop_phase_deg(gain, margin.crossover_hz), 1e-12);
+    EXPECT_LT(margin.phase_margin_deg, pll::margin(textbook()).phase_margin_deg - 2.0);
+}
+
+TEST(LinearDelay, EqualZeroAndPoleChangeNothing)
+{
+    LoopGain gain = textbook();
+    gain.varactor_zero_s = 7e-9;
+    gain.varactor_pole_s = 7e-9;
+    const Margin plain = pll::margin(textbook());
+    const Margin equal = pll::margin(gain);
+    EXPECT_NEAR(equal.crossover_hz, plain.crossover_hz, 1e-6);
+    EXPECT_NEAR(equal.phase_margin_deg, plain.phase_margin_deg, 1e-12);
+    EXPECT_NEAR(std::abs(oscillator_transfer(gain, 2e6) - oscillator_transfer(textbook(), 2e6)), 0.0, 1e-15);
+}
+
+TEST(LinearDelay, NoiseTransfersCarryTheDelays)
+{
+    // the closed loop follows the delayed open loop, so its peaking grows
+    const LoopGain gain = delayed();
+    const double f = 4e6;
+    const std::complex<double> g = open_loop(gain, f);
+    EXPECT_NEAR(std::abs(reference_transfer(gain, f) - g / (1.0 + g)), 0.0, 1e-15);
+    EXPECT_NEAR(std::abs(oscillator_transfer(gain, f) - 1.0 / (1.0 + g)), 0.0, 1e-15);
+    EXPECT_GT(std::abs(oscillator_transfer(gain, f)), std::abs(oscillator_transfer(textbook(), f)));
+}
+
+TEST(LinearDelay, NegativeOrMissingDelayFails)
+{
+    LoopGain gain = textbook();
+    gain.latency_s = -0.85e-9;
+    EXPECT_THROW(pll::margin(gain), LinearError);
+    gain = textbook();
+    gain.pump_delay_s = std::numeric_limits<double>::quiet_NaN();
+    EXPECT_THROW(open_loop(gain, 1e6), LinearError);
+    gain = textbook();
+    gain.varactor_pole_s = -7e-9;
+    EXPECT_THROW(open_loop_phase_deg(gain, 1e6), LinearError);
+    gain = textbook();
+    gain.branch_pole_s = std::numeric_limits<double>::infinity();
+    EXPECT_THROW(varactor_response(gain, 1e6), LinearError);
+}
+
 TEST(LinearMargin, InvalidLoopFails)
 {
     LoopGain gain = textbook();
