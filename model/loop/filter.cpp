@@ -4,6 +4,7 @@
 #include "filter.hpp"
 
 #include <cmath>
+#include <stdexcept>
 
 namespace pll {
 
@@ -135,6 +136,55 @@ Trajectory hold_filter(const FilterNetwork& network, const FilterDrive& drive, d
     trajectory.plate.rate[0] = -(g_r + g_ladder) / network.c1_farad;
     trajectory.plate.modes = 1;
     return trajectory;
+}
+
+// =============================================================================
+// Varactor response
+// =============================================================================
+
+namespace {
+
+// A lag within a millionth of one of its input's rates is moved by that
+// much, because the exact response there holds t*exp(rate*t), which a
+// waveform cannot carry.
+constexpr double RESONANCE_GAP = 1e-6;
+
+}  // namespace
+
+Waveform low_pass(const Waveform& input, double tau, double start)
+{
+    if (!(tau > 0))
+        throw std::invalid_argument("a low-pass needs a positive time constant");
+    if (input.modes >= MAX_MODES)
+        throw std::invalid_argument("a low-pass of a waveform with every mode in use");
+    for (int k = 0; k < input.modes; ++k)
+        if (std::abs(1.0 + input.rate[k] * tau) < RESONANCE_GAP)
+            tau = (1.0 - RESONANCE_GAP) / -input.rate[k];
+
+    // forced response term by term, then the lag's own mode from the start
+    Waveform output = input;
+    output.offset = input.offset - input.slope * tau;
+    double forced = output.offset;
+    for (int k = 0; k < input.modes; ++k) {
+        output.amplitude[k] = input.amplitude[k] / (1.0 + input.rate[k] * tau);
+        forced += output.amplitude[k];
+    }
+    output.amplitude[input.modes] = start - forced;
+    output.rate[input.modes] = -1.0 / tau;
+    output.modes = input.modes + 1;
+    return output;
+}
+
+Waveform blend(const Waveform& input, const Waveform& lagged, double share)
+{
+    Waveform output = lagged;
+    output.offset = share * input.offset + (1.0 - share) * lagged.offset;
+    output.slope = share * input.slope + (1.0 - share) * lagged.slope;
+    for (int k = 0; k < lagged.modes; ++k) {
+        const double direct = k < input.modes ? share * input.amplitude[k] : 0.0;
+        output.amplitude[k] = direct + (1.0 - share) * lagged.amplitude[k];
+    }
+    return output;
 }
 
 }  // namespace pll

@@ -23,12 +23,15 @@ struct FilterDrive {
     double ladder_ohm = 0;
 };
 
+// The filter's two modes, the varactors' lag and the varactor branch's pole
+constexpr int MAX_MODES = 4;
+
 // offset + slope*t + sum of amplitude*exp(rate*t), every rate negative
 struct Waveform {
     double offset = 0;
     double slope = 0;
-    std::array<double, 2> amplitude{};
-    std::array<double, 2> rate{};
+    std::array<double, MAX_MODES> amplitude{};
+    std::array<double, MAX_MODES> rate{};
     int modes = 0;
 
     double at(double t) const;
@@ -49,5 +52,12 @@ Trajectory hold_filter(const FilterNetwork& network, const FilterDrive& drive,
                        double vctl, double plate);
 
 double time_constant(const FilterNetwork& network);
+
+// Output of 1/(1 + s tau) driven by the input from `start` at t = 0. The
+// result holds the input's modes first and its own last.
+Waveform low_pass(const Waveform& input, double tau, double start);
+
+// share*input + (1 - share)*lagged, with lagged from low_pass of the input
+Waveform blend(const Waveform& input, const Waveform& lagged, double share);
 
 }  // namespace pll

@@ -27,9 +27,9 @@ constexpr double LIMIT_TOLERANCE = 1e-9;
 // Register accesses give up after this many REF62 cycles
 constexpr int BUS_TIMEOUT_CYCLES = 64;
 
-// The transistor detector's excess gain lies within about 40 ps of
-// coincidence and its slope is 1 beyond, so the stretch of the leading pulse
-// stops growing there. Without the limit a pulse held through a lost REF
+// The transistor detector's excess gain lies within about 40 ps of its zero
+// and its slope is 1 beyond, so the stretch of the leading pulse stops
+// growing there. Without the limit a pulse held through a lost REF
 // would be stretched by microseconds.
 constexpr double DETECTOR_GAIN_SPAN = 40e-12;
 
@@ -67,7 +67,7 @@ double bisect(double low, double high, const Test& test)
 
 int sample_count(double span)
 {
-    return std::max(4, static_cast<int>(std::ceil(span / SAMPLE_STEP)));
+    return std::max(1, static_cast<int>(std::ceil(span / SAMPLE_STEP)));
 }
 
 }  // namespace
@@ -81,6 +81,8 @@ Loop::Loop(const Parameters& parameters, LoopSettings settings)
       period_(parameters.reference_period()),
       vctl_(settings.vctl_start < 0 ? parameters.presets.v_low : settings.vctl_start),
       plate_(vctl_),
+      lag_(vctl_),
+      branch_(vctl_),
       oscillator_(parameters),
       reset_release_at_(settings.reset_release_s > 0 ? settings.reset_release_s : 4 * period_)
 {
@@ -173,12 +175,39 @@ double Loop::delivered_pump(bool& held) const
 }
 
 // =============================================================================
+// Varactor response
+// =============================================================================
+
+// (1 + s tz)/(1 + s tp) is tz/tp of VCTL itself and the rest of it through
+// the lag 1/(1 + s tp); the branch pole, where built, follows.
+Loop::Tuning Loop::tuning(const Waveform& control) const
+{
+    const VaractorParameters& varactor = parameters_.varactor;
+    Tuning result;
+    result.lag = low_pass(control, varactor.pole_s, lag_);
+    result.level = blend(control, result.lag, varactor.zero_s / varactor.pole_s);
+    if (varactor.branch_pole_s > 0)
+        result.level = low_pass(result.level, varactor.branch_pole_s, branch_);
+    return result;
+}
+
+double Loop::tuning() const
+{
+    const VaractorParameters& varactor = parameters_.varactor;
+    if (varactor.branch_pole_s > 0)
+        return branch_;
+    const double share = varactor.zero_s / varactor.pole_s;
+    return share * vctl_ + (1.0 - share) * lag_;
+}
+
+// =============================================================================
 // Continuous state between events
 // =============================================================================
 
-// Moves the filter and the divider phase on to `until`, or to an earlier FB
-// edge or compliance limit. The phase is the integral of the divider rate,
-// taken exactly piece by piece of its piecewise-linear law in VCTL.
+// Moves the filter, the varactors and the divider phase on to `until`, or to
+// an earlier divider edge or compliance limit. The phase is the integral of
+// the divider rate, taken exactly piece by piece of its piecewise-linear law
+// in the oscillator's control.
 Loop::Stop Loop::evolve(double until)
 {
     const double span = until - now_;
@@ -190,6 +219,8 @@ Loop::Stop Loop::evolve(double until)
     const Trajectory trajectory = held ? hold_filter(network(), drive(pump), vctl_, plate_)
                                        : solve_filter(network(), drive(pump), vctl_, plate_);
     const Waveform& control = trajectory.vctl;
+    const Tuning tuned = tuning(control);
+    const Waveform& level = tuned.level;
 
     // compliance limit crossed with the pump pushing outwards
     double stop_at = span;
@@ -220,17 +251,17 @@ Loop::Stop Loop::evolve(double until)
     std::vector<Span> spans;
     const int pieces = sample_count(stop_at);
     double start = 0, previous = 0;
-    int piece = oscillator_.piece(control.at(0));
+    int piece = oscillator_.piece(level.at(0));
     for (int k = 1; k <= pieces; ++k) {
         double t = stop_at * k / pieces;
-        while (oscillator_.piece(control.at(t)) != piece) {
+        while (oscillator_.piece(level.at(t)) != piece) {
             const int current = piece;
             double crossing = bisect(previous, t, [&](double x) {
-                return oscillator_.piece(control.at(x)) != current;
+                return oscillator_.piece(level.at(x)) != current;
             });
             spans.push_back({start, crossing, piece});
             start = previous = crossing;
-            piece = oscillator_.piece(control.at(crossing));
+            piece = oscillator_.piece(level.at(crossing));
         }
         previous = t;
     }
@@ -243,7 +274,8 @@ Loop::Stop Loop::evolve(double until)
     double advanced = 0;
     for (const Span& stretch : spans) {
         if (!oscillator_.inside(stretch.piece)) {
-            throw ModelError("VCTL " + describe(control.at(stretch.start)) + " V left the oscillator table of band "
+            throw ModelError("VCTL behind the varactors, " + describe(level.at(stretch.start))
+                             + " V, left the oscillator table of band "
                              + std::to_string(oscillator_.band()) + " (" + describe(oscillator_.table_low()) + " to "
                              + describe(oscillator_.table_high()) + " V) at " + describe((now_ + stretch.start) * 1e6)
                              + " us");
@@ -251,7 +283,7 @@ Loop::Stop Loop::evolve(double until)
         const RateLaw& law = oscillator_.law(stretch.piece);
         auto phase = [&](double t) {
             return law.intercept * (t - stretch.start)
-                   + law.slope * (control.integral(t) - control.integral(stretch.start));
+                   + law.slope * (level.integral(t) - level.integral(stretch.start));
         };
         const double gained = phase(stretch.stop);
         if (gained < remaining) {
@@ -262,7 +294,7 @@ Loop::Stop Loop::evolve(double until)
 
         // Newton on phase(t) = remaining, kept inside its bracket
         double low = stretch.start, high = stretch.stop;
-        double t = stretch.start + remaining / (law.intercept + law.slope * control.at(stretch.start));
+        double t = stretch.start + remaining / (law.intercept + law.slope * level.at(stretch.start));
         for (int iteration = 0; iteration < 60; ++iteration) {
             if (!(t > low && t < high))
                 t = 0.5 * (low + high);
@@ -271,13 +303,13 @@ Loop::Stop Loop::evolve(double until)
                 low = t;
             else
                 high = t;
-            const double step = error / (law.intercept + law.slope * control.at(t));
+            const double step = error / (law.intercept + law.slope * level.at(t));
             t -= step;
             if (std::abs(step) < TIME_RESOLUTION || high - low < TIME_RESOLUTION)
                 break;
         }
         stop_at = std::clamp(t, stretch.start, stretch.stop);
-        reason = Stop::feedback_edge;
+        reason = Stop::divider_edge;
         break;
     }
 
@@ -297,7 +329,9 @@ Loop::Stop Loop::evolve(double until)
     // new state
     vctl_ = reason == Stop::compliance ? limit : control.at(stop_at);
     plate_ = trajectory.plate.at(stop_at);
-    divider_phase_ = reason == Stop::feedback_edge ? target : divider_phase_ + advanced;
+    lag_ = tuned.lag.at(stop_at);
+    branch_ = level.at(stop_at);
+    divider_phase_ = reason == Stop::divider_edge ? target : divider_phase_ + advanced;
     now_ = reason == Stop::reached ? until : now_ + stop_at;
     check_state();
     return reason;
@@ -305,7 +339,8 @@ Loop::Stop Loop::evolve(double until)
 
 void Loop::check_state() const
 {
-    if (!std::isfinite(vctl_) || !std::isfinite(plate_) || !std::isfinite(divider_phase_))
+    if (!std::isfinite(vctl_) || !std::isfinite(plate_) || !std::isfinite(lag_) || !std::isfinite(branch_) ||
+        !std::isfinite(divider_phase_))
         throw ModelError("loop state is not finite at " + describe(now_ * 1e6) + " us");
 }
 
@@ -332,17 +367,16 @@ bool Loop::run_while_not(const std::function<bool()>& done, double limit_s)
             next = std::min(next, oscillator_start_at_);
         if (reset_asserted_ && reset_release_at_ > 0)
             next = std::min(next, reset_release_at_);
+        if (!pending_.empty())
+            next = std::min(next, pending_.front().time);
         // A long quiet stretch (REF stopped) is taken a period at a time,
         // because every step samples VCTL over its whole length.
         next = std::min(next, now_ + period_);
         next = std::max(next, now_);
 
         Stop stop = evolve(next);
-        if (stop == Stop::feedback_edge) {
-            if (feedback_high_)
-                on_feedback_fall();
-            else
-                on_feedback_rise();
+        if (stop == Stop::divider_edge) {
+            on_divider_edge();
         } else if (stop == Stop::reached) {
             if (oscillator_start_at_ >= 0 && oscillator_start_at_ <= now_)
                 on_oscillator_start();
@@ -355,6 +389,11 @@ bool Loop::run_while_not(const std::function<bool()>& done, double limit_s)
                 on_pfd_reset();
             if (reference_next_ >= 0 && reference_next_ <= now_)
                 on_reference_edge();
+            while (!pending_.empty() && pending_.front().time <= now_) {
+                const Arrival arrival = pending_.front().arrival;
+                pending_.erase(pending_.begin());
+                on_arrival(arrival);
+            }
         }
         if (observer_)
             observer_(*this);
@@ -422,14 +461,7 @@ void Loop::on_reference_edge()
     reference_edges_.push_back(now_);
     reference_index_ += 1;
     reference_next_ = -1;
-
-    // PFD
-    if (!up_) {
-        up_ = true;
-        up_rise_ = now_;
-        if (down_)
-            schedule_pfd_reset();
-    }
+    schedule(now_ + parameters_.feedback.pump_delay_s, Arrival::up_switch);
 
     // REF62 toggles on every rising REF edge
     if (!ref62_) {
@@ -449,42 +481,85 @@ void Loop::on_reference_edge()
 // Feedback and phase detector
 // =============================================================================
 
+// The divider's edges reach the PFD latency_s later, and each PFD input
+// reaches its pump switch pump_delay_s after that.
+void Loop::on_divider_edge()
+{
+    if (feedback_high_) {
+        feedback_high_ = false;
+        schedule(now_ + parameters_.feedback.latency_s, Arrival::feedback_fall);
+    } else {
+        divider_phase_ -= parameters_.ratio;
+        feedback_high_ = true;
+        schedule(now_ + parameters_.feedback.latency_s, Arrival::feedback_rise);
+    }
+}
+
+void Loop::schedule(double time, Arrival arrival)
+{
+    auto later = std::upper_bound(pending_.begin(), pending_.end(), time,
+                                  [](double at, const Pending& entry) { return at < entry.time; });
+    pending_.insert(later, {time, arrival});
+}
+
+void Loop::on_arrival(Arrival arrival)
+{
+    switch (arrival) {
+    case Arrival::feedback_rise:
+        on_feedback_rise();
+        break;
+    case Arrival::feedback_fall:
+        on_feedback_fall();
+        break;
+    case Arrival::up_switch:
+        on_switch(true);
+        break;
+    case Arrival::down_switch:
+        on_switch(false);
+        break;
+    }
+}
+
 void Loop::on_feedback_rise()
 {
     feedback_edges_.push_back(now_);
-    divider_phase_ -= parameters_.ratio;
-    feedback_high_ = true;
-
-    if (!down_) {
-        down_ = true;
-        down_rise_ = now_;
-        if (up_)
-            schedule_pfd_reset();
-    }
+    schedule(now_ + parameters_.feedback.pump_delay_s, Arrival::down_switch);
 }
 
 // FB62 toggles on the falling FB edge, half a feedback period from REF62
 void Loop::on_feedback_fall()
 {
-    feedback_high_ = false;
     fb62_ = !fb62_;
     logic_->fb62 = fb62_;
     evaluate();
 }
 
-// The later edge's output is reset after reset_s. The leading output's reset
-// moves by (k - 1) times the offset, so that UP minus DN width is k times the
-// offset and the net charge is k Icp times it (k the measured detector gain).
+void Loop::on_switch(bool up)
+{
+    bool& output = up ? up_ : down_;
+    if (output)
+        return;
+    output = true;
+    (up ? up_rise_ : down_rise_) = now_;
+    if (up_ && down_)
+        schedule_pfd_reset();
+}
+
+// The later output is reset after reset_s. The leading output's pulse is
+// stretched so that UP minus DN width is k times the FB lateness less the
+// pump's zero offset at this VCTL, and the net charge k Icp times that (k
+// the measured detector gain). Both rise times carry the same pump delay.
 void Loop::schedule_pfd_reset()
 {
     if (up_reset_at_ >= 0 || down_reset_at_ >= 0)
         return;
-    const double trailing = now_ + parameters_.pump.reset_s;
-    const double offset = std::min(now_ - std::min(up_rise_, down_rise_), DETECTOR_GAIN_SPAN);
-    const double leading = std::max(now_, trailing + (parameters_.pump.detector_gain - 1.0) * offset);
-    const bool up_leads = up_rise_ < down_rise_;
-    up_reset_at_ = up_leads ? leading : trailing;
-    down_reset_at_ = up_leads ? trailing : leading;
+    const double reset = parameters_.pump.reset_s;
+    const double error = (down_rise_ - up_rise_) - parameters_.pump.zero_offset.at(vctl_);
+    const double excess =
+        (parameters_.pump.detector_gain - 1.0) * std::clamp(error, -DETECTOR_GAIN_SPAN, DETECTOR_GAIN_SPAN);
+    const double stretch = error + excess;
+    up_reset_at_ = std::max(now_, up_rise_ + reset + std::max(stretch, 0.0));
+    down_reset_at_ = std::max(now_, down_rise_ + reset + std::max(-stretch, 0.0));
 }
 
 void Loop::on_pfd_reset()
@@ -516,7 +591,7 @@ void Loop::set_oscillator_dead(bool dead)
 
 double Loop::oscillator_frequency() const
 {
-    return oscillator_.running() ? oscillator_.frequency(vctl_) : 0.0;
+    return oscillator_.running() ? oscillator_.frequency(tuning()) : 0.0;
 }
 
 void Loop::clear_edges()
@@ -613,15 +688,18 @@ void Loop::start_locked(int band, int trim, double vctl, double fb_late_s)
     oscillator_start_at_ = -1;
     oscillator_.set_running(!dead_);
 
-    vctl_ = plate_ = vctl;
+    vctl_ = plate_ = lag_ = branch_ = vctl;
     up_ = down_ = false;
     up_reset_at_ = down_reset_at_ = -1;
+    pending_.clear();
 
-    // first FB rising edge fb_late_s after the next REF edge
-    const double lead = next_reference_time() - now_ + fb_late_s;
+    // first FB rising edge at the PFD fb_late_s after the next REF edge, so
+    // the divider's own edge comes the latency earlier
+    const double lead = next_reference_time() - now_ + fb_late_s - parameters_.feedback.latency_s;
     divider_phase_ = parameters_.ratio - oscillator_.divider_rate(vctl) * lead;
     if (divider_phase_ < 0 || divider_phase_ >= parameters_.ratio)
-        throw ModelError("a locked start needs the next REF edge within one feedback period");
+        throw ModelError("a locked start needs the divider's next edge after the start and within one "
+                         "feedback period");
     feedback_high_ = divider_phase_ < 0.5 * parameters_.ratio;
 }
 

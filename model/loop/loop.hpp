@@ -112,6 +112,7 @@ public:
 
     double vctl() const { return vctl_; }
     double plate() const { return plate_; }
+    double tuning() const;         // the oscillator's control, VCTL behind the varactors' response
     double oscillator_frequency() const;
     bool oscillator_running() const { return oscillator_.running(); }
     bool up() const { return up_; }
@@ -130,8 +131,21 @@ public:
     void set_observer(std::function<void(const Loop&)> observer) { observer_ = std::move(observer); }
 
 private:
-    enum class Stop { reached, feedback_edge, compliance };
+    enum class Stop { reached, divider_edge, compliance };
     enum class Bus { idle, setup, setup_sampled, access, done };
+
+    // Edges on their way from the divider and the PFD inputs
+    enum class Arrival { feedback_rise, feedback_fall, up_switch, down_switch };
+    struct Pending {
+        double time;
+        Arrival arrival;
+    };
+
+    // The varactors' lag and the oscillator's control over one interval
+    struct Tuning {
+        Waveform lag;
+        Waveform level;
+    };
 
     struct Transfer {
         bool write = false;
@@ -144,12 +158,17 @@ private:
     FilterNetwork network() const;
     FilterDrive drive(double pump_amp) const;
     double delivered_pump(bool& held) const;
+    Tuning tuning(const Waveform& control) const;
 
     // events
     double next_reference_time();
     void on_reference_edge();
+    void on_divider_edge();
+    void schedule(double time, Arrival arrival);
+    void on_arrival(Arrival arrival);
     void on_feedback_rise();
     void on_feedback_fall();
+    void on_switch(bool up);
     void schedule_pfd_reset();
     void on_pfd_reset();
     void on_oscillator_start();
@@ -170,9 +189,12 @@ private:
     // analog
     double vctl_;
     double plate_;
+    double lag_;                   // lag state of the varactors' lag-lead
+    double branch_;                // varactor branch node, behind its pole
     Oscillator oscillator_;
-    double divider_phase_ = 0;     // input cycles since the last FB rising edge
-    bool feedback_high_ = true;
+    double divider_phase_ = 0;     // input cycles since the divider's last rising edge
+    bool feedback_high_ = true;    // the divider's output
+    std::vector<Pending> pending_; // in time order
     bool up_ = false;
     bool down_ = false;
     double up_rise_ = 0;

@@ -9,6 +9,8 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -78,6 +80,50 @@ Codes running(int band)
     codes.band = band;
     codes.trim = 8;
     return codes;
+}
+
+// FB minus the nearest REF edge at each FB edge, after the run
+std::vector<double> lateness(const Loop& loop)
+{
+    const std::vector<double>& references = loop.reference_edges();
+    std::vector<double> result;
+    for (double edge : loop.feedback_edges()) {
+        double nearest = references.empty() ? edge : references.front();
+        for (double reference : references)
+            if (std::abs(edge - reference) < std::abs(edge - nearest))
+                nearest = reference;
+        result.push_back(edge - nearest);
+    }
+    return result;
+}
+
+// Started in lock with FB on time, and a 200 ps REF step at 40 ns
+std::vector<double> step_response(const nlohmann::json& document, double run_s)
+{
+    const Parameters parameters = Parameters::from_json(document);
+    Loop loop(parameters);
+    loop.start_locked(7, 8, 0.9, 0.0);
+    loop.add_reference_step(40e-9, 200e-12);
+    loop.run_for(run_s);
+    return lateness(loop);
+}
+
+double resting_lateness(const nlohmann::json& document)
+{
+    const Parameters parameters = Parameters::from_json(document);
+    Loop loop(parameters);
+    loop.start_locked(7, 8, 0.9, 0.0);
+    loop.run_for(20e-6);
+    const std::vector<double> spacing = lateness(loop);
+    for (std::size_t k = spacing.size() - 5; k < spacing.size(); ++k)
+        EXPECT_NEAR(spacing[k], spacing.back(), 1e-16) << "not at rest";
+    return spacing.back();
+}
+
+nlohmann::json flat_offset(nlohmann::json document, double offset)
+{
+    document["pump"]["zero_offset"]["offset_s"] = {offset, offset, offset};
+    return document;
 }
 
 }  // namespace
@@ -190,6 +236,71 @@ TEST(Filter, IntegralOfWaveform)
     EXPECT_NEAR(wave.integral(t), expected, 1e-22);
 }
 
+TEST(Filter, LowPassMatchesIntegration)
+{
+    // y' = (x - y)/tau with x = 1 + 2e6 t - 0.3 exp(-5e7 t), from y(0) = 0.2
+    Waveform input;
+    input.offset = 1.0;
+    input.slope = 2e6;
+    input.amplitude[0] = -0.3;
+    input.rate[0] = -5e7;
+    input.modes = 1;
+    const double tau = 7e-9;
+    const Waveform output = low_pass(input, tau, 0.2);
+    ASSERT_EQ(output.modes, 2);
+    EXPECT_NEAR(output.at(0), 0.2, 1e-15);
+
+    double level = 0.2;
+    const double step = 1e-12;
+    auto slope = [&](double t, double y) { return (input.at(t) - y) / tau; };
+    for (int k = 1; k <= 60000; ++k) {
+        const double t = (k - 1) * step;
+        const double a = slope(t, level);
+        const double b = slope(t + 0.5 * step, level + 0.5 * step * a);
+        const double c = slope(t + 0.5 * step, level + 0.5 * step * b);
+        const double d = slope(t + step, level + step * c);
+        level += step / 6 * (a + 2 * b + 2 * c + d);
+        if (k % 6000 == 0) {
+            EXPECT_NEAR(output.at(k * step), level, 1e-12) << k;
+        }
+    }
+}
+
+TEST(Filter, LowPassAtItsInputsOwnRate)
+{
+    // x = exp(-t/tau) into 1/(1 + s tau) from zero gives (t/tau) exp(-t/tau)
+    const double tau = 7e-9;
+    Waveform input;
+    input.amplitude[0] = 1.0;
+    input.rate[0] = -1.0 / tau;
+    input.modes = 1;
+    const Waveform output = low_pass(input, tau, 0.0);
+    for (double t : {1e-9, 7e-9, 30e-9})
+        EXPECT_NEAR(output.at(t), t / tau * std::exp(-t / tau), 1e-6) << t;
+}
+
+TEST(Filter, BlendOfInputAndItsLag)
+{
+    Waveform input;
+    input.offset = 0.9;
+    input.amplitude[0] = 0.1;
+    input.rate[0] = -4e7;
+    input.modes = 1;
+    const Waveform lagged = low_pass(input, 7e-9, 0.85);
+    const double share = 5.83 / 7.0;
+    const Waveform mixed = blend(input, lagged, share);
+    for (double t : {0.0, 2e-9, 20e-9})
+        EXPECT_NEAR(mixed.at(t), share * input.at(t) + (1 - share) * lagged.at(t), 1e-15) << t;
+
+    // all of the input and none of the lag is the input itself
+    const Waveform whole = blend(input, lagged, 1.0);
+    for (double t : {0.0, 2e-9, 20e-9}) {
+        EXPECT_EQ(whole.at(t), input.at(t)) << t;
+        EXPECT_EQ(whole.integral(t), input.integral(t)) << t;
+    }
+    EXPECT_THROW(low_pass(input, 0.0, 0.9), std::invalid_argument);
+}
+
 // =============================================================================
 // Oscillator phase
 // =============================================================================
@@ -262,7 +373,10 @@ TEST(Phase, ControlOutsideTableIsAnError)
 
 TEST(PumpSign, LateFeedbackPullsControlDown)
 {
-    const Parameters parameters = Parameters::from_json(linear_document());
+    // UP must switch at the REF edge itself, before FB reaches the PFD
+    nlohmann::json document = linear_document();
+    document["feedback"]["pump_delay_s"] = 0.0;
+    const Parameters parameters = Parameters::from_json(document);
     Loop loop(parameters);
     loop.start_locked(7, 8, 0.9, 20e-12);
     bool up_first = false;
@@ -357,6 +471,182 @@ TEST(PumpSign, DetectorGainEndsPastItsSpan)
         return C2 * (loop.vctl() - 0.9) + C1 * (loop.plate() - 0.9);
     };
     EXPECT_NEAR(charge_with(1.2) - charge_with(1.0), -200e-6 * 0.2 * 40e-12, 1e-18);
+}
+
+// =============================================================================
+// Delays, varactors and the pump's zero offset
+// =============================================================================
+
+TEST(Delay, FeedbackReachesThePfdTheLatencyAfterTheDivider)
+{
+    // pump off, so the oscillator runs the same in both and only the FB path differs
+    auto edges_with = [](double latency) {
+        nlohmann::json document = linear_document();
+        document["feedback"]["latency_s"] = latency;
+        const Parameters parameters = Parameters::from_json(document);
+        Loop loop(parameters, {0.8, 0});
+        loop.force_codes(running(7));
+        loop.run_for(1e-6);
+        return loop.feedback_edges();
+    };
+    const std::vector<double> short_path = edges_with(0.85e-9);
+    const std::vector<double> long_path = edges_with(1.85e-9);
+    ASSERT_GT(short_path.size(), 100u);
+    ASSERT_GE(long_path.size(), short_path.size() - 1);
+    for (std::size_t k = 0; k + 1 < short_path.size(); ++k)
+        EXPECT_NEAR(long_path[k] - short_path[k], 1e-9, 1e-16) << k;
+
+    // the first divider edge comes after 32 cycles at 4.01 GHz
+    EXPECT_NEAR(short_path.front(), 32.0 / 4.01e9 + 0.85e-9, 1e-16);
+}
+
+TEST(Delay, PumpSwitchesThePumpDelayAfterItsInput)
+{
+    const Parameters parameters = Parameters::from_json(linear_document());
+    Loop loop(parameters);
+    loop.start_locked(7, 8, 0.9, 20e-12);
+    double up_at = -1, down_at = -1;
+    loop.set_observer([&](const Loop& state) {
+        if (state.up() && up_at < 0)
+            up_at = state.time();
+        if (state.down() && down_at < 0)
+            down_at = state.time();
+    });
+    loop.run_reference_cycles(1);
+    ASSERT_FALSE(loop.reference_edges().empty());
+    ASSERT_FALSE(loop.feedback_edges().empty());
+    EXPECT_NEAR(loop.feedback_edges().front() - loop.reference_edges().front(), 20e-12, 1e-18);
+    EXPECT_NEAR(up_at - loop.reference_edges().front(), 0.1e-9, 1e-18);
+    EXPECT_NEAR(down_at - loop.feedback_edges().front(), 0.1e-9, 1e-18);
+}
+
+TEST(Delay, LatencyMovesTheStepResponseButNotTheRest)
+{
+    nlohmann::json document = linear_document();
+    const std::vector<double> short_path = step_response(document, 3e-6);
+    document["feedback"]["latency_s"] = 2.85e-9;
+    const std::vector<double> long_path = step_response(document, 3e-6);
+    ASSERT_EQ(short_path.size(), long_path.size());
+
+    // at rest before the step and after it, the same
+    for (std::size_t k = 0; k < 4; ++k)
+        EXPECT_NEAR(long_path[k], short_path[k], 1e-16) << k;
+    EXPECT_NEAR(long_path.back(), short_path.back(), 1e-15);
+    EXPECT_NEAR(short_path.back(), 0.0, 1e-15);
+
+    // in between, two more nanoseconds of delay take margin away and the
+    // response overshoots further
+    double difference = 0;
+    for (std::size_t k = 0; k < short_path.size(); ++k)
+        difference = std::max(difference, std::abs(long_path[k] - short_path[k]));
+    EXPECT_GT(difference, 1e-12);
+    const double overshoot_short = *std::max_element(short_path.begin(), short_path.end());
+    const double overshoot_long = *std::max_element(long_path.begin(), long_path.end());
+    EXPECT_GT(overshoot_long, overshoot_short + 0.5e-12);
+}
+
+TEST(Varactor, OscillatorFollowsVctlThroughItsResponse)
+{
+    // ladder on, pump off: VCTL falls from 0.9 V towards V_L, and the oscillator
+    // follows (1 + s 5.83n)/(1 + s 7n)/(1 + s 3n) of it; checked against a fine
+    // Runge-Kutta run of the five states
+    nlohmann::json document = linear_document();
+    document["varactor"]["branch_pole_s"] = 3e-9;
+    const Parameters parameters = Parameters::from_json(document);
+    Loop loop(parameters, {0.9, 0});
+    Codes codes = running(7);
+    codes.preset_en = true;
+    loop.force_codes(codes);
+
+    const double tz = 5.83e-9, tp = 7e-9, tb = 3e-9, ladder = 10e3, v_low = 0.54;
+    std::array<double, 5> state{0.9, 0.9, 0.9, 0.9, 0.0};     // VCTL, plate, lag, branch, cycles
+    auto derivative = [&](const std::array<double, 5>& x) {
+        const double drive = tz / tp * x[0] + (1 - tz / tp) * x[2];
+        return std::array<double, 5>{-(x[0] - x[1]) / (R * C2),
+                                     ((x[0] - x[1]) / R + (v_low - x[1]) / ladder) / C1,
+                                     (x[0] - x[2]) / tp,
+                                     (drive - x[3]) / tb,
+                                     4.0e9 - 100e6 * (x[3] - 0.9)};
+    };
+    const double step = 1e-12;
+    std::vector<double> divider_edges;
+    double next_edge = 32;
+    for (int k = 1; k <= 200000; ++k) {
+        auto shifted = [&](const std::array<double, 5>& slope, double share) {
+            std::array<double, 5> x = state;
+            for (int i = 0; i < 5; ++i)
+                x[i] += share * step * slope[i];
+            return x;
+        };
+        const auto a = derivative(state);
+        const auto b = derivative(shifted(a, 0.5));
+        const auto c = derivative(shifted(b, 0.5));
+        const auto d = derivative(shifted(c, 1.0));
+        const double cycles = state[4];
+        for (int i = 0; i < 5; ++i)
+            state[i] += step / 6 * (a[i] + 2 * b[i] + 2 * c[i] + d[i]);
+        if (state[4] >= next_edge) {
+            divider_edges.push_back((k - 1) * step + step * (next_edge - cycles) / (state[4] - cycles));
+            next_edge += 32;
+        }
+        if (k % 50000 == 0) {
+            loop.run_until(k * step);
+            EXPECT_NEAR(loop.vctl(), state[0], 1e-9) << k;
+            EXPECT_NEAR(loop.tuning(), state[3], 1e-9) << k;
+            EXPECT_NEAR(loop.oscillator_frequency(), 4.0e9 - 100e6 * (state[3] - 0.9), 0.2) << k;
+        }
+    }
+
+    // the FB edges are the divider's edges the latency later
+    const std::vector<double>& edges = loop.feedback_edges();
+    ASSERT_GE(edges.size(), 20u);
+    for (std::size_t k = 0; k < 20; ++k)
+        EXPECT_NEAR(edges[k], divider_edges[k] + 0.85e-9, 1e-15) << k;
+    EXPECT_LT(loop.vctl(), 0.8);
+}
+
+TEST(Varactor, EqualZeroAndPoleChangeNothing)
+{
+    nlohmann::json document = linear_document();
+    document["varactor"]["zero_s"] = document["varactor"]["pole_s"] = 7e-9;
+    const std::vector<double> slow = step_response(document, 1e-6);
+    document["varactor"]["zero_s"] = document["varactor"]["pole_s"] = 3e-9;
+    const std::vector<double> fast = step_response(document, 1e-6);
+    ASSERT_EQ(slow.size(), fast.size());
+    for (std::size_t k = 0; k < slow.size(); ++k)
+        EXPECT_EQ(slow[k], fast[k]) << k;
+
+    // while the fixture's lag-lead moves the response
+    const std::vector<double> lagged = step_response(linear_document(), 1e-6);
+    double difference = 0;
+    for (std::size_t k = 0; k < slow.size(); ++k)
+        difference = std::max(difference, std::abs(lagged[k] - slow[k]));
+    EXPECT_GT(difference, 0.1e-12);
+}
+
+TEST(ZeroOffset, ConstantOffsetMovesTheRestingPhaseByItself)
+{
+    // DN 10 % above UP, so the loop rests away from coincidence to begin with:
+    // FB late by (Idn - Iup) reset_s / (k Iup) = 0.1 * 150 ps
+    nlohmann::json document = linear_document();
+    for (auto& current : document["pump"]["down_amp"])
+        current = current.get<double>() * 1.1;
+    const double plain = resting_lateness(document);
+    EXPECT_NEAR(plain, 15e-12, 1e-15);
+    for (double offset : {30e-12, -45e-12})
+        EXPECT_NEAR(resting_lateness(flat_offset(document, offset)) - plain, offset, 1e-15) << offset;
+}
+
+TEST(ZeroOffset, FollowsVctlBetweenPointsAndHoldsBeyond)
+{
+    nlohmann::json document = linear_document();
+    document["pump"]["zero_offset"] = {{"vctl", {0.6, 0.9, 1.2}}, {"offset_s", {-80e-12, -20e-12, 40e-12}}};
+    const ZeroOffset& offset = Parameters::from_json(document).pump.zero_offset;
+    EXPECT_NEAR(offset.at(0.75), -50e-12, 1e-24);
+    EXPECT_NEAR(offset.at(1.1), 20e-12, 1e-24);
+    EXPECT_DOUBLE_EQ(offset.at(0.9), -20e-12);
+    EXPECT_DOUBLE_EQ(offset.at(0.3), -80e-12);
+    EXPECT_DOUBLE_EQ(offset.at(1.5), 40e-12);
 }
 
 // =============================================================================
@@ -474,18 +764,6 @@ TEST(ParameterFile, MissingOrGarbledDelayAndOffsetFails)
     fails([&](nlohmann::json& d) { d["pump"]["zero_offset"]["offset_s"] = {0.0, nan, 0.0}; });
     fails([](nlohmann::json& d) { d["pump"]["zero_offset"]["offset_s"] = {0.0, -75.0, 0.0}; });
     fails([](nlohmann::json& d) { d["pump"]["zero_offset"]["offset_s"] = {0.0, 4e-9, 0.0}; });
-}
-
-TEST(ZeroOffset, FollowsVctlBetweenPointsAndHoldsBeyond)
-{
-    nlohmann::json document = linear_document();
-    document["pump"]["zero_offset"] = {{"vctl", {0.6, 0.9, 1.2}}, {"offset_s", {-80e-12, -20e-12, 40e-12}}};
-    const ZeroOffset& offset = Parameters::from_json(document).pump.zero_offset;
-    EXPECT_NEAR(offset.at(0.75), -50e-12, 1e-24);
-    EXPECT_NEAR(offset.at(1.1), 20e-12, 1e-24);
-    EXPECT_DOUBLE_EQ(offset.at(0.9), -20e-12);
-    EXPECT_DOUBLE_EQ(offset.at(0.3), -80e-12);
-    EXPECT_DOUBLE_EQ(offset.at(1.5), 40e-12);
 }
 
 TEST(ParameterFile, BandWithoutPointsWasNotMeasured)
