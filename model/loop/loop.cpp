@@ -180,7 +180,7 @@ double Loop::delivered_pump(bool& held) const
 
 // (1 + s tz)/(1 + s tp) is tz/tp of VCTL itself and the rest of it through
 // the lag 1/(1 + s tp); the branch pole, where built, follows.
-Loop::Tuning Loop::tuning(const Waveform& control) const
+Loop::Tuning Loop::varactor_response(const Waveform& control) const
 {
     const VaractorParameters& varactor = parameters_.varactor;
     Tuning result;
@@ -219,7 +219,7 @@ Loop::Stop Loop::evolve(double until)
     const Trajectory trajectory = held ? hold_filter(network(), drive(pump), vctl_, plate_)
                                        : solve_filter(network(), drive(pump), vctl_, plate_);
     const Waveform& control = trajectory.vctl;
-    const Tuning tuned = tuning(control);
+    const Tuning tuned = varactor_response(control);
     const Waveform& level = tuned.level;
 
     // compliance limit crossed with the pump pushing outwards

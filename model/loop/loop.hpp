@@ -158,7 +158,7 @@ private:
     FilterNetwork network() const;
     FilterDrive drive(double pump_amp) const;
     double delivered_pump(bool& held) const;
-    Tuning tuning(const Waveform& control) const;
+    Tuning varactor_response(const Waveform& control) const;
 
     // events
     double next_reference_time();
