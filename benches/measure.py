@@ -133,6 +133,12 @@ _stage_jitter = _declare("stage_jitter", _series, _size, _series, _size, _double
                          _double, _double, _double, _double, _out(_double))
 _root_sum_square = _declare("root_sum_square", _series, _size, _out(_double))
 _edge_shift = _declare("edge_shift", _series, _size, _series, _size, _double, _out(_double))
+_stage_delay = _declare("stage_delay", _series, _size, _series, _size, _out(_double))
+_chain_delay = _declare("chain_delay", _series, _size, _whole_series, _size, _out(_double),
+                        _series)
+_fit_lag_lead = _declare("fit_lag_lead", _series, _size, _series, _size, _double, _double,
+                         _double, _out(_double), _out(_double), _out(_double), _out(_double),
+                         _out(_double))
 _phase_zero = _declare("phase_zero", _series, _size, _series, _size, _double, _out(_double),
                        _out(_double), _out(_double), _out(_double))
 _mean_over = _declare("mean_over", _series, _size, _series, _size, _double, _double,
@@ -316,6 +322,33 @@ def output_miscounts(time, drive, output, level, ratio, rate, settle_cycles, cou
 def edge_shift(reference_edges, shifted_edges, after):
     return _scalar(_edge_shift, *_with_length(reference_edges, "reference_edges"),
                    *_with_length(shifted_edges, "shifted_edges"), _number(after, "after"))
+
+
+def stage_delay(input_edges, output_edges):
+    """Median time from the latest input edge before each output edge."""
+    return _scalar(_stage_delay, *_with_length(input_edges, "input_edges"),
+                   *_with_length(output_edges, "output_edges"))
+
+
+def chain_delay(stages):
+    """Sum of stage delays along edge lists, the first the path's input; also each delay."""
+    lists = [_array(edges, f"stage {index} edges") for index, edges in enumerate(stages)]
+    joined = np.ascontiguousarray(np.concatenate(lists) if lists else np.zeros(0))
+    counts = np.ascontiguousarray([edges.size for edges in lists], dtype=np.int64)
+    each = np.zeros(max(len(lists) - 1, 1))
+    total = _double()
+    _call(_chain_delay, joined, joined.size, counts, counts.size, ctypes.byref(total), each)
+    return total.value, each[:max(len(lists) - 1, 0)]
+
+
+def fit_lag_lead(times, lead, step_at, pole_low, pole_high):
+    """Offset, final slope, zero, pole and rms residual of a lead after a frequency step."""
+    results = [_double() for _ in range(5)]
+    _call(_fit_lag_lead, *_with_length(times, "times"), *_with_length(lead, "lead"),
+          _number(step_at, "step_at"), _number(pole_low, "pole_low"),
+          _number(pole_high, "pole_high"), *[ctypes.byref(result) for result in results])
+    return dict(zip(("offset", "slope", "zero", "pole", "rms"),
+                    (result.value for result in results)))
 
 
 def phase_zero(offsets, charges, slope):

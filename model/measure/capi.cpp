@@ -299,6 +299,60 @@ int measure_edge_shift(const double* reference, size_t reference_length, const d
     });
 }
 
+int measure_stage_delay(const double* input, size_t input_length, const double* output,
+                        size_t output_length, double* result, char* message,
+                        size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        *place(result) = stage_delay(series(input, input_length, "input"),
+                                     series(output, output_length, "output"));
+    });
+}
+
+// Edges hold the stages' lists one after another, counts their lengths
+int measure_chain_delay(const double* edges, size_t edges_length, const int64_t* counts,
+                        size_t stages, double* total, double* each, char* message,
+                        size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        std::vector<double> all = series(edges, edges_length, "edges");
+        require(counts != nullptr || stages == 0, "counts are missing");
+        std::vector<std::vector<double>> lists;
+        std::size_t start = 0;
+        for (std::size_t stage = 0; stage < stages; ++stage) {
+            require(counts[stage] >= 0
+                        && static_cast<std::size_t>(counts[stage]) <= all.size() - start,
+                    "stage counts run past the " + std::to_string(all.size()) + " edges");
+            lists.emplace_back(all.begin() + start, all.begin() + start + counts[stage]);
+            start += counts[stage];
+        }
+        require(start == all.size(), "stage counts leave " + std::to_string(all.size() - start)
+                                         + " edges over");
+        std::vector<double> delays;
+        double sum = chain_delay(lists, delays);
+        require(each != nullptr, "each is missing");
+        std::copy(delays.begin(), delays.end(), each);
+        *place(total) = sum;
+    });
+}
+
+int measure_fit_lag_lead(const double* times, size_t times_length, const double* lead,
+                         size_t lead_length, double step_at, double pole_low,
+                         double pole_high, double* offset, double* slope, double* zero,
+                         double* pole, double* rms, char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        LagLead fit = fit_lag_lead(series(times, times_length, "times"),
+                                   series(lead, lead_length, "lead"), step_at, pole_low,
+                                   pole_high);
+        *place(offset) = fit.offset;
+        *place(slope)  = fit.slope;
+        *place(zero)   = fit.zero;
+        *place(pole)   = fit.pole;
+        *place(rms)    = fit.rms;
+    });
+}
+
 int measure_quarter_slot_skew(const double* i, size_t i_length, const double* q,
                               size_t q_length, const double* ib, size_t ib_length,
                               const double* qb, size_t qb_length, double period, double* result,

@@ -9,7 +9,7 @@
 // Every call returns MEASURE_OK or an error code and writes the reason into
 // message, cut to fit. The caller sizes each output array to the length of the
 // input that bounds it (edges as time, times and spacing as reference, counts
-// as feedback, per_pair as top). A table holds traces rows of table_length
+// as feedback, per_pair as top, each as stages less one). A table holds traces rows of table_length
 // values each, one trace a row on the time axis given beside it. The table of
 // a divider run holds drive_p, drive_n, i, ib, q, qb, d2p and d2n in that
 // order.
@@ -96,6 +96,16 @@ int measure_output_miscounts(const double* time, size_t time_length, const doubl
                              double level, int64_t ratio, double rate, int64_t settle_cycles,
                              int64_t count_cycles, int64_t* result, char* message,
                              size_t message_size);
+int measure_stage_delay(const double* input, size_t input_length, const double* output,
+                        size_t output_length, double* result, char* message,
+                        size_t message_size);
+int measure_chain_delay(const double* edges, size_t edges_length, const int64_t* counts,
+                        size_t stages, double* total, double* each, char* message,
+                        size_t message_size);
+int measure_fit_lag_lead(const double* times, size_t times_length, const double* lead,
+                         size_t lead_length, double step_at, double pole_low,
+                         double pole_high, double* offset, double* slope, double* zero,
+                         double* pole, double* rms, char* message, size_t message_size);
 
 // Jitter
 int measure_stage_jitter(const double* offset_hz, size_t offset_length, const double* density,

@@ -401,4 +401,197 @@ PhaseZero phase_zero(const std::vector<double>& offsets, const std::vector<doubl
     return result;
 }
 
+// =============================================================================
+// Stage delays
+// =============================================================================
+
+double stage_delay(const std::vector<double>& input, const std::vector<double>& output)
+{
+    check_edges(input, 1, "input");
+    check_edges(output, 1, "output");
+
+    std::vector<double> delays;
+    for (double edge : output) {
+        auto later = std::lower_bound(input.begin(), input.end(), edge);
+        if (later == input.begin())
+            continue;
+        delays.push_back(edge - *(later - 1));
+    }
+    require(!delays.empty(), "no output edge after the first input edge at "
+                                 + format(input.front()) + " s");
+
+    std::sort(delays.begin(), delays.end());
+    std::size_t middle = delays.size() / 2;
+    if (delays.size() % 2 == 1)
+        return delays[middle];
+    return (delays[middle - 1] + delays[middle]) / 2;
+}
+
+double chain_delay(const std::vector<std::vector<double>>& stages, std::vector<double>& each)
+{
+    require(stages.size() >= 2, "a path needs its input and at least one stage's edges");
+    each.clear();
+    double total = 0.0;
+    for (std::size_t stage = 1; stage < stages.size(); ++stage) {
+        try {
+            each.push_back(stage_delay(stages[stage - 1], stages[stage]));
+        } catch (const MeasureError& error) {
+            throw MeasureError("stage " + std::to_string(stage) + ": " + error.what());
+        }
+        total += each.back();
+    }
+    return total;
+}
+
+// =============================================================================
+// Lag-lead fit
+// =============================================================================
+
+namespace {
+
+const int    pole_grid        = 64;
+const int    pole_refinements = 80;
+const double residual_share   = 0.05;
+const double lag_resolution   = 1e-6;
+
+struct LinearFit {
+    double offset;
+    double ramp;
+    double lag;
+    double squares;
+};
+
+// Closed-form offset, ramp and lag term for one pole; the time axis is scaled
+// by span so that the normal equations stay well conditioned.
+LinearFit fit_for_pole(const std::vector<double>& since, const std::vector<double>& lead,
+                       double pole, double span)
+{
+    double normal[3][4] = {};
+    for (std::size_t index = 0; index < since.size(); ++index) {
+        double u         = since[index];
+        double basis[3]  = {1.0, u > 0.0 ? u / span : 0.0,
+                             u > 0.0 ? -(1.0 - std::exp(-u / pole)) : 0.0};
+        for (int row = 0; row < 3; ++row) {
+            for (int column = 0; column < 3; ++column)
+                normal[row][column] += basis[row] * basis[column];
+            normal[row][3] += basis[row] * lead[index];
+        }
+    }
+
+    // Gaussian elimination with partial pivoting
+    for (int column = 0; column < 3; ++column) {
+        int pivot = column;
+        for (int row = column + 1; row < 3; ++row)
+            if (std::abs(normal[row][column]) > std::abs(normal[pivot][column]))
+                pivot = row;
+        require(normal[pivot][column] != 0.0, "the lag-lead fit is singular");
+        for (int entry = 0; entry < 4; ++entry)
+            std::swap(normal[column][entry], normal[pivot][entry]);
+        for (int row = column + 1; row < 3; ++row) {
+            double factor = normal[row][column] / normal[column][column];
+            for (int entry = column; entry < 4; ++entry)
+                normal[row][entry] -= factor * normal[column][entry];
+        }
+    }
+    double solution[3];
+    for (int row = 2; row >= 0; --row) {
+        double sum = normal[row][3];
+        for (int column = row + 1; column < 3; ++column)
+            sum -= normal[row][column] * solution[column];
+        solution[row] = sum / normal[row][row];
+    }
+
+    LinearFit fit{solution[0], solution[1] / span, solution[2], 0.0};
+    for (std::size_t index = 0; index < since.size(); ++index) {
+        double u     = since[index];
+        double model = fit.offset
+                       + (u > 0.0 ? fit.ramp * u - fit.lag * (1.0 - std::exp(-u / pole)) : 0.0);
+        fit.squares += (lead[index] - model) * (lead[index] - model);
+    }
+    return fit;
+}
+
+}  // namespace
+
+LagLead fit_lag_lead(const std::vector<double>& times, const std::vector<double>& lead,
+                     double step_at, double pole_low, double pole_high)
+{
+    require_same_length(times, lead, "times and lead");
+    require_finite(times, "times");
+    require_finite(lead, "lead");
+    require_ordered(times, "times");
+    require_finite(step_at, "step time");
+    require(std::isfinite(pole_low) && std::isfinite(pole_high) && pole_low > 0.0
+                && pole_high > pole_low,
+            "pole bounds " + format(pole_low) + " to " + format(pole_high) + " s");
+
+    std::vector<double> since(times.size());
+    int before = 0;
+    int after  = 0;
+    for (std::size_t index = 0; index < times.size(); ++index) {
+        since[index] = times[index] - step_at;
+        (since[index] > 0.0 ? after : before) += 1;
+    }
+    require(before >= 2, std::to_string(before) + " points before the step, 2 needed");
+    require(after >= 8, std::to_string(after) + " points after the step, 8 needed");
+    double span = since.back();
+
+    // log grid, then a golden-section search between the best point's neighbours
+    double ratio     = std::log(pole_high / pole_low) / (pole_grid - 1);
+    int    best      = 0;
+    double best_fit  = 0.0;
+    for (int point = 0; point < pole_grid; ++point) {
+        double squares = fit_for_pole(since, lead, pole_low * std::exp(ratio * point), span)
+                             .squares;
+        if (point == 0 || squares < best_fit) {
+            best     = point;
+            best_fit = squares;
+        }
+    }
+    double low  = ratio * std::max(best - 1, 0);
+    double high = ratio * std::min(best + 1, pole_grid - 1);
+    auto   cost = [&](double exponent) {
+        return fit_for_pole(since, lead, pole_low * std::exp(exponent), span).squares;
+    };
+    const double golden = (std::sqrt(5.0) - 1.0) / 2.0;
+    double left  = high - golden * (high - low);
+    double right = low + golden * (high - low);
+    double left_cost  = cost(left);
+    double right_cost = cost(right);
+    for (int step = 0; step < pole_refinements; ++step) {
+        if (left_cost < right_cost) {
+            high       = right;
+            right      = left;
+            right_cost = left_cost;
+            left       = high - golden * (high - low);
+            left_cost  = cost(left);
+        } else {
+            low       = left;
+            left      = right;
+            left_cost = right_cost;
+            right     = low + golden * (high - low);
+            right_cost = cost(right);
+        }
+    }
+    double    pole = pole_low * std::exp((low + high) / 2);
+    LinearFit fit  = fit_for_pole(since, lead, pole, span);
+
+    double excursion = std::abs(fit.ramp) * span;
+    require(excursion > 0.0, "the lead has no ramp after the step");
+    double rms = std::sqrt(fit.squares / static_cast<double>(times.size()));
+    require(rms <= residual_share * excursion,
+            "the lag-lead fit leaves " + format(rms) + " rms against a ramp of "
+                + format(excursion) + " over the window");
+
+    LagLead result{fit.offset, fit.ramp, pole, pole, rms};
+    if (std::abs(fit.lag) <= lag_resolution * excursion)
+        return result;
+    require(best > 0 && best < pole_grid - 1,
+            "the fitted pole lies at a search bound, " + format(pole) + " s");
+    require(span >= 2 * pole, "a window of " + format(span) + " s after the step is under "
+                                  "twice the fitted pole of " + format(pole) + " s");
+    result.zero = pole - fit.lag / fit.ramp;
+    return result;
+}
+
 }  // namespace pll::measure

@@ -24,6 +24,16 @@ struct CycleCount {
     std::vector<long> counts;
 };
 
+// Lag-lead fit of a phase lead after a frequency step at step_at: the lead
+// settles to slope times the time since the step, less slope*(pole - zero)
+struct LagLead {
+    double offset;
+    double slope;
+    double zero;
+    double pole;
+    double rms;
+};
+
 struct Differential {
     std::vector<double> positive;
     std::vector<double> negative;
@@ -117,5 +127,26 @@ double edge_shift(const std::vector<double>& reference, const std::vector<double
 // the mean charge
 PhaseZero phase_zero(const std::vector<double>& offsets, const std::vector<double>& charges,
                      double slope);
+
+// Delay of one stage: the median over output edges of the time from the
+// latest input edge before each. It reads the delay modulo the input edge
+// spacing, so a path must be split into stages that are each shorter than the
+// spacing of their own input edges. Output edges before the first input edge
+// are left out, and a stage with none after it fails.
+double stage_delay(const std::vector<double>& input, const std::vector<double>& output);
+
+// Path delay as the sum of stage_delay over successive edge lists, the first
+// list the path's input; each holds the stage delays in order
+double chain_delay(const std::vector<std::vector<double>>& stages, std::vector<double>& each);
+
+// Lead after the step: offset + slope*(u - (pole - zero)*(1 - exp(-u/pole)))
+// with u the time since step_at, and offset alone before it. Least squares,
+// the pole searched on a log grid between the bounds and refined, the other
+// three in closed form. Fails on fewer than two points before the step or
+// eight after, on a window after the step under twice the fitted pole, on a
+// pole at a search bound, and on residuals above a twentieth of the lead's
+// excursion. A lag term too small to place gives zero equal to pole.
+LagLead fit_lag_lead(const std::vector<double>& times, const std::vector<double>& lead,
+                     double step_at, double pole_low, double pole_high);
 
 }  // namespace pll::measure

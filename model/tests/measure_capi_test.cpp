@@ -143,3 +143,24 @@ TEST(CInterface, HeldStageAsAFlag)
                                 &frequency, message, sizeof message),
               MEASURE_FAILED);
 }
+
+TEST(CInterface, ChainDelayReadsItsStages)
+{
+    std::vector<double>  edges  = {0.0, 1e-9, 2e-9, 3e-9, 0.3e-9, 2.3e-9, 0.8e-9};
+    std::vector<int64_t> counts = {4, 2, 1};
+    std::vector<double>  each(2);
+    double               total = 0.0;
+    char                 message[256];
+    ASSERT_EQ(measure_chain_delay(edges.data(), edges.size(), counts.data(), counts.size(),
+                                  &total, each.data(), message, sizeof message),
+              MEASURE_OK)
+        << message;
+    EXPECT_NEAR(each[0], 0.3e-9, 1e-18);
+    EXPECT_NEAR(each[1], 0.5e-9, 1e-18);
+    EXPECT_NEAR(total, 0.8e-9, 1e-18);
+
+    counts = {4, 2, 2};
+    EXPECT_EQ(measure_chain_delay(edges.data(), edges.size(), counts.data(), counts.size(),
+                                  &total, each.data(), message, sizeof message),
+              MEASURE_FAILED);
+}

@@ -590,3 +590,153 @@ TEST(PhaseZero, MissingOrGarbledInputFails)
     EXPECT_THROW(phase_zero(pin, current, std::numeric_limits<double>::infinity()),
                  MeasureError);
 }
+
+// =============================================================================
+// Stage delays
+// =============================================================================
+
+TEST(StageDelay, TimeFromTheLatestInputEdge)
+{
+    // a divide-by-2 output 300 ps after every other 1 ns input edge
+    std::vector<double> input  = edges(0.0, 1e-9, 12);
+    std::vector<double> output = edges(1.3e-9, 2e-9, 5);
+    EXPECT_NEAR(stage_delay(input, output), 300e-12, 1e-18);
+
+    // swapped on a stage at the input's rate, the input follows by 700 ps
+    std::vector<double> buffered = edges(0.3e-9, 1e-9, 12);
+    EXPECT_NEAR(stage_delay(input, buffered), 300e-12, 1e-18);
+    EXPECT_NEAR(stage_delay(buffered, input), 700e-12, 1e-18);
+}
+
+TEST(StageDelay, MedianOverOutputEdges)
+{
+    std::vector<double> input  = edges(0.0, 1e-9, 10);
+    std::vector<double> output = {0.2e-9, 1.3e-9, 2.25e-9, 3.2e-9, 4.9e-9};
+    EXPECT_NEAR(stage_delay(input, output), 250e-12, 1e-18);
+
+    // an even count takes the mean of the middle pair
+    output.pop_back();
+    EXPECT_NEAR(stage_delay(input, output), 225e-12, 1e-18);
+}
+
+TEST(StageDelay, OutputEdgesBeforeTheInputAreLeftOut)
+{
+    std::vector<double> input  = edges(5e-9, 1e-9, 4);
+    std::vector<double> output = {1e-9, 2e-9, 5.4e-9, 6.4e-9};
+    EXPECT_NEAR(stage_delay(input, output), 400e-12, 1e-18);
+}
+
+TEST(StageDelay, ChainSumsItsStages)
+{
+    std::vector<double> oscillator = edges(0.0, 125e-12, 160);
+    std::vector<double> first      = edges(60e-12, 250e-12, 80);
+    std::vector<double> second     = edges(60e-12 + 2 * 250e-12 + 90e-12, 1e-9, 18);
+    std::vector<double> third      = edges(second[1] + 140e-12, 2e-9, 8);
+    std::vector<double> each;
+    double total = chain_delay({oscillator, first, second, third}, each);
+    ASSERT_EQ(each.size(), 3u);
+    EXPECT_NEAR(each[0], 60e-12, 1e-18);
+    EXPECT_NEAR(each[1], 90e-12, 1e-18);
+    EXPECT_NEAR(each[2], 140e-12, 1e-18);
+    EXPECT_NEAR(total, 290e-12, 1e-18);
+}
+
+TEST(StageDelay, MissingOrGarbledInputFails)
+{
+    std::vector<double> input = edges(0.0, 1e-9, 4);
+    std::vector<double> each;
+    EXPECT_THROW(stage_delay({}, input), MeasureError);
+    EXPECT_THROW(stage_delay(input, {}), MeasureError);
+    EXPECT_THROW(stage_delay(input, {-1e-9, -0.5e-9}), MeasureError);
+    EXPECT_THROW(stage_delay(input, {2e-9, 1e-9}), MeasureError);
+    EXPECT_THROW(stage_delay({0.0, std::nan("")}, input), MeasureError);
+    EXPECT_THROW(chain_delay({input}, each), MeasureError);
+    EXPECT_THROW(chain_delay({input, input, {}}, each), MeasureError);
+}
+
+// =============================================================================
+// Lag-lead fit
+// =============================================================================
+
+namespace {
+
+struct Lead {
+    std::vector<double> times;
+    std::vector<double> lead;
+};
+
+// Lead of a copy whose frequency steps by a share of the rate at 15 ns
+Lead lagged(double share, double zero, double pole, double stop = 40e-9, double at = 15e-9,
+            double offset = 2e-12)
+{
+    Lead result{edges(0.0, 250e-12, static_cast<int>(stop / 250e-12)), {}};
+    for (double time : result.times) {
+        double since = time - at;
+        double lag   = since > 0 ? since - (pole - zero) * (1 - std::exp(-since / pole)) : 0.0;
+        result.lead.push_back(offset + share * lag);
+    }
+    return result;
+}
+
+}  // namespace
+
+TEST(LagLead, KnownAnswer)
+{
+    Lead    data = lagged(-1.5e-3, 0.4e-9, 7e-9);
+    LagLead fit  = fit_lag_lead(data.times, data.lead, 15e-9, 0.5e-9, 20e-9);
+    EXPECT_NEAR(fit.pole, 7e-9, 1e-12);
+    EXPECT_NEAR(fit.zero, 0.4e-9, 1e-12);
+    EXPECT_NEAR(fit.slope, -1.5e-3, 1e-9);
+    EXPECT_NEAR(fit.offset, 2e-12, 1e-16);
+    EXPECT_LT(fit.rms, 1e-16);
+
+    // a rising lead gives the same time constants with the slope's sign
+    Lead    rising = lagged(1.5e-3, 0.4e-9, 7e-9);
+    LagLead mirror = fit_lag_lead(rising.times, rising.lead, 15e-9, 0.5e-9, 20e-9);
+    EXPECT_NEAR(mirror.pole, 7e-9, 1e-12);
+    EXPECT_NEAR(mirror.zero, 0.4e-9, 1e-12);
+    EXPECT_NEAR(mirror.slope, 1.5e-3, 1e-9);
+}
+
+TEST(LagLead, ZeroAtThePoleIsAPureStep)
+{
+    Lead    data = lagged(-1.5e-3, 5e-9, 5e-9);
+    LagLead fit  = fit_lag_lead(data.times, data.lead, 15e-9, 0.5e-9, 20e-9);
+    EXPECT_NEAR(fit.zero, fit.pole, 1e-15);
+    EXPECT_NEAR(fit.slope, -1.5e-3, 1e-9);
+}
+
+TEST(LagLead, LeadingZeroAboveThePole)
+{
+    Lead    data = lagged(-1.5e-3, 9e-9, 3e-9);
+    LagLead fit  = fit_lag_lead(data.times, data.lead, 15e-9, 0.5e-9, 20e-9);
+    EXPECT_NEAR(fit.pole, 3e-9, 1e-12);
+    EXPECT_NEAR(fit.zero, 9e-9, 1e-12);
+}
+
+TEST(LagLead, ShortOrGarbledInputFails)
+{
+    // a window after the step under twice the pole
+    Lead shortened = lagged(-1.5e-3, 0.4e-9, 7e-9, 25e-9);
+    EXPECT_THROW(fit_lag_lead(shortened.times, shortened.lead, 15e-9, 0.5e-9, 20e-9),
+                 MeasureError);
+
+    // no point before the step, or a pole outside the bounds
+    Lead data = lagged(-1.5e-3, 0.4e-9, 7e-9);
+    EXPECT_THROW(fit_lag_lead(data.times, data.lead, -1e-9, 0.5e-9, 20e-9), MeasureError);
+    EXPECT_THROW(fit_lag_lead(data.times, data.lead, 15e-9, 0.5e-9, 3e-9), MeasureError);
+    EXPECT_THROW(fit_lag_lead(data.times, data.lead, 15e-9, 20e-9, 0.5e-9), MeasureError);
+
+    // no ramp, noise in place of a lead, a lost point, a missing value
+    std::vector<double> flat(data.times.size(), 1e-12);
+    EXPECT_THROW(fit_lag_lead(data.times, flat, 15e-9, 0.5e-9, 20e-9), MeasureError);
+    std::vector<double> noisy = data.lead;
+    for (std::size_t index = 0; index < noisy.size(); ++index)
+        noisy[index] += (index % 2 == 0 ? 1 : -1) * 10e-12;
+    EXPECT_THROW(fit_lag_lead(data.times, noisy, 15e-9, 0.5e-9, 20e-9), MeasureError);
+    std::vector<double> missing(data.lead.begin(), data.lead.end() - 1);
+    EXPECT_THROW(fit_lag_lead(data.times, missing, 15e-9, 0.5e-9, 20e-9), MeasureError);
+    std::vector<double> garbled = data.lead;
+    garbled[100] = std::nan("");
+    EXPECT_THROW(fit_lag_lead(data.times, garbled, 15e-9, 0.5e-9, 20e-9), MeasureError);
+}
