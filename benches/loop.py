@@ -20,9 +20,11 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import netlist  # noqa: E402
+import divider  # noqa: E402
 import noise  # noqa: E402
 import pump  # noqa: E402
 import spice  # noqa: E402
+import spur  # noqa: E402
 
 ROOT = os.getcwd()
 MODEL = os.path.join(ROOT, "build", "bin", "pllmodel")
@@ -56,6 +58,26 @@ CAP_STEP = 0.02
 CAP_AT = 15e-9
 CAP_STOP = 40e-9
 CAP_WINDOW = 2e-9
+
+# The same run gives the varactor gates' lag-lead from the stepped copy's
+# phase lead over the still one, fitted from LAG_FROM with the step at the
+# middle of its ramp.
+CAP_RAMP = 0.5e-9
+LAG_FROM = 5e-9
+LAG_POLE = (0.3e-9, 15e-9)
+
+# tank swing of an oscillator point, over its last 2 ns
+SWING_WINDOW = 2e-9
+SWING_CYCLES = 4
+
+# Feedback path from a 4.0 GHz sine at the tank's swing to the pump's switch
+# gates. A first run finds FB's first edge, and the second places REF that
+# much ahead of FB's next edges.
+LATENCY_PROBE = 12e-9
+LATENCY_FIRST_AFTER = 3e-9
+LATENCY_EDGES = 2
+LATENCY_TRIM = 8
+REF_LEAD = 50e-12
 
 FREE_RUN = 30e-9
 FREE_DECAY = 1e9
@@ -205,7 +227,7 @@ def oscillator_deck(points, vdd, name):
         body += [
             f"alter vvctl dc={vctl:.5f}",
             f"tran 1p {POINT_RUN:.4e} 0 {TMAX:.4e}",
-            f"wrdata {name}_{index}.txt v(outp,outn) v(d2p,d2n)",
+            f"wrdata {name}_{index}.txt v(outp,outn) v(d2p,d2n) v(outp) v(outn)",
             "destroy all",
             "reset",
         ]
@@ -214,12 +236,14 @@ def oscillator_deck(points, vdd, name):
 
 
 def oscillator_points(corner, name, points):
-    """Frequency of each (band, VCTL) point and whether the divider divided by 4."""
+    """Frequency, tank swing and whether the divider divided by 4, of each (band, VCTL) point."""
     spice_run(name, oscillator_deck(points, corner["vdd"], name), corner)
     results = []
     for index, (band, vctl) in enumerate(points):
-        columns = wave(corner, f"{name}_{index}", ["osc", "d2"])
+        columns = wave(corner, f"{name}_{index}", ["osc", "d2", "outp", "outn"])
         rate = measure.frequency(columns["time"], columns["osc"], 0.0, POINT_CYCLES)
+        tank = measure.tank_swing(columns["time"], columns["outp"], columns["outn"],
+                                  SWING_WINDOW, SWING_CYCLES)
         divided = measure.crossings(columns["time"], columns["d2"], 0.0)
         divided = divided[divided > DIVIDED_AFTER]
         passed = False
@@ -227,7 +251,8 @@ def oscillator_points(corner, name, points):
             edges = [measure.crossings(columns["time"], columns["osc"], 0.0, rising)
                      for rising in (True, False)]
             passed = measure.fewest_count_errors(divided, *edges, 4) == 0
-        results.append({"band": band, "vctl": vctl, "frequency": rate, "divides": passed})
+        results.append({"band": band, "vctl": vctl, "frequency": rate, "divides": passed,
+                        "swing": tank["swing"], "common": tank["common"]})
     return results
 
 
@@ -255,10 +280,13 @@ def oscillator_table(points, span):
 
 
 def varactor_capacitance(corner):
-    """Charge the oscillator draws from VCTL for a small step, over the step.
+    """Charge the oscillator draws from VCTL for a small step, over the step, and
+    the varactor gates' lag-lead behind VCTL.
 
     Two copies run side by side, one with the step, so the slow drift of the
-    varactor gates after the start-up kick cancels in their difference.
+    varactor gates after the start-up kick cancels in their difference. The
+    stepped copy's phase lead over the still one, in seconds, gives the
+    lag-lead: the lead's final slope is the frequency step over the rate.
     """
     vdd = corner["vdd"]
     vctl = CAP_RATIO * vdd
@@ -268,7 +296,7 @@ def varactor_capacitance(corner):
             f"Xbias_{copy} vdd 0 pd ib_vco_{copy} ib_div_{copy} iref_cp_{copy} bias",
             f"Vpark_{copy} ib_div_{copy} 0 0.7",
             f"Vvctl_{copy} vctl_{copy} 0 PWL(0 {vctl:.5f} {CAP_AT:.4e} {vctl:.5f} "
-            f"{CAP_AT + 0.5e-9:.4e} {vctl + step:.5f})",
+            f"{CAP_AT + CAP_RAMP:.4e} {vctl + step:.5f})",
             f"Xvco_{copy} vdd 0 ct_{copy} outp_{copy} outn_{copy} vctl_{copy} band3 band2 band1 "
             f"band0 ib_vco_{copy} vco",
             f"Xcoil_{copy} outp_{copy} outn_{copy} ct_{copy} 0 coil",
@@ -278,7 +306,9 @@ def varactor_capacitance(corner):
     body += [
         ".ic v(outp_still)=0.75 v(outn_still)=0.45 v(outp_stepped)=0.75 v(outn_stepped)=0.45",
         ".control",
+        "set wr_singlescale",
         f"tran 1p {CAP_STOP:.4e} 0 {TMAX:.4e}",
+        "wrdata osc_cap.txt v(outp_still,outn_still) v(outp_stepped,outn_stepped)",
         "let charge = integ(i(vvctl_still)) - integ(i(vvctl_stepped))",
         f"meas tran moved avg charge from={CAP_STOP - CAP_WINDOW:.4e} to={CAP_STOP:.4e}",
         f"let vctl_farad = moved / {CAP_STEP}",
@@ -290,7 +320,142 @@ def varactor_capacitance(corner):
     capacitance = printed(text, ["vctl_farad"], "osc_cap")["vctl_farad"]
     if not 0 < capacitance < 5e-12:
         raise BenchError(f"run osc_cap reads {capacitance * 1e15:.1f} fF on VCTL")
-    return capacitance
+
+    columns = wave(corner, "osc_cap", ["still", "stepped"])
+    still = measure.crossings(columns["time"], columns["still"], 0.0)
+    stepped = measure.crossings(columns["time"], columns["stepped"], 0.0)
+    rate = measure.frequency(columns["time"], columns["still"], 0.0, POINT_CYCLES)
+    times, lead = measure.edge_spacing(stepped, still, 1.0 / rate)
+    kept = times > LAG_FROM
+    fit = measure.fit_lag_lead(times[kept], lead[kept], CAP_AT + CAP_RAMP / 2, *LAG_POLE)
+    lag = {"zero_s": fit["zero"], "pole_s": fit["pole"], "branch_pole_s": 0.0,
+           "step_hz": fit["slope"] * rate, "rms_s": fit["rms"], "rate_hz": rate}
+    if lag["zero_s"] < 0:
+        raise BenchError(f"run osc_cap fits a varactor zero of {lag['zero_s'] * 1e9:.3f} ns")
+    return capacitance, lag
+
+
+# ==============================================================================
+# Feedback path
+# ==============================================================================
+
+# Stage nodes from the tank to the PFD input, each a differential pair read at
+# both crossings or a logic node read on its rising edge. Every stage is
+# faster than the spacing of its input edges, so no delay is read a whole
+# input edge short.
+LATENCY_STAGES = [
+    ("tank", "v(ckp,ckn)", None),
+    ("clock buffer", "v(xdiv.clockm,xdiv.clocks)", None),
+    ("first divider", "v(ph_i,ph_ib)", None),
+    ("second divider", "v(d2p,d2n)", None),
+    ("D2 converter", "v(d2)", "rising"),
+    ("first TSPC", "v(div2)", "rising"),
+    ("second TSPC", "v(div4)", "rising"),
+    ("third TSPC", "v(fb)", "rising"),
+]
+LATENCY_GATES = ["v(ref)", "v(up)", "v(dn)", "v(xcp.sink_on)", "v(xcp.source_onb)"]
+
+
+def latency_deck(corner, tank, vctl):
+    """Divider, converters, TSPC chain, PFD and pump with the top level's loads,
+    clocked by a differential sine at the tank's swing through the tank's wire.
+    """
+    vdd = corner["vdd"]
+    swing, common = tank["swing"], tank["common"]
+    level = vdd / 2
+    body = [
+        f"Vdd vdd 0 {vdd:.4f}",
+        "Vpd pd 0 0",
+        BIAS,
+        "* oscillator bias output into its own input diode",
+        "Xpark_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 "
+        "ad=1.45 as=1.45 pd=10.58 ps=10.58",
+        f"Vckp source_p 0 dc {common:.4f} sin({common:.4f} {swing:.4f} {F_TARGET:.4e})",
+        f"Vckn source_n 0 dc {common:.4f} sin({common:.4f} {-swing:.4f} {F_TARGET:.4e})",
+        f"Rckp source_p ckp {divider.SOURCE_OHM}",
+        f"Rckn source_n ckn {divider.SOURCE_OHM}",
+        "Cw_outp ckp 0 12f",
+        "Cw_outn ckn 0 12f",
+        *divider.phase_generator("ckp", "ckn"),
+        *divider.spine_inputs(),
+        *divider.feedback_stages(),
+        *code_drives(vdd, "trim", LATENCY_TRIM),
+        drive("cp_en", vdd),
+        "* REF quiet in the first run, placed ahead of FB in the second",
+        f"Vref ref_drive 0 pulse(0 {vdd:.4f} {LATENCY_PROBE:.4e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
+        f"{REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e})",
+        f"Rref ref_drive ref {REF_SOURCE_OHM}",
+        "Xpfd vdd 0 ref fb up upb dn dnb pfd",
+        "Xcp vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 cp_en iref_cp vctl cp",
+        f"Vvctl vctl 0 {vctl:.5f}",
+        "* wire loads as in the top level",
+        "Cw_ref ref 0 8f",
+        "Cw_up up 0 4f",
+        "Cw_upb upb 0 4f",
+        "Cw_dn dn 0 4f",
+        "Cw_dnb dnb 0 4f",
+        ".ic v(ph_i)=1.29 v(ph_ib)=1.27 v(d2p)=1.2 v(d2n)=0.4 v(xpfd.up_q)=0 v(xpfd.dn_q)=0",
+        ".control",
+        "set wr_singlescale",
+        f"tran 1p {LATENCY_PROBE:.4e} 0 {TMAX:.4e}",
+        f"meas tran fb_first when v(fb)={level:.4f} rise=1 td={LATENCY_FIRST_AFTER:.4e}",
+        "print fb_first",
+        "* the source's ramp starts half an edge before REF crosses mid-supply",
+        f"let ref_delay = fb_first + {REF_PERIOD - REF_LEAD - REF_EDGE / 2:.5e}",
+        f"alter @vref[pulse] = [ 0 {vdd:.4f} $&ref_delay {REF_EDGE:.3e} {REF_EDGE:.3e} "
+        f"{REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e} ]",
+        f"let latency_stop = fb_first + {LATENCY_EDGES * REF_PERIOD + REF_PERIOD / 8:.5e}",
+        f"tran 1p $&latency_stop 0 {TMAX:.4e}",
+        "wrdata latency.txt " + " ".join(node for _, node, _ in LATENCY_STAGES)
+        + " " + " ".join(LATENCY_GATES),
+        ".endc",
+        "",
+    ]
+    return "\n".join(body)
+
+
+def feedback_latency(corner, tank, vctl):
+    """Tank edge to the FB edge at the PFD input, stage by stage, and the PFD
+    input edge to the pump's output switch gate, the mean of REF to the sink
+    switch and FB to the source switch.
+    """
+    vdd = corner["vdd"]
+    text = spice_run("latency", latency_deck(corner, tank, vctl), corner)
+    first = printed(text, ["fb_first"], "latency")["fb_first"]
+    names = [f"stage{index}" for index in range(len(LATENCY_STAGES))]
+    columns = wave(corner, "latency", names + ["ref", "up", "dn", "sink_on", "source_onb"])
+    time = columns["time"]
+
+    def after(edges):
+        return edges[edges > first]
+
+    lists = []
+    for name, (_, _, rising) in zip(names, LATENCY_STAGES):
+        if rising:
+            lists.append(after(measure.crossings(time, columns[name], vdd / 2)))
+        else:
+            both = np.concatenate([measure.crossings(time, columns[name], 0.0, way)
+                                   for way in (True, False)])
+            lists.append(after(np.sort(both)))
+    feedback = lists[-1]
+    if feedback.size < LATENCY_EDGES:
+        raise BenchError(f"run latency: {feedback.size} FB edges after its first at "
+                         f"{first * 1e9:.2f} ns, {LATENCY_EDGES} needed")
+    total, each = measure.chain_delay(lists)
+
+    reference = after(measure.crossings(time, columns["ref"], vdd / 2))
+    sink = after(measure.crossings(time, columns["sink_on"], vdd / 2))
+    source = after(measure.crossings(time, columns["source_onb"], vdd / 2, rising=False))
+    pulses = {name: after(measure.crossings(time, columns[name], vdd / 2)) for name in ("up", "dn")}
+    up_total, up_each = measure.chain_delay([reference, pulses["up"], sink])
+    down_total, down_each = measure.chain_delay([feedback, pulses["dn"], source])
+    lead = measure.edge_shift(reference, feedback, first)
+    return {"latency_s": total, "pump_delay_s": (up_total + down_total) / 2,
+            "up_s": up_total, "down_s": down_total, "pfd_up_s": up_each[0],
+            "pfd_down_s": down_each[0],
+            "stages": [(name, delay) for (name, _, _), delay in zip(LATENCY_STAGES[1:], each)],
+            "ref_lead_s": lead,
+            "edges": int(feedback.size), "tank": tank}
 
 
 def startup_time(corner):
@@ -430,8 +595,8 @@ def pump_entry(corner):
     """Currents, compliance and reset of the pump, from benches/pump.py in a folder of its own.
 
     The calibration's codes come from counts with the pump off, so it first
-    runs on an ideal detector (gain 1) and again once the detector is measured
-    at the calibrated TRIM and lock VCTL.
+    runs on an ideal detector (gain 1, zero charge at no offset) and again once
+    the detector is measured at the calibrated TRIM and lock VCTL.
     """
     folder = os.path.join(corner["dir"], "pump")
     os.makedirs(folder, exist_ok=True)
@@ -439,23 +604,14 @@ def pump_entry(corner):
     corner["cpu"]["pump"] = entry["cpu_s"]
     result = {key: entry[key] for key in ("up_amp", "down_amp", "reset_s", "compliance_v")}
     result["detector_gain"] = 1.0
+    result["zero_offset"] = {"vctl": list(entry["compliance_v"]), "offset_s": [0.0, 0.0]}
     return result
 
 
-def detector_gain(corner, blocks, trim, vctl):
-    """Gain at zero net charge into the filter as built, started at the lock VCTL.
-
-    The filter is the lpf with its ladder off, the wire load and the varactor
-    capacitance of run osc_cap on VCTL. VCTL on C2 moves during a pulse and
-    the pump's switch nodes follow it, so a held VCTL overstates the charge
-    (0.89 of the pump current here against 1.17 held at tt). The model takes
-    the gain alone, with its zero at no offset, because the deck's zero lies
-    up to 20 ps from the locked PLL's: the deck's charge against offset put
-    the model's step 24.7 % off the transistors' at ff.
-    """
-    folder = os.path.join(corner["dir"], "pump")
-    amps = {"up": blocks["pump"]["up_amp"], "down": blocks["pump"]["down_amp"]}
-    load = [
+def filter_load(blocks, vctl):
+    """The lpf with its ladder off, the wire load and the varactors of run osc_cap,
+    held at VCTL by its DC level only."""
+    return [
         "Xlpf vdd 0 filter 0 0 lpf",
         "Cw_vctl filter 0 15f",
         f"Cvaractor filter 0 {blocks['vctl_farad']:.4e}",
@@ -464,9 +620,43 @@ def detector_gain(corner, blocks, trim, vctl):
         "Rset filter_set filter 10meg",
         f".ic v(filter)={vctl:.5f} v(xlpf.czero)={vctl:.5f}",
     ]
-    gain, zero, cpu = pump.detector(corner, folder, trim, vctl, amps, load)
+
+
+def detector_gain(corner, blocks, trim, vctl):
+    """Gain and zero-charge offset into the filter as built, started at the lock VCTL.
+
+    VCTL on C2 moves during a pulse and the pump's switch nodes follow it, so
+    a held VCTL overstates the charge (0.89 of the pump current here against
+    1.17 held at tt).
+    """
+    folder = os.path.join(corner["dir"], "pump")
+    amps = {"up": blocks["pump"]["up_amp"], "down": blocks["pump"]["down_amp"]}
+    gain, zero, cpu = pump.detector(corner, folder, trim, vctl, amps, filter_load(blocks, vctl))
     corner["cpu"]["pump_gain"] = cpu
     return gain, zero
+
+
+def zero_offsets(corner, blocks, trim, vctl, zero):
+    """Zero-charge offset against VCTL: the lock VCTL's from run pump_gain, and
+    the ends of the lock span (the spur bench's) from runs pump_zero_0 and 1.
+
+    The model moves each cycle's charge by the offset at its VCTL, since the
+    loop rests where the charge into the filter is zero and not at no offset.
+    """
+    folder = os.path.join(corner["dir"], "pump")
+    points = [(vctl, zero)]
+    for index, end in enumerate(spur.SPAN_ENDS):
+        level = round(blocks["filter"]["v_low"] + end, 5)
+        name = f"pump_zero_{index}"
+        found, corner["cpu"][name] = pump.zero_offset(corner, folder, name, trim, level,
+                                                      filter_load(blocks, level))
+        points.append((level, found))
+    points.sort()
+    levels = [level for level, _ in points]
+    if any(upper - lower < 1e-3 for lower, upper in zip(levels, levels[1:])):
+        raise BenchError("the lock VCTL " + f"{vctl:.4f} V lies on an end of the lock span, "
+                         + ", ".join(f"{level:.4f}" for level in levels))
+    return {"vctl": levels, "offset_s": [offset for _, offset in points]}
 
 
 # ==============================================================================
@@ -492,6 +682,9 @@ def parameters_file(corner, blocks, tables, path, offset=None):
                     "ladder_ohm": blocks["filter"]["ladder_ohm"]},
         "oscillator": oscillator,
         "pump": blocks["pump"],
+        "feedback": {name: blocks["feedback"][name] for name in ("latency_s", "pump_delay_s")},
+        "varactor": {name: blocks["varactor"][name]
+                     for name in ("zero_s", "pole_s", "branch_pole_s")},
         "divider": blocks["divider"],
         "startup_s": blocks["startup_s"],
         "noise": blocks["noise"],
@@ -649,7 +842,7 @@ def characterise(corner, bench):
         probed = None
     else:
         first, points, probed = band_search(corner, presets, threshold)
-    blocks["vctl_farad"] = varactor_capacitance(corner)
+    blocks["vctl_farad"], blocks["varactor"] = varactor_capacitance(corner)
     blocks["pump"] = pump_entry(corner)
     free = divider_free_rate(corner)
     blocks["startup_s"] = startup_time(corner)
@@ -690,6 +883,12 @@ def characterise(corner, bench):
     tables = oscillator_table(points, span)
     blocks["divider"] = divider(points)
 
+    # the feedback path clocked at the first candidate's mid-supply swing
+    tank = [point for point in points if (point["band"], point["vctl"]) == (first, presets[1])]
+    if not tank:
+        raise BenchError(f"band {first} has no point at mid-supply for the feedback path's clock")
+    blocks["feedback"] = feedback_latency(corner, tank[0], presets[1])
+
     # A band that the model's search reaches beyond the bisection's probes is
     # measured, and the calibration runs again on the larger table.
     while True:
@@ -710,6 +909,8 @@ def characterise(corner, bench):
     vctl = lock_vctl(tables[band], span)
     blocks["pump"]["detector_gain"], blocks["detector_zero_s"] = detector_gain(
         corner, blocks, trim, vctl)
+    blocks["pump"]["zero_offset"] = zero_offsets(corner, blocks, trim, vctl,
+                                                 blocks["detector_zero_s"])
     codes = calibrate(corner, blocks, tables)
     if (int(codes["band"]), int(codes["trim"])) != (band, trim):
         raise BenchError(f"on the measured detector the calibration chose band "
@@ -747,12 +948,26 @@ def print_blocks(corner, found):
                 "bands it needs: the band search's probes in order, each at V_L less 1 mV and "
                 f"mid-supply, and {wide} and at the presets; the model's calibration and step "
                 "stay inside the divider window")
+    feedback, lag, zeros = blocks["feedback"], blocks["varactor"], blocks["pump"]["zero_offset"]
     print(f"{runs}; run osc_cap: VCTL step of "
-          f"{CAP_STEP * 1e3:.0f} mV in band {CAP_BAND}; run filter: DC presets, ladder and R, "
+          f"{CAP_STEP * 1e3:.0f} mV in band {CAP_BAND} on one of two oscillator copies, the "
+          "charge drawn over the step and the stepped copy's phase lead over the still one "
+          f"from {LAG_FROM * 1e9:.0f} ns, fitted to a lag-lead; run latency: divider, "
+          "converters, TSPC chain, PFD and pump with their loads, clocked at 4.000 GHz by a "
+          f"differential sine of {feedback['tank']['swing']:.4f} V a side on "
+          f"{feedback['tank']['common']:.4f} V (band {found['candidates'][0]} at mid-supply in "
+          f"the oscillator table) through {divider.SOURCE_OHM} ohm a side, VCTL held at "
+          f"mid-supply, TRIM {LATENCY_TRIM}, REF placed {REF_LEAD * 1e12:.0f} ps ahead of FB "
+          f"after a first run to FB's first edge, trap, TMAX {TMAX * 1e12:.1f} ps, stage "
+          "delays from the latest input edge before each output edge, medians over "
+          f"{feedback['edges']} FB edges; run filter: DC presets, ladder and R, "
           "AC at 1 kHz and 100 MHz; runs pump and pump_gain: benches/pump.py (currents by "
           "TRIM, compliance, reset pulse; net charge of one cycle against offset at the "
           "calibrated TRIM into the filter with the varactors of run osc_cap on VCTL, from the "
-          "lock VCTL, and the gain where that charge is zero); run divider_free: a 4 GHz clock "
+          "lock VCTL, and the gain and offset where that charge is zero); runs pump_zero_0 "
+          "and pump_zero_1: the same at the ends of the lock span, V_L plus "
+          + " and ".join(f"{end:.2f} V" for end in spur.SPAN_ENDS)
+          + ", from three offsets; run divider_free: a 4 GHz clock "
           "dying away with 1 ns; run startup: PD release; divider window: the table's "
           "contiguous points around 4 GHz at which D2 divided by 4, a bound inside the "
           "divider's own window")
@@ -777,6 +992,21 @@ def print_blocks(corner, found):
     print(f"pfd_reset_ps = {entry['reset_s'] * 1e12:.1f}")
     print(f"detector_gain = {entry['detector_gain']:.4f}")
     print(f"detector_zero_ps = {blocks['detector_zero_s'] * 1e12:.2f}")
+    for index, (level, offset) in enumerate(zip(zeros["vctl"], zeros["offset_s"])):
+        print(f"zero_offset_{index}_ps = {offset * 1e12:.2f}   (VCTL {level:.4f} V)")
+    print(f"latency_ps = {feedback['latency_s'] * 1e12:.1f}")
+    for name, delay in feedback["stages"]:
+        print(f"  {name}: {delay * 1e12:.1f} ps")
+    print(f"pump_delay_ps = {feedback['pump_delay_s'] * 1e12:.1f}")
+    print(f"pump_delay_up_ps = {feedback['up_s'] * 1e12:.1f}   (REF to UP "
+          f"{feedback['pfd_up_s'] * 1e12:.1f} ps)")
+    print(f"pump_delay_down_ps = {feedback['down_s'] * 1e12:.1f}   (FB to DN "
+          f"{feedback['pfd_down_s'] * 1e12:.1f} ps)")
+    print(f"latency_ref_lead_ps = {feedback['ref_lead_s'] * 1e12:.1f}")
+    print(f"varactor_zero_ns = {lag['zero_s'] * 1e9:.3f}")
+    print(f"varactor_pole_ns = {lag['pole_s'] * 1e9:.3f}")
+    print(f"varactor_step_mhz = {lag['step_hz'] / 1e6:.3f}")
+    print(f"varactor_fit_rms_ps = {lag['rms_s'] * 1e12:.3f}")
     print(f"divider_window_low_ghz = {blocks['divider']['floor_hz'] / 1e9:.4f}")
     print(f"divider_window_high_ghz = {blocks['divider']['ceiling_hz'] / 1e9:.4f}")
     if blocks["divider"]["free_hz"] == HELD_HZ:

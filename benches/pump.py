@@ -5,8 +5,9 @@
 """Pump characterisation for the model's parameter file.
 
 characterise(corner, folder) runs one ngspice process for the currents,
-compliance and reset pulse, and detector() measures the gain at zero net
-charge into a held VCTL or into a given load. Run as a script with a corner
+compliance and reset pulse, detector() measures the gain and the offset at
+zero net charge into a held VCTL or into a given load, and zero_offset()
+measures that offset alone at another VCTL. Run as a script with a corner
 name it prints the entry with the detector into VCTL held at VDD/2 as JSON.
 """
 
@@ -47,6 +48,9 @@ COMPLIANCE_CODES = (0, 15)
 # one two-hundredth of the cycle (40 ps) it reads 5 % high.
 GAIN_TRIM = 10
 DETECTOR_DELAYS = (-85e-12, -45e-12, -5e-12, 35e-12, 75e-12)
+# Away from the lock VCTL the zero moves by tens of ps, and three of the same
+# delays bracket it.
+ZERO_DELAYS = DETECTOR_DELAYS[::2]
 GAIN_TMAX = 10e-12
 GAIN_FIRST = REF_PERIOD / 2
 GAIN_RUN = GAIN_FIRST + REF_PERIOD / 2 + 0.4e-9
@@ -160,7 +164,7 @@ def deck(vdd):
     return "\n".join(lines + control)
 
 
-def gain_deck(vdd, trim, vctl, delays, load=None):
+def gain_deck(vdd, trim, vctl, delays, load=None, name="pump_gain"):
     """PFD driving the pump, one transient for each FB delay.
 
     Without a load VCTL is held by a source. A load is a list of lines that
@@ -217,29 +221,49 @@ def gain_deck(vdd, trim, vctl, delays, load=None):
             f"alter @vfb[pulse] = [ {vdd:.4f} 0 {GAIN_FIRST + delay:.5e} {FB_EDGE:.3e} "
             f"{FB_EDGE:.3e} {REF_PERIOD / 2 - FB_EDGE:.4e} {REF_PERIOD:.4e} ]",
             f"tran 1p {GAIN_RUN:.4e} 0 {GAIN_TMAX:.4e}",
-            f"wrdata pump_gain_{index}.txt v(ref) v(fb) i(vhold)",
+            f"wrdata {name}_{index}.txt v(ref) v(fb) i(vhold)",
             "destroy all",
         ]
     control += [".endc", ""]
     return "\n".join(lines + control)
 
 
-def gain_points(folder, vdd, count):
+def gain_points(folder, vdd, count, name="pump_gain"):
     """FB-minus-REF pin offset and net charge into VCTL of the cycle around the first REF edge."""
     points = []
     for index in range(count):
-        wave = measure.read_wrdata(os.path.join(folder, f"pump_gain_{index}.txt"),
+        wave = measure.read_wrdata(os.path.join(folder, f"{name}_{index}.txt"),
                                    ["ref", "fb", "current"])
         ref = measure.crossings(wave["time"], wave["ref"], vdd / 2)
         fb = measure.crossings(wave["time"], wave["fb"], vdd / 2)
         _, spacing = measure.edge_spacing(ref, fb, REF_PERIOD)
         if ref.size < 1 or spacing.size < 1:
-            raise PumpError(f"no REF edge with its FB edge in pump_gain_{index}.txt")
+            raise PumpError(f"no REF edge with its FB edge in {name}_{index}.txt")
         # the cycle is centred on the REF edge, so no pump pulse straddles it
         start = ref[0] - REF_PERIOD / 2
         current = measure.mean_over(wave["time"], wave["current"], start, start + REF_PERIOD)
         points.append((float(spacing[0]), current * REF_PERIOD))
     return points
+
+
+def charge_zero(corner, folder, name, trim, vctl, delays, load):
+    """Charge against pin offset from one run of the detector deck, and its zero.
+
+    Returns the offsets, the charges and the offset of zero charge (positive
+    with FB late), and the CPU seconds of the run.
+    """
+    vdd = corner["vdd"]
+    _, cpu = spice.run(name, gain_deck(vdd, trim, vctl, delays, load, name), corner, folder,
+                       "detector of PFD and pump")
+    points = sorted(gain_points(folder, vdd, len(delays), name))
+    offsets = [offset for offset, _ in points]
+    charges = [charge for _, charge in points]
+    zero = measure.crossings(offsets, charges, 0.0, rising=False)
+    if zero.size != 1:
+        raise PumpError(f"run {name}: the detector's charge crosses zero {zero.size} times from "
+                        f"{offsets[0] * 1e12:.0f} to {offsets[-1] * 1e12:.0f} ps at VCTL "
+                        f"{vctl:.4f} V")
+    return offsets, charges, float(zero[0]), cpu
 
 
 def detector(corner, folder, trim, vctl, amps, load=None):
@@ -249,19 +273,18 @@ def detector(corner, folder, trim, vctl, amps, load=None):
     the gain, which is the slope over the one-sided pump current. Returns the
     gain, the zero-charge offset and the CPU seconds of run pump_gain.
     """
-    vdd = corner["vdd"]
-    _, cpu = spice.run("pump_gain", gain_deck(vdd, trim, vctl, DETECTOR_DELAYS, load), corner,
-                       folder, "detector of PFD and pump")
-    points = sorted(gain_points(folder, vdd, len(DETECTOR_DELAYS)))
-    offsets = [offset for offset, _ in points]
-    charges = [charge for _, charge in points]
-    zero = measure.crossings(offsets, charges, 0.0, rising=False)
-    if zero.size != 1:
-        raise PumpError(f"the detector's charge crosses zero {zero.size} times from "
-                        f"{offsets[0] * 1e12:.0f} to {offsets[-1] * 1e12:.0f} ps")
-    slope = measure.tangent(offsets, charges, float(zero[0]))
+    offsets, charges, zero, cpu = charge_zero(corner, folder, "pump_gain", trim, vctl,
+                                              DETECTOR_DELAYS, load)
+    slope = measure.tangent(offsets, charges, zero)
     pump_amp = (amps["up"][trim] + amps["down"][trim]) / 2
-    return -slope / pump_amp, float(zero[0]), cpu
+    return -slope / pump_amp, zero, cpu
+
+
+def zero_offset(corner, folder, name, trim, vctl, load=None):
+    """Offset of the detector's zero charge at one TRIM and VCTL from three FB
+    delays, and the CPU seconds of the run."""
+    _, _, zero, cpu = charge_zero(corner, folder, name, trim, vctl, ZERO_DELAYS, load)
+    return zero, cpu
 
 
 # ==============================================================================
