@@ -48,9 +48,12 @@ COMPLIANCE_CODES = (0, 15)
 # one two-hundredth of the cycle (40 ps) it reads 5 % high.
 GAIN_TRIM = 10
 DETECTOR_DELAYS = (-85e-12, -45e-12, -5e-12, 35e-12, 75e-12)
-# Away from the lock VCTL the zero moves by tens of ps, and three of the same
-# delays bracket it.
+# Away from the lock VCTL the zero moves by tens of ps (to below -56 ps at the
+# span's top at ss), so three of the same delays come first, and a zero
+# outside them is placed by their end slope and bracketed by two more delays
+# ZERO_SPREAD either side.
 ZERO_DELAYS = DETECTOR_DELAYS[::2]
+ZERO_SPREAD = 20e-12
 GAIN_TMAX = 10e-12
 GAIN_FIRST = REF_PERIOD / 2
 GAIN_RUN = GAIN_FIRST + REF_PERIOD / 2 + 0.4e-9
@@ -246,18 +249,25 @@ def gain_points(folder, vdd, count, name="pump_gain"):
     return points
 
 
+def charge_points(corner, folder, name, trim, vctl, delays, load):
+    """Pin offsets, charges and pin-minus-source shifts of one run of the detector
+    deck, by rising offset, and the CPU seconds of the run."""
+    vdd = corner["vdd"]
+    _, cpu = spice.run(name, gain_deck(vdd, trim, vctl, delays, load, name), corner, folder,
+                       "detector of PFD and pump")
+    points = sorted((offset, charge, offset - delay) for (offset, charge), delay
+                    in zip(gain_points(folder, vdd, len(delays), name), delays))
+    return ([point[0] for point in points], [point[1] for point in points],
+            [point[2] for point in points], cpu)
+
+
 def charge_zero(corner, folder, name, trim, vctl, delays, load):
     """Charge against pin offset from one run of the detector deck, and its zero.
 
     Returns the offsets, the charges and the offset of zero charge (positive
     with FB late), and the CPU seconds of the run.
     """
-    vdd = corner["vdd"]
-    _, cpu = spice.run(name, gain_deck(vdd, trim, vctl, delays, load, name), corner, folder,
-                       "detector of PFD and pump")
-    points = sorted(gain_points(folder, vdd, len(delays), name))
-    offsets = [offset for offset, _ in points]
-    charges = [charge for _, charge in points]
+    offsets, charges, _, cpu = charge_points(corner, folder, name, trim, vctl, delays, load)
     zero = measure.crossings(offsets, charges, 0.0, rising=False)
     if zero.size != 1:
         raise PumpError(f"run {name}: the detector's charge crosses zero {zero.size} times from "
@@ -281,10 +291,32 @@ def detector(corner, folder, trim, vctl, amps, load=None):
 
 
 def zero_offset(corner, folder, name, trim, vctl, load=None):
-    """Offset of the detector's zero charge at one TRIM and VCTL from three FB
-    delays, and the CPU seconds of the run."""
-    _, _, zero, cpu = charge_zero(corner, folder, name, trim, vctl, ZERO_DELAYS, load)
-    return zero, cpu
+    """Offset of the detector's zero charge at one TRIM and VCTL, and the CPU
+    seconds of its runs, name and, where three delays miss the zero, name_near.
+    """
+    offsets, charges, shifts, cpu = charge_points(corner, folder, name, trim, vctl,
+                                                  ZERO_DELAYS, load)
+    zero = measure.crossings(offsets, charges, 0.0, rising=False)
+    if zero.size == 1:
+        return float(zero[0]), cpu
+    if zero.size > 1:
+        raise PumpError(f"run {name}: the detector's charge crosses zero {zero.size} times at "
+                        f"VCTL {vctl:.4f} V")
+
+    # the charge falls as FB comes later, so a negative charge puts the zero earlier
+    end = 0 if charges[0] < 0 else -1
+    slope = measure.tangent(offsets, charges, offsets[end])
+    estimate = offsets[end] - charges[end] / slope
+    source = estimate - shifts[end]
+    near = f"{name}_near"
+    offsets, charges, _, cpu_near = charge_points(
+        corner, folder, near, trim, vctl, [source - ZERO_SPREAD, source + ZERO_SPREAD], load)
+    zero = measure.crossings(offsets, charges, 0.0, rising=False)
+    if zero.size != 1:
+        raise PumpError(f"run {near}: the detector's charge crosses zero {zero.size} times from "
+                        f"{offsets[0] * 1e12:.0f} to {offsets[-1] * 1e12:.0f} ps at VCTL "
+                        f"{vctl:.4f} V, about {estimate * 1e12:.0f} ps by run {name}")
+    return float(zero[0]), cpu + cpu_near
 
 
 # ==============================================================================
