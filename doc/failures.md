@@ -87,6 +87,7 @@ named there.
 | Attempt: the idle buffer's input pairs and mirrors at l 2 for a higher loop gain (IDLE 3.7 mV above VCTL at 0.63 V in place of 12.3 mV) | 39.96 ps at tt (spur bench, lock-rate tone runs): the spread over the phases narrowed (-39.96 to -13.45 ps at V_L + 0.09 V, 6.01 to 7.48 ps at V_L + 0.60 V), but the mean at the low end moved from -15.58 to -22.60 ps | not taken |
 | Attempt, not kept: static phase of 112.64 ps at ss with the presets at 0.4 and 0.8 VDD, against 32.17 ps before (spur bench at ss, run spur_tone1) | the span's top end moved from 1.113 to 1.284 V (0.75 VDD), where the four ripple phases give -83.5 to -112.6 ps | presets left at 0.3 and 0.7 VDD |
 | Attempt, not kept: with the varactors behind 13 kOhm the static phase at tt read -15.44 ps at V_L + 0.09 V and 41.54 ps at V_L + 0.60 V, each within 0.42 ps over the four ripple phases, against -42.42 to 1.91 ps and 11.66 to 20.56 ps before (spur bench, runs spur_tone0/1) | the ripple had left VCTL, so the phase no longer depended on where it met the pump's edges. The rise at the span's top was not traced | the branch is not built (section 5) |
+| Run pump_zero_1 failed at ss: the net charge into the filter did not cross zero between -56 and +104 ps of FB lateness at V_L + 0.60 V (model bench at ss) | at the span's top the zero-charge point lies at -96.98 ps at ss, against -31.51 ps at tt and -17.54 ps at the lock VCTL at ss, beyond the three offsets that bracket it at tt | a zero outside the three offsets is placed by their end slope and bracketed by two more offsets 20 ps either side (run pump_zero_1_near) |
 
 ## 5 Oscillator
 
