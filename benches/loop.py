@@ -426,8 +426,9 @@ def feedback_latency(corner, tank, vctl):
     columns = wave(corner, "latency", names + ["ref", "up", "dn", "sink_on", "source_onb"])
     time = columns["time"]
 
+    # ngspice prints fb_first rounded, so the first edge itself is cut with a guard
     def after(edges):
-        return edges[edges > first]
+        return edges[edges > first + REF_PERIOD / 8]
 
     lists = []
     for name, (_, _, rising) in zip(names, LATENCY_STAGES):
