@@ -31,7 +31,7 @@ Xpref_pcasc   PBIAS VCASP PREF_TOP VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=2 a
 * VDD/R copy, so the drop across the kit resistor tracks the resistor corner.
 * The drop leaves each unit about 0.25 V, so the cascode can fall into triode
 * near the top of VCTL while the unit stays saturated. With 0.15 V the unit
-* was squeezed as soon as the cascode left saturation, which cost about 60 mV
+* was squeezed as soon as the cascode left saturation, which cost about 20 mV
 * of compliance at ss.
 
 * cascode density, one unit
@@ -115,17 +115,18 @@ Xpoff0        PGATE0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 * Steering switches
 * ==============================================================================
 
-* LVT for gate drive at high VCTL. The width sets the balance of the sink's
-* and the source's charge at the top of the lock span, where the sink switch
-* has under 0.5 V of gate drive (FB lateness for zero charge about -18 ps at
-* ss at 60 um, +6 ps at 90 um)
+* LVT for gate drive at high VCTL. The width balances the sink's and the
+* source's charge at the top of the lock span, where the sink switch has
+* under 0.5 V of gate drive.
 Xsink_out     VCTL SINK_ON DSINK VSS sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 nf=15 ad=10.15 as=11.6 pd=4.06 ps=14.64
 Xsink_idle    IDLE SINK_OFF DSINK VSS sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 nf=15 ad=10.15 as=11.6 pd=4.06 ps=14.64
 
-* LVT for gate drive at low VCTL, 0.35 is the LVT minimum length. 30 mV at
-* 290 uA (ss) near the top of VCTL, where the source's compliance ends
-Xsource_out   VCTL SOURCE_ONB DSOURCE VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
-Xsource_idle  IDLE SOURCE_OFFB DSOURCE VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=10.15 pd=3.48 ps=14.06
+* LVT for gate drive at low VCTL, 0.35 is the LVT minimum length. Its 60 mV
+* at 290 uA ends the source's compliance at 1.505 V at ss. At 60 um the
+* compliance reaches 1.539 V, but the zero-charge lateness then differs by
+* about 120 ps between the ends of the lock span at tt, against 76 ps here.
+Xsource_out   VCTL SOURCE_ONB DSOURCE VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
+Xsource_idle  IDLE SOURCE_OFFB DSOURCE VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=6 ad=4.35 as=5.8 pd=1.74 ps=12.32
 
 * ==============================================================================
 * Idle node buffer
@@ -205,9 +206,9 @@ Xceil_clamp   VSS CEIL_GATE IDLE VDD sky130_fd_pr__pfet_01v8_lvt w=432 l=0.5 nf=
 * within about 20 ps at tt. Each idle switch turns off after its output
 * switch turns on, so the steered current always has a path.
 *
-* The drivers were sized for 30 um switches and are kept for the wider ones.
-* Doubling the source path with its switches moved the zero-charge lateness
-* at the top of the lock span from -46 to -98 ps at ss.
+* The drivers were sized for 30 um switches and are kept for the 75 um sink
+* switches, whose slower edges balance the sink's and the source's charge at
+* the top of the lock span.
 
 * enable
 Xen_n         ENB CP_EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
