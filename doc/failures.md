@@ -87,6 +87,14 @@ named there.
 | Attempt: the idle buffer's input pairs and mirrors at l 2 for a higher loop gain (IDLE 3.7 mV above VCTL at 0.63 V in place of 12.3 mV) | 39.96 ps at tt (spur bench, lock-rate tone runs): the spread over the phases narrowed (-39.96 to -13.45 ps at V_L + 0.09 V, 6.01 to 7.48 ps at V_L + 0.60 V), but the mean at the low end moved from -15.58 to -22.60 ps | not taken |
 | Attempt, not kept: static phase of 112.64 ps at ss with the presets at 0.4 and 0.8 VDD, against 32.17 ps before (spur bench at ss, run spur_tone1) | the span's top end moved from 1.113 to 1.284 V (0.75 VDD), where the four ripple phases give -83.5 to -112.6 ps | presets left at 0.3 and 0.7 VDD |
 | Attempt, not kept: with the varactors behind 13 kOhm the static phase at tt read -15.44 ps at V_L + 0.09 V and 41.54 ps at V_L + 0.60 V, each within 0.42 ps over the four ripple phases, against -42.42 to 1.91 ps and 11.66 to 20.56 ps before (spur bench, runs spur_tone0/1) | the ripple had left VCTL, so the phase no longer depended on where it met the pump's edges. The rise at the span's top was not traced | the branch is not built (section 5) |
+| Attempt, not kept: the pump's unit current raised 1.3 times by narrowing the reference stack to 15.4/8 under 6.15/1 moved the sink's low compliance end at ss from 0.2394 to 0.2565 V (pump bench, hand run of `pump.characterise`) | each output unit then ran 1.3 times the reference's current density and needed more headroom in its unit and cascode | reference stack left at 20/8 under 8/1, every output sink unit 26/8 under a 10.4/1 cascode, two such units into the source reference |
+| With 1.3 times the unit current the old source stack held its current within 5 % only up to about 1.44 V at ss (hand DC sweep of the pump at TRIM 15), against 1.471 V before and 1.528 V needed | of the 0.25 V left under VDD, the unit took 0.166 V, the cascode about 0.1 V and the 30 um switch about 60 mV, and the unit was squeezed as soon as the cascode left saturation | source units 80/2, cascodes 20/0.5 a unit with their gate 0.3 V under the diode in place of 0.15 V. With 30 um switches the compliance is 1.505 V at ss (1.539 V, the sweep's end, at ss with −40 °C) |
+| Attempt, not kept: LVT source cascodes 20/0.5 a unit with 0.1 V across the unit (hand DC sweep at ss) | the unit sat in the bend of its curve, so the current was already 2 % low at 1.18 V | regular-Vt cascodes under a lower gate |
+| Attempt, not kept: doubled source switch inverters with 60 um source switches | zero-charge lateness at VDD/2 at tt moved from −3.6 to −27 ps (pump bench detector, VCTL held) | drivers kept as sized for 30 um switches |
+| IDLE stood 113 mV under VCTL at the new span's top (0.75 VDD) at ss and 92 mV at tt with the old pump (DC, both sides steered to IDLE) | the ceiling clamp, an LVT pfet set for VDD−0.35 V, leaked 28 µA at VDD−0.56 V when hot, about all of the buffer's 30 µA tail | ceiling at about VDD−0.2 V (resistor l=16, replica 8 µm, clamp 432 µm), buffer tails 78 µA and mirrors at l=1: 17 to 20 mV under VCTL at the span's top at ss and tt |
+| Attempt, not kept: buffer mirrors at l=2 and l=4 | IDLE still 22 mV under VCTL at 1.28 V at ss. The offset is the remaining load on IDLE (clamp leakage and the idle legs' 1.7 µA mismatch) over the pair's gm, not the mirror's drain mismatch | mirrors at l=1 |
+| Attempt, not kept: 60 um source switches, the source compliance at 1.539 V at ss (the sweep's end). Static phase 118.10 ps at tt and 153.66 ps at ss at V_L + 0.60 V, spur −57.06 and −53.25 dBc (spur bench, runs spur_tone0/1, commit 8d26f2a) | with IDLE now following VCTL at the span's top, the zero-charge lateness rose from the span's bottom to its top by about 120 ps at tt (−27.7 to +95.4 ps mean) and 167 ps at ss. Hand runs of the spur bench's search deck put this spread at 80 to 100 ps for every other driver and sink switch size tried, and at about 180 ps with 90 um source switches | source switches back at 30 um (commit 640e840): −63.52 and −74.25 ps at V_L + 0.09 V at tt and ss, +30.82 and +24.31 ps at V_L + 0.60 V, spur −57.41 and −56.84 dBc. The static phase at the span's bottom is unmended |
+| The old pump's static phase at the span's top depended on IDLE's offset from VCTL: the FB delay for zero charge was about −54 ps at tt but −139 ps at ss, where the clamp leaks more and IDLE stood about 105 mV under VCTL in place of 67 mV (hand runs of the spur bench's search deck at V_L + 0.60 V) | each mV of IDLE under VCTL moves about 0.4 fC a cycle toward the sink at the switching edges | the clamp moved out (row above), so the offset no longer sets the balance |
 
 ## 5 Oscillator
 
