@@ -545,10 +545,10 @@ void Loop::on_switch(bool up)
         schedule_pfd_reset();
 }
 
-// The later output is reset after reset_s. The leading output's pulse is
-// stretched so that UP minus DN width is k times the FB lateness less the
-// pump's zero offset at this VCTL, and the net charge k Icp times that (k
-// the measured detector gain). Both rise times carry the same pump delay.
+// The later output is reset after reset_s, and one pulse is stretched: from
+// the stretch at which UP and DN give equal charge, by k times the FB
+// lateness less the pump's zero offset at this VCTL (k the measured detector
+// gain). Both rise times carry the same pump delay.
 void Loop::schedule_pfd_reset()
 {
     if (up_reset_at_ >= 0 || down_reset_at_ >= 0)
@@ -557,9 +557,21 @@ void Loop::schedule_pfd_reset()
     const double error = (down_rise_ - up_rise_) - parameters_.pump.zero_offset.at(vctl_);
     const double excess =
         (parameters_.pump.detector_gain - 1.0) * std::clamp(error, -DETECTOR_GAIN_SPAN, DETECTOR_GAIN_SPAN);
-    const double stretch = error + excess;
+    const double stretch = balance_stretch() + error + excess;
     up_reset_at_ = std::max(now_, up_rise_ + reset + std::max(stretch, 0.0));
     down_reset_at_ = std::max(now_, down_rise_ + reset + std::max(-stretch, 0.0));
+}
+
+// Stretch of the UP pulse (negative: of the DN pulse) at which the model's
+// unequal UP and DN currents give a cycle no net charge. The measured zero
+// offset already holds the transistor pump's mismatch over the reset
+// overlap, so without it the mismatch would count twice.
+double Loop::balance_stretch() const
+{
+    const double up = parameters_.pump.up_amp[codes_.trim];
+    const double down = parameters_.pump.down_amp[codes_.trim];
+    const double reset = parameters_.pump.reset_s;
+    return down > up ? (down - up) * reset / up : -(up - down) * reset / down;
 }
 
 void Loop::on_pfd_reset()

@@ -170,6 +170,7 @@ private:
     void on_feedback_fall();
     void on_switch(bool up);
     void schedule_pfd_reset();
+    double balance_stretch() const;
     void on_pfd_reset();
     void on_oscillator_start();
 

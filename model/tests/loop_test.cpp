@@ -426,20 +426,37 @@ TEST(PumpSign, HeldAtComplianceThroughLostReference)
     EXPECT_NEAR(highest, parameters.pump.compliance_high, 1e-9);
 }
 
-TEST(PumpSign, MismatchActsDuringReset)
+TEST(PumpSign, MismatchGivesNoChargeAtTheZeroOffset)
 {
-    // edges on time: UP and DN overlap for the reset pulse, DN 10% stronger
+    // FB late by the zero offset leaves no net charge, whichever current is 10 % stronger
+    for (const char* stronger : {"down_amp", "up_amp"}) {
+        for (double offset : {0.0, 30e-12}) {
+            nlohmann::json document = flat_offset(linear_document(), offset);
+            for (auto& current : document["pump"][stronger])
+                current = current.get<double>() * 1.1;
+            const Parameters parameters = Parameters::from_json(document);
+            Loop loop(parameters);
+            loop.start_locked(7, 8, 0.9, offset);
+            loop.run_reference_cycles(1);
+            const double charge = C2 * (loop.vctl() - 0.9) + C1 * (loop.plate() - 0.9);
+            EXPECT_NEAR(charge, 0.0, 1e-18) << stronger << " " << offset;
+        }
+    }
+}
+
+TEST(PumpSign, MismatchLeavesTheSlopeAlone)
+{
+    // DN 10 % stronger: FB late by 20 ps more than the offset stretches UP
+    // further, so the charge is -Iup times 20 ps
     nlohmann::json document = linear_document();
     for (auto& current : document["pump"]["down_amp"])
         current = current.get<double>() * 1.1;
     const Parameters parameters = Parameters::from_json(document);
     Loop loop(parameters);
-    loop.start_locked(7, 8, 0.9, 0.0);
+    loop.start_locked(7, 8, 0.9, 20e-12);
     loop.run_reference_cycles(1);
-
-    // net charge of one reset pulse, (Idn - Iup) * reset_s
     const double charge = C2 * (loop.vctl() - 0.9) + C1 * (loop.plate() - 0.9);
-    EXPECT_NEAR(charge, 0.1 * 200e-6 * 150e-12, 1e-18);
+    EXPECT_NEAR(charge, -200e-6 * 20e-12, 1e-18);
 }
 
 TEST(PumpSign, DetectorGainScalesNetCharge)
@@ -624,17 +641,19 @@ TEST(Varactor, EqualZeroAndPoleChangeNothing)
     EXPECT_GT(difference, 0.1e-12);
 }
 
-TEST(ZeroOffset, ConstantOffsetMovesTheRestingPhaseByItself)
+TEST(ZeroOffset, LoopRestsAtTheOffsetWhateverTheMismatch)
 {
-    // DN 10 % above UP, so the loop rests away from coincidence to begin with:
-    // FB late by (Idn - Iup) reset_s / (k Iup) = 0.1 * 150 ps
-    nlohmann::json document = linear_document();
-    for (auto& current : document["pump"]["down_amp"])
-        current = current.get<double>() * 1.1;
-    const double plain = resting_lateness(document);
-    EXPECT_NEAR(plain, 15e-12, 1e-15);
-    for (double offset : {30e-12, -45e-12})
-        EXPECT_NEAR(resting_lateness(flat_offset(document, offset)) - plain, offset, 1e-15) << offset;
+    // The offset is measured on the transistor pump and holds its mismatch,
+    // so 10 % more DN or UP current must not move the resting phase. Counted
+    // a second time, it would rest 15 ps later or earlier.
+    for (const char* stronger : {"down_amp", "up_amp"}) {
+        for (double offset : {0.0, 30e-12, -45e-12}) {
+            nlohmann::json document = flat_offset(linear_document(), offset);
+            for (auto& current : document["pump"][stronger])
+                current = current.get<double>() * 1.1;
+            EXPECT_NEAR(resting_lateness(document), offset, 1e-17) << stronger << " " << offset;
+        }
+    }
 }
 
 TEST(ZeroOffset, FollowsVctlBetweenPointsAndHoldsBeyond)

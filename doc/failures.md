@@ -181,6 +181,7 @@ Figures in this section come from the model on the project's own test inputs in 
 | The loop gain as first written put the crossover at 12.6 MHz and the margin at 21.8° at tt | the pump's gain was read as Icp per radian | Icp/(2π) per radian; a textbook case computed by hand pins it (GoogleTest) |
 | After a member was added to the loop gain, `pllmodel all` gave 3.96 ps of resistor jitter in place of 0.068 ps | the noise object was not rebuilt, since its dependency file was never included | dependency files of the linear and noise sources included in the Makefile |
 | With the delays and the varactors' lag as events and modes of their own, `pllmodel all` took 1.3 to 1.9 times its former CPU on the model bench's params.json of commit 0376a4f | every interval was sampled at four points at least, and a pump delay of 0.1 ns or a latency adds two to four short intervals a reference cycle | an interval shorter than the 0.2 ns sampling step is sampled at its end alone: 1.2 to 1.5 times the former CPU, with every figure of `pllmodel all` the same at tt, ss and ss, −40 °C |
+| The event loop rested FB 1.45 ps earlier than the pump's measured zero offset at tt, 1.61 to 1.65 ps at ss and 3.08 to 3.19 ps at ss, −40 °C, over the 16 TRIM codes (from the pump currents, reset pulse and detector gain of the model bench's params.json, UP stronger than DN) | the zero offset is measured on the transistor pump, so it already holds the pump's UP/DN mismatch over the reset overlap, and the model's own unequal currents over reset_s counted the mismatch a second time | the stretched pulse starts from the stretch at which the model's UP and DN give equal charge, (Idn − Iup) reset_s / Iup on UP or (Iup − Idn) reset_s / Idn on DN, so the loop rests at the zero offset whatever the currents; their magnitudes and the gain are unchanged (GoogleTest `ZeroOffset.LoopRestsAtTheOffsetWhateverTheMismatch`: with either current 10 % stronger the rest lies within 0.01 fs of the offset, against 15 ps off before) |
 
 ## 12 Divider layout
 
