@@ -116,6 +116,8 @@ _edge_spacing = _declare("edge_spacing", _series, _size, _series, _size, _double
 _settle_time = _declare("settle_time", _series, _size, _series, _size, _double, _double, _int64,
                         _out(_double))
 _hold_peak_to_peak = _declare("hold_peak_to_peak", _series, _size, _int64, _out(_double))
+_step_undershoot = _declare("step_undershoot", _series, _size, _series, _size, _double,
+                            _out(_double), _out(_double))
 _count_errors = _declare("count_errors", _series, _size, _series, _size, _int64, _out(_int64),
                          _whole_series, _out(_size))
 _fewest_count_errors = _declare("fewest_count_errors", _series, _size, _series, _size, _series,
@@ -262,6 +264,14 @@ def settle_time(times, spacing, start, tolerance, hold_edges):
 def hold_peak_to_peak(spacing, hold_edges):
     return _scalar(_hold_peak_to_peak, *_with_length(spacing, "spacing"),
                    _whole(hold_edges, "hold_edges"))
+
+
+def step_undershoot(times, spacing, start):
+    """Spacing farthest past zero after a step from start, and its time."""
+    value, time = _double(), _double()
+    _call(_step_undershoot, *_with_length(times, "edge times"), *_with_length(spacing, "spacing"),
+          _number(start, "start"), ctypes.byref(value), ctypes.byref(time))
+    return value.value, time.value
 
 
 def count_errors(feedback, oscillator, ratio):

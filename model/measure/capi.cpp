@@ -248,6 +248,19 @@ int measure_hold_peak_to_peak(const double* spacing, size_t spacing_length, int6
     });
 }
 
+int measure_step_undershoot(const double* times, size_t times_length, const double* spacing,
+                            size_t spacing_length, double start, double* value, double* time,
+                            char* message, size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        Undershoot undershoot = step_undershoot(series(times, times_length, "edge times"),
+                                                series(spacing, spacing_length, "spacing"),
+                                                start);
+        *place(value) = undershoot.value;
+        *place(time)  = undershoot.time;
+    });
+}
+
 int measure_count_errors(const double* feedback, size_t feedback_length,
                          const double* oscillator, size_t oscillator_length, int64_t ratio,
                          int64_t* errors, int64_t* counts, size_t* count, char* message,

@@ -67,6 +67,9 @@ int measure_settle_time(const double* times, size_t times_length, const double* 
                         int64_t hold_edges, double* result, char* message, size_t message_size);
 int measure_hold_peak_to_peak(const double* spacing, size_t spacing_length, int64_t hold_edges,
                               double* result, char* message, size_t message_size);
+int measure_step_undershoot(const double* times, size_t times_length, const double* spacing,
+                            size_t spacing_length, double start, double* value, double* time,
+                            char* message, size_t message_size);
 int measure_count_errors(const double* feedback, size_t feedback_length,
                          const double* oscillator, size_t oscillator_length, int64_t ratio,
                          int64_t* errors, int64_t* counts, size_t* count, char* message,

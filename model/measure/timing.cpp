@@ -158,6 +158,40 @@ double hold_peak_to_peak(const std::vector<double>& spacing, int hold_edges)
     return *highest - *lowest;
 }
 
+Undershoot step_undershoot(const std::vector<double>& times, const std::vector<double>& spacing,
+                           double start)
+{
+    require_same_length(times, spacing, "edge times and spacing");
+    require_finite(times, "edge times");
+    require_finite(spacing, "spacing");
+    require_ordered(times, "edge times");
+    require_finite(start, "start time");
+
+    const std::size_t count = times.size();
+    const std::size_t first = std::lower_bound(times.begin(), times.end(), start) - times.begin();
+    require(first < count, "no edge after the start at " + format(start) + " s");
+    require(spacing[first] != 0.0, "the spacing is zero at the first edge after the step");
+    const double sign = spacing[first] > 0.0 ? 1.0 : -1.0;
+
+    std::size_t crossing = first;
+    while (crossing < count && sign * spacing[crossing] > 0.0)
+        ++crossing;
+    require(crossing < count, "the spacing does not cross zero after the step");
+
+    std::size_t farthest = crossing;
+    for (std::size_t index = crossing; index < count; ++index)
+        if (sign * spacing[index] < sign * spacing[farthest])
+            farthest = index;
+    // A held series repeats its last value, so the spacing must come back
+    // towards zero after the extreme, not merely go on past it.
+    bool turned = false;
+    for (std::size_t index = farthest + 1; index < count && !turned; ++index)
+        turned = sign * spacing[index] > sign * spacing[farthest];
+    require(turned, "the undershoot has not turned back by the last edge at "
+                        + format(times.back()) + " s");
+    return {spacing[farthest], times[farthest]};
+}
+
 // =============================================================================
 // Cycle counts
 // =============================================================================

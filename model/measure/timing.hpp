@@ -19,6 +19,12 @@ struct PhaseZero {
     double greatest;
 };
 
+// Farthest excursion past zero after a step, and its time
+struct Undershoot {
+    double value;
+    double time;
+};
+
 struct CycleCount {
     int               errors;
     std::vector<long> counts;
@@ -61,6 +67,13 @@ double settle_time(const std::vector<double>& times, const std::vector<double>& 
                    double start, double tolerance, int hold_edges);
 
 double hold_peak_to_peak(const std::vector<double>& spacing, int hold_edges);
+
+// The first spacing after start gives the step's sign. The result is the
+// spacing farthest past zero on the other side, from the first edge at or
+// past zero on; it fails unless the spacing crosses zero and comes back
+// towards zero before the last edge. The series may be held between edges.
+Undershoot step_undershoot(const std::vector<double>& times, const std::vector<double>& spacing,
+                           double start);
 
 // Oscillator edges in each feedback period against the division ratio
 CycleCount count_errors(const std::vector<double>& feedback,

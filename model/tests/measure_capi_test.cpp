@@ -47,6 +47,24 @@ TEST(CInterface, LengthsAreCheckedOneByOne)
               MEASURE_FAILED);
 }
 
+TEST(CInterface, UndershootGivesValueAndTime)
+{
+    std::vector<double> times = {0, 1, 2, 3, 4}, spacing = {2, 1, -1, -3, -2};
+    double              value = 0.0, time = 0.0;
+    char                message[256];
+    ASSERT_EQ(measure_step_undershoot(times.data(), 5, spacing.data(), 5, 0.0, &value, &time,
+                                      message, sizeof message),
+              MEASURE_OK);
+    EXPECT_DOUBLE_EQ(value, -3.0);
+    EXPECT_DOUBLE_EQ(time, 3.0);
+    EXPECT_EQ(measure_step_undershoot(times.data(), 5, spacing.data(), 4, 0.0, &value, &time,
+                                      message, sizeof message),
+              MEASURE_FAILED);
+    EXPECT_EQ(measure_step_undershoot(times.data(), 5, spacing.data(), 5, 0.0, &value, nullptr,
+                                      message, sizeof message),
+              MEASURE_FAILED);
+}
+
 TEST(CInterface, ShortMessageBufferIsCut)
 {
     char   message[8];

@@ -11,6 +11,7 @@
 
 #include <cmath>
 #include <limits>
+#include <utility>
 
 using namespace pll::measure;
 using namespace pll::test;
@@ -156,6 +157,108 @@ TEST(Hold, TooFewEdgesFail)
 {
     EXPECT_THROW(hold_peak_to_peak(std::vector<double>(10), 64), MeasureError);
     EXPECT_THROW(hold_peak_to_peak({0.0, not_a_number}, 2), MeasureError);
+}
+
+// =============================================================================
+// Step undershoot
+// =============================================================================
+
+namespace {
+
+// Ringing after a step: zero at 100 ns and its extremes at 200 and 400 ns
+Decay ringing(double amplitude, int count = 60)
+{
+    Decay        response{edges(0.0, reference, count), {}};
+    const double pi = std::acos(-1.0);
+    for (double at : response.times)
+        response.spacing.push_back(amplitude * std::cos(pi * at / 200e-9));
+    return response;
+}
+
+}  // namespace
+
+TEST(Undershoot, KnownAnswer)
+{
+    Decay      response   = ringing(200e-12);
+    Undershoot undershoot = step_undershoot(response.times, response.spacing, 0.0);
+    EXPECT_NEAR(undershoot.value, -200e-12, 1e-18);
+    EXPECT_NEAR(undershoot.time, 200e-9, 1e-15);
+}
+
+TEST(Undershoot, EitherSignOfStep)
+{
+    Decay      late  = ringing(200e-12);
+    Decay      early = ringing(-150e-12);
+    Undershoot below = step_undershoot(late.times, late.spacing, 0.0);
+    Undershoot above = step_undershoot(early.times, early.spacing, 0.0);
+    EXPECT_NEAR(below.value, -200e-12, 1e-18);
+    EXPECT_NEAR(above.value, 150e-12, 1e-18);
+    EXPECT_DOUBLE_EQ(above.time, below.time);
+}
+
+TEST(Undershoot, EdgesBeforeTheStartAreLeftOut)
+{
+    Decay response = ringing(200e-12);
+    for (int index = 0; index < 3; ++index)
+        response.spacing[index] = -5e-12;
+    Undershoot undershoot = step_undershoot(response.times, response.spacing, 20e-9);
+    EXPECT_NEAR(undershoot.value, -200e-12, 1e-18);
+    EXPECT_NEAR(undershoot.time, 200e-9, 1e-15);
+    EXPECT_GT(step_undershoot(response.times, response.spacing, 0.0).value, 0.0);
+}
+
+TEST(Undershoot, WorstExcursionPastZeroInEitherOrder)
+{
+    Decay later = ringing(200e-12);
+    later.spacing[40] = -250e-12;
+    Undershoot undershoot = step_undershoot(later.times, later.spacing, 0.0);
+    EXPECT_DOUBLE_EQ(undershoot.value, -250e-12);
+    EXPECT_DOUBLE_EQ(undershoot.time, later.times[40]);
+
+    Decay earlier = ringing(200e-12);
+    earlier.spacing[40] = -150e-12;
+    EXPECT_NEAR(step_undershoot(earlier.times, earlier.spacing, 0.0).value, -200e-12, 1e-18);
+}
+
+TEST(Undershoot, HeldSeriesMustComeBack)
+{
+    Decay response = ringing(200e-12, 26);
+    Decay held;
+    for (std::size_t index = 0; index < response.times.size(); ++index)
+        for (int sample = 0; sample < 4; ++sample) {
+            held.times.push_back(response.times[index] + sample * 2e-9);
+            held.spacing.push_back(response.spacing[index]);
+        }
+    EXPECT_THROW(step_undershoot(held.times, held.spacing, 0.0), MeasureError);
+    held.times.push_back(held.times.back() + 2e-9);
+    held.spacing.push_back(-190e-12);
+    Undershoot undershoot = step_undershoot(held.times, held.spacing, 0.0);
+    EXPECT_NEAR(undershoot.value, -200e-12, 1e-18);
+    EXPECT_NEAR(undershoot.time, 200e-9, 1e-15);
+}
+
+TEST(Undershoot, ShortOrGarbledRunFails)
+{
+    Decay short_run = ringing(200e-12, 26);
+    EXPECT_THROW(step_undershoot(short_run.times, short_run.spacing, 0.0), MeasureError);
+    Decay no_crossing = decaying(100e-9);
+    EXPECT_THROW(step_undershoot(no_crossing.times, no_crossing.spacing, 0.0), MeasureError);
+
+    Decay response = ringing(200e-12);
+    EXPECT_THROW(step_undershoot(response.times, response.spacing, 1.0), MeasureError);
+    response.spacing.pop_back();
+    EXPECT_THROW(step_undershoot(response.times, response.spacing, 0.0), MeasureError);
+
+    response = ringing(200e-12);
+    response.spacing[30] = not_a_number;
+    EXPECT_THROW(step_undershoot(response.times, response.spacing, 0.0), MeasureError);
+    response = ringing(200e-12);
+    response.spacing[0] = 0.0;
+    EXPECT_THROW(step_undershoot(response.times, response.spacing, 0.0), MeasureError);
+    response = ringing(200e-12);
+    std::swap(response.times[10], response.times[11]);
+    EXPECT_THROW(step_undershoot(response.times, response.spacing, 0.0), MeasureError);
+    EXPECT_THROW(step_undershoot({}, {}, 0.0), MeasureError);
 }
 
 // =============================================================================
