@@ -80,13 +80,14 @@ STEP_CLOSE_AFTER = 25e-9
 STEP = 0.2e-9
 LOCK_CYCLES = 10
 
-# Counted from the close at tt, ss and ff, the step response crosses zero at
-# 91 to 102 ns and has its undershoot minimum at 180 to 204 ns, the worst
-# difference from the model falls at 52 to 196 ns and the model's VCTL peaks
-# at 204 to 212 ns. The run ends three reference cycles after the last of
-# these, rounded up to whole cycles. A tran with TMAX takes the same steps
-# whatever its stop time, so a longer run only adds to the end.
-STEP_RUN = 240e-9
+# The step run pauses once a reference cycle and stops one cycle after the
+# later of its own undershoot minimum and the model's, since the response's
+# timing moves with the pump and filter (at tt on the 27 kOhm filter the
+# transistors still fell at 236 ns from the close). A tran with TMAX takes the
+# same steps whatever its stop time and across a pause, so only the end moves.
+UNDERSHOOT_TAIL = REF_PERIOD
+STEP_RUN_MOST = 480e-9
+MODEL_STEP_RUN = 480e-9
 
 
 class BenchError(RuntimeError):
@@ -904,7 +905,10 @@ def settle_deck(corner, found, reference, close, stop, name):
 
 
 def loop_deck(corner, found, vctl, reference, close, stop, name):
-    """The whole PLL on transistors with its spine and logic loads."""
+    """The whole PLL on transistors with its spine and logic loads.
+
+    Without a name the deck has no control section, for a session.
+    """
     vdd = corner["vdd"]
     body = [
         f".include {ROOT}/spice/pll.spice",
@@ -927,14 +931,16 @@ def loop_deck(corner, found, vctl, reference, close, stop, name):
         "* ladder off: VCTL starts at the lock point on C1 and C2",
         f".ic v(xpll.vctl)={vctl:.5f} v(xpll.outp)=0.70 v(xpll.outn)=0.50",
         "+ v(xpll.ph_i)=1.29 v(xpll.ph_ib)=1.27 v(xpll.d2p)=1.2 v(xpll.d2n)=0.4",
-        *control(name, stop, TMAX, ["v(ref)", "v(xpll.fb)", "v(xpll.outp,xpll.outn)",
-                                    "v(xpll.vctl)", "v(xpll.xlpf.czero)", "i(vdd)"]),
     ]
+    if name is not None:
+        body += control(name, stop, TMAX, LOOP_PROBES)
     return "\n".join(body)
 
 
 SETTLE_VECTORS = ["ref", "fb", "vctl"]
 LOOP_VECTORS = ["ref", "fb", "osc", "vctl", "plate", "ivdd"]
+LOOP_PROBES = ["v(ref)", "v(xpll.fb)", "v(xpll.outp,xpll.outn)", "v(xpll.vctl)",
+               "v(xpll.xlpf.czero)", "i(vdd)"]
 
 
 def place_reference(corner, name, deck_of, vectors, lead, close_after, stop):
@@ -993,12 +999,8 @@ def settle(corner, found):
     }
 
 
-def step_run(corner, found):
-    """Whole PLL started in lock, REF stepped STEP early at the close.
-
-    The first ten reference cycles give the count, the power and the
-    correction with FB late; the whole run gives the edge spacing that the
-    model's step response is held against.
+def step_open(corner, found):
+    """Open run of the whole PLL: REF placement, start and frequency for the step.
 
     The tank's start-up kick pulls VCTL on C2 by tens of millivolts through
     the varactors, and it relaxes into C1 through R for longer than the open
@@ -1006,7 +1008,6 @@ def step_run(corner, found):
     where the model also starts, and the whole PLL's frequency is held
     against the table at the VCTL that it ran at.
     """
-    vdd = corner["vdd"]
     table = found["tables"][found["band"]]
 
     def deck_of(reference, close, stop, name):
@@ -1024,14 +1025,65 @@ def step_run(corner, found):
     # the model's own table lookup, so that its band can be shifted by the difference
     tabled = float(np.interp(running_vctl, table["vctl"], table["frequency_hz"]))
     start = measure.mean_over(opened["time"], opened["plate"], close - REF_PERIOD, close)
+    return {"delay": delay, "close": close, "start": start, "running": running,
+            "offset": running - tabled, "running_vctl": running_vctl}
 
-    stop = close + STEP_RUN
-    reference = reference_pwl(vdd, (delay - STEP) % REF_PERIOD, stop)
-    spice_run("step", deck_of(reference, close, stop, "step"), corner)
-    columns = wave(corner, "step", LOOP_VECTORS)
 
-    level = vdd / 2
+def closed_spacing(columns, level, close):
+    ref_edges = measure.crossings(columns["time"], columns["ref"], level)
     fb_edges = measure.crossings(columns["time"], columns["fb"], level)
+    times, spacing = measure.edge_spacing(ref_edges, fb_edges, REF_PERIOD)
+    closed = times > close
+    return fb_edges, times[closed], spacing[closed]
+
+
+def step_transient(corner, found, opened, model):
+    """Whole PLL from the open run's start with REF STEP early, run past both undershoots."""
+    vdd = corner["vdd"]
+    close = opened["close"]
+    most = close + STEP_RUN_MOST
+    reference = reference_pwl(vdd, (opened["delay"] - STEP) % REF_PERIOD, most)
+    deck = loop_deck(corner, found, found["vctl"], reference, close, most, None)
+    session = spice.Session("step", deck, corner)
+    write = f"wrdata step.txt {' '.join(LOOP_PROBES)}"
+    pause = close + model["undershoot_at"] + UNDERSHOOT_TAIL
+    lines = [f"stop when time > {pause:.6e}", f"tran 1p {most:.6e} 0 {TMAX:.4e}", write]
+    try:
+        while True:
+            session.call(lines)
+            columns = wave(corner, "step", LOOP_VECTORS)
+            _, times, spacing = closed_spacing(columns, vdd / 2, close)
+            reached = float(columns["time"][-1])
+            try:
+                undershoot, at = measure.step_undershoot(times, spacing, close)
+            except measure.MeasureError as error:
+                if reached >= most - REF_PERIOD / 2:
+                    raise BenchError(f"run step: {error}") from None
+                pause = reached + REF_PERIOD
+            else:
+                pause = max(at, close + model["undershoot_at"]) + UNDERSHOOT_TAIL
+                if reached >= pause or reached >= most - REF_PERIOD / 2:
+                    break
+            lines = ["delete all", f"stop when time > {min(pause, most):.6e}", "resume", write]
+    finally:
+        session.close()
+        corner["cpu"]["step"] = session.cpu_total
+    return columns, undershoot, at - close
+
+
+def step_run(corner, found, opened, model):
+    """Whole PLL started in lock, REF stepped STEP early at the close.
+
+    The first ten reference cycles give the count, the power and the
+    correction with FB late; the whole run gives the edge spacing that the
+    model's step response is held against.
+    """
+    vdd = corner["vdd"]
+    table = found["tables"][found["band"]]
+    close = opened["close"]
+    columns, undershoot, undershoot_at = step_transient(corner, found, opened, model)
+
+    fb_edges, times, spacing = closed_spacing(columns, vdd / 2, close)
     window = fb_edges[fb_edges > close][:LOCK_CYCLES + 1]
     if window.size < LOCK_CYCLES + 1:
         raise BenchError(f"{window.size} feedback edges after closing in run step, "
@@ -1043,22 +1095,17 @@ def step_run(corner, found):
     power = -measure.average_power(columns["time"], vdd, columns["ivdd"], window[0], window[-1])
     settled = measure.mean_over(columns["time"], columns["vctl"], window[-1] - REF_PERIOD,
                                 window[-1])
-
-    ref_edges = measure.crossings(columns["time"], columns["ref"], level)
-    times, spacing = measure.edge_spacing(ref_edges, fb_edges, REF_PERIOD)
-    closed = times > close
     low, high = visited(columns, table, "step")
     return {
-        "start": start, "running": running, "offset": running - tabled,
-        "running_vctl": running_vctl, "close": close, "window": window,
-        "count_errors": errors, "power_mw": power * 1e3, "change": settled - start,
-        "times": times[closed], "spacing": spacing[closed],
-        "low": low, "high": high, "length_ns": stop * 1e9,
+        "window": window, "count_errors": errors, "power_mw": power * 1e3,
+        "change": settled - opened["start"], "times": times, "spacing": spacing,
+        "low": low, "high": high, "length_ns": (float(columns["time"][-1]) - close) * 1e9,
+        "undershoot": undershoot, "undershoot_at": undershoot_at,
         "ms_per_step": corner["cpu"]["step"] / columns["time"].size * 1e3,
     }
 
 
-def model_step(corner, found, ran):
+def model_step(corner, found, opened):
     """The model's response from the same start, its table shifted to the whole PLL's rate.
 
     The model's REF edges sit half a period after each multiple of the
@@ -1066,11 +1113,11 @@ def model_step(corner, found, ran):
     """
     params = parameters_file(corner, found["blocks"], found["tables"],
                              os.path.join(corner["dir"], "params_step.json"),
-                             {"band": found["band"], "hz": ran["offset"]})
+                             {"band": found["band"], "hz": opened["offset"]})
     output = os.path.join(corner["dir"], "model_step.txt")
     values = run_model(corner, params, "step", "--band", found["band"], "--trim", found["trim"],
-                       "--vctl", f"{ran['start']:.6f}", "--step-ps", f"{-STEP * 1e12:.1f}",
-                       "--at-ns", "0", "--run-ns", f"{STEP_RUN * 1e9:.1f}",
+                       "--vctl", f"{opened['start']:.6f}", "--step-ps", f"{-STEP * 1e12:.1f}",
+                       "--at-ns", "0", "--run-ns", f"{MODEL_STEP_RUN * 1e9:.1f}",
                        "--output", output)
     bounds = model_numbers(values, ["step_vctl_min_v", "step_vctl_max_v"], "step")
     try:
@@ -1082,20 +1129,27 @@ def model_step(corner, found, ran):
     time, vctl, spacing = (np.ascontiguousarray(data[:, column]) for column in range(3))
     within_divider(found["blocks"]["divider"],
                    *rate_range(found["tables"][found["band"]], bounds["step_vctl_min_v"],
-                               bounds["step_vctl_max_v"], ran["offset"]),
+                               bounds["step_vctl_max_v"], opened["offset"]),
                    f"pllmodel step in band {found['band']}")
+    # the first REF edge's pair is held from half a period on
+    undershoot, at = measure.step_undershoot(time, spacing, REF_PERIOD)
+    return {"low": bounds["step_vctl_min_v"], "high": bounds["step_vctl_max_v"],
+            "time": time, "spacing": spacing, "vctl": vctl,
+            "undershoot": undershoot, "undershoot_at": at}
 
-    close = ran["close"]
+
+def model_against(opened, ran, model):
+    """VCTL change of the model over the same ten cycles, and the agreement of the spacing."""
+    close = opened["close"]
+    time, spacing = model["time"], model["spacing"]
     end = ran["window"][-1] - close
-    settled = measure.mean_over(time, vctl, end - REF_PERIOD, end)
+    settled = measure.mean_over(time, model["vctl"], end - REF_PERIOD, end)
     # held spacing compared half a period after each REF edge
     compared = ran["times"] - close + REF_PERIOD / 2
     inside = compared < time[-1]
     agreement = measure.agreement_pct(compared[inside], ran["spacing"][inside], time, spacing,
                                       STEP, compared[0], compared[inside][-1])
-    return {"change": settled - ran["start"], "agreement": agreement,
-            "low": bounds["step_vctl_min_v"], "high": bounds["step_vctl_max_v"],
-            "time": time, "spacing": spacing, "vctl": vctl}
+    return settled - opened["start"], agreement
 
 
 def loop_bench(corner, found):
@@ -1112,13 +1166,17 @@ def loop_bench(corner, found):
     print(f"settle_vctl_max_v = {settled['high']:.4f}")
     print_cpu(corner)
 
-    ran = step_run(corner, found)
-    model = model_step(corner, found, ran)
+    opened = step_open(corner, found)
+    model = model_step(corner, found, opened)
+    ran = step_run(corner, found, opened, model)
+    model["change"], model["agreement"] = model_against(opened, ran, model)
     if model["change"] == 0:
         raise BenchError("the model's VCTL does not move in ten cycles with FB late")
     print(f"run step: whole PLL on transistors ({netlist.label()}, wire loads, spine loads), "
           f"started in lock at the table's 4.000 GHz VCTL, REF {STEP * 1e12:.0f} ps early from "
-          f"the close; {ran['length_ns']:.0f} ns, trap, TMAX {TMAX * 1e12:.1f} ps; its first "
+          f"the close; {ran['length_ns']:.0f} ns from the close, "
+          "a reference cycle past the later undershoot minimum of the two, trap, "
+          f"TMAX {TMAX * 1e12:.1f} ps; its first "
           f"{LOCK_CYCLES} reference cycles give count, power and correction; run step_open: "
           "the same before the close, which places REF and gives the whole PLL's frequency; "
           "model: pllmodel step on params_step.json, whose calibrated band is shifted by that "
@@ -1129,10 +1187,14 @@ def loop_bench(corner, found):
     print(f"model_correction_mv = {model['change'] * 1e3:.3f}")
     print(f"correction_ratio = {ran['change'] / model['change']:.3f}")
     print(f"agreement_pct = {model['agreement']:.2f}")
-    print(f"step_start_vctl_v = {ran['start']:.4f}")
-    print(f"pll_running_ghz = {ran['running'] / 1e9:.5f}")
-    print(f"pll_running_vctl_v = {ran['running_vctl']:.4f}")
-    print(f"pll_offset_mhz = {ran['offset'] / 1e6:.3f}")
+    print(f"step_undershoot_ps = {ran['undershoot'] * 1e12:.2f}")
+    print(f"step_undershoot_ns = {ran['undershoot_at'] * 1e9:.1f}")
+    print(f"model_undershoot_ps = {model['undershoot'] * 1e12:.2f}")
+    print(f"model_undershoot_ns = {model['undershoot_at'] * 1e9:.1f}")
+    print(f"step_start_vctl_v = {opened['start']:.4f}")
+    print(f"pll_running_ghz = {opened['running'] / 1e9:.5f}")
+    print(f"pll_running_vctl_v = {opened['running_vctl']:.4f}")
+    print(f"pll_offset_mhz = {opened['offset'] / 1e6:.3f}")
     print(f"step_vctl_min_v = {ran['low']:.4f}")
     print(f"step_vctl_max_v = {ran['high']:.4f}")
     print(f"model_step_vctl_min_v = {model['low']:.4f}")
