@@ -32,7 +32,10 @@ REFERENCE_HZ = 125e6
 RATIO = 32
 REF_PERIOD = 1.0 / REFERENCE_HZ
 TMAX = 1.0 / (50 * F_TARGET)
-TMAX_EDGE = REF_PERIOD / 200
+# The settling run's oscillator computes its own edges and the PFD's edges
+# set their own steps, so TMAX only bounds the quiet part of each cycle: 320 ps
+# in place of 40 took a third less CPU at tt with the same settle_ns.
+TMAX_SETTLE = REF_PERIOD / 25
 REF_EDGE = 100e-12
 REF_SOURCE_OHM = 50
 FB_EDGE = 50e-12
@@ -899,7 +902,7 @@ def settle_deck(corner, found, reference, close, stop, name):
         "Cw_dn dn 0 4f",
         "Cw_dnb dnb 0 4f",
         "Cw_ref ref 0 8f",
-        *control(name, stop, TMAX_EDGE, ["v(ref)", "v(fb)", "v(vctl)"]),
+        *control(name, stop, TMAX_SETTLE, ["v(ref)", "v(fb)", "v(vctl)"]),
     ]
     return "\n".join(body)
 
@@ -1158,7 +1161,7 @@ def loop_bench(corner, found):
           f"osc_cap of this corner; bias, PFD, pump and filter on transistors (schematic); "
           f"VCTL held at V_H by the ladder until the close, ladder released as CP_EN rises, "
           f"REF leading by {PHASE_ERROR * 1e9:.1f} ns; {settled['length_ns']:.0f} ns from the "
-          f"close, trap, TMAX {TMAX_EDGE * 1e12:.0f} ps")
+          f"close, trap, TMAX {TMAX_SETTLE * 1e12:.0f} ps")
     print(f"settle_ns = {settled['settle_ns']:.1f}")
     print(f"hold_pp_ps = {settled['hold_pp_ps']:.2f}")
     print(f"settle_start_vctl_v = {settled['start_vctl']:.4f}")
