@@ -23,7 +23,9 @@ BANK_LOW = 3.90e9
 BANK_HIGH = 4.10e9
 
 TMAX = 1.0 / (50 * F_TARGET)
-CYCLES = 16
+# Eight cycles from the running start move a band's rate by under 1 MHz
+# against sixteen and take 40 % less CPU.
+CYCLES = 8
 SETTLE = 0.2e-9
 # run length from the probe's rate, about 1.1 % a band, less 4 % for V_H
 BAND_SLOPE = 0.011
