@@ -33,9 +33,11 @@ RATIO = 32
 REF_PERIOD = 1.0 / REFERENCE_HZ
 TMAX = 1.0 / (50 * F_TARGET)
 # The settling run's oscillator computes its own edges and the PFD's edges
-# set their own steps, so TMAX only bounds the quiet part of each cycle: 320 ps
-# in place of 40 took a third less CPU at tt with the same settle_ns.
-TMAX_SETTLE = REF_PERIOD / 25
+# set their own steps, so TMAX only bounds the quiet part of each cycle. At
+# 160 ps in place of 40 it took 29 % less CPU at tt and ss. The oscillator
+# integrates its phase over each step, so the locked spacing moved by 0.3 ps
+# and the settling time at ss, on a slow tail, from 836.1 to 820.1 ns.
+TMAX_SETTLE = REF_PERIOD / 50
 REF_EDGE = 100e-12
 REF_SOURCE_OHM = 50
 FB_EDGE = 50e-12
