@@ -89,7 +89,8 @@ LOCK_CYCLES = 10
 # later of its own undershoot minimum and the model's, since the response's
 # timing moves with the pump and filter (at tt on the 27 kOhm filter the
 # transistors still fell at 236 ns from the close). A tran with TMAX takes the
-# same steps whatever its stop time and across a pause, so only the end moves.
+# same steps whatever its stop time, and a pause moved later edges by under
+# 0.01 ps at tt.
 UNDERSHOOT_TAIL = REF_PERIOD
 STEP_RUN_MOST = 480e-9
 MODEL_STEP_RUN = 480e-9
@@ -1051,7 +1052,9 @@ def step_transient(corner, found, opened, model):
     deck = loop_deck(corner, found, found["vctl"], reference, close, most, None)
     session = spice.Session("step", deck, corner)
     write = f"wrdata step.txt {' '.join(LOOP_PROBES)}"
-    pause = close + model["undershoot_at"] + UNDERSHOOT_TAIL
+    # pauses a quarter period after a REF edge, so that its FB edge is in
+    after_edge = REF_PERIOD / 4
+    pause = close + model["undershoot_at"] + UNDERSHOOT_TAIL + after_edge
     lines = [f"stop when time > {pause:.6e}", f"tran 1p {most:.6e} 0 {TMAX:.4e}", write]
     try:
         while True:
@@ -1064,9 +1067,10 @@ def step_transient(corner, found, opened, model):
             except measure.MeasureError as error:
                 if reached >= most - REF_PERIOD / 2:
                     raise BenchError(f"run step: {error}") from None
-                pause = reached + REF_PERIOD
+                last = float(times[-1]) if times.size else reached
+                pause = max(last + REF_PERIOD, reached) + after_edge
             else:
-                pause = max(at, close + model["undershoot_at"]) + UNDERSHOOT_TAIL
+                pause = max(at, close + model["undershoot_at"]) + UNDERSHOOT_TAIL + after_edge
                 if reached >= pause or reached >= most - REF_PERIOD / 2:
                     break
             lines = ["delete all", f"stop when time > {min(pause, most):.6e}", "resume", write]
