@@ -173,9 +173,9 @@ because a whole-transistor time step costs 9 to 13 ms (`ms_per_step`) and a
 
 | Run | Form |
 |---|---|
-| `settle` | transistor bias, PFD, pump and filter around a behavioural oscillator and /32 fitted to this corner's oscillator table and run `osc_cap`; the ladder holds VCTL at V_H until the close and is released as CP_EN rises, with REF leading by 0.5 ns (DR-14); 1.7 us from the close at TMAX 40 ps, which must outlast the settling by the 64 cycles of the hold |
-| `step_open`, `step` | the whole PLL on transistors with its spine loads, started in lock at the table's 4.000 GHz VCTL, REF 200 ps early from the close; 240 ns at TMAX 5 ps, which covers the response through its undershoot minimum (at most 204 ns after the close). Its first ten reference cycles give the count, the power and the correction with FB late |
-| `model_step` | `pllmodel step` from the C1 plate voltage at the close, with the calibrated band's table shifted by the whole PLL's measured frequency offset (0.32, −0.10 and 0.92 MHz at tt, ss and ff) |
+| `settle` | transistor bias, PFD, pump and filter around a behavioural oscillator and /32 fitted to this corner's oscillator table and run `osc_cap`; the ladder holds VCTL at V_H until the close and is released as CP_EN rises, with REF leading by 0.5 ns (DR-14); 1.7 us from the close at TMAX 160 ps, which must outlast the settling by the 64 cycles of the hold. The oscillator computes its own edges and the PFD's edges set their own steps, so TMAX bounds only the quiet part of each cycle |
+| `step_open`, `step` | the whole PLL on transistors with its spine loads, started in lock at the table's 4.000 GHz VCTL, REF 200 ps early from the close, at TMAX 5 ps. The run pauses once a reference cycle and stops one cycle after the later of its own undershoot minimum and the model's, at most 480 ns after the close. Its first ten reference cycles give the count, the power and the correction with FB late, and the whole run gives the undershoot (`step_undershoot_ps`, record only) |
+| `model_step` | `pllmodel step` from the C1 plate voltage at the close, with the calibrated band's table shifted by the whole PLL's measured frequency offset (0.32, −0.10 and 0.92 MHz at tt, ss and ff), 480 ns long; it runs before `step`, whose length depends on its undershoot (`model_undershoot_ps`, record only) |
 
 The `loop` bench measures only the bands that it reads, where the `model`
 bench runs every band at the presets and mid-supply (run `osc_table`). A
@@ -319,6 +319,40 @@ for the present content. Both are under the 180 CPU-minutes that let CI
 land in 120 minutes on 2 cores. No 2-core run was made of these commits; with
 about the same CPU as the run of e0969b9 its wall time there is expected
 near that run's 1 h 26 min.
+
+The cuts below were measured against commit 9194e0c on the same machine,
+one bench at a time, with the CPU seconds that the bench printed. The
+settling run before and after comes from the bench's own deck with only
+TMAX changed. The step run's figures before the change come at ss from the
+first 240 ns of the new run, whose time steps match a plain run up to its
+first pause, and at ff from a plain 240 ns run of the bench's own deck.
+
+| Run, change | Corner | Figures before and after | CPU before and after |
+|---|---|---|---|
+| `settle`, TMAX 40 to 160 ps | tt | settle_ns 436.1 and 436.1, hold_pp_ps 0.21 and 0.33 | 148.2 and 106.0 s |
+| `settle`, TMAX 40 to 160 ps | ss | settle_ns 836.1 and 820.1, hold_pp_ps 1.45 and 1.46 | 137.0 and 97.0 s |
+| `settle`, TMAX 40 to 160 ps | ff | settle_ns 692.1 and 692.1, hold_pp_ps 0.25 and 0.69 | 151.2 and 112.5 s |
+| `vco_probe`, `vco_bank`, `vco_span`, 8 cycles a point in place of 16 | tt | bank_low 3.6277 and 3.6272 GHz, bank_high 4.2918 and 4.2925 GHz, band_overlap 98.2 and 98.3 % | 112.4 and 69.4 s |
+| the same | ss | bank_low 3.4513 and 3.4511 GHz, bank_high 4.1133 and 4.1140 GHz, band_overlap 69.9 and 70.5 % | 111.7 and 63.1 s |
+| the same | ff | bank_low 3.7963 and 3.7962 GHz, bank_high 4.4591 and 4.4596 GHz, band_overlap 117.4 and 116.2 % | 105.3 and 67.2 s |
+| `step`, a cycle past the later undershoot minimum in place of 240 ns | tt | 270 ns, model_agreement 17.49 and 18.72 %, undershoot not reached and −66.31 ps at 259.9 ns | 231.3 and 266.6 s |
+| the same | ss | 260 ns, model_agreement 25.48 and 25.61 %, undershoot not reached and −67.91 ps at 243.9 ns | about 242 and 260.1 s |
+| the same | ff | 196 ns, model_agreement 9.30 and 9.30 %, undershoot −65.10 ps at 171.9 ns | 247.8 and 190.7 s |
+
+Every other figure of the `loop` bench is unchanged at tt. The runs at ss
+and ff paused a whole period after the previous pause, before the pauses
+were set a quarter period after a REF edge, which took the run at tt from
+276 to 270 ns. The `settle` run inside the bench at tt took 119.5 s on a
+busier machine than its hand run. The settling time moves at ss because
+the loop enters its 5 ps band there on a slow tail, about 0.7 ps in 32 ns,
+and the oscillator's phase, integrated over each time step, moves the
+locked spacing by 0.3 ps. The step run had to grow at tt and ss, where the
+transistors' undershoot on the 27 kOhm filter comes after 240 ns. The
+record lines `step_undershoot_ps` and `model_undershoot_ps` therefore cost
+35 s at tt and about 18 s at ss of the 85 s at tt and 89 s at ss that the
+settling run and the `vco` bench save, and at ff the run is shorter than
+before and saves 57 s. Note that model_agreement misses its 20 % row at ss
+on commit 9194e0c already.
 
 ## 4 Loop model
 
