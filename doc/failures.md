@@ -43,7 +43,7 @@ named there.
 | Attempt, not kept: the varactor branch on the filter of 35 kOhm and 6.4 pF, with the detector measured into the filter and its branch (model bench at tt). With 13 kOhm drawn (15.09 kOhm and 313 fF in run osc_cap) the gain fell from 0.888 to 0.655 and the bandwidth after trim to 2.033 to 2.340 MHz at 50.84°, and 1.36 times the pump current gives 2.641 to 3.036 MHz at 48.41° (pllmodel margins on the run's parameter file). With 5 kOhm drawn (7.70 kOhm read) and the pump's reference at 2.3 units in place of 2, the gain was 0.676, 2.376 to 2.722 MHz at 51.64°. With 3 kOhm drawn (5.80 kOhm read) and 2.7 units, 0.690, 2.783 to 3.184 MHz at 50.53°, and 49.79° at tt, -40 °C. On the loop bench at tt that variant gave 19.50 % with the deck's points and 18.17 % with the gain alone (pllmodel step on the run's parameter file), 724.1 ns and 2.41 ps of settling and 25.28 mW | during a pump pulse only C2 holds VCTL whatever the series resistor, because even 3 kOhm with the varactors' 0.31 pF is slow against a 200 ps pulse. The charge lost must then come from the pump, and at the same crossover the branch's own pole and the larger pump current leave about 2.3° less margin than without the branch. A larger R instead lowers the pole of R and C2 and costs more | the branch is not built |
 | Edge spacing of 10.45 ps over the last 64 cycles of run settle at ss, over the 10 ps row, with R 35 kOhm and C1 6.4 pF and the redrawn divider (loop bench at ss on commit 0feb5c8, 1.4 us run) | the run ended inside the loop's slow tail. The spacing still fell from 41.5 to 24.2 ps between 820 and 1396 ns with a time constant near 230 ns, towards about 22.6 ps, and the settling time of 940.1 ns fell after the start of the hold window at 888 ns, so the hold held part of the settling. With the tail taken out to 5 ps the loop settles near 1130 ns there. pllmodel step runs on that corner's parameter file put the tail's size on C1 and R: a smaller C1 shortens it but takes the margin at ss under 50° (49.72° at 0.8 times C1), and a smaller R lowers the bandwidth at ff under 2.3 MHz | run settle lasts 1.7 us from the close, and the settling time (measure::settle_time, which the model's lock time also uses) fails if the spacing settles after the start of its last 64 reference cycles, so that the hold is judged on a settled loop. At ss it then settles in 1052.1 ns with 3.82 ps of edge spacing over its last 64 cycles (loop bench at ss on commit 3ef2298, and the whole CI run of 8b69dbd) |
 | The transistors' phase error after the 200 ps step still fell at the end of run step at tt, −64.93 ps at 236 ns from the close, while the model's reached its least, −29.95 ps, at 228 to 236 ns (loop bench at tt on commit 9194e0c, 240 ns run) | the filter of 27 kOhm and 8 pF with the pump's current not yet raised: the response crosses zero near 125 ns from the close, against 91 to 102 ns on the earlier filters | run step pauses once a reference cycle and stops one cycle after the later of the two undershoot minima (measure::step_undershoot). At tt it then ran 270 ns and gave −66.31 ps at 259.9 ns for the transistors and −29.95 ps at 235.8 ns for the model, and at ss it gave −67.91 ps at 243.9 ns against the model's −16.68 ps at 243.8 ns |
-| Model against transistors, phase step: 25.48 % at ss over the first 240 ns after the close, over the 20 % row (loop bench at ss on commit 9194e0c, R 27 kOhm and C1 8 pF, presets at 0.4 and 0.8 VDD) | the transistors undershoot to −67.91 ps at 243.9 ns and the model to −16.68 ps at 243.8 ns, so the model's loop is better damped than the transistors'. The model leaves out the feedback path's latency and the varactor gates' lag (DR-37), and the pump's current is not yet raised to win back the detector's gain | not mended on this branch; 25.61 % when run step lasts to a cycle past both undershoots |
+| Model against transistors, phase step: 25.48 % at ss over the first 240 ns after the close, over the 20 % row (loop bench at ss on the design of commit 9194e0c, R 27 kOhm and C1 8 pF, presets at 0.4 and 0.8 VDD, the first 240 ns of a longer step run) | the transistors undershoot to −67.91 ps at 243.9 ns and the model to −16.68 ps at 243.8 ns, so the model's loop is better damped than the transistors'. The model leaves out the feedback path's latency and the varactor gates' lag (DR-37), and the pump's current is not yet raised to win back the detector's gain | not mended on this branch; 25.61 % when run step lasts to a cycle past both undershoots |
 
 ## 2 Bias
 
