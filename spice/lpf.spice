@@ -8,22 +8,23 @@
 * Filter
 * ==============================================================================
 
-* R 21 kOhm as three 7 kOhm pieces, 1 um wide. The pump delivers about 1.15
-* of its current into this filter, so Icp*R*gain stays where the TRIM codes
-* put it, and the C2 pole sits about five times above the crossover.
-Xr1 VCTL rmid1 VSS sky130_fd_pr__res_high_po w=1 l=20.6
-Xr2 rmid1 rmid2 VSS sky130_fd_pr__res_high_po w=1 l=20.6
-Xr3 rmid2 czero VSS sky130_fd_pr__res_high_po w=1 l=20.6
+* R 19 kOhm as three 6.3 kOhm pieces, 1 um wide. The pump delivers about
+* 1.15 of its current into this filter, so Icp*R*gain puts the crossover at
+* the design centre with the TRIM codes unchanged, and the C2 pole sits about
+* five times above it.
+Xr1 VCTL rmid1 VSS sky130_fd_pr__res_high_po w=1 l=18.5
+Xr2 rmid1 rmid2 VSS sky130_fd_pr__res_high_po w=1 l=18.5
+Xr3 rmid2 czero VSS sky130_fd_pr__res_high_po w=1 l=18.5
 
-* C1 12.0 pF as six 2.0 pF plates, bottom plate on VSS. The zero near
+* C1 13.3 pF as six 2.2 pF plates, bottom plate on VSS. The zero near
 * 0.63 MHz buys back the phase that the feedback latency and the varactor
 * gates' lag take at the crossover.
-Xc1a czero VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-Xc1b czero VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-Xc1c czero VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-Xc1d czero VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-Xc1e czero VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
-Xc1f czero VSS sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+Xc1a czero VSS sky130_fd_pr__cap_mim_m3_1 w=33.13 l=33.13
+Xc1b czero VSS sky130_fd_pr__cap_mim_m3_1 w=33.13 l=33.13
+Xc1c czero VSS sky130_fd_pr__cap_mim_m3_1 w=33.13 l=33.13
+Xc1d czero VSS sky130_fd_pr__cap_mim_m3_1 w=33.13 l=33.13
+Xc1e czero VSS sky130_fd_pr__cap_mim_m3_1 w=33.13 l=33.13
+Xc1f czero VSS sky130_fd_pr__cap_mim_m3_1 w=33.13 l=33.13
 
 * C2 drawn 0.20 pF; the varactors add about 0.27 pF at mid-window and the
 * pump and wiring the rest of the 0.53 pF on VCTL
