@@ -75,14 +75,16 @@ LAG_POLE = (0.3e-9, 15e-9)
 SWING_WINDOW = 2e-9
 SWING_CYCLES = 4
 
-# Feedback path from a 4.0 GHz sine at the tank's swing to the pump's switch
-# gates. A first run finds FB's first edge, and the second places REF that
-# much ahead of FB's next edges.
-LATENCY_PROBE = 12e-9
+# Feedback path from a 4.0 GHz sine at the tank's swing to FB at the PFD
+# input, read over the LATENCY_EDGES FB edges that follow its first edge past
+# LATENCY_FIRST_AFTER. One run reaches them however late that first edge comes
+# (at ff it falls a cycle later than at tt). The PFD and pump delays come from
+# the detector's runs.
 LATENCY_FIRST_AFTER = 3e-9
 LATENCY_EDGES = 2
 LATENCY_TRIM = 8
-REF_LEAD = 50e-12
+LATENCY_GUARD = REF_PERIOD / 8
+LATENCY_RUN = LATENCY_FIRST_AFTER + (LATENCY_EDGES + 1) * REF_PERIOD + LATENCY_GUARD
 
 FREE_RUN = 30e-9
 FREE_DECAY = 1e9
@@ -349,7 +351,8 @@ def varactor_capacitance(corner):
 # Stage nodes from the tank to the PFD input, each a differential pair read at
 # both crossings or a logic node read on its rising edge. Every stage is
 # faster than the spacing of its input edges, so no delay is read a whole
-# input edge short.
+# input edge short, and an output edge whose input falls before the cut is
+# left out.
 LATENCY_STAGES = [
     ("tank", "v(ckp,ckn)", None),
     ("clock buffer", "v(xdiv.clockm,xdiv.clocks)", None),
@@ -360,7 +363,6 @@ LATENCY_STAGES = [
     ("second TSPC", "v(div4)", "rising"),
     ("third TSPC", "v(fb)", "rising"),
 ]
-LATENCY_GATES = ["v(ref)", "v(up)", "v(dn)", "v(xcp.sink_on)", "v(xcp.source_onb)"]
 
 
 def latency_deck(corner, tank, vctl):
@@ -369,7 +371,6 @@ def latency_deck(corner, tank, vctl):
     """
     vdd = corner["vdd"]
     swing, common = tank["swing"], tank["common"]
-    level = vdd / 2
     body = [
         f"Vdd vdd 0 {vdd:.4f}",
         "Vpd pd 0 0",
@@ -388,9 +389,8 @@ def latency_deck(corner, tank, vctl):
         *divider.feedback_stages(),
         *code_drives(vdd, "trim", LATENCY_TRIM),
         drive("cp_en", vdd),
-        "* REF quiet in the first run, placed ahead of FB in the second",
-        f"Vref ref_drive 0 pulse(0 {vdd:.4f} {LATENCY_PROBE:.4e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
-        f"{REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e})",
+        "* REF quiet; the PFD and pump stay as FB's and the bias's loads",
+        "Vref ref_drive 0 0",
         f"Rref ref_drive ref {REF_SOURCE_OHM}",
         "Xpfd vdd 0 ref fb up upb dn dnb pfd",
         "Xcp vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 cp_en iref_cp vctl cp",
@@ -404,17 +404,8 @@ def latency_deck(corner, tank, vctl):
         ".ic v(ph_i)=1.29 v(ph_ib)=1.27 v(d2p)=1.2 v(d2n)=0.4 v(xpfd.up_q)=0 v(xpfd.dn_q)=0",
         ".control",
         "set wr_singlescale",
-        f"tran 1p {LATENCY_PROBE:.4e} 0 {TMAX:.4e}",
-        f"meas tran fb_first when v(fb)={level:.4f} rise=1 td={LATENCY_FIRST_AFTER:.4e}",
-        "print fb_first",
-        "* the source's ramp starts half an edge before REF crosses mid-supply",
-        f"let ref_delay = fb_first + {REF_PERIOD - REF_LEAD - REF_EDGE / 2:.5e}",
-        f"alter @vref[pulse] = [ 0 {vdd:.4f} $&ref_delay {REF_EDGE:.3e} {REF_EDGE:.3e} "
-        f"{REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e} ]",
-        f"let latency_stop = fb_first + {LATENCY_EDGES * REF_PERIOD + REF_PERIOD / 8:.5e}",
-        f"tran 1p $&latency_stop 0 {TMAX:.4e}",
-        "wrdata latency.txt " + " ".join(node for _, node, _ in LATENCY_STAGES)
-        + " " + " ".join(LATENCY_GATES),
+        f"tran 1p {LATENCY_RUN:.4e} 0 {TMAX:.4e}",
+        "wrdata latency.txt " + " ".join(node for _, node, _ in LATENCY_STAGES),
         ".endc",
         "",
     ]
@@ -422,47 +413,35 @@ def latency_deck(corner, tank, vctl):
 
 
 def feedback_latency(corner, tank, vctl):
-    """Tank edge to the FB edge at the PFD input, stage by stage, and the PFD
-    input edge to the pump's output switch gate, the mean of REF to the sink
-    switch and FB to the source switch.
-    """
+    """Tank edge to the FB edge at the PFD input, stage by stage."""
     vdd = corner["vdd"]
-    text = spice_run("latency", latency_deck(corner, tank, vctl), corner)
-    first = printed(text, ["fb_first"], "latency")["fb_first"]
+    spice_run("latency", latency_deck(corner, tank, vctl), corner)
     names = [f"stage{index}" for index in range(len(LATENCY_STAGES))]
-    columns = wave(corner, "latency", names + ["ref", "up", "dn", "sink_on", "source_onb"])
+    columns = wave(corner, "latency", names)
     time = columns["time"]
 
-    # ngspice prints fb_first rounded, so the first edge itself is cut with a guard
-    def after(edges):
-        return edges[edges > first + REF_PERIOD / 8]
-
-    lists = []
+    edges = []
     for name, (_, _, rising) in zip(names, LATENCY_STAGES):
         if rising:
-            lists.append(after(measure.crossings(time, columns[name], vdd / 2)))
+            edges.append(measure.crossings(time, columns[name], vdd / 2))
         else:
-            both = np.concatenate([measure.crossings(time, columns[name], 0.0, way)
-                                   for way in (True, False)])
-            lists.append(after(np.sort(both)))
+            edges.append(np.sort(np.concatenate([measure.crossings(time, columns[name], 0.0, way)
+                                                 for way in (True, False)])))
+
+    # the first FB edge and the stages' start-up are left out
+    first = edges[-1][edges[-1] > LATENCY_FIRST_AFTER]
+    if first.size < 1:
+        raise BenchError(f"run latency: no FB edge after {LATENCY_FIRST_AFTER * 1e9:.0f} ns")
+    start = first[0] + LATENCY_GUARD
+    stop = start + LATENCY_EDGES * REF_PERIOD
+    lists = [found[(found > start) & (found <= stop)] for found in edges]
     feedback = lists[-1]
     if feedback.size < LATENCY_EDGES:
         raise BenchError(f"run latency: {feedback.size} FB edges after its first at "
-                         f"{first * 1e9:.2f} ns, {LATENCY_EDGES} needed")
+                         f"{first[0] * 1e9:.2f} ns, {LATENCY_EDGES} needed")
     total, each = measure.chain_delay(lists)
-
-    reference = after(measure.crossings(time, columns["ref"], vdd / 2))
-    sink = after(measure.crossings(time, columns["sink_on"], vdd / 2))
-    source = after(measure.crossings(time, columns["source_onb"], vdd / 2, rising=False))
-    pulses = {name: after(measure.crossings(time, columns[name], vdd / 2)) for name in ("up", "dn")}
-    up_total, up_each = measure.chain_delay([reference, pulses["up"], sink])
-    down_total, down_each = measure.chain_delay([feedback, pulses["dn"], source])
-    lead = measure.edge_shift(reference, feedback, first)
-    return {"latency_s": total, "pump_delay_s": (up_total + down_total) / 2,
-            "up_s": up_total, "down_s": down_total, "pfd_up_s": up_each[0],
-            "pfd_down_s": down_each[0],
+    return {"latency_s": total,
             "stages": [(name, delay) for (name, _, _), delay in zip(LATENCY_STAGES[1:], each)],
-            "ref_lead_s": lead,
             "edges": int(feedback.size), "tank": tank}
 
 
@@ -631,7 +610,8 @@ def filter_load(blocks, vctl):
 
 
 def detector_gain(corner, blocks, trim, vctl):
-    """Gain and zero-charge offset into the filter as built, started at the lock VCTL.
+    """Gain and zero-charge offset into the filter as built, started at the lock VCTL,
+    and the PFD input to pump switch delay from the same run.
 
     VCTL on C2 moves during a pulse and the pump's switch nodes follow it, so
     a held VCTL overstates the charge (0.89 of the pump current here against
@@ -639,8 +619,11 @@ def detector_gain(corner, blocks, trim, vctl):
     """
     folder = os.path.join(corner["dir"], "pump")
     amps = {"up": blocks["pump"]["up_amp"], "down": blocks["pump"]["down_amp"]}
-    gain, zero, cpu = pump.detector(corner, folder, trim, vctl, amps, filter_load(blocks, vctl))
+    gain, zero, cpu = pump.detector(corner, folder, trim, vctl, amps, filter_load(blocks, vctl),
+                                    gates=True)
     corner["cpu"]["pump_gain"] = cpu
+    blocks["feedback"].update(pump.switch_delays(folder, corner["vdd"],
+                                                 len(pump.DETECTOR_DELAYS)))
     return gain, zero
 
 
@@ -897,6 +880,9 @@ def characterise(corner, bench):
         raise BenchError(f"band {first} has no point at mid-supply for the feedback path's clock")
     blocks["feedback"] = feedback_latency(corner, tank[0], presets[1])
 
+    # the first calibration has no pump delay, as it has an ideal detector
+    blocks["feedback"]["pump_delay_s"] = 0.0
+
     # A band that the model's search reaches beyond the bisection's probes is
     # measured, and the calibration runs again on the larger table.
     while True:
@@ -961,18 +947,20 @@ def print_blocks(corner, found):
           f"{CAP_STEP * 1e3:.0f} mV in band {CAP_BAND} on one of two oscillator copies, the "
           "charge drawn over the step and the stepped copy's phase lead over the still one "
           f"from {LAG_FROM * 1e9:.0f} ns, fitted to a lag-lead; run latency: divider, "
-          "converters, TSPC chain, PFD and pump with their loads, clocked at 4.000 GHz by a "
-          f"differential sine of {feedback['tank']['swing']:.4f} V a side on "
+          "converters, TSPC chain, PFD and pump with their loads, REF quiet, clocked at 4.000 GHz by "
+          f"a differential sine of {feedback['tank']['swing']:.4f} V a side on "
           f"{feedback['tank']['common']:.4f} V (band {found['candidates'][0]} at mid-supply in "
           f"the oscillator table) through {divider.SOURCE_OHM} ohm a side, VCTL held at "
-          f"mid-supply, TRIM {LATENCY_TRIM}, REF placed {REF_LEAD * 1e12:.0f} ps ahead of FB "
-          f"after a first run to FB's first edge, trap, TMAX {TMAX * 1e12:.1f} ps, stage "
-          "delays from the latest input edge before each output edge, medians over "
-          f"{feedback['edges']} FB edges; run filter: DC presets, ladder and R, "
+          f"mid-supply, TRIM {LATENCY_TRIM}, trap, TMAX "
+          f"{TMAX * 1e12:.1f} ps, stage delays from the latest input edge before each output "
+          f"edge, medians over {feedback['edges']} FB edges after the first past "
+          f"{LATENCY_FIRST_AFTER * 1e9:.0f} ns; run filter: DC presets, ladder and R, "
           "AC at 1 kHz and 100 MHz; runs pump and pump_gain: benches/pump.py (currents by "
           "TRIM, compliance, reset pulse; net charge of one cycle against offset at the "
           "calibrated TRIM into the filter with the varactors of run osc_cap on VCTL, from the "
-          "lock VCTL, and the gain and offset where that charge is zero); runs pump_zero_0 "
+          "lock VCTL, and the gain and offset where that charge is zero; REF to the sink switch "
+          "gate and FB to the source switch gate by the same stage rule, medians over its "
+          f"{len(pump.DETECTOR_DELAYS)} offsets); runs pump_zero_0 "
           "and pump_zero_1: the same at the ends of the lock span, V_L plus "
           + " and ".join(f"{end:.2f} V" for end in spur.SPAN_ENDS)
           + ", from three offsets; run divider_free: a 4 GHz clock "
@@ -1010,7 +998,6 @@ def print_blocks(corner, found):
           f"{feedback['pfd_up_s'] * 1e12:.1f} ps)")
     print(f"pump_delay_down_ps = {feedback['down_s'] * 1e12:.1f}   (FB to DN "
           f"{feedback['pfd_down_s'] * 1e12:.1f} ps)")
-    print(f"latency_ref_lead_ps = {feedback['ref_lead_s'] * 1e12:.1f}")
     print(f"varactor_zero_ns = {lag['zero_s'] * 1e9:.3f}")
     print(f"varactor_pole_ns = {lag['pole_s'] * 1e9:.3f}")
     print(f"varactor_step_mhz = {lag['step_hz'] / 1e6:.3f}")

@@ -15,6 +15,8 @@ import json
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 import spice  # noqa: E402
@@ -57,6 +59,11 @@ ZERO_SPREAD = 20e-12
 GAIN_TMAX = 10e-12
 GAIN_FIRST = REF_PERIOD / 2
 GAIN_RUN = GAIN_FIRST + REF_PERIOD / 2 + 0.4e-9
+
+# PFD input to the pump's switch gate, REF through UP to the sink switch and FB
+# through DN to the source switch, read in the detector's own runs
+SWITCH_GATES = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(xpump.sink_on)", "v(xpump.source_onb)"]
+SWITCH_FROM = GAIN_FIRST - REF_PERIOD / 8
 
 
 class PumpError(RuntimeError):
@@ -167,12 +174,13 @@ def deck(vdd):
     return "\n".join(lines + control)
 
 
-def gain_deck(vdd, trim, vctl, delays, load=None, name="pump_gain"):
+def gain_deck(vdd, trim, vctl, delays, load=None, name="pump_gain", gates=False):
     """PFD driving the pump, one transient for each FB delay.
 
     Without a load VCTL is held by a source. A load is a list of lines that
     hangs the filter on node `filter`, whose charge is then taken through a
-    zero-volt source in series with the pump's output.
+    zero-volt source in series with the pump's output. With gates, each
+    transient also writes the PFD outputs and the pump's switch gates.
     """
     lines = [
         f"Vdd vdd 0 {vdd:.4f}",
@@ -225,8 +233,10 @@ def gain_deck(vdd, trim, vctl, delays, load=None, name="pump_gain"):
             f"{FB_EDGE:.3e} {REF_PERIOD / 2 - FB_EDGE:.4e} {REF_PERIOD:.4e} ]",
             f"tran 1p {GAIN_RUN:.4e} 0 {GAIN_TMAX:.4e}",
             f"wrdata {name}_{index}.txt v(ref) v(fb) i(vhold)",
-            "destroy all",
         ]
+        if gates:
+            control.append(f"wrdata {name}_gates_{index}.txt " + " ".join(SWITCH_GATES))
+        control.append("destroy all")
     control += [".endc", ""]
     return "\n".join(lines + control)
 
@@ -249,25 +259,49 @@ def gain_points(folder, vdd, count, name="pump_gain"):
     return points
 
 
-def charge_points(corner, folder, name, trim, vctl, delays, load):
+def switch_delays(folder, vdd, count, name="pump_gain"):
+    """PFD input to switch gate over the runs of a detector deck written with gates.
+
+    Each run holds one REF and one FB edge, so the runs are laid end to end a
+    microsecond apart and every stage delay is the median over the runs.
+    """
+    lists = {gate: [] for gate in ("ref", "fb", "up", "dn", "sink", "source")}
+    for index in range(count):
+        wave = measure.read_wrdata(os.path.join(folder, f"{name}_gates_{index}.txt"),
+                                   ["ref", "fb", "up", "dn", "sink", "source"])
+        for gate in lists:
+            edges = measure.crossings(wave["time"], wave[gate], vdd / 2, gate != "source")
+            lists[gate].append(edges[edges > SWITCH_FROM] + index * 1e-6)
+    edges = {gate: np.concatenate(found) for gate, found in lists.items()}
+    if edges["ref"].size != count or edges["fb"].size != count:
+        raise PumpError(f"run {name}: {edges['ref'].size} REF and {edges['fb'].size} FB edges "
+                        f"in {count} transients")
+    up, up_each = measure.chain_delay([edges["ref"], edges["up"], edges["sink"]])
+    down, down_each = measure.chain_delay([edges["fb"], edges["dn"], edges["source"]])
+    return {"pump_delay_s": (up + down) / 2, "up_s": up, "down_s": down,
+            "pfd_up_s": float(up_each[0]), "pfd_down_s": float(down_each[0])}
+
+
+def charge_points(corner, folder, name, trim, vctl, delays, load, gates=False):
     """Pin offsets, charges and pin-minus-source shifts of one run of the detector
     deck, by rising offset, and the CPU seconds of the run."""
     vdd = corner["vdd"]
-    _, cpu = spice.run(name, gain_deck(vdd, trim, vctl, delays, load, name), corner, folder,
-                       "detector of PFD and pump")
+    _, cpu = spice.run(name, gain_deck(vdd, trim, vctl, delays, load, name, gates), corner,
+                       folder, "detector of PFD and pump")
     points = sorted((offset, charge, offset - delay) for (offset, charge), delay
                     in zip(gain_points(folder, vdd, len(delays), name), delays))
     return ([point[0] for point in points], [point[1] for point in points],
             [point[2] for point in points], cpu)
 
 
-def charge_zero(corner, folder, name, trim, vctl, delays, load):
+def charge_zero(corner, folder, name, trim, vctl, delays, load, gates=False):
     """Charge against pin offset from one run of the detector deck, and its zero.
 
     Returns the offsets, the charges and the offset of zero charge (positive
     with FB late), and the CPU seconds of the run.
     """
-    offsets, charges, _, cpu = charge_points(corner, folder, name, trim, vctl, delays, load)
+    offsets, charges, _, cpu = charge_points(corner, folder, name, trim, vctl, delays, load,
+                                             gates)
     zero = measure.crossings(offsets, charges, 0.0, rising=False)
     if zero.size != 1:
         raise PumpError(f"run {name}: the detector's charge crosses zero {zero.size} times from "
@@ -276,15 +310,16 @@ def charge_zero(corner, folder, name, trim, vctl, delays, load):
     return offsets, charges, float(zero[0]), cpu
 
 
-def detector(corner, folder, trim, vctl, amps, load=None):
+def detector(corner, folder, trim, vctl, amps, load=None, gates=False):
     """Gain and offset of the detector's zero charge at one TRIM and VCTL.
 
     The charge falls as FB comes later (UP sinks from VCTL), hence the sign of
     the gain, which is the slope over the one-sided pump current. Returns the
-    gain, the zero-charge offset and the CPU seconds of run pump_gain.
+    gain, the zero-charge offset and the CPU seconds of run pump_gain; with
+    gates, switch_delays() then reads the run's switch gates.
     """
     offsets, charges, zero, cpu = charge_zero(corner, folder, "pump_gain", trim, vctl,
-                                              DETECTOR_DELAYS, load)
+                                              DETECTOR_DELAYS, load, gates)
     slope = measure.tangent(offsets, charges, zero)
     pump_amp = (amps["up"][trim] + amps["down"][trim]) / 2
     return -slope / pump_amp, zero, cpu
