@@ -4,8 +4,8 @@
 # ------------------------------------------------------------------------------
 """Pump characterisation for the model's parameter file.
 
-characterise(corner, folder) runs one ngspice process for the currents,
-compliance and reset pulse, detector() measures the gain and the offset at
+characterise(corner, folder) runs ngspice for the currents, compliance and
+reset pulse, detector() measures the gain and the offset at
 zero net charge into a held VCTL or into a given load, and zero_offset()
 measures that offset alone at another VCTL. Run as a script with a corner
 name it prints the entry with the detector into VCTL held at VDD/2 as JSON.
@@ -74,8 +74,19 @@ class PumpError(RuntimeError):
 # Deck
 # ==============================================================================
 
+def trim_decoder(vdd, code=0):
+    """TRIM bits decoded from one code source, so that a single sweep takes every code."""
+    lines = [f"Vcode code 0 {code}"]
+    for bit in range(4):
+        scaled = f"((v(code)+0.25)/{2 ** bit})"
+        lines.append(f"Btrim{bit} trim{bit}_drive 0 V={vdd:.4f}*(floor({scaled})"
+                     f"-2*floor({scaled}/2))")
+        lines.append(f"Rtrim{bit} trim{bit}_drive trim{bit} 100")
+    return lines
+
+
 def deck(vdd):
-    """Pump with static UP and DN, and the PFD driving a second pump."""
+    """Pump with static UP and DN, VCTL from a source, for the DC sweeps."""
     lines = [f"Vdd vdd 0 {vdd:.4f}"]
 
     # held pump, VCTL from a source
@@ -91,50 +102,10 @@ def deck(vdd):
         lines.append(f"V{net} {net}_drive 0 {level * vdd:.4f}")
         lines.append(f"R{net} {net}_drive {net} 100")
 
-    # TRIM bits decoded from one swept code, so that a single sweep takes every code
-    lines.append("Vcode code 0 0")
-    for bit in range(4):
-        scaled = f"((v(code)+0.25)/{2 ** bit})"
-        lines.append(f"Btrim{bit} trim{bit}_drive 0 V={vdd:.4f}*(floor({scaled})"
-                     f"-2*floor({scaled}/2))")
-        lines.append(f"Rtrim{bit} trim{bit}_drive trim{bit} 100")
+    lines += trim_decoder(vdd)
     lines += [
         "Xpump vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 cp_en iref_cp vctl cp",
         f"Vhold vctl 0 {vdd / 2:.4f}",
-    ]
-
-    # PFD with coincident REF and FB, loaded by a pump of its own
-    lines += [
-        "Vpd_load pd_load 0 0",
-        "Xbias_load vdd 0 pd_load lb_vco lb_div iref_load bias",
-    ]
-    for net in ("lb_vco", "lb_div"):
-        lines.append(f"Vpark_{net} {net} 0 0.7")
-    first = 2e-9
-    lines += [
-        f"Vref ref_drive 0 pulse(0 {vdd:.4f} {first:.3e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
-        f"{REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e})",
-        "Rref ref_drive ref 50",
-        "* feedback from an inverter the size of the divider's output stage",
-        f"Vfb fb_drive 0 pulse({vdd:.4f} 0 {first:.3e} {FB_EDGE:.3e} {FB_EDGE:.3e} "
-        f"{REF_PERIOD / 2 - FB_EDGE:.4e} {REF_PERIOD:.4e})",
-        "Rfb fb_drive fb_in 50",
-        "Xfbn fb fb_in 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 "
-        "pd=2.26 ps=2.26",
-        "Xfbp fb fb_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 "
-        "pd=3.58 ps=3.58",
-        "Xpfd vdd 0 ref fb pfd_up pfd_upb pfd_dn pfd_dnb pfd",
-        "Xpump_load vdd 0 pfd_up pfd_upb pfd_dn pfd_dnb trim3 trim2 trim1 trim0 cp_en "
-        "iref_load vctl_load cp",
-        f"Vhold_load vctl_load 0 {vdd / 2:.4f}",
-        "* wire loads as in the top level",
-        "Cw_ref ref 0 8f",
-        "Cw_fb fb 0 8f",
-        "Cw_up pfd_up 0 4f",
-        "Cw_upb pfd_upb 0 4f",
-        "Cw_dn pfd_dn 0 4f",
-        "Cw_dnb pfd_dnb 0 4f",
-        ".ic v(xpfd.up_q)=0 v(xpfd.dn_q)=0",
     ]
 
     # every code each way at 0.5*VDD, then at the compliance codes a sweep from
@@ -163,10 +134,50 @@ def deck(vdd):
                 f"wrdata pump_{way}_{code}.txt current inside",
                 "destroy all",
             ]
+    control += [".endc", ""]
+    return "\n".join(lines + control)
 
-    # PFD pulses at zero offset, pump currents off
-    control += [
-        "alter vup dc=0", f"alter vupb dc={vdd:.4f}", "alter vdn dc=0", f"alter vdnb dc={vdd:.4f}",
+
+def pfd_deck(vdd):
+    """PFD with coincident REF and FB, loaded by a pump at the last DC sweep's TRIM."""
+    lines = [
+        f"Vdd vdd 0 {vdd:.4f}",
+        "Vpd_load pd_load 0 0",
+        "Xbias_load vdd 0 pd_load lb_vco lb_div iref_load bias",
+    ]
+    for net in ("lb_vco", "lb_div"):
+        lines.append(f"Vpark_{net} {net} 0 0.7")
+    lines += trim_decoder(vdd, COMPLIANCE_CODES[-1])
+    lines += [f"Vcp_en cp_en_drive 0 {vdd:.4f}", "Rcp_en cp_en_drive cp_en 100"]
+    first = 2e-9
+    lines += [
+        f"Vref ref_drive 0 pulse(0 {vdd:.4f} {first:.3e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
+        f"{REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e})",
+        "Rref ref_drive ref 50",
+        "* feedback from an inverter the size of the divider's output stage",
+        f"Vfb fb_drive 0 pulse({vdd:.4f} 0 {first:.3e} {FB_EDGE:.3e} {FB_EDGE:.3e} "
+        f"{REF_PERIOD / 2 - FB_EDGE:.4e} {REF_PERIOD:.4e})",
+        "Rfb fb_drive fb_in 50",
+        "Xfbn fb fb_in 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 "
+        "pd=2.26 ps=2.26",
+        "Xfbp fb fb_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 "
+        "pd=3.58 ps=3.58",
+        "Xpfd vdd 0 ref fb pfd_up pfd_upb pfd_dn pfd_dnb pfd",
+        "Xpump_load vdd 0 pfd_up pfd_upb pfd_dn pfd_dnb trim3 trim2 trim1 trim0 cp_en "
+        "iref_load vctl_load cp",
+        f"Vhold_load vctl_load 0 {vdd / 2:.4f}",
+        "* wire loads as in the top level",
+        "Cw_ref ref 0 8f",
+        "Cw_fb fb 0 8f",
+        "Cw_up pfd_up 0 4f",
+        "Cw_upb pfd_upb 0 4f",
+        "Cw_dn pfd_dn 0 4f",
+        "Cw_dnb pfd_dnb 0 4f",
+        ".ic v(xpfd.up_q)=0 v(xpfd.dn_q)=0",
+    ]
+
+    control = [
+        ".control", "set wr_singlescale",
         f"tran 1p {PFD_RUN + 2e-9:.4e} 0 {TMAX_EDGE:.4e}",
         "wrdata pump_pfd.txt v(pfd_up) v(pfd_dn)",
         ".endc", "",
@@ -359,14 +370,18 @@ def zero_offset(corner, folder, name, trim, vctl, load=None):
 # ==============================================================================
 
 def characterise(corner, folder):
-    """Currents, compliance and reset pulse of the "pump" entry, from run `pump` in `folder`.
+    """Currents, compliance and reset pulse of the "pump" entry, from runs `pump`
+    and `pump_pfd` in `folder`.
 
     corner holds "header" and "netlist" (the corner's model cards and a
     netlist with the bias, pfd and cp blocks) and "vdd". The entry gains the
-    CPU seconds of run pump ("cpu_s"), which the model ignores.
+    CPU seconds of both runs ("cpu_s"), which the model ignores. The DC sweeps
+    run without the PFD and its pump, which made them take four times the CPU
+    for the same currents.
     """
     vdd = corner["vdd"]
     _, cpu = spice.run("pump", deck(vdd), corner, folder, "pump characterisation")
+    _, cpu_pfd = spice.run("pump_pfd", pfd_deck(vdd), corner, folder, "PFD reset pulse")
 
     amps, floors, ceilings = {}, [], []
     for way in ("up", "down"):
@@ -395,7 +410,7 @@ def characterise(corner, folder):
     # the later edge's pulse is the one that reset alone ends
     return {
         "up_amp": amps["up"], "down_amp": amps["down"], "reset_s": min(widths),
-        "compliance_v": [max(floors), min(ceilings)], "cpu_s": cpu,
+        "compliance_v": [max(floors), min(ceilings)], "cpu_s": cpu + cpu_pfd,
     }
 
 
