@@ -413,7 +413,12 @@ def latency_deck(corner, tank, vctl):
 
 
 def feedback_latency(corner, tank, vctl):
-    """Tank edge to the FB edge at the PFD input, stage by stage."""
+    """Tank edge to the FB edge at the PFD input, stage by stage.
+
+    The pump stays in the deck as the bias block's load although nothing reads
+    it: without it the latency at tt and -40 C read 4.6 ps more, mostly in the
+    second divider, whose two crossings differ by about 10 ps.
+    """
     vdd = corner["vdd"]
     spice_run("latency", latency_deck(corner, tank, vctl), corner)
     names = [f"stage{index}" for index in range(len(LATENCY_STAGES))]

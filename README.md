@@ -354,6 +354,45 @@ settling run and the `vco` bench save, and at ff the run is shorter than
 before and saves 57 s. Note that model_agreement misses its 20 % row at ss
 on commit 9194e0c already.
 
+The characterisation that both the `model` and `loop` benches run was cut
+as below, against commit 3d99b62, with the `model` bench at tt (which also
+runs tt at −40 °C) before and after. The run `latency` is now one 28 ns
+transient with REF held low, where a 12 ns run first found FB's first edge
+and a second placed REF ahead of the next ones. Its edges are those of
+the same rule (the two FB edges after the first one past 3 ns), which the
+single run reaches at every corner, although at ff the first edge falls
+a cycle later. The PFD-to-switch delay is read instead in run `pump_gain`,
+from its five REF and FB edges into the PFD and pump at the calibrated TRIM
+and lock VCTL, by the same stage rule. The first calibration, on the ideal
+detector, therefore has no pump delay. The run `pump` loses its DC sweeps'
+PFD and load pump, which took three quarters of their CPU, and the reset
+pulse moves to a run `pump_pfd`, whose CPU is counted in `cpu_pump_s`. The
+CPU of each deck before and after was taken from hand runs of both decks
+side by side, since the bench's own figures moved by up to 40 % with the
+machine's load.
+
+| Run, change | Corner | Figures before and after | CPU before and after |
+|---|---|---|---|
+| `latency`, one transient, REF quiet | tt | latency_ps 609.5 and 609.5 | 63.4 and 53.5 s side by side, 23.5 and 22.2 s in the bench |
+| the same | tt, −40 °C | latency_ps 591.9 and 591.9 | 26.3 and 24.7 s in the bench |
+| pump delay read in `pump_gain` | tt | pump_delay_ps 489.9 and 488.9, REF to UP 354.7 and 356.3 ps, FB to DN 366.5 and 364.3 ps | 8.2 and 9.0 s in the bench |
+| the same | tt, −40 °C | pump_delay_ps 473.2 and 472.6 | 9.4 and 9.6 s in the bench |
+| `pump`, DC sweeps without the PFD, reset pulse in `pump_pfd` | tt | currents and compliance unchanged, pfd_reset_ps 230.4 and 230.4 | 26.0 and 8.3 s side by side, 14.9 and 6.2 s in the bench |
+
+Every other figure of the `model` bench is unchanged at tt but
+pm_min_ref100_deg (56.41 and 56.42°), and at −40 °C pm_min_deg (58.82 and
+58.83°) and the calibration's lowest VCTL (0.2291 and 0.2292 V). The
+single latency run saves 12 % of the simulated time at tt and ss and 30 %
+at ff, where the old runs lasted 40 ns. A characterisation thus takes about
+14 s less CPU at tt and about 17 s less at ff, or 2 CPU-minutes over the
+eight characterisations of a whole run. The run `step_open` of the `loop`
+bench keeps its 40 ns, because the whole PLL's frequency still drifts as
+the tank's kick relaxes: ended at 34 ns, its last 24 cycles give
+pll_offset_mhz −0.580 in place of −0.374 at tt (from the bench's own run at
+3d99b62). Nor can the oscillator points be shortened, since at 4.5 ns in
+place of 5.5 ns the 48 points of `osc_table` at tt read up to 8.0 MHz
+lower.
+
 ## 4 Loop model
 
 `build/bin/pllmodel PARAMS.json TASK` reads one parameter file a corner,
