@@ -382,7 +382,7 @@ machine's load.
 Every other figure of the `model` bench is unchanged at tt but
 pm_min_ref100_deg (56.41 and 56.42°), and at −40 °C pm_min_deg (58.82 and
 58.83°) and the calibration's lowest VCTL (0.2291 and 0.2292 V). The
-single latency run saves 12 % of the simulated time at tt and ss and 30 %
+single latency run saves 13 % of the simulated time at tt and ss and 30 %
 at ff, where the old runs lasted 40 ns. A characterisation thus takes about
 14 s less CPU at tt and about 17 s less at ff, or 2 CPU-minutes over the
 eight characterisations of a whole run. The run `step_open` of the `loop`
