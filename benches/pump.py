@@ -4,8 +4,8 @@
 # ------------------------------------------------------------------------------
 """Pump characterisation for the model's parameter file.
 
-characterise(corner, folder) runs one ngspice process for the currents,
-compliance and reset pulse, detector() measures the gain and the offset at
+characterise(corner, folder) runs ngspice for the currents, compliance and
+reset pulse, detector() measures the gain and the offset at
 zero net charge into a held VCTL or into a given load, and zero_offset()
 measures that offset alone at another VCTL. Run as a script with a corner
 name it prints the entry with the detector into VCTL held at VDD/2 as JSON.
@@ -14,6 +14,8 @@ name it prints the entry with the detector into VCTL held at VDD/2 as JSON.
 import json
 import os
 import sys
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
@@ -58,6 +60,11 @@ GAIN_TMAX = 10e-12
 GAIN_FIRST = REF_PERIOD / 2
 GAIN_RUN = GAIN_FIRST + REF_PERIOD / 2 + 0.4e-9
 
+# PFD input to the pump's switch gate, REF through UP to the sink switch and FB
+# through DN to the source switch, read in the detector's own runs
+SWITCH_GATES = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(xpump.sink_on)", "v(xpump.source_onb)"]
+SWITCH_FROM = GAIN_FIRST - REF_PERIOD / 8
+
 
 class PumpError(RuntimeError):
     pass
@@ -67,8 +74,19 @@ class PumpError(RuntimeError):
 # Deck
 # ==============================================================================
 
+def trim_decoder(vdd, code=0):
+    """TRIM bits decoded from one code source, so that a single sweep takes every code."""
+    lines = [f"Vcode code 0 {code}"]
+    for bit in range(4):
+        scaled = f"((v(code)+0.25)/{2 ** bit})"
+        lines.append(f"Btrim{bit} trim{bit}_drive 0 V={vdd:.4f}*(floor({scaled})"
+                     f"-2*floor({scaled}/2))")
+        lines.append(f"Rtrim{bit} trim{bit}_drive trim{bit} 100")
+    return lines
+
+
 def deck(vdd):
-    """Pump with static UP and DN, and the PFD driving a second pump."""
+    """Pump with static UP and DN, VCTL from a source, for the DC sweeps."""
     lines = [f"Vdd vdd 0 {vdd:.4f}"]
 
     # held pump, VCTL from a source
@@ -84,50 +102,10 @@ def deck(vdd):
         lines.append(f"V{net} {net}_drive 0 {level * vdd:.4f}")
         lines.append(f"R{net} {net}_drive {net} 100")
 
-    # TRIM bits decoded from one swept code, so that a single sweep takes every code
-    lines.append("Vcode code 0 0")
-    for bit in range(4):
-        scaled = f"((v(code)+0.25)/{2 ** bit})"
-        lines.append(f"Btrim{bit} trim{bit}_drive 0 V={vdd:.4f}*(floor({scaled})"
-                     f"-2*floor({scaled}/2))")
-        lines.append(f"Rtrim{bit} trim{bit}_drive trim{bit} 100")
+    lines += trim_decoder(vdd)
     lines += [
         "Xpump vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 cp_en iref_cp vctl cp",
         f"Vhold vctl 0 {vdd / 2:.4f}",
-    ]
-
-    # PFD with coincident REF and FB, loaded by a pump of its own
-    lines += [
-        "Vpd_load pd_load 0 0",
-        "Xbias_load vdd 0 pd_load lb_vco lb_div iref_load bias",
-    ]
-    for net in ("lb_vco", "lb_div"):
-        lines.append(f"Vpark_{net} {net} 0 0.7")
-    first = 2e-9
-    lines += [
-        f"Vref ref_drive 0 pulse(0 {vdd:.4f} {first:.3e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
-        f"{REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e})",
-        "Rref ref_drive ref 50",
-        "* feedback from an inverter the size of the divider's output stage",
-        f"Vfb fb_drive 0 pulse({vdd:.4f} 0 {first:.3e} {FB_EDGE:.3e} {FB_EDGE:.3e} "
-        f"{REF_PERIOD / 2 - FB_EDGE:.4e} {REF_PERIOD:.4e})",
-        "Rfb fb_drive fb_in 50",
-        "Xfbn fb fb_in 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 "
-        "pd=2.26 ps=2.26",
-        "Xfbp fb fb_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 "
-        "pd=3.58 ps=3.58",
-        "Xpfd vdd 0 ref fb pfd_up pfd_upb pfd_dn pfd_dnb pfd",
-        "Xpump_load vdd 0 pfd_up pfd_upb pfd_dn pfd_dnb trim3 trim2 trim1 trim0 cp_en "
-        "iref_load vctl_load cp",
-        f"Vhold_load vctl_load 0 {vdd / 2:.4f}",
-        "* wire loads as in the top level",
-        "Cw_ref ref 0 8f",
-        "Cw_fb fb 0 8f",
-        "Cw_up pfd_up 0 4f",
-        "Cw_upb pfd_upb 0 4f",
-        "Cw_dn pfd_dn 0 4f",
-        "Cw_dnb pfd_dnb 0 4f",
-        ".ic v(xpfd.up_q)=0 v(xpfd.dn_q)=0",
     ]
 
     # every code each way at 0.5*VDD, then at the compliance codes a sweep from
@@ -156,10 +134,50 @@ def deck(vdd):
                 f"wrdata pump_{way}_{code}.txt current inside",
                 "destroy all",
             ]
+    control += [".endc", ""]
+    return "\n".join(lines + control)
 
-    # PFD pulses at zero offset, pump currents off
-    control += [
-        "alter vup dc=0", f"alter vupb dc={vdd:.4f}", "alter vdn dc=0", f"alter vdnb dc={vdd:.4f}",
+
+def pfd_deck(vdd):
+    """PFD with coincident REF and FB, loaded by a pump at the last DC sweep's TRIM."""
+    lines = [
+        f"Vdd vdd 0 {vdd:.4f}",
+        "Vpd_load pd_load 0 0",
+        "Xbias_load vdd 0 pd_load lb_vco lb_div iref_load bias",
+    ]
+    for net in ("lb_vco", "lb_div"):
+        lines.append(f"Vpark_{net} {net} 0 0.7")
+    lines += trim_decoder(vdd, COMPLIANCE_CODES[-1])
+    lines += [f"Vcp_en cp_en_drive 0 {vdd:.4f}", "Rcp_en cp_en_drive cp_en 100"]
+    first = 2e-9
+    lines += [
+        f"Vref ref_drive 0 pulse(0 {vdd:.4f} {first:.3e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
+        f"{REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e})",
+        "Rref ref_drive ref 50",
+        "* feedback from an inverter the size of the divider's output stage",
+        f"Vfb fb_drive 0 pulse({vdd:.4f} 0 {first:.3e} {FB_EDGE:.3e} {FB_EDGE:.3e} "
+        f"{REF_PERIOD / 2 - FB_EDGE:.4e} {REF_PERIOD:.4e})",
+        "Rfb fb_drive fb_in 50",
+        "Xfbn fb fb_in 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 "
+        "pd=2.26 ps=2.26",
+        "Xfbp fb fb_in vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 "
+        "pd=3.58 ps=3.58",
+        "Xpfd vdd 0 ref fb pfd_up pfd_upb pfd_dn pfd_dnb pfd",
+        "Xpump_load vdd 0 pfd_up pfd_upb pfd_dn pfd_dnb trim3 trim2 trim1 trim0 cp_en "
+        "iref_load vctl_load cp",
+        f"Vhold_load vctl_load 0 {vdd / 2:.4f}",
+        "* wire loads as in the top level",
+        "Cw_ref ref 0 8f",
+        "Cw_fb fb 0 8f",
+        "Cw_up pfd_up 0 4f",
+        "Cw_upb pfd_upb 0 4f",
+        "Cw_dn pfd_dn 0 4f",
+        "Cw_dnb pfd_dnb 0 4f",
+        ".ic v(xpfd.up_q)=0 v(xpfd.dn_q)=0",
+    ]
+
+    control = [
+        ".control", "set wr_singlescale",
         f"tran 1p {PFD_RUN + 2e-9:.4e} 0 {TMAX_EDGE:.4e}",
         "wrdata pump_pfd.txt v(pfd_up) v(pfd_dn)",
         ".endc", "",
@@ -167,12 +185,13 @@ def deck(vdd):
     return "\n".join(lines + control)
 
 
-def gain_deck(vdd, trim, vctl, delays, load=None, name="pump_gain"):
+def gain_deck(vdd, trim, vctl, delays, load=None, name="pump_gain", gates=False):
     """PFD driving the pump, one transient for each FB delay.
 
     Without a load VCTL is held by a source. A load is a list of lines that
     hangs the filter on node `filter`, whose charge is then taken through a
-    zero-volt source in series with the pump's output.
+    zero-volt source in series with the pump's output. With gates, each
+    transient also writes the PFD outputs and the pump's switch gates.
     """
     lines = [
         f"Vdd vdd 0 {vdd:.4f}",
@@ -225,8 +244,10 @@ def gain_deck(vdd, trim, vctl, delays, load=None, name="pump_gain"):
             f"{FB_EDGE:.3e} {REF_PERIOD / 2 - FB_EDGE:.4e} {REF_PERIOD:.4e} ]",
             f"tran 1p {GAIN_RUN:.4e} 0 {GAIN_TMAX:.4e}",
             f"wrdata {name}_{index}.txt v(ref) v(fb) i(vhold)",
-            "destroy all",
         ]
+        if gates:
+            control.append(f"wrdata {name}_gates_{index}.txt " + " ".join(SWITCH_GATES))
+        control.append("destroy all")
     control += [".endc", ""]
     return "\n".join(lines + control)
 
@@ -249,25 +270,49 @@ def gain_points(folder, vdd, count, name="pump_gain"):
     return points
 
 
-def charge_points(corner, folder, name, trim, vctl, delays, load):
+def switch_delays(folder, vdd, count, name="pump_gain"):
+    """PFD input to switch gate over the runs of a detector deck written with gates.
+
+    Each run holds one REF and one FB edge, so the runs are laid end to end a
+    microsecond apart and every stage delay is the median over the runs.
+    """
+    lists = {gate: [] for gate in ("ref", "fb", "up", "dn", "sink", "source")}
+    for index in range(count):
+        wave = measure.read_wrdata(os.path.join(folder, f"{name}_gates_{index}.txt"),
+                                   ["ref", "fb", "up", "dn", "sink", "source"])
+        for gate in lists:
+            edges = measure.crossings(wave["time"], wave[gate], vdd / 2, gate != "source")
+            lists[gate].append(edges[edges > SWITCH_FROM] + index * 1e-6)
+    edges = {gate: np.concatenate(found) for gate, found in lists.items()}
+    if edges["ref"].size != count or edges["fb"].size != count:
+        raise PumpError(f"run {name}: {edges['ref'].size} REF and {edges['fb'].size} FB edges "
+                        f"in {count} transients")
+    up, up_each = measure.chain_delay([edges["ref"], edges["up"], edges["sink"]])
+    down, down_each = measure.chain_delay([edges["fb"], edges["dn"], edges["source"]])
+    return {"pump_delay_s": (up + down) / 2, "up_s": up, "down_s": down,
+            "pfd_up_s": float(up_each[0]), "pfd_down_s": float(down_each[0])}
+
+
+def charge_points(corner, folder, name, trim, vctl, delays, load, gates=False):
     """Pin offsets, charges and pin-minus-source shifts of one run of the detector
     deck, by rising offset, and the CPU seconds of the run."""
     vdd = corner["vdd"]
-    _, cpu = spice.run(name, gain_deck(vdd, trim, vctl, delays, load, name), corner, folder,
-                       "detector of PFD and pump")
+    _, cpu = spice.run(name, gain_deck(vdd, trim, vctl, delays, load, name, gates), corner,
+                       folder, "detector of PFD and pump")
     points = sorted((offset, charge, offset - delay) for (offset, charge), delay
                     in zip(gain_points(folder, vdd, len(delays), name), delays))
     return ([point[0] for point in points], [point[1] for point in points],
             [point[2] for point in points], cpu)
 
 
-def charge_zero(corner, folder, name, trim, vctl, delays, load):
+def charge_zero(corner, folder, name, trim, vctl, delays, load, gates=False):
     """Charge against pin offset from one run of the detector deck, and its zero.
 
     Returns the offsets, the charges and the offset of zero charge (positive
     with FB late), and the CPU seconds of the run.
     """
-    offsets, charges, _, cpu = charge_points(corner, folder, name, trim, vctl, delays, load)
+    offsets, charges, _, cpu = charge_points(corner, folder, name, trim, vctl, delays, load,
+                                             gates)
     zero = measure.crossings(offsets, charges, 0.0, rising=False)
     if zero.size != 1:
         raise PumpError(f"run {name}: the detector's charge crosses zero {zero.size} times from "
@@ -276,15 +321,16 @@ def charge_zero(corner, folder, name, trim, vctl, delays, load):
     return offsets, charges, float(zero[0]), cpu
 
 
-def detector(corner, folder, trim, vctl, amps, load=None):
+def detector(corner, folder, trim, vctl, amps, load=None, gates=False):
     """Gain and offset of the detector's zero charge at one TRIM and VCTL.
 
     The charge falls as FB comes later (UP sinks from VCTL), hence the sign of
     the gain, which is the slope over the one-sided pump current. Returns the
-    gain, the zero-charge offset and the CPU seconds of run pump_gain.
+    gain, the zero-charge offset and the CPU seconds of run pump_gain; with
+    gates, switch_delays() then reads the run's switch gates.
     """
     offsets, charges, zero, cpu = charge_zero(corner, folder, "pump_gain", trim, vctl,
-                                              DETECTOR_DELAYS, load)
+                                              DETECTOR_DELAYS, load, gates)
     slope = measure.tangent(offsets, charges, zero)
     pump_amp = (amps["up"][trim] + amps["down"][trim]) / 2
     return -slope / pump_amp, zero, cpu
@@ -324,14 +370,18 @@ def zero_offset(corner, folder, name, trim, vctl, load=None):
 # ==============================================================================
 
 def characterise(corner, folder):
-    """Currents, compliance and reset pulse of the "pump" entry, from run `pump` in `folder`.
+    """Currents, compliance and reset pulse of the "pump" entry, from runs `pump`
+    and `pump_pfd` in `folder`.
 
     corner holds "header" and "netlist" (the corner's model cards and a
     netlist with the bias, pfd and cp blocks) and "vdd". The entry gains the
-    CPU seconds of run pump ("cpu_s"), which the model ignores.
+    CPU seconds of both runs ("cpu_s"), which the model ignores. The DC sweeps
+    run without the PFD and its pump, which made them take four times the CPU
+    for the same currents.
     """
     vdd = corner["vdd"]
     _, cpu = spice.run("pump", deck(vdd), corner, folder, "pump characterisation")
+    _, cpu_pfd = spice.run("pump_pfd", pfd_deck(vdd), corner, folder, "PFD reset pulse")
 
     amps, floors, ceilings = {}, [], []
     for way in ("up", "down"):
@@ -360,7 +410,7 @@ def characterise(corner, folder):
     # the later edge's pulse is the one that reset alone ends
     return {
         "up_amp": amps["up"], "down_amp": amps["down"], "reset_s": min(widths),
-        "compliance_v": [max(floors), min(ceilings)], "cpu_s": cpu,
+        "compliance_v": [max(floors), min(ceilings)], "cpu_s": cpu + cpu_pfd,
     }
 
 
