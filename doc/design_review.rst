@@ -14,8 +14,10 @@ working concrete cases through it. A later reading of the plan added DR-12,
 the first closed loop DR-13, a review of that loop DR-14 to DR-22, and the
 detector gain measured near lock DR-23, a reading of the spur bench's
 tone runs DR-24, a review of the built specification DR-25 to DR-31, a
-review of the additions DR-32, and the CPU allowance of the sign-off
-DR-36. Each finding below keeps its failing
+review of the additions DR-32, the CPU allowance of the sign-off DR-36,
+and a review of the operating-range landing (the filter of 35 kOhm and
+6.4 pF with the redrawn divider) DR-37 to DR-41. Each finding below keeps
+its failing
 case, its severity, the fix taken and the test or run that covers it.
 Figures measured on the design come from schematic simulations of the
 benches and runs named in the last column, and from the model where a row
@@ -303,7 +305,8 @@ extraction.
        and 2. The presets met the rows (2.626 to 3.311 MHz, 57.51° at the
        crossing) but failed ``model_agreement`` at tt and ss, so they were
        not kept and ``bandwidth_min_cold`` stays pending. The filter of
-       DR-23 met ``bandwidth_max_cold``.
+       DR-23 met ``bandwidth_max_cold``. The presets moved to 0.4 and
+       0.8 VDD later, once the model took the pump's zero offset (DR-39).
    * - DR-27
      - The running oscillator put 88 mV peak to peak on VCTL at tt (band 9,
        VCTL 0.89 V), because every varactor has its source, drain and well
@@ -400,3 +403,122 @@ extraction.
        is unchanged. The cut of the present content to 110 CPU-minutes is
        not reached, see the README's CPU table.
      - The README's CPU table, from whole CI runs on 2 and 8 cores.
+   * - DR-37
+     - The model's linear part counted only the sampling delay of half a
+       reference period. The feedback path adds its latency from the
+       oscillator edge to FB at the PFD (about 0.85 ns through the divider,
+       converter, three TSPC stages and pump drivers, of which the TSPC
+       stages take 418 to 449 ps at ss), and each varactor gate follows
+       VCTL through 14 kOhm and its coupling capacitor (6 to 8 ns). On the
+       filter of 35 kOhm and 6.4 pF, whose C2 pole lay 2.3 times above the
+       crossover at ss, these took the worst band at ss to about 49.8°
+       against the model's 51.64°. The whole-transistor step run undershot
+       to -68.9 ps at ss and -59.9 ps at tt, against the model's -46.4 and
+       -49.1 ps.
+     - high
+     - The linear part and the event loop take the feedback latency (run
+       ``latency``, summed stage by stage), the delay from the PFD's inputs
+       to the pump's switches (``pump_delay``) and the varactor gates'
+       lag-lead, fitted from the two oscillator copies of run ``osc_cap``,
+       each measured by the bench at its corner. The pump's unit current
+       rose 1.30 times, which lifts the detector's gain into the filter to
+       about 1.15 at tt, and the filter moved to R 19 kOhm and C1 13.3 pF,
+       with the C2 pole about five times above the crossover. The 27 kOhm
+       proposed with the review was too fast on that gain (design
+       failures, section 1).
+     - GoogleTest suites ``LinearDelay`` (linear part), ``Delay`` and
+       ``Varactor`` (event loop), and ``StageDelay``, ``LagLead`` and
+       ``Undershoot`` (measurement library). Rows ``phase_margin`` and
+       ``phase_margin_cold`` (``model`` bench, run ``model_all``). The
+       transistors' undershoot against the model's, record lines
+       ``step_undershoot_ps`` and ``model_undershoot_ps`` of the ``loop``
+       bench (runs ``step`` and ``model_step``).
+   * - DR-38
+     - The varactor branch costs its pole in the Kvco path more than its
+       share of C2. The oscillator follows the varactors' node,
+       VCTL/(1 + s Rb Cv). With 15.09 kOhm read (13 kOhm drawn) and 313 fF
+       that pole lies near 34 MHz and costs about 4.5° at 2.9 MHz, and with
+       5.8 kOhm read (3 kOhm drawn) about 1.7°, so the 58° of DR-32 was
+       wrong. The detector gain that the branch loses (0.888 to 0.655) fits
+       about 0.25 pF of the pump's switch-node drains and can be made up by
+       current.
+     - medium
+     - The model carries the branch's pole as a term of its own
+       (``varactor.branch_pole_s``), which every bench sets to 0 because
+       the branch is not built. The branch at about 3 kOhm drawn, with the
+       pump's current raised about 1.69 times in all and its headroom
+       checked at the crossing, was not run and stays pending as
+       ``varactor_branch``.
+     - GoogleTest cases ``LinearDelay.LagLeadAndBranchPolePhase`` and
+       ``ParameterFile.MissingOrGarbledDelayAndOffsetFails``. Rows
+       ``phase_margin`` and ``phase_margin_cold`` and the stretch row
+       ``static_phase`` count the pole once the branch is built.
+   * - DR-39
+     - With the presets at 0.4 and 0.8 VDD the lock span lies in 0.45 to
+       0.75 VDD, inside the straight part of the tuning curve that every
+       corner and the cold crossing share, and the bandwidth after trim at
+       the crossing was 2.626 to 3.311 MHz. The presets were turned down
+       for ``model_agreement`` (25.27 % at tt and 33.36 % at ss), a fault of
+       the model, which put the detector's zero at no offset. At tt the
+       transistors came to rest at -75 ps and the model at -24 ps, and the
+       pump's static offset at the span's top at ss was -83.5 to
+       -112.6 ps.
+     - high
+     - The model takes the pump's zero-charge offset against VCTL, measured
+       into the filter as built at the lock VCTL (run ``pump_gain``) and at
+       V_L + 0.09 V and V_L + 0.60 V (runs ``pump_zero_0`` and
+       ``pump_zero_1``), and its event loop no longer counts the pump's UP
+       and DN mismatch a second time. The presets moved to 0.4 and 0.8 VDD,
+       which puts the lock span at V_L + 0.09 V to V_L + 0.60 V (0.45 to
+       0.75 VDD), and the oscillator's fixed capacitor went from 15.15 to
+       15.00 um to keep the bank's margins. The pump's source stack and
+       switches were resized for the span's top, with its ceiling clamp
+       at about VDD - 0.2 V and a stronger idle buffer. Two shortfalls
+       remain open. The source compliance at ss is 1.505 V against the
+       1.528 V that the span's top (1.284 V), a 100 K cold drift (0.145 V)
+       and 100 mV ask for, and the static phase at the span's bottom is 57
+       to 74 ps against the 40 ps aimed for (``spur`` bench on the pump's
+       branch at tt, ss and ff).
+     - Rows ``bandwidth_min_cold`` (``model`` bench at ss, -40 °C) and
+       ``model_agreement`` (``loop`` bench, runs ``step`` and
+       ``model_step``) at the new presets. The ``spur`` bench at both ends
+       of the new span (runs ``spur_tone0`` and ``spur_tone1``). The
+       ``logic`` bench cases ``drift_100k_top``, a 100 K cold drift after a
+       lock at V_L + 0.60 V on the ss tables, in which lock holds, and
+       ``drift_100k_top_ceiling``, with the pump's ceiling 25 mV short of
+       the drifted lock, in which the loss is flagged and the loop
+       recalibrates and locks again. GoogleTest suite ``ZeroOffset``.
+   * - DR-40
+     - In the 100 MHz mode (N = 40, 1.25 times Icp) the crossover is
+       unchanged but the sampling delay grows from 4 to 5 ns, which costs
+       1.0° at 2.8 to 3.0 MHz and 1.27° at 3.52 MHz. The model's 51.64° at
+       ss would fall to about 50.6°, and to about 49.97° with the delays of
+       DR-37, before the prescaler's own latency.
+     - medium
+     - The filter and pump of DR-37 come before the mode, which then needs
+       1.30 × 1.25 = 1.62 times the former unit current (about 342 µA at
+       TRIM 9 at the crossing). The model's linear part prints the mode's
+       lowest margin and crossover range as a record, on the same bands,
+       codes and VCTL points with every delay of the 125 MHz mode counted
+       and the prescaler left out. The mode itself is not built.
+     - Record lines ``pm_min_ref100_deg``, ``bw_min_ref100_mhz`` and
+       ``bw_max_ref100_mhz`` of the ``model`` bench (run ``model_all``).
+       Rows ``ref100_phase_margin`` and ``ref100_bandwidth_min`` stay
+       pending until the mode has a bench.
+   * - DR-41
+     - The whole CI run of 0376a4f took 229.0 CPU-minutes and 46 min 42 s
+       on 8 cores, and 145.2 CPU-minutes and 76 min 30 s pinned to 2 cores
+       of the same machine, with the same figures. Runs of the same
+       benches took 130.2 and 163.1 CPU-minutes elsewhere on 8 cores, so a
+       fixed allowance cannot judge an addition. The 70 CPU-minutes
+       estimated for the additions would put a 2-core run near
+       105 minutes on this machine and near 118 on a slower one.
+     - high
+     - CPU is compared on two whole runs side by side, the new main beside
+       the main that the work started from, each pinned to two cores at
+       the same time, so that the machine's speed and load cancel. The
+       settling run moved from TMAX 40 to 160 ps, the oscillator points
+       take their frequency over 8 cycles in place of 16, and the step run
+       stops a cycle past the later undershoot minimum of the transistors
+       and the model.
+     - The README's CPU table of the two side-by-side runs.
