@@ -34,7 +34,7 @@ named there.
 | In run step_open VCTL sat about 10 mV below its start at the close, and the whole PLL ran 1.75 MHz fast of the table | the tank's kick pulls VCTL on C2 by about 60 mV through the varactors, which relaxes into C1 through R | the offset is taken against the table at the VCTL that the whole PLL ran at, and the model starts at the C1 plate voltage at the close |
 | The model corrects a 200 ps step faster over the first 80 ns, and the transistor run settles about 24 ps later than the model | the model charges C2 with the static pump current for the whole pulse and has no static phase offset | not mended; agreement 15.3 % at tt, 18.7 % at ss and 15.4 % at ff (runs step and model_step, 300 ns) |
 | At ss the model bench's calibration ended on band 15 with COUNT_L 0 and failed (model bench at ss with the presets at 0.4 and 0.8 VDD and the divider's LVT loads) | the table's divider window ended at 4.055 GHz, because the points at 4.064 and 4.069 GHz counted three oscillator edges in one D2 period. Their D2 edge fell 0.9 ps before a rising oscillator edge while its phase still moved by about 1 ps a cycle | a point divides when its D2 edges count four against either the rising or the falling oscillator edges, as the divider bench counts |
-| Attempt, not kept: model against transistors 25.27 % at tt and 33.36 % at ss, over the 20 % row, with the presets at 0.4 and 0.8 VDD (loop bench), against 16.28 % and 13.01 % at 0.3 and 0.7 VDD | the loop then locks in band 10 at 1.272 V at tt and in band 14 at 1.192 V at ss, near the span's top, where the pump's static phase is -17.9 to -40.8 ps at tt (spur bench). From 150 ns on the transistors' edge spacing keeps falling, to -75 ps at 260 ns, while the model's settles at -24 ps | presets left at 0.3 and 0.7 VDD |
+| Attempt, kept later: model against transistors 25.27 % at tt and 33.36 % at ss, over the 20 % row, with the presets at 0.4 and 0.8 VDD (loop bench), against 16.28 % and 13.01 % at 0.3 and 0.7 VDD | the loop then locks in band 10 at 1.272 V at tt and in band 14 at 1.192 V at ss, near the span's top, where the pump's static phase is -17.9 to -40.8 ps at tt (spur bench). From 150 ns on the transistors' edge spacing keeps falling, to -75 ps at 260 ns, while the model's settles at -24 ps | presets left at 0.3 and 0.7 VDD at first. They moved to 0.4 and 0.8 VDD later, once the model took the pump's zero-charge offset at the lock VCTL and both ends of the lock span (runs pump_gain, pump_zero_0 and pump_zero_1) and the pump was rebuilt for compliance at the span's top (section 4) |
 | Attempt, not kept: phase margin after trim 51.18° at tt and 50.33° at ff, and model against transistors 25.06 % at tt, with the varactors behind a 13 kOhm series resistor (model and loop benches) | run osc_cap reads the branch as 15.09 kOhm and 313 fF at tt, a pole near 34 MHz. During a pump pulse only C2 (0.27 pF) then holds VCTL, so VCTL moves about twice as far and the pump delivers less charge: a 175 ps phase error gave 23.6 fC into the filter with the branch, 30.3 fC with the varactors on VCTL and 45.6 fC into a held VCTL (hand runs of the pump_gain deck at tt). With the presets also at 0.4 and 0.8 VDD the model bench gave 48.96° at ss and 48.67° at ff | the branch is not built (section 5) |
 | The detector is characterised into a VCTL held at VDD/2, with a gain of 1.169 at tt, while into the filter as built it delivers 0.89 times the pump current at tt with the varactors on VCTL (hand run of the pump_gain deck into the lpf, charge through a series zero-volt source) | during a pulse VCTL moves on C2 and the pump's switch nodes follow it, and that charge is returned later from the idle node. The bandwidth figures of the model bench therefore stand on a gain about a quarter higher than the circuit's, which the model's agreement row (16.28 % at tt) does not show | mended in the entries below. Attempt: run pump_gain measured ten points from -264 to +316 ps into the filter at the lock VCTL and the calibrated TRIM, and the model took each pulse's charge from them. With the varactor branch and the presets at 0.4 and 0.8 VDD this gave an agreement of 24.92 % at tt and a bandwidth after trim of 1.737 to 1.929 MHz (gain 0.663), so the loop gain must be won back by the trim constant or the pump's unit current before the model takes that gain. A larger C2 keeps more charge (gain 0.85 for 0.2 pF more) but gives 48.63° of margin |
 | With the detector measured into the filter as built, the model bench's bandwidth after trim fell to 2.266 to 2.525 MHz at tt, 2.241 to 2.493 MHz at ss and 2.018 to 2.283 MHz at ff, and the jitter rose to 1.302 ps at ff (model bench, R 27 kOhm and C1 8 pF) | run pump_gain now takes ten points from -264 to +316 ps into the lpf with the varactor capacitance of run osc_cap on VCTL, at the calibrated TRIM and the lock VCTL, and the linear part takes the gain where that charge is zero: 0.890 at tt, 0.892 at ss, 0.762 at ff and 0.885 at ss, -40 °C, against 1.169 into a VCTL held at VDD/2. At ff the smaller C2 lets VCTL move further during a pulse | R raised to 35 kOhm, which wins the loop gain back without more pump current (next entries). The trim constant would raise the pump's current too, and at ss, 1.71 V, -40 °C TRIM 9 (21 units) would need about 26 of the 27 units |
@@ -42,9 +42,11 @@ named there.
 | Model against transistors, phase step: 24.67 % at ff, over the 20 % row, and 18.13 % at ss, with the model taking each pulse's net charge from the points of run pump_gain (loop bench at ff and ss, R 35 kOhm and C1 6.4 pF) | the deck's zero charge lies at +20.0 ps of FB lateness at ff, +6.1 ps at tt and +0.4 ps at ss, while the locked transistors come to rest with FB 21.5 to 38.0 ps early, so the points moved the model's resting phase the wrong way. On the same runs the model with the measured gain alone and its zero at no offset gives 12.14 % at ff, 12.29 % at tt and 12.66 % at ss (pllmodel step on each run's parameter file) | run pump_gain keeps five points astride the zero, and the model takes the gain alone in its step and in its linear part: 12.30 % at tt, 12.68 % at ss and 12.15 % at ff, with correction ratios of 1.150, 1.203 and 1.180 (loop bench) |
 | Attempt, not kept: the varactor branch on the filter of 35 kOhm and 6.4 pF, with the detector measured into the filter and its branch (model bench at tt). With 13 kOhm drawn (15.09 kOhm and 313 fF in run osc_cap) the gain fell from 0.888 to 0.655 and the bandwidth after trim to 2.033 to 2.340 MHz at 50.84°, and 1.36 times the pump current gives 2.641 to 3.036 MHz at 48.41° (pllmodel margins on the run's parameter file). With 5 kOhm drawn (7.70 kOhm read) and the pump's reference at 2.3 units in place of 2, the gain was 0.676, 2.376 to 2.722 MHz at 51.64°. With 3 kOhm drawn (5.80 kOhm read) and 2.7 units, 0.690, 2.783 to 3.184 MHz at 50.53°, and 49.79° at tt, -40 °C. On the loop bench at tt that variant gave 19.50 % with the deck's points and 18.17 % with the gain alone (pllmodel step on the run's parameter file), 724.1 ns and 2.41 ps of settling and 25.28 mW | during a pump pulse only C2 holds VCTL whatever the series resistor, because even 3 kOhm with the varactors' 0.31 pF is slow against a 200 ps pulse. The charge lost must then come from the pump, and at the same crossover the branch's own pole and the larger pump current leave about 2.3° less margin than without the branch. A larger R instead lowers the pole of R and C2 and costs more | the branch is not built |
 | Edge spacing of 10.45 ps over the last 64 cycles of run settle at ss, over the 10 ps row, with R 35 kOhm and C1 6.4 pF and the redrawn divider (loop bench at ss on commit 0feb5c8, 1.4 us run) | the run ended inside the loop's slow tail. The spacing still fell from 41.5 to 24.2 ps between 820 and 1396 ns with a time constant near 230 ns, towards about 22.6 ps, and the settling time of 940.1 ns fell after the start of the hold window at 888 ns, so the hold held part of the settling. With the tail taken out to 5 ps the loop settles near 1130 ns there. pllmodel step runs on that corner's parameter file put the tail's size on C1 and R: a smaller C1 shortens it but takes the margin at ss under 50° (49.72° at 0.8 times C1), and a smaller R lowers the bandwidth at ff under 2.3 MHz | run settle lasts 1.7 us from the close, and the settling time (measure::settle_time, which the model's lock time also uses) fails if the spacing settles after the start of its last 64 reference cycles, so that the hold is judged on a settled loop. At ss it then settles in 1052.1 ns with 3.82 ps of edge spacing over its last 64 cycles (loop bench at ss on commit 3ef2298, and the whole CI run of 8b69dbd) |
-| Phase margin after trim 50.46° at tt, 49.18° at ss and 49.18° at ss, −40 °C, under the 50° row, once the model counts the feedback latency (0.85 ns), the pump delay (0.10 ns) and the varactor gates' lag-lead (a pole of 7 ns scaled with the corner's R, the zero at five sixths of it), against 52.75°, 51.64° and 51.88° without them (`pllmodel margins` at commit 3e7ceea on the model bench's params.json of commit 0376a4f, R 35 kOhm and C1 6.4 pF, with the keys added by hand; model) | with R at 35 kOhm the C2 pole lies only 2.3 times above fc, and the delays and the lag-lead take 2.3 to 2.7° near 3 MHz | not mended here. The same files with R 27 kOhm, C1 8 pF and the pump's currents 1.30 times as large give 53.65°, 53.08° and 52.83°, and 52.50°, 51.96° and 51.51° with a 100 MHz reference, N = 40 and 1.25 times the pump (record figures of the linear part) |
+| Phase margin after trim 50.46° at tt, 49.18° at ss and 49.18° at ss, −40 °C, under the 50° row, once the model counts the feedback latency (0.85 ns), the pump delay (0.10 ns) and the varactor gates' lag-lead (a pole of 7 ns scaled with the corner's R, the zero at five sixths of it), against 52.75°, 51.64° and 51.88° without them (`pllmodel margins` at commit 3e7ceea on the model bench's params.json of commit 0376a4f, R 35 kOhm and C1 6.4 pF, with the keys added by hand; model) | with R at 35 kOhm the C2 pole lies only 2.3 times above fc, and the delays and the lag-lead take 2.3 to 2.7° near 3 MHz | mended by the rebuilt pump and the filter of 19 kOhm and 13.3 pF (entries below). The same files with R 27 kOhm, C1 8 pF and the pump's currents 1.30 times as large give 53.65°, 53.08° and 52.83°, and 52.50°, 51.96° and 51.51° with a 100 MHz reference, N = 40 and 1.25 times the pump (record figures of the linear part) |
 | The transistors' phase error after the 200 ps step still fell at the end of run step at tt, −64.93 ps at 236 ns from the close, while the model's reached its least, −29.95 ps, at 228 to 236 ns (loop bench at tt on commit 9194e0c, 240 ns run) | the filter of 27 kOhm and 8 pF with the pump's current not yet raised: the response crosses zero near 125 ns from the close, against 91 to 102 ns on the earlier filters | run step pauses once a reference cycle and stops one cycle after the later of the two undershoot minima (measure::step_undershoot). At tt it then ran 270 ns and gave −66.31 ps at 259.9 ns for the transistors and −29.95 ps at 235.8 ns for the model, and at ss it gave −67.91 ps at 243.9 ns against the model's −16.68 ps at 243.8 ns |
 | Model against transistors, phase step: 25.48 % at ss over the first 240 ns after the close, over the 20 % row (loop bench at ss on the design of commit 9194e0c, R 27 kOhm and C1 8 pF, presets at 0.4 and 0.8 VDD, the first 240 ns of a longer step run) | the transistors undershoot to −67.91 ps at 243.9 ns and the model to −16.68 ps at 243.8 ns, so the model's loop is better damped than the transistors'. The model leaves out the feedback path's latency and the varactor gates' lag (DR-37), and the pump's current is not yet raised to win back the detector's gain | not mended on this branch; 25.61 % when run step lasts to a cycle past both undershoots |
+| Attempt, not kept: R 27 kOhm and C1 9.6 pF with the pump's unit current 1.30 times gave a bandwidth after trim of 3.66 to 3.96 MHz at tt, over the 3.7 MHz row, and a phase margin of 50.59° at ss (model bench, single runs on the integration branch) | the rebuilt pump delivers about 1.15 of its current into the filter at tt, against 0.89 before. The 1.30 times current was meant to win back the old gain of 0.89, so with the new gain Icp·R·gain at 27 kOhm stood about 1.3 times above the design centre, and the higher crossover moved toward the C2 pole | R lowered further (next entry) |
+| Attempt, not kept: R 21 kOhm and C1 12.0 pF gave 3.048 to 3.449 MHz at tt, 0.9 % under the top of the loop's bandwidth budget (3.48 MHz), and 57.66° of phase margin (model bench, single runs on the integration branch) | the bands' crossovers at tt centred near 3.25 MHz, about 11 % above the design centre of 2.92 MHz, so the highest band used nearly all of the budget's 19.3 % above that centre | R 19 kOhm and C1 13.3 pF (commit 05b11b0), with the C2 pole about five times above the crossover and the zero near 0.63 MHz |
 
 ## 2 Bias
 
@@ -88,7 +90,7 @@ named there.
 | Attempt: 0.73 kOhm of res_high_po between the output switches and VCTL, a pole near 1.4 GHz before the switch drains (spur bench at tt, four-phase tone runs with 8 ns REF) | the resistor's drop during one-sided pulses moved the zero by about 41 ps: means of 27.5 and 33.0 ps at the two ends, 56.5 ps at the worst phase, and the charge slope fell from 0.140 to 0.121 fC/ps | abandoned |
 | Attempt: the 2 pF idle capacitor from IDLE to VCTL in place of VSS, so that the idle node carries the ripple (spur bench, lock-rate tone runs) | 16.58 ps at tt and 15.80 ps at ff, but 35.05 ps at ss (V_L + 0.09 V, and -24.72 ps at V_L + 0.60 V), and the detector gain near lock fell from 1.169 to 1.044 at tt (pump bench), which would lower every trimmed crossover by about 11 % | not taken |
 | Attempt: the idle buffer's input pairs and mirrors at l 2 for a higher loop gain (IDLE 3.7 mV above VCTL at 0.63 V in place of 12.3 mV) | 39.96 ps at tt (spur bench, lock-rate tone runs): the spread over the phases narrowed (-39.96 to -13.45 ps at V_L + 0.09 V, 6.01 to 7.48 ps at V_L + 0.60 V), but the mean at the low end moved from -15.58 to -22.60 ps | not taken |
-| Attempt, not kept: static phase of 112.64 ps at ss with the presets at 0.4 and 0.8 VDD, against 32.17 ps before (spur bench at ss, run spur_tone1) | the span's top end moved from 1.113 to 1.284 V (0.75 VDD), where the four ripple phases give -83.5 to -112.6 ps | presets left at 0.3 and 0.7 VDD |
+| Attempt, kept later: static phase of 112.64 ps at ss with the presets at 0.4 and 0.8 VDD, against 32.17 ps before (spur bench at ss, run spur_tone1) | the span's top end moved from 1.113 to 1.284 V (0.75 VDD), where the four ripple phases give -83.5 to -112.6 ps | presets left at 0.3 and 0.7 VDD at first. They moved to 0.4 and 0.8 VDD later with the model's zero offset (section 1) and the rebuilt pump, whose source stack, ceiling clamp and idle buffer are sized for the span's top (entries below) |
 | Attempt, not kept: with the varactors behind 13 kOhm the static phase at tt read -15.44 ps at V_L + 0.09 V and 41.54 ps at V_L + 0.60 V, each within 0.42 ps over the four ripple phases, against -42.42 to 1.91 ps and 11.66 to 20.56 ps before (spur bench, runs spur_tone0/1) | the ripple had left VCTL, so the phase no longer depended on where it met the pump's edges. The rise at the span's top was not traced | the branch is not built (section 5) |
 | Run pump_zero_1 failed at ss: the net charge into the filter did not cross zero between -56 and +104 ps of FB lateness at V_L + 0.60 V (model bench at ss) | at the span's top the zero-charge point lies at -96.98 ps at ss, against -31.51 ps at tt and -17.54 ps at the lock VCTL at ss, beyond the three offsets that bracket it at tt | a zero outside the three offsets is placed by their end slope and bracketed by two more offsets 20 ps either side (run pump_zero_1_near) |
 | Attempt, not kept: the pump's unit current raised 1.3 times by narrowing the reference stack to 15.4/8 under 6.15/1 moved the sink's low compliance end at ss from 0.2394 to 0.2565 V (pump bench, hand run of `pump.characterise`) | each output unit then ran 1.3 times the reference's current density and needed more headroom in its unit and cascode | reference stack left at 20/8 under 8/1, every output sink unit 26/8 under a 10.4/1 cascode, two such units into the source reference |
@@ -122,7 +124,7 @@ named there.
 | Attempt: the replica on the middle tap alone (0.30 V at tt, 42 mV lower than its fixed share at ss, -40 °C), the high tap left at 5/12 VDD | linearity 24.6 % (vco bench at ss, -40 °C), tangent 84.3 to 132.6 MHz/V against 106.5 MHz/V: the low end of the span still sits on the foot of the lowest step | abandoned |
 | Attempt: the low section widened from 28 to 36 um, to lift the slope at the low end of the span | linearity 23.7 % (vco bench at ss, -40 °C), tangent 98.1 to 145.5 MHz/V against 117.6 MHz/V, and the bank's high end 11 MHz lower: the heavier step adds slope across the whole span, not only at its foot | abandoned |
 | Attempt, computed on oscillator tables: trim counts at ladder taps that straddle the lock voltage, with the band search and the lock span left at V_L = 0.3 VDD (taps 0.4 and 0.6 VDD with the constant halved, or 0.3 and 0.6 and 0.4 and 0.7 VDD with it at 1140) | the foot of the lowest varactor step lies inside the lock span. At ss, 1.71 V, -40 °C the slope of band 12 is 43 MHz/V at 0.33 VDD, 93 MHz/V at 0.43 VDD and 126 to 129 MHz/V from 0.53 VDD up, and the V_L + 0.09 V end of every band sits at 50 to 72 MHz/V whatever the trim reads (oscillator points every 0.05 VDD in all 16 bands on the model bench's oscillator deck, divider started 1.2 V apart, main at dec41aa). The model's loop gain with the logic's trim rule on those tables gives a lowest bandwidth of 1.86, 1.99 and 1.81 MHz, against 1.99 MHz with the presets at 0.3 and 0.7 VDD | not built |
-| No choice of trim taps holds row 1 at ss, 1.71 V, -40 °C while the lock span starts at 0.3 VDD | the foot of the lowest step ends near 0.47 VDD at the crossing, and at ss, 105 °C the curve bends down again above 0.75 VDD, so the straight part that the corners share runs from about 0.45 to 0.75 VDD | attempt, not kept: presets at 0.4 and 0.8 VDD, so that the band search, both trim windows and the close move one tap up with the logic and its constant unchanged. On the same tables the bandwidth after trim is 2.94 to 3.54 MHz at the crossing and 2.60 to 3.33 MHz at ss. The `model` bench at ss, 1.71 V, -40 °C (band 12, TRIM 6, merged with the divider's LVT loads) gives 2.626 to 3.311 MHz and 57.51° |
+| No choice of trim taps holds row 1 at ss, 1.71 V, -40 °C while the lock span starts at 0.3 VDD | the foot of the lowest step ends near 0.47 VDD at the crossing, and at ss, 105 °C the curve bends down again above 0.75 VDD, so the straight part that the corners share runs from about 0.45 to 0.75 VDD | presets at 0.4 and 0.8 VDD, so that the band search, both trim windows and the close move one tap up with the logic and its constant unchanged. On the same tables the bandwidth after trim is 2.94 to 3.54 MHz at the crossing and 2.60 to 3.33 MHz at ss. The `model` bench at ss, 1.71 V, -40 °C (band 12, TRIM 6, merged with the divider's LVT loads) gives 2.626 to 3.311 MHz and 57.51°. First turned down for the model's agreement at tt and ss (section 1), the presets moved in this work with the model's zero offset and the rebuilt pump (section 4) |
 | With the filter on VCTL at tt, band 9 and VCTL 0.89 V, the running oscillator put 84.6 mV pp on VCTL (hand deck of the oscillator, coil and filter with an ideal 62 uA bias) | every varactor has source, drain and n-well on VCTL, so C2 alone holds their even-harmonic charge | not mended. Attempt 1: sources, drains and wells on a common node behind 13 kOhm of res_high_po with no capacitor there: 1.49 mV pp on VCTL, but the phase margin and the model's agreement failed (section 1). Attempt 2: 3 kOhm, a pole near 150 MHz: 51.93° at ss and 51.35° at ff (model bench with the presets at 0.4 and 0.8 VDD and the redrawn divider), the loop bench not run. Attempt 3: the series resistor's value swept in the model on the 13 kOhm parameter files, 48.67° at ff at 13.3 kOhm, 51.47° at 6 kOhm, 52.65° at 3 kOhm and 53.85° with none, while the pump's charge into C2 alone is expected to stay the limit for the agreement at any value, since the branch is slow against a 200 ps pulse (not run on the loop bench) |
 | The n-well diode of the varactors' wells was missing from the netlist | the wells sit on VCTL and were drawn as pfet bodies only | the kit's ps2nw junction (under the combined models' name diode_pd2nw) on VCTL, 192 um2 and 56 um of edge, 37 fF at 0.9 V (tt) |
 | With the coil's halves coupled by a K element (k = 0.5), every point of a vco bench session after the first started with CT near 1.9 V and band overlap read 4.5 % (vco bench at tt) | ngspice restarts a K element from a stale state when one session runs several transients with alter | coupling written as its T network (L + M in each half, -M in the tap) |
