@@ -28,7 +28,9 @@ the header of `benches/corner.sh`, as `make divider-crossings` does.
 
 The `vco` bench (runs `vco_probe`, `vco_bank` and `vco_span`) gives the
 bank's ends, the least overlap of adjacent bands, the smallest tank swing
-and the tuning linearity over the lock span of the calibrated band.
+and the tuning linearity over the lock span of the calibrated band. The
+table below was run with the presets at 0.3 and 0.7 VDD and the schematic
+divider.
 
 | Crossing | f_low (GHz) | f_high (GHz) | Least overlap | Smallest swing a side | Band, kvco_lin_pct |
 |---|---|---|---|---|---|
@@ -37,25 +39,32 @@ and the tuning linearity over the lock span of the calibrated band.
 | `ff_rc_high` | 3.5036 | 4.2082 | 68.6 % | 0.336 V | 12, 7.7 % |
 | `ss_rc_low` | 3.8347 | 4.4960 | 96.3 % | 0.504 V | 4, 7.5 % |
 
-Row 2 of the specification (bank ends and overlap) hold at every
-crossing. The tuning linearity does not hold at `ss_cold`: in band 11 the
-tangent runs from 79.4 to 127.6 MHz/V against a secant of 102.5 MHz/V. With
+Row 2 of the specification (bank ends and overlap) holds at every
+crossing. The tuning linearity did not hold at `ss_cold`: in band 11 the
+tangent ran from 79.4 to 127.6 MHz/V against a secant of 102.5 MHz/V. With
 the extracted divider (`signoff sim signoff/yerquadpll.toml vco --corner ss
---at temp=-40 --at vdd=1.71`, commit 4ea8999) the bench picks band 12 and
-reads 26.0 %, a tangent of 78.9 to 129.7 MHz/V against a secant of
+--at temp=-40 --at vdd=1.71`, commit 4ea8999) the bench picked band 12 and
+read 26.0 %, a tangent of 78.9 to 129.7 MHz/V against a secant of
 102.9 MHz/V. The varactor's |Vtp| is highest at ss and cold, which moves its
 three C-V steps up by about 0.1 V against gate biases that are fixed shares
-of VDD, so the lock span sees the foot of the lowest step.
+of VDD, so a lock span from 0.3 VDD saw the foot of the lowest step.
+
+The presets now sit at 0.4 and 0.8 VDD, which puts the lock span at 0.45
+to 0.75 VDD, above that foot and below the bend at the top that ss, 105 °C
+shows. The `vco` bench at ss, 1.71 V, −40 °C on commit d7b320d reads
+5.38 % in band 11, a tangent of 122.3 to 127.3 MHz/V against a secant of
+120.8 MHz/V, where it read 26 % before. The other three crossings were not
+run again at the new presets.
 
 Row 1 of the specification (bandwidth and phase margin after trim) is the
-row that this can break. The `model` bench does not complete at `ss_cold`,
-because its oscillator runs find the extracted divider holding a state
-(section 3). In a copy of the bench whose oscillator runs start the
-divider's first stage 1.2 V apart in place of 20 mV, the characterisation
-and the calibration ran (band 12, TRIM 9, lock at 1.026 V), and `pllmodel
-margins` on that parameter file gave the figures below. The noise runs of
-the copy stopped on the held divider, so there is no jitter estimate at the
-crossing.
+row that the tuning can break. With the presets at 0.3 and 0.7 VDD the
+`model` bench did not then complete at `ss_cold`, because its oscillator
+runs found the extracted divider holding a state (section 3). In a copy of
+the bench whose oscillator runs start the divider's first stage 1.2 V
+apart in place of 20 mV, the characterisation and the calibration ran
+(band 12, TRIM 9, lock at 1.026 V), and `pllmodel margins` on that
+parameter file gave the figures below. The noise runs of the copy stopped
+on the held divider, so there was no jitter estimate at the crossing.
 
 | Figure | Limit | `ss_cold` | Band |
 |---|---|---|---|
@@ -63,11 +72,11 @@ crossing.
 | Highest bandwidth after trim | at most 3.7 MHz | 3.765 MHz | 13 |
 | Least phase margin | at least 50° | 56.55° | 13 |
 
-Both bandwidth limits are missed at this crossing (model, on schematic
-blocks with the extracted divider). Two changes of the gate biases and a heavier
-low section did not mend the tuning (Design failures, section 5), and the case stays listed in
-`signoff/pending` as `crossing_kvco_ss_cold`.
-
+Both bandwidth limits were missed (model, on schematic blocks with the
+extracted divider). Two changes of the gate biases and a heavier low
+section did not mend the tuning (Design failures, section 5). Sign-off
+now runs the `model` bench at this crossing for its cold rows, on the
+drawn divider that divides there (Design failures, section 12).
 The bias block starts at every corner and crossing on a 10 us and a 1 ms
 supply ramp (`make bench BLOCK=bias`), with the model check on. IB_VCO is
 up 9.3 to 11.2 us into the 10 us ramp and 1.2 to 2.5 us after PD falls.
