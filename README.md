@@ -161,8 +161,8 @@ every ngspice run it makes.
 | `phases` | bias, quaddiv, cml2cmos, spinebuf | one run a mismatch sample | quadrature, duty_cycle, quadrature_3sigma (own stretch row, mean plus three sigma of the same samples) |
 | `spur` | bias, pfd, cp, lpf, vco, quaddiv | `spur_vco`, `spur_search0/1`, `spur_tone0/1` (REF and FB at a 32nd of the oscillator, four phases of its ripple on VCTL) | ref_spur, static_phase |
 | `spine` | bias, vco, quaddiv, cml2cmos, spinebuf | `swing`, `spine_tran`, `noise_*` | quadrature_nominal (own row), spine_skew (own stretch row), and the datasheet's spine figures |
-| `model` | every block | characterisation, `model_calibrate`, `noise_*`, `model_all` | bandwidth_min, bandwidth_max, phase_margin, jitter, jitter_typ, lock_time, the cold rows at ss, 1.71 V, −40 °C, bandwidth_budget_min and bandwidth_budget_max (own rows at tt) |
-| `loop` | every block | characterisation, `settle_open`, `settle`, `step_open`, `step`, `model_step` | lock_typ, lock, lock_hold, lock_count, lock_sign, power, model_agreement |
+| `model` | every block | characterisation (below), `model_calibrate`, `noise_*`, `model_all` | bandwidth_min, bandwidth_max, phase_margin, jitter, jitter_typ, lock_time, the cold rows at ss, 1.71 V, −40 °C, bandwidth_budget_min and bandwidth_budget_max (own rows at tt), and the record lines `pm_min_ref100_deg`, `bw_min_ref100_mhz` and `bw_max_ref100_mhz` |
+| `loop` | every block | characterisation (below), `settle_open`, `settle` (TMAX 160 ps), `step_open`, `model_step`, `step` | lock_typ, lock, lock_hold, lock_count, lock_sign, power, model_agreement, and the record lines `step_undershoot_ps` and `model_undershoot_ps` |
 | `logic` | none | Icarus reset test, `logic_bench` | logic_reset, logic_bench |
 | `flow` | none | `flow/run.py`: the stock OpenROAD flow of `rtl/pll_ctrl.sv` on sky130hd to its routed database (`make route`), then one OpenROAD session a library corner on it | flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast |
 | `window` (`signoff/quaddiv.toml`, a plain deck) | quaddiv, with bias, converters and the first TSPC stage read from `spice/` | 3.4 to 4.6 GHz in 0.2 GHz steps at 0.336 V a side; also prints each matched pair's extracted capacitance (I and IB, Q and QB, clockm and clocks, clock2m and clock2s) | divider_window, divider_window_cold |
@@ -176,6 +176,20 @@ because a whole-transistor time step costs 9 to 13 ms (`ms_per_step`) and a
 | `settle` | transistor bias, PFD, pump and filter around a behavioural oscillator and /32 fitted to this corner's oscillator table and run `osc_cap`; the ladder holds VCTL at V_H until the close and is released as CP_EN rises, with REF leading by 0.5 ns (DR-14); 1.7 us from the close at TMAX 160 ps, which must outlast the settling by the 64 cycles of the hold. The oscillator computes its own edges and the PFD's edges set their own steps, so TMAX bounds only the quiet part of each cycle |
 | `step_open`, `step` | the whole PLL on transistors with its spine loads, started in lock at the table's 4.000 GHz VCTL, REF 200 ps early from the close, at TMAX 5 ps. The run pauses once a reference cycle and stops one cycle after the later of its own undershoot minimum and the model's, at most 480 ns after the close. Its first ten reference cycles give the count, the power and the correction with FB late, and the whole run gives the undershoot (`step_undershoot_ps`, record only) |
 | `model_step` | `pllmodel step` from the C1 plate voltage at the close, with the calibrated band's table shifted by the whole PLL's measured frequency offset (0.32, −0.10 and 0.92 MHz at tt, ss and ff), 480 ns long; it runs before `step`, whose length depends on its undershoot (`model_undershoot_ps`, record only) |
+
+Both benches start with the same characterisation of the blocks at their
+corner. Runs `filter`, `osc_table` (or `osc_search_B`), `osc_band`,
+`divider_free` and `startup` give the filter, the oscillator tables, the
+divider window and the start-up time. Run `osc_cap` steps VCTL under one of
+two oscillator copies and gives the capacitance on VCTL and the varactor
+gates' lag-lead. Run `pump` gives the currents at every TRIM and the
+compliance. Run `latency` clocks the feedback path from the tank and sums
+its stages from the oscillator edge to FB at the PFD, and gives the delay
+from the PFD's inputs to the pump's switches. Run `pump_gain` gives the
+detector's gain and zero-charge offset into the filter as built at the
+lock VCTL, and runs `pump_zero_0` and `pump_zero_1` give the offset at
+V_L + 0.09 V and V_L + 0.60 V, the ends of the lock span (with
+`pump_zero_1_near` where a zero lies outside the three offsets tried).
 
 The `loop` bench measures only the bands that it reads, where the `model`
 bench runs every band at the presets and mid-supply (run `osc_table`). A
@@ -214,145 +228,52 @@ design centre of 2.92 MHz). The budget is held at tt by the own rows
 `bandwidth_budget_min` and `bandwidth_budget_max`, so this fault reruns the
 `model` bench once, at tt, where it reran it at three corners.
 
-The CPU seconds of one core that each bench printed are given below, as
-each bench counts its ngspice runs, the model and, for `flow`, every
-process of the stock flow. Two whole CI runs on clean clones ran side by
-side on this machine, each pinned to two cores (`taskset -c 0,1` and
-`taskset -c 2,3`), so that they met the same load: one of commit 0a1e252,
-before the cuts (its locked limits predate the present lock, so its lock
-check fails and its other checks run as before), and one of commit
-e0969b9, after them. A third whole CI run, of commit 1b99a5e on all 8
-cores, differs from e0969b9 only in that the `model` bench prints no CPU
-when it stops, as it does at the cold crossing. The parts in the second
-term of a cell are the runs that the new locked rows add: the `model`,
-`divider` and `window` benches at ss, 1.71 V and −40 °C, and the nominal
-`phases` runs at tt, ss and ff of the duty-cycle corrector's rows.
+CPU is compared on two whole CI runs on clean clones, made side by side on
+this machine, each pinned to two cores at the same time (`taskset -c 0,1`
+and `taskset -c 2,3`), so that both meet the same speed and load. One is
+of commit 0376a4f, the main that the loop-margin work started from, and
+the other of the new main. A bench's cell gives the CPU-minutes of one core
+that it printed, counting its ngspice runs, the model and, for `flow`,
+every process of the stock flow, with its instances at the cold crossing
+included. The last two rows come from `/usr/bin/time` over `.ci/run`, the
+build included.
 
-| Bench, CPU-minutes | Before, 2 cores (0a1e252) | After, 2 cores (e0969b9) | After, 8 cores (1b99a5e) |
-|---|---|---|---|
-| `vco` | 11.2 | 11.1 | 15.5 |
-| `divider` | 6.4 | 6.2 + 2.3 | 7.5 + 2.1 |
-| `spur` | 19.2 | 19.2 | 22.7 |
-| `spine` | 2.1 | 2.2 | 2.1 |
-| `model` | 20.0 | 19.9 + 4.9 | 24.3 |
-| `loop` | 72.7 | 59.7 | 64.2 |
-| `phases` (30 samples at tt) | 9.2 | 9.2 + 1.0 | 10.7 + 0.9 |
-| `logic` | 0.1 | 0.1 | 0.1 |
-| `flow` | 10.9 | 10.1 | 10.9 |
-| `window` (`signoff/quaddiv.toml`) | 2.8 | 2.7 + 0.9 | 3.1 + 1.1 |
-| Fault `pump_trim_weights` | 20.3 | 6.4 | 6.4 |
-| Fault `slave_switch_bias` | 9.1 | 2.0 | 2.3 |
-| Fault `band_search_reversed` | 0.1 | 0.1 | 0.1 |
-| Fault `slave_load_clock` (the divider's match) | 0 | 0 | 0 |
-| Total | 184.0 + 0.0 | 148.8 + 9.0 | 169.9 + 4.1 |
+| Bench, CPU-minutes | Main before, 0376a4f, 2 cores | New main, 2 cores |
+|---|---|---|
+| `vco` | | |
+| `divider` | | |
+| `spur` | | |
+| `spine` | | |
+| `model` | | |
+| `loop` | | |
+| `phases` (30 samples at tt) | | |
+| `logic` | | |
+| `flow` | | |
+| `window` (`signoff/quaddiv.toml`) | | |
+| Fault `pump_trim_weights` | | |
+| Fault `slave_switch_bias` | | |
+| Fault `band_search_reversed` | | |
+| Fault `slave_load_clock` (the divider's match) | | |
+| Total as the benches printed | | |
+| User and system time, CPU-minutes | | |
+| Wall time | | |
 
-The cuts keep every row figure of the specification to its last printed
-digit (the three runs and the earlier run of bc7e15a give the same figures).
-They are:
-
-- The `loop` bench measures only the bands that its calibration reads
-  (17 to 26 oscillator points a corner in place of 56 to 64), and its
-  whole-transistor step run lasts 240 ns from the close in place of 300,
-  which still covers the response's undershoot minimum at every corner.
-  Its rows come from the same time steps as before.
-- The planted faults rerun the shortest benches that show them:
-  `slave_switch_bias` the `spine` bench (about 45 s a corner) in place of
-  the 30 `phases` samples, and `pump_trim_weights` the `model` bench at tt
-  alone in place of three corners.
-- The stock flow stops at its routed database, which `results.tcl` reads
-  after the same `global_connect` that the flow's finishing step makes, and
-  each library corner's session computes only its own figures.
-- The benches share one ngspice runner (`benches/spice.py`), which also
-  prints a line as each run starts.
-
-The present content came down from 184.0 to 148.8 CPU-minutes on 2
-cores, and the whole sign-off, with the new rows' runs, takes 157.8
-CPU-minutes there. That is above the 110 and 120 CPU-minutes that the room
-for the next additions asks for. The large items left keep their figures
-only at their present form. The `loop` bench's settling run (about 270 s a
-corner) gives the hold figure over its last 64 cycles, so a shorter run
-moves `lock_hold`. The `spur` bench's second tone step gives the tone of a
-lock at each ripple phase, and the first step's tones alone were up to
-2.3 times as large (3.75 against 1.62 mV at one phase at tt, `spur` bench
-at head ebc857f). The `model`
-bench's every-band table and noise runs feed every model row, and its
-fault and the cold crossing run it twice more. The whole-transistor step
-run covers the response through its undershoot.
-
-`/usr/bin/time` over `.ci/run`, the build included, counted 162.7
-CPU-minutes of user and system time and 1 h 25 min 42 s of wall time for
-the run of e0969b9 on 2 cores, against 188.9 CPU-minutes and 1 h 45 min
-53 s for the run of 0a1e252 beside it, whose faults alone took 1289 s of
-wall time against 459 s. The run of 1b99a5e on 8 cores counted 184.5
-CPU-minutes and 41 min 57 s, and its PLL configuration took 1902 s for its
-rows and 391 s for its faults. The `model` bench's instance at the cold
-crossing printed no CPU in that run, and took 4.9 CPU-minutes in the run
-of e0969b9. CPU seconds move with the machine's load and differ between
-machines. With eight simulations at once each bench took 7 to 40 % more CPU
-than with two on this machine for the same time steps (`loop` 64.2 against
-59.7 CPU-minutes, `vco` 15.5 against 11.1), and the
-whole-PLL step, which took 9.27 ms in the run of bc7e15a on an earlier
-machine, took 12.36 ms in the run of 1b99a5e here, so the totals above are
-not comparable with the 176.4 CPU-minutes that the run of bc7e15a counted.
-
-The whole CI run of commit 8b69dbd, on all 8 cores, gave the CPU-minutes
-below as the benches printed them, the cold crossing's instances included:
-`vco` 13.5, `divider` 8.6, `spur` 20.5, `spine` 2.1, `model` 28.9, `loop`
-53.9, `phases` 10.5, `logic` 0.1, `flow` 9.2, `window` 3.4, and the faults
-`pump_trim_weights` 5.6, `slave_switch_bias` 1.8 and
-`band_search_reversed` 0.1, 158.1 in all. `/usr/bin/time` over `.ci/run`
-counted 163.1 CPU-minutes of user and system time and 35 min 11 s of wall
-time. Against the run of 37ba5f0 (157.8 as printed), run `pump_gain` now
-measures five points into the filter, and run `settle` lasts 1.7 us in
-place of 1.4 us, while the loop bench's other runs took less CPU on the
-machine's load of that run. The whole CI run of commit 4b45cb9, which
-moves the settling check of the `loop` bench into the measurement
-library, gave every figure of that run again and printed `vco` 9.8,
-`divider` 7.2, `spur` 15.8, `spine` 1.7, `model` 21.9, `loop` 44.6,
-`phases` 7.6, `logic` 0.1, `flow` 7.8, `window` 2.9 and the faults 5.0, 1.5
-and 0.0, 125.8 in all, with 130.2 CPU-minutes by `/usr/bin/time` and
-30 min 33 s of wall time on 8 cores. The same runs thus took a fifth less
-CPU in the second run, as the machine's speed and load varied. Both are
-above the 120 CPU-minutes that the
-whole sign-off should stay under, and the reasons are those given above
-for the present content. Both are under the 180 CPU-minutes that let CI
-land in 120 minutes on 2 cores. No 2-core run was made of these commits; with
-about the same CPU as the run of e0969b9 its wall time there is expected
-near that run's 1 h 26 min.
-
-The cuts below were measured against commit 9194e0c on the same machine,
-one bench at a time, with the CPU seconds that the bench printed. The
-settling run before and after comes from the bench's own deck with only
-TMAX changed. The step run's figures before the change come at ss from the
-first 240 ns of the new run, whose time steps match a plain run up to its
-first pause, and at ff from a plain 240 ns run of the bench's own deck.
-
-| Run, change | Corner | Figures before and after | CPU before and after |
-|---|---|---|---|
-| `settle`, TMAX 40 to 160 ps | tt | settle_ns 436.1 and 436.1, hold_pp_ps 0.21 and 0.33 | 148.2 and 106.0 s |
-| `settle`, TMAX 40 to 160 ps | ss | settle_ns 836.1 and 820.1, hold_pp_ps 1.45 and 1.46 | 137.0 and 97.0 s |
-| `settle`, TMAX 40 to 160 ps | ff | settle_ns 692.1 and 692.1, hold_pp_ps 0.25 and 0.69 | 151.2 and 112.5 s |
-| `vco_probe`, `vco_bank`, `vco_span`, 8 cycles a point in place of 16 | tt | bank_low 3.6277 and 3.6272 GHz, bank_high 4.2918 and 4.2925 GHz, band_overlap 98.2 and 98.3 % | 112.4 and 69.4 s |
-| the same | ss | bank_low 3.4513 and 3.4511 GHz, bank_high 4.1133 and 4.1140 GHz, band_overlap 69.9 and 70.5 % | 111.7 and 63.1 s |
-| the same | ff | bank_low 3.7963 and 3.7962 GHz, bank_high 4.4591 and 4.4596 GHz, band_overlap 117.4 and 116.2 % | 105.3 and 67.2 s |
-| `step`, a cycle past the later undershoot minimum in place of 240 ns | tt | 270 ns, model_agreement 17.49 and 18.72 %, undershoot not reached and −66.31 ps at 259.9 ns | 231.3 and 266.6 s |
-| the same | ss | 260 ns, model_agreement 25.48 and 25.61 %, undershoot not reached and −67.91 ps at 243.9 ns | about 242 and 260.1 s |
-| the same | ff | 196 ns, model_agreement 9.30 and 9.30 %, undershoot −65.10 ps at 171.9 ns | 247.8 and 190.7 s |
-
-Every other figure of the `loop` bench is unchanged at tt. The runs at ss
-and ff paused a whole period after the previous pause, before the pauses
-were set a quarter period after a REF edge, which took the run at tt from
-276 to 270 ns. The `settle` run inside the bench at tt took 119.5 s on a
-busier machine than its hand run. The settling time moves at ss because
-the loop enters its 5 ps band there on a slow tail, about 0.7 ps in 32 ns,
-and the oscillator's phase, integrated over each time step, moves the
-locked spacing by 0.3 ps. The step run had to grow at tt and ss, where the
-transistors' undershoot on the 27 kOhm filter comes after 240 ns. The
-record lines `step_undershoot_ps` and `model_undershoot_ps` therefore cost
-35 s at tt and about 18 s at ss of the 85 s at tt and 89 s at ss that the
-settling run and the `vco` bench save, and at ff the run is shorter than
-before and saves 57 s. Note that model_agreement misses its 20 % row at ss
-on commit 9194e0c already.
+The new main adds runs `latency`, `pump_zero_0` and `pump_zero_1` to the
+characterisation of the `model` and `loop` benches at every corner, and
+its step run lasts until a cycle past the later undershoot minimum of the
+transistors and the model. It cuts three runs, each measured against
+commit 9194e0c one bench at a time. The settling run at TMAX 160 ps in
+place of 40 ps took 97.0 to 112.5 s a corner in place of 137.0 to
+151.2 s, with settle_ns unchanged at tt and ff and 820.1 in place of
+836.1 ns at ss, where the loop enters its 5 ps band on a slow tail. The
+`vco` bench's points over their last 8 cycles in place of 16 took 63.1 to
+69.4 s in place of 105.3 to 112.4 s, with every row figure within
+0.0007 GHz and 1.2 % of overlap. The step run took 266.6, 260.1 and
+190.7 s at tt, ss and ff, against about 231 to 248 s for 240 ns, and the
+undershoot now falls inside it at every corner. Earlier whole runs of
+the same content took 125.8 to 229.0 CPU-minutes on 8 cores as the
+machine's speed and load varied, which is why CPU is compared side by
+side.
 
 ## 4 Loop model
 
@@ -372,13 +293,44 @@ stopped, but a run that starts the oscillator in it stops with exit status
 run again. The linear part gives the crossover,
 phase margin and the closed-loop transfer of each noise source.
 
+Beyond the filter, the pump and the oscillator tables, the model counts the
+loop's delays, the varactors' lag and the pump's resting offset, each from
+the bench's own run at that corner. Their keys in the parameter file are
+given below.
+
+| Key | Term | Run |
+|---|---|---|
+| `feedback.latency_s` | oscillator edge to FB at the PFD's input, summed over the tank, clock buffer, both divider stages, the D2 converter and the three TSPC stages | `latency` |
+| `feedback.pump_delay_s` | PFD input to the pump's switches, the mean of the UP and DN paths | `latency` |
+| `varactor.zero_s`, `varactor.pole_s` | lag-lead of the varactor gates behind VCTL through their bias resistors and coupling capacitors | `osc_cap` |
+| `varactor.branch_pole_s` | pole of a series resistor ahead of the varactors' node, 0 because that branch is not built | none |
+| `pump.zero_offset` | FB lateness at which a cycle's net charge into the filter is zero, against VCTL at the lock VCTL and both ends of the lock span, linear between points and flat beyond | `pump_gain`, `pump_zero_0`, `pump_zero_1` |
+
+The linear part's open loop is k·Icp/(2π)·Z(s)·H(s)·2π·Kvco/(N·s) times
+exp(−s·(T/2 + latency + pump delay)), with H(s) = (1 + s·zero)/(1 + s·pole)
+/(1 + s·branch pole). In the event loop FB reaches the PFD the latency
+after the divider's edge, REF and FB reach the pump's switches the pump
+delay later, the oscillator follows VCTL through H(s) in closed form, and
+a cycle's net charge is k·Icp times the lateness less the zero offset at
+VCTL. The offset is measured on the transistor pump and already holds its
+UP and DN mismatch, so each stretched pulse starts from the stretch at
+which the model's own unequal currents give no charge, and the mismatch is
+not counted twice. A file that lacks a key, or gives a negative delay or a
+delay of a reference period or more, stops the model with an error.
+
 | Task | Prints |
 |---|---|
 | `calibrate` | BAND, TRIM, COUNT_L, COUNT_H, lock_us and the VCTL range, from the logic's own sequence |
-| `margins` | bw_min_mhz, bw_max_mhz, pm_min_deg, and a line a band at the centre and ends of the lock span |
+| `margins` | bw_min_mhz, bw_max_mhz, pm_min_deg, and a line a band at the centre and ends of the lock span; then the record figures bw_min_ref100_mhz, bw_max_ref100_mhz and pm_min_ref100_deg |
 | `jitter` | jitter_ps and a line a source, an estimate from device noise and simulated sensitivities |
 | `step` | the response to a REF phase step started in lock, and the VCTL change over ten cycles |
 | `all` | calibrate, margins and jitter |
+
+The record figures of `margins` take the same bands, codes and VCTL points
+with a 100 MHz reference, N = 40 and 1.25 times the pump current, with
+every delay of the 125 MHz mode counted and no prescaler. They show the
+margin that the 100 MHz mode can expect on the present filter and pump, and
+they are not that mode's rows, which wait for the mode to be built.
 
 Two options write records for the datasheet's plots, and the `model` bench
 asks for both in run `model_all`, so that they stay in its run folder.
