@@ -70,14 +70,24 @@ block's schematic with estimated wire loads. A model figure comes from
 Every row of the specification is met at the tt, ss and ff corners. At the
 crossing of ss, 1.71 V and −40 °C, which sign-off runs for rows 1, 3, 5 and
 7, the divider divides from 2.6 to 5.0 GHz (its first-stage loads are LVT
-devices), and the highest bandwidth, phase margin, jitter and lock time
-are met. The lowest bandwidth after trim is not: the trim reads the secant
-between the presets, and there the lowest varactor step has its foot
-inside the lock span. The attempts are recorded in `doc/failures.md`. The
-model's bandwidths stand on the detector's gain into the filter as built,
-about 0.89 times its gain into a held VCTL (0.76 at ff). The locked rows
-of the 100 MHz reference mode and of the duty-cycle corrector have no
-bench yet, and the oscillator core is not drawn. All of these stand in
+devices). The presets sit at 0.4 and 0.8 VDD, so the loop locks between
+V_L + 0.09 V and V_L + 0.60 V (0.45 to 0.75 VDD), on the straight part of
+the tuning curve that every corner and the crossing share. With the
+former presets at 0.3 and 0.7 VDD the lock span reached the foot of the
+lowest varactor step at the crossing, and the lowest bandwidth after trim
+fell under its row there. The model counts the feedback latency, the
+delay to the pump's switches, the varactor gates' lag-lead and the pump's
+zero-charge offset along the lock span, each measured by the bench at its
+corner (section 4). Its bandwidths stand on the detector's gain into the
+filter as built, about 1.15 times the pump current at tt, with the pump's
+unit current 1.30 times its former value and the filter at R 19 kOhm and
+C1 13.3 pF. Two targets of the pump for the new span are not reached: its
+source holds its current up to 1.505 V at ss against the 1.528 V that the
+span's top and a 100 K cold drift ask for, and its static phase at the
+span's bottom is 57 to 74 ps (section 5.1 of the datasheet). Neither is a
+row of the specification. The locked rows of the 100 MHz reference mode
+and of the duty-cycle corrector have no bench yet, and the oscillator core
+is not drawn. These stand in
 `signoff/pending` with their reasons, with the varactor branch and the
 static phase error (section 10 of the datasheet), so
 `signoff/quaddiv.toml` ends in SIGNOFF PASS and `signoff/yerquadpll.toml`
@@ -259,8 +269,10 @@ build included.
 | Wall time | | |
 
 The new main adds runs `latency`, `pump_zero_0` and `pump_zero_1` to the
-characterisation of the `model` and `loop` benches at every corner, and
-its step run lasts until a cycle past the later undershoot minimum of the
+characterisation of the `model` and `loop` benches at every corner. In the
+single-bench runs of commit 05b11b0 of both benches at tt, ss and ff and
+of the `model` bench's instances at −40 °C, run `latency` took 28.7 to
+57.3 s and each `pump_zero` run 6.8 to 15.3 s. Its step run lasts until a cycle past the later undershoot minimum of the
 transistors and the model. It cuts three runs, each measured against
 commit 9194e0c one bench at a time. The settling run at TMAX 160 ps in
 place of 40 ps took 97.0 to 112.5 s a corner in place of 137.0 to
