@@ -42,11 +42,11 @@ named there.
 | Model against transistors, phase step: 24.67 % at ff, over the 20 % row, and 18.13 % at ss, with the model taking each pulse's net charge from the points of run pump_gain (loop bench at ff and ss, R 35 kOhm and C1 6.4 pF) | the deck's zero charge lies at +20.0 ps of FB lateness at ff, +6.1 ps at tt and +0.4 ps at ss, while the locked transistors come to rest with FB 21.5 to 38.0 ps early, so the points moved the model's resting phase the wrong way. On the same runs the model with the measured gain alone and its zero at no offset gives 12.14 % at ff, 12.29 % at tt and 12.66 % at ss (pllmodel step on each run's parameter file) | run pump_gain keeps five points astride the zero, and the model takes the gain alone in its step and in its linear part: 12.30 % at tt, 12.68 % at ss and 12.15 % at ff, with correction ratios of 1.150, 1.203 and 1.180 (loop bench) |
 | Attempt, not kept: the varactor branch on the filter of 35 kOhm and 6.4 pF, with the detector measured into the filter and its branch (model bench at tt). With 13 kOhm drawn (15.09 kOhm and 313 fF in run osc_cap) the gain fell from 0.888 to 0.655 and the bandwidth after trim to 2.033 to 2.340 MHz at 50.84°, and 1.36 times the pump current gives 2.641 to 3.036 MHz at 48.41° (pllmodel margins on the run's parameter file). With 5 kOhm drawn (7.70 kOhm read) and the pump's reference at 2.3 units in place of 2, the gain was 0.676, 2.376 to 2.722 MHz at 51.64°. With 3 kOhm drawn (5.80 kOhm read) and 2.7 units, 0.690, 2.783 to 3.184 MHz at 50.53°, and 49.79° at tt, -40 °C. On the loop bench at tt that variant gave 19.50 % with the deck's points and 18.17 % with the gain alone (pllmodel step on the run's parameter file), 724.1 ns and 2.41 ps of settling and 25.28 mW | during a pump pulse only C2 holds VCTL whatever the series resistor, because even 3 kOhm with the varactors' 0.31 pF is slow against a 200 ps pulse. The charge lost must then come from the pump, and at the same crossover the branch's own pole and the larger pump current leave about 2.3° less margin than without the branch. A larger R instead lowers the pole of R and C2 and costs more | the branch is not built |
 | Edge spacing of 10.45 ps over the last 64 cycles of run settle at ss, over the 10 ps row, with R 35 kOhm and C1 6.4 pF and the redrawn divider (loop bench at ss on commit 0feb5c8, 1.4 us run) | the run ended inside the loop's slow tail. The spacing still fell from 41.5 to 24.2 ps between 820 and 1396 ns with a time constant near 230 ns, towards about 22.6 ps, and the settling time of 940.1 ns fell after the start of the hold window at 888 ns, so the hold held part of the settling. With the tail taken out to 5 ps the loop settles near 1130 ns there. pllmodel step runs on that corner's parameter file put the tail's size on C1 and R: a smaller C1 shortens it but takes the margin at ss under 50° (49.72° at 0.8 times C1), and a smaller R lowers the bandwidth at ff under 2.3 MHz | run settle lasts 1.7 us from the close, and the settling time (measure::settle_time, which the model's lock time also uses) fails if the spacing settles after the start of its last 64 reference cycles, so that the hold is judged on a settled loop. At ss it then settles in 1052.1 ns with 3.82 ps of edge spacing over its last 64 cycles (loop bench at ss on commit 3ef2298, and the whole CI run of 8b69dbd) |
-| Phase margin after trim 50.46° at tt, 49.18° at ss and 49.18° at ss, −40 °C, under the 50° row, once the model counts the feedback latency (0.85 ns), the pump delay (0.10 ns) and the varactor gates' lag-lead (a pole of 7 ns scaled with the corner's R, the zero at five sixths of it), against 52.75°, 51.64° and 51.88° without them (`pllmodel margins` at commit 3e7ceea on the model bench's params.json of commit 0376a4f, R 35 kOhm and C1 6.4 pF, with the keys added by hand; model) | with R at 35 kOhm the C2 pole lies only 2.3 times above fc, and the delays and the lag-lead take 2.3 to 2.7° near 3 MHz | mended by the rebuilt pump and the filter of 19 kOhm and 13.3 pF (entries below). The same files with R 27 kOhm, C1 8 pF and the pump's currents 1.30 times as large give 53.65°, 53.08° and 52.83°, and 52.50°, 51.96° and 51.51° with a 100 MHz reference, N = 40 and 1.25 times the pump (record figures of the linear part) |
+| Phase margin after trim 50.46° at tt, 49.18° at ss and 49.18° at ss, −40 °C, under the 50° row, once the model counts the feedback latency (0.85 ns), the pump delay (0.10 ns) and the varactor gates' lag-lead (a pole of 7 ns scaled with the corner's R, the zero at five sixths of it), against 52.75°, 51.64° and 51.88° without them (`pllmodel margins` at commit 3e7ceea on the model bench's params.json of commit 0376a4f, R 35 kOhm and C1 6.4 pF, with the keys added by hand; model) | with R at 35 kOhm the C2 pole lies only 2.3 times above fc, and the delays and the lag-lead take 2.3 to 2.7° near 3 MHz | mended by the rebuilt pump and the filter of 19 kOhm and 13.3 pF (entries below), with every delay measured at its corner: 60.04°, 60.21° and 58.90° at tt, ss and ff and 60.25° at ss, −40 °C (model bench, single-bench runs of commit 05b11b0). The same files with R 27 kOhm, C1 8 pF and the pump's currents 1.30 times as large give 53.65°, 53.08° and 52.83°, and 52.50°, 51.96° and 51.51° with a 100 MHz reference, N = 40 and 1.25 times the pump (record figures of the linear part) |
 | The transistors' phase error after the 200 ps step still fell at the end of run step at tt, −64.93 ps at 236 ns from the close, while the model's reached its least, −29.95 ps, at 228 to 236 ns (loop bench at tt on commit 9194e0c, 240 ns run) | the filter of 27 kOhm and 8 pF with the pump's current not yet raised: the response crosses zero near 125 ns from the close, against 91 to 102 ns on the earlier filters | run step pauses once a reference cycle and stops one cycle after the later of the two undershoot minima (measure::step_undershoot). At tt it then ran 270 ns and gave −66.31 ps at 259.9 ns for the transistors and −29.95 ps at 235.8 ns for the model, and at ss it gave −67.91 ps at 243.9 ns against the model's −16.68 ps at 243.8 ns |
 | Model against transistors, phase step: 25.48 % at ss over the first 240 ns after the close, over the 20 % row (loop bench at ss on the design of commit 9194e0c, R 27 kOhm and C1 8 pF, presets at 0.4 and 0.8 VDD, the first 240 ns of a longer step run) | the transistors undershoot to −67.91 ps at 243.9 ns and the model to −16.68 ps at 243.8 ns, so the model's loop is better damped than the transistors'. The model leaves out the feedback path's latency and the varactor gates' lag (DR-37), and the pump's current is not yet raised to win back the detector's gain | not mended on this branch; 25.61 % when run step lasts to a cycle past both undershoots |
 | Attempt, not kept: R 27 kOhm and C1 9.6 pF with the pump's unit current 1.30 times gave a bandwidth after trim of 3.66 to 3.96 MHz at tt, over the 3.7 MHz row, and a phase margin of 50.59° at ss (model bench, single runs on the integration branch) | the rebuilt pump delivers about 1.15 of its current into the filter at tt, against 0.89 before. The 1.30 times current was meant to win back the old gain of 0.89, so with the new gain Icp·R·gain at 27 kOhm stood about 1.3 times above the design centre, and the higher crossover moved toward the C2 pole | R lowered further (next entry) |
-| Attempt, not kept: R 21 kOhm and C1 12.0 pF gave 3.048 to 3.449 MHz at tt, 0.9 % under the top of the loop's bandwidth budget (3.48 MHz), and 57.66° of phase margin (model bench, single runs on the integration branch) | the bands' crossovers at tt centred near 3.25 MHz, about 11 % above the design centre of 2.92 MHz, so the highest band used nearly all of the budget's 19.3 % above that centre | R 19 kOhm and C1 13.3 pF (commit 05b11b0), with the C2 pole about five times above the crossover and the zero near 0.63 MHz |
+| Attempt, not kept: R 21 kOhm and C1 12.0 pF gave 3.048 to 3.449 MHz at tt, 0.9 % under the top of the loop's bandwidth budget (3.48 MHz), and 57.66° of phase margin (model bench, single runs on the integration branch) | the bands' crossovers at tt centred near 3.25 MHz, about 11 % above the design centre of 2.92 MHz, so the highest band used nearly all of the budget's 19.3 % above that centre | R 19 kOhm and C1 13.3 pF (commit 05b11b0), with the C2 pole about five times above the crossover and the zero near 0.63 MHz: bandwidth after trim and phase margin 2.786 to 3.045 MHz and 60.04° at tt, 2.502 to 2.804 MHz and 60.21° at ss, 2.604 to 2.935 MHz and 58.90° at ff, and 2.537 to 3.285 MHz and 60.25° at ss, −40 °C (model bench, single-bench runs of commit 05b11b0) |
 
 ## 2 Bias
 
@@ -119,7 +119,7 @@ named there.
 | First cycles of each oscillator point swung 2.4 V and the frequency crept for over 20 ns | an `.ic` at the tank's voltage peak puts a DC voltage across the coil, about 200 mA | start at a zero crossing: both nodes at the running common mode, a differential start of peak coil current times winding resistance |
 | About 2.5 s of CPU a point spent outside the transient | `reset` re-reads the circuit with the kit's model cards | `alter` only, with identical results |
 | Tangent of 79.6 to 127.6 MHz/V against a 102.6 MHz/V secant in band 11 at ss, -40 °C | the varactor's \|Vtp\| shift at ss and cold against gate biases that are fixed shares of VDD | mended by the presets at 0.4 and 0.8 VDD, which put the lock span above the foot of the lowest step: band 11 at 122.3 to 127.3 MHz/V against a 120.8 MHz/V secant, 5.38 % (vco bench at ss, -40 °C, commit d7b320d) |
-| Row 1 missed at ss, 1.71 V, -40 °C: lowest bandwidth after trim 1.724 MHz (band 12) and highest 3.765 MHz (band 13), phase margin 56.55° (model, on a copy of the model bench with a 1.2 V divider start; Crossings, section 2) | the tangent over the lock span of band 12 runs from 78.9 to 129.7 MHz/V against a 102.9 MHz/V secant (vco bench) | not mended; the attempts below and three in section 5 |
+| Row 1 missed at ss, 1.71 V, -40 °C: lowest bandwidth after trim 1.724 MHz (band 12) and highest 3.765 MHz (band 13), phase margin 56.55° (model, on a copy of the model bench with a 1.2 V divider start; Crossings, section 2) | the tangent over the lock span of band 12 runs from 78.9 to 129.7 MHz/V against a 102.9 MHz/V secant (vco bench) | mended by the presets at 0.4 and 0.8 VDD (the last of the attempts below), with the model's zero offset and the rebuilt pump: 2.537 to 3.285 MHz and 60.25° at ss, 1.71 V, −40 °C (model bench at the crossing, single-bench run of commit 05b11b0) |
 | Attempt: the gate-bias divider hung from an LVT pfet diode (w 4, l 0.35), a replica of the varactors, so that both taps fall with \|Vtp\| (0.76 and 0.31 V at tt, 112 and 45 mV lower than the fixed shares at ss, -40 °C) | linearity 31.7 % against 26.0 % (vco bench at ss, -40 °C), tangent 90.3 to 162.1 MHz/V: the section with its gates at VSS cannot follow, and the upper steps moved into the upper half of the span | abandoned |
 | Attempt: the replica on the middle tap alone (0.30 V at tt, 42 mV lower than its fixed share at ss, -40 °C), the high tap left at 5/12 VDD | linearity 24.6 % (vco bench at ss, -40 °C), tangent 84.3 to 132.6 MHz/V against 106.5 MHz/V: the low end of the span still sits on the foot of the lowest step | abandoned |
 | Attempt: the low section widened from 28 to 36 um, to lift the slope at the low end of the span | linearity 23.7 % (vco bench at ss, -40 °C), tangent 98.1 to 145.5 MHz/V against 117.6 MHz/V, and the bank's high end 11 MHz lower: the heavier step adds slope across the whole span, not only at its foot | abandoned |
