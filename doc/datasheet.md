@@ -336,10 +336,19 @@ The response to a phase step is measured on the whole PLL on transistors
 (run `step`) and on the model (run `model_step`), each started in lock with
 REF 200 ps early. The transistors' undershoot, the least phase error past
 zero with its time from the close, is given below beside the model's, as
-the record lines of bench `loop` (@RUN@). The row
-model_agreement of section 4.1 compares the two responses over the run.
+the record lines of bench `loop` (single-bench runs of commit 05b11b0).
+The row model_agreement of section 4.1 compares the two responses over the
+run, which lasted 190, 174 and 182 ns from the close at tt, ss and ff.
 
-@STEP_TABLE@
+| Corner | Transistors' undershoot | Model's undershoot | Model against transistors |
+|---|---|---|---|
+| tt | −54.75 ps at 179.9 ns | −28.01 ps at 163.8 ns | 13.61 % |
+| ss | −65.70 ps at 163.9 ns | −32.36 ps at 163.8 ns | 16.67 % |
+| ff | −31.90 ps at 163.9 ns | −14.53 ps at 171.8 ns | 11.48 % |
+
+The two undershoots now fall within about 16 ns of each other, but the model's is
+about half as deep as the transistors' at every corner, so the model's loop
+is still better damped than the circuit's. The cause has not been traced.
 
 The static phase error is FB's lateness at which the pump's net charge is
 zero with the oscillator on VCTL. It was measured at both ends of the lock
