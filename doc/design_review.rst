@@ -432,7 +432,11 @@ extraction.
        ``phase_margin_cold`` (``model`` bench, run ``model_all``). The
        transistors' undershoot against the model's, record lines
        ``step_undershoot_ps`` and ``model_undershoot_ps`` of the ``loop``
-       bench (runs ``step`` and ``model_step``).
+       bench (runs ``step`` and ``model_step``). In the single-bench runs
+       of commit 05b11b0 the least margin is 60.04°, 60.21° and 58.90° at
+       tt, ss and ff and 60.25° at ss, -40 °C. The transistors undershoot
+       to -54.75, -65.70 and -31.90 ps and the model to -28.01, -32.36 and
+       -14.53 ps, so the model's loop is still the better damped.
    * - DR-38
      - The varactor branch costs its pole in the Kvco path more than its
        share of C2. The oscillator follows the varactors' node,
@@ -487,7 +491,11 @@ extraction.
        lock at V_L + 0.60 V on the ss tables, in which lock holds, and
        ``drift_100k_top_ceiling``, with the pump's ceiling 25 mV short of
        the drifted lock, in which the loss is flagged and the loop
-       recalibrates and locks again. GoogleTest suite ``ZeroOffset``.
+       recalibrates and locks again. GoogleTest suite ``ZeroOffset``. In
+       the single-bench runs of commit 05b11b0 the lowest bandwidth after
+       trim at the crossing is 2.537 MHz, and the agreement is 13.61,
+       16.67 and 11.48 % at tt, ss and ff. The ``spur`` bench was run on
+       the pump's branch (commit 640e840), not on the present filter.
    * - DR-40
      - In the 100 MHz mode (N = 40, 1.25 times Icp) the crossover is
        unchanged but the sampling delay grows from 4 to 5 ns, which costs
@@ -502,7 +510,9 @@ extraction.
        codes and VCTL points with every delay of the 125 MHz mode counted
        and the prescaler left out. The mode itself is not built.
      - Record lines ``pm_min_ref100_deg``, ``bw_min_ref100_mhz`` and
-       ``bw_max_ref100_mhz`` of the ``model`` bench (run ``model_all``).
+       ``bw_max_ref100_mhz`` of the ``model`` bench (run ``model_all``),
+       whose least margin is 57.97° at ff in the single-bench runs of
+       commit 05b11b0.
        Rows ``ref100_phase_margin`` and ``ref100_bandwidth_min`` stay
        pending until the mode has a bench.
    * - DR-41
