@@ -34,7 +34,7 @@ named there.
 | In run step_open VCTL sat about 10 mV below its start at the close, and the whole PLL ran 1.75 MHz fast of the table | the tank's kick pulls VCTL on C2 by about 60 mV through the varactors, which relaxes into C1 through R | the offset is taken against the table at the VCTL that the whole PLL ran at, and the model starts at the C1 plate voltage at the close |
 | The model corrects a 200 ps step faster over the first 80 ns, and the transistor run settles about 24 ps later than the model | the model charges C2 with the static pump current for the whole pulse and has no static phase offset | not mended; agreement 15.3 % at tt, 18.7 % at ss and 15.4 % at ff (runs step and model_step, 300 ns) |
 | At ss the model bench's calibration ended on band 15 with COUNT_L 0 and failed (model bench at ss with the presets at 0.4 and 0.8 VDD and the divider's LVT loads) | the table's divider window ended at 4.055 GHz, because the points at 4.064 and 4.069 GHz counted three oscillator edges in one D2 period. Their D2 edge fell 0.9 ps before a rising oscillator edge while its phase still moved by about 1 ps a cycle | a point divides when its D2 edges count four against either the rising or the falling oscillator edges, as the divider bench counts |
-| Attempt, kept later: model against transistors 25.27 % at tt and 33.36 % at ss, over the 20 % row, with the presets at 0.4 and 0.8 VDD (loop bench), against 16.28 % and 13.01 % at 0.3 and 0.7 VDD | the loop then locks in band 10 at 1.272 V at tt and in band 14 at 1.192 V at ss, near the span's top, where the pump's static phase is -17.9 to -40.8 ps at tt (spur bench). From 150 ns on the transistors' edge spacing keeps falling, to -75 ps at 260 ns, while the model's settles at -24 ps | presets left at 0.3 and 0.7 VDD at first. They moved to 0.4 and 0.8 VDD later, once the model took the pump's zero-charge offset at the lock VCTL and both ends of the lock span (runs pump_gain, pump_zero_0 and pump_zero_1) and the pump was rebuilt for compliance at the span's top (section 4) |
+| Attempt, kept later: model against transistors 25.27 % at tt and 33.36 % at ss, over the 20 % row, with the presets at 0.4 and 0.8 VDD (loop bench), against 16.28 % and 13.01 % at 0.3 and 0.7 VDD | the loop then locks in band 10 at 1.272 V at tt and in band 14 at 1.192 V at ss, near the span's top, where the pump's static phase is -17.9 to -40.8 ps at tt (spur bench). From 150 ns on the transistors' edge spacing keeps falling, to -75 ps at 260 ns, while the model's settles at -24 ps | presets left at 0.3 and 0.7 VDD at first. They moved to 0.4 and 0.8 VDD later, once the model took the pump's zero-charge offset at the lock VCTL and both ends of the lock span (runs pump_gain, pump_zero_0 and pump_zero_1) and the pump was rebuilt for compliance at the span's top (section 4): 13.61 % at tt and 16.67 % at ss (loop bench, single-bench runs of commit 05b11b0) |
 | Attempt, not kept: phase margin after trim 51.18° at tt and 50.33° at ff, and model against transistors 25.06 % at tt, with the varactors behind a 13 kOhm series resistor (model and loop benches) | run osc_cap reads the branch as 15.09 kOhm and 313 fF at tt, a pole near 34 MHz. During a pump pulse only C2 (0.27 pF) then holds VCTL, so VCTL moves about twice as far and the pump delivers less charge: a 175 ps phase error gave 23.6 fC into the filter with the branch, 30.3 fC with the varactors on VCTL and 45.6 fC into a held VCTL (hand runs of the pump_gain deck at tt). With the presets also at 0.4 and 0.8 VDD the model bench gave 48.96° at ss and 48.67° at ff | the branch is not built (section 5) |
 | The detector is characterised into a VCTL held at VDD/2, with a gain of 1.169 at tt, while into the filter as built it delivers 0.89 times the pump current at tt with the varactors on VCTL (hand run of the pump_gain deck into the lpf, charge through a series zero-volt source) | during a pulse VCTL moves on C2 and the pump's switch nodes follow it, and that charge is returned later from the idle node. The bandwidth figures of the model bench therefore stand on a gain about a quarter higher than the circuit's, which the model's agreement row (16.28 % at tt) does not show | mended in the entries below. Attempt: run pump_gain measured ten points from -264 to +316 ps into the filter at the lock VCTL and the calibrated TRIM, and the model took each pulse's charge from them. With the varactor branch and the presets at 0.4 and 0.8 VDD this gave an agreement of 24.92 % at tt and a bandwidth after trim of 1.737 to 1.929 MHz (gain 0.663), so the loop gain must be won back by the trim constant or the pump's unit current before the model takes that gain. A larger C2 keeps more charge (gain 0.85 for 0.2 pF more) but gives 48.63° of margin |
 | With the detector measured into the filter as built, the model bench's bandwidth after trim fell to 2.266 to 2.525 MHz at tt, 2.241 to 2.493 MHz at ss and 2.018 to 2.283 MHz at ff, and the jitter rose to 1.302 ps at ff (model bench, R 27 kOhm and C1 8 pF) | run pump_gain now takes ten points from -264 to +316 ps into the lpf with the varactor capacitance of run osc_cap on VCTL, at the calibrated TRIM and the lock VCTL, and the linear part takes the gain where that charge is zero: 0.890 at tt, 0.892 at ss, 0.762 at ff and 0.885 at ss, -40 °C, against 1.169 into a VCTL held at VDD/2. At ff the smaller C2 lets VCTL move further during a pulse | R raised to 35 kOhm, which wins the loop gain back without more pump current (next entries). The trim constant would raise the pump's current too, and at ss, 1.71 V, -40 °C TRIM 9 (21 units) would need about 26 of the 27 units |
@@ -44,7 +44,7 @@ named there.
 | Edge spacing of 10.45 ps over the last 64 cycles of run settle at ss, over the 10 ps row, with R 35 kOhm and C1 6.4 pF and the redrawn divider (loop bench at ss on commit 0feb5c8, 1.4 us run) | the run ended inside the loop's slow tail. The spacing still fell from 41.5 to 24.2 ps between 820 and 1396 ns with a time constant near 230 ns, towards about 22.6 ps, and the settling time of 940.1 ns fell after the start of the hold window at 888 ns, so the hold held part of the settling. With the tail taken out to 5 ps the loop settles near 1130 ns there. pllmodel step runs on that corner's parameter file put the tail's size on C1 and R: a smaller C1 shortens it but takes the margin at ss under 50° (49.72° at 0.8 times C1), and a smaller R lowers the bandwidth at ff under 2.3 MHz | run settle lasts 1.7 us from the close, and the settling time (measure::settle_time, which the model's lock time also uses) fails if the spacing settles after the start of its last 64 reference cycles, so that the hold is judged on a settled loop. At ss it then settles in 1052.1 ns with 3.82 ps of edge spacing over its last 64 cycles (loop bench at ss on commit 3ef2298, and the whole CI run of 8b69dbd) |
 | Phase margin after trim 50.46° at tt, 49.18° at ss and 49.18° at ss, −40 °C, under the 50° row, once the model counts the feedback latency (0.85 ns), the pump delay (0.10 ns) and the varactor gates' lag-lead (a pole of 7 ns scaled with the corner's R, the zero at five sixths of it), against 52.75°, 51.64° and 51.88° without them (`pllmodel margins` at commit 3e7ceea on the model bench's params.json of commit 0376a4f, R 35 kOhm and C1 6.4 pF, with the keys added by hand; model) | with R at 35 kOhm the C2 pole lies only 2.3 times above fc, and the delays and the lag-lead take 2.3 to 2.7° near 3 MHz | mended by the rebuilt pump and the filter of 19 kOhm and 13.3 pF (entries below), with every delay measured at its corner: 60.04°, 60.21° and 58.90° at tt, ss and ff and 60.25° at ss, −40 °C (model bench, single-bench runs of commit 05b11b0). The same files with R 27 kOhm, C1 8 pF and the pump's currents 1.30 times as large give 53.65°, 53.08° and 52.83°, and 52.50°, 51.96° and 51.51° with a 100 MHz reference, N = 40 and 1.25 times the pump (record figures of the linear part) |
 | The transistors' phase error after the 200 ps step still fell at the end of run step at tt, −64.93 ps at 236 ns from the close, while the model's reached its least, −29.95 ps, at 228 to 236 ns (loop bench at tt on commit 9194e0c, 240 ns run) | the filter of 27 kOhm and 8 pF with the pump's current not yet raised: the response crosses zero near 125 ns from the close, against 91 to 102 ns on the earlier filters | run step pauses once a reference cycle and stops one cycle after the later of the two undershoot minima (measure::step_undershoot). At tt it then ran 270 ns and gave −66.31 ps at 259.9 ns for the transistors and −29.95 ps at 235.8 ns for the model, and at ss it gave −67.91 ps at 243.9 ns against the model's −16.68 ps at 243.8 ns |
-| Model against transistors, phase step: 25.48 % at ss over the first 240 ns after the close, over the 20 % row (loop bench at ss on the design of commit 9194e0c, R 27 kOhm and C1 8 pF, presets at 0.4 and 0.8 VDD, the first 240 ns of a longer step run) | the transistors undershoot to −67.91 ps at 243.9 ns and the model to −16.68 ps at 243.8 ns, so the model's loop is better damped than the transistors'. The model leaves out the feedback path's latency and the varactor gates' lag (DR-37), and the pump's current is not yet raised to win back the detector's gain | not mended on this branch; 25.61 % when run step lasts to a cycle past both undershoots |
+| Model against transistors, phase step: 25.48 % at ss over the first 240 ns after the close, over the 20 % row (loop bench at ss on the design of commit 9194e0c, R 27 kOhm and C1 8 pF, presets at 0.4 and 0.8 VDD, the first 240 ns of a longer step run) | the transistors undershoot to −67.91 ps at 243.9 ns and the model to −16.68 ps at 243.8 ns, so the model's loop is better damped than the transistors'. The model leaves out the feedback path's latency and the varactor gates' lag (DR-37), and the pump's current is not yet raised to win back the detector's gain | not mended on that design; 25.61 % when run step lasts to a cycle past both undershoots. With the model's delays and zero offset, the rebuilt pump and the filter of 19 kOhm and 13.3 pF the agreement is 13.61 %, 16.67 % and 11.48 % at tt, ss and ff (loop bench, single-bench runs of commit 05b11b0) |
 | Attempt, not kept: R 27 kOhm and C1 9.6 pF with the pump's unit current 1.30 times gave a bandwidth after trim of 3.66 to 3.96 MHz at tt, over the 3.7 MHz row, and a phase margin of 50.59° at ss (model bench, single runs on the integration branch) | the rebuilt pump delivers about 1.15 of its current into the filter at tt, against 0.89 before. The 1.30 times current was meant to win back the old gain of 0.89, so with the new gain Icp·R·gain at 27 kOhm stood about 1.3 times above the design centre, and the higher crossover moved toward the C2 pole | R lowered further (next entry) |
 | Attempt, not kept: R 21 kOhm and C1 12.0 pF gave 3.048 to 3.449 MHz at tt, 0.9 % under the top of the loop's bandwidth budget (3.48 MHz), and 57.66° of phase margin (model bench, single runs on the integration branch) | the bands' crossovers at tt centred near 3.25 MHz, about 11 % above the design centre of 2.92 MHz, so the highest band used nearly all of the budget's 19.3 % above that centre | R 19 kOhm and C1 13.3 pF (commit 05b11b0), with the C2 pole about five times above the crossover and the zero near 0.63 MHz: bandwidth after trim and phase margin 2.786 to 3.045 MHz and 60.04° at tt, 2.502 to 2.804 MHz and 60.21° at ss, 2.604 to 2.935 MHz and 58.90° at ff, and 2.537 to 3.285 MHz and 60.25° at ss, −40 °C (model bench, single-bench runs of commit 05b11b0) |
 
