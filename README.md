@@ -272,20 +272,22 @@ The new main adds runs `latency`, `pump_zero_0` and `pump_zero_1` to the
 characterisation of the `model` and `loop` benches at every corner. In the
 single-bench runs of commit 05b11b0 of both benches at tt, ss and ff and
 of the `model` bench's instances at −40 °C, run `latency` took 28.7 to
-57.3 s and each `pump_zero` run 6.8 to 15.3 s. Its step run lasts until a cycle past the later undershoot minimum of the
-transistors and the model. It cuts three runs, each measured against
-commit 9194e0c one bench at a time. The settling run at TMAX 160 ps in
-place of 40 ps took 97.0 to 112.5 s a corner in place of 137.0 to
-151.2 s, with settle_ns unchanged at tt and ff and 820.1 in place of
-836.1 ns at ss, where the loop enters its 5 ps band on a slow tail. The
+57.3 s and each `pump_zero` run 6.8 to 15.3 s. The step run now lasts
+until a cycle past the later undershoot minimum of the transistors and the
+model, 174 to 190 ns from the close in those runs. Three runs were cut,
+each measured against commit 9194e0c one bench at a time. The settling run
+at TMAX 160 ps in place of 40 ps took 97.0 to 112.5 s a corner in place of
+137.0 to 151.2 s, with settle_ns unchanged at tt and ff and 820.1 in place
+of 836.1 ns at ss, where the loop enters its 5 ps band on a slow tail. The
 `vco` bench's points over their last 8 cycles in place of 16 took 63.1 to
 69.4 s in place of 105.3 to 112.4 s, with every row figure within
-0.0007 GHz and 1.2 % of overlap. The step run took 266.6, 260.1 and
-190.7 s at tt, ss and ff, against about 231 to 248 s for 240 ns, and the
-undershoot now falls inside it at every corner. Earlier whole runs of
-the same content took 125.8 to 229.0 CPU-minutes on 8 cores as the
-machine's speed and load varied, which is why CPU is compared side by
-side.
+0.0007 GHz and 1.2 % of overlap. The step run to a cycle past both
+undershoots took 266.6, 260.1 and 190.7 s at tt, ss and ff there, against
+about 231 to 248 s for the former 240 ns, which ended before the
+transistors' undershoot at tt and ss on that design. Earlier whole runs of
+nearly the same content counted 130.2 to 229.0 CPU-minutes of user and
+system time on 8 cores as the machine's speed and load varied, which is why
+CPU is compared side by side.
 
 ## 4 Loop model
 
