@@ -291,10 +291,10 @@ counts the delays and lags listed below.
 
 The model also takes the pump's zero-charge offset against VCTL at the lock
 VCTL and at both ends of the lock span, where the loop comes to rest. The
-values measured at each corner and at the cold crossing are given below (bench `model`, runs
-`filter`, `osc_cap`, `pump`, `latency`, `pump_gain`, `pump_zero_0`,
-`pump_zero_1` and `model_calibrate`, in the single-bench runs of commit
-05b11b0, schematic with the divider extracted).
+values measured at each corner and at the cold crossing are given below
+(bench `model`, runs `filter`, `osc_cap`, `pump`, `latency`, `pump_gain`,
+`pump_zero_0`, `pump_zero_1` and `model_calibrate`, in the single-bench
+runs of commit 05b11b0, schematic with the divider extracted).
 
 | Quantity | tt | ss | ff | ss, −40 °C | Unit |
 |---|---|---|---|---|---|
@@ -325,8 +325,8 @@ The pump must hold its current up to the top of the lock span plus the
 sized for that end, and a clamp holds the idle node under about
 VDD − 0.2 V. Run `pump` puts the source's end at 1.505 V at ss, 23 mV
 short of its target, while tt, ff and the crossing meet theirs (1.595,
-1.663 and 1.528 V). The `logic` bench
-checks a drift from the span's top on the tables of ss. In case
+1.663 and 1.528 V). The `logic` bench checks a drift from the span's top
+on the tables of ss. In case
 `drift_100k_top` the loop locks at V_L + 0.60 V, drifts by 100 K toward
 cold and holds lock, and in case `drift_100k_top_ceiling`, with the pump's
 ceiling 25 mV short of the drifted lock, the loss is flagged and the loop
@@ -346,27 +346,30 @@ run, which lasted 190, 174 and 182 ns from the close at tt, ss and ff.
 | ss | −65.70 ps at 163.9 ns | −32.36 ps at 163.8 ns | 16.67 % |
 | ff | −31.90 ps at 163.9 ns | −14.53 ps at 171.8 ns | 11.48 % |
 
-The two undershoots now fall within about 16 ns of each other, but the model's is
-about half as deep as the transistors' at every corner, so the model's loop
-is still better damped than the circuit's. The cause has not been traced.
+The two undershoots now fall within about 16 ns of each other, but the
+model's is about half as deep as the transistors' at every corner, so the
+model's loop is still better damped than the circuit's. The cause has not
+been traced.
 
 The static phase error is FB's lateness at which the pump's net charge is
 zero with the oscillator on VCTL. It was measured at both ends of the lock
 span on the rebuilt pump (bench `spur`, runs `spur_tone0` at V_L + 0.09 V
 and `spur_tone1` at V_L + 0.60 V, on commit 640e840 of the pump's branch,
-with the filter of 27 kOhm and 8 pF). Both ends are given below. The spur bench has not been run on the present filter.
+with the filter of 27 kOhm and 8 pF). Both ends are given below. The spur
+bench has not been run on the present filter.
 
-| Corner | V_L + 0.09 V | V_L + 0.60 V | Reference spur | Unit |
-|---|---|---|---|---|
-| tt | −63.52 | +30.82 | −57.41 | ps, dBc |
-| ss | −74.25 | +24.31 | −56.84 | ps, dBc |
+| Corner | Static phase at V_L + 0.09 V (ps) | Static phase at V_L + 0.60 V (ps) | Reference spur (dBc) |
+|---|---|---|---|
+| tt | −63.52 | +30.82 | −57.41 |
+| ss | −74.25 | +24.31 | −56.84 |
 
 At ff the span's bottom gave about 57 ps, so the static phase lies
 between 57 and 74 ps at the three corners, against the 40 ps that the
-rebuilt pump aimed for and the 20 ps of the stretch row. The zero moves by
-about 94 ps from the span's bottom to its top at tt, and 60 um source
-switches, which would have lifted the compliance at ss to 1.539 V, widened
-that spread to about 120 ps (design failures, section 4).
+rebuilt pump aimed for and the 20 ps of the stretch row. The static phase
+moves by about 94 ps from the span's bottom to its top at tt, and 60 um
+source switches, which would have lifted the compliance at ss to the
+sweep's end of 1.539 V, widened that spread to about 120 ps (design
+failures, section 4).
 
 ### 5.2 Oscillator and band bank
 
