@@ -365,11 +365,11 @@ bench has not been run on the present filter.
 
 At ff the span's bottom gave about 57 ps, so the static phase lies
 between 57 and 74 ps at the three corners, against the 40 ps that the
-rebuilt pump aimed for and the 20 ps of the stretch row. The static phase
-moves by about 94 ps from the span's bottom to its top at tt, and 60 um
-source switches, which would have lifted the compliance at ss to the
-sweep's end of 1.539 V, widened that spread to about 120 ps (design
-failures, section 4).
+rebuilt pump aimed for and the 20 ps of the stretch row. Its mean over the
+four ripple phases moves by about 76 ps from the span's bottom to its top
+at tt, and 60 um source switches, which would have lifted the compliance
+at ss to the sweep's end of 1.539 V, widened that spread to about 120 ps
+(design failures, section 4).
 
 ### 5.2 Oscillator and band bank
 
