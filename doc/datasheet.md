@@ -581,17 +581,20 @@ logic's layout comes from the flow of section 4.3.
 
 ## 10 Verification and open items
 
-Every figure of this datasheet comes from the sign-off configurations
-`signoff/yerquadpll.toml` and `signoff/quaddiv.toml`, run whole by CI on a
-clean clone. The figures come from the whole CI run of commit 8b69dbd, in
-which `signoff/quaddiv.toml` ended in SIGNOFF PASS and
-`signoff/yerquadpll.toml` in SIGNOFF OPEN, with every row that failed on
-the pending list, and the tables of section 4 are generated from that run.
-The whole CI run of commit bc7e15a, before the locked rows of the cold
-crossing, the 100 MHz mode and the duty-cycle corrector, ended in SIGNOFF
-PASS for both. The benches, their runs and their CPU
-time are listed in the README. Jitter and phase noise are estimates, and no
-figure here is read off a noiseless transient as random jitter.
+Every figure of this datasheet comes from the benches of the sign-off
+configurations `signoff/yerquadpll.toml` and `signoff/quaddiv.toml`. The
+tables of section 4 are generated from the whole CI run of commit 8b69dbd
+on a clean clone, in which `signoff/quaddiv.toml` ended in SIGNOFF PASS
+and `signoff/yerquadpll.toml` in SIGNOFF OPEN, with every row that failed
+on the pending list. The whole CI run of commit bc7e15a, before the locked
+rows of the cold crossing, the 100 MHz mode and the duty-cycle corrector,
+ended in SIGNOFF PASS for both. Section 5.1 and the open items below give
+the loop's values from single-bench runs of commit 05b11b0, which carries
+the present filter, pump and presets, and the static phase from the `spur`
+bench on the pump's branch, and each names its run. The benches, their
+runs and their CPU time are listed in the README. Jitter and phase noise
+are estimates, and no figure here is read off a noiseless transient as
+random jitter.
 
 The items below are open. Each stands in the pending list that CI prints.
 
