@@ -418,8 +418,7 @@ the feedback count while it changes.
 
 After RST_N is released, and after every new calibration, the logic runs
 the sequence below. Every step is a whole number of REF62 cycles (16 ns).
-The calibrated codes are those of section 5.1, and the lock transient from
-reset is plotted in `doc/lock_transient.png`.
+The lock transient from reset is plotted in `doc/lock_transient.png`.
 
 | Step | Action | REF62 cycles | Time |
 |---|---|---|---|
