@@ -423,8 +423,8 @@ extraction.
        each measured by the bench at its corner. The pump's unit current
        rose 1.30 times, which lifts the detector's gain into the filter to
        about 1.15 at tt, and the filter moved to R 19 kOhm and C1 13.3 pF,
-       with the C2 pole about five times above the crossover. The 27 kOhm
-       proposed with the review was too fast on that gain (design
+       with the C2 pole about five times above the crossover. An R of
+       27 kOhm, as the review proposed, was too fast on that gain (design
        failures, section 1).
      - GoogleTest suites ``LinearDelay`` (linear part), ``Delay`` and
        ``Varactor`` (event loop), and ``StageDelay``, ``LagLead`` and
@@ -433,8 +433,11 @@ extraction.
        transistors' undershoot against the model's, record lines
        ``step_undershoot_ps`` and ``model_undershoot_ps`` of the ``loop``
        bench (runs ``step`` and ``model_step``). In the single-bench runs
-       of commit 05b11b0 the least margin is 60.04°, 60.21° and 58.90° at
-       tt, ss and ff and 60.25° at ss, -40 °C. The transistors undershoot
+       of commit 05b11b0 the bench measures a latency of 478.8 to 768.3 ps
+       and a delay to the pump's switches of 379.9 to 644.0 ps over tt, ss
+       and ff, the PFD's own delay included, and the least margin is
+       60.04°, 60.21° and 58.90° at tt, ss and ff and 60.25° at ss,
+       -40 °C. The transistors undershoot
        to -54.75, -65.70 and -31.90 ps and the model to -28.01, -32.36 and
        -14.53 ps, so the model's loop is still the better damped.
    * - DR-38
