@@ -185,7 +185,7 @@ because a whole-transistor time step costs 9 to 13 ms (`ms_per_step`) and a
 |---|---|
 | `settle` | transistor bias, PFD, pump and filter around a behavioural oscillator and /32 fitted to this corner's oscillator table and run `osc_cap`; the ladder holds VCTL at V_H until the close and is released as CP_EN rises, with REF leading by 0.5 ns (DR-14); 1.7 us from the close at TMAX 160 ps, which must outlast the settling by the 64 cycles of the hold. The oscillator computes its own edges and the PFD's edges set their own steps, so TMAX bounds only the quiet part of each cycle |
 | `step_open`, `step` | the whole PLL on transistors with its spine loads, started in lock at the table's 4.000 GHz VCTL, REF 200 ps early from the close, at TMAX 5 ps. The run pauses once a reference cycle and stops one cycle after the later of its own undershoot minimum and the model's, at most 480 ns after the close. Its first ten reference cycles give the count, the power and the correction with FB late, and the whole run gives the undershoot (`step_undershoot_ps`, record only) |
-| `model_step` | `pllmodel step` from the C1 plate voltage at the close, with the calibrated band's table shifted by the whole PLL's measured frequency offset (0.32, −0.10 and 0.92 MHz at tt, ss and ff), 480 ns long; it runs before `step`, whose length depends on its undershoot (`model_undershoot_ps`, record only) |
+| `model_step` | `pllmodel step` from the C1 plate voltage at the close, with the calibrated band's table shifted by the whole PLL's measured frequency offset (−0.25, −0.71 and 0.30 MHz at tt, ss and ff in the single-bench runs of commit 05b11b0), 480 ns long; it runs before `step`, whose length depends on its undershoot (`model_undershoot_ps`, record only) |
 
 Both benches start with the same characterisation of the blocks at their
 corner. Runs `filter`, `osc_table` (or `osc_search_B`), `osc_band`,
