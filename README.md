@@ -83,7 +83,7 @@ filter as built, about 1.15 times the pump current at tt, with the pump's
 unit current 1.30 times its former value and the filter at R 19 kOhm and
 C1 13.3 pF. Two targets of the pump for the new span are not reached: its
 source holds its current up to 1.505 V at ss against the 1.528 V that the
-span's top and a 100 K cold drift ask for, and its static phase at the
+span's top, a 100 K cold drift and 100 mV ask for, and its static phase at the
 span's bottom is 57 to 74 ps against the 40 ps aimed for (section 5.1 of
 the datasheet). The compliance is no row of the specification, and the
 static phase is judged by the pending stretch row. The locked rows of the 100 MHz reference mode
