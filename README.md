@@ -68,14 +68,14 @@ block's schematic with estimated wire loads. A model figure comes from
 | Cold crossing: phase margin, jitter (estimate) and lock time | as rows 5 and 7 | 51.88°, 0.3340 ps, 95.41 µs | ss, −40 °C | `model`, `model_all` | model |
 
 Every row of the specification is met at the tt, ss and ff corners. At the
-crossing of ss, 1.71 V and −40 °C, which sign-off runs for rows 1, 3, 5 and
-7, the divider divides from 2.6 to 5.0 GHz (its first-stage loads are LVT
-devices). The presets sit at 0.4 and 0.8 VDD, so the loop locks between
-V_L + 0.09 V and V_L + 0.60 V (0.45 to 0.75 VDD), on the straight part of
-the tuning curve that every corner and the crossing share. With the
-former presets at 0.3 and 0.7 VDD the lock span reached the foot of the
-lowest varactor step at the crossing, and the lowest bandwidth after trim
-fell under its row there. The model counts the feedback latency, the
+crossing of ss, 1.71 V and −40 °C, which sign-off runs for rows 1, 3, 5
+and 7, the divider divides from 2.6 to 5.0 GHz (its first-stage loads are
+LVT devices). The presets sit at 0.4 and 0.8 VDD, so the loop locks
+between V_L + 0.09 V and V_L + 0.60 V (0.45 to 0.75 VDD), on the straight
+part of the tuning curve that every corner and the crossing share. With
+the former presets at 0.3 and 0.7 VDD the lock span reached the foot of
+the lowest varactor step at the crossing, and the lowest bandwidth after
+trim fell under its row there. The model counts the feedback latency, the
 delay to the pump's switches, the varactor gates' lag-lead and the pump's
 zero-charge offset along the lock span, each measured by the bench at its
 corner (section 4). Its bandwidths stand on the detector's gain into the
@@ -83,16 +83,15 @@ filter as built, about 1.15 times the pump current at tt, with the pump's
 unit current 1.30 times its former value and the filter at R 19 kOhm and
 C1 13.3 pF. Two targets of the pump for the new span are not reached: its
 source holds its current up to 1.505 V at ss against the 1.528 V that the
-span's top, a 100 K cold drift and 100 mV ask for, and its static phase at the
-span's bottom is 57 to 74 ps against the 40 ps aimed for (section 5.1 of
-the datasheet). The compliance is no row of the specification, and the
-static phase is judged by the pending stretch row. The locked rows of the 100 MHz reference mode
-and of the duty-cycle corrector have no bench yet, and the oscillator core
-is not drawn. These stand in
-`signoff/pending` with their reasons, with the varactor branch and the
-static phase error (section 10 of the datasheet), so
-`signoff/quaddiv.toml` ends in SIGNOFF PASS and `signoff/yerquadpll.toml`
-in SIGNOFF OPEN.
+span's top, a 100 K cold drift and 100 mV ask for, and its static phase at
+the span's bottom is 57 to 74 ps against the 40 ps aimed for (section 5.1
+of the datasheet). The compliance is no row of the specification, and the
+static phase is judged by the pending stretch row. The locked rows of the
+100 MHz reference mode and of the duty-cycle corrector have no bench yet,
+and the oscillator core is not drawn. These stand in `signoff/pending`
+with their reasons, with the varactor branch and the static phase error
+(section 10 of the datasheet), so `signoff/quaddiv.toml` ends in SIGNOFF
+PASS and `signoff/yerquadpll.toml` in SIGNOFF OPEN.
 
 ## 2 Use
 
