@@ -101,6 +101,9 @@ named there.
 | Attempt, not kept: buffer mirrors at l=2 and l=4 | IDLE still 22 mV under VCTL at 1.28 V at ss. The offset is the remaining load on IDLE (clamp leakage and the idle legs' 1.7 µA mismatch) over the pair's gm, not the mirror's drain mismatch | mirrors at l=1 |
 | Attempt, not kept: 60 um source switches, the source compliance at 1.539 V at ss (the sweep's end). Static phase 118.10 ps at tt and 153.66 ps at ss at V_L + 0.60 V, spur −57.06 and −53.25 dBc (spur bench, runs spur_tone0/1, commit 8d26f2a) | with IDLE now following VCTL at the span's top, the zero-charge lateness rose from the span's bottom to its top by about 120 ps at tt (−27.7 to +95.4 ps mean) and 167 ps at ss. Hand runs of the spur bench's search deck put this spread at 80 to 100 ps for every other driver and sink switch size tried, and at about 180 ps with 90 um source switches | source switches back at 30 um (commit 640e840): −63.52 and −74.25 ps at V_L + 0.09 V at tt and ss, +30.82 and +24.31 ps at V_L + 0.60 V, spur −57.41 and −56.84 dBc. The static phase at the span's bottom is unmended |
 | The old pump's static phase at the span's top depended on IDLE's offset from VCTL: the FB delay for zero charge was about −54 ps at tt but −139 ps at ss, where the clamp leaks more and IDLE stood about 105 mV under VCTL in place of 67 mV (hand runs of the spur bench's search deck at V_L + 0.60 V) | each mV of IDLE under VCTL moves about 0.4 fC a cycle toward the sink at the switching edges | the clamp moved out (row above), so the offset no longer sets the balance |
+| Static phase of 63.52, 74.25 and 57.15 ps at V_L + 0.09 V at tt, ss and ff against 30.82, 24.31 and 33.07 ps at V_L + 0.60 V, means −49.17 and +27.23 ps at tt (spur bench, runs spur_tone0/1, commit 640e840, filter of 27 kOhm and 8 pF) | at equal FB timing the net charge a cycle moved about 17 fC toward the sink from the span's top to its bottom (hand runs of the spur bench's search deck at tt), so no constant driver skew could bring both ends within 40 ps. With IDLE held 18 mV above VCTL by a test source in the buffer's feedback, the charge at V_L + 0.09 V moved about 4.3 fC toward the source | not mended; the two attempts below |
+| Attempt, not kept: the idle buffer's feedback devices wider than their inputs, pmos 48/0.5 and nmos 9/0.5, so that IDLE stands above VCTL at the span's bottom and below it at its top (a pump branch, not merged) | 13.57 and 27.03 ps at tt, 21.11 and 17.86 ps at ss, 17.28 and 31.03 ps at ff, but the spur at V_L + 0.09 V rose to −55.32 dBc at tt and −55.71 dBc at ss (spur bench, runs spur_tone0/1) | pmos feedback device at 36/0.5, next row |
+| Attempt, not kept: pmos feedback device 36/0.5 and nmos 9/0.5 (a pump branch, not merged). Static phase 24.62 and 21.05 ps at tt, 13.55 and 7.28 ps at ss, 29.75 and 26.89 ps at ff, spur −56.31, −56.12 and −57.84 dBc at the bottom; at ss and −40 °C 54.28 and 35.86 ps and −54.73 dBc, against 89.31 and 10.20 ps and −54.12 dBc with commit 640e840 (spur bench) | the buffer's offset changed the detector's gain into the filter at tt from 1.155 to 0.933 while ss and ff stayed at 1.04 and 1.05, so the bandwidth after trim spread over the corners (2.509 to 2.839 MHz at tt, 2.725 to 3.047 MHz at ss with R 21 kOhm and C1 12.0 pF), and the loop bench at ss stopped because the model's step response from its new resting phase did not cross zero, which the undershoot figure needs (model and loop benches on the integration of that pump) | the pump of commit 640e840 kept; the static phase at the span's bottom stays open |
 
 ## 5 Oscillator
 
