@@ -106,7 +106,8 @@ and the pending list):
 
 Both install what they need first (`tools/deps.sh`, as CI does), build
 the model and draw the divider, so they work alone on a fresh clone.
-`make loop` takes about 15 minutes of one core. Because `signoff sim` prints
+`make loop` takes about 8 minutes of one core (460.8 CPU-seconds for the
+bench on a fresh clone of commit 0c02d90). Because `signoff sim` prints
 only at the end, it follows the bench's log meanwhile and prints a line
 `run NAME` as each ngspice run starts. It then prints the figures and rows
 as `signoff sim` gives them. The loop bench's rows of the 100 MHz mode
@@ -178,8 +179,11 @@ every ngspice run it makes.
 | `window` (`signoff/quaddiv.toml`, a plain deck) | quaddiv, with bias, converters and the first TSPC stage read from `spice/` | 3.4 to 4.6 GHz in 0.2 GHz steps at 0.336 V a side; also prints each matched pair's extracted capacitance (I and IB, Q and QB, clockm and clocks, clock2m and clock2s) | divider_window, divider_window_cold |
 
 The settling run and the model's agreement run take the forms below,
-because a whole-transistor time step costs 9 to 13 ms (`ms_per_step`) and a
-1.5 us whole-transistor settling run would take about 50 minutes a corner.
+because a whole-transistor time step costs 5.4 to 6.5 ms (`ms_per_step` of
+the `loop` bench at tt, ss and ff in the single-bench runs of commit
+05b11b0; earlier machines gave 9 to 13 ms), so a 1.5 us whole-transistor
+settling run would take 27 to 33 minutes a corner, at or over the 30
+minutes that the specification allows before the two-run form.
 
 | Run | Form |
 |---|---|
