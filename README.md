@@ -246,7 +246,10 @@ CPU is compared on two whole CI runs on clean clones, made side by side on
 this machine, each pinned to two cores at the same time (`taskset -c 0,1`
 and `taskset -c 2,3`), so that both meet the same speed and load. One is
 of commit 0376a4f, the main that the loop-margin work started from, and
-the other of the new main. A bench's cell gives the CPU-minutes of one core
+the other of commit 0c02d90, the new main (the commits after it change
+documents only). Both exited 0 with `signoff/quaddiv.toml` in SIGNOFF PASS
+and `signoff/yerquadpll.toml` in SIGNOFF OPEN, 36 and 37 of 50 rows met,
+every fault caught. A bench's cell gives the CPU-minutes of one core
 that it printed, counting its ngspice runs, the model and, for `flow`,
 every process of the stock flow, with its instances at the cold crossing
 included. The last two rows come from `/usr/bin/time` over `.ci/run`, the
@@ -254,23 +257,28 @@ build included.
 
 | Bench, CPU-minutes | Main before, 0376a4f, 2 cores | New main, 2 cores |
 |---|---|---|
-| `vco` | | |
-| `divider` | | |
-| `spur` | | |
-| `spine` | | |
-| `model` | | |
-| `loop` | | |
-| `phases` (30 samples at tt) | | |
-| `logic` | | |
-| `flow` | | |
-| `window` (`signoff/quaddiv.toml`) | | |
-| Fault `pump_trim_weights` | | |
-| Fault `slave_switch_bias` | | |
-| Fault `band_search_reversed` | | |
-| Fault `slave_load_clock` (the divider's match) | | |
-| Total as the benches printed | | |
-| User and system time, CPU-minutes | | |
-| Wall time | | |
+| `vco` | 5.00 | 3.38 |
+| `divider` | 3.67 | 3.58 |
+| `spur` | 9.12 | 9.44 |
+| `spine` | 0.92 | 1.20 |
+| `model` | 13.66 | 15.45 |
+| `loop` | 25.97 | 22.75 |
+| `phases` (30 samples at tt) | 4.23 | 4.30 |
+| `logic` | 0.04 | 0.05 |
+| `flow` | 3.99 | 4.09 |
+| `window` (`signoff/quaddiv.toml`) | 1.63 | 1.68 |
+| Fault `pump_trim_weights` | 2.91 | 3.31 |
+| Fault `slave_switch_bias` | 0.93 | 1.01 |
+| Fault `band_search_reversed` | 0.02 | 0.03 |
+| Fault `slave_load_clock` (the divider's match) | 0 | 0 |
+| Total as the benches printed | 72.09 | 70.27 |
+| User and system time, CPU-minutes | 74.91 | 73.28 |
+| Wall time | 39 min 45 s | 39 min 40 s |
+
+The new main took 1.6 CPU-minutes less than the main before it, 2.2 %,
+inside the run-to-run spread of such runs. Both runs were faster on this
+machine than the 76.5 minutes that a two-core run of 0376a4f took on an
+earlier one.
 
 The new main adds runs `latency`, `pump_zero_0` and `pump_zero_1` to the
 characterisation of the `model` and `loop` benches at every corner. In the
