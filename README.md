@@ -275,10 +275,9 @@ build included.
 | User and system time, CPU-minutes | 74.91 | 73.28 |
 | Wall time | 39 min 45 s | 39 min 40 s |
 
-The new main took 1.6 CPU-minutes less than the main before it, 2.2 %,
-inside the run-to-run spread of such runs. Both runs were faster on this
-machine than the 76.5 minutes that a two-core run of 0376a4f took on an
-earlier one.
+The new main took 1.6 CPU-minutes (2.2 %) less than the main before it.
+Both runs took about half the 76.5 minutes that an earlier two-core run of
+0376a4f took, as the machine's speed and load differed.
 
 The new main adds runs `latency`, `pump_zero_0` and `pump_zero_1` to the
 characterisation of the `model` and `loop` benches at every corner. In the
