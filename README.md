@@ -29,69 +29,72 @@ source, with the pins, registers, calibration sequence and plots. The
 short table below gives the worst figure of each row of the specification
 over the tt (1.80 V, 27 °C), ss (1.71 V, 105 °C, passives high) and ff
 (1.89 V, −40 °C, passives low) corners and at the crossing of ss with
-−40 °C, from the whole CI run of commit 8b69dbd on a clean clone. A
+−40 °C, from the whole CI run of commit 0c02d90 on a clean clone. A
 transistor figure simulates the divider's extraction and every other
 block's schematic with estimated wire loads. A model figure comes from
 `pllmodel` on the parameters that the same bench measured at that corner.
 
 | Row | Limit | Worst | Corner | Bench, run | Source |
 |---|---|---|---|---|---|
-| Bandwidth after trim, lowest over bands | at least 2.3 MHz | 2.406 MHz | ff | `model`, `model_all` | model |
-| Bandwidth after trim, highest over bands | at most 3.7 MHz | 3.076 MHz | tt | `model`, `model_all` | model |
-| Phase margin after trim, lowest over bands | at least 50° | 51.64° | ss | `model`, `model_all` | model |
-| Bank's lowest frequency in the control window | at most 3.90 GHz | 3.8152 GHz | ff | `vco`, `vco_bank` | transistors |
-| Bank's highest frequency in the control window | at least 4.10 GHz | 4.1327 GHz | ss | `vco`, `vco_bank` | transistors |
-| Least overlap of adjacent bands | at least 30 % of a step | 67.1 % | ss | `vco`, `vco_bank` | transistors |
+| Bandwidth after trim, lowest over bands | at least 2.3 MHz | 2.502 MHz | ss | `model`, `model_all` | model |
+| Bandwidth after trim, highest over bands | at most 3.7 MHz | 3.045 MHz | tt | `model`, `model_all` | model |
+| Phase margin after trim, lowest over bands | at least 50° | 58.91° | ff | `model`, `model_all` | model |
+| Bank's lowest frequency in the control window | at most 3.90 GHz | 3.8126 GHz | ff | `vco`, `vco_bank` | transistors |
+| Bank's highest frequency in the control window | at least 4.10 GHz | 4.1414 GHz | ss | `vco`, `vco_bank` | transistors |
+| Least overlap of adjacent bands | at least 30 % of a step | 70.7 % | ss | `vco`, `vco_bank` | transistors |
 | Divider window, floor and ceiling | 3.4 to 4.6 GHz within | at most 2.6 GHz (the sweep's end) and at least 5.0 GHz | ff and the crossing | `divider`, `sweep` | transistors |
 | Drawn divider alone, miscounts from 3.4 to 4.6 GHz | 0 | 0 | every corner and the crossing | `window` of `signoff/quaddiv.toml` | extracted layout |
 | Quadrature spacing error, 30 mismatch samples | at most 4° | 3.010° | tt | `phases` | transistors |
 | Duty-cycle error, 30 mismatch samples | at most 3 % | 1.226 % | tt | `phases` | transistors |
-| Integrated jitter, 10 kHz to 62.5 MHz (estimate) | at most 1.5 ps | 1.1291 ps | ff | `model`, `noise_*` and `model_all` | model |
-| Reference spur | at most −45 dBc | −60.26 dBc | ff | `spur`, `spur_tone0/1` | transistors |
+| Integrated jitter, 10 kHz to 62.5 MHz (estimate) | at most 1.5 ps | 1.0286 ps | ff | `model`, `noise_*` and `model_all` | model |
+| Reference spur | at most −45 dBc | −55.62 dBc | tt | `spur`, `spur_tone0/1` | transistors |
 | Lock time from reset | at most 120 µs | 95.41 µs | every corner and the crossing | `model`, `model_all` | model |
-| Power in lock | at most 40 mW | 25.04 mW | tt | `loop`, `step` | transistors |
-| Settling from the preset | at most 2000 ns | 1052.1 ns | ss | `loop`, `settle` | transistor PFD, pump and filter, fitted oscillator |
-| Edge spacing peak to peak, last 64 cycles | at most 10 ps | 3.82 ps | ss | `loop`, `settle` | transistor PFD, pump and filter, fitted oscillator |
+| Power in lock | at most 40 mW | 25.35 mW | tt | `loop`, `step` | transistors |
+| Settling from the preset | at most 2000 ns | 1116.1 ns | ss | `loop`, `settle` | transistor PFD, pump and filter, fitted oscillator |
+| Edge spacing peak to peak, last 64 cycles | at most 10 ps | 5.14 ps | ss | `loop`, `settle` | transistor PFD, pump and filter, fitted oscillator |
 | Feedback periods not 32 oscillator periods | 0 | 0 | every corner | `loop`, `step` | transistors |
-| VCTL correction over the model's, FB late | 0.5 to 2.0 | 1.171 to 1.203 | tt, ss | `loop`, `step` and `model_step` | transistors and model |
-| Model against transistors, phase step | at most 20 % | 11.48 % | ss | `loop`, `step` and `model_step` | transistors and model |
+| VCTL correction over the model's, FB late | 0.5 to 2.0 | 1.216 to 1.244 | tt, ss | `loop`, `step` and `model_step` | transistors and model |
+| Model against transistors, phase step | at most 20 % | 16.67 % | ss | `loop`, `step` and `model_step` | transistors and model |
 | Logic bench failures and unknown outputs after reset | 0 | 0 | | `logic` | RTL |
 | Logic's routing violations | 0 | 0 | | `flow` | stock OpenROAD flow |
 | Logic's worst slack, slow and fast library corners, 5 % derate | at least 0 ns | 0.1803 ns (hold, fast) | | `flow` | stock OpenROAD flow |
-| Stretch: jitter at tt (estimate) | at most 1.2 ps | 0.6841 ps | tt | `model` | model |
-| Stretch: static phase error | at most 20 ps | 39.29 ps, unmet | tt | `spur`, `spur_tone1` | transistors |
-| Own stretch row: skew at the spine | at most 5.556 ps | 1.008 ps | ss | `spine`, `spine_tran` | transistors |
+| Stretch: jitter at tt (estimate) | at most 1.2 ps | 0.681 ps | tt | `model` | model |
+| Stretch: static phase error | at most 20 ps | 79.09 ps, unmet | tt | `spur`, `spur_tone0` | transistors |
+| Own stretch row: skew at the spine | at most 5.556 ps | 0.999 ps | ss | `spine`, `spine_tran` | transistors |
 | Own stretch row: quadrature, mean plus 3 sigma of 30 samples | at most 4° | 3.672° | tt | `phases` | transistors |
-| Own row: quadrature spacing error at the spine, nominal | at most 4° | 0.854° | ss | `spine`, `spine_tran` | transistors |
-| Own rows: bandwidth after trim against the loop's budget | 2.36 to 3.48 MHz | 2.732 to 3.076 MHz | tt | `model`, `model_all` | model |
-| Cold crossing: bandwidth after trim | 2.3 to 3.7 MHz | 1.661 to 3.523 MHz, lowest unmet | ss, −40 °C | `model`, `model_all` | model |
-| Cold crossing: phase margin, jitter (estimate) and lock time | as rows 5 and 7 | 51.88°, 0.3340 ps, 95.41 µs | ss, −40 °C | `model`, `model_all` | model |
+| Own row: quadrature spacing error at the spine, nominal | at most 4° | 0.846° | ss | `spine`, `spine_tran` | transistors |
+| Own rows: bandwidth after trim against the loop's budget | 2.36 to 3.48 MHz | 2.786 to 3.045 MHz | tt | `model`, `model_all` | model |
+| Cold crossing: bandwidth after trim | 2.3 to 3.7 MHz | 2.537 to 3.285 MHz | ss, −40 °C | `model`, `model_all` | model |
+| Cold crossing: phase margin, jitter (estimate) and lock time | as rows 5 and 7 | 60.25°, 0.2888 ps, 95.41 µs | ss, −40 °C | `model`, `model_all` | model |
 
-Every row of the specification is met at the tt, ss and ff corners. At the
-crossing of ss, 1.71 V and −40 °C, which sign-off runs for rows 1, 3, 5
-and 7, the divider divides from 2.6 to 5.0 GHz (its first-stage loads are
-LVT devices). The presets sit at 0.4 and 0.8 VDD, so the loop locks
-between V_L + 0.09 V and V_L + 0.60 V (0.45 to 0.75 VDD), on the straight
-part of the tuning curve that every corner and the crossing share. With
-the former presets at 0.3 and 0.7 VDD the lock span reached the foot of
-the lowest varactor step at the crossing, and the lowest bandwidth after
-trim fell under its row there. The model counts the feedback latency, the
-delay to the pump's switches, the varactor gates' lag-lead and the pump's
-zero-charge offset along the lock span, each measured by the bench at its
-corner (section 4). Its bandwidths stand on the detector's gain into the
-filter as built, about 1.15 times the pump current at tt, with the pump's
-unit current 1.30 times its former value and the filter at R 19 kOhm and
-C1 13.3 pF. Two targets of the pump for the new span are not reached: its
-source holds its current up to 1.505 V at ss against the 1.528 V that the
-span's top, a 100 K cold drift and 100 mV ask for, and its static phase at
-the span's bottom is 57 to 74 ps against the 40 ps aimed for (section 5.1
-of the datasheet). The compliance is no row of the specification, and the
+Every row of the specification that has a bench is met at the tt, ss and
+ff corners and at the crossing of ss, 1.71 V and −40 °C, which sign-off
+runs for rows 1, 3, 5 and 7 and the divider window. At that crossing the
+divider divides from 2.6 to 5.0 GHz (its first-stage loads are LVT
+devices). The presets sit at 0.4 and 0.8 VDD, so the loop locks between
+V_L + 0.09 V and V_L + 0.60 V (0.45 to 0.75 VDD), on the straight part of
+the tuning curve that every corner and the crossing share. With the former
+presets at 0.3 and 0.7 VDD the lock span reached the foot of the lowest
+varactor step at the crossing, and the lowest bandwidth after trim fell to
+1.661 MHz there (whole CI run of commit 8b69dbd, the earlier design). The
+model counts the feedback latency, the delay to the pump's switches, the
+varactor gates' lag-lead and the pump's zero-charge offset along the lock
+span, each measured by the bench at its corner (section 4). Its bandwidths
+stand on the detector's gain into the filter as built, 1.155 times the
+pump current at tt, with the pump's unit current 1.30 times its former
+value and the filter at R 19 kOhm and C1 13.3 pF. Two targets of the pump
+for the new span are not reached. Its source holds its current up to
+1.505 V at ss against the 1.528 V that the span's top, a 100 K cold drift
+and 100 mV ask for, and its static phase at the span's bottom is 52.25 to
+79.09 ps over tt, ss and ff against the 40 ps aimed for (section 5.1 of
+the datasheet). The compliance is no row of the specification, and the
 static phase is judged by the pending stretch row. The locked rows of the
 100 MHz reference mode and of the duty-cycle corrector have no bench yet,
 and the oscillator core is not drawn. These stand in `signoff/pending`
 with their reasons, with the varactor branch and the static phase error
-(section 10 of the datasheet), so `signoff/quaddiv.toml` ends in SIGNOFF
-PASS and `signoff/yerquadpll.toml` in SIGNOFF OPEN.
+(section 10 of the datasheet). In the CI run `signoff/quaddiv.toml` ended
+in SIGNOFF PASS and `signoff/yerquadpll.toml` in SIGNOFF OPEN, with 37 of
+its 50 rows met and every row that failed on the pending list.
 
 ## 2 Use
 
