@@ -192,7 +192,7 @@ minutes that the specification allows before the two-run form.
 |---|---|
 | `settle` | transistor bias, PFD, pump and filter around a behavioural oscillator and /32 fitted to this corner's oscillator table and run `osc_cap`; the ladder holds VCTL at V_H until the close and is released as CP_EN rises, with REF leading by 0.5 ns (DR-14); 1.7 us from the close at TMAX 160 ps, which must outlast the settling by the 64 cycles of the hold. The oscillator computes its own edges and the PFD's edges set their own steps, so TMAX bounds only the quiet part of each cycle |
 | `step_open`, `step` | the whole PLL on transistors with its spine loads, started in lock at the table's 4.000 GHz VCTL, REF 200 ps early from the close, at TMAX 5 ps. The run pauses once a reference cycle and stops one cycle after the later of its own undershoot minimum and the model's, at most 480 ns after the close. Its first ten reference cycles give the count, the power and the correction with FB late, and the whole run gives the undershoot (`step_undershoot_ps`, record only) |
-| `model_step` | `pllmodel step` from the C1 plate voltage at the close, with the calibrated band's table shifted by the whole PLL's measured frequency offset (−0.25, −0.71 and 0.30 MHz at tt, ss and ff in the single-bench runs of commit 05b11b0), 480 ns long; it runs before `step`, whose length depends on its undershoot (`model_undershoot_ps`, record only) |
+| `model_step` | `pllmodel step` from the C1 plate voltage at the close, with the calibrated band's table shifted by the whole PLL's measured frequency offset (−0.250, −0.710 and 0.300 MHz at tt, ss and ff, `pll_offset_mhz` of run `step_open` in the whole CI run of commit 0c02d90), 480 ns long; it runs before `step`, whose length depends on its undershoot (`model_undershoot_ps`, record only) |
 
 Both benches start with the same characterisation of the blocks at their
 corner. Runs `filter`, `osc_table` (or `osc_search_B`), `osc_band`,
@@ -235,11 +235,12 @@ project.
 A fault reruns its row's bench at every corner of the row, so each is
 aimed at the shortest bench that shows it. The slave's wrong bias moves Q
 against I in every sample, and the spine bench's nominal quadrature shows
-it in one 40-second run a corner: 5.086° at tt in the fault's run of the
-whole CI run of commit 8b69dbd, against 0.391° clean. The wrong trim
-weights move the model's bandwidth after trim to 1.918 to 4.056 MHz at tt
-in the same CI run (2.732 to 3.076 MHz clean),
-outside both the specification's row and the loop's bandwidth budget
+it in a bench of about 20 CPU-seconds a corner. In the fault's run of the
+whole CI run of commit 0c02d90 it read 5.087°, 4.941° and 6.048° at tt, ss
+and ff, against 0.387°, 0.846° and 0.280° clean. The wrong trim weights
+move the model's bandwidth after trim to 1.951 to 4.245 MHz at tt in the
+same CI run (2.786 to 3.045 MHz clean), outside both the specification's
+row and the loop's bandwidth budget
 (2.36 to 3.48 MHz, the worst-case sum of ±19.3 % about the
 design centre of 2.92 MHz). The budget is held at tt by the own rows
 `bandwidth_budget_min` and `bandwidth_budget_max`, so this fault reruns the
