@@ -293,8 +293,8 @@ The model also takes the pump's zero-charge offset against VCTL at the lock
 VCTL and at both ends of the lock span, where the loop comes to rest. The
 values measured at each corner and at the cold crossing are given below
 (bench `model`, runs `filter`, `osc_cap`, `pump`, `latency`, `pump_gain`,
-`pump_zero_0`, `pump_zero_1` and `model_calibrate`, in the single-bench
-runs of commit 05b11b0, schematic with the divider extracted).
+`pump_zero_0`, `pump_zero_1` and `model_calibrate`, in the whole CI run
+of commit 0c02d90, schematic with the divider extracted).
 
 | Quantity | tt | ss | ff | ss, −40 °C | Unit |
 |---|---|---|---|---|---|
@@ -313,8 +313,8 @@ runs of commit 05b11b0, schematic with the divider extracted).
 | Zero-charge offset at the lock VCTL | 4.26 | −6.50 | 26.24 | 4.84 | ps |
 | Zero-charge offset at V_L + 0.60 V | 32.61 | 12.27 | 41.29 | −2.59 | ps |
 | Lock VCTL | 1.0810 | 0.9964 | 1.2457 | 1.1821 | V |
-| Feedback latency, oscillator edge to FB at the PFD | 609.5 | 768.3 | 478.8 | 766.6 | ps |
-| Delay from the PFD's inputs to the pump's switches | 489.9 | 644.0 | 379.9 | 618.6 | ps |
+| Feedback latency, oscillator edge to FB at the PFD | 609.5 | 768.2 | 478.8 | 766.6 | ps |
+| Delay from the PFD's inputs to the pump's switches | 488.9 | 642.4 | 378.1 | 617.0 | ps |
 | Varactor gates' lag-lead, zero | 6.698 | 6.982 | 5.846 | 5.654 | ns |
 | Varactor gates' lag-lead, pole | 7.292 | 7.506 | 6.439 | 6.266 | ns |
 | Calibrated band, TRIM (run `model_calibrate`) | 9, 6 | 13, 7 | 5, 7 | 12, 6 | |
@@ -324,10 +324,11 @@ The pump must hold its current up to the top of the lock span plus the
 100 mV to spare, which is 1.528 V at ss. Its source stack and switches are
 sized for that end, and a clamp holds the idle node under about
 VDD − 0.2 V. Run `pump` puts the source's end at 1.505 V at ss, 23 mV
-short of its target, while tt, ff and the crossing meet theirs (1.595,
-1.663 and 1.528 V). The `logic` bench checks a drift from the span's top
-on the tables of ss. In case
-`drift_100k_top` the loop locks at V_L + 0.60 V, drifts by 100 K toward
+short of its target. At tt and ff it reaches 1.602 and 1.701 V against
+targets of 1.595 and 1.663 V, and at the crossing it holds to the sweep's
+end of 1.539 V against 1.528 V. The `logic` bench checks a drift from the
+span's top on the tables of ss. In case `drift_100k_top` the loop locks at
+V_L + 0.60 V, drifts by 100 K toward
 cold and holds lock, and in case `drift_100k_top_ceiling`, with the pump's
 ceiling 25 mV short of the drifted lock, the loss is flagged and the loop
 recalibrates and locks again.
@@ -336,7 +337,7 @@ The response to a phase step is measured on the whole PLL on transistors
 (run `step`) and on the model (run `model_step`), each started in lock with
 REF 200 ps early. The transistors' undershoot, the least phase error past
 zero with its time from the close, is given below beside the model's, as
-the record lines of bench `loop` (single-bench runs of commit 05b11b0).
+the record lines of bench `loop` (whole CI run of commit 0c02d90).
 The row model_agreement of section 4.1 compares the two responses over the
 run, which lasted 190, 174 and 182 ns from the close at tt, ss and ff.
 
@@ -352,24 +353,27 @@ model's loop is still better damped than the circuit's. The cause has not
 been traced.
 
 The static phase error is FB's lateness at which the pump's net charge is
-zero with the oscillator on VCTL. It was measured at both ends of the lock
-span on the rebuilt pump (bench `spur`, runs `spur_tone0` at V_L + 0.09 V
-and `spur_tone1` at V_L + 0.60 V, on commit 640e840 of the pump's branch,
-with the filter of 27 kOhm and 8 pF). Both ends are given below. The spur
-bench has not been run on the present filter.
+zero with the oscillator on VCTL, the worst of four phases of the
+oscillator's ripple. It is measured at both ends of the lock span on the
+present pump and filter (bench `spur`, runs `spur_tone0` at V_L + 0.09 V
+and `spur_tone1` at V_L + 0.60 V, whole CI run of commit 0c02d90), with
+the reference spur of each end. A negative lateness means FB early. The
+spur bench runs at tt, ss and ff only, and not at ss, 1.71 V, −40 °C.
 
-| Corner | Static phase at V_L + 0.09 V (ps) | Static phase at V_L + 0.60 V (ps) | Reference spur (dBc) |
-|---|---|---|---|
-| tt | −63.52 | +30.82 | −57.41 |
-| ss | −74.25 | +24.31 | −56.84 |
+| Corner | Static phase at V_L + 0.09 V | Static phase at V_L + 0.60 V | Spur at V_L + 0.09 V | Spur at V_L + 0.60 V |
+|---|---|---|---|---|
+| tt | −79.09 ps | +30.85 ps | −55.62 dBc | −68.06 dBc |
+| ss | −70.59 ps | +23.48 ps | −56.49 dBc | −69.42 dBc |
+| ff | −52.25 ps | +32.67 ps | −57.22 dBc | −60.47 dBc |
 
-At ff the span's bottom gave about 57 ps, so the static phase lies
-between 57 and 74 ps at the three corners, against the 40 ps that the
-rebuilt pump aimed for and the 20 ps of the stretch row. Its mean over the
-four ripple phases moves by about 76 ps from the span's bottom to its top
-at tt, and 60 um source switches, which would have lifted the compliance
-at ss to the sweep's end of 1.539 V, widened that spread to about 120 ps
-(design failures, section 4).
+The static phase at the span's bottom is 52.25 to 79.09 ps over the three
+corners, against the 40 ps that the rebuilt pump aimed for and the 20 ps
+of the stretch row, while the top stays within 33 ps. Its mean over the
+four ripple phases moves by about 84 ps from the span's bottom to its top
+at tt (−56.52 to +27.45 ps). Source switches of 60 um, which lifted the
+compliance at ss to the sweep's end of 1.539 V, widened that spread to
+about 120 ps at tt on the earlier filter of 27 kOhm and 8 pF (design
+failures, section 4).
 
 ### 5.2 Oscillator and band bank
 
