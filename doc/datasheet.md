@@ -591,36 +591,42 @@ logic's layout comes from the flow of section 4.3.
 
 Every figure of this datasheet comes from the benches of the sign-off
 configurations `signoff/yerquadpll.toml` and `signoff/quaddiv.toml`. The
-tables of section 4 are generated from the whole CI run of commit 8b69dbd
-on a clean clone, in which `signoff/quaddiv.toml` ended in SIGNOFF PASS
-and `signoff/yerquadpll.toml` in SIGNOFF OPEN, with every row that failed
-on the pending list. The whole CI run of commit bc7e15a, before the locked
-rows of the cold crossing, the 100 MHz mode and the duty-cycle corrector,
-ended in SIGNOFF PASS for both. Section 5.1 and the open items below give
-the loop's values from single-bench runs of commit 05b11b0, which carries
-the present filter, pump and presets, and the static phase from the `spur`
-bench on the pump's branch, and each names its run. The benches, their
-runs and their CPU time are listed in the README. Jitter and phase noise
-are estimates, and no figure here is read off a noiseless transient as
-random jitter.
+tables of section 4 and the loop's values of sections 5 and 6 come from
+the whole CI run of commit 0c02d90 on a clean clone, in which
+`signoff/quaddiv.toml` ended in SIGNOFF PASS and `signoff/yerquadpll.toml`
+in SIGNOFF OPEN, with 37 of its 50 rows met, every row that failed on the
+pending list and every planted fault caught. The whole CI run of commit
+bc7e15a, before the locked rows of the cold crossing, the 100 MHz mode and
+the duty-cycle corrector, ended in SIGNOFF PASS for both. A figure from
+another run names it. The benches, their runs and their CPU time are
+listed in the README. Jitter and phase noise are estimates, and no figure
+here is read off a noiseless transient as random jitter.
 
 The items below are open. Each stands in the pending list that CI prints.
 
 | Item | State | Best figure |
 |---|---|---|
-| Static phase error after trim (stretch row, at most 20 ps) | unmet at every corner. On the rebuilt pump the zero lies early at the span's bottom and late at its top (section 5.1). Its spread over the span grew with wider source switches, and the varactor branch that takes the oscillator's ripple off VCTL is not built (below) | 57 to 74 ps at V_L + 0.09 V over tt, ss and ff (bench `spur`, runs `spur_tone0` and `spur_tone1`, commit 640e840 of the pump's branch) |
-| Crossing ss, 1.71 V, −40 °C, lowest loop bandwidth after trim (row `bandwidth_min_cold`) | met at the new presets in the single-bench run, and the whole CI run decides whether the row leaves the pending list. With the presets at 0.3 and 0.7 VDD the trim read the secant of a tuning curve whose lowest varactor step had its foot inside the lock span, and the row read 1.661 MHz. At 0.4 and 0.8 VDD the span lies above that foot, and the tangent in band 11 at the crossing is within 5.38 % of the secant (bench `vco` at ss, −40 °C, commit d7b320d) | 2.537 MHz, with the highest at 3.285 MHz and 60.25° of margin (bench `model` at the crossing, single-bench run of commit 05b11b0, model) |
+| Static phase error after trim (stretch row, at most 20 ps) | unmet at every corner. On the rebuilt pump the zero lies early at the span's bottom and late at its top (section 5.1). Its spread over the span grew with wider source switches, and the varactor branch that takes the oscillator's ripple off VCTL is not built (below) | 52.25 to 79.09 ps at V_L + 0.09 V and 23.48 to 32.67 ps at V_L + 0.60 V over tt, ss and ff (bench `spur`, runs `spur_tone0` and `spur_tone1`, whole CI run of commit 0c02d90) |
 | Varactor branch (the varactors' node behind a series resistor, no capacitor) | not built. During a pump pulse only C2 holds VCTL whatever the series resistor, so the detector's gain into the filter falls (0.888 to 0.655 at tt with 13 kOhm), and the branch adds a pole in the oscillator's control path (near 34 MHz at 13 kOhm). The model carries that pole as a term, zero while the branch is not built. The wells' n-well diode is on VCTL | 3 kOhm variant at tt on the filter of 35 kOhm and 6.4 pF: static phase 14.21 ps, agreement 19.50 %, phase margin 50.53° (benches `spur`, `model` and `loop` at tt on that variant, not kept) |
-| 100 MHz reference mode (rows `ref100_*`) | not built. Bench `model` prints, as a record, the margin that the mode can expect on the present filter and pump: the same bands, codes and VCTL points with a 100 MHz reference, N = 40 and 1.25 times the pump current, every delay of the 125 MHz mode counted and no prescaler | least margin 58.95° at tt, 59.20° at ss, 57.97° at ff and 59.07° at ss, −40 °C, with the crossovers of the 125 MHz mode (bench `model`, run `model_all`, single-bench runs of commit 05b11b0, model) |
+| 100 MHz reference mode (rows `ref100_*`) | not built. Bench `model` prints, as a record, the margin that the mode can expect on the present filter and pump: the same bands, codes and VCTL points with a 100 MHz reference, N = 40 and 1.25 times the pump current, every delay of the 125 MHz mode counted and no prescaler | least margin 58.95° at tt, 59.20° at ss, 57.97° at ff and 59.07° at ss, −40 °C, with the crossovers of the 125 MHz mode (bench `model`, run `model_all`, whole CI run of commit 0c02d90, model) |
 | Duty-cycle corrector (rows `dcc_*`) | not built | none |
 | Drawn oscillator core (`signoff/vco.toml`, row `bank_cover`) | not drawn; every bench simulates the core's schematic with estimated wire loads | none |
+
+The lowest bandwidth after trim at ss, 1.71 V, −40 °C (row
+`bandwidth_min_cold`) is no longer open. With the presets at 0.3 and
+0.7 VDD the trim read the secant of a tuning curve whose lowest varactor
+step had its foot inside the lock span, and the row read 1.661 MHz (whole
+CI run of commit 8b69dbd). At 0.4 and 0.8 VDD the span lies above that
+foot, the tangent in band 11 at the crossing is within 5.38 % of the
+secant (bench `vco` at ss, −40 °C, commit d7b320d), and the row reads
+2.537 MHz, with the highest bandwidth at 3.285 MHz and 60.25° of margin
+(bench `model`, run `model_all`, whole CI run of commit 0c02d90, model).
 
 Two targets that the lock span sets for the pump, and that no row of the
 specification holds, are also unmet. The source must hold its current up
 to 1.528 V at ss (section 5.1) and reaches 1.505 V there (bench `model`,
-run `pump`, single-bench run of commit 05b11b0).
-The static phase at the span's bottom is 57 to 74 ps against the 40 ps
-aimed for.
+run `pump`, whole CI run of commit 0c02d90). The static phase at the
+span's bottom is 52.25 to 79.09 ps against the 40 ps aimed for.
 
 The following were not checked: electromigration on the supplies, antenna
 rules of the drawn divider, the flow's own layout versus schematic
