@@ -248,8 +248,9 @@ extraction.
        was raised from 27 to 35 kOhm and C1 lowered from 8 to 6.4 pF to win
        the loop gain back with the zero kept.
      - ``detector_gain`` of run ``pump_gain`` (characterisation of the
-       ``model`` and ``loop`` benches) at every corner, in the whole CI run
-       of commit 8b69dbd; GoogleTest
+       ``model`` and ``loop`` benches) at every corner, 1.155, 1.039 and
+       1.061 at tt, ss and ff and 1.192 at ss, -40 °C in the whole CI run
+       of commit 0c02d90; GoogleTest
        ``LinearMargin.DetectorGainMovesCrossover`` and
        ``PumpSign.DetectorGainScalesNetCharge``; rows ``bandwidth_min``,
        ``bandwidth_max`` and ``phase_margin``.
@@ -282,8 +283,9 @@ extraction.
      - Rows ``divider_floor_cold`` and ``divider_ceiling_cold`` (``divider``
        bench, run ``sweep``), row ``divider_window_cold`` (``window`` bench)
        and the ``model`` bench at ss, -40 °C, in the whole CI run of commit
-       8b69dbd. The three rows are met and the ``model`` bench completes at
-       the crossing on the redrawn divider. A first redraw with explicit
+       0c02d90. The three rows are met (2.6 GHz, the sweep's end, to
+       5.0 GHz and no miscount at the crossing) and the ``model`` bench
+       completes at the crossing on the redrawn divider. A first redraw with explicit
        routes held the common-mode state in the ``model`` bench's run
        ``noise_chain`` at the crossing, through its heavier clock nets and
        their coupling to the other latch's phases (design failures,
@@ -298,15 +300,16 @@ extraction.
        at ladder taps that straddle the lock voltage or from varactor steps
        that track \|Vtp\|.
      - Rows ``bandwidth_min_cold``, ``bandwidth_max_cold`` and
-       ``phase_margin_cold`` (``model`` bench, run ``model_all``) in the
-       whole CI run of commit 8b69dbd: 1.661 to 3.523 MHz and 51.88°.
-       Open: three varactor attempts, every pair of trim taps and presets
-       at 0.4 and 0.8 VDD are recorded in the design failures, sections 1
-       and 2. The presets met the rows (2.626 to 3.311 MHz, 57.51° at the
-       crossing) but failed ``model_agreement`` at tt and ss, so they were
-       not kept and ``bandwidth_min_cold`` stays pending. The filter of
-       DR-23 met ``bandwidth_max_cold``. The presets moved to 0.4 and
-       0.8 VDD later, once the model took the pump's zero offset (DR-39).
+       ``phase_margin_cold`` (``model`` bench, run ``model_all``), met in
+       the whole CI run of commit 0c02d90 at 2.537 to 3.285 MHz and
+       60.25°, where the whole CI run of commit 8b69dbd, on the presets at
+       0.3 and 0.7 VDD, gave 1.661 to 3.523 MHz and 51.88°. Three varactor
+       attempts, every pair of trim taps and a first move of the presets to
+       0.4 and 0.8 VDD are recorded in the design failures, sections 1 and
+       2. That move met the rows (2.626 to 3.311 MHz, 57.51° at the
+       crossing) but failed ``model_agreement`` at tt and ss, so it was
+       not kept then. The presets moved to 0.4 and 0.8 VDD once the model
+       took the pump's zero offset (DR-39).
    * - DR-27
      - The running oscillator put 88 mV peak to peak on VCTL at tt (band 9,
        VCTL 0.89 V), because every varactor has its source, drain and well
@@ -319,9 +322,10 @@ extraction.
        (ps2nw) is placed on that node.
      - Stretch row ``static_phase`` and row ``ref_spur`` (``spur`` bench,
        runs ``spur_tone0`` and ``spur_tone1``), row ``phase_margin``
-       (``model`` bench), in the whole CI run of commit 8b69dbd: static
-       phase 29.30 to 39.29 ps, spur at worst -60.26 dBc, phase margin at
-       least 51.64°. Open: the n-well diode is on VCTL. During a pump pulse
+       (``model`` bench), in the whole CI run of commit 0c02d90: static
+       phase 52.25 to 79.09 ps at the lock span's bottom and 23.48 to
+       32.67 ps at its top (DR-39), spur at worst -55.62 dBc, phase margin
+       at least 58.91°. Open: the n-well diode is on VCTL. During a pump pulse
        only C2 holds VCTL whatever the series resistor, so the detector's
        gain into the filter falls from 0.888 to 0.655 at tt with 13 kOhm.
        Won back by the pump's current, the margin falls to 48.41° at
@@ -341,7 +345,7 @@ extraction.
        sequence's fixed length, with the loop's settling margin inside the
        close step.
      - The datasheet and ``doc/characteristics.py`` against the next whole
-       sign-off run, here the whole CI run of commit 8b69dbd.
+       sign-off run, here the whole CI run of commit 0c02d90.
    * - DR-29
      - The worst of 30 mismatch samples of the quadrature row was 3.198°
        against 4° at tt. The worst of 30 lies near 2 sigma, so 3 sigma lies
@@ -355,7 +359,8 @@ extraction.
        buffers' first inverters (design failures, section 8).
      - ``phases`` bench, rows ``quadrature`` and ``quadrature_3sigma``;
        ``spine`` bench, row ``quadrature_nominal``, in the whole CI run of
-       commit 8b69dbd.
+       commit 0c02d90: 3.01° for the worst of 30 samples, 3.672° for the
+       mean plus three sigma, and at most 0.846° nominal.
    * - DR-30
      - In the extraction I carried 18.37 fF against 20.39 fF on IB, Q
        18.44 fF against 20.75 fF on QB, and clock2m 23.49 fF against
@@ -366,9 +371,10 @@ extraction.
        paths and no planner.
      - Each pair's extracted capacitance as printed by the ``window``
        bench; rows ``duty_cycle`` and ``quadrature`` (``phases`` bench) on
-       the extraction, in the whole CI run of commit 8b69dbd. Every pair
+       the extraction, in the whole CI run of commit 0c02d90. Every pair
        matches within 1.57 %, and clock2m and clock2s carry 15.856 fF
-       each.
+       each, the same capacitances as in the whole CI run of commit
+       8b69dbd, since the divider is unchanged between the two.
    * - DR-31
      - The coil's substrate loss returned to node 0 instead of VSS, and its
        halves had no mutual coupling, which sets the tank's common-mode
@@ -377,7 +383,7 @@ extraction.
      - Substrate loss to VSS, and a coupling factor between the halves
        with the differential inductance held at 2 nH.
      - ``vco`` bench (run ``vco_bank``) and the jitter estimate of the
-       ``model`` bench, in the whole CI run of commit 8b69dbd.
+       ``model`` bench, in the whole CI run of commit 0c02d90.
    * - DR-32
      - A 1.8 pF capacitor at the varactors' node is part of C2 below the
        filter's 44 MHz pole. At tt C2 would rise from 0.546 to about
@@ -388,7 +394,7 @@ extraction.
        with the varactors' own 0.28 pF keeps the pole near 44 MHz.
      - Rows ``bandwidth_min`` and ``phase_margin`` and their cold and
        100 MHz versions (``model`` bench, run ``model_all``), in the whole
-       CI run of commit 8b69dbd (the 100 MHz rows not built). No capacitor
+       CI run of commit 0c02d90 (the 100 MHz rows not built). No capacitor
        is on the varactors, and the branch itself is not built (DR-27).
    * - DR-36
      - The whole sign-off took about 179 of the 180 CPU-minutes that let CI
