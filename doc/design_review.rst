@@ -438,14 +438,14 @@ extraction.
        ``phase_margin_cold`` (``model`` bench, run ``model_all``). The
        transistors' undershoot against the model's, record lines
        ``step_undershoot_ps`` and ``model_undershoot_ps`` of the ``loop``
-       bench (runs ``step`` and ``model_step``). In the single-bench runs
-       of commit 05b11b0 the bench measures a latency of 478.8 to 768.3 ps
-       and a delay to the pump's switches of 379.9 to 644.0 ps over tt, ss
+       bench (runs ``step`` and ``model_step``). In the whole CI run of
+       commit 0c02d90 the bench measures a latency of 478.8 to 768.2 ps
+       and a delay to the pump's switches of 378.1 to 642.4 ps over tt, ss
        and ff, the PFD's own delay included, and the least margin is
-       60.04°, 60.21° and 58.90° at tt, ss and ff and 60.25° at ss,
-       -40 °C. The transistors undershoot
-       to -54.75, -65.70 and -31.90 ps and the model to -28.01, -32.36 and
-       -14.53 ps, so the model's loop is still the better damped.
+       60.04°, 60.21° and 58.91° at tt, ss and ff and 60.25° at ss,
+       -40 °C. The transistors undershoot to -54.75, -65.70 and -31.90 ps
+       and the model to -28.01, -32.36 and -14.53 ps, so the model's loop
+       is still the better damped.
    * - DR-38
      - The varactor branch costs its pole in the Kvco path more than its
        share of C2. The oscillator follows the varactors' node,
@@ -489,9 +489,9 @@ extraction.
        at about VDD - 0.2 V and a stronger idle buffer. Two shortfalls
        remain open. The source compliance at ss is 1.505 V against the
        1.528 V that the span's top (1.284 V), a 100 K cold drift (0.145 V)
-       and 100 mV ask for, and the static phase at the span's bottom is 57
-       to 74 ps against the 40 ps aimed for (``spur`` bench on the pump's
-       branch at tt, ss and ff).
+       and 100 mV ask for, and the static phase at the span's bottom is
+       52.25 to 79.09 ps against the 40 ps aimed for (``spur`` bench at tt,
+       ss and ff in the whole CI run of commit 0c02d90).
      - Rows ``bandwidth_min_cold`` (``model`` bench at ss, -40 °C) and
        ``model_agreement`` (``loop`` bench, runs ``step`` and
        ``model_step``) at the new presets. The ``spur`` bench at both ends
@@ -501,10 +501,12 @@ extraction.
        ``drift_100k_top_ceiling``, with the pump's ceiling 25 mV short of
        the drifted lock, in which the loss is flagged and the loop
        recalibrates and locks again. GoogleTest suite ``ZeroOffset``. In
-       the single-bench runs of commit 05b11b0 the lowest bandwidth after
-       trim at the crossing is 2.537 MHz, and the agreement is 13.61,
-       16.67 and 11.48 % at tt, ss and ff. The ``spur`` bench was run on
-       the pump's branch (commit 640e840), not on the present filter.
+       the whole CI run of commit 0c02d90 the lowest bandwidth after trim
+       at the crossing is 2.537 MHz, the agreement is 13.61, 16.67 and
+       11.48 % at tt, ss and ff, and the ``spur`` bench on the present
+       pump and filter gives a static phase of 52.25 to 79.09 ps at
+       V_L + 0.09 V and 23.48 to 32.67 ps at V_L + 0.60 V over tt, ss and
+       ff. The ``spur`` bench does not run at ss, -40 °C.
    * - DR-40
      - In the 100 MHz mode (N = 40, 1.25 times Icp) the crossover is
        unchanged but the sampling delay grows from 4 to 5 ns, which costs
@@ -520,8 +522,8 @@ extraction.
        and the prescaler left out. The mode itself is not built.
      - Record lines ``pm_min_ref100_deg``, ``bw_min_ref100_mhz`` and
        ``bw_max_ref100_mhz`` of the ``model`` bench (run ``model_all``),
-       whose least margin is 57.97° at ff in the single-bench runs of
-       commit 05b11b0.
+       whose least margin is 57.97° at ff in the whole CI run of commit
+       0c02d90.
        Rows ``ref100_phase_margin`` and ``ref100_bandwidth_min`` stay
        pending until the mode has a bench.
    * - DR-41
