@@ -77,9 +77,10 @@ extracted divider). Two changes of the gate biases and a heavier low
 section did not mend the tuning (Design failures, section 5). Sign-off
 now runs the `model` bench at this crossing for its cold rows, on the
 drawn divider that divides there (Design failures, section 12). At the
-new presets it gives a bandwidth after trim of 2.537 to 3.285 MHz and a
-phase margin of 60.25° there (band 12, TRIM 6, model, single-bench run of
-commit 05b11b0).
+new presets it gives a bandwidth after trim of 2.537 to 3.285 MHz, a phase
+margin of 60.25° and a jitter estimate of 0.2888 ps there (band 12, TRIM 6,
+model, whole CI run of commit 0c02d90).
+
 The bias block starts at every corner and crossing on a 10 us and a 1 ms
 supply ramp (`make bench BLOCK=bias`), with the model check on. IB_VCO is
 up 9.3 to 11.2 us into the 10 us ramp and 1.2 to 2.5 us after PD falls.
