@@ -235,14 +235,14 @@ project.
 A fault reruns its row's bench at every corner of the row, so each is
 aimed at the shortest bench that shows it. The slave's wrong bias moves Q
 against I in every sample, and the spine bench's nominal quadrature shows
-it in a bench of about 20 CPU-seconds a corner. In the fault's run of the
-whole CI run of commit 0c02d90 it read 5.087°, 4.941° and 6.048° at tt, ss
-and ff, against 0.387°, 0.846° and 0.280° clean. The wrong trim weights
-move the model's bandwidth after trim to 1.951 to 4.245 MHz at tt in the
-same CI run (2.786 to 3.045 MHz clean), outside both the specification's
-row and the loop's bandwidth budget
-(2.36 to 3.48 MHz, the worst-case sum of ±19.3 % about the
-design centre of 2.92 MHz). The budget is held at tt by the own rows
+it in 19 to 21 CPU-seconds a corner. In the fault's run of the whole CI
+run of commit 0c02d90 the nominal quadrature read 5.087°, 4.941° and
+6.048° at tt, ss and ff, against 0.387°, 0.846° and 0.280° clean. The
+wrong trim weights move the model's bandwidth after trim to 1.951 to
+4.245 MHz at tt in the same CI run (2.786 to 3.045 MHz clean), outside
+both the specification's row and the loop's bandwidth budget (2.36 to
+3.48 MHz, the worst-case sum of ±19.3 % about the design centre of
+2.92 MHz). The budget is held at tt by the own rows
 `bandwidth_budget_min` and `bandwidth_budget_max`, so this fault reruns the
 `model` bench once, at tt, where it reran it at three corners.
 
