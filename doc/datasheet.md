@@ -293,8 +293,8 @@ The model also takes the pump's zero-charge offset against VCTL at the lock
 VCTL and at both ends of the lock span, where the loop comes to rest. The
 values measured at each corner and at the cold crossing are given below
 (bench `model`, runs `filter`, `osc_cap`, `pump`, `latency`, `pump_gain`,
-`pump_zero_0`, `pump_zero_1` and `model_calibrate`, in the single-bench
-runs of commit 05b11b0, schematic with the divider extracted).
+`pump_zero_0`, `pump_zero_1` and `model_calibrate`, in the whole CI run
+of commit 0c02d90, schematic with the divider extracted).
 
 | Quantity | tt | ss | ff | ss, −40 °C | Unit |
 |---|---|---|---|---|---|
@@ -313,8 +313,8 @@ runs of commit 05b11b0, schematic with the divider extracted).
 | Zero-charge offset at the lock VCTL | 4.26 | −6.50 | 26.24 | 4.84 | ps |
 | Zero-charge offset at V_L + 0.60 V | 32.61 | 12.27 | 41.29 | −2.59 | ps |
 | Lock VCTL | 1.0810 | 0.9964 | 1.2457 | 1.1821 | V |
-| Feedback latency, oscillator edge to FB at the PFD | 609.5 | 768.3 | 478.8 | 766.6 | ps |
-| Delay from the PFD's inputs to the pump's switches | 489.9 | 644.0 | 379.9 | 618.6 | ps |
+| Feedback latency, oscillator edge to FB at the PFD | 609.5 | 768.2 | 478.8 | 766.6 | ps |
+| Delay from the PFD's inputs to the pump's switches | 488.9 | 642.4 | 378.1 | 617.0 | ps |
 | Varactor gates' lag-lead, zero | 6.698 | 6.982 | 5.846 | 5.654 | ns |
 | Varactor gates' lag-lead, pole | 7.292 | 7.506 | 6.439 | 6.266 | ns |
 | Calibrated band, TRIM (run `model_calibrate`) | 9, 6 | 13, 7 | 5, 7 | 12, 6 | |
@@ -324,10 +324,11 @@ The pump must hold its current up to the top of the lock span plus the
 100 mV to spare, which is 1.528 V at ss. Its source stack and switches are
 sized for that end, and a clamp holds the idle node under about
 VDD − 0.2 V. Run `pump` puts the source's end at 1.505 V at ss, 23 mV
-short of its target, while tt, ff and the crossing meet theirs (1.595,
-1.663 and 1.528 V). The `logic` bench checks a drift from the span's top
-on the tables of ss. In case
-`drift_100k_top` the loop locks at V_L + 0.60 V, drifts by 100 K toward
+short of its target. At tt and ff it reaches 1.602 and 1.701 V against
+targets of 1.595 and 1.663 V, and at the crossing it holds to the sweep's
+end of 1.539 V against 1.528 V. The `logic` bench checks a drift from the
+span's top on the tables of ss. In case `drift_100k_top` the loop locks at
+V_L + 0.60 V, drifts by 100 K toward
 cold and holds lock, and in case `drift_100k_top_ceiling`, with the pump's
 ceiling 25 mV short of the drifted lock, the loss is flagged and the loop
 recalibrates and locks again.
@@ -336,7 +337,7 @@ The response to a phase step is measured on the whole PLL on transistors
 (run `step`) and on the model (run `model_step`), each started in lock with
 REF 200 ps early. The transistors' undershoot, the least phase error past
 zero with its time from the close, is given below beside the model's, as
-the record lines of bench `loop` (single-bench runs of commit 05b11b0).
+the record lines of bench `loop` (whole CI run of commit 0c02d90).
 The row model_agreement of section 4.1 compares the two responses over the
 run, which lasted 190, 174 and 182 ns from the close at tt, ss and ff.
 
@@ -352,24 +353,27 @@ model's loop is still better damped than the circuit's. The cause has not
 been traced.
 
 The static phase error is FB's lateness at which the pump's net charge is
-zero with the oscillator on VCTL. It was measured at both ends of the lock
-span on the rebuilt pump (bench `spur`, runs `spur_tone0` at V_L + 0.09 V
-and `spur_tone1` at V_L + 0.60 V, on commit 640e840 of the pump's branch,
-with the filter of 27 kOhm and 8 pF). Both ends are given below. The spur
-bench has not been run on the present filter.
+zero with the oscillator on VCTL, the worst of four phases of the
+oscillator's ripple. It is measured at both ends of the lock span on the
+present pump and filter (bench `spur`, runs `spur_tone0` at V_L + 0.09 V
+and `spur_tone1` at V_L + 0.60 V, whole CI run of commit 0c02d90), with
+the reference spur of each end. A negative lateness means FB early. The
+spur bench runs at tt, ss and ff only, and not at ss, 1.71 V, −40 °C.
 
-| Corner | Static phase at V_L + 0.09 V (ps) | Static phase at V_L + 0.60 V (ps) | Reference spur (dBc) |
-|---|---|---|---|
-| tt | −63.52 | +30.82 | −57.41 |
-| ss | −74.25 | +24.31 | −56.84 |
+| Corner | Static phase at V_L + 0.09 V | Static phase at V_L + 0.60 V | Spur at V_L + 0.09 V | Spur at V_L + 0.60 V |
+|---|---|---|---|---|
+| tt | −79.09 ps | +30.85 ps | −55.62 dBc | −68.06 dBc |
+| ss | −70.59 ps | +23.48 ps | −56.49 dBc | −69.42 dBc |
+| ff | −52.25 ps | +32.67 ps | −57.22 dBc | −60.47 dBc |
 
-At ff the span's bottom gave about 57 ps, so the static phase lies
-between 57 and 74 ps at the three corners, against the 40 ps that the
-rebuilt pump aimed for and the 20 ps of the stretch row. Its mean over the
-four ripple phases moves by about 76 ps from the span's bottom to its top
-at tt, and 60 um source switches, which would have lifted the compliance
-at ss to the sweep's end of 1.539 V, widened that spread to about 120 ps
-(design failures, section 4).
+The static phase at the span's bottom is 52.25 to 79.09 ps over the three
+corners, against the 40 ps that the rebuilt pump aimed for and the 20 ps
+of the stretch row, while the top stays within 33 ps. Its mean over the
+four ripple phases moves by about 84 ps from the span's bottom to its top
+at tt (−56.52 to +27.45 ps). Source switches of 60 um, which lifted the
+compliance at ss to the sweep's end of 1.539 V, widened that spread to
+about 120 ps at tt on the earlier filter of 27 kOhm and 8 pF (design
+failures, section 4).
 
 ### 5.2 Oscillator and band bank
 
@@ -400,10 +404,11 @@ hold a common-mode state.
 
 With its clock stopped the first stage settles to its balanced state at tt,
 ss and ff, with all four phases at 1.29, 1.26 and 1.31 V, and free-runs at
-ss, 1.71 V and −40 °C at the rate of a 7.143 GHz input (`divider` bench,
-whole CI run of commit 8b69dbd, extracted layout). Which of the two
-it does also depends on how the clock died, so the logic detects a dead
-oscillator by its count change between the presets and never by this rate.
+ss, 1.71 V and −40 °C at the rate of a 7.163 GHz input (`divider` bench,
+run `sweep`, whole CI run of commit 0c02d90, extracted divider). Which of
+the two it does also depends on how the clock died, so the logic detects a
+dead oscillator by its count change between the presets and never by this
+rate.
 
 ### 5.4 Feedback divider and logic clocks
 
@@ -438,15 +443,15 @@ detect sees a loop that no longer slips. The settling after the close,
 with the edge spacing held within 5 ps of its final value, and the margin
 left in the close step are given below (task `calibrate` of `pllmodel`
 with its trace, on the parameters that bench `model` measured in the whole
-CI run of commit 8b69dbd, model). The close starts 85.316 us after reset at every
-corner.
+CI run of commit 0c02d90, model). The close starts 85.316 us after reset at
+every corner.
 
 | Corner | Band, TRIM | Settling after the close | Margin in the close step |
 |---|---|---|---|
-| tt | 9, 7 | 0.85 us | 5.15 us |
-| ss | 13, 7 | 1.71 us | 4.29 us |
-| ff | 5, 7 | 1.15 us | 4.85 us |
-| ss, 1.71 V, −40 °C | 12, 9 | 0.98 us | 5.02 us |
+| tt | 9, 6 | 0.58 us | 5.42 us |
+| ss | 13, 7 | 1.23 us | 4.77 us |
+| ff | 5, 7 | 0.69 us | 5.31 us |
+| ss, 1.71 V, −40 °C | 12, 6 | 0.96 us | 5.04 us |
 
 ![Lock transient from reset, model](lock_transient.png)
 
@@ -537,17 +542,19 @@ This table is generated by `doc/characteristics.py` from the whole CI run of com
 
 <!-- jitter: end -->
 
-The oscillator is over its budget of 0.35 ps at tt and ff. The excess is
+The oscillator is over its budget of 0.35 ps at every corner, by a little
+at ss and most at ff. The excess is
 flicker noise of the oscillator's tail mirror and of the bias, which the
 50:1 mirror multiplies and the tail's pushing of the frequency turns into
 phase noise up to several MHz. A lower corner on the tail's gate filter
 would remove most of it, and it is not built. The reference and feedback
-paths together are over their budget of 0.45 ps at ss. The feedback
-path's share grew fourfold at tt and ss when the benches moved to the
-extracted divider, whose wire slows the edges of its stages, and the stage
-that carries it has not been traced. The phase generator's own added
-jitter, from the divider's first stage to the far end of the spine, is
-given in section 4.2.
+paths together stay within their budget of 0.45 ps, at most 0.166 ps (ss,
+root sum of squares of their two rows). The feedback path's share grew
+fourfold at tt and ss when the benches moved to the extracted divider,
+whose wire slows the edges of its stages, and the stage that carries it
+has not been traced. The phase generator's own added jitter, from the
+divider's first stage to the far end of the spine, is given in section
+4.2.
 
 ![Phase noise by source, estimate](phase_noise.png)
 
@@ -558,8 +565,10 @@ The 1:4 divider is drawn in Magic from the kit's device generators by
 is written in the script's own tables, with the true nets left of the axis
 and their complements mirrored on the right, and each latch sits beside
 its own half of the clock buffer, so no clock wire crosses a row. In the
-whole CI run of commit 8b69dbd it had no DRC error in Magic's full rules
-and the kit's KLayout deck, and its extraction matched the schematic. The
+whole CI run of commit 0c02d90 (`signoff/quaddiv.toml`) it had no DRC
+error in Magic's full rules and the kit's KLayout deck, and its extraction
+matched the schematic. The divider's layout is unchanged since commit
+8b69dbd, whose run gave the same capacitances. The
 `window` bench prints the total capacitance of each matched pair in the
 cells that the run simulated, given below in fF from that run.
 
@@ -582,36 +591,42 @@ logic's layout comes from the flow of section 4.3.
 
 Every figure of this datasheet comes from the benches of the sign-off
 configurations `signoff/yerquadpll.toml` and `signoff/quaddiv.toml`. The
-tables of section 4 are generated from the whole CI run of commit 8b69dbd
-on a clean clone, in which `signoff/quaddiv.toml` ended in SIGNOFF PASS
-and `signoff/yerquadpll.toml` in SIGNOFF OPEN, with every row that failed
-on the pending list. The whole CI run of commit bc7e15a, before the locked
-rows of the cold crossing, the 100 MHz mode and the duty-cycle corrector,
-ended in SIGNOFF PASS for both. Section 5.1 and the open items below give
-the loop's values from single-bench runs of commit 05b11b0, which carries
-the present filter, pump and presets, and the static phase from the `spur`
-bench on the pump's branch, and each names its run. The benches, their
-runs and their CPU time are listed in the README. Jitter and phase noise
-are estimates, and no figure here is read off a noiseless transient as
-random jitter.
+tables of section 4 and the loop's values of sections 5 and 6 come from
+the whole CI run of commit 0c02d90 on a clean clone, in which
+`signoff/quaddiv.toml` ended in SIGNOFF PASS and `signoff/yerquadpll.toml`
+in SIGNOFF OPEN, with 37 of its 50 rows met, every row that failed on the
+pending list and every planted fault caught. The whole CI run of commit
+bc7e15a, before the locked rows of the cold crossing, the 100 MHz mode and
+the duty-cycle corrector, ended in SIGNOFF PASS for both. A figure from
+another run names it. The benches, their runs and their CPU time are
+listed in the README. Jitter and phase noise are estimates, and no figure
+here is read off a noiseless transient as random jitter.
 
 The items below are open. Each stands in the pending list that CI prints.
 
 | Item | State | Best figure |
 |---|---|---|
-| Static phase error after trim (stretch row, at most 20 ps) | unmet at every corner. On the rebuilt pump the zero lies early at the span's bottom and late at its top (section 5.1). Its spread over the span grew with wider source switches, and the varactor branch that takes the oscillator's ripple off VCTL is not built (below) | 57 to 74 ps at V_L + 0.09 V over tt, ss and ff (bench `spur`, runs `spur_tone0` and `spur_tone1`, commit 640e840 of the pump's branch) |
-| Crossing ss, 1.71 V, −40 °C, lowest loop bandwidth after trim (row `bandwidth_min_cold`) | met at the new presets in the single-bench run, and the whole CI run decides whether the row leaves the pending list. With the presets at 0.3 and 0.7 VDD the trim read the secant of a tuning curve whose lowest varactor step had its foot inside the lock span, and the row read 1.661 MHz. At 0.4 and 0.8 VDD the span lies above that foot, and the tangent in band 11 at the crossing is within 5.38 % of the secant (bench `vco` at ss, −40 °C, commit d7b320d) | 2.537 MHz, with the highest at 3.285 MHz and 60.25° of margin (bench `model` at the crossing, single-bench run of commit 05b11b0, model) |
+| Static phase error after trim (stretch row, at most 20 ps) | unmet at every corner. On the rebuilt pump the zero lies early at the span's bottom and late at its top (section 5.1). Its spread over the span grew with wider source switches, and the varactor branch that takes the oscillator's ripple off VCTL is not built (below) | 52.25 to 79.09 ps at V_L + 0.09 V and 23.48 to 32.67 ps at V_L + 0.60 V over tt, ss and ff (bench `spur`, runs `spur_tone0` and `spur_tone1`, whole CI run of commit 0c02d90) |
 | Varactor branch (the varactors' node behind a series resistor, no capacitor) | not built. During a pump pulse only C2 holds VCTL whatever the series resistor, so the detector's gain into the filter falls (0.888 to 0.655 at tt with 13 kOhm), and the branch adds a pole in the oscillator's control path (near 34 MHz at 13 kOhm). The model carries that pole as a term, zero while the branch is not built. The wells' n-well diode is on VCTL | 3 kOhm variant at tt on the filter of 35 kOhm and 6.4 pF: static phase 14.21 ps, agreement 19.50 %, phase margin 50.53° (benches `spur`, `model` and `loop` at tt on that variant, not kept) |
-| 100 MHz reference mode (rows `ref100_*`) | not built. Bench `model` prints, as a record, the margin that the mode can expect on the present filter and pump: the same bands, codes and VCTL points with a 100 MHz reference, N = 40 and 1.25 times the pump current, every delay of the 125 MHz mode counted and no prescaler | least margin 58.95° at tt, 59.20° at ss, 57.97° at ff and 59.07° at ss, −40 °C, with the crossovers of the 125 MHz mode (bench `model`, run `model_all`, single-bench runs of commit 05b11b0, model) |
+| 100 MHz reference mode (rows `ref100_*`) | not built. Bench `model` prints, as a record, the margin that the mode can expect on the present filter and pump: the same bands, codes and VCTL points with a 100 MHz reference, N = 40 and 1.25 times the pump current, every delay of the 125 MHz mode counted and no prescaler | least margin 58.95° at tt, 59.20° at ss, 57.97° at ff and 59.07° at ss, −40 °C, with the crossovers of the 125 MHz mode (bench `model`, run `model_all`, whole CI run of commit 0c02d90, model) |
 | Duty-cycle corrector (rows `dcc_*`) | not built | none |
 | Drawn oscillator core (`signoff/vco.toml`, row `bank_cover`) | not drawn; every bench simulates the core's schematic with estimated wire loads | none |
+
+The lowest bandwidth after trim at ss, 1.71 V, −40 °C (row
+`bandwidth_min_cold`) is no longer open. With the presets at 0.3 and
+0.7 VDD the trim read the secant of a tuning curve whose lowest varactor
+step had its foot inside the lock span, and the row read 1.661 MHz (whole
+CI run of commit 8b69dbd). At 0.4 and 0.8 VDD the span lies above that
+foot, the tangent in band 11 at the crossing is within 5.38 % of the
+secant (bench `vco` at ss, −40 °C, commit d7b320d), and the row reads
+2.537 MHz, with the highest bandwidth at 3.285 MHz and 60.25° of margin
+(bench `model`, run `model_all`, whole CI run of commit 0c02d90, model).
 
 Two targets that the lock span sets for the pump, and that no row of the
 specification holds, are also unmet. The source must hold its current up
 to 1.528 V at ss (section 5.1) and reaches 1.505 V there (bench `model`,
-run `pump`, single-bench run of commit 05b11b0).
-The static phase at the span's bottom is 57 to 74 ps against the 40 ps
-aimed for.
+run `pump`, whole CI run of commit 0c02d90). The static phase at the
+span's bottom is 52.25 to 79.09 ps against the 40 ps aimed for.
 
 The following were not checked: electromigration on the supplies, antenna
 rules of the drawn divider, the flow's own layout versus schematic
