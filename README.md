@@ -181,12 +181,15 @@ every ngspice run it makes.
 | `flow` | none | `flow/run.py`: the stock OpenROAD flow of `rtl/pll_ctrl.sv` on sky130hd to its routed database (`make route`), then one OpenROAD session a library corner on it | flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast |
 | `window` (`signoff/quaddiv.toml`, a plain deck) | quaddiv, with bias, converters and the first TSPC stage read from `spice/` | 3.4 to 4.6 GHz in 0.2 GHz steps at 0.336 V a side; also prints each matched pair's extracted capacitance (I and IB, Q and QB, clockm and clocks, clock2m and clock2s) | divider_window, divider_window_cold |
 
-The settling run and the model's agreement run take the forms below,
-because a whole-transistor time step costs 5.4 to 6.5 ms (`ms_per_step` of
-the `loop` bench at tt, ss and ff in the single-bench runs of commit
-05b11b0; earlier machines gave 9 to 13 ms), so a 1.5 us whole-transistor
-settling run would take 27 to 33 minutes a corner, at or over the 30
-minutes that the specification allows before the two-run form.
+The settling run and the model's agreement run take the forms below. A
+whole-transistor time step cost 4.23 to 4.85 ms (`ms_per_step` of the
+`loop` bench at tt, ss and ff) in the two-core CI run of commit 0c02d90,
+5.4 to 6.5 ms in single-bench runs on the same machine under load, and 9
+to 13 ms on earlier machines. A 1.5 us whole-transistor settling run of
+300,000 steps would therefore take 21 to 24 minutes a corner on the
+fastest of these and 45 to 65 minutes on the slowest, so the two-run form
+is kept for the machines on which it would pass the specification's 30
+minutes.
 
 | Run | Form |
 |---|---|
