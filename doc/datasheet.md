@@ -330,8 +330,8 @@ end of 1.539 V against 1.528 V. The switches, idle buffer and clamps
 are also sized for the 100 MHz mode's 1.25 times step of the unit current.
 With the pump's reference current raised 1.25 times at ss, 1.71 V, −40 °C,
 TRIM 15 gives 390.0 µA up and 386.9 µA down (1.638 times the former unit
-current), UP and DN stay within 1.1 % over 0.45 to 0.75 VDD, no leg leaves
-saturation and the idle node is held (hand runs of the pump bench on a copy
+current), UP and DN stay within 1.1 % over 0.45 to 0.75 VDD, no output leg
+is in triode and the idle node is held (hand runs of the pump bench on a copy
 of the bias, outside CI). The `logic` bench checks a drift from the
 span's top on the tables of ss. In case `drift_100k_top` the loop locks at
 V_L + 0.60 V, drifts by 100 K toward
