@@ -284,7 +284,11 @@ build included.
 
 The new main took 1.6 CPU-minutes (2.2 %) less than the main before it.
 Both runs took about half the 76.5 minutes that an earlier two-core run of
-0376a4f took, as the machine's speed and load differed.
+0376a4f took, as the machine's speed and load differed. A whole CI run of
+commit 965b66f, which differs from 0c02d90 in documents and pending
+reasons only, on all eight cores of the same machine, exited 0 with the
+same verdicts, 37 of 50 rows and every fault caught, in 66.4 CPU-minutes
+of user and system time and 15 min 25 s of wall time.
 
 The new main adds runs `latency`, `pump_zero_0` and `pump_zero_1` to the
 characterisation of the `model` and `loop` benches at every corner. In the
