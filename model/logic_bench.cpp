@@ -661,6 +661,14 @@ void ref_stopped_in_search_case(Bench& bench, const Parameters& parameters)
 }
 
 // Temperature drift after lock: the table moves along VCTL in small steps
+void drift_in_steps(Loop& loop, double vctl_offset_v)
+{
+    for (int step = 1; step <= DRIFT_STEPS; ++step) {
+        loop.set_drift(0.0, vctl_offset_v * step / DRIFT_STEPS);
+        loop.run_for(DRIFT_STEP_TIME);
+    }
+}
+
 void drift_case(Bench& bench, const Parameters& parameters, double vctl_offset_v)
 {
     Loop loop(parameters);
@@ -673,10 +681,7 @@ void drift_case(Bench& bench, const Parameters& parameters, double vctl_offset_v
     const double lock_time = loop.lock_rise_time();
     const double vctl_before = loop.vctl();
     loop.clear_range();
-    for (int step = 1; step <= DRIFT_STEPS; ++step) {
-        loop.set_drift(0.0, vctl_offset_v * step / DRIFT_STEPS);
-        loop.run_for(DRIFT_STEP_TIME);
-    }
+    drift_in_steps(loop, vctl_offset_v);
     loop.run_for(HOLD_TIME);
     const std::uint16_t status = loop.apb_read(STATUS);
     const double moved = loop.vctl() - vctl_before;
@@ -777,10 +782,7 @@ void top_drift_case(Bench& bench, const Parameters& corner, double ceiling_above
         closed = cp_en;
     });
     const double drift_start = loop.time();
-    for (int step = 1; step <= DRIFT_STEPS; ++step) {
-        loop.set_drift(0.0, DRIFT_100K_V * step / DRIFT_STEPS);
-        loop.run_for(DRIFT_STEP_TIME);
-    }
+    drift_in_steps(loop, DRIFT_100K_V);
 
     // Ending state, a fixed count of reference cycles after the drift
     loop.run_reference_cycles(RELOCK_CYCLES);
