@@ -16,6 +16,7 @@ cp_tb charge pump testbench
 .param up_amp   = 0
 .param dn_amp   = 0
 .param enable   = 1
+.param rate     = 0
 .param hold     = 0.5
 .param period   = 8n
 .param width    = 200p
@@ -75,6 +76,7 @@ Vtrim2  TRIM2 0 {vdd*bit2}
 Vtrim1  TRIM1 0 {vdd*bit1}
 Vtrim0  TRIM0 0 {vdd*bit0}
 Venable CP_EN 0 {vdd*enable}
+Vrate   RATE  0 {vdd*rate}
 
 * ==============================================================================
 * Control node
@@ -90,7 +92,7 @@ Cwire    VCTL 0 20f
 * Pump
 * ==============================================================================
 
-Xpump VDD 0 UP UPB DN DNB TRIM3 TRIM2 TRIM1 TRIM0 CP_EN IREF VCTL cp
+Xpump VDD 0 UP UPB DN DNB TRIM3 TRIM2 TRIM1 TRIM0 CP_EN IREF VCTL RATE cp
 
 .control
 set num_threads=1

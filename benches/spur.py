@@ -273,7 +273,8 @@ def loop_lines(vdd, prefix, trim, vctl_load, oscillator=False):
         f"{prefix}dnb pfd",
         f"Xcp_{prefix} vdd 0 {prefix}up {prefix}upb {prefix}dn {prefix}dnb {prefix}trim3 "
         f"{prefix}trim2 {prefix}trim1 {prefix}trim0 {prefix}cp_en {prefix}iref_cp "
-        f"{prefix}pump_out cp",
+        f"{prefix}pump_out {prefix}rate cp",
+        f"Vrate_{prefix} {prefix}rate 0 0",
         "* zero-volt source as an ammeter: the pump's output current into VCTL",
         f"Vprobe_{prefix} {prefix}pump_out {prefix}vctl 0",
         f"Xlpf_{prefix} vdd 0 {prefix}vctl {prefix}preset_en {prefix}preset_sel lpf",

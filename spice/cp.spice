@@ -2,7 +2,7 @@
 * cp.spice    current-steering charge pump with 4-bit trim
 * ------------------------------------------------------------------------------
 
-.subckt cp VDD VSS UP UPB DN DNB TRIM3 TRIM2 TRIM1 TRIM0 CP_EN IREF VCTL
+.subckt cp VDD VSS UP UPB DN DNB TRIM3 TRIM2 TRIM1 TRIM0 CP_EN IREF VCTL RATE
 
 * ==============================================================================
 * Bias
@@ -11,13 +11,30 @@
 * Every unit sink is an l=8 nfet under an LVT cascode whose gate is IREF. The
 * threshold gap puts the unit drain near 0.14 V at every corner, and the
 * reference stack sees the same drain voltage as the output stack. An output
-* unit is 1.3 times the reference stack in width, so the pump's unit current
-* is 1.3 times IREF at the reference's current density.
+* unit is 1.3 times the 20 um reference stack in width, so the pump's unit
+* current is 1.3 times IREF at the reference's current density.
+*
+* RATE selects one of two reference stacks, 20/8 when low and 16/8 when high,
+* so the unit current steps by exactly 20/16 = 1.25 and no output leg, switch
+* node or trim weight changes with the mode. The step is not a 4 um fifth
+* switched out of one stack, because a 4 um device at l=8 runs about 7 % below
+* the wide devices' current density and would move the RATE-low unit current.
 
-* reference stack, L=8 for output resistance
-Xref_main     REF_TAP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* reference stack for RATE low, L=8 for output resistance
+Xref_main     REF_TAP REF_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 8 um for 20 um sets the unit drain near 0.14 V
 Xref_casc     IREF IREF REF_TAP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* reference stack for RATE high, four fifths of the width for 1.25 times the unit
+Xstep_main    STEP_TAP STEP_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 6.4 um for 16 um, the same cascode density
+Xstep_casc    IREF IREF STEP_TAP VSS sky130_fd_pr__nfet_01v8_lvt w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
+
+* stack select, gate switches carry no current
+Xref_pass     REF_GATE RATEB IREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xref_off      REF_GATE RATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xstep_pass    STEP_GATE RATE IREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xstep_off     STEP_GATE RATEB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * two output units into the source reference
 Xpref_sink    PREF_TAP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=8 nf=2 ad=7.54 as=15.08 pd=0.58 ps=53.16
@@ -256,7 +273,7 @@ Xsrc_off_n    SOURCE_OFFB DN_NAND VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=
 Xsrc_off_p    SOURCE_OFFB DN_NAND VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * ==============================================================================
-* Trim inverters
+* Trim and mode inverters
 * ==============================================================================
 
 * static, minimum
@@ -268,5 +285,9 @@ Xtinv1_n      TRIM1B TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 Xtinv1_p      TRIM1B TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xtinv0_n      TRIM0B TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Xtinv0_p      TRIM0B TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* mode select, static, minimum
+Xrinv_n       RATEB RATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+Xrinv_p       RATEB RATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 .ends cp

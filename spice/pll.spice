@@ -7,7 +7,7 @@
 * converters sit at its output edge.
 
 .subckt pll VDD VSS PD REF BAND3 BAND2 BAND1 BAND0 TRIM3 TRIM2 TRIM1 TRIM0
-+ CP_EN PRESET_EN PRESET_SEL SPINE_I SPINE_IB SPINE_Q SPINE_QB REF62 FB62
++ CP_EN PRESET_EN PRESET_SEL SPINE_I SPINE_IB SPINE_Q SPINE_QB REF62 FB62 RATE
 
 * ==============================================================================
 * Bias
@@ -20,7 +20,7 @@ Xbias VDD VSS PD ib_vco ib_div iref_cp bias
 * ==============================================================================
 
 Xpfd VDD VSS REF fb up upb dn dnb pfd
-Xcp VDD VSS up upb dn dnb TRIM3 TRIM2 TRIM1 TRIM0 CP_EN iref_cp vctl cp
+Xcp VDD VSS up upb dn dnb TRIM3 TRIM2 TRIM1 TRIM0 CP_EN iref_cp vctl RATE cp
 Xlpf VDD VSS vctl PRESET_EN PRESET_SEL lpf
 
 * ==============================================================================

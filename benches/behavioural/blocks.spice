@@ -30,9 +30,9 @@ Areset [up_d dn_d] reset both
 Aout [up_d upb_d dn_d dnb_d] [UP UPB DN DNB] to_rail
 .ends pfd
 
-.subckt cp VDD VSS UP UPB DN DNB TRIM3 TRIM2 TRIM1 TRIM0 CP_EN IREF VCTL
-Bpump VCTL VSS I = 10e-6 * (12 + 8*(V(TRIM3)>0.9) + 4*(V(TRIM2)>0.9) + 2*(V(TRIM1)>0.9)
-+ + (V(TRIM0)>0.9)) * (V(CP_EN)/1.8) * (V(UP) - V(DN)) / 1.8
+.subckt cp VDD VSS UP UPB DN DNB TRIM3 TRIM2 TRIM1 TRIM0 CP_EN IREF VCTL RATE
+Bpump VCTL VSS I = 10e-6 * (1 + 0.25*(V(RATE)>0.9)) * (12 + 8*(V(TRIM3)>0.9) + 4*(V(TRIM2)>0.9)
++ + 2*(V(TRIM1)>0.9) + (V(TRIM0)>0.9)) * (V(CP_EN)/1.8) * (V(UP) - V(DN)) / 1.8
 .ends cp
 
 .subckt lpf VDD VSS VCTL PRESET_EN PRESET_SEL

@@ -104,6 +104,7 @@ named there.
 | Static phase of 63.52, 74.25 and 57.15 ps at V_L + 0.09 V at tt, ss and ff against 30.82, 24.31 and 33.07 ps at V_L + 0.60 V, means −49.17 and +27.23 ps at tt (spur bench, runs spur_tone0/1, commit 640e840, filter of 27 kOhm and 8 pF) | at equal FB timing the net charge a cycle moved about 17 fC toward the sink from the span's top to its bottom (hand runs of the spur bench's search deck at tt), so no constant driver skew could bring both ends within 40 ps. With IDLE held 18 mV above VCTL by a test source in the buffer's feedback, the charge at V_L + 0.09 V moved about 4.3 fC toward the source | not mended; the two attempts below |
 | Attempt, not kept: the idle buffer's feedback devices wider than their inputs, pmos 48/0.5 and nmos 9/0.5, so that IDLE stands above VCTL at the span's bottom and below it at its top (a pump branch, not merged) | 13.57 and 27.03 ps at tt, 21.11 and 17.86 ps at ss, 17.28 and 31.03 ps at ff, but the spur at V_L + 0.09 V rose to −55.32 dBc at tt and −55.71 dBc at ss (spur bench, runs spur_tone0/1) | pmos feedback device at 36/0.5, next row |
 | Attempt, not kept: pmos feedback device 36/0.5 and nmos 9/0.5 (a pump branch, not merged). Static phase 24.62 and 21.05 ps at tt, 13.55 and 7.28 ps at ss, 29.75 and 26.89 ps at ff, spur −56.31, −56.12 and −57.84 dBc at the bottom; at ss and −40 °C 54.28 and 35.86 ps and −54.73 dBc, against 89.31 and 10.20 ps and −54.12 dBc with commit 640e840 (spur bench) | the buffer's offset changed the detector's gain into the filter at tt from 1.155 to 0.933 while ss and ff stayed at 1.04 and 1.05, so the bandwidth after trim spread over the corners (2.509 to 2.839 MHz at tt, 2.725 to 3.047 MHz at ss with R 21 kOhm and C1 12.0 pF), and the loop bench at ss stopped because the model's step response from its new resting phase did not cross zero, which the undershoot figure needs (model and loop benches on the integration of that pump) | the pump of commit 640e840 kept; the static phase at the span's bottom stays open |
+| The 100 MHz mode's detector gain into the filter at the lock point fell to 1.027, 0.952, 0.872 and 0.966 at tt, ss, ff and ss with −40 °C, against 1.155, 1.039, 1.060 and 1.192 with RATE low, so the 1.25 times current step delivers only 1.11, 1.15, 1.03 and 1.01 times the charge a picosecond (hand runs of `pump.detector_modes` at the lock TRIM and VCTL of the model bench of 0c02d90, both modes in one session) | not traced. The loss grows with VCTL: into a held VCTL at TRIM 6 at tt the gain falls 0.9 % at 0.90 V and 7.6 % at 1.08 V, and ff and the cold crossing lock highest (1.246 and 1.182 V), where the sink switch has the least gate drive. The DC figures hold: step ratio 1.2496 to 1.2538 over every code, and at TRIM 15 at the cold crossing 390 µA up and 386 µA down within 1.1 % over the lock span | not mended. Wider switches or stronger drivers would change the 125 MHz mode's pump, which must stay as it is, so the 100 MHz mode's model must take the gain measured with RATE high |
 
 ## 5 Oscillator
 
