@@ -35,12 +35,14 @@ V_LOW_RATIO = 0.40
 V_HIGH_RATIO = 0.80
 SPAN_ENDS = (0.09, 0.60)
 
-# calibration as the logic does it: counts of 1 MHz in its trim windows
+# calibration as the logic does it: one count a feedback period in its
+# 1900-cycle trim windows, which is 4.0 GHz / 3800 of the oscillator in both modes
 BAND_MARGIN = 20e6
-COUNT_HZ = 1e6
+TRIM_CYCLES = 1900
+COUNT_HZ = F_TARGET / (2 * TRIM_CYCLES)
 UNITS_BASE = 12
 TRIM_MAX = 15
-LOOP_CONSTANT = 1520
+LOOP_CONSTANT = 1444
 
 OSCILLATOR_RUN = 6e-9
 OSCILLATOR_CYCLES = 16

@@ -60,6 +60,12 @@ set_input_delay 0.0 -clock ref62 [get_ports rst_n]
 set_max_delay $crossing -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
+# RATE is a static level, sampled only while the REF62 domain is in reset,
+# so it is bounded like RST_N and has no hold check.
+set_input_delay 0.0 -clock ref62 [get_ports rate]
+set_max_delay $crossing -from [get_ports rate]
+set_false_path -hold -from [get_ports rate]
+
 # ==============================================================================
 # Port budgets
 # ==============================================================================
@@ -68,7 +74,7 @@ set_false_path -hold -from [get_ports rst_n]
 # The control outputs drive static switches in the analog blocks and get 4 ns.
 set apb_inputs   [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set apb_outputs  [get_ports {prdata[*] pready pslverr}]
-set ctrl_outputs [get_ports {pd band[*] trim[*] preset_en preset_sel cp_en lock ref_lost}]
+set ctrl_outputs [get_ports {pd band[*] trim[*] preset_en preset_sel cp_en lock ref_lost rate_sel}]
 set outside      [at_mean_arrival ref62]
 
 set_input_delay  {*}$outside -max $apb_in_max   $apb_inputs

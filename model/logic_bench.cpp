@@ -51,22 +51,29 @@ constexpr std::uint16_t STATUS_REF_LOST    = 0x10;
 constexpr std::uint16_t STATUS_FAIL_BAND   = 0x20;
 constexpr std::uint16_t STATUS_FAIL_DCOUNT = 0x40;
 constexpr std::uint16_t STATUS_FAIL_TRIM   = 0x80;
+constexpr std::uint16_t STATUS_RATE        = 0x100;
 
 // Defaults and sequence of the logic
 constexpr int    MARGIN_DEFAULT  = 2;
-constexpr int    GAIN_DEFAULT    = 1520;
+constexpr int    GAIN_DEFAULT    = 1444;
 constexpr int    SEARCH_TARGET   = 400;
 constexpr int    SEARCH_CYCLES   = 200;
-constexpr int    TRIM_CYCLES     = 2000;
+constexpr int    TRIM_CYCLES     = 1900;
+constexpr int    TRIM_TARGET     = 2 * TRIM_CYCLES;
 constexpr int    TRIM_BASE       = 12;
 constexpr double TARGET_HZ       = 4.0e9;
 // PD release to CP_EN: power-up, four search steps, both trim windows, fit
-constexpr int    CLOSE_CYCLES    = 256 + 4 * (32 + 200) + 32 + 2000 + 96 + 2000 + 16 + 1;
+constexpr int    CLOSE_CYCLES    = 176 + 4 * (32 + 200) + 32 + 1900 + 96 + 1900 + 16 + 1;
 
-// Run limits
+// Run limits, the failure's in REF62 cycles so that it holds in both modes
 constexpr double LOCK_LIMIT      = 120e-6;    // lock time from reset, the specification's
-constexpr double FAIL_LIMIT      = 100e-6;    // a calibration ends 86 us after PD release
+constexpr int    FAIL_CYCLES     = 6000;      // a calibration ends 5049 cycles after PD release
 constexpr double HOLD_TIME       = 40e-6;
+
+// The 100 MHz mode on the same block tables, with the pump's mode step
+constexpr double REF100_HZ       = 100e6;
+constexpr int    REF100_RATIO    = 40;
+constexpr double REF100_PUMP     = 1.25;
 
 // Lock span floor above V_L that the search margin must keep
 constexpr double SPAN_FLOOR      = 0.05;
@@ -192,6 +199,21 @@ int expected_trim(int dcount, int gain)
     return best;
 }
 
+// The same block tables with a 100 MHz reference, N = 40 and the pump's
+// current 1.25 times as RATE high sets it. The counts of a window are unchanged.
+Parameters reference_100mhz(const Parameters& corner)
+{
+    Parameters parameters = corner;
+    parameters.reference_hz = REF100_HZ;
+    parameters.ratio = REF100_RATIO;
+    for (int trim = 0; trim < TRIM_COUNT; ++trim) {
+        parameters.pump.up_amp[trim] *= REF100_PUMP;
+        parameters.pump.down_amp[trim] *= REF100_PUMP;
+    }
+    parameters.corner = corner.corner + " at 100 MHz";
+    return parameters;
+}
+
 // =============================================================================
 // Events seen on the loop
 // =============================================================================
@@ -310,6 +332,12 @@ Calibration calibrate_and_check(Bench& bench, Loop& loop, Record& record, const 
                     format("VCTL %.4f V at the close, V_H %.4f V", record.vctl_at_close, v_high));
     }
 
+    // Mode held from reset
+    const bool rate_read = (result.status & STATUS_RATE) != 0;
+    bench.check(rate_read == parameters.rate_high() && loop.rate_select() == parameters.rate_high(),
+                format("STATUS.RATE %d and RATE_SEL %d with ratio %d", rate_read, loop.rate_select(),
+                       parameters.ratio));
+
     // Lock
     bench.check(locked && (result.status & STATUS_DONE) && !(result.status & STATUS_FAIL),
                 format("no lock within %.0f us of the start (STATUS 0x%02x)", LOCK_LIMIT * 1e6, result.status));
@@ -340,7 +368,7 @@ Calibration calibrate_and_check(Bench& bench, Loop& loop, Record& record, const 
 // Runs to the end of a calibration that must fail
 std::uint16_t run_to_failure(Bench& bench, Loop& loop, Record& record)
 {
-    loop.run_for(FAIL_LIMIT);
+    loop.run_reference_cycles(2 * FAIL_CYCLES);
     const std::uint16_t status = loop.apb_read(STATUS);
     bench.check((status & STATUS_DONE) && (status & STATUS_FAIL) && !(status & STATUS_LOCK),
                 format("STATUS 0x%02x, expected DONE and FAIL without LOCK", status));
@@ -384,6 +412,7 @@ public:
         logic_->pwrite = 0;
         logic_->paddr = 0;
         logic_->pwdata = 0;
+        logic_->rate = parameters.rate_high();
         logic_->rst_n = 1;
         logic_->eval();
         logic_->rst_n = 0;
@@ -400,6 +429,28 @@ public:
     double time() const { return now_; }
     bool lock() const { return logic_->lock; }
     bool cp_en() const { return logic_->cp_en; }
+    bool rate_select() const { return logic_->rate_sel; }
+
+    void set_rate_pin(bool high)
+    {
+        logic_->rate = high;
+        logic_->eval();
+    }
+
+    // RST_N low for four REF62 cycles with RATE at the given level
+    void reset(bool rate)
+    {
+        logic_->rate = rate;
+        logic_->rst_n = 0;
+        logic_->eval();
+        run_until(now_ + 4 * period62_);
+        logic_->rst_n = 1;
+        logic_->eval();
+        closed_ = false;
+        seen_lock_ = false;
+        lock_fell_ = false;
+        lock_time_ = -1;
+    }
 
     void run_until(double until)
     {
@@ -438,18 +489,8 @@ public:
         return done();
     }
 
-    std::uint16_t read(unsigned address)
-    {
-        request_ = true;
-        address_ = address;
-        const double limit = now_ + 16 * period62_;
-        while (request_ || bus_phase_ != 0) {
-            if (now_ >= limit)
-                throw ModelError("register read did not complete");
-            run_until(now_ + 0.5 * period62_);
-        }
-        return data_;
-    }
+    std::uint16_t read(unsigned address) { return transfer(false, address, 0); }
+    void write(unsigned address, std::uint16_t data) { transfer(true, address, data); }
 
     bool lock_fell() const { return lock_fell_; }
     double lock_time() const { return lock_time_; }
@@ -476,13 +517,29 @@ private:
         fb_next_ = std::max(now_ + 1e-15, fb_nominal_ + jitter_ * std::clamp(normal(seed_, fb_edges_), -4.0, 4.0));
     }
 
-    // APB read on REF62 falling edges, data taken before the rising edge
+    std::uint16_t transfer(bool write, unsigned address, std::uint16_t data)
+    {
+        request_ = true;
+        write_ = write;
+        address_ = address;
+        write_data_ = data;
+        const double limit = now_ + 16 * period62_;
+        while (request_ || bus_phase_ != 0) {
+            if (now_ >= limit)
+                throw ModelError("register transfer did not complete");
+            run_until(now_ + 0.5 * period62_);
+        }
+        return data_;
+    }
+
+    // APB transfer on REF62 falling edges, data taken before the rising edge
     void bus_after_fall()
     {
         if (bus_phase_ == 0 && request_) {
             logic_->psel = 1;
-            logic_->pwrite = 0;
+            logic_->pwrite = write_;
             logic_->paddr = address_;
+            logic_->pwdata = write_data_;
             bus_phase_ = 1;
         } else if (bus_phase_ == 1) {
             logic_->penable = 1;
@@ -492,6 +549,7 @@ private:
         } else if (bus_phase_ == 2) {
             logic_->psel = 0;
             logic_->penable = 0;
+            logic_->pwrite = 0;
             bus_phase_ = 0;
             request_ = false;
         }
@@ -516,7 +574,9 @@ private:
     double lock_time_ = -1;
     int bus_phase_ = 0;
     bool request_ = false;
+    bool write_ = false;
     unsigned address_ = 0;
+    std::uint16_t write_data_ = 0;
     std::uint16_t data_ = 0;
 };
 
@@ -551,8 +611,8 @@ void top_band_short_case(Bench& bench, Parameters parameters)
     const int count_low = loop.apb_read(COUNT_L);
     const double expected = expected_count(parameters, 15, parameters.presets.v_low, TRIM_CYCLES);
     bench.check(band == 15, format("BAND %d, expected 15", band));
-    bench.check(count_low < 10 * SEARCH_TARGET && std::abs(count_low - expected) <= 2.0,
-                format("COUNT_L %d, expected %.1f, below the target %d", count_low, expected, 10 * SEARCH_TARGET));
+    bench.check(count_low < TRIM_TARGET && std::abs(count_low - expected) <= 2.0,
+                format("COUNT_L %d, expected %.1f, below the target %d", count_low, expected, TRIM_TARGET));
 }
 
 // A stopped oscillator with the divider free-running at the given input rate
@@ -1067,6 +1127,72 @@ void skew_case(Bench& bench, const Parameters& parameters, double jitter_s)
     }
 }
 
+// RATE changed after reset release is ignored until the next reset, through
+// a restart and a loss of REF, and a reset at the other level selects it.
+void rate_held_case(Bench& bench, const Parameters& parameters)
+{
+    const bool high = parameters.rate_high();
+    Loop loop(parameters);
+    Record record;
+    watch(loop, record);
+    const Calibration calibration = calibrate_and_check(bench, loop, record, parameters);
+    if (!calibration.locked)
+        return;
+
+    // Pin changed in lock
+    const double lock_time = loop.lock_rise_time();
+    loop.set_rate_pin(!high);
+    loop.run_for(HOLD_TIME);
+    std::uint16_t status = loop.apb_read(STATUS);
+    bench.check(loop.lock() && loop.lock_rise_time() == lock_time && !(status & STATUS_LOSS),
+                format("LOCK not held after RATE changed (STATUS 0x%03x)", status));
+    bench.check(loop.rate_select() == high && ((status & STATUS_RATE) != 0) == high,
+                format("RATE changed in lock: RATE_SEL %d, STATUS 0x%03x", loop.rate_select(), status));
+    loop.apb_write(STATUS, STATUS_RATE);
+    status = loop.apb_read(STATUS);
+    bench.check(((status & STATUS_RATE) != 0) == high, format("STATUS 0x%03x after a write to RATE", status));
+
+    // A restart through CTRL keeps the mode
+    loop.apb_write(CTRL, CTRL_AUTO | CTRL_RESTART);
+    record = Record{};
+    record.pd_release = loop.time();
+    calibrate_and_check(bench, loop, record, parameters);
+
+    // So does the new calibration after a loss of REF
+    const double stop = loop.time() + 0.3e-6;
+    const double resume = stop + 5e-6;
+    loop.stop_reference(stop, resume);
+    loop.run_until(resume + 2e-6);
+    const bool relocked = loop.run_while_not([&] { return loop.lock(); }, loop.time() + LOCK_LIMIT);
+    status = loop.apb_read(STATUS);
+    bench.check(relocked && (status & STATUS_REF_LOST) && loop.rate_select() == high &&
+                ((status & STATUS_RATE) != 0) == high,
+                format("after REF's loss: LOCK %d, RATE_SEL %d, STATUS 0x%03x", relocked, loop.rate_select(),
+                       status));
+
+    // Resets at either level, on the logic alone because the loop's divider
+    // and pump stay in the mode of the tables
+    Skewed logic(parameters, 0.25 / parameters.reference_hz, 0.0, 0x2000);
+    bool locked = logic.run_while_not([&] { return logic.lock(); }, LOCK_LIMIT);
+    bench.check(locked && logic.rate_select() == high, format("logic alone: LOCK %d, RATE_SEL %d", locked,
+                                                             logic.rate_select()));
+    logic.set_rate_pin(!high);
+    logic.run_until(logic.time() + HOLD_TIME);
+    bench.check(logic.rate_select() == high, "logic alone: RATE_SEL followed the pin without a reset");
+    for (bool level : {!high, high}) {
+        logic.reset(level);
+        const std::uint16_t after_reset = logic.read(STATUS);
+        bench.check(logic.rate_select() == level && ((after_reset & STATUS_RATE) != 0) == level,
+                    format("reset with RATE %d: RATE_SEL %d, STATUS 0x%03x", level, logic.rate_select(),
+                           after_reset));
+        locked = logic.run_while_not([&] { return logic.lock(); }, logic.time() + LOCK_LIMIT);
+        const std::uint16_t in_lock = logic.read(STATUS);
+        bench.check(locked && logic.rate_select() == level && ((in_lock & STATUS_RATE) != 0) == level,
+                    format("locked after a reset with RATE %d: LOCK %d, RATE_SEL %d, STATUS 0x%03x", level, locked,
+                           logic.rate_select(), in_lock));
+    }
+}
+
 }  // namespace
 
 // =============================================================================
@@ -1101,6 +1227,10 @@ int main(int argc, char** argv)
     const Parameters& tt = corners[0];
     const Parameters& ss = corners[1];
     const Parameters& ff = corners[2];
+    std::vector<Parameters> corners_100mhz;
+    for (const Parameters& parameters : corners)
+        corners_100mhz.push_back(reference_100mhz(parameters));
+    const Parameters& tt_100mhz = corners_100mhz[0];
 
     // Calibration and lock at every corner
     for (const Parameters& parameters : corners)
@@ -1133,6 +1263,16 @@ int main(int argc, char** argv)
     // Edge timing at the logic's inputs
     bench.run("reference_jitter", [&] { reference_jitter_case(bench, tt, 30e-12); });
     bench.run("skew_sweep", [&] { skew_case(bench, tt, 25e-12); });
+
+    // The 100 MHz mode
+    for (const Parameters& parameters : corners_100mhz)
+        bench.run("calibration_" + parameters.corner.substr(0, 2) + "_100mhz",
+                  [&] { calibration_case(bench, parameters); });
+    bench.run("slip_1mhz_100mhz", [&] { slip_case(bench, tt_100mhz, 1e6, 100e-6); });
+    bench.run("slip_24mhz_100mhz", [&] { slip_case(bench, tt_100mhz, -24e6, 10e-6); });
+    bench.run("ref_stopped_100mhz", [&] { ref_stopped_case(bench, tt_100mhz); });
+    bench.run("rate_held_100mhz", [&] { rate_held_case(bench, tt_100mhz); });
+    bench.run("rate_held_125mhz", [&] { rate_held_case(bench, tt); });
 
     std::printf("cases = %d\n", bench.cases());
     std::printf("cpu_logic_bench_s = %.1f\n", double(std::clock()) / CLOCKS_PER_SEC);

@@ -8,6 +8,7 @@ module pll_ctrl (
     input  logic        ref62,
     input  logic        fb62,
     input  logic        rst_n,
+    input  logic        rate,
 
     output logic        pd,
     output logic [3:0]  band,
@@ -17,6 +18,7 @@ module pll_ctrl (
     output logic        cp_en,
     output logic        lock,
     output logic        ref_lost,
+    output logic        rate_sel,
 
     input  logic        psel,
     input  logic        penable,
@@ -33,17 +35,17 @@ module pll_ctrl (
     // ==========================================================================
 
     // Last timer value of each step, in REF62 cycles
-    localparam logic [11:0] POWERUP_LAST       = 12'd255;
+    localparam logic [11:0] POWERUP_LAST       = 12'd175;
     localparam logic [11:0] SEARCH_SETTLE_LAST = 12'd31;
     localparam logic [11:0] SEARCH_WINDOW_LAST = 12'd199;
     localparam logic [11:0] TRIM_SETTLE_LAST   = 12'd95;
-    localparam logic [11:0] TRIM_WINDOW_LAST   = 12'd1999;
-    localparam logic [11:0] CLOSE_LAST         = 12'd374;
+    localparam logic [11:0] TRIM_WINDOW_LAST   = 12'd1899;
+    localparam logic [11:0] CLOSE_LAST         = 12'd175;
     localparam logic [8:0]  LOCK_LAST          = 9'd255;
 
-    // Counts of both FB62 edges, one per 8 ns feedback period
+    // Counts of both FB62 edges, one per feedback period in either mode
     localparam logic [15:0] SEARCH_TARGET      = 16'd400;
-    localparam logic [15:0] TRIM_TARGET        = 16'd4000;
+    localparam logic [15:0] TRIM_TARGET        = 16'd3800;
     localparam logic [16:0] DCOUNT_FLOOR       = 17'd16;
     localparam logic [4:0]  TRIM_BASE          = 5'd12;
 
@@ -51,10 +53,10 @@ module pll_ctrl (
     localparam logic [5:0]  QUIET_LIMIT        = 6'd32;
 
     // Register defaults. GAIN is the design's Icp*|Kvco| over the detector's
-    // measured gain of 1.17 to 1.18 near lock, which puts the trimmed
-    // crossover at 2.92 MHz.
+    // measured gain of 1.17 to 1.18 near lock, in counts of the 1900-cycle
+    // trim windows, which puts the trimmed crossover at 2.92 MHz in both modes.
     localparam logic [7:0]  MARGIN_DEFAULT     = 8'd2;
-    localparam logic [15:0] GAIN_DEFAULT       = 16'd1520;
+    localparam logic [15:0] GAIN_DEFAULT       = 16'd1444;
 
     // Register map (paddr is a register index)
     localparam logic [3:0]  ADDR_CTRL          = 4'd0;
@@ -109,6 +111,19 @@ module pll_ctrl (
     assign ref_rst_n  = ref_reset_chain[1];
     assign rise_rst_n = rise_reset_chain[1];
     assign fall_rst_n = fall_reset_chain[1];
+
+    // ==========================================================================
+    // Reference mode
+    // ==========================================================================
+
+    // RATE is sampled on every REF62 edge while the REF62 domain is held in
+    // reset, up to its release, and kept until the next reset. The flop has no
+    // reset, so that the mode comes from the pin even when REF starts only
+    // after RST_N rises.
+    logic rate_q;
+
+    always_ff @(posedge ref62)
+        if (!ref_rst_n) rate_q <= rate;
 
     // ==========================================================================
     // FB62 domain: edge counters
@@ -574,6 +589,7 @@ module pll_ctrl (
     assign cp_en      = cp_en_q;
     assign lock       = lock_q && !ref_lost_q;
     assign ref_lost   = ref_lost_q;
+    assign rate_sel   = rate_q;
 
     // ==========================================================================
     // APB read port
@@ -590,7 +606,7 @@ module pll_ctrl (
                 ADDR_BAND_MARGIN: prdata = {8'd0, band_margin};
                 ADDR_BAND_SET:    prdata = {12'd0, band_set};
                 ADDR_TRIM_SET:    prdata = {12'd0, trim_set};
-                ADDR_STATUS:      prdata = {8'd0, fail_trim, fail_dcount, fail_band, ref_lost_flag,
+                ADDR_STATUS:      prdata = {7'd0, rate_q, fail_trim, fail_dcount, fail_band, ref_lost_flag,
                                             loss_flag, fail_band || fail_dcount || fail_trim, done, lock_q};
                 ADDR_BAND:        prdata = {12'd0, band};
                 ADDR_TRIM:        prdata = {12'd0, trim};

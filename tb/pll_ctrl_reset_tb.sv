@@ -6,11 +6,12 @@
 
 module pll_ctrl_reset_tb;
 
-    localparam int OUTPUT_BITS = 32;
+    localparam int OUTPUT_BITS = 33;
 
     logic        ref62 = 1'b0;
     logic        fb62  = 1'b0;
     logic        rst_n = 1'b0;
+    logic        rate  = 1'b1;
     logic        psel = 1'b0;
     logic        penable = 1'b0;
     logic        pwrite = 1'b0;
@@ -25,6 +26,7 @@ module pll_ctrl_reset_tb;
     logic        cp_en;
     logic        lock;
     logic        ref_lost;
+    logic        rate_sel;
     logic [15:0] prdata;
     logic        pready;
     logic        pslverr;
@@ -35,7 +37,7 @@ module pll_ctrl_reset_tb;
 
     pll_ctrl dut (.*);
 
-    assign outputs = {pd, band, trim, preset_en, preset_sel, cp_en, lock, ref_lost,
+    assign outputs = {pd, band, trim, preset_en, preset_sel, cp_en, lock, ref_lost, rate_sel,
                       prdata, pready, pslverr};
 
     // Clocks, FB62 a quarter period after REF62
@@ -46,14 +48,15 @@ module pll_ctrl_reset_tb;
     end
 
     function automatic string bit_name(input int i);
-        if (i == 31) return "pd";
-        if (i >= 27) return $sformatf("band[%0d]", i - 27);
-        if (i >= 23) return $sformatf("trim[%0d]", i - 23);
-        if (i == 22) return "preset_en";
-        if (i == 21) return "preset_sel";
-        if (i == 20) return "cp_en";
-        if (i == 19) return "lock";
-        if (i == 18) return "ref_lost";
+        if (i == 32) return "pd";
+        if (i >= 28) return $sformatf("band[%0d]", i - 28);
+        if (i >= 24) return $sformatf("trim[%0d]", i - 24);
+        if (i == 23) return "preset_en";
+        if (i == 22) return "preset_sel";
+        if (i == 21) return "cp_en";
+        if (i == 20) return "lock";
+        if (i == 19) return "ref_lost";
+        if (i == 18) return "rate_sel";
         if (i >= 2)  return $sformatf("prdata[%0d]", i - 2);
         if (i == 1)  return "pready";
         return "pslverr";

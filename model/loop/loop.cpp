@@ -84,6 +84,7 @@ Loop::Loop(const Parameters& parameters, LoopSettings settings)
       lag_(vctl_),
       branch_(vctl_),
       oscillator_(parameters),
+      rate_high_(parameters.rate_high()),
       reset_release_at_(settings.reset_release_s > 0 ? settings.reset_release_s : 4 * period_)
 {
     context_ = std::make_unique<VerilatedContext>();
@@ -97,6 +98,7 @@ Loop::Loop(const Parameters& parameters, LoopSettings settings)
     logic_->pwrite = 0;
     logic_->paddr = 0;
     logic_->pwdata = 0;
+    logic_->rate = rate_high_;
     logic_->rst_n = 1;
     logic_->eval();
     logic_->rst_n = 0;
@@ -646,6 +648,13 @@ void Loop::apply_outputs()
     lock_ = lock;
     ref_lost_ = logic_->ref_lost;
 
+    // The divider and pump follow the file, not the logic's mode
+    rate_select_ = logic_->rate_sel;
+    if (!reset_asserted_ && !codes.pd && rate_select_ != rate_high_)
+        throw ModelError(std::string("the logic selects the ") + (rate_select_ ? "100" : "125") +
+                         " MHz mode with its oscillator on, the parameter file has ratio " +
+                         std::to_string(parameters_.ratio));
+
     if (!forced_)
         apply_codes(codes);
 }
@@ -672,6 +681,12 @@ void Loop::set_reset(bool asserted)
     if (!asserted)
         reset_release_at_ = -1;
     logic_->rst_n = asserted ? 0 : 1;
+    evaluate();
+}
+
+void Loop::set_rate_pin(bool high)
+{
+    logic_->rate = high;
     evaluate();
 }
 

@@ -90,6 +90,10 @@ public:
     // =========================================================================
 
     void set_reset(bool asserted);
+    // The pin follows the file's ratio from the start. The logic's held mode
+    // must match the file whenever the oscillator is powered.
+    void set_rate_pin(bool high);
+    bool rate_select() const { return rate_select_; }
     std::uint16_t apb_read(unsigned address);
     void apb_write(unsigned address, std::uint16_t data);
     bool apb_error() const { return apb_error_; }
@@ -220,6 +224,8 @@ private:
     bool ref62_ = false;
     bool fb62_ = false;
     bool reset_asserted_ = true;
+    bool rate_high_;
+    bool rate_select_ = false;
     double reset_release_at_;
     bool lock_ = false;
     bool ref_lost_ = false;

@@ -160,6 +160,7 @@ Parameters Parameters::from_json(const json& document)
     if (ratio != std::floor(ratio) || static_cast<int>(ratio) % 2 != 0)
         throw ParameterError("parameter ratio must be an even whole number");
     parameters.ratio = static_cast<int>(ratio);
+    parameters.rate_high();
 
     const json& filter = field(document, "filter", top);
     parameters.filter.r_ohm = positive(filter, "r_ohm", "filter");
@@ -304,6 +305,17 @@ double ZeroOffset::at(double level) const
     std::size_t j = k - 1;
     double share = (level - vctl[j]) / (vctl[k] - vctl[j]);
     return offset_s[j] + share * (offset_s[k] - offset_s[j]);
+}
+
+bool Parameters::rate_high() const
+{
+    if (ratio == RATIO_125MHZ)
+        return false;
+    if (ratio == RATIO_100MHZ)
+        return true;
+    throw ParameterError("parameter ratio is " + std::to_string(ratio) + ", the feedback divider gives only " +
+                         std::to_string(RATIO_125MHZ) + " (RATE low) or " + std::to_string(RATIO_100MHZ) +
+                         " (RATE high)");
 }
 
 double Parameters::pump_mean(int trim) const

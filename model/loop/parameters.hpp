@@ -15,6 +15,10 @@ namespace pll {
 constexpr int BAND_COUNT = 16;
 constexpr int TRIM_COUNT = 16;
 
+// Feedback ratios of the two reference modes, selected by the RATE pin
+constexpr int RATIO_125MHZ = 32;
+constexpr int RATIO_100MHZ = 40;
+
 struct ParameterError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
@@ -103,6 +107,7 @@ struct Parameters {
     static Parameters load(const std::string& path);
 
     double reference_period() const { return 1.0 / reference_hz; }
+    bool rate_high() const;                          // the RATE pin's level for this ratio
     const BandTable& table(int band) const;          // throws for a band not measured
     bool measured(int band) const;
     double frequency(int band, double vctl) const;   // throws outside the table

@@ -837,6 +837,69 @@ TEST(ParameterFile, ProjectTestCaseLoads)
     EXPECT_GT(parameters.frequency(15, 0.54), parameters.frequency(15, 1.26));
 }
 
+TEST(ParameterFile, RatioSetsTheRatePin)
+{
+    nlohmann::json document = linear_document();
+    const Parameters low = Parameters::from_json(document);
+    EXPECT_FALSE(low.rate_high());
+    Loop loop_low(low);
+    loop_low.run_for(1e-6);
+    EXPECT_FALSE(loop_low.rate_select());
+
+    document["reference_hz"] = 100e6;
+    document["ratio"] = 40;
+    const Parameters high = Parameters::from_json(document);
+    EXPECT_TRUE(high.rate_high());
+    Loop loop_high(high);
+    loop_high.run_for(1e-6);
+    EXPECT_TRUE(loop_high.rate_select());
+    EXPECT_NEAR(loop_high.reference_period(), 10e-9, 1e-18);
+}
+
+TEST(ParameterFile, RatioOfNeitherModeFails)
+{
+    for (int ratio : {36, 30, 64}) {
+        nlohmann::json document = linear_document();
+        document["ratio"] = ratio;
+        try {
+            Parameters::from_json(document);
+            FAIL() << "ratio " << ratio << " was accepted";
+        } catch (const ParameterError& error) {
+            EXPECT_NE(std::string(error.what()).find("ratio is " + std::to_string(ratio)), std::string::npos)
+                << error.what();
+        }
+    }
+
+    Parameters built = Parameters::from_json(linear_document());
+    built.ratio = 36;
+    EXPECT_THROW(Loop loop(built), ParameterError);
+}
+
+TEST(ParameterFile, ModeOtherThanTheFileStopsTheRun)
+{
+    nlohmann::json document = linear_document();
+    document["reference_hz"] = 100e6;
+    document["ratio"] = 40;
+    const Parameters parameters = Parameters::from_json(document);
+    Loop loop(parameters);
+    loop.run_for(1e-6);
+    ASSERT_TRUE(loop.rate_select());
+
+    // a change while running is ignored, a reset at the other level is not
+    loop.set_rate_pin(false);
+    loop.run_for(1e-6);
+    EXPECT_TRUE(loop.rate_select());
+    loop.set_reset(true);
+    loop.run_for(0.1e-6);
+    EXPECT_THROW(
+        {
+            loop.set_reset(false);
+            loop.run_for(1e-6);
+        },
+        ModelError);
+    EXPECT_FALSE(loop.rate_select());
+}
+
 // =============================================================================
 // Calibration around the logic
 // =============================================================================
