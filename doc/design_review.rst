@@ -240,7 +240,8 @@ extraction.
      - high
      - The gain is measured at every corner and carried into the model's
        loop gain and its event-driven detector. The logic's GAIN reset
-       value is the design's Icp·\|Kvco\| over that gain (1520 for 1685), so
+       value is the design's Icp·\|Kvco\| over that gain (1520 for 1685 in
+       2000-cycle trim windows, 1444 in the present 1900-cycle windows), so
        the trimmed crossover centres near 2.92 MHz. The gain is now taken
        into the filter as built, at the lock VCTL and the calibrated TRIM,
        where VCTL moves on C2 during a pulse and the pump delivers about

@@ -186,6 +186,7 @@ named there.
 | The stock flow's Yosys reader (`read_verilog -sv`) stopped at `return` in a function of the logic | that reader takes no `return` statement | Gray decode as a generate loop of parity bits; both readers take the logic |
 | Logic bench case `ref_stopped` stopped with "VCTL 1.6 V left the oscillator table of band 7" (tests/cases/logic_tt.json) | the model's compliance test and its VCTL trajectory disagreed by one rounding step with VCTL on the limit | fixed in the model (section 11); the case passes since |
 | Logic bench case `drift_100k_top_ceiling` stopped with "VCTL 0.394828 V left the oscillator table of band 1" at the close of the new calibration after the drift (tests/cases/logic_ss.json of 7eb96f6) | the tables spanned 0.25 to 1.80 V, and the 0.145 V drift moved the table above the pump's lower compliance of 0.342 V, which the first pulses after a close from V_H reach | tables from 0.10 to 1.90 V, so that they span the compliance after a 100 K drift either way at every corner (3fd8bff); the case passes since |
+| Attempt, not kept: the sequence cut to 5484 REF62 cycles with a power-up wait of 192 cycles and a close step of 160 cycles (2.56 µs at 62.5 MHz) | the loop's settling after the close reached 1.90 µs at ss, 1.71 V, −40 °C with a 125 MHz reference, 0.66 µs short of the step's end (`pllmodel calibrate` on the model bench's params.json of the whole CI run of commit 0c02d90). The phase at the close moves with the sequence's length, so the settling after it moved from 0.96 to 1.90 µs there | power-up wait and close step at 176 cycles each (2.82 µs), the same total: 1.65 µs of settling and 1.17 µs of margin at that crossing, and at least 1.62 µs of margin in the 100 MHz mode (commit 9ed21ad) |
 
 ## 11 Loop model
 
@@ -200,6 +201,7 @@ Figures in this section come from the model on the project's own test inputs in 
 | After a member was added to the loop gain, `pllmodel all` gave 3.96 ps of resistor jitter in place of 0.068 ps | the noise object was not rebuilt, since its dependency file was never included | dependency files of the linear and noise sources included in the Makefile |
 | With the delays and the varactors' lag as events and modes of their own, `pllmodel all` took 1.3 to 1.9 times its former CPU on the model bench's params.json of commit 0376a4f | every interval was sampled at four points at least, and a pump delay of 0.1 ns or a latency adds two to four short intervals a reference cycle | an interval shorter than the 0.2 ns sampling step is sampled at its end alone: 1.2 to 1.5 times the former CPU, with every figure of `pllmodel all` the same at tt, ss and ss, −40 °C |
 | The event loop rested FB 1.45 ps earlier than the pump's measured zero offset at tt, 1.61 to 1.65 ps at ss and 3.08 to 3.19 ps at ss, −40 °C, over the 16 TRIM codes (from the pump currents, reset pulse and detector gain of the model bench's params.json, UP stronger than DN) | the zero offset is measured on the transistor pump, so it already holds the pump's UP/DN mismatch over the reset overlap, and the model's own unequal currents over reset_s counted the mismatch a second time | the stretched pulse starts from the stretch at which the model's UP and DN give equal charge, (Idn − Iup) reset_s / Iup on UP or (Iup − Idn) reset_s / Idn on DN, so the loop rests at the zero offset whatever the currents; their magnitudes and the gain are unchanged (GoogleTest `ZeroOffset.LoopRestsAtTheOffsetWhateverTheMismatch`: with either current 10 % stronger the rest lies within 0.01 fs of the offset, against 15 ps off before) |
+| With the check that the logic's RATE_SEL matches the parameter file's ratio, every run on a 100 MHz file stopped at construction with "the logic selects the 125 MHz mode with its oscillator on" (GoogleTest `ParameterFile.RatioSetsTheRatePin`) | Verilator applies the logic's asynchronous reset only at the first REF62 edge, so PD reads low before it and RATE_SEL has not yet been sampled | the check runs only once the model has released reset, by which time the REF62 edges in reset have sampled RATE |
 
 ## 12 Divider layout
 
