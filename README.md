@@ -63,7 +63,7 @@ block's schematic with estimated wire loads. A model figure comes from
 | Own stretch row: skew at the spine | at most 5.556 ps | 0.999 ps | ss | `spine`, `spine_tran` | transistors |
 | Own stretch row: quadrature, mean plus 3 sigma of 30 samples | at most 4° | 3.672° | tt | `phases` | transistors |
 | Own row: quadrature spacing error at the spine, nominal | at most 4° | 0.846° | ss | `spine`, `spine_tran` | transistors |
-| Own rows: bandwidth after trim against the loop's budget | 2.35 to 3.49 MHz | 2.786 to 3.045 MHz | tt | `model`, `model_all` | model |
+| Own rows: bandwidth after trim against the loop's budget | 2.36 to 3.48 MHz | 2.786 to 3.045 MHz | tt | `model`, `model_all` | model |
 | Cold crossing: bandwidth after trim | 2.3 to 3.7 MHz | 2.537 to 3.285 MHz | ss, −40 °C | `model`, `model_all` | model |
 | Cold crossing: phase margin, jitter (estimate) and lock time | as rows 5 and 7 | 60.25°, 0.2888 ps, 95.41 µs | ss, −40 °C | `model`, `model_all` | model |
 
@@ -243,9 +243,11 @@ run of commit 0c02d90 the nominal quadrature read 5.087°, 4.941° and
 6.048° at tt, ss and ff, against 0.387°, 0.846° and 0.280° clean. The
 wrong trim weights move the model's bandwidth after trim to 1.951 to
 4.245 MHz at tt in the same CI run (2.786 to 3.045 MHz clean), outside
-both the specification's row and the loop's bandwidth budget (2.35 to
-3.49 MHz, the worst-case sum of ±19.5 % about the design centre of
-2.92 MHz, with the 1900-cycle trim windows of the logic). The budget is held at tt by the own rows
+both the specification's row and the own rows of the loop's bandwidth
+budget (2.36 to 3.48 MHz, the worst-case sum of ±19.3 % about the design
+centre of 2.92 MHz with 2000-cycle trim windows; the 1900-cycle windows
+widen the budget to 2.35 to 3.49 MHz, and the rows keep the former
+bounds). The budget is held at tt by the own rows
 `bandwidth_budget_min` and `bandwidth_budget_max`, so this fault reruns the
 `model` bench once, at tt, where it reran it at three corners.
 
