@@ -113,7 +113,7 @@ crossings: headers
 	done; done; exit $$status
 
 # Divider bench at every crossing, outside CI, with the models of build/corner
-DIVIDER_CELLS := bias vco quaddiv cml2cmos tspc_div2
+DIVIDER_CELLS := bias vco quaddiv cml2cmos tspc_div2 tspc_div45
 divider-crossings: headers build
 	@status=0; for corner in $(CROSSINGS); do \
 	    run=build/run/divider_$$corner; mkdir -p $$run; \

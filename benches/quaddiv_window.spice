@@ -8,7 +8,7 @@ quaddiv window: 1:4 division from 3.4 to 4.6 GHz at the smallest tank swing
 .include ../spice/quaddiv.spice
 .include ../spice/bias.spice
 .include ../spice/cml2cmos.spice
-.include ../spice/tspc_div2.spice
+.include ../spice/tspc_div45.spice
 
 * ==============================================================================
 * Supply and bias
@@ -52,7 +52,7 @@ Cw_cib  cmos_ib 0 5f
 Cw_cq   cmos_q  0 5f
 Cw_cqb  cmos_qb 0 5f
 Cw_d2   d2      0 5f
-Cw_div2 div2    0 3f
+Cw_div45 div45  0 3f
 
 * Spine buffer inputs stand as their gate capacitance (about 40 fF with its
 * Miller share), because a buffer would need its 500 um spine as load too.
@@ -60,7 +60,8 @@ Xspine_i  cmos_i  0 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 Xspine_ib cmos_ib 0 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 Xspine_q  cmos_q  0 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 Xspine_qb cmos_qb 0 sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
-Xfb2 vdd 0 d2 div2 div2b tspc_div2
+Vrate rate 0 0
+Xfb45 vdd 0 d2 rate div45 tspc_div45
 
 * kick: a symmetric netlist holds the balanced state that mismatch breaks
 .ic v(i)=1.29 v(ib)=1.27

@@ -1,9 +1,10 @@
-tspc_div2 testbench: divide-by-8 chain, 62.5 MHz copies, start states, ceiling
+tspc_div2 testbench: feedback divider in both modes, REF/2 and FB/2 copies, start states, ceiling
 * ------------------------------------------------------------------------------
 * tspc_div2_tb.spice    feedback divider chain, copies and start-up test
 * ------------------------------------------------------------------------------
 .include ../build/corner/tt.spice
 .include ../spice/tspc_div2.spice
+.include ../spice/tspc_div45.spice
 
 * ==============================================================================
 * Supplies
@@ -13,6 +14,7 @@ Vchain  vdd_chain  0 {vdd}
 Vcopy   vdd_copy   0 {vdd}
 Vtest   vdd_test   0 {vdd}
 Vdrive  vdd_drive  0 {vdd}
+Vrate   rate       0 0
 
 * ==============================================================================
 * Clock sources
@@ -31,19 +33,17 @@ Vref    ref_source  0 pulse(0 {vdd} 0.5n 100p 100p 3.9n 8n)
 Rref    ref_source  ref  50
 
 * ==============================================================================
-* Divide-by-8 chain and 62.5 MHz copies
+* Feedback divider and REF/2, FB/2 copies
 * ==============================================================================
 
-Xdiv2  vdd_chain 0 ck1g div2 div2b tspc_div2
-Xdiv4  vdd_chain 0 div2 div4 div4b tspc_div2
-Xdiv8  vdd_chain 0 div4 fb   fbb   tspc_div2
+Xdiv45 vdd_chain 0 ck1g  rate div45 tspc_div45
+Xdiv2  vdd_chain 0 div45 fb   fbb   tspc_div2
 
 Xref62 vdd_copy  0 ref  ref62 ref62b tspc_div2
 Xfb62  vdd_copy  0 fbb  fb62  fb62b  tspc_div2
 
 * wire estimates of the top level, PFD FB input as 5 fF
-Cdiv2   div2   0 3f
-Cdiv4   div4   0 3f
+Cdiv45  div45  0 3f
 Cfb     fb     0 8f
 Cfb_pfd fb     0 5f
 Cfbb    fbb    0 3f
@@ -113,35 +113,31 @@ let level_high = 0.8*supply
 let level_low = 0.2*supply
 
 * ==============================================================================
-* Nominal run, 1 GHz in
+* Nominal runs, 1 GHz in, RATE low then high
 * ==============================================================================
 
 tran 5p 56n 0 5p
-foreach node fb div2 div4 fb62 ref62
+foreach node fb div45 fb62 ref62
   let $node{}_rise1 = 0
   let $node{}_fall1 = 0
   let $node{}_rise2 = 1
 end
-meas tran fb_rise1   when v(fb)=$&threshold rise=2
-meas tran fb_fall1   when v(fb)=$&threshold fall=1 td=$&fb_rise1
-meas tran fb_rise2   when v(fb)=$&threshold rise=3
-meas tran div2_rise1 when v(div2)=$&threshold rise=10
-meas tran div2_fall1 when v(div2)=$&threshold fall=1 td=$&div2_rise1
-meas tran div2_rise2 when v(div2)=$&threshold rise=11
-meas tran div4_rise1 when v(div4)=$&threshold rise=5
-meas tran div4_fall1 when v(div4)=$&threshold fall=1 td=$&div4_rise1
-meas tran div4_rise2 when v(div4)=$&threshold rise=6
-meas tran fb62_rise1 when v(fb62)=$&threshold rise=1
-meas tran fb62_fall1 when v(fb62)=$&threshold fall=1 td=$&fb62_rise1
-meas tran fb62_rise2 when v(fb62)=$&threshold rise=2
+meas tran fb_rise1    when v(fb)=$&threshold rise=2
+meas tran fb_fall1    when v(fb)=$&threshold fall=1 td=$&fb_rise1
+meas tran fb_rise2    when v(fb)=$&threshold rise=3
+meas tran div45_rise1 when v(div45)=$&threshold rise=5
+meas tran div45_fall1 when v(div45)=$&threshold fall=1 td=$&div45_rise1
+meas tran div45_rise2 when v(div45)=$&threshold rise=6
+meas tran fb62_rise1  when v(fb62)=$&threshold rise=1
+meas tran fb62_fall1  when v(fb62)=$&threshold fall=1 td=$&fb62_rise1
+meas tran fb62_rise2  when v(fb62)=$&threshold rise=2
 meas tran ref62_rise1 when v(ref62)=$&threshold rise=1
 meas tran ref62_fall1 when v(ref62)=$&threshold fall=1 td=$&ref62_rise1
 meas tran ref62_rise2 when v(ref62)=$&threshold rise=2
 let f_fb_mhz       = 1e-6/(fb_rise2 - fb_rise1)
 let f_fb62_mhz     = 1e-6/(fb62_rise2 - fb62_rise1)
 let f_ref62_mhz    = 1e-6/(ref62_rise2 - ref62_rise1)
-let duty_div2_pct  = 100*(div2_fall1 - div2_rise1)/(div2_rise2 - div2_rise1)
-let duty_div4_pct  = 100*(div4_fall1 - div4_rise1)/(div4_rise2 - div4_rise1)
+let duty_div45_pct = 100*(div45_fall1 - div45_rise1)/(div45_rise2 - div45_rise1)
 let duty_fb_pct    = 100*(fb_fall1 - fb_rise1)/(fb_rise2 - fb_rise1)
 let duty_fb62_pct  = 100*(fb62_fall1 - fb62_rise1)/(fb62_rise2 - fb62_rise1)
 let duty_ref62_pct = 100*(ref62_fall1 - ref62_rise1)/(ref62_rise2 - ref62_rise1)
@@ -153,10 +149,28 @@ let p_chain_uw  = -i_chain*supply*1e6
 let p_copies_uw = -i_copy*supply*1e6
 let p_total_uw  = p_chain_uw + p_copies_uw
 print f_fb_mhz f_fb62_mhz f_ref62_mhz
-print duty_div2_pct duty_div4_pct duty_fb_pct duty_fb62_pct duty_ref62_pct
+print duty_div45_pct duty_fb_pct duty_fb62_pct duty_ref62_pct
 print p_chain_uw p_copies_uw p_total_uw
 setplot const
 destroy all
+
+* 20 to 60 ns holds four FB periods of 10 ns
+alter vrate dc=$&supply
+tran 5p 60n 0 5p
+let fb_rise1 = 0
+let fb_fall1 = 0
+let fb_rise2 = 1
+meas tran fb_rise1 when v(fb)=$&threshold rise=2
+meas tran fb_fall1 when v(fb)=$&threshold fall=1 td=$&fb_rise1
+meas tran fb_rise2 when v(fb)=$&threshold rise=3
+meas tran i_chain avg i(vchain) from=20n to=60n
+let f_fb_rate_high_mhz    = 1e-6/(fb_rise2 - fb_rise1)
+let duty_fb_rate_high_pct = 100*(fb_fall1 - fb_rise1)/(fb_rise2 - fb_rise1)
+let p_chain_rate_high_uw  = -i_chain*supply*1e6
+print f_fb_rate_high_mhz duty_fb_rate_high_pct p_chain_rate_high_uw
+setplot const
+destroy all
+alter vrate dc=0
 
 * ==============================================================================
 * Start states, at 1.15 GHz and at twice that
@@ -227,8 +241,9 @@ alter @vstart_high[pulse] = [ 0 0 1 30p 30p 1n 2n ]
 * Ceiling
 * ==============================================================================
 
-* Input frequency rises in 0.5 GHz steps and stops at the first failure. A pass
-* needs div2 at exactly half the input with 20 to 80 % swing and fb at an eighth.
+* Input frequency rises in 0.5 GHz steps and stops at the first failure, with
+* RATE low. A pass needs div45 at exactly a quarter of the input with 20 to 80 %
+* swing and fb at an eighth.
 set f_max_ghz = 0
 foreach f_ghz 1.0 1.5 2.0 2.5 3.0 3.5 4.0 4.5 5.0 5.5 6.0 6.5 7.0 7.5 8.0
   let frequency = $f_ghz*1e9
@@ -240,32 +255,32 @@ foreach f_ghz 1.0 1.5 2.0 2.5 3.0 3.5 4.0 4.5 5.0 5.5 6.0 6.5 7.0 7.5 8.0
   let settle = 16*period
   alter @vclock[pulse] = [ 0 $&supply 0.2n $&edge $&edge $&width $&period ]
   tran $&step $&stop 0 $&step
-  let div2_start = 0
-  let div2_end = 0
+  let div45_start = 0
+  let div45_end = 0
   let fb_start = 0
   let fb_end = 0
-  meas tran div2_start when v(div2)=$&threshold rise=9
-  meas tran div2_end   when v(div2)=$&threshold rise=21
-  meas tran fb_start   when v(fb)=$&threshold rise=2
-  meas tran fb_end     when v(fb)=$&threshold rise=5
-  meas tran div2_max max v(div2) from=$&settle to=$&stop
-  meas tran div2_min min v(div2) from=$&settle to=$&stop
-  let ratio2 = frequency*(div2_end - div2_start)/12
+  meas tran div45_start when v(div45)=$&threshold rise=5
+  meas tran div45_end   when v(div45)=$&threshold rise=11
+  meas tran fb_start    when v(fb)=$&threshold rise=2
+  meas tran fb_end      when v(fb)=$&threshold rise=5
+  meas tran div45_max max v(div45) from=$&settle to=$&stop
+  meas tran div45_min min v(div45) from=$&settle to=$&stop
+  let ratio4 = frequency*(div45_end - div45_start)/6
   let ratio8 = frequency*(fb_end - fb_start)/3
   let passed = 1
-  if abs(ratio2 - 2) > 0.002
+  if abs(ratio4 - 4) > 0.004
     let passed = 0
   end
   if abs(ratio8 - 8) > 0.008
     let passed = 0
   end
-  if div2_max < level_high
+  if div45_max < level_high
     let passed = 0
   end
-  if div2_min > level_low
+  if div45_min > level_low
     let passed = 0
   end
-  echo "ceiling step f_in_ghz = $f_ghz ratio2 = $&ratio2 ratio8 = $&ratio8 div2_v = $&div2_min to $&div2_max passed = $&passed"
+  echo "ceiling step f_in_ghz = $f_ghz ratio4 = $&ratio4 ratio8 = $&ratio8 div45_v = $&div45_min to $&div45_max passed = $&passed"
   if passed = 0
     break
   end

@@ -7,7 +7,7 @@
 * converters sit at its output edge.
 
 .subckt pll VDD VSS PD REF BAND3 BAND2 BAND1 BAND0 TRIM3 TRIM2 TRIM1 TRIM0
-+ CP_EN PRESET_EN PRESET_SEL SPINE_I SPINE_IB SPINE_Q SPINE_QB REF62 FB62
++ CP_EN PRESET_EN PRESET_SEL SPINE_I SPINE_IB SPINE_Q SPINE_QB REF62 FB62 RATE
 
 * ==============================================================================
 * Bias
@@ -48,16 +48,16 @@ Xspine_q  VDD VSS cmos_q  SPINE_Q  spinebuf
 Xspine_qb VDD VSS cmos_qb SPINE_QB spinebuf
 
 * ==============================================================================
-* Feedback divider and 62.5 MHz copies
+* Feedback divider and REF/2, FB/2 copies
 * ==============================================================================
 
-Xfb2 VDD VSS d2   div2 div2b tspc_div2
-Xfb4 VDD VSS div2 div4 div4b tspc_div2
-Xfb8 VDD VSS div4 fb   fbb   tspc_div2
+* RATE high divides D2 by 10 for the 100 MHz reference, low by 8
+Xfb45 VDD VSS d2    RATE div45 tspc_div45
+Xfb2  VDD VSS div45 fb   fbb   tspc_div2
 
 Xref62 VDD VSS REF REF62 ref62b tspc_div2
-* FB62 toggles on the falling FB edge, 4 ns away from REF62's edge in lock,
-* so the logic never samples the feedback count as it changes.
+* FB62 toggles on the falling FB edge, half a reference period from REF62's
+* edge in lock, so the logic never samples the feedback count as it changes.
 Xfb62 VDD VSS fbb FB62 fb62b tspc_div2
 
 * ==============================================================================
@@ -76,8 +76,8 @@ Cw_cib   cmos_ib VSS 5f
 Cw_cq    cmos_q  VSS 5f
 Cw_cqb   cmos_qb VSS 5f
 Cw_d2    d2    VSS 5f
-Cw_div2  div2  VSS 3f
-Cw_div4  div4  VSS 3f
+Cw_div45 div45 VSS 3f
+Cw_rate  RATE  VSS 5f
 Cw_fb    fb    VSS 8f
 Cw_fbb   fbb   VSS 3f
 Cw_ref   REF   VSS 8f
