@@ -141,18 +141,18 @@ def spine_phases(vdd, swing, common, rate, supplies=None):
     return body
 
 
-def feedback_stages():
-    """Feedback divide-by-8 and the FB62 stage as in the top level."""
+def feedback_stages(rate=0.0):
+    """Feedback divider and the FB62 stage as in the top level, RATE from source
+    Vrate at the given level (0 V, the 125 MHz mode, unless told)."""
     return [
-        "Xfb2 vdd 0 d2   div2 div2b tspc_div2",
-        "Xfb4 vdd 0 div2 div4 div4b tspc_div2",
-        "Xfb8 vdd 0 div4 fb   fbb   tspc_div2",
-        "Xfb62 vdd 0 fbb fb62 fb62b tspc_div2",
-        "Cw_div2 div2 0 3f",
-        "Cw_div4 div4 0 3f",
-        "Cw_fb   fb   0 8f",
-        "Cw_fbb  fbb  0 3f",
-        "Cw_fb62 fb62 0 5f",
+        f"Vrate rate 0 {rate:.4f}",
+        "Xfb45 vdd 0 d2    rate div45 tspc_div45",
+        "Xfb2  vdd 0 div45 fb   fbb   tspc_div2",
+        "Xfb62 vdd 0 fbb   fb62 fb62b tspc_div2",
+        "Cw_div45 div45 0 3f",
+        "Cw_fb    fb    0 8f",
+        "Cw_fbb   fbb   0 3f",
+        "Cw_fb62  fb62  0 5f",
     ]
 
 

@@ -79,12 +79,12 @@ SWING_CYCLES = 4
 # input, read over the LATENCY_EDGES FB edges that follow its first edge past
 # LATENCY_FIRST_AFTER. One run reaches them however late that first edge comes
 # (at ff it falls a cycle later than at tt). The PFD and pump delays come from
-# the detector's runs.
+# the detector's runs. RATE is low for a ratio of 32 and high for 40.
 LATENCY_FIRST_AFTER = 3e-9
 LATENCY_EDGES = 2
 LATENCY_TRIM = 8
 LATENCY_GUARD = REF_PERIOD / 8
-LATENCY_RUN = LATENCY_FIRST_AFTER + (LATENCY_EDGES + 1) * REF_PERIOD + LATENCY_GUARD
+RATE_HIGH = {32: False, 40: True}
 
 FREE_RUN = 30e-9
 FREE_DECAY = 1e9
@@ -359,15 +359,19 @@ LATENCY_STAGES = [
     ("first divider", "v(ph_i,ph_ib)", None),
     ("second divider", "v(d2p,d2n)", None),
     ("D2 converter", "v(d2)", "rising"),
-    ("first TSPC", "v(div2)", "rising"),
-    ("second TSPC", "v(div4)", "rising"),
-    ("third TSPC", "v(fb)", "rising"),
+    ("prescaler", "v(div45)", "rising"),
+    ("last TSPC", "v(fb)", "rising"),
 ]
 
 
-def latency_deck(corner, tank, vctl):
-    """Divider, converters, TSPC chain, PFD and pump with the top level's loads,
-    clocked by a differential sine at the tank's swing through the tank's wire.
+def latency_run(ratio):
+    return LATENCY_FIRST_AFTER + (LATENCY_EDGES + 1) * ratio / F_TARGET + LATENCY_GUARD
+
+
+def latency_deck(corner, tank, vctl, ratios=(RATIO,)):
+    """Divider, converters, feedback divider, PFD and pump with the top level's
+    loads, clocked by a differential sine at the tank's swing through the tank's
+    wire; one transient a ratio in one session, RATE set for each.
     """
     vdd = corner["vdd"]
     swing, common = tank["swing"], tank["common"]
@@ -404,50 +408,79 @@ def latency_deck(corner, tank, vctl):
         ".ic v(ph_i)=1.29 v(ph_ib)=1.27 v(d2p)=1.2 v(d2n)=0.4 v(xpfd.up_q)=0 v(xpfd.dn_q)=0",
         ".control",
         "set wr_singlescale",
-        f"tran 1p {LATENCY_RUN:.4e} 0 {TMAX:.4e}",
-        "wrdata latency.txt " + " ".join(node for _, node, _ in LATENCY_STAGES),
-        ".endc",
-        "",
     ]
+    for ratio in ratios:
+        if ratio not in RATE_HIGH:
+            raise BenchError(f"run latency: no RATE level for a ratio of {ratio}")
+        body += [
+            f"alter vrate dc={vdd if RATE_HIGH[ratio] else 0.0:.4f}",
+            f"tran 1p {latency_run(ratio):.4e} 0 {TMAX:.4e}",
+            f"wrdata latency_{ratio}.txt " + " ".join(node for _, node, _ in LATENCY_STAGES),
+            "destroy all",
+        ]
+    body += [".endc", ""]
     return "\n".join(body)
 
 
-def feedback_latency(corner, tank, vctl):
-    """Tank edge to the FB edge at the PFD input, stage by stage.
+def feedback_latency(corner, tank, vctl, ratio=RATIO):
+    """Tank edge to the FB edge at the PFD input, stage by stage, at one ratio."""
+    return feedback_latencies(corner, tank, vctl, (ratio,))[ratio]
+
+
+def feedback_latencies(corner, tank, vctl, ratios):
+    """feedback_latency at each ratio, from one session.
 
     The pump stays in the deck as the bias block's load although nothing reads
     it: without it the latency at tt and -40 C read 4.6 ps more, mostly in the
     second divider, whose two crossings differ by about 10 ps.
+
+    Every FB period from the first FB edge past LATENCY_FIRST_AFTER to the end
+    of the run must hold exactly the ratio's tank periods, so a divider that
+    counts wrong fails the run instead of giving a latency.
     """
     vdd = corner["vdd"]
-    spice_run("latency", latency_deck(corner, tank, vctl), corner)
+    spice_run("latency", latency_deck(corner, tank, vctl, ratios), corner)
     names = [f"stage{index}" for index in range(len(LATENCY_STAGES))]
-    columns = wave(corner, "latency", names)
-    time = columns["time"]
+    results = {}
+    for ratio in ratios:
+        columns = wave(corner, f"latency_{ratio}", names)
+        time = columns["time"]
 
-    edges = []
-    for name, (_, _, rising) in zip(names, LATENCY_STAGES):
-        if rising:
-            edges.append(measure.crossings(time, columns[name], vdd / 2))
-        else:
-            edges.append(np.sort(np.concatenate([measure.crossings(time, columns[name], 0.0, way)
-                                                 for way in (True, False)])))
+        edges = []
+        for name, (_, _, rising) in zip(names, LATENCY_STAGES):
+            if rising:
+                edges.append(measure.crossings(time, columns[name], vdd / 2))
+            else:
+                edges.append(np.sort(np.concatenate([measure.crossings(time, columns[name],
+                                                                       0.0, way)
+                                                     for way in (True, False)])))
 
-    # the first FB edge and the stages' start-up are left out
-    first = edges[-1][edges[-1] > LATENCY_FIRST_AFTER]
-    if first.size < 1:
-        raise BenchError(f"run latency: no FB edge after {LATENCY_FIRST_AFTER * 1e9:.0f} ns")
-    start = first[0] + LATENCY_GUARD
-    stop = start + LATENCY_EDGES * REF_PERIOD
-    lists = [found[(found > start) & (found <= stop)] for found in edges]
-    feedback = lists[-1]
-    if feedback.size < LATENCY_EDGES:
-        raise BenchError(f"run latency: {feedback.size} FB edges after its first at "
-                         f"{first[0] * 1e9:.2f} ns, {LATENCY_EDGES} needed")
-    total, each = measure.chain_delay(lists)
-    return {"latency_s": total,
+        # the first FB edge and the stages' start-up are left out
+        first = edges[-1][edges[-1] > LATENCY_FIRST_AFTER]
+        if first.size < 1:
+            raise BenchError(f"run latency: no FB edge after {LATENCY_FIRST_AFTER * 1e9:.0f} ns "
+                             f"at a ratio of {ratio}")
+
+        tank_edges = measure.crossings(time, columns[names[0]], 0.0, True)
+        errors, counts = measure.count_errors(first, tank_edges, ratio)
+        if errors:
+            raise BenchError(f"run latency: {errors} of {counts.size} FB periods do not hold "
+                             f"{ratio} tank periods (counts "
+                             + ", ".join(str(count) for count in counts) + ")")
+
+        start = first[0] + LATENCY_GUARD
+        stop = start + LATENCY_EDGES * ratio / F_TARGET
+        lists = [found[(found > start) & (found <= stop)] for found in edges]
+        feedback = lists[-1]
+        if feedback.size < LATENCY_EDGES:
+            raise BenchError(f"run latency: {feedback.size} FB edges after its first at "
+                             f"{first[0] * 1e9:.2f} ns, {LATENCY_EDGES} needed")
+        total, each = measure.chain_delay(lists)
+        results[ratio] = {
+            "latency_s": total,
             "stages": [(name, delay) for (name, _, _), delay in zip(LATENCY_STAGES[1:], each)],
-            "edges": int(feedback.size), "tank": tank}
+            "edges": int(feedback.size), "tank": tank, "counted": int(counts.size)}
+    return results
 
 
 def startup_time(corner):
@@ -952,14 +985,16 @@ def print_blocks(corner, found):
           f"{CAP_STEP * 1e3:.0f} mV in band {CAP_BAND} on one of two oscillator copies, the "
           "charge drawn over the step and the stepped copy's phase lead over the still one "
           f"from {LAG_FROM * 1e9:.0f} ns, fitted to a lag-lead; run latency: divider, "
-          "converters, TSPC chain, PFD and pump with their loads, REF quiet, clocked at 4.000 GHz by "
+          "converters, prescaler with RATE low and last TSPC stage, PFD and pump with their "
+          "loads, REF quiet, clocked at 4.000 GHz by "
           f"a differential sine of {feedback['tank']['swing']:.4f} V a side on "
           f"{feedback['tank']['common']:.4f} V (band {found['candidates'][0]} at mid-supply in "
           f"the oscillator table) through {divider.SOURCE_OHM} ohm a side, VCTL held at "
           f"mid-supply, TRIM {LATENCY_TRIM}, trap, TMAX "
           f"{TMAX * 1e12:.1f} ps, stage delays from the latest input edge before each output "
           f"edge, medians over {feedback['edges']} FB edges after the first past "
-          f"{LATENCY_FIRST_AFTER * 1e9:.0f} ns; run filter: DC presets, ladder and R, "
+          f"{LATENCY_FIRST_AFTER * 1e9:.0f} ns, {feedback['counted']} FB periods from that edge "
+          f"each counted as {RATIO} tank periods; run filter: DC presets, ladder and R, "
           "AC at 1 kHz and 100 MHz; runs pump and pump_gain: benches/pump.py (currents by "
           "TRIM, compliance, reset pulse; net charge of one cycle against offset at the "
           "calibrated TRIM into the filter with the varactors of run osc_cap on VCTL, from the "
@@ -1152,8 +1187,10 @@ def loop_deck(corner, found, vctl, reference, close, stop, name):
         *loop_sources(vdd, found["band"], found["trim"], close, False),
         reference,
         f"Rref ref_drive ref {REF_SOURCE_OHM}",
+        "* RATE low, the 125 MHz mode",
+        drive("rate", 0.0),
         "Xpll vdd 0 pd ref band3 band2 band1 band0 trim3 trim2 trim1 trim0",
-        "+ cp_en preset_en preset_sel spine_i spine_ib spine_q spine_qb ref62 fb62 pll",
+        "+ cp_en preset_en preset_sel spine_i spine_ib spine_q spine_qb ref62 fb62 rate pll",
         "* spine loads: 500 um of metal 4 into 200 fF at the far end",
     ]
     for phase in ("i", "ib", "q", "qb"):

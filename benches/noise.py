@@ -318,49 +318,55 @@ def pump_noise(corner, codes):
 # and senses the current into it. Levels are "high", "low" (rails) or the name
 # of a measured level. Stages of the same kind share one noise deck.
 KINDS = {
-    "pfd_ref_bar":    ("pfd", {"ref": "high"}, "ref_bar"),
-    "pfd_ref_clock":  ("pfd", {"ref": "high", "ref_bar": "low"}, "ref_clock"),
-    "pfd_set_bar":    ("pfd", {"ref": "high", "up_lock": "high", "ref_clock": "high",
-                               "reset_bar": "high"}, "up_set_bar"),
-    "pfd_q":          ("pfd", {"ref": "high", "up_set_bar": "low", "up_q_bar": "high"}, "up_q"),
-    "pfd_q_inv":      ("pfd", {"ref": "high", "up_q": "high"}, "up_q_inv"),
-    "pfd_drive":      ("pfd", {"ref": "high", "up_pass": "low"}, "up"),
-    "cp_nand":        ("cp", {"up": "high", "cp_en": "high"}, "up_nand"),
-    "cp_switch":      ("cp", {"up_nand": "low"}, "sink_on"),
-    "cp_nor":         ("cp", {"dnb": "low", "enb": "low", "cp_en": "high"}, "dnb_nor"),
-    "cp_source":      ("cp", {"dnb_nor": "high"}, "source_onb"),
-    "div_clock":      ("quaddiv", {"gatep": "gatep_high"}, "clockm"),
-    "div_latch":      ("quaddiv", {"clockm": "clockm_low", "q": "q_low"}, "i"),
-    "div_follower":   ("quaddiv", {"i": "i_high"}, "clock2m"),
-    "div_second":     ("quaddiv", {"clock2m": "clock2m_low", "slave2p": "slave2p_low"}, "d2p"),
-    "c2c_first":      ("cml2cmos", {"gate_n": "gate_n_low"}, "amp_n"),
-    "c2c_second":     ("cml2cmos", {"amp_n": "high"}, "mid_n"),
-    "c2c_output":     ("cml2cmos", {"mid_n": "low"}, "out"),
-    "tspc_evaluate":  ("tspc_div2", {"latch": "high", "ck": "high"}, "charge"),
-    "tspc_output":    ("tspc_div2", {"charge": "low", "ck": "high"}, "out"),
-    "spine_first":    ("spinebuf", {"in": "high"}, "mid"),
-    "spine_output":   ("spinebuf", {"mid": "low"}, "out"),
+    "pfd_ref_bar":      ("pfd", {"ref": "high"}, "ref_bar"),
+    "pfd_ref_clock":    ("pfd", {"ref": "high", "ref_bar": "low"}, "ref_clock"),
+    "pfd_set_bar":      ("pfd", {"ref": "high", "up_lock": "high", "ref_clock": "high",
+                                 "reset_bar": "high"}, "up_set_bar"),
+    "pfd_q":            ("pfd", {"ref": "high", "up_set_bar": "low", "up_q_bar": "high"}, "up_q"),
+    "pfd_q_inv":        ("pfd", {"ref": "high", "up_q": "high"}, "up_q_inv"),
+    "pfd_drive":        ("pfd", {"ref": "high", "up_pass": "low"}, "up"),
+    "cp_nand":          ("cp", {"up": "high", "cp_en": "high"}, "up_nand"),
+    "cp_switch":        ("cp", {"up_nand": "low"}, "sink_on"),
+    "cp_nor":           ("cp", {"dnb": "low", "enb": "low", "cp_en": "high"}, "dnb_nor"),
+    "cp_source":        ("cp", {"dnb_nor": "high"}, "source_onb"),
+    "div_clock":        ("quaddiv", {"gatep": "gatep_high"}, "clockm"),
+    "div_latch":        ("quaddiv", {"clockm": "clockm_low", "q": "q_low"}, "i"),
+    "div_follower":     ("quaddiv", {"i": "i_high"}, "clock2m"),
+    "div_second":       ("quaddiv", {"clock2m": "clock2m_low", "slave2p": "slave2p_low"}, "d2p"),
+    "c2c_first":        ("cml2cmos", {"gate_n": "gate_n_low"}, "amp_n"),
+    "c2c_second":       ("cml2cmos", {"amp_n": "high"}, "mid_n"),
+    "c2c_output":       ("cml2cmos", {"mid_n": "low"}, "out"),
+    "tspc_evaluate":    ("tspc_div2", {"latch": "high", "ck": "high"}, "charge"),
+    "tspc_output":      ("tspc_div2", {"charge": "low", "ck": "high"}, "out"),
+    "prescaler_delay":  ("tspc_div45", {"ck": "high"}, "ckb"),
+    "prescaler_clock":  ("tspc_div45", {"ckb": "low"}, "ckd"),
+    "prescaler_output": ("tspc_div45", {"lead_charge": "high", "ckd": "high"}, "lead"),
+    "prescaler_invert": ("tspc_div45", {"lead": "low"}, "out"),
+    "spine_first":      ("spinebuf", {"in": "high"}, "mid"),
+    "spine_output":     ("spinebuf", {"mid": "low"}, "out"),
 }
 
 PINS = {
-    "pfd":       ["vdd", "0", "ref", "fb", "up", "upb", "dn", "dnb"],
-    "cp":        ["vdd", "0", "up", "upb", "dn", "dnb", "trim3", "trim2", "trim1", "trim0",
-                  "cp_en", "iref", "vctl"],
-    "quaddiv":   ["vdd", "0", "ckp", "ckn", "i", "ib", "q", "qb", "d2p", "d2n", "ib_div"],
-    "cml2cmos":  ["vdd", "0", "inp", "inn", "out"],
-    "tspc_div2": ["vdd", "0", "ck", "out", "outb"],
-    "spinebuf":  ["vdd", "0", "in", "out"],
+    "pfd":        ["vdd", "0", "ref", "fb", "up", "upb", "dn", "dnb"],
+    "cp":         ["vdd", "0", "up", "upb", "dn", "dnb", "trim3", "trim2", "trim1", "trim0",
+                   "cp_en", "iref", "vctl"],
+    "quaddiv":    ["vdd", "0", "ckp", "ckn", "i", "ib", "q", "qb", "d2p", "d2n", "ib_div"],
+    "cml2cmos":   ["vdd", "0", "inp", "inn", "out"],
+    "tspc_div2":  ["vdd", "0", "ck", "out", "outb"],
+    "tspc_div45": ["vdd", "0", "ck", "mod", "out"],
+    "spinebuf":   ["vdd", "0", "in", "out"],
 }
 
 # pins that need a level when the stage does not hold them
 PIN_LEVELS = {
-    "pfd":       {"ref": "low", "fb": "low"},
-    "cp":        {"up": "low", "upb": "high", "dn": "low", "dnb": "high", "cp_en": "high",
-                  "vctl": "vctl"},
-    "quaddiv":   {"ckp": "low", "ckn": "low"},
-    "cml2cmos":  {"inp": "half", "inn": "half"},
-    "tspc_div2": {"ck": "low"},
-    "spinebuf":  {"in": "low"},
+    "pfd":        {"ref": "low", "fb": "low"},
+    "cp":         {"up": "low", "upb": "high", "dn": "low", "dnb": "high", "cp_en": "high",
+                   "vctl": "vctl"},
+    "quaddiv":    {"ckp": "low", "ckn": "low"},
+    "cml2cmos":   {"inp": "half", "inn": "half"},
+    "tspc_div2":  {"ck": "low"},
+    "tspc_div45": {"ck": "low", "mod": "low"},
+    "spinebuf":   {"in": "low"},
 }
 
 # stages of each path in edge order: (stage, kind, run, node in that run, rising)
@@ -375,7 +381,7 @@ PATHS = {
         ("cp_up_nand", "cp_nand", "pfd", "xcp.up_nand", False),
         ("cp_sink_on", "cp_switch", "pfd", "xcp.sink_on", True),
     ]),
-    "feedback": ("divider, converter, feedback TSPC, PFD and pump switch drivers",
+    "feedback": ("divider, converter, prescaler, last TSPC, PFD and pump switch drivers",
                  REFERENCE_HZ, [
         ("div_clockm", "div_clock", "chain", "xdiv.clockm", False),
         ("div_i", "div_latch", "chain", "ph_i", True),
@@ -384,12 +390,14 @@ PATHS = {
         ("c2c_d2_amp_n", "c2c_first", "chain", "xc4.amp_n", True),
         ("c2c_d2_mid_n", "c2c_second", "chain", "xc4.mid_n", False),
         ("c2c_d2_out", "c2c_output", "chain", "d2", True),
-        ("tspc1_charge", "tspc_evaluate", "chain", "xfb2.charge", False),
-        ("tspc1_out", "tspc_output", "chain", "div2", True),
-        ("tspc2_charge", "tspc_evaluate", "chain", "xfb4.charge", False),
-        ("tspc2_out", "tspc_output", "chain", "div4", True),
-        ("tspc3_charge", "tspc_evaluate", "chain", "xfb8.charge", False),
-        ("tspc3_out", "tspc_output", "chain", "fb", True),
+        # the prescaler's output falls on the delayed clock with its second
+        # stage held high, so the edge passes the clock buffer, not that stage
+        ("prescaler_ckb", "prescaler_delay", "chain", "xfb45.ckb", False),
+        ("prescaler_ckd", "prescaler_clock", "chain", "xfb45.ckd", True),
+        ("prescaler_lead", "prescaler_output", "chain", "xfb45.lead", False),
+        ("prescaler_out", "prescaler_invert", "chain", "div45", True),
+        ("tspc_charge", "tspc_evaluate", "chain", "xfb2.charge", False),
+        ("tspc_out", "tspc_output", "chain", "fb", True),
         # the FB side of the PFD repeats the REF side's devices, so it shares
         # their noise decks
         ("pfd_fb_bar", "pfd_ref_bar", "pfd", "xpfd.fb_bar", False),
@@ -467,7 +475,7 @@ def pfd_deck(corner, codes, stop, output, vectors):
 
 
 def chain_deck(corner, codes, output, vectors):
-    """Oscillator, divider, converters, spine buffers and the feedback TSPC chain."""
+    """Oscillator, divider, converters, spine buffers and the feedback divider."""
     vdd = corner["vdd"]
     body = [f"Vdd vdd 0 {vdd:.4f}"]
     body += bias_block(parked=("iref_cp",))
@@ -489,9 +497,10 @@ def chain_deck(corner, codes, output, vectors):
         "Xsp_ib vdd 0 c_ib spine_ib spinebuf",
         "Xsp_q vdd 0 c_q spine_q spinebuf",
         "Xsp_qb vdd 0 c_qb spine_qb spinebuf",
-        "Xfb2 vdd 0 d2 div2 div2b tspc_div2",
-        "Xfb4 vdd 0 div2 div4 div4b tspc_div2",
-        "Xfb8 vdd 0 div4 fb fbb tspc_div2",
+        "* RATE low, the 125 MHz mode",
+        "Vrate rate 0 0",
+        "Xfb45 vdd 0 d2 rate div45 tspc_div45",
+        "Xfb2 vdd 0 div45 fb fbb tspc_div2",
         "Xfb62 vdd 0 fbb fb62 fb62b tspc_div2",
         "* the PFD as the feedback load, REF held low",
         "Xpfd vdd 0 0 fb up upb dn dnb pfd",
@@ -505,7 +514,7 @@ def chain_deck(corner, codes, output, vectors):
         body.append(f"Xspine_{phase} far_{phase} 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10")
     for net, load in (("outp", 12), ("outn", 12), ("ph_i", 8), ("ph_ib", 8), ("ph_q", 8),
                       ("ph_qb", 8), ("d2p", 5), ("d2n", 5), ("c_i", 5), ("c_ib", 5),
-                      ("c_q", 5), ("c_qb", 5), ("d2", 5), ("div2", 3), ("div4", 3),
+                      ("c_q", 5), ("c_qb", 5), ("d2", 5), ("div45", 3),
                       ("fb", 8), ("fbb", 3)):
         body.append(f"Cw_{net} {net} 0 {load}f")
     body += [
@@ -688,7 +697,8 @@ def characterise(corner, codes):
 # ==============================================================================
 
 CORNERS = {"tt": (1.80, 27), "ss": (1.71, 105), "ff": (1.89, -40)}
-CELLS = ["bias", "pfd", "cp", "lpf", "vco", "quaddiv", "cml2cmos", "spinebuf", "tspc_div2", "coil"]
+CELLS = ["bias", "pfd", "cp", "lpf", "vco", "quaddiv", "cml2cmos", "spinebuf", "tspc_div2",
+         "tspc_div45", "coil"]
 
 
 def main():
