@@ -45,6 +45,21 @@ FREE_WINDOW = 6e-9
 FREE_SWING = 0.2
 FREE_PHASES = ["i", "ib", "q", "qb"]
 
+# Prescaler window: the divide-by-4/5 and the last TSPC stage on a CMOS clock
+# with fixed 30 ps source edges. With edges a tenth of the period (0.4 ns at
+# 0.25 GHz) and TMAX a fiftieth, the run divided by 3 at ff where a finer step
+# divided by 4.
+PRESCALER_CENTRE = 1.0e9
+PRESCALER_RATES = np.array([0.25e9, 1.0e9, 2.5e9, 3.0e9, 3.5e9])
+PRESCALER_RATIOS = (8, 10)
+PRESCALER_EDGE = 30e-12
+PRESCALER_START = 0.2e-9
+PRESCALER_SETTLE = 4
+PRESCALER_PERIODS = 1
+# Steps of a few picoseconds at every edge set the cost, about 0.5 ms a time
+# point, so TMAX is a 25th of the period here.
+PRESCALER_STEPS = 25
+
 
 # ==============================================================================
 # Deck parts
@@ -280,6 +295,117 @@ def free_rate(corner):
 
 
 # ==============================================================================
+# Prescaler window
+# ==============================================================================
+
+def prescaler_deck(corner):
+    """Prescaler on its own supply and the last TSPC stage, clocked through an
+    inverter sized as the D2 converter's output stage."""
+    vdd = corner["vdd"]
+    period = 1 / PRESCALER_CENTRE
+    body = [
+        f"Vdd vdd 0 {vdd:.4f}",
+        f"Vprescaler vdd_prescaler 0 {vdd:.4f}",
+        "Vrate rate 0 0",
+        f"Vclock clock_source 0 pulse(0 {vdd:.4f} {PRESCALER_START:.3e} {PRESCALER_EDGE:.3e} "
+        f"{PRESCALER_EDGE:.3e} {period / 2 - PRESCALER_EDGE:.4e} {period:.4e})",
+        "Rclock clock_source clock_in 50",
+        "Xn_clock d2 clock_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 "
+        "ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "Xp_clock d2 clock_in vdd vdd sky130_fd_pr__pfet_01v8 w=4.6 l=0.15 "
+        "ad=1.334 as=1.334 pd=9.78 ps=9.78",
+        "Xfb45 vdd_prescaler 0 d2    rate div45 tspc_div45",
+        "Xfb2  vdd           0 div45 fb   fbb   tspc_div2",
+        "* wire loads as in the top level",
+        "Cw_d2    d2    0 5f",
+        "Cw_div45 div45 0 3f",
+        "Cw_fb    fb    0 8f",
+        "Cw_fbb   fbb   0 3f",
+    ]
+    lines = []
+    for ratio in PRESCALER_RATIOS:
+        lines.append(f"alter vrate dc={vdd if ratio == 10 else 0.0:.4f}")
+        for rate in PRESCALER_RATES:
+            period = 1 / rate
+            cycles = PRESCALER_SETTLE + (PRESCALER_PERIODS + 1) * ratio + 1
+            stop = PRESCALER_START + cycles * period
+            lines.append(f"alter @vclock[pulse] = [ 0 {vdd:.4f} {PRESCALER_START:.3e} "
+                         f"{PRESCALER_EDGE:.3e} {PRESCALER_EDGE:.3e} "
+                         f"{period / 2 - PRESCALER_EDGE:.4e} {period:.4e} ]")
+            lines.append(f"tran 1p {stop:.4e} 0 {period / PRESCALER_STEPS:.4e}")
+            lines.append(f"wrdata prescaler_{ratio}_{rate / 1e6:.0f}.txt v(d2) v(fb) "
+                         "i(vprescaler)")
+            lines.append("destroy all")
+    return "\n".join(body) + "\n" + control(lines)
+
+
+def prescaler_window(corner):
+    """Miscounted FB periods at each rate and ratio, and the window about 1 GHz.
+
+    A point passes when every FB period after the settling cycles holds exactly
+    the ratio's clock periods, at least PRESCALER_PERIODS of them.
+    """
+    vdd = corner["vdd"]
+    _, cpu = spice.run("prescaler", prescaler_deck(corner), corner)
+    results = {}
+    for ratio in PRESCALER_RATIOS:
+        rows = []
+        for rate in PRESCALER_RATES:
+            wave = measure.read_wrdata(
+                os.path.join(corner["dir"], f"prescaler_{ratio}_{rate / 1e6:.0f}.txt"),
+                ["d2", "fb", "current"])
+            time = wave["time"]
+            after = PRESCALER_START + PRESCALER_SETTLE / rate
+            clock = measure.crossings(time, wave["d2"], vdd / 2)
+            feedback = measure.crossings(time, wave["fb"], vdd / 2)
+            feedback = feedback[feedback > after]
+            row = {"rate": rate, "periods": max(feedback.size - 1, 0), "errors": None,
+                   "power": None}
+            if feedback.size > PRESCALER_PERIODS:
+                row["errors"], row["counts"] = measure.count_errors(feedback, clock, ratio)
+                row["power"] = -measure.average_power(time, vdd, wave["current"],
+                                                      feedback[0], feedback[-1])
+            rows.append(row)
+        passed = np.array([row["errors"] == 0 for row in rows], dtype=np.int32)
+        floor, ceiling = measure.contiguous_window(PRESCALER_RATES, passed, PRESCALER_CENTRE)
+        results[ratio] = {"rows": rows, "floor": floor, "ceiling": ceiling}
+    return results, cpu
+
+
+def print_prescaler(results, cpu):
+    print(f"run prescaler: divide-by-4/5 and last TSPC stage ({netlist.label()}), clocked "
+          f"through an inverter sized as the D2 converter's output stage from a pulse with "
+          f"{PRESCALER_EDGE * 1e12:.0f} ps edges, RATE low then high in one session; "
+          f"{PRESCALER_PERIODS} or more FB periods counted after {PRESCALER_SETTLE} clock "
+          f"periods, trap, TMAX 1/{PRESCALER_STEPS} of the clock period; the prescaler's "
+          f"own power over whole FB periods")
+    for ratio in PRESCALER_RATIOS:
+        for row in results[ratio]["rows"]:
+            if row["errors"] is None:
+                state = f"{row['periods']} FB periods, too few to count"
+            else:
+                counts = sorted(set(int(count) for count in row["counts"]))
+                state = (f"{row['errors']} of {row['periods']} FB periods wrong, counts "
+                         + ", ".join(str(count) for count in counts))
+            print(f"  divide by {ratio}, {row['rate'] / 1e9:.2f} GHz: {state}")
+    for ratio in PRESCALER_RATIOS:
+        window = results[ratio]
+        print(f"prescaler_floor_div{ratio}_ghz = {window['floor'] / 1e9:.2f}")
+        print(f"prescaler_ceiling_div{ratio}_ghz = {window['ceiling'] / 1e9:.2f}")
+        if window["floor"] <= PRESCALER_RATES[0] or window["ceiling"] >= PRESCALER_RATES[-1]:
+            print(f"note: the divide-by-{ratio} window reaches the end of the swept "
+                  f"{PRESCALER_RATES[0] / 1e9:.2f} to {PRESCALER_RATES[-1] / 1e9:.2f} GHz")
+    centre = list(PRESCALER_RATES).index(PRESCALER_CENTRE)
+    powers = {ratio: results[ratio]["rows"][centre]["power"] for ratio in PRESCALER_RATIOS}
+    worst = max(PRESCALER_RATIOS, key=lambda ratio: powers[ratio])
+    print("note: prescaler_power_uw is the higher of " + " and ".join(
+        f"{powers[ratio] * 1e6:.1f} uW dividing by {ratio}" for ratio in PRESCALER_RATIOS)
+        + f" at {PRESCALER_CENTRE / 1e9:.1f} GHz")
+    print(f"prescaler_power_uw = {powers[worst] * 1e6:.1f}")
+    print(f"cpu_prescaler_s = {cpu:.1f}")
+
+
+# ==============================================================================
 # Main
 # ==============================================================================
 
@@ -344,6 +470,9 @@ def main():
         else:
             print(f"f_free_ghz = {2 * free / 1e9:.3f}")
         print(f"cpu_sweep_s = {cpu_sweep:.1f}")
+        sys.stdout.flush()
+
+        print_prescaler(*prescaler_window(corner))
     except (spice.SpiceError, measure.MeasureError) as error:
         sys.stdout.flush()
         print(f"divider bench failed: {error}", file=sys.stderr)
