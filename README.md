@@ -13,7 +13,7 @@ loop runs around the Verilated logic.
  REF 125 MHz ─┬─► pfd ─UP/DN─► cp ─► VCTL ─► vco + coil 4.0 GHz ─► quaddiv ─I,IB,Q,QB 2 GHz─► cml2cmos x4 ─► spinebuf x4 ─► spine
               │    ▲            ▲ TRIM   │ lpf    ▲ BAND               │ D2 1 GHz
               │    │            │        │ ladder │                    ▼
-              │    └── FB 125 MHz ◄── tspc_div2 x3 ◄──────────── cml2cmos
+              │    └── FB 125 MHz ◄── tspc_div45, tspc_div2 ◄─── cml2cmos
               ▼                    │
         tspc_div2 ─► REF62         └─► (inverted FB) tspc_div2 ─► FB62
                                               │
@@ -171,7 +171,7 @@ every ngspice run it makes.
 | Bench | Blocks | Runs | Rows |
 |---|---|---|---|
 | `vco` | bias, vco, quaddiv, cml2cmos, cp, lpf | `vco_probe`, `vco_bank` (16 bands at V_L and V_H), `vco_span` | bank_low, bank_high, band_overlap |
-| `divider` | bias, vco, quaddiv, cml2cmos, tspc_div2 | `swing` (smallest band swing), `sweep` (2.6 to 5.4 GHz, then the clock stopped: the free-running rate or the phases' held levels) | divider_floor, divider_ceiling, divider_floor_cold, divider_ceiling_cold |
+| `divider` | bias, vco, quaddiv, cml2cmos, tspc_div2, tspc_div45 | `swing` (smallest band swing), `sweep` (2.6 to 5.4 GHz, then the clock stopped: the free-running rate or the phases' held levels), `prescaler` (the ÷4/5 and last TSPC stage from 0.25 to 3.5 GHz, dividing by 8 and by 10) | divider_floor, divider_ceiling, divider_floor_cold, divider_ceiling_cold, and the record lines `prescaler_floor_div8_ghz`, `prescaler_ceiling_div8_ghz`, `prescaler_floor_div10_ghz`, `prescaler_ceiling_div10_ghz` and `prescaler_power_uw` |
 | `phases` | bias, quaddiv, cml2cmos, spinebuf | one run a mismatch sample | quadrature, duty_cycle, quadrature_3sigma (own stretch row, mean plus three sigma of the same samples) |
 | `spur` | bias, pfd, cp, lpf, vco, quaddiv | `spur_vco`, `spur_search0/1`, `spur_tone0/1` (REF and FB at a 32nd of the oscillator, four phases of its ripple on VCTL) | ref_spur, static_phase |
 | `spine` | bias, vco, quaddiv, cml2cmos, spinebuf | `swing`, `spine_tran`, `noise_*` | quadrature_nominal (own row), spine_skew (own stretch row), and the datasheet's spine figures |
@@ -179,7 +179,7 @@ every ngspice run it makes.
 | `loop` | every block | characterisation (below), `settle_open`, `settle` (TMAX 160 ps), `step_open`, `model_step`, `step` | lock_typ, lock, lock_hold, lock_count, lock_sign, power, model_agreement, and the record lines `step_undershoot_ps` and `model_undershoot_ps` |
 | `logic` | none | Icarus reset test, `logic_bench` | logic_reset, logic_bench |
 | `flow` | none | `flow/run.py`: the stock OpenROAD flow of `rtl/pll_ctrl.sv` on sky130hd to its routed database (`make route`), then one OpenROAD session a library corner on it | flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast |
-| `window` (`signoff/quaddiv.toml`, a plain deck) | quaddiv, with bias, converters and the first TSPC stage read from `spice/` | 3.4 to 4.6 GHz in 0.2 GHz steps at 0.336 V a side; also prints each matched pair's extracted capacitance (I and IB, Q and QB, clockm and clocks, clock2m and clock2s) | divider_window, divider_window_cold |
+| `window` (`signoff/quaddiv.toml`, a plain deck) | quaddiv, with bias, converters and the prescaler read from `spice/` | 3.4 to 4.6 GHz in 0.2 GHz steps at 0.336 V a side; also prints each matched pair's extracted capacitance (I and IB, Q and QB, clockm and clocks, clock2m and clock2s) | divider_window, divider_window_cold |
 
 The settling run and the model's agreement run take the forms below. A
 whole-transistor time step cost 4.23 to 4.85 ms (`ms_per_step` of the
@@ -224,7 +224,7 @@ Every run prints the VCTL range it visited and fails if it leaves its
 oscillator table (DR-16), and every deck that feeds the model and every
 whole-PLL run uses TMAX of one fiftieth of the oscillator period (DR-7).
 
-Four planted faults in `tests/faults/` check that the checks catch a
+Five planted faults in `tests/faults/` check that the checks catch a
 designer's slip. Each is a patch that sign-off applies to a copy of the
 project.
 
@@ -234,6 +234,7 @@ project.
 | `slave_switch_bias` | the first stage's slave switch on the second stage's bias, in schematic and layout alike | `yerquadpll` | quadrature_nominal (spine bench) |
 | `band_search_reversed` | the band search's count comparison the wrong way round | `yerquadpll` | logic_bench |
 | `slave_load_clock` | the slave latch's load gates drawn onto the master's clock wire | `quaddiv` | lvs |
+| `prescaler_modulus_inverted` | the prescaler's modulus select inverted, so RATE low divides D2 by 10 | `yerquadpll` | bandwidth_budget_min (model at tt, stopped by the latency run's count) |
 
 A fault reruns its row's bench at every corner of the row, so each is
 aimed at the shortest bench that shows it. The slave's wrong bias moves Q
@@ -375,7 +376,7 @@ given below.
 
 | Key | Term | Run |
 |---|---|---|
-| `feedback.latency_s` | oscillator edge to FB at the PFD's input, summed over the tank, clock buffer, both divider stages, the D2 converter and the three TSPC stages | `latency` |
+| `feedback.latency_s` | oscillator edge to FB at the PFD's input, summed over the tank, clock buffer, both divider stages, the D2 converter, the prescaler and the last TSPC stage | `latency` |
 | `feedback.pump_delay_s` | PFD input to the pump's switches, the mean of the UP and DN paths | `latency` |
 | `varactor.zero_s`, `varactor.pole_s` | lag-lead of the varactor gates behind VCTL through their bias resistors and coupling capacitors | `osc_cap` |
 | `varactor.branch_pole_s` | pole of a series resistor ahead of the varactors' node, 0 because that branch is not built | none |

@@ -159,6 +159,9 @@ named there.
 | `benches/pump.py` stopped with "Too many parameters for subcircuit type bias" | the held pump's bias instance had moved to the six-pin block but the load pump's had not | load instance given the six pins |
 | The first detector-gain secant at tt read 1.108, a later one 1.152, with the same deck | the two offsets lay on one side of the zero-charge point, where the gain's bump ends | offsets astride zero, about −25 and +15 ps (run pump_gain) |
 | The detector gain read 4 to 5 % high | TMAX of 40 ps | TMAX 10 ps in the gain runs |
+| With every third stage on CK, the prescaler's held outputs dipped by up to 1.6 V at ff and 1 GHz (hand deck of the prescaler and last TSPC stage) | a flip-flop that loads a 1 over a 1 pulls its output down until its second stage's node has fallen, the glitch of "A CMOS High-Speed Dual-Modulus Prescaler with New Flip-Flop", section 3 | third stages on a delayed clock that rises late and falls fast; dips of at most 0.23 V at tt and ff |
+| The prescaler's ceiling at ss, −40 °C was 2.0 GHz dividing by 8 (same deck) | the delayed clock's 0.42 µm devices and the 0.64 µm second-stage stacks: the delayed clock hardly rose in a 200 ps high phase | buffer devices of 0.64 and 0.84 µm, lead and trail stacks of 0.84 µm; 3.0 GHz dividing by 8 and 3.5 GHz by 10 there |
+| The prescaler divided by 3 at ff and 0.25 GHz in a first window run | clock edges a tenth of the period (0.4 ns) with TMAX a fiftieth of the period; the same deck at a step of 1/200 divided by 4 | window run clocked from a pulse with fixed 30 ps edges |
 
 ## 8 Converters and spine buffers
 
