@@ -58,7 +58,7 @@ SEARCH_ROUGH = 0.3e-15
 SEARCH_STEPS = 5
 SLOPE_SPAN = 1e-12
 SEARCH_CYCLES = 2
-TONE_CYCLES = 2
+TONE_LEAD = 1
 TONE_STEPS = 2
 TONE_PHASES = 4
 TONE_TAIL = 0.5e-9
@@ -245,16 +245,22 @@ def calibrate(corner):
 # PFD, pump and filter
 # ==============================================================================
 
-def loop_lines(vdd, prefix, trim, vctl_load, oscillator=False):
-    """REF, FB, PFD, pump, filter and the bias block, which feeds the oscillator if asked."""
+def loop_lines(vdd, prefix, trim, vctl_load, oscillator=False, waves=None):
+    """REF, FB, PFD, pump, filter and the bias block, which feeds the oscillator if asked.
+
+    REF and FB are pulse trains unless waves gives their source functions.
+    """
+    ref_wave, fb_wave = waves or (
+        f"pulse(0 {vdd:.4f} {FIRST_EDGE:.4e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
+        f"{REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e})",
+        f"pulse({vdd:.4f} 0 {FIRST_EDGE:.4e} {FB_EDGE:.3e} {FB_EDGE:.3e} "
+        f"{REF_PERIOD / 2 - FB_EDGE:.4e} {REF_PERIOD:.4e})")
     lines = [
         f"* reference through 50 ohm with {REF_EDGE * 1e12:.0f} ps edges",
-        f"Vref_{prefix} {prefix}ref_drive 0 pulse(0 {vdd:.4f} {FIRST_EDGE:.4e} {REF_EDGE:.3e} "
-        f"{REF_EDGE:.3e} {REF_PERIOD / 2 - REF_EDGE:.4e} {REF_PERIOD:.4e})",
+        f"Vref_{prefix} {prefix}ref_drive 0 {ref_wave}",
         f"Rref_{prefix} {prefix}ref_drive {prefix}ref {REF_SOURCE_OHM}",
         f"* feedback from an inverter the size of the divider's output stage",
-        f"Vfb_{prefix} {prefix}fb_drive 0 pulse({vdd:.4f} 0 {FIRST_EDGE:.4e} {FB_EDGE:.3e} "
-        f"{FB_EDGE:.3e} {REF_PERIOD / 2 - FB_EDGE:.4e} {REF_PERIOD:.4e})",
+        f"Vfb_{prefix} {prefix}fb_drive 0 {fb_wave}",
         f"Rfb_{prefix} {prefix}fb_drive {prefix}fb_in 50",
         f"Xfbn_{prefix} {prefix}fb {prefix}fb_in 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 "
         "ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
@@ -297,14 +303,21 @@ def loop_start(prefix, vctl):
             f"v(xpfd_{prefix}.up_q)=0 v(xpfd_{prefix}.dn_q)=0")
 
 
-def fb_pulse(vdd, delay, shift=0.0, period=REF_PERIOD):
-    return (f"[ {vdd:.4f} 0 {FIRST_EDGE + shift + delay:.5e} {FB_EDGE:.3e} {FB_EDGE:.3e} "
+def fb_pulse(vdd, delay, period=REF_PERIOD):
+    return (f"[ {vdd:.4f} 0 {FIRST_EDGE + delay:.5e} {FB_EDGE:.3e} {FB_EDGE:.3e} "
             f"{period / 2 - FB_EDGE:.4e} {period:.4e} ]")
 
 
-def ref_pulse(vdd, shift, period):
-    return (f"[ 0 {vdd:.4f} {FIRST_EDGE + shift:.5e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
-            f"{period / 2 - REF_EDGE:.4e} {period:.4e} ]")
+def walk(vdd, starts, delays, period):
+    """REF and FB as point lists, one rising REF edge at each start and FB its delay after."""
+    ref, fb = [0.0, 0.0], [0.0, vdd]
+    for start, delay in zip(starts, delays):
+        ref += [start, 0.0, start + REF_EDGE, vdd,
+                start + period / 2, vdd, start + period / 2 + REF_EDGE, 0.0]
+        fall = start + delay
+        fb += [fall, vdd, fall + FB_EDGE, 0.0,
+               fall + period / 2, 0.0, fall + period / 2 + FB_EDGE, vdd]
+    return ([f"{value:.6e}" for value in ref], [f"{value:.6e}" for value in fb])
 
 
 def cycle_figures(wave, vdd, first, cycles, prefix, period=REF_PERIOD):
@@ -413,8 +426,8 @@ def search(corner, codes, index):
     return delay, slope, final, runs, session.cpu_total, high - low
 
 
-def tone_deck(corner, codes, index):
-    """One end of the span with the oscillator itself on VCTL."""
+def tone_deck(corner, codes, index, delay):
+    """One end of the span with the oscillator itself on VCTL, REF and FB point by point."""
     vdd = corner["vdd"]
     body = [f"Vdd vdd 0 {vdd:.4f}"]
     band_nets = []
@@ -422,7 +435,9 @@ def tone_deck(corner, codes, index):
         level = ((codes["band"] >> bit) & 1) * vdd
         body.append(f"Vband{bit} band{bit} 0 {level:.4f}")
         band_nets.append(f"band{bit}")
-    body += loop_lines(vdd, "t_", codes["trim"], None, oscillator=True)
+    ref, fb = walk(vdd, [FIRST_EDGE], [delay], REF_PERIOD)
+    waves = (f"pwl({' '.join(ref)})", f"pwl({' '.join(fb)})")
+    body += loop_lines(vdd, "t_", codes["trim"], None, oscillator=True, waves=waves)
     body += tank_lines("o_", "t_vctl", " ".join(band_nets), "t_ib_vco")
     start = oscillator_start("o_", divider=False)
     body += [f".ic {loop_start('t_', codes['ends'][index])} {start}",
@@ -440,42 +455,54 @@ def tone(corner, codes, index, delay, slope):
     finds the oscillator's free-running rate, and REF and FB then run at a
     32nd of it. With 8 ns cycles the ripple slid under the window instead,
     and one cycle's net charge at one FB delay ranged from -0.03 to 8.19 fC
-    at tt. REF and FB move together across one ripple period in TONE_PHASES
-    runs. A second run at each phase takes the delay that the search's slope
-    gives for its zero, so that its tone is that of a lock at this phase.
-    Each phase's zero is its offset moved along the slope, and the static
-    phase is the worst of them, because this bench cannot know the phase of
-    the lock.
+    at tt. A step is one run of a lead cycle and then TONE_PHASES cycles,
+    each started a fraction of a ripple period later than a whole number of
+    oscillator periods, so that every cycle meets the ripple at its own
+    phase and its window still spans whole ripple periods. The second step
+    gives each phase the delay that the search's slope puts at its zero, so
+    that its tone is that of a lock at this phase. Each phase's zero is its
+    offset moved along the slope, and the static phase is the worst of them,
+    because this bench cannot know the phase of the lock.
     """
     vdd = corner["vdd"]
     name = f"spur_tone{index}"
-    session = spice.Session(name, tone_deck(corner, codes, index), corner)
+    session = spice.Session(name, tone_deck(corner, codes, index, delay), corner)
 
-    def run(label, shift, fb_delay, period):
-        stop = FIRST_EDGE + (TONE_CYCLES - 0.5) * period + TONE_TAIL
-        session.call([f"alter @vref_t_[pulse] = {ref_pulse(vdd, shift, period)}",
-                      f"alter @vfb_t_[pulse] = {fb_pulse(vdd, fb_delay, shift, period)}",
-                      f"tran 1p {stop:.4e} 0 {TMAX_OSCILLATOR:.4e}",
-                      f"wrdata {label}.txt v(t_ref) v(t_fb) v(t_vctl) i(vprobe_t_) "
-                      "v(o_outp,o_outn)",
-                      "destroy all", "reset"], label)
+    costs = {}
+
+    def run(label, starts, delays, period, stop):
+        ref, fb = walk(vdd, starts, delays, period)
+        costs[label] = session.call([
+            f"alter @vref_t_[pwl] = [ {' '.join(ref)} ]",
+            f"alter @vfb_t_[pwl] = [ {' '.join(fb)} ]",
+            f"tran 1p {stop:.4e} 0 {TMAX_OSCILLATOR:.4e}",
+            f"wrdata {label}.txt v(t_ref) v(t_fb) v(t_vctl) i(vprobe_t_) v(o_outp,o_outn)",
+            "destroy all", "reset"], label)
         return measure.read_wrdata(os.path.join(corner["dir"], f"{label}.txt"),
                                    ["ref", "fb", "vctl", "pump", "tank"])
 
     steps = []
     try:
-        probe = run(f"{name}_rate", 0.0, delay, REF_PERIOD)
+        # the oscillator slows by about 0.1 % over the first 40 ns, so the rate is
+        # taken from the last cycles of two REF periods
+        probe_starts = [FIRST_EDGE, FIRST_EDGE + REF_PERIOD]
+        probe = run(f"{name}_rate", probe_starts, [delay] * 2, REF_PERIOD,
+                    probe_starts[-1] + REF_PERIOD / 2 + TONE_TAIL)
         rate = measure.frequency(probe["time"], probe["tank"], 0.0, TANK_CYCLES)
         period = RATIO / rate
         phase_step = 1.0 / (2 * rate * TONE_PHASES)
 
+        # lead cycles at the first phase, then one cycle a phase
+        shifts = [0.0] * TONE_LEAD + [phase * phase_step for phase in range(TONE_PHASES)]
+        starts = [FIRST_EDGE + cycle * period + shift for cycle, shift in enumerate(shifts)]
+        stop = starts[-1] + period / 2 + TONE_TAIL
+
         delays = [delay] * TONE_PHASES
         for step in range(TONE_STEPS):
-            figures = []
-            for phase in range(TONE_PHASES):
-                wave = run(f"{name}_{step + 1}_{phase + 1}", phase * phase_step, delays[phase],
-                           period)
-                figures.append(cycle_figures(wave, vdd, TONE_CYCLES - 1, 1, "", period))
+            wave = run(f"{name}_{step + 1}", starts, delays[:1] * TONE_LEAD + delays, period,
+                       stop)
+            figures = [cycle_figures(wave, vdd, TONE_LEAD + phase, 1, "", period)
+                       for phase in range(TONE_PHASES)]
             zero = measure.phase_zero([figure["offset"] for figure in figures],
                                       [figure["current"] for figure in figures], slope)
             steps.append((list(delays), zero, figures))
@@ -486,7 +513,7 @@ def tone(corner, codes, index, delay, slope):
     finally:
         session.close()
     return {"steps": steps, "rate": rate, "period": period, "phase_step": phase_step,
-            "cpu": session.cpu_total}
+            "costs": costs, "cpu": session.cpu_total}
 
 
 # ==============================================================================
@@ -537,16 +564,20 @@ def main():
             steps, cpu_tone, period = found["steps"], found["cpu"], found["period"]
             print(f"run spur_tone{index}: end {index} with the oscillator and coil on VCTL, fed by "
                   f"the same bias block as the pump ({netlist.label()}), trap, "
-                  f"TMAX {TMAX_OSCILLATOR * 1e12:.1f} ps, reltol 1e-4, {TONE_CYCLES} REF edges, "
-                  f"the cycle around the last measured; REF and FB at {RATIO} periods of the "
-                  f"oscillator's free-running {found['rate'] / 1e9:.4f} GHz "
-                  f"({period * 1e9:.4f} ns), {TONE_PHASES} runs a step moved together by "
-                  f"{found['phase_step'] * 1e12:.2f} ps across one period of its ripple on VCTL; "
-                  f"first at the delay of run spur_search{index}, then each phase at its own "
-                  "zero by the search's slope")
+                  f"TMAX {TMAX_OSCILLATOR * 1e12:.1f} ps, reltol 1e-4; REF and FB at {RATIO} "
+                  f"periods of the oscillator's free-running {found['rate'] / 1e9:.4f} GHz "
+                  f"({period * 1e9:.4f} ns) over the last {TANK_CYCLES} cycles of two REF "
+                  f"periods; {len(steps)} runs of {TONE_LEAD} lead cycle and {TONE_PHASES} "
+                  "cycles, each "
+                  f"{found['phase_step'] * 1e12:.2f} ps later across one period of the ripple on "
+                  f"VCTL, measured around its REF edge; first at the delay of run "
+                  f"spur_search{index}, then each phase at its own zero by the search's slope")
+            print(f"  spur_tone{index}_rate: {found['costs'][f'spur_tone{index}_rate']:.1f} s")
             for step, (tried, zero, figures) in enumerate(steps):
+                print(f"  spur_tone{index}_{step + 1}: "
+                      f"{found['costs'][f'spur_tone{index}_{step + 1}']:.1f} s")
                 for phase, (delay_tried, figure) in enumerate(zip(tried, figures)):
-                    print(f"  spur_tone{index}_{step + 1}_{phase + 1}: fb delay "
+                    print(f"  spur_tone{index}_{step + 1} phase {phase + 1}: fb delay "
                           f"{delay_tried * 1e12:.2f} ps, net charge "
                           f"{figure['current'] * period * 1e15:.3f} fC a cycle, "
                           f"tone {figure['tone'] * 1e3:.4f} mV")
