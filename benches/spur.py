@@ -8,6 +8,7 @@ Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD and prints
 its figures as 'name = value' lines.
 """
 
+import collections
 import os
 import sys
 
@@ -23,7 +24,7 @@ RATIO = 32
 F_REF = F_TARGET / RATIO
 REF_PERIOD = 1.0 / F_REF
 TMAX_OSCILLATOR = 1.0 / (50 * F_TARGET)
-TMAX_EDGE = REF_PERIOD / 200
+EDGE_STEPS = 200
 
 REF_EDGE = 100e-12
 REF_SOURCE_OHM = 50
@@ -64,6 +65,30 @@ TONE_PHASES = 4
 TONE_TAIL = 0.5e-9
 TANK_CYCLES = 16
 
+# The 100 MHz mode takes one tone step, started at each phase's zero of the
+# 125 MHz mode, to stay inside the bench's CPU budget. Its search starts about
+# the 125 MHz zero, which the pump's mode step moves by about 25 ps at tt.
+REF100_SEARCH_LIMITS = (40e-12, 150e-12)
+REF100_TONE_STEPS = 1
+
+
+# ==============================================================================
+# Reference modes
+# ==============================================================================
+
+class Mode(collections.namedtuple("Mode", "prefix suffix ratio rate steps limits")):
+    """Figure prefix, run suffix, ratio, the pump's RATE level, tone steps, search brackets."""
+
+    @property
+    def period(self):
+        return self.ratio / F_TARGET
+
+
+MODES = (
+    Mode("",        "",        RATIO, 0, TONE_STEPS,        SEARCH_LIMITS),
+    Mode("ref100_", "_ref100", 40,    1, REF100_TONE_STEPS, REF100_SEARCH_LIMITS),
+)
+
 
 class BenchError(RuntimeError):
     pass
@@ -74,9 +99,9 @@ class BenchError(RuntimeError):
 # ==============================================================================
 
 def code_sources(vdd, prefix, trim):
-    """TRIM, enable and preset pins from logic levels, each through 100 ohm."""
+    """TRIM, enable, preset and RATE pins from logic levels, each through 100 ohm."""
     levels = {f"trim{bit}": (trim >> bit) & 1 for bit in range(4)}
-    levels.update({"cp_en": 1, "preset_en": 0, "preset_sel": 0})
+    levels.update({"cp_en": 1, "preset_en": 0, "preset_sel": 0, "rate": 0})
     lines = []
     for net, level in levels.items():
         lines.append(f"V{prefix}{net} {prefix}{net}_drive 0 {level * vdd:.4f}")
@@ -279,7 +304,7 @@ def loop_lines(vdd, prefix, trim, vctl_load, oscillator=False, waves=None):
         f"{prefix}dnb pfd",
         f"Xcp_{prefix} vdd 0 {prefix}up {prefix}upb {prefix}dn {prefix}dnb {prefix}trim3 "
         f"{prefix}trim2 {prefix}trim1 {prefix}trim0 {prefix}cp_en {prefix}iref_cp "
-        f"{prefix}pump_out cp",
+        f"{prefix}pump_out {prefix}rate cp",
         "* zero-volt source as an ammeter: the pump's output current into VCTL",
         f"Vprobe_{prefix} {prefix}pump_out {prefix}vctl 0",
         f"Xlpf_{prefix} vdd 0 {prefix}vctl {prefix}preset_en {prefix}preset_sel lpf",
@@ -293,7 +318,7 @@ def loop_lines(vdd, prefix, trim, vctl_load, oscillator=False, waves=None):
         f"Cw_{prefix}dnb {prefix}dnb 0 4f",
     ]
     if vctl_load is not None:
-        lines += ["* oscillator's VCTL capacitance at 125 MHz, from run spur_tuning",
+        lines += ["* oscillator's VCTL capacitance at 125 MHz, from run spur_vco",
                   f"Cosc_{prefix} {prefix}vctl 0 {vctl_load:.4e}"]
     return lines
 
@@ -303,7 +328,12 @@ def loop_start(prefix, vctl):
             f"v(xpfd_{prefix}.up_q)=0 v(xpfd_{prefix}.dn_q)=0")
 
 
-def fb_pulse(vdd, delay, period=REF_PERIOD):
+def ref_pulse(vdd, period):
+    return (f"[ 0 {vdd:.4f} {FIRST_EDGE:.5e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
+            f"{period / 2 - REF_EDGE:.4e} {period:.4e} ]")
+
+
+def fb_pulse(vdd, delay, period):
     return (f"[ {vdd:.4f} 0 {FIRST_EDGE + delay:.5e} {FB_EDGE:.3e} {FB_EDGE:.3e} "
             f"{period / 2 - FB_EDGE:.4e} {period:.4e} ]")
 
@@ -351,71 +381,71 @@ def search_deck(corner, codes, index):
     return "\n".join(body)
 
 
-def search(corner, codes, index):
+def search(session, corner, codes, index, mode, centre):
     """FB delay at zero net pump charge a cycle (no VCTL drift) at one end.
 
-    The bracket's two charges have opposite signs, and it is cut at the
-    chord's zero (false position, with the Illinois halving so that both sides
-    close). The charge is nearly linear in the delay, so a few runs do. Each
-    end has its own process, because two circuits in one run share time steps
-    and move each other's charge by about 1 fC.
+    The bracket about centre has charges of opposite signs at its ends, and
+    it is cut at the chord's zero (false position, with the Illinois halving
+    so that both sides close). The charge is nearly linear in the delay, so a
+    few runs do. Each end has its own process, because two circuits in one
+    run share time steps and move each other's charge by about 1 fC.
     """
     vdd = corner["vdd"]
     prefix = f"e{index}_"
+    period = mode.period
     names = ["ref", "fb", "vctl", "pump"]
     vectors = f"v({prefix}ref) v({prefix}fb) v({prefix}vctl) i(vprobe_{prefix})"
-    stop = FIRST_EDGE + (SEARCH_CYCLES - 0.5) * REF_PERIOD + RUN_TAIL
-    session = spice.Session(f"spur_search{index}", search_deck(corner, codes, index), corner)
+    stop = FIRST_EDGE + (SEARCH_CYCLES - 0.5) * period + RUN_TAIL
     runs = []
 
     def evaluate(delay):
-        name = f"spur_search{index}_{len(runs) + 1}"
-        cpu = session.call([f"alter @vfb_{prefix}[pulse] = {fb_pulse(vdd, delay)}",
-                            f"tran 1p {stop:.4e} 0 {TMAX_EDGE:.4e}",
+        name = f"spur_search{index}{mode.suffix}_{len(runs) + 1}"
+        cpu = session.call([f"alter v{prefix}rate dc={mode.rate * vdd:.4f}",
+                            f"alter @vref_{prefix}[pulse] = {ref_pulse(vdd, period)}",
+                            f"alter @vfb_{prefix}[pulse] = {fb_pulse(vdd, delay, period)}",
+                            f"tran 1p {stop:.4e} 0 {period / EDGE_STEPS:.4e}",
                             f"wrdata {name}.txt {vectors}", "destroy all", "reset"], name)
         wave = measure.read_wrdata(os.path.join(corner["dir"], f"{name}.txt"), names)
-        figures = cycle_figures(wave, vdd, SEARCH_CYCLES - 1, 1, "")
+        figures = cycle_figures(wave, vdd, SEARCH_CYCLES - 1, 1, "", period)
         runs.append((name, delay, figures["current"], cpu))
         return figures
 
-    try:
-        # an early FB lengthens DN, the pump sources and VCTL rises; the
-        # bracket widens once if the charge keeps its sign
-        for limit in SEARCH_LIMITS:
-            low, high = -limit, limit
-            charge_low, charge_high = evaluate(low)["current"], evaluate(high)["current"]
-            if charge_low > 0 > charge_high:
-                break
+    # an early FB lengthens DN, the pump sources and VCTL rises; the bracket
+    # widens once if the charge keeps its sign
+    for limit in mode.limits:
+        low, high = centre - limit, centre + limit
+        charge_low, charge_high = evaluate(low)["current"], evaluate(high)["current"]
+        if charge_low > 0 > charge_high:
+            break
+    else:
+        raise BenchError(
+            f"pump charge at end {index} does not change sign over FB delays of "
+            f"{low * 1e12:.0f} to {high * 1e12:.0f} ps at {1e-6 / period:.0f} MHz: "
+            f"{charge_low * period * 1e15:.2f} and {charge_high * period * 1e15:.2f} fC a cycle")
+    kept, delay, final = 0, None, None
+    for _ in range(SEARCH_STEPS):
+        if high - low < SEARCH_TOLERANCE:
+            break
+        middle = high - charge_high * (high - low) / (charge_high - charge_low)
+        final = evaluate(middle)
+        charge = final["current"]
+        if abs(charge) * period < SEARCH_ROUGH:
+            delay = middle
+            break
+        if charge > 0:
+            low, charge_low = middle, charge
+            kept = kept + 1 if kept > 0 else 1
+            if kept > 1:
+                charge_high /= 2
         else:
-            raise BenchError(
-                f"pump charge at end {index} does not change sign over FB delays of "
-                f"+-{limit * 1e12:.0f} ps: {charge_low * REF_PERIOD * 1e15:.2f} and "
-                f"{charge_high * REF_PERIOD * 1e15:.2f} fC a cycle")
-        kept, delay, final = 0, None, None
-        for _ in range(SEARCH_STEPS):
-            if high - low < SEARCH_TOLERANCE:
-                break
-            middle = high - charge_high * (high - low) / (charge_high - charge_low)
-            final = evaluate(middle)
-            charge = final["current"]
-            if abs(charge) * REF_PERIOD < SEARCH_ROUGH:
-                delay = middle
-                break
-            if charge > 0:
-                low, charge_low = middle, charge
-                kept = kept + 1 if kept > 0 else 1
-                if kept > 1:
-                    charge_high /= 2
-            else:
-                high, charge_high = middle, charge
-                kept = kept - 1 if kept < 0 else -1
-                if kept < -1:
-                    charge_low /= 2
-        if delay is None:
-            delay = high - charge_high * (high - low) / (charge_high - charge_low)
-            final = evaluate(delay)
-    finally:
-        session.close()
+            high, charge_high = middle, charge
+            kept = kept - 1 if kept < 0 else -1
+            if kept < -1:
+                charge_low /= 2
+    if delay is None:
+        delay = high - charge_high * (high - low) / (charge_high - charge_low)
+        final = evaluate(delay)
+
     # charge per second of delay for the tone run, from the run nearest the zero
     # and the nearest one at least SLOPE_SPAN away
     near = sorted(runs, key=lambda run: abs(run[1] - delay))
@@ -423,7 +453,23 @@ def search(corner, codes, index):
     if not apart:
         raise BenchError(f"end {index}: no search run {SLOPE_SPAN * 1e12:.0f} ps from the zero")
     slope = (near[0][2] - apart[0][2]) / (near[0][1] - apart[0][1])
-    return delay, slope, final, runs, session.cpu_total, high - low
+    return {"delay": delay, "slope": slope, "final": final, "runs": runs,
+            "width": high - low, "cpu": sum(run[3] for run in runs)}
+
+
+def search_end(corner, codes, index):
+    """Both modes' searches at one end in one session, the 100 MHz one about the 125 MHz zero."""
+    session = spice.Session(f"spur_search{index}", search_deck(corner, codes, index), corner)
+    found = []
+    try:
+        for mode in MODES:
+            found.append(search(session, corner, codes, index, mode,
+                                found[0]["delay"] if found else 0.0))
+    finally:
+        session.close()
+    # the session's start is counted with the first mode
+    found[0]["cpu"] = session.cpu_total - sum(result["cpu"] for result in found[1:])
+    return found
 
 
 def tone_deck(corner, codes, index, delay):
@@ -445,34 +491,39 @@ def tone_deck(corner, codes, index, delay):
     return "\n".join(body)
 
 
-def tone(corner, codes, index, delay, slope):
-    """Tone runs as in lock, at several oscillator phases, from the searched delay.
+def tone(corner, codes, index, searches):
+    """Tone runs as in lock, at several oscillator phases, from the searched delays.
 
     The oscillator's 8 GHz ripple on VCTL charges the pump's own output
     capacitance and meets its switching edges. In lock the ripple repeats
     every REF cycle, so that charge cancels over a cycle and the edges meet
     the ripple at one phase, which the divider's delay sets. A first run
     finds the oscillator's free-running rate, and REF and FB then run at a
-    32nd of it. With 8 ns cycles the ripple slid under the window instead,
-    and one cycle's net charge at one FB delay ranged from -0.03 to 8.19 fC
-    at tt. A step is one run of a lead cycle and then TONE_PHASES cycles,
-    each started a fraction of a ripple period later than a whole number of
-    oscillator periods, so that every cycle meets the ripple at its own
-    phase and its window still spans whole ripple periods. The second step
+    32nd (or a 40th) of it. With 8 ns cycles the ripple slid under the
+    window instead, and one cycle's net charge at one FB delay ranged from
+    -0.03 to 8.19 fC at tt. A step is one run of a lead cycle and then
+    TONE_PHASES cycles, each started a fraction of a ripple period later than
+    a whole number of oscillator periods, so that every cycle meets the
+    ripple at its own phase and its window still spans whole ripple periods.
+    The 125 MHz mode's first step runs at its searched delay and its second
     gives each phase the delay that the search's slope puts at its zero, so
-    that its tone is that of a lock at this phase. Each phase's zero is its
-    offset moved along the slope, and the static phase is the worst of them,
-    because this bench cannot know the phase of the lock.
+    that its tone is that of a lock at this phase. The 100 MHz mode's step
+    starts each phase at that zero, moved to its own search's zero and
+    scaled by the ratio of the two searches' charge slopes, taking the
+    ripple's charge as independent of the pump's current. Each phase's zero
+    is its offset moved along the slope, and the static phase is the worst
+    of them, because this bench cannot know the phase of the lock.
     """
     vdd = corner["vdd"]
     name = f"spur_tone{index}"
-    session = spice.Session(name, tone_deck(corner, codes, index, delay), corner)
-
+    first = searches[0]
+    session = spice.Session(name, tone_deck(corner, codes, index, first["delay"]), corner)
     costs = {}
 
-    def run(label, starts, delays, period, stop):
+    def run(label, mode, starts, delays, period, stop):
         ref, fb = walk(vdd, starts, delays, period)
         costs[label] = session.call([
+            f"alter vt_rate dc={mode.rate * vdd:.4f}",
             f"alter @vref_t_[pwl] = [ {' '.join(ref)} ]",
             f"alter @vfb_t_[pwl] = [ {' '.join(fb)} ]",
             f"tran 1p {stop:.4e} 0 {TMAX_OSCILLATOR:.4e}",
@@ -481,44 +532,124 @@ def tone(corner, codes, index, delay, slope):
         return measure.read_wrdata(os.path.join(corner["dir"], f"{label}.txt"),
                                    ["ref", "fb", "vctl", "pump", "tank"])
 
-    steps = []
+    results = []
     try:
         # the oscillator slows by about 0.1 % over the first 40 ns, so the rate is
         # taken from the last cycles of two REF periods
         probe_starts = [FIRST_EDGE, FIRST_EDGE + REF_PERIOD]
-        probe = run(f"{name}_rate", probe_starts, [delay] * 2, REF_PERIOD,
+        probe = run(f"{name}_rate", MODES[0], probe_starts, [first["delay"]] * 2, REF_PERIOD,
                     probe_starts[-1] + REF_PERIOD / 2 + TONE_TAIL)
         rate = measure.frequency(probe["time"], probe["tank"], 0.0, TANK_CYCLES)
-        period = RATIO / rate
         phase_step = 1.0 / (2 * rate * TONE_PHASES)
 
-        # lead cycles at the first phase, then one cycle a phase
-        shifts = [0.0] * TONE_LEAD + [phase * phase_step for phase in range(TONE_PHASES)]
-        starts = [FIRST_EDGE + cycle * period + shift for cycle, shift in enumerate(shifts)]
-        stop = starts[-1] + period / 2 + TONE_TAIL
+        for mode, searched in zip(MODES, searches):
+            period = mode.ratio / rate
+            slope = searched["slope"]
 
-        delays = [delay] * TONE_PHASES
-        for step in range(TONE_STEPS):
-            wave = run(f"{name}_{step + 1}", starts, delays[:1] * TONE_LEAD + delays, period,
-                       stop)
-            figures = [cycle_figures(wave, vdd, TONE_LEAD + phase, 1, "", period)
-                       for phase in range(TONE_PHASES)]
-            zero = measure.phase_zero([figure["offset"] for figure in figures],
-                                      [figure["current"] for figure in figures], slope)
-            steps.append((list(delays), zero, figures))
-            if all(abs(figure["current"]) * period < SEARCH_ROUGH for figure in figures):
-                break
-            delays = [tried - figure["current"] / slope
-                      for tried, figure in zip(delays, figures)]
+            # lead cycles at the first phase, then one cycle a phase
+            shifts = [0.0] * TONE_LEAD + [phase * phase_step for phase in range(TONE_PHASES)]
+            starts = [FIRST_EDGE + cycle * period + shift for cycle, shift in enumerate(shifts)]
+            stop = starts[-1] + period / 2 + TONE_TAIL
+
+            if results:
+                # slopes are in current, so the ratio of charges a cycle takes the periods
+                scale = first["slope"] * results[0]["period"] / (slope * period)
+                delays = [searched["delay"] + (zero - first["delay"]) * scale
+                          for zero in results[0]["zeros"]]
+            else:
+                delays = [searched["delay"]] * TONE_PHASES
+            steps, labels = [], []
+            for step in range(mode.steps):
+                labels.append(f"{name}{mode.suffix}_{step + 1}")
+                wave = run(labels[-1], mode, starts, delays[:1] * TONE_LEAD + delays, period,
+                           stop)
+                figures = [cycle_figures(wave, vdd, TONE_LEAD + phase, 1, "", period)
+                           for phase in range(TONE_PHASES)]
+                zero = measure.phase_zero([figure["offset"] for figure in figures],
+                                          [figure["current"] for figure in figures], slope)
+                steps.append((list(delays), zero, figures))
+                delays = [tried - figure["current"] / slope
+                          for tried, figure in zip(delays, figures)]
+                if all(abs(figure["current"]) * period < SEARCH_ROUGH for figure in figures):
+                    break
+            results.append({"steps": steps, "period": period, "zeros": delays,
+                            "costs": [(label, costs[label]) for label in labels],
+                            "cpu": sum(costs[label] for label in labels)})
     finally:
         session.close()
-    return {"steps": steps, "rate": rate, "period": period, "phase_step": phase_step,
-            "costs": costs, "cpu": session.cpu_total}
+    # the session's start and the rate run are counted with the first mode
+    results[0]["cpu"] = session.cpu_total - sum(result["cpu"] for result in results[1:])
+    return {"modes": results, "rate": rate, "phase_step": phase_step,
+            "probe_cpu": costs[f"{name}_rate"]}
 
 
 # ==============================================================================
 # Main
 # ==============================================================================
+
+def report_search(index, mode, searched):
+    period = mode.period
+    runs = searched["runs"]
+    print(f"run spur_search{index}{mode.suffix}: end {index} at {1e-6 / period:.0f} MHz, RATE "
+          f"{'high' if mode.rate else 'low'}, PFD, pump, filter and bias on transistors "
+          "(schematic, wire loads), the oscillator's VCTL capacitance from run spur_vco, "
+          f"REF through {REF_SOURCE_OHM} ohm, FB from an inverter, trap, "
+          f"TMAX {period / EDGE_STEPS * 1e12:.0f} ps, reltol 1e-4, {len(runs)} runs of "
+          f"{SEARCH_CYCLES} REF edges (the cycle around the last measured), until the "
+          f"net charge is under {SEARCH_ROUGH * 1e15:.2f} fC a cycle or the bracket "
+          f"under {SEARCH_TOLERANCE * 1e12:.1f} ps (left {searched['width'] * 1e12:.2f} ps)")
+    for name, tried, current, cpu in runs:
+        print(f"  {name}: fb delay {tried * 1e12:.2f} ps, net charge "
+              f"{current * period * 1e15:.3f} fC a cycle, {cpu:.1f} s")
+    print(f"{mode.prefix}ripple_pp_end{index}_mv = {searched['final']['ripple'] * 1e3:.2f}")
+    print(f"cpu_spur_search{index}{mode.suffix}_s = {searched['cpu']:.1f}")
+    sys.stdout.flush()
+
+
+def report_tone(index, mode, result, found, codes):
+    """Prints one mode's tone figures at one end; returns its spur, mean and worst phase."""
+    steps, period = result["steps"], result["period"]
+    if mode is MODES[0]:
+        order = (f"first at the delay of run spur_search{index}, then each phase at its own "
+                 "zero by the search's slope")
+        rate_run = (f" over the last {TANK_CYCLES} cycles of two REF periods (run "
+                    f"spur_tone{index}_rate, {found['probe_cpu']:.1f} s)")
+    else:
+        order = (f"each phase at its zero of run spur_tone{index}, moved by the zeros of runs "
+                 f"spur_search{index} and spur_search{index}{mode.suffix} and scaled by "
+                 "their slopes")
+        rate_run = f" from run spur_tone{index}_rate"
+    print(f"run spur_tone{index}{mode.suffix}: end {index} at {1e-6 / period:.0f} MHz, RATE "
+          f"{'high' if mode.rate else 'low'}, with the oscillator and coil on VCTL, fed by the "
+          f"same bias block as the pump ({netlist.label()}), trap, "
+          f"TMAX {TMAX_OSCILLATOR * 1e12:.1f} ps, reltol 1e-4; REF and FB at {mode.ratio} "
+          f"periods of the oscillator's free-running {found['rate'] / 1e9:.4f} GHz "
+          f"({period * 1e9:.4f} ns){rate_run}; {len(steps)} runs of {TONE_LEAD} lead cycle "
+          f"and {TONE_PHASES} cycles, each {found['phase_step'] * 1e12:.2f} ps later across "
+          f"one period of the ripple on VCTL, measured around its REF edge; {order}")
+    for (label, cpu), (tried, zero, figures) in zip(result["costs"], steps):
+        print(f"  {label}: {cpu:.1f} s")
+        for phase, (delay, figure) in enumerate(zip(tried, figures)):
+            print(f"  {label} phase {phase + 1}: fb delay {delay * 1e12:.2f} ps, net charge "
+                  f"{figure['current'] * period * 1e15:.3f} fC a cycle, "
+                  f"tone {figure['tone'] * 1e3:.4f} mV")
+
+    _, zero, figures = steps[-1]
+    tone_worst = max(figure["tone"] for figure in figures)
+    spur = measure.spur_dbc(tone_worst, codes["kvco"][index], F_TARGET / mode.ratio)
+    worst = max(abs(zero["least"]), abs(zero["greatest"]))
+    name = f"{mode.prefix}static_phase"
+    print(f"{name}_mean_end{index}_ps = {zero['offset'] * 1e12:.2f}")
+    print(f"{name}_least_end{index}_ps = {zero['least'] * 1e12:.2f}")
+    print(f"{name}_greatest_end{index}_ps = {zero['greatest'] * 1e12:.2f}")
+    print(f"{name}_end{index}_ps = {worst * 1e12:.2f}")
+    print(f"{mode.prefix}tone_end{index}_mv = {tone_worst * 1e3:.4f}")
+    print(f"{mode.prefix}charge_end{index}_fc = {zero['charge'] * period * 1e15:.3f}")
+    print(f"{mode.prefix}spur_end{index}_dbc = {spur:.2f}")
+    print(f"cpu_spur_tone{index}{mode.suffix}_s = {result['cpu']:.1f}")
+    sys.stdout.flush()
+    return spur, zero["offset"], worst
+
 
 def main():
     try:
@@ -526,7 +657,6 @@ def main():
     except spice.SpiceError as error:
         print(f"spur bench: environment incomplete: {error}", file=sys.stderr)
         return 2
-    vdd = corner["vdd"]
 
     try:
         codes = calibrate(corner)
@@ -543,67 +673,31 @@ def main():
         print(f"cpu_spur_vco_s = {codes['cpu']:.1f}")
         sys.stdout.flush()
 
-        spurs, means, offsets, ripples, cpu_total = [], [], [], [], codes["cpu"]
+        worst = {mode.prefix: {"spur": [], "mean": [], "static": [], "ripple": []}
+                 for mode in MODES}
+        cpu_total = codes["cpu"]
         for index in range(len(codes["ends"])):
-            delay, slope, final, runs, cpu_search, width = search(corner, codes, index)
-            print(f"run spur_search{index}: end {index}, PFD, pump, filter and bias on transistors "
-                  "(schematic, wire loads), the oscillator's VCTL capacitance from run spur_vco, "
-                  f"REF through {REF_SOURCE_OHM} ohm, FB from an inverter, trap, "
-                  f"TMAX {TMAX_EDGE * 1e12:.0f} ps, reltol 1e-4, {len(runs)} runs of "
-                  f"{SEARCH_CYCLES} REF edges (the cycle around the last measured), until the "
-                  f"net charge is under {SEARCH_ROUGH * 1e15:.2f} fC a cycle or the bracket "
-                  f"under {SEARCH_TOLERANCE * 1e12:.1f} ps (left {width * 1e12:.2f} ps)")
-            for name, tried, current, cpu in runs:
-                print(f"  {name}: fb delay {tried * 1e12:.2f} ps, net charge "
-                      f"{current * REF_PERIOD * 1e15:.3f} fC a cycle, {cpu:.1f} s")
-            print(f"ripple_pp_end{index}_mv = {final['ripple'] * 1e3:.2f}")
-            print(f"cpu_spur_search{index}_s = {cpu_search:.1f}")
-            sys.stdout.flush()
+            searches = search_end(corner, codes, index)
+            for mode, searched in zip(MODES, searches):
+                report_search(index, mode, searched)
+                worst[mode.prefix]["ripple"].append(searched["final"]["ripple"])
+                cpu_total += searched["cpu"]
 
-            found = tone(corner, codes, index, delay, slope)
-            steps, cpu_tone, period = found["steps"], found["cpu"], found["period"]
-            print(f"run spur_tone{index}: end {index} with the oscillator and coil on VCTL, fed by "
-                  f"the same bias block as the pump ({netlist.label()}), trap, "
-                  f"TMAX {TMAX_OSCILLATOR * 1e12:.1f} ps, reltol 1e-4; REF and FB at {RATIO} "
-                  f"periods of the oscillator's free-running {found['rate'] / 1e9:.4f} GHz "
-                  f"({period * 1e9:.4f} ns) over the last {TANK_CYCLES} cycles of two REF "
-                  f"periods; {len(steps)} runs of {TONE_LEAD} lead cycle and {TONE_PHASES} "
-                  "cycles, each "
-                  f"{found['phase_step'] * 1e12:.2f} ps later across one period of the ripple on "
-                  f"VCTL, measured around its REF edge; first at the delay of run "
-                  f"spur_search{index}, then each phase at its own zero by the search's slope")
-            print(f"  spur_tone{index}_rate: {found['costs'][f'spur_tone{index}_rate']:.1f} s")
-            for step, (tried, zero, figures) in enumerate(steps):
-                print(f"  spur_tone{index}_{step + 1}: "
-                      f"{found['costs'][f'spur_tone{index}_{step + 1}']:.1f} s")
-                for phase, (delay_tried, figure) in enumerate(zip(tried, figures)):
-                    print(f"  spur_tone{index}_{step + 1} phase {phase + 1}: fb delay "
-                          f"{delay_tried * 1e12:.2f} ps, net charge "
-                          f"{figure['current'] * period * 1e15:.3f} fC a cycle, "
-                          f"tone {figure['tone'] * 1e3:.4f} mV")
-            _, zero, figures = steps[-1]
-            tone_worst = max(figure["tone"] for figure in figures)
-            spur = measure.spur_dbc(tone_worst, codes["kvco"][index], F_REF)
-            worst = max(abs(zero["least"]), abs(zero["greatest"]))
-            print(f"static_phase_mean_end{index}_ps = {zero['offset'] * 1e12:.2f}")
-            print(f"static_phase_least_end{index}_ps = {zero['least'] * 1e12:.2f}")
-            print(f"static_phase_greatest_end{index}_ps = {zero['greatest'] * 1e12:.2f}")
-            print(f"static_phase_end{index}_ps = {worst * 1e12:.2f}")
-            print(f"tone_end{index}_mv = {tone_worst * 1e3:.4f}")
-            print(f"charge_end{index}_fc = {zero['charge'] * period * 1e15:.3f}")
-            print(f"spur_end{index}_dbc = {spur:.2f}")
-            print(f"cpu_spur_tone{index}_s = {cpu_tone:.1f}")
-            sys.stdout.flush()
-            spurs.append(spur)
-            means.append(zero["offset"])
-            offsets.append(worst)
-            ripples.append(final["ripple"])
-            cpu_total += cpu_search + cpu_tone
+            found = tone(corner, codes, index, searches)
+            for mode, result in zip(MODES, found["modes"]):
+                spur, mean, static = report_tone(index, mode, result, found, codes)
+                worst[mode.prefix]["spur"].append(spur)
+                worst[mode.prefix]["mean"].append(mean)
+                worst[mode.prefix]["static"].append(static)
+                cpu_total += result["cpu"]
 
-        print(f"spur_dbc = {max(spurs):.2f}")
-        print(f"static_phase_mean_ps = {max(abs(value) for value in means) * 1e12:.2f}")
-        print(f"static_phase_ps = {max(offsets) * 1e12:.2f}")
-        print(f"ripple_pp_mv = {max(ripples) * 1e3:.2f}")
+        for mode in MODES:
+            figures = worst[mode.prefix]
+            print(f"{mode.prefix}spur_dbc = {max(figures['spur']):.2f}")
+            print(f"{mode.prefix}static_phase_mean_ps = "
+                  f"{max(abs(value) for value in figures['mean']) * 1e12:.2f}")
+            print(f"{mode.prefix}static_phase_ps = {max(figures['static']) * 1e12:.2f}")
+            print(f"{mode.prefix}ripple_pp_mv = {max(figures['ripple']) * 1e3:.2f}")
         print(f"cpu_spur_s = {cpu_total:.1f}")
     except (BenchError, spice.SpiceError, measure.MeasureError) as error:
         sys.stdout.flush()

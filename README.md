@@ -173,7 +173,7 @@ every ngspice run it makes.
 | `vco` | bias, vco, quaddiv, cml2cmos, cp, lpf | `vco_probe`, `vco_bank` (16 bands at V_L and V_H), `vco_span` | bank_low, bank_high, band_overlap |
 | `divider` | bias, vco, quaddiv, cml2cmos, tspc_div2 | `swing` (smallest band swing), `sweep` (2.6 to 5.4 GHz, then the clock stopped: the free-running rate or the phases' held levels) | divider_floor, divider_ceiling, divider_floor_cold, divider_ceiling_cold |
 | `phases` | bias, quaddiv, cml2cmos, spinebuf | one run a mismatch sample | quadrature, duty_cycle, quadrature_3sigma (own stretch row, mean plus three sigma of the same samples) |
-| `spur` | bias, pfd, cp, lpf, vco, quaddiv | `spur_vco`, `spur_search0/1`, `spur_tone0/1` (REF and FB at a 32nd of the oscillator, four phases of its ripple on VCTL) | ref_spur, static_phase |
+| `spur` | bias, pfd, cp, lpf, vco, quaddiv | `spur_vco`, `spur_search0/1`, `spur_tone0/1` (REF and FB at a 32nd of the oscillator, four phases of its ripple on VCTL in one run a step), and in the same sessions with RATE high `spur_search0/1_ref100` and `spur_tone0/1_ref100` (a 40th of the oscillator, one step) | ref_spur, static_phase, ref100_spur |
 | `spine` | bias, vco, quaddiv, cml2cmos, spinebuf | `swing`, `spine_tran`, `noise_*` | quadrature_nominal (own row), spine_skew (own stretch row), and the datasheet's spine figures |
 | `model` | every block | characterisation (below), `model_calibrate`, `noise_*`, `model_all` | bandwidth_min, bandwidth_max, phase_margin, jitter, jitter_typ, lock_time, the cold rows at ss, 1.71 V, −40 °C, bandwidth_budget_min and bandwidth_budget_max (own rows at tt), and the record lines `pm_min_ref100_deg`, `bw_min_ref100_mhz` and `bw_max_ref100_mhz` |
 | `loop` | every block | characterisation (below), `settle_open`, `settle` (TMAX 160 ps), `step_open`, `model_step`, `step` | lock_typ, lock, lock_hold, lock_count, lock_sign, power, model_agreement, and the record lines `step_undershoot_ps` and `model_undershoot_ps` |
