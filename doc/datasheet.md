@@ -51,8 +51,9 @@ The IP's pins are listed below. The digital pins are 1.8 V CMOS levels.
 | VDD | supply | | 1.8 V supply of the analog blocks |
 | VSS | supply | | ground of the analog blocks |
 | VPWR, VGND | supply | | 1.8 V supply and ground of the control logic's standard cells |
-| REF | input | REF | 125 MHz reference |
+| REF | input | REF | 125 MHz reference with RATE low, 100 MHz reference with RATE high |
 | RST_N | input | asynchronous | reset of the control logic, active low, released synchronously in each clock domain |
+| RATE | input | static | reference mode, low for 125 MHz (N = 32) and high for 100 MHz (N = 40), sampled while the logic is in reset |
 | SPINE_I, SPINE_Q, SPINE_IB, SPINE_QB | output | 2.0 GHz | the four phases, I leading Q by 90° |
 | LOCK | output | REF62 | the loop is locked |
 | REF_LOST | output | FB62 | REF62 has stopped for 32 FB62 cycles, or its loss has not yet been seen by the REF62 domain |
@@ -74,6 +75,7 @@ below.
 | TRIM[3:0] | logic | pump | pump current IU·(12 + TRIM) |
 | PRESET_EN, PRESET_SEL | logic | filter | ladder on, and V_H (high) or V_L (low) |
 | CP_EN | logic | pump | pump enabled |
+| RATE_SEL | logic | feedback divider, pump | mode held from reset. While it is high, the prescaler divides by 5 and the pump's unit current is 1.25 times higher |
 | FB62 | feedback divider | logic | FB divided by two, toggling on FB's falling edge |
 | REF62 | reference divider | logic | REF divided by two |
 
@@ -428,36 +430,61 @@ the feedback count while it changes.
 ### 6.1 Sequence
 
 After RST_N is released, and after every new calibration, the logic runs
-the sequence below. Every step is a whole number of REF62 cycles (16 ns).
-The lock transient from reset is plotted in `doc/lock_transient.png`.
+the sequence below. Every step is a whole number of REF62 cycles, which
+last 16 ns with a 125 MHz reference and 20 ns with a 100 MHz reference.
+The windows count FB62 edges, one per feedback period, and the oscillator
+runs at 4.0 GHz in both modes, so the counts, the thresholds and GAIN are
+the same in both. The lock transient from reset is plotted in
+`doc/lock_transient.png`.
 
-| Step | Action | REF62 cycles | Time |
-|---|---|---|---|
-| Power-up | PD low (high during reset), ladder at V_L, bias and oscillator start | 256 | 4.10 us |
-| Band search | four binary steps, each 32 cycles of settling and a 200-cycle count of FB62 edges at V_L, for the lowest band whose count exceeds 400 by BAND_MARGIN | 928 | 14.85 us |
-| Trim | 32 cycles of settling and a 2000-cycle count at V_L, 96 and 2000 at V_H, 16 cycles to find the TRIM whose (12 + TRIM)·(COUNT_L − COUNT_H) is nearest GAIN, one to check | 4145 | 66.32 us |
-| Close | the ladder at V_H is released as CP_EN rises, and the loop acquires | 375 | 6.00 us |
-| Lock detect | LOCK rises once the running FB-minus-REF edge difference has held for 256 cycles | 257 | 4.11 us |
+RATE selects the mode. The logic samples it on every REF62 edge while its
+REF62 domain is held in reset, up to the release two REF62 cycles after
+RST_N rises, and holds it on RATE_SEL and in STATUS.RATE until the next
+reset. A change of RATE while the logic runs has no effect, and a new
+calibration started by CTRL.RESTART or by a loss of lock or of REF keeps
+the mode.
 
-The lock time from reset, with band search and trim, is 95.41 us at tt,
-ss and ff (bench `model`, run `model_all`, model). It is the same at every
-corner because the sequence has a fixed length, the sum of the steps and
-the two cycles of the reset synchroniser. The model takes the later of
-LOCK and the loop's settling, and the figure holds as long as the loop
-settles inside the close step of 375 cycles (6.00 us), so that the lock
-detect sees a loop that no longer slips. The settling after the close,
-with the edge spacing held within 5 ps of its final value, and the margin
-left in the close step are given below (task `calibrate` of `pllmodel`
-with its trace, on the parameters that bench `model` measured in the whole
-CI run of commit 0c02d90, model). The close starts 85.316 us after reset at
-every corner.
+The steps and their times in the two modes are listed below.
 
-| Corner | Band, TRIM | Settling after the close | Margin in the close step |
-|---|---|---|---|
-| tt | 9, 6 | 0.58 us | 5.42 us |
-| ss | 13, 7 | 1.23 us | 4.77 us |
-| ff | 5, 7 | 0.69 us | 5.31 us |
-| ss, 1.71 V, −40 °C | 12, 6 | 0.96 us | 5.04 us |
+| Step | Action | REF62 cycles | 125 MHz reference | 100 MHz reference |
+|---|---|---|---|---|
+| Power-up | PD low (high during reset), ladder at V_L, bias and oscillator start | 176 | 2.82 µs | 3.52 µs |
+| Band search | four binary steps, each 32 cycles of settling and a 200-cycle count of FB62 edges at V_L, for the lowest band whose count exceeds 400 by BAND_MARGIN | 928 | 14.85 µs | 18.56 µs |
+| Trim | 32 cycles of settling and a 1900-cycle count at V_L, 96 and 1900 at V_H, 16 cycles to find the TRIM whose (12 + TRIM)·(COUNT_L − COUNT_H) is nearest GAIN, one to check | 3945 | 63.12 µs | 78.90 µs |
+| Close | the ladder at V_H is released as CP_EN rises, and the loop acquires | 176 | 2.82 µs | 3.52 µs |
+| Lock detect | LOCK rises once the running FB-minus-REF edge difference has held for 256 cycles | 257 | 4.11 µs | 5.14 µs |
+| Total | from the release of RST_N, with the two cycles of the reset synchroniser | 5484 | 87.74 µs | 109.68 µs |
+
+The sequence has a fixed length, so the lock time is the same at every
+corner. It is 87.748 µs with a 125 MHz reference at tt and at tt, −40 °C
+(bench `model`, run `model_all`, single-bench run of commit 9ed21ad,
+model), and 109.685 µs with a 100 MHz reference in the runs of the table
+below. The model takes the later of LOCK and the loop's settling,
+and the figure holds as long as the loop settles inside the close step,
+so that the lock detect sees a loop that no longer slips.
+
+The power-up wait covers the start of the bias and the oscillator, which
+takes 0.84 to 1.84 µs from the release of PD (`startup_ns` of bench
+`model` at ff and at ss, 1.71 V, −40 °C, whole CI run of commit 0c02d90).
+The trim windows are long enough that the smallest count difference, about
+55 at ss, keeps the error of two counts within 3.6 % of Icp·|Kvco|.
+
+The settling after the close, with the edge spacing held within 5 ps of
+its final value, and the margin left in the close step are given below
+(task `calibrate` of `pllmodel` at commit 9ed21ad with its trace, on
+the parameters that bench `model` measured in the whole CI run of commit
+0c02d90, model). For the 100 MHz mode the same files were run with
+`reference_hz` 100e6, `ratio` 40 and the pump's currents scaled by 1.25,
+since no pump section measured with RATE high exists yet. The close starts
+80.84 µs after reset with a 125 MHz reference and 101.05 µs with a 100 MHz
+reference.
+
+| Corner | Band, TRIM, 125 MHz | Settling, 125 MHz | Margin in 2.82 µs | Band, TRIM, 100 MHz | Settling, 100 MHz | Margin in 3.52 µs |
+|---|---|---|---|---|---|---|
+| tt | 9, 6 | 1.34 µs | 1.47 µs | 9, 7 | 1.37 µs | 2.15 µs |
+| ss | 13, 7 | 1.06 µs | 1.75 µs | 13, 7 | 1.90 µs | 1.62 µs |
+| ff | 5, 6 | 0.90 µs | 1.91 µs | 5, 6 | 0.67 µs | 2.85 µs |
+| ss, 1.71 V, −40 °C | 12, 6 | 1.65 µs | 1.17 µs | 12, 6 | 0.90 µs | 2.62 µs |
 
 ![Lock transient from reset, model](lock_transient.png)
 
@@ -490,7 +517,7 @@ with REF62, so LOCK and REF_LOST are also pins.
 
 The calibration stops with LOCK low, STATUS.FAIL set and the ladder
 holding V_H in three cases: the chosen band's count at V_L is below the
-target of 4000 in 2000 cycles, the count difference between V_L and V_H
+target of 3800 in 1900 cycles, the count difference between V_L and V_H
 is below 16 (a stopped oscillator lets the divider free-run, which gives
 no difference), or TRIM saturates. STATUS bits 5 to 7 give the cause. A
 write of CTRL.RESTART runs the sequence again.
@@ -512,15 +539,17 @@ data and no wait states. The registers are listed below.
 | 1 | BAND_MARGIN | RW | 2 | [7:0] counts above the target of 400 that the search demands |
 | 2 | BAND_SET | RW | 8 | [3:0] band used with BAND_OVR |
 | 3 | TRIM_SET | RW | 8 | [3:0] trim used with TRIM_OVR |
-| 4 | STATUS | R, W1C | 0 | [0] LOCK, [1] DONE, [2] FAIL, [3] LOSS (sticky), [4] REF_LOST (sticky), [5] failed on the V_L count, [6] failed on the count difference, [7] failed on TRIM saturation |
+| 4 | STATUS | R, W1C | 0 or 0x0100 | [0] LOCK, [1] DONE, [2] FAIL, [3] LOSS (sticky), [4] REF_LOST (sticky), [5] failed on the V_L count, [6] failed on the count difference, [7] failed on TRIM saturation, [8] RATE, the mode held from reset (read-only) |
 | 5 | BAND | R | 7 | [3:0] band driven to the oscillator |
 | 6 | TRIM | R | 8 | [3:0] trim driven to the pump |
-| 7 | COUNT_L | R | 0 | [15:0] count of the 2000-cycle window at V_L |
-| 8 | COUNT_H | R | 0 | [15:0] count of the 2000-cycle window at V_H |
-| 9 | GAIN | RW | 1520 | [15:0] Icp·\|Kvco\| constant in counts and pump units |
+| 7 | COUNT_L | R | 0 | [15:0] count of the 1900-cycle window at V_L |
+| 8 | COUNT_H | R | 0 | [15:0] count of the 1900-cycle window at V_H |
+| 9 | GAIN | RW | 1444 | [15:0] Icp·\|Kvco\| constant in counts and pump units |
 
 GAIN's reset value is the design's Icp·|Kvco| over the detector's measured
-gain near lock, which puts the trimmed crossover near 2.92 MHz.
+gain near lock, in counts of the 1900-cycle windows, which puts the trimmed
+crossover near 2.92 MHz. It is the same in both modes, because the pump's
+mode step supplies the 1.25 times higher current that N = 40 asks for.
 
 ## 8 Jitter and phase noise
 

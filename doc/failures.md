@@ -104,6 +104,7 @@ named there.
 | Static phase of 63.52, 74.25 and 57.15 ps at V_L + 0.09 V at tt, ss and ff against 30.82, 24.31 and 33.07 ps at V_L + 0.60 V, means −49.17 and +27.23 ps at tt (spur bench, runs spur_tone0/1, commit 640e840, filter of 27 kOhm and 8 pF) | at equal FB timing the net charge a cycle moved about 17 fC toward the sink from the span's top to its bottom (hand runs of the spur bench's search deck at tt), so no constant driver skew could bring both ends within 40 ps. With IDLE held 18 mV above VCTL by a test source in the buffer's feedback, the charge at V_L + 0.09 V moved about 4.3 fC toward the source | not mended; the two attempts below |
 | Attempt, not kept: the idle buffer's feedback devices wider than their inputs, pmos 48/0.5 and nmos 9/0.5, so that IDLE stands above VCTL at the span's bottom and below it at its top (a pump branch, not merged) | 13.57 and 27.03 ps at tt, 21.11 and 17.86 ps at ss, 17.28 and 31.03 ps at ff, but the spur at V_L + 0.09 V rose to −55.32 dBc at tt and −55.71 dBc at ss (spur bench, runs spur_tone0/1) | pmos feedback device at 36/0.5, next row |
 | Attempt, not kept: pmos feedback device 36/0.5 and nmos 9/0.5 (a pump branch, not merged). Static phase 24.62 and 21.05 ps at tt, 13.55 and 7.28 ps at ss, 29.75 and 26.89 ps at ff, spur −56.31, −56.12 and −57.84 dBc at the bottom; at ss and −40 °C 54.28 and 35.86 ps and −54.73 dBc, against 89.31 and 10.20 ps and −54.12 dBc with commit 640e840 (spur bench) | the buffer's offset changed the detector's gain into the filter at tt from 1.155 to 0.933 while ss and ff stayed at 1.04 and 1.05, so the bandwidth after trim spread over the corners (2.509 to 2.839 MHz at tt, 2.725 to 3.047 MHz at ss with R 21 kOhm and C1 12.0 pF), and the loop bench at ss stopped because the model's step response from its new resting phase did not cross zero, which the undershoot figure needs (model and loop benches on the integration of that pump) | the pump of commit 640e840 kept; the static phase at the span's bottom stays open |
+| The 100 MHz mode's detector gain into the filter at the lock point fell to 1.027, 0.952, 0.872 and 0.966 at tt, ss, ff and ss with −40 °C, against 1.155, 1.039, 1.060 and 1.192 with RATE low, so the 1.25 times current step delivers only 1.11, 1.15, 1.03 and 1.01 times the charge a picosecond (hand runs of `pump.detector_modes` at the lock TRIM and VCTL of the model bench of 0c02d90, both modes in one session) | not traced. The loss grows with VCTL: into a held VCTL at TRIM 6 at tt the gain falls 0.9 % at 0.90 V and 7.6 % at 1.08 V, and ff and the cold crossing lock highest (1.246 and 1.182 V), where the sink switch has the least gate drive. The DC figures hold: step ratio 1.2496 to 1.2538 over every code, and at TRIM 15 at the cold crossing 390 µA up and 386 µA down within 1.1 % over the lock span | not mended. Wider switches or stronger drivers would change the 125 MHz mode's pump, which must stay as it is, so the 100 MHz mode's model must take the gain measured with RATE high |
 
 ## 5 Oscillator
 
@@ -187,6 +188,7 @@ named there.
 | The stock flow's Yosys reader (`read_verilog -sv`) stopped at `return` in a function of the logic | that reader takes no `return` statement | Gray decode as a generate loop of parity bits; both readers take the logic |
 | Logic bench case `ref_stopped` stopped with "VCTL 1.6 V left the oscillator table of band 7" (tests/cases/logic_tt.json) | the model's compliance test and its VCTL trajectory disagreed by one rounding step with VCTL on the limit | fixed in the model (section 11); the case passes since |
 | Logic bench case `drift_100k_top_ceiling` stopped with "VCTL 0.394828 V left the oscillator table of band 1" at the close of the new calibration after the drift (tests/cases/logic_ss.json of 7eb96f6) | the tables spanned 0.25 to 1.80 V, and the 0.145 V drift moved the table above the pump's lower compliance of 0.342 V, which the first pulses after a close from V_H reach | tables from 0.10 to 1.90 V, so that they span the compliance after a 100 K drift either way at every corner (3fd8bff); the case passes since |
+| Attempt, not kept: the sequence cut to 5484 REF62 cycles with a power-up wait of 192 cycles and a close step of 160 cycles (2.56 µs at 62.5 MHz) | the loop's settling after the close reached 1.90 µs at ss, 1.71 V, −40 °C with a 125 MHz reference, 0.66 µs short of the step's end (`pllmodel calibrate` on the model bench's params.json of the whole CI run of commit 0c02d90). The phase at the close moves with the sequence's length, so the settling after it moved from 0.96 to 1.90 µs there | power-up wait and close step at 176 cycles each (2.82 µs), the same total: 1.65 µs of settling and 1.17 µs of margin at that crossing, and at least 1.62 µs of margin in the 100 MHz mode (commit 9ed21ad) |
 
 ## 11 Loop model
 
@@ -201,6 +203,7 @@ Figures in this section come from the model on the project's own test inputs in 
 | After a member was added to the loop gain, `pllmodel all` gave 3.96 ps of resistor jitter in place of 0.068 ps | the noise object was not rebuilt, since its dependency file was never included | dependency files of the linear and noise sources included in the Makefile |
 | With the delays and the varactors' lag as events and modes of their own, `pllmodel all` took 1.3 to 1.9 times its former CPU on the model bench's params.json of commit 0376a4f | every interval was sampled at four points at least, and a pump delay of 0.1 ns or a latency adds two to four short intervals a reference cycle | an interval shorter than the 0.2 ns sampling step is sampled at its end alone: 1.2 to 1.5 times the former CPU, with every figure of `pllmodel all` the same at tt, ss and ss, −40 °C |
 | The event loop rested FB 1.45 ps earlier than the pump's measured zero offset at tt, 1.61 to 1.65 ps at ss and 3.08 to 3.19 ps at ss, −40 °C, over the 16 TRIM codes (from the pump currents, reset pulse and detector gain of the model bench's params.json, UP stronger than DN) | the zero offset is measured on the transistor pump, so it already holds the pump's UP/DN mismatch over the reset overlap, and the model's own unequal currents over reset_s counted the mismatch a second time | the stretched pulse starts from the stretch at which the model's UP and DN give equal charge, (Idn − Iup) reset_s / Iup on UP or (Iup − Idn) reset_s / Idn on DN, so the loop rests at the zero offset whatever the currents; their magnitudes and the gain are unchanged (GoogleTest `ZeroOffset.LoopRestsAtTheOffsetWhateverTheMismatch`: with either current 10 % stronger the rest lies within 0.01 fs of the offset, against 15 ps off before) |
+| With the check that the logic's RATE_SEL matches the parameter file's ratio, every run on a 100 MHz file stopped at construction with "the logic selects the 125 MHz mode with its oscillator on" (GoogleTest `ParameterFile.RatioSetsTheRatePin`) | Verilator applies the logic's asynchronous reset only at the first REF62 edge, so PD reads low before it and RATE_SEL has not yet been sampled | the check runs only once the model has released reset, by which time the REF62 edges in reset have sampled RATE |
 
 ## 12 Divider layout
 
