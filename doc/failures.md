@@ -180,6 +180,7 @@ named there.
 | Reading a 500,000-row wrdata file took 4.4 s | a check message was built for every value even when nothing failed | messages built only on failure: 1.2 s |
 | The spine bench failed at ff in its rise and fall times (bench `spine`, `signoff sim` at ff before commit abe5de9) | between edges the latch outputs' low level drifts up past the 20 % level, so an edge taken from the first 20 % crossing had no clean start | an edge starts at the last 20 % crossing before its 80 % crossing, and a sag about the far level is not an edge; GoogleTest cases for both (`measure::slowest_transition`) |
 | With the tone runs' rate taken from a 5 ns run in place of two REF periods, the REF edges of a four-phase tone run slid 3.3 ps a cycle against the ripple on VCTL, and the spur at V_L + 0.09 V at tt moved from −55.62 to −56.91 dBc (spur bench at tt, hand change of the run length) | `measure::frequency` counts the last cycles of a run, which in a 5 ns run include the oscillator's start. The oscillator runs about 0.1 % fast at first (4.1060 GHz over 0 to 4 ns, 4.1014 GHz near 37 ns) | the rate is taken from the last 16 cycles of two REF periods, as in the runs of one phase each |
+| Attempt, not kept: the 100 MHz search stopped at 1 fC a cycle in place of 0.3 fC, to save two of its runs. The 100 MHz spur at V_L + 0.09 V at tt rose from −56.51 to −54.89 dBc, with 0.85 to 1.85 fC left in every phase (spur bench with the pump's mode step, hand run before the feedback divider was merged) | the 100 MHz tone step starts every phase from the search's zero, so the search's error is left in each phase's charge, and the tone grows by about 0.5 mV a fC | the 100 MHz search stops at 0.3 fC like the 125 MHz one and starts 40 ps either side of the 125 MHz zero |
 
 ## 10 Logic
 
