@@ -14,6 +14,7 @@ import re
 import resource
 import subprocess
 import sys
+from typing import NamedTuple
 
 import numpy as np
 
@@ -36,10 +37,11 @@ REF_PERIOD = 1.0 / REFERENCE_HZ
 TMAX = 1.0 / (50 * F_TARGET)
 # The settling run's oscillator computes its own edges and the PFD's edges
 # set their own steps, so TMAX only bounds the quiet part of each cycle. At
-# 160 ps in place of 40 it took 29 % less CPU at tt and ss. The oscillator
-# integrates its phase over each step, so the locked spacing moved by 0.3 ps
-# and the settling time at ss, on a slow tail, from 836.1 to 820.1 ns.
-TMAX_SETTLE = REF_PERIOD / 50
+# a fiftieth of the reference period (160 ps) in place of 40 ps it took 29 %
+# less CPU at tt and ss. The oscillator integrates its phase over each step,
+# so the locked spacing moved by 0.3 ps and the settling time at ss, on a
+# slow tail, from 836.1 to 820.1 ns.
+SETTLE_STEPS = 50
 REF_EDGE = 100e-12
 REF_SOURCE_OHM = 50
 FB_EDGE = 50e-12
@@ -101,13 +103,53 @@ STARTUP_SHARE = 0.95
 PRE_RUN = 60e-9
 CLOSE_AFTER = 40e-9
 PHASE_ERROR = 0.5e-9
-SETTLE_RUN = 1700e-9
 HOLD_EDGES = 64
 SETTLE_BAND = 5e-12
-STEP_OPEN_RUN = 40e-9
-STEP_CLOSE_AFTER = 25e-9
 STEP = 0.2e-9
 LOCK_CYCLES = 10
+LOCK_LATE = 20e-12
+
+
+class Mode(NamedTuple):
+    prefix:       str
+    reference_hz: float
+    ratio:        int
+    rate:         int
+
+    @property
+    def period(self):
+        return 1.0 / self.reference_hz
+
+
+MODES = (
+    Mode("",        125e6, 32, 0),
+    Mode("ref100_", 100e6, 40, 1),
+)
+
+# The settling run stops once the spacing has held its band for the hold
+# window and HOLD_GUARD cycles more, so that the window does not start on the
+# band's edge. It is checked every SETTLE_CHECK cycles and ends at the latest
+# when a settling time at the rows' limit would have its held cycles.
+HOLD_GUARD = 8
+SETTLE_CHECK = 8
+SETTLE_LIMIT = 2000e-9
+
+# The whole-PLL runs place REF inside the run, with no open run of their own.
+# REF runs from an eighth of a period until the run pauses at PLACE_AT and
+# again an eighth of a period after the next FB edge. REF is then held low
+# and restarts so that it leads the FB edge after that by the run's lead, and
+# the loop closes half a period before that edge. The step run's close comes
+# after 36 ns because the whole PLL's frequency, read over the cycles before
+# the close, still drifts as the tank's kick relaxes. Closed at 23.3 ns, the
+# run read pll_offset_mhz -0.893 in place of -0.279 and agreement_pct 15.43
+# in place of 13.61 at tt.
+STEP_PLACE_AT = 32e-9
+LOCK_PLACE_AT = 10e-9
+PROVISIONAL_SHARE = 1 / 8
+PLACE_AFTER_EDGE = 1 / 8
+RESET_EDGE_AFTER = 0.1e-9
+RUNNING_CYCLES = 24
+FAR_NS = 1e6
 
 # The step run pauses once a reference cycle and stops one cycle after the
 # later of its own undershoot minimum and the model's, since the response's
@@ -1056,17 +1098,14 @@ def model_bench(corner, found):
 # Closed-loop runs
 # ==============================================================================
 
-def reference_pwl(vdd, delay, stop):
-    """125 MHz reference with real edges."""
-    points = ["0 0"]
-    edge = delay
-    while edge < stop:
-        points.append(f"{edge:.6e} 0")
-        points.append(f"{edge + REF_EDGE:.6e} {vdd:.4f}")
-        points.append(f"{edge + REF_PERIOD / 2:.6e} {vdd:.4f}")
-        points.append(f"{edge + REF_PERIOD / 2 + REF_EDGE:.6e} 0")
-        edge += REF_PERIOD
-    return "Vref ref_drive 0 PWL(" + " ".join(points) + ")"
+def reference_pulse(vdd, delay, period):
+    """PULSE values of a reference with real edges, its first edge starting at delay."""
+    return (f"0 {vdd:.4f} {delay:.6e} {REF_EDGE:.3e} {REF_EDGE:.3e} "
+            f"{period / 2 - REF_EDGE:.6e} {period:.6e}")
+
+
+def step_points(start, stop, at):
+    return f"[ 0 {start:.4f} {at:.6e} {start:.4f} {at + REF_EDGE:.6e} {stop:.4f} ]"
 
 
 def control(name, stop, step, vectors):
@@ -1080,49 +1119,40 @@ def control(name, stop, step, vectors):
     ]
 
 
-def loop_sources(vdd, band, trim, close, preset):
-    """Codes from the logic, the pump enabled at the close.
-
-    From the preset, the ladder holds VCTL at V_H until the close and lets go
-    as CP_EN rises; started in lock, the ladder is off throughout.
-    """
+def code_sources(vdd, band, trim):
     lines = code_drives(vdd, "band", band) + code_drives(vdd, "trim", trim)
-    lines.append(drive("pd", 0.0))
-    lines.append(drive("preset_sel", vdd))
-    if close is None:
-        lines.append(drive("cp_en", 0.0))
-    else:
-        lines.append(drive_step("cp_en", 0.0, vdd, close))
-    if not preset:
-        lines.append(drive("preset_en", 0.0))
-    elif close is None:
-        lines.append(drive("preset_en", vdd))
-    else:
-        lines.append(drive_step("preset_en", vdd, 0.0, close))
+    lines += [drive("pd", 0.0), drive("preset_sel", vdd), drive("rate", 0.0)]
     return lines
 
 
-def settle_deck(corner, found, reference, close, stop, name):
-    """Transistor bias, PFD, pump and filter around the fitted oscillator and divider."""
+def settle_deck(corner, found):
+    """Transistor bias, PFD, pump and filter around the fitted oscillator and divider.
+
+    REF, CP_EN and PRESET_EN are sources that the session alters before
+    each run, and the divider's ratio is the fitted model's.
+    """
     vdd = corner["vdd"]
-    table = found["tables"][found["band"]]
-    grid = " ".join(f"{v:.5f}" for v in table["vctl"])
-    rates = " ".join(f"{f / RATIO:.7e}" for f in table["frequency_hz"])
+    first = MODES[0]
     body = [
         f"Vdd vdd 0 {vdd:.4f}",
-        *loop_sources(vdd, found["band"], found["trim"], close, True),
-        reference,
+        *code_sources(vdd, found["band"], found["trim"]),
+        f"Vcp_en cp_en_drive 0 PWL(0 0 1 0)",
+        "Rcp_en cp_en_drive cp_en 100",
+        f"Vpreset_en preset_en_drive 0 PWL(0 {vdd:.4f} 1 {vdd:.4f})",
+        "Rpreset_en preset_en_drive preset_en 100",
+        f"Vref ref_drive 0 PULSE({reference_pulse(vdd, first.period / 4, first.period)})",
         f"Rref ref_drive ref {REF_SOURCE_OHM}",
         BIAS,
         "* unused bias outputs parked at a diode-like level",
         *[f"Vpark_{net} {net} 0 0.7" for net in ("ib_vco", "ib_div")],
         "Xpfd vdd 0 ref fb up upb dn dnb pfd",
-        "Xcp vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 cp_en iref_cp vctl cp",
+        "Xcp vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 cp_en iref_cp vctl rate cp",
         "Xlpf vdd 0 vctl preset_en preset_sel lpf",
-        "* oscillator and /32 fitted to runs osc_table, osc_band and osc_cap",
+        "* oscillator and divider fitted to runs osc_table, osc_band and osc_cap",
         f"Cvaractor vctl 0 {found['blocks']['vctl_farad']:.4e}",
         "Aoscillator vctl fb_digital oscillator_fit",
-        f".model oscillator_fit d_osc(cntl_array=[{grid}] freq_array=[{rates}]",
+        f".model oscillator_fit d_osc(cntl_array=[{fitted_grid(found)}] "
+        f"freq_array=[{fitted_rates(found, first)}]",
         "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
         "Afeedback [fb_digital] [fb] feedback_edge",
         f".model feedback_edge dac_bridge(out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f}",
@@ -1135,63 +1165,71 @@ def settle_deck(corner, found, reference, close, stop, name):
         "Cw_dn dn 0 4f",
         "Cw_dnb dnb 0 4f",
         "Cw_ref ref 0 8f",
-        *control(name, stop, TMAX_SETTLE, ["v(ref)", "v(fb)", "v(vctl)"]),
+        "",
     ]
     return "\n".join(body)
 
 
-def loop_deck(corner, found, vctl, reference, close, stop, name):
+def fitted_grid(found):
+    return " ".join(f"{v:.5f}" for v in found["tables"][found["band"]]["vctl"])
+
+
+def fitted_rates(found, mode):
+    return " ".join(f"{f / mode.ratio:.7e}" for f in found["tables"][found["band"]]["frequency_hz"])
+
+
+def loop_deck(corner, found):
     """The whole PLL on transistors with its spine and logic loads.
 
-    Without a name the deck has no control section, for a session.
+    REF is a B-source whose start (ns) and period (ns) are node voltages, so
+    that a paused run can move its phase, and CP_EN rises at the node
+    voltage close_at (ns). Neither source sets breakpoints, which TMAX
+    makes up for on their 100 ps edges.
     """
     vdd = corner["vdd"]
+    edge_ns = REF_EDGE * 1e9
+    phase = "(time*1e9 - v(ref_start))"
+    cycle = f"({phase} - v(ref_period)*floor({phase}/v(ref_period)))"
     body = [
         f".include {ROOT}/spice/pll.spice",
         f"Vdd vdd 0 {vdd:.4f}",
-        *loop_sources(vdd, found["band"], found["trim"], close, False),
-        reference,
+        *code_sources(vdd, found["band"], found["trim"]),
+        drive("preset_en", 0.0),
+        f"Vref_start ref_start 0 {FAR_NS:.1f}",
+        f"Vref_period ref_period 0 {MODES[0].period * 1e9:.4f}",
+        f"Bref ref_drive 0 V = {vdd:.4f} * u({phase}) * max(0, min(1, min({cycle}/{edge_ns}, "
+        f"(0.5*v(ref_period) + {edge_ns} - {cycle})/{edge_ns})))",
         f"Rref ref_drive ref {REF_SOURCE_OHM}",
+        f"Vclose_at close_at 0 {FAR_NS:.1f}",
+        f"Bcp_en cp_en_drive 0 V = {vdd:.4f} * max(0, min(1, (time*1e9 - v(close_at))/{edge_ns}))",
+        "Rcp_en cp_en_drive cp_en 100",
         "Xpll vdd 0 pd ref band3 band2 band1 band0 trim3 trim2 trim1 trim0",
-        "+ cp_en preset_en preset_sel spine_i spine_ib spine_q spine_qb ref62 fb62 pll",
+        "+ cp_en preset_en preset_sel spine_i spine_ib spine_q spine_qb ref62 fb62 rate pll",
         "* spine loads: 500 um of metal 4 into 200 fF at the far end",
     ]
-    for phase in ("i", "ib", "q", "qb"):
-        body.append(f"Rspine_{phase} spine_{phase} far_{phase} sky130_fd_pr__res_generic_m4 "
-                    "w=1 l=500")
-        body.append(f"Xspine_{phase} far_{phase} 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10")
+    for phase_name in ("i", "ib", "q", "qb"):
+        body.append(f"Rspine_{phase_name} spine_{phase_name} far_{phase_name} "
+                    "sky130_fd_pr__res_generic_m4 w=1 l=500")
+        body.append(f"Xspine_{phase_name} far_{phase_name} 0 sky130_fd_pr__cap_mim_m3_1 "
+                    "w=10 l=10")
     body += [
         "* logic inputs",
         "Cref62 ref62 0 5f",
         "Cfb62 fb62 0 5f",
         "* ladder off: VCTL starts at the lock point on C1 and C2",
-        f".ic v(xpll.vctl)={vctl:.5f} v(xpll.outp)=0.70 v(xpll.outn)=0.50",
+        f".ic v(xpll.vctl)={found['vctl']:.5f} v(xpll.outp)=0.70 v(xpll.outn)=0.50",
         "+ v(xpll.ph_i)=1.29 v(xpll.ph_ib)=1.27 v(xpll.d2p)=1.2 v(xpll.d2n)=0.4",
+        "",
     ]
-    if name is not None:
-        body += control(name, stop, TMAX, LOOP_PROBES)
     return "\n".join(body)
 
 
 SETTLE_VECTORS = ["ref", "fb", "vctl"]
-LOOP_VECTORS = ["ref", "fb", "osc", "vctl", "plate", "ivdd"]
+SETTLE_PROBES = ["v(ref)", "v(fb)", "v(vctl)"]
+LOOP_VECTORS = ["ref", "fb", "osc", "vctl", "plate", "ivdd", "ref62", "fb62", "up", "dn"]
 LOOP_PROBES = ["v(ref)", "v(xpll.fb)", "v(xpll.outp,xpll.outn)", "v(xpll.vctl)",
-               "v(xpll.xlpf.czero)", "i(vdd)"]
-
-
-def place_reference(corner, name, deck_of, vectors, lead, close_after, stop):
-    """Open run, then the REF delay and closing time for a given lead of REF."""
-    vdd = corner["vdd"]
-    quiet = reference_pwl(vdd, REF_PERIOD / 4, stop)
-    spice_run(f"{name}_open", deck_of(quiet, None, stop, f"{name}_open"), corner)
-    columns = wave(corner, f"{name}_open", vectors)
-    feedback = measure.crossings(columns["time"], columns["fb"], vdd / 2)
-    later = feedback[feedback > close_after]
-    if later.size == 0:
-        raise BenchError(f"no feedback edge after {close_after * 1e9:.0f} ns in run {name}_open")
-    # the source's ramp starts half an edge before REF crosses mid-supply
-    first_ref = float(later[0]) - lead - REF_EDGE / 2
-    return first_ref % REF_PERIOD, first_ref - REF_PERIOD / 2, columns
+               "v(xpll.xlpf.czero)", "i(vdd)", "v(ref62)", "v(fb62)", "v(xpll.up)",
+               "v(xpll.dn)"]
 
 
 def visited(columns, table, run):
@@ -1205,143 +1243,279 @@ def visited(columns, table, run):
     return low, high
 
 
-def settle(corner, found):
-    """Settling run from V_H with REF leading by PHASE_ERROR, ladder released at the close."""
-    vdd = corner["vdd"]
-
-    def deck_of(reference, close, stop, name):
-        return settle_deck(corner, found, reference, close, stop, name)
-
-    delay, close, _ = place_reference(corner, "settle", deck_of, SETTLE_VECTORS, PHASE_ERROR,
-                                      CLOSE_AFTER, PRE_RUN)
-    stop = close + SETTLE_RUN
-    deck = deck_of(reference_pwl(vdd, delay, stop), close, stop, "settle")
-    spice_run("settle", deck, corner)
-    columns = wave(corner, "settle", SETTLE_VECTORS)
-
-    ref_edges = measure.crossings(columns["time"], columns["ref"], vdd / 2)
-    fb_edges = measure.crossings(columns["time"], columns["fb"], vdd / 2)
-    times, spacing = measure.edge_spacing(ref_edges, fb_edges, REF_PERIOD)
-    closed = times > close
-    times, spacing = times[closed], spacing[closed]
-    table = found["tables"][found["band"]]
-    start_vctl = measure.mean_over(columns["time"], columns["vctl"], close - REF_PERIOD, close)
-    low, high = visited(columns, table, "settle")
-    return {
-        "settle_ns": measure.settle_time(times, spacing, close, SETTLE_BAND, HOLD_EDGES) * 1e9,
-        "hold_pp_ps": measure.hold_peak_to_peak(spacing, HOLD_EDGES) * 1e12,
-        "start_vctl": start_vctl, "low": low, "high": high,
-        "length_ns": (stop - close) * 1e9,
-    }
-
-
-def step_open(corner, found):
-    """Open run of the whole PLL: REF placement, start and frequency for the step.
-
-    The tank's start-up kick pulls VCTL on C2 by tens of millivolts through
-    the varactors, and it relaxes into C1 through R for longer than the open
-    run. The correction is therefore taken from the C1 plate at the close,
-    where the model also starts, and the whole PLL's frequency is held
-    against the table at the VCTL that it ran at.
-    """
-    table = found["tables"][found["band"]]
-
-    def deck_of(reference, close, stop, name):
-        return loop_deck(corner, found, found["vctl"], reference, close, stop, name)
-
-    delay, close, opened = place_reference(corner, "step", deck_of, LOOP_VECTORS, 0.0,
-                                           STEP_CLOSE_AFTER, STEP_OPEN_RUN)
-    edges = measure.crossings(opened["time"], opened["osc"], 0.0)
-    cycles = 2 * POINT_CYCLES
-    if edges.size < cycles + 1:
-        raise BenchError(f"run step_open: {edges.size} oscillator edges")
-    running = measure.frequency(opened["time"], opened["osc"], 0.0, cycles)
-    running_vctl = measure.mean_over(opened["time"], opened["vctl"], float(edges[-1 - cycles]),
-                                     float(edges[-1]))
-    # the model's own table lookup, so that its band can be shifted by the difference
-    tabled = float(np.interp(running_vctl, table["vctl"], table["frequency_hz"]))
-    start = measure.mean_over(opened["time"], opened["plate"], close - REF_PERIOD, close)
-    return {"delay": delay, "close": close, "start": start, "running": running,
-            "offset": running - tabled, "running_vctl": running_vctl}
-
-
-def closed_spacing(columns, level, close):
+def paired_spacing(columns, level, close, period):
     ref_edges = measure.crossings(columns["time"], columns["ref"], level)
     fb_edges = measure.crossings(columns["time"], columns["fb"], level)
-    times, spacing = measure.edge_spacing(ref_edges, fb_edges, REF_PERIOD)
+    times, spacing = measure.edge_spacing(ref_edges, fb_edges, period)
     closed = times > close
     return fb_edges, times[closed], spacing[closed]
 
 
-def step_transient(corner, found, opened, model):
-    """Whole PLL from the open run's start with REF STEP early, run past both undershoots."""
+def session_call(session, corner, run, lines, label=None):
+    corner["cpu"][run] = corner["cpu"].get(run, 0.0) + session.call(lines, label)
+
+
+# ------------------------------------------------------------------------------
+# Settling from the preset
+# ------------------------------------------------------------------------------
+
+def settle(session, corner, found, mode):
+    """Settling run from V_H with REF leading by PHASE_ERROR, ladder released at the close.
+
+    An open run with REF at a quarter period places REF; the closed run then
+    goes on until the spacing has settled and held.
+    """
     vdd = corner["vdd"]
-    close = opened["close"]
-    most = close + STEP_RUN_MOST
-    reference = reference_pwl(vdd, (opened["delay"] - STEP) % REF_PERIOD, most)
-    deck = loop_deck(corner, found, found["vctl"], reference, close, most, None)
-    session = spice.Session("step", deck, corner)
+    period = mode.period
+    tmax = period / SETTLE_STEPS
+    opened, run = f"{mode.prefix}settle_open", f"{mode.prefix}settle"
+    setup = [
+        f"altermod oscillator_fit freq_array = [ {fitted_rates(found, mode)} ]",
+        f"alter vrate dc = {mode.rate * vdd:.4f}",
+        f"alter @vref[pulse] = [ {reference_pulse(vdd, period / 4, period)} ]",
+        "alter @vcp_en[pwl] = [ 0 0 1 0 ]",
+        f"alter @vpreset_en[pwl] = [ 0 {vdd:.4f} 1 {vdd:.4f} ]",
+        f"tran 1p {PRE_RUN:.6e} 0 {tmax:.4e}",
+        f"wrdata {opened}.txt " + " ".join(SETTLE_PROBES),
+    ]
+    session_call(session, corner, opened, setup, opened)
+    columns = wave(corner, opened, SETTLE_VECTORS)
+    feedback = measure.crossings(columns["time"], columns["fb"], vdd / 2)
+    later = feedback[feedback > CLOSE_AFTER]
+    if later.size == 0:
+        raise BenchError(f"no feedback edge after {CLOSE_AFTER * 1e9:.0f} ns in run {opened}")
+
+    # the source's ramp starts half an edge before REF crosses mid-supply
+    first_ref = float(later[0]) - PHASE_ERROR - REF_EDGE / 2
+    close = first_ref - period / 2
+    held = (HOLD_EDGES + HOLD_GUARD) * period
+    most = close + SETTLE_LIMIT + held
+    write = f"wrdata {run}.txt " + " ".join(SETTLE_PROBES)
+    lines = [
+        f"alter @vref[pulse] = [ {reference_pulse(vdd, first_ref % period, period)} ]",
+        f"alter @vcp_en[pwl] = {step_points(0.0, vdd, close)}",
+        f"alter @vpreset_en[pwl] = {step_points(vdd, 0.0, close)}",
+        f"stop when time > {close + held:.6e}",
+        f"tran 1p {most:.6e} 0 {tmax:.4e}",
+        write,
+    ]
+    label = run
+    while True:
+        session_call(session, corner, run, lines, label)
+        label = None
+        columns = wave(corner, run, SETTLE_VECTORS)
+        _, times, spacing = paired_spacing(columns, vdd / 2, close, period)
+        reached = float(columns["time"][-1])
+        if reached >= most - period / 2:
+            break
+        try:
+            settled = measure.settle_time(times, spacing, close, SETTLE_BAND, HOLD_EDGES)
+        except measure.MeasureError:
+            pause = reached + SETTLE_CHECK * period
+        else:
+            pause = close + settled + held
+            if reached >= pause:
+                break
+        lines = ["delete all", f"stop when time > {min(pause, most):.6e}", "resume", write]
+
+    table = found["tables"][found["band"]]
+    start_vctl = measure.mean_over(columns["time"], columns["vctl"], close - period, close)
+    low, high = visited(columns, table, run)
+    return {
+        "settle_ns": measure.settle_time(times, spacing, close, SETTLE_BAND, HOLD_EDGES) * 1e9,
+        "hold_pp_ps": measure.hold_peak_to_peak(spacing, HOLD_EDGES) * 1e12,
+        "start_vctl": start_vctl, "low": low, "high": high,
+        "length_ns": (reached - close) * 1e9,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Whole PLL
+# ------------------------------------------------------------------------------
+
+def running_rate(columns, before, run):
+    """Oscillator frequency and mean VCTL over the RUNNING_CYCLES cycles before a time."""
+    time = columns["time"]
+    edges = measure.crossings(time, columns["osc"], 0.0)
+    edges = edges[edges <= before]
+    if edges.size < RUNNING_CYCLES + 1:
+        raise BenchError(f"run {run}: {edges.size} oscillator edges before "
+                         f"{before * 1e9:.2f} ns, {RUNNING_CYCLES + 1} needed")
+    first, last = float(edges[-1 - RUNNING_CYCLES]), float(edges[-1])
+    return RUNNING_CYCLES / (last - first), measure.mean_over(time, columns["vctl"], first, last)
+
+
+def place_reference(session, corner, mode, run, lead, place_at, stop):
+    """Starts a whole-PLL run in the session and places REF for the close.
+
+    Returns the close and the columns up to the placing pause.
+    """
+    vdd = corner["vdd"]
+    period = mode.period
+    write = f"wrdata {run}.txt " + " ".join(LOOP_PROBES)
+    lines = [
+        f"alter vrate dc = {mode.rate * vdd:.4f}",
+        f"alter vref_period dc = {period * 1e9:.4f}",
+        f"alter vref_start dc = {period * PROVISIONAL_SHARE * 1e9:.4f}",
+        f"alter vclose_at dc = {FAR_NS:.1f}",
+        f"stop when time > {place_at:.6e}",
+        f"tran 1p {stop:.6e} 0 {TMAX:.4e}",
+        write,
+    ]
+    session_call(session, corner, run, lines, run)
+    columns = wave(corner, run, LOOP_VECTORS)
+    feedback = measure.crossings(columns["time"], columns["fb"], vdd / 2)
+    if feedback.size == 0:
+        raise BenchError(f"run {run}: no feedback edge by {place_at * 1e9:.1f} ns")
+    rate, _ = running_rate(columns, float(columns["time"][-1]), run)
+    feedback_period = mode.ratio / rate
+    next_edge = float(feedback[-1]) + feedback_period
+    pause = next_edge + PLACE_AFTER_EDGE * period
+
+    session_call(session, corner, run, ["delete all", f"stop when time > {pause:.6e}", "resume",
+                                        write])
+    columns = wave(corner, run, LOOP_VECTORS)
+    time = columns["time"]
+    reached = float(time[-1])
+    feedback = measure.crossings(time, columns["fb"], vdd / 2)
+    if feedback.size == 0 or abs(float(feedback[-1]) - next_edge) > PLACE_AFTER_EDGE * period:
+        raise BenchError(f"run {run}: the feedback edge expected at {next_edge * 1e9:.3f} ns "
+                         "did not come")
+    # A detector that holds DN pairs each FB edge with the REF edge after it,
+    # as the tank's start leaves it at some corners. One REF edge just after
+    # the pause resets it, and REF is then held low again until its placed edge.
+    if columns["up"][-1] > vdd / 2:
+        raise BenchError(f"run {run}: the detector holds UP {reached * 1e9:.2f} ns, an eighth "
+                         "of a period after an FB edge")
+    if columns["dn"][-1] > vdd / 2:
+        reset = reached + RESET_EDGE_AFTER
+        pause = reset + PLACE_AFTER_EDGE * period
+        session_call(session, corner, run, [f"alter vref_start dc = {reset * 1e9:.6f}",
+                                            "delete all", f"stop when time > {pause:.6e}",
+                                            "resume", write])
+        columns = wave(corner, run, LOOP_VECTORS)
+        if max(columns["up"][-1], columns["dn"][-1]) > vdd / 2:
+            raise BenchError(f"run {run}: a REF edge at {reset * 1e9:.2f} ns did not reset the "
+                             "detector")
+
+    rate, _ = running_rate(columns, reached, run)
+    # the source's ramp starts half an edge before REF crosses mid-supply
+    first_ref = float(feedback[-1]) + mode.ratio / rate - lead - REF_EDGE / 2
+    close = first_ref - period / 2
+    session_call(session, corner, run, [f"alter vref_start dc = {first_ref * 1e9:.6f}",
+                                        f"alter vclose_at dc = {close * 1e9:.6f}"])
+    return close
+
+
+def lock_window(columns, level, close, mode, run):
+    """FB edges of the first LOCK_CYCLES reference cycles after the close and their counts."""
+    fb_edges = measure.crossings(columns["time"], columns["fb"], level)
+    window = fb_edges[fb_edges > close][:LOCK_CYCLES + 1]
+    if window.size < LOCK_CYCLES + 1:
+        raise BenchError(f"{window.size} feedback edges after closing in run {run}, "
+                         f"{LOCK_CYCLES + 1} needed")
+    oscillator = measure.crossings(columns["time"], columns["osc"], 0.0)
+    quarter = mode.period / 4
+    oscillator = oscillator[(oscillator > window[0] - quarter)
+                            & (oscillator < window[-1] + quarter)]
+    errors, _ = measure.count_errors(window, oscillator, mode.ratio)
+    return window, errors
+
+
+def lock_figures(corner, columns, close, start, mode, run):
+    """Count, power, VCTL change and FB62's clearance over the ten cycles after the close."""
+    vdd = corner["vdd"]
+    window, errors = lock_window(columns, vdd / 2, close, mode, run)
+    time = columns["time"]
+    power = -measure.average_power(time, vdd, columns["ivdd"], window[0], window[-1])
+    settled = measure.mean_over(time, columns["vctl"], window[-1] - mode.period, window[-1])
+    ref62 = measure.crossings(time, columns["ref62"], vdd / 2)
+    ref62 = ref62[(ref62 >= window[0]) & (ref62 <= window[-1])]
+    fb62 = np.sort(np.concatenate([measure.crossings(time, columns["fb62"], vdd / 2),
+                                   measure.crossings(time, columns["fb62"], vdd / 2, False)]))
+    fb62 = fb62[fb62 > close]
+    return {
+        "window": window, "count_errors": errors, "power_mw": power * 1e3,
+        "change": settled - start, "clearance_ns": measure.sampling_clearance(ref62, fb62) * 1e9,
+    }
+
+
+def step_transient(session, corner, found):
+    """Whole PLL from the lock VCTL, REF STEP early at the close, run past both undershoots.
+
+    The whole PLL's frequency is read over the cycles before the close, the
+    model's step is run from there, and the run goes on past the later
+    undershoot minimum of the two.
+    """
+    vdd = corner["vdd"]
+    mode = MODES[0]
+    table = found["tables"][found["band"]]
+    most = STEP_PLACE_AT + 2 * REF_PERIOD + STEP_RUN_MOST
+    close = place_reference(session, corner, mode, "step", STEP, STEP_PLACE_AT, most)
     write = f"wrdata step.txt {' '.join(LOOP_PROBES)}"
+
+    session_call(session, corner, "step", ["delete all", f"stop when time > {close:.6e}", "resume",
+                                           write])
+    columns = wave(corner, "step", LOOP_VECTORS)
+    running, running_vctl = running_rate(columns, close, "step")
+    # the model's own table lookup, so that its band can be shifted by the difference
+    tabled = float(np.interp(running_vctl, table["vctl"], table["frequency_hz"]))
+    start = measure.mean_over(columns["time"], columns["plate"], close - REF_PERIOD, close)
+    opened = {"close": close, "start": start, "running": running, "offset": running - tabled,
+              "running_vctl": running_vctl}
+    model = model_step(corner, found, opened)
+
     # pauses a quarter period after a REF edge, so that its FB edge is in
     after_edge = REF_PERIOD / 4
     pause = close + model["undershoot_at"] + UNDERSHOOT_TAIL + after_edge
-    lines = [f"stop when time > {pause:.6e}", f"tran 1p {most:.6e} 0 {TMAX:.4e}", write]
-    try:
-        while True:
-            session.call(lines)
-            columns = wave(corner, "step", LOOP_VECTORS)
-            _, times, spacing = closed_spacing(columns, vdd / 2, close)
-            reached = float(columns["time"][-1])
-            try:
-                undershoot, at = measure.step_undershoot(times, spacing, close)
-            except measure.MeasureError as error:
-                if reached >= most - REF_PERIOD / 2:
-                    raise BenchError(f"run step: {error}") from None
-                last = float(times[-1]) if times.size else reached
-                pause = max(last + REF_PERIOD, reached) + after_edge
-            else:
-                pause = max(at, close + model["undershoot_at"]) + UNDERSHOOT_TAIL + after_edge
-                if reached >= pause or reached >= most - REF_PERIOD / 2:
-                    break
-            lines = ["delete all", f"stop when time > {min(pause, most):.6e}", "resume", write]
-    finally:
-        session.close()
-        corner["cpu"]["step"] = session.cpu_total
-    return columns, undershoot, at - close
+    while True:
+        session_call(session, corner, "step", ["delete all",
+                                               f"stop when time > {min(pause, most):.6e}",
+                                               "resume", write])
+        columns = wave(corner, "step", LOOP_VECTORS)
+        _, times, spacing = paired_spacing(columns, vdd / 2, close, REF_PERIOD)
+        reached = float(columns["time"][-1])
+        try:
+            undershoot, at = measure.step_undershoot(times, spacing, close)
+        except measure.MeasureError as error:
+            if reached >= most - REF_PERIOD / 2:
+                raise BenchError(f"run step: {error}") from None
+            last = float(times[-1]) if times.size else reached
+            pause = max(last + REF_PERIOD, reached) + after_edge
+        else:
+            pause = max(at, close + model["undershoot_at"]) + UNDERSHOOT_TAIL + after_edge
+            if reached >= pause or reached >= most - REF_PERIOD / 2:
+                break
 
-
-def step_run(corner, found, opened, model):
-    """Whole PLL started in lock, REF stepped STEP early at the close.
-
-    The first ten reference cycles give the count, the power and the
-    correction with FB late; the whole run gives the edge spacing that the
-    model's step response is held against.
-    """
-    vdd = corner["vdd"]
-    table = found["tables"][found["band"]]
-    close = opened["close"]
-    columns, undershoot, undershoot_at = step_transient(corner, found, opened, model)
-
-    fb_edges, times, spacing = closed_spacing(columns, vdd / 2, close)
-    window = fb_edges[fb_edges > close][:LOCK_CYCLES + 1]
-    if window.size < LOCK_CYCLES + 1:
-        raise BenchError(f"{window.size} feedback edges after closing in run step, "
-                         f"{LOCK_CYCLES + 1} needed")
-    oscillator = measure.crossings(columns["time"], columns["osc"], 0.0)
-    oscillator = oscillator[(oscillator > window[0] - REF_PERIOD / 4)
-                            & (oscillator < window[-1] + REF_PERIOD / 4)]
-    errors, _ = measure.count_errors(window, oscillator, RATIO)
-    power = -measure.average_power(columns["time"], vdd, columns["ivdd"], window[0], window[-1])
-    settled = measure.mean_over(columns["time"], columns["vctl"], window[-1] - REF_PERIOD,
-                                window[-1])
+    ran = lock_figures(corner, columns, close, start, mode, "step")
     low, high = visited(columns, table, "step")
-    return {
-        "window": window, "count_errors": errors, "power_mw": power * 1e3,
-        "change": settled - opened["start"], "times": times, "spacing": spacing,
-        "low": low, "high": high, "length_ns": (float(columns["time"][-1]) - close) * 1e9,
-        "undershoot": undershoot, "undershoot_at": undershoot_at,
+    ran.update({
+        "times": times, "spacing": spacing, "low": low, "high": high,
+        "length_ns": (reached - close) * 1e9, "undershoot": undershoot,
+        "undershoot_at": at - close,
         "ms_per_step": corner["cpu"]["step"] / columns["time"].size * 1e3,
-    }
+    })
+    return opened, model, ran
+
+
+def lock_transient(session, corner, found):
+    """Ten 100 MHz reference cycles on the whole PLL from the lock VCTL, FB LOCK_LATE late."""
+    mode = MODES[1]
+    period = mode.period
+    run = f"{mode.prefix}lock"
+    most = LOCK_PLACE_AT + (LOCK_CYCLES + 4) * period
+    close = place_reference(session, corner, mode, run, LOCK_LATE, LOCK_PLACE_AT, most)
+    # a quarter period past the last FB edge of the window
+    end = close + period / 2 + LOCK_LATE + LOCK_CYCLES * period + period / 4
+    session_call(session, corner, run, ["delete all", f"stop when time > {end:.6e}", "resume",
+                                        f"wrdata {run}.txt {' '.join(LOOP_PROBES)}"])
+    columns = wave(corner, run, LOOP_VECTORS)
+    start = measure.mean_over(columns["time"], columns["plate"], close - period, close)
+    ran = lock_figures(corner, columns, close, start, mode, run)
+    low, high = visited(columns, found["tables"][found["band"]], run)
+    ran.update({"start": start, "low": low, "high": high,
+                "length_ns": (float(columns["time"][-1]) - close) * 1e9})
+    return ran
 
 
 def model_step(corner, found, opened):
@@ -1391,34 +1565,33 @@ def model_against(opened, ran, model):
     return settled - opened["start"], agreement
 
 
-def loop_bench(corner, found):
-    settled = settle(corner, found)
-    print(f"run settle: oscillator and /32 behavioural, fitted to the oscillator table and run "
-          f"osc_cap of this corner; bias, PFD, pump and filter on transistors (schematic); "
-          f"VCTL held at V_H by the ladder until the close, ladder released as CP_EN rises, "
-          f"REF leading by {PHASE_ERROR * 1e9:.1f} ns; {settled['length_ns']:.0f} ns from the "
-          f"close, trap, TMAX {TMAX_SETTLE * 1e12:.0f} ps")
-    print(f"settle_ns = {settled['settle_ns']:.1f}")
-    print(f"hold_pp_ps = {settled['hold_pp_ps']:.2f}")
-    print(f"settle_start_vctl_v = {settled['start_vctl']:.4f}")
-    print(f"settle_vctl_min_v = {settled['low']:.4f}")
-    print(f"settle_vctl_max_v = {settled['high']:.4f}")
-    print_cpu(corner)
+def print_settle(mode, settled):
+    name = f"{mode.prefix}settle"
+    rate = "low" if mode.rate == 0 else "high"
+    print(f"run {name}: oscillator and /{mode.ratio} behavioural, fitted to the oscillator table "
+          f"and run osc_cap of this corner; bias, PFD, pump (RATE {rate}) and filter on "
+          f"transistors (schematic); {mode.reference_hz / 1e6:.0f} MHz reference; VCTL held at "
+          "V_H by the ladder until the close, ladder released as CP_EN rises, REF leading by "
+          f"{PHASE_ERROR * 1e9:.1f} ns, placed by run {name}_open in the same session; "
+          f"{settled['length_ns']:.0f} ns from the close, until the spacing has held its "
+          f"{SETTLE_BAND * 1e12:.0f} ps band for {HOLD_EDGES + HOLD_GUARD} cycles, trap, TMAX "
+          f"{mode.period / SETTLE_STEPS * 1e12:.0f} ps")
+    print(f"{mode.prefix}settle_ns = {settled['settle_ns']:.1f}")
+    print(f"{mode.prefix}hold_pp_ps = {settled['hold_pp_ps']:.2f}")
+    print(f"{mode.prefix}settle_start_vctl_v = {settled['start_vctl']:.4f}")
+    print(f"{mode.prefix}settle_vctl_min_v = {settled['low']:.4f}")
+    print(f"{mode.prefix}settle_vctl_max_v = {settled['high']:.4f}")
 
-    opened = step_open(corner, found)
-    model = model_step(corner, found, opened)
-    ran = step_run(corner, found, opened, model)
-    model["change"], model["agreement"] = model_against(opened, ran, model)
-    if model["change"] == 0:
-        raise BenchError("the model's VCTL does not move in ten cycles with FB late")
+
+def print_step(opened, model, ran):
     print(f"run step: whole PLL on transistors ({netlist.label()}, wire loads, spine loads), "
-          f"started in lock at the table's 4.000 GHz VCTL, REF {STEP * 1e12:.0f} ps early from "
-          f"the close; {ran['length_ns']:.0f} ns from the close, "
-          "a reference cycle past the later undershoot minimum of the two, trap, "
-          f"TMAX {TMAX * 1e12:.1f} ps; its first "
-          f"{LOCK_CYCLES} reference cycles give count, power and correction; run step_open: "
-          "the same before the close, which places REF and gives the whole PLL's frequency; "
-          "model: pllmodel step on params_step.json, whose calibrated band is shifted by that "
+          "RATE low, started in lock at the table's 4.000 GHz VCTL, REF placed in the run "
+          f"{STEP * 1e12:.0f} ps ahead of FB from the close; {ran['length_ns']:.0f} ns from the "
+          "close, a reference cycle past the later undershoot minimum of the two, trap, "
+          f"TMAX {TMAX * 1e12:.1f} ps; its first {LOCK_CYCLES} reference cycles give count, "
+          "power, correction and FB62's clearance before REF62's rising edges; the whole PLL's "
+          f"frequency over the {RUNNING_CYCLES} oscillator cycles before the close; model: "
+          "pllmodel step on params_step.json, whose calibrated band is shifted by that "
           "frequency's offset")
     print(f"count_errors = {ran['count_errors']}")
     print(f"power_mw = {ran['power_mw']:.2f}")
@@ -1426,10 +1599,12 @@ def loop_bench(corner, found):
     print(f"model_correction_mv = {model['change'] * 1e3:.3f}")
     print(f"correction_ratio = {ran['change'] / model['change']:.3f}")
     print(f"agreement_pct = {model['agreement']:.2f}")
+    print(f"fb62_clearance_ns = {ran['clearance_ns']:.3f}")
     print(f"step_undershoot_ps = {ran['undershoot'] * 1e12:.2f}")
     print(f"step_undershoot_ns = {ran['undershoot_at'] * 1e9:.1f}")
     print(f"model_undershoot_ps = {model['undershoot'] * 1e12:.2f}")
     print(f"model_undershoot_ns = {model['undershoot_at'] * 1e9:.1f}")
+    print(f"step_close_ns = {opened['close'] * 1e9:.2f}")
     print(f"step_start_vctl_v = {opened['start']:.4f}")
     print(f"pll_running_ghz = {opened['running'] / 1e9:.5f}")
     print(f"pll_running_vctl_v = {opened['running_vctl']:.4f}")
@@ -1439,7 +1614,47 @@ def loop_bench(corner, found):
     print(f"model_step_vctl_min_v = {model['low']:.4f}")
     print(f"model_step_vctl_max_v = {model['high']:.4f}")
     print(f"ms_per_step = {ran['ms_per_step']:.2f}")
-    print_cpu(corner)
+
+
+def print_lock(mode, locked):
+    print(f"run {mode.prefix}lock: whole PLL on transistors ({netlist.label()}, wire loads, "
+          f"spine loads), RATE high, {mode.reference_hz / 1e6:.0f} MHz reference, started in "
+          "lock at the table's 4.000 GHz VCTL, REF placed in the run "
+          f"{LOCK_LATE * 1e12:.0f} ps ahead of FB from the close; {LOCK_CYCLES} reference cycles "
+          f"from the close counted at {mode.ratio} oscillator periods, trap, TMAX "
+          f"{TMAX * 1e12:.1f} ps; it follows run step in the same session")
+    print(f"{mode.prefix}count_errors = {locked['count_errors']}")
+    print(f"{mode.prefix}power_mw = {locked['power_mw']:.2f}")
+    print(f"{mode.prefix}correction_mv = {locked['change'] * 1e3:.3f}")
+    print(f"{mode.prefix}fb62_clearance_ns = {locked['clearance_ns']:.3f}")
+    print(f"{mode.prefix}lock_start_vctl_v = {locked['start']:.4f}")
+    print(f"{mode.prefix}lock_vctl_min_v = {locked['low']:.4f}")
+    print(f"{mode.prefix}lock_vctl_max_v = {locked['high']:.4f}")
+
+
+def loop_bench(corner, found):
+    session = spice.Session("settle", settle_deck(corner, found), corner)
+    corner["cpu"]["settle_open"] = session.cpu_total
+    try:
+        for mode in MODES:
+            print_settle(mode, settle(session, corner, found, mode))
+            print_cpu(corner)
+    finally:
+        session.close()
+
+    session = spice.Session("step", loop_deck(corner, found), corner)
+    corner["cpu"]["step"] = session.cpu_total
+    try:
+        opened, model, ran = step_transient(session, corner, found)
+        model["change"], model["agreement"] = model_against(opened, ran, model)
+        if model["change"] == 0:
+            raise BenchError("the model's VCTL does not move in ten cycles with FB late")
+        print_step(opened, model, ran)
+        print_cpu(corner)
+        print_lock(MODES[1], lock_transient(session, corner, found))
+        print_cpu(corner)
+    finally:
+        session.close()
 
 
 # ==============================================================================

@@ -118,6 +118,8 @@ _settle_time = _declare("settle_time", _series, _size, _series, _size, _double, 
 _hold_peak_to_peak = _declare("hold_peak_to_peak", _series, _size, _int64, _out(_double))
 _step_undershoot = _declare("step_undershoot", _series, _size, _series, _size, _double,
                             _out(_double), _out(_double))
+_sampling_clearance = _declare("sampling_clearance", _series, _size, _series, _size,
+                                _out(_double))
 _count_errors = _declare("count_errors", _series, _size, _series, _size, _int64, _out(_int64),
                          _whole_series, _out(_size))
 _fewest_count_errors = _declare("fewest_count_errors", _series, _size, _series, _size, _series,
@@ -278,6 +280,12 @@ def step_undershoot(times, spacing, start):
     _call(_step_undershoot, *_with_length(times, "edge times"), *_with_length(spacing, "spacing"),
           _number(start, "start"), ctypes.byref(value), ctypes.byref(time))
     return value.value, time.value
+
+
+def sampling_clearance(clock, data):
+    """Smallest time from a data edge, either direction, to a clock edge."""
+    return _scalar(_sampling_clearance, *_with_length(clock, "clock"),
+                   *_with_length(data, "data"))
 
 
 def count_errors(feedback, oscillator, ratio):

@@ -261,6 +261,16 @@ int measure_step_undershoot(const double* times, size_t times_length, const doub
     });
 }
 
+int measure_sampling_clearance(const double* clock, size_t clock_length, const double* data,
+                               size_t data_length, double* result, char* message,
+                               size_t message_size)
+{
+    return guarded(message, message_size, [&] {
+        *place(result) = sampling_clearance(series(clock, clock_length, "clock"),
+                                            series(data, data_length, "data"));
+    });
+}
+
 int measure_count_errors(const double* feedback, size_t feedback_length,
                          const double* oscillator, size_t oscillator_length, int64_t ratio,
                          int64_t* errors, int64_t* counts, size_t* count, char* message,

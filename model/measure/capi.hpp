@@ -70,6 +70,9 @@ int measure_hold_peak_to_peak(const double* spacing, size_t spacing_length, int6
 int measure_step_undershoot(const double* times, size_t times_length, const double* spacing,
                             size_t spacing_length, double start, double* value, double* time,
                             char* message, size_t message_size);
+int measure_sampling_clearance(const double* clock, size_t clock_length, const double* data,
+                               size_t data_length, double* result, char* message,
+                               size_t message_size);
 int measure_count_errors(const double* feedback, size_t feedback_length,
                          const double* oscillator, size_t oscillator_length, int64_t ratio,
                          int64_t* errors, int64_t* counts, size_t* count, char* message,

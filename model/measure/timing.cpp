@@ -9,6 +9,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <string>
 
 namespace pll::measure {
@@ -190,6 +191,17 @@ Undershoot step_undershoot(const std::vector<double>& times, const std::vector<d
     require(turned, "the undershoot has not turned back by the last edge at "
                         + format(times.back()) + " s");
     return {spacing[farthest], times[farthest]};
+}
+
+double sampling_clearance(const std::vector<double>& clock, const std::vector<double>& data)
+{
+    check_edges(clock, 1, "clock");
+    check_edges(data, 1, "data");
+
+    double least = std::numeric_limits<double>::infinity();
+    for (double edge : clock)
+        least = std::min(least, std::abs(nearest(data, edge) - edge));
+    return least;
 }
 
 // =============================================================================

@@ -85,6 +85,10 @@ double hold_peak_to_peak(const std::vector<double>& spacing, int hold_edges);
 Undershoot step_undershoot(const std::vector<double>& times, const std::vector<double>& spacing,
                            double start);
 
+// Smallest time from any data edge to a clock edge, over the clock edges,
+// with the data edge before or after; data edges of either direction
+double sampling_clearance(const std::vector<double>& clock, const std::vector<double>& data);
+
 // Oscillator edges in each feedback period against the division ratio
 CycleCount count_errors(const std::vector<double>& feedback,
                         const std::vector<double>& oscillator, int ratio);

@@ -65,6 +65,21 @@ TEST(CInterface, UndershootGivesValueAndTime)
               MEASURE_FAILED);
 }
 
+TEST(CInterface, SamplingClearanceNeedsBothEdgeLists)
+{
+    std::vector<double> clock = {20e-9, 40e-9}, data = {24e-9, 36.5e-9};
+    double              result = 0.0;
+    char                message[256];
+    ASSERT_EQ(measure_sampling_clearance(clock.data(), 2, data.data(), 2, &result, message,
+                                         sizeof message),
+              MEASURE_OK);
+    EXPECT_NEAR(result, 3.5e-9, 1e-15);
+    EXPECT_EQ(measure_sampling_clearance(clock.data(), 2, nullptr, 0, &result, message,
+                                         sizeof message),
+              MEASURE_FAILED);
+    EXPECT_NE(std::string(message).find("data edges"), std::string::npos) << message;
+}
+
 TEST(CInterface, ShortMessageBufferIsCut)
 {
     char   message[8];

@@ -277,6 +277,35 @@ std::vector<double> feedback_at(std::initializer_list<int> indices)
 }
 }  // namespace
 
+TEST(SamplingClearance, NearestDataEdgeToAnyClockEdge)
+{
+    // clock at 16 ns, data toggling 4 ns after each 8 ns edge, one edge 1.5 ns early
+    std::vector<double> clock = edges(0.0, 16e-9, 5);
+    std::vector<double> data  = shifted(edges(0.0, 8e-9, 10), 4e-9);
+    EXPECT_NEAR(sampling_clearance(clock, data), 4e-9, 1e-15);
+    data[4] -= 1.5e-9;
+    EXPECT_NEAR(sampling_clearance(clock, data), 2.5e-9, 1e-15);
+}
+
+TEST(SamplingClearance, DataEdgeBeforeOrAfterTheClock)
+{
+    std::vector<double> clock = {20e-9, 40e-9, 60e-9};
+    EXPECT_NEAR(sampling_clearance(clock, {15e-9, 39.4e-9, 55e-9}), 0.6e-9, 1e-15);
+    EXPECT_NEAR(sampling_clearance(clock, {15e-9, 40.6e-9, 55e-9}), 0.6e-9, 1e-15);
+    EXPECT_NEAR(sampling_clearance(clock, {19.2e-9, 40.7e-9}), 0.7e-9, 1e-15);
+    EXPECT_NEAR(sampling_clearance(clock, {19.3e-9, 40.8e-9}), 0.7e-9, 1e-15);
+}
+
+TEST(SamplingClearance, EmptyOrGarbledEdgesFail)
+{
+    std::vector<double> clock = {20e-9, 40e-9};
+    EXPECT_THROW(sampling_clearance(clock, {}), MeasureError);
+    EXPECT_THROW(sampling_clearance({}, {30e-9}), MeasureError);
+    EXPECT_THROW(sampling_clearance(clock, {35e-9, 25e-9}), MeasureError);
+    EXPECT_THROW(sampling_clearance(clock, {std::numeric_limits<double>::quiet_NaN()}),
+                 MeasureError);
+}
+
 TEST(CountErrors, ExactDivisionHasNoError)
 {
     CycleCount check = count_errors(feedback_at({0, 32, 64, 96, 128}), oscillator, 32);
