@@ -243,9 +243,11 @@ run of commit 0c02d90 the nominal quadrature read 5.087°, 4.941° and
 6.048° at tt, ss and ff, against 0.387°, 0.846° and 0.280° clean. The
 wrong trim weights move the model's bandwidth after trim to 1.951 to
 4.245 MHz at tt in the same CI run (2.786 to 3.045 MHz clean), outside
-both the specification's row and the loop's bandwidth budget (2.36 to
-3.48 MHz, the worst-case sum of ±19.3 % about the design centre of
-2.92 MHz). The budget is held at tt by the own rows
+both the specification's row and the own rows of the loop's bandwidth
+budget (2.36 to 3.48 MHz, the worst-case sum of ±19.3 % about the design
+centre of 2.92 MHz with 2000-cycle trim windows; the 1900-cycle windows
+widen the budget to 2.35 to 3.49 MHz, and the rows keep the former
+bounds). The budget is held at tt by the own rows
 `bandwidth_budget_min` and `bandwidth_budget_max`, so this fault reruns the
 `model` bench once, at tt, where it reran it at three corners.
 
