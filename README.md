@@ -176,7 +176,7 @@ every ngspice run it makes.
 | `spur` | bias, pfd, cp, lpf, vco, quaddiv | `spur_vco`, `spur_search0/1`, `spur_tone0/1` (REF and FB at a 32nd of the oscillator, four phases of its ripple on VCTL) | ref_spur, static_phase |
 | `spine` | bias, vco, quaddiv, cml2cmos, spinebuf | `swing`, `spine_tran`, `noise_*` | quadrature_nominal (own row), spine_skew (own stretch row), and the datasheet's spine figures |
 | `model` | every block | characterisation (below), `model_calibrate`, `noise_*`, `model_all` | bandwidth_min, bandwidth_max, phase_margin, jitter, jitter_typ, lock_time, the cold rows at ss, 1.71 V, −40 °C, bandwidth_budget_min and bandwidth_budget_max (own rows at tt), and the record lines `pm_min_ref100_deg`, `bw_min_ref100_mhz` and `bw_max_ref100_mhz` |
-| `loop` | every block | characterisation (below), `settle_open`, `settle` (TMAX 160 ps), `step_open`, `model_step`, `step` | lock_typ, lock, lock_hold, lock_count, lock_sign, power, model_agreement, and the record lines `step_undershoot_ps` and `model_undershoot_ps` |
+| `loop` | every block | characterisation (below), `settle_open`, `settle`, `ref100_settle_open` and `ref100_settle` in one session, then `step`, `model_step` and `ref100_lock` in one session | lock_typ, lock, lock_hold, lock_count, lock_sign, power, model_agreement, ref100_lock, ref100_lock_hold, ref100_lock_count, and the record lines `step_undershoot_ps`, `model_undershoot_ps`, `fb62_clearance_ns`, `ref100_fb62_clearance_ns`, `ref100_power_mw` and `ref100_correction_mv` |
 | `logic` | none | Icarus reset test, `logic_bench` | logic_reset, logic_bench |
 | `flow` | none | `flow/run.py`: the stock OpenROAD flow of `rtl/pll_ctrl.sv` on sky130hd to its routed database (`make route`), then one OpenROAD session a library corner on it | flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast |
 | `window` (`signoff/quaddiv.toml`, a plain deck) | quaddiv, with bias, converters and the first TSPC stage read from `spice/` | 3.4 to 4.6 GHz in 0.2 GHz steps at 0.336 V a side; also prints each matched pair's extracted capacitance (I and IB, Q and QB, clockm and clocks, clock2m and clock2s) | divider_window, divider_window_cold |
@@ -193,9 +193,10 @@ minutes.
 
 | Run | Form |
 |---|---|
-| `settle` | transistor bias, PFD, pump and filter around a behavioural oscillator and /32 fitted to this corner's oscillator table and run `osc_cap`; the ladder holds VCTL at V_H until the close and is released as CP_EN rises, with REF leading by 0.5 ns (DR-14); 1.7 us from the close at TMAX 160 ps, which must outlast the settling by the 64 cycles of the hold. The oscillator computes its own edges and the PFD's edges set their own steps, so TMAX bounds only the quiet part of each cycle |
-| `step_open`, `step` | the whole PLL on transistors with its spine loads, started in lock at the table's 4.000 GHz VCTL, REF 200 ps early from the close, at TMAX 5 ps. The run pauses once a reference cycle and stops one cycle after the later of its own undershoot minimum and the model's, at most 480 ns after the close. Its first ten reference cycles give the count, the power and the correction with FB late, and the whole run gives the undershoot (`step_undershoot_ps`, record only) |
-| `model_step` | `pllmodel step` from the C1 plate voltage at the close, with the calibrated band's table shifted by the whole PLL's measured frequency offset (−0.250, −0.710 and 0.300 MHz at tt, ss and ff, `pll_offset_mhz` of run `step_open` in the whole CI run of commit 0c02d90), 480 ns long; it runs before `step`, whose length depends on its undershoot (`model_undershoot_ps`, record only) |
+| `settle`, `ref100_settle` | transistor bias, PFD, pump and filter around a behavioural oscillator and divider (/32, or /40 with the pump's RATE high and a 100 MHz reference) fitted to this corner's oscillator table and run `osc_cap`; the ladder holds VCTL at V_H until the close and is released as CP_EN rises, with REF leading by 0.5 ns (DR-14), placed by the open run before it in the same session; TMAX a fiftieth of the reference period. The run is checked every 8 reference cycles and stops once the spacing has held its 5 ps band for the 64 cycles of the hold and 8 more. The oscillator computes its own edges and the PFD's edges set their own steps, so TMAX bounds only the quiet part of each cycle |
+| `step` | the whole PLL on transistors with its spine loads, RATE low, started in lock at the table's 4.000 GHz VCTL, at TMAX 5 ps. REF runs from 1 ns, the run pauses after 32 ns and again 1 ns after the next FB edge, and REF is then held low and restarts 200 ps ahead of the FB edge after that, half a period after the close. A detector left holding DN by its DC solution is first reset by one REF edge. The whole PLL's frequency is read over the 24 oscillator cycles before the close. The run pauses once a reference cycle and stops one cycle after the later of its own undershoot minimum and the model's, at most 480 ns after the close. Its first ten reference cycles give the count, the power, the correction with FB late and FB62's clearance before REF62's rising edges, and the whole run gives the undershoot (`step_undershoot_ps`, record only) |
+| `model_step` | `pllmodel step` from the C1 plate voltage at the close, with the calibrated band's table shifted by the whole PLL's frequency offset read before the close, 480 ns long; it runs when `step` reaches its close, and the run's length depends on its undershoot (`model_undershoot_ps`, record only) |
+| `ref100_lock` | the same deck in the same session with RATE high and a 100 MHz reference, placed as in `step` after a pause at 10 ns with FB 20 ps late, run for ten reference cycles from the close; it gives the count against 40 oscillator periods, and as records the power, the VCTL change and FB62's clearance |
 
 Both benches start with the same characterisation of the blocks at their
 corner. Runs `filter`, `osc_table` (or `osc_search_B`), `osc_band`,
@@ -344,11 +345,12 @@ pm_min_ref100_deg (56.41 and 56.42°), and at −40 °C pm_min_deg (58.82 and
 single latency run saves 13 % of the simulated time at tt and ss and 30 %
 at ff, where the old runs lasted 40 ns. A characterisation thus takes about
 14 s less CPU at tt and about 17 s less at ff, or 2 CPU-minutes over the
-eight characterisations of a whole run. The run `step_open` of the `loop`
-bench keeps its 40 ns, because the whole PLL's frequency still drifts as
-the tank's kick relaxes: ended at 34 ns, its last 24 cycles give
+eight characterisations of a whole run. The `loop` bench's former open
+run `step_open` kept its 40 ns, because the whole PLL's frequency still
+drifts as the tank's kick relaxes: ended at 34 ns, its last 24 cycles gave
 pll_offset_mhz −0.580 in place of −0.374 at tt (from the bench's own run at
-3d99b62). Nor can the oscillator points be shortened, since at 4.5 ns in
+3d99b62). For the same reason run `step`, which now places REF itself,
+closes after 36 ns. Nor can the oscillator points be shortened, since at 4.5 ns in
 place of 5.5 ns the 48 points of `osc_table` at tt read up to 8.0 MHz
 lower.
 
