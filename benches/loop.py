@@ -1042,13 +1042,6 @@ def model_bench(corner, found):
         print(f"{name} = {figures[name]:.4f}")
     print(f"model_vctl_min_v = {figures['vctl_min_v']:.4f}")
     print(f"model_vctl_max_v = {figures['vctl_max_v']:.4f}")
-    record = model_numbers(values, ["pm_min_ref100_deg", "bw_min_ref100_mhz",
-                                    "bw_max_ref100_mhz"], "all")
-    print("record of the linear part, not the 100 MHz mode's rows: the same bands, codes and VCTL "
-          "points with a 100 MHz reference, a ratio of 40 and 1.25 times the pump current, every "
-          "delay counted")
-    for name, value in record.items():
-        print(f"{name} = {value:.4f}")
     print_cpu(corner)
 
 

@@ -50,11 +50,10 @@ constexpr double SETTLE_TOLERANCE = 5e-12;
 constexpr int HOLD_EDGES = 64;
 constexpr double TRIM_RUN_LIMIT = 120e-6;
 
-// Lock span above V_L, and the jitter band
+// Lock span above V_L, and the jitter band's foot (its top is half the reference rate)
 constexpr double SPAN_LOW = 0.09;
 constexpr double SPAN_HIGH = 0.60;
 constexpr double JITTER_LOW = 10e3;
-constexpr double JITTER_HIGH = 62.5e6;
 
 // Written records: trace sampling and spectrum points a decade
 constexpr double TRACE_STEP = 20e-9;
@@ -62,11 +61,6 @@ constexpr int SPECTRUM_POINTS_PER_DECADE = 20;
 
 // Step runs
 constexpr double CORRECTION_CYCLES = 10;
-
-// The 100 MHz reference mode: N = 40 and a mode step of the pump's unit current
-constexpr double REF100_HZ = 100e6;
-constexpr int REF100_RATIO = 40;
-constexpr double REF100_PUMP_SCALE = 1.25;
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -155,15 +149,6 @@ LoopGain loop_gain(const Parameters& parameters, int band, int trim, double vctl
     gain.varactor_zero_s = parameters.varactor.zero_s;
     gain.varactor_pole_s = parameters.varactor.pole_s;
     gain.branch_pole_s = parameters.varactor.branch_pole_s;
-    return gain;
-}
-
-// The same blocks and codes with the 100 MHz reference
-LoopGain with_reference_100(LoopGain gain)
-{
-    gain.reference_hz = REF100_HZ;
-    gain.ratio = REF100_RATIO;
-    gain.pump_amp *= REF100_PUMP_SCALE;
     return gain;
 }
 
@@ -317,7 +302,7 @@ void margins(const Parameters& parameters)
 {
     const double v_low = parameters.presets.v_low;
     const std::vector<double> points = {v_low + SPAN_LOW, v_low + 0.5 * (SPAN_LOW + SPAN_HIGH), v_low + SPAN_HIGH};
-    Extremes reference_125, reference_100;
+    Extremes extremes;
     std::vector<std::string> lines;
 
     for (int band = 0; band < BAND_COUNT; ++band) {
@@ -334,8 +319,7 @@ void margins(const Parameters& parameters)
         phase.precision(2);
         for (double vctl : points) {
             const LoopGain gain = loop_gain(parameters, band, trim.trim, vctl);
-            const Margin margin = reference_125.add(gain, band_name(band));
-            reference_100.add(with_reference_100(gain), band_name(band) + " with the 100 MHz reference");
+            const Margin margin = extremes.add(gain, band_name(band));
             crossover << " " << margin.crossover_hz * 1e-6;
             phase << " " << margin.phase_margin_deg;
         }
@@ -343,16 +327,11 @@ void margins(const Parameters& parameters)
         lines.push_back(line.str());
     }
 
-    print("bw_min_mhz", reference_125.bandwidth_min * 1e-6, 3);
-    print("bw_max_mhz", reference_125.bandwidth_max * 1e-6, 3);
-    print("pm_min_deg", reference_125.margin_min, 2);
+    print("bw_min_mhz", extremes.bandwidth_min * 1e-6, 3);
+    print("bw_max_mhz", extremes.bandwidth_max * 1e-6, 3);
+    print("pm_min_deg", extremes.margin_min, 2);
     for (int band = 0; band < BAND_COUNT; ++band)
         print(band_name(band), lines[band]);
-
-    // a record of the linear part: the 125 MHz mode's codes and VCTL points
-    print("bw_min_ref100_mhz", reference_100.bandwidth_min * 1e-6, 3);
-    print("bw_max_ref100_mhz", reference_100.bandwidth_max * 1e-6, 3);
-    print("pm_min_ref100_deg", reference_100.margin_min, 2);
 }
 
 // =============================================================================
@@ -367,20 +346,24 @@ void jitter(const Parameters& parameters, const Calibration& calibration, const 
         throw CalibrationFailed("no calibrated codes for the jitter estimate");
 
     const LoopGain gain = loop_gain(parameters, calibration.band, calibration.trim, calibration.vctl);
-    const std::vector<SourceJitter> sources = pll::jitter(gain, parameters.noise, JITTER_LOW, JITTER_HIGH);
+    const double top = jitter_band_top(parameters.reference_hz);
+    const std::vector<SourceJitter> sources = pll::jitter(gain, parameters.noise, JITTER_LOW, top);
     if (sources.empty())
         throw ModelError("the noise section gives no source");
 
     for (const SourceJitter& source : sources)
         if (!std::isfinite(source.rms_s) || source.rms_s < 0)
             throw ModelError("jitter of " + source.name + " is not a finite positive figure");
-    print("jitter_kind", "estimate from device noise and sensitivities, 10 kHz to 62.5 MHz");
+    std::ostringstream kind;
+    kind << "estimate from device noise and sensitivities, " << JITTER_LOW * 1e-3 << " kHz to "
+         << top * 1e-6 << " MHz";
+    print("jitter_kind", kind.str());
     print("jitter_ps", total_jitter(sources) * 1e12, 4);
     for (const SourceJitter& source : sources)
         print("jitter_" + source.name + "_ps", source.rms_s * 1e12, 4);
 
     if (!spectrum_path.empty()) {
-        const std::vector<double> offsets = log_offsets(JITTER_LOW, JITTER_HIGH, SPECTRUM_POINTS_PER_DECADE);
+        const std::vector<double> offsets = log_offsets(JITTER_LOW, top, SPECTRUM_POINTS_PER_DECADE);
         std::ofstream file(spectrum_path);
         if (!file)
             throw UsageError("cannot write " + spectrum_path);

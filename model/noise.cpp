@@ -21,6 +21,7 @@ using nlohmann::json;
 constexpr double PI = 3.14159265358979323846;
 constexpr double BOLTZMANN = 1.380649e-23;
 constexpr double ZERO_CELSIUS = 273.15;
+constexpr double RATE_TOLERANCE = 1e-9;
 
 // =============================================================================
 // Reading the section
@@ -247,10 +248,15 @@ Density pump_noise(const json& section)
 // =============================================================================
 
 // Timing noise of one path, s^2/Hz, the sum of its stages' densities from the
-// measurement library (measure::stage_timing_density).
-Density path_noise(const json& path, const std::string& where)
+// measurement library (measure::stage_timing_density). A path that the PFD
+// samples once a reference cycle is held to the loop's own rate, so that a
+// section measured in one mode is not read in the other.
+Density path_noise(const json& path, const std::string& where, double sampled_hz = 0)
 {
     const double rate = positive(path, "rate_hz", where);
+    if (sampled_hz > 0 && std::abs(rate / sampled_hz - 1.0) > RATE_TOLERANCE)
+        throw NoiseError("noise section: " + where + ".rate_hz is " + std::to_string(rate) +
+                         " Hz, not the loop's reference rate of " + std::to_string(sampled_hz) + " Hz");
     const json& stages = field(path, "stages", where);
     if (!stages.is_array() || stages.empty())
         throw NoiseError("noise section: " + where + ".stages is not a list of stages");
@@ -323,11 +329,13 @@ std::vector<std::pair<std::string, Density>> output_phase_noise(const LoopGain& 
             throw NoiseError("noise section: unknown path '" + label + "'");
         if (*slot)
             throw NoiseError("noise section: path '" + label + "' given twice");
-        *slot = path_noise(path, "paths." + label);
+        *slot = path_noise(path, "paths." + label, slot == &output ? 0.0 : gain.reference_hz);
     }
     if (!reference || !feedback || !output)
         throw NoiseError("noise section: paths need reference, feedback and output");
 
+    // Timing noise is taken to phase at the output carrier, N fref, so the
+    // reference and feedback paths enter at N^2 times their phase noise at fref.
     const double omega = 2.0 * PI * carrier;
     auto at_output = [omega](Density timing) -> Density {
         return [omega, timing](double f) { return omega * omega * timing(f); };
@@ -349,6 +357,13 @@ std::vector<std::pair<std::string, Density>> output_phase_noise(const LoopGain& 
 // =============================================================================
 // Jitter at the output
 // =============================================================================
+
+double jitter_band_top(double reference_hz)
+{
+    if (!(reference_hz > 0) || !std::isfinite(reference_hz))
+        throw NoiseError("the jitter band needs a finite positive reference rate");
+    return 0.5 * reference_hz;
+}
 
 std::vector<SourceJitter> jitter(const LoopGain& gain, const nlohmann::json& noise, double f_low,
                                  double f_high)

@@ -30,9 +30,13 @@ public:
     explicit NoiseError(const std::string& what) : std::runtime_error(what) {}
 };
 
+// Top of the jitter band, half the reference rate
+double jitter_band_top(double reference_hz);
+
 // rms jitter of each source at the output between f_low and f_high, from the
 // "noise" section of the parameter file; an estimate, never a measurement.
-// Sources: oscillator, pump, resistor, reference, feedback, output.
+// Sources: oscillator, pump, resistor, reference, feedback, output. The
+// reference and feedback paths must give the loop's reference rate.
 std::vector<SourceJitter> jitter(const LoopGain&, const nlohmann::json& noise, double f_low,
                                  double f_high);
 

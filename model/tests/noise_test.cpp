@@ -8,6 +8,7 @@
 #include <cmath>
 #include <fstream>
 #include <sstream>
+#include <utility>
 
 using namespace pll;
 using nlohmann::json;
@@ -36,7 +37,7 @@ json stage(double density)
     return result;
 }
 
-json section()
+json section(double reference_hz = 125e6)
 {
     json oscillator = {
         {"frequency_hz", 4e9},
@@ -54,14 +55,14 @@ json section()
     pump["on_share"] = 0.03;
     json paths = json::array();
     for (const char* name : {"reference", "feedback", "output"}) {
-        json path = {{"name", name}, {"rate_hz", std::string(name) == "output" ? 2e9 : 125e6},
+        json path = {{"name", name}, {"rate_hz", std::string(name) == "output" ? 2e9 : reference_hz},
                      {"stages", {stage(5e-11)}}};
         paths.push_back(path);
     }
     return {{"temperature_c", 27.0}, {"oscillator", oscillator}, {"pump", pump}, {"paths", paths}};
 }
 
-LoopGain loop(double pump_amp)
+LoopGain loop(double pump_amp, double reference_hz = 125e6, double ratio = 32)
 {
     LoopGain gain;
     gain.pump_amp = pump_amp;
@@ -70,8 +71,8 @@ LoopGain loop(double pump_amp)
     gain.r_ohm = 27e3;
     gain.c1_farad = 8e-12;
     gain.c2_farad = 0.53e-12;
-    gain.ratio = 32;
-    gain.reference_hz = 125e6;
+    gain.ratio = ratio;
+    gain.reference_hz = reference_hz;
     return gain;
 }
 
@@ -168,6 +169,41 @@ TEST(NoiseJitter, FlickerFollowsTheOnShareSquared)
                 std::sqrt(2.0), 1e-9);
 }
 
+TEST(NoiseJitter, BandTopIsHalfTheReferenceRate)
+{
+    EXPECT_DOUBLE_EQ(jitter_band_top(125e6), 62.5e6);
+    EXPECT_DOUBLE_EQ(jitter_band_top(100e6), 50e6);
+    EXPECT_THROW(jitter_band_top(0.0), NoiseError);
+    EXPECT_THROW(jitter_band_top(-100e6), NoiseError);
+    EXPECT_THROW(jitter_band_top(std::nan("")), NoiseError);
+    EXPECT_THROW(jitter_band_top(HUGE_VAL), NoiseError);
+}
+
+TEST(NoiseJitter, ReferenceAndFeedbackScaleWithTheRatio)
+{
+    // Far inside the loop the output follows the reference, so each path's
+    // S_phi at 4 GHz is N^2 times its phase noise at fref: the stage's 50 ps
+    // window, 2.5e-21 A^2/Hz and 1 mA give 50 ps 2.5e-21 / (fref 1e-6) s^2/Hz.
+    const double offset = 1e4;
+    for (const auto& [reference_hz, ratio] : {std::pair{100e6, 40.0}, std::pair{125e6, 32.0}}) {
+        const double timing = 50e-12 * 2.5e-21 / (reference_hz * 1e-6);
+        const double omega = 2 * PI * reference_hz;
+        const double expected = ratio * ratio * omega * omega * timing;
+        const std::vector<SourcePhaseNoise> spectra =
+            phase_noise(loop(220e-6, reference_hz, ratio), section(reference_hz), {offset});
+        ASSERT_EQ(spectra.size(), 6u);
+        EXPECT_EQ(spectra[3].name, "reference");
+        EXPECT_EQ(spectra[4].name, "feedback");
+        EXPECT_NEAR(spectra[3].rad2_per_hz[0], expected, 1e-3 * expected) << ratio;
+        EXPECT_NEAR(spectra[4].rad2_per_hz[0], expected, 1e-3 * expected) << ratio;
+    }
+
+    // N = 40 at 100 MHz against N = 32 at 125 MHz: 40^2 100^2 / 100 over 32^2 125^2 / 125
+    const double low = phase_noise(loop(220e-6, 100e6, 40), section(100e6), {offset})[3].rad2_per_hz[0];
+    const double high = phase_noise(loop(220e-6), section(), {offset})[3].rad2_per_hz[0];
+    EXPECT_NEAR(low / high, 1.25, 2e-3);
+}
+
 TEST(NoiseJitter, TotalIsRootSumOfSquares)
 {
     const std::vector<SourceJitter> sources = {{"one", 3e-13}, {"two", 4e-13}};
@@ -190,6 +226,17 @@ TEST(NoiseSection, MissingSectionFails)
     json no_feedback = section();
     no_feedback["paths"].erase(1);
     EXPECT_THROW(jitter(loop(220e-6), no_feedback, F_LOW, F_HIGH), NoiseError);
+}
+
+TEST(NoiseSection, PathRateOtherThanTheReferenceFails)
+{
+    // the 125 MHz mode's section read in a 100 MHz loop, and the other way round
+    EXPECT_THROW(jitter(loop(220e-6, 100e6, 40), section(125e6), F_LOW, 50e6), NoiseError);
+    EXPECT_THROW(jitter(loop(220e-6), section(100e6), F_LOW, F_HIGH), NoiseError);
+    json reference_off = section(100e6);
+    reference_off["paths"][0]["rate_hz"] = 125e6;
+    EXPECT_THROW(jitter(loop(220e-6, 100e6, 40), reference_off, F_LOW, 50e6), NoiseError);
+    EXPECT_NO_THROW(jitter(loop(220e-6, 100e6, 40), section(100e6), F_LOW, 50e6));
 }
 
 TEST(NoiseSection, GarbledSectionFails)

@@ -396,16 +396,17 @@ delay of a reference period or more, stops the model with an error.
 | Task | Prints |
 |---|---|
 | `calibrate` | BAND, TRIM, COUNT_L, COUNT_H, lock_us and the VCTL range, from the logic's own sequence |
-| `margins` | bw_min_mhz, bw_max_mhz, pm_min_deg, and a line a band at the centre and ends of the lock span; then the record figures bw_min_ref100_mhz, bw_max_ref100_mhz and pm_min_ref100_deg |
-| `jitter` | jitter_ps and a line a source, an estimate from device noise and simulated sensitivities |
+| `margins` | bw_min_mhz, bw_max_mhz, pm_min_deg, and a line a band at the centre and ends of the lock span |
+| `jitter` | jitter_ps and a line a source, an estimate from device noise and simulated sensitivities, from 10 kHz to half the reference rate |
 | `step` | the response to a REF phase step started in lock, and the VCTL change over ten cycles |
 | `all` | calibrate, margins and jitter |
 
-The record figures of `margins` take the same bands, codes and VCTL points
-with a 100 MHz reference, N = 40 and 1.25 times the pump current, with
-every delay of the 125 MHz mode counted and no prescaler. They show the
-margin that the 100 MHz mode can expect on the present filter and pump, and
-they are not that mode's rows, which wait for the mode to be built.
+The mode follows the parameter file. A file with `"reference_hz": 100e6`
+and `"ratio": 40` runs the 100 MHz mode: the logic's RATE pin is driven
+from the ratio, the jitter band ends at 50 MHz, and the reference and
+feedback paths of the noise section must give the file's reference rate,
+since their timing noise per edge is spread over that rate. These paths
+reach the output at N squared times their phase noise at the reference.
 
 Two options write records for the datasheet's plots, and the `model` bench
 asks for both in run `model_all`, so that they stay in its run folder.
