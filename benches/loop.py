@@ -33,6 +33,8 @@ F_TARGET = 4.000e9
 REFERENCE_HZ = 125e6
 RATIO = 32
 REF_PERIOD = 1.0 / REFERENCE_HZ
+REF100_HZ = 100e6
+REF100_RATIO = 40
 TMAX = 1.0 / (50 * F_TARGET)
 # The settling run's oscillator computes its own edges and the PFD's edges
 # set their own steps, so TMAX only bounds the quiet part of each cycle. At
@@ -77,14 +79,19 @@ SWING_CYCLES = 4
 
 # Feedback path from a 4.0 GHz sine at the tank's swing to FB at the PFD
 # input, read over the LATENCY_EDGES FB edges that follow its first edge past
-# LATENCY_FIRST_AFTER. One run reaches them however late that first edge comes
-# (at ff it falls a cycle later than at tt). The PFD and pump delays come from
-# the detector's runs.
+# LATENCY_FIRST_AFTER. The run pauses a reference period past that time, finds
+# the first edge and goes on only to the window's end, so it reaches the edges
+# however late the first one comes (at ff it falls a cycle later than at tt).
+# The PFD and pump delays come from the detector's runs. Each mode runs in the
+# same session, RATE low first: mode name, RATE and reference period.
 LATENCY_FIRST_AFTER = 3e-9
 LATENCY_EDGES = 2
 LATENCY_TRIM = 8
-LATENCY_GUARD = REF_PERIOD / 8
-LATENCY_RUN = LATENCY_FIRST_AFTER + (LATENCY_EDGES + 1) * REF_PERIOD + LATENCY_GUARD
+LATENCY_GUARD = 1e-9
+LATENCY_MODES = {
+    "latency":        (0, REF_PERIOD),
+    "latency_ref100": (1, 1.0 / REF100_HZ),
+}
 
 FREE_RUN = 30e-9
 FREE_DECAY = 1e9
@@ -211,7 +218,9 @@ def oscillator_deck(points, vdd, name):
 
     The filter keeps the varactors' ripple on VCTL as in the loop. The idle
     pump and the converters behind the divider are left out: together they
-    moved band 8 by 0.23 MHz at tt and cost two fifths of the run.
+    moved band 8 by 0.23 MHz at tt and cost two fifths of the run. The points
+    follow each other without a reset, which read the kit's models again
+    before every point (0.6 s a point at tt) for the same waveforms.
     """
     body = [
         f"Vdd vdd 0 {vdd:.4f}",
@@ -238,7 +247,6 @@ def oscillator_deck(points, vdd, name):
             f"tran 1p {POINT_RUN:.4e} 0 {TMAX:.4e}",
             f"wrdata {name}_{index}.txt v(outp,outn) v(d2p,d2n) v(outp) v(outn)",
             "destroy all",
-            "reset",
         ]
     body += [".endc", ""]
     return "\n".join(body)
@@ -402,27 +410,62 @@ def latency_deck(corner, tank, vctl):
         "Cw_dn dn 0 4f",
         "Cw_dnb dnb 0 4f",
         ".ic v(ph_i)=1.29 v(ph_ib)=1.27 v(d2p)=1.2 v(d2n)=0.4 v(xpfd.up_q)=0 v(xpfd.dn_q)=0",
-        ".control",
-        "set wr_singlescale",
-        f"tran 1p {LATENCY_RUN:.4e} 0 {TMAX:.4e}",
-        "wrdata latency.txt " + " ".join(node for _, node, _ in LATENCY_STAGES),
-        ".endc",
         "",
     ]
     return "\n".join(body)
 
 
-def feedback_latency(corner, tank, vctl):
-    """Tank edge to the FB edge at the PFD input, stage by stage.
+LATENCY_NAMES = [f"stage{index}" for index in range(len(LATENCY_STAGES))]
+
+
+def latency_transient(session, corner, name, rate, period):
+    """One mode's transient, paused until its first FB edge is known and then run
+    to the end of the window that reads it. Returns the CPU seconds."""
+    vdd = corner["vdd"]
+    write = f"wrdata {name}.txt " + " ".join(node for _, node, _ in LATENCY_STAGES)
+    most = LATENCY_FIRST_AFTER + (LATENCY_EDGES + 1) * period + LATENCY_GUARD
+    pause = LATENCY_FIRST_AFTER + period
+    lines = [f"alter vrate dc={rate * vdd:.4f}"] if rate else []
+    lines += ["delete all", f"stop when time > {pause:.6e}", f"tran 1p {most:.6e} 0 {TMAX:.4e}",
+              write]
+    cpu = 0.0
+    while True:
+        cpu += session.call(lines, name)
+        columns = wave(corner, name, LATENCY_NAMES)
+        reached = float(columns["time"][-1])
+        feedback = measure.crossings(columns["time"], columns[LATENCY_NAMES[-1]], vdd / 2)
+        first = feedback[feedback > LATENCY_FIRST_AFTER]
+        end = first[0] + LATENCY_GUARD + LATENCY_EDGES * period if first.size else reached + period
+        end = min(end, most)
+        if reached >= end or reached >= most - TMAX:
+            return cpu
+        lines = ["delete all", f"stop when time > {end:.6e}", "resume", write]
+
+
+def feedback_latency(corner, tank, vctl, modes=("latency",)):
+    """Tank edge to the FB edge at the PFD input, stage by stage, in each mode named.
 
     The pump stays in the deck as the bias block's load although nothing reads
     it: without it the latency at tt and -40 C read 4.6 ps more, mostly in the
     second divider, whose two crossings differ by about 10 ps.
     """
+    session = spice.Session("latency", latency_deck(corner, tank, vctl), corner)
+    found = {}
+    try:
+        for name, (rate, period) in LATENCY_MODES.items():
+            if name in modes:
+                corner["cpu"][name] = latency_transient(session, corner, name, rate, period)
+                found[name] = latency_edges(corner, name, period, tank)
+    finally:
+        session.close()
+    return found
+
+
+def latency_edges(corner, run, period, tank):
+    """Stage delays of one mode's run, read over the FB edges of the rule."""
     vdd = corner["vdd"]
-    spice_run("latency", latency_deck(corner, tank, vctl), corner)
-    names = [f"stage{index}" for index in range(len(LATENCY_STAGES))]
-    columns = wave(corner, "latency", names)
+    names = LATENCY_NAMES
+    columns = wave(corner, run, names)
     time = columns["time"]
 
     edges = []
@@ -436,13 +479,13 @@ def feedback_latency(corner, tank, vctl):
     # the first FB edge and the stages' start-up are left out
     first = edges[-1][edges[-1] > LATENCY_FIRST_AFTER]
     if first.size < 1:
-        raise BenchError(f"run latency: no FB edge after {LATENCY_FIRST_AFTER * 1e9:.0f} ns")
+        raise BenchError(f"run {run}: no FB edge after {LATENCY_FIRST_AFTER * 1e9:.0f} ns")
     start = first[0] + LATENCY_GUARD
-    stop = start + LATENCY_EDGES * REF_PERIOD
+    stop = start + LATENCY_EDGES * period
     lists = [found[(found > start) & (found <= stop)] for found in edges]
     feedback = lists[-1]
     if feedback.size < LATENCY_EDGES:
-        raise BenchError(f"run latency: {feedback.size} FB edges after its first at "
+        raise BenchError(f"run {run}: {feedback.size} FB edges after its first at "
                          f"{first[0] * 1e9:.2f} ns, {LATENCY_EDGES} needed")
     total, each = measure.chain_delay(lists)
     return {"latency_s": total,
@@ -583,8 +626,9 @@ def filter_values(corner):
     return values
 
 
-def pump_entry(corner):
-    """Currents, compliance and reset of the pump, from benches/pump.py in a folder of its own.
+def pump_entry(corner, modes):
+    """Currents, compliance and reset of the pump in each mode, from benches/pump.py
+    in a folder of its own; both modes share its runs.
 
     The calibration's codes come from counts with the pump off, so it first
     runs on an ideal detector (gain 1, zero charge at no offset) and again once
@@ -592,12 +636,15 @@ def pump_entry(corner):
     """
     folder = os.path.join(corner["dir"], "pump")
     os.makedirs(folder, exist_ok=True)
-    entry = pump.characterise(corner, folder)
-    corner["cpu"]["pump"] = entry["cpu_s"]
-    result = {key: entry[key] for key in ("up_amp", "down_amp", "reset_s", "compliance_v")}
-    result["detector_gain"] = 1.0
-    result["zero_offset"] = {"vctl": list(entry["compliance_v"]), "offset_s": [0.0, 0.0]}
-    return result
+    entries = pump.characterise_modes(corner, folder, tuple(modes))
+    for rate, mode in modes.items():
+        entry = entries[rate]
+        corner["cpu"]["pump"] = entry["cpu_s"]
+        mode["pump"] = {key: entry[key] for key in ("up_amp", "down_amp", "reset_s",
+                                                    "compliance_v")}
+        mode["pump"]["detector_gain"] = 1.0
+        mode["pump"]["zero_offset"] = {"vctl": list(entry["compliance_v"]),
+                                       "offset_s": [0.0, 0.0]}
 
 
 def filter_load(blocks, vctl):
@@ -614,53 +661,66 @@ def filter_load(blocks, vctl):
     ]
 
 
-def detector_gain(corner, blocks, trim, vctl):
+def detector_gain(corner, blocks, modes, trim, vctl):
     """Gain and zero-charge offset into the filter as built, started at the lock VCTL,
-    and the PFD input to pump switch delay from the same run.
+    and the PFD input to pump switch delay from the same run, in each mode.
 
     VCTL on C2 moves during a pulse and the pump's switch nodes follow it, so
     a held VCTL overstates the charge (0.89 of the pump current here against
-    1.17 held at tt).
+    1.17 held at tt). Both modes take the 125 MHz mode's TRIM and VCTL, as the
+    counts, and so the codes, are the same in both.
     """
     folder = os.path.join(corner["dir"], "pump")
-    amps = {"up": blocks["pump"]["up_amp"], "down": blocks["pump"]["down_amp"]}
-    gain, zero, cpu = pump.detector(corner, folder, trim, vctl, amps, filter_load(blocks, vctl),
-                                    gates=True)
-    corner["cpu"]["pump_gain"] = cpu
-    blocks["feedback"].update(pump.switch_delays(folder, corner["vdd"],
-                                                 len(pump.DETECTOR_DELAYS)))
-    return gain, zero
+    amps = {rate: {"up": mode["pump"]["up_amp"], "down": mode["pump"]["down_amp"]}
+            for rate, mode in modes.items()}
+    found, corner["cpu"][pump.session_name("pump_gain", tuple(modes))] = pump.detector_modes(
+        corner, folder, trim, vctl, amps, filter_load(blocks, vctl), True, tuple(modes))
+    for rate, mode in modes.items():
+        mode["pump"]["detector_gain"], mode["detector_zero_s"] = found[rate]
+        mode["feedback"].update(pump.switch_delays(folder, corner["vdd"],
+                                                   len(pump.DETECTOR_DELAYS), rate=rate))
 
 
-def zero_offsets(corner, blocks, trim, vctl, zero):
-    """Zero-charge offset against VCTL: the lock VCTL's from run pump_gain, and
-    the ends of the lock span (the spur bench's) from runs pump_zero_0 and 1.
+def zero_offsets(corner, blocks, modes, trim, vctl):
+    """Zero-charge offset against VCTL in each mode: the lock VCTL's from run
+    pump_gain, and the ends of the lock span (the spur bench's) from runs
+    pump_zero_0 and 1.
 
     The model moves each cycle's charge by the offset at its VCTL, since the
     loop rests where the charge into the filter is zero and not at no offset.
     """
     folder = os.path.join(corner["dir"], "pump")
-    points = [(vctl, zero)]
+    points = {rate: [(vctl, mode["detector_zero_s"])] for rate, mode in modes.items()}
     for index, end in enumerate(spur.SPAN_ENDS):
         level = round(blocks["filter"]["v_low"] + end, 5)
-        name = f"pump_zero_{index}"
-        found, corner["cpu"][name] = pump.zero_offset(corner, folder, name, trim, level,
-                                                      filter_load(blocks, level))
-        points.append((level, found))
-    points.sort()
-    levels = [level for level, _ in points]
-    if any(upper - lower < 1e-3 for lower, upper in zip(levels, levels[1:])):
-        raise BenchError("the lock VCTL " + f"{vctl:.4f} V lies on an end of the lock span, "
-                         + ", ".join(f"{level:.4f}" for level in levels))
-    return {"vctl": levels, "offset_s": [offset for _, offset in points]}
+        found, runs = pump.zero_offset_modes(corner, folder, f"pump_zero_{index}", trim, level,
+                                             filter_load(blocks, level), tuple(modes))
+        corner["cpu"].update(runs)
+        for rate in modes:
+            points[rate].append((level, found[rate]))
+    for rate, mode in modes.items():
+        ordered = sorted(points[rate])
+        levels = [level for level, _ in ordered]
+        if any(upper - lower < 1e-3 for lower, upper in zip(levels, levels[1:])):
+            raise BenchError("the lock VCTL " + f"{vctl:.4f} V lies on an end of the lock span, "
+                             + ", ".join(f"{level:.4f}" for level in levels))
+        mode["pump"]["zero_offset"] = {"vctl": levels,
+                                       "offset_s": [offset for _, offset in ordered]}
 
 
 # ==============================================================================
 # Characterisation and model
 # ==============================================================================
 
-def parameters_file(corner, blocks, tables, path, offset=None):
-    """Writes the model's parameter file; offset shifts the calibrated band."""
+def parameters_file(corner, blocks, tables, path, offset=None, rate=0):
+    """Writes the model's parameter file; offset shifts the calibrated band.
+
+    With rate 1 the file is the 100 MHz mode's: its own reference, ratio,
+    pump, feedback delays and noise, and every other section as measured for
+    the 125 MHz mode.
+    """
+    mode = blocks["ref100"] if rate else blocks
+    reference_hz, ratio = (REF100_HZ, REF100_RATIO) if rate else (REFERENCE_HZ, RATIO)
     oscillator = []
     for band in range(16):
         # a band left out of the table goes in with empty lists
@@ -672,26 +732,28 @@ def parameters_file(corner, blocks, tables, path, offset=None):
                            "frequency_hz": rates, "vctl_farad": blocks["vctl_farad"]})
     document = {
         "corner": corner["name"], "vdd": corner["vdd"], "temp": corner["temp"],
-        "reference_hz": REFERENCE_HZ, "ratio": RATIO,
+        "reference_hz": reference_hz, "ratio": ratio,
         "filter": {name: blocks["filter"][name] for name in ("r_ohm", "c1_farad", "c2_farad")},
         "presets": {"v_low": blocks["filter"]["v_low"], "v_high": blocks["filter"]["v_high"],
                     "ladder_ohm": blocks["filter"]["ladder_ohm"]},
         "oscillator": oscillator,
-        "pump": blocks["pump"],
-        "feedback": {name: blocks["feedback"][name] for name in ("latency_s", "pump_delay_s")},
+        "pump": mode["pump"],
+        "feedback": {name: mode["feedback"][name] for name in ("latency_s", "pump_delay_s")},
         "varactor": {name: blocks["varactor"][name]
                      for name in ("zero_s", "pole_s", "branch_pole_s")},
         "divider": blocks["divider"],
         "startup_s": blocks["startup_s"],
-        "noise": blocks["noise"],
+        "noise": mode["noise"],
     }
     with open(path, "w") as handle:
         json.dump(document, handle, indent=1)
     return path
 
 
-def run_model(corner, params, task, *arguments):
-    """Runs pllmodel on a parameter file and returns what it printed."""
+def run_model(corner, params, task, *arguments, name=None):
+    """Runs pllmodel on a parameter file and returns what it printed; name, by
+    default model_TASK, names its log and CPU figure."""
+    name = name or f"model_{task}"
     if not os.access(MODEL, os.X_OK):
         raise BenchError(f"{MODEL} is missing; make build first")
     command = [MODEL, params, task, *[str(item) for item in arguments]]
@@ -699,10 +761,9 @@ def run_model(corner, params, task, *arguments):
     result = subprocess.run(command, cwd=corner["dir"], capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     # a calibration run again on a larger table adds to its CPU
-    corner["cpu"][f"model_{task}"] = (corner["cpu"].get(f"model_{task}", 0.0)
-                                      + (after.ru_utime - before.ru_utime)
-                                      + (after.ru_stime - before.ru_stime))
-    with open(os.path.join(corner["dir"], f"model_{task}.log"), "w") as handle:
+    corner["cpu"][name] = (corner["cpu"].get(name, 0.0) + (after.ru_utime - before.ru_utime)
+                           + (after.ru_stime - before.ru_stime))
+    with open(os.path.join(corner["dir"], f"{name}.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     values = {}
     for line in result.stdout.splitlines():
@@ -820,11 +881,18 @@ def characterise(corner, bench):
 
     Only the model bench gives jitter, so only it measures the noise section.
     Only its margins read every band, so the loop bench measures the bands
-    that the calibration reads.
+    that the calibration reads. The model bench also measures the 100 MHz
+    mode's own terms (pump, detector, zero offsets, feedback latency, pump
+    delay and pump noise with RATE high) in the 125 MHz mode's sessions, into
+    blocks["ref100"].
     """
     vdd = corner["vdd"]
     blocks = {"noise": None}
     every_band = bench == "model"
+    modes = {0: blocks}
+    if bench == "model":
+        blocks["ref100"] = {"noise": None}
+        modes[1] = blocks["ref100"]
 
     # the ladder's own presets, a millivolt outside, and mid-supply
     blocks["filter"] = filter_values(corner)
@@ -839,7 +907,7 @@ def characterise(corner, bench):
     else:
         first, points, probed = band_search(corner, presets, threshold)
     blocks["vctl_farad"], blocks["varactor"] = varactor_capacitance(corner)
-    blocks["pump"] = pump_entry(corner)
+    pump_entry(corner, modes)
     free = divider_free_rate(corner)
     blocks["startup_s"] = startup_time(corner)
 
@@ -883,7 +951,11 @@ def characterise(corner, bench):
     tank = [point for point in points if (point["band"], point["vctl"]) == (first, presets[1])]
     if not tank:
         raise BenchError(f"band {first} has no point at mid-supply for the feedback path's clock")
-    blocks["feedback"] = feedback_latency(corner, tank[0], presets[1])
+    latencies = feedback_latency(corner, tank[0], presets[1],
+                                 [name for name, (rate, _) in LATENCY_MODES.items() if rate in modes])
+    for name, (rate, _) in LATENCY_MODES.items():
+        if rate in modes:
+            modes[rate]["feedback"] = latencies[name]
 
     # the first calibration has no pump delay, as it has an ideal detector
     blocks["feedback"]["pump_delay_s"] = 0.0
@@ -906,10 +978,8 @@ def characterise(corner, bench):
         raise BenchError(f"the model's calibration chose band {band}, outside the wide tables "
                          f"of bands {candidates}")
     vctl = lock_vctl(tables[band], span)
-    blocks["pump"]["detector_gain"], blocks["detector_zero_s"] = detector_gain(
-        corner, blocks, trim, vctl)
-    blocks["pump"]["zero_offset"] = zero_offsets(corner, blocks, trim, vctl,
-                                                 blocks["detector_zero_s"])
+    detector_gain(corner, blocks, modes, trim, vctl)
+    zero_offsets(corner, blocks, modes, trim, vctl)
     codes = calibrate(corner, blocks, tables)
     if (int(codes["band"]), int(codes["trim"])) != (band, trim):
         raise BenchError(f"on the measured detector the calibration chose band "
@@ -925,10 +995,18 @@ def characterise(corner, bench):
                        *rate_range(tables[band], codes["vctl_min_v"], codes["vctl_max_v"]),
                        f"pllmodel calibrate in band {band}")
     if bench == "model":
-        blocks["noise"] = noise.characterise(corner, {"band": band, "trim": trim, "vctl": vctl})
-    params = parameters_file(corner, blocks, tables, os.path.join(corner["dir"], "params.json"))
-    return {"blocks": blocks, "tables": tables, "params": params, "band": band, "trim": trim,
-            "vctl": vctl, "candidates": candidates, "probed": probed, "calibrated": codes}
+        sections = noise.characterise(corner, {"band": band, "trim": trim, "vctl": vctl},
+                                      tuple(modes))
+        for rate, mode in modes.items():
+            mode["noise"] = sections[rate]
+    found = {"blocks": blocks, "tables": tables, "band": band, "trim": trim, "vctl": vctl,
+             "candidates": candidates, "probed": probed, "calibrated": codes,
+             "params": parameters_file(corner, blocks, tables,
+                                       os.path.join(corner["dir"], "params.json"))}
+    if bench == "model":
+        found["params_ref100"] = parameters_file(
+            corner, blocks, tables, os.path.join(corner["dir"], "params_ref100.json"), rate=1)
+    return found
 
 
 def print_blocks(corner, found):
@@ -959,7 +1037,9 @@ def print_blocks(corner, found):
           f"mid-supply, TRIM {LATENCY_TRIM}, trap, TMAX "
           f"{TMAX * 1e12:.1f} ps, stage delays from the latest input edge before each output "
           f"edge, medians over {feedback['edges']} FB edges after the first past "
-          f"{LATENCY_FIRST_AFTER * 1e9:.0f} ns; run filter: DC presets, ladder and R, "
+          f"{LATENCY_FIRST_AFTER * 1e9:.0f} ns, the run paused to find that edge and ended "
+          f"{LATENCY_GUARD * 1e9:.0f} ns after the window's last; run filter: DC presets, "
+          "ladder and R, "
           "AC at 1 kHz and 100 MHz; runs pump and pump_gain: benches/pump.py (currents by "
           "TRIM, compliance, reset pulse; net charge of one cycle against offset at the "
           "calibrated TRIM into the filter with the varactors of run osc_cap on VCTL, from the "
@@ -1013,7 +1093,34 @@ def print_blocks(corner, found):
         print("divider_free: the first stage holds a state once its clock has died away")
     print(f"divider_free_ghz = {blocks['divider']['free_hz'] / 1e9:.4f}")
     print(f"startup_ns = {blocks['startup_s'] * 1e9:.2f}")
+    if "ref100" in blocks:
+        print_ref100_blocks(blocks["ref100"], found["trim"])
     print_cpu(corner)
+
+
+def print_ref100_blocks(mode, trim):
+    entry, feedback, zeros = mode["pump"], mode["feedback"], mode["pump"]["zero_offset"]
+    print("100 MHz mode, RATE high, the same TRIM and VCTL points: runs pump, pump_pfd, "
+          "pump_gain, pump_zero_0, pump_zero_1 and noise_pump each hold both modes in one "
+          "session, with the RATE source altered between them; run latency_ref100 shares the "
+          "latency run's session, with RATE high and FB at 100 MHz, by the same edge rule")
+    print(f"ref100_pump_up_ua = {entry['up_amp'][trim] * 1e6:.2f}")
+    print(f"ref100_pump_down_ua = {entry['down_amp'][trim] * 1e6:.2f}")
+    print(f"ref100_pump_compliance_low_v = {entry['compliance_v'][0]:.3f}")
+    print(f"ref100_pump_compliance_high_v = {entry['compliance_v'][1]:.3f}")
+    print(f"ref100_pfd_reset_ps = {entry['reset_s'] * 1e12:.1f}")
+    print(f"ref100_detector_gain = {entry['detector_gain']:.4f}")
+    print(f"ref100_detector_zero_ps = {mode['detector_zero_s'] * 1e12:.2f}")
+    for index, (level, offset) in enumerate(zip(zeros["vctl"], zeros["offset_s"])):
+        print(f"ref100_zero_offset_{index}_ps = {offset * 1e12:.2f}   (VCTL {level:.4f} V)")
+    print(f"ref100_latency_ps = {feedback['latency_s'] * 1e12:.1f}")
+    for name, delay in feedback["stages"]:
+        print(f"  {name}: {delay * 1e12:.1f} ps")
+    print(f"ref100_pump_delay_ps = {feedback['pump_delay_s'] * 1e12:.1f}")
+    print(f"ref100_pump_delay_up_ps = {feedback['up_s'] * 1e12:.1f}   (REF to UP "
+          f"{feedback['pfd_up_s'] * 1e12:.1f} ps)")
+    print(f"ref100_pump_delay_down_ps = {feedback['down_s'] * 1e12:.1f}   (FB to DN "
+          f"{feedback['pfd_down_s'] * 1e12:.1f} ps)")
 
 
 def print_cpu(corner):
@@ -1042,6 +1149,32 @@ def model_bench(corner, found):
         print(f"{name} = {figures[name]:.4f}")
     print(f"model_vctl_min_v = {figures['vctl_min_v']:.4f}")
     print(f"model_vctl_max_v = {figures['vctl_max_v']:.4f}")
+    print_cpu(corner)
+
+    # the 100 MHz mode on the same block measurements
+    values = run_model(corner, found["params_ref100"], "all",
+                       "--trace", os.path.join(corner["dir"], "lock_trace_ref100.txt"),
+                       "--spectrum", os.path.join(corner["dir"], "phase_noise_ref100.txt"),
+                       name="model_ref100")
+    figures = model_numbers(values, ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_ps",
+                                     "lock_us", "band", "trim", "vctl_min_v", "vctl_max_v"],
+                            "all")
+    if (figures["band"], figures["trim"]) != (found["band"], found["trim"]):
+        raise BenchError(f"pllmodel all on params_ref100.json calibrates to band "
+                         f"{figures['band']:.0f} and trim {figures['trim']:.0f}, the 125 MHz mode "
+                         f"to {found['band']} and {found['trim']}, although the counts per "
+                         "window are the same in both modes")
+    print("run model_ref100: pllmodel all on params_ref100.json of this corner, the 100 MHz "
+          f"mode (model, from block runs on the {netlist.label()}): reference 100 MHz, N = 40, "
+          "the pump, detector, zero offsets, PFD reset, feedback latency, pump delay and pump "
+          "noise measured with RATE high, every other section as in params.json; calibrated "
+          "to the same band and TRIM as the 125 MHz mode; ref100_jitter_ps is an estimate "
+          "from device noise and sensitivities from 10 kHz to 50 MHz, with the reference and "
+          "feedback paths sampled at 100 MHz")
+    for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_ps", "lock_us"):
+        print(f"ref100_{name} = {figures[name]:.4f}")
+    print(f"ref100_model_vctl_min_v = {figures['vctl_min_v']:.4f}")
+    print(f"ref100_model_vctl_max_v = {figures['vctl_max_v']:.4f}")
     print_cpu(corner)
 
 

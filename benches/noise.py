@@ -5,11 +5,12 @@
 """Noise sources of the PLL at one corner, as the "noise" section of the model's
 parameter file.
 
-characterise(corner, codes) runs every deck in the folder corner["dir"]/noise
-and returns the section. It reads no earlier result. Every figure that the
-model derives from it is an estimate, because ngspice's devices are silent in
-a transient: the section holds sensitivities (edge shifts per charge kick,
-transition times, drive currents) and .noise densities at bias points.
+characterise(corner, codes, rates) runs every deck in the folder
+corner["dir"]/noise and returns the section of each mode of the pump's RATE
+pin. It reads no earlier result. Every figure that the model derives from it
+is an estimate, because ngspice's devices are silent in a transient: the
+section holds sensitivities (edge shifts per charge kick, transition times,
+drive currents) and .noise densities at bias points.
 """
 
 import os
@@ -56,6 +57,13 @@ LOW_SHARE   = 0.2
 HIGH_SHARE  = 0.8
 
 UNUSED_BIAS = ("ib_vco", "iref_cp")
+
+# Modes by the pump's RATE pin: reference rate and the tag of the RATE-high
+# files. The PFD samples the reference and feedback paths once a reference
+# cycle, so their edge rate is the mode's.
+MODE_REFERENCE_HZ = {0: REFERENCE_HZ, 1: 100e6}
+MODE_TAGS         = {0: "", 1: "_ref100"}
+SAMPLED_PATHS     = ("reference", "feedback")
 
 
 class NoiseError(RuntimeError):
@@ -256,8 +264,9 @@ def oscillator_bias_noise(corner, codes, bias):
 # Pump
 # ==============================================================================
 
-def pump_noise(corner, codes):
-    """Pump output noise with UP and DN both on and VCTL held at its lock level."""
+def pump_noise(corner, codes, rates=(0,)):
+    """Pump output noise with UP and DN both on and VCTL held at its lock level, in
+    each mode in one session, RATE altered between them."""
     vdd = corner["vdd"]
     body = [f"Vdd vdd 0 {vdd:.4f}"]
     body += bias_block(parked=("ib_vco", "ib_div"))
@@ -277,36 +286,45 @@ def pump_noise(corner, codes):
         ".options sparse",
         ".control",
         "set wr_singlescale",
-        "* sink alone, source alone, then both for the noise",
-        "alter vdn dc=0",
-        f"alter vdnb dc={vdd:.4f}",
-        "dc vdummy 0 0.001 0.001",
-        "wrdata noise_pump_up.txt i(vsense)",
-        "destroy all",
-        f"alter vdn dc={vdd:.4f}",
-        "alter vdnb dc=0",
-        "alter vup dc=0",
-        f"alter vupb dc={vdd:.4f}",
-        "dc vdummy 0 0.001 0.001",
-        "wrdata noise_pump_down.txt i(vsense)",
-        "destroy all",
-        f"alter vup dc={vdd:.4f}",
-        "alter vupb dc=0",
-        f"noise v(sense) vhold {SWEEP}",
-        "setplot noise1",
-        "wrdata noise_pump.txt onoise_spectrum",
-        ".endc",
-        "",
     ]
+    for rate in rates:
+        tag = MODE_TAGS[rate]
+        body += [
+            f"alter vrate dc={rate * vdd:.4f}",
+            "* sink alone, source alone, then both for the noise",
+            "alter vdn dc=0",
+            f"alter vdnb dc={vdd:.4f}",
+            "dc vdummy 0 0.001 0.001",
+            f"wrdata noise_pump_up{tag}.txt i(vsense)",
+            "destroy all",
+            f"alter vdn dc={vdd:.4f}",
+            "alter vdnb dc=0",
+            "alter vup dc=0",
+            f"alter vupb dc={vdd:.4f}",
+            "dc vdummy 0 0.001 0.001",
+            f"wrdata noise_pump_down{tag}.txt i(vsense)",
+            "destroy all",
+            f"alter vup dc={vdd:.4f}",
+            "alter vupb dc=0",
+            f"noise v(sense) vhold {SWEEP}",
+            "setplot noise1",
+            f"wrdata noise_pump{tag}.txt onoise_spectrum",
+            "destroy all",
+        ]
+    body += [".endc", ""]
     cpu = spice_run("noise_pump", "\n".join(body), corner)
-    up = wave(corner, "noise_pump_up.txt", ["current"])["current"][0]
-    down = wave(corner, "noise_pump_down.txt", ["current"])["current"][0]
-    spectrum = wave(corner, "noise_pump.txt", ["density"])
-    return {
-        "up_amp": abs(float(up)), "down_amp": abs(float(down)),
-        "offset_hz": [float(value) for value in spectrum["time"]],
-        "current_a_per_rthz": [float(value) for value in spectrum["density"]],
-    }, cpu
+    entries = {}
+    for rate in rates:
+        tag = MODE_TAGS[rate]
+        up = wave(corner, f"noise_pump_up{tag}.txt", ["current"])["current"][0]
+        down = wave(corner, f"noise_pump_down{tag}.txt", ["current"])["current"][0]
+        spectrum = wave(corner, f"noise_pump{tag}.txt", ["density"])
+        entries[rate] = {
+            "up_amp": abs(float(up)), "down_amp": abs(float(down)),
+            "offset_hz": [float(value) for value in spectrum["time"]],
+            "current_a_per_rthz": [float(value) for value in spectrum["density"]],
+        }
+    return entries, cpu
 
 
 # ==============================================================================
@@ -636,11 +654,12 @@ def stage_noise(corner, codes, levels, middles, kinds=None):
 # Section
 # ==============================================================================
 
-def characterise(corner, codes):
-    """The "noise" section at one corner.
+def characterise(corner, codes, rates=(0,)):
+    """The "noise" section of each mode at one corner, by the pump's RATE level.
 
     corner: header, netlist, dir, vdd, temp (deg C); codes: band, trim and vctl
-    of the locked loop at that corner.
+    of the locked loop at that corner. The modes share every run, and only the
+    pump's own noise is measured in each.
     """
     missing = [key for key in ("header", "netlist", "dir", "vdd", "temp") if key not in corner]
     missing += [key for key in ("band", "trim", "vctl") if key not in codes]
@@ -658,29 +677,35 @@ def characterise(corner, codes):
     oscillator["tank_sum_a_per_rthz"] = spectra["sum"]
     oscillator["floor_hz"] = FLOOR_HZ
 
-    pump, cpu["pump"] = pump_noise(corner, codes)
+    pumps, cpu["pump"] = pump_noise(corner, codes, rates)
     timing, levels, ranges, overlap, cpu["edges_tran"] = edge_transients(corner, codes)
-    pump["on_share"] = overlap
     kinds, cpu["edges_noise"] = stage_noise(corner, codes, levels, chain_middles(ranges))
-
-    paths = []
-    for name, (about, rate, stages) in PATHS.items():
-        entries = []
-        for stage, kind, _, _, _ in stages:
-            first, last = timing[stage]
-            entries.append(dict(kinds[kind], name=stage, kind=kind, edge_first_s=first,
-                                edge_last_s=last, swing_share=HIGH_SHARE - LOW_SHARE))
-        paths.append({"name": name, "about": about, "rate_hz": rate, "stages": entries})
-
     print(f"cpu_noise_s = {sum(cpu.values()):.1f}")
-    return {
-        "estimate": "device noise from ngspice .noise at bias points, weighted by "
-                    "sensitivities from noiseless transients",
-        "temperature_c": corner["temp"],
-        "oscillator": oscillator,
-        "pump": pump,
-        "paths": paths,
-    }
+
+    # The UP and DN overlap is the PFD's reset pulse, which the mode leaves as
+    # it is, so its share of the cycle follows the reference rate.
+    sections = {}
+    for rate in rates:
+        reference_hz = MODE_REFERENCE_HZ[rate]
+        paths = []
+        for name, (about, edge_rate, stages) in PATHS.items():
+            entries = []
+            for stage, kind, _, _, _ in stages:
+                first, last = timing[stage]
+                entries.append(dict(kinds[kind], name=stage, kind=kind, edge_first_s=first,
+                                    edge_last_s=last, swing_share=HIGH_SHARE - LOW_SHARE))
+            if name in SAMPLED_PATHS:
+                edge_rate = reference_hz
+            paths.append({"name": name, "about": about, "rate_hz": edge_rate, "stages": entries})
+        sections[rate] = {
+            "estimate": "device noise from ngspice .noise at bias points, weighted by "
+                        "sensitivities from noiseless transients",
+            "temperature_c": corner["temp"],
+            "oscillator": oscillator,
+            "pump": dict(pumps[rate], on_share=overlap * reference_hz / REFERENCE_HZ),
+            "paths": paths,
+        }
+    return sections
 
 
 # ==============================================================================
@@ -718,7 +743,7 @@ def main():
               "netlist": netlist, "dir": folder, "vdd": vdd, "temp": temp}
     codes = {"band": band, "trim": trim, "vctl": share * vdd}
     try:
-        section = characterise(corner, codes)
+        section = characterise(corner, codes)[0]
     except (NoiseError, spice.SpiceError, measure.MeasureError) as error:
         print(f"noise characterisation failed: {error}", file=sys.stderr)
         return 1

@@ -175,7 +175,7 @@ every ngspice run it makes.
 | `phases` | bias, quaddiv, cml2cmos, spinebuf | one run a mismatch sample | quadrature, duty_cycle, quadrature_3sigma (own stretch row, mean plus three sigma of the same samples) |
 | `spur` | bias, pfd, cp, lpf, vco, quaddiv | `spur_vco`, `spur_search0/1`, `spur_tone0/1` (REF and FB at a 32nd of the oscillator, four phases of its ripple on VCTL) | ref_spur, static_phase |
 | `spine` | bias, vco, quaddiv, cml2cmos, spinebuf | `swing`, `spine_tran`, `noise_*` | quadrature_nominal (own row), spine_skew (own stretch row), and the datasheet's spine figures |
-| `model` | every block | characterisation (below), `model_calibrate`, `noise_*`, `model_all` | bandwidth_min, bandwidth_max, phase_margin, jitter, jitter_typ, lock_time, the cold rows at ss, 1.71 V, −40 °C, bandwidth_budget_min and bandwidth_budget_max (own rows at tt), and the record lines `pm_min_ref100_deg`, `bw_min_ref100_mhz` and `bw_max_ref100_mhz` |
+| `model` | every block | characterisation (below) with the 100 MHz mode's pump, detector, latency and pump noise in the same sessions, `model_calibrate`, `noise_*`, `model_all`, `model_ref100` | bandwidth_min, bandwidth_max, phase_margin, jitter, jitter_typ, lock_time, the cold rows at ss, 1.71 V, −40 °C, bandwidth_budget_min and bandwidth_budget_max (own rows at tt), and the 100 MHz mode's ref100_bandwidth_min, ref100_bandwidth_max, ref100_phase_margin, ref100_jitter and ref100_lock_time |
 | `loop` | every block | characterisation (below), `settle_open`, `settle` (TMAX 160 ps), `step_open`, `model_step`, `step` | lock_typ, lock, lock_hold, lock_count, lock_sign, power, model_agreement, and the record lines `step_undershoot_ps` and `model_undershoot_ps` |
 | `logic` | none | Icarus reset test, `logic_bench` | logic_reset, logic_bench |
 | `flow` | none | `flow/run.py`: the stock OpenROAD flow of `rtl/pll_ctrl.sv` on sky130hd to its routed database (`make route`), then one OpenROAD session a library corner on it | flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast |
