@@ -1133,6 +1133,31 @@ def print_cpu(corner):
     sys.stdout.flush()
 
 
+def ref100_trim(figures, counts, found):
+    """The 100 MHz mode's calibration against the 125 MHz mode's.
+
+    The counts per window are the same in both modes, so the band must be.
+    The window opens at another phase of the counted clock in each mode, so
+    either count may read one less or more, and a difference of counts on a
+    step of the trim's rounding moves TRIM by one code (at tt 78 in place of
+    79 counts gave TRIM 7 in place of 6). Any larger difference is a bench
+    error.
+    """
+    moved = [abs(figures[name] - counts[name]) for name in ("count_l", "count_h")]
+    if (figures["band"] != found["band"] or abs(figures["trim"] - found["trim"]) > 1
+            or (figures["trim"] != found["trim"] and max(moved) > 1)):
+        raise BenchError(f"pllmodel all on params_ref100.json calibrates to band "
+                         f"{figures['band']:.0f} and TRIM {figures['trim']:.0f} with counts "
+                         f"{figures['count_l']:.0f} and {figures['count_h']:.0f}, the 125 MHz "
+                         f"mode to band {found['band']} and TRIM {found['trim']} with "
+                         f"{counts['count_l']:.0f} and {counts['count_h']:.0f}, although the "
+                         "counts per window are the same in both modes")
+    print(f"ref100_band = {figures['band']:.0f}")
+    print(f"ref100_trim = {figures['trim']:.0f}")
+    print(f"ref100_count_l = {figures['count_l']:.0f}   (125 MHz mode {counts['count_l']:.0f})")
+    print(f"ref100_count_h = {figures['count_h']:.0f}   (125 MHz mode {counts['count_h']:.0f})")
+
+
 def model_bench(corner, found):
     values = run_model(corner, found["params"], "all",
                        "--trace", os.path.join(corner["dir"], "lock_trace.txt"),
@@ -1152,6 +1177,7 @@ def model_bench(corner, found):
     print(f"model_vctl_min_v = {figures['vctl_min_v']:.4f}")
     print(f"model_vctl_max_v = {figures['vctl_max_v']:.4f}")
     print_cpu(corner)
+    counts = model_numbers(values, ["count_l", "count_h"], "all")
 
     # the 100 MHz mode on the same block measurements
     values = run_model(corner, found["params_ref100"], "all",
@@ -1159,20 +1185,17 @@ def model_bench(corner, found):
                        "--spectrum", os.path.join(corner["dir"], "phase_noise_ref100.txt"),
                        name="model_ref100")
     figures = model_numbers(values, ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_ps",
-                                     "lock_us", "band", "trim", "vctl_min_v", "vctl_max_v"],
-                            "all")
-    if (figures["band"], figures["trim"]) != (found["band"], found["trim"]):
-        raise BenchError(f"pllmodel all on params_ref100.json calibrates to band "
-                         f"{figures['band']:.0f} and trim {figures['trim']:.0f}, the 125 MHz mode "
-                         f"to {found['band']} and {found['trim']}, although the counts per "
-                         "window are the same in both modes")
+                                     "lock_us", "band", "trim", "vctl_min_v", "vctl_max_v",
+                                     "count_l", "count_h"], "all")
     print("run model_ref100: pllmodel all on params_ref100.json of this corner, the 100 MHz "
           f"mode (model, from block runs on the {netlist.label()}): reference 100 MHz, N = 40, "
           "the pump, detector, zero offsets, PFD reset, feedback latency, pump delay and pump "
           "noise measured with RATE high, every other section as in params.json; calibrated "
-          "to the same band and TRIM as the 125 MHz mode; ref100_jitter_ps is an estimate "
+          "from reset in the same band as the 125 MHz mode, its TRIM within a code where a "
+          "count differs by one; ref100_jitter_ps is an estimate "
           "from device noise and sensitivities from 10 kHz to 50 MHz, with the reference and "
           "feedback paths sampled at 100 MHz")
+    ref100_trim(figures, counts, found)
     for name in ("bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_ps", "lock_us"):
         print(f"ref100_{name} = {figures[name]:.4f}")
     print(f"ref100_model_vctl_min_v = {figures['vctl_min_v']:.4f}")
