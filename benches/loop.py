@@ -82,16 +82,14 @@ SWING_CYCLES = 4
 # LATENCY_FIRST_AFTER. The run pauses a reference period past that time, finds
 # the first edge and goes on only to the window's end, so it reaches the edges
 # however late the first one comes (at ff it falls a cycle later than at tt).
-# The PFD and pump delays come from the detector's runs. Each mode runs in the
-# same session, RATE low first: mode name, RATE and reference period.
+# The PFD and pump delays come from the detector's runs. Each ratio runs in
+# the same session, RATE low for 32 and high for 40, under its own run name.
 LATENCY_FIRST_AFTER = 3e-9
 LATENCY_EDGES = 2
 LATENCY_TRIM = 8
 LATENCY_GUARD = 1e-9
-LATENCY_MODES = {
-    "latency":        (0, REF_PERIOD),
-    "latency_ref100": (1, 1.0 / REF100_HZ),
-}
+RATE_HIGH = {RATIO: False, REF100_RATIO: True}
+LATENCY_RUNS = {RATIO: "latency", REF100_RATIO: "latency_ref100"}
 
 FREE_RUN = 30e-9
 FREE_DECAY = 1e9
@@ -419,16 +417,16 @@ def latency_deck(corner, tank, vctl):
 LATENCY_NAMES = [f"stage{index}" for index in range(len(LATENCY_STAGES))]
 
 
-def latency_transient(session, corner, name, rate, period):
-    """One mode's transient, paused until its first FB edge is known and then run
+def latency_transient(session, corner, ratio):
+    """One ratio's transient, paused until its first FB edge is known and then run
     to the end of the window that reads it. Returns the CPU seconds."""
     vdd = corner["vdd"]
+    name, period = LATENCY_RUNS[ratio], ratio / F_TARGET
     write = f"wrdata {name}.txt " + " ".join(node for _, node, _ in LATENCY_STAGES)
     most = LATENCY_FIRST_AFTER + (LATENCY_EDGES + 1) * period + LATENCY_GUARD
     pause = LATENCY_FIRST_AFTER + period
-    lines = [f"alter vrate dc={rate * vdd:.4f}"] if rate else []
-    lines += ["delete all", f"stop when time > {pause:.6e}", f"tran 1p {most:.6e} 0 {TMAX:.4e}",
-              write]
+    lines = [f"alter vrate dc={vdd if RATE_HIGH[ratio] else 0.0:.4f}", "delete all",
+             f"stop when time > {pause:.6e}", f"tran 1p {most:.6e} 0 {TMAX:.4e}", write]
     cpu = 0.0
     while True:
         cpu += session.call(lines, name)
@@ -443,28 +441,41 @@ def latency_transient(session, corner, name, rate, period):
         lines = ["delete all", f"stop when time > {end:.6e}", "resume", write]
 
 
-def feedback_latency(corner, tank, vctl, modes=("latency",)):
-    """Tank edge to the FB edge at the PFD input, stage by stage, in each mode named.
+def feedback_latency(corner, tank, vctl, ratio=RATIO):
+    """Tank edge to the FB edge at the PFD input, stage by stage, at one ratio."""
+    return feedback_latencies(corner, tank, vctl, (ratio,))[ratio]
+
+
+def feedback_latencies(corner, tank, vctl, ratios):
+    """feedback_latency at each ratio, from one session, RATE low first.
 
     The pump stays in the deck as the bias block's load although nothing reads
     it: without it the latency at tt and -40 C read 4.6 ps more, mostly in the
     second divider, whose two crossings differ by about 10 ps.
     """
+    for ratio in ratios:
+        if ratio not in RATE_HIGH:
+            raise BenchError(f"run latency: no RATE level for a ratio of {ratio}")
     session = spice.Session("latency", latency_deck(corner, tank, vctl), corner)
-    found = {}
+    results = {}
     try:
-        for name, (rate, period) in LATENCY_MODES.items():
-            if name in modes:
-                corner["cpu"][name] = latency_transient(session, corner, name, rate, period)
-                found[name] = latency_edges(corner, name, period, tank)
+        for ratio in sorted(ratios):
+            corner["cpu"][LATENCY_RUNS[ratio]] = latency_transient(session, corner, ratio)
+            results[ratio] = latency_edges(corner, ratio, tank)
     finally:
         session.close()
-    return found
+    return results
 
 
-def latency_edges(corner, run, period, tank):
-    """Stage delays of one mode's run, read over the FB edges of the rule."""
+def latency_edges(corner, ratio, tank):
+    """Stage delays of one ratio's run, read over the FB edges of the rule.
+
+    Every FB period from the first FB edge past LATENCY_FIRST_AFTER to the end
+    of the run must hold exactly the ratio's tank periods, so a divider that
+    counts wrong fails the run instead of giving a latency.
+    """
     vdd = corner["vdd"]
+    run, period = LATENCY_RUNS[ratio], ratio / F_TARGET
     names = LATENCY_NAMES
     columns = wave(corner, run, names)
     time = columns["time"]
@@ -481,6 +492,14 @@ def latency_edges(corner, run, period, tank):
     first = edges[-1][edges[-1] > LATENCY_FIRST_AFTER]
     if first.size < 1:
         raise BenchError(f"run {run}: no FB edge after {LATENCY_FIRST_AFTER * 1e9:.0f} ns")
+
+    tank_edges = measure.crossings(time, columns[names[0]], 0.0, True)
+    errors, counts = measure.count_errors(first, tank_edges, ratio)
+    if errors:
+        raise BenchError(f"run {run}: {errors} of {counts.size} FB periods do not hold "
+                         f"{ratio} tank periods (counts "
+                         + ", ".join(str(count) for count in counts) + ")")
+
     start = first[0] + LATENCY_GUARD
     stop = start + LATENCY_EDGES * period
     lists = [found[(found > start) & (found <= stop)] for found in edges]
@@ -491,7 +510,7 @@ def latency_edges(corner, run, period, tank):
     total, each = measure.chain_delay(lists)
     return {"latency_s": total,
             "stages": [(name, delay) for (name, _, _), delay in zip(LATENCY_STAGES[1:], each)],
-            "edges": int(feedback.size), "tank": tank}
+            "edges": int(feedback.size), "tank": tank, "counted": int(counts.size)}
 
 
 def startup_time(corner):
@@ -953,11 +972,10 @@ def characterise(corner, bench):
     tank = [point for point in points if (point["band"], point["vctl"]) == (first, presets[1])]
     if not tank:
         raise BenchError(f"band {first} has no point at mid-supply for the feedback path's clock")
-    latencies = feedback_latency(corner, tank[0], presets[1],
-                                 [name for name, (rate, _) in LATENCY_MODES.items() if rate in modes])
-    for name, (rate, _) in LATENCY_MODES.items():
-        if rate in modes:
-            modes[rate]["feedback"] = latencies[name]
+    ratios = {0: RATIO, 1: REF100_RATIO}
+    latencies = feedback_latencies(corner, tank[0], presets[1], [ratios[rate] for rate in modes])
+    for rate, mode in modes.items():
+        mode["feedback"] = latencies[ratios[rate]]
 
     # the first calibration has no pump delay, as it has an ideal detector
     blocks["feedback"]["pump_delay_s"] = 0.0
@@ -1040,8 +1058,9 @@ def print_blocks(corner, found):
           f"{TMAX * 1e12:.1f} ps, stage delays from the latest input edge before each output "
           f"edge, medians over {feedback['edges']} FB edges after the first past "
           f"{LATENCY_FIRST_AFTER * 1e9:.0f} ns, the run paused to find that edge and ended "
-          f"{LATENCY_GUARD * 1e9:.0f} ns after the window's last; run filter: DC presets, "
-          "ladder and R, "
+          f"{LATENCY_GUARD * 1e9:.0f} ns after the window's last, {feedback['counted']} FB "
+          f"periods from that edge each counted as {RATIO} tank periods; run filter: DC "
+          "presets, ladder and R, "
           "AC at 1 kHz and 100 MHz; runs pump and pump_gain: benches/pump.py (currents by "
           "TRIM, compliance, reset pulse; net charge of one cycle against offset at the "
           "calibrated TRIM into the filter with the varactors of run osc_cap on VCTL, from the "
