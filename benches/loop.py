@@ -365,15 +365,16 @@ LATENCY_STAGES = [
     ("first divider", "v(ph_i,ph_ib)", None),
     ("second divider", "v(d2p,d2n)", None),
     ("D2 converter", "v(d2)", "rising"),
-    ("first TSPC", "v(div2)", "rising"),
-    ("second TSPC", "v(div4)", "rising"),
-    ("third TSPC", "v(fb)", "rising"),
+    ("prescaler", "v(div45)", "rising"),
+    ("last TSPC", "v(fb)", "rising"),
 ]
 
 
 def latency_deck(corner, tank, vctl):
-    """Divider, converters, TSPC chain, PFD and pump with the top level's loads,
-    clocked by a differential sine at the tank's swing through the tank's wire.
+    """Divider, converters, feedback divider, PFD and pump with the top level's
+    loads, clocked by a differential sine at the tank's swing through the tank's
+    wire. RATE, from source Vrate, sets the prescaler's modulus and the pump's
+    mode together; the deck has no control section, for a session.
     """
     vdd = corner["vdd"]
     swing, common = tank["swing"], tank["common"]
@@ -399,7 +400,6 @@ def latency_deck(corner, tank, vctl):
         "Vref ref_drive 0 0",
         f"Rref ref_drive ref {REF_SOURCE_OHM}",
         "Xpfd vdd 0 ref fb up upb dn dnb pfd",
-        "Vrate rate 0 0",
         "Xcp vdd 0 up upb dn dnb trim3 trim2 trim1 trim0 cp_en iref_cp vctl rate cp",
         f"Vvctl vctl 0 {vctl:.5f}",
         "* wire loads as in the top level",
@@ -452,6 +452,10 @@ def feedback_latencies(corner, tank, vctl, ratios):
     The pump stays in the deck as the bias block's load although nothing reads
     it: without it the latency at tt and -40 C read 4.6 ps more, mostly in the
     second divider, whose two crossings differ by about 10 ps.
+
+    Every FB period from the first FB edge past LATENCY_FIRST_AFTER to the end
+    of the run must hold exactly the ratio's tank periods, so a divider that
+    counts wrong fails the run instead of giving a latency.
     """
     for ratio in ratios:
         if ratio not in RATE_HIGH:
@@ -1050,7 +1054,8 @@ def print_blocks(corner, found):
           f"{CAP_STEP * 1e3:.0f} mV in band {CAP_BAND} on one of two oscillator copies, the "
           "charge drawn over the step and the stepped copy's phase lead over the still one "
           f"from {LAG_FROM * 1e9:.0f} ns, fitted to a lag-lead; run latency: divider, "
-          "converters, TSPC chain, PFD and pump with their loads, REF quiet, clocked at 4.000 GHz by "
+          "converters, prescaler with RATE low and last TSPC stage, PFD and pump with their "
+          "loads, REF quiet, clocked at 4.000 GHz by "
           f"a differential sine of {feedback['tank']['swing']:.4f} V a side on "
           f"{feedback['tank']['common']:.4f} V (band {found['candidates'][0]} at mid-supply in "
           f"the oscillator table) through {divider.SOURCE_OHM} ohm a side, VCTL held at "
@@ -1323,9 +1328,10 @@ def loop_deck(corner, found, vctl, reference, close, stop, name):
         *loop_sources(vdd, found["band"], found["trim"], close, False),
         reference,
         f"Rref ref_drive ref {REF_SOURCE_OHM}",
+        "* RATE low, the 125 MHz mode",
+        drive("rate", 0.0),
         "Xpll vdd 0 pd ref band3 band2 band1 band0 trim3 trim2 trim1 trim0",
         "+ cp_en preset_en preset_sel spine_i spine_ib spine_q spine_qb ref62 fb62 rate pll",
-        "Vrate rate 0 0",
         "* spine loads: 500 um of metal 4 into 200 fF at the far end",
     ]
     for phase in ("i", "ib", "q", "qb"):
