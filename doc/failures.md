@@ -47,6 +47,7 @@ named there.
 | Model against transistors, phase step: 25.48 % at ss over the first 240 ns after the close, over the 20 % row (loop bench at ss on the design of commit 9194e0c, R 27 kOhm and C1 8 pF, presets at 0.4 and 0.8 VDD, the first 240 ns of a longer step run) | the transistors undershoot to −67.91 ps at 243.9 ns and the model to −16.68 ps at 243.8 ns, so the model's loop is better damped than the transistors'. The model leaves out the feedback path's latency and the varactor gates' lag (DR-37), and the pump's current is not yet raised to win back the detector's gain | not mended on that design; 25.61 % when run step lasts to a cycle past both undershoots. With the model's delays and zero offset, the rebuilt pump and the filter of 19 kOhm and 13.3 pF the agreement is 13.61 %, 16.67 % and 11.48 % at tt, ss and ff (loop bench, single-bench runs of commit 05b11b0) |
 | Attempt, not kept: R 27 kOhm and C1 9.6 pF with the pump's unit current 1.30 times gave a bandwidth after trim of 3.66 to 3.96 MHz at tt, over the 3.7 MHz row, and a phase margin of 50.59° at ss (model bench, single runs on the integration branch) | the rebuilt pump delivers about 1.15 of its current into the filter at tt, against 0.89 before. The 1.30 times current was meant to win back the old gain of 0.89, so with the new gain Icp·R·gain at 27 kOhm stood about 1.3 times above the design centre, and the higher crossover moved toward the C2 pole | R lowered further (next entry) |
 | Attempt, not kept: R 21 kOhm and C1 12.0 pF gave 3.048 to 3.449 MHz at tt, 0.9 % under the top of the loop's bandwidth budget (3.48 MHz), and 57.66° of phase margin (model bench, single runs on the integration branch) | the bands' crossovers at tt centred near 3.25 MHz, about 11 % above the design centre of 2.92 MHz, so the highest band used nearly all of the budget's 19.3 % above that centre | R 19 kOhm and C1 13.3 pF (commit 05b11b0), with the C2 pole about five times above the crossover and the zero near 0.63 MHz: bandwidth after trim and phase margin 2.786 to 3.045 MHz and 60.04° at tt, 2.502 to 2.804 MHz and 60.21° at ss, 2.604 to 2.935 MHz and 58.90° at ff, and 2.537 to 3.285 MHz and 60.25° at ss, −40 °C (model bench, single-bench runs of commit 05b11b0) |
+| The 100 MHz mode's bandwidth after trim fell to 2.235 to 2.511 MHz at ff, under the 2.3 MHz row, and to 2.355 to 2.623 MHz at ss and 2.501 to 2.734 MHz at tt, against 2.666 to 3.004, 2.501 to 2.804 and 2.786 to 3.045 MHz in the 125 MHz mode. At ss, −40 °C it reached 2.051 MHz (model bench, run model_ref100, with the prescaler and the pump's 16/8 reference stack) | the detector's gain into the filter is lower with RATE high: 0.891 against 1.088 at ff, 0.952 against 1.039 at ss, 1.027 against 1.155 at tt and 0.966 against 1.192 at ss, −40 °C (run pump_gain, both modes at the 125 MHz mode's TRIM and lock VCTL). The pump's DC current steps 1.25 times (364.4 against 291.3 uA at ff), but the net charge per picosecond of FB lateness grows only 1.03 times at ff and 1.11 times at tt, so N = 40 takes more loop gain than the step gives | not mended in the model or the bench, which measure it. The pump's mode step must reach the filter within a pulse |
 
 ## 2 Bias
 
