@@ -175,7 +175,7 @@ every ngspice run it makes.
 | `phases` | bias, quaddiv, cml2cmos, spinebuf | one run a mismatch sample | quadrature, duty_cycle, quadrature_3sigma (own stretch row, mean plus three sigma of the same samples) |
 | `spur` | bias, pfd, cp, lpf, vco, quaddiv | `spur_vco`, `spur_search0/1`, `spur_tone0/1` (REF and FB at a 32nd of the oscillator, four phases of its ripple on VCTL in one run a step), and in the same sessions with RATE high `spur_search0/1_ref100` and `spur_tone0/1_ref100` (a 40th of the oscillator, one step) | ref_spur, static_phase, ref100_spur |
 | `spine` | bias, vco, quaddiv, cml2cmos, spinebuf | `swing`, `spine_tran`, `noise_*` | quadrature_nominal (own row), spine_skew (own stretch row), and the datasheet's spine figures |
-| `model` | every block | characterisation (below), `model_calibrate`, `noise_*`, `model_all` | bandwidth_min, bandwidth_max, phase_margin, jitter, jitter_typ, lock_time, the cold rows at ss, 1.71 V, −40 °C, bandwidth_budget_min and bandwidth_budget_max (own rows at tt), and the record lines `pm_min_ref100_deg`, `bw_min_ref100_mhz` and `bw_max_ref100_mhz` |
+| `model` | every block | characterisation (below) with the 100 MHz mode's pump, detector, latency and pump noise in the same sessions, `model_calibrate`, `noise_*`, `model_all`, `model_ref100` | bandwidth_min, bandwidth_max, phase_margin, jitter, jitter_typ, lock_time, the cold rows at ss, 1.71 V, −40 °C, bandwidth_budget_min and bandwidth_budget_max (own rows at tt), and the 100 MHz mode's ref100_bandwidth_min, ref100_bandwidth_max, ref100_phase_margin, ref100_jitter and ref100_lock_time |
 | `loop` | every block | characterisation (below), `settle_open`, `settle`, `ref100_settle_open` and `ref100_settle` in one session, then `step`, `model_step` and `ref100_lock` in one session | lock_typ, lock, lock_hold, lock_count, lock_sign, power, model_agreement, ref100_lock, ref100_lock_hold, ref100_lock_count, and the record lines `step_undershoot_ps`, `model_undershoot_ps`, `fb62_clearance_ns`, `ref100_fb62_clearance_ns`, `ref100_power_mw` and `ref100_correction_mv` |
 | `logic` | none | Icarus reset test, `logic_bench` | logic_reset, logic_bench |
 | `flow` | none | `flow/run.py`: the stock OpenROAD flow of `rtl/pll_ctrl.sv` on sky130hd to its routed database (`make route`), then one OpenROAD session a library corner on it | flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast |
@@ -401,16 +401,17 @@ delay of a reference period or more, stops the model with an error.
 | Task | Prints |
 |---|---|
 | `calibrate` | BAND, TRIM, COUNT_L, COUNT_H, lock_us and the VCTL range, from the logic's own sequence |
-| `margins` | bw_min_mhz, bw_max_mhz, pm_min_deg, and a line a band at the centre and ends of the lock span; then the record figures bw_min_ref100_mhz, bw_max_ref100_mhz and pm_min_ref100_deg |
-| `jitter` | jitter_ps and a line a source, an estimate from device noise and simulated sensitivities |
+| `margins` | bw_min_mhz, bw_max_mhz, pm_min_deg, and a line a band at the centre and ends of the lock span |
+| `jitter` | jitter_ps and a line a source, an estimate from device noise and simulated sensitivities, from 10 kHz to half the reference rate |
 | `step` | the response to a REF phase step started in lock, and the VCTL change over ten cycles |
 | `all` | calibrate, margins and jitter |
 
-The record figures of `margins` take the same bands, codes and VCTL points
-with a 100 MHz reference, N = 40 and 1.25 times the pump current, with
-every delay of the 125 MHz mode counted and no prescaler. They show the
-margin that the 100 MHz mode can expect on the present filter and pump, and
-they are not that mode's rows, which wait for the mode to be built.
+The mode follows the parameter file. A file with `"reference_hz": 100e6`
+and `"ratio": 40` runs the 100 MHz mode: the logic's RATE pin is driven
+from the ratio, the jitter band ends at 50 MHz, and the reference and
+feedback paths of the noise section must give the file's reference rate,
+since their timing noise per edge is spread over that rate. These paths
+reach the output at N squared times their phase noise at the reference.
 
 Two options write records for the datasheet's plots, and the `model` bench
 asks for both in run `model_all`, so that they stay in its run folder.

@@ -48,6 +48,7 @@ named there.
 | Attempt, not kept: R 27 kOhm and C1 9.6 pF with the pump's unit current 1.30 times gave a bandwidth after trim of 3.66 to 3.96 MHz at tt, over the 3.7 MHz row, and a phase margin of 50.59° at ss (model bench, single runs on the integration branch) | the rebuilt pump delivers about 1.15 of its current into the filter at tt, against 0.89 before. The 1.30 times current was meant to win back the old gain of 0.89, so with the new gain Icp·R·gain at 27 kOhm stood about 1.3 times above the design centre, and the higher crossover moved toward the C2 pole | R lowered further (next entry) |
 | Attempt, not kept: R 21 kOhm and C1 12.0 pF gave 3.048 to 3.449 MHz at tt, 0.9 % under the top of the loop's bandwidth budget (3.48 MHz), and 57.66° of phase margin (model bench, single runs on the integration branch) | the bands' crossovers at tt centred near 3.25 MHz, about 11 % above the design centre of 2.92 MHz, so the highest band used nearly all of the budget's 19.3 % above that centre | R 19 kOhm and C1 13.3 pF (commit 05b11b0), with the C2 pole about five times above the crossover and the zero near 0.63 MHz: bandwidth after trim and phase margin 2.786 to 3.045 MHz and 60.04° at tt, 2.502 to 2.804 MHz and 60.21° at ss, 2.604 to 2.935 MHz and 58.90° at ff, and 2.537 to 3.285 MHz and 60.25° at ss, −40 °C (model bench, single-bench runs of commit 05b11b0) |
 | With REF placed inside run step, with REF running from 1 ns before that, the detector held DN at the placing pause and would have closed the loop with DN high for 7.6 ns a cycle (loop bench at tt, REF's first edge at 1.05 ns and FB's at 3.52 ns) | the transistor PFD's DC solution has its DN flip-flop set, so REF's first edge only reset it and every FB edge then came before its REF edge; the former open run placed REF so that its edge fell inside the reset of FB's first edge, which hid the state | the run reads UP and DN at the placing pause and gives one REF edge 0.1 ns after it when DN is held, which resets the detector before REF's placed edge |
+| The 100 MHz mode's bandwidth after trim fell to 2.235 to 2.511 MHz at ff, under the 2.3 MHz row, and to 2.355 to 2.623 MHz at ss and 2.501 to 2.734 MHz at tt, against 2.666 to 3.004, 2.501 to 2.804 and 2.786 to 3.045 MHz in the 125 MHz mode. At ss, −40 °C it reached 2.051 MHz (model bench, run model_ref100, with the prescaler and the pump's 16/8 reference stack) | the detector's gain into the filter is lower with RATE high: 0.891 against 1.088 at ff, 0.952 against 1.039 at ss, 1.027 against 1.155 at tt and 0.966 against 1.192 at ss, −40 °C (run pump_gain, both modes at the 125 MHz mode's TRIM and lock VCTL). The pump's DC current steps 1.25 times (364.4 against 291.3 uA at ff), but the net charge per picosecond of FB lateness grows only 1.03 times at ff and 1.11 times at tt, so N = 40 takes more loop gain than the step gives | not mended in the model or the bench, which measure it. The pump's mode step must reach the filter within a pulse |
 
 ## 2 Bias
 
