@@ -47,8 +47,9 @@ EDGE_SWEEP = "dec 4 1e3 1e10"
 # noise current over its level here, above the flicker of every device.
 FLOOR_HZ   = 100e6
 
-# Edge transients
-CHAIN_RUN   = 24e-9
+# Edge transients. Each chain node's first edge past CHAIN_AFTER is read, and
+# the slowest, FB's, falls near 12 ns, so the chain run ends at 16 ns.
+CHAIN_RUN   = 16e-9
 CHAIN_AFTER = 6e-9
 PFD_CYCLES  = 4
 REF_EDGE    = 100e-12
