@@ -14,10 +14,10 @@ working concrete cases through it. A later reading of the plan added DR-12,
 the first closed loop DR-13, a review of that loop DR-14 to DR-22, and the
 detector gain measured near lock DR-23, a reading of the spur bench's
 tone runs DR-24, a review of the built specification DR-25 to DR-31, a
-review of the additions DR-32, the CPU allowance of the sign-off DR-36,
-and a review of the operating-range landing (the filter of 35 kOhm and
-6.4 pF with the redrawn divider) DR-37 to DR-41. Each finding below keeps
-its failing
+review of the additions DR-32, the 100 MHz mode's pump current DR-35,
+the CPU allowance of the sign-off DR-36, and a review of the
+operating-range landing (the filter of 35 kOhm and 6.4 pF with the
+redrawn divider) DR-37 to DR-41. Each finding below keeps its failing
 case, its severity, the fix taken and the test or run that covers it.
 Figures measured on the design come from schematic simulations of the
 benches and runs named in the last column, and from the model where a row
@@ -136,8 +136,12 @@ extraction.
      - The FB62 divider is clocked from the inverted feedback clock, which
        puts its edges half a reference period away from REF62's in lock.
      - The first loop's run ``lock10`` measured the nearest FB62 edge
-       3.91 ns from every REF62 rising edge at every corner; the present
-       ``loop`` bench does not print it. ``logic`` bench case ``skew_sweep``: 25 ps rms jitter on
+       3.91 ns from every REF62 rising edge at every corner. The ``loop``
+       bench prints the clearance in both reference modes as the records
+       ``fb62_clearance_ns`` (run ``step``) and
+       ``ref100_fb62_clearance_ns`` (run ``ref100_lock``), about half a
+       reference period by design (4 and 5 ns). ``logic`` bench case
+       ``skew_sweep``: 25 ps rms jitter on
        every FB62 edge and 41 skews against REF62, counts within one and
        LOCK held; ``reference_jitter`` closes the loop with 30 ps rms on REF.
    * - DR-13
@@ -393,10 +397,42 @@ extraction.
      - high
      - No capacitor at that node. A series res_high_po of about 13 kOhm
        with the varactors' own 0.28 pF keeps the pole near 44 MHz.
-     - Rows ``bandwidth_min`` and ``phase_margin`` and their cold and
-       100 MHz versions (``model`` bench, run ``model_all``), in the whole
-       CI run of commit 0c02d90 (the 100 MHz rows not built). No capacitor
-       is on the varactors, and the branch itself is not built (DR-27).
+     - Rows ``bandwidth_min`` and ``phase_margin`` and their cold
+       versions (``model`` bench, run ``model_all``), in the whole CI run
+       of commit 0c02d90, and their 100 MHz versions (run
+       ``model_ref100``). No capacitor is on the varactors, and the branch
+       itself is not built (DR-27).
+   * - DR-35
+     - With the trim constant scaled to 1.25 × 1520 = 1900, the 100 MHz
+       mode's extra current would come from the trim. At ss, 1.71 V,
+       -40 °C the 125 MHz mode picks TRIM 9 (band 12), where the count
+       difference of 70.7 to 74.1 leaves the 100 MHz mode needing 25.6 to
+       26.9 of the trim's 27 units. With the counts' ±2 quantisation the
+       difference can fall to 68.7, under the 69.1 at which the
+       calibration fails on a saturated trim.
+     - high
+     - A mode step of the pump's unit current by 1.25 with RATE high (a
+       16/8 reference stack in place of 20/8), with the TRIM weights and
+       GAIN the same in both modes, so the trim asks for about the same
+       code in both. The pump's switches, idle buffer and clamps are sized for the
+       stepped current at TRIM 15 at the crossing.
+     - Row ``ref100_bandwidth_min`` (``model`` bench, run
+       ``model_ref100``) at tt, ss and ff. The ``logic`` bench cases
+       ``calibration_tt_100mhz``, ``calibration_ss_100mhz`` and
+       ``calibration_ff_100mhz``, which calibrate the 100 MHz mode on
+       every corner's tables with 1.25 times the pump current and GAIN
+       unchanged, and check the band, the counts, the TRIM that the counts
+       ask for and the close. The pump's headroom at TRIM 15 at the
+       crossing with RATE high, from hand runs of the pump bench outside
+       CI (design failures, section 4): 390 µA up and 386 µA down, within
+       1.1 % over the lock span, and a step of 1.2496 to 1.2538 over every
+       code. Open: ``ref100_bandwidth_min`` reads 2.235 MHz at ff, under
+       its 2.3 MHz (single-bench run on the integration branch), because
+       with RATE high the detector's gain into the filter falls and the
+       step delivers only 1.03 times the charge per picosecond at ff
+       (design failures, sections 1 and 4). The cause is not traced. At
+       ss, 1.71 V, -40 °C, where no 100 MHz row is judged, the same run
+       gave 2.051 MHz. The logic bench has no tables of the crossing.
    * - DR-36
      - The whole sign-off took about 179 of the 180 CPU-minutes that let CI
        land in 120 minutes on 2 cores, before any of the locked rows of the
@@ -408,8 +444,22 @@ extraction.
        table cut to the bands that its calibration reads and its step run
        to 240 ns, the flow stopped at its routed database. Every row figure
        is unchanged. The cut of the present content to 110 CPU-minutes is
-       not reached, see the README's CPU table.
-     - The README's CPU table, from whole CI runs on 2 and 8 cores.
+       not reached. The 100 MHz mode has no bench of its own. Its figures
+       come from the ``model``, ``spur`` and ``loop`` benches, each new run
+       in a session that the 125 MHz mode's run already opens, where the
+       deck is the same with the reference and the modulus changed. Room
+       was made by cuts in runs that still measure what their rows define.
+       The ``spur`` bench runs the four phases of a tone step in one run.
+       The ``loop`` bench places REF inside the whole-PLL runs in place of
+       separate open runs, stops each settling run once it has held its
+       band, and settles both modes in one session. The ``model`` bench
+       runs its latency in one paused session, its oscillator points
+       without an ngspice reset between them, and a shorter
+       ``noise_chain`` run, which ends 4 ns past its slowest first edge.
+       The allowance is at most 1.10 times the CPU of a whole run of
+       commit a1fd50f, measured side by side (DR-41).
+     - The README's CPU table of the side-by-side whole CI runs on 2 cores,
+       with earlier runs on 8 cores.
    * - DR-37
      - The model's linear part counted only the sampling delay of half a
        reference period. The feedback path adds its latency from the
@@ -517,16 +567,20 @@ extraction.
      - medium
      - The filter and pump of DR-37 come before the mode, which then needs
        1.30 × 1.25 = 1.62 times the former unit current (about 342 µA at
-       TRIM 9 at the crossing). The model's linear part prints the mode's
-       lowest margin and crossover range as a record, on the same bands,
-       codes and VCTL points with every delay of the 125 MHz mode counted
-       and the prescaler left out. The mode itself is not built.
-     - Record lines ``pm_min_ref100_deg``, ``bw_min_ref100_mhz`` and
-       ``bw_max_ref100_mhz`` of the ``model`` bench (run ``model_all``),
-       whose least margin is 57.97° at ff in the whole CI run of commit
-       0c02d90.
-       Rows ``ref100_phase_margin`` and ``ref100_bandwidth_min`` stay
-       pending until the mode has a bench.
+       TRIM 9 at the crossing). The model runs the mode on its own
+       parameter file, with the feedback latency measured with RATE high,
+       so the prescaler's stages are counted with the rest of the feedback
+       path, and with the pump measured with RATE high. Before the mode was
+       built, the linear part with a 100 MHz reference, N = 40, 1.25 times
+       the pump current and no prescaler gave a least margin of 57.97° at
+       ff (record ``pm_min_ref100_deg``, ``model`` bench, run
+       ``model_all``, whole CI run of commit 0c02d90).
+     - Row ``ref100_phase_margin`` (``model`` bench, run ``model_ref100``)
+       at tt, ss and ff, with the latency of run ``latency`` measured with
+       RATE high. The fault ``prescaler_modulus_inverted`` is caught by
+       the latency run's count of every FB period against the ratio.
+       Row ``ref100_bandwidth_min`` of the same run is open at ff
+       (DR-35).
    * - DR-41
      - The whole CI run of 0376a4f took 229.0 CPU-minutes and 46 min 42 s
        on 8 cores, and 145.2 CPU-minutes and 76 min 30 s pinned to 2 cores

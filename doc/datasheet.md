@@ -5,10 +5,13 @@ Datasheet of the SKY130 clock IP for a PHY base die.
 ## 1 Description
 
 yerquadpll is an integer-N charge-pump PLL that multiplies a 125 MHz
-reference by 32 in an LC oscillator at 4.0 GHz and divides the oscillator
-by two in a quadrature divider, which hands four 2.0 GHz phases (I, Q, IB,
-QB) to the PHY clock spine. It runs from one 1.8 V supply (±5 %) over −40
-to 105 °C. Logic clocked at 62.5 MHz starts the loop, finds the
+reference by 32, or a 100 MHz reference by 40, in an LC oscillator at
+4.0 GHz and divides the oscillator by two in a quadrature divider, which
+hands four 2.0 GHz phases (I, Q, IB, QB) to the PHY clock spine. The
+reference mode is set by the static pin RATE, which selects the feedback
+divider's modulus and a step of the pump's unit current. It runs from one
+1.8 V supply (±5 %) over −40 to 105 °C. Logic clocked at half the
+reference rate (62.5 or 50 MHz) starts the loop, finds the
 oscillator's band, trims the pump current so that Icp·|Kvco| and with it
 the loop bandwidth stay constant, reports lock and watches the reference.
 An APB3 port gives access to the codes, the counts and the calibration's
@@ -19,27 +22,27 @@ The IP contains the blocks below.
 | Block | Function |
 |---|---|
 | Reference buffer and PFD | static CMOS tri-state detector with a reset delay longer than the pump's switching time |
-| Charge pump | current-steering pump with a unity-gain buffer on its idle node, Icp = IU·(12 + TRIM), IU 1.3 times a copy of VDD/R |
+| Charge pump | current-steering pump with a unity-gain buffer on its idle node, Icp = IU·(12 + TRIM), IU 1.3 times a copy of VDD/R with RATE low and 1.25 times that with RATE high |
 | Loop filter | second-order passive filter (R, C1, C2) and a switched resistor ladder that forces VCTL to V_L = 0.40·VDD or V_H = 0.80·VDD |
 | Oscillator | NMOS cross-coupled LC oscillator with PMOS inversion-mode varactors and a 4-bit switched MIM bank, coil off the die (pi model, Q of 10) |
 | Quadrature divider | two ÷2 stages of single-clock dynamic-load latches, the first stage's master and slave giving I and Q |
 | Converters and spine buffers | CML-to-CMOS converters and tapered inverters, one per phase, each driving its spine load |
-| Feedback divider | CML-to-CMOS converter on D2 (1.0 GHz) and three TSPC ÷2 stages to FB at 125 MHz, and TSPC ÷2 copies REF62 and FB62 for the logic |
+| Feedback divider | CML-to-CMOS converter on D2 (1.0 GHz), a TSPC ÷4/5 dual-modulus prescaler and one TSPC ÷2 stage, dividing D2 by 8 to FB at 125 MHz with RATE low and by 10 to 100 MHz with RATE high, and TSPC ÷2 copies REF62 and FB62 for the logic |
 | Bias | beta multiplier with start-up, and VDD/R references for the pump and the divider |
-| Control logic | start-up sequencer, band search, pump trim, lock and reference watch, APB3 registers (sky130hd standard cells) |
+| Control logic | start-up sequencer, band search, pump trim, lock and reference watch, reference mode held from reset, APB3 registers (sky130hd standard cells) |
 
 The block diagram follows.
 
 ```
- REF 125 MHz ─┬─► PFD ─UP/DN─► pump ─► VCTL ─► oscillator 4.0 GHz ─► quadrature divider ─I,Q,IB,QB─► converters ─► spine buffers ─► SPINE_*
-              │    ▲             ▲ TRIM   │ filter   ▲ BAND                  │ D2 1.0 GHz
-              │    │             │        │ ladder   │                       ▼
-              │    └──── FB 125 MHz ◄── TSPC ÷2 ×3 ◄────────────────── converter
-              ▼                     │
-        TSPC ÷2 ─► REF62            └─► TSPC ÷2 (inverted FB) ─► FB62
-                      │                      │
-                      ▼                      ▼
-        control logic (REF62): PD, BAND, TRIM, PRESET_EN, PRESET_SEL, CP_EN, LOCK, REF_LOST, APB3
+ REF 125 or 100 MHz ─┬─► PFD ─UP/DN─► pump ─► VCTL ─► oscillator 4.0 GHz ─► quadrature divider ─I,Q,IB,QB─► converters ─► spine buffers ─► SPINE_*
+                     │    ▲             ▲ TRIM   │ filter   ▲ BAND                  │ D2 1.0 GHz
+                     │    │             │ RATE   │ ladder   │                       ▼
+                     │    └── FB 125 or 100 MHz ◄── TSPC ÷2 ◄── TSPC ÷4/5 ◄──── converter
+                     ▼                      │                       ▲ MOD = RATE_SEL
+               TSPC ÷2 ─► REF62             └─► TSPC ÷2 (inverted FB) ─► FB62
+                             │                       │
+                             ▼                       ▼
+               control logic (REF62): PD, BAND, TRIM, RATE_SEL, PRESET_EN, PRESET_SEL, CP_EN, LOCK, REF_LOST, APB3
 ```
 
 ## 2 Pins
@@ -88,7 +91,8 @@ are given at three corners, each a combination of these.
 |---|---|---|---|---|
 | Supply VDD, VPWR | 1.71 | 1.80 | 1.89 | V |
 | Junction temperature | −40 | 27 | 105 | °C |
-| Reference frequency | | 125 | | MHz |
+| Reference frequency, RATE low | | 125 | | MHz |
+| Reference frequency, RATE high | | 100 | | MHz |
 | Reference edges, 0 to 100 % | | 100 | | ps |
 | Spine load of each phase | | 500 um of metal 4 (1 um wide) into 200 fF | | |
 | Coil | | centre-tapped, 2 nH differential, halves coupled with k = 0.5, Q of 10 at 4 GHz | | |
@@ -262,7 +266,9 @@ near 2.9 MHz. UP is asserted while REF leads FB and makes the pump sink
 current from VCTL, because the oscillator's frequency falls as VCTL rises.
 The pump's unit current is 1.3 times a copy of VDD/R, with R of the same
 resistor as the filter, and the presets are ratios of VDD, so the trim sets
-Icp·|Kvco|·R and the bandwidth moves only with ratios. The detector's gain
+Icp·|Kvco|·R and the bandwidth moves only with ratios. With RATE high the
+unit current steps by 1.25 times to match N = 40 (below and section 5.5).
+The detector's gain
 is taken into the filter as built, at the lock VCTL and the calibrated
 TRIM, where VCTL moves on C2 during a pulse. The filter's R of 19 kOhm and
 C1 of 13.3 pF are sized on that gain, which puts the zero near 0.63 MHz
@@ -282,7 +288,8 @@ counts the delays and lags listed below.
 - The sampling delay of half a reference period.
 - The feedback latency from the oscillator's edge to FB at the PFD's
   input, summed stage by stage over the clock buffer, both divider stages,
-  the D2 converter and the three TSPC stages (run `latency`).
+  the D2 converter, the prescaler and the last TSPC stage, with RATE set
+  as in the mode that the model runs (run `latency`).
 - The delay from the PFD's inputs to the pump's switches, the mean of the
   UP and DN paths (run `latency`).
 - The varactor gates' lag-lead behind VCTL through their bias resistors
@@ -296,7 +303,10 @@ VCTL and at both ends of the lock span, where the loop comes to rest. The
 values measured at each corner and at the cold crossing are given below
 (bench `model`, runs `filter`, `osc_cap`, `pump`, `latency`, `pump_gain`,
 `pump_zero_0`, `pump_zero_1` and `model_calibrate`, in the whole CI run
-of commit 0c02d90, schematic with the divider extracted).
+of commit 0c02d90, schematic with the divider extracted). In that run the
+feedback divider was three TSPC ÷2 stages and the pump had no mode step,
+so the latency and the pump's figures are those of the 125 MHz mode on the
+former divider.
 
 | Quantity | tt | ss | ff | ss, −40 °C | Unit |
 |---|---|---|---|---|---|
@@ -328,18 +338,37 @@ sized for that end, and a clamp holds the idle node under about
 VDD − 0.2 V. Run `pump` puts the source's end at 1.505 V at ss, 23 mV
 short of its target. At tt and ff it reaches 1.602 and 1.701 V against
 targets of 1.595 and 1.663 V, and at the crossing it holds to the sweep's
-end of 1.539 V against 1.528 V. The switches, idle buffer and clamps
-are also sized for the 100 MHz mode's 1.25 times step of the unit current.
-With the pump's reference current raised 1.25 times at ss, 1.71 V, −40 °C,
-TRIM 15 gives 390.0 µA up and 386.9 µA down (1.638 times the former unit
-current), UP and DN stay within 1.1 % over 0.45 to 0.75 VDD, no output leg
-is in triode and the idle node is held (hand runs of the pump bench on a copy
-of the bias, outside CI). The `logic` bench checks a drift from the
+end of 1.539 V against 1.528 V. The `logic` bench checks a drift from the
 span's top on the tables of ss. In case `drift_100k_top` the loop locks at
 V_L + 0.60 V, drifts by 100 K toward
 cold and holds lock, and in case `drift_100k_top_ceiling`, with the pump's
 ceiling 25 mV short of the drifted lock, the loss is flagged and the loop
 recalibrates and locks again.
+
+The pump's mode step switches its reference between two stacks under
+their own cascodes, 20/8 with RATE low and 16/8 with RATE high, at the
+same current density. The unit current therefore steps by 20/16 = 1.25,
+and the output legs, switches, TRIM weights and GAIN are the same in both
+modes. The switches, idle buffer and clamps are sized to carry the stepped
+current at TRIM 15 at ss, 1.71 V, −40 °C. Hand runs of the pump bench with
+both modes in one session (design failures, section 4) give a step of
+1.2496 to 1.2538 over every TRIM code, and at that crossing TRIM 15 gives
+390 µA up and 386 µA down, within 1.1 % of each other over the lock span.
+An earlier hand run with the reference current raised 1.25 times on a copy
+of the bias also found no output leg in triode and the idle node held.
+
+The charge that reaches the filter grows less than the DC current. In the
+same hand runs, at the lock TRIM and VCTL of the `model` bench in the whole
+CI run of commit 0c02d90, the detector's gain into the filter near lock is
+1.027, 0.952, 0.872 and 0.966 with RATE high at tt, ss, ff and ss, −40 °C,
+against 1.155, 1.039, 1.060 and 1.192 with RATE low. The step thus
+delivers only 1.11, 1.15, 1.03 and 1.01 times the charge per picosecond of
+phase error. The loss grows with VCTL, and ff and the cold crossing lock
+highest (1.246 and 1.182 V), where the sink switch has the least gate
+drive. Its cause has not been traced. Wider switches or stronger drivers
+would change the 125 MHz mode's pump, so the model of the 100 MHz mode
+takes the gain measured with RATE high, and the loss shows in that mode's
+bandwidth after trim (section 5.5).
 
 The response to a phase step is measured on the whole PLL on transistors
 (run `step`) and on the model (run `model_step`), each started in lock with
@@ -420,10 +449,107 @@ rate.
 
 ### 5.4 Feedback divider and logic clocks
 
-D2 is converted to CMOS and divided by eight in TSPC stages to FB at
-125 MHz. REF62 and FB62 are REF and FB divided by two. FB62 toggles on FB's
-falling edge, 4 ns from REF62's edge in lock, so the logic never samples
-the feedback count while it changes.
+D2 is converted to CMOS and divided by a TSPC ÷4/5 dual-modulus prescaler
+and one TSPC ÷2 stage to FB, which has a 50 % duty cycle. RATE_SEL drives
+the prescaler's modulus input MOD, so the chain divides D2 by 8 (FB at
+125 MHz) with RATE low and by 10 (FB at 100 MHz) with RATE high.
+
+The prescaler is built on three TSPC flip-flops whose output stages are
+clocked by a delayed copy of the clock that rises late and falls fast,
+the clock-delay flip-flop of "A CMOS High-Speed Dual-Modulus Prescaler
+with New Flip-Flop" (section 3). A flip-flop in this counter can load a 1
+over a 1, and with its output stage on the clock itself the held output
+dipped by up to 1.6 V at ff and 1 GHz. On the delayed clock the dip is at
+most 0.23 V at tt and ff (hand deck of the prescaler and the last TSPC
+stage, design failures, section 7). The first stages are complementary
+rather than ratioed, because 1 GHz needs no more speed and a ratioed gate
+draws current in every low clock phase.
+
+The prescaler's window is measured in run `prescaler` of bench `divider`
+at every corner that the bench runs, the cold crossing included. The
+prescaler and the last TSPC stage are clocked through an inverter sized as
+the D2 converter's output stage, from a pulse with 30 ps edges, at 0.25,
+1.0, 2.5, 3.0 and 3.5 GHz, with RATE low and then high in one session. A
+rate passes when every FB period after four settling cycles holds exactly
+8 or 10 clock periods, and the window is the range of passing rates about
+1.0 GHz, so a window figure at either end of the sweep is a bound. The run
+prints the record lines below, which no row of the specification judges.
+
+| Record | Meaning | Unit |
+|---|---|---|
+| `prescaler_floor_div8_ghz`, `prescaler_ceiling_div8_ghz` | window dividing by 8 | GHz |
+| `prescaler_floor_div10_ghz`, `prescaler_ceiling_div10_ghz` | window dividing by 10 | GHz |
+| `prescaler_power_uw` | the prescaler's own supply power at 1.0 GHz, the higher of the two moduli | µW |
+
+On the hand deck at ss, 1.71 V, −40 °C, with the delayed clock's buffer
+and the flip-flops' stacks at their present widths, the ceiling was
+3.0 GHz dividing by 8 and 3.5 GHz dividing by 10 (design failures,
+section 7).
+
+REF62 and FB62 are REF and FB divided by two. FB62 toggles on FB's
+falling edge, half a reference period from REF62's rising edge in lock
+(4 ns with RATE low, 5 ns with RATE high), so the logic never samples the
+feedback count while it changes. Bench `loop` prints the least time
+between an FB62 edge and a REF62 rising edge over ten reference cycles in
+lock, on transistors, as the record `fb62_clearance_ns` (run `step`) and
+`ref100_fb62_clearance_ns` (run `ref100_lock`).
+
+### 5.5 Reference modes
+
+RATE sets the reference mode. The logic samples it during reset and holds
+it on RATE_SEL and in STATUS.RATE until the next reset (section 6.1). The
+oscillator runs at 4.0 GHz in both modes, so the logic's counts,
+thresholds and GAIN are the same. The pump's mode step is sized so that
+Icp·|Kvco|/N, and with it the crossover, is the same as with RATE low.
+The two modes are compared below.
+
+| Quantity | RATE low | RATE high |
+|---|---|---|
+| Reference fref | 125 MHz | 100 MHz |
+| N | 32 | 40 |
+| Feedback divider after D2 (1.0 GHz) | ÷8, prescaler at ÷4 | ÷10, prescaler at ÷5 |
+| FB | 125 MHz | 100 MHz |
+| REF62, FB62 | 62.5 MHz | 50 MHz |
+| Pump unit current | 1.3 times a copy of VDD/R (20/8 reference stack) | 1.25 times the RATE-low unit (16/8 reference stack) |
+| Pump current Icp | IU·(12 + TRIM) | 1.25·IU·(12 + TRIM) |
+| GAIN (section 7) | 1444 | 1444 |
+| Sampling delay, half a reference period | 4 ns | 5 ns |
+| Jitter band | 10 kHz to 62.5 MHz | 10 kHz to 50 MHz |
+| Lock time from reset, by design (section 6.1) | 87.74 µs | 109.68 µs |
+
+The model runs the mode on the same block measurements as the 125 MHz
+mode, with the pump's currents, detector gain, zero offsets and reset
+pulse, its noise and the feedback latency measured with RATE high, and
+with the reference and feedback paths' noise taken at 100 MHz. The mode's
+rows of section 4.1 come from the runs below.
+
+| Row | Characteristic | Bench, run | Source |
+|---|---|---|---|
+| `ref100_bandwidth_min`, `ref100_bandwidth_max` | loop bandwidth after trim, lowest and highest over bands | `model`, `model_ref100` | model |
+| `ref100_phase_margin` | phase margin after trim, lowest over bands | `model`, `model_ref100` | model |
+| `ref100_jitter` | integrated jitter, 10 kHz to 50 MHz (estimate) | `model`, `noise_*` and `model_ref100` | model |
+| `ref100_lock_time` | lock time from reset | `model`, `model_ref100` | model |
+| `ref100_spur` | reference spur, worse of the lock span's two ends | `spur`, `spur_tone0_ref100` and `spur_tone1_ref100` | transistors |
+| `ref100_lock`, `ref100_lock_hold` | settling from the preset, and edge spacing over its last 64 cycles | `loop`, `ref100_settle` | transistor PFD, pump and filter, fitted oscillator |
+| `ref100_lock_count` | feedback periods not 40 oscillator periods, ten cycles in lock | `loop`, `ref100_lock` | transistors |
+
+The bandwidth after trim is lower in this mode than with RATE low, because
+the pump's charge into the filter grows less than its DC current
+(section 5.1). In single-bench runs of bench `model` on the integration
+branch, with the prescaler and the pump's mode step (run `model_ref100`,
+design failures, section 1), it was 2.501 to 2.734 MHz at tt, 2.355 to
+2.623 MHz at ss and 2.235 to 2.511 MHz at ff, against 2.786 to 3.045,
+2.501 to 2.804 and 2.666 to 3.004 MHz with RATE low, and 2.051 MHz at
+ss, 1.71 V, −40 °C, where no row of the mode is judged. The detector's
+gain in those runs (run `pump_gain`, both modes at the RATE-low TRIM and
+lock VCTL) was 1.027, 0.952 and 0.891 with RATE high at tt, ss and ff,
+against 1.155, 1.039 and 1.088. The lowest bandwidth at ff is therefore
+under the 2.3 MHz of row `ref100_bandwidth_min`, which stays open
+(section 10).
+
+A hand run of the `spur` bench at tt with the pump's mode step, made
+before the prescaler was merged, gave a 100 MHz spur of −56.51 dBc at
+V_L + 0.09 V (design failures, section 9).
 
 ## 6 Calibration and lock
 
@@ -475,7 +601,8 @@ its final value, and the margin left in the close step are given below
 the parameters that bench `model` measured in the whole CI run of commit
 0c02d90, model). For the 100 MHz mode the same files were run with
 `reference_hz` 100e6, `ratio` 40 and the pump's currents scaled by 1.25,
-since no pump section measured with RATE high exists yet. The close starts
+before a pump section measured with RATE high existed, so they leave out
+the lower detector gain of that mode (section 5.1). The close starts
 80.84 µs after reset with a 125 MHz reference and 101.05 µs with a 100 MHz
 reference.
 
@@ -591,6 +718,12 @@ has not been traced. The phase generator's own added jitter, from the
 divider's first stage to the far end of the spine, is given in section
 4.2.
 
+The table and the plot are those of the 125 MHz mode. With RATE high the
+estimate runs from 10 kHz to 50 MHz, with the pump's noise measured with
+RATE high and the reference and feedback paths at 100 MHz, whose noise
+reaches the output N² times. It is row `ref100_jitter` of section 4.1
+(run `model_ref100`, which also writes the mode's spectrum).
+
 ![Phase noise by source, estimate](phase_noise.png)
 
 ## 9 Layout
@@ -643,7 +776,7 @@ The items below are open. Each stands in the pending list that CI prints.
 |---|---|---|
 | Static phase error after trim (stretch row, at most 20 ps) | unmet at every corner. On the rebuilt pump the zero lies early at the span's bottom and late at its top (section 5.1). Its spread over the span grew with wider source switches, and the varactor branch that takes the oscillator's ripple off VCTL is not built (below) | 52.25 to 79.09 ps at V_L + 0.09 V and 23.48 to 32.67 ps at V_L + 0.60 V over tt, ss and ff (bench `spur`, runs `spur_tone0` and `spur_tone1`, whole CI run of commit 0c02d90) |
 | Varactor branch (the varactors' node behind a series resistor, no capacitor) | not built. During a pump pulse only C2 holds VCTL whatever the series resistor, so the detector's gain into the filter falls (0.888 to 0.655 at tt with 13 kOhm), and the branch adds a pole in the oscillator's control path (near 34 MHz at 13 kOhm). The model carries that pole as a term, zero while the branch is not built. The wells' n-well diode is on VCTL | 3 kOhm variant at tt on the filter of 35 kOhm and 6.4 pF: static phase 14.21 ps, agreement 19.50 %, phase margin 50.53° (benches `spur`, `model` and `loop` at tt on that variant, not kept) |
-| 100 MHz reference mode (rows `ref100_*`) | not built. Bench `model` prints, as a record, the margin that the mode can expect on the present filter and pump: the same bands, codes and VCTL points with a 100 MHz reference, N = 40 and 1.25 times the pump current, every delay of the 125 MHz mode counted and no prescaler | least margin 58.95° at tt, 59.20° at ss, 57.97° at ff and 59.07° at ss, −40 °C, with the crossovers of the 125 MHz mode (bench `model`, run `model_all`, whole CI run of commit 0c02d90, model) |
+| 100 MHz reference mode (rows `ref100_*`) | built: the prescaler, the pump's mode step, RATE in the logic and the mode's runs in benches `model`, `spur` and `loop` (section 5.5). The lowest bandwidth after trim at ff is under its row, because with RATE high the pump's charge into the filter grows less than its 1.25 times DC step (section 5.1). The cause of that loss is not traced, and no fix is built. In the single-bench runs on the integration branch the mode's other rows were run at tt only | `ref100_bandwidth_min` 2.235 MHz at ff against at least 2.3 MHz (bench `model`, run `model_ref100`, single-bench run on the integration branch, model) |
 | Duty-cycle corrector (rows `dcc_*`) | not built | none |
 | Drawn oscillator core (`signoff/vco.toml`, row `bank_cover`) | not drawn; every bench simulates the core's schematic with estimated wire loads | none |
 
