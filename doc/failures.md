@@ -107,6 +107,9 @@ named there.
 | Attempt, not kept: the idle buffer's feedback devices wider than their inputs, pmos 48/0.5 and nmos 9/0.5, so that IDLE stands above VCTL at the span's bottom and below it at its top (a pump branch, not merged) | 13.57 and 27.03 ps at tt, 21.11 and 17.86 ps at ss, 17.28 and 31.03 ps at ff, but the spur at V_L + 0.09 V rose to −55.32 dBc at tt and −55.71 dBc at ss (spur bench, runs spur_tone0/1) | pmos feedback device at 36/0.5, next row |
 | Attempt, not kept: pmos feedback device 36/0.5 and nmos 9/0.5 (a pump branch, not merged). Static phase 24.62 and 21.05 ps at tt, 13.55 and 7.28 ps at ss, 29.75 and 26.89 ps at ff, spur −56.31, −56.12 and −57.84 dBc at the bottom; at ss and −40 °C 54.28 and 35.86 ps and −54.73 dBc, against 89.31 and 10.20 ps and −54.12 dBc with commit 640e840 (spur bench) | the buffer's offset changed the detector's gain into the filter at tt from 1.155 to 0.933 while ss and ff stayed at 1.04 and 1.05, so the bandwidth after trim spread over the corners (2.509 to 2.839 MHz at tt, 2.725 to 3.047 MHz at ss with R 21 kOhm and C1 12.0 pF), and the loop bench at ss stopped because the model's step response from its new resting phase did not cross zero, which the undershoot figure needs (model and loop benches on the integration of that pump) | the pump of commit 640e840 kept; the static phase at the span's bottom stays open |
 | The 100 MHz mode's detector gain into the filter at the lock point fell to 1.027, 0.952, 0.872 and 0.966 at tt, ss, ff and ss with −40 °C, against 1.155, 1.039, 1.060 and 1.192 with RATE low, so the 1.25 times current step delivers only 1.11, 1.15, 1.03 and 1.01 times the charge a picosecond (hand runs of `pump.detector_modes` at the lock TRIM and VCTL of the model bench of 0c02d90, both modes in one session) | not traced. The loss grows with VCTL: into a held VCTL at TRIM 6 at tt the gain falls 0.9 % at 0.90 V and 7.6 % at 1.08 V, and ff and the cold crossing lock highest (1.246 and 1.182 V), where the sink switch has the least gate drive. The DC figures hold: step ratio 1.2496 to 1.2538 over every code, and at TRIM 15 at the cold crossing 390 µA up and 386 µA down within 1.1 % over the lock span | not mended. Wider switches or stronger drivers would change the 125 MHz mode's pump, which must stay as it is, so the 100 MHz mode's model must take the gain measured with RATE high |
+| The 100 MHz mode's detector gain into the filter at tt read 1.0267 against 1.1549 with RATE low, a ratio of 0.889 (hand run of `pump.detector_modes` at TRIM 6 from VCTL 1.081 V with the filter and 315.7 fF of varactors, commit 85135dd, both modes in one session of 17.2 CPU s). Across the zero the charge slope is 272 µA at 236 µA of pump current with RATE low and 302 µA at 295 µA with RATE high | at the lock VCTL the sink switch's gate is still rising when UP ends (SINK_ON reaches 1.78 V only as UP falls). DSINK drops from its idle level by 0.18 V with RATE low and 0.20 V with RATE high during the pulse and is recharged from VCTL as the switch finally turns on, which lifts the slope above the DC current. The recharge does not grow with the current, so the slope grows only 1.11 times. Each side's charge also depends on where the other side's pulse has left VCTL. With UP's width fixed and FB early, the sink charge still rises by about 0.06 fC for each ps that FB comes later, in both modes (hand runs of the same deck with the output switches' currents read through zero-volt sources) | traced in part, see the two rows below |
+| Diagnostic, not a design: the SINK_ON inverter fed from a 2.3 V test supply (same deck and point) | the slope ratio of the two modes rose from 1.11 to 1.19 across the zero and from 1.13 to 1.22 with FB late, short of 1.25, so the sink switch's gate drive is the larger part of the loss but not all of it | none |
+| Attempt, not kept: a 20 µm LVT sink switch segment in parallel with the output switch, its gate a NOR of UP_NAND and RATEB, so that RATE high keeps the sink switch's current density | the gain ratio at tt rose from 0.889 to 0.940 (1.1385 against 1.2109, hand run of `pump.detector_modes` as above, 20.5 CPU s), but the gain with RATE low moved from 1.1549 to 1.2109. The off segment adds capacitance on DSINK, and the RATE-low slope depends on DSINK's recharge | not kept. A mend must also scale the source side's share and leave DSINK's capacitance alone with RATE low |
 
 ## 5 Oscillator
 
