@@ -110,6 +110,8 @@ named there.
 | The 100 MHz mode's detector gain into the filter at tt read 1.0267 against 1.1549 with RATE low, a ratio of 0.889 (hand run of `pump.detector_modes` at TRIM 6 from VCTL 1.081 V with the filter and 315.7 fF of varactors, commit 85135dd, both modes in one session of 17.2 CPU s). Across the zero the charge slope is 272 µA at 236 µA of pump current with RATE low and 302 µA at 295 µA with RATE high | at the lock VCTL the sink switch's gate is still rising when UP ends (SINK_ON reaches 1.78 V only as UP falls). DSINK drops from its idle level by 0.18 V with RATE low and 0.20 V with RATE high during the pulse and is recharged from VCTL as the switch finally turns on, which lifts the slope above the DC current. The recharge does not grow with the current, so the slope grows only 1.11 times. Each side's charge also depends on where the other side's pulse has left VCTL. With UP's width fixed and FB early, the sink charge still rises by about 0.06 fC for each ps that FB comes later, in both modes (hand runs of the same deck with the output switches' currents read through zero-volt sources) | traced in part, see the two rows below |
 | Diagnostic, not a design: the SINK_ON inverter fed from a 2.3 V test supply (same deck and point) | the slope ratio of the two modes rose from 1.11 to 1.19 across the zero and from 1.13 to 1.22 with FB late, short of 1.25, so the sink switch's gate drive is the larger part of the loss but not all of it | none |
 | Attempt, not kept: a 20 µm LVT sink switch segment in parallel with the output switch, its gate a NOR of UP_NAND and RATEB, so that RATE high keeps the sink switch's current density | the gain ratio at tt rose from 0.889 to 0.940 (1.1385 against 1.2109, hand run of `pump.detector_modes` as above, 20.5 CPU s), but the gain with RATE low moved from 1.1549 to 1.2109. The off segment adds capacitance on DSINK, and the RATE-low slope depends on DSINK's recharge | not kept. A mend must also scale the source side's share and leave DSINK's capacitance alone with RATE low |
+| Attempt, not kept: the RATE-high reference stack narrowed to 14/8 under a 5.6/1 cascode, a DC step of 1.427 to 1.437 times over the corners. The charge a picosecond delivered with RATE high over that with RATE low came to 1.172, 1.207, 0.995 and 1.083 at tt, ss, ff and ss with −40 °C, against 1.112, 1.145, 1.028 and 1.016 with the 16/8 stack (hand runs of `pump.detector_modes` at each corner's lock TRIM and VCTL of the model bench of 0c02d90, with the filter and varactors, both modes in one session, commit 19c0e30, 16.8 to 31.9 CPU s a run) | the detector gain with RATE high fell further as its current rose, to 0.947, 0.879, 0.738 and 0.899 from 1.027, 0.952, 0.872 and 0.966, while RATE low stayed at 1.155, 1.039, 1.060 and 1.192. The extra 14 % of current bought about 5 % more charge at tt and ss and 7 % at the cold crossing, and lost 3 % at ff, where the sink switch has the least gate drive. The delivered share of the DC step spreads from 0.81 to 0.92 over the corners with the 16/8 stack and from 0.70 to 0.85 with the 14/8 stack, so no DC step alone brings all four within 6 % of 1.25 | not kept, the 16/8 stack of commit 85135dd stays |
+| Attempt, not kept: a pull-up on SINK_ON for RATE high only, a 10/0.15 pfet driven by a NAND of UP, CP_EN and RATE (1 µm pfets, 2 µm series nfets), so that UP_NAND's load, the RATE-low driver and DSINK stay as they were. Delivered ratio 0.657, 0.815, 0.734 and 0.620 at tt, ss, ff and ss with −40 °C (same runs and commit as the row above, 19.0 to 29.4 CPU s a run) | with RATE high SINK_ON reached 1.78 V about 100 ps sooner at tt and DSINK dropped 0.06 V during the pulse in place of 0.21 V. The detector gain fell to 0.709, 0.756, 0.737 and 0.704, its zero moved to −33.0, −47.1, −4.5 and −38.0 ps from 7.2, −2.3, 26.6 and −4.0 ps, and the charge slope fell at every delay (232 µA at most at tt against 302 µA). The slope above the DC current therefore comes from the slow turn-on and DSINK's recharge, which a faster gate removes. With RATE low the gain rose to 1.350, 1.160, 1.255 and 1.424, because the off pull-up's drain adds capacitance on SINK_ON. With the NAND alone, and no pull-up, the RATE-low gain at tt was 1.187, 2.7 % up from UP's extra load | not kept. Neither attempt came within 6 % of 1.25 at ff or at the cold crossing, so no combination was run and cp.spice stays as in commit 85135dd. The better of the two is the 14/8 stack of the row above |
 
 ## 5 Oscillator
 
