@@ -34,7 +34,7 @@ MODEL_TESTS     := build/bin/model_tests
 
 include model/model.mk
 
-.PHONY: all deps headers build layout unit loop bench crossings divider-crossings noise signoff test pending clean \
+.PHONY: all deps headers build layout unit loop bench crossings divider-crossings noise signoff test pending clean check-feedback-ratio \
         matplotlib plots characteristics
 
 all: headers build
@@ -103,6 +103,16 @@ bench: headers
 	    benches/$(BLOCK)_tb.spice > build/run/$(BLOCK)_$(CORNER)/deck.spice
 	cd build/run/$(BLOCK)_$(CORNER) && ngspice -b deck.spice > run.log 2>&1; \
 	    status=$$?; grep -E '^[a-z_0-9]+ += ' run.log; exit $$status
+
+# The feedback divider's ratio in both modes at tt: 125 and 100 MHz from 1 GHz
+check-feedback-ratio: headers
+	@mkdir -p build/run
+	@$(MAKE) -s --no-print-directory bench BLOCK=feedback_ratio CORNER=tt > build/run/feedback_ratio.txt || \
+	    { echo "feedback divider ratio wrong: the deck failed"; exit 1; }
+	@awk '$$1 == "f_fb_mhz" { low = $$3 } $$1 == "f_fb_rate_high_mhz" { high = $$3 } \
+	    END { printf "f_fb_mhz = %.3f\nf_fb_rate_high_mhz = %.3f\n", low, high; \
+	    if (low < 124 || low > 126 || high < 99 || high > 101) { print "feedback divider ratio wrong"; exit 1 } }' \
+	    build/run/feedback_ratio.txt
 
 # Every block deck at every crossing, outside CI; a failed run is listed, not fatal
 crossings: headers

@@ -29,7 +29,8 @@ source, with the pins, registers, calibration sequence and plots. The
 short table below gives the worst figure of each row of the specification
 over the tt (1.80 V, 27 °C), ss (1.71 V, 105 °C, passives high) and ff
 (1.89 V, −40 °C, passives low) corners and at the crossing of ss with
-−40 °C, from the whole CI run of commit 0c02d90 on a clean clone. A
+−40 °C, from the whole CI run of commit c9e5cd8 on a clean clone pinned to
+two cores (section 3). A
 transistor figure simulates the divider's extraction and every other
 block's schematic with estimated wire loads. A model figure comes from
 `pllmodel` on the parameters that the same bench measured at that corner.
@@ -38,7 +39,7 @@ block's schematic with estimated wire loads. A model figure comes from
 |---|---|---|---|---|---|
 | Bandwidth after trim, lowest over bands | at least 2.3 MHz | 2.502 MHz | ss | `model`, `model_all` | model |
 | Bandwidth after trim, highest over bands | at most 3.7 MHz | 3.045 MHz | tt | `model`, `model_all` | model |
-| Phase margin after trim, lowest over bands | at least 50° | 58.91° | ff | `model`, `model_all` | model |
+| Phase margin after trim, lowest over bands | at least 50° | 59.01° | ff | `model`, `model_all` | model |
 | Bank's lowest frequency in the control window | at most 3.90 GHz | 3.8126 GHz | ff | `vco`, `vco_bank` | transistors |
 | Bank's highest frequency in the control window | at least 4.10 GHz | 4.1414 GHz | ss | `vco`, `vco_bank` | transistors |
 | Least overlap of adjacent bands | at least 30 % of a step | 70.7 % | ss | `vco`, `vco_bank` | transistors |
@@ -46,29 +47,38 @@ block's schematic with estimated wire loads. A model figure comes from
 | Drawn divider alone, miscounts from 3.4 to 4.6 GHz | 0 | 0 | every corner and the crossing | `window` of `signoff/quaddiv.toml` | extracted layout |
 | Quadrature spacing error, 30 mismatch samples | at most 4° | 3.010° | tt | `phases` | transistors |
 | Duty-cycle error, 30 mismatch samples | at most 3 % | 1.226 % | tt | `phases` | transistors |
-| Integrated jitter, 10 kHz to 62.5 MHz (estimate) | at most 1.5 ps | 1.0286 ps | ff | `model`, `noise_*` and `model_all` | model |
-| Reference spur | at most −45 dBc | −55.62 dBc | tt | `spur`, `spur_tone0/1` | transistors |
-| Lock time from reset | at most 120 µs | 95.41 µs | every corner and the crossing | `model`, `model_all` | model |
-| Power in lock | at most 40 mW | 25.35 mW | tt | `loop`, `step` | transistors |
-| Settling from the preset | at most 2000 ns | 1116.1 ns | ss | `loop`, `settle` | transistor PFD, pump and filter, fitted oscillator |
-| Edge spacing peak to peak, last 64 cycles | at most 10 ps | 5.14 ps | ss | `loop`, `settle` | transistor PFD, pump and filter, fitted oscillator |
+| Integrated jitter, 10 kHz to 62.5 MHz (estimate) | at most 1.5 ps | 1.0489 ps | ff | `model`, `noise_*` and `model_all` | model |
+| Reference spur | at most −45 dBc | −56.38 dBc | ss | `spur`, `spur_tone0/1` | transistors |
+| Lock time from reset | at most 120 µs | 87.75 µs | every corner and the crossing | `model`, `model_all` | model |
+| Power in lock | at most 40 mW | 25.39 mW | tt | `loop`, `step` | transistors |
+| Settling from the preset | at most 2000 ns | 1108.1 ns | ss | `loop`, `settle` | transistor PFD, pump and filter, fitted oscillator |
+| Edge spacing peak to peak, last 64 cycles | at most 10 ps | 4.96 ps | ss | `loop`, `settle` | transistor PFD, pump and filter, fitted oscillator |
 | Feedback periods not 32 oscillator periods | 0 | 0 | every corner | `loop`, `step` | transistors |
-| VCTL correction over the model's, FB late | 0.5 to 2.0 | 1.216 to 1.244 | tt, ss | `loop`, `step` and `model_step` | transistors and model |
-| Model against transistors, phase step | at most 20 % | 16.67 % | ss | `loop`, `step` and `model_step` | transistors and model |
+| VCTL correction over the model's, FB late | 0.5 to 2.0 | 1.144 to 1.271 | ff, ss | `loop`, `step` and `model_step` | transistors and model |
+| Model against transistors, phase step | at most 20 % | 19.66 % | ss | `loop`, `step` and `model_step` | transistors and model |
 | Logic bench failures and unknown outputs after reset | 0 | 0 | | `logic` | RTL |
 | Logic's routing violations | 0 | 0 | | `flow` | stock OpenROAD flow |
-| Logic's worst slack, slow and fast library corners, 5 % derate | at least 0 ns | 0.1803 ns (hold, fast) | | `flow` | stock OpenROAD flow |
+| Logic's worst slack, slow and fast library corners, 5 % derate | at least 0 ns | 0.1917 ns (hold, fast) | | `flow` | stock OpenROAD flow |
+| 100 MHz reference: bandwidth after trim, lowest | at least 2.3 MHz | 2.235 MHz, unmet (2.355 at ss, 2.501 at tt) | ff | `model`, `model_ref100` | model |
+| 100 MHz reference: bandwidth after trim, highest | at most 3.7 MHz | 2.734 MHz | tt | `model`, `model_ref100` | model |
+| 100 MHz reference: phase margin after trim | at least 50° | 57.25° | ff | `model`, `model_ref100` | model |
+| 100 MHz reference: jitter, 10 kHz to 50 MHz (estimate) | at most 1.5 ps | 1.2223 ps | ff | `model`, `noise_*` and `model_ref100` | model |
+| 100 MHz reference: lock time from reset | at most 120 µs | 109.69 µs | every corner | `model`, `model_ref100` | model |
+| 100 MHz reference: reference spur | at most −45 dBc | −55.12 dBc | ss | `spur`, `spur_tone0/1_ref100` | transistors |
+| 100 MHz reference: settling from the preset | at most 2000 ns | 1055.1 ns | ss | `loop`, `ref100_settle` | transistor PFD, pump and filter, fitted oscillator |
+| 100 MHz reference: edge spacing peak to peak, last 64 cycles | at most 10 ps | 5.04 ps | ss | `loop`, `ref100_settle` | transistor PFD, pump and filter, fitted oscillator |
+| 100 MHz reference: feedback periods not 40 oscillator periods | 0 | 0 | every corner | `loop`, `ref100_lock` | transistors |
 | Stretch: jitter at tt (estimate) | at most 1.2 ps | 0.681 ps | tt | `model` | model |
-| Stretch: static phase error | at most 20 ps | 79.09 ps, unmet | tt | `spur`, `spur_tone0` | transistors |
+| Stretch: static phase error | at most 20 ps | 70.56 ps, unmet | ss | `spur`, `spur_tone0` | transistors |
 | Own stretch row: skew at the spine | at most 5.556 ps | 0.999 ps | ss | `spine`, `spine_tran` | transistors |
 | Own stretch row: quadrature, mean plus 3 sigma of 30 samples | at most 4° | 3.672° | tt | `phases` | transistors |
 | Own row: quadrature spacing error at the spine, nominal | at most 4° | 0.846° | ss | `spine`, `spine_tran` | transistors |
 | Own rows: bandwidth after trim against the loop's budget | 2.36 to 3.48 MHz | 2.786 to 3.045 MHz | tt | `model`, `model_all` | model |
-| Cold crossing: bandwidth after trim | 2.3 to 3.7 MHz | 2.537 to 3.285 MHz | ss, −40 °C | `model`, `model_all` | model |
-| Cold crossing: phase margin, jitter (estimate) and lock time | as rows 5 and 7 | 60.25°, 0.2888 ps, 95.41 µs | ss, −40 °C | `model`, `model_all` | model |
+| Cold crossing: bandwidth after trim | 2.3 to 3.7 MHz | 2.485 to 3.250 MHz | ss, −40 °C | `model`, `model_all` | model |
+| Cold crossing: phase margin, jitter (estimate) and lock time | as rows 5 and 7 | 60.41°, 0.2889 ps, 87.75 µs | ss, −40 °C | `model`, `model_all` | model |
 
-Every row of the specification that has a bench is met at the tt, ss and
-ff corners and at the crossing of ss, 1.71 V and −40 °C, which sign-off
+Every row of the specification that has a bench, except the 100 MHz
+mode's lowest bandwidth at ff, is met at the tt, ss and ff corners and at the crossing of ss, 1.71 V and −40 °C, which sign-off
 runs for rows 1, 3, 5 and 7 and the divider window. At that crossing the
 divider divides from 2.6 to 5.0 GHz (its first-stage loads are LVT
 devices). The presets sit at 0.4 and 0.8 VDD, so the loop locks between
@@ -85,16 +95,25 @@ pump current at tt, with the pump's unit current 1.30 times its former
 value and the filter at R 19 kOhm and C1 13.3 pF. Two targets of the pump
 for the new span are not reached. Its source holds its current up to
 1.505 V at ss against the 1.528 V that the span's top, a 100 K cold drift
-and 100 mV ask for, and its static phase at the span's bottom is 52.25 to
-79.09 ps over tt, ss and ff against the 40 ps aimed for (section 5.1 of
+and 100 mV ask for, and its static phase at the span's bottom is 52.32 to
+70.56 ps over tt, ss and ff against the 40 ps aimed for (section 5.1 of
 the datasheet). The compliance is no row of the specification, and the
-static phase is judged by the pending stretch row. The locked rows of the
-100 MHz reference mode and of the duty-cycle corrector have no bench yet,
-and the oscillator core is not drawn. These stand in `signoff/pending`
-with their reasons, with the varactor branch and the static phase error
-(section 10 of the datasheet). In the CI run `signoff/quaddiv.toml` ended
-in SIGNOFF PASS and `signoff/yerquadpll.toml` in SIGNOFF OPEN, with 37 of
-its 50 rows met and every row that failed on the pending list.
+static phase is judged by the pending stretch row. The 100 MHz reference mode (RATE high, N = 40) is built with a TSPC ÷4/5
+prescaler and one ÷2 after D2, a 1.25 times step of the pump's unit
+current and a sequence of 5484 REF62 cycles (109.69 µs at 50 MHz, 87.75 µs
+at 62.5 MHz). Its lowest bandwidth after trim at ff is 2.235 MHz against
+2.3 MHz, because the pump's charge per picosecond into the filter grows
+only 1.03 to 1.15 times with the step (design failures, sections 1 and 4),
+and the mode's runs take a whole CI run to 1.168 times the CPU of the main
+before it, over the 1.10 allowed. The locked rows of the duty-cycle
+corrector have no bench yet, and the oscillator core is not drawn. These
+stand in `signoff/pending` with their reasons, with the varactor branch
+and the static phase error (section 10 of the datasheet). In the CI run of
+c9e5cd8 `signoff/quaddiv.toml` ended in SIGNOFF PASS and
+`signoff/yerquadpll.toml` had 45 of its 50 rows met, every failed row
+pending, but ended in SIGNOFF FAIL on the prescaler's planted fault, which
+stopped its bench instead of failing a row (section 3). The fault has an
+own test since, checked in the final run named in section 3.
 
 ## 2 Use
 
@@ -235,7 +254,7 @@ project.
 | `slave_switch_bias` | the first stage's slave switch on the second stage's bias, in schematic and layout alike | `yerquadpll` | quadrature_nominal (spine bench) |
 | `band_search_reversed` | the band search's count comparison the wrong way round | `yerquadpll` | logic_bench |
 | `slave_load_clock` | the slave latch's load gates drawn onto the master's clock wire | `quaddiv` | lvs |
-| `prescaler_modulus_inverted` | the prescaler's modulus select inverted, so RATE low divides D2 by 10 | `yerquadpll` | bandwidth_budget_min (model at tt, stopped by the latency run's count) |
+| `prescaler_modulus_inverted` | the prescaler's modulus select inverted, so RATE low divides D2 by 10 | `yerquadpll` | own test `make check-feedback-ratio` (FB at 125 and 100 MHz from 1 GHz at tt), which prints "feedback divider ratio wrong" |
 
 A fault reruns its row's bench at every corner of the row, so each is
 aimed at the shortest bench that shows it. The slave's wrong bias moves Q
@@ -252,6 +271,47 @@ widen the budget to 2.35 to 3.49 MHz, and the rows keep the former
 bounds). The budget is held at tt by the own rows
 `bandwidth_budget_min` and `bandwidth_budget_max`, so this fault reruns the
 `model` bench once, at tt, where it reran it at three corners.
+
+The 100 MHz reference mode was measured the same way, a whole CI run of
+commit a1fd50f, the main it started from, beside one of commit c9e5cd8,
+the mode's design, each pinned to two cores at the same time. The base
+exited 0 (37 of 50 rows, every fault caught). The new run gave
+`signoff/quaddiv.toml` SIGNOFF PASS and `signoff/yerquadpll.toml` 45 of
+50 rows met with every failed row pending, but ended in SIGNOFF FAIL
+because the prescaler's planted fault stopped the `model` bench at its
+latency run, which sign-off counts as a crash and not as a catch. The
+fault now has an own test (`make check-feedback-ratio`, about 7 CPU-s),
+and the commits after c9e5cd8 change that test, the fault's entry, the
+pending list and documents only.
+
+| Bench, CPU-minutes | Main before, a1fd50f, 2 cores | c9e5cd8, 2 cores |
+|---|---|---|
+| `vco` | 4.09 | 4.23 |
+| `divider` (with run `prescaler`) | 4.16 | 4.59 |
+| `spur` (with the 100 MHz tone runs) | 11.25 | 12.90 |
+| `spine` | 0.92 | 0.91 |
+| `model` (with the 100 MHz mode's runs) | 15.86 | 17.26 |
+| `loop` (with `ref100_settle` and `ref100_lock`) | 24.00 | 32.29 |
+| `phases` (30 samples at tt) | 5.78 | 5.76 |
+| `logic` | 0.05 | 0.07 |
+| `flow` | 4.88 | 4.31 |
+| Fault `pump_trim_weights` | 3.60 | 3.47 |
+| Fault `slave_switch_bias` | 0.93 | 0.84 |
+| Fault `band_search_reversed` | 0.03 | 0.04 |
+| Fault `prescaler_modulus_inverted` (stopped `model` bench) | – | 1.68 |
+| User and system time, CPU-minutes | 80.90 | 94.49 |
+| Wall time | 44 min 22 s | 50 min 03 s |
+
+The mode's runs take the whole run to 1.168 times the CPU of the main it
+started from, over the 1.10 that the mode is allowed, and this stands in
+`signoff/pending` (`cpu_ref100`). The cuts made inside the benches (the
+spur bench's four tone phases in one run, REF placed inside the
+whole-transistor runs without an open run, settling runs that stop once
+held, both modes' settling in one session, the model bench's oscillator
+points without a reset, its latency runs paused to their window and a
+shorter noise chain run) did not pay for the 100 MHz settling and lock
+runs of the `loop` bench, 80 to 121 CPU-s each a corner. The fault's own
+test takes about 7 CPU-s where the stopped bench took 101.
 
 CPU is compared on two whole CI runs on clean clones, made side by side on
 this machine, each pinned to two cores at the same time (`taskset -c 0,1`

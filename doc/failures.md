@@ -170,6 +170,7 @@ named there.
 | With every third stage on CK, the prescaler's held outputs dipped by up to 1.6 V at ff and 1 GHz (hand deck of the prescaler and last TSPC stage) | a flip-flop that loads a 1 over a 1 pulls its output down until its second stage's node has fallen, the glitch of "A CMOS High-Speed Dual-Modulus Prescaler with New Flip-Flop", section 3 | third stages on a delayed clock that rises late and falls fast; dips of at most 0.23 V at tt and ff |
 | The prescaler's ceiling at ss, −40 °C was 2.0 GHz dividing by 8 (same deck) | the delayed clock's 0.42 µm devices and the 0.64 µm second-stage stacks: the delayed clock hardly rose in a 200 ps high phase | buffer devices of 0.64 and 0.84 µm, lead and trail stacks of 0.84 µm; 3.0 GHz dividing by 8 and 3.5 GHz by 10 there |
 | The prescaler divided by 3 at ff and 0.25 GHz in a first window run | clock edges a tenth of the period (0.4 ns) with TMAX a fiftieth of the period; the same deck at a step of 1/200 divided by 4 | window run clocked from a pulse with fixed 30 ps edges |
+| Planted fault `prescaler_modulus_inverted` reported as not caught in the whole CI run of commit c9e5cd8 (SIGNOFF FAIL), although the `model` bench stopped at tt with "run latency: 2 of 2 FB periods do not hold 32 tank periods (counts 40, 40)" after 100.7 CPU-s | sign-off counts a bench that exits with an error as a crash, not as a row that went from pass to fail, and every bench with the feedback divider in it runs the latency run first | the fault names an own test, `make check-feedback-ratio` (deck `feedback_ratio_tb.spice` at tt, about 7 CPU-s), which reads FB at 125.000 and 100.000 MHz from 1 GHz on the clean netlist and at 100.000 and 125.000 MHz with the patch, and prints "feedback divider ratio wrong" |
 
 ## 8 Converters and spine buffers
 
