@@ -427,12 +427,15 @@ extraction.
        CI (design failures, section 4): 390 µA up and 386 µA down, within
        1.1 % over the lock span, and a step of 1.2496 to 1.2538 over every
        code. Open: ``ref100_bandwidth_min`` reads 2.235 MHz at ff, under
-       its 2.3 MHz (single-bench run on the integration branch), because
-       with RATE high the detector's gain into the filter falls and the
-       step delivers only 1.03 times the charge per picosecond at ff
-       (design failures, sections 1 and 4). The cause is not traced. At
-       ss, 1.71 V, -40 °C, where no 100 MHz row is judged, the same run
-       gave 2.051 MHz. The logic bench has no tables of the crossing.
+       its 2.3 MHz (whole CI run of commit c9e5cd8, with 2.501 and
+       2.355 MHz at tt and ss), because with RATE high the step delivers
+       only 1.11, 1.14, 1.03 and 1.02 times the charge per picosecond at
+       tt, ss, ff and ss, -40 °C. The sink switch's slow turn-on and the
+       recharge of its node add charge that does not grow with the
+       current. Three mends were tried and not kept (design failures,
+       section 4). At ss, 1.71 V, -40 °C, where no 100 MHz row is judged,
+       the same run gave 2.051 MHz. The logic bench has no tables of the
+       crossing.
    * - DR-36
      - The whole sign-off took about 179 of the 180 CPU-minutes that let CI
        land in 120 minutes on 2 cores, before any of the locked rows of the
@@ -577,10 +580,13 @@ extraction.
        ``model_all``, whole CI run of commit 0c02d90).
      - Row ``ref100_phase_margin`` (``model`` bench, run ``model_ref100``)
        at tt, ss and ff, with the latency of run ``latency`` measured with
-       RATE high. The fault ``prescaler_modulus_inverted`` is caught by
-       the latency run's count of every FB period against the ratio.
+       RATE high: 59.65°, 59.91° and 57.25° at tt, ss and ff, and 61.27°
+       at ss, -40 °C, where no row judges it (whole CI run of commit
+       c9e5cd8). The fault ``prescaler_modulus_inverted`` stops every
+       bench at the latency run's count of each FB period against the
+       ratio, and is caught by the own test ``make check-feedback-ratio``.
        Row ``ref100_bandwidth_min`` of the same run is open at ff
-       (DR-35).
+       (2.235 MHz, DR-35).
    * - DR-41
      - The whole CI run of 0376a4f took 229.0 CPU-minutes and 46 min 42 s
        on 8 cores, and 145.2 CPU-minutes and 76 min 30 s pinned to 2 cores
