@@ -113,7 +113,12 @@ c9e5cd8 `signoff/quaddiv.toml` ended in SIGNOFF PASS and
 `signoff/yerquadpll.toml` had 45 of its 50 rows met, every failed row
 pending, but ended in SIGNOFF FAIL on the prescaler's planted fault, which
 stopped its bench instead of failing a row (section 3). The fault has an
-own test since, checked in the final run named in section 3.
+own test since. A whole CI run of commit 5f1645b (the fault's own test,
+pending reasons and documents after c9e5cd8) on a clean clone, on all
+eight cores, CI=true and an empty HOME, exited 0 in 21 min 08 s (81.5
+CPU-minutes of user and system time): `signoff/quaddiv.toml` SIGNOFF PASS,
+`signoff/yerquadpll.toml` SIGNOFF OPEN with 45 of 50 rows met and every
+failed row pending, and all four faults caught.
 
 ## 2 Use
 
@@ -282,7 +287,8 @@ because the prescaler's planted fault stopped the `model` bench at its
 latency run, which sign-off counts as a crash and not as a catch. The
 fault now has an own test (`make check-feedback-ratio`, about 7 CPU-s),
 and the commits after c9e5cd8 change that test, the fault's entry, the
-pending list and documents only.
+pending list and documents only. The whole CI run of 5f1645b on eight
+cores (section 1) caught all four faults.
 
 | Bench, CPU-minutes | Main before, a1fd50f, 2 cores | c9e5cd8, 2 cores |
 |---|---|---|
