@@ -1092,7 +1092,7 @@ def print_blocks(corner, found):
                 "bands it needs: the band search's probes in order, each at V_L less 1 mV and "
                 f"mid-supply, and {wide} and at the presets; the model's calibration and step "
                 "stay inside the divider window")
-    feedback, lag, zeros = blocks["feedback"], blocks["varactor"], blocks["pump"]["zero_offset"]
+    feedback, lag = blocks["feedback"], blocks["varactor"]
     print(f"{runs}; run osc_cap: VCTL step of "
           f"{CAP_STEP * 1e3:.0f} mV in band {CAP_BAND} on one of two oscillator copies, the "
           "charge drawn over the step and the stepped copy's phase lead over the still one "
@@ -1134,24 +1134,7 @@ def print_blocks(corner, found):
     print(f"preset_low_v = {blocks['filter']['v_low']:.4f}")
     print(f"preset_high_v = {blocks['filter']['v_high']:.4f}")
     print(f"ladder_kohm = {blocks['filter']['ladder_ohm'] / 1e3:.2f}")
-    entry = blocks["pump"]
-    print(f"pump_up_ua = {entry['up_amp'][found['trim']] * 1e6:.2f}")
-    print(f"pump_down_ua = {entry['down_amp'][found['trim']] * 1e6:.2f}")
-    print(f"pump_compliance_low_v = {entry['compliance_v'][0]:.3f}")
-    print(f"pump_compliance_high_v = {entry['compliance_v'][1]:.3f}")
-    print(f"pfd_reset_ps = {entry['reset_s'] * 1e12:.1f}")
-    print(f"detector_gain = {entry['detector_gain']:.4f}")
-    print(f"detector_zero_ps = {blocks['detector_zero_s'] * 1e12:.2f}")
-    for index, (level, offset) in enumerate(zip(zeros["vctl"], zeros["offset_s"])):
-        print(f"zero_offset_{index}_ps = {offset * 1e12:.2f}   (VCTL {level:.4f} V)")
-    print(f"latency_ps = {feedback['latency_s'] * 1e12:.1f}")
-    for name, delay in feedback["stages"]:
-        print(f"  {name}: {delay * 1e12:.1f} ps")
-    print(f"pump_delay_ps = {feedback['pump_delay_s'] * 1e12:.1f}")
-    print(f"pump_delay_up_ps = {feedback['up_s'] * 1e12:.1f}   (REF to UP "
-          f"{feedback['pfd_up_s'] * 1e12:.1f} ps)")
-    print(f"pump_delay_down_ps = {feedback['down_s'] * 1e12:.1f}   (FB to DN "
-          f"{feedback['pfd_down_s'] * 1e12:.1f} ps)")
+    print_mode_terms("", blocks["pump"], feedback, blocks["detector_zero_s"], found["trim"])
     print(f"varactor_zero_ns = {lag['zero_s'] * 1e9:.3f}")
     print(f"varactor_pole_ns = {lag['pole_s'] * 1e9:.3f}")
     print(f"varactor_step_mhz = {lag['step_hz'] / 1e6:.3f}")
@@ -1168,27 +1151,32 @@ def print_blocks(corner, found):
 
 
 def print_ref100_blocks(mode, trim):
-    entry, feedback, zeros = mode["pump"], mode["feedback"], mode["pump"]["zero_offset"]
     print("100 MHz mode, RATE high, the same TRIM and VCTL points: runs pump, pump_pfd, "
           "pump_gain, pump_zero_0, pump_zero_1 and noise_pump each hold both modes in one "
           "session, with the RATE source altered between them; run latency_ref100 shares the "
           "latency run's session, with RATE high and FB at 100 MHz, by the same edge rule")
-    print(f"ref100_pump_up_ua = {entry['up_amp'][trim] * 1e6:.2f}")
-    print(f"ref100_pump_down_ua = {entry['down_amp'][trim] * 1e6:.2f}")
-    print(f"ref100_pump_compliance_low_v = {entry['compliance_v'][0]:.3f}")
-    print(f"ref100_pump_compliance_high_v = {entry['compliance_v'][1]:.3f}")
-    print(f"ref100_pfd_reset_ps = {entry['reset_s'] * 1e12:.1f}")
-    print(f"ref100_detector_gain = {entry['detector_gain']:.4f}")
-    print(f"ref100_detector_zero_ps = {mode['detector_zero_s'] * 1e12:.2f}")
+    print_mode_terms("ref100_", mode["pump"], mode["feedback"], mode["detector_zero_s"], trim)
+
+
+def print_mode_terms(prefix, entry, feedback, zero_s, trim):
+    """The pump's and the feedback path's terms of one reference mode."""
+    zeros = entry["zero_offset"]
+    print(f"{prefix}pump_up_ua = {entry['up_amp'][trim] * 1e6:.2f}")
+    print(f"{prefix}pump_down_ua = {entry['down_amp'][trim] * 1e6:.2f}")
+    print(f"{prefix}pump_compliance_low_v = {entry['compliance_v'][0]:.3f}")
+    print(f"{prefix}pump_compliance_high_v = {entry['compliance_v'][1]:.3f}")
+    print(f"{prefix}pfd_reset_ps = {entry['reset_s'] * 1e12:.1f}")
+    print(f"{prefix}detector_gain = {entry['detector_gain']:.4f}")
+    print(f"{prefix}detector_zero_ps = {zero_s * 1e12:.2f}")
     for index, (level, offset) in enumerate(zip(zeros["vctl"], zeros["offset_s"])):
-        print(f"ref100_zero_offset_{index}_ps = {offset * 1e12:.2f}   (VCTL {level:.4f} V)")
-    print(f"ref100_latency_ps = {feedback['latency_s'] * 1e12:.1f}")
+        print(f"{prefix}zero_offset_{index}_ps = {offset * 1e12:.2f}   (VCTL {level:.4f} V)")
+    print(f"{prefix}latency_ps = {feedback['latency_s'] * 1e12:.1f}")
     for name, delay in feedback["stages"]:
         print(f"  {name}: {delay * 1e12:.1f} ps")
-    print(f"ref100_pump_delay_ps = {feedback['pump_delay_s'] * 1e12:.1f}")
-    print(f"ref100_pump_delay_up_ps = {feedback['up_s'] * 1e12:.1f}   (REF to UP "
+    print(f"{prefix}pump_delay_ps = {feedback['pump_delay_s'] * 1e12:.1f}")
+    print(f"{prefix}pump_delay_up_ps = {feedback['up_s'] * 1e12:.1f}   (REF to UP "
           f"{feedback['pfd_up_s'] * 1e12:.1f} ps)")
-    print(f"ref100_pump_delay_down_ps = {feedback['down_s'] * 1e12:.1f}   (FB to DN "
+    print(f"{prefix}pump_delay_down_ps = {feedback['down_s'] * 1e12:.1f}   (FB to DN "
           f"{feedback['pfd_down_s'] * 1e12:.1f} ps)")
 
 
