@@ -133,14 +133,15 @@ and the pending list):
 
 Both install what they need first (`tools/deps.sh`, as CI does), build
 the model and draw the divider, so they work alone on a fresh clone.
-`make loop` takes about 8 minutes of one core (460.8 CPU-seconds for the
-bench on a fresh clone of commit 0c02d90). Because `signoff sim` prints
+`make loop` takes about 10 minutes of one core (557.0 CPU-seconds for the
+bench, 10 min 39 s of wall time with the build, on a fresh clone of commit
+6b92036 with an empty HOME, exit 0, every loop row at tt met and every
+figure as in the whole CI run of 5f1645b). Because `signoff sim` prints
 only at the end, it follows the bench's log meanwhile and prints a line
 `run NAME` as each ngspice run starts. It then prints the figures and rows
-as `signoff sim` gives them. The loop bench's rows of the 100 MHz mode
-show as not measured until that mode is built, which makes `signoff sim`
-end with a non-zero status, so `make loop` fails only when the bench
-itself fails. Other targets are listed below.
+as `signoff sim` gives them. `signoff sim` can end with a non-zero status for rows that
+the bench does not print, so `make loop` fails only when the bench itself
+fails. Other targets are listed below.
 
 | Command | What it does |
 |---|---|
