@@ -17,7 +17,8 @@ tone runs DR-24, a review of the built specification DR-25 to DR-31, a
 review of the additions DR-32, the 100 MHz mode's pump current DR-35,
 the CPU allowance of the sign-off DR-36, and a review of the
 operating-range landing (the filter of 35 kOhm and 6.4 pF with the
-redrawn divider) DR-37 to DR-41. Each finding below keeps its failing
+redrawn divider) DR-37 to DR-41, and a report on temperature after
+calibration DR-42. Each finding below keeps its failing
 case, its severity, the fix taken and the test or run that covers it.
 Figures measured on the design come from schematic simulations of the
 benches and runs named in the last column, and from the model where a row
@@ -604,3 +605,10 @@ extraction.
        stops a cycle past the later undershoot minimum of the transistors
        and the model.
      - The README's CPU table of the two side-by-side runs.
+   * - DR-42
+     - With fast devices at 1.89 V, a calibration at 105 °C loses lock at
+       -40 °C.
+     - medium
+     - None in the circuit. Datasheet sections 5.1 and 6.6 narrow the
+       drift claim.
+     - No bench runs a temperature change after calibration.

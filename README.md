@@ -97,8 +97,11 @@ for the new span are not reached. Its source holds its current up to
 1.505 V at ss against the 1.528 V that the span's top, a 100 K cold drift
 and 100 mV ask for, and its static phase at the span's bottom is 52.32 to
 70.56 ps over tt, ss and ff against the 40 ps aimed for (section 5.1 of
-the datasheet). The compliance is no row of the specification, and the
-static phase is judged by the pending stretch row. The 100 MHz reference mode (RATE high, N = 40) is built with a TSPC ÷4/5
+the datasheet). That drift is the pump's sizing at ss, checked on the
+tables of ss, and with fast devices at 1.89 V a cold drift from 105 °C
+loses lock (section 6.6 of the datasheet). The compliance is no row of
+the specification, and the static phase is judged by the pending stretch
+row. The 100 MHz reference mode (RATE high, N = 40) is built with a TSPC ÷4/5
 prescaler and one ÷2 after D2, a 1.25 times step of the pump's unit
 current and a sequence of 5484 REF62 cycles (109.69 µs at 50 MHz, 87.75 µs
 at 62.5 MHz). Its lowest bandwidth after trim at ff is 2.235 MHz against

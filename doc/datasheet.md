@@ -333,17 +333,18 @@ former divider.
 
 The pump must hold its current up to the top of the lock span plus the
 0.145 V by which a 100 K cold drift after calibration moves the lock, with
-100 mV to spare, which is 1.528 V at ss. Its source stack and switches are
-sized for that end, and a clamp holds the idle node under about
-VDD − 0.2 V. Run `pump` puts the source's end at 1.505 V at ss, 23 mV
-short of its target. At tt and ff it reaches 1.602 and 1.701 V against
-targets of 1.595 and 1.663 V, and at the crossing it holds to the sweep's
-end of 1.539 V against 1.528 V. The `logic` bench checks a drift from the
-span's top on the tables of ss. In case `drift_100k_top` the loop locks at
-V_L + 0.60 V, drifts by 100 K toward
-cold and holds lock, and in case `drift_100k_top_ceiling`, with the pump's
-ceiling 25 mV short of the drifted lock, the loss is flagged and the loop
-recalibrates and locks again.
+100 mV to spare. This is the pump's sizing at ss, where the target is
+1.528 V. Its source stack and switches are sized for that end, and a clamp
+holds the idle node under about VDD − 0.2 V. Run `pump` puts the source's
+end at 1.505 V at ss, 23 mV short of its target. At tt and ff it reaches
+1.602 and 1.701 V against targets of 1.595 and 1.663 V, and at the
+crossing it holds to the sweep's end of 1.539 V against 1.528 V. The
+`logic` bench checks a drift from the span's top on the tables of ss only.
+In case `drift_100k_top` the loop locks at V_L + 0.60 V, drifts by 100 K
+toward cold and holds lock, and in case `drift_100k_top_ceiling`, with the
+pump's ceiling 25 mV short of the drifted lock, the loss is flagged and
+the loop recalibrates and locks again. With fast devices at 1.89 V, a
+cold drift from 105 °C loses lock (section 6.6).
 
 The pump's mode step switches its reference between two stacks under
 their own cascodes, 20/8 with RATE low and 16/8 with RATE high, at the
@@ -655,6 +656,24 @@ With CTRL.BAND_OVR set, the band search is skipped and BAND_SET is used.
 With CTRL.TRIM_OVR set, the trim counts still run and fill COUNT_L and
 COUNT_H, TRIM_SET drives the pump, and a saturated trim is not a failure.
 
+### 6.6 Temperature after calibration
+
+A calibration holds lock near the temperature at which it ran. With fast
+devices and low passives at 1.89 V, a calibration at 105 °C fails to hold
+lock when the die cools to −40 °C, and one at −40 °C reaches 4.0 GHz at
+105 °C at the bottom of the pump's range at best. There the band bank's
+frequency moves with temperature by more than the calibrated band tunes
+beyond the band search's margin. The loss is then handled as in
+section 6.2. At ss, 1.71 V, the same changes in either direction keep
+lock. Write CTRL.RESTART once the die has reached its operating
+temperature.
+
+These statements rest on transient runs of the oscillator schematic with
+its coil, bias and loads, in which band and TRIM came from the logic at
+the first temperature and were held while the temperature moved. No bench
+of the sign-off runs a temperature change on transistors, and the `logic`
+bench's drift cases move the oscillator tables along VCTL only.
+
 ## 7 Registers
 
 The APB3 port runs on REF62 with PADDR[3:0] as a register index, 16-bit
@@ -800,7 +819,7 @@ The following were not checked: electromigration on the supplies, antenna
 rules of the drawn divider, the flow's own layout versus schematic
 (which fails as installed), a KLayout or Magic DRC of the logic (the
 flow stops at its routed database and writes no GDS), beyond the router's
-own check, and mismatch of the spine figures of
-section 4.2. Only the divider is drawn. The other analog blocks are
-simulated as schematics with estimated wire loads, and the coil is a pi
-model with a Q of 10.
+own check, mismatch of the spine figures of section 4.2, and a change of
+temperature after calibration in any bench (section 6.6). Only the
+divider is drawn. The other analog blocks are simulated as schematics
+with estimated wire loads, and the coil is a pi model with a Q of 10.
