@@ -664,8 +664,8 @@ lock when the die cools to −40 °C, and one at −40 °C reaches 4.0 GHz at
 105 °C at the bottom of the pump's range at best. There the band bank's
 frequency moves with temperature by more than the calibrated band tunes
 beyond the band search's margin. The loss is then handled as in
-section 6.2. At ss, 1.71 V, the same changes in either direction keep
-lock. Write CTRL.RESTART once the die has reached its operating
+section 6.2. With slow devices at 1.71 V, the same changes in either
+direction keep lock. Write CTRL.RESTART once the die has reached its operating
 temperature.
 
 These statements rest on transient runs of the oscillator schematic with
