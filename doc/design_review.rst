@@ -18,8 +18,8 @@ review of the additions DR-32, the 100 MHz mode's pump current DR-35,
 the CPU allowance of the sign-off DR-36, and a review of the
 operating-range landing (the filter of 35 kOhm and 6.4 pF with the
 redrawn divider) DR-37 to DR-41, and a report on temperature after
-calibration DR-42. Each finding below keeps its failing
-case, its severity, the fix taken and the test or run that covers it.
+calibration DR-42. Each finding below keeps its failing case, its
+severity, the fix taken and the test or run that covers it.
 Figures measured on the design come from schematic simulations of the
 benches and runs named in the last column, and from the model where a row
 says so; the other figures are the plan's own arithmetic. DR-18 also

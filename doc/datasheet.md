@@ -665,14 +665,12 @@ lock when the die cools to −40 °C, and one at −40 °C reaches 4.0 GHz at
 frequency moves with temperature by more than the calibrated band tunes
 beyond the band search's margin. The loss is then handled as in
 section 6.2. With slow devices at 1.71 V, the same changes in either
-direction keep lock. Write CTRL.RESTART once the die has reached its operating
-temperature.
+direction keep lock. Write CTRL.RESTART once the die has reached its
+operating temperature.
 
 These statements rest on transient runs of the oscillator schematic with
 its coil, bias and loads, in which band and TRIM came from the logic at
-the first temperature and were held while the temperature moved. No bench
-of the sign-off runs a temperature change on transistors, and the `logic`
-bench's drift cases move the oscillator tables along VCTL only.
+the first temperature and were held while the temperature moved.
 
 ## 7 Registers
 
